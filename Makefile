@@ -1,0 +1,30 @@
+JOBS ?= $(shell nproc)
+TECAPA = bin/tecapa
+
+.PHONY: all characterise write check signoff test unit bench clean
+
+all: characterise write
+
+characterise:
+	$(TECAPA) characterise --jobs $(JOBS)
+
+write:
+	$(TECAPA) write
+
+check:
+	$(TECAPA) check all --jobs $(JOBS)
+
+signoff:
+	signoff run signoff/tecapa.toml
+
+unit:
+	tclsh tests/all.tcl
+
+test:
+	JOBS=$(JOBS) bash tests/run
+
+bench:
+	JOBS=$(JOBS) bash tests/bench
+
+clean:
+	rm -rf build

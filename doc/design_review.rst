@@ -1,0 +1,211 @@
+Design review
+=============
+
+The plan of the first release was reviewed by three reviewers who read only
+the requirements and the plan. Each looked for one kind of failure across the
+whole design (ordinary operation, limits and errors, budgets) and reported a
+finding only together with a case that fails. Every finding was checked
+against the plan, the kit and the documentation of the tools, and the plan was
+changed to fix it. Findings made by two reviewers are listed once. R12 was
+found later, while the plan was turned into work.
+
+A finding is covered by a test or run of the built release, or by a later step
+of the release plan (tecapa architecture, section Release plan). The steps are
+built in order, and each must pass CI before the next starts.
+
+.. list-table:: Release steps
+   :header-rows: 1
+   :widths: 8 92
+
+   * - step
+     - content
+   * - 1
+     - capacitance of sg13g2_inv_1 and sg13g2_nand2_2 at tt, through Liberty,
+       the own capacitance checks, the miller_held fault and ``signoff run``
+       in CI
+   * - 2
+     - delay and slew tables with refinement for the same cells, and Verilog
+       with specify blocks
+   * - 3
+     - sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_ebufn_2
+   * - 4
+     - the Schmitt trigger, its cascade, the hysteresis bench and the ordering
+       study
+   * - 5
+     - SDF for the mapped design, and the timed paths
+   * - 6
+     - plots and reports
+   * - 7
+     - corners ss and ff
+   * - 8
+     - receiver capacitance in Liberty
+
+The release is at step 1.
+
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - OpenSTA leaves the typical field of every SDF triple empty unless it is
+       told to include it. Icarus Verilog annotates from the typical field, so
+       the simulation keeps the specify delays and prints no warning.
+     - high
+     - The SDF is written with ``write_sdf -include_typ -digits 6``. The SDF
+       check requires one delay measured in the Icarus run to equal its SDF
+       value. Conditional paths are compared in OpenSTA only, because Icarus
+       does not apply COND entries.
+     - Not built yet. Step 5 will add the SDF test on the mapped adder, which
+       also runs a copy of the SDF with an empty typical field and must fail
+       on it.
+   * - R2
+     - When TE_B of sg13g2_ebufn_2 rises and Z is loaded by a capacitor only,
+       Z stays at its rail and does not cross 50 %. The
+       ``three_state_disable`` delay cannot be measured, and the cell would be
+       left out at every corner. ``signoff`` does not simulate disable arcs.
+     - high
+     - No disable group is written until the method states a definition (a
+       pull to the other rail and an output threshold) and one point of it
+       has been compared with a second simulation. The pending list names the
+       gap.
+     - Not built yet. Step 3 will add the characterisation run of
+       sg13g2_ebufn_2 at tt and a test that the Liberty holds a disable group
+       only together with the stated definition.
+   * - R3
+     - Under the first rule for side states, TE_B of sg13g2_ebufn_2 has no
+       sensitizing state, so its rise and fall capacitance were means over an
+       empty set.
+     - high
+     - The enable edge (TE_B falling, with Z held at the rail opposite A by a
+       source that is released before the edge) counts as sensitizing. A pin
+       and edge without a sensitizing state take their value from the quiet
+       condition, and the report says so.
+     - Not built yet. Step 3 will add a capacitance test of TE_B at tt with
+       numeric values for both edges and the quiet origin reported.
+   * - R4
+     - Yosys maps the inverters of the adder onto tecapa_schmitt_1, whose
+       device area is far smaller than that of sg13g2_inv_1. The path playback
+       has no kit netlist for that cell, so the ``paths`` check cannot run.
+     - high
+     - The own cells are marked ``dont_use`` for mapping.
+     - Not built yet. Step 5 will add a test that the mapped netlist holds no
+       ``tecapa_`` instance.
+   * - R5
+     - ``signoff`` plants the miller_held patch in a copy whose build still
+       holds the clean capacitance tables. ``direct-capacitance`` passes there,
+       and the ``faults`` check fails. A full rebuild of the copy would double
+       the characterisation time.
+     - high
+     - The build of the fault re-characterises only sg13g2_inv_1 at tt, and its
+       command runs ``direct-capacitance`` on that cell. The patch leaves the
+       flow able to finish, because a crash does not count as a catch.
+     - The ``faults`` item of ``signoff run`` for miller_held
+       (``tests/faults/miller_held.patch``), built by re-characterising
+       sg13g2_inv_1 at tt and caught by the own check
+       ``direct-capacitance``.
+   * - R6
+     - The plan counted about half of the jobs and points it needs. Switching
+       capacitance was a separate job, the preconditioning edge doubles each
+       capacitance point, and larger cells cost more per point than
+       sg13g2_inv_1. CI on two cores came to about 70 minutes.
+     - high
+     - Switching capacitance is measured in the timing transient, which
+       removes the separate switching jobs. The budget assumes 0.2 s of one
+       core per transient point until the cost of each cell is measured, and
+       keeps CI under 50 minutes on two cores.
+     - The CI run time recorded in ``doc/results.rst``, with the cost per
+       transient point of each cell.
+   * - R7
+     - The limit of 8 added points per axis alone allowed about an hour of
+       characterisation in one run, which would end in a time-out.
+     - medium
+     - A corner runs at most 8,000 transient points. A table that would
+       exceed the limit is an error, and its cell is listed by name.
+     - The unit test of the point limit in ``tests/grid.test``.
+   * - R8
+     - Holding only the cell output leaves the Miller part near zero in
+       multi-stage cells, because the pin drives an inner net (A0 of
+       sg13g2_mux2_1 drives net6, not X). In the cascade, the feedback of the
+       first stage stays active in both decks.
+     - medium
+     - A stage-held condition forces every stage output that the transistors
+       of the pin drive, through a copy of the subcircuit with that net brought
+       out as a port. The Miller part against the held output keeps its name,
+       as the specification defines it.
+     - Not built yet. Step 3 will add the capacitance run of sg13g2_mux2_1 A0
+       with both Miller parts reported.
+   * - R9
+     - A variant with a wider M3 moves V_H only, because M3 is off while the
+       input falls. V_L of both stages stays equal, so the ordering study
+       fails its 30 mV separation row by construction.
+     - medium
+     - The variant scales M3 and M6 together. Both of its thresholds must
+       differ from those of tecapa_schmitt_1 by at least 40 mV at every corner
+       before the study is judged.
+     - Not built yet. Step 4 will add the hysteresis bench at tt with the
+       thresholds of the variant printed, and step 7 will run it at ss and ff.
+   * - R10
+     - ``write_sdf`` writes three decimals of 1 ns by default, so a 46.5 ps
+       arc is written as 0.047 ns. The rounding alone is 1.08 %, which breaks
+       the 1 % SDF check.
+     - medium
+     - The SDF is written with ``-digits 6``, as for R1.
+     - Not built yet. Step 5 will add the SDF entry check at one point.
+   * - R11
+     - The charge in the 20 to 80 % window is below the ngspice default
+       ``chgtol`` of 1e-14 C, so the time step is not controlled by the charge
+       that is measured.
+     - medium
+     - The decks set ``chgtol=1e-16`` and keep the time step below a
+       fiftieth of the slew while the input ramps.
+     - ``tests/timestep.test``, in which halving the time step changes one
+       capacitance by less than 0.5 %.
+   * - R12
+     - Refinement probed the arithmetic midpoint of each interval, and the
+       direct check used the same midpoints. An unrefined interval was thus
+       judged at a point that refinement had already seen.
+     - medium
+     - Refinement probes at the geometric mean of the ends of each interval.
+       The direct check uses points one third into every interval and two
+       thirds into the last. ``signoff`` takes points of its own (the
+       arithmetic midpoints).
+     - A unit test in ``tests/grid.test`` that the refinement probes, the
+       direct check points and the midpoints of ``signoff`` share no point on
+       the kit's grid of sg13g2_inv_1.
+
+
+Second review of the plan
+-------------------------
+
+Issue 6 holds cases from a second review of the plan, made by reading the plan
+and the specification without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - case
+     - failing case
+     - status
+   * - 1
+     - The CI budget left out the direct check runs and the refinement probe
+       rounds. With them, the worst case of 8,000 points per corner brings CI
+       to about 65 minutes on two cores. Past 50 minutes the plan built only a
+       sample of cells at ss and ff, while ``signoff run`` still judges every
+       cell and corner, so SIGNOFF PASS could not be reached and the pending
+       list would not empty.
+     - Open. The sampling fallback is dropped from the method, so every cell
+       and corner is built and checked in CI. The direct runs and every probe
+       round are counted in the point budget. The CI time of three corners is
+       not measured yet because only tt is built, so the case stays on the
+       pending list as ``release1:budget:three_corner_ci`` until a measured
+       three-corner run is recorded.

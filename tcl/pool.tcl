@@ -1,0 +1,105 @@
+namespace eval tecapa::pool {
+    variable queue {}
+    variable running 0
+    variable results {}
+    variable finished 0
+    variable total 0
+    variable done_count 0
+    variable quiet 0
+    variable output
+    array set output {}
+}
+
+proc tecapa::pool::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+        return 1
+    }
+    return $count
+}
+
+# runs ngspice on deck.sp in each folder, at most $count at once; returns folder -> {status seconds}
+proc tecapa::pool::run {dirs {count 0} {label ""}} {
+    variable queue
+    variable running
+    variable results
+    variable finished
+    variable total
+    variable done_count
+    if {$count <= 0} {
+        set count [cores]
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+
+    # the kit's .spiceinit finds its models through PDK, which the machine may set to another kit
+    set ::env(PDK) $tecapa::kit::kit
+    set ::env(OMP_NUM_THREADS) 1
+
+    set queue $dirs
+    set results [dict create]
+    set running 0
+    set finished 0
+    set total [llength $dirs]
+    set done_count 0
+    if {$total == 0} {
+        return $results
+    }
+    while {$running < $count && [llength $queue] > 0} {
+        start_next $label
+    }
+    vwait tecapa::pool::finished
+    return $results
+}
+
+proc tecapa::pool::start_next {label} {
+    variable queue
+    variable running
+    set dir [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    # the shell stays on the pipe until ngspice ends, so end of file means the run is over
+    set script {cd "$1" || exit 1; ngspice -b deck.sp > ngspice.log 2>&1; echo "exit $?"}
+    set channel [open [list | sh -c $script sh $dir] r]
+    fconfigure $channel -blocking 0
+    incr running
+    fileevent $channel readable [list tecapa::pool::finish $channel $dir [clock milliseconds] $label]
+}
+
+proc tecapa::pool::finish {channel dir started label} {
+    variable queue
+    variable running
+    variable results
+    variable finished
+    variable total
+    variable done_count
+    variable quiet
+    variable output
+    append output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set text $output($channel)
+    unset output($channel)
+    set status ok
+    if {[catch {close $channel} message]} {
+        set status "run failed: [lindex [split $message \n] 0]"
+    } elseif {![regexp {exit (\d+)} $text -> code]} {
+        set status "run gave no exit status"
+    } elseif {$code != 0} {
+        set status "ngspice exit status $code"
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    dict set results $dir [dict create status $status seconds $seconds]
+    incr running -1
+    incr done_count
+    if {!$quiet} {
+        puts [format "%s\[%d/%d\] %s %.1f s %s" $label $done_count $total [file tail $dir] $seconds [expr {$status eq "ok" ? "" : $status}]]
+        flush stdout
+    }
+    if {[llength $queue] > 0} {
+        start_next $label
+    } elseif {$running == 0} {
+        set finished 1
+    }
+}

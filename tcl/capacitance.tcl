@@ -600,10 +600,10 @@ proc tecapa::capacitance::liberty_figures {rows} {
                 }
             }
             if {[llength $switching] > 0} {
-                set mean [expr {[tcl::mathop::+ {*}$switching] / [llength $switching]}]
+                set mean [expr {double([tcl::mathop::+ {*}$switching]) / [llength $switching]}]
                 set origin switching
             } elseif {[llength $quiet] > 0} {
-                set mean [expr {[tcl::mathop::+ {*}$quiet] / [llength $quiet]}]
+                set mean [expr {double([tcl::mathop::+ {*}$quiet]) / [llength $quiet]}]
                 set origin quiet
             } else {
                 error "pin $pin has no $edge value"

@@ -54,22 +54,31 @@ proc tecapa::deck::write {dir text netlist} {
     return $dir
 }
 
-# piecewise-linear ramp through the given edges, with a breakpoint every fiftieth of the slew
-# so that ngspice can't step over the charge being measured
+# piecewise-linear ramp through the given edges; every edge after the first, which only
+# preconditions the cell, gets a breakpoint every fiftieth of the slew so that ngspice
+# can't step over the charge being measured
 proc tecapa::deck::ramp {start edges slew vdd} {
     variable steps_per_slew
     set duration [expr {$slew / 0.6}]
-    set segments [expr {int(ceil($steps_per_slew / 0.6))}]
+    set dense [expr {int(ceil($steps_per_slew / 0.6))}]
     set level $start
     set points [list 0 [expr {$level * $vdd}]]
+    set index 0
     foreach time $edges {
         set target [expr {1 - $level}]
+        set segments [expr {$index == 0 ? 1 : $dense}]
         for {set k 0} {$k <= $segments} {incr k} {
             set fraction [expr {double($k) / $segments}]
             set value [expr {$vdd * ($level + ($target - $level) * $fraction)}]
             lappend points [format %.12g [expr {$time + $duration * $fraction}]] [format %.12g $value]
         }
         set level $target
+        incr index
+    }
+
+    # ngspice refuses an alter of about a thousand words and runs on with the old source
+    if {[llength $points] > 900} {
+        error "ramp of [llength $points] numbers is too long for one alter"
     }
     return $points
 }

@@ -11,7 +11,8 @@ proc tecapa::measure::read_results {log expected} {
 proc tecapa::measure::parse {text expected origin} {
     set found [dict create]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\b|\bfailed\b|^\s*fatal\b|out of interval|no such vector|timestep too small} $line]} {
+        # ngspice runs on after a refused command, so its complaints are errors of the job
+        if {[regexp -nocase {^\s*error\y|\yfailed\y|^\s*fatal\y|out of interval|no such vector|timestep too small|too many args|^\s*alter:|^\s*warning: can't} $line]} {
             error "$origin: ngspice reports '[string trim $line]'"
         }
         if {![regexp {^(\S+) = (.*)$} $line -> name value]} {

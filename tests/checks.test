@@ -1,0 +1,162 @@
+package require tcltest
+tcltest::configure {*}$argv
+namespace import tcltest::test tcltest::cleanupTests
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] tcl]
+package require tecapa
+
+proc close_to {expected actual} {
+    if {[llength $expected] != [llength $actual]} {return 0}
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($e - $a) > 1e-9 * max(1.0, abs($e))} {return 0}
+    }
+    return 1
+}
+tcltest::customMatch close close_to
+
+proc kit_verdict {pairs} {
+    set result [tecapa::checks::judge_kit $pairs 25.0]
+    list [format %.1f [dict get $result median]] [dict get $result pass] [dict get $result where] [format %.1f [dict get $result worst]]
+}
+
+test checks-kit-under {a median just under 25 % passes} -body {
+    kit_verdict {{a 1.1 1.0} {b 1.249 1.0} {c 1.4 1.0}}
+} -result {24.9 1 c 40.0}
+
+test checks-kit-over {a median just over 25 % fails} -body {
+    kit_verdict {{a 1.1 1.0} {b 0.749 1.0} {c 1.4 1.0}}
+} -result {25.1 0 c 40.0}
+
+test checks-kit-worst-first {the worst given first is found} -body {
+    kit_verdict {{w 1.5 1.0} {x 1.1 1.0} {y 0.8 1.0}}
+} -result {20.0 1 w 50.0}
+
+test checks-kit-worst-last {the worst given last is found} -body {
+    kit_verdict {{y 0.8 1.0} {x 1.1 1.0} {w 1.5 1.0}}
+} -result {20.0 1 w 50.0}
+
+test checks-kit-not-number {a kit value that is no number fails} -body {
+    tecapa::checks::judge_kit {{a 1.1 1.0} {b 1.2 n/a}} 25.0
+} -returnCodes error -match glob -result {can't compare b:*}
+
+test checks-kit-zero {a kit value of zero fails} -body {
+    tecapa::checks::judge_kit {{a 1.1 1.0} {b 1.2 0}} 25.0
+} -returnCodes error -match glob -result {can't compare b:*}
+
+test checks-kit-empty {nothing to compare fails} -body {
+    tecapa::checks::judge_kit {} 25.0
+} -returnCodes error -match glob -result {no pin capacitance*}
+
+proc direct_verdict {comparisons} {
+    set result [tecapa::checks::judge_direct $comparisons 0.05 0.1]
+    list [dict get $result pass] [dict get $result worst label] [llength [dict get $result range_misses]]
+}
+
+test checks-direct-inside {4.9 % passes} -body {
+    direct_verdict {{p 10.0 10.49 9 11}}
+} -result {1 p 0}
+
+test checks-direct-past {5.1 % fails} -body {
+    direct_verdict {{p 10.0 10.51 9 11}}
+} -result {0 p 0}
+
+test checks-direct-floor-inside {0.09 fF on 1 fF passes under the 0.1 fF floor} -body {
+    direct_verdict {{p 1.0 1.09 0.5 1.5}}
+} -result {1 p 0}
+
+test checks-direct-floor-past {0.11 fF on 1 fF fails} -body {
+    direct_verdict {{p 1.0 1.11 0.5 1.5}}
+} -result {0 p 0}
+
+test checks-direct-worst-first {the worst given first is found} -body {
+    direct_verdict {{b 10 10.4 9 11} {a 10 10.1 9 11} {c 1.0 1.05 0.5 1.5}}
+} -result {1 b 0}
+
+test checks-direct-worst-last {the worst given last is found} -body {
+    direct_verdict {{c 1.0 1.05 0.5 1.5} {a 10 10.1 9 11} {b 10 10.4 9 11}}
+} -result {1 b 0}
+
+test checks-direct-range-within {below the range by less than the tolerance passes} -body {
+    direct_verdict {{r 10.0 10.0 10.49 11}}
+} -result {1 r 0}
+
+test checks-direct-range-past {below the range by more than the tolerance fails and is listed} -body {
+    set result [tecapa::checks::judge_direct {{q 10.0 10.0 9 11} {r 10.0 10.0 10.51 11}} 0.05 0.1]
+    list [dict get $result pass] [dict get $result range_misses]
+} -result {0 {{r: 10.0000 fF outside 10.5100 to 11.0000}}}
+
+test checks-direct-not-number {a value that is no number fails} -body {
+    tecapa::checks::judge_direct {{p 10.0 abc 9 11}} 0.05 0.1
+} -returnCodes error -match glob -result {can't compare p: 'abc' is not a number}
+
+test checks-direct-empty {nothing to compare fails} -body {
+    tecapa::checks::judge_direct {} 0.05 0.1
+} -returnCodes error -match glob -result {no direct value*}
+
+test checks-ac-mean {the mean of a straight line over unequal steps} -body {
+    tecapa::checks::ac_mean {0 0.5 1.5 2} {1 2 4 5}
+} -match close -result 3.0
+
+test checks-ac-mismatch {biases and values of unequal length fail} -body {
+    tecapa::checks::ac_mean {0 0.5 1.5} {1 2}
+} -returnCodes error -match glob -result {AC sweep has 2 values for 3 biases}
+
+test checks-model-good {a model file reads} -body {
+    set rows [tecapa::capacitance::read_model [file join $here cases model_good.csv]]
+    list [llength $rows] [lindex $rows 2]
+} -result {6 {pin A edge rise condition held state B1 slew 0.0186 load {} value 1.98463}}
+
+test checks-model-missing {a missing model fails} -body {
+    tecapa::capacitance::read_model [file join $here cases model_none.csv]
+} -returnCodes error -match glob -result {no capacitance model: *model_none.csv}
+
+foreach {name file message} {
+    header model_header.csv {*unexpected header*}
+    garbled model_garbled.csv {*garbled row 'A,rise,held,B1,0.0186,,1.98463,'}
+    value model_value.csv {*garbled row 'A,rise,held,B1,0.0186,,nan fF'}
+} {
+    test checks-model-$name "a model with a bad $name fails" -body {
+        tecapa::capacitance::read_model [file join $here cases $file]
+    } -returnCodes error -match glob -result $message
+}
+
+proc row {pin edge condition state slew load value} {
+    dict create pin $pin edge $edge condition $condition state $state slew $slew load $load value $value
+}
+
+set rows [list \
+    [row A rise switching B1 0.1 0.01 2.0] [row A rise switching B1 0.1 0.05 2.5] \
+    [row A rise held B1 0.1 {} 1.5] [row A rise quiet B0 0.1 0.01 2.75] \
+    [row A fall switching B1 0.1 0.01 2.2] [row A fall switching B1 0.1 0.05 2.6] \
+    [row A fall held B1 0.1 {} 1.7] [row A fall quiet B0 0.1 0.01 1.2] \
+    [row T rise quiet A0 0.1 0.01 1.1] [row T rise quiet A0 0.3 0.01 1.3] [row T fall quiet A0 0.1 0.01 1.0]]
+
+test checks-figures-switching {mean of switching, range over switching, held and quiet} -body {
+    set a [dict get [tecapa::capacitance::liberty_figures $rows] A]
+    concat [dict get $a rise] [dict get $a fall] [dict get $a capacitance] [dict get $a rise_range] [dict get $a fall_range]
+} -match close -result {2.25 2.4 2.325 1.5 2.75 1.2 2.6}
+
+test checks-figures-quiet {a pin without switching rows takes the quiet mean} -body {
+    set figures [tecapa::capacitance::liberty_figures $rows]
+    list [dict get $figures A rise_origin] [dict get $figures T rise_origin] [dict get $figures T fall_origin] \
+        [format %.4f [dict get $figures T rise]] [format %.4f [dict get $figures T capacitance]]
+} -result {switching quiet quiet 1.2000 1.1000}
+
+# write_model prints %.6g, so a value can come back as a whole number
+test checks-figures-whole-numbers {the mean of whole numbers is not rounded} -body {
+    set whole [list [row A rise switching B1 0.1 0.01 1] [row A rise switching B1 0.1 0.05 2] \
+        [row A fall switching B1 0.1 0.01 2] [row A fall switching B1 0.1 0.05 2]]
+    dict get [tecapa::capacitance::liberty_figures $whole] A rise
+} -match close -result 1.5
+
+test checks-miller {switching less held at the same slew} -body {
+    set miller [tecapa::capacitance::miller_rows [concat $rows [list [row A rise switching B1 0.3 0.01 3.0] [row A rise held B1 0.3 {} 2.2]]]]
+    lmap r $miller {dict get $r miller}
+} -match close -result {0.5 1.0 0.5 0.9 0.8}
+
+test checks-miller-no-held {a switching row without its held row fails} -body {
+    tecapa::capacitance::miller_rows [concat $rows [list [row A rise switching B1 0.3 0.01 3.0]]]
+} -returnCodes error -match glob -result {no held value for A rise B1 0.3}
+
+cleanupTests

@@ -1,0 +1,105 @@
+package require tcltest
+tcltest::configure {*}$argv
+namespace import tcltest::test tcltest::cleanupTests
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] tcl]
+package require tecapa
+
+proc read_text {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# the cut ends inside the library group, so close it behind one empty cell
+proc library_text {header} {
+    return "$header\n  cell (sg13g2_inv_1) \{\n  \}\n\}\n"
+}
+
+set fixture [file join $here fixtures typ_1p20V_header.lib]
+set header [read_text $fixture]
+
+test kit-thresholds-good {the kit's typ header gives all eight thresholds} -body {
+    lsort -stride 2 [tecapa::kit::parse_thresholds [library_text $header] $fixture]
+} -result [list \
+    input_threshold_pct_fall 50 input_threshold_pct_rise 50 \
+    output_threshold_pct_fall 50 output_threshold_pct_rise 50 \
+    slew_lower_threshold_pct_fall 20 slew_lower_threshold_pct_rise 20 \
+    slew_upper_threshold_pct_fall 80 slew_upper_threshold_pct_rise 80]
+
+test kit-thresholds-missing {a header without slew_upper_threshold_pct_rise fails and names it} -body {
+    set cut [regsub -line {^.*slew_upper_threshold_pct_rise.*$} $header {}]
+    if {[string first slew_upper_threshold_pct_rise $cut] >= 0} {
+        error "the attribute is still in the header"
+    }
+    tecapa::kit::parse_thresholds [library_text $cut] cut.lib
+} -returnCodes error -match glob -result {cut.lib: header has no slew_upper_threshold_pct_rise}
+
+test kit-thresholds-garbled {a value that is no number fails and names the attribute} -body {
+    set garbled [string map {"slew_lower_threshold_pct_fall : 20;" "slew_lower_threshold_pct_fall : 2O;"} $header]
+    if {$garbled eq $header} {
+        error "the fixture holds no slew_lower_threshold_pct_fall : 20"
+    }
+    tecapa::kit::parse_thresholds [library_text $garbled] garbled.lib
+} -returnCodes error -match glob -result {*slew_lower_threshold_pct_fall is '2O', not a percentage}
+
+test kit-use-unknown {a kit other than ihp-sg13g2 fails and is named} -body {
+    tecapa::kit::use nokit
+} -returnCodes error -match glob -result {*'nokit'*}
+
+test kit-use-keeps-kit {a refused kit leaves the current kit} -body {
+    catch {tecapa::kit::use nokit}
+    set tecapa::kit::kit
+} -result ihp-sg13g2
+
+test kit-cell-unknown {an unknown cell fails and is named} -body {
+    tecapa::kit::cell sg13g2_nocell_1
+} -returnCodes error -match glob -result {*sg13g2_nocell_1*}
+
+test kit-corner-unknown {an unknown corner fails and is named} -body {
+    tecapa::kit::corner xx
+} -returnCodes error -match glob -result {*'xx'*}
+
+test kit-index-inverter {the kit's grid of sg13g2_inv_1 at tt} -body {
+    lassign [tecapa::kit::index sg13g2_inv_1 tt] slews loads
+    list [llength $slews] [lindex $slews 0] [llength $loads]
+} -result {7 0.0186 7}
+
+# corners of the limits file
+proc toml_corners {path} {
+    set corners [dict create]
+    foreach {block body} [regexp -all -inline {\[\[corner\]\]([^\[]*)} [read_text $path]] {
+        set fields [dict create]
+        foreach {line key value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(.*?)\s*$} $body] {
+            dict set fields $key [string trim $value \"]
+        }
+        dict set corners [dict get $fields name] $fields
+    }
+    return $corners
+}
+
+test kit-corners-limits {the corner table agrees with signoff/tecapa.limits.toml} -body {
+    set limits [toml_corners [file join [file dirname $here] signoff tecapa.limits.toml]]
+    set differences {}
+    foreach name [lsort -unique [concat [dict keys $limits] [dict keys $tecapa::kit::corners]]] {
+        if {![dict exists $limits $name] || ![dict exists $tecapa::kit::corners $name]} {
+            lappend differences "$name: in one table only"
+            continue
+        }
+        set ours [dict get $tecapa::kit::corners $name]
+        set theirs [dict get $limits $name]
+        if {[dict get $ours section] ne "mos_[dict get $theirs process]"} {
+            lappend differences "$name: section [dict get $ours section], process [dict get $theirs process]"
+        }
+        foreach key {vdd temp} {
+            if {[dict get $ours $key] != [dict get $theirs $key]} {
+                lappend differences "$name: $key [dict get $ours $key] against [dict get $theirs $key]"
+            }
+        }
+    }
+    list [lsort [dict keys $limits]] $differences
+} -result {{ff ss tt} {}}
+
+cleanupTests

@@ -14,9 +14,13 @@ set num_threads=1
 *> point
 alter @vdrive[pwl] = [ {{ramp}} ]
 {{set_load}}
+stop after {{step_limit}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran charge integ i(vdrive) from={{from}} to={{to}}
 echo "{{key}}.charge = $&charge"
+let steps = length(time)
+echo "{{key}}.steps = $&steps"
+delete all
 destroy all
 *< point
 quit

@@ -13,9 +13,13 @@ vhold {{output}} 0 {{hold}}
 set num_threads=1
 *> point
 alter @vin[pwl] = [ {{ramp}} ]
+stop after {{step_limit}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran q2 integ i(vin) from={{window2_from}} to={{window2_to}}
 echo "{{key}}.q2 = $&q2"
+let steps = length(time)
+echo "{{key}}.steps = $&steps"
+delete all
 destroy all
 *< point
 quit

@@ -14,6 +14,7 @@ set num_threads=1
 *> point
 alter @vin[pwl] = [ {{ramp}} ]
 alter cload = {{load}}
+stop after {{step_limit}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran q2 integ i(vin) from={{window2_from}} to={{window2_to}}
 meas tran q3 integ i(vin) from={{window3_from}} to={{window3_to}}
@@ -23,6 +24,9 @@ echo "{{key}}.q2 = $&q2"
 echo "{{key}}.q3 = $&q3"
 echo "{{key}}.high = $&swing"
 echo "{{key}}.low = $&dip"
+let steps = length(time)
+echo "{{key}}.steps = $&steps"
+delete all
 destroy all
 *< point
 quit

@@ -14,6 +14,7 @@ set num_threads=1
 *> point
 alter @vin[pwl] = [ {{ramp}} ]
 alter cload = {{load}}
+stop after {{step_limit}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran q2 integ i(vin) from={{window2_from}} to={{window2_to}}
 meas tran q3 integ i(vin) from={{window3_from}} to={{window3_to}}
@@ -31,6 +32,9 @@ echo "{{key}}.upper2 = $&upper2"
 echo "{{key}}.mid3 = $&mid3"
 echo "{{key}}.lower3 = $&lower3"
 echo "{{key}}.upper3 = $&upper3"
+let steps = length(time)
+echo "{{key}}.steps = $&steps"
+delete all
 destroy all
 *< point
 quit

@@ -83,10 +83,19 @@ installed ngspice otherwise starts two OpenMP threads per process.
 The decks also set ``chgtol=1e-16``. The charge in the measured window is
 below the ngspice default of 1e-14 C, and the time step would otherwise not be
 controlled by the charge that is measured. The input ramp is written as a
-piecewise-linear source with a breakpoint at least every fiftieth of the slew.
-ngspice places a time point on each breakpoint, so the time step stays below
-slew/50 while the input ramps. Outside the ramps the largest step is one 400th
-of the stop time. The slew is the 20 to 80 % time of the ramp, so a full ramp
+piecewise-linear source. Every measured edge has a breakpoint at least every
+fiftieth of the slew, and ngspice places a time point on each breakpoint, so
+the time step stays below slew/50 while a measured edge ramps. The first edge
+of a transient only preconditions the cell and is a plain straight segment,
+which also keeps the source under the roughly thousand words that ngspice
+accepts in one ``alter`` (a longer one is refused with a warning, and the run
+would go on with the old source). Outside the measured ramps the largest step
+is one 400th of the stop time.
+
+Each transient is limited to 20,000 time points by an ngspice breakpoint
+(``stop after 20000``), which breaks off a run whose step has collapsed, and
+prints its number of time points. An interrupted or longer run is an error of
+its job. The slew is the 20 to 80 % time of the ramp, so a full ramp
 from rail to rail lasts slew / 0.6.
 
 
@@ -122,8 +131,9 @@ on one thread, and prints a progress line for each finished job.
 The results are read back from the log. Each expected name must be printed
 once and must be a number. A result that is missing, printed twice or not
 numeric, a non-zero exit status, and a log line in which ngspice reports an
-error, a failed measurement, a missing vector, a measurement out of its
-interval or a time step too small are all errors of the job. No value is
+error, a failed measurement or step, a missing vector, a measurement out of
+its interval, a time step too small, an interrupted run or a refused ``alter``
+are all errors of the job. No value is
 defaulted. An error in any job of a cell is an error of the cell, and the cell
 is not written at that corner.
 

@@ -5,6 +5,15 @@ namespace eval tecapa::capacitance {
     variable margin_fraction 0.025
     variable margin_ff 0.05
     variable chunk_size 24
+    variable step_limit 20000
+}
+
+# a transient of more time points than the limit is an error, not a result
+proc tecapa::capacitance::check_steps {steps origin} {
+    variable step_limit
+    if {$steps > $step_limit} {
+        error "$origin: a transient took $steps time points, more than $step_limit"
+    }
 }
 
 # conditions of one cell at one corner, shared by every deck of it
@@ -149,7 +158,7 @@ proc tecapa::capacitance::write_deck {bench table points dir} {
     set values [dict create section [dict get $bench section] temp [dict get $bench temp] \
         vdd [dict get $bench vdd] pin [dict get $table pin] sides [join $sides \n] \
         ports [join [dict get $bench ports]] cell [dict get $bench cell] output [dict get $bench output] \
-        start 0]
+        start 0 step_limit $tecapa::capacitance::step_limit]
     if {$kind eq "held"} {
         set edge [dict get $table edge]
         set level_before [expr {$edge eq "rise" ? 0 : 1}]
@@ -176,6 +185,7 @@ proc tecapa::capacitance::expected_names {kind count} {
         held { set names {q2} }
         quiet { set names {q2 q3 high low} }
     }
+    lappend names steps
     set expected {}
     for {set index 0} {$index < $count} {incr index} {
         foreach name $names {
@@ -197,6 +207,7 @@ proc tecapa::capacitance::read_deck {bench table points dir} {
         set plan [schedule $kind [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $edge]
         set duration [dict get $plan duration]
         set edges [dict get $plan edges]
+        check_steps [dict get $raw p$index.steps] $dir
         set entry [dict create]
         if {$kind eq "held"} {
             set direction [dict get $table edge]

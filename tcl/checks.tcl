@@ -279,7 +279,8 @@ proc tecapa::checks::direct_deck {bench pin condition state edge points dir} {
     }
     set kind [expr {$condition eq "switching" ? "switching" : ($condition eq "held" ? "held" : "quiet")}]
     set values [dict create section [dict get $bench section] temp [dict get $bench temp] vdd $vdd \
-        pin $pin sides [join $sides \n] ports [join [dict get $bench ports]] cell [dict get $bench cell]]
+        pin $pin sides [join $sides \n] ports [join [dict get $bench ports]] cell [dict get $bench cell] \
+        step_limit $tecapa::capacitance::step_limit]
     set output [dict get $bench output]
     if {$condition eq "held"} {
         set before [expr {$edge eq "rise" ? 0 : 1}]
@@ -358,7 +359,7 @@ proc tecapa::checks::run_direct {options} {
                 error "$dir: [dict get $runs $dir status]"
             }
             set count [llength [dict get $w points]]
-            set names [lmap index [lsearch -all [lrepeat $count x] x] {string cat p$index.charge}]
+            set names [concat {*}[lmap index [lsearch -all [lrepeat $count x] x] {list p$index.charge p$index.steps}]]
             set results [tecapa::measure::read_results [file join $dir ngspice.log] $names]
             set ranges [tecapa::liberty::read_pins [lib_path $build $corner $cell]]
             set edge [dict get $w edge]
@@ -380,6 +381,7 @@ proc tecapa::checks::run_direct {options} {
                 set kind [expr {[dict get $w condition] eq "held" ? "held" : "other"}]
                 set plan [tecapa::capacitance::schedule $kind [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $edge]
                 lassign [tecapa::capacitance::window [dict get $w bench] 0 [dict get $plan duration] $edge] from to swing
+                tecapa::capacitance::check_steps [dict get $results p$index.steps] $dir
                 set direct [tecapa::capacitance::charge_to_ff [dict get $results p$index.charge] $swing]
                 if {[dict get $w condition] eq "switching"} {
                     set model [tecapa::grid::bilinear [dict get $w slews] [dict get $w loads] $table $slew $load]

@@ -12,7 +12,7 @@ proc tecapa::measure::parse {text expected origin} {
     set found [dict create]
     foreach line [split $text \n] {
         # ngspice runs on after a refused command, so its complaints are errors of the job
-        if {[regexp -nocase {^\s*error\y|\yfailed\y|^\s*fatal\y|out of interval|no such vector|timestep too small|too many args|^\s*alter:|^\s*warning: can't} $line]} {
+        if {[regexp -nocase {^\s*error\y|\yfailed\y|^\s*fatal\y|out of interval|no such vector|timestep too small|too many args|^\s*alter:|simulation interrupted|^\s*warning: can't} $line]} {
             error "$origin: ngspice reports '[string trim $line]'"
         }
         if {![regexp {^(\S+) = (.*)$} $line -> name value]} {

@@ -1,0 +1,117 @@
+package require tcltest
+set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tecapa-hand-[pid]-[clock clicks]]
+file mkdir $scratch_root
+tcltest::configure {*}$argv -tmpdir $scratch_root
+namespace import tcltest::test tcltest::cleanupTests
+file delete -force $scratch_root
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] tcl]
+package require tecapa
+
+# the characteriser's and the direct check's decks on a cell whose charges have a closed form
+set bench [dict create cell linear_nand corner tt function "!(A&B)" inputs {A B} output Y \
+    ports {Y A B VDD VSS} netlist [tecapa::kit::read_file [file join $here cases linear_nand.sp]] \
+    section mos_tt temp 25 vdd 1.2 thresholds [tecapa::kit::thresholds tt]]
+
+# charge into the A to Y capacitor as v = V(A,Y) moves from v0 to v1, in fC
+proc miller_charge {v0 v1} {
+    set primitive {{v} {expr {2.0 * $v + 0.2 * log(cosh(($v - 0.6) / 0.2))}}}
+    return [expr {[apply $primitive $v1] - [apply $primitive $v0]}]
+}
+
+# capacitance in fF over the 20 to 80 % window, with Y at a fixed level or following 1.2 - A
+proc hand {edge output} {
+    lassign [expr {$edge eq "rise" ? {0.24 0.96} : {0.96 0.24}}] a0 a1
+    if {$output eq "follows"} {
+        set y0 [expr {1.2 - $a0}]
+        set y1 [expr {1.2 - $a1}]
+    } else {
+        set y0 $output
+        set y1 $output
+    }
+    set charge [expr {2.0 * ($a1 - $a0) + [miller_charge [expr {$a0 - $y0}] [expr {$a1 - $y1}]]}]
+    return [expr {$charge / ($a1 - $a0)}]
+}
+
+proc close_to {expected actual} {
+    expr {abs($actual - $expected) <= 0.01 * abs($expected)}
+}
+tcltest::customMatch one_percent close_to
+
+set scratch [tcltest::makeDirectory hand]
+set tables [dict create \
+    switching [dict create kind switching pin A state {B 1}] \
+    held_rise [dict create kind held pin A state {B 1} edge rise] \
+    held_fall [dict create kind held pin A state {B 1} edge fall] \
+    quiet [dict create kind quiet pin A state {B 0}]]
+set dirs {}
+# the behavioural capacitor makes ngspice's step collapse against a 1 fF load, so the quiet
+# deck takes 23.4 fF; its hand value does not depend on the load
+set single {
+    switching {{0.174 0.0234} {1.263 0.3}}
+    held_rise {{0.174 0}}
+    held_fall {{0.174 0}}
+    quiet {{0.174 0.0234}}
+}
+dict for {name table} $tables {
+    set table_points [dict get $single $name]
+    dict set dirs $name [tecapa::capacitance::write_deck $bench $table $table_points [file join $scratch $name]]
+}
+set direct_dir [file join $scratch direct]
+tecapa::checks::direct_deck $bench A switching B1 fall {{0.5 0.1}} $direct_dir
+set tecapa::pool::quiet 1
+set runs [tecapa::pool::run [concat [dict values $dirs] [list $direct_dir]] 2]
+
+proc measured {name edge {point {0.174 0.0234}}} {
+    global bench tables dirs
+    set table [dict get $tables $name]
+    if {$name ne "switching"} {
+        set point [lindex [dict get $::single $name] 0]
+    }
+    set result [tecapa::capacitance::read_deck $bench $table [list $point] [dict get $dirs $name]]
+    return [dict get $result $point $edge]
+}
+
+test hand-runs {every deck ends well} -body {
+    lsort -unique [lmap dir [dict keys $runs] {dict get $runs $dir status}]
+} -result ok
+
+test hand-switching {switching doubles the swing on the A to Y capacitor, both edges} -body {
+    list [close_to [hand rise follows] [measured switching rise]] [close_to [hand fall follows] [measured switching fall]] \
+        [close_to [hand rise follows] [measured switching rise {1.263 0.3}]]
+} -result {1 1 1}
+
+test hand-held-rise {held rise forces Y at 1.2 V, its level before A rises} -body {
+    measured held_rise rise
+} -match one_percent -result [hand rise 1.2]
+
+test hand-held-fall {held fall forces Y at 0 V, its level before A falls} -body {
+    measured held_fall fall
+} -match one_percent -result [hand fall 0.0]
+
+test hand-held-edges-differ {the two held edges differ by more than the test's tolerance} -body {
+    expr {abs([hand rise 1.2] - [hand fall 0.0]) > 0.3}
+} -result 1
+
+test hand-quiet {with B low, Y stays at 1.2 V on both edges} -body {
+    list [close_to [hand rise 1.2] [measured quiet rise]] [close_to [hand fall 1.2] [measured quiet fall]]
+} -result {1 1}
+
+test hand-delay-slew {the output lags the ramp by 100 ohm times the load and keeps its slew, both edges} -body {
+    set point {0.174 0.0234}
+    set lag [expr {100 * (0.0234e-12 + 1e-15) * 1e9}]
+    set result [dict get [tecapa::capacitance::read_deck $bench [dict get $tables switching] [list $point] [dict get $dirs switching]] $point]
+    list [expr {abs([dict get $result delay_rise] - $lag) < 0.0005 && abs([dict get $result delay_fall] - $lag) < 0.0005}] \
+        [close_to 0.174 [dict get $result slew_rise]] [close_to 0.174 [dict get $result slew_fall]]
+} -result {1 1 1}
+
+test hand-direct {the direct check's own deck gives the switching value} -body {
+    set charge [dict get [tecapa::measure::read_results [file join $direct_dir ngspice.log] {p0.charge}] p0.charge]
+    tecapa::capacitance::charge_to_ff $charge -0.72
+} -match one_percent -result [hand fall follows]
+
+puts [format "hand: switching %.4f fF, held rise %.4f fF, held fall %.4f fF, quiet %.4f fF" \
+    [hand rise follows] [hand rise 1.2] [hand fall 0.0] [hand rise 1.2]]
+cleanupTests
+file delete -force $scratch_root

@@ -203,9 +203,12 @@ and the specification without simulation.
        sample of cells at ss and ff, while ``signoff run`` still judges every
        cell and corner, so SIGNOFF PASS could not be reached and the pending
        list would not empty.
-     - Open. The sampling fallback is dropped from the method, so every cell
-       and corner is built and checked in CI. The direct runs and every probe
-       round are counted in the point budget. The CI time of three corners is
-       not measured yet because only tt is built, so the case stays on the
-       pending list as ``release1:budget:three_corner_ci`` until a measured
-       three-corner run is recorded.
+     - Open. The case held for the plan. With two cells at tt the direct
+       check alone ran 580 points in 31.5 s of wall time on two jobs (run B2
+       of ``doc/results.rst``), where the plan gave 4 minutes to all own checks
+       of eight cells at three corners. The sampling fallback is dropped from
+       the method, so every cell and corner is built and checked in CI, and
+       the CI budget counts the direct runs and every probe round. The CI time
+       of three corners is not measured yet because only tt is built, so the
+       case stays on the pending list as ``release1:budget:three_corner_ci``
+       until a measured three-corner run is recorded.

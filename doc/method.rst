@@ -269,6 +269,17 @@ The Liberty pin attributes are derived from the model.
      - the same for the falling edge
 
 
+Run time
+--------
+
+CI builds and checks every cell and corner of the release, with no sample in
+place of a full run, because ``signoff run`` judges them all and a sampled
+build could never reach SIGNOFF PASS. The CI budget of 60 minutes on two cores
+therefore covers the kit's grid, every probe and fill round and the direct
+runs of every cell at every corner. The measured times are in
+``doc/results.rst``.
+
+
 Own checks
 ----------
 

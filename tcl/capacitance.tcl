@@ -580,8 +580,8 @@ proc tecapa::capacitance::read_model {path} {
         }
         lassign $fields pin edge condition state slew load value
         if {$edge ni {rise fall} || $condition ni {switching held quiet}
-                || ![string is double -strict $slew] || ![string is double -strict $value]
-                || ($load ne "" && ![string is double -strict $load])} {
+                || ![tecapa::checks::finite $slew] || ![tecapa::checks::finite $value]
+                || ($load ne "" && ![tecapa::checks::finite $load])} {
             error "$path: garbled row '$line'"
         }
         lappend rows [dict create pin $pin edge $edge condition $condition state $state slew $slew load $load value $value]

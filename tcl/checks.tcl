@@ -7,6 +7,11 @@ namespace eval tecapa::checks {
     variable ac_steps 60
 }
 
+# Tcl reads nan and inf as doubles, and a NaN passes every comparison that is meant to stop it
+proc tecapa::checks::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
+}
+
 proc tecapa::checks::lib_path {build corner cell} {
     return [file join $build lib $corner $cell.lib]
 }
@@ -145,7 +150,7 @@ proc tecapa::checks::judge_kit {pairs bound_pct} {
     set where ""
     foreach pair $pairs {
         lassign $pair label ours kit
-        if {![string is double -strict $ours] || ![string is double -strict $kit] || $kit <= 0} {
+        if {![finite $ours] || ![finite $kit] || $kit <= 0} {
             error "can't compare $label: ours '$ours', kit '$kit'"
         }
         set error [expr {100.0 * abs($ours - $kit) / $kit}]
@@ -224,7 +229,7 @@ proc tecapa::checks::judge_direct {comparisons fraction floor_ff} {
     foreach comparison $comparisons {
         lassign $comparison label direct model low high
         foreach value [list $direct $model $low $high] {
-            if {![string is double -strict $value]} {
+            if {![finite $value]} {
                 error "can't compare $label: '$value' is not a number"
             }
         }
@@ -433,6 +438,30 @@ proc tecapa::checks::ac_mean {biases values} {
     return [expr {$area / ([lindex $biases end] - [lindex $biases 0])}]
 }
 
+# largest relative error of the held transient values {slew value} against the AC figure
+proc tecapa::checks::judge_ac {ac held} {
+    if {![finite $ac] || $ac <= 0} {
+        error "AC capacitance '$ac' is not a positive number"
+    }
+    set worst -1
+    set where ""
+    foreach pair $held {
+        lassign $pair slew value
+        if {![finite $value]} {
+            error "held value '$value' at slew $slew is not a number"
+        }
+        set error [expr {100.0 * abs($value - $ac) / $ac}]
+        if {$error > $worst} {
+            set worst $error
+            set where "slew $slew ns ([format %.4f $value] fF)"
+        }
+    }
+    if {$worst < 0} {
+        error "no held value to compare"
+    }
+    return [list $worst $where]
+}
+
 proc tecapa::checks::run_ac {options} {
     variable ac_pct
     variable ac_frequency
@@ -472,21 +501,16 @@ proc tecapa::checks::run_ac {options} {
             set biases [lmap k [lsearch -all [lrepeat [expr {$ac_steps + 1}] x] x] {expr {$low + $k * $step}}]
             set capacitances [lmap name $names {expr {[dict get $results $name] * 1e15}}]
             set ac [ac_mean $biases $capacitances]
-            set worst -1
-            set where ""
+            set held {}
             foreach row $rows {
-                if {[dict get $row pin] ne $pin || [dict get $row condition] ne "held" || [dict get $row edge] ne $edge} {
-                    continue
-                }
-                set error [expr {100.0 * abs([dict get $row value] - $ac) / $ac}]
-                if {$error > $worst} {
-                    set worst $error
-                    set where "slew [dict get $row slew] ns ([format %.4f [dict get $row value]] fF)"
+                if {[dict get $row pin] eq $pin && [dict get $row condition] eq "held" && [dict get $row edge] eq $edge} {
+                    lappend held [list [dict get $row slew] [dict get $row value]]
                 }
             }
-            if {$worst < 0} {
+            if {[llength $held] == 0} {
                 error "$cell/$pin has no held $edge values"
             }
+            lassign [judge_ac $ac $held] worst where
             set verdict [expr {$worst <= $ac_pct ? "PASS" : "FAIL"}]
             set line [format "ac-capacitance %s %s/%s %s: AC %.4f fF, worst held transient error %.2f %% at %s (bound %.0f %%): %s" \
                 $corner $cell $pin $edge $ac $worst $where $ac_pct $verdict]

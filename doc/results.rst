@@ -138,7 +138,7 @@ The unit tests of run CI8 print these figures.
        switching fall 2.98196 to 2.98196 fF, at most 0.0023 % (bound 0.5 %)
    * - linear NAND of ``tests/cases/linear_nand.sp`` (``tests/hand.test``)
      - switching 4.4065 fF, held rise 3.0001 fF, held fall 4.0000 fF and quiet
-       3.0001 fF by hand, each met by the characteriser's decks within 1 %,
+       3.0001 fF from the closed-form integral, each met by the characteriser's decks within 1 %,
        the switching value also by the direct check's deck, and the delay and
        output slew of the switching deck by the 100 ohm lag and the input slew
 

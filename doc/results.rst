@@ -1,9 +1,11 @@
 Results
 =======
 
-The figures below come from the runs in the first table. Every run was made on
-commit 5ad6efc on 2026-12-19, on a machine with 8 cores, and each figure names
-its run. Release step 1 builds sg13g2_inv_1 and sg13g2_nand2_2 at tt.
+The figures below come from the runs in the first table, made on 2026-12-19 on
+a machine with 8 cores, and each figure names its run. Run CI8 was made on
+commit 986de75. Runs CI2, B2 and B8 were made on commit d05b634, whose sources
+are the same as far as characterisation and checks go (986de75 adds tests and
+documents). Release step 1 builds sg13g2_inv_1 and sg13g2_nand2_2 at tt.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -14,7 +16,7 @@ its run. Release step 1 builds sg13g2_inv_1 and sg13g2_nand2_2 at tt.
      - result
    * - CI8
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
-     - 105 passed, 0 failed, SIGNOFF OPEN, 98 s of wall time
+     - 119 passed, 0 failed, SIGNOFF OPEN, 92 s of wall time
    * - CI2
      - the same, pinned to two cores with ``taskset -c 0,1`` (``nproc`` gives 2)
      - 105 passed, 0 failed, SIGNOFF OPEN, 157 s of wall time
@@ -49,14 +51,14 @@ and the fill rounds. Each ngspice process runs on one thread.
      - 3
      - 0.080
      - 0.088
-     - 0.086
+     - 0.094
    * - sg13g2_nand2_2
      - 580
      - 2
      - 4
      - 0.140
      - 0.140
-     - 0.148
+     - 0.163
 
 Both cells gained points in the first load interval, where the Miller part
 changes fastest, and sg13g2_inv_1 also in the slew intervals around 0.13, 0.9
@@ -156,9 +158,9 @@ CI time
      - whole CI
    * - CI8
      - 3 s
-     - 39 s
-     - 56 s
-     - 98 s
+     - 41 s
+     - 48 s
+     - 92 s
    * - CI2
      - 3 s
      - 99 s
@@ -167,4 +169,4 @@ CI time
 
 The unit-test time is the whole CI time less what ``tests/run`` reports after
 the unit tests. The ``signoff run`` time is dominated by its ``faults`` check
-(54 s in CI8), which re-characterises sg13g2_inv_1 in a copy of the project.
+(46 s in CI8), which re-characterises sg13g2_inv_1 in a copy of the project.

@@ -1,11 +1,11 @@
-tecapa held bench: opposite edge, then the measured edge, output forced at its level before the edge
+tecapa held bench: one input edge from the settled state, output forced at its level before the edge
 .lib cornerMOSlv.lib {{section}}
 .include cell.sp
 .temp {{temp}}
 .option chgtol=1e-16
 vdd VDD 0 {{vdd}}
 vss VSS 0 0
-vin {{pin}} 0 pwl(0 {{start}} 1 {{start}})
+vin {{pin}} 0 pwl(0 0 1 0)
 {{sides}}
 xdut {{ports}} {{cell}}
 vhold {{output}} 0 {{hold}}
@@ -15,8 +15,12 @@ set num_threads=1
 alter @vin[pwl] = [ {{ramp}} ]
 stop after {{step_limit}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
-meas tran q2 integ i(vin) from={{window2_from}} to={{window2_to}}
-echo "{{key}}.q2 = $&q2"
+meas tran q integ i(vin) from={{from}} to={{to}}
+meas tran before find v({{output}}) at={{start}}
+meas tran after find v({{output}}) at={{end}}
+echo "{{key}}.q = $&q"
+echo "{{key}}.before = $&before"
+echo "{{key}}.after = $&after"
 let steps = length(time)
 echo "{{key}}.steps = $&steps"
 delete all

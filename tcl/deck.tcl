@@ -1,6 +1,10 @@
 namespace eval tecapa::deck {
+    variable start_time 0.1e-9
+    variable settle_time 1e-9
+    variable settle_per_pf 25e-9
     variable steps_per_slew 50
     variable steps_per_stop 400
+    variable step_limit 20000
 }
 
 proc tecapa::deck::template {name} {
@@ -11,8 +15,8 @@ proc tecapa::deck::template {name} {
     return [tecapa::kit::read_file $path]
 }
 
-# a template holds one block between "*> point" and "*< point", written once per grid point
-proc tecapa::deck::fill {text values points} {
+# the block between "*> point" and "*< point" is written once per transient
+proc tecapa::deck::fill {text values blocks} {
     set begin [string first "*> point\n" $text]
     set end [string first "*< point\n" $text]
     if {$begin < 0 || $end < $begin} {
@@ -22,7 +26,7 @@ proc tecapa::deck::fill {text values points} {
     set block [string range $text [expr {$begin + 9}] [expr {$end - 1}]]
     set tail [string range $text [expr {$end + 9}] end]
     set body ""
-    foreach point $points {
+    foreach point $blocks {
         append body [substitute $block [dict merge $values $point]]
     }
     return "[substitute $head $values]$body[substitute $tail $values]"
@@ -40,7 +44,7 @@ proc tecapa::deck::substitute {text values} {
     return $result
 }
 
-# a run folder holds the deck, the cell's subcircuit and the kit's .spiceinit
+# run folder with the deck, the cell's subcircuit and the kit's .spiceinit
 proc tecapa::deck::write {dir text netlist} {
     file delete -force $dir
     file mkdir $dir
@@ -54,26 +58,67 @@ proc tecapa::deck::write {dir text netlist} {
     return $dir
 }
 
-# piecewise-linear ramp through the given edges; every edge after the first, which only
-# preconditions the cell, gets a breakpoint every fiftieth of the slew so that ngspice
-# can't step over the charge being measured
-proc tecapa::deck::ramp {start edges slew vdd} {
+proc tecapa::deck::si {value} {
+    return [format %.12g $value]
+}
+
+# slew thresholds of an edge as fractions of the swing
+proc tecapa::deck::span {bench edge} {
+    set thresholds [dict get $bench thresholds]
+    return [list [expr {[dict get $thresholds slew_lower_threshold_pct_$edge] / 100.0}] \
+        [expr {[dict get $thresholds slew_upper_threshold_pct_$edge] / 100.0}]]
+}
+
+# rail-to-rail time of a ramp whose library slew is $slew (s)
+proc tecapa::deck::ramp_time {bench slew edge} {
+    lassign [span $bench $edge] lower upper
+    return [expr {$slew * [dict get $bench derate] / ($upper - $lower)}]
+}
+
+# one input edge per transient, from the DC solution at the level before it
+proc tecapa::deck::plan {bench kind slew load edge} {
+    variable start_time
+    variable settle_time
+    variable settle_per_pf
+    set duration [ramp_time $bench $slew $edge]
+    set settle [expr {$kind eq "held" ? $settle_time : $settle_time + $settle_per_pf * $load / 1e-12}]
+    return [dict create edge $edge start $start_time duration $duration \
+        stop [expr {$start_time + $duration + $settle}]]
+}
+
+# time at which the input crosses a fraction of the swing
+proc tecapa::deck::crossing {plan fraction} {
+    if {[dict get $plan edge] eq "rise"} {
+        return [expr {[dict get $plan start] + $fraction * [dict get $plan duration]}]
+    }
+    return [expr {[dict get $plan start] + (1.0 - $fraction) * [dict get $plan duration]}]
+}
+
+# charge window between the slew thresholds, and the voltage it spans
+proc tecapa::deck::window {bench plan} {
+    set edge [dict get $plan edge]
+    lassign [span $bench $edge] lower upper
+    set a [crossing $plan $lower]
+    set b [crossing $plan $upper]
+    set swing [expr {($upper - $lower) * [dict get $bench vdd] * ($edge eq "rise" ? 1 : -1)}]
+    return [list [expr {min($a, $b)}] [expr {max($a, $b)}] $swing]
+}
+
+# piecewise-linear input with a breakpoint every fiftieth of the slew while it ramps and
+# for one ramp time after it, so that ngspice can step over neither the charge being
+# measured nor the output of a fast edge, which still moves when the ramp ends
+proc tecapa::deck::ramp {bench plan} {
     variable steps_per_slew
-    set duration [expr {$slew / 0.6}]
-    set dense [expr {int(ceil($steps_per_slew / 0.6))}]
-    set level $start
-    set points [list 0 [expr {$level * $vdd}]]
-    set index 0
-    foreach time $edges {
-        set target [expr {1 - $level}]
-        set segments [expr {$index == 0 ? 1 : $dense}]
-        for {set k 0} {$k <= $segments} {incr k} {
-            set fraction [expr {double($k) / $segments}]
-            set value [expr {$vdd * ($level + ($target - $level) * $fraction)}]
-            lappend points [format %.12g [expr {$time + $duration * $fraction}]] [format %.12g $value]
-        }
-        set level $target
-        incr index
+    lassign [span $bench [dict get $plan edge]] lower upper
+    set segments [expr {int(ceil($steps_per_slew / ($upper - $lower)))}]
+    set vdd [dict get $bench vdd]
+    set from [expr {[dict get $plan edge] eq "rise" ? 0.0 : $vdd}]
+    set to [expr {$vdd - $from}]
+    set points [list 0 $from]
+    for {set k 0} {$k <= 2 * $segments} {incr k} {
+        set fraction [expr {double($k) / $segments}]
+        lappend points [si [expr {[dict get $plan start] + $fraction * [dict get $plan duration]}]] \
+            [si [expr {$from + ($to - $from) * min($fraction, 1.0)}]]
     }
 
     # ngspice refuses an alter of about a thousand words and runs on with the old source
@@ -83,6 +128,52 @@ proc tecapa::deck::ramp {start edges slew vdd} {
     return $points
 }
 
-proc tecapa::deck::si {value} {
-    return [format %.12g $value]
+# template values of one transient
+proc tecapa::deck::transient_values {bench table slew load key edge} {
+    variable steps_per_stop
+    variable step_limit
+    set plan [plan $bench [dict get $table kind] [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $edge]
+    lassign [window $bench $plan] from to
+    set step [expr {[dict get $plan stop] / $steps_per_stop}]
+    set values [dict create key $key load [si [expr {$load * 1e-12}]] \
+        ramp [ramp $bench $plan] start [si [dict get $plan start]] tstop [si [dict get $plan stop]] \
+        end [si [expr {[dict get $plan stop] - 1e-3 * ([dict get $plan stop] - [dict get $plan start])}]] \
+        tstep [si $step] tmax [si $step] from [si $from] to [si $to] step_limit $step_limit]
+    if {[dict get $table kind] eq "switching"} {
+        set thresholds [dict get $bench thresholds]
+        set vdd [dict get $bench vdd]
+        set output [expr {[tecapa::bench::output_after $bench $table $edge] ? "rise" : "fall"}]
+        dict set values output_lower [si [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$output] / 100.0}]]
+        dict set values output_upper [si [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$output] / 100.0}]]
+        dict set values output_mid [si [expr {$vdd * [dict get $thresholds output_threshold_pct_$output] / 100.0}]]
+    }
+    return $values
+}
+
+# one deck for a table and a list of {slew load} points (ns, pF)
+proc tecapa::deck::write_deck {bench table points dir} {
+    set kind [dict get $table kind]
+    set vdd [dict get $bench vdd]
+    set sides {}
+    dict for {name level} [dict get $table state] {
+        lappend sides "vside_$name $name 0 [expr {$level ? $vdd : 0}]"
+    }
+    set values [dict create section [dict get $bench section] temp [dict get $bench temp] \
+        vdd $vdd pin [dict get $table pin] sides [join $sides \n] \
+        ports [join [dict get $bench ports]] cell [dict get $bench cell] output [dict get $bench output]]
+    if {$kind eq "held"} {
+        set level [tecapa::bench::output_before $bench $table [dict get $table edge]]
+        dict set values hold [expr {$level ? $vdd : 0}]
+    }
+    set blocks {}
+    set index 0
+    foreach point $points {
+        lassign $point slew load
+        foreach edge [tecapa::bench::edges $table] {
+            lappend blocks [transient_values $bench $table $slew $load p$index.$edge $edge]
+        }
+        incr index
+    }
+    write $dir [fill [template $kind] $values $blocks] [dict get $bench netlist]
+    return $dir
 }

@@ -1,14 +1,14 @@
 namespace eval tecapa::kit {
     variable kits {ihp-sg13g2}
 
-    # corner conditions, as in signoff/tecapa.limits.toml
+    # conditions as in signoff/tecapa.limits.toml
     variable corners {
         tt {section mos_tt vdd 1.20 temp 25 liberty sg13g2_stdcell_typ_1p20V_25C}
         ss {section mos_ss vdd 1.08 temp 125 liberty sg13g2_stdcell_slow_1p08V_125C}
         ff {section mos_ff vdd 1.32 temp -40 liberty sg13g2_stdcell_fast_1p32V_m40C}
     }
 
-    # cells of the release, with their Liberty function and the output pin
+    # functions are compared with the kit's Liberty whenever a bench is made
     variable cells {
         sg13g2_inv_1 {function "!A" output Y inputs {A} source kit}
         sg13g2_nand2_2 {function "!(A&B)" output Y inputs {A B} source kit}
@@ -20,13 +20,17 @@ namespace eval tecapa::kit {
         tecapa_schmitt_cascade_1 {function "A" output Y inputs {A} source own}
     }
 
-    # what this release builds so far; the rest stands on signoff/pending
+    # the rest of the release stands on signoff/pending
     variable built_cells {sg13g2_inv_1 sg13g2_nand2_2}
     variable built_corners {tt}
 
     variable kit ihp-sg13g2
     variable netlist_cache [dict create]
+    variable library_cache [dict create]
     variable project [file dirname [file dirname [file normalize [info script]]]]
+
+    variable slew_variables {input_net_transition input_transition_time}
+    variable load_variables {total_output_net_capacitance}
 }
 
 proc tecapa::kit::use {name} {
@@ -105,7 +109,12 @@ proc tecapa::kit::read_file {path} {
     return $text
 }
 
-# subcircuit text and port order of a cell
+proc tecapa::kit::project_root {} {
+    variable project
+    return $project
+}
+
+# subcircuit text and port order
 proc tecapa::kit::subckt {cell} {
     variable netlist_cache
     set info [cell $cell]
@@ -140,18 +149,41 @@ proc tecapa::kit::find_subckt {text cell origin} {
     error "cell $cell not found in $origin"
 }
 
-proc tecapa::kit::project_root {} {
-    variable project
-    return $project
+# header figures of the kit's Liberty of a corner, read once per process
+proc tecapa::kit::library {corner} {
+    variable library_cache
+    if {![dict exists $library_cache $corner]} {
+        set path [liberty_path $corner]
+        dict set library_cache $corner [read_library [read_file $path] $path]
+    }
+    return [dict get $library_cache $corner]
 }
 
-# slew and delay thresholds of the kit's Liberty header
-proc tecapa::kit::thresholds {corner} {
-    return [parse_thresholds [read_file [liberty_path $corner]] [liberty_path $corner]]
+proc tecapa::kit::read_library {text origin} {
+    set header [header_text $text $origin]
+    set units [parse_units $header $origin]
+    return [dict merge $units [dict create text $text origin $origin \
+        thresholds [parse_thresholds $header $origin] derate [parse_derate $header $origin]]]
 }
 
-proc tecapa::kit::parse_thresholds {text origin} {
-    set header [header_text $text]
+# the library group's own attributes, before the first cell
+proc tecapa::kit::header_text {text origin} {
+    set start [string first "library" $text]
+    set end [string first "cell (" $text]
+    if {$start < 0 || $end < 0} {
+        error "$origin is not a Liberty library: no library group or no cell"
+    }
+    return [string range $text $start $end]
+}
+
+proc tecapa::kit::attribute {header name origin} {
+    if {![regexp -line "^\\s*$name\\s*:\\s*\"?(\[^\";\]*?)\"?\\s*;" $header -> value]} {
+        error "$origin: header has no $name"
+    }
+    return $value
+}
+
+proc tecapa::kit::parse_thresholds {header origin} {
     set names {
         input_threshold_pct_rise input_threshold_pct_fall
         output_threshold_pct_rise output_threshold_pct_fall
@@ -160,9 +192,7 @@ proc tecapa::kit::parse_thresholds {text origin} {
     }
     set result [dict create]
     foreach name $names {
-        if {![regexp -line "^\\s*$name\\s*:\\s*(\\S+?)\\s*;" $header -> value]} {
-            error "$origin: header has no $name"
-        }
+        set value [attribute $header $name $origin]
         if {![string is double -strict $value] || $value <= 0 || $value >= 100} {
             error "$origin: $name is '$value', not a percentage"
         }
@@ -176,32 +206,102 @@ proc tecapa::kit::parse_thresholds {text origin} {
     return $result
 }
 
-# the library group's own attributes, before the first cell
-proc tecapa::kit::header_text {text} {
-    set start [string first "library" $text]
-    set end [string first "cell (" $text]
-    if {$start < 0 || $end < 0} {
-        error "not a Liberty library: no library group or no cell"
+proc tecapa::kit::parse_derate {header origin} {
+    set value [attribute $header slew_derate_from_library $origin]
+    if {![string is double -strict $value] || $value <= 0 || $value > 1} {
+        error "$origin: slew_derate_from_library is '$value', not a number above 0 and at most 1"
     }
-    return [string range $text $start $end]
+    return $value
+}
+
+# time_unit and capacitive_load_unit as ns and pF per library unit
+proc tecapa::kit::parse_units {header origin} {
+    set time [attribute $header time_unit $origin]
+    switch -- $time {
+        1ps { set time_ns 0.001 }
+        10ps { set time_ns 0.01 }
+        100ps { set time_ns 0.1 }
+        1ns { set time_ns 1.0 }
+        default { error "$origin: time_unit '$time' is none of 1ps, 10ps, 100ps, 1ns" }
+    }
+    if {![regexp -line {^\s*capacitive_load_unit\s*\(\s*([^,\s]+)\s*,\s*(\w+)\s*\)\s*;} $header -> scale unit]} {
+        error "$origin: header has no capacitive_load_unit"
+    }
+    if {![string is double -strict $scale] || $scale <= 0} {
+        error "$origin: capacitive_load_unit ($scale,$unit) has no positive scale"
+    }
+    switch -- [string tolower $unit] {
+        ff { set cap_pf [expr {$scale * 0.001}] }
+        pf { set cap_pf [expr {$scale * 1.0}] }
+        default { error "$origin: capacitive_load_unit ($scale,$unit) is neither ff nor pf" }
+    }
+    return [dict create time_unit $time time_ns $time_ns cap_unit "($scale,$unit)" cap_pf $cap_pf]
 }
 
 proc tecapa::kit::header_value {corner name} {
-    set header [header_text [read_file [liberty_path $corner]]]
-    if {![regexp -line "^\\s*$name\\s*(?::\\s*(.+?)\\s*;|(\\(.*\\))\\s*;)" $header -> value paren]} {
-        error "kit Liberty of $corner has no $name"
-    }
-    return [expr {$value ne "" ? $value : $paren}]
+    set library [library $corner]
+    return [attribute [header_text [dict get $library text] [dict get $library origin]] $name [dict get $library origin]]
 }
 
-# the slew and load index of the cell's first timing table in the kit
+proc tecapa::kit::thresholds {corner} {
+    return [dict get [library $corner] thresholds]
+}
+
+# the slew and load index (ns, pF) of the cell's first delay or slew table
 proc tecapa::kit::index {cell corner} {
-    set text [read_file [liberty_path $corner]]
-    set group [cell_group $text $cell]
-    if {![regexp {index_1\s*\(\s*"([^"]+)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]+)"\s*\)} $group -> slews loads]} {
-        error "kit Liberty of $corner has no timing index for $cell"
+    return [table_index [library $corner] $cell]
+}
+
+proc tecapa::kit::table_index {library cell} {
+    variable slew_variables
+    variable load_variables
+    set text [dict get $library text]
+    set origin [dict get $library origin]
+    set group [cell_group $text $cell $origin]
+    set tables [groups $group {cell_rise|cell_fall|rise_transition|fall_transition} 1]
+    if {[llength $tables] == 0} {
+        error "$origin: $cell has no delay or slew table"
     }
-    return [list [split_numbers $slews] [split_numbers $loads]]
+    lassign $tables template body
+    set layout [template $text $template $origin]
+    foreach axis {1 2} {
+        if {[regexp "index_$axis\\s*\\(\\s*\"(\[^\"\]+)\"\\s*\\)" $body -> values]} {
+            dict set layout index_$axis $values
+        }
+        if {![dict exists $layout index_$axis]} {
+            error "$origin: table $template of $cell has no index_$axis"
+        }
+    }
+    set first [dict get $layout variable_1]
+    set second [dict get $layout variable_2]
+    if {$first in $slew_variables && $second in $load_variables} {
+        set slews [dict get $layout index_1]
+        set loads [dict get $layout index_2]
+    } elseif {$first in $load_variables && $second in $slew_variables} {
+        set slews [dict get $layout index_2]
+        set loads [dict get $layout index_1]
+    } else {
+        error "$origin: template $template of $cell is indexed by $first and $second, not by input slew and output load"
+    }
+    return [list [scaled [split_numbers $slews] [dict get $library time_ns]] \
+        [scaled [split_numbers $loads] [dict get $library cap_pf]]]
+}
+
+proc tecapa::kit::template {text name origin} {
+    if {![regexp "lu_table_template\\s*\\(\\s*$name\\s*\\)\\s*\\x7b(\[^\\x7d\]*)\\x7d" $text -> body]} {
+        error "$origin: no lu_table_template $name"
+    }
+    set layout [dict create]
+    foreach axis {1 2} {
+        if {![regexp "variable_$axis\\s*:\\s*(\\w+)\\s*;" $body -> variable]} {
+            error "$origin: template $name has no variable_$axis"
+        }
+        dict set layout variable_$axis $variable
+        if {[regexp "index_$axis\\s*\\(\\s*\"(\[^\"\]+)\"\\s*\\)" $body -> values]} {
+            dict set layout index_$axis $values
+        }
+    }
+    return $layout
 }
 
 proc tecapa::kit::split_numbers {text} {
@@ -216,10 +316,14 @@ proc tecapa::kit::split_numbers {text} {
     return $values
 }
 
-proc tecapa::kit::cell_group {text cell} {
+proc tecapa::kit::scaled {values factor} {
+    return [lmap value $values {format %.6g [expr {$value * $factor}]}]
+}
+
+proc tecapa::kit::cell_group {text cell origin} {
     set start [string first "cell ($cell)" $text]
     if {$start < 0} {
-        error "cell $cell not in the kit's Liberty"
+        error "$origin: cell $cell is not in the library"
     }
     set next [string first "\n  cell (" $text [expr {$start + 1}]]
     if {$next < 0} {
@@ -228,17 +332,53 @@ proc tecapa::kit::cell_group {text cell} {
     return [string range $text $start $next]
 }
 
-# pin capacitances of the kit, for the checks that compare with them
+# a cell's function and three-state condition must mean what the kit's do
+proc tecapa::kit::check_function {cell corner} {
+    set info [cell $cell]
+    if {[dict get $info source] ne "kit"} {
+        return
+    }
+    compare_function $cell $info [library $corner]
+}
+
+proc tecapa::kit::compare_function {cell info library} {
+    set origin [dict get $library origin]
+    set pins [groups [cell_group [dict get $library text] $cell $origin] pin]
+    set output [dict get $info output]
+    if {![dict exists $pins $output]} {
+        error "$origin: $cell has no pin $output"
+    }
+    set body [own_attributes [dict get $pins $output]]
+    foreach name {function three_state} {
+        set ours [expr {[dict exists $info $name] ? [dict get $info $name] : ""}]
+        set theirs ""
+        regexp "$name\\s*:\\s*\"(\[^\"\]*)\"" $body -> theirs
+        if {$ours eq "" && $theirs eq ""} {
+            continue
+        }
+        if {$ours eq "" || $theirs eq ""
+                || [catch {tecapa::logic::same $ours $theirs [dict get $info inputs]} same] || !$same} {
+            error "$origin: $name of $cell is '$theirs' in the kit, and tecapa has '$ours'"
+        }
+    }
+}
+
+# attributes of a group itself, without those of its subgroups
+proc tecapa::kit::own_attributes {body} {
+    while {[regsub -all {\{[^{}]*\}} $body {} body]} {}
+    return $body
+}
+
+# pin capacitances of the kit in fF, for the checks that compare with them
 proc tecapa::kit::pin_capacitances {cell corner} {
-    set group [cell_group [read_file [liberty_path $corner]] $cell]
+    set library [library $corner]
+    set group [cell_group [dict get $library text] $cell [dict get $library origin]]
     set result [dict create]
     foreach {pin body} [groups $group pin] {
-        # attributes of the pin itself, not of its timing groups
-        set own [regsub -all {\{[^{}]*\}} $body {}]
-        while {[regsub -all {\{[^{}]*\}} $own {} own]} {}
+        set own [own_attributes $body]
         foreach name {capacitance rise_capacitance fall_capacitance} {
             if {[regexp -line "^\\s*$name\\s*:\\s*(\\S+)\\s*;" $own -> value]} {
-                dict set result $pin $name $value
+                dict set result $pin $name [expr {$value * [dict get $library cap_pf] * 1000.0}]
             }
         }
     }
@@ -246,10 +386,10 @@ proc tecapa::kit::pin_capacitances {cell corner} {
 }
 
 # name and body of every group of a kind, by matching braces
-proc tecapa::kit::groups {text kind} {
+proc tecapa::kit::groups {text kind {limit 0}} {
     set result {}
     set at 0
-    while {[regexp -start $at -indices "$kind \\((\\w+)\\)\\s*\\x7b" $text whole name]} {
+    while {[regexp -start $at -indices "\\m(?:$kind)\\s*\\((\\w*)\\)\\s*\\x7b" $text whole name]} {
         set open [lindex $whole 1]
         set depth 1
         set i [expr {$open + 1}]
@@ -262,10 +402,13 @@ proc tecapa::kit::groups {text kind} {
             incr i
         }
         if {$depth > 0} {
-            error "unbalanced braces in $kind group"
+            error "unbalanced braces in a $kind group"
         }
         lappend result [string range $text {*}$name] [string range $text [expr {$open + 1}] [expr {$i - 2}]]
         set at $i
+        if {$limit > 0 && [llength $result] >= 2 * $limit} {
+            break
+        }
     }
     return $result
 }

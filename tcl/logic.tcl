@@ -1,6 +1,6 @@
 namespace eval tecapa::logic {}
 
-# Liberty function to a Tcl expression over the variables in $inputs
+# Liberty function as a Tcl expression
 proc tecapa::logic::to_expr {function inputs} {
     if {![regexp {^[A-Za-z0-9_ !&|^*+()']+$} $function]} {
         error "function '$function' holds characters outside Liberty's operators"
@@ -50,6 +50,25 @@ proc tecapa::logic::dict_pairs {assignment} {
     return $pairs
 }
 
+# two functions that agree on every assignment of the inputs
+proc tecapa::logic::same {first second inputs} {
+    set one [to_expr $first $inputs]
+    set other [to_expr $second $inputs]
+    set count [llength $inputs]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set assignment {}
+        set position $count
+        foreach name $inputs {
+            incr position -1
+            lappend assignment [list $name [expr {($code >> $position) & 1}]]
+        }
+        if {[evaluate_expr $one $assignment] != [evaluate_expr $other $assignment]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # every assignment of the other inputs, split into sensitizing and quiet
 proc tecapa::logic::side_states {function inputs pin} {
     if {$pin ni $inputs} {
@@ -78,7 +97,7 @@ proc tecapa::logic::side_states {function inputs pin} {
     return [dict create sensitizing $sensitizing quiet $quiet]
 }
 
-# state as a label (B1_A0) and as a Liberty when condition (B&!A)
+# side state as a label (B1_A0) and as a when condition (B&!A)
 proc tecapa::logic::state_label {state} {
     if {[dict size $state] == 0} {
         return none

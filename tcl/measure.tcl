@@ -1,6 +1,13 @@
-namespace eval tecapa::measure {}
+namespace eval tecapa::measure {
+    variable rail_fraction 0.01
+}
 
-# results printed by a deck as "name = value"; every expected name must be there once, numeric
+# Tcl reads nan and inf as doubles, and a NaN passes every comparison that is meant to stop it
+proc tecapa::measure::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
+}
+
+# "name = value" lines of a deck; every expected name once and numeric
 proc tecapa::measure::read_results {log expected} {
     if {![file exists $log]} {
         error "no ngspice output: $log"
@@ -25,7 +32,7 @@ proc tecapa::measure::parse {text expected origin} {
             error "$origin: $name is printed twice"
         }
         set value [string trim $value]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        if {![finite $value]} {
             error "$origin: $name is '$value', not a number"
         }
         dict set found $name $value
@@ -36,4 +43,84 @@ proc tecapa::measure::parse {text expected origin} {
         }
     }
     return $found
+}
+
+proc tecapa::measure::check_steps {steps origin} {
+    set limit $tecapa::deck::step_limit
+    if {$steps > $limit} {
+        error "$origin: a transient took $steps time points, more than $limit"
+    }
+}
+
+# an output more than 1 % of VDD away from its rail has not settled
+proc tecapa::measure::check_rail {value level vdd what origin} {
+    variable rail_fraction
+    if {![finite $value] || ![finite $vdd] || $vdd <= 0} {
+        error "$origin: can't judge the output $what: '$value' against VDD '$vdd'"
+    }
+    set rail [expr {$level ? $vdd : 0.0}]
+    if {abs($value - $rail) > $rail_fraction * $vdd} {
+        error [format "%s: output %s is %.4g V, not within %g %% of its rail at %.4g V" \
+            $origin $what $value [expr {100 * $rail_fraction}] $rail]
+    }
+}
+
+# charge drawn from the input source over the window, as a capacitance in fF
+proc tecapa::measure::charge_to_ff {charge swing} {
+    return [expr {-$charge / $swing * 1e15}]
+}
+
+proc tecapa::measure::names {table count} {
+    set names {q before after steps}
+    if {[dict get $table kind] eq "switching"} {
+        lappend names mid lower upper
+    }
+    set expected {}
+    for {set index 0} {$index < $count} {incr index} {
+        foreach edge [tecapa::bench::edges $table] {
+            foreach name $names {
+                lappend expected p$index.$edge.$name
+            }
+        }
+    }
+    return $expected
+}
+
+# capacitance (fF), delay and output slew (library units of ns) of each point
+proc tecapa::measure::read_deck {bench table points dir} {
+    set raw [read_results [file join $dir ngspice.log] [names $table [llength $points]]]
+    set results {}
+    set index 0
+    foreach point $points {
+        lassign $point slew load
+        set entry [dict create]
+        foreach edge [tecapa::bench::edges $table] {
+            set entry [dict merge $entry [read_edge $bench $table $raw p$index.$edge $slew $load $edge $dir]]
+        }
+        dict set results [list $slew $load] $entry
+        incr index
+    }
+    return $results
+}
+
+proc tecapa::measure::read_edge {bench table raw key slew load edge dir} {
+    set kind [dict get $table kind]
+    set vdd [dict get $bench vdd]
+    set plan [tecapa::deck::plan $bench $kind [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $edge]
+    check_steps [dict get $raw $key.steps] $dir
+    set before [tecapa::bench::output_before $bench $table $edge]
+    set after [expr {$kind eq "switching" ? [tecapa::bench::output_after $bench $table $edge] : $before}]
+    check_rail [dict get $raw $key.before] $before $vdd "before the $edge edge at slew $slew" $dir
+    check_rail [dict get $raw $key.after] $after $vdd "at the end of the $edge edge at slew $slew, load $load" $dir
+
+    lassign [tecapa::deck::window $bench $plan] from to swing
+    set values [list $edge [charge_to_ff [dict get $raw $key.q] $swing]]
+    if {$kind eq "switching"} {
+        set threshold [dict get $bench thresholds input_threshold_pct_$edge]
+        set input [tecapa::deck::crossing $plan [expr {$threshold / 100.0}]]
+        set measured [expr {abs([dict get $raw $key.upper] - [dict get $raw $key.lower])}]
+        lappend values delay_$edge [expr {([dict get $raw $key.mid] - $input) * 1e9}] \
+            slew_$edge [expr {$measured / [dict get $bench derate] * 1e9}]
+    }
+    return $values
 }

@@ -1,5 +1,8 @@
 package ifneeded tecapa 0.1 [list apply {{dir} {
-    foreach file {kit logic deck pool measure grid capacitance liberty verilog checks} {
+    foreach file {
+        kit logic bench deck pool measure grid refine model layout
+        liberty verilog report views checks check_kit check_direct check_ac check_settling check_pending cli
+    } {
         source [file join $dir $file.tcl]
     }
     package provide tecapa 0.1

@@ -16,7 +16,7 @@ proc close_to {expected actual} {
 tcltest::customMatch close close_to
 
 proc kit_verdict {pairs} {
-    set result [tecapa::checks::judge_kit $pairs 25.0]
+    set result [tecapa::kitcap::judge $pairs 25.0]
     list [format %.1f [dict get $result median]] [dict get $result pass] [dict get $result where] [format %.1f [dict get $result worst]]
 }
 
@@ -37,19 +37,19 @@ test checks-kit-worst-last {the worst given last is found} -body {
 } -result {20.0 1 w 50.0}
 
 test checks-kit-not-number {a kit value that is no number fails} -body {
-    tecapa::checks::judge_kit {{a 1.1 1.0} {b 1.2 n/a}} 25.0
+    tecapa::kitcap::judge {{a 1.1 1.0} {b 1.2 n/a}} 25.0
 } -returnCodes error -match glob -result {can't compare b:*}
 
 test checks-kit-zero {a kit value of zero fails} -body {
-    tecapa::checks::judge_kit {{a 1.1 1.0} {b 1.2 0}} 25.0
+    tecapa::kitcap::judge {{a 1.1 1.0} {b 1.2 0}} 25.0
 } -returnCodes error -match glob -result {can't compare b:*}
 
 test checks-kit-empty {nothing to compare fails} -body {
-    tecapa::checks::judge_kit {} 25.0
+    tecapa::kitcap::judge {} 25.0
 } -returnCodes error -match glob -result {no pin capacitance*}
 
 proc direct_verdict {comparisons} {
-    set result [tecapa::checks::judge_direct $comparisons 0.05 0.1]
+    set result [tecapa::direct::judge $comparisons 0.05 0.1]
     list [dict get $result pass] [dict get $result worst label] [llength [dict get $result range_misses]]
 }
 
@@ -82,33 +82,33 @@ test checks-direct-range-within {below the range by less than the tolerance pass
 } -result {1 r 0}
 
 test checks-direct-range-past {below the range by more than the tolerance fails and is listed} -body {
-    set result [tecapa::checks::judge_direct {{q 10.0 10.0 9 11} {r 10.0 10.0 10.51 11}} 0.05 0.1]
+    set result [tecapa::direct::judge {{q 10.0 10.0 9 11} {r 10.0 10.0 10.51 11}} 0.05 0.1]
     list [dict get $result pass] [dict get $result range_misses]
 } -result {0 {{r: 10.0000 fF outside 10.5100 to 11.0000}}}
 
 test checks-direct-not-number {a value that is no number fails} -body {
-    tecapa::checks::judge_direct {{p 10.0 abc 9 11}} 0.05 0.1
+    tecapa::direct::judge {{p 10.0 abc 9 11}} 0.05 0.1
 } -returnCodes error -match glob -result {can't compare p: 'abc' is not a number}
 
 test checks-direct-empty {nothing to compare fails} -body {
-    tecapa::checks::judge_direct {} 0.05 0.1
+    tecapa::direct::judge {} 0.05 0.1
 } -returnCodes error -match glob -result {no direct value*}
 
 test checks-ac-mean {the mean of a straight line over unequal steps} -body {
-    tecapa::checks::ac_mean {0 0.5 1.5 2} {1 2 4 5}
+    tecapa::ac::mean {0 0.5 1.5 2} {1 2 4 5}
 } -match close -result 3.0
 
 test checks-ac-mismatch {biases and values of unequal length fail} -body {
-    tecapa::checks::ac_mean {0 0.5 1.5} {1 2}
+    tecapa::ac::mean {0 0.5 1.5} {1 2}
 } -returnCodes error -match glob -result {AC sweep has 2 values for 3 biases}
 
 test checks-model-good {a model file reads} -body {
-    set rows [tecapa::capacitance::read_model [file join $here cases model_good.csv]]
+    set rows [tecapa::model::read [file join $here cases model_good.csv]]
     list [llength $rows] [lindex $rows 2]
 } -result {6 {pin A edge rise condition held state B1 slew 0.0186 load {} value 1.98463}}
 
 test checks-model-missing {a missing model fails} -body {
-    tecapa::capacitance::read_model [file join $here cases model_none.csv]
+    tecapa::model::read [file join $here cases model_none.csv]
 } -returnCodes error -match glob -result {no capacitance model: *model_none.csv}
 
 foreach {name file message} {
@@ -117,7 +117,7 @@ foreach {name file message} {
     value model_value.csv {*garbled row 'A,rise,held,B1,0.0186,,nan fF'}
 } {
     test checks-model-$name "a model with a bad $name fails" -body {
-        tecapa::capacitance::read_model [file join $here cases $file]
+        tecapa::model::read [file join $here cases $file]
     } -returnCodes error -match glob -result $message
 }
 
@@ -125,38 +125,63 @@ proc row {pin edge condition state slew load value} {
     dict create pin $pin edge $edge condition $condition state $state slew $slew load $load value $value
 }
 
+# refinement added slew 0.2 to a kit grid of slews 0.1 and 0.3, and the values on that line bulge
 set rows [list \
-    [row A rise switching B1 0.1 0.01 2.0] [row A rise switching B1 0.1 0.05 2.5] \
-    [row A rise held B1 0.1 {} 1.5] [row A rise quiet B0 0.1 0.01 2.75] \
+    [row A rise switching B1 0.1 0.01 3.2] [row A rise switching B1 0.1 0.05 4.0] \
+    [row A rise switching B1 0.2 0.01 6.0] [row A rise switching B1 0.2 0.05 6.8] \
+    [row A rise switching B1 0.3 0.01 5.2] [row A rise switching B1 0.3 0.05 6.0] \
+    [row A rise held B1 0.1 {} 1.5] [row A rise held B1 0.2 {} 1.6] [row A rise held B1 0.3 {} 1.7] \
+    [row A rise quiet B0 0.1 0.01 2.75] [row A rise quiet B0 0.2 0.01 2.8] [row A rise quiet B0 0.3 0.01 2.9] \
     [row A fall switching B1 0.1 0.01 2.2] [row A fall switching B1 0.1 0.05 2.6] \
-    [row A fall held B1 0.1 {} 1.7] [row A fall quiet B0 0.1 0.01 1.2] \
-    [row T rise quiet A0 0.1 0.01 1.1] [row T rise quiet A0 0.3 0.01 1.3] [row T fall quiet A0 0.1 0.01 1.0]]
+    [row A fall switching B1 0.2 0.01 2.3] [row A fall switching B1 0.2 0.05 2.7] \
+    [row A fall switching B1 0.3 0.01 2.4] [row A fall switching B1 0.3 0.05 2.9] \
+    [row A fall held B1 0.1 {} 1.7] [row A fall held B1 0.2 {} 1.8] [row A fall held B1 0.3 {} 1.9] \
+    [row A fall quiet B0 0.1 0.01 1.2] [row A fall quiet B0 0.2 0.01 1.25] [row A fall quiet B0 0.3 0.01 1.3] \
+    [row T rise quiet A0 0.1 0.01 1.1] [row T rise quiet A0 0.2 0.01 1.9] [row T rise quiet A0 0.3 0.01 1.3] \
+    [row T fall quiet A0 0.1 0.01 1.0] [row T fall quiet A0 0.2 0.01 1.0] [row T fall quiet A0 0.3 0.01 1.0]]
+set kit_slews {0.1 0.3}
+set kit_loads {0.01 0.05}
 
-test checks-figures-switching {mean of switching, range over switching, held and quiet} -body {
-    set a [dict get [tecapa::capacitance::liberty_figures $rows] A]
-    concat [dict get $a rise] [dict get $a fall] [dict get $a capacitance] [dict get $a rise_range] [dict get $a fall_range]
-} -match close -result {2.25 2.4 2.325 1.5 2.75 1.2 2.6}
+test checks-figures-kit-index {mean of switching at the kit's index, not over the refined grid} -body {
+    set a [dict get [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] A]
+    concat [dict get $a rise] [dict get $a fall] [dict get $a capacitance]
+} -match close -result {4.6 2.525 3.5625}
 
-test checks-figures-quiet {a pin without switching rows takes the quiet mean} -body {
-    set figures [tecapa::capacitance::liberty_figures $rows]
+test checks-figures-ranges {ranges span switching, held and quiet over every measured point} -body {
+    set a [dict get [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] A]
+    concat [dict get $a rise_range] [dict get $a fall_range]
+} -match close -result {1.5 6.8 1.2 2.9}
+
+test checks-figures-quiet {a pin without switching rows takes the quiet mean at the kit's slews} -body {
+    set figures [tecapa::model::liberty_figures $rows $kit_slews $kit_loads]
     list [dict get $figures A rise_origin] [dict get $figures T rise_origin] [dict get $figures T fall_origin] \
         [format %.4f [dict get $figures T rise]] [format %.4f [dict get $figures T capacitance]]
 } -result {switching quiet quiet 1.2000 1.1000}
 
-# write_model prints %.6g, so a value can come back as a whole number
+test checks-figures-off-grid {a kit index point between model points is interpolated} -body {
+    dict get [tecapa::model::liberty_figures $rows {0.15} {0.03}] A rise
+} -match close -result [expr {(3.2 + 4.0 + 6.0 + 6.8) / 4.0}]
+
+test checks-figures-outside {a kit index outside the model fails} -body {
+    tecapa::model::liberty_figures $rows {0.1 0.4} $kit_loads
+} -returnCodes error -match glob -result {*outside the axis*}
+
+# the model file is written with %.6g, so a value can come back as a whole number
 test checks-figures-whole-numbers {the mean of whole numbers is not rounded} -body {
     set whole [list [row A rise switching B1 0.1 0.01 1] [row A rise switching B1 0.1 0.05 2] \
-        [row A fall switching B1 0.1 0.01 2] [row A fall switching B1 0.1 0.05 2]]
-    dict get [tecapa::capacitance::liberty_figures $whole] A rise
+        [row A rise switching B1 0.3 0.01 1] [row A rise switching B1 0.3 0.05 2] \
+        [row A fall switching B1 0.1 0.01 2] [row A fall switching B1 0.1 0.05 2] \
+        [row A fall switching B1 0.3 0.01 2] [row A fall switching B1 0.3 0.05 2]]
+    dict get [tecapa::model::liberty_figures $whole $kit_slews $kit_loads] A rise
 } -match close -result 1.5
 
 test checks-miller {switching less held at the same slew} -body {
-    set miller [tecapa::capacitance::miller_rows [concat $rows [list [row A rise switching B1 0.3 0.01 3.0] [row A rise held B1 0.3 {} 2.2]]]]
-    lmap r $miller {dict get $r miller}
-} -match close -result {0.5 1.0 0.5 0.9 0.8}
+    set miller [tecapa::model::miller_rows $rows]
+    lmap r $miller {format %.4g [dict get $r miller]}
+} -result {1.7 2.5 4.4 5.2 3.5 4.3 0.5 0.9 0.5 0.9 0.5 1}
 
 test checks-miller-no-held {a switching row without its held row fails} -body {
-    tecapa::capacitance::miller_rows [concat $rows [list [row A rise switching B1 0.3 0.01 3.0]]]
-} -returnCodes error -match glob -result {no held value for A rise B1 0.3}
+    tecapa::model::miller_rows [concat $rows [list [row A rise switching B1 0.4 0.01 3.0]]]
+} -returnCodes error -match glob -result {no held value for A rise B1 0.4}
 
 cleanupTests

@@ -81,15 +81,15 @@ test grid-points-apart {probes, check points and midpoints share no point on the
 } -result {}
 
 test grid-limit-last {the 8000th point passes} -body {
-    tecapa::capacitance::reserve_points 7999 1 tt
+    tecapa::refine::reserve_points 7999 1 tt
 } -result 8000
 
 test grid-limit-past {the 8001st point fails} -body {
-    tecapa::capacitance::reserve_points 8000 1 tt
+    tecapa::refine::reserve_points 8000 1 tt
 } -returnCodes error -match glob -result {point limit: tt would need 8001 *more than 8000}
 
 test grid-limit-one-table {one table past the limit fails} -body {
-    tecapa::capacitance::reserve_points 0 8001 tt
+    tecapa::refine::reserve_points 0 8001 tt
 } -returnCodes error -match glob -result {point limit*8001*}
 
 # a 2x2 switching table with distinct corners, and probes at slew 0.2 or load 0.03
@@ -118,7 +118,7 @@ proc grid_of {entry} {
 set plain {{0.1 0.3} {0.01 0.05} 0 0 {{0.1 0.01} {0.1 0.05} {0.3 0.01} {0.3 0.05}}}
 
 test grid-probe-within {a probe within 2.5 % adds no point} -body {
-    set result [tecapa::capacitance::judge_probes [entry 0 0] [slew_probes 0.06]]
+    set result [tecapa::refine::judge_probes [entry 0 0] [slew_probes 0.06]]
     list [grid_of $result] [dict get $result probed_slews]
 } -result [list $plain {{0.1 0.3}}]
 
@@ -132,28 +132,28 @@ proc small_entry {} {
 
 test grid-probe-floor-within {a small probe 0.04 fF off adds no point} -body {
     set probes [dict create switching_A_none {{0.1 0.03} {rise 1.0} {0.3 0.03} {rise 0.96}}]
-    dict get [tecapa::capacitance::judge_probes [small_entry] $probes] loads
+    dict get [tecapa::refine::judge_probes [small_entry] $probes] loads
 } -result {0.01 0.05}
 
 test grid-probe-floor-past {a small probe 0.06 fF off adds its load} -body {
     set probes [dict create switching_A_none {{0.1 0.03} {rise 1.02} {0.3 0.03} {rise 0.96}}]
-    dict get [tecapa::capacitance::judge_probes [small_entry] $probes] loads
+    dict get [tecapa::refine::judge_probes [small_entry] $probes] loads
 } -result {0.01 0.03 0.05}
 
 test grid-probe-past {a probe just past 2.5 % adds its slew} -body {
-    grid_of [tecapa::capacitance::judge_probes [entry 0 0] [slew_probes 0.066]]
+    grid_of [tecapa::refine::judge_probes [entry 0 0] [slew_probes 0.066]]
 } -result {{0.1 0.2 0.3} {0.01 0.05} 1 0 {{0.1 0.01} {0.1 0.05} {0.2 0.01} {0.2 0.05} {0.3 0.01} {0.3 0.05}}}
 
 test grid-probe-slew-limit {a ninth added slew fails} -body {
-    tecapa::capacitance::judge_probes [entry 8 0] [slew_probes 0.066]
+    tecapa::refine::judge_probes [entry 8 0] [slew_probes 0.066]
 } -returnCodes error -match glob -result {slew axis would gain more than 8 points}
 
 test grid-probe-load-limit {a ninth added load fails} -body {
-    tecapa::capacitance::judge_probes [entry 0 8] [load_probes 0.2]
+    tecapa::refine::judge_probes [entry 0 8] [load_probes 0.2]
 } -returnCodes error -match glob -result {load axis would gain more than 8 points}
 
 test grid-probe-eighth {the eighth added slew passes} -body {
-    lrange [grid_of [tecapa::capacitance::judge_probes [entry 7 0] [slew_probes 0.066]]] 0 2
+    lrange [grid_of [tecapa::refine::judge_probes [entry 7 0] [slew_probes 0.066]]] 0 2
 } -result {{0.1 0.2 0.3} {0.01 0.05} 8}
 
 cleanupTests

@@ -12,7 +12,7 @@ package require tecapa
 # the characteriser's and the direct check's decks on a cell whose charges have a closed form
 set bench [dict create cell linear_nand corner tt function "!(A&B)" inputs {A B} output Y \
     ports {Y A B VDD VSS} netlist [tecapa::kit::read_file [file join $here cases linear_nand.sp]] \
-    section mos_tt temp 25 vdd 1.2 thresholds [tecapa::kit::thresholds tt]]
+    section mos_tt temp 25 vdd 1.2 thresholds [tecapa::kit::thresholds tt] derate 1.0]
 
 # charge into the A to Y capacitor as v = V(A,Y) moves from v0 to v1, in fC
 proc miller_charge {v0 v1} {
@@ -46,20 +46,20 @@ set tables [dict create \
     held_fall [dict create kind held pin A state {B 1} edge fall] \
     quiet [dict create kind quiet pin A state {B 0}]]
 set dirs {}
-# the behavioural capacitor makes ngspice's step collapse against a 1 fF load, so the quiet
-# deck takes 23.4 fF; its hand value does not depend on the load
+# the behavioural capacitor makes ngspice's step collapse behind a quiet output on small
+# loads (up to 64.8 fF here), so the quiet deck takes 0.3 pF; its hand value does not depend on the load
 set single {
     switching {{0.174 0.0234} {1.263 0.3}}
     held_rise {{0.174 0}}
     held_fall {{0.174 0}}
-    quiet {{0.174 0.0234}}
+    quiet {{0.174 0.3}}
 }
 dict for {name table} $tables {
     set table_points [dict get $single $name]
-    dict set dirs $name [tecapa::capacitance::write_deck $bench $table $table_points [file join $scratch $name]]
+    dict set dirs $name [tecapa::deck::write_deck $bench $table $table_points [file join $scratch $name]]
 }
 set direct_dir [file join $scratch direct]
-tecapa::checks::direct_deck $bench A switching B1 fall {{0.5 0.1}} $direct_dir
+tecapa::direct::deck $bench A switching B1 fall {{0.5 0.1}} $direct_dir
 set tecapa::pool::quiet 1
 set runs [tecapa::pool::run [concat [dict values $dirs] [list $direct_dir]] 2]
 
@@ -69,7 +69,7 @@ proc measured {name edge {point {0.174 0.0234}}} {
     if {$name ne "switching"} {
         set point [lindex [dict get $::single $name] 0]
     }
-    set result [tecapa::capacitance::read_deck $bench $table [list $point] [dict get $dirs $name]]
+    set result [tecapa::measure::read_deck $bench $table [list $point] [dict get $dirs $name]]
     return [dict get $result $point $edge]
 }
 
@@ -101,14 +101,14 @@ test hand-quiet {with B low, Y stays at 1.2 V on both edges} -body {
 test hand-delay-slew {the output lags the ramp by 100 ohm times the load and keeps its slew, both edges} -body {
     set point {0.174 0.0234}
     set lag [expr {100 * (0.0234e-12 + 1e-15) * 1e9}]
-    set result [dict get [tecapa::capacitance::read_deck $bench [dict get $tables switching] [list $point] [dict get $dirs switching]] $point]
+    set result [dict get [tecapa::measure::read_deck $bench [dict get $tables switching] [list $point] [dict get $dirs switching]] $point]
     list [expr {abs([dict get $result delay_rise] - $lag) < 0.0005 && abs([dict get $result delay_fall] - $lag) < 0.0005}] \
         [close_to 0.174 [dict get $result slew_rise]] [close_to 0.174 [dict get $result slew_fall]]
 } -result {1 1 1}
 
 test hand-direct {the direct check's own deck gives the switching value} -body {
     set charge [dict get [tecapa::measure::read_results [file join $direct_dir ngspice.log] {p0.charge}] p0.charge]
-    tecapa::capacitance::charge_to_ff $charge -0.72
+    tecapa::direct::capacitance $charge [tecapa::direct::stimulus [dict get $bench thresholds] 1.0 1.2 0.5 fall]
 } -match one_percent -result [hand fall follows]
 
 puts [format "hand: switching %.4f fF, held rise %.4f fF, held fall %.4f fF, quiet %.4f fF" \

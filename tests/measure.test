@@ -59,4 +59,29 @@ test measure-no-file {a missing log fails} -body {
     tecapa::measure::read_results [file join [file dirname [info script]] cases no_run ngspice.log] {p0.q2}
 } -returnCodes error -match glob -result {no ngspice output: *ngspice.log}
 
+# settled output before and after an edge
+test measure-rail-low-inside {0.0119 V above the low rail passes at 1.2 V} -body {
+    tecapa::measure::check_rail 0.0119 0 1.2 "before the edge" deck
+} -result {}
+
+test measure-rail-low-past {0.0121 V above the low rail fails} -body {
+    tecapa::measure::check_rail 0.0121 0 1.2 "before the edge" deck
+} -returnCodes error -match glob -result {deck: output before the edge is 0.0121 V, not within 1 % of its rail at 0 V}
+
+test measure-rail-high-inside {1.1881 V passes below the high rail} -body {
+    tecapa::measure::check_rail 1.1881 1 1.2 "at the end" deck
+} -result {}
+
+test measure-rail-high-past {1.1879 V fails below the high rail} -body {
+    tecapa::measure::check_rail 1.1879 1 1.2 "at the end" deck
+} -returnCodes error -match glob -result {*1.188 V, not within 1 % of its rail at 1.2 V}
+
+test measure-rail-garbled {a level that is no number fails} -body {
+    tecapa::measure::check_rail nan 1 1.2 "at the end" deck
+} -returnCodes error -match glob -result {deck: can't judge the output at the end*}
+
+test measure-interrupted {a transient broken off at its step limit fails} -body {
+    tecapa::measure::parse "1 : condition met: stop  after 20000\ndoAnalyses: pause requested\ntran simulation interrupted\n$good" {p0.q2 p0.q3} stop.log
+} -returnCodes error -match glob -result {stop.log: ngspice reports 'tran simulation interrupted'}
+
 cleanupTests

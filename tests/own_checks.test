@@ -5,9 +5,18 @@ namespace import tcltest::test tcltest::cleanupTests
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require tecapa
 
+proc close_to {expected actual} {
+    if {[llength $expected] != [llength $actual]} {return 0}
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($e - $a) > 1e-9 * max(1.0, abs($e))} {return 0}
+    }
+    return 1
+}
+tcltest::customMatch close close_to
+
 # pending list
 test pending-good {rows with a key and a reason pass} -body {
-    set result [tecapa::checks::judge_pending "# cells\ntecapa:liberty:sg13g2_a21oi_1/tt/present  not built yet\n\nrelease1:corner:ss  comes later\n"]
+    set result [tecapa::pending::judge "# cells\ntecapa:liberty:sg13g2_a21oi_1/tt/present  not built yet\n\nrelease1:corner:ss  comes later\n"]
     list [llength [dict get $result rows]] [dict get $result refused]
 } -result {2 {}}
 
@@ -21,57 +30,173 @@ test pending-accuracy {rows naming an accuracy check are refused} -body {
         "release1:paths:adder  playback"
         "tecapa:arcs:sg13g2_inv_1/tt/capacitance/A  capacitance only"
     } \n]
-    llength [dict get [tecapa::checks::judge_pending $text] refused]
+    llength [dict get [tecapa::pending::judge $text] refused]
 } -result 6
 
 test pending-no-reason {a row without a reason fails} -body {
-    tecapa::checks::judge_pending "release1:corner:ss"
+    tecapa::pending::judge "release1:corner:ss"
 } -returnCodes error -match glob -result {*has no reason*}
 
 test pending-garbled-key {a key without a check fails} -body {
-    tecapa::checks::judge_pending "release1::ss  reason"
+    tecapa::pending::judge "release1::ss  reason"
 } -returnCodes error -match glob -result {*garbled key*}
 
 # ac-capacitance
 test ac-worst-last {the worst held value is found when it comes last} -body {
-    lindex [tecapa::checks::judge_ac 2.0 {{0.1 2.01} {0.2 2.02} {0.3 2.2}}] 1
+    lindex [tecapa::ac::judge 2.0 {{0.1 2.01} {0.2 2.02} {0.3 2.2}}] 1
 } -match glob -result {slew 0.3 ns*}
 
 test ac-worst-first {and when it comes first} -body {
-    lindex [tecapa::checks::judge_ac 2.0 {{0.3 2.2} {0.1 2.01} {0.2 2.02}}] 1
+    lindex [tecapa::ac::judge 2.0 {{0.3 2.2} {0.1 2.01} {0.2 2.02}}] 1
 } -match glob -result {slew 0.3 ns*}
 
 test ac-error {the error is relative to the AC value, in percent} -body {
-    format %.3f [lindex [tecapa::checks::judge_ac 2.0 {{0.1 2.1}}] 0]
+    format %.3f [lindex [tecapa::ac::judge 2.0 {{0.1 2.1}}] 0]
 } -result 5.000
 
 test ac-empty {no held value fails} -body {
-    tecapa::checks::judge_ac 2.0 {}
+    tecapa::ac::judge 2.0 {}
 } -returnCodes error -match glob -result {no held value*}
 
 test ac-garbled {a non-numeric AC value fails} -body {
-    tecapa::checks::judge_ac nan {{0.1 2.0}}
+    tecapa::ac::judge nan {{0.1 2.0}}
 } -returnCodes error -match glob -result {*not a positive number*}
 
 test kit-nan {a NaN from the kit or from the model fails} -body {
-    list [catch {tecapa::checks::judge_kit {{A/capacitance 2.0 nan}} 25}] [catch {tecapa::checks::judge_kit {{A/capacitance nan 2.0}} 25}]
+    list [catch {tecapa::kitcap::judge {{A/capacitance 2.0 nan}} 25}] [catch {tecapa::kitcap::judge {{A/capacitance nan 2.0}} 25}]
 } -result {1 1}
 
 test direct-nan {a NaN direct or model value fails} -body {
-    list [catch {tecapa::checks::judge_direct {{p nan 2.0 1.0 3.0}} 0.05 0.1}] [catch {tecapa::checks::judge_direct {{p 2.0 inf 1.0 3.0}} 0.05 0.1}]
+    list [catch {tecapa::direct::judge {{p nan 2.0 1.0 3.0}} 0.05 0.1}] [catch {tecapa::direct::judge {{p 2.0 inf 1.0 3.0}} 0.05 0.1}]
 } -result {1 1}
 
 test model-nan {a model row holding nan fails} -body {
-    tecapa::capacitance::read_model [file join [file dirname [file normalize [info script]]] cases model_nan.csv]
+    tecapa::model::read [file join [file dirname [file normalize [info script]]] cases model_nan.csv]
 } -returnCodes error -match glob -result {*garbled row*}
 
 # time points of one transient
 test steps-at-limit {20,000 time points pass} -body {
-    tecapa::capacitance::check_steps 20000 deck
+    tecapa::measure::check_steps 20000 deck
 } -result {}
 
 test steps-past-limit {20,001 time points fail} -body {
-    tecapa::capacitance::check_steps 20001 deck
+    tecapa::measure::check_steps 20001 deck
 } -returnCodes error -match glob -result {*20001 time points, more than 20000}
+
+# settling
+proc settling_verdict {triples} {
+    set result [tecapa::settling::judge $triples 0.5]
+    list [dict get $result pass] [dict get $result where] [format %.3f [dict get $result worst]]
+}
+
+test settling-inside {a change of 0.49 % passes} -body {
+    settling_verdict {{a 1.0 1.0049}}
+} -result {1 a 0.490}
+
+test settling-past {a change of 0.51 % fails} -body {
+    settling_verdict {{a 1.0 0.9949}}
+} -result {0 a 0.510}
+
+test settling-worst-first {the largest change given first is found} -body {
+    settling_verdict {{big 2.0 2.02} {small 1.0 1.001} {negative -0.5 -0.501}}
+} -result {0 big 1.000}
+
+test settling-worst-last {and given last} -body {
+    settling_verdict {{negative -0.5 -0.501} {small 1.0 1.001} {big 2.0 2.02}}
+} -result {0 big 1.000}
+
+test settling-garbled {a value that is no number fails} -body {
+    tecapa::settling::judge {{a 1.0 x}} 0.5
+} -returnCodes error -match glob -result {can't compare a:*}
+
+test settling-empty {nothing to compare fails} -body {
+    tecapa::settling::judge {} 0.5
+} -returnCodes error -match glob -result {no value*}
+
+# command-line options
+test options-missing-value {an option at the end without its value fails} -body {
+    tecapa::cli::options {--jobs 2 --cells}
+} -returnCodes error -result {option --cells needs a value}
+
+test options-option-as-value {an option followed by another option fails} -body {
+    tecapa::cli::options {--corner --cells sg13g2_inv_1}
+} -returnCodes error -result {option --corner needs a value}
+
+test options-unknown {an unknown option fails} -body {
+    tecapa::cli::options {--cell sg13g2_inv_1}
+} -returnCodes error -result {unknown option --cell}
+
+test options-jobs {a job count that is no whole number fails} -body {
+    tecapa::cli::options {--jobs two}
+} -returnCodes error -result {--jobs takes a whole number}
+
+test options-defaults {without options the built cells and corners are taken} -body {
+    set options [tecapa::cli::options {}]
+    list [dict get $options cells] [dict get $options corners] [dict get $options cells_given]
+} -result {{sg13g2_inv_1 sg13g2_nand2_2} tt 0}
+
+# ac-capacitance is defined on one cell
+test ac-cells-other {--cells naming another cell fails} -body {
+    tecapa::ac::check_cells [tecapa::cli::options {--cells sg13g2_nand2_2}]
+} -returnCodes error -match glob -result {ac-capacitance is defined on sg13g2_inv_1 alone, and --cells names sg13g2_nand2_2}
+
+test ac-cells-more {--cells naming the cell and another fails} -body {
+    tecapa::ac::check_cells [tecapa::cli::options {--cells sg13g2_inv_1,sg13g2_nand2_2}]
+} -returnCodes error -match glob -result {*--cells names sg13g2_inv_1, sg13g2_nand2_2}
+
+test ac-cells-own {--cells naming the cell alone passes, and so does no --cells} -body {
+    list [tecapa::ac::check_cells [tecapa::cli::options {--cells sg13g2_inv_1}]] [tecapa::ac::check_cells [tecapa::cli::options {}]]
+} -result {{} {}}
+
+# refinement rounds
+proc refine_entry {probed_slews} {
+    dict create error "" slews {0.1 0.3} loads {0.01 0.05} probed_slews $probed_slews probed_loads {{0.01 0.05}} \
+        tables [list [dict create kind held pin A state {} edge rise]] \
+        data [dict create held_A_none_rise {{0.1 0} {rise 1.0} {0.3 0} {rise 1.2}}]
+}
+
+test refine-finished {a grid with every interval probed and every point measured ends well} -body {
+    dict get [tecapa::refine::finish [dict create c [refine_entry {{0.1 0.3}}]] 36] c error
+} -result {}
+
+test refine-unfinished {a grid that still waits for probes when the rounds run out fails} -body {
+    dict get [tecapa::refine::finish [dict create c [refine_entry {}]] 36] c error
+} -result {refinement of c did not end within 36 rounds}
+
+test refine-round-limit {the round limit holds every added line of both axes} -body {
+    expr {[tecapa::refine::round_limit] >= 2 * (2 * $tecapa::refine::added_limit + 1)}
+} -result 1
+
+# build layout
+test layout-path {a run folder of a job} -body {
+    tecapa::layout::path build run tt sg13g2_inv_1 held_A_none_rise_r0_0
+} -result {build/run/tt/sg13g2_inv_1/held_A_none_rise_r0_0}
+
+test layout-unknown {an unknown kind of path fails} -body {
+    tecapa::layout::path build nothing tt
+} -returnCodes error -result {no build path called 'nothing'}
+
+test layout-arguments {a path with too few parts fails} -body {
+    tecapa::layout::path build lib tt
+} -returnCodes error -result {build path lib takes corner, cell}
+
+# the direct check's own stimulus against hand values, at 10 and 90 % thresholds and a derate of 0.5
+set thresholds {slew_lower_threshold_pct_rise 10 slew_upper_threshold_pct_rise 90
+    slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 90}
+
+test direct-stimulus-rise {a rising 1 ns slew ramps for 0.625 ns and is measured from 10 to 90 %} -body {
+    set stimulus [tecapa::direct::stimulus $thresholds 0.5 1.2 1.0 rise]
+    concat [dict get $stimulus full] [dict get $stimulus window]
+} -match close -result [list 0.625e-9 [expr {0.2e-9 + 0.0625e-9}] 0.12 [expr {0.2e-9 + 0.5625e-9}] 1.08]
+
+test direct-stimulus-fall {a falling ramp passes 90 % first} -body {
+    set stimulus [tecapa::direct::stimulus $thresholds 0.5 1.2 1.0 fall]
+    dict get $stimulus window
+} -match close -result [list [expr {0.2e-9 + 0.0625e-9}] 1.08 [expr {0.2e-9 + 0.5625e-9}] 0.12]
+
+test direct-capacitance-sign {2 fF takes -1.92 fC on the rise and gives 1.92 fC back on the fall} -body {
+    list [tecapa::direct::capacitance -1.92e-15 [tecapa::direct::stimulus $thresholds 0.5 1.2 1.0 rise]] \
+        [tecapa::direct::capacitance 1.92e-15 [tecapa::direct::stimulus $thresholds 0.5 1.2 1.0 fall]]
+} -match close -result {2.0 2.0}
 
 cleanupTests

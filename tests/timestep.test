@@ -7,7 +7,7 @@ namespace import tcltest::test tcltest::cleanupTests
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require tecapa
 
-set bench [tecapa::capacitance::bench sg13g2_inv_1 tt]
+set bench [tecapa::bench::make sg13g2_inv_1 tt]
 set tables [dict create \
     switching [dict create kind switching pin A state {}] \
     held [dict create kind held pin A state {} edge rise]]
@@ -24,7 +24,7 @@ proc write_decks {} {
             set tecapa::deck::steps_per_stop $stop
             dict for {kind table} $tables {
                 set dir [tcltest::makeDirectory ${kind}_$step]
-                tecapa::capacitance::write_deck $bench $table $points $dir
+                tecapa::deck::write_deck $bench $table $points $dir
                 dict set dirs $kind $step $dir
             }
         }
@@ -51,7 +51,7 @@ proc compare {kind edge} {
     global bench tables points dirs
     set values {}
     foreach step {default half} {
-        set result [tecapa::capacitance::read_deck $bench [dict get $tables $kind] $points [dict get $dirs $kind $step]]
+        set result [tecapa::measure::read_deck $bench [dict get $tables $kind] $points [dict get $dirs $kind $step]]
         lappend values [dict get $result [lindex $points 0] $edge]
     }
     lassign $values coarse fine
@@ -95,6 +95,26 @@ test timestep-switching-rise {switching rise changes by less than 0.5 %} -body {
 test timestep-switching-fall {switching fall changes by less than 0.5 %} -body {
     compare switching fall
 } -result 1
+
+# a transient broken off by "stop after" prints "tran simulation interrupted" and stays short of its stop
+test timestep-step-limit {a run stopped at its step limit is an error of its job} -body {
+    set saved $tecapa::deck::step_limit
+    set dir [tcltest::makeDirectory step_limit]
+    try {
+        set tecapa::deck::step_limit 50
+        tecapa::deck::write_deck $bench [dict get $tables held] $points $dir
+    } finally {
+        set tecapa::deck::step_limit $saved
+    }
+    set quiet $tecapa::pool::quiet
+    set tecapa::pool::quiet 1
+    try {
+        set runs [tecapa::pool::run [list $dir] 1]
+    } finally {
+        set tecapa::pool::quiet $quiet
+    }
+    list [dict get $runs $dir status] [catch {tecapa::measure::read_deck $bench [dict get $tables held] $points $dir} message] $message
+} -match glob -result {ok 1 {*ngspice reports 'tran simulation interrupted'}}
 
 cleanupTests
 file delete -force $scratch

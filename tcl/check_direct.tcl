@@ -1,0 +1,287 @@
+namespace eval tecapa::direct {
+    variable fraction 0.05
+    variable floor_ff 0.1
+    variable rail_fraction 0.01
+
+    # the check's own stimulus, apart from the characteriser's on purpose
+    variable lead 0.2e-9
+    variable segments 100
+    variable steps_per_stop 500
+}
+
+# instants at which a straight input of library slew $slew_ns passes the slew
+# thresholds of its edge, and the input voltage at each
+proc tecapa::direct::stimulus {thresholds derate vdd slew_ns edge} {
+    variable lead
+    set low [dict get $thresholds slew_lower_threshold_pct_$edge]
+    set high [dict get $thresholds slew_upper_threshold_pct_$edge]
+    set full [expr {$slew_ns * 1e-9 * $derate * 100.0 / ($high - $low)}]
+    set v0 [expr {$edge eq "rise" ? 0.0 : $vdd}]
+    set v1 [expr {$vdd - $v0}]
+    set at_low [expr {$lead + $full * abs($vdd * $low / 100.0 - $v0) / $vdd}]
+    set at_high [expr {$lead + $full * abs($vdd * $high / 100.0 - $v0) / $vdd}]
+    if {$at_low < $at_high} {
+        set window [list $at_low [expr {$vdd * $low / 100.0}] $at_high [expr {$vdd * $high / 100.0}]]
+    } else {
+        set window [list $at_high [expr {$vdd * $high / 100.0}] $at_low [expr {$vdd * $low / 100.0}]]
+    }
+    return [dict create v0 $v0 v1 $v1 full $full window $window]
+}
+
+proc tecapa::direct::pwl {stimulus} {
+    variable lead
+    variable segments
+    set v0 [dict get $stimulus v0]
+    set v1 [dict get $stimulus v1]
+    set points [list 0 $v0]
+    for {set k 0} {$k <= $segments} {incr k} {
+        lappend points [format %.12g [expr {$lead + [dict get $stimulus full] * $k / double($segments)}]] \
+            [format %.12g [expr {$v0 + ($v1 - $v0) * $k / double($segments)}]]
+    }
+    return $points
+}
+
+# charge into the pin over the window, divided by the voltage the input moved in it
+proc tecapa::direct::capacitance {charge stimulus} {
+    lassign [dict get $stimulus window] t_from v_from t_to v_to
+    return [expr {-$charge * 1e15 / ($v_to - $v_from)}]
+}
+
+# check points: one third into every interval in both axes, and two thirds into the last of both
+proc tecapa::direct::points {condition slews loads} {
+    lassign [tecapa::grid::check_points $slews] slew_thirds slew_last
+    if {$condition ne "switching"} {
+        return [lmap slew [concat $slew_thirds [list $slew_last]] {list $slew [lindex $loads 0]}]
+    }
+    lassign [tecapa::grid::check_points $loads] load_thirds load_last
+    set points {}
+    foreach slew $slew_thirds {
+        foreach load $load_thirds {
+            lappend points [list $slew $load]
+        }
+    }
+    lappend points [list $slew_last $load_last]
+    return $points
+}
+
+proc tecapa::direct::state_dict {label} {
+    set state [dict create]
+    if {$label eq "none"} {
+        return $state
+    }
+    foreach part [split $label _] {
+        if {![regexp {^([A-Za-z][A-Za-z0-9]*?)([01])$} $part -> name value]} {
+            error "garbled side state '$label'"
+        }
+        dict set state $name $value
+    }
+    return $state
+}
+
+proc tecapa::direct::deck {bench pin condition state edge points dir} {
+    variable steps_per_stop
+    set vdd [dict get $bench vdd]
+    set levels [state_dict $state]
+    set sides {}
+    dict for {name level} $levels {
+        lappend sides "vside_$name $name 0 [expr {$level ? $vdd : 0}]"
+    }
+    set output [dict get $bench output]
+    set values [dict create section [dict get $bench section] temp [dict get $bench temp] vdd $vdd \
+        pin $pin sides [join $sides \n] ports [join [dict get $bench ports]] cell [dict get $bench cell] \
+        output $output step_limit $tecapa::deck::step_limit]
+    if {$condition eq "held"} {
+        set before [tecapa::logic::output_level [dict get $bench function] [dict get $bench inputs] $pin $levels \
+            [expr {$edge eq "rise" ? 0 : 1}]]
+        dict set values termination "vhold $output 0 [expr {$before ? $vdd : 0}]"
+    } else {
+        dict set values termination "cterm $output 0 1f"
+    }
+    set blocks {}
+    set index 0
+    foreach point $points {
+        lassign $point slew load
+        set stimulus [stimulus [dict get $bench thresholds] [dict get $bench derate] $vdd $slew $edge]
+        set tail [expr {$condition eq "held" ? 1e-9 : 2e-9 + 30e-9 * $load}]
+        set stop [expr {$tecapa::direct::lead + [dict get $stimulus full] + $tail}]
+        lassign [dict get $stimulus window] from - to
+        lappend blocks [dict create key p$index ramp [pwl $stimulus] \
+            set_load [expr {$condition eq "held" ? "" : "alter cterm = [format %.12g [expr {$load * 1e-12}]]"}] \
+            tstep [format %.12g [expr {$stop / $steps_per_stop}]] tmax [format %.12g [expr {$stop / $steps_per_stop}]] \
+            tstop [format %.12g $stop] lead [format %.12g $tecapa::direct::lead] end [format %.12g [expr {$stop - $tail / 100.0}]] \
+            from [format %.12g $from] to [format %.12g $to]]
+        incr index
+    }
+    tecapa::deck::write $dir [tecapa::deck::fill [tecapa::deck::template direct] $values $blocks] [dict get $bench netlist]
+}
+
+# one comparison is {label direct model low high}; returns the worst
+proc tecapa::direct::judge {comparisons fraction floor_ff} {
+    if {[llength $comparisons] == 0} {
+        error "no direct value to compare"
+    }
+    set worst_ratio -1
+    set worst ""
+    set range_misses {}
+    foreach comparison $comparisons {
+        lassign $comparison label direct model low high
+        foreach value [list $direct $model $low $high] {
+            if {![tecapa::measure::finite $value]} {
+                error "can't compare $label: '$value' is not a number"
+            }
+        }
+        set tolerance [expr {max($fraction * abs($direct), $floor_ff)}]
+        set error [expr {abs($model - $direct)}]
+        set ratio [expr {$error / $tolerance}]
+        if {$ratio > $worst_ratio} {
+            set worst_ratio $ratio
+            set worst [dict create label $label direct $direct model $model error $error \
+                percent [expr {100.0 * $error / abs($direct)}] tolerance $tolerance]
+        }
+        if {$direct < $low - $tolerance || $direct > $high + $tolerance} {
+            lappend range_misses [format "%s: %.4f fF outside %.4f to %.4f" $label $direct $low $high]
+        }
+    }
+    return [dict create worst $worst ratio $worst_ratio range_misses $range_misses \
+        pass [expr {$worst_ratio <= 1.0 && [llength $range_misses] == 0}]]
+}
+
+# an output that has not reached its rail before or after the edge is an error of the job
+proc tecapa::direct::settled {value level vdd what origin} {
+    variable rail_fraction
+    set rail [expr {$level ? $vdd : 0.0}]
+    if {![tecapa::measure::finite $value] || abs($value - $rail) > $rail_fraction * $vdd} {
+        error "$origin: output $what is '$value' V, more than $rail_fraction of VDD from $rail V"
+    }
+}
+
+proc tecapa::direct::run {options} {
+    set build [dict get $options build]
+    set pass 1
+    foreach corner [dict get $options corners] {
+        set work [plan $options $corner]
+        set runs [tecapa::pool::run [lmap w $work {dict get $w dir}] [dict get $options jobs] "direct $corner "]
+        set comparisons [dict create]
+        foreach w $work {
+            set dir [dict get $w dir]
+            if {[dict get $runs $dir status] ne "ok"} {
+                error "$dir: [dict get $runs $dir status]"
+            }
+            dict lappend comparisons [dict get $w cell] {*}[compare $build $corner $w]
+        }
+        if {![report $build $corner $comparisons]} {
+            set pass 0
+        }
+    }
+    return $pass
+}
+
+# one deck per model table and edge
+proc tecapa::direct::plan {options corner} {
+    set build [dict get $options build]
+    set work {}
+    foreach cell [tecapa::checks::written_cells $options $corner] {
+        set bench [tecapa::bench::make $cell $corner]
+        set tables [dict create]
+        foreach row [tecapa::model::read [tecapa::layout::path $build model $corner $cell]] {
+            dict lappend tables [list [dict get $row pin] [dict get $row condition] [dict get $row state]] $row
+        }
+        dict for {key rows} $tables {
+            lassign $key pin condition state
+            set slews [lsort -unique -real [lmap row $rows {dict get $row slew}]]
+            set loads [lsort -unique -real [lmap row $rows {expr {[dict get $row load] eq "" ? 0 : [dict get $row load]}}]]
+            set points [points $condition $slews $loads]
+            foreach edge {rise fall} {
+                set dir [tecapa::layout::path $build direct $corner $cell "${condition}_${pin}_${state}_$edge"]
+                deck $bench $pin $condition $state $edge $points $dir
+                lappend work [dict create cell $cell pin $pin condition $condition state $state edge $edge \
+                    points $points dir $dir rows $rows slews $slews loads $loads bench $bench]
+            }
+        }
+    }
+    return $work
+}
+
+# {label direct model low high} of every point of one deck
+proc tecapa::direct::compare {build corner w} {
+    set cell [dict get $w cell]
+    set pin [dict get $w pin]
+    set edge [dict get $w edge]
+    set condition [dict get $w condition]
+    set bench [dict get $w bench]
+    set vdd [dict get $bench vdd]
+    set dir [dict get $w dir]
+    set count [llength [dict get $w points]]
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names p$index.charge p$index.first p$index.last p$index.steps
+    }
+    set results [tecapa::measure::read_results [file join $dir ngspice.log] $names]
+    set ranges [tecapa::liberty::read_pins [tecapa::layout::path $build lib $corner $cell]]
+    if {![dict exists $ranges $pin ${edge}_range]} {
+        error "$cell/$pin has no ${edge}_capacitance_range in its written library"
+    }
+    lassign [dict get $ranges $pin ${edge}_range] low high
+    set table [dict create]
+    foreach row [dict get $w rows] {
+        if {[dict get $row edge] eq $edge} {
+            set load [expr {[dict get $row load] eq "" ? 0 : [dict get $row load]}]
+            dict set table [list [dict get $row slew] $load] [dict get $row value]
+        }
+    }
+    set levels [state_dict [dict get $w state]]
+    set function [dict get $bench function]
+    set inputs [dict get $bench inputs]
+    set first [tecapa::logic::output_level $function $inputs $pin $levels [expr {$edge eq "rise" ? 0 : 1}]]
+    set last [expr {$condition eq "switching" ? !$first : $first}]
+    set comparisons {}
+    set index 0
+    foreach point [dict get $w points] {
+        lassign $point slew load
+        if {[dict get $results p$index.steps] > $tecapa::deck::step_limit} {
+            error "$dir: point $index took more than $tecapa::deck::step_limit time points"
+        }
+        settled [dict get $results p$index.first] $first $vdd "before the edge at slew $slew" $dir
+        settled [dict get $results p$index.last] $last $vdd "after the edge at slew $slew" $dir
+        set stimulus [stimulus [dict get $bench thresholds] [dict get $bench derate] $vdd $slew $edge]
+        set direct [capacitance [dict get $results p$index.charge] $stimulus]
+        if {$condition eq "switching"} {
+            set model [tecapa::grid::bilinear [dict get $w slews] [dict get $w loads] $table $slew $load]
+        } else {
+            set line [dict create]
+            dict for {key value} $table {
+                dict set line [lindex $key 0] $value
+            }
+            set model [tecapa::grid::linear [dict get $w slews] $line $slew]
+        }
+        lappend comparisons [list "$cell/$pin/$edge/$condition/[dict get $w state] at slew $slew ns, load $load pF" \
+            $direct $model $low $high]
+        incr index
+    }
+    return $comparisons
+}
+
+proc tecapa::direct::report {build corner comparisons} {
+    variable fraction
+    variable floor_ff
+    set pass 1
+    set lines {}
+    dict for {cell list} $comparisons {
+        set result [judge $list $fraction $floor_ff]
+        set worst [dict get $result worst]
+        lappend lines [format "direct-capacitance %s %s: %d points, worst error %.3f fF (%.2f %%, allowed %.3f fF) at %s, %d outside the written range: %s" \
+            $corner $cell [llength $list] [dict get $worst error] [dict get $worst percent] [dict get $worst tolerance] \
+            [dict get $worst label] [llength [dict get $result range_misses]] [expr {[dict get $result pass] ? "PASS" : "FAIL"}]]
+        foreach miss [dict get $result range_misses] {
+            lappend lines "  $miss"
+        }
+        puts [join [lrange $lines end-[llength [dict get $result range_misses]] end] \n]
+        if {![dict get $result pass]} {
+            set pass 0
+            puts "direct-capacitance FAIL: $cell at $corner"
+            tecapa::checks::leave_out $build $corner $cell [format "direct-capacitance worst error %.2f %%" [dict get $worst percent]]
+        }
+    }
+    tecapa::checks::record $build $corner direct-capacitance $lines
+    return $pass
+}

@@ -1,0 +1,49 @@
+namespace eval tecapa::pending {
+    variable accuracy_checks {reference direct-capacitance kit-capacitance paths}
+}
+
+# every row has a key and a reason, and none names an accuracy check
+proc tecapa::pending::judge {text} {
+    variable accuracy_checks
+    set rows {}
+    set refused {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "pending line $number has no reason: '$line'"
+        }
+        set parts [split $key :]
+        if {[llength $parts] < 2 || [lsearch -exact $parts ""] >= 0} {
+            error "pending line $number has a garbled key '$key'"
+        }
+        set check [lindex $parts 1]
+        set item [join [lrange $parts 2 end] :]
+        if {$check in $accuracy_checks
+                || ($check eq "arcs" && ($item eq "" || $item eq "*" || [regexp -nocase {delay|slew|cell_rise|cell_fall|transition} $item]))} {
+            lappend refused "line $number: $key names an accuracy check"
+        }
+        lappend rows [list $key $reason]
+    }
+    return [dict create rows $rows refused $refused]
+}
+
+proc tecapa::pending::run {options} {
+    set path [file join [tecapa::kit::project_root] signoff pending]
+    if {![file exists $path]} {
+        error "no pending list: $path"
+    }
+    set result [judge [tecapa::kit::read_file $path]]
+    puts "signoff/pending holds [llength [dict get $result rows]] rows:"
+    foreach row [dict get $result rows] {
+        puts "  [lindex $row 0]  [lindex $row 1]"
+    }
+    foreach refusal [dict get $result refused] {
+        puts "pending FAIL: $refusal"
+    }
+    return [expr {[llength [dict get $result refused]] == 0}]
+}

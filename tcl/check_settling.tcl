@@ -1,0 +1,87 @@
+namespace eval tecapa::settling {
+    variable bound_pct 0.5
+    variable factor 10
+}
+
+# the kit's grid of each cell, with the deck's waits as they are or stretched by $factor;
+# the steps per transient grow with them, so that the largest time step stays as it was
+proc tecapa::settling::measure {cells corner options factor tag} {
+    set names {start_time settle_time settle_per_pf steps_per_stop}
+    set saved [lmap name $names {set tecapa::deck::$name}]
+    try {
+        foreach name $names value $saved {
+            set tecapa::deck::$name [expr {$value * $factor}]
+        }
+        set build [file join [dict get $options build] settling $tag]
+        set state [tecapa::refine::start $cells $corner]
+        lassign [tecapa::refine::plan_round $state 0 $corner 0 $build] state work
+        set state [tecapa::refine::run_round $state $work 0 $corner [dict get $options jobs]]
+    } finally {
+        foreach name $names value $saved {
+            set tecapa::deck::$name $value
+        }
+    }
+    return $state
+}
+
+# {label base longer} triples; the worst relative change must stay within the bound
+proc tecapa::settling::judge {triples bound_pct} {
+    if {[llength $triples] == 0} {
+        error "no value to compare"
+    }
+    set worst -1
+    set where ""
+    foreach triple $triples {
+        lassign $triple label base longer
+        if {![tecapa::measure::finite $base] || ![tecapa::measure::finite $longer] || $base == 0} {
+            error "can't compare $label: '$base' against '$longer'"
+        }
+        set change [expr {100.0 * abs($longer - $base) / abs($base)}]
+        if {$change > $worst} {
+            set worst $change
+            set where $label
+        }
+    }
+    return [dict create worst $worst where $where pass [expr {$worst <= $bound_pct}] count [llength $triples]]
+}
+
+proc tecapa::settling::triples {base longer} {
+    set triples {}
+    dict for {name points} [dict get $base data] {
+        dict for {point values} $points {
+            dict for {key value} $values {
+                lappend triples [list "$name $key at $point" $value [dict get $longer data $name $point $key]]
+            }
+        }
+    }
+    return $triples
+}
+
+proc tecapa::settling::run {options} {
+    variable bound_pct
+    variable factor
+    set pass 1
+    foreach corner [dict get $options corners] {
+        set cells [dict get $options cells]
+        set base [measure $cells $corner $options 1 base]
+        set longer [measure $cells $corner $options $factor longer]
+        set lines {}
+        foreach cell $cells {
+            foreach state [list $base $longer] {
+                if {[dict get $state $cell error] ne ""} {
+                    error "$cell: [dict get $state $cell error]"
+                }
+            }
+            set result [judge [triples [dict get $base $cell] [dict get $longer $cell]] $bound_pct]
+            lappend lines [format "settling %s %s: %d values, waits %d times longer move them by at most %.4f %% (bound %.1f %%) at %s: %s" \
+                $corner $cell [dict get $result count] $factor [dict get $result worst] $bound_pct [dict get $result where] \
+                [expr {[dict get $result pass] ? "PASS" : "FAIL"}]]
+            if {![dict get $result pass]} {
+                set pass 0
+            }
+        }
+        puts [join $lines \n]
+        tecapa::checks::record [dict get $options build] $corner settling $lines
+    }
+    return $pass
+}

@@ -1,0 +1,116 @@
+namespace eval tecapa::cli {
+    variable usage "usage: tecapa characterise|write|check \[--corner C\]... \[--cells A,B\] \[--jobs N\] \[--build DIR\]
+       tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|pending|all \[options\]"
+}
+
+# command-line options; an option without its value is an error
+proc tecapa::cli::options {arguments} {
+    set options [dict create corners {} cells {} cells_given 0 jobs 0 build build kit ihp-sg13g2 words {}]
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {$word in {--corner --cells --jobs --build --kit}} {
+            if {[llength $arguments] == 0 || [string match --* [lindex $arguments 0]] || [lindex $arguments 0] eq ""} {
+                error "option $word needs a value"
+            }
+            set arguments [lassign $arguments value]
+        } elseif {[string match -* $word]} {
+            error "unknown option $word"
+        }
+        switch -- $word {
+            --corner { dict lappend options corners $value }
+            --cells {
+                dict set options cells [split $value ,]
+                dict set options cells_given 1
+            }
+            --jobs { dict set options jobs $value }
+            --build { dict set options build $value }
+            --kit { dict set options kit $value }
+            default { dict lappend options words $word }
+        }
+    }
+    if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 0} {
+        error "--jobs takes a whole number"
+    }
+    if {[llength [dict get $options corners]] == 0} {
+        dict set options corners $tecapa::kit::built_corners
+    }
+    if {[llength [dict get $options cells]] == 0} {
+        dict set options cells $tecapa::kit::built_cells
+    }
+    return $options
+}
+
+proc tecapa::cli::prepare {options} {
+    tecapa::kit::use [dict get $options kit]
+    foreach corner [dict get $options corners] {
+        tecapa::kit::corner $corner
+    }
+    foreach cell [dict get $options cells] {
+        tecapa::kit::cell $cell
+    }
+}
+
+proc tecapa::cli::characterise {options} {
+    set status 0
+    set build [dict get $options build]
+    foreach corner [dict get $options corners] {
+        set started [clock milliseconds]
+        set state [tecapa::refine::characterise [dict get $options cells] $corner $options]
+        dict for {cell entry} $state {
+            set dir [tecapa::layout::path $build char $corner $cell]
+            file delete -force $dir
+            if {[dict get $entry error] ne ""} {
+                tecapa::model::write_lines [tecapa::layout::path $build error $corner $cell] [list [dict get $entry error]]
+                puts "$corner $cell: not characterised: [dict get $entry error]"
+                set status 1
+                continue
+            }
+            tecapa::model::write $entry $build $corner $cell
+            puts [format "%s %s: %d transients, %.1f s of ngspice, %.3f s per transient, slews +%d, loads +%d" \
+                $corner $cell [dict get $entry points] [dict get $entry seconds] \
+                [expr {[dict get $entry seconds] / max(1, [dict get $entry points])}] \
+                [dict get $entry added_slews] [dict get $entry added_loads]]
+        }
+        puts [format "%s: characterised in %.1f s of wall time" $corner [expr {([clock milliseconds] - $started) / 1000.0}]]
+    }
+    return $status
+}
+
+proc tecapa::cli::check {options} {
+    set names [dict get $options words]
+    if {[llength $names] == 0 || $names eq "all"} {
+        set names {kit-capacitance direct-capacitance ac-capacitance}
+    }
+    set status 0
+    foreach name $names {
+        if {[catch {tecapa::checks::run $name $options} result]} {
+            puts "$name: FAIL (could not run: $result)"
+            set status 1
+        } elseif {!$result} {
+            set status 1
+        }
+    }
+    return $status
+}
+
+proc tecapa::cli::main {argv} {
+    variable usage
+    set arguments [lassign $argv command]
+    if {$command ni {characterise write check}} {
+        puts stderr $usage
+        return 2
+    }
+    if {[catch {
+        set options [options $arguments]
+        prepare $options
+    } message]} {
+        puts stderr "tecapa: $message"
+        puts stderr $usage
+        return 2
+    }
+    switch -- $command {
+        characterise { return [characterise $options] }
+        write { return [tecapa::views::write $options] }
+        check { return [check $options] }
+    }
+}

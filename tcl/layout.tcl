@@ -1,0 +1,32 @@
+namespace eval tecapa::layout {}
+
+# every file and folder of the build, by kind
+proc tecapa::layout::path {build what args} {
+    set layout {
+        lib {corner cell} {lib $corner $cell.lib}
+        rejected {corner cell} {rejected $corner $cell.lib}
+        char {corner cell} {char $corner $cell}
+        model {corner cell} {char $corner $cell capacitance.csv}
+        timing {corner cell} {char $corner $cell timing.csv}
+        grid {corner cell} {char $corner $cell grid.txt}
+        error {corner cell} {char $corner $cell error.txt}
+        miller {corner cell} {char $corner $cell miller.csv}
+        run {corner cell job} {run $corner $cell $job}
+        direct {corner cell job} {run direct $corner $cell $job}
+        ac {corner cell job} {run ac $corner $cell $job}
+        verilog {cell} {verilog $cell.v}
+        report {corner} {report $corner capacitance.md}
+        checks {corner check} {checks $corner $check.txt}
+    }
+    foreach {kind names parts} $layout {
+        if {$kind ne $what} {
+            continue
+        }
+        if {[llength $args] != [llength $names]} {
+            error "build path $what takes [join $names {, }]"
+        }
+        lassign $args {*}$names
+        return [file join $build {*}[subst $parts]]
+    }
+    error "no build path called '$what'"
+}

@@ -1,0 +1,184 @@
+namespace eval tecapa::model {
+    variable header {pin edge condition side_state slew_ns load_pf capacitance_ff}
+}
+
+proc tecapa::model::write_lines {path lines} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts $f [join $lines \n]
+    close $f
+}
+
+# capacitance, timing and grid files of one characterised cell
+proc tecapa::model::write {entry build corner cell} {
+    variable header
+    set slews [dict get $entry slews]
+    set loads [dict get $entry loads]
+    set rows [list [join $header ,]]
+    set timing [list "pin,input_edge,side_state,slew_ns,load_pf,delay_ns,output_slew_ns"]
+    foreach table [dict get $entry tables] {
+        set data [dict get $entry data [tecapa::bench::table_name $table]]
+        set kind [dict get $table kind]
+        set label [tecapa::logic::state_label [dict get $table state]]
+        foreach point [lsort -index 0 -real [lsort -index 1 -real [dict keys $data]]] {
+            lassign $point slew load
+            if {$slew ni $slews || ($kind eq "switching" && $load ni $loads)} {
+                continue
+            }
+            set values [dict get $data $point]
+            foreach edge {rise fall} {
+                if {![dict exists $values $edge]} {
+                    continue
+                }
+                set load_text [expr {$kind eq "held" ? "" : $load}]
+                lappend rows [join [list [dict get $table pin] $edge $kind $label $slew $load_text [format %.6g [dict get $values $edge]]] ,]
+                if {$kind eq "switching"} {
+                    lappend timing [join [list [dict get $table pin] $edge $label $slew $load \
+                        [format %.6g [dict get $values delay_$edge]] [format %.6g [dict get $values slew_$edge]]] ,]
+                }
+            }
+        }
+    }
+    write_lines [tecapa::layout::path $build model $corner $cell] $rows
+    write_lines [tecapa::layout::path $build timing $corner $cell] $timing
+    write_lines [tecapa::layout::path $build grid $corner $cell] [list \
+        "slews_ns $slews" "loads_pf $loads" \
+        "kit_slews_ns [dict get $entry kit_slews]" "kit_loads_pf [dict get $entry kit_loads]" \
+        "added_slews [dict get $entry added_slews]" "added_loads [dict get $entry added_loads]" \
+        "transients [dict get $entry points]" "ngspice_seconds [format %.1f [dict get $entry seconds]]"]
+}
+
+# rows of a capacitance.csv as dicts
+proc tecapa::model::read {path} {
+    variable header
+    if {![file exists $path]} {
+        error "no capacitance model: $path"
+    }
+    set lines [split [string trim [tecapa::kit::read_file $path]] \n]
+    if {[split [lindex $lines 0] ,] ne $header} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 7} {
+            error "$path: garbled row '$line'"
+        }
+        lassign $fields pin edge condition state slew load value
+        if {$edge ni {rise fall} || $condition ni {switching held quiet}
+                || ![tecapa::measure::finite $slew] || ![tecapa::measure::finite $value]
+                || ($load ne "" && ![tecapa::measure::finite $load])} {
+            error "$path: garbled row '$line'"
+        }
+        lappend rows [dict create pin $pin edge $edge condition $condition state $state slew $slew load $load value $value]
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no rows"
+    }
+    return $rows
+}
+
+# tables of one pin, edge and condition, keyed by side state and then by {slew load}
+proc tecapa::model::tables {rows pin edge condition} {
+    set tables [dict create]
+    foreach row $rows {
+        if {[dict get $row pin] eq $pin && [dict get $row edge] eq $edge && [dict get $row condition] eq $condition} {
+            set load [expr {[dict get $row load] eq "" ? 0 : [dict get $row load]}]
+            dict set tables [dict get $row state] [list [dict get $row slew] $load] [dict get $row value]
+        }
+    }
+    return $tables
+}
+
+proc tecapa::model::axes {table} {
+    set keys [dict keys $table]
+    return [list [lsort -unique -real [lmap key $keys {lindex $key 0}]] [lsort -unique -real [lmap key $keys {lindex $key 1}]]]
+}
+
+# model values at the kit's own index, which refinement never moves
+proc tecapa::model::kit_values {tables kit_slews kit_loads condition} {
+    set values {}
+    dict for {state table} $tables {
+        lassign [axes $table] slews loads
+        if {$condition eq "switching"} {
+            foreach slew $kit_slews {
+                foreach load $kit_loads {
+                    lappend values [tecapa::grid::bilinear $slews $loads $table $slew $load]
+                }
+            }
+        } else {
+            set line [dict create]
+            dict for {key value} $table {
+                dict set line [lindex $key 0] $value
+            }
+            foreach slew $kit_slews {
+                lappend values [tecapa::grid::linear $slews $line $slew]
+            }
+        }
+    }
+    return $values
+}
+
+proc tecapa::model::mean {values} {
+    return [expr {double([tcl::mathop::+ {*}$values]) / [llength $values]}]
+}
+
+# Liberty figures of each pin (fF)
+proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
+    set figures [dict create]
+    foreach pin [lsort -unique [lmap row $rows {dict get $row pin}]] {
+        foreach edge {rise fall} {
+            set origin ""
+            foreach condition {switching quiet} {
+                set tables [tables $rows $pin $edge $condition]
+                if {[dict size $tables] > 0} {
+                    set origin $condition
+                    break
+                }
+            }
+            if {$origin eq ""} {
+                error "pin $pin has no $edge value"
+            }
+            set all [lmap row $rows {
+                if {[dict get $row pin] ne $pin || [dict get $row edge] ne $edge} continue
+                dict get $row value
+            }]
+            dict set figures $pin $edge [mean [kit_values $tables $kit_slews $kit_loads $origin]]
+            dict set figures $pin ${edge}_origin $origin
+            dict set figures $pin ${edge}_range [list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+        }
+        dict set figures $pin capacitance [expr {([dict get $figures $pin rise] + [dict get $figures $pin fall]) / 2.0}]
+    }
+    return $figures
+}
+
+# Miller part of each switching point: switching less held at the same slew and side state
+proc tecapa::model::miller_rows {rows} {
+    set held [dict create]
+    foreach row $rows {
+        if {[dict get $row condition] eq "held"} {
+            dict set held [list [dict get $row pin] [dict get $row edge] [dict get $row state] [dict get $row slew]] [dict get $row value]
+        }
+    }
+    set result {}
+    foreach row $rows {
+        if {[dict get $row condition] ne "switching"} {
+            continue
+        }
+        set key [list [dict get $row pin] [dict get $row edge] [dict get $row state] [dict get $row slew]]
+        if {![dict exists $held $key]} {
+            error "no held value for [join $key { }]"
+        }
+        lappend result [dict merge $row [dict create miller [expr {[dict get $row value] - [dict get $held $key]}]]]
+    }
+    return $result
+}
+
+proc tecapa::model::write_miller {path rows} {
+    set lines [list "pin,edge,side_state,slew_ns,load_pf,switching_ff,miller_ff"]
+    foreach row $rows {
+        lappend lines [join [list [dict get $row pin] [dict get $row edge] [dict get $row state] \
+            [dict get $row slew] [dict get $row load] [dict get $row value] [format %.4g [dict get $row miller]]] ,]
+    }
+    write_lines $path $lines
+}

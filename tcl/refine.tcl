@@ -1,0 +1,328 @@
+namespace eval tecapa::refine {
+    variable point_limit 8000
+    variable added_limit 8
+    variable margin_fraction 0.025
+    variable margin_ff 0.05
+    variable chunk_size 24
+}
+
+# a probe round adds lines and the next fill round completes them, so every
+# line costs two rounds; 4 * 8 + 4 rounds hold both axes full and the last probes
+proc tecapa::refine::round_limit {} {
+    variable added_limit
+    return [expr {4 * $added_limit + 4}]
+}
+
+# characterise cells at one corner; returns cell -> entry, whose error is empty on success
+proc tecapa::refine::characterise {cells corner options} {
+    set state [start $cells $corner]
+    set used 0
+    set rounds [round_limit]
+    for {set round 0} {$round < $rounds} {incr round} {
+        lassign [plan_round $state $round $corner $used [dict get $options build]] state work used
+        if {[llength $work] == 0} {
+            # a fill round may have nothing to do while added lines still wait for probes
+            if {$round % 2 == 1} {
+                break
+            }
+            continue
+        }
+        set state [run_round $state $work $round $corner [dict get $options jobs]]
+    }
+    return [finish $state $rounds]
+}
+
+proc tecapa::refine::start {cells corner} {
+    set state [dict create]
+    foreach cell $cells {
+        if {[catch {
+            set bench [tecapa::bench::make $cell $corner]
+            lassign [tecapa::kit::index $cell $corner] slews loads
+            set tables [tecapa::bench::tables $bench]
+            set data [dict create]
+            foreach table $tables {
+                dict set data [tecapa::bench::table_name $table] [dict create]
+            }
+            dict set state $cell [dict create bench $bench slews $slews loads $loads \
+                kit_slews $slews kit_loads $loads tables $tables data $data \
+                probed_slews {} probed_loads {} added_slews 0 added_loads 0 \
+                points 0 seconds 0.0 error ""]
+        } message]} {
+            dict set state $cell [dict create error $message]
+        }
+    }
+    return $state
+}
+
+# a cell whose grid still waits for probes or points when the rounds run out is an error
+proc tecapa::refine::finish {state rounds} {
+    dict for {cell entry} $state {
+        if {[dict get $entry error] ne ""} {
+            continue
+        }
+        if {[llength [round_plan $entry 0]] > 0 || [llength [round_plan $entry 1]] > 0} {
+            dict set state $cell error "refinement of $cell did not end within $rounds rounds"
+        }
+    }
+    return $state
+}
+
+proc tecapa::refine::transients {item} {
+    return [expr {[llength [dict get $item points]] * [llength [tecapa::bench::edges [dict get $item table]]]}]
+}
+
+# transients are counted per corner, and a cell that would pass the limit is an error
+proc tecapa::refine::reserve_points {used count corner} {
+    variable point_limit
+    if {$used + $count > $point_limit} {
+        error "point limit: $corner would need [expr {$used + $count}] transients, more than $point_limit"
+    }
+    return [expr {$used + $count}]
+}
+
+# decks of one round; decks of a few dozen transients keep the cores busy and still load the models rarely
+proc tecapa::refine::plan_round {state round corner used build} {
+    variable chunk_size
+    set work {}
+    dict for {cell entry} $state {
+        if {[dict get $entry error] ne ""} {
+            continue
+        }
+        set plan [round_plan $entry $round]
+        set count 0
+        foreach item $plan {
+            incr count [transients $item]
+        }
+        if {[catch {set used [reserve_points $used $count $corner]} message]} {
+            dict set state $cell error $message
+            continue
+        }
+        foreach item $plan {
+            set table [dict get $item table]
+            set points [dict get $item points]
+            set size [expr {max(1, $chunk_size / [llength [tecapa::bench::edges $table]])}]
+            for {set first 0; set chunk 0} {$first < [llength $points]} {incr first $size; incr chunk} {
+                set part [dict replace $item points [lrange $points $first [expr {$first + $size - 1}]]]
+                set dir [tecapa::layout::path $build run $corner $cell \
+                    "[tecapa::bench::table_name $table]_r$round[dict get $item tag]_$chunk"]
+                if {[catch {tecapa::deck::write_deck [dict get $entry bench] $table [dict get $part points] $dir} message]} {
+                    dict set state $cell error "deck $dir: $message"
+                    break
+                }
+                lappend work [list $cell $part $dir]
+            }
+        }
+    }
+    return [list $state $work $used]
+}
+
+proc tecapa::refine::run_round {state work round corner jobs} {
+    set runs [tecapa::pool::run [lmap w $work {lindex $w 2}] $jobs "$corner round $round "]
+    set probes [dict create]
+    foreach w $work {
+        lassign $w cell item dir
+        set entry [dict get $state $cell]
+        if {[dict get $entry error] ne ""} {
+            continue
+        }
+        set run [dict get $runs $dir]
+        dict set entry seconds [expr {[dict get $entry seconds] + [dict get $run seconds]}]
+        dict incr entry points [transients $item]
+        if {[catch {
+            if {[dict get $run status] ne "ok"} {
+                error "$dir: [dict get $run status]"
+            }
+            set values [tecapa::measure::read_deck [dict get $entry bench] [dict get $item table] [dict get $item points] $dir]
+        } message]} {
+            dict set entry error $message
+            dict set state $cell $entry
+            continue
+        }
+        set name [tecapa::bench::table_name [dict get $item table]]
+        if {[dict get $item tag] eq "_probe"} {
+            if {[dict exists $probes $cell $name]} {
+                set values [dict merge [dict get $probes $cell $name] $values]
+            }
+            dict set probes $cell $name $values
+        } else {
+            dict set entry data $name [dict merge [dict get $entry data $name] $values]
+        }
+        dict set state $cell $entry
+    }
+    dict for {cell tables} $probes {
+        set entry [dict get $state $cell]
+        if {[dict get $entry error] ne ""} {
+            continue
+        }
+        if {[catch {set entry [judge_probes $entry $tables]} message]} {
+            dict set entry error $message
+        }
+        dict set state $cell $entry
+    }
+    return $state
+}
+
+# even rounds fill what the grid lacks, odd rounds probe the intervals not probed yet
+proc tecapa::refine::round_plan {entry round} {
+    if {$round % 2 == 0} {
+        return [fill_plan $entry]
+    }
+    return [probe_plan $entry]
+}
+
+proc tecapa::refine::table_loads {table loads} {
+    switch -- [dict get $table kind] {
+        switching { return $loads }
+        quiet { return [list [lindex $loads 0]] }
+        default { return {0} }
+    }
+}
+
+proc tecapa::refine::fill_plan {entry} {
+    set plan {}
+    foreach table [dict get $entry tables] {
+        set data [dict get $entry data [tecapa::bench::table_name $table]]
+        set points {}
+        foreach slew [dict get $entry slews] {
+            foreach load [table_loads $table [dict get $entry loads]] {
+                if {![dict exists $data [list $slew $load]]} {
+                    lappend points [list $slew $load]
+                }
+            }
+        }
+        if {[llength $points] > 0} {
+            lappend plan [dict create table $table points $points tag ""]
+        }
+    }
+    return $plan
+}
+
+proc tecapa::refine::new_probes {axis probed} {
+    set result {}
+    foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] probe [tecapa::grid::probe_points $axis] {
+        if {[list $a $b] ni $probed} {
+            lappend result $probe
+        }
+    }
+    return $result
+}
+
+proc tecapa::refine::probe_plan {entry} {
+    set slews [dict get $entry slews]
+    set loads [dict get $entry loads]
+    set new_slews [new_probes $slews [dict get $entry probed_slews]]
+    set new_loads [new_probes $loads [dict get $entry probed_loads]]
+    set plan {}
+    foreach table [dict get $entry tables] {
+        set points {}
+        foreach slew $new_slews {
+            foreach load [table_loads $table $loads] {
+                lappend points [list $slew $load]
+            }
+        }
+        if {[dict get $table kind] eq "switching"} {
+            foreach slew $slews {
+                foreach load $new_loads {
+                    lappend points [list $slew $load]
+                }
+            }
+        }
+        if {[llength $points] > 0} {
+            lappend plan [dict create table $table points $points tag _probe]
+        }
+    }
+    return $plan
+}
+
+proc tecapa::refine::margin {value} {
+    variable margin_fraction
+    variable margin_ff
+    return [expr {max($margin_fraction * abs($value), $margin_ff)}]
+}
+
+# a probe that misses the interpolation by more than the margin becomes a grid line
+proc tecapa::refine::judge_probes {entry probes} {
+    lassign [probe_misses $entry $probes] add_slews add_loads probed_slews probed_loads
+    set entry [grow_axes $entry $add_slews $add_loads]
+    dict set entry probed_slews [lsort -unique [concat [dict get $entry probed_slews] $probed_slews]]
+    dict set entry probed_loads [lsort -unique [concat [dict get $entry probed_loads] $probed_loads]]
+    return [keep_probes $entry $probes]
+}
+
+proc tecapa::refine::probe_misses {entry probes} {
+    set slews [dict get $entry slews]
+    set loads [dict get $entry loads]
+    set misses [dict create slews {} loads {}]
+    set probed [dict create slews {} loads {}]
+    dict for {name values} $probes {
+        set data [dict get $entry data $name]
+        dict for {point measured} $values {
+            lassign $point slew load
+            if {$slew ni $slews} {
+                set axis slews
+                set pair [bracket $slews $slew]
+                set position $slew
+                set ends [list [dict get $data [list [lindex $pair 0] $load]] [dict get $data [list [lindex $pair 1] $load]]]
+            } else {
+                set axis loads
+                set pair [bracket $loads $load]
+                set position $load
+                set ends [list [dict get $data [list $slew [lindex $pair 0]]] [dict get $data [list $slew [lindex $pair 1]]]]
+            }
+            dict lappend probed $axis $pair
+            foreach edge {rise fall} {
+                if {![dict exists $measured $edge]} {
+                    continue
+                }
+                set value [dict get $measured $edge]
+                set interpolated [tecapa::grid::lerp {*}$pair [dict get [lindex $ends 0] $edge] [dict get [lindex $ends 1] $edge] $position]
+                if {abs($interpolated - $value) > [margin $value] && $position ni [dict get $misses $axis]} {
+                    dict lappend misses $axis $position
+                }
+            }
+        }
+    }
+    return [list [dict get $misses slews] [dict get $misses loads] [dict get $probed slews] [dict get $probed loads]]
+}
+
+proc tecapa::refine::grow_axes {entry add_slews add_loads} {
+    variable added_limit
+    if {[dict get $entry added_slews] + [llength $add_slews] > $added_limit} {
+        error "slew axis would gain more than $added_limit points"
+    }
+    if {[dict get $entry added_loads] + [llength $add_loads] > $added_limit} {
+        error "load axis would gain more than $added_limit points"
+    }
+    dict set entry slews [lsort -real [concat [dict get $entry slews] $add_slews]]
+    dict set entry loads [lsort -real [concat [dict get $entry loads] $add_loads]]
+    dict incr entry added_slews [llength $add_slews]
+    dict incr entry added_loads [llength $add_loads]
+    return $entry
+}
+
+# probes that lie on the new grid are grid points
+proc tecapa::refine::keep_probes {entry probes} {
+    set slews [dict get $entry slews]
+    set loads [dict get $entry loads]
+    dict for {name values} $probes {
+        set switching [string match switching_* $name]
+        set data [dict get $entry data $name]
+        dict for {point measured} $values {
+            lassign $point slew load
+            if {$slew in $slews && (!$switching || $load in $loads)} {
+                dict set data $point $measured
+            }
+        }
+        dict set entry data $name $data
+    }
+    return $entry
+}
+
+proc tecapa::refine::bracket {axis value} {
+    foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] {
+        if {$value > $a && $value < $b} {
+            return [list $a $b]
+        }
+    }
+    error "probe $value lies in no interval of {$axis}"
+}

@@ -1,0 +1,167 @@
+package require tcltest
+tcltest::configure {*}$argv
+namespace import tcltest::test tcltest::cleanupTests
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] tcl]
+package require tecapa
+
+proc case {name} {
+    set path [file join $::here cases $name]
+    return [tecapa::kit::read_library [tecapa::kit::read_file $path] $name]
+}
+
+proc close_to {expected actual} {
+    if {[llength $expected] != [llength $actual]} {return 0}
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($e - $a) > 1e-9 * max(1.0, abs($e))} {return 0}
+    }
+    return 1
+}
+tcltest::customMatch close close_to
+
+# a bench on a case header, with the kit's inverter netlist left out
+proc bench_of {library} {
+    dict create cell case corner tt function "!A" inputs {A} output Y ports {Y A VDD VSS} netlist "" \
+        section mos_tt temp 25 vdd 1.2 thresholds [dict get $library thresholds] derate [dict get $library derate]
+}
+
+# ramp length
+test reader-ramp-10-90 {a rising edge with 10 and 90 % thresholds ramps for slew / 0.8, the falling one for slew / 0.6} -body {
+    set bench [bench_of [case thresholds_10_90.lib]]
+    list [tecapa::deck::ramp_time $bench 1e-9 rise] [tecapa::deck::ramp_time $bench 1e-9 fall]
+} -match close -result [list [expr {1e-9 / 0.8}] [expr {1e-9 / 0.6}]]
+
+test reader-ramp-derate {a derate of 0.5 halves the ramp} -body {
+    set bench [bench_of [case derate_half.lib]]
+    list [tecapa::deck::ramp_time $bench 1e-9 rise] [tecapa::deck::ramp_time $bench 1e-9 fall]
+} -match close -result [list [expr {0.5e-9 / 0.6}] [expr {0.5e-9 / 0.6}]]
+
+test reader-window-10-90 {the rising window runs from 10 to 90 % of the ramp and spans 0.8 VDD} -body {
+    set bench [bench_of [case thresholds_10_90.lib]]
+    tecapa::deck::window $bench [tecapa::deck::plan $bench held 0.8e-9 0 rise]
+} -match close -result [list [expr {0.1e-9 + 0.1e-9}] [expr {0.1e-9 + 0.9e-9}] [expr {0.8 * 1.2}]]
+
+test reader-window-fall {the falling window starts at the upper threshold and spans minus 0.6 VDD} -body {
+    set bench [bench_of [case thresholds_10_90.lib]]
+    tecapa::deck::window $bench [tecapa::deck::plan $bench held 0.6e-9 0 fall]
+} -match close -result [list [expr {0.1e-9 + 0.2e-9}] [expr {0.1e-9 + 0.8e-9}] [expr {-0.6 * 1.2}]]
+
+test reader-ramp-points {the ramp reaches the rail at the end of its time and stays there} -body {
+    set bench [bench_of [case thresholds_10_90.lib]]
+    set plan [tecapa::deck::plan $bench held 0.8e-9 0 rise]
+    set points [tecapa::deck::ramp $bench $plan]
+    set middle [expr {[llength $points] / 2}]
+    list [lrange $points 0 3] [lindex $points end-1] [lindex $points end] [llength $points]
+} -result {{0 0.0 1e-10 0} 2.1e-09 1.2 256}
+
+# a measured edge whose output moved 0.1 ns between the output's slew thresholds
+proc raw_edge {key} {
+    dict create $key.q -1e-15 $key.before 0 $key.after 1.2 $key.mid 0.5e-9 $key.lower 0.45e-9 \
+        $key.upper 0.55e-9 $key.steps 100
+}
+
+test reader-slew-derate {with a derate of 0.5 the written slew is twice the measured time} -body {
+    set bench [bench_of [case derate_half.lib]]
+    set table [dict create kind switching pin A state {}]
+    set values [tecapa::measure::read_edge $bench $table [raw_edge p0.fall] p0.fall 0.1 0.01 fall deck]
+    dict get $values slew_fall
+} -match close -result 0.2
+
+test reader-slew-plain {with a derate of 1 the written slew is the measured time} -body {
+    set bench [bench_of [case thresholds_10_90.lib]]
+    set table [dict create kind switching pin A state {}]
+    set values [tecapa::measure::read_edge $bench $table [raw_edge p0.fall] p0.fall 0.1 0.01 fall deck]
+    list [dict get $values slew_fall] [dict get $values delay_fall]
+} -match close -result [list 0.1 [expr {(0.5e-9 - (0.1e-9 + 0.5 * 0.1e-9 / 0.6)) * 1e9}]]
+
+test reader-derate-garbled {a derate above 1 fails and is named} -body {
+    tecapa::kit::parse_derate "  slew_derate_from_library : 1.5;\n" case.lib
+} -returnCodes error -match glob -result {case.lib: slew_derate_from_library is '1.5'*}
+
+# units
+test reader-units-ff-ps {loads in fF and times in ps come back as pF and ns} -body {
+    tecapa::kit::table_index [case units_ff_ps.lib] sg13g2_inv_1
+} -result {{0.02 0.2} {0.001 0.01 0.1}}
+
+test reader-units-pf-ns {the same index in pF and ns stays as it is} -body {
+    tecapa::kit::table_index [case thresholds_10_90.lib] sg13g2_inv_1
+} -result {{0.02 0.2} {0.001 0.01 0.1}}
+
+test reader-units-unknown-time {a time unit that Liberty does not know fails and is named} -body {
+    case unit_unknown.lib
+} -returnCodes error -match glob -result {unit_unknown.lib: time_unit '1us' is none of *}
+
+test reader-units-unknown-load {a load unit of nF fails and is named} -body {
+    case unit_nf.lib
+} -returnCodes error -match glob -result {unit_nf.lib: capacitive_load_unit (1,nf) is neither ff nor pf}
+
+test reader-units-written {a library in fF is written and read back in its own unit} -setup {
+    set dir [file join [tcltest::temporaryDirectory] tecapa-units-[pid]]
+    file mkdir $dir
+    set saved [tecapa::kit::library tt]
+} -body {
+    dict set tecapa::kit::library_cache tt [dict merge $saved [dict create cap_unit (1,ff) cap_pf 0.001]]
+    set figures [dict create A [dict create rise 2.5 fall 2.7 capacitance 2.6 rise_range {2.0 3.0} fall_range {2.1 3.1}]]
+    set path [tecapa::liberty::write sg13g2_inv_1 tt $figures [file join $dir inv.lib]]
+    set text [tecapa::kit::read_file $path]
+    list {*}[regexp -inline {capacitive_load_unit \S+;} $text] {*}[regexp -inline {rise_capacitance : \S+;} $text] \
+        [dict get [tecapa::liberty::read_pins $path] A rise_capacitance]
+} -cleanup {
+    dict set tecapa::kit::library_cache tt $saved
+    file delete -force $dir
+} -result {{capacitive_load_unit (1,ff);} {rise_capacitance : 2.5;} 2.5}
+
+test reader-kit-capacitance-ff {the kit's pin capacitances in fF are read in fF} -body {
+    set library [case units_ff_ps.lib]
+    set saved [tecapa::kit::library tt]
+    try {
+        dict set tecapa::kit::library_cache tt $library
+        set pins [tecapa::kit::pin_capacitances sg13g2_inv_1 tt]
+    } finally {
+        dict set tecapa::kit::library_cache tt $saved
+    }
+    dict values [dict get $pins A]
+} -match close -result {3.1 3.2 3.0}
+
+# index order
+test reader-template-swapped {a template with the load first is transposed} -body {
+    tecapa::kit::table_index [case template_swapped.lib] sg13g2_inv_1
+} -result {{0.02 0.2} {0.001 0.01 0.1}}
+
+test reader-template-other {a template over another variable fails and is named} -body {
+    tecapa::kit::table_index [case template_swapped.lib] sg13g2_nand2_2
+} -returnCodes error -match glob -result {*template voltage_3x2 of sg13g2_nand2_2 is indexed by input_voltage and input_net_transition*}
+
+test reader-kit-index {the kit's own grid of sg13g2_inv_1 at tt} -body {
+    tecapa::kit::index sg13g2_inv_1 tt
+} -result {{0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}}
+
+# cell functions
+test reader-function-garbled {a NOR in place of the kit's NAND fails and names both} -body {
+    tecapa::kit::compare_function sg13g2_nand2_2 [tecapa::kit::cell sg13g2_nand2_2] [case functions.lib]
+} -returnCodes error -result {functions.lib: function of sg13g2_nand2_2 is '!(A+B)' in the kit, and tecapa has '!(A&B)'}
+
+test reader-function-spelling {the same mux in the kit's spelling passes} -body {
+    tecapa::kit::compare_function sg13g2_mux2_1 [tecapa::kit::cell sg13g2_mux2_1] [case functions.lib]
+} -result {}
+
+test reader-three-state {a three-state condition of the other sense fails} -body {
+    tecapa::kit::compare_function sg13g2_ebufn_2 [tecapa::kit::cell sg13g2_ebufn_2] [case functions.lib]
+} -returnCodes error -match glob -result {*three_state of sg13g2_ebufn_2 is '!TE_B' in the kit, and tecapa has 'TE_B'}
+
+test reader-function-unknown-pin {a kit function over a pin tecapa does not know fails} -body {
+    tecapa::kit::compare_function sg13g2_xor2_1 [tecapa::kit::cell sg13g2_xor2_1] [case functions.lib]
+} -returnCodes error -match glob -result {*function of sg13g2_xor2_1 is '(A^C)' in the kit*}
+
+test reader-function-kit {every kit cell of the release agrees with the kit's Liberty at tt} -body {
+    set failed {}
+    foreach cell [tecapa::kit::cell_names] {
+        if {[catch {tecapa::kit::check_function $cell tt} message]} {
+            lappend failed $message
+        }
+    }
+    set failed
+} -result {}
+
+cleanupTests

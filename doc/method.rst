@@ -1,13 +1,12 @@
 Capacitance method
-==================
+=================
 
 tecapa measures the input capacitance of a pin by driving it with a straight
 ramp from an ideal voltage source and integrating the source current while the
-ramp passes from the lower to the upper slew threshold. The capacitance is that
-charge divided by the voltage between the two thresholds. A measured edge
-follows one full opposite edge of the same pin at the same slew, so that the
-inner node of a series stack (sg13g2_nand2_2) starts from where it would be in
-operation and not from the DC operating point.
+ramp passes from the lower to the upper slew threshold of its edge. The
+capacitance is that charge divided by the voltage between the two thresholds.
+Every measured edge starts from the settled state of the cell, which is the DC
+solution with the input at its level before the edge.
 
 The measured values of a cell and corner form its capacitance model, from which
 the Liberty pin attributes are derived. The model is judged by the own checks
@@ -19,7 +18,6 @@ Kit access
 
 The kit is ihp-sg13g2 under ``$PDK_ROOT``. Another kit name, an unset
 ``PDK_ROOT`` or a missing kit folder is an error that names what is missing.
-tecapa reads the following from the kit.
 
 .. list-table::
    :header-rows: 1
@@ -34,18 +32,41 @@ tecapa reads the following from the kit.
    * - device models
      - the corner's section of ``cornerMOSlv.lib`` (``mos_tt`` at tt), found
        through the kit's ``.spiceinit``
-   * - slew and delay thresholds
-     - the header of the kit's Liberty file of the corner
-       (``input_threshold_pct``, ``output_threshold_pct``,
+   * - thresholds
+     - ``input_threshold_pct``, ``output_threshold_pct``,
        ``slew_lower_threshold_pct`` and ``slew_upper_threshold_pct``, each for
-       rise and fall)
+       rise and fall, from the header of the kit's Liberty file of the corner
+   * - slew derating
+     - ``slew_derate_from_library`` of the same header
+   * - units
+     - ``time_unit`` and ``capacitive_load_unit`` of the same header
    * - slew and load index
-     - the index of the cell's first timing table in the same Liberty file
+     - the index of the cell's first delay or slew table in the same file,
+       ordered by the ``variable_1`` and ``variable_2`` of its template
+   * - cell function
+     - the ``function`` and ``three_state`` attributes of the cell's output pin
 
 The tables of the kit's Liberty are read only by the checks that compare with
-them. A header that lacks one of the thresholds, holds a value that is not a
-percentage, or puts a lower slew threshold at or above the upper one is an
-error naming the file and the attribute.
+them. A header that lacks one of the attributes above is an error naming the
+file and the attribute, and so are a threshold that is not a percentage, a
+lower slew threshold at or above the upper one and a derate outside 0 to 1.
+
+Times are kept in ns and capacitances in pF (loads) and fF (pin
+capacitances) inside tecapa. A ``time_unit`` of 1ps, 10ps, 100ps or 1ns and a
+``capacitive_load_unit`` in ff or pf are converted on reading, and the
+written Liberty carries the kit's units with its values converted back. Any
+other unit is an error that names it.
+
+A template indexed by input slew (``input_net_transition``) and output load
+(``total_output_net_capacitance``) is read as it is, one indexed by load first
+is transposed, and one over any other variable is an error.
+
+The functions of the release's cells are kept in ``tcl/kit.tcl``, because the
+kit's Liberty gives no function to the own cells. Whenever a bench of a kit
+cell is made, its function and three-state condition are compared with the
+kit's by their truth tables over the cell's inputs, so ``!(A*B)`` and
+``!(A&B)`` agree. A difference, or a kit function over a pin the cell does
+not have, is an error naming both.
 
 .. list-table:: Corner conditions
    :header-rows: 1
@@ -71,32 +92,8 @@ error naming the file and the attribute.
      - -40
      - sg13g2_stdcell_fast_1p32V_m40C
 
-The corner table must agree with the locked sign-off limits. At this step of
-the release only tt is characterised.
-
-tecapa sets ``PDK=ihp-sg13g2`` in the environment of every ngspice process,
-because the kit's ``.spiceinit`` finds the models through ``PDK`` and the
-machine's default names another kit. The ``.spiceinit`` is copied beside
-each deck. Every deck sets ``num_threads=1`` in its control block, because the
-installed ngspice otherwise starts two OpenMP threads per process.
-
-The decks also set ``chgtol=1e-16``. The charge in the measured window is
-below the ngspice default of 1e-14 C, and the time step would otherwise not be
-controlled by the charge that is measured. The input ramp is written as a
-piecewise-linear source. Every measured edge has a breakpoint at least every
-fiftieth of the slew, and ngspice places a time point on each breakpoint, so
-the time step stays below slew/50 while a measured edge ramps. The first edge
-of a transient only preconditions the cell and is a plain straight segment,
-which also keeps the source under the roughly thousand words that ngspice
-accepts in one ``alter`` (a longer one is refused with a warning, and the run
-would go on with the old source). Outside the measured ramps the largest step
-is one 400th of the stop time.
-
-Each transient is limited to 20,000 time points by an ngspice breakpoint
-(``stop after 20000``), which breaks off a run whose step has collapsed, and
-prints its number of time points. An interrupted or longer run is an error of
-its job. The slew is the 20 to 80 % time of the ramp, so a full ramp
-from rail to rail lasts slew / 0.6.
+The corner table must agree with the locked sign-off limits, and a unit test
+compares the two. At this step of the release only tt is characterised.
 
 
 Decks and runs
@@ -106,36 +103,100 @@ One deck is written for each job, which is a table of a cell (a pin, a
 condition, a side state and, for the held condition, an edge) in one
 refinement round. The templates are ``decks/switching.sp``, ``decks/held.sp``
 and ``decks/quiet.sp``, and Tcl fills them. A deck loads the corner's model
-section, ties the side inputs to VDD or VSS with ideal sources, and instantiates
-the cell from a copy of its subcircuit.
+section, ties the side inputs to VDD or VSS with ideal sources, and
+instantiates the cell from a copy of its subcircuit.
 
-A deck runs the grid of its job in one ngspice process, so the models are
-loaded once per deck. A job of more than 24 points is split into decks of at
-most 24, which keeps every core busy in a round while the model load (about
-0.3 s) stays small against the points. The control block steps through the
-points one after the other. For each point it sets the input source to the point's ramp (and, in the
-switching deck, the load capacitor to the point's load), runs the transient,
-measures, prints each result as ``pN.name = value`` and releases the vectors
-before the next point. Each point's ramp is written by Tcl with 12 significant
-digits. The points are not generated by a loop over vectors inside ngspice,
-because ngspice substitutes vector values into a command with six digits only,
-which would bend the ramp late in the transient.
+Each transient holds one input edge. Its DC solution is taken with the input
+at its level before the edge, the edge starts at 0.1 ns, and the run goes on
+for a settling time after the ramp (1 ns in the held deck, and 1 ns plus 25 ns
+per pF of load in the switching and quiet decks). A switching or quiet point
+therefore takes two transients, one per edge, and a held point one.
+
+The ramp lasts slew x derate / (upper - lower) from rail to rail, where slew is
+the index value, derate is ``slew_derate_from_library`` and upper and lower are
+the slew thresholds of that edge as fractions of VDD. With the kit's 20 and
+80 % and a derate of 1 this is slew / 0.6. A rising edge with thresholds at 10
+and 90 % ramps for slew / 0.8.
+
+A deck runs its transients in one ngspice process, so the models are loaded
+once per deck. A job is split into decks of at most 24 transients, which keeps
+every core busy in a round while the model load (about 0.3 s) stays small. The
+control block sets the input source to the transient's ramp (and the load
+capacitor to its load), runs the transient, measures, prints each result as
+``pN.EDGE.name = value`` and releases the vectors. Each ramp is written by Tcl
+with 12 significant digits. The points are not generated by a loop over
+vectors inside ngspice, because ngspice substitutes vector values into a
+command with six digits only.
 
 Each job runs in a folder ``build/run/CORNER/CELL/JOB/``, which holds the
-deck, the cell's subcircuit, the copy of ``.spiceinit`` and the ngspice log.
-The folder is cleared before the deck is written, so no result of an earlier
-run is reused. A pool runs the jobs of a round with at most ``--jobs N``
-ngspice processes at once (by default the number of cores), each in batch mode
-on one thread, and prints a progress line for each finished job.
+deck, the cell's subcircuit, a copy of the kit's ``.spiceinit`` and the
+ngspice log. The folder is cleared before the deck is written, so no result of
+an earlier run is reused. A pool runs the jobs of a round with at most
+``--jobs N`` ngspice processes at once (by default the number of cores), and
+prints a progress line for each finished job.
+
+The following settings work round properties of ngspice and the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - setting
+     - reason
+   * - ``PDK=ihp-sg13g2`` in the environment of every ngspice process
+     - the kit's ``.spiceinit`` finds the models through ``PDK``, and the
+       machine's default names another kit
+   * - ``set num_threads=1`` in every control block
+     - the installed ngspice otherwise starts two OpenMP threads per process
+   * - ``.option chgtol=1e-16``
+     - the charge in the measured window (about 2 fC for sg13g2_inv_1) is
+       below the default of 1e-14 C, and the time step would otherwise not be
+       controlled by the charge that is measured
+   * - a ramp breakpoint every fiftieth of the slew, during the ramp and for
+       one ramp time after it
+     - ngspice places a time point on every breakpoint, so the step stays
+       below slew / 50 while the charge is measured and while the output of a
+       fast edge still moves after the ramp ends. Elsewhere the largest step
+       is one 400th of the transient.
+   * - at most 900 numbers in a ramp
+     - ngspice refuses an ``alter`` of about a thousand words with "alter:
+       too many args." and runs on with the old source
+   * - ``stop after 20000`` before each transient
+     - a transient whose step collapses is broken off after 20,000 time
+       points. ngspice then prints "tran simulation interrupted" and goes on,
+       and the reader fails the job on that line.
 
 The results are read back from the log. Each expected name must be printed
-once and must be a number. A result that is missing, printed twice or not
-numeric, a non-zero exit status, and a log line in which ngspice reports an
-error, a failed measurement or step, a missing vector, a measurement out of
-its interval, a time step too small, an interrupted run or a refused ``alter``
-are all errors of the job. No value is
-defaulted. An error in any job of a cell is an error of the cell, and the cell
-is not written at that corner.
+once and must be a finite number. A missing, repeated or non-numeric result, a
+non-zero exit status, and a log line in which ngspice reports an error, a
+failed measurement, a missing vector, a measurement out of its interval, a
+time step too small, an interrupted run or a refused ``alter`` are all errors
+of the job. No value is defaulted. An error in any job of a cell is an error
+of the cell, and the cell is not written at that corner.
+
+Every deck measures the output at the start of the edge and at the end of the
+transient. It must lie within 1 % of VDD of its rail at both instants: the
+level before the edge at the start, and at the end the level after the edge in
+the switching deck and the level before it in the quiet and held decks. An
+unsettled output is an error of the job.
+
+
+Settling
+--------
+
+A measured edge used to follow an opposite edge of the same pin after a wait
+of 1 ns. The inner node of a series stack still charges then (the node between
+the NMOS of sg13g2_nand2_2 after B falls with A high), so the value depended on
+the wait: the held capacitance of B (rise, A = 1, slew 0.0966 ns) grew from
+5.652 fF after 1 ns to 5.778 fF after 100 ns. The DC solution at the level
+before the edge is the state that an arbitrarily long wait reaches, and it
+gives 5.860 fF for that point.
+
+The check ``settling`` characterises the kit grid of every built cell twice,
+once as above and once with the start of the edge, the settling time after it
+and the number of steps per transient all ten times larger, so that only the
+waits differ. No capacitance, delay or output slew may move by more than
+0.5 %. The measured change is in ``doc/results.rst``.
 
 
 Conditions
@@ -144,57 +205,53 @@ Conditions
 The side states of a pin follow from the cell's function. A state of the other
 inputs is sensitizing when the output differs between the pin at 0 and at 1,
 and quiet otherwise (for pin A of sg13g2_nand2_2, B = 1 is sensitizing and
-B = 0 is quiet). Three conditions are measured.
+B = 0 is quiet).
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 30 28 12
+   :widths: 12 20 40 28
 
    * - condition
      - side inputs
-     - input edges
      - output
      - grid
    * - switching
      - each sensitizing state
-     - rise, fall, rise (the fall and the second rise are measured)
      - free, loaded by a capacitor of the load index value
      - slew x load
    * - held
      - each sensitizing state
-     - one opposite edge, then the measured edge
-     - forced by an ideal source at its level before the measured edge
+     - forced by an ideal source at its level before the edge
      - slew
    * - quiet
      - each quiet state
-     - rise, fall, rise (the fall and the second rise are measured)
      - free, loaded by the smallest load index value
      - slew
 
-The switching values come from the three-edge timing transient. The same run
-records the delay (input 50 % crossing, taken from the ramp, to output 50 %
-crossing) and the output slew of both measured edges for the timing tables.
-The held source forces the output for the whole transient, which breaks the
-feedback from the output swing that the switching condition keeps.
-
-The first edge starts at 0.1 ns. Consecutive edges start one ramp time plus a
-settling time apart, where the settling time is 1 ns in the held deck and 1 ns
-plus 25 ns per pF of load in the switching and quiet decks. The transient ends
-one such spacing after the start of the last edge.
+The switching transients are the timing transients. The same run records the
+delay and the output slew of its edge for the timing tables. The held source
+forces the output for the whole transient, which breaks the feedback from the
+output swing that the switching condition keeps.
 
 
-Charge and capacitance
+Charge, delay and slew
 ----------------------
 
 The charge Q is the integral of the input source current between the instants
 at which the ramp crosses the lower and the upper slew threshold of the edge.
 Both instants are computed from the ramp, which is ideal. The capacitance is
-C = -Q / dV, where dV is the upper less the lower threshold voltage (the header
-percentages times VDD) on a rising edge and the lower less the upper on a
-falling edge. ngspice counts the current of a voltage source as positive into
-its positive terminal, so a pin that takes charge on a rising edge gives a
-negative Q, and both edges give a positive capacitance. Capacitances are kept
-in fF.
+C = -Q / dV, where dV is the upper less the lower threshold voltage on a
+rising edge and the lower less the upper on a falling edge. ngspice counts the
+current of a voltage source as positive into its positive terminal, so a pin
+that takes charge on a rising edge gives a negative Q, and both edges give a
+positive capacitance. Capacitances are kept in fF.
+
+The delay runs from the ramp's crossing of ``input_threshold_pct`` of its edge
+to the output's crossing of ``output_threshold_pct`` of the output's edge. The
+output slew is the time between the output's crossings of its slew thresholds,
+divided by ``slew_derate_from_library``, which turns a time between thresholds
+into the library's transition value in the same way as the ramp length above.
+A derate of 0.5 therefore writes twice the measured time.
 
 
 Grid and refinement
@@ -227,13 +284,16 @@ Refinement ends with a probe round that adds no line.
      - value
    * - points added to one axis of a cell
      - at most 8
-   * - transient points of a corner, over the kit's grid, probe rounds and
-       fill rounds
+   * - transients of a corner, over the kit's grid, probe rounds and fill
+       rounds
      - at most 8,000
+   * - rounds
+     - at most 36, which hold 8 added lines on both axes and the last probes
 
-A round that would pass either limit is an error of the cell, named with the
-limit and the count it would reach, and the cell is left out of the library at
-that corner.
+A round that would pass the first two limits is an error of the cell, named
+with the limit and the count it would reach, and so is a grid that still
+waits for probes or points when the rounds run out. The cell is then left out
+of the library at that corner.
 
 
 Capacitance model
@@ -241,13 +301,19 @@ Capacitance model
 
 The measured values of a cell are written to
 ``build/char/CORNER/CELL/capacitance.csv``, with one row per pin, edge,
-condition, side state, slew and load.
+condition, side state, slew and load, and the delays and slews to
+``timing.csv`` beside it.
 
 The Miller part of a pin and edge is the switching capacitance less the held
 capacitance at the same slew and side state. It is reported for each point of
 the switching table, together with its smallest and largest value.
 
-The Liberty pin attributes are derived from the model.
+The Liberty pin attributes are derived from the model. Refinement adds lines
+where the capacitance bends, mostly at small loads, so a mean over the refined
+grid would move with every added line. The Liberty values are therefore means
+over the kit's own index of the cell, at whose points the model is
+interpolated (each of them is a grid point, because refinement only adds
+lines). The ranges stay over every measured point.
 
 .. list-table::
    :header-rows: 1
@@ -256,15 +322,17 @@ The Liberty pin attributes are derived from the model.
    * - Liberty attribute
      - value
    * - ``rise_capacitance``
-     - mean of the switching values of the rising edge over the cell's grid
-       and every sensitizing side state
+     - mean of the switching values of the rising edge at the kit's slew and
+       load index points, over every sensitizing side state; for a pin and
+       edge without a sensitizing state, the mean of the quiet values at the
+       kit's slew index points
    * - ``fall_capacitance``
      - the same for the falling edge
    * - ``capacitance``
      - mean of ``rise_capacitance`` and ``fall_capacitance``
    * - ``rise_capacitance_range``
      - smallest and largest value of the rising edge over the switching, held
-       and quiet conditions
+       and quiet conditions at every measured point
    * - ``fall_capacitance_range``
      - the same for the falling edge
 
@@ -274,16 +342,17 @@ Run time
 
 CI builds and checks every cell and corner of the release, with no sample in
 place of a full run, because ``signoff run`` judges them all and a sampled
-build could never reach SIGNOFF PASS. The CI budget of 60 minutes on two cores
-therefore covers the kit's grid, every probe and fill round and the direct
-runs of every cell at every corner. The measured times are in
-``doc/results.rst``.
+build could never reach SIGNOFF PASS. ``make bench`` measures the wall time
+and peak memory of the characterisation and of the direct check, and the
+characterisation prints the ngspice time per transient of each cell. The
+figures, and the CI time on two and on all cores, are in ``doc/results.rst``
+with the runs that made them.
 
 
 Own checks
 ----------
 
-Three own checks judge the model against references outside the
+Four own checks judge the model against references outside the
 characteriser.
 
 .. list-table::
@@ -304,25 +373,35 @@ characteriser.
      - values of the kit's Liberty of the corner
      - ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` of every
        written pin
-     - median error at most 25 %
+     - median error at most 25 %, printed over all pins and for each cell
    * - ``ac-capacitance``
      - small-signal AC capacitance at 1 MHz over the input bias
      - sg13g2_inv_1, pin A, both edges, held condition
      - within 5 % of the transient held value
+   * - ``settling``
+     - the same kit grid with waits ten times longer
+     - every capacitance, delay and output slew of the built cells
+     - at most 0.5 %
 
-The deck template of ``direct-capacitance`` is not one of the characteriser's,
-so that a fault in the characteriser (a switching value taken from a run whose
-output is held, for example) cannot pass into its reference. Its
-points lie neither on the grid nor on a refinement probe, and they differ from
-the arithmetic midpoints at which ``signoff`` judges the tables. The model
-value at a direct point is the bilinear interpolation of the switching table,
-or the linear interpolation along the slew axis of a held or quiet table.
+``direct-capacitance`` has its own code for the ramp, the instants of the
+charge window and the conversion of charge to capacitance with its sign, and
+its own deck template, start time (0.2 ns), ramp breakpoints (100 per ramp),
+settling time and settled-output judge. A fault in the characteriser's edge
+timing, window or sign (a switching value taken from a run whose output is
+held, for example) therefore cannot pass into its reference. It shares with
+the characteriser the kit reader (netlist, corner, thresholds, derate and
+units), the function evaluation that gives the held output level, the
+template filling and run folders of ``tcl/deck.tcl``, the pool, the log
+parser and the interpolation of ``tcl/grid.tcl``. Its points lie neither on
+the grid nor on a refinement probe, and they differ from the arithmetic
+midpoints at which ``signoff`` judges the tables.
 
 ``ac-capacitance`` forces the output at its level before the edge, as the held
-condition does, and sweeps the DC bias of pin A. The capacitance at each bias
-is integrated from 20 to 80 % of VDD by the trapezoid rule and divided by the
-voltage between those bounds, which gives the small-signal counterpart of the
-charge over swing of the held transient.
+condition does, and sweeps the DC bias of pin A between the slew thresholds of
+the edge. The capacitance at each bias is integrated by the trapezoid rule and
+divided by the voltage between the thresholds, which gives the small-signal
+counterpart of the charge over swing of the held transient. It is defined on
+sg13g2_inv_1 alone, and ``--cells`` naming any other cell is an error.
 
 Each check prints its worst figure and where it lies. A cell whose check misses
 its bound is left out of ``build/lib`` and listed by name with its measured

@@ -1,6 +1,6 @@
 namespace eval tecapa::bench {}
 
-# what every deck of one cell at one corner shares
+# cell at a corner
 proc tecapa::bench::make {cell corner} {
     set info [tecapa::kit::cell $cell]
     set conditions [tecapa::kit::corner $corner]
@@ -22,7 +22,7 @@ proc tecapa::bench::make {cell corner} {
         thresholds [dict get $library thresholds] derate [dict get $library derate]]
 }
 
-# switching per sensitizing state, held per edge and sensitizing state, quiet per quiet state
+# tables of a cell
 proc tecapa::bench::tables {bench} {
     set tables {}
     foreach pin [dict get $bench inputs] {
@@ -49,7 +49,6 @@ proc tecapa::bench::table_name {table} {
     return $name
 }
 
-# a held table has one edge, the others both
 proc tecapa::bench::edges {table} {
     if {[dict exists $table edge]} {
         return [list [dict get $table edge]]
@@ -57,7 +56,7 @@ proc tecapa::bench::edges {table} {
     return {fall rise}
 }
 
-# output level before an input edge
+# output levels around an edge
 proc tecapa::bench::output_before {bench table edge} {
     return [tecapa::logic::output_level [dict get $bench function] [dict get $bench inputs] \
         [dict get $table pin] [dict get $table state] [expr {$edge eq "rise" ? 0 : 1}]]

@@ -6,7 +6,7 @@ namespace eval tecapa::ac {
     variable pin A
 }
 
-# trapezoid mean of C(V) over the sweep
+# trapezoid mean of C(V)
 proc tecapa::ac::mean {biases values} {
     if {[llength $biases] < 2 || [llength $biases] != [llength $values]} {
         error "AC sweep has [llength $values] values for [llength $biases] biases"
@@ -18,7 +18,7 @@ proc tecapa::ac::mean {biases values} {
     return [expr {$area / ([lindex $biases end] - [lindex $biases 0])}]
 }
 
-# largest relative error of the held transient values {slew value} against the AC figure
+# worst held value against AC
 proc tecapa::ac::judge {ac held} {
     if {![tecapa::measure::finite $ac] || $ac <= 0} {
         error "AC capacitance '$ac' is not a positive number"
@@ -42,7 +42,7 @@ proc tecapa::ac::judge {ac held} {
     return [list $worst $where]
 }
 
-# the check is defined on one cell, so any other named cell is an error
+# one cell only
 proc tecapa::ac::check_cells {options} {
     variable cell
     if {[dict get $options cells_given] && [dict get $options cells] ne [list $cell]} {
@@ -50,7 +50,7 @@ proc tecapa::ac::check_cells {options} {
     }
 }
 
-# AC capacitance over the input bias between the slew thresholds of an edge, output forced
+# bias sweep of one edge
 proc tecapa::ac::sweep {bench edge dir} {
     variable frequency
     variable steps

@@ -3,14 +3,13 @@ namespace eval tecapa::direct {
     variable floor_ff 0.1
     variable rail_fraction 0.01
 
-    # the check's own stimulus, apart from the characteriser's on purpose
+    # stimulus of its own, apart from the characteriser's
     variable lead 0.2e-9
     variable segments 100
     variable steps_per_stop 500
 }
 
-# instants at which a straight input of library slew $slew_ns passes the slew
-# thresholds of its edge, and the input voltage at each
+# ramp and charge window
 proc tecapa::direct::stimulus {thresholds derate vdd slew_ns edge} {
     variable lead
     set low [dict get $thresholds slew_lower_threshold_pct_$edge]
@@ -41,13 +40,13 @@ proc tecapa::direct::pwl {stimulus} {
     return $points
 }
 
-# charge into the pin over the window, divided by the voltage the input moved in it
+# charge over swing
 proc tecapa::direct::capacitance {charge stimulus} {
     lassign [dict get $stimulus window] t_from v_from t_to v_to
     return [expr {-$charge * 1e15 / ($v_to - $v_from)}]
 }
 
-# check points: one third into every interval in both axes, and two thirds into the last of both
+# check points
 proc tecapa::direct::points {condition slews loads} {
     lassign [tecapa::grid::check_points $slews] slew_thirds slew_last
     if {$condition ne "switching"} {
@@ -115,7 +114,7 @@ proc tecapa::direct::deck {bench pin condition state edge points dir} {
     tecapa::deck::write $dir [tecapa::deck::fill [tecapa::deck::template direct] $values $blocks] [dict get $bench netlist]
 }
 
-# one comparison is {label direct model low high}; returns the worst
+# worst of {label direct model low high}
 proc tecapa::direct::judge {comparisons fraction floor_ff} {
     if {[llength $comparisons] == 0} {
         error "no direct value to compare"
@@ -146,7 +145,7 @@ proc tecapa::direct::judge {comparisons fraction floor_ff} {
         pass [expr {$worst_ratio <= 1.0 && [llength $range_misses] == 0}]]
 }
 
-# an output that has not reached its rail before or after the edge is an error of the job
+# settled output
 proc tecapa::direct::settled {value level vdd what origin} {
     variable rail_fraction
     set rail [expr {$level ? $vdd : 0.0}]
@@ -176,7 +175,7 @@ proc tecapa::direct::run {options} {
     return $pass
 }
 
-# one deck per model table and edge
+# one deck per table and edge
 proc tecapa::direct::plan {options corner} {
     set build [dict get $options build]
     set work {}
@@ -202,7 +201,7 @@ proc tecapa::direct::plan {options corner} {
     return $work
 }
 
-# {label direct model low high} of every point of one deck
+# comparisons of one deck
 proc tecapa::direct::compare {build corner w} {
     set cell [dict get $w cell]
     set pin [dict get $w pin]

@@ -2,7 +2,7 @@ namespace eval tecapa::kitcap {
     variable median_pct 25.0
 }
 
-# median relative error over {label ours kit} triples
+# median of {label ours kit}
 proc tecapa::kitcap::judge {triples bound_pct} {
     if {[llength $triples] == 0} {
         error "no pin capacitance to compare with the kit"

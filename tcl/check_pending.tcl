@@ -2,7 +2,7 @@ namespace eval tecapa::pending {
     variable accuracy_checks {reference direct-capacitance kit-capacitance paths}
 }
 
-# every row has a key and a reason, and none names an accuracy check
+# rows and refusals
 proc tecapa::pending::judge {text} {
     variable accuracy_checks
     set rows {}

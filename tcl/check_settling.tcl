@@ -3,8 +3,8 @@ namespace eval tecapa::settling {
     variable factor 10
 }
 
-# the kit's grid of each cell, with the deck's waits as they are or stretched by $factor;
-# the steps per transient grow with them, so that the largest time step stays as it was
+# the steps per transient are stretched with the waits, so that the largest time step stays as
+# it was and only the waits differ between the two runs
 proc tecapa::settling::measure {cells corner options factor tag} {
     set names {start_time settle_time settle_per_pf steps_per_stop}
     set saved [lmap name $names {set tecapa::deck::$name}]
@@ -24,7 +24,7 @@ proc tecapa::settling::measure {cells corner options factor tag} {
     return $state
 }
 
-# {label base longer} triples; the worst relative change must stay within the bound
+# worst of {label base longer}
 proc tecapa::settling::judge {triples bound_pct} {
     if {[llength $triples] == 0} {
         error "no value to compare"

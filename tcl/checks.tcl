@@ -13,7 +13,7 @@ proc tecapa::checks::run {name options} {
     }
 }
 
-# a cell that misses a check is moved out of the written library
+# move a failed cell out
 proc tecapa::checks::leave_out {build corner cell reason} {
     set lib [tecapa::layout::path $build lib $corner $cell]
     if {[file exists $lib]} {
@@ -28,7 +28,7 @@ proc tecapa::checks::record {build corner name lines} {
     tecapa::model::write_lines [tecapa::layout::path $build checks $corner $name] $lines
 }
 
-# cells of the options with a written library at the corner; a missing one is an error
+# cells to judge
 proc tecapa::checks::written_cells {options corner} {
     set cells {}
     foreach cell [dict get $options cells] {

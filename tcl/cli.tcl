@@ -3,7 +3,7 @@ namespace eval tecapa::cli {
        tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|pending|all \[options\]"
 }
 
-# command-line options; an option without its value is an error
+# command-line options
 proc tecapa::cli::options {arguments} {
     set options [dict create corners {} cells {} cells_given 0 jobs 0 build build kit ihp-sg13g2 words {}]
     while {[llength $arguments] > 0} {

@@ -15,7 +15,7 @@ proc tecapa::deck::template {name} {
     return [tecapa::kit::read_file $path]
 }
 
-# the block between "*> point" and "*< point" is written once per transient
+# the block between "*> point" and "*< point" is repeated per transient
 proc tecapa::deck::fill {text values blocks} {
     set begin [string first "*> point\n" $text]
     set end [string first "*< point\n" $text]
@@ -44,7 +44,7 @@ proc tecapa::deck::substitute {text values} {
     return $result
 }
 
-# run folder with the deck, the cell's subcircuit and the kit's .spiceinit
+# run folder
 proc tecapa::deck::write {dir text netlist} {
     file delete -force $dir
     file mkdir $dir
@@ -62,20 +62,22 @@ proc tecapa::deck::si {value} {
     return [format %.12g $value]
 }
 
-# slew thresholds of an edge as fractions of the swing
+# slew thresholds as fractions
 proc tecapa::deck::span {bench edge} {
     set thresholds [dict get $bench thresholds]
     return [list [expr {[dict get $thresholds slew_lower_threshold_pct_$edge] / 100.0}] \
         [expr {[dict get $thresholds slew_upper_threshold_pct_$edge] / 100.0}]]
 }
 
-# rail-to-rail time of a ramp whose library slew is $slew (s)
+# rail-to-rail ramp time
 proc tecapa::deck::ramp_time {bench slew edge} {
     lassign [span $bench $edge] lower upper
     return [expr {$slew * [dict get $bench derate] / ($upper - $lower)}]
 }
 
-# one input edge per transient, from the DC solution at the level before it
+# each transient starts from the DC solution with the input at its level before the edge. That
+# is the state an arbitrarily long wait would reach, and a preceding edge with a short wait
+# leaves the inner node of a series stack still charging
 proc tecapa::deck::plan {bench kind slew load edge} {
     variable start_time
     variable settle_time
@@ -86,7 +88,7 @@ proc tecapa::deck::plan {bench kind slew load edge} {
         stop [expr {$start_time + $duration + $settle}]]
 }
 
-# time at which the input crosses a fraction of the swing
+# input crossing time
 proc tecapa::deck::crossing {plan fraction} {
     if {[dict get $plan edge] eq "rise"} {
         return [expr {[dict get $plan start] + $fraction * [dict get $plan duration]}]
@@ -94,7 +96,7 @@ proc tecapa::deck::crossing {plan fraction} {
     return [expr {[dict get $plan start] + (1.0 - $fraction) * [dict get $plan duration]}]
 }
 
-# charge window between the slew thresholds, and the voltage it spans
+# charge window
 proc tecapa::deck::window {bench plan} {
     set edge [dict get $plan edge]
     lassign [span $bench $edge] lower upper
@@ -104,9 +106,9 @@ proc tecapa::deck::window {bench plan} {
     return [list [expr {min($a, $b)}] [expr {max($a, $b)}] $swing]
 }
 
-# piecewise-linear input with a breakpoint every fiftieth of the slew while it ramps and
-# for one ramp time after it, so that ngspice can step over neither the charge being
-# measured nor the output of a fast edge, which still moves when the ramp ends
+# the ramp gets a breakpoint every fiftieth of the slew while it moves and for one ramp time
+# after it, so that ngspice steps over neither the charge being measured nor the output of a
+# fast edge, which still moves when the ramp ends
 proc tecapa::deck::ramp {bench plan} {
     variable steps_per_slew
     lassign [span $bench [dict get $plan edge]] lower upper
@@ -128,7 +130,7 @@ proc tecapa::deck::ramp {bench plan} {
     return $points
 }
 
-# template values of one transient
+# values of one transient
 proc tecapa::deck::transient_values {bench table slew load key edge} {
     variable steps_per_stop
     variable step_limit
@@ -150,7 +152,7 @@ proc tecapa::deck::transient_values {bench table slew load key edge} {
     return $values
 }
 
-# one deck for a table and a list of {slew load} points (ns, pF)
+# deck of one table
 proc tecapa::deck::write_deck {bench table points dir} {
     set kind [dict get $table kind]
     set vdd [dict get $bench vdd]

@@ -7,7 +7,7 @@ proc tecapa::grid::lerp {x0 x1 y0 y1 x} {
     return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
 }
 
-# index of the interval that holds x; the last interval holds its upper end
+# interval holding x
 proc tecapa::grid::interval {axis x} {
     set count [llength $axis]
     if {$count < 2} {
@@ -24,7 +24,7 @@ proc tecapa::grid::interval {axis x} {
     return [expr {$count - 2}]
 }
 
-# bilinear interpolation in a table keyed by {x y}, over the axes xs and ys
+# bilinear interpolation
 proc tecapa::grid::bilinear {xs ys table x y} {
     set i [interval $xs $x]
     set j [interval $ys $y]
@@ -42,7 +42,7 @@ proc tecapa::grid::bilinear {xs ys table x y} {
     return [lerp $y0 $y1 $low $high $y]
 }
 
-# linear interpolation in a table keyed by x
+# linear interpolation
 proc tecapa::grid::linear {xs table x} {
     set i [interval $xs $x]
     set x0 [lindex $xs $i]
@@ -50,7 +50,7 @@ proc tecapa::grid::linear {xs table x} {
     return [lerp $x0 $x1 [dict get $table $x0] [dict get $table $x1] $x]
 }
 
-# refinement probes: the geometric mean of each interval's ends
+# refinement probes
 proc tecapa::grid::probe_points {axis} {
     set points {}
     foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] {
@@ -59,7 +59,7 @@ proc tecapa::grid::probe_points {axis} {
     return $points
 }
 
-# direct check points: one third into every interval, and two thirds into the last
+# direct check points
 proc tecapa::grid::check_points {axis} {
     set points {}
     foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] {
@@ -70,7 +70,7 @@ proc tecapa::grid::check_points {axis} {
     return [list $points [format %.6g [expr {$a + 2.0 * ($b - $a) / 3.0}]]]
 }
 
-# the points that signoff takes between grid points: arithmetic midpoints
+# midpoints as signoff takes them
 proc tecapa::grid::midpoints {axis} {
     set points {}
     foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] {

@@ -8,7 +8,7 @@ namespace eval tecapa::kit {
         ff {section mos_ff vdd 1.32 temp -40 liberty sg13g2_stdcell_fast_1p32V_m40C}
     }
 
-    # functions are compared with the kit's Liberty whenever a bench is made
+    # release cells
     variable cells {
         sg13g2_inv_1 {function "!A" output Y inputs {A} source kit}
         sg13g2_nand2_2 {function "!(A&B)" output Y inputs {A B} source kit}
@@ -20,7 +20,7 @@ namespace eval tecapa::kit {
         tecapa_schmitt_cascade_1 {function "A" output Y inputs {A} source own}
     }
 
-    # the rest of the release stands on signoff/pending
+    # built so far
     variable built_cells {sg13g2_inv_1 sg13g2_nand2_2}
     variable built_corners {tt}
 
@@ -114,7 +114,7 @@ proc tecapa::kit::project_root {} {
     return $project
 }
 
-# subcircuit text and port order
+# subcircuit and ports
 proc tecapa::kit::subckt {cell} {
     variable netlist_cache
     set info [cell $cell]
@@ -149,7 +149,7 @@ proc tecapa::kit::find_subckt {text cell origin} {
     error "cell $cell not found in $origin"
 }
 
-# header figures of the kit's Liberty of a corner, read once per process
+# kit Liberty header
 proc tecapa::kit::library {corner} {
     variable library_cache
     if {![dict exists $library_cache $corner]} {
@@ -166,7 +166,7 @@ proc tecapa::kit::read_library {text origin} {
         thresholds [parse_thresholds $header $origin] derate [parse_derate $header $origin]]]
 }
 
-# the library group's own attributes, before the first cell
+# header before the first cell
 proc tecapa::kit::header_text {text origin} {
     set start [string first "library" $text]
     set end [string first "cell (" $text]
@@ -214,7 +214,7 @@ proc tecapa::kit::parse_derate {header origin} {
     return $value
 }
 
-# time_unit and capacitive_load_unit as ns and pF per library unit
+# units in ns and pF
 proc tecapa::kit::parse_units {header origin} {
     set time [attribute $header time_unit $origin]
     switch -- $time {
@@ -247,7 +247,7 @@ proc tecapa::kit::thresholds {corner} {
     return [dict get [library $corner] thresholds]
 }
 
-# the slew and load index (ns, pF) of the cell's first delay or slew table
+# slew and load index
 proc tecapa::kit::index {cell corner} {
     return [table_index [library $corner] $cell]
 }
@@ -332,7 +332,7 @@ proc tecapa::kit::cell_group {text cell origin} {
     return [string range $text $start $next]
 }
 
-# a cell's function and three-state condition must mean what the kit's do
+# function against the kit
 proc tecapa::kit::check_function {cell corner} {
     set info [cell $cell]
     if {[dict get $info source] ne "kit"} {
@@ -363,13 +363,13 @@ proc tecapa::kit::compare_function {cell info library} {
     }
 }
 
-# attributes of a group itself, without those of its subgroups
+# group without subgroups
 proc tecapa::kit::own_attributes {body} {
     while {[regsub -all {\{[^{}]*\}} $body {} body]} {}
     return $body
 }
 
-# pin capacitances of the kit in fF, for the checks that compare with them
+# kit pin capacitances
 proc tecapa::kit::pin_capacitances {cell corner} {
     set library [library $corner]
     set group [cell_group [dict get $library text] $cell [dict get $library origin]]
@@ -385,7 +385,7 @@ proc tecapa::kit::pin_capacitances {cell corner} {
     return $result
 }
 
-# name and body of every group of a kind, by matching braces
+# groups of a kind
 proc tecapa::kit::groups {text kind {limit 0}} {
     set result {}
     set at 0
@@ -413,7 +413,7 @@ proc tecapa::kit::groups {text kind {limit 0}} {
     return $result
 }
 
-# cell area from the LEF size
+# area from the LEF
 proc tecapa::kit::area {cell} {
     set text [read_file [path lef]]
     if {![regexp "MACRO $cell\\s.*?SIZE (\\S+) BY (\\S+) ;" $text -> width height]} {

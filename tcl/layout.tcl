@@ -1,6 +1,6 @@
 namespace eval tecapa::layout {}
 
-# every file and folder of the build, by kind
+# build layout
 proc tecapa::layout::path {build what args} {
     set layout {
         lib {corner cell} {lib $corner $cell.lib}

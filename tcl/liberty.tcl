@@ -4,7 +4,7 @@ proc tecapa::liberty::number {value} {
     return [format %.6g $value]
 }
 
-# one library per cell and corner, with the kit's units and thresholds
+# library of one cell
 proc tecapa::liberty::write {cell corner figures path} {
     set info [tecapa::kit::cell $cell]
     set conditions [tecapa::kit::corner $corner]
@@ -65,7 +65,7 @@ proc tecapa::liberty::in_unit {femtofarad unit_ff} {
     return [number [expr {$femtofarad / $unit_ff}]]
 }
 
-# pin capacitances and ranges of a written library, in fF
+# pins of a written library
 proc tecapa::liberty::read_pins {path} {
     if {![file exists $path]} {
         error "no Liberty file: $path"

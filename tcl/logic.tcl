@@ -1,6 +1,6 @@
 namespace eval tecapa::logic {}
 
-# Liberty function as a Tcl expression
+# function as an expression
 proc tecapa::logic::to_expr {function inputs} {
     if {![regexp {^[A-Za-z0-9_ !&|^*+()']+$} $function]} {
         error "function '$function' holds characters outside Liberty's operators"
@@ -50,7 +50,7 @@ proc tecapa::logic::dict_pairs {assignment} {
     return $pairs
 }
 
-# two functions that agree on every assignment of the inputs
+# equal truth tables
 proc tecapa::logic::same {first second inputs} {
     set one [to_expr $first $inputs]
     set other [to_expr $second $inputs]
@@ -69,7 +69,7 @@ proc tecapa::logic::same {first second inputs} {
     return 1
 }
 
-# every assignment of the other inputs, split into sensitizing and quiet
+# sensitizing and quiet states
 proc tecapa::logic::side_states {function inputs pin} {
     if {$pin ni $inputs} {
         error "$pin is not an input of '$function'"
@@ -97,7 +97,7 @@ proc tecapa::logic::side_states {function inputs pin} {
     return [dict create sensitizing $sensitizing quiet $quiet]
 }
 
-# side state as a label (B1_A0) and as a when condition (B&!A)
+# labels and when conditions
 proc tecapa::logic::state_label {state} {
     if {[dict size $state] == 0} {
         return none

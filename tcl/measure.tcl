@@ -2,12 +2,12 @@ namespace eval tecapa::measure {
     variable rail_fraction 0.01
 }
 
-# Tcl reads nan and inf as doubles, and a NaN passes every comparison that is meant to stop it
+# Tcl reads nan and inf as doubles, and a NaN passes every comparison meant to stop it
 proc tecapa::measure::finite {value} {
     return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
 }
 
-# "name = value" lines of a deck; every expected name once and numeric
+# results of a deck
 proc tecapa::measure::read_results {log expected} {
     if {![file exists $log]} {
         error "no ngspice output: $log"
@@ -18,7 +18,7 @@ proc tecapa::measure::read_results {log expected} {
 proc tecapa::measure::parse {text expected origin} {
     set found [dict create]
     foreach line [split $text \n] {
-        # ngspice runs on after a refused command, so its complaints are errors of the job
+        # ngspice runs on after a refused command, so any complaint fails the job
         if {[regexp -nocase {^\s*error\y|\yfailed\y|^\s*fatal\y|out of interval|no such vector|timestep too small|too many args|^\s*alter:|simulation interrupted|^\s*warning: can't} $line]} {
             error "$origin: ngspice reports '[string trim $line]'"
         }
@@ -52,7 +52,7 @@ proc tecapa::measure::check_steps {steps origin} {
     }
 }
 
-# an output more than 1 % of VDD away from its rail has not settled
+# settled output
 proc tecapa::measure::check_rail {value level vdd what origin} {
     variable rail_fraction
     if {![finite $value] || ![finite $vdd] || $vdd <= 0} {
@@ -65,7 +65,7 @@ proc tecapa::measure::check_rail {value level vdd what origin} {
     }
 }
 
-# charge drawn from the input source over the window, as a capacitance in fF
+# charge to fF
 proc tecapa::measure::charge_to_ff {charge swing} {
     return [expr {-$charge / $swing * 1e15}]
 }
@@ -86,7 +86,7 @@ proc tecapa::measure::names {table count} {
     return $expected
 }
 
-# capacitance (fF), delay and output slew (library units of ns) of each point
+# values of each point
 proc tecapa::measure::read_deck {bench table points dir} {
     set raw [read_results [file join $dir ngspice.log] [names $table [llength $points]]]
     set results {}

@@ -9,7 +9,7 @@ proc tecapa::model::write_lines {path lines} {
     close $f
 }
 
-# capacitance, timing and grid files of one characterised cell
+# model files
 proc tecapa::model::write {entry build corner cell} {
     variable header
     set slews [dict get $entry slews]
@@ -48,7 +48,7 @@ proc tecapa::model::write {entry build corner cell} {
         "transients [dict get $entry points]" "ngspice_seconds [format %.1f [dict get $entry seconds]]"]
 }
 
-# rows of a capacitance.csv as dicts
+# model rows
 proc tecapa::model::read {path} {
     variable header
     if {![file exists $path]} {
@@ -78,7 +78,7 @@ proc tecapa::model::read {path} {
     return $rows
 }
 
-# tables of one pin, edge and condition, keyed by side state and then by {slew load}
+# tables by side state
 proc tecapa::model::tables {rows pin edge condition} {
     set tables [dict create]
     foreach row $rows {
@@ -95,7 +95,7 @@ proc tecapa::model::axes {table} {
     return [list [lsort -unique -real [lmap key $keys {lindex $key 0}]] [lsort -unique -real [lmap key $keys {lindex $key 1}]]]
 }
 
-# model values at the kit's own index, which refinement never moves
+# values at the kit's index
 proc tecapa::model::kit_values {tables kit_slews kit_loads condition} {
     set values {}
     dict for {state table} $tables {
@@ -123,7 +123,7 @@ proc tecapa::model::mean {values} {
     return [expr {double([tcl::mathop::+ {*}$values]) / [llength $values]}]
 }
 
-# Liberty figures of each pin (fF)
+# liberty figures
 proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
     set figures [dict create]
     foreach pin [lsort -unique [lmap row $rows {dict get $row pin}]] {
@@ -152,7 +152,7 @@ proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
     return $figures
 }
 
-# Miller part of each switching point: switching less held at the same slew and side state
+# miller part
 proc tecapa::model::miller_rows {rows} {
     set held [dict create]
     foreach row $rows {

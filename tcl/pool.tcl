@@ -17,7 +17,7 @@ proc tecapa::pool::cores {} {
     return $count
 }
 
-# runs ngspice on deck.sp in each folder, at most $count at once; returns folder -> {status seconds}
+# run decks
 proc tecapa::pool::run {dirs {count 0} {label ""}} {
     variable queue
     variable running
@@ -32,7 +32,7 @@ proc tecapa::pool::run {dirs {count 0} {label ""}} {
         error "ngspice is not on PATH"
     }
 
-    # the kit's .spiceinit finds its models through PDK, which the machine may set to another kit
+    # the kit's .spiceinit finds its models through PDK, which the machine sets to another kit
     set ::env(PDK) $tecapa::kit::kit
     set ::env(OMP_NUM_THREADS) 1
 
@@ -57,7 +57,7 @@ proc tecapa::pool::start_next {label} {
     variable running
     set dir [lindex $queue 0]
     set queue [lrange $queue 1 end]
-    # the shell stays on the pipe until ngspice ends, so end of file means the run is over
+    # the shell holds the pipe until ngspice ends, so end of file marks the end of the run
     set script {cd "$1" || exit 1; ngspice -b deck.sp > ngspice.log 2>&1; echo "exit $?"}
     set channel [open [list | sh -c $script sh $dir] r]
     fconfigure $channel -blocking 0

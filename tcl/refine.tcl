@@ -6,14 +6,14 @@ namespace eval tecapa::refine {
     variable chunk_size 24
 }
 
-# a probe round adds lines and the next fill round completes them, so every
-# line costs two rounds; 4 * 8 + 4 rounds hold both axes full and the last probes
+# every added line costs a probe round and a fill round, so 4 * 8 + 4 rounds hold both axes full
+# and the last probes
 proc tecapa::refine::round_limit {} {
     variable added_limit
     return [expr {4 * $added_limit + 4}]
 }
 
-# characterise cells at one corner; returns cell -> entry, whose error is empty on success
+# characterise a corner
 proc tecapa::refine::characterise {cells corner options} {
     set state [start $cells $corner]
     set used 0
@@ -21,7 +21,7 @@ proc tecapa::refine::characterise {cells corner options} {
     for {set round 0} {$round < $rounds} {incr round} {
         lassign [plan_round $state $round $corner $used [dict get $options build]] state work used
         if {[llength $work] == 0} {
-            # a fill round may have nothing to do while added lines still wait for probes
+            # a fill round can be empty while new lines wait for probes
             if {$round % 2 == 1} {
                 break
             }
@@ -54,7 +54,7 @@ proc tecapa::refine::start {cells corner} {
     return $state
 }
 
-# a cell whose grid still waits for probes or points when the rounds run out is an error
+# unfinished grids
 proc tecapa::refine::finish {state rounds} {
     dict for {cell entry} $state {
         if {[dict get $entry error] ne ""} {
@@ -71,7 +71,7 @@ proc tecapa::refine::transients {item} {
     return [expr {[llength [dict get $item points]] * [llength [tecapa::bench::edges [dict get $item table]]]}]
 }
 
-# transients are counted per corner, and a cell that would pass the limit is an error
+# transient count per corner
 proc tecapa::refine::reserve_points {used count corner} {
     variable point_limit
     if {$used + $count > $point_limit} {
@@ -80,7 +80,7 @@ proc tecapa::refine::reserve_points {used count corner} {
     return [expr {$used + $count}]
 }
 
-# decks of one round; decks of a few dozen transients keep the cores busy and still load the models rarely
+# decks of a few dozen transients keep the cores busy and still load the models rarely
 proc tecapa::refine::plan_round {state round corner used build} {
     variable chunk_size
     set work {}
@@ -162,7 +162,7 @@ proc tecapa::refine::run_round {state work round corner jobs} {
     return $state
 }
 
-# even rounds fill what the grid lacks, odd rounds probe the intervals not probed yet
+# fill and probe rounds
 proc tecapa::refine::round_plan {entry round} {
     if {$round % 2 == 0} {
         return [fill_plan $entry]
@@ -240,7 +240,7 @@ proc tecapa::refine::margin {value} {
     return [expr {max($margin_fraction * abs($value), $margin_ff)}]
 }
 
-# a probe that misses the interpolation by more than the margin becomes a grid line
+# probes off the margin become lines
 proc tecapa::refine::judge_probes {entry probes} {
     lassign [probe_misses $entry $probes] add_slews add_loads probed_slews probed_loads
     set entry [grow_axes $entry $add_slews $add_loads]
@@ -300,7 +300,7 @@ proc tecapa::refine::grow_axes {entry add_slews add_loads} {
     return $entry
 }
 
-# probes that lie on the new grid are grid points
+# probes on the new grid
 proc tecapa::refine::keep_probes {entry probes} {
     set slews [dict get $entry slews]
     set loads [dict get $entry loads]

@@ -1,6 +1,6 @@
 namespace eval tecapa::views {}
 
-# Liberty, Verilog, Miller table and report of every characterised cell
+# views of every cell
 proc tecapa::views::write {options} {
     set build [dict get $options build]
     set status 0

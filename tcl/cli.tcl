@@ -79,7 +79,7 @@ proc tecapa::cli::characterise {options} {
 proc tecapa::cli::check {options} {
     set names [dict get $options words]
     if {[llength $names] == 0 || $names eq "all"} {
-        set names {kit-capacitance direct-capacitance ac-capacitance}
+        set names {kit-capacitance direct-capacitance ac-capacitance settling}
     }
     set status 0
     foreach name $names {

@@ -11,15 +11,17 @@ The method is described in `doc/method.rst`, the findings of the design review i
 | `make all` | the main job: characterises every built cell at every built corner and writes `build/lib/CORNER/CELL.lib`, `build/verilog/CELL.v` and `build/report/CORNER/capacitance.md` |
 | `make test` | unit tests, the sample characterisation (sg13g2_inv_1 and sg13g2_nand2_2 at tt), the own checks, `signoff run signoff/tecapa.toml` and the pending list; ends with a line `N passed, N failed` |
 
-`make JOBS=N ...` limits the number of ngspice processes (default: the number of cores). `make bench` measures the cost per transient point of each cell, the wall time and the peak memory of one characterisation, for `doc/results.rst`.
+`make JOBS=N ...` limits the number of ngspice processes (default: the number of cores). `make check` runs the own checks on what `make all` built. `make bench` measures the cost per transient of each cell, the wall time and the peak memory of one characterisation and of the direct check, for `doc/results.rst`.
 
 The command-line entry is `bin/tecapa`:
 
 ```
-bin/tecapa characterise [--corner tt] [--cells sg13g2_inv_1,sg13g2_nand2_2] [--jobs N]
+bin/tecapa characterise [--corner tt] [--cells sg13g2_inv_1,sg13g2_nand2_2] [--jobs N] [--build DIR]
 bin/tecapa write [--corner tt] [--cells ...]
-bin/tecapa check direct-capacitance|kit-capacitance|ac-capacitance|pending|all [--corner tt] [--cells ...]
+bin/tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|pending|all [--corner tt] [--cells ...]
 ```
+
+An option given without its value, or with another option in its place, is an error.
 
 ## What the project needs
 
@@ -31,7 +33,7 @@ bin/tecapa check direct-capacitance|kit-capacitance|ac-capacitance|pending|all [
 | `signoff` | the project's sign-off, configured in `signoff/tecapa.toml` |
 | OpenSTA and Yosys | read the written Liberty inside `signoff` |
 
-`.ci/run` installs what Debian provides (Tcl, make) and stops with a message when one of the others is missing. No Python package is used yet.
+`.ci/run` installs what Debian provides (Tcl, make, GNU time) and stops with a message when one of the others is missing. No Python package is used yet.
 
 ## Sign-off
 
@@ -42,7 +44,7 @@ bin/tecapa check direct-capacitance|kit-capacitance|ac-capacitance|pending|all [
 | path | content |
 | --- | --- |
 | `bin/tecapa` | command-line entry |
-| `tcl/` | package `tecapa` |
+| `tcl/` | package `tecapa`, one file per stage: `kit.tcl` (kit reader), `logic.tcl`, `bench.tcl`, `deck.tcl`, `pool.tcl`, `measure.tcl`, `grid.tcl`, `refine.tcl`, `model.tcl`, `layout.tcl` (build folder), `liberty.tcl`, `verilog.tcl`, `report.tcl`, `views.tcl`, `checks.tcl` and one `check_*.tcl` per own check, `cli.tcl` |
 | `decks/` | SPICE deck templates, one per bench kind, and the templates of the own checks |
 | `signoff/` | `tecapa.toml`, the locked `tecapa.limits.toml`, `pending` |
 | `tests/` | tcltest files, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (deliberate test bugs) |

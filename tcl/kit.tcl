@@ -352,7 +352,7 @@ proc tecapa::kit::compare_function {cell info library} {
     foreach name {function three_state} {
         set ours [expr {[dict exists $info $name] ? [dict get $info $name] : ""}]
         set theirs ""
-        regexp "$name\\s*:\\s*\"(\[^\"\]*)\"" $body -> theirs
+        regexp "\\m$name\\s*:\\s*\"(\[^\"\]*)\"" $body -> theirs
         if {$ours eq "" && $theirs eq ""} {
             continue
         }

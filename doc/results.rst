@@ -4,8 +4,9 @@ Results
 The figures below come from the runs in the first table, made on 2026-12-19 on
 a machine with 8 cores, and each figure names its run. Release step 1 builds
 sg13g2_inv_1 and sg13g2_nand2_2 at tt. The characterisation and the checks are
-the same in all four runs (the commits between them change comments, documents
-and the list of ``tecapa check all``).
+the same in all four runs. The commits between them change comments, documents,
+the list of ``tecapa check all`` and the matching of the kit's ``function``
+attribute as a whole word, which reads the kit's Liberty as before.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -16,9 +17,9 @@ and the list of ``tecapa check all``).
      - command
      - result
    * - CI8
-     - @CI8_COMMIT@
+     - f0e8b21
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
-     - @CI8_RESULT@
+     - 175 passed, 0 failed, SIGNOFF OPEN, 124 s of wall time
    * - CI2
      - 52f7e98
      - the same, pinned to two cores with ``taskset -c 0,1`` (``nproc`` gives 2)
@@ -113,14 +114,14 @@ rounds and the fill rounds.
      - 3
      - 0.064
      - 0.071
-     - @CI8_INV@
+     - 0.068
    * - sg13g2_nand2_2
      - 1092
      - 2
      - 4
      - 0.107
      - 0.116
-     - @CI8_NAND@
+     - 0.110
 
 The peak resident memory of one process was 17.9 MB in the characterisation
 and 18.1 MB in the direct check (B2 and B8, from ``/usr/bin/time``), so a pool
@@ -225,10 +226,10 @@ CI time
      - ``signoff run`` and the pending list
      - whole CI
    * - CI8
-     - @CI8_UNIT@
-     - @CI8_CHAR@
-     - @CI8_SIGN@
-     - @CI8_ALL@
+     - 2 s
+     - 65 s
+     - 57 s
+     - 124 s
    * - CI2
      - 3 s
      - 204 s

@@ -392,7 +392,8 @@ held, for example) therefore cannot pass into its reference. It shares with
 the characteriser the kit reader (netlist, corner, thresholds, derate and
 units), the function evaluation that gives the held output level, the
 template filling and run folders of ``tcl/deck.tcl``, the pool, the log
-parser and the interpolation of ``tcl/grid.tcl``. Its points lie neither on
+parser, and the model reader with its interpolation (``tcl/model.tcl`` and
+``tcl/grid.tcl``). Its points lie neither on
 the grid nor on a refinement probe, and they differ from the arithmetic
 midpoints at which ``signoff`` judges the tables.
 

@@ -194,7 +194,7 @@ proc tecapa::direct::plan {options corner} {
                 set dir [tecapa::layout::path $build direct $corner $cell "${condition}_${pin}_${state}_$edge"]
                 deck $bench $pin $condition $state $edge $points $dir
                 lappend work [dict create cell $cell pin $pin condition $condition state $state edge $edge \
-                    points $points dir $dir rows $rows slews $slews loads $loads bench $bench]
+                    points $points dir $dir rows $rows bench $bench]
             }
         }
     }
@@ -221,13 +221,7 @@ proc tecapa::direct::compare {build corner w} {
         error "$cell/$pin has no ${edge}_capacitance_range in its written library"
     }
     lassign [dict get $ranges $pin ${edge}_range] low high
-    set table [dict create]
-    foreach row [dict get $w rows] {
-        if {[dict get $row edge] eq $edge} {
-            set load [expr {[dict get $row load] eq "" ? 0 : [dict get $row load]}]
-            dict set table [list [dict get $row slew] $load] [dict get $row value]
-        }
-    }
+    set table [dict get [tecapa::model::tables [dict get $w rows] $pin $edge $condition] [dict get $w state]]
     set levels [state_dict [dict get $w state]]
     set function [dict get $bench function]
     set inputs [dict get $bench inputs]
@@ -244,15 +238,7 @@ proc tecapa::direct::compare {build corner w} {
         settled [dict get $results p$index.last] $last $vdd "after the edge at slew $slew" $dir
         set stimulus [stimulus [dict get $bench thresholds] [dict get $bench derate] $vdd $slew $edge]
         set direct [capacitance [dict get $results p$index.charge] $stimulus]
-        if {$condition eq "switching"} {
-            set model [tecapa::grid::bilinear [dict get $w slews] [dict get $w loads] $table $slew $load]
-        } else {
-            set line [dict create]
-            dict for {key value} $table {
-                dict set line [lindex $key 0] $value
-            }
-            set model [tecapa::grid::linear [dict get $w slews] $line $slew]
-        }
+        set model [tecapa::model::value_at $table $condition $slew $load]
         lappend comparisons [list "$cell/$pin/$edge/$condition/[dict get $w state] at slew $slew ns, load $load pF" \
             $direct $model $low $high]
         incr index

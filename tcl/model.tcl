@@ -95,24 +95,26 @@ proc tecapa::model::axes {table} {
     return [list [lsort -unique -real [lmap key $keys {lindex $key 0}]] [lsort -unique -real [lmap key $keys {lindex $key 1}]]]
 }
 
+# model value at a point, over slew and load for switching, over slew for the others
+proc tecapa::model::value_at {table condition slew load} {
+    lassign [axes $table] slews loads
+    if {$condition eq "switching"} {
+        return [tecapa::grid::bilinear $slews $loads $table $slew $load]
+    }
+    set line [dict create]
+    dict for {key value} $table {
+        dict set line [lindex $key 0] $value
+    }
+    return [tecapa::grid::linear $slews $line $slew]
+}
+
 # values at the kit's index
 proc tecapa::model::kit_values {tables kit_slews kit_loads condition} {
     set values {}
     dict for {state table} $tables {
-        lassign [axes $table] slews loads
-        if {$condition eq "switching"} {
-            foreach slew $kit_slews {
-                foreach load $kit_loads {
-                    lappend values [tecapa::grid::bilinear $slews $loads $table $slew $load]
-                }
-            }
-        } else {
-            set line [dict create]
-            dict for {key value} $table {
-                dict set line [lindex $key 0] $value
-            }
-            foreach slew $kit_slews {
-                lappend values [tecapa::grid::linear $slews $line $slew]
+        foreach slew $kit_slews {
+            foreach load [expr {$condition eq "switching" ? $kit_loads : [list [lindex $kit_loads 0]]}] {
+                lappend values [value_at $table $condition $slew $load]
             }
         }
     }

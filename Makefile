@@ -1,7 +1,7 @@
 JOBS ?= $(shell nproc)
 TECAPA = bin/tecapa
 
-.PHONY: all characterise write check signoff test unit bench clean
+.PHONY: all characterise write samples check signoff test unit bench clean
 
 all: characterise write
 
@@ -10,6 +10,11 @@ characterise:
 
 write:
 	$(TECAPA) write
+
+# the committed Liberty samples of liberty/tt, which signoff compares with the build ([[rebuilt]])
+samples:
+	$(TECAPA) characterise --corner tt --cells sg13g2_inv_1,sg13g2_nand2_2 --jobs $(JOBS)
+	$(TECAPA) sample --corner tt --cells sg13g2_inv_1,sg13g2_nand2_2
 
 check:
 	$(TECAPA) check all --jobs $(JOBS)

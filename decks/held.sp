@@ -26,6 +26,8 @@ echo "{{key}}.steps = $&steps"
 delete all
 destroy all
 *< point
+* the cost of the deck, read back as "Total elapsed time"
+rusage all
 quit
 .endc
 .end

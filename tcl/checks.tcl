@@ -1,5 +1,5 @@
 namespace eval tecapa::checks {
-    variable names {kit-capacitance direct-capacitance ac-capacitance settling pending}
+    variable names {kit-capacitance direct-capacitance ac-capacitance settling specify pending}
 }
 
 proc tecapa::checks::run {name options} {
@@ -8,6 +8,7 @@ proc tecapa::checks::run {name options} {
         kit-capacitance { return [tecapa::kitcap::run $options] }
         ac-capacitance { return [tecapa::ac::run $options] }
         settling { return [tecapa::settling::run $options] }
+        specify { return [tecapa::specify::run $options] }
         pending { return [tecapa::pending::run $options] }
         default { error "no check called '$name'" }
     }

@@ -1,6 +1,6 @@
 namespace eval tecapa::cli {
-    variable usage "usage: tecapa characterise|write|check \[--corner C\]... \[--cells A,B\] \[--jobs N\] \[--build DIR\]
-       tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|pending|all \[options\]"
+    variable usage "usage: tecapa characterise|write|sample|check|jobs|collect \[--corner C\]... \[--cells A,B\] \[--jobs N\] \[--build DIR\]
+       tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|all \[options\]"
 }
 
 # command-line options
@@ -55,23 +55,33 @@ proc tecapa::cli::characterise {options} {
     set build [dict get $options build]
     foreach corner [dict get $options corners] {
         set started [clock milliseconds]
+        file delete [tecapa::layout::path $build jobs $corner]
         set state [tecapa::refine::characterise [dict get $options cells] $corner $options]
-        dict for {cell entry} $state {
-            set dir [tecapa::layout::path $build char $corner $cell]
-            file delete -force $dir
-            if {[dict get $entry error] ne ""} {
-                tecapa::model::write_lines [tecapa::layout::path $build error $corner $cell] [list [dict get $entry error]]
-                puts "$corner $cell: not characterised: [dict get $entry error]"
-                set status 1
-                continue
-            }
-            tecapa::model::write $entry $build $corner $cell
-            puts [format "%s %s: %d transients, %.1f s of ngspice, %.3f s per transient, slews +%d, loads +%d" \
-                $corner $cell [dict get $entry points] [dict get $entry seconds] \
-                [expr {[dict get $entry seconds] / max(1, [dict get $entry points])}] \
-                [dict get $entry added_slews] [dict get $entry added_loads]]
+        if {[store $corner $state $build]} {
+            set status 1
         }
         puts [format "%s: characterised in %.1f s of wall time" $corner [expr {([clock milliseconds] - $started) / 1000.0}]]
+    }
+    return $status
+}
+
+# measured tables of a finished refinement, or the reason a cell has none
+proc tecapa::cli::store {corner state build} {
+    set status 0
+    dict for {cell entry} $state {
+        set dir [tecapa::layout::path $build char $corner $cell]
+        file delete -force $dir
+        if {[dict get $entry error] ne ""} {
+            tecapa::model::write_lines [tecapa::layout::path $build error $corner $cell] [list [dict get $entry error]]
+            puts "$corner $cell: not characterised: [dict get $entry error]"
+            set status 1
+            continue
+        }
+        tecapa::model::write $entry $build $corner $cell
+        puts [format "%s %s: %d transients, %.1f s of ngspice, %.3f s per transient, slews +%d, loads +%d" \
+            $corner $cell [dict get $entry points] [dict get $entry seconds] \
+            [expr {[dict get $entry seconds] / max(1, [dict get $entry points])}] \
+            [dict get $entry added_slews] [dict get $entry added_loads]]
     }
     return $status
 }
@@ -79,7 +89,7 @@ proc tecapa::cli::characterise {options} {
 proc tecapa::cli::check {options} {
     set names [dict get $options words]
     if {[llength $names] == 0 || $names eq "all"} {
-        set names {kit-capacitance direct-capacitance ac-capacitance settling}
+        set names {kit-capacitance direct-capacitance ac-capacitance settling specify}
     }
     set status 0
     foreach name $names {
@@ -96,7 +106,7 @@ proc tecapa::cli::check {options} {
 proc tecapa::cli::main {argv} {
     variable usage
     set arguments [lassign $argv command]
-    if {$command ni {characterise write check}} {
+    if {$command ni {characterise write sample check jobs collect}} {
         puts stderr $usage
         return 2
     }
@@ -111,6 +121,15 @@ proc tecapa::cli::main {argv} {
     switch -- $command {
         characterise { return [characterise $options] }
         write { return [tecapa::views::write $options] }
+        sample { return [tecapa::views::samples $options] }
         check { return [check $options] }
+        jobs {
+            set lines [tecapa::jobs::list_jobs $options]
+            if {[llength $lines] > 0} {
+                puts [join $lines \n]
+            }
+            return 0
+        }
+        collect { return [tecapa::jobs::collect $options] }
     }
 }

@@ -24,6 +24,9 @@ namespace eval tecapa::kit {
     variable built_cells {sg13g2_inv_1 sg13g2_nand2_2}
     variable built_corners {tt}
 
+    # the corner whose delays the Verilog specify blocks carry
+    variable typical_corner tt
+
     variable kit ihp-sg13g2
     variable netlist_cache [dict create]
     variable library_cache [dict create]

@@ -12,6 +12,7 @@ proc tecapa::layout::path {build what args} {
         error {corner cell} {char $corner $cell error.txt}
         miller {corner cell} {char $corner $cell miller.csv}
         run {corner cell job} {run $corner $cell $job}
+        jobs {corner} {run $corner jobs.state}
         direct {corner cell job} {run direct $corner $cell $job}
         ac {corner cell job} {run ac $corner $cell $job}
         verilog {cell} {verilog $cell.v}

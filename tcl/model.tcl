@@ -15,7 +15,7 @@ proc tecapa::model::write {entry build corner cell} {
     set slews [dict get $entry slews]
     set loads [dict get $entry loads]
     set rows [list [join $header ,]]
-    set timing [list "pin,input_edge,side_state,slew_ns,load_pf,delay_ns,output_slew_ns"]
+    set timing [list [join $tecapa::timing::header ,]]
     foreach table [dict get $entry tables] {
         set data [dict get $entry data [tecapa::bench::table_name $table]]
         set kind [dict get $table kind]
@@ -33,7 +33,8 @@ proc tecapa::model::write {entry build corner cell} {
                 set load_text [expr {$kind eq "held" ? "" : $load}]
                 lappend rows [join [list [dict get $table pin] $edge $kind $label $slew $load_text [format %.6g [dict get $values $edge]]] ,]
                 if {$kind eq "switching"} {
-                    lappend timing [join [list [dict get $table pin] $edge $label $slew $load \
+                    set output [expr {[tecapa::bench::output_after [dict get $entry bench] $table $edge] ? "rise" : "fall"}]
+                    lappend timing [join [list [dict get $table pin] $edge $output $label $slew $load \
                         [format %.6g [dict get $values delay_$edge]] [format %.6g [dict get $values slew_$edge]]] ,]
                 }
             }
@@ -45,7 +46,16 @@ proc tecapa::model::write {entry build corner cell} {
         "slews_ns $slews" "loads_pf $loads" \
         "kit_slews_ns [dict get $entry kit_slews]" "kit_loads_pf [dict get $entry kit_loads]" \
         "added_slews [dict get $entry added_slews]" "added_loads [dict get $entry added_loads]" \
-        "transients [dict get $entry points]" "ngspice_seconds [format %.1f [dict get $entry seconds]]"]
+        "transients [dict get $entry points]" "ngspice_seconds [format %.1f [dict get $entry seconds]]" \
+        {*}[lmap reason [dict get $entry reasons] {reason_line $reason}]]
+}
+
+# why a line was added: the largest miss of its probes, in fF or ns
+proc tecapa::model::reason_line {reason} {
+    lassign $reason axis position table figure value interpolated
+    return [format "added %s %s: %s %s measured %.6g, interpolated %.6g (%+.2f %%)" \
+        [string range $axis 0 end-1] $position $table $figure $value $interpolated \
+        [expr {100.0 * ($interpolated - $value) / $value}]]
 }
 
 # model rows

@@ -32,10 +32,6 @@ proc tecapa::pool::run {dirs {count 0} {label ""}} {
         error "ngspice is not on PATH"
     }
 
-    # the kit's .spiceinit finds its models through PDK, which the machine sets to another kit
-    set ::env(PDK) $tecapa::kit::kit
-    set ::env(OMP_NUM_THREADS) 1
-
     set queue $dirs
     set results [dict create]
     set running 0
@@ -58,8 +54,7 @@ proc tecapa::pool::start_next {label} {
     set dir [lindex $queue 0]
     set queue [lrange $queue 1 end]
     # the shell holds the pipe until ngspice ends, so end of file marks the end of the run
-    set script {cd "$1" || exit 1; ngspice -b deck.sp > ngspice.log 2>&1; echo "exit $?"}
-    set channel [open [list | sh -c $script sh $dir] r]
+    set channel [open [list | sh -c [tecapa::jobs::command $dir]] r]
     fconfigure $channel -blocking 0
     incr running
     fileevent $channel readable [list tecapa::pool::finish $channel $dir [clock milliseconds] $label]
@@ -79,15 +74,11 @@ proc tecapa::pool::finish {channel dir started label} {
         return
     }
     fconfigure $channel -blocking 1
-    set text $output($channel)
     unset output($channel)
-    set status ok
     if {[catch {close $channel} message]} {
         set status "run failed: [lindex [split $message \n] 0]"
-    } elseif {![regexp {exit (\d+)} $text -> code]} {
-        set status "run gave no exit status"
-    } elseif {$code != 0} {
-        set status "ngspice exit status $code"
+    } else {
+        set status [tecapa::jobs::status $dir]
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     dict set results $dir [dict create status $status seconds $seconds]

@@ -3,6 +3,7 @@ namespace eval tecapa::refine {
     variable added_limit 8
     variable margin_fraction 0.025
     variable margin_ff 0.05
+    variable margin_ns 0.001
     variable chunk_size 24
 }
 
@@ -13,23 +14,57 @@ proc tecapa::refine::round_limit {} {
     return [expr {4 * $added_limit + 4}]
 }
 
-# characterise a corner
+# characterise a corner with the pool
 proc tecapa::refine::characterise {cells corner options} {
-    set state [start $cells $corner]
-    set used 0
-    set rounds [round_limit]
-    for {set round 0} {$round < $rounds} {incr round} {
-        lassign [plan_round $state $round $corner $used [dict get $options build]] state work used
-        if {[llength $work] == 0} {
-            # a fill round can be empty while new lines wait for probes
-            if {$round % 2 == 1} {
-                break
-            }
-            continue
+    set run [advance [begin $cells $corner [dict get $options build]]]
+    while {![dict get $run done]} {
+        set dirs [lmap w [dict get $run work] {lindex $w 2}]
+        tecapa::pool::run $dirs [dict get $options jobs] "$corner round [dict get $run round] "
+        set runs [dict create]
+        foreach dir $dirs {
+            dict set runs $dir [tecapa::jobs::read_run $dir]
         }
-        set state [run_round $state $work $round $corner [dict get $options jobs]]
+        set run [advance [collect $run $runs]]
     }
-    return [finish $state $rounds]
+    return [dict get $run state]
+}
+
+# a refinement in rounds: the pool and tecapa jobs and collect both step through it
+proc tecapa::refine::begin {cells corner build} {
+    return [dict create cells $cells corner $corner build $build state [start $cells $corner] \
+        round 0 used 0 work {} done 0]
+}
+
+# plan rounds until one has work; a probe round without work, or the last round, ends it
+proc tecapa::refine::advance {run} {
+    set rounds [round_limit]
+    while {[dict get $run round] < $rounds} {
+        lassign [plan_round [dict get $run state] [dict get $run round] [dict get $run corner] \
+            [dict get $run used] [dict get $run build]] state work used
+        dict set run state $state
+        dict set run work $work
+        dict set run used $used
+        if {[llength $work] > 0} {
+            return $run
+        }
+        # a fill round can be empty while new lines wait for probes
+        if {[dict get $run round] % 2 == 1} {
+            break
+        }
+        dict incr run round
+    }
+    dict set run work {}
+    dict set run done 1
+    dict set run state [finish [dict get $run state] $rounds]
+    return $run
+}
+
+# results of the round's run folders
+proc tecapa::refine::collect {run runs} {
+    dict set run state [read_round [dict get $run state] [dict get $run work] $runs]
+    dict set run work {}
+    dict incr run round
+    return $run
 }
 
 proc tecapa::refine::start {cells corner} {
@@ -45,7 +80,7 @@ proc tecapa::refine::start {cells corner} {
             }
             dict set state $cell [dict create bench $bench slews $slews loads $loads \
                 kit_slews $slews kit_loads $loads tables $tables data $data \
-                probed_slews {} probed_loads {} added_slews 0 added_loads 0 \
+                probed_slews {} probed_loads {} added_slews 0 added_loads 0 reasons {} \
                 points 0 seconds 0.0 error ""]
         } message]} {
             dict set state $cell [dict create error $message]
@@ -116,13 +151,17 @@ proc tecapa::refine::plan_round {state round corner used build} {
     return [list $state $work $used]
 }
 
-proc tecapa::refine::run_round {state work round corner jobs} {
-    set runs [tecapa::pool::run [lmap w $work {lindex $w 2}] $jobs "$corner round $round "]
+proc tecapa::refine::read_round {state work runs} {
     set probes [dict create]
     foreach w $work {
         lassign $w cell item dir
         set entry [dict get $state $cell]
         if {[dict get $entry error] ne ""} {
+            continue
+        }
+        if {![dict exists $runs $dir]} {
+            dict set entry error "$dir: no result"
+            dict set state $cell $entry
             continue
         }
         set run [dict get $runs $dir]
@@ -234,25 +273,33 @@ proc tecapa::refine::probe_plan {entry} {
     return $plan
 }
 
-proc tecapa::refine::margin {value} {
+# capacitance in fF, delays and slews in ns
+proc tecapa::refine::margin {figure value} {
     variable margin_fraction
     variable margin_ff
-    return [expr {max($margin_fraction * abs($value), $margin_ff)}]
+    variable margin_ns
+    if {$figure in {rise fall}} {
+        return [expr {max($margin_fraction * abs($value), $margin_ff)}]
+    }
+    return [expr {max($margin_fraction * abs($value), $margin_ns)}]
 }
 
 # probes off the margin become lines
 proc tecapa::refine::judge_probes {entry probes} {
-    lassign [probe_misses $entry $probes] add_slews add_loads probed_slews probed_loads
+    lassign [probe_misses $entry $probes] add_slews add_loads probed_slews probed_loads reasons
     set entry [grow_axes $entry $add_slews $add_loads]
     dict set entry probed_slews [lsort -unique [concat [dict get $entry probed_slews] $probed_slews]]
     dict set entry probed_loads [lsort -unique [concat [dict get $entry probed_loads] $probed_loads]]
+    dict lappend entry reasons {*}$reasons
     return [keep_probes $entry $probes]
 }
 
+# each added line keeps the largest miss that asked for it, as
+# {axis position table figure measured interpolated}
 proc tecapa::refine::probe_misses {entry probes} {
     set slews [dict get $entry slews]
     set loads [dict get $entry loads]
-    set misses [dict create slews {} loads {}]
+    set misses [dict create]
     set probed [dict create slews {} loads {}]
     dict for {name values} $probes {
         set data [dict get $entry data $name]
@@ -270,19 +317,32 @@ proc tecapa::refine::probe_misses {entry probes} {
                 set ends [list [dict get $data [list $slew [lindex $pair 0]]] [dict get $data [list $slew [lindex $pair 1]]]]
             }
             dict lappend probed $axis $pair
-            foreach edge {rise fall} {
-                if {![dict exists $measured $edge]} {
+            foreach figure {rise fall delay_rise delay_fall slew_rise slew_fall} {
+                if {![dict exists $measured $figure]} {
                     continue
                 }
-                set value [dict get $measured $edge]
-                set interpolated [tecapa::grid::lerp {*}$pair [dict get [lindex $ends 0] $edge] [dict get [lindex $ends 1] $edge] $position]
-                if {abs($interpolated - $value) > [margin $value] && $position ni [dict get $misses $axis]} {
-                    dict lappend misses $axis $position
+                set value [dict get $measured $figure]
+                set interpolated [tecapa::grid::lerp {*}$pair [dict get [lindex $ends 0] $figure] [dict get [lindex $ends 1] $figure] $position]
+                set miss [expr {abs($interpolated - $value) / [margin $figure $value]}]
+                if {$miss <= 1.0} {
+                    continue
+                }
+                set key [list $axis $position]
+                if {![dict exists $misses $key] || $miss > [lindex [dict get $misses $key] 0]} {
+                    dict set misses $key [list $miss $name $figure $value $interpolated]
                 }
             }
         }
     }
-    return [list [dict get $misses slews] [dict get $misses loads] [dict get $probed slews] [dict get $probed loads]]
+    set add [dict create slews {} loads {}]
+    set reasons {}
+    foreach key [lsort -index 1 -real [dict keys $misses]] {
+        lassign $key axis position
+        dict lappend add $axis $position
+        lassign [dict get $misses $key] miss name figure value interpolated
+        lappend reasons [list $axis $position $name $figure $value $interpolated]
+    }
+    return [list [dict get $add slews] [dict get $add loads] [dict get $probed slews] [dict get $probed loads] $reasons]
 }
 
 proc tecapa::refine::grow_axes {entry add_slews add_loads} {

@@ -1,6 +1,7 @@
 namespace eval tecapa::verilog {}
 
-proc tecapa::verilog::write {cell path} {
+# module with a specify block; each delay is the arcs' table entry at point {slew load}
+proc tecapa::verilog::write {cell arcs point path} {
     set info [tecapa::kit::cell $cell]
     set output [dict get $info output]
     set inputs [dict get $info inputs]
@@ -14,6 +15,21 @@ proc tecapa::verilog::write {cell path} {
     }
     lappend lines ""
     lappend lines "  assign $output = [tecapa::logic::to_verilog [dict get $info function]];"
+    if {[llength $arcs] > 0} {
+        lassign $point slew load
+        lappend lines ""
+        lappend lines "  // delays in ns: cell_rise and cell_fall at slew $slew ns and load $load pF"
+        lappend lines "  specify"
+        foreach arc $arcs {
+            lassign [tecapa::timing::specify_delays $arc $point] rise fall
+            set line "([dict get $arc pin] => $output) = ([tecapa::liberty::number $rise], [tecapa::liberty::number $fall]);"
+            if {[dict get $arc sdf_cond] ne ""} {
+                set line "if ([dict get $arc sdf_cond]) $line"
+            }
+            lappend lines "    $line"
+        }
+        lappend lines "  endspecify"
+    }
     lappend lines "endmodule"
     file mkdir [file dirname $path]
     set f [open $path w]

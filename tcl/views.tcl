@@ -26,6 +26,19 @@ proc tecapa::views::write {options} {
 proc tecapa::views::write_cell {build corner cell} {
     set lib [tecapa::layout::path $build lib $corner $cell]
     file delete -force $lib
+    set model [read_model $build $corner $cell]
+    dict with model {}
+    tecapa::model::write_miller [tecapa::layout::path $build miller $corner $cell] $miller
+    tecapa::liberty::write $cell $corner $figures $arcs $lib "bin/tecapa write --corner $corner --cells $cell"
+    if {$corner eq $tecapa::kit::typical_corner} {
+        tecapa::verilog::write $cell $arcs [tecapa::timing::specify_point $kit_slews $kit_loads] \
+            [tecapa::layout::path $build verilog $cell]
+    }
+    return [tecapa::report::cell $cell $figures $miller $rows]
+}
+
+# measured tables and what the views take from them
+proc tecapa::views::read_model {build corner cell} {
     set failed [tecapa::layout::path $build error $corner $cell]
     if {[file exists $failed]} {
         error [string trim [tecapa::kit::read_file $failed]]
@@ -33,10 +46,31 @@ proc tecapa::views::write_cell {build corner cell} {
     tecapa::kit::check_function $cell $corner
     set rows [tecapa::model::read [tecapa::layout::path $build model $corner $cell]]
     lassign [tecapa::kit::index $cell $corner] kit_slews kit_loads
-    set figures [tecapa::model::liberty_figures $rows $kit_slews $kit_loads]
-    set miller [tecapa::model::miller_rows $rows]
-    tecapa::model::write_miller [tecapa::layout::path $build miller $corner $cell] $miller
-    tecapa::liberty::write $cell $corner $figures $lib
-    tecapa::verilog::write $cell [tecapa::layout::path $build verilog $cell]
-    return [tecapa::report::cell $cell $figures $miller $rows]
+    return [dict create rows $rows kit_slews $kit_slews kit_loads $kit_loads \
+        figures [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] \
+        miller [tecapa::model::miller_rows $rows] \
+        arcs [tecapa::timing::model $cell [tecapa::timing::read [tecapa::layout::path $build timing $corner $cell]]]]
+}
+
+# committed Liberty samples, liberty/CORNER/CELL.lib, from the measured tables of the build
+proc tecapa::views::samples {options} {
+    set build [dict get $options build]
+    set status 0
+    foreach corner [dict get $options corners] {
+        foreach cell [dict get $options cells] {
+            set path [file join [tecapa::kit::project_root] liberty $corner $cell.lib]
+            if {[catch {
+                set model [read_model $build $corner $cell]
+                tecapa::liberty::write $cell $corner [dict get $model figures] [dict get $model arcs] $path \
+                    "bin/tecapa sample --corner $corner --cells $cell, from the tables of bin/tecapa characterise --corner $corner --cells $cell (make samples)"
+            } message]} {
+                file delete -force $path
+                puts "$corner $cell: no sample: $message"
+                set status 1
+                continue
+            }
+            puts "$corner $cell: wrote liberty/$corner/$cell.lib"
+        }
+    }
+    return $status
 }

@@ -156,4 +156,53 @@ test grid-probe-eighth {the eighth added slew passes} -body {
     lrange [grid_of [tecapa::refine::judge_probes [entry 7 0] [slew_probes 0.066]]] 0 2
 } -result {{0.1 0.2 0.3} {0.01 0.05} 8}
 
+# delays and slews: a margin of 2.5 % or 1 ps, whichever is larger, on either side of the probe.
+# A 2 x 2 switching table whose corners all differ; the probe sits at slew 0.2, where the
+# interpolation gives 0.2 ns at load 0.01 and 0.3 ns at load 0.05
+proc timed_entry {} {
+    dict create slews {0.1 0.3} loads {0.01 0.05} probed_slews {} probed_loads {} added_slews 0 added_loads 0 \
+        data [dict create switching_A_none {
+            {0.1 0.01} {delay_fall 0.1 slew_rise 0.012} {0.1 0.05} {delay_fall 0.2 slew_rise 0.016}
+            {0.3 0.01} {delay_fall 0.3 slew_rise 0.028} {0.3 0.05} {delay_fall 0.4 slew_rise 0.032}}]
+}
+
+proc timed_probe {delay {slew 0.02}} {
+    dict create switching_A_none [dict create \
+        {0.2 0.01} [dict create delay_fall $delay slew_rise $slew] {0.2 0.05} {delay_fall 0.3 slew_rise 0.024}]
+}
+
+test grid-delay-within-above {a delay 0.005 ns below the interpolation of 0.2, within 2.5 % of 0.205, adds nothing} -body {
+    dict get [tecapa::refine::judge_probes [timed_entry] [timed_probe 0.205]] slews
+} -result {0.1 0.3}
+
+test grid-delay-past-above {a delay 0.0053 ns off, past 2.5 % of 0.2053, adds its slew} -body {
+    dict get [tecapa::refine::judge_probes [timed_entry] [timed_probe 0.2053]] slews
+} -result {0.1 0.2 0.3}
+
+test grid-delay-within-below {a delay 0.0048 ns above the measured 0.1952, within its 2.5 %, adds nothing} -body {
+    dict get [tecapa::refine::judge_probes [timed_entry] [timed_probe 0.1952]] slews
+} -result {0.1 0.3}
+
+test grid-delay-past-below {a delay 0.0049 ns above the measured 0.1951, past its 2.5 %, adds its slew} -body {
+    dict get [tecapa::refine::judge_probes [timed_entry] [timed_probe 0.1951]] slews
+} -result {0.1 0.2 0.3}
+
+test grid-slew-floor-within {a slew 0.9 ps off, under the 1 ps floor, adds nothing} -body {
+    dict get [tecapa::refine::judge_probes [timed_entry] [timed_probe 0.2 0.0209]] slews
+} -result {0.1 0.3}
+
+test grid-slew-floor-past {a slew 1.1 ps off, past the 1 ps floor, adds its slew} -body {
+    dict get [tecapa::refine::judge_probes [timed_entry] [timed_probe 0.2 0.0189]] slews
+} -result {0.1 0.2 0.3}
+
+test grid-reason {an added line keeps the largest of its misses, with the table and the figure} -body {
+    lindex [dict get [tecapa::refine::judge_probes [timed_entry] [timed_probe 0.22 0.0189]] reasons] 0
+} -result {slews 0.2 switching_A_none delay_fall 0.22 0.2}
+
+test grid-reason-order {the same largest miss is kept when the figures come in the other order} -body {
+    set probes [dict create switching_A_none [dict create \
+        {0.2 0.01} {slew_rise 0.0189 delay_fall 0.22} {0.2 0.05} {slew_rise 0.024 delay_fall 0.3}]]
+    lrange [lindex [dict get [tecapa::refine::judge_probes [timed_entry] $probes] reasons] 0] 2 3
+} -result {switching_A_none delay_fall}
+
 cleanupTests

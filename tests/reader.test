@@ -103,7 +103,7 @@ test reader-units-written {a library in fF is written and read back in its own u
 } -body {
     dict set tecapa::kit::library_cache tt [dict merge $saved [dict create cap_unit (1,ff) cap_pf 0.001]]
     set figures [dict create A [dict create rise 2.5 fall 2.7 capacitance 2.6 rise_range {2.0 3.0} fall_range {2.1 3.1}]]
-    set path [tecapa::liberty::write sg13g2_inv_1 tt $figures [file join $dir inv.lib]]
+    set path [tecapa::liberty::write sg13g2_inv_1 tt $figures {} [file join $dir inv.lib] "tests/reader.test"]
     set text [tecapa::kit::read_file $path]
     list {*}[regexp -inline {capacitive_load_unit \S+;} $text] {*}[regexp -inline {rise_capacitance : \S+;} $text] \
         [dict get [tecapa::liberty::read_pins $path] A rise_capacitance]

@@ -1,0 +1,172 @@
+namespace eval tecapa::specify {
+    # both views print six significant digits of the same number
+    variable tolerance 2e-6
+}
+
+# specify paths of a Verilog module: {input output condition rise_ns fall_ns}
+proc tecapa::specify::verilog_paths {text origin} {
+    if {![regexp {`timescale\s+(\d+)\s*(ps|ns)\s*/} $text -> count unit]} {
+        error "$origin: no `timescale"
+    }
+    set scale [expr {$count * ($unit eq "ns" ? 1.0 : 1e-3)}]
+    if {![regexp -lineanchor {^[ \t]*specify[ \t]*$(.*?)^[ \t]*endspecify[ \t]*$} $text -> block]} {
+        error "$origin: no specify block"
+    }
+    set paths {}
+    foreach line [split $block \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match //* $line]} {
+            continue
+        }
+        if {![regexp {^(?:if\s*\((.*)\)\s*)?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^,\s\)]+)\s*\)\s*;$} \
+                $line -> condition input output rise fall]} {
+            error "$origin: unread specify line '$line'"
+        }
+        foreach value [list $rise $fall] {
+            if {![tecapa::measure::finite $value]} {
+                error "$origin: '$value' is not a delay in '$line'"
+            }
+        }
+        lappend paths [list $input $output [normal $condition] [expr {$rise * $scale}] [expr {$fall * $scale}]]
+    }
+    if {[llength $paths] == 0} {
+        error "$origin: the specify block holds no path"
+    }
+    return $paths
+}
+
+proc tecapa::specify::normal {condition} {
+    return [regsub -all {\s+} [string trim $condition] ""]
+}
+
+# timing groups of one cell: {input output condition tables}, each table {slews_ns loads_pf rows_ns}
+proc tecapa::specify::liberty_arcs {text cell origin} {
+    set units [tecapa::kit::parse_units [tecapa::kit::header_text $text $origin] $origin]
+    set time_ns [dict get $units time_ns]
+    set cap_pf [dict get $units cap_pf]
+    set cells [dict create {*}[tecapa::kit::groups $text cell]]
+    if {![dict exists $cells $cell]} {
+        error "$origin: no cell $cell"
+    }
+    set arcs {}
+    foreach {pin body} [tecapa::kit::groups [dict get $cells $cell] pin] {
+        foreach {unused group} [tecapa::kit::groups $body timing] {
+            if {![regexp {related_pin\s*:\s*"(\w+)"\s*;} $group -> input]} {
+                error "$origin: a timing group of pin $pin has no related_pin"
+            }
+            set condition ""
+            if {[regexp {sdf_cond\s*:\s*"([^"]*)"\s*;} $group -> found]} {
+                set condition [normal $found]
+            }
+            set tables [dict create]
+            foreach kind {cell_rise cell_fall} {
+                set found [tecapa::kit::groups $group $kind]
+                if {[llength $found] != 2} {
+                    error "$origin: the arc from $input to $pin has [expr {[llength $found] / 2}] $kind tables"
+                }
+                dict set tables $kind [table [lindex $found 1] $time_ns $cap_pf "$origin $pin from $input"]
+            }
+            lappend arcs [list $input $pin $condition $tables]
+        }
+    }
+    return $arcs
+}
+
+proc tecapa::specify::table {body time_ns cap_pf what} {
+    foreach axis {1 2} {
+        if {![regexp "index_$axis\\s*\\(\\s*\"(\[^\"\]+)\"\\s*\\)" $body -> values]} {
+            error "$what: a table has no index_$axis"
+        }
+        set index_$axis [tecapa::kit::split_numbers $values]
+    }
+    if {![regexp {values\s*\((.*)\)\s*;} $body -> values]} {
+        error "$what: a table has no values"
+    }
+    set rows {}
+    foreach {quoted row} [regexp -all -inline {"([^"]*)"} $values] {
+        lappend rows [lmap value [tecapa::kit::split_numbers $row] {expr {$value * $time_ns}}]
+    }
+    if {[llength $rows] != [llength $index_1] || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
+            || [llength [lindex $rows 0]] != [llength $index_2]} {
+        error "$what: a table's values do not fit its index"
+    }
+    return [list [lmap s $index_1 {expr {$s * $time_ns}}] [lmap l $index_2 {expr {$l * $cap_pf}}] $rows]
+}
+
+# position of a value in an index, which must hold it
+proc tecapa::specify::position {axis value what} {
+    set i 0
+    foreach entry $axis {
+        if {abs($entry - $value) <= 1e-9 * max(abs($value), 1e-12)} {
+            return $i
+        }
+        incr i
+    }
+    error "$what index does not hold $value"
+}
+
+# problems of a cell's Verilog against its Liberty at the kit's third slew and third load
+proc tecapa::specify::judge {lib_text verilog_text cell slew load origin} {
+    variable tolerance
+    set arcs [liberty_arcs $lib_text $cell $origin]
+    set paths [verilog_paths $verilog_text $origin]
+    set problems {}
+    foreach path $paths {
+        lassign $path input output condition rise fall
+        set found [lsearch -all -inline -index 0 -exact [lsearch -all -inline -index 2 -exact $arcs $condition] $input]
+        set found [lsearch -all -inline -index 1 -exact $found $output]
+        if {[llength $found] != 1} {
+            lappend problems "($input => $output) if '$condition' matches [llength $found] timing groups"
+            continue
+        }
+        set tables [lindex $found 0 3]
+        foreach kind {cell_rise cell_fall} value [list $rise $fall] {
+            lassign [dict get $tables $kind] slews loads rows
+            set i [position $slews $slew "$kind of $input"]
+            set j [position $loads $load "$kind of $input"]
+            set entry [lindex $rows $i $j]
+            if {abs($value - $entry) > $tolerance * abs($entry)} {
+                lappend problems [format "(%s => %s) if '%s' %s is %.6g ns, the table entry at slew %s ns, load %s pF is %.6g ns" \
+                    $input $output $condition $kind $value $slew $load $entry]
+            }
+        }
+    }
+    foreach arc $arcs {
+        lassign $arc input output condition
+        if {[lsearch -exact [lmap p $paths {list [lindex $p 0] [lindex $p 1] [lindex $p 2]}] [list $input $output $condition]] < 0} {
+            lappend problems "the timing group from $input to $output when '$condition' has no specify path"
+        }
+    }
+    return [list [llength $paths] $problems]
+}
+
+# the Verilog carries the delays of the typical corner
+proc tecapa::specify::run {options} {
+    set build [dict get $options build]
+    set corner $tecapa::kit::typical_corner
+    set pass 1
+    set lines {}
+    foreach cell [tecapa::checks::written_cells [dict replace $options corners $corner] $corner] {
+        lassign [tecapa::kit::index $cell $corner] kit_slews kit_loads
+        set slew [lindex $kit_slews 2]
+        set load [lindex $kit_loads 2]
+        set lib [tecapa::layout::path $build lib $corner $cell]
+        set verilog [tecapa::layout::path $build verilog $cell]
+        if {![file exists $verilog]} {
+            error "no Verilog: $verilog"
+        }
+        lassign [judge [tecapa::kit::read_file $lib] [tecapa::kit::read_file $verilog] $cell $slew $load $verilog] count problems
+        if {[llength $problems] > 0} {
+            set pass 0
+            lappend lines "specify $cell: FAIL, [llength $problems] of $count paths or groups disagree with $lib"
+            foreach problem $problems {
+                lappend lines "  $problem"
+            }
+        } else {
+            lappend lines "specify $cell: $count paths equal the cell_rise and cell_fall entries at slew $slew ns, load $load pF of $lib: PASS"
+        }
+    }
+    puts [join $lines \n]
+    tecapa::checks::record $build $corner specify $lines
+    return $pass
+}

@@ -1,0 +1,142 @@
+namespace eval tecapa::timing {
+    variable header {pin input_edge output_edge side_state slew_ns load_pf delay_ns output_slew_ns}
+    variable tables {cell_rise cell_fall rise_transition fall_transition}
+}
+
+# one arc for every pin and sensitizing side state, with its sense and conditions
+proc tecapa::timing::arcs {function inputs} {
+    set arcs {}
+    foreach pin $inputs {
+        set states [tecapa::logic::side_states $function $inputs $pin]
+        foreach entry [dict get $states sensitizing] {
+            set state [dict get $entry state]
+            lappend arcs [dict create pin $pin state $state label [tecapa::logic::state_label $state] \
+                sense [dict get $entry sense] when [tecapa::logic::state_when $state] \
+                sdf_cond [sdf_cond $state]]
+        }
+    }
+    return $arcs
+}
+
+# the condition as a Verilog expression, for sdf_cond and the specify block
+proc tecapa::timing::sdf_cond {state} {
+    set parts {}
+    dict for {name value} $state {
+        lappend parts "$name == 1'b$value"
+    }
+    return [join $parts " && "]
+}
+
+# the input edge that makes the output rise or fall
+proc tecapa::timing::input_edge {sense output_edge} {
+    switch -- $sense {
+        positive_unate { return $output_edge }
+        negative_unate { return [expr {$output_edge eq "rise" ? "fall" : "rise"}] }
+    }
+    error "no single input edge for timing sense '$sense'"
+}
+
+# measured rows
+proc tecapa::timing::read {path} {
+    variable header
+    if {![file exists $path]} {
+        error "no timing model: $path"
+    }
+    set lines [split [string trim [tecapa::kit::read_file $path]] \n]
+    if {[split [lindex $lines 0] ,] ne $header} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 8} {
+            error "$path: garbled row '$line'"
+        }
+        lassign $fields pin input output state slew load delay output_slew
+        set numbers [list $slew $load $delay $output_slew]
+        if {$input ni {rise fall} || $output ni {rise fall}
+                || [llength [lmap n $numbers {if {[tecapa::measure::finite $n]} continue; set n}]] > 0
+                || $slew <= 0 || $load <= 0 || $output_slew <= 0} {
+            error "$path: garbled row '$line'"
+        }
+        lappend rows [dict create pin $pin input_edge $input output_edge $output state $state \
+            slew $slew load $load delay $delay output_slew $output_slew]
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no rows"
+    }
+    return $rows
+}
+
+# the four tables of an arc, each a dict of {slew load} to ns
+proc tecapa::timing::arc_tables {rows arc} {
+    variable tables
+    set result [dict create]
+    foreach name $tables {
+        set output [expr {[string match *rise* $name] ? "rise" : "fall"}]
+        set input [input_edge [dict get $arc sense] $output]
+        set figure [expr {[string match cell_* $name] ? "delay" : "output_slew"}]
+        set table [dict create]
+        foreach row $rows {
+            if {[dict get $row pin] eq [dict get $arc pin] && [dict get $row state] eq [dict get $arc label]
+                    && [dict get $row input_edge] eq $input} {
+                if {[dict get $row output_edge] ne $output} {
+                    error "[dict get $arc pin] [dict get $arc label]: an input $input edge moved the output\
+                        [dict get $row output_edge], but the function says $output"
+                }
+                dict set table [list [dict get $row slew] [dict get $row load]] [dict get $row $figure]
+            }
+        }
+        if {[dict size $table] == 0} {
+            error "no $name rows for pin [dict get $arc pin], side state [dict get $arc label]"
+        }
+        full_grid $table "$name of [dict get $arc pin] [dict get $arc label]"
+        dict set result $name $table
+    }
+    return $result
+}
+
+# every slew with every load
+proc tecapa::timing::full_grid {table what} {
+    lassign [tecapa::model::axes $table] slews loads
+    if {[llength $slews] < 2 || [llength $loads] < 2} {
+        error "$what has fewer than two slews or loads"
+    }
+    foreach slew $slews {
+        foreach load $loads {
+            if {![dict exists $table [list $slew $load]]} {
+                error "$what has no value at slew $slew, load $load"
+            }
+        }
+    }
+}
+
+# arcs with their tables, for the views
+proc tecapa::timing::model {cell rows} {
+    set info [tecapa::kit::cell $cell]
+    set result {}
+    foreach arc [arcs [dict get $info function] [dict get $info inputs]] {
+        lappend result [dict merge $arc [dict create tables [arc_tables $rows $arc]]]
+    }
+    return $result
+}
+
+# the entry that a specify delay takes: third slew and third load of the kit's index
+proc tecapa::timing::specify_point {kit_slews kit_loads} {
+    if {[llength $kit_slews] < 3 || [llength $kit_loads] < 3} {
+        error "the kit's index has fewer than three slews or loads"
+    }
+    return [list [lindex $kit_slews 2] [lindex $kit_loads 2]]
+}
+
+proc tecapa::timing::specify_delays {arc point} {
+    set delays {}
+    foreach name {cell_rise cell_fall} {
+        set table [dict get $arc tables $name]
+        if {![dict exists $table $point]} {
+            error "$name of [dict get $arc pin] has no entry at slew [lindex $point 0], load [lindex $point 1]"
+        }
+        lappend delays [dict get $table $point]
+    }
+    return $delays
+}

@@ -1,0 +1,105 @@
+package require tcltest
+set scratch [file join /tmp tecapa-jobs-[pid]-[clock clicks]]
+file mkdir [file join $scratch tcltest] [file join $scratch work]
+tcltest::configure {*}$argv -tmpdir [file join $scratch tcltest]
+namespace import tcltest::test tcltest::cleanupTests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require tecapa
+set work [file join $scratch work]
+
+proc folder {name status {log ""}} {
+    set dir [file join $::work $name]
+    file mkdir $dir
+    if {$status ne ""} {
+        set f [open [file join $dir status] w]
+        puts $f $status
+        close $f
+    }
+    if {$log ne ""} {
+        set f [open [file join $dir ngspice.log] w]
+        puts $f $log
+        close $f
+    }
+    return $dir
+}
+
+test jobs-command {one line runs one deck in its own folder and leaves its exit status there} -body {
+    tecapa::jobs::command /tmp/b/run/tt/sg13g2_inv_1/held_A_none_rise_r0_0
+} -result {(cd '/tmp/b/run/tt/sg13g2_inv_1/held_A_none_rise_r0_0' && { PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1; echo "exit $?" > status; })}
+
+test jobs-command-quote {a quote in the folder's name stays inside the argument} -body {
+    tecapa::jobs::quote "/tmp/it's"
+} -result {'/tmp/it'\''s'}
+
+test jobs-status-ok {exit 0 is ok} -body {
+    tecapa::jobs::status [folder ok "exit 0"]
+} -result ok
+
+test jobs-status-failed {a nonzero exit is named} -body {
+    tecapa::jobs::status [folder failed "exit 1"]
+} -result {ngspice exit status 1}
+
+test jobs-status-missing {a folder that was never run is not ok} -body {
+    tecapa::jobs::status [folder never ""]
+} -result {not run (no status file)}
+
+test jobs-status-garbled {an unreadable status is not ok} -body {
+    tecapa::jobs::status [folder garbled "done"]
+} -result {unreadable status 'done'}
+
+test jobs-seconds {the seconds are ngspice's own elapsed time} -body {
+    tecapa::jobs::read_run [folder timed "exit 0" "p0.rise.q = 1e-15\nTotal elapsed time (seconds) = 0.486 \nngspice-45 done"]
+} -result {status ok seconds 0.486}
+
+test jobs-seconds-missing {an ok run without its elapsed time is not ok} -body {
+    dict get [tecapa::jobs::read_run [folder untimed "exit 0" "ngspice-45 done"]] status
+} -match glob -result {no elapsed time in *}
+
+test jobs-load-missing {collect without a job list fails} -body {
+    tecapa::jobs::load [file join $work none jobs.state]
+} -returnCodes error -match glob -result {no job list was written for this corner*}
+
+test jobs-load-garbled {a saved list that is no dict fails} -body {
+    set path [file join $work garbled.state]
+    set f [open $path w]
+    puts $f "cells \{a b"
+    close $f
+    tecapa::jobs::load $path
+} -returnCodes error -match glob -result {*is not a saved job list}
+
+# the first round of sg13g2_inv_1, once through plain sh one line after another and once
+# through the pool, must give the same measured values
+test jobs-sh-against-pool {a job list run by sh and collected gives the pool's values} -body {
+    set listed [file join $work listed]
+    set pooled [file join $work pooled]
+    set lines [exec tclsh [file join $root bin tecapa] jobs --corner tt --cells sg13g2_inv_1 --build $listed]
+    set script [file join $work jobs.sh]
+    set f [open $script w]
+    puts $f $lines
+    close $f
+    exec sh $script
+    exec tclsh [file join $root bin tecapa] collect --corner tt --build $listed
+    set saved [tecapa::jobs::load [tecapa::layout::path $listed jobs tt]]
+    set from_sh [dict get $saved state sg13g2_inv_1 data]
+
+    set run [tecapa::refine::advance [tecapa::refine::begin {sg13g2_inv_1} tt $pooled]]
+    set dirs [lmap w [dict get $run work] {lindex $w 2}]
+    set tecapa::pool::quiet 1
+    tecapa::pool::run $dirs 2
+    set runs [dict create]
+    foreach dir $dirs {
+        dict set runs $dir [tecapa::jobs::read_run $dir]
+    }
+    set from_pool [dict get [tecapa::refine::collect $run $runs] state sg13g2_inv_1 data]
+    set points 0
+    dict for {name table} $from_pool {
+        incr points [dict size $table]
+    }
+    list [llength [split [string trim $lines] \n]] $points [expr {$from_sh eq $from_pool}] \
+        [dict get $saved state sg13g2_inv_1 error]
+} -result {7 63 1 {}}
+
+cleanupTests
+file delete -force $scratch

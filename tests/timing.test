@@ -1,0 +1,220 @@
+package require tcltest
+set scratch [file join /tmp tecapa-timing-[pid]-[clock clicks]]
+file mkdir [file join $scratch tcltest] [file join $scratch work]
+tcltest::configure {*}$argv -tmpdir [file join $scratch tcltest]
+namespace import tcltest::test tcltest::cleanupTests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require tecapa
+
+proc case {name} {
+    tecapa::kit::read_file [file join $::root tests cases $name]
+}
+
+proc close_to {expected actual} {
+    if {[llength $expected] != [llength $actual]} {return 0}
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($e - $a) > 1e-9 * max(1.0, abs($e))} {return 0}
+    }
+    return 1
+}
+tcltest::customMatch close close_to
+
+# arcs and conditions
+test timing-arcs-nand2 {sg13g2_nand2_2: one negative-unate arc per pin, each with its when and sdf_cond} -body {
+    lmap arc [tecapa::timing::arcs "!(A&B)" {A B}] {
+        list [dict get $arc pin] [dict get $arc sense] [dict get $arc when] [dict get $arc sdf_cond]
+    }
+} -result {{A negative_unate B {B == 1'b1}} {B negative_unate A {A == 1'b1}}}
+
+test timing-arcs-inv {sg13g2_inv_1: one arc with no condition} -body {
+    lmap arc [tecapa::timing::arcs "!A" {A}] {
+        list [dict get $arc pin] [dict get $arc sense] [dict get $arc when] [dict get $arc sdf_cond]
+    }
+} -result {{A negative_unate {} {}}}
+
+test timing-arcs-xor {an exclusive or: each pin has a positive and a negative arc, each under its state} -body {
+    lmap arc [tecapa::timing::arcs "A^B" {A B}] {
+        list [dict get $arc pin] [dict get $arc sense] [dict get $arc when]
+    }
+} -result {{A positive_unate !B} {A negative_unate B} {B positive_unate !A} {B negative_unate A}}
+
+test timing-input-edge {the input edge behind each output edge, for both senses} -body {
+    list [tecapa::timing::input_edge negative_unate rise] [tecapa::timing::input_edge negative_unate fall] \
+        [tecapa::timing::input_edge positive_unate rise] [tecapa::timing::input_edge positive_unate fall]
+} -result {fall rise rise fall}
+
+test timing-input-edge-non-unate {a non-unate sense has no single input edge and fails} -body {
+    tecapa::timing::input_edge non_unate rise
+} -returnCodes error -result {no single input edge for timing sense 'non_unate'}
+
+# measured rows: a 2 x 3 grid of sg13g2_nand2_2, every entry different
+set slews {0.0186 0.0966}
+set loads {0.001 0.0468 0.078}
+proc rows_text {{change {}}} {
+    set lines [list [join $tecapa::timing::header ,]]
+    foreach {pin state} {A B1 B A1} {
+        set k 0
+        foreach {input output} {rise fall fall rise} {
+            incr k
+            foreach slew $::slews {
+                foreach load $::loads {
+                    set i [lsearch $::slews $slew]
+                    set j [lsearch $::loads $load]
+                    set delay [format %.6g [expr {($pin eq "A" ? 0.1 : 0.3) + 0.01 * $k + 0.001 * (3 * $i + $j)}]]
+                    set slew_out [format %.6g [expr {$delay + 0.5}]]
+                    lappend lines "$pin,$input,$output,$state,$slew,$load,$delay,$slew_out"
+                }
+            }
+        }
+    }
+    return [string map $change [join $lines \n]]
+}
+
+proc rows_file {text} {
+    set path [file join $::scratch work timing-[incr ::files].csv]
+    set f [open $path w]
+    puts $f $text
+    close $f
+    return $path
+}
+
+test timing-tables {cell_rise of A comes from its falling input, on the full grid} -body {
+    set model [tecapa::timing::model sg13g2_nand2_2 [tecapa::timing::read [rows_file [rows_text]]]]
+    set a [lindex $model 0]
+    set rise [dict get $a tables cell_rise]
+    list [dict get $a pin] [dict get $rise {0.0186 0.001}] [dict get $rise {0.0966 0.078}] \
+        [dict get $a tables fall_transition {0.0966 0.0468}]
+} -result {A 0.12 0.125 0.614}
+
+test timing-tables-wrong-edge {an output that moved against the function fails and is named} -body {
+    set text [string map {A,fall,rise,B1 A,fall,fall,B1} [rows_text]]
+    tecapa::timing::model sg13g2_nand2_2 [tecapa::timing::read [rows_file $text]]
+} -returnCodes error -match glob -result {A B1: an input fall edge moved the output fall, but the function says rise}
+
+test timing-tables-hole {a grid point missing from one table fails and is named} -body {
+    set text [regsub -line {^B,rise,fall,A1,0.0966,0.0468,.*$} [rows_text] ""]
+    set text [regsub -all {\n+} $text \n]
+    tecapa::timing::model sg13g2_nand2_2 [tecapa::timing::read [rows_file $text]]
+} -returnCodes error -match glob -result {cell_fall of B A1 has no value at slew 0.0966, load 0.0468}
+
+test timing-read-missing {a missing timing model fails} -body {
+    tecapa::timing::read [file join $::scratch work none.csv]
+} -returnCodes error -match glob -result {no timing model: *}
+
+test timing-read-nan {a row with nan fails} -body {
+    tecapa::timing::read [rows_file [string map {,0.0186,0.001,0.12, ,0.0186,0.001,nan,} [rows_text]]]
+} -returnCodes error -match glob -result {*garbled row 'A,fall,rise,B1,0.0186,0.001,nan,*}
+
+test timing-read-header {an older header without output_edge fails} -body {
+    tecapa::timing::read [rows_file "pin,input_edge,side_state,slew_ns,load_pf,delay_ns,output_slew_ns\nA,rise,B1,0.1,0.01,0.1,0.1"]
+} -returnCodes error -match glob -result {*unexpected header*}
+
+test timing-read-slew {an output slew of zero fails} -body {
+    tecapa::timing::read [rows_file "[join $tecapa::timing::header ,]\nA,rise,fall,B1,0.1,0.01,0.1,0"]
+} -returnCodes error -match glob -result {*garbled row*}
+
+# the written views, read back with the own check's reader
+set model [tecapa::timing::model sg13g2_nand2_2 [tecapa::timing::read [rows_file [rows_text]]]]
+set figures [dict create]
+foreach pin {A B} {
+    dict set figures $pin [dict create rise 5.0 fall 5.2 capacitance 5.1 rise_range {4 6} fall_range {4 6}]
+}
+set lib [file join $scratch work nand2.lib]
+tecapa::liberty::write sg13g2_nand2_2 tt $figures $model $lib "tests/timing.test"
+
+test timing-liberty-groups {the written Liberty holds one group per arc, each with its condition} -body {
+    set arcs [tecapa::specify::liberty_arcs [tecapa::kit::read_file $lib] sg13g2_nand2_2 $lib]
+    lmap arc $arcs {lrange $arc 0 2}
+} -result {{A Y B==1'b1} {B Y A==1'b1}}
+
+test timing-liberty-table {cell_fall of B reads back from its rising input, with its index and every entry in place} -body {
+    set arcs [tecapa::specify::liberty_arcs [tecapa::kit::read_file $lib] sg13g2_nand2_2 $lib]
+    lassign [dict get [lindex $arcs 1 3] cell_fall] slews loads rows
+    concat $slews $loads [lindex $rows 0 2] [lindex $rows 1 1]
+} -match close -result {0.0186 0.0966 0.001 0.0468 0.078 0.312 0.314}
+
+test timing-liberty-sense {each group states its sense and a combinational type} -body {
+    regexp -all -inline {timing_sense : \w+;|timing_type : \w+;} [tecapa::kit::read_file $lib]
+} -result {{timing_sense : negative_unate;} {timing_type : combinational;} {timing_sense : negative_unate;} {timing_type : combinational;}}
+
+test timing-liberty-max-capacitance {the output's max_capacitance is the largest load of the grid} -body {
+    regexp -inline {max_capacitance : \S+;} [tecapa::kit::read_file $lib]
+} -result {{max_capacitance : 0.078;}}
+
+test timing-liberty-units {ns and pF go into a library in ps and fF} -body {
+    set library [dict create time_ns 0.001 cap_pf 0.001]
+    list [tecapa::liberty::in_time 0.0966 $library] [tecapa::liberty::in_load 0.0468 $library]
+} -result {96.6 46.8}
+
+test timing-specify-point {the specify point is the third slew and third load of the kit's index} -body {
+    tecapa::timing::specify_point {0.0186 0.0966 0.174 0.3294} {0.001 0.0468 0.078 0.1296}
+} -result {0.174 0.078}
+
+test timing-specify-point-short {an index of two points fails} -body {
+    tecapa::timing::specify_point {0.0186 0.0966} {0.001 0.0468 0.078}
+} -returnCodes error -result {the kit's index has fewer than three slews or loads}
+
+set verilog [file join $scratch work nand2.v]
+tecapa::verilog::write sg13g2_nand2_2 $model {0.0966 0.078} $verilog
+
+test timing-verilog-specify {each path carries cell_rise and cell_fall at its point, under the when of its group} -body {
+    lsearch -all -inline [lmap line [split [tecapa::kit::read_file $verilog] \n] {string trim $line}] *=>*
+} -result {{if (B == 1'b1) (A => Y) = (0.125, 0.115);} {if (A == 1'b1) (B => Y) = (0.325, 0.315);}}
+
+test timing-verilog-judged {the written pair passes the specify check at the same point} -body {
+    tecapa::specify::judge [tecapa::kit::read_file $lib] [tecapa::kit::read_file $verilog] sg13g2_nand2_2 0.0966 0.078 $verilog
+} -result {2 {}}
+
+# the specify check on the cases written here
+proc judge {verilog {change {}}} {
+    tecapa::specify::judge [case specify_nand2.lib] [string map $change [case $verilog]] sg13g2_nand2_2 0.174 0.078 $verilog
+}
+
+test specify-good {every path equal to its entry passes} -body {
+    judge specify_nand2.v
+} -result {2 {}}
+
+test specify-shifted {one entry taken one slew index too early fails and is named} -body {
+    judge specify_nand2_shifted.v
+} -result {2 {{(B => Y) if 'A==1'b1' cell_fall is 0.423 ns, the table entry at slew 0.174 ns, load 0.078 pF is 0.433 ns}}}
+
+test specify-within {a value 1.5e-6 off its entry passes} -body {
+    lindex [judge specify_nand2.v {0.133, 0.1330002,}] 1
+} -result {}
+
+test specify-past {a value 2.3e-6 off its entry fails} -body {
+    llength [lindex [judge specify_nand2.v {0.133, 0.1330003,}] 1]
+} -result 1
+
+test specify-missing-path {a timing group with no path fails} -body {
+    lindex [judge specify_nand2.v [list "    if (A == 1'b1) (B => Y) = (0.333, 0.433);\n" ""]] 1
+} -result {{the timing group from B to Y when 'A==1'b1' has no specify path}}
+
+test specify-wrong-condition {a path whose condition names no group fails} -body {
+    lindex [judge specify_nand2.v {"if (B == 1'b1)" "if (B == 1'b0)"}] 1
+} -match glob -result {{(A => Y) if 'B==1'b0' matches 0 timing groups} {the timing group from A to Y *}}
+
+test specify-no-block {a Verilog without a specify block fails} -body {
+    judge specify_nand2.v {specify "" endspecify ""}
+} -returnCodes error -match glob -result {*no specify block}
+
+test specify-garbled {an unread line in the block fails} -body {
+    judge specify_nand2.v {"(0.333, 0.433)" "(0.333)"}
+} -returnCodes error -match glob -result {*unread specify line*}
+
+test specify-not-a-number {a delay that is no number fails} -body {
+    judge specify_nand2.v {0.233 nan}
+} -returnCodes error -match glob -result {*'nan' is not a delay*}
+
+test specify-point-off-index {a point that the Liberty index does not hold fails} -body {
+    tecapa::specify::judge [case specify_nand2.lib] [case specify_nand2.v] sg13g2_nand2_2 0.2 0.078 case
+} -returnCodes error -match glob -result {*index does not hold 0.2}
+
+test specify-timescale-ps {delays in ps are compared in ns} -body {
+    judge specify_nand2.v {1ns/1ps 1ps/1ps 0.133, 133, 0.233) 233) 0.333, 333, 0.433) 433)}
+} -result {2 {}}
+
+cleanupTests
+file delete -force $scratch

@@ -13,9 +13,8 @@ proc tecapa::settling::measure {cells corner options factor tag} {
             set tecapa::deck::$name [expr {$value * $factor}]
         }
         set build [file join [dict get $options build] settling $tag]
-        set state [tecapa::refine::start $cells $corner]
-        lassign [tecapa::refine::plan_round $state 0 $corner 0 $build] state work
-        set state [tecapa::refine::run_round $state $work 0 $corner [dict get $options jobs]]
+        set run [tecapa::refine::advance [tecapa::refine::begin $cells $corner $build]]
+        set state [dict get [tecapa::refine::pool_round $run [dict get $options jobs]] state]
     } finally {
         foreach name $names value $saved {
             set tecapa::deck::$name $value

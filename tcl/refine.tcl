@@ -18,15 +18,20 @@ proc tecapa::refine::round_limit {} {
 proc tecapa::refine::characterise {cells corner options} {
     set run [advance [begin $cells $corner [dict get $options build]]]
     while {![dict get $run done]} {
-        set dirs [lmap w [dict get $run work] {lindex $w 2}]
-        tecapa::pool::run $dirs [dict get $options jobs] "$corner round [dict get $run round] "
-        set runs [dict create]
-        foreach dir $dirs {
-            dict set runs $dir [tecapa::jobs::read_run $dir]
-        }
-        set run [advance [collect $run $runs]]
+        set run [advance [pool_round $run [dict get $options jobs]]]
     }
     return [dict get $run state]
+}
+
+# the round's decks through the pool, collected from their folders as tecapa collect does
+proc tecapa::refine::pool_round {run jobs} {
+    set dirs [lmap w [dict get $run work] {lindex $w 2}]
+    tecapa::pool::run $dirs $jobs "[dict get $run corner] round [dict get $run round] "
+    set runs [dict create]
+    foreach dir $dirs {
+        dict set runs $dir [tecapa::jobs::read_run $dir]
+    }
+    return [collect $run $runs]
 }
 
 # a refinement in rounds: the pool and tecapa jobs and collect both step through it

@@ -85,14 +85,8 @@ test jobs-sh-against-pool {a job list run by sh and collected gives the pool's v
     set from_sh [dict get $saved state sg13g2_inv_1 data]
 
     set run [tecapa::refine::advance [tecapa::refine::begin {sg13g2_inv_1} tt $pooled]]
-    set dirs [lmap w [dict get $run work] {lindex $w 2}]
     set tecapa::pool::quiet 1
-    tecapa::pool::run $dirs 2
-    set runs [dict create]
-    foreach dir $dirs {
-        dict set runs $dir [tecapa::jobs::read_run $dir]
-    }
-    set from_pool [dict get [tecapa::refine::collect $run $runs] state sg13g2_inv_1 data]
+    set from_pool [dict get [tecapa::refine::pool_round $run 2] state sg13g2_inv_1 data]
     set points 0
     dict for {name table} $from_pool {
         incr points [dict size $table]

@@ -40,7 +40,7 @@ built in order, and each must pass CI before the next starts.
    * - 8
      - receiver capacitance in Liberty
 
-The release is at step 1.
+The release is at step 2.
 
 
 Findings

@@ -1,5 +1,5 @@
-Capacitance method
-=================
+Characterisation method
+=======================
 
 tecapa measures the input capacitance of a pin by driving it with a straight
 ramp from an ideal voltage source and integrating the source current while the
@@ -9,8 +9,9 @@ Every measured edge starts from the settled state of the cell, which is the DC
 solution with the input at its level before the edge.
 
 The measured values of a cell and corner form its capacitance model, from which
-the Liberty pin attributes are derived. The model is judged by the own checks
-of the last section.
+the Liberty pin attributes are derived. The same switching transients give the
+delay and output slew of each edge, from which the timing tables are built.
+The model is judged by the own checks of the last section and by ``signoff``.
 
 
 Kit access
@@ -131,9 +132,41 @@ command with six digits only.
 Each job runs in a folder ``build/run/CORNER/CELL/JOB/``, which holds the
 deck, the cell's subcircuit, a copy of the kit's ``.spiceinit`` and the
 ngspice log. The folder is cleared before the deck is written, so no result of
-an earlier run is reused. A pool runs the jobs of a round with at most
+an earlier run is reused. Every job is run by one shell command::
+
+    (cd '/abs/build/run/tt/sg13g2_inv_1/JOB' && { PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1; echo "exit $?" > status; })
+
+which leaves the exit status in the file ``status`` of the folder. The result
+of a job is read from its folder alone: the status, the measurements of the
+log, and the seconds that ngspice reports for itself (``rusage all`` at the
+end of each deck prints ``Total elapsed time``). A folder without a status
+file, an exit status other than 0 or a log without the elapsed time is an
+error of the job. A pool runs the jobs of a round with at most
 ``--jobs N`` ngspice processes at once (by default the number of cores), and
 prints a progress line for each finished job.
+
+The same job list can run on other machines. ``bin/tecapa jobs`` writes the
+decks of the current round and prints their commands, one per line, so that
+GNU Parallel (``parallel < list``), a Slurm job array (line
+``$SLURM_ARRAY_TASK_ID`` of the list) or plain ``sh`` runs them unchanged.
+The folders must be shared with the machine that runs tecapa.
+``bin/tecapa collect`` then reads the folders, judges the round as the pool
+run would, and writes the decks of the next round, whose commands the next
+``bin/tecapa jobs`` prints. When the refinement ends, ``collect`` writes the
+measured tables, and ``jobs`` prints nothing more::
+
+    bin/tecapa jobs --corner tt > list
+    while [ -s list ]; do
+        parallel < list
+        bin/tecapa collect --corner tt
+        bin/tecapa jobs --corner tt > list
+    done
+
+The state between the two commands is kept in ``build/run/CORNER/jobs.state``.
+An ended refinement stays there as ended, and removing the file begins a new
+one. ``bin/tecapa characterise`` removes it as well. A unit test runs the first
+round of sg13g2_inv_1 through ``sh`` and through the pool and compares every
+measured value.
 
 The following settings work round properties of ngspice and the kit.
 
@@ -267,11 +300,21 @@ gets a probe at the geometric mean of its ends. A switching table is probed at
 each probe slew with each load of the grid, and at each probe load with each
 slew of the grid. Held and quiet tables are probed at the probe slews. For both
 edges, a probe is compared with the linear interpolation between its two grid
-neighbours along the probed axis. A probe more than 2.5 % of its value or
-0.05 fF from that interpolation, whichever is larger, makes its coordinate a
-new grid line of the cell. This margin is half the bound of the
-direct-capacitance check. Probes that lie on the new grid are kept as grid
-points.
+neighbours along the probed axis. The capacitance of both edges and, in
+switching tables, the delay and output slew of both edges are compared. A
+capacitance more than 2.5 % of its value or 0.05 fF from that interpolation,
+whichever is larger, or a delay or slew more than 2.5 % of its value or 1 ps
+from it, makes the probe's coordinate a new grid line of the cell. The margins
+are half the bounds of the direct-capacitance check and of ``signoff``'s
+``arcs`` (5 % or 2 ps). Probes that lie on the new grid are kept as grid
+points. ``grid.txt`` in ``build/char/CORNER/CELL/`` lists each added line with
+the table and figure of its largest miss, the measured and the interpolated
+value.
+
+The probes sit at the geometric mean of each interval and ``signoff`` judges
+a table at points of its own choice, among them the arithmetic midpoint of an
+interval, so a table that passes the refinement is not yet shown to pass
+``signoff``. The figures of ``doc/results.rst`` come from ``signoff``'s report.
 
 The next fill round simulates the points that the new lines still lack, and
 the next probe round probes the intervals that the new lines have made.
@@ -337,6 +380,63 @@ lines). The ranges stay over every measured point.
      - the same for the falling edge
 
 
+Timing tables
+-------------
+
+Each pin and sensitizing side state is one arc with its own timing group, as
+the kit's multi-input cells would need for state-dependent delays. Its
+``timing_sense`` follows from the function (the output level with the pin at 1
+against the pin at 0, in that state), and its ``when`` and ``sdf_cond`` name
+the side state (for pin A of sg13g2_nand2_2: ``when : "B"`` and
+``sdf_cond : "B == 1'b1"``). A cell with one input, such as sg13g2_inv_1, has
+no condition. ``timing_type`` is ``combinational``.
+
+``cell_rise`` and ``rise_transition`` come from the input edge that makes the
+output rise (the falling input of a negative-unate arc), and ``cell_fall`` and
+``fall_transition`` from the other edge. A row of ``timing.csv`` whose output
+moved against the function is an error. Every table spans the cell's refined
+grid, index_1 the slews and index_2 the loads, in the kit's units, under the
+template ``tecapa_delay`` (``input_net_transition`` by
+``total_output_net_capacitance``). A table with a hole in the grid is an error.
+The output pin gets ``max_capacitance`` equal to the largest load of the grid,
+so that no load beyond the characterised range is taken without a warning.
+
+``signoff`` simulates the tables again (``arcs``, 5 % or 2 ps at one grid point
+and one point between grid points of each table) and compares them with the
+kit's tables (``reference``, median at most 25 %). A cell whose tables miss is
+left out of ``build/lib`` and listed with its error.
+
+
+Verilog
+-------
+
+``build/verilog/CELL.v`` holds the function as an assignment and a
+``specify`` block with one path per arc. The path of a state-dependent arc is
+guarded by its ``sdf_cond``. Each path carries ``cell_rise`` and ``cell_fall``
+of its arc at the third slew (0.174 ns) and the third load of the kit's index
+for that cell, taken from the tables of the typical corner tt, in ns.
+
+The own check ``specify`` reads the written Liberty and Verilog with its own
+readers, finds the timing group of each path by pin and condition, finds the
+kit's third slew and load in the group's index, and compares both delays with
+the entries there (within 2e-6 of the entry, the rounding of six significant
+digits). A path without a group, a group without a path, an unread line in the
+block or a missing block fails it.
+
+
+Committed samples
+-----------------
+
+``liberty/tt/sg13g2_inv_1.lib`` and ``liberty/tt/sg13g2_nand2_2.lib`` are
+written by ``make samples`` (``bin/tecapa characterise`` and then
+``bin/tecapa sample``), and their first line names that command. They hold
+the same text as the built libraries but for that line. The ``[[rebuilt]]``
+entry of ``signoff/tecapa.toml`` makes ``signoff`` compare them with the
+freshly built files, allowing 1 % or 0.5 ps per figure. After a change that
+moves a figure by more, ``make samples`` is run again and the samples are
+committed with the change.
+
+
 Run time
 --------
 
@@ -352,7 +452,7 @@ with the runs that made them.
 Own checks
 ----------
 
-Four own checks judge the model against references outside the
+Five own checks judge the model and the views against references outside the
 characteriser.
 
 .. list-table::
@@ -382,6 +482,10 @@ characteriser.
      - the same kit grid with waits ten times longer
      - every capacitance, delay and output slew of the built cells
      - at most 0.5 %
+   * - ``specify``
+     - the written Liberty tables, read by the check's own reader
+     - every specify path of the built cells
+     - equal to its entry within 2e-6
 
 ``direct-capacitance`` has its own code for the ramp, the instants of the
 charge window and the conversion of charge to capacitance with its sign, and

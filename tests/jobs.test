@@ -69,6 +69,11 @@ test jobs-load-garbled {a saved list that is no dict fails} -body {
     tecapa::jobs::load $path
 } -returnCodes error -match glob -result {*is not a saved job list}
 
+test jobs-other-cells {a saved list of other cells is not collected} -body {
+    set options [dict create cells {sg13g2_nand2_2} cells_given 1]
+    tecapa::jobs::same_cells [dict create cells {sg13g2_inv_1}] $options saved.state
+} -returnCodes error -result {saved.state holds the cells sg13g2_inv_1, not sg13g2_nand2_2}
+
 # the first round of sg13g2_inv_1, once through plain sh one line after another and once
 # through the pool, must give the same measured values
 test jobs-sh-against-pool {a job list run by sh and collected gives the pool's values} -body {

@@ -58,11 +58,10 @@ proc tecapa::model::reason_line {reason} {
         [expr {100.0 * ($interpolated - $value) / $value}]]
 }
 
-# model rows
-proc tecapa::model::read {path} {
-    variable header
+# rows of a measured table, as lists of fields under the expected header
+proc tecapa::model::read_rows {path header what} {
     if {![file exists $path]} {
-        error "no capacitance model: $path"
+        error "no $what: $path"
     }
     set lines [split [string trim [tecapa::kit::read_file $path]] \n]
     if {[split [lindex $lines 0] ,] ne $header} {
@@ -71,19 +70,29 @@ proc tecapa::model::read {path} {
     set rows {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
-        if {[llength $fields] != 7} {
+        if {[llength $fields] != [llength $header]} {
             error "$path: garbled row '$line'"
         }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no rows"
+    }
+    return $rows
+}
+
+# model rows
+proc tecapa::model::read {path} {
+    variable header
+    set rows {}
+    foreach fields [read_rows $path $header "capacitance model"] {
         lassign $fields pin edge condition state slew load value
         if {$edge ni {rise fall} || $condition ni {switching held quiet}
                 || ![tecapa::measure::finite $slew] || ![tecapa::measure::finite $value]
                 || ($load ne "" && ![tecapa::measure::finite $load])} {
-            error "$path: garbled row '$line'"
+            error "$path: garbled row '[join $fields ,]'"
         }
         lappend rows [dict create pin $pin edge $edge condition $condition state $state slew $slew load $load value $value]
-    }
-    if {[llength $rows] == 0} {
-        error "$path holds no rows"
     }
     return $rows
 }

@@ -39,31 +39,17 @@ proc tecapa::timing::input_edge {sense output_edge} {
 # measured rows
 proc tecapa::timing::read {path} {
     variable header
-    if {![file exists $path]} {
-        error "no timing model: $path"
-    }
-    set lines [split [string trim [tecapa::kit::read_file $path]] \n]
-    if {[split [lindex $lines 0] ,] ne $header} {
-        error "$path: unexpected header '[lindex $lines 0]'"
-    }
     set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 8} {
-            error "$path: garbled row '$line'"
-        }
+    foreach fields [tecapa::model::read_rows $path $header "timing model"] {
         lassign $fields pin input output state slew load delay output_slew
         set numbers [list $slew $load $delay $output_slew]
         if {$input ni {rise fall} || $output ni {rise fall}
                 || [llength [lmap n $numbers {if {[tecapa::measure::finite $n]} continue; set n}]] > 0
                 || $slew <= 0 || $load <= 0 || $output_slew <= 0} {
-            error "$path: garbled row '$line'"
+            error "$path: garbled row '[join $fields ,]'"
         }
         lappend rows [dict create pin $pin input_edge $input output_edge $output state $state \
             slew $slew load $load delay $delay output_slew $output_slew]
-    }
-    if {[llength $rows] == 0} {
-        error "$path holds no rows"
     }
     return $rows
 }

@@ -26,12 +26,12 @@ proc folder {name status {log ""}} {
 }
 
 test jobs-command {one line runs one deck in its own folder and leaves its exit status there} -body {
-    tecapa::jobs::command /tmp/b/run/tt/sg13g2_inv_1/held_A_none_rise_r0_0
-} -result {(cd '/tmp/b/run/tt/sg13g2_inv_1/held_A_none_rise_r0_0' && { PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1; echo "exit $?" > status; })}
+    tecapa::jobs::command /data/b/run/tt/sg13g2_inv_1/held_A_none_rise_r0_0
+} -result {(cd '/data/b/run/tt/sg13g2_inv_1/held_A_none_rise_r0_0' && { PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1; echo "exit $?" > status; })}
 
 test jobs-command-quote {a quote in the folder's name stays inside the argument} -body {
-    tecapa::jobs::quote "/tmp/it's"
-} -result {'/tmp/it'\''s'}
+    tecapa::jobs::quote "/data/it's"
+} -result {'/data/it'\''s'}
 
 test jobs-status-ok {exit 0 is ok} -body {
     tecapa::jobs::status [folder ok "exit 0"]

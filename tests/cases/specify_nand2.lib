@@ -1,4 +1,4 @@
-/* test case for the specify check, written by hand: sg13g2_nand2_2 with 3 x 3 tables on the
+/* test case for the specify check: sg13g2_nand2_2 with 3 x 3 tables on the
    first three slews and loads of the kit's index. Each entry 0.KIJ names its table K (1 cell_rise
    and 2 cell_fall of A, 3 and 4 of B), its slew index I and its load index J, counted from 1 */
 library (specify_case) {

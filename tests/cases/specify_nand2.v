@@ -1,4 +1,4 @@
-// test case for the specify check, written by hand: every delay is the entry at the third slew
+// test case for the specify check: every delay is the entry at the third slew
 // and third load of tests/cases/specify_nand2.lib
 `timescale 1ns/1ps
 module sg13g2_nand2_2 (Y, A, B);

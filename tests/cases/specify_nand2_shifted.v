@@ -1,4 +1,4 @@
-// test case for the specify check, written by hand: the same as specify_nand2.v, but the cell_fall
+// test case for the specify check: the same as specify_nand2.v, but the cell_fall
 // delay of B is the entry one slew index too early (0.423, at the second slew), which must fail
 `timescale 1ns/1ps
 module sg13g2_nand2_2 (Y, A, B);

@@ -19,6 +19,7 @@ tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran charge integ i(vdrive) from={{from}} to={{to}}
 meas tran first find v({{output}}) at={{lead}}
 meas tran last find v({{output}}) at={{end}}
+{{timing}}
 echo "{{key}}.charge = $&charge"
 echo "{{key}}.first = $&first"
 echo "{{key}}.last = $&last"

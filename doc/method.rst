@@ -452,7 +452,7 @@ with the runs that made them.
 Own checks
 ----------
 
-Five own checks judge the model and the views against references outside the
+Six own checks judge the model and the views against references outside the
 characteriser.
 
 .. list-table::
@@ -469,6 +469,13 @@ characteriser.
        of both axes and two thirds into the last interval of both axes
      - worst error 5 % or 0.1 fF, whichever is larger, and every direct value
        inside the written range of its edge with the same tolerance
+   * - ``direct-timing``, run with ``direct-capacitance``
+     - the same direct switching runs, which also record the output's last
+       crossing of each delay and slew threshold
+     - ``cell_rise``, ``cell_fall``, ``rise_transition`` and
+       ``fall_transition`` of every arc as written in the Liberty, at the same
+       points
+     - worst error 5 % or 2 ps, whichever is larger
    * - ``kit-capacitance``
      - values of the kit's Liberty of the corner
      - ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` of every
@@ -500,6 +507,17 @@ parser, and the model reader with its interpolation (``tcl/model.tcl`` and
 ``tcl/grid.tcl``). Its points lie neither on
 the grid nor on a refinement probe, and they differ from the arithmetic
 midpoints at which ``signoff`` judges the tables.
+
+``direct-timing`` reads the timing groups from the written Liberty, finds
+each arc by its pin and by the side state that its ``when`` names, and
+interpolates the tables bilinearly at the direct points. The direct delay runs
+from the instant at which the check's own ramp passes the input threshold to
+the output's last crossing of the output threshold, and the slew is the time
+between the last crossings of the slew thresholds divided by the derate.
+The characteriser takes the first crossing after the edge starts instead, so
+the two find their crossings differently and share no threshold code.
+``signoff`` judges the same tables at one grid point and one point between
+grid points each, so the direct points are the wider test between grid points.
 
 ``ac-capacitance`` forces the output at its level before the edge, as the held
 condition does, and sweeps the DC bias of pin A between the slew thresholds of

@@ -1,6 +1,7 @@
 namespace eval tecapa::direct {
     variable fraction 0.05
     variable floor_ff 0.1
+    variable floor_ns 0.002
     variable rail_fraction 0.01
 
     # stimulus of its own, apart from the characteriser's
@@ -104,7 +105,12 @@ proc tecapa::direct::deck {bench pin condition state edge points dir} {
         set tail [expr {$condition eq "held" ? 1e-9 : 2e-9 + 30e-9 * $load}]
         set stop [expr {$tecapa::direct::lead + [dict get $stimulus full] + $tail}]
         lassign [dict get $stimulus window] from - to
-        lappend blocks [dict create key p$index ramp [pwl $stimulus] \
+        set timing ""
+        if {$condition eq "switching"} {
+            set timing [timing_lines p$index $output [output_levels [dict get $bench thresholds] $vdd \
+                [output_edge $bench $pin $levels $edge]]]
+        }
+        lappend blocks [dict create key p$index ramp [pwl $stimulus] timing $timing \
             set_load [expr {$condition eq "held" ? "" : "alter cterm = [format %.12g [expr {$load * 1e-12}]]"}] \
             tstep [format %.12g [expr {$stop / $steps_per_stop}]] tmax [format %.12g [expr {$stop / $steps_per_stop}]] \
             tstop [format %.12g $stop] lead [format %.12g $tecapa::direct::lead] end [format %.12g [expr {$stop - $tail / 100.0}]] \
@@ -112,6 +118,109 @@ proc tecapa::direct::deck {bench pin condition state edge points dir} {
         incr index
     }
     tecapa::deck::write $dir [tecapa::deck::fill [tecapa::deck::template direct] $values $blocks] [dict get $bench netlist]
+}
+
+# output edge of a switching run
+proc tecapa::direct::output_edge {bench pin levels edge} {
+    set before [tecapa::logic::output_level [dict get $bench function] [dict get $bench inputs] $pin $levels \
+        [expr {$edge eq "rise" ? 0 : 1}]]
+    return [expr {$before ? "fall" : "rise"}]
+}
+
+# output voltages of the delay and slew thresholds of an output edge
+proc tecapa::direct::output_levels {thresholds vdd edge} {
+    return [dict create \
+        mid [expr {$vdd * [dict get $thresholds output_threshold_pct_$edge] / 100.0}] \
+        low [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$edge] / 100.0}] \
+        high [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$edge] / 100.0}]]
+}
+
+# the last crossing of each level, which a coupling glitch at the start of the ramp can't be
+proc tecapa::direct::timing_lines {key output levels} {
+    set lines {}
+    foreach name {mid low high} {
+        lappend lines "meas tran out_$name when v($output)=[format %.12g [dict get $levels $name]] cross=last"
+    }
+    foreach name {mid low high} {
+        lappend lines "echo \"$key.out_$name = \$&out_$name\""
+    }
+    return [join $lines \n]
+}
+
+# delay and slew in ns from the crossing instants of one run
+proc tecapa::direct::timing {stimulus thresholds vdd derate edge out_mid out_low out_high} {
+    variable lead
+    set level [expr {$vdd * [dict get $thresholds input_threshold_pct_$edge] / 100.0}]
+    set input [expr {$lead + [dict get $stimulus full] * abs($level - [dict get $stimulus v0]) / $vdd}]
+    return [list [expr {($out_mid - $input) * 1e9}] [expr {abs($out_high - $out_low) / $derate * 1e9}]]
+}
+
+# the written tables of a pin in a side state, found by the group's when
+proc tecapa::direct::written_arc {arcs pin levels origin} {
+    set found {}
+    foreach arc $arcs {
+        lassign $arc input output condition tables when
+        if {$input eq $pin && [when_levels $when] eq [lsort -stride 2 $levels]} {
+            lappend found $tables
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$origin: [llength $found] timing groups of pin $pin fit the side state {$levels}"
+    }
+    return [lindex $found 0]
+}
+
+proc tecapa::direct::when_levels {when} {
+    set levels {}
+    if {[string trim $when] eq ""} {
+        return $levels
+    }
+    foreach term [split [string map {* &} $when] &] {
+        set term [string trim $term]
+        if {![regexp {^(!?)\s*([A-Za-z_]\w*)$} $term -> negated name]} {
+            error "when '$when' is not a product of pins"
+        }
+        lappend levels $name [expr {$negated eq "" ? 1 : 0}]
+    }
+    return [lsort -stride 2 $levels]
+}
+
+# a written table at a point, bilinear between its entries
+proc tecapa::direct::table_at {table slew load} {
+    lassign $table slews loads rows
+    set values [dict create]
+    foreach s $slews row $rows {
+        foreach l $loads value $row {
+            dict set values [list $s $l] $value
+        }
+    }
+    return [tecapa::grid::bilinear $slews $loads $values $slew $load]
+}
+
+# worst of {label direct model}, delays and slews in ns
+proc tecapa::direct::judge_timing {comparisons fraction floor_ns} {
+    if {[llength $comparisons] == 0} {
+        error "no direct delay or slew to compare"
+    }
+    set worst_ratio -1
+    set worst ""
+    foreach comparison $comparisons {
+        lassign $comparison label direct model
+        foreach value [list $direct $model] {
+            if {![tecapa::measure::finite $value]} {
+                error "can't compare $label: '$value' is not a number"
+            }
+        }
+        set tolerance [expr {max($fraction * abs($direct), $floor_ns)}]
+        set error [expr {abs($model - $direct)}]
+        set ratio [expr {$error / $tolerance}]
+        if {$ratio > $worst_ratio} {
+            set worst_ratio $ratio
+            set worst [dict create label $label direct $direct model $model error $error \
+                percent [expr {100.0 * $error / abs($direct)}] tolerance $tolerance]
+        }
+    }
+    return [dict create worst $worst ratio $worst_ratio pass [expr {$worst_ratio <= 1.0}]]
 }
 
 # worst of {label direct model low high}
@@ -161,14 +270,22 @@ proc tecapa::direct::run {options} {
         set work [plan $options $corner]
         set runs [tecapa::pool::run [lmap w $work {dict get $w dir}] [dict get $options jobs] "direct $corner "]
         set comparisons [dict create]
+        set timings [dict create]
         foreach w $work {
             set dir [dict get $w dir]
             if {[dict get $runs $dir status] ne "ok"} {
                 error "$dir: [dict get $runs $dir status]"
             }
-            dict lappend comparisons [dict get $w cell] {*}[compare $build $corner $w]
+            lassign [compare $build $corner $w] capacitance timing
+            dict lappend comparisons [dict get $w cell] {*}$capacitance
+            if {[llength $timing] > 0} {
+                dict lappend timings [dict get $w cell] {*}$timing
+            }
         }
         if {![report $build $corner $comparisons]} {
+            set pass 0
+        }
+        if {![report_timing $build $corner $timings [dict keys $comparisons]]} {
             set pass 0
         }
     }
@@ -214,6 +331,9 @@ proc tecapa::direct::compare {build corner w} {
     set names {}
     for {set index 0} {$index < $count} {incr index} {
         lappend names p$index.charge p$index.first p$index.last p$index.steps
+        if {$condition eq "switching"} {
+            lappend names p$index.out_mid p$index.out_low p$index.out_high
+        }
     }
     set results [tecapa::measure::read_results [file join $dir ngspice.log] $names]
     set ranges [tecapa::liberty::read_pins [tecapa::layout::path $build lib $corner $cell]]
@@ -227,7 +347,18 @@ proc tecapa::direct::compare {build corner w} {
     set inputs [dict get $bench inputs]
     set first [tecapa::logic::output_level $function $inputs $pin $levels [expr {$edge eq "rise" ? 0 : 1}]]
     set last [expr {$condition eq "switching" ? !$first : $first}]
+    set lib [tecapa::layout::path $build lib $corner $cell]
+    if {$condition eq "switching"} {
+        set written [written_arc [tecapa::specify::liberty_arcs [tecapa::kit::read_file $lib] $cell $lib] $pin $levels $lib]
+        set out [expr {$first ? "fall" : "rise"}]
+        foreach name [list cell_$out ${out}_transition] {
+            if {![dict exists $written $name]} {
+                error "$lib: the arc from $pin in state {$levels} has no $name"
+            }
+        }
+    }
     set comparisons {}
+    set timings {}
     set index 0
     foreach point [dict get $w points] {
         lassign $point slew load
@@ -239,11 +370,18 @@ proc tecapa::direct::compare {build corner w} {
         set stimulus [stimulus [dict get $bench thresholds] [dict get $bench derate] $vdd $slew $edge]
         set direct [capacitance [dict get $results p$index.charge] $stimulus]
         set model [tecapa::model::value_at $table $condition $slew $load]
-        lappend comparisons [list "$cell/$pin/$edge/$condition/[dict get $w state] at slew $slew ns, load $load pF" \
-            $direct $model $low $high]
+        set where "$cell/$pin/$edge/$condition/[dict get $w state] at slew $slew ns, load $load pF"
+        lappend comparisons [list $where $direct $model $low $high]
+        if {$condition eq "switching"} {
+            lassign [timing $stimulus [dict get $bench thresholds] $vdd [dict get $bench derate] $edge \
+                [dict get $results p$index.out_mid] [dict get $results p$index.out_low] [dict get $results p$index.out_high]] \
+                delay slew_out
+            lappend timings [list "cell_$out of $where" $delay [table_at [dict get $written cell_$out] $slew $load]] \
+                [list "${out}_transition of $where" $slew_out [table_at [dict get $written ${out}_transition] $slew $load]]
+        }
         incr index
     }
-    return $comparisons
+    return [list $comparisons $timings]
 }
 
 proc tecapa::direct::report {build corner comparisons} {
@@ -268,5 +406,32 @@ proc tecapa::direct::report {build corner comparisons} {
         }
     }
     tecapa::checks::record $build $corner direct-capacitance $lines
+    return $pass
+}
+
+proc tecapa::direct::report_timing {build corner timings cells} {
+    variable fraction
+    variable floor_ns
+    set pass 1
+    set lines {}
+    foreach cell $cells {
+        if {![dict exists $timings $cell]} {
+            error "$cell has no switching run to compare its delays and slews with"
+        }
+        set list [dict get $timings $cell]
+        set result [judge_timing $list $fraction $floor_ns]
+        set worst [dict get $result worst]
+        set line [format "direct-timing %s %s: %d delays and slews, worst error %.2f ps (%.2f %%, allowed %.2f ps) at %s: %s" \
+            $corner $cell [llength $list] [expr {1000 * [dict get $worst error]}] [dict get $worst percent] \
+            [expr {1000 * [dict get $worst tolerance]}] [dict get $worst label] [expr {[dict get $result pass] ? "PASS" : "FAIL"}]]
+        lappend lines $line
+        puts $line
+        if {![dict get $result pass]} {
+            set pass 0
+            puts "direct-timing FAIL: $cell at $corner"
+            tecapa::checks::leave_out $build $corner $cell [format "direct-timing worst error %.2f %%" [dict get $worst percent]]
+        }
+    }
+    tecapa::checks::record $build $corner direct-timing $lines
     return $pass
 }

@@ -1,5 +1,5 @@
 namespace eval tecapa::pending {
-    variable accuracy_checks {reference direct-capacitance kit-capacitance paths}
+    variable accuracy_checks {reference direct-capacitance direct-timing kit-capacitance paths}
 }
 
 # rows and refusals

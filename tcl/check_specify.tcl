@@ -39,7 +39,8 @@ proc tecapa::specify::normal {condition} {
     return [regsub -all {\s+} [string trim $condition] ""]
 }
 
-# timing groups of one cell: {input output condition tables}, each table {slews_ns loads_pf rows_ns}
+# timing groups of one cell: {input output condition tables when}, each table
+# {slews_ns loads_pf rows_ns}; cell_rise and cell_fall must be there, the transitions may
 proc tecapa::specify::liberty_arcs {text cell origin} {
     set units [tecapa::kit::parse_units [tecapa::kit::header_text $text $origin] $origin]
     set time_ns [dict get $units time_ns]
@@ -58,15 +59,19 @@ proc tecapa::specify::liberty_arcs {text cell origin} {
             if {[regexp {sdf_cond\s*:\s*"([^"]*)"\s*;} $group -> found]} {
                 set condition [normal $found]
             }
+            set when ""
+            regexp {\mwhen\s*:\s*"([^"]*)"\s*;} $group -> when
             set tables [dict create]
-            foreach kind {cell_rise cell_fall} {
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                 set found [tecapa::kit::groups $group $kind]
-                if {[llength $found] != 2} {
+                if {[llength $found] > 2 || ([llength $found] == 0 && [string match cell_* $kind])} {
                     error "$origin: the arc from $input to $pin has [expr {[llength $found] / 2}] $kind tables"
                 }
-                dict set tables $kind [table [lindex $found 1] $time_ns $cap_pf "$origin $pin from $input"]
+                if {[llength $found] == 2} {
+                    dict set tables $kind [table [lindex $found 1] $time_ns $cap_pf "$origin $pin from $input"]
+                }
             }
-            lappend arcs [list $input $pin $condition $tables]
+            lappend arcs [list $input $pin $condition $tables $when]
         }
     }
     return $arcs

@@ -26,12 +26,13 @@ test pending-accuracy {rows naming an accuracy check are refused} -body {
         "tecapa:arcs:sg13g2_inv_1/tt/cell_rise/A  delay"
         "tecapa:arcs:*/tt/*slew*  slews"
         "release1:direct-capacitance:sg13g2_inv_1  worst error"
+        "release1:direct-timing:sg13g2_inv_1  worst error"
         "release1:kit-capacitance:tt  median"
         "release1:paths:adder  playback"
         "tecapa:arcs:sg13g2_inv_1/tt/capacitance/A  capacitance only"
     } \n]
     llength [dict get [tecapa::pending::judge $text] refused]
-} -result 6
+} -result 7
 
 test pending-no-reason {a row without a reason fails} -body {
     tecapa::pending::judge "release1:corner:ss"
@@ -198,5 +199,84 @@ test direct-capacitance-sign {2 fF takes -1.92 fC on the rise and gives 1.92 fC 
     list [tecapa::direct::capacitance -1.92e-15 [tecapa::direct::stimulus $thresholds 0.5 1.2 1.0 rise]] \
         [tecapa::direct::capacitance 1.92e-15 [tecapa::direct::stimulus $thresholds 0.5 1.2 1.0 fall]]
 } -match close -result {2.0 2.0}
+
+# direct-timing: delays and slews at the direct points, bound 5 % or 2 ps
+test direct-timing-within {a delay 4.9 % off and a slew 1.9 ps off pass} -body {
+    dict get [tecapa::direct::judge_timing {{d 0.1 0.1049} {s 0.02 0.0219}} 0.05 0.002] pass
+} -result 1
+
+test direct-timing-past-fraction {a delay 5.1 % off fails} -body {
+    dict get [tecapa::direct::judge_timing {{d 0.1 0.1051}} 0.05 0.002] pass
+} -result 0
+
+test direct-timing-past-floor {a slew 2.1 ps off fails} -body {
+    dict get [tecapa::direct::judge_timing {{s 0.02 0.0221}} 0.05 0.002] pass
+} -result 0
+
+test direct-timing-worst-last {the worst is found when it comes last} -body {
+    dict get [tecapa::direct::judge_timing {{a 0.1 0.101} {b 0.1 0.104}} 0.05 0.002] worst label
+} -result b
+
+test direct-timing-worst-first {and when it comes first} -body {
+    dict get [tecapa::direct::judge_timing {{b 0.1 0.104} {a 0.1 0.101}} 0.05 0.002] worst label
+} -result b
+
+test direct-timing-nan {a NaN direct or table value fails} -body {
+    list [catch {tecapa::direct::judge_timing {{d nan 0.1}} 0.05 0.002}] [catch {tecapa::direct::judge_timing {{d 0.1 inf}} 0.05 0.002}]
+} -result {1 1}
+
+test direct-timing-empty {no value fails} -body {
+    tecapa::direct::judge_timing {} 0.05 0.002
+} -returnCodes error -match glob -result {no direct delay or slew*}
+
+# delay and slew from crossing instants, against hand values: a falling 1 ns slew at 10 and 90 %
+# with a derate of 0.5 ramps from 0.2 ns for 0.625 ns, so it passes 50 % at 0.5125 ns
+set timed [dict merge $thresholds {input_threshold_pct_rise 50 input_threshold_pct_fall 50}]
+
+test direct-timing-instants {delay from the input's 50 % and slew over the derate} -body {
+    set stimulus [tecapa::direct::stimulus $timed 0.5 1.2 1.0 fall]
+    tecapa::direct::timing $stimulus $timed 1.2 0.5 fall 0.6125e-9 0.55e-9 0.65e-9
+} -match close -result {0.1 0.2}
+
+test direct-timing-input-rise {a rising input at 30 % passes it 30 % into the ramp} -body {
+    set stimulus [tecapa::direct::stimulus $timed 0.5 1.2 1.0 rise]
+    lindex [tecapa::direct::timing $stimulus [dict replace $timed input_threshold_pct_rise 30] 1.2 0.5 rise 0.5e-9 0 0] 0
+} -match close -result [expr {(0.5e-9 - 0.2e-9 - 0.3 * 0.625e-9) * 1e9}]
+
+test direct-output-levels {the output's thresholds in volts} -body {
+    dict values [tecapa::direct::output_levels {output_threshold_pct_fall 50 slew_lower_threshold_pct_fall 20
+        slew_upper_threshold_pct_fall 80} 1.2 fall]
+} -match close -result {0.6 0.24 0.96}
+
+test direct-when {when conditions read as pin levels} -body {
+    list [tecapa::direct::when_levels ""] [tecapa::direct::when_levels "B"] [tecapa::direct::when_levels "A2 & !B1"] \
+        [tecapa::direct::when_levels "!B*A"]
+} -result {{} {B 1} {A2 1 B1 0} {A 1 B 0}}
+
+test direct-when-garbled {a when with an or fails} -body {
+    tecapa::direct::when_levels "A|B"
+} -returnCodes error -match glob -result {*not a product of pins}
+
+set arcs {{A Y B==1'b1 {cell_rise r1} B} {B Y A==1'b1 {cell_rise r2} A} {A Y B==1'b0 {cell_rise r3} !B}}
+
+test direct-written-arc {the group of a pin is found by its side state} -body {
+    list [tecapa::direct::written_arc $arcs A {B 1} lib] [tecapa::direct::written_arc $arcs A {B 0} lib]
+} -result {{cell_rise r1} {cell_rise r3}}
+
+test direct-written-arc-missing {a side state without a group fails} -body {
+    tecapa::direct::written_arc $arcs B {A 0} lib
+} -returnCodes error -match glob -result {lib: 0 timing groups of pin B fit*}
+
+# a written 3 x 3 table whose entries all differ: f = 1 + 2 s + 5 l + 3 s l is met exactly
+set table {{0.1 0.2 0.4} {0.01 0.02 0.05} {{1.253 1.306 1.465} {1.456 1.512 1.68} {1.862 1.924 2.11}}}
+proc f {s l} {expr {1 + 2 * $s + 5 * $l + 3 * $s * $l}}
+
+test direct-table-inside {off the grid in both axes} -body {
+    tecapa::direct::table_at $table 0.15 0.012
+} -match close -result [f 0.15 0.012]
+
+test direct-table-last {in the last interval of both axes} -body {
+    tecapa::direct::table_at $table 0.35 0.041
+} -match close -result [f 0.35 0.041]
 
 cleanupTests

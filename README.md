@@ -42,7 +42,7 @@ An option given without its value, or with another option in its place, is an er
 
 ## Sign-off
 
-`signoff run signoff/tecapa.toml` judges the written Liberty and Verilog against fresh ngspice runs, the kit's tables and the specification in the locked `signoff/tecapa.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`, the one list of what the release has not built yet. No accuracy check (`reference`, the delay and slew items of `arcs`, `direct-capacitance`, `kit-capacitance`, `paths`) may stand there, and `make test` fails when one does.
+`signoff run signoff/tecapa.toml` judges the written Liberty and Verilog against fresh ngspice runs, the kit's tables and the specification in the locked `signoff/tecapa.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`, the one list of what the release has not built yet. No accuracy check (`reference`, the delay and slew items of `arcs`, `direct-capacitance`, `direct-timing`, `kit-capacitance`, `paths`) may stand there, and `make test` fails when one does.
 
 ## Layout
 

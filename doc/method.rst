@@ -518,6 +518,9 @@ The characteriser takes the first crossing after the edge starts instead, so
 the two find their crossings differently and share no threshold code.
 ``signoff`` judges the same tables at one grid point and one point between
 grid points each, so the direct points are the wider test between grid points.
+Besides the runs, it shares the bilinear interpolation of ``tcl/grid.tcl``
+with the refinement, and it reads the Liberty with the reader of the
+``specify`` check.
 
 ``ac-capacitance`` forces the output at its level before the edge, as the held
 condition does, and sweeps the DC bias of pin A between the slew thresholds of

@@ -1,12 +1,10 @@
 Results
 =======
 
-The figures below come from the runs in the first table, made on 2026-12-19 on
-a machine with 8 cores, and each figure names its run. Release step 1 builds
-sg13g2_inv_1 and sg13g2_nand2_2 at tt. The characterisation and the checks are
-the same in all four runs. The commits between them change comments, documents,
-the list of ``tecapa check all`` and the matching of the kit's ``function``
-attribute as a whole word, which reads the kit's Liberty as before.
+The figures below come from the runs in the first table, made on 2026-12-20 on
+a machine with 8 cores, and each figure names its run. Release step 2 builds
+sg13g2_inv_1 and sg13g2_nand2_2 at tt, with pin capacitances and timing
+tables. All four runs are of commit 8954059.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -17,21 +15,138 @@ attribute as a whole word, which reads the kit's Liberty as before.
      - command
      - result
    * - CI8
-     - f0e8b21
+     - 8954059
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
-     - 175 passed, 0 failed, SIGNOFF OPEN, 124 s of wall time
+     - 244 passed, 0 failed, SIGNOFF OPEN, 163 s of wall time
    * - CI2
-     - 52f7e98
+     - 8954059
      - the same, pinned to two cores with ``taskset -c 0,1`` (``nproc`` gives 2)
-     - 175 passed, 0 failed, SIGNOFF OPEN, 257 s of wall time
+     - 244 passed, 0 failed, SIGNOFF OPEN, 310 s of wall time
    * - B8
-     - 0a91ba2
+     - 8954059
      - ``make bench JOBS=8``
-     - characterisation 29.2 s, direct check 9.9 s of wall time
+     - characterisation 32.3 s, direct check 11.4 s of wall time
    * - B2
-     - 0a91ba2
+     - 8954059
      - ``make bench JOBS=2``, pinned to two cores
-     - characterisation 79.5 s, direct check 22.0 s of wall time
+     - characterisation 103.0 s, direct check 31.1 s of wall time
+
+SIGNOFF OPEN in CI8 and CI2 means that every failed ``signoff`` item stands
+on ``signoff/pending`` (cells and specification rows of later steps). The
+``reference``, ``arcs``, ``rebuilt``, ``logic`` and ``faults`` checks passed
+in full.
+
+
+Timing tables
+-------------
+
+Every arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and
+``fall_transition`` on the refined grid of its cell. The figures are taken
+from ``build/signoff/tecapa/report.json`` and
+``build/signoff/tecapa/models/reference.tt.csv`` of run CI8, with the median
+and worst error per cell worked out over the rows of that cell.
+
+.. list-table:: Against the kit's tables (``signoff`` reference, run CI8, bound 25 % on the median of all)
+   :header-rows: 1
+
+   * - scope
+     - entries
+     - median error of delays
+     - median error of slews
+     - median error of both
+     - worst entry
+   * - all at tt
+     - 1232
+     - 
+     - 
+     - 5.73 %
+     - 
+   * - sg13g2_inv_1
+     - 440
+     - 5.69 %
+     - 6.44 %
+     - 6.06 %
+     - 22.5 % (``cell_rise``)
+   * - sg13g2_nand2_2
+     - 792
+     - 5.35 %
+     - 5.72 %
+     - 5.51 %
+     - 21.4 % (``cell_rise`` of A)
+
+.. list-table:: Against fresh ngspice runs (``signoff`` arcs, run CI8, bound 5 % or 2 ps)
+   :header-rows: 1
+
+   * - cell
+     - items
+     - worst error
+     - where
+   * - sg13g2_inv_1
+     - 8 (4 tables, a grid point and a point between grid points each)
+     - 4.74 ps (2.01 %, 0.40 of the bound)
+     - ``fall_transition``, between grid points, slew 1521 ps, load 7.74 fF
+       (table 231.5 ps, ngspice 236.2 ps)
+   * - sg13g2_nand2_2
+     - 16
+     - 2.84 ps (2.16 %, 0.43 of the bound)
+     - ``fall_transition`` of B (A = 1), between grid points, slew 951.9 ps,
+       load 4.73 fF (table 128.7 ps, ngspice 131.5 ps)
+
+.. list-table:: direct-timing (run CI8, bound 5 % or 2 ps)
+   :header-rows: 1
+
+   * - cell
+     - delays and slews
+     - worst error
+     - where
+   * - sg13g2_inv_1
+     - 364
+     - 6.45 ps (3.38 %, 0.68 of the bound)
+     - ``cell_rise``, slew 0.4332 ns, load 14.9 fF
+   * - sg13g2_nand2_2
+     - 648
+     - 5.60 ps (3.68 %, 0.74 of the bound)
+     - ``cell_rise`` of A (B = 1), slew 0.8482 ns, load 10.5 fF
+
+The ``specify`` check of run CI8 found the one path of sg13g2_inv_1 and the two
+paths of sg13g2_nand2_2 equal to their ``cell_rise`` and ``cell_fall`` entries
+at slew 0.174 ns and the third load of the kit's index (39 fF and 78 fF).
+``rebuilt`` found 0 differing entries between the committed samples in
+``liberty/tt`` and the built libraries.
+
+
+Refined grids
+-------------
+
+All tables of a cell share its grid, so each table of the cell gained the same
+lines. ``grid.txt`` of run CI8 names, for each added line, the table and figure
+of its largest probe miss.
+
+.. list-table:: Added grid lines at tt (run CI8)
+   :header-rows: 1
+   :widths: 16 12 12 60
+
+   * - cell
+     - grid
+     - added
+     - lines and their largest miss
+   * - sg13g2_inv_1
+     - 11 slews x 10 loads, from 7 x 7
+     - 4 slews, 3 loads
+     - load 4.84 fF (delay of the falling input, that is ``cell_rise``,
+       17.3 % off), slew 42.4 ps (``cell_rise``, 8.9 %), slews 129.6, 899.6
+       and 1780 ps and loads 2.20 and 10.6 fF (switching capacitance, 2.7 to
+       7.0 %)
+   * - sg13g2_nand2_2
+     - 9 slews x 11 loads, from 7 x 7
+     - 2 slews, 4 loads
+     - load 6.84 fF (``cell_rise`` of A, 22.4 %), slew 42.4 ps (``cell_rise``
+       of A, 9.2 %), load 2.62 fF (``cell_rise`` of A, 3.5 %), slew 1780 ps
+       and loads 17.9 and 28.9 fF (switching capacitance, 3.4 to 10.9 %)
+
+Three lines in each cell were asked for by the delay, all of them in the kit's
+first load interval or its first slew interval. The capacitance asked for the
+others.
 
 
 Liberty values
@@ -94,38 +209,33 @@ Characterisation cost
 ---------------------
 
 A switching or quiet point takes two transients (one per edge) and a held
-point one. The cost per transient is the ngspice time of a cell's decks (model
-loading included) divided by its transients, over the kit's grid, the probe
-rounds and the fill rounds.
+point one. The cost per transient is the time that ngspice reports for each
+deck (``Total elapsed time``, model loading included), summed over a cell's
+decks and divided by its transients, over the kit's grid, the probe rounds and
+the fill rounds.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - transients
-     - slews added
-     - loads added
      - s per transient (B2)
      - s per transient (B8)
      - s per transient (CI8)
    * - sg13g2_inv_1
-     - 526
-     - 3
-     - 3
-     - 0.064
-     - 0.071
-     - 0.068
+     - 576
+     - 0.080
+     - 0.073
+     - 0.077
    * - sg13g2_nand2_2
      - 1092
-     - 2
-     - 4
-     - 0.107
-     - 0.116
-     - 0.110
+     - 0.133
+     - 0.117
+     - 0.122
 
 The peak resident memory of one process was 17.9 MB in the characterisation
-and 18.1 MB in the direct check (B2 and B8, from ``/usr/bin/time``), so a pool
-of N jobs needs about N times 18 MB.
+and 18.8 MB in the direct check (B2 and B8, from ``/usr/bin/time``), so a pool
+of N jobs needs about N times 19 MB.
 
 
 Own checks
@@ -140,7 +250,7 @@ Own checks
      - where
      - outside the range
    * - sg13g2_inv_1
-     - 184
+     - 204
      - 0.120 fF (2.74 %)
      - A, rise, switching, slew 0.2258 ns, load 3.08 fF
      - 0
@@ -177,11 +287,30 @@ The held capacitance of sg13g2_nand2_2 B (rise, A = 1, slew 0.0966 ns) is
 values of the earlier decks, which approach it from below.
 
 In run CI8, the ``arcs`` check of ``signoff`` found charge over swing of
-3.747 to 3.749 fF for sg13g2_inv_1 A (written 3.279 fF), 4.046 to 6.642 fF for
-sg13g2_nand2_2 A (written 5.676 fF) and 5.001 to 6.552 fF for B (written
-5.966 fF), inside its factor of 1.35. The ``faults`` check planted
-miller_held, and ``direct-capacitance`` failed on it with a worst error of
-39.48 % and 125 of 184 direct values outside the written range.
+3.749 fF for sg13g2_inv_1 A (written 3.279 fF), 4.046 to 6.642 fF for
+sg13g2_nand2_2 A (written 5.676 fF) and 5.001 to 6.551 fF for B (written
+5.966 fF), inside its factor of 1.35.
+
+.. list-table:: Faults planted by ``signoff`` (run CI8)
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - fault
+     - what the patch does
+     - what caught it
+   * - miller_held
+     - switching capacitance taken from the held run
+     - ``direct-capacitance``, worst error 39.48 %, 127 of 204 direct values
+       outside the written range (``direct-timing`` passed, as the tables
+       are unchanged)
+   * - specify_index
+     - specify delays taken at the fourth slew of the kit's index
+     - ``specify``, both delays of every path of both cells
+   * - swapped_tables
+     - ``cell_rise`` written with the ``cell_fall`` table, and the
+       transitions swapped likewise
+     - ``direct-timing``, worst error 36.41 % (``fall_transition`` at slew
+       60.5 ps, load 14.9 fF)
 
 
 Second simulations and hand calculations
@@ -212,6 +341,14 @@ The unit tests of run CI8 print these figures.
    * - ramp length and written slew (``tests/reader.test``)
      - slew / 0.8 for a rising edge at 10 and 90 %, half the ramp and twice
        the measured output slew for a derate of 0.5
+   * - delay and slew of ``direct-timing`` (``tests/own_checks.test``)
+     - a falling 1 ns slew at 10 and 90 % with a derate of 0.5 passes 50 %
+       0.3125 ns into its ramp, so output crossings at 0.6125, 0.55 and
+       0.65 ns give a delay of 0.1 ns and a slew of 0.2 ns
+   * - specify entries (``tests/timing.test``)
+     - the cases ``tests/cases/specify_nand2.lib`` and ``specify_nand2.v``,
+       whose entries name their own table and indices, and a copy with one
+       delay one slew index early, which fails
 
 
 CI time
@@ -226,16 +363,19 @@ CI time
      - ``signoff run`` and the pending list
      - whole CI
    * - CI8
-     - 2 s
-     - 65 s
-     - 57 s
-     - 124 s
+     - 17 s
+     - 75 s
+     - 71 s
+     - 163 s
    * - CI2
-     - 3 s
-     - 204 s
-     - 50 s
-     - 257 s
+     - 15 s
+     - 228 s
+     - 67 s
+     - 310 s
 
 The unit-test time is the whole CI time less what ``tests/run`` reports after
-the unit tests. The ``signoff run`` time is dominated by its ``faults`` check,
-which re-characterises sg13g2_inv_1 in a copy of the project.
+the unit tests, and it holds the job-list test, which runs 112 transients
+through ``sh`` and again through the pool. The ``signoff run`` time is
+dominated by its ``faults`` check (68 s in CI8 and 64 s in CI2), which
+re-characterises sg13g2_inv_1 in a copy of the project for miller_held and runs
+the direct check of sg13g2_inv_1 for swapped_tables.

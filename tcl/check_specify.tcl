@@ -163,7 +163,7 @@ proc tecapa::specify::run {options} {
         lassign [judge [tecapa::kit::read_file $lib] [tecapa::kit::read_file $verilog] $cell $slew $load $verilog] count problems
         if {[llength $problems] > 0} {
             set pass 0
-            lappend lines "specify $cell: FAIL, [llength $problems] of $count paths or groups disagree with $lib"
+            lappend lines "specify $cell: FAIL, $count paths, [llength $problems] disagreements with $lib"
             foreach problem $problems {
                 lappend lines "  $problem"
             }

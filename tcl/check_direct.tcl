@@ -202,6 +202,35 @@ proc tecapa::direct::judge_timing {comparisons fraction floor_ns} {
     if {[llength $comparisons] == 0} {
         error "no direct delay or slew to compare"
     }
+    lassign [worst $comparisons $fraction $floor_ns] worst ratio
+    return [dict create worst $worst ratio $ratio pass [expr {$ratio <= 1.0}]]
+}
+
+# worst of {label direct model low high}
+proc tecapa::direct::judge {comparisons fraction floor_ff} {
+    if {[llength $comparisons] == 0} {
+        error "no direct value to compare"
+    }
+    lassign [worst $comparisons $fraction $floor_ff] worst ratio
+    set range_misses {}
+    foreach comparison $comparisons {
+        lassign $comparison label direct model low high
+        foreach value [list $low $high] {
+            if {![tecapa::measure::finite $value]} {
+                error "can't compare $label: '$value' is not a number"
+            }
+        }
+        set tolerance [expr {max($fraction * abs($direct), $floor_ff)}]
+        if {$direct < $low - $tolerance || $direct > $high + $tolerance} {
+            lappend range_misses [format "%s: %.4f fF outside %.4f to %.4f" $label $direct $low $high]
+        }
+    }
+    return [dict create worst $worst ratio $ratio range_misses $range_misses \
+        pass [expr {$ratio <= 1.0 && [llength $range_misses] == 0}]]
+}
+
+# largest error against its tolerance, the larger of a fraction of the direct value and a floor
+proc tecapa::direct::worst {comparisons fraction floor} {
     set worst_ratio -1
     set worst ""
     foreach comparison $comparisons {
@@ -211,7 +240,7 @@ proc tecapa::direct::judge_timing {comparisons fraction floor_ns} {
                 error "can't compare $label: '$value' is not a number"
             }
         }
-        set tolerance [expr {max($fraction * abs($direct), $floor_ns)}]
+        set tolerance [expr {max($fraction * abs($direct), $floor)}]
         set error [expr {abs($model - $direct)}]
         set ratio [expr {$error / $tolerance}]
         if {$ratio > $worst_ratio} {
@@ -220,38 +249,7 @@ proc tecapa::direct::judge_timing {comparisons fraction floor_ns} {
                 percent [expr {100.0 * $error / abs($direct)}] tolerance $tolerance]
         }
     }
-    return [dict create worst $worst ratio $worst_ratio pass [expr {$worst_ratio <= 1.0}]]
-}
-
-# worst of {label direct model low high}
-proc tecapa::direct::judge {comparisons fraction floor_ff} {
-    if {[llength $comparisons] == 0} {
-        error "no direct value to compare"
-    }
-    set worst_ratio -1
-    set worst ""
-    set range_misses {}
-    foreach comparison $comparisons {
-        lassign $comparison label direct model low high
-        foreach value [list $direct $model $low $high] {
-            if {![tecapa::measure::finite $value]} {
-                error "can't compare $label: '$value' is not a number"
-            }
-        }
-        set tolerance [expr {max($fraction * abs($direct), $floor_ff)}]
-        set error [expr {abs($model - $direct)}]
-        set ratio [expr {$error / $tolerance}]
-        if {$ratio > $worst_ratio} {
-            set worst_ratio $ratio
-            set worst [dict create label $label direct $direct model $model error $error \
-                percent [expr {100.0 * $error / abs($direct)}] tolerance $tolerance]
-        }
-        if {$direct < $low - $tolerance || $direct > $high + $tolerance} {
-            lappend range_misses [format "%s: %.4f fF outside %.4f to %.4f" $label $direct $low $high]
-        }
-    }
-    return [dict create worst $worst ratio $worst_ratio range_misses $range_misses \
-        pass [expr {$worst_ratio <= 1.0 && [llength $range_misses] == 0}]]
+    return [list $worst $worst_ratio]
 }
 
 # settled output

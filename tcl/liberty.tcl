@@ -37,8 +37,7 @@ proc tecapa::liberty::write {cell corner figures arcs path command} {
         lappend lines "  lu_table_template (tecapa_delay) \{"
         lappend lines "    variable_1 : input_net_transition;"
         lappend lines "    variable_2 : total_output_net_capacitance;"
-        lappend lines "    index_1 (\"[join [lmap s $slews {in_time $s $library}] {, }]\");"
-        lappend lines "    index_2 (\"[join [lmap l $loads {in_load $l $library}] {, }]\");"
+        lappend lines {*}[index_lines $slews $loads $library "    "]
         lappend lines "  \}"
     }
     lappend lines "  cell ($cell) \{"
@@ -92,8 +91,7 @@ proc tecapa::liberty::timing_group {arc library} {
         set table [dict get $arc tables $name]
         lassign [tecapa::model::axes $table] slews loads
         lappend lines "        $name (tecapa_delay) \{"
-        lappend lines "          index_1 (\"[join [lmap s $slews {in_time $s $library}] {, }]\");"
-        lappend lines "          index_2 (\"[join [lmap l $loads {in_load $l $library}] {, }]\");"
+        lappend lines {*}[index_lines $slews $loads $library "          "]
         set rows {}
         foreach slew $slews {
             lappend rows "            \"[join [lmap load $loads {in_time [dict get $table [list $slew $load]] $library}] {, }]\""
@@ -105,6 +103,12 @@ proc tecapa::liberty::timing_group {arc library} {
     }
     lappend lines "      \}"
     return $lines
+}
+
+# slews and loads of a template or table
+proc tecapa::liberty::index_lines {slews loads library indent} {
+    return [list "${indent}index_1 (\"[join [lmap s $slews {in_time $s $library}] {, }]\");" \
+        "${indent}index_2 (\"[join [lmap l $loads {in_load $l $library}] {, }]\");"]
 }
 
 # ns and pF to the library's units

@@ -13,8 +13,8 @@ write:
 
 # the committed Liberty samples of liberty/tt, which signoff compares with the build ([[rebuilt]])
 samples:
-	$(TECAPA) characterise --corner tt --cells sg13g2_inv_1,sg13g2_nand2_2 --jobs $(JOBS)
-	$(TECAPA) sample --corner tt --cells sg13g2_inv_1,sg13g2_nand2_2
+	$(TECAPA) characterise --corner tt --jobs $(JOBS)
+	$(TECAPA) sample --corner tt
 
 check:
 	$(TECAPA) check all --jobs $(JOBS)

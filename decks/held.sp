@@ -1,4 +1,4 @@
-tecapa held bench: one input edge from the settled state, output forced at its level before the edge
+tecapa held bench: one input edge from the settled state, output or stage outputs forced at their levels before the edge
 .lib cornerMOSlv.lib {{section}}
 .include cell.sp
 .temp {{temp}}
@@ -8,7 +8,7 @@ vss VSS 0 0
 vin {{pin}} 0 pwl(0 0 1 0)
 {{sides}}
 xdut {{ports}} {{cell}}
-vhold {{output}} 0 {{hold}}
+{{holds}}
 .control
 set num_threads=1
 *> point

@@ -9,6 +9,7 @@ vin {{pin}} 0 pwl(0 0 1 0)
 {{sides}}
 xdut {{ports}} {{cell}}
 cload {{output}} 0 1f
+{{initial}}
 .control
 set num_threads=1
 *> point

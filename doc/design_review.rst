@@ -40,7 +40,7 @@ built in order, and each must pass CI before the next starts.
    * - 8
      - receiver capacitance in Liberty
 
-The release is at step 2.
+The release is at step 3.
 
 
 Findings
@@ -77,9 +77,10 @@ Findings
        pull to the other rail and an output threshold) and one point of it
        has been compared with a second simulation. The pending list names the
        gap.
-     - Not built yet. Step 3 will add the characterisation run of
-       sg13g2_ebufn_2 at tt and a test that the Liberty holds a disable group
-       only together with the stated definition.
+     - Still open, and listed as ``release1:view:three_state_disable``. The
+       characterisation of sg13g2_ebufn_2 at tt writes ``three_state_enable``
+       only, and ``signoff``'s liberty check notes the missing disable arc.
+       The method states no disable definition yet, so no test of one exists.
    * - R3
      - Under the first rule for side states, TE_B of sg13g2_ebufn_2 has no
        sensitizing state, so its rise and fall capacitance were means over an
@@ -89,8 +90,10 @@ Findings
        source that is released before the edge) counts as sensitizing. A pin
        and edge without a sensitizing state take their value from the quiet
        condition, and the report says so.
-     - Not built yet. Step 3 will add a capacitance test of TE_B at tt with
-       numeric values for both edges and the quiet origin reported.
+     - The characterisation of sg13g2_ebufn_2 at tt in CI, whose report gives
+       TE_B's rising edge from the quiet condition and its falling edge from
+       the enabling switching runs, and the unit tests of the side states of
+       TE_B in ``tests/three_state.test``.
    * - R4
      - Yosys maps the inverters of the adder onto tecapa_schmitt_1, whose
        device area is far smaller than that of sg13g2_inv_1. The path playback
@@ -128,7 +131,8 @@ Findings
      - The limit of 8 added points per axis alone allowed about an hour of
        characterisation in one run, which would end in a time-out.
      - medium
-     - A corner runs at most 8,000 transient points. A table that would
+     - A corner runs at most 8,000 transient points, each a slew and load of
+       one table with the transients of all its edges. A table that would
        exceed the limit is an error, and its cell is listed by name.
      - The unit test of the point limit in ``tests/grid.test``.
    * - R8
@@ -141,8 +145,11 @@ Findings
        of the pin drive, through a copy of the subcircuit with that net brought
        out as a port. The Miller part against the held output keeps its name,
        as the specification defines it.
-     - Not built yet. Step 3 will add the capacitance run of sg13g2_mux2_1 A0
-       with both Miller parts reported.
+     - The characterisation of sg13g2_mux2_1 at tt in CI, whose report and
+       ``miller.csv`` give both Miller parts of A0 (against X and against
+       net6), the unit tests of the stage outputs in ``tests/stage.test``, and
+       ``direct-capacitance`` judging every stage-held table. The figures are
+       in ``doc/results.rst``.
    * - R9
      - A variant with a wider M3 moves V_H only, because M3 is off while the
        input falls. V_L of both stages stays equal, so the ordering study

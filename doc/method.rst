@@ -101,17 +101,23 @@ Decks and runs
 --------------
 
 One deck is written for each job, which is a table of a cell (a pin, a
-condition, a side state and, for the held condition, an edge) in one
-refinement round. The templates are ``decks/switching.sp``, ``decks/held.sp``
-and ``decks/quiet.sp``, and Tcl fills them. A deck loads the corner's model
+condition, a side state and, for the held and stage-held conditions, an edge)
+in one refinement round. The templates are ``decks/switching.sp``,
+``decks/held.sp`` (held and stage held), ``decks/quiet.sp`` and
+``decks/disabled.sp``, and Tcl fills them. A deck loads the corner's model
 section, ties the side inputs to VDD or VSS with ideal sources, and
 instantiates the cell from a copy of its subcircuit.
 
 Each transient holds one input edge. Its DC solution is taken with the input
-at its level before the edge, the edge starts at 0.1 ns, and the run goes on
-for a settling time after the ramp (1 ns in the held deck, and 1 ns plus 25 ns
-per pF of load in the switching and quiet decks). A switching or quiet point
-therefore takes two transients, one per edge, and a held point one.
+at its level before the edge, and the edge starts at 0.1 ns. The run goes on
+for 1 ns after the ramp in the held, stage-held and disabled decks, and for
+1 ns plus 25 ns per pF of load in the quiet deck. A switching transient takes
+the same time until a point at a slew and a load at least as large has been
+measured in its table. From then on it ends at 1.5 times the time that the
+nearest such point needed (its input threshold crossing, its delay and three
+output slews), but no sooner than 0.1 ns after the ramp, and its largest time
+step is a 200th of the transient instead of a 400th. A switching or quiet
+point therefore takes two transients, one per edge, and a held point one.
 
 The ramp lasts slew x derate / (upper - lower) from rail to rail, where slew is
 the index value, derate is ``slew_derate_from_library`` and upper and lower are
@@ -185,12 +191,15 @@ The following settings work round properties of ngspice and the kit.
      - the charge in the measured window (about 2 fC for sg13g2_inv_1) is
        below the default of 1e-14 C, and the time step would otherwise not be
        controlled by the charge that is measured
-   * - a ramp breakpoint every fiftieth of the slew, during the ramp and for
-       one ramp time after it
+   * - a ramp breakpoint every fiftieth of the slew while the ramp moves
      - ngspice places a time point on every breakpoint, so the step stays
-       below slew / 50 while the charge is measured and while the output of a
-       fast edge still moves after the ramp ends. Elsewhere the largest step
-       is one 400th of the transient.
+       below slew / 50 while the charge is measured. Elsewhere the largest
+       step is one 400th of the transient, or one 200th where the end of the
+       transient is fitted to a measured neighbour.
+   * - ``.ic`` on an output that no driver holds before the edge
+     - a three-state output that is off has no DC solution of its own.
+       ngspice keeps the node at the set level for the DC solution and
+       releases it for the transient.
    * - at most 900 numbers in a ramp
      - ngspice refuses an ``alter`` of about a thousand words with "alter:
        too many args." and runs on with the old source
@@ -210,8 +219,10 @@ of the cell, and the cell is not written at that corner.
 Every deck measures the output at the start of the edge and at the end of the
 transient. It must lie within 1 % of VDD of its rail at both instants: the
 level before the edge at the start, and at the end the level after the edge in
-the switching deck and the level before it in the quiet and held decks. An
-unsettled output is an error of the job.
+the switching deck and the level before it in the quiet, held and stage-held
+decks. An output that no driver holds at the end (after a disabling edge, or
+with the driver off throughout) is not judged at the end, because the edge
+couples charge onto it. An unsettled output is an error of the job.
 
 
 Settling
@@ -225,11 +236,16 @@ the wait: the held capacitance of B (rise, A = 1, slew 0.0966 ns) grew from
 before the edge is the state that an arbitrarily long wait reaches, and it
 gives 5.860 fF for that point.
 
-The check ``settling`` characterises the kit grid of every built cell twice,
-once as above and once with the start of the edge, the settling time after it
-and the number of steps per transient all ten times larger, so that only the
-waits differ. No capacitance, delay or output slew may move by more than
-0.5 %. The measured change is in ``doc/results.rst``.
+The check ``settling`` characterises every table of every built cell twice at
+the kit's third slew and load (where the ``specify`` delays lie) and at its
+last slew and load (where the output settles slowest), once as above and once
+with the start of the edge, the settling time after it and the number of steps
+per transient all ten times larger, so that only the waits differ. No
+capacitance, delay or output slew may move by more than 0.5 %. Both runs use
+the plain settling time, so the fitted end of a switching transient is not
+judged here. It is judged on every transient by the settled output at its end,
+and by ``direct-timing``, whose runs end by a rule of their own. The measured
+change is in ``doc/results.rst``.
 
 
 Conditions
@@ -238,7 +254,10 @@ Conditions
 The side states of a pin follow from the cell's function. A state of the other
 inputs is sensitizing when the output differs between the pin at 0 and at 1,
 and quiet otherwise (for pin A of sg13g2_nand2_2, B = 1 is sensitizing and
-B = 0 is quiet).
+B = 0 is quiet). B1 of sg13g2_a21oi_1 has three sensitizing states, S of
+sg13g2_mux2_1 two (positive unate with A0 = 0 and A1 = 1, negative unate with
+A0 = 1 and A1 = 0), and each pin of sg13g2_xor2_1 is positive unate with the
+other input at 0 and negative unate with it at 1.
 
 .. list-table::
    :header-rows: 1
@@ -256,15 +275,65 @@ B = 0 is quiet).
      - each sensitizing state
      - forced by an ideal source at its level before the edge
      - slew
+   * - stage held
+     - each sensitizing state
+     - every stage output that the pin's own transistors drive is forced at its
+       level before the edge, the cell output too where it is one of them
+     - slew
    * - quiet
      - each quiet state
      - free, loaded by the smallest load index value
+     - slew
+   * - disabled
+     - every state in which a three-state output is off
+     - the output is the driven pin
      - slew
 
 The switching transients are the timing transients. The same run records the
 delay and the output slew of its edge for the timing tables. The held source
 forces the output for the whole transient, which breaks the feedback from the
 output swing that the switching condition keeps.
+
+A stage output is a net other than VDD and VSS that has a path through PMOS
+channels to VDD and one through NMOS channels to VSS. The stage outputs of a
+pin are found from the netlist by walking from the channel ends of the
+transistors that the pin gates through any channel, collecting each stage
+output reached and going no further through it, and stopping at the supplies.
+
+.. list-table:: Stage outputs at tt
+   :header-rows: 1
+
+   * - cell
+     - pin: stage outputs
+   * - sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1
+     - every pin: Y
+   * - sg13g2_mux2_1
+     - A0 and A1: net6; S: Sb and net6
+   * - sg13g2_xor2_1
+     - A and B: net1 and X
+   * - sg13g2_ebufn_2
+     - A: net1; TE_B: net3 and Z
+
+Where the only stage output is the cell output, the stage-held condition is
+the held condition and is not run twice. An inner net is reached through a copy
+of the subcircuit, renamed with ``_stage`` and with the net as an added port,
+on which an ideal source holds it. The level of each inner net before the edge
+comes from a switch-level evaluation of the netlist (an NMOS conducts with its
+gate at 1, a PMOS with its gate at 0, repeated until no net changes), and a
+stage output that floats there is an error.
+
+A pin of a three-state cell that enables the output (TE_B of sg13g2_ebufn_2)
+is sensitizing on its enabling edge only, TE_B falling, with the output
+starting at the rail opposite the level it is enabled to. The output is set
+there by ``.ic`` and released when the transient starts, before the edge. The
+held and stage-held conditions of that edge force it at the same rail. The
+disabling edge, TE_B rising, has no sensitizing state and is measured in the
+quiet condition, with the output driven before the edge and floating after it.
+A state in which the output is off at both levels of the pin (A with
+TE_B = 1) is quiet too, with the output set to VSS by ``.ic`` for both edges.
+The output of a three-state cell is characterised as a pin of its own in the
+disabled condition: the ramp drives Z of sg13g2_ebufn_2 with TE_B = 1 and A at
+either level, and no load is attached.
 
 
 Charge, delay and slew
@@ -290,9 +359,14 @@ A derate of 0.5 therefore writes twice the measured time.
 Grid and refinement
 -------------------
 
-The grid of a cell starts as the kit's own index for that cell. Slews form one
-axis and loads a second one, and both are common to all tables of the cell.
-Switching tables span both axes. Held and quiet tables span the slew axis only.
+Each group of tables has a grid of its own, which starts as the kit's own
+index for that cell. A group is the switching table of a pin and sensitizing
+state together with its held and stage-held tables, so that the Miller parts
+are taken at equal slews, or a single quiet or disabled table. Slews form one
+axis and loads a second one. Switching tables span both axes. The other tables
+span the slew axis only, quiet tables at the smallest load. A line that one
+group needs is not simulated in the others, which on sg13g2_mux2_1 (six
+switching tables) saves most of the added points.
 
 After the kit's grid is filled, refinement alternates probe rounds and fill
 rounds. In a probe round, each interval of an axis that has not been probed yet
@@ -325,10 +399,11 @@ Refinement ends with a probe round that adds no line.
 
    * - limit
      - value
-   * - points added to one axis of a cell
+   * - points added to one axis of a group's grid
      - at most 8
-   * - transients of a corner, over the kit's grid, probe rounds and fill
-       rounds
+   * - points of a corner, over the kit's grid, probe rounds and fill
+       rounds, each a slew and load of one table with the transients of all
+       its edges
      - at most 8,000
    * - rounds
      - at most 36, which hold 8 added lines on both axes and the last probes
@@ -348,8 +423,11 @@ condition, side state, slew and load, and the delays and slews to
 ``timing.csv`` beside it.
 
 The Miller part of a pin and edge is the switching capacitance less the held
-capacitance at the same slew and side state. It is reported for each point of
-the switching table, together with its smallest and largest value.
+capacitance at the same slew and side state, and the stage Miller part is the
+switching capacitance less the stage-held capacitance. Both are written for
+each point of the switching table to ``miller.csv``, and the report gives
+their smallest and largest values with the stage outputs of the pin. Where the
+only stage output is the cell output, the two parts are the same.
 
 The Liberty pin attributes are derived from the model. Refinement adds lines
 where the capacitance bends, mostly at small loads, so a mean over the refined
@@ -368,16 +446,24 @@ lines). The ranges stay over every measured point.
      - mean of the switching values of the rising edge at the kit's slew and
        load index points, over every sensitizing side state; for a pin and
        edge without a sensitizing state, the mean of the quiet values at the
-       kit's slew index points
+       kit's slew index points; for a three-state output, the mean of the
+       disabled values at the kit's slew index points over every state in
+       which it is off
    * - ``fall_capacitance``
      - the same for the falling edge
    * - ``capacitance``
      - mean of ``rise_capacitance`` and ``fall_capacitance``
    * - ``rise_capacitance_range``
-     - smallest and largest value of the rising edge over the switching, held
-       and quiet conditions at every measured point
+     - smallest and largest value of the rising edge over the switching, held,
+       quiet and disabled conditions at every measured point; the stage-held
+       values are reported only
    * - ``fall_capacitance_range``
      - the same for the falling edge
+
+
+A three-state output gets ``three_state`` (the kit's condition, ``TE_B`` on
+Z of sg13g2_ebufn_2) and the capacitance attributes above, from the disabled
+condition.
 
 
 Timing tables
@@ -389,17 +475,33 @@ the kit's multi-input cells would need for state-dependent delays. Its
 against the pin at 0, in that state), and its ``when`` and ``sdf_cond`` name
 the side state (for pin A of sg13g2_nand2_2: ``when : "B"`` and
 ``sdf_cond : "B == 1'b1"``). A cell with one input, such as sg13g2_inv_1, has
-no condition. ``timing_type`` is ``combinational``.
+no condition. ``timing_type`` is ``combinational``. A pin whose sense changes
+with the side state (S of sg13g2_mux2_1, both pins of sg13g2_xor2_1) gets one
+group per state, each unate, and no ``non_unate`` group.
+
+The enabling states of a three-state pin form one group of
+``timing_type : three_state_enable`` without a condition, because each of them
+moves the output to one rail only. For TE_B of sg13g2_ebufn_2, ``cell_rise``
+and ``rise_transition`` come from the falling TE_B with A = 1 and ``cell_fall``
+and ``fall_transition`` from the falling TE_B with A = 0, each with Z starting
+at the other rail. The sense is ``negative_unate``, as the enabling edge
+falls. No ``three_state_disable`` group is written. When TE_B rises, Z keeps
+its level on the load, so a disable delay needs a definition of its own (a pull
+to the other rail and an output threshold), which this method does not state
+yet. ``signoff`` does not simulate disable arcs, and the gap stands on
+``signoff/pending``.
 
 ``cell_rise`` and ``rise_transition`` come from the input edge that makes the
 output rise (the falling input of a negative-unate arc), and ``cell_fall`` and
 ``fall_transition`` from the other edge. A row of ``timing.csv`` whose output
-moved against the function is an error. Every table spans the cell's refined
-grid, index_1 the slews and index_2 the loads, in the kit's units, under the
-template ``tecapa_delay`` (``input_net_transition`` by
-``total_output_net_capacitance``). A table with a hole in the grid is an error.
-The output pin gets ``max_capacitance`` equal to the largest load of the grid,
-so that no load beyond the characterised range is taken without a warning.
+moved against the function is an error. Every table spans the refined grid of
+its group, index_1 the slews and index_2 the loads, in the kit's units, under
+the template ``tecapa_delay`` (``input_net_transition`` by
+``total_output_net_capacitance``), whose index is that of the first table and
+which each table overrides with its own. A table with a hole in the grid is an
+error. The output pin gets ``max_capacitance`` equal to the largest load of
+the grid, so that no load beyond the characterised range is taken without a
+warning.
 
 ``signoff`` simulates the tables again (``arcs``, 5 % or 2 ps at one grid point
 and one point between grid points of each table) and compares them with the
@@ -411,8 +513,12 @@ Verilog
 -------
 
 ``build/verilog/CELL.v`` holds the function as an assignment and a
-``specify`` block with one path per arc. The path of a state-dependent arc is
-guarded by its ``sdf_cond``. Each path carries ``cell_rise`` and ``cell_fall``
+``specify`` block with one path per arc. A three-state output is assigned
+``1'bz`` while its ``three_state`` condition holds
+(``assign Z = (TE_B) ? 1'bz : (A);``). The path of a state-dependent arc is
+guarded by its ``sdf_cond``. The enabling path ``(TE_B => Z)`` carries the
+rise and fall delays of the enabling group, which Verilog also applies to the
+transitions to high impedance, because no disable delay is characterised. Each path carries ``cell_rise`` and ``cell_fall``
 of its arc at the third slew (0.174 ns) and the third load of the kit's index
 for that cell, taken from the tables of the typical corner tt, in ns.
 
@@ -479,7 +585,7 @@ characteriser.
    * - ``kit-capacitance``
      - values of the kit's Liberty of the corner
      - ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` of every
-       written pin
+       written input and three-state output
      - median error at most 25 %, printed over all pins and for each cell
    * - ``ac-capacitance``
      - small-signal AC capacitance at 1 MHz over the input bias
@@ -501,16 +607,20 @@ settling time and settled-output judge. A fault in the characteriser's edge
 timing, window or sign (a switching value taken from a run whose output is
 held, for example) therefore cannot pass into its reference. It shares with
 the characteriser the kit reader (netlist, corner, thresholds, derate and
-units), the function evaluation that gives the held output level, the
-template filling and run folders of ``tcl/deck.tcl``, the pool, the log
-parser, and the model reader with its interpolation (``tcl/model.tcl`` and
-``tcl/grid.tcl``). Its points lie neither on
-the grid nor on a refinement probe, and they differ from the arithmetic
-midpoints at which ``signoff`` judges the tables.
+units), the function evaluation that gives the held output level, the stage
+outputs of a pin with their levels and the subcircuit copy that brings them
+out (``tcl/stage.tcl`` and ``tecapa::bench::holds``), the template filling and
+run folders of ``tcl/deck.tcl``, the pool, the log parser, and the model
+reader with its interpolation (``tcl/model.tcl`` and ``tcl/grid.tcl``). It
+works out for itself which rail an enabled or floating output starts at and
+whether a driver holds it at the end. Its points lie neither on the grid nor
+on a refinement probe, and they differ from the arithmetic midpoints at which
+``signoff`` judges the tables. Every condition is judged, the stage-held
+values on their error alone, because the written ranges leave them out.
 
 ``direct-timing`` reads the timing groups from the written Liberty, finds
-each arc by its pin and by the side state that its ``when`` names, and
-interpolates the tables bilinearly at the direct points. The direct delay runs
+each arc by its pin and by the side state that its ``when`` names (a
+three_state_enable group by its pin and type), and interpolates the tables bilinearly at the direct points. The direct delay runs
 from the instant at which the check's own ramp passes the input threshold to
 the output's last crossing of the output threshold, and the slew is the time
 between the last crossings of the slew thresholds divided by the derate.

@@ -64,67 +64,120 @@ proc tecapa::direct::points {condition slews loads} {
     return $points
 }
 
-proc tecapa::direct::state_dict {label} {
-    set state [dict create]
-    if {$label eq "none"} {
-        return $state
-    }
-    foreach part [split $label _] {
-        if {![regexp {^([A-Za-z][A-Za-z0-9]*?)([01])$} $part -> name value]} {
-            error "garbled side state '$label'"
-        }
-        dict set state $name $value
-    }
-    return $state
-}
-
 proc tecapa::direct::deck {bench pin condition state edge points dir} {
     variable steps_per_stop
     set vdd [dict get $bench vdd]
-    set levels [state_dict $state]
+    set levels [tecapa::logic::label_state $state]
     set sides {}
     dict for {name level} $levels {
         lappend sides "vside_$name $name 0 [expr {$level ? $vdd : 0}]"
     }
     set output [dict get $bench output]
-    set values [dict create section [dict get $bench section] temp [dict get $bench temp] vdd $vdd \
-        pin $pin sides [join $sides \n] ports [join [dict get $bench ports]] cell [dict get $bench cell] \
-        output $output step_limit $tecapa::deck::step_limit]
-    if {$condition eq "held"} {
-        set before [tecapa::logic::output_level [dict get $bench function] [dict get $bench inputs] $pin $levels \
-            [expr {$edge eq "rise" ? 0 : 1}]]
-        dict set values termination "vhold $output 0 [expr {$before ? $vdd : 0}]"
-    } else {
-        dict set values termination "cterm $output 0 1f"
+    set ports [dict get $bench ports]
+    set cell [dict get $bench cell]
+    set netlist [dict get $bench netlist]
+    lassign [levels $bench $pin $condition $levels $edge] first last
+    set termination {}
+    switch -- $condition {
+        held { lappend termination "vhold $output 0 [expr {$first ? $vdd : 0}]" }
+        stage_held {
+            set inner {}
+            foreach hold [stage_holds $bench $pin $levels $edge] {
+                lassign $hold net level
+                if {$net eq $output} {
+                    lappend termination "vhold $output 0 [expr {$level ? $vdd : 0}]"
+                } else {
+                    lappend termination "vstage_$net stage_$net 0 [expr {$level ? $vdd : 0}]"
+                    lappend inner $net
+                }
+            }
+            if {[llength $inner] > 0} {
+                set cell ${cell}_stage
+                set netlist [tecapa::stage::brought_out [dict get $bench subckt] $inner $cell]
+                lappend ports {*}[lmap net $inner {string cat stage_ $net}]
+            }
+        }
+        disabled {}
+        default {
+            lappend termination "cterm $output 0 1f"
+            if {![driven $bench $pin $levels [expr {$edge eq "rise" ? 0 : 1}]]} {
+                lappend termination ".ic v($output)=[expr {$first ? $vdd : 0}]"
+            }
+        }
     }
+    set values [dict create section [dict get $bench section] temp [dict get $bench temp] vdd $vdd \
+        pin $pin sides [join $sides \n] ports [join $ports] cell $cell \
+        output $output step_limit $tecapa::deck::step_limit termination [join $termination \n]]
     set blocks {}
     set index 0
     foreach point $points {
         lassign $point slew load
         set stimulus [stimulus [dict get $bench thresholds] [dict get $bench derate] $vdd $slew $edge]
-        set tail [expr {$condition eq "held" ? 1e-9 : 2e-9 + 30e-9 * $load}]
+        set tail [expr {$condition in {switching quiet} ? 2e-9 + 30e-9 * $load : 1e-9}]
         set stop [expr {$tecapa::direct::lead + [dict get $stimulus full] + $tail}]
         lassign [dict get $stimulus window] from - to
         set timing ""
         if {$condition eq "switching"} {
             set timing [timing_lines p$index $output [output_levels [dict get $bench thresholds] $vdd \
-                [output_edge $bench $pin $levels $edge]]]
+                [expr {$last ? "rise" : "fall"}]]]
         }
         lappend blocks [dict create key p$index ramp [pwl $stimulus] timing $timing \
-            set_load [expr {$condition eq "held" ? "" : "alter cterm = [format %.12g [expr {$load * 1e-12}]]"}] \
+            set_load [expr {$condition in {switching quiet} ? "alter cterm = [format %.12g [expr {$load * 1e-12}]]" : ""}] \
             tstep [format %.12g [expr {$stop / $steps_per_stop}]] tmax [format %.12g [expr {$stop / $steps_per_stop}]] \
             tstop [format %.12g $stop] lead [format %.12g $tecapa::direct::lead] end [format %.12g [expr {$stop - $tail / 100.0}]] \
             from [format %.12g $from] to [format %.12g $to]]
         incr index
     }
-    tecapa::deck::write $dir [tecapa::deck::fill [tecapa::deck::template direct] $values $blocks] [dict get $bench netlist]
+    tecapa::deck::write $dir [tecapa::deck::fill [tecapa::deck::template direct] $values $blocks] $netlist
 }
 
-# output edge of a switching run
-proc tecapa::direct::output_edge {bench pin levels edge} {
-    set before [tecapa::logic::output_level [dict get $bench function] [dict get $bench inputs] $pin $levels \
-        [expr {$edge eq "rise" ? 0 : 1}]]
-    return [expr {$before ? "fall" : "rise"}]
+# whether a driver holds the output with the pin at a level
+proc tecapa::direct::driven {bench pin levels level} {
+    set three_state [dict get $bench three_state]
+    if {$three_state eq "" || $pin eq [dict get $bench output]} {
+        return 1
+    }
+    return [expr {![tecapa::logic::evaluate $three_state [dict get $bench inputs] [dict merge $levels [list $pin $level]]]}]
+}
+
+# output levels at the start and the end of a run, the end empty where no driver holds the output.
+# An enabled output starts at the other rail, one that no driver holds before the edge at VSS, and
+# a disabled output is the driven pin
+proc tecapa::direct::levels {bench pin condition levels edge} {
+    set from [expr {$edge eq "rise" ? 0 : 1}]
+    set to [expr {1 - $from}]
+    if {$condition eq "disabled"} {
+        return [list $from $to]
+    }
+    set function [dict get $bench function]
+    set inputs [dict get $bench inputs]
+    set before [tecapa::logic::output_level $function $inputs $pin $levels $from]
+    set after [tecapa::logic::output_level $function $inputs $pin $levels $to]
+    set driven_before [driven $bench $pin $levels $from]
+    set driven_after [driven $bench $pin $levels $to]
+    if {!$driven_before && $driven_after} {
+        set before [expr {1 - $after}]
+    } elseif {!$driven_before} {
+        set before 0
+    }
+    if {$condition eq "switching"} {
+        return [list $before $after]
+    }
+    if {!$driven_after} {
+        return [list $before ""]
+    }
+    return [list $before $before]
+}
+
+# stage nets and their levels, found as the characteriser finds them
+proc tecapa::direct::stage_holds {bench pin levels edge} {
+    foreach table [tecapa::bench::tables $bench] {
+        if {[dict get $table kind] eq "stage_held" && [dict get $table pin] eq $pin
+                && [dict get $table state] eq $levels && [dict get $table edge] eq $edge} {
+            return [tecapa::bench::holds $bench $table $edge]
+        }
+    }
+    error "[dict get $bench cell] has no stage-held table of $pin, {$levels}, $edge"
 }
 
 # output voltages of the delay and slew thresholds of an output edge
@@ -156,11 +209,14 @@ proc tecapa::direct::timing {stimulus thresholds vdd derate edge out_mid out_low
 }
 
 # the written tables of a pin in a side state, found by the group's when
-proc tecapa::direct::written_arc {arcs pin levels origin} {
+proc tecapa::direct::written_arc {arcs pin levels enabling origin} {
     set found {}
     foreach arc $arcs {
-        lassign $arc input output condition tables when
-        if {$input eq $pin && [when_levels $when] eq [lsort -stride 2 $levels]} {
+        lassign $arc input output condition tables when type
+        if {$input ne $pin} {
+            continue
+        }
+        if {$enabling ? $type eq "three_state_enable" : ($type ne "three_state_enable" && [when_levels $when] eq [lsort -stride 2 $levels])} {
             lappend found $tables
         }
     }
@@ -206,7 +262,7 @@ proc tecapa::direct::judge_timing {comparisons fraction floor_ns} {
     return [dict create worst $worst ratio $ratio pass [expr {$ratio <= 1.0}]]
 }
 
-# worst of {label direct model low high}
+# worst of {label direct model low high}; a comparison without a range is judged on its error alone
 proc tecapa::direct::judge {comparisons fraction floor_ff} {
     if {[llength $comparisons] == 0} {
         error "no direct value to compare"
@@ -215,6 +271,9 @@ proc tecapa::direct::judge {comparisons fraction floor_ff} {
     set range_misses {}
     foreach comparison $comparisons {
         lassign $comparison label direct model low high
+        if {$low eq "" && $high eq ""} {
+            continue
+        }
         foreach value [list $low $high] {
             if {![tecapa::measure::finite $value]} {
                 error "can't compare $label: '$value' is not a number"
@@ -305,7 +364,7 @@ proc tecapa::direct::plan {options corner} {
             set slews [lsort -unique -real [lmap row $rows {dict get $row slew}]]
             set loads [lsort -unique -real [lmap row $rows {expr {[dict get $row load] eq "" ? 0 : [dict get $row load]}}]]
             set points [points $condition $slews $loads]
-            foreach edge {rise fall} {
+            foreach edge [lsort -unique [lmap row $rows {dict get $row edge}]] {
                 set dir [tecapa::layout::path $build direct $corner $cell "${condition}_${pin}_${state}_$edge"]
                 deck $bench $pin $condition $state $edge $points $dir
                 lappend work [dict create cell $cell pin $pin condition $condition state $state edge $edge \
@@ -340,15 +399,19 @@ proc tecapa::direct::compare {build corner w} {
     }
     lassign [dict get $ranges $pin ${edge}_range] low high
     set table [dict get [tecapa::model::tables [dict get $w rows] $pin $edge $condition] [dict get $w state]]
-    set levels [state_dict [dict get $w state]]
-    set function [dict get $bench function]
-    set inputs [dict get $bench inputs]
-    set first [tecapa::logic::output_level $function $inputs $pin $levels [expr {$edge eq "rise" ? 0 : 1}]]
-    set last [expr {$condition eq "switching" ? !$first : $first}]
+    set levels [tecapa::logic::label_state [dict get $w state]]
+    lassign [levels $bench $pin $condition $levels $edge] first last
+
+    # stage held is reported only and lies outside the written ranges
+    if {$condition eq "stage_held"} {
+        set low ""
+        set high ""
+    }
     set lib [tecapa::layout::path $build lib $corner $cell]
     if {$condition eq "switching"} {
-        set written [written_arc [tecapa::specify::liberty_arcs [tecapa::kit::read_file $lib] $cell $lib] $pin $levels $lib]
-        set out [expr {$first ? "fall" : "rise"}]
+        set enabling [expr {![driven $bench $pin $levels [expr {$edge eq "rise" ? 0 : 1}]]}]
+        set written [written_arc [tecapa::specify::liberty_arcs [tecapa::kit::read_file $lib] $cell $lib] $pin $levels $enabling $lib]
+        set out [expr {$last ? "rise" : "fall"}]
         foreach name [list cell_$out ${out}_transition] {
             if {![dict exists $written $name]} {
                 error "$lib: the arc from $pin in state {$levels} has no $name"
@@ -364,7 +427,9 @@ proc tecapa::direct::compare {build corner w} {
             error "$dir: point $index took more than $tecapa::deck::step_limit time points"
         }
         settled [dict get $results p$index.first] $first $vdd "before the edge at slew $slew" $dir
-        settled [dict get $results p$index.last] $last $vdd "after the edge at slew $slew" $dir
+        if {$last ne ""} {
+            settled [dict get $results p$index.last] $last $vdd "after the edge at slew $slew" $dir
+        }
         set stimulus [stimulus [dict get $bench thresholds] [dict get $bench derate] $vdd $slew $edge]
         set direct [capacitance [dict get $results p$index.charge] $stimulus]
         set model [tecapa::model::value_at $table $condition $slew $load]

@@ -30,7 +30,12 @@ proc tecapa::kitcap::triples {build corner cell} {
     set ours [tecapa::liberty::read_pins [tecapa::layout::path $build lib $corner $cell]]
     set kit [tecapa::kit::pin_capacitances $cell $corner]
     set triples {}
-    foreach pin [dict get [tecapa::kit::cell $cell] inputs] {
+    set info [tecapa::kit::cell $cell]
+    set pins [dict get $info inputs]
+    if {[dict exists $info three_state]} {
+        lappend pins [dict get $info output]
+    }
+    foreach pin $pins {
         foreach name {capacitance rise_capacitance fall_capacitance} {
             if {![dict exists $ours $pin $name]} {
                 error "$cell/$pin has no $name in its written library"

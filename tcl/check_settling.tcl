@@ -13,12 +13,33 @@ proc tecapa::settling::measure {cells corner options factor tag} {
             set tecapa::deck::$name [expr {$value * $factor}]
         }
         set build [file join [dict get $options build] settling $tag]
-        set run [tecapa::refine::advance [tecapa::refine::begin $cells $corner $build]]
+        set run [tecapa::refine::begin $cells $corner $build]
+        dict set run state [corners [dict get $run state]]
+        set run [tecapa::refine::advance $run]
         set state [dict get [tecapa::refine::pool_round $run [dict get $options jobs]] state]
     } finally {
         foreach name $names value $saved {
             set tecapa::deck::$name $value
         }
+    }
+    return $state
+}
+
+# every table at the kit's third slew and load, where the specify delays lie, and at its last
+# slew and load, where the output settles slowest
+proc tecapa::settling::corners {state} {
+    dict for {cell entry} $state {
+        if {[dict get $entry error] ne ""} {
+            continue
+        }
+        set slews [dict get $entry kit_slews]
+        set loads [dict get $entry kit_loads]
+        dict for {group grid} [dict get $entry grids] {
+            dict set grid slews [list [lindex $slews 2] [lindex $slews end]]
+            dict set grid loads [list [lindex $loads 2] [lindex $loads end]]
+            dict set entry grids $group $grid
+        }
+        dict set state $cell $entry
     }
     return $state
 }

@@ -39,7 +39,7 @@ proc tecapa::specify::normal {condition} {
     return [regsub -all {\s+} [string trim $condition] ""]
 }
 
-# timing groups of one cell: {input output condition tables when}, each table
+# timing groups of one cell: {input output condition tables when timing_type}, each table
 # {slews_ns loads_pf rows_ns}; cell_rise and cell_fall must be there, the transitions may
 proc tecapa::specify::liberty_arcs {text cell origin} {
     set units [tecapa::kit::parse_units [tecapa::kit::header_text $text $origin] $origin]
@@ -61,6 +61,8 @@ proc tecapa::specify::liberty_arcs {text cell origin} {
             }
             set when ""
             regexp {\mwhen\s*:\s*"([^"]*)"\s*;} $group -> when
+            set type combinational
+            regexp {\mtiming_type\s*:\s*"?(\w+)"?\s*;} $group -> type
             set tables [dict create]
             foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                 set found [tecapa::kit::groups $group $kind]
@@ -71,7 +73,7 @@ proc tecapa::specify::liberty_arcs {text cell origin} {
                     dict set tables $kind [table [lindex $found 1] $time_ns $cap_pf "$origin $pin from $input"]
                 }
             }
-            lappend arcs [list $input $pin $condition $tables $when]
+            lappend arcs [list $input $pin $condition $tables $when $type]
         }
     }
     return $arcs

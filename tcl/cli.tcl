@@ -78,10 +78,10 @@ proc tecapa::cli::store {corner state build} {
             continue
         }
         tecapa::model::write $entry $build $corner $cell
-        puts [format "%s %s: %d transients, %.1f s of ngspice, %.3f s per transient, slews +%d, loads +%d" \
+        puts [format "%s %s: %d transients, %.1f s of ngspice, %.3f s per transient, added lines over %d grids: slews %d, loads %d" \
             $corner $cell [dict get $entry points] [dict get $entry seconds] \
             [expr {[dict get $entry seconds] / max(1, [dict get $entry points])}] \
-            [dict get $entry added_slews] [dict get $entry added_loads]]
+            [dict size [dict get $entry grids]] {*}[tecapa::model::added $entry]]
     }
     return $status
 }

@@ -5,6 +5,12 @@ namespace eval tecapa::deck {
     variable steps_per_slew 50
     variable steps_per_stop 400
     variable step_limit 20000
+
+    # a switching transient whose end is expected from a measured neighbour
+    variable fitted_margin 1.5
+    variable fitted_slews 3
+    variable fitted_floor 0.1e-9
+    variable steps_per_fitted_stop 200
 }
 
 proc tecapa::deck::template {name} {
@@ -78,14 +84,31 @@ proc tecapa::deck::ramp_time {bench slew edge} {
 # each transient starts from the DC solution with the input at its level before the edge. That
 # is the state an arbitrarily long wait would reach, and a preceding edge with a short wait
 # leaves the inner node of a series stack still charging
-proc tecapa::deck::plan {bench kind slew load edge} {
+proc tecapa::deck::plan {bench kind slew load edge {expected ""}} {
     variable start_time
     variable settle_time
     variable settle_per_pf
+    variable fitted_margin
+    variable fitted_floor
     set duration [ramp_time $bench $slew $edge]
-    set settle [expr {$kind eq "held" ? $settle_time : $settle_time + $settle_per_pf * $load / 1e-12}]
-    return [dict create edge $edge start $start_time duration $duration \
+    if {$expected ne ""} {
+        return [dict create edge $edge start $start_time duration $duration fitted 1 \
+            stop [expr {$start_time + max($duration + $fitted_floor, $fitted_margin * $expected)}]]
+    }
+    set settle [expr {$kind in {switching quiet} ? $settle_time + $settle_per_pf * $load / 1e-12 : $settle_time}]
+    return [dict create edge $edge start $start_time duration $duration fitted 0 \
         stop [expr {$start_time + $duration + $settle}]]
+}
+
+# time from the start of the ramp until the output of a switching edge is close to its rail,
+# from a point measured at a slew and a load at least as large: the input's delay threshold,
+# the delay and a few output slews
+proc tecapa::deck::finish {bench slew_ns edge delay_ns output_slew_ns} {
+    variable fitted_slews
+    set input [expr {[dict get $bench thresholds input_threshold_pct_$edge] / 100.0}]
+    set duration [ramp_time $bench [expr {$slew_ns * 1e-9}] $edge]
+    set crossing [expr {$edge eq "rise" ? $input : 1.0 - $input}]
+    return [expr {max(0.0, $crossing * $duration + $delay_ns * 1e-9 + $fitted_slews * $output_slew_ns * [dict get $bench derate] * 1e-9)}]
 }
 
 # input crossing time
@@ -106,9 +129,8 @@ proc tecapa::deck::window {bench plan} {
     return [list [expr {min($a, $b)}] [expr {max($a, $b)}] $swing]
 }
 
-# the ramp gets a breakpoint every fiftieth of the slew while it moves and for one ramp time
-# after it, so that ngspice steps over neither the charge being measured nor the output of a
-# fast edge, which still moves when the ramp ends
+# the ramp gets a breakpoint every fiftieth of the slew while it moves, so that ngspice does not
+# step over the charge being measured
 proc tecapa::deck::ramp {bench plan} {
     variable steps_per_slew
     lassign [span $bench [dict get $plan edge]] lower upper
@@ -117,7 +139,7 @@ proc tecapa::deck::ramp {bench plan} {
     set from [expr {[dict get $plan edge] eq "rise" ? 0.0 : $vdd}]
     set to [expr {$vdd - $from}]
     set points [list 0 $from]
-    for {set k 0} {$k <= 2 * $segments} {incr k} {
+    for {set k 0} {$k <= $segments} {incr k} {
         set fraction [expr {double($k) / $segments}]
         lappend points [si [expr {[dict get $plan start] + $fraction * [dict get $plan duration]}]] \
             [si [expr {$from + ($to - $from) * min($fraction, 1.0)}]]
@@ -131,12 +153,13 @@ proc tecapa::deck::ramp {bench plan} {
 }
 
 # values of one transient
-proc tecapa::deck::transient_values {bench table slew load key edge} {
+proc tecapa::deck::transient_values {bench table slew load key edge {expected ""}} {
     variable steps_per_stop
+    variable steps_per_fitted_stop
     variable step_limit
-    set plan [plan $bench [dict get $table kind] [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $edge]
+    set plan [plan $bench [dict get $table kind] [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $edge $expected]
     lassign [window $bench $plan] from to
-    set step [expr {[dict get $plan stop] / $steps_per_stop}]
+    set step [expr {[dict get $plan stop] / ([dict get $plan fitted] ? $steps_per_fitted_stop : $steps_per_stop)}]
     set values [dict create key $key load [si [expr {$load * 1e-12}]] \
         ramp [ramp $bench $plan] start [si [dict get $plan start]] tstop [si [dict get $plan stop]] \
         end [si [expr {[dict get $plan stop] - 1e-3 * ([dict get $plan stop] - [dict get $plan start])}]] \
@@ -152,30 +175,65 @@ proc tecapa::deck::transient_values {bench table slew load key edge} {
     return $values
 }
 
-# deck of one table
+# deck of one table; a point is {slew load}, or {slew load expected} where expected maps an
+# edge to the time its output needs (tecapa::deck::finish)
 proc tecapa::deck::write_deck {bench table points dir} {
     set kind [dict get $table kind]
     set vdd [dict get $bench vdd]
+    set output [dict get $bench output]
     set sides {}
     dict for {name level} [dict get $table state] {
         lappend sides "vside_$name $name 0 [expr {$level ? $vdd : 0}]"
     }
+    set ports [dict get $bench ports]
+    set cell [dict get $bench cell]
+    set netlist [dict get $bench netlist]
+    set template $kind
+    set initial ""
+    set holds {}
+    switch -- $kind {
+        held - stage_held {
+            set template held
+            set inner {}
+            foreach hold [tecapa::bench::holds $bench $table [dict get $table edge]] {
+                lassign $hold net level
+                set node $net
+                if {$net ne $output} {
+                    lappend inner $net
+                    set node hold_$net
+                }
+                lappend holds "vhold_$net $node 0 [expr {$level ? $vdd : 0}]"
+            }
+
+            # inner stage nets are reached through a copy of the subcircuit with them as ports
+            if {[llength $inner] > 0} {
+                set cell ${cell}_stage
+                set netlist [tecapa::stage::brought_out [dict get $bench subckt] $inner $cell]
+                lappend ports {*}[lmap net $inner {string cat hold_ $net}]
+            }
+        }
+        switching - quiet {
+            # an output that no driver holds before the edge starts from a node set, which ngspice
+            # keeps for the DC solution and releases for the transient
+            if {[tecapa::bench::enables $table] || [tecapa::bench::floating $table]} {
+                set edge [lindex [tecapa::bench::edges $table] 0]
+                set initial ".ic v($output)=[expr {[tecapa::bench::output_before $bench $table $edge] ? $vdd : 0}]"
+            }
+        }
+    }
     set values [dict create section [dict get $bench section] temp [dict get $bench temp] \
         vdd $vdd pin [dict get $table pin] sides [join $sides \n] \
-        ports [join [dict get $bench ports]] cell [dict get $bench cell] output [dict get $bench output]]
-    if {$kind eq "held"} {
-        set level [tecapa::bench::output_before $bench $table [dict get $table edge]]
-        dict set values hold [expr {$level ? $vdd : 0}]
-    }
+        ports [join $ports] cell $cell output $output holds [join $holds \n] initial $initial]
     set blocks {}
     set index 0
     foreach point $points {
-        lassign $point slew load
+        lassign $point slew load expected
         foreach edge [tecapa::bench::edges $table] {
-            lappend blocks [transient_values $bench $table $slew $load p$index.$edge $edge]
+            set finish [expr {[dict exists $expected $edge] ? [dict get $expected $edge] : ""}]
+            lappend blocks [transient_values $bench $table $slew $load p$index.$edge $edge $finish]
         }
         incr index
     }
-    write $dir [fill [template $kind] $values $blocks] [dict get $bench netlist]
+    write $dir [fill [template $template] $values $blocks] $netlist
     return $dir
 }

@@ -21,7 +21,7 @@ namespace eval tecapa::kit {
     }
 
     # built so far
-    variable built_cells {sg13g2_inv_1 sg13g2_nand2_2}
+    variable built_cells {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_ebufn_2}
     variable built_corners {tt}
 
     # the corner whose delays the Verilog specify blocks carry

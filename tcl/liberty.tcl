@@ -46,20 +46,22 @@ proc tecapa::liberty::write {cell corner figures arcs path command} {
         if {![dict exists $figures $pin]} {
             error "$cell: no capacitance for pin $pin"
         }
-        set pin_figures [dict get $figures $pin]
         lappend lines "    pin ($pin) \{"
         lappend lines "      direction : input;"
-        lappend lines "      capacitance : [in_unit [dict get $pin_figures capacitance] $unit_ff];"
-        foreach edge {rise fall} {
-            lassign [dict get $pin_figures ${edge}_range] low high
-            lappend lines "      ${edge}_capacitance : [in_unit [dict get $pin_figures $edge] $unit_ff];"
-            lappend lines "      ${edge}_capacitance_range ([in_unit $low $unit_ff], [in_unit $high $unit_ff]);"
-        }
+        lappend lines {*}[capacitance_lines [dict get $figures $pin] $unit_ff]
         lappend lines "    \}"
     }
-    lappend lines "    pin ([dict get $info output]) \{"
+    set output [dict get $info output]
+    lappend lines "    pin ($output) \{"
     lappend lines "      direction : output;"
     lappend lines "      function : \"[dict get $info function]\";"
+    if {[dict exists $info three_state]} {
+        if {![dict exists $figures $output]} {
+            error "$cell: no capacitance for the three-state output $output"
+        }
+        lappend lines "      three_state : \"[dict get $info three_state]\";"
+        lappend lines {*}[capacitance_lines [dict get $figures $output] $unit_ff]
+    }
     if {[llength $loads] > 0} {
         lappend lines "      max_capacitance : [in_load [lindex $loads end] $library];"
     }
@@ -76,18 +78,31 @@ proc tecapa::liberty::write {cell corner figures arcs path command} {
     return $path
 }
 
+proc tecapa::liberty::capacitance_lines {figures unit_ff} {
+    set lines [list "      capacitance : [in_unit [dict get $figures capacitance] $unit_ff];"]
+    foreach edge {rise fall} {
+        lassign [dict get $figures ${edge}_range] low high
+        lappend lines "      ${edge}_capacitance : [in_unit [dict get $figures $edge] $unit_ff];"
+        lappend lines "      ${edge}_capacitance_range ([in_unit $low $unit_ff], [in_unit $high $unit_ff]);"
+    }
+    return $lines
+}
+
 # one timing group
 proc tecapa::liberty::timing_group {arc library} {
     set lines {}
     lappend lines "      timing () \{"
     lappend lines "        related_pin : \"[dict get $arc pin]\";"
     lappend lines "        timing_sense : [dict get $arc sense];"
-    lappend lines "        timing_type : combinational;"
+    lappend lines "        timing_type : [dict get $arc type];"
     if {[dict get $arc when] ne ""} {
         lappend lines "        when : \"[dict get $arc when]\";"
         lappend lines "        sdf_cond : \"[dict get $arc sdf_cond]\";"
     }
     foreach name $tecapa::timing::tables {
+        if {![dict exists $arc tables $name]} {
+            continue
+        }
         set table [dict get $arc tables $name]
         lassign [tecapa::model::axes $table] slews loads
         lappend lines "        $name (tecapa_delay) \{"

@@ -69,44 +69,99 @@ proc tecapa::logic::same {first second inputs} {
     return 1
 }
 
-# sensitizing and quiet states
-proc tecapa::logic::side_states {function inputs pin} {
+# sensitizing and quiet states of a pin, each with the edges it holds. Where the pin enables a
+# three-state output, its enabling edge is sensitizing and its disabling edge quiet
+proc tecapa::logic::side_states {function inputs pin {three_state ""}} {
     if {$pin ni $inputs} {
         error "$pin is not an input of '$function'"
     }
     set expression [to_expr $function $inputs]
-    set others [lsearch -all -inline -exact -not $inputs $pin]
+    set disabled [expr {$three_state eq "" ? "0" : [to_expr $three_state $inputs]}]
     set sensitizing {}
     set quiet {}
-    set count [expr {1 << [llength $others]}]
-    for {set code 0} {$code < $count} {incr code} {
-        set state [dict create]
-        set position [llength $others]
-        foreach name $others {
-            incr position -1
-            dict set state $name [expr {($code >> $position) & 1}]
-        }
+    foreach state [states [lsearch -all -inline -exact -not $inputs $pin]] {
         set low [evaluate_expr $expression [dict_pairs [dict merge $state [list $pin 0]]]]
         set high [evaluate_expr $expression [dict_pairs [dict merge $state [list $pin 1]]]]
-        if {$low != $high} {
-            lappend sensitizing [dict create state $state sense [expr {$high ? "positive_unate" : "negative_unate"}]]
+        set off_low [evaluate_expr $disabled [dict_pairs [dict merge $state [list $pin 0]]]]
+        set off_high [evaluate_expr $disabled [dict_pairs [dict merge $state [list $pin 1]]]]
+        if {!$off_low && !$off_high} {
+            if {$low != $high} {
+                lappend sensitizing [dict create state $state sense [expr {$high ? "positive_unate" : "negative_unate"}] \
+                    edges {rise fall} type combinational]
+            } else {
+                lappend quiet [dict create state $state level $low edges {rise fall}]
+            }
+        } elseif {$off_low && $off_high} {
+            lappend quiet [dict create state $state level z edges {rise fall}]
         } else {
-            lappend quiet [dict create state $state level $low]
+            if {$low != $high} {
+                error "$pin both enables the output and moves its level in '$function'"
+            }
+            set enable [expr {$off_low ? "rise" : "fall"}]
+            set disable [expr {$off_low ? "fall" : "rise"}]
+            lappend sensitizing [dict create state $state sense [expr {$off_low ? "positive_unate" : "negative_unate"}] \
+                edges [list $enable] type three_state_enable]
+            lappend quiet [dict create state $state level $low edges [list $disable] disables 1]
         }
     }
     return [dict create sensitizing $sensitizing quiet $quiet]
 }
 
-# labels and when conditions
+# every assignment of the names, first name most significant
+proc tecapa::logic::states {names} {
+    set result {}
+    for {set code 0} {$code < (1 << [llength $names])} {incr code} {
+        set state [dict create]
+        set position [llength $names]
+        foreach name $names {
+            incr position -1
+            dict set state $name [expr {($code >> $position) & 1}]
+        }
+        lappend result $state
+    }
+    return $result
+}
+
+# assignments in which a three-state output is off
+proc tecapa::logic::disabled_states {three_state inputs} {
+    set disabled [to_expr $three_state $inputs]
+    set result {}
+    foreach state [states $inputs] {
+        if {[evaluate_expr $disabled [dict_pairs $state]]} {
+            lappend result $state
+        }
+    }
+    return $result
+}
+
+# labels and when conditions; a label reads NAME=LEVEL joined by dots, because pin names hold
+# underscores (TE_B)
 proc tecapa::logic::state_label {state} {
     if {[dict size $state] == 0} {
         return none
     }
     set parts {}
     dict for {name value} $state {
-        lappend parts $name$value
+        lappend parts $name=$value
     }
-    return [join $parts _]
+    return [join $parts .]
+}
+
+proc tecapa::logic::label_state {label} {
+    set state [dict create]
+    if {$label eq "none"} {
+        return $state
+    }
+    if {$label eq ""} {
+        error "garbled side state ''"
+    }
+    foreach part [split $label .] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=([01])$} $part -> name value] || [dict exists $state $name]} {
+            error "garbled side state '$label'"
+        }
+        dict set state $name $value
+    }
+    return $state
 }
 
 proc tecapa::logic::state_when {state} {
@@ -121,6 +176,10 @@ proc tecapa::logic::output_level {function inputs pin state level} {
     return [evaluate $function $inputs [dict merge $state [list $pin $level]]]
 }
 
-proc tecapa::logic::to_verilog {function} {
-    return [string map {! ~ * & + |} $function]
+proc tecapa::logic::to_verilog {function {three_state ""}} {
+    set value [string map {! ~ * & + |} $function]
+    if {$three_state eq ""} {
+        return $value
+    }
+    return "([string map {! ~ * & + |} $three_state]) ? 1'bz : ($value)"
 }

@@ -109,9 +109,13 @@ proc tecapa::measure::read_edge {bench table raw key slew load edge dir} {
     set plan [tecapa::deck::plan $bench $kind [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $edge]
     check_steps [dict get $raw $key.steps] $dir
     set before [tecapa::bench::output_before $bench $table $edge]
-    set after [expr {$kind eq "switching" ? [tecapa::bench::output_after $bench $table $edge] : $before}]
+    set after [expr {$kind in {switching disabled} ? [tecapa::bench::output_after $bench $table $edge] : $before}]
     check_rail [dict get $raw $key.before] $before $vdd "before the $edge edge at slew $slew" $dir
-    check_rail [dict get $raw $key.after] $after $vdd "at the end of the $edge edge at slew $slew, load $load" $dir
+
+    # an output that no driver holds takes whatever the edge couples onto it
+    if {![tecapa::bench::undriven_after $table]} {
+        check_rail [dict get $raw $key.after] $after $vdd "at the end of the $edge edge at slew $slew, load $load" $dir
+    }
 
     lassign [tecapa::deck::window $bench $plan] from to swing
     set values [list $edge [charge_to_ff [dict get $raw $key.q] $swing]]

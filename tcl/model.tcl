@@ -12,11 +12,12 @@ proc tecapa::model::write_lines {path lines} {
 # model files
 proc tecapa::model::write {entry build corner cell} {
     variable header
-    set slews [dict get $entry slews]
-    set loads [dict get $entry loads]
     set rows [list [join $header ,]]
     set timing [list [join $tecapa::timing::header ,]]
     foreach table [dict get $entry tables] {
+        set grid [tecapa::refine::grid_of $entry $table]
+        set slews [dict get $grid slews]
+        set loads [dict get $grid loads]
         set data [dict get $entry data [tecapa::bench::table_name $table]]
         set kind [dict get $table kind]
         set label [tecapa::logic::state_label [dict get $table state]]
@@ -30,7 +31,7 @@ proc tecapa::model::write {entry build corner cell} {
                 if {![dict exists $values $edge]} {
                     continue
                 }
-                set load_text [expr {$kind eq "held" ? "" : $load}]
+                set load_text [expr {$kind in {held stage_held disabled} ? "" : $load}]
                 lappend rows [join [list [dict get $table pin] $edge $kind $label $slew $load_text [format %.6g [dict get $values $edge]]] ,]
                 if {$kind eq "switching"} {
                     set output [expr {[tecapa::bench::output_after [dict get $entry bench] $table $edge] ? "rise" : "fall"}]
@@ -40,14 +41,28 @@ proc tecapa::model::write {entry build corner cell} {
             }
         }
     }
+    set lines [list "kit_slews_ns [dict get $entry kit_slews]" "kit_loads_pf [dict get $entry kit_loads]" \
+        "transients [dict get $entry points]" "ngspice_seconds [format %.1f [dict get $entry seconds]]"]
+    dict for {group grid} [dict get $entry grids] {
+        lappend lines "grid $group: [llength [dict get $grid slews]] slews (+[dict get $grid added_slews]),\
+            [llength [dict get $grid loads]] loads (+[dict get $grid added_loads]), slews_ns [dict get $grid slews],\
+            loads_pf [dict get $grid loads]"
+    }
     write_lines [tecapa::layout::path $build model $corner $cell] $rows
     write_lines [tecapa::layout::path $build timing $corner $cell] $timing
-    write_lines [tecapa::layout::path $build grid $corner $cell] [list \
-        "slews_ns $slews" "loads_pf $loads" \
-        "kit_slews_ns [dict get $entry kit_slews]" "kit_loads_pf [dict get $entry kit_loads]" \
-        "added_slews [dict get $entry added_slews]" "added_loads [dict get $entry added_loads]" \
-        "transients [dict get $entry points]" "ngspice_seconds [format %.1f [dict get $entry seconds]]" \
-        {*}[lmap reason [dict get $entry reasons] {reason_line $reason}]]
+    write_lines [tecapa::layout::path $build grid $corner $cell] \
+        [concat $lines [lmap reason [dict get $entry reasons] {reason_line $reason}]]
+}
+
+# lines added over all grids of a cell
+proc tecapa::model::added {entry} {
+    set slews 0
+    set loads 0
+    dict for {group grid} [dict get $entry grids] {
+        incr slews [dict get $grid added_slews]
+        incr loads [dict get $grid added_loads]
+    }
+    return [list $slews $loads]
 }
 
 # why a line was added: the largest miss of its probes, in fF or ns
@@ -87,7 +102,8 @@ proc tecapa::model::read {path} {
     set rows {}
     foreach fields [read_rows $path $header "capacitance model"] {
         lassign $fields pin edge condition state slew load value
-        if {$edge ni {rise fall} || $condition ni {switching held quiet}
+        if {$edge ni {rise fall} || $condition ni {switching held stage_held quiet disabled}
+                || [catch {tecapa::logic::label_state $state}]
                 || ![tecapa::measure::finite $slew] || ![tecapa::measure::finite $value]
                 || ($load ne "" && ![tecapa::measure::finite $load])} {
             error "$path: garbled row '[join $fields ,]'"
@@ -150,7 +166,7 @@ proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
     foreach pin [lsort -unique [lmap row $rows {dict get $row pin}]] {
         foreach edge {rise fall} {
             set origin ""
-            foreach condition {switching quiet} {
+            foreach condition {switching quiet disabled} {
                 set tables [tables $rows $pin $edge $condition]
                 if {[dict size $tables] > 0} {
                     set origin $condition
@@ -161,7 +177,8 @@ proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
                 error "pin $pin has no $edge value"
             }
             set all [lmap row $rows {
-                if {[dict get $row pin] ne $pin || [dict get $row edge] ne $edge} continue
+                if {[dict get $row pin] ne $pin || [dict get $row edge] ne $edge
+                    || [dict get $row condition] eq "stage_held"} continue
                 dict get $row value
             }]
             dict set figures $pin $edge [mean [kit_values $tables $kit_slews $kit_loads $origin]]
@@ -173,12 +190,20 @@ proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
     return $figures
 }
 
-# miller part
+# miller parts against the held output and against the held stage outputs; a pin whose only
+# stage output is the cell output has no stage-held table, and both parts are the same
 proc tecapa::model::miller_rows {rows} {
     set held [dict create]
+    set stage_held [dict create]
+    set staged [dict create]
     foreach row $rows {
-        if {[dict get $row condition] eq "held"} {
-            dict set held [list [dict get $row pin] [dict get $row edge] [dict get $row state] [dict get $row slew]] [dict get $row value]
+        set key [list [dict get $row pin] [dict get $row edge] [dict get $row state] [dict get $row slew]]
+        switch -- [dict get $row condition] {
+            held { dict set held $key [dict get $row value] }
+            stage_held {
+                dict set stage_held $key [dict get $row value]
+                dict set staged [dict get $row pin] 1
+            }
         }
     }
     set result {}
@@ -190,16 +215,25 @@ proc tecapa::model::miller_rows {rows} {
         if {![dict exists $held $key]} {
             error "no held value for [join $key { }]"
         }
-        lappend result [dict merge $row [dict create miller [expr {[dict get $row value] - [dict get $held $key]}]]]
+        set miller [expr {[dict get $row value] - [dict get $held $key]}]
+        set stage $miller
+        if {[dict exists $staged [dict get $row pin]]} {
+            if {![dict exists $stage_held $key]} {
+                error "no stage-held value for [join $key { }]"
+            }
+            set stage [expr {[dict get $row value] - [dict get $stage_held $key]}]
+        }
+        lappend result [dict merge $row [dict create miller $miller stage_miller $stage]]
     }
     return $result
 }
 
 proc tecapa::model::write_miller {path rows} {
-    set lines [list "pin,edge,side_state,slew_ns,load_pf,switching_ff,miller_ff"]
+    set lines [list "pin,edge,side_state,slew_ns,load_pf,switching_ff,miller_ff,stage_miller_ff"]
     foreach row $rows {
         lappend lines [join [list [dict get $row pin] [dict get $row edge] [dict get $row state] \
-            [dict get $row slew] [dict get $row load] [dict get $row value] [format %.4g [dict get $row miller]]] ,]
+            [dict get $row slew] [dict get $row load] [dict get $row value] [format %.4g [dict get $row miller]] \
+            [format %.4g [dict get $row stage_miller]]] ,]
     }
     write_lines $path $lines
 }

@@ -1,6 +1,6 @@
 package ifneeded tecapa 0.1 [list apply {{dir} {
     foreach file {
-        kit logic bench deck jobs pool measure grid refine model timing layout
+        kit logic stage bench deck jobs pool measure grid refine model timing layout
         liberty verilog report views checks check_kit check_direct check_ac check_settling check_specify check_pending cli
     } {
         source [file join $dir $file.tcl]

@@ -80,13 +80,14 @@ proc tecapa::refine::start {cells corner} {
             lassign [tecapa::kit::index $cell $corner] slews loads
             set tables [tecapa::bench::tables $bench]
             set data [dict create]
+            set grids [dict create]
             foreach table $tables {
                 dict set data [tecapa::bench::table_name $table] [dict create]
+                dict set grids [tecapa::bench::group $table] [dict create slews $slews loads $loads \
+                    probed_slews {} probed_loads {} added_slews 0 added_loads 0]
             }
-            dict set state $cell [dict create bench $bench slews $slews loads $loads \
-                kit_slews $slews kit_loads $loads tables $tables data $data \
-                probed_slews {} probed_loads {} added_slews 0 added_loads 0 reasons {} \
-                points 0 seconds 0.0 error ""]
+            dict set state $cell [dict create bench $bench kit_slews $slews kit_loads $loads \
+                tables $tables data $data grids $grids reasons {} points 0 seconds 0.0 error ""]
         } message]} {
             dict set state $cell [dict create error $message]
         }
@@ -111,11 +112,20 @@ proc tecapa::refine::transients {item} {
     return [expr {[llength [dict get $item points]] * [llength [tecapa::bench::edges [dict get $item table]]]}]
 }
 
-# transient count per corner
+# points of a round's plan, each a slew and load of one table with the transients of all its edges
+proc tecapa::refine::plan_points {plan} {
+    set count 0
+    foreach item $plan {
+        incr count [llength [dict get $item points]]
+    }
+    return $count
+}
+
+# points per corner
 proc tecapa::refine::reserve_points {used count corner} {
     variable point_limit
     if {$used + $count > $point_limit} {
-        error "point limit: $corner would need [expr {$used + $count}] transients, more than $point_limit"
+        error "point limit: $corner would need [expr {$used + $count}] points, more than $point_limit"
     }
     return [expr {$used + $count}]
 }
@@ -129,10 +139,7 @@ proc tecapa::refine::plan_round {state round corner used build} {
             continue
         }
         set plan [round_plan $entry $round]
-        set count 0
-        foreach item $plan {
-            incr count [transients $item]
-        }
+        set count [plan_points $plan]
         if {[catch {set used [reserve_points $used $count $corner]} message]} {
             dict set state $cell error $message
             continue
@@ -140,6 +147,13 @@ proc tecapa::refine::plan_round {state round corner used build} {
         foreach item $plan {
             set table [dict get $item table]
             set points [dict get $item points]
+            if {[dict get $table kind] eq "switching"} {
+                set data [dict get $entry data [tecapa::bench::table_name $table]]
+                set points [lmap point $points {
+                    list {*}$point [expected [dict get $entry bench] $data $point [tecapa::bench::edges $table]]
+                }]
+                dict set item points $points
+            }
             set size [expr {max(1, $chunk_size / [llength [tecapa::bench::edges $table]])}]
             for {set first 0; set chunk 0} {$first < [llength $points]} {incr first $size; incr chunk} {
                 set part [dict replace $item points [lrange $points $first [expr {$first + $size - 1}]]]
@@ -154,6 +168,36 @@ proc tecapa::refine::plan_round {state round corner used build} {
         }
     }
     return [list $state $work $used]
+}
+
+# the time each edge's output needs at a point, expected from the nearest measured point at a
+# slew and a load at least as large, so that the transient ends soon after the output settles.
+# Without such a point the transient takes the plain settling time
+proc tecapa::refine::expected {bench data point edges} {
+    lassign $point slew load
+    set best ""
+    dict for {key values} $data {
+        lassign $key other_slew other_load
+        if {$other_slew < $slew || $other_load < $load} {
+            continue
+        }
+        if {$best eq "" || $other_slew < [lindex $best 0]
+                || ($other_slew == [lindex $best 0] && $other_load < [lindex $best 1])} {
+            set best $key
+        }
+    }
+    set result [dict create]
+    if {$best eq ""} {
+        return $result
+    }
+    set values [dict get $data $best]
+    foreach edge $edges {
+        if {[dict exists $values delay_$edge] && [dict exists $values slew_$edge]} {
+            dict set result $edge [tecapa::deck::finish $bench [lindex $best 0] $edge \
+                [dict get $values delay_$edge] [dict get $values slew_$edge]]
+        }
+    }
+    return $result
 }
 
 proc tecapa::refine::read_round {state work runs} {
@@ -198,12 +242,41 @@ proc tecapa::refine::read_round {state work runs} {
         if {[dict get $entry error] ne ""} {
             continue
         }
-        if {[catch {set entry [judge_probes $entry $tables]} message]} {
+        if {[catch {set entry [judge_groups $entry $tables]} message]} {
             dict set entry error $message
         }
         dict set state $cell $entry
     }
     return $state
+}
+
+# each group of tables grows its own grid
+proc tecapa::refine::judge_groups {entry probes} {
+    set by_group [dict create]
+    foreach table [dict get $entry tables] {
+        set name [tecapa::bench::table_name $table]
+        if {[dict exists $probes $name]} {
+            dict set by_group [tecapa::bench::group $table] $name [dict get $probes $name]
+        }
+    }
+    dict for {group tables} $by_group {
+        set part [dict merge [dict get $entry grids $group] [dict create reasons {} data [dict create]]]
+        foreach table [dict get $entry tables] {
+            if {[tecapa::bench::group $table] eq $group} {
+                set name [tecapa::bench::table_name $table]
+                dict set part data $name [dict get $entry data $name]
+            }
+        }
+        if {[catch {set part [judge_probes $part $tables]} message]} {
+            error "grid $group: $message"
+        }
+        dict set entry grids $group [dict filter $part key slews loads probed_slews probed_loads added_slews added_loads]
+        dict for {name values} [dict get $part data] {
+            dict set entry data $name $values
+        }
+        dict lappend entry reasons {*}[dict get $part reasons]
+    }
+    return $entry
 }
 
 # fill and probe rounds
@@ -222,13 +295,18 @@ proc tecapa::refine::table_loads {table loads} {
     }
 }
 
+proc tecapa::refine::grid_of {entry table} {
+    return [dict get $entry grids [tecapa::bench::group $table]]
+}
+
 proc tecapa::refine::fill_plan {entry} {
     set plan {}
     foreach table [dict get $entry tables] {
+        set grid [grid_of $entry $table]
         set data [dict get $entry data [tecapa::bench::table_name $table]]
         set points {}
-        foreach slew [dict get $entry slews] {
-            foreach load [table_loads $table [dict get $entry loads]] {
+        foreach slew [dict get $grid slews] {
+            foreach load [table_loads $table [dict get $grid loads]] {
                 if {![dict exists $data [list $slew $load]]} {
                     lappend points [list $slew $load]
                 }
@@ -252,21 +330,20 @@ proc tecapa::refine::new_probes {axis probed} {
 }
 
 proc tecapa::refine::probe_plan {entry} {
-    set slews [dict get $entry slews]
-    set loads [dict get $entry loads]
-    set new_slews [new_probes $slews [dict get $entry probed_slews]]
-    set new_loads [new_probes $loads [dict get $entry probed_loads]]
     set plan {}
     foreach table [dict get $entry tables] {
+        set grid [grid_of $entry $table]
+        set slews [dict get $grid slews]
+        set loads [dict get $grid loads]
         set points {}
-        foreach slew $new_slews {
+        foreach slew [new_probes $slews [dict get $grid probed_slews]] {
             foreach load [table_loads $table $loads] {
                 lappend points [list $slew $load]
             }
         }
         if {[dict get $table kind] eq "switching"} {
             foreach slew $slews {
-                foreach load $new_loads {
+                foreach load [new_probes $loads [dict get $grid probed_loads]] {
                     lappend points [list $slew $load]
                 }
             }

@@ -3,16 +3,43 @@ namespace eval tecapa::timing {
     variable tables {cell_rise cell_fall rise_transition fall_transition}
 }
 
-# one arc for every pin and sensitizing side state, with its sense and conditions
-proc tecapa::timing::arcs {function inputs} {
+# one arc for every pin and sensitizing side state, with its sense, conditions and the side state
+# and input edge of each output edge. The enabling states of a three-state pin form one
+# three_state_enable arc, because each of them moves the output to one rail only
+proc tecapa::timing::arcs {function inputs {three_state ""}} {
     set arcs {}
     foreach pin $inputs {
-        set states [tecapa::logic::side_states $function $inputs $pin]
+        set states [tecapa::logic::side_states $function $inputs $pin $three_state]
+        set enabling {}
         foreach entry [dict get $states sensitizing] {
             set state [dict get $entry state]
-            lappend arcs [dict create pin $pin state $state label [tecapa::logic::state_label $state] \
+            set label [tecapa::logic::state_label $state]
+            if {[dict get $entry type] eq "three_state_enable"} {
+                lappend enabling $entry
+                continue
+            }
+            set sources [dict create]
+            foreach output {rise fall} {
+                dict set sources $output [list $label [input_edge [dict get $entry sense] $output]]
+            }
+            lappend arcs [dict create pin $pin state $state label $label type combinational \
                 sense [dict get $entry sense] when [tecapa::logic::state_when $state] \
-                sdf_cond [sdf_cond $state]]
+                sdf_cond [sdf_cond $state] sources $sources]
+        }
+        if {[llength $enabling] > 0} {
+            set sources [dict create]
+            foreach entry $enabling {
+                set edge [dict get $entry edges]
+                set level [tecapa::logic::output_level $function $inputs $pin [dict get $entry state] \
+                    [expr {$edge eq "rise" ? 1 : 0}]]
+                set output [expr {$level ? "rise" : "fall"}]
+                if {[dict exists $sources $output]} {
+                    error "two side states of $pin enable the output to $output"
+                }
+                dict set sources $output [list [tecapa::logic::state_label [dict get $entry state]] $edge]
+            }
+            lappend arcs [dict create pin $pin state {} label enable type three_state_enable \
+                sense [dict get [lindex $enabling 0] sense] when "" sdf_cond "" sources $sources]
         }
     }
     return $arcs
@@ -43,7 +70,7 @@ proc tecapa::timing::read {path} {
     foreach fields [tecapa::model::read_rows $path $header "timing model"] {
         lassign $fields pin input output state slew load delay output_slew
         set numbers [list $slew $load $delay $output_slew]
-        if {$input ni {rise fall} || $output ni {rise fall}
+        if {$input ni {rise fall} || $output ni {rise fall} || [catch {tecapa::logic::label_state $state}]
                 || [llength [lmap n $numbers {if {[tecapa::measure::finite $n]} continue; set n}]] > 0
                 || $slew <= 0 || $load <= 0 || $output_slew <= 0} {
             error "$path: garbled row '[join $fields ,]'"
@@ -54,29 +81,32 @@ proc tecapa::timing::read {path} {
     return $rows
 }
 
-# the four tables of an arc, each a dict of {slew load} to ns
+# the tables of an arc, each a dict of {slew load} to ns
 proc tecapa::timing::arc_tables {rows arc} {
     variable tables
     set result [dict create]
     foreach name $tables {
         set output [expr {[string match *rise* $name] ? "rise" : "fall"}]
-        set input [input_edge [dict get $arc sense] $output]
+        if {![dict exists $arc sources $output]} {
+            continue
+        }
+        lassign [dict get $arc sources $output] label input
         set figure [expr {[string match cell_* $name] ? "delay" : "output_slew"}]
         set table [dict create]
         foreach row $rows {
-            if {[dict get $row pin] eq [dict get $arc pin] && [dict get $row state] eq [dict get $arc label]
+            if {[dict get $row pin] eq [dict get $arc pin] && [dict get $row state] eq $label
                     && [dict get $row input_edge] eq $input} {
                 if {[dict get $row output_edge] ne $output} {
-                    error "[dict get $arc pin] [dict get $arc label]: an input $input edge moved the output\
+                    error "[dict get $arc pin] $label: an input $input edge moved the output\
                         [dict get $row output_edge], but the function says $output"
                 }
                 dict set table [list [dict get $row slew] [dict get $row load]] [dict get $row $figure]
             }
         }
         if {[dict size $table] == 0} {
-            error "no $name rows for pin [dict get $arc pin], side state [dict get $arc label]"
+            error "no $name rows for pin [dict get $arc pin], side state $label"
         }
-        full_grid $table "$name of [dict get $arc pin] [dict get $arc label]"
+        full_grid $table "$name of [dict get $arc pin] $label"
         dict set result $name $table
     }
     return $result
@@ -101,7 +131,8 @@ proc tecapa::timing::full_grid {table what} {
 proc tecapa::timing::model {cell rows} {
     set info [tecapa::kit::cell $cell]
     set result {}
-    foreach arc [arcs [dict get $info function] [dict get $info inputs]] {
+    set three_state [expr {[dict exists $info three_state] ? [dict get $info three_state] : ""}]
+    foreach arc [arcs [dict get $info function] [dict get $info inputs] $three_state] {
         lappend result [dict merge $arc [dict create tables [arc_tables $rows $arc]]]
     }
     return $result

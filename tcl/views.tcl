@@ -34,7 +34,24 @@ proc tecapa::views::write_cell {build corner cell} {
         tecapa::verilog::write $cell $arcs [tecapa::timing::specify_point $kit_slews $kit_loads] \
             [tecapa::layout::path $build verilog $cell]
     }
-    return [tecapa::report::cell $cell $figures $miller $rows]
+    return [tecapa::report::cell $cell $figures $miller $rows [report_pins $cell]]
+}
+
+# stage outputs and enabling edges of the pins, for the report
+proc tecapa::views::report_pins {cell} {
+    set info [tecapa::kit::cell $cell]
+    set three_state [expr {[dict exists $info three_state] ? [dict get $info three_state] : ""}]
+    set text [dict get [tecapa::kit::subckt $cell] text]
+    set pins [dict create]
+    foreach pin [dict get $info inputs] {
+        dict set pins $pin stages [tecapa::stage::outputs $text $pin]
+        foreach entry [dict get [tecapa::logic::side_states [dict get $info function] [dict get $info inputs] $pin $three_state] sensitizing] {
+            if {[dict get $entry type] eq "three_state_enable"} {
+                dict set pins $pin enable [dict get $entry edges]
+            }
+        }
+    }
+    return $pins
 }
 
 # measured tables and what the views take from them

@@ -86,6 +86,24 @@ test checks-direct-range-past {below the range by more than the tolerance fails 
     list [dict get $result pass] [dict get $result range_misses]
 } -result {0 {{r: 10.0000 fF outside 10.5100 to 11.0000}}}
 
+# comparisons without a range
+test checks-direct-no-range-inside {4.9 % without a range passes} -body {
+    direct_verdict {{s 10.0 10.49 {} {}}}
+} -result {1 s 0}
+
+test checks-direct-no-range-past {5.1 % without a range fails, and no range miss is listed} -body {
+    direct_verdict {{s 10.0 10.51 {} {}}}
+} -result {0 s 0}
+
+test checks-direct-no-range-among {a point without a range beside one outside its range: only the latter is listed} -body {
+    set result [tecapa::direct::judge {{s 10.0 10.0 {} {}} {r 10.0 10.0 10.51 11}} 0.05 0.1]
+    list [dict get $result pass] [dict get $result range_misses]
+} -result {0 {{r: 10.0000 fF outside 10.5100 to 11.0000}}}
+
+test checks-direct-half-range {a range with one end missing fails} -body {
+    tecapa::direct::judge {{s 10.0 10.0 {} 11}} 0.05 0.1
+} -returnCodes error -result {can't compare s: '' is not a number}
+
 test checks-direct-not-number {a value that is no number fails} -body {
     tecapa::direct::judge {{p 10.0 abc 9 11}} 0.05 0.1
 } -returnCodes error -match glob -result {can't compare p: 'abc' is not a number}
@@ -105,7 +123,12 @@ test checks-ac-mismatch {biases and values of unequal length fail} -body {
 test checks-model-good {a model file reads} -body {
     set rows [tecapa::model::read [file join $here cases model_good.csv]]
     list [llength $rows] [lindex $rows 2]
-} -result {6 {pin A edge rise condition held state B1 slew 0.0186 load {} value 1.98463}}
+} -result {6 {pin A edge rise condition held state B=1 slew 0.0186 load {} value 1.98463}}
+
+test checks-model-conditions {stage-held and disabled rows read, without a load} -body {
+    set rows [tecapa::model::read [file join $here cases model_conditions.csv]]
+    lmap row $rows {list [dict get $row pin] [dict get $row condition] [dict get $row state] [dict get $row load]}
+} -result {{TE_B switching A=1 0.0054993} {TE_B held A=1 {}} {TE_B stage_held A=1 {}} {TE_B quiet A=1 0.0054993} {Z disabled A=0.TE_B=1 {}} {Z disabled A=0.TE_B=1 {}}}
 
 test checks-model-missing {a missing model fails} -body {
     tecapa::model::read [file join $here cases model_none.csv]
@@ -113,8 +136,10 @@ test checks-model-missing {a missing model fails} -body {
 
 foreach {name file message} {
     header model_header.csv {*unexpected header*}
-    garbled model_garbled.csv {*garbled row 'A,rise,held,B1,0.0186,,1.98463,'}
-    value model_value.csv {*garbled row 'A,rise,held,B1,0.0186,,nan fF'}
+    garbled model_garbled.csv {*garbled row 'A,rise,held,B=1,0.0186,,1.98463,'}
+    value model_value.csv {*garbled row 'A,rise,held,B=1,0.0186,,nan fF'}
+    condition model_condition.csv {*garbled row 'Z,rise,floating,A=0.TE_B=1,0.0186,,5.93'}
+    state model_state.csv {*garbled row 'A,rise,held,B1,0.0186,,1.98463'}
 } {
     test checks-model-$name "a model with a bad $name fails" -body {
         tecapa::model::read [file join $here cases $file]
@@ -127,18 +152,18 @@ proc row {pin edge condition state slew load value} {
 
 # refinement added slew 0.2 to a kit grid of slews 0.1 and 0.3, and the values on that line bulge
 set rows [list \
-    [row A rise switching B1 0.1 0.01 3.2] [row A rise switching B1 0.1 0.05 4.0] \
-    [row A rise switching B1 0.2 0.01 6.0] [row A rise switching B1 0.2 0.05 6.8] \
-    [row A rise switching B1 0.3 0.01 5.2] [row A rise switching B1 0.3 0.05 6.0] \
-    [row A rise held B1 0.1 {} 1.5] [row A rise held B1 0.2 {} 1.6] [row A rise held B1 0.3 {} 1.7] \
-    [row A rise quiet B0 0.1 0.01 2.75] [row A rise quiet B0 0.2 0.01 2.8] [row A rise quiet B0 0.3 0.01 2.9] \
-    [row A fall switching B1 0.1 0.01 2.2] [row A fall switching B1 0.1 0.05 2.6] \
-    [row A fall switching B1 0.2 0.01 2.3] [row A fall switching B1 0.2 0.05 2.7] \
-    [row A fall switching B1 0.3 0.01 2.4] [row A fall switching B1 0.3 0.05 2.9] \
-    [row A fall held B1 0.1 {} 1.7] [row A fall held B1 0.2 {} 1.8] [row A fall held B1 0.3 {} 1.9] \
-    [row A fall quiet B0 0.1 0.01 1.2] [row A fall quiet B0 0.2 0.01 1.25] [row A fall quiet B0 0.3 0.01 1.3] \
-    [row T rise quiet A0 0.1 0.01 1.1] [row T rise quiet A0 0.2 0.01 1.9] [row T rise quiet A0 0.3 0.01 1.3] \
-    [row T fall quiet A0 0.1 0.01 1.0] [row T fall quiet A0 0.2 0.01 1.0] [row T fall quiet A0 0.3 0.01 1.0]]
+    [row A rise switching B=1 0.1 0.01 3.2] [row A rise switching B=1 0.1 0.05 4.0] \
+    [row A rise switching B=1 0.2 0.01 6.0] [row A rise switching B=1 0.2 0.05 6.8] \
+    [row A rise switching B=1 0.3 0.01 5.2] [row A rise switching B=1 0.3 0.05 6.0] \
+    [row A rise held B=1 0.1 {} 1.5] [row A rise held B=1 0.2 {} 1.6] [row A rise held B=1 0.3 {} 1.7] \
+    [row A rise quiet B=0 0.1 0.01 2.75] [row A rise quiet B=0 0.2 0.01 2.8] [row A rise quiet B=0 0.3 0.01 2.9] \
+    [row A fall switching B=1 0.1 0.01 2.2] [row A fall switching B=1 0.1 0.05 2.6] \
+    [row A fall switching B=1 0.2 0.01 2.3] [row A fall switching B=1 0.2 0.05 2.7] \
+    [row A fall switching B=1 0.3 0.01 2.4] [row A fall switching B=1 0.3 0.05 2.9] \
+    [row A fall held B=1 0.1 {} 1.7] [row A fall held B=1 0.2 {} 1.8] [row A fall held B=1 0.3 {} 1.9] \
+    [row A fall quiet B=0 0.1 0.01 1.2] [row A fall quiet B=0 0.2 0.01 1.25] [row A fall quiet B=0 0.3 0.01 1.3] \
+    [row T rise quiet A=0 0.1 0.01 1.1] [row T rise quiet A=0 0.2 0.01 1.9] [row T rise quiet A=0 0.3 0.01 1.3] \
+    [row T fall quiet A=0 0.1 0.01 1.0] [row T fall quiet A=0 0.2 0.01 1.0] [row T fall quiet A=0 0.3 0.01 1.0]]
 set kit_slews {0.1 0.3}
 set kit_loads {0.01 0.05}
 
@@ -168,10 +193,10 @@ test checks-figures-outside {a kit index outside the model fails} -body {
 
 # the model file is written with %.6g, so a value can come back as a whole number
 test checks-figures-whole-numbers {the mean of whole numbers is not rounded} -body {
-    set whole [list [row A rise switching B1 0.1 0.01 1] [row A rise switching B1 0.1 0.05 2] \
-        [row A rise switching B1 0.3 0.01 1] [row A rise switching B1 0.3 0.05 2] \
-        [row A fall switching B1 0.1 0.01 2] [row A fall switching B1 0.1 0.05 2] \
-        [row A fall switching B1 0.3 0.01 2] [row A fall switching B1 0.3 0.05 2]]
+    set whole [list [row A rise switching B=1 0.1 0.01 1] [row A rise switching B=1 0.1 0.05 2] \
+        [row A rise switching B=1 0.3 0.01 1] [row A rise switching B=1 0.3 0.05 2] \
+        [row A fall switching B=1 0.1 0.01 2] [row A fall switching B=1 0.1 0.05 2] \
+        [row A fall switching B=1 0.3 0.01 2] [row A fall switching B=1 0.3 0.05 2]]
     dict get [tecapa::model::liberty_figures $whole $kit_slews $kit_loads] A rise
 } -match close -result 1.5
 
@@ -181,7 +206,81 @@ test checks-miller {switching less held at the same slew} -body {
 } -result {1.7 2.5 4.4 5.2 3.5 4.3 0.5 0.9 0.5 0.9 0.5 1}
 
 test checks-miller-no-held {a switching row without its held row fails} -body {
-    tecapa::model::miller_rows [concat $rows [list [row A rise switching B1 0.4 0.01 3.0]]]
-} -returnCodes error -match glob -result {no held value for A rise B1 0.4}
+    tecapa::model::miller_rows [concat $rows [list [row A rise switching B=1 0.4 0.01 3.0]]]
+} -returnCodes error -match glob -result {no held value for A rise B=1 0.4}
+
+# stage-held rows of mux2 A0
+set staged [list \
+    [row A0 rise switching A1=0.S=0 0.1 0.01 4.0] [row A0 rise switching A1=0.S=0 0.3 0.01 5.0] \
+    [row A0 rise held A1=0.S=0 0.1 {} 3.0] [row A0 rise held A1=0.S=0 0.3 {} 3.5] \
+    [row A0 rise stage_held A1=0.S=0 0.1 {} 2.2] [row A0 rise stage_held A1=0.S=0 0.3 {} 2.4] \
+    [row T fall switching none 0.1 0.01 3.0] [row T fall held none 0.1 {} 2.5]]
+
+test checks-miller-stage {the stage part is switching less stage held, the other part switching less held} -body {
+    lmap r [tecapa::model::miller_rows $staged] {
+        list [dict get $r pin] [dict get $r slew] [format %.4g [dict get $r miller]] [format %.4g [dict get $r stage_miller]]
+    }
+} -result {{A0 0.1 1 1.8} {A0 0.3 1.5 2.6} {T 0.1 0.5 0.5}}
+
+test checks-miller-stage-missing {a staged pin without stage held at one point fails and names it} -body {
+    tecapa::model::miller_rows [lsearch -all -inline -not -regexp $staged {stage_held.*slew 0.3}]
+} -returnCodes error -result {no stage-held value for A0 rise A1=0.S=0 0.3}
+
+test checks-miller-stage-file {the Miller file carries both parts} -body {
+    close [file tempfile path miller.csv]
+    try {
+        tecapa::model::write_miller $path [tecapa::model::miller_rows $staged]
+        lrange [split [string trim [tecapa::kit::read_file $path]] \n] 0 1
+    } finally {
+        file delete $path
+    }
+} -result {pin,edge,side_state,slew_ns,load_pf,switching_ff,miller_ff,stage_miller_ff A0,rise,A1=0.S=0,0.1,0.01,4.0,1,1.8}
+
+# stage held below every other value on the rise and above every other on the fall
+set ranged [list \
+    [row A rise switching B=1 0.1 0.01 3.0] [row A rise switching B=1 0.1 0.05 3.4] \
+    [row A rise switching B=1 0.3 0.01 3.2] [row A rise switching B=1 0.3 0.05 3.6] \
+    [row A rise held B=1 0.1 {} 2.0] [row A rise held B=1 0.3 {} 2.1] \
+    [row A rise quiet B=0 0.1 0.01 2.5] [row A rise quiet B=0 0.3 0.01 2.6] \
+    [row A fall switching B=1 0.1 0.01 3.0] [row A fall switching B=1 0.1 0.05 3.4] \
+    [row A fall switching B=1 0.3 0.01 3.2] [row A fall switching B=1 0.3 0.05 3.6] \
+    [row A fall held B=1 0.1 {} 2.0] [row A fall held B=1 0.3 {} 2.1]]
+set stage_rows [list [row A rise stage_held B=1 0.1 {} 0.5] [row A rise stage_held B=1 0.3 {} 0.6] \
+    [row A fall stage_held B=1 0.1 {} 9.0] [row A fall stage_held B=1 0.3 {} 9.5]]
+
+test checks-figures-stage-held-last {stage held given last widens neither range} -body {
+    set a [dict get [tecapa::model::liberty_figures [concat $ranged $stage_rows] $kit_slews $kit_loads] A]
+    concat [dict get $a rise_range] [dict get $a fall_range]
+} -match close -result {2.0 3.6 2.0 3.6}
+
+test checks-figures-stage-held-first {and given first} -body {
+    set a [dict get [tecapa::model::liberty_figures [concat $stage_rows $ranged] $kit_slews $kit_loads] A]
+    concat [dict get $a rise_range] [dict get $a fall_range]
+} -match close -result {2.0 3.6 2.0 3.6}
+
+test checks-figures-stage-held-value {stage held leaves the Liberty value at the switching mean} -body {
+    set a [dict get [tecapa::model::liberty_figures [concat $stage_rows $ranged] $kit_slews $kit_loads] A]
+    list [dict get $a rise_origin] [format %.4f [dict get $a rise]] [format %.4f [dict get $a fall]]
+} -result {switching 3.3000 3.3000}
+
+# disabled rows of a three-state output
+set disabled [list \
+    [row Z rise disabled A=0.TE_B=1 0.1 {} 5.0] [row Z rise disabled A=0.TE_B=1 0.2 {} 9.0] \
+    [row Z rise disabled A=0.TE_B=1 0.3 {} 5.4] [row Z rise disabled A=1.TE_B=1 0.1 {} 4.6] \
+    [row Z rise disabled A=1.TE_B=1 0.3 {} 5.0] \
+    [row Z fall disabled A=0.TE_B=1 0.1 {} 7.0] [row Z fall disabled A=0.TE_B=1 0.3 {} 7.4] \
+    [row Z fall disabled A=1.TE_B=1 0.1 {} 7.2] [row Z fall disabled A=1.TE_B=1 0.3 {} 7.6]]
+
+test checks-figures-disabled {a pin with disabled rows alone takes them, at the kit's slews} -body {
+    set z [dict get [tecapa::model::liberty_figures $disabled $kit_slews $kit_loads] Z]
+    list [dict get $z rise_origin] [dict get $z fall_origin] [format %.4f [dict get $z rise]] [format %.4f [dict get $z fall]] \
+        [format %.4f [dict get $z capacitance]] [dict get $z rise_range] [dict get $z fall_range]
+} -result {disabled disabled 5.0000 7.3000 6.1500 {4.6 9.0} {7.0 7.6}}
+
+test checks-figures-quiet-before-disabled {quiet rows go before disabled ones} -body {
+    set both [concat $disabled [list [row Z rise quiet A=0 0.1 0.01 1.0] [row Z rise quiet A=0 0.3 0.01 1.2]]]
+    set z [dict get [tecapa::model::liberty_figures $both $kit_slews $kit_loads] Z]
+    list [dict get $z rise_origin] [format %.4f [dict get $z rise]] [dict get $z fall_origin]
+} -result {quiet 1.1000 disabled}
 
 cleanupTests

@@ -205,4 +205,103 @@ test grid-reason-order {the same largest miss is kept when the figures come in t
     lrange [lindex [dict get [tecapa::refine::judge_probes [timed_entry] $probes] reasons] 0] 2 3
 } -result {switching_A_none delay_fall}
 
+# grids of two groups
+proc grouped_entry {added_slews} {
+    set grid [dict create slews {0.1 0.3} loads {0.01 0.05} probed_slews {} probed_loads {} added_slews 0 added_loads 0]
+    dict create \
+        tables [list [dict create kind switching pin A state {B 1} edges {rise fall} enable 0] \
+            [dict create kind held pin A state {B 1} edge rise enable 0] \
+            [dict create kind quiet pin A state {B 0} edges {rise fall} floating 0 disables 0]] \
+        grids [dict create A_B=1 [dict replace $grid added_slews $added_slews] quiet_A_B=0 $grid] \
+        data [dict create switching_A_B=1 [dict get [entry 0 0] data switching_A_none] \
+            held_A_B=1_rise {{0.1 0} {rise 1.0} {0.3 0} {rise 1.2}} \
+            quiet_A_B=0 {{0.1 0.01} {rise 2.0 fall 2.2} {0.3 0.01} {rise 2.4 fall 2.6}}] \
+        reasons {}
+}
+
+proc grouped_probes {switching_offset quiet_offset} {
+    dict create switching_A_B=1 [dict get [slew_probes $switching_offset] switching_A_none] \
+        quiet_A_B=0 [dict create {0.2 0.01} [dict create rise [expr {2.2 + $quiet_offset}] fall 2.4]]
+}
+
+proc grids_of {entry} {
+    lmap group {A_B=1 quiet_A_B=0} {
+        list [dict get $entry grids $group slews] [dict get $entry grids $group added_slews] \
+            [dict get $entry grids $group probed_slews]
+    }
+}
+
+test grid-groups-switching {a switching probe past its margin grows the grid of its group alone} -body {
+    set entry [tecapa::refine::judge_groups [grouped_entry 0] [grouped_probes 0.066 0.05]]
+    list [grids_of $entry] [lsort [dict keys [dict get $entry data switching_A_B=1]]] \
+        [dict keys [dict get $entry data quiet_A_B=0]] [lindex [dict get $entry reasons] 0 2]
+} -result {{{{0.1 0.2 0.3} 1 {{0.1 0.3}}} {{0.1 0.3} 0 {{0.1 0.3}}}} {{0.1 0.01} {0.1 0.05} {0.2 0.01} {0.2 0.05} {0.3 0.01} {0.3 0.05}} {{0.1 0.01} {0.3 0.01}} switching_A_B=1}
+
+test grid-groups-quiet {a quiet probe past its margin grows the quiet grid alone} -body {
+    set entry [tecapa::refine::judge_groups [grouped_entry 0] [grouped_probes 0.06 0.058]]
+    list [grids_of $entry] [dict keys [dict get $entry data quiet_A_B=0]] [lindex [dict get $entry reasons] 0 2]
+} -result {{{{0.1 0.3} 0 {{0.1 0.3}}} {{0.1 0.2 0.3} 1 {{0.1 0.3}}}} {{0.1 0.01} {0.3 0.01} {0.2 0.01}} quiet_A_B=0}
+
+test grid-groups-within {probes within their margins leave both grids} -body {
+    grids_of [tecapa::refine::judge_groups [grouped_entry 0] [grouped_probes 0.06 0.05]]
+} -result {{{0.1 0.3} 0 {{0.1 0.3}}} {{0.1 0.3} 0 {{0.1 0.3}}}}
+
+test grid-groups-limit {a group past the limit fails and is named} -body {
+    tecapa::refine::judge_groups [grouped_entry 8] [grouped_probes 0.066 0.05]
+} -returnCodes error -result {grid A_B=1: slew axis would gain more than 8 points}
+
+test grid-groups-of-table {a held table takes the grid of its switching table} -body {
+    set entry [tecapa::refine::judge_groups [grouped_entry 0] [grouped_probes 0.066 0.05]]
+    list [dict get [tecapa::refine::grid_of $entry [lindex [dict get $entry tables] 1]] slews] \
+        [dict get [tecapa::refine::grid_of $entry [lindex [dict get $entry tables] 2]] slews]
+} -result {{0.1 0.2 0.3} {0.1 0.3}}
+
+# expected end of a switching transient from the nearest measured point at a slew and a load at
+# least as large; a 2 x 2 table whose corners all differ
+set timed_bench [dict create derate 1 thresholds {
+    input_threshold_pct_rise 50 input_threshold_pct_fall 50
+    slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+    slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80}]
+set corners {
+    {0.1 0.01} {delay_rise 0.10 slew_rise 0.020 delay_fall 0.11 slew_fall 0.021}
+    {0.1 0.05} {delay_rise 0.20 slew_rise 0.040 delay_fall 0.21 slew_fall 0.041}
+    {0.3 0.01} {delay_rise 0.30 slew_rise 0.060 delay_fall 0.31 slew_fall 0.061}
+    {0.3 0.05} {delay_rise 0.40 slew_rise 0.080}
+}
+proc reversed {pairs} {
+    set result {}
+    foreach {key value} $pairs {
+        set result [linsert $result 0 $key $value]
+    }
+    return $result
+}
+
+test grid-expected-slew-probe {a probe between two slews takes the larger slew at its load} -body {
+    set expected [tecapa::refine::expected $timed_bench $corners {0.2 0.01} {rise fall}]
+    list [dict get $expected rise] [dict get $expected fall]
+} -match close -result [list [tecapa::deck::finish $timed_bench 0.3 rise 0.30 0.060] [tecapa::deck::finish $timed_bench 0.3 fall 0.31 0.061]]
+
+test grid-expected-slew-probe-order {the same neighbour is found with the points in the other order} -body {
+    dict get [tecapa::refine::expected $timed_bench [reversed $corners] {0.2 0.01} {rise fall}] rise
+} -match close -result [tecapa::deck::finish $timed_bench 0.3 rise 0.30 0.060]
+
+test grid-expected-load-probe {a probe between two loads takes the larger load at its slew} -body {
+    list [dict get [tecapa::refine::expected $timed_bench $corners {0.1 0.03} {rise}] rise] \
+        [dict get [tecapa::refine::expected $timed_bench [reversed $corners] {0.1 0.03} {rise}] rise]
+} -match close -result [lrepeat 2 [tecapa::deck::finish $timed_bench 0.1 rise 0.20 0.040]]
+
+test grid-expected-missing-edge {a neighbour without the edge's delay gives that edge nothing} -body {
+    dict keys [tecapa::refine::expected $timed_bench $corners {0.3 0.03} {rise fall}]
+} -result rise
+
+test grid-expected-none {a point beyond every measured slew has no expectation} -body {
+    tecapa::refine::expected $timed_bench $corners {0.31 0.01} {rise fall}
+} -result {}
+
+test grid-plan-points {a round counts points, not the transients of their edges} -body {
+    tecapa::refine::plan_points [list \
+        [dict create table {kind switching edges {rise fall}} points {{0.1 0.01} {0.1 0.05} {0.3 0.01}}] \
+        [dict create table {kind held edge rise} points {{0.1 0} {0.3 0}}]]
+} -result 5
+
 cleanupTests

@@ -10,7 +10,7 @@ lappend auto_path [file join [file dirname $here] tcl]
 package require tecapa
 
 # the characteriser's and the direct check's decks on a cell whose charges have a closed form
-set bench [dict create cell linear_nand corner tt function "!(A&B)" inputs {A B} output Y \
+set bench [dict create cell linear_nand corner tt function "!(A&B)" inputs {A B} output Y three_state "" \
     ports {Y A B VDD VSS} netlist [tecapa::kit::read_file [file join $here cases linear_nand.sp]] \
     section mos_tt temp 25 vdd 1.2 thresholds [tecapa::kit::thresholds tt] derate 1.0]
 
@@ -41,10 +41,10 @@ tcltest::customMatch one_percent close_to
 
 set scratch [tcltest::makeDirectory hand]
 set tables [dict create \
-    switching [dict create kind switching pin A state {B 1}] \
-    held_rise [dict create kind held pin A state {B 1} edge rise] \
-    held_fall [dict create kind held pin A state {B 1} edge fall] \
-    quiet [dict create kind quiet pin A state {B 0}]]
+    switching [dict create kind switching pin A state {B 1} edges {rise fall} enable 0] \
+    held_rise [dict create kind held pin A state {B 1} edge rise enable 0] \
+    held_fall [dict create kind held pin A state {B 1} edge fall enable 0] \
+    quiet [dict create kind quiet pin A state {B 0} edges {rise fall} floating 0 disables 0]]
 set dirs {}
 # the behavioural capacitor makes ngspice's step collapse behind a quiet output on small
 # loads (up to 64.8 fF here), so the quiet deck takes 0.3 pF; its hand value does not depend on the load
@@ -59,7 +59,7 @@ dict for {name table} $tables {
     dict set dirs $name [tecapa::deck::write_deck $bench $table $table_points [file join $scratch $name]]
 }
 set direct_dir [file join $scratch direct]
-tecapa::direct::deck $bench A switching B1 fall {{0.5 0.1}} $direct_dir
+tecapa::direct::deck $bench A switching B=1 fall {{0.5 0.1}} $direct_dir
 set tecapa::pool::quiet 1
 set runs [tecapa::pool::run [concat [dict values $dirs] [list $direct_dir]] 2]
 

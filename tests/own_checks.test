@@ -134,7 +134,7 @@ test options-jobs {a job count that is no whole number fails} -body {
 test options-defaults {without options the built cells and corners are taken} -body {
     set options [tecapa::cli::options {}]
     list [dict get $options cells] [dict get $options corners] [dict get $options cells_given]
-} -result {{sg13g2_inv_1 sg13g2_nand2_2} tt 0}
+} -result {{sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_ebufn_2} tt 0}
 
 # ac-capacitance is defined on one cell
 test ac-cells-other {--cells naming another cell fails} -body {
@@ -151,8 +151,10 @@ test ac-cells-own {--cells naming the cell alone passes, and so does no --cells}
 
 # refinement rounds
 proc refine_entry {probed_slews} {
-    dict create error "" slews {0.1 0.3} loads {0.01 0.05} probed_slews $probed_slews probed_loads {{0.01 0.05}} \
-        tables [list [dict create kind held pin A state {} edge rise]] \
+    dict create error "" \
+        grids [dict create A_none [dict create slews {0.1 0.3} loads {0.01 0.05} probed_slews $probed_slews \
+            probed_loads {{0.01 0.05}} added_slews 0 added_loads 0]] \
+        tables [list [dict create kind held pin A state {} edge rise enable 0]] \
         data [dict create held_A_none_rise {{0.1 0} {rise 1.0} {0.3 0} {rise 1.2}}]
 }
 
@@ -257,15 +259,80 @@ test direct-when-garbled {a when with an or fails} -body {
     tecapa::direct::when_levels "A|B"
 } -returnCodes error -match glob -result {*not a product of pins}
 
-set arcs {{A Y B==1'b1 {cell_rise r1} B} {B Y A==1'b1 {cell_rise r2} A} {A Y B==1'b0 {cell_rise r3} !B}}
+foreach {name when} {
+    parenthesis A1&(B
+    or A1|B1
+    empty-term A1&&B1
+    trailing A1&
+    double-negation !!A1
+} {
+    test direct-when-garbled-$name "the garbled when '$when' fails" -body {
+        tecapa::direct::when_levels $when
+    } -returnCodes error -result "when '$when' is not a product of pins"
+}
+
+set arcs {{A Y B==1'b1 {cell_rise r1} B combinational} {B Y A==1'b1 {cell_rise r2} A combinational}
+    {A Y B==1'b0 {cell_rise r3} !B combinational}}
 
 test direct-written-arc {the group of a pin is found by its side state} -body {
-    list [tecapa::direct::written_arc $arcs A {B 1} lib] [tecapa::direct::written_arc $arcs A {B 0} lib]
+    list [tecapa::direct::written_arc $arcs A {B 1} 0 lib] [tecapa::direct::written_arc $arcs A {B 0} 0 lib]
 } -result {{cell_rise r1} {cell_rise r3}}
 
 test direct-written-arc-missing {a side state without a group fails} -body {
-    tecapa::direct::written_arc $arcs B {A 0} lib
+    tecapa::direct::written_arc $arcs B {A 0} 0 lib
 } -returnCodes error -match glob -result {lib: 0 timing groups of pin B fit*}
+
+# groups of sg13g2_ebufn_2
+set enable_arcs {{A Z TE_B==1'b0 {cell_rise a} !TE_B combinational} {TE_B Z {} {cell_rise t} {} three_state_enable}}
+
+test direct-written-arc-enabling {an enabling edge picks the enable group of its pin, whatever the side state} -body {
+    list [tecapa::direct::written_arc $enable_arcs TE_B {A 1} 1 lib] [tecapa::direct::written_arc $enable_arcs TE_B {A 0} 1 lib] \
+        [tecapa::direct::written_arc $enable_arcs A {TE_B 0} 0 lib]
+} -result {{cell_rise t} {cell_rise t} {cell_rise a}}
+
+test direct-written-arc-not-enabling {the enable group does not serve an edge that enables nothing} -body {
+    tecapa::direct::written_arc $enable_arcs TE_B {A 1} 0 lib
+} -returnCodes error -match glob -result {lib: 0 timing groups of pin TE_B fit*}
+
+test direct-written-arc-no-enable {a pin without an enable group fails for an enabling edge} -body {
+    tecapa::direct::written_arc $enable_arcs A {TE_B 0} 1 lib
+} -returnCodes error -match glob -result {lib: 0 timing groups of pin A fit*}
+
+test direct-written-arc-two-enable {two enable groups of one pin fail} -body {
+    tecapa::direct::written_arc [concat $enable_arcs [list [lindex $enable_arcs 1]]] TE_B {A 1} 1 lib
+} -returnCodes error -match glob -result {lib: 2 timing groups of pin TE_B fit*}
+
+# output levels of a direct run
+set ebufn [tecapa::bench::make sg13g2_ebufn_2 tt]
+
+test direct-levels-enabling {the enabling fall of TE_B with A=1 starts Z at the other rail and ends it at A} -body {
+    list [tecapa::direct::levels $ebufn TE_B switching {A 1} fall] [tecapa::direct::levels $ebufn TE_B switching {A 0} fall]
+} -result {{0 1} {1 0}}
+
+test direct-levels-floating {A with TE_B=1 starts Z at VSS and leaves its end open, both edges} -body {
+    list [tecapa::direct::levels $ebufn A quiet {TE_B 1} rise] [tecapa::direct::levels $ebufn A quiet {TE_B 1} fall]
+} -result {{0 {}} {0 {}}}
+
+test direct-levels-disabling {the disabling rise of TE_B with A=1 starts Z at A and leaves its end open} -body {
+    list [tecapa::direct::levels $ebufn TE_B quiet {A 1} rise] [tecapa::direct::levels $ebufn TE_B quiet {A 0} rise]
+} -result {{1 {}} {0 {}}}
+
+test direct-levels-disabled {a disabled Z is the driven pin, both edges} -body {
+    list [tecapa::direct::levels $ebufn Z disabled {A 0 TE_B 1} rise] [tecapa::direct::levels $ebufn Z disabled {A 1 TE_B 1} fall]
+} -result {{0 1} {1 0}}
+
+test direct-levels-held-enabling {the held enabling edge keeps Z at the rail opposite A} -body {
+    list [tecapa::direct::levels $ebufn TE_B held {A 1} fall] [tecapa::direct::levels $ebufn TE_B held {A 0} fall]
+} -result {{0 0} {1 1}}
+
+test direct-levels-held {a held inverter output stays where it started, both edges} -body {
+    set inv [tecapa::bench::make sg13g2_inv_1 tt]
+    list [tecapa::direct::levels $inv A held {} rise] [tecapa::direct::levels $inv A held {} fall]
+} -result {{1 1} {0 0}}
+
+test direct-levels-switching {a switching inverter ends at the other rail} -body {
+    tecapa::direct::levels [tecapa::bench::make sg13g2_inv_1 tt] A switching {} rise
+} -result {1 0}
 
 # a written 3 x 3 table whose entries all differ: f = 1 + 2 s + 5 l + 3 s l is met exactly
 set table {{0.1 0.2 0.4} {0.01 0.02 0.05} {{1.253 1.306 1.465} {1.456 1.512 1.68} {1.862 1.924 2.11}}}

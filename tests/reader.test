@@ -47,13 +47,49 @@ test reader-window-fall {the falling window starts at the upper threshold and sp
     tecapa::deck::window $bench [tecapa::deck::plan $bench held 0.6e-9 0 fall]
 } -match close -result [list [expr {0.1e-9 + 0.2e-9}] [expr {0.1e-9 + 0.8e-9}] [expr {-0.6 * 1.2}]]
 
-test reader-ramp-points {the ramp reaches the rail at the end of its time and stays there} -body {
+test reader-ramp-points {the ramp reaches the rail at the end of its time, where its breakpoints end} -body {
     set bench [bench_of [case thresholds_10_90.lib]]
     set plan [tecapa::deck::plan $bench held 0.8e-9 0 rise]
     set points [tecapa::deck::ramp $bench $plan]
     set middle [expr {[llength $points] / 2}]
     list [lrange $points 0 3] [lindex $points end-1] [lindex $points end] [llength $points]
-} -result {{0 0.0 1e-10 0} 2.1e-09 1.2 256}
+} -result {{0 0.0 1e-10 0} 1.1e-09 1.2 130}
+
+# fitted end of a switching transient, on a derate of 0.5: slew 0.6 ns ramps for 0.5 ns, the
+# input crosses 50 % after 0.25 ns, and an output slew of 0.1 ns is 0.05 ns between thresholds
+test reader-finish {input crossing, delay and three output slews between thresholds} -body {
+    set bench [bench_of [case derate_half.lib]]
+    list [tecapa::deck::finish $bench 0.6 rise 0.2 0.1] [tecapa::deck::finish $bench 0.6 fall 0.3 0.2]
+} -match close -result [list 0.6e-9 [expr {0.25e-9 + 0.3e-9 + 0.3e-9}]]
+
+test reader-finish-negative {a delay that ends before the ramp's crossing gives no negative time} -body {
+    tecapa::deck::finish [bench_of [case derate_half.lib]] 0.6 rise -0.5 0.1
+} -match close -result 0.0
+
+test reader-plan-fitted {an expected time of 0.6 ns ends the transient 1.5 times later} -body {
+    set plan [tecapa::deck::plan [bench_of [case derate_half.lib]] switching 0.6e-9 0.02e-12 rise 0.6e-9]
+    list [dict get $plan stop] [dict get $plan fitted]
+} -match close -result {1.0e-9 1}
+
+test reader-plan-floor-within {1.5 times 0.39 ns ends before the ramp and 0.1 ns, which win} -body {
+    dict get [tecapa::deck::plan [bench_of [case derate_half.lib]] switching 0.6e-9 0.02e-12 rise 0.39e-9] stop
+} -match close -result 0.7e-9
+
+test reader-plan-floor-past {1.5 times 0.41 ns ends after the ramp and 0.1 ns} -body {
+    dict get [tecapa::deck::plan [bench_of [case derate_half.lib]] switching 0.6e-9 0.02e-12 rise 0.41e-9] stop
+} -match close -result 0.715e-9
+
+test reader-plan-plain {without an expected time the transient settles 1 ns plus 25 ns per pF} -body {
+    set plan [tecapa::deck::plan [bench_of [case derate_half.lib]] switching 0.6e-9 0.02e-12 rise]
+    list [dict get $plan stop] [dict get $plan fitted]
+} -match close -result {2.1e-9 0}
+
+test reader-step-fitted {a fitted transient steps at most a 200th of its length, a plain one a 400th} -body {
+    set bench [bench_of [case derate_half.lib]]
+    set table [dict create kind switching pin A state {} edges {rise fall} enable 0]
+    list [dict get [tecapa::deck::transient_values $bench $table 0.6 0.00002 p0.rise rise 0.6e-9] tmax] \
+        [dict get [tecapa::deck::transient_values $bench $table 0.6 0.00002 p0.rise rise] tmax]
+} -match close -result [list [expr {1.0e-9 / 200}] [expr {(0.1e-9 + 0.5e-9 + 1e-9 + 25e-9 * 0.00002) / 400}]]
 
 # a measured edge whose output moved 0.1 ns between the output's slew thresholds
 proc raw_edge {key} {

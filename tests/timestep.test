@@ -9,8 +9,8 @@ package require tecapa
 
 set bench [tecapa::bench::make sg13g2_inv_1 tt]
 set tables [dict create \
-    switching [dict create kind switching pin A state {}] \
-    held [dict create kind held pin A state {} edge rise]]
+    switching [dict create kind switching pin A state {} edges {rise fall} enable 0] \
+    held [dict create kind held pin A state {} edge rise enable 0]]
 set points {{0.174 0.0234}}
 
 # decks at the default step and at half of it

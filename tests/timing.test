@@ -40,6 +40,32 @@ test timing-arcs-xor {an exclusive or: each pin has a positive and a negative ar
     }
 } -result {{A positive_unate !B} {A negative_unate B} {B positive_unate !A} {B negative_unate A}}
 
+proc kit_arcs {cell} {
+    set info [tecapa::kit::cell $cell]
+    set three_state [expr {[dict exists $info three_state] ? [dict get $info three_state] : ""}]
+    tecapa::timing::arcs [dict get $info function] [dict get $info inputs] $three_state
+}
+
+test timing-arcs-xor2 {sg13g2_xor2_1: each pin is positive unate with the other at 0, negative with it at 1} -body {
+    lmap arc [kit_arcs sg13g2_xor2_1] {
+        list [dict get $arc pin] [dict get $arc label] [dict get $arc type] [dict get $arc sense] [dict get $arc sources]
+    }
+} -result {{A B=0 combinational positive_unate {rise {B=0 rise} fall {B=0 fall}}} {A B=1 combinational negative_unate {rise {B=1 fall} fall {B=1 rise}}} {B A=0 combinational positive_unate {rise {A=0 rise} fall {A=0 fall}}} {B A=1 combinational negative_unate {rise {A=1 fall} fall {A=1 rise}}}}
+
+test timing-arcs-mux2-s {sg13g2_mux2_1 S: one arc per unequal data pair, none for the equal ones} -body {
+    lmap arc [kit_arcs sg13g2_mux2_1] {
+        if {[dict get $arc pin] ne "S"} continue
+        list [dict get $arc label] [dict get $arc sense] [dict get $arc when] [dict get $arc sdf_cond]
+    }
+} -result {{A0=0.A1=1 positive_unate !A0&A1 {A0 == 1'b0 && A1 == 1'b1}} {A0=1.A1=0 negative_unate A0&!A1 {A0 == 1'b1 && A1 == 1'b0}}}
+
+test timing-arcs-a21oi-b1 {sg13g2_a21oi_1 B1: one negative arc for each of its three sensitizing states} -body {
+    lmap arc [kit_arcs sg13g2_a21oi_1] {
+        if {[dict get $arc pin] ne "B1"} continue
+        list [dict get $arc label] [dict get $arc sense] [dict get $arc when]
+    }
+} -result {{A1=0.A2=0 negative_unate !A1&!A2} {A1=0.A2=1 negative_unate !A1&A2} {A1=1.A2=0 negative_unate A1&!A2}}
+
 test timing-input-edge {the input edge behind each output edge, for both senses} -body {
     list [tecapa::timing::input_edge negative_unate rise] [tecapa::timing::input_edge negative_unate fall] \
         [tecapa::timing::input_edge positive_unate rise] [tecapa::timing::input_edge positive_unate fall]
@@ -54,7 +80,7 @@ set slews {0.0186 0.0966}
 set loads {0.001 0.0468 0.078}
 proc rows_text {{change {}}} {
     set lines [list [join $tecapa::timing::header ,]]
-    foreach {pin state} {A B1 B A1} {
+    foreach {pin state} {A B=1 B A=1} {
         set k 0
         foreach {input output} {rise fall fall rise} {
             incr k
@@ -89,15 +115,53 @@ test timing-tables {cell_rise of A comes from its falling input, on the full gri
 } -result {A 0.12 0.125 0.614}
 
 test timing-tables-wrong-edge {an output that moved against the function fails and is named} -body {
-    set text [string map {A,fall,rise,B1 A,fall,fall,B1} [rows_text]]
+    set text [string map {A,fall,rise,B=1 A,fall,fall,B=1} [rows_text]]
     tecapa::timing::model sg13g2_nand2_2 [tecapa::timing::read [rows_file $text]]
-} -returnCodes error -match glob -result {A B1: an input fall edge moved the output fall, but the function says rise}
+} -returnCodes error -match glob -result {A B=1: an input fall edge moved the output fall, but the function says rise}
 
 test timing-tables-hole {a grid point missing from one table fails and is named} -body {
-    set text [regsub -line {^B,rise,fall,A1,0.0966,0.0468,.*$} [rows_text] ""]
+    set text [regsub -line {^B,rise,fall,A=1,0.0966,0.0468,.*$} [rows_text] ""]
     set text [regsub -all {\n+} $text \n]
     tecapa::timing::model sg13g2_nand2_2 [tecapa::timing::read [rows_file $text]]
-} -returnCodes error -match glob -result {cell_fall of B A1 has no value at slew 0.0966, load 0.0468}
+} -returnCodes error -match glob -result {cell_fall of B A=1 has no value at slew 0.0966, load 0.0468}
+
+# rows of sg13g2_ebufn_2
+proc ebufn_text {{change {}}} {
+    set lines [list [join $tecapa::timing::header ,]]
+    foreach {pin input output state base} {
+        A rise rise TE_B=0 0.1 A fall fall TE_B=0 0.2 TE_B fall fall A=0 0.3 TE_B fall rise A=1 0.4
+    } {
+        foreach slew $::slews {
+            foreach load $::loads {
+                set delay [format %.6g [expr {$base + 0.001 * (3 * [lsearch $::slews $slew] + [lsearch $::loads $load])}]]
+                lappend lines "$pin,$input,$output,$state,$slew,$load,$delay,[format %.6g [expr {$delay + 0.5}]]"
+            }
+        }
+    }
+    return [string map $change [join $lines \n]]
+}
+
+test timing-tables-enable {the enable arc of TE_B takes cell_rise from A=1 and cell_fall from A=0, both on the falling edge} -body {
+    set model [tecapa::timing::model sg13g2_ebufn_2 [tecapa::timing::read [rows_file [ebufn_text]]]]
+    set enable [lindex $model 1]
+    list [dict get $enable pin] [dict get $enable type] [dict get $enable when] [lsort [dict keys [dict get $enable tables]]] \
+        [dict get $enable tables cell_rise {0.0186 0.001}] [dict get $enable tables cell_fall {0.0966 0.078}] \
+        [dict get $enable tables rise_transition {0.0186 0.0468}]
+} -result {TE_B three_state_enable {} {cell_fall cell_rise fall_transition rise_transition} 0.4 0.305 0.901}
+
+test timing-tables-enable-wrong-edge {an enabling edge that moved the output against A fails and is named} -body {
+    tecapa::timing::model sg13g2_ebufn_2 [tecapa::timing::read [rows_file [ebufn_text {TE_B,fall,rise,A=1 TE_B,fall,fall,A=1}]]]
+} -returnCodes error -match glob -result {TE_B A=1: an input fall edge moved the output fall, but the function says rise}
+
+test timing-tables-enable-missing {an enable arc without its rows of A=0 fails and is named} -body {
+    set text [regsub -all -line {^TE_B,fall,fall,A=0,.*\n} [ebufn_text] ""]
+    tecapa::timing::model sg13g2_ebufn_2 [tecapa::timing::read [rows_file $text]]
+} -returnCodes error -result {no cell_fall rows for pin TE_B, side state A=0}
+
+test timing-tables-sources {an arc builds only the tables of the output edges it has a source for} -body {
+    set arc [dict create pin TE_B sources [dict create rise {A=1 fall}]]
+    lsort [dict keys [tecapa::timing::arc_tables [tecapa::timing::read [rows_file [ebufn_text]]] $arc]]
+} -result {cell_rise rise_transition}
 
 test timing-read-missing {a missing timing model fails} -body {
     tecapa::timing::read [file join $::scratch work none.csv]
@@ -105,14 +169,14 @@ test timing-read-missing {a missing timing model fails} -body {
 
 test timing-read-nan {a row with nan fails} -body {
     tecapa::timing::read [rows_file [string map {,0.0186,0.001,0.12, ,0.0186,0.001,nan,} [rows_text]]]
-} -returnCodes error -match glob -result {*garbled row 'A,fall,rise,B1,0.0186,0.001,nan,*}
+} -returnCodes error -match glob -result {*garbled row 'A,fall,rise,B=1,0.0186,0.001,nan,*}
 
 test timing-read-header {an older header without output_edge fails} -body {
-    tecapa::timing::read [rows_file "pin,input_edge,side_state,slew_ns,load_pf,delay_ns,output_slew_ns\nA,rise,B1,0.1,0.01,0.1,0.1"]
+    tecapa::timing::read [rows_file "pin,input_edge,side_state,slew_ns,load_pf,delay_ns,output_slew_ns\nA,rise,B=1,0.1,0.01,0.1,0.1"]
 } -returnCodes error -match glob -result {*unexpected header*}
 
 test timing-read-slew {an output slew of zero fails} -body {
-    tecapa::timing::read [rows_file "[join $tecapa::timing::header ,]\nA,rise,fall,B1,0.1,0.01,0.1,0"]
+    tecapa::timing::read [rows_file "[join $tecapa::timing::header ,]\nA,rise,fall,B=1,0.1,0.01,0.1,0"]
 } -returnCodes error -match glob -result {*garbled row*}
 
 # the written views, read back with the own check's reader
@@ -128,6 +192,19 @@ test timing-liberty-groups {the written Liberty holds one group per arc, each wi
     set arcs [tecapa::specify::liberty_arcs [tecapa::kit::read_file $lib] sg13g2_nand2_2 $lib]
     lmap arc $arcs {lrange $arc 0 2}
 } -result {{A Y B==1'b1} {B Y A==1'b1}}
+
+test timing-liberty-types {each group read back carries its timing type, combinational here} -body {
+    set arcs [tecapa::specify::liberty_arcs [tecapa::kit::read_file $lib] sg13g2_nand2_2 $lib]
+    lmap arc $arcs {list [lindex $arc 0] [lindex $arc 4] [lindex $arc 5]}
+} -result {{A B combinational} {B A combinational}}
+
+test timing-liberty-type-default {a group without timing_type reads as combinational} -body {
+    set text [case specify_nand2.lib]
+    if {[string first timing_type $text] >= 0} {
+        error "the case holds a timing_type"
+    }
+    lmap arc [tecapa::specify::liberty_arcs $text sg13g2_nand2_2 case] {lindex $arc 5}
+} -result {combinational combinational}
 
 test timing-liberty-table {cell_fall of B reads back from its rising input, with its index and every entry in place} -body {
     set arcs [tecapa::specify::liberty_arcs [tecapa::kit::read_file $lib] sg13g2_nand2_2 $lib]

@@ -9,14 +9,14 @@ The method is described in `doc/method.rst`, the findings of the design review i
 | command | what it does |
 | --- | --- |
 | `make all` | the main job: characterises every built cell at every built corner and writes `build/lib/CORNER/CELL.lib` (pin capacitances and timing tables), `build/verilog/CELL.v` (with a `specify` block) and `build/report/CORNER/capacitance.md` |
-| `make test` | unit tests, the sample characterisation (sg13g2_inv_1 and sg13g2_nand2_2 at tt), the own checks, `signoff run signoff/tecapa.toml` and the pending list; ends with a line `N passed, N failed` |
+| `make test` | unit tests, the characterisation of the six kit cells at tt, the own checks, `signoff run signoff/tecapa.toml` and the pending list; ends with a line `N passed, N failed` |
 
-`make JOBS=N ...` limits the number of ngspice processes (default: the number of cores). `make check` runs the own checks on what `make all` built. `make samples` characterises sg13g2_inv_1 and sg13g2_nand2_2 at tt and writes the committed Liberty samples in `liberty/tt/`, which `signoff` compares with every fresh build. `make bench` measures the cost per transient of each cell, the wall time and the peak memory of one characterisation and of the direct check, for `doc/results.rst`.
+`make JOBS=N ...` limits the number of ngspice processes (default: the number of cores). `make check` runs the own checks on what `make all` built. `make samples` characterises the kit cells at tt and writes the committed Liberty samples in `liberty/tt/`, which `signoff` compares with every fresh build. `make bench` measures the cost per transient of each cell, the wall time and the peak memory of one characterisation and of the direct check, for `doc/results.rst`.
 
 The command-line entry is `bin/tecapa`:
 
 ```
-bin/tecapa characterise [--corner tt] [--cells sg13g2_inv_1,sg13g2_nand2_2] [--jobs N] [--build DIR]
+bin/tecapa characterise [--corner tt] [--cells sg13g2_inv_1,sg13g2_mux2_1] [--jobs N] [--build DIR]
 bin/tecapa write [--corner tt] [--cells ...]
 bin/tecapa sample [--corner tt] [--cells ...]
 bin/tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|all [--corner tt] [--cells ...]
@@ -49,7 +49,7 @@ An option given without its value, or with another option in its place, is an er
 | path | content |
 | --- | --- |
 | `bin/tecapa` | command-line entry |
-| `tcl/` | package `tecapa`, one file per stage: `kit.tcl` (kit reader), `logic.tcl`, `bench.tcl`, `deck.tcl`, `jobs.tcl` (job commands, `jobs` and `collect`), `pool.tcl`, `measure.tcl`, `grid.tcl`, `refine.tcl`, `model.tcl`, `timing.tcl` (arcs and their tables), `layout.tcl` (build folder), `liberty.tcl`, `verilog.tcl`, `report.tcl`, `views.tcl`, `checks.tcl` and one `check_*.tcl` per own check, `cli.tcl` |
+| `tcl/` | package `tecapa`, one file per stage: `kit.tcl` (kit reader), `logic.tcl`, `stage.tcl` (stage outputs from the netlist), `bench.tcl`, `deck.tcl`, `jobs.tcl` (job commands, `jobs` and `collect`), `pool.tcl`, `measure.tcl`, `grid.tcl`, `refine.tcl`, `model.tcl`, `timing.tcl` (arcs and their tables), `layout.tcl` (build folder), `liberty.tcl`, `verilog.tcl`, `report.tcl`, `views.tcl`, `checks.tcl` and one `check_*.tcl` per own check, `cli.tcl` |
 | `decks/` | SPICE deck templates, one per bench kind, and the templates of the own checks |
 | `signoff/` | `tecapa.toml`, the locked `tecapa.limits.toml`, `pending` |
 | `liberty/` | committed Liberty samples, written by `make samples` |

@@ -2,9 +2,10 @@ Results
 =======
 
 The figures below come from the runs in the first table, made on 2026-12-20 on
-a machine with 8 cores, and each figure names its run. Release step 2 builds
-sg13g2_inv_1 and sg13g2_nand2_2 at tt, with pin capacitances and timing
-tables. All four runs are of commit 8954059.
+a machine with 8 cores, and each figure names its run. Release step 3 builds
+the six kit cells sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_mux2_1,
+sg13g2_xor2_1 and sg13g2_ebufn_2 at tt, with pin capacitances (the stage-held
+condition and the three-state output included) and timing tables.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -15,34 +16,86 @@ tables. All four runs are of commit 8954059.
      - command
      - result
    * - CI8
-     - 8954059
+     - 3b5a316
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
-     - 244 passed, 0 failed, SIGNOFF OPEN, 163 s of wall time
+     - 376 passed, 0 failed, SIGNOFF OPEN, 649 s of wall time
    * - CI2
-     - 8954059
+     - 3b5a316
      - the same, pinned to two cores with ``taskset -c 0,1`` (``nproc`` gives 2)
-     - 244 passed, 0 failed, SIGNOFF OPEN, 310 s of wall time
+     - 376 passed, 0 failed, SIGNOFF OPEN, 1929 s of wall time
    * - B8
-     - 8954059
+     - 98ec7ef
      - ``make bench JOBS=8``
-     - characterisation 32.3 s, direct check 11.4 s of wall time
-   * - B2
-     - 8954059
-     - ``make bench JOBS=2``, pinned to two cores
-     - characterisation 103.0 s, direct check 31.1 s of wall time
+     - characterisation 283.8 s, direct check 153.5 s of wall time
+   * - B8-plain
+     - 1068c27 (branch ``bench/plain-windows``, 98ec7ef with the switching
+       transients ending after the plain settling time and the ramp
+       breakpoints kept for one more ramp time)
+     - ``make bench JOBS=8``
+     - characterisation 425.6 s, direct check 157.9 s of wall time
 
 SIGNOFF OPEN in CI8 and CI2 means that every failed ``signoff`` item stands
-on ``signoff/pending`` (cells and specification rows of later steps). The
-``reference``, ``arcs``, ``rebuilt``, ``logic`` and ``faults`` checks passed
-in full.
+on ``signoff/pending`` (the own Schmitt cells and the specification rows of
+step 4). The ``reference``, ``arcs``, ``logic``, ``rebuilt`` and ``faults``
+checks passed in full, and ``liberty`` passed for all six kit cells. Its note
+names the missing ``three_state_disable`` arc of sg13g2_ebufn_2, which stands
+on the pending list as ``release1:view:three_state_disable``.
+
+
+Summary per cell
+----------------
+
+.. list-table:: At tt, run CI8
+   :header-rows: 1
+   :widths: 16 14 22 24 24
+
+   * - cell
+     - kit median (``reference``, delays and slews)
+     - worst ``arcs`` error (bound 5 % or 2 ps)
+     - worst ``direct-capacitance`` error (bound 5 % or 0.1 fF)
+     - worst ``direct-timing`` error (bound 5 % or 2 ps)
+   * - sg13g2_inv_1
+     - 5.96 %
+     - 4.72 ps (2.00 %)
+     - 0.120 fF (2.74 %)
+     - 6.46 ps (3.38 %)
+   * - sg13g2_nand2_2
+     - 5.38 %
+     - 15.39 ps (3.38 %)
+     - 0.247 fF (3.21 %)
+     - 13.47 ps (3.97 %)
+   * - sg13g2_a21oi_1
+     - 4.32 %
+     - 9.54 ps (2.65 %)
+     - 0.152 fF (3.52 %)
+     - 4.57 ps (3.56 %)
+   * - sg13g2_mux2_1
+     - 1.66 %
+     - 1.42 ps (2.52 %)
+     - 0.040 fF (2.01 %)
+     - 2.44 ps (2.90 %)
+   * - sg13g2_xor2_1
+     - 1.37 %
+     - 5.73 ps (1.97 %)
+     - 0.130 fF (2.40 %)
+     - 5.62 ps (2.85 %)
+   * - sg13g2_ebufn_2
+     - 4.42 %
+     - 3.13 ps (3.35 %)
+     - 0.159 fF (2.40 %)
+     - 1.22 ps (28.64 %, under the 2 ps floor)
+
+All six cells are in the written library at tt, and none stands on the pending
+list with a measured error.
 
 
 Timing tables
 -------------
 
-Every arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and
-``fall_transition`` on the refined grid of its cell. The figures are taken
-from ``build/signoff/tecapa/report.json`` and
+Every combinational arc has ``cell_rise``, ``cell_fall``, ``rise_transition``
+and ``fall_transition`` on the refined grid of its group, and TE_B of
+sg13g2_ebufn_2 has one ``three_state_enable`` group. The figures are taken from
+``build/signoff/tecapa/report.json`` and
 ``build/signoff/tecapa/models/reference.tt.csv`` of run CI8, with the median
 and worst error per cell worked out over the rows of that cell.
 
@@ -56,23 +109,54 @@ and worst error per cell worked out over the rows of that cell.
      - median error of both
      - worst entry
    * - all at tt
-     - 1232
-     - 
-     - 
-     - 5.73 %
-     - 
+     - 7064
+     -
+     -
+     - 2.68 %
+     -
    * - sg13g2_inv_1
      - 440
-     - 5.69 %
-     - 6.44 %
-     - 6.06 %
+     - 5.64 %
+     - 6.43 %
+     - 5.96 %
      - 22.5 % (``cell_rise``)
    * - sg13g2_nand2_2
-     - 792
-     - 5.35 %
-     - 5.72 %
-     - 5.51 %
-     - 21.4 % (``cell_rise`` of A)
+     - 728
+     - 5.19 %
+     - 5.62 %
+     - 5.38 %
+     - 21.3 % (``cell_rise`` of A)
+   * - sg13g2_a21oi_1
+     - 2056
+     - 4.26 %
+     - 4.38 %
+     - 4.32 %
+     - 23.5 % (``cell_fall`` of B1, A1 = 0 and A2 = 1)
+   * - sg13g2_mux2_1
+     - 1892
+     - 1.42 %
+     - 1.82 %
+     - 1.66 %
+     - 32.4 % (``rise_transition`` of A0, A1 = 1 and S = 0)
+   * - sg13g2_xor2_1
+     - 1260
+     - 1.46 %
+     - 1.36 %
+     - 1.37 %
+     - 17.9 % (``cell_rise`` of B, A = 1)
+   * - sg13g2_ebufn_2
+     - 688
+     - 4.16 %
+     - 4.79 %
+     - 4.42 %
+     - 154 % (``cell_rise`` of the TE_B enable, slew 2.507 ns, smallest
+       load: -43.1 ps against the kit's 79.3 ps)
+
+The worst entry of sg13g2_ebufn_2 lies where a slow TE_B ramp lets Z rise past
+50 % before TE_B crosses its own 50 %, so the delay is negative. ``signoff``'s
+``arcs`` check simulates the same arc with Z starting at the other rail and
+agrees with the table (3.13 ps at its worst), so the difference lies in how the
+kit's enable arc was characterised, which its Liberty does not state.
 
 .. list-table:: Against fresh ngspice runs (``signoff`` arcs, run CI8, bound 5 % or 2 ps)
    :header-rows: 1
@@ -83,14 +167,35 @@ and worst error per cell worked out over the rows of that cell.
      - where
    * - sg13g2_inv_1
      - 8 (4 tables, a grid point and a point between grid points each)
-     - 4.74 ps (2.01 %, 0.40 of the bound)
+     - 4.72 ps (2.00 %, 0.40 of the bound)
      - ``fall_transition``, between grid points, slew 1521 ps, load 7.74 fF
        (table 231.5 ps, ngspice 236.2 ps)
    * - sg13g2_nand2_2
      - 16
-     - 2.84 ps (2.16 %, 0.43 of the bound)
-     - ``fall_transition`` of B (A = 1), between grid points, slew 951.9 ps,
-       load 4.73 fF (table 128.7 ps, ngspice 131.5 ps)
+     - 15.39 ps (3.38 %, 0.68 of the bound)
+     - ``cell_fall`` of B (A = 1), between grid points, slew 1885 ps, load
+       32.4 fF (table 440.4 ps, ngspice 455.8 ps)
+   * - sg13g2_a21oi_1
+     - 40
+     - 9.54 ps (2.65 %, 0.53 of the bound)
+     - ``cell_fall`` of A1 (A2 = 1, B1 = 0), between grid points, slew
+       951.9 ps, load 17.0 fF (table 349.9 ps, ngspice 359.5 ps)
+   * - sg13g2_mux2_1
+     - 48
+     - 1.42 ps (2.52 %, 0.50 of the bound)
+     - ``fall_transition`` of A0 (A1 = 0, S = 0), between grid points, slew
+       550.1 ps, load 2.92 fF (table 54.97 ps, ngspice 56.39 ps)
+   * - sg13g2_xor2_1
+     - 32
+     - 5.73 ps (1.97 %, 0.39 of the bound)
+     - ``cell_rise`` of A (B = 1), between grid points, slew 485.1 ps, load
+       17.0 fF (table 285.7 ps, ngspice 291.4 ps)
+   * - sg13g2_ebufn_2
+     - 16
+     - 3.13 ps (3.35 %, 0.67 of the bound)
+     - ``rise_transition`` of the TE_B enable, at a grid point, slew
+       329.4 ps, load 9.61 fF, Z starting at 0 V (table 90.48 ps, ngspice
+       93.61 ps)
 
 .. list-table:: direct-timing (run CI8, bound 5 % or 2 ps)
    :header-rows: 1
@@ -101,61 +206,102 @@ and worst error per cell worked out over the rows of that cell.
      - where
    * - sg13g2_inv_1
      - 364
-     - 6.45 ps (3.38 %, 0.68 of the bound)
+     - 6.46 ps (3.38 %, 0.68 of the bound)
      - ``cell_rise``, slew 0.4332 ns, load 14.9 fF
    * - sg13g2_nand2_2
-     - 648
-     - 5.60 ps (3.68 %, 0.74 of the bound)
-     - ``cell_rise`` of A (B = 1), slew 0.8482 ns, load 10.5 fF
+     - 592
+     - 13.47 ps (3.97 %, 0.79 of the bound)
+     - ``cell_rise`` of B (A = 1), slew 1.678 ns, load 27.5 fF
+   * - sg13g2_a21oi_1
+     - 1692
+     - 4.57 ps (3.56 %, 0.71 of the bound)
+     - ``cell_fall`` of B1 (A1 = 1, A2 = 0), slew 0.8482 ns, load 2.28 fF
+   * - sg13g2_mux2_1
+     - 1512
+     - 2.44 ps (2.90 %, 0.58 of the bound)
+     - ``rise_transition`` of A0 (A1 = 1, S = 0), slew 1.678 ns, load 2.28 fF
+   * - sg13g2_xor2_1
+     - 1008
+     - 5.62 ps (2.85 %, 0.57 of the bound)
+     - ``cell_rise`` of B (A = 1), slew 1.678 ns, load 2.28 fF
+   * - sg13g2_ebufn_2
+     - 586
+     - 1.22 ps (28.64 % of a 4.3 ps delay, 0.61 of the bound)
+     - ``cell_rise`` of the TE_B enable (A = 1), slew 2.244 ns, load 6.09 fF
 
-The ``specify`` check of run CI8 found the one path of sg13g2_inv_1 and the two
-paths of sg13g2_nand2_2 equal to their ``cell_rise`` and ``cell_fall`` entries
-at slew 0.174 ns and the third load of the kit's index (39 fF and 78 fF).
-``rebuilt`` found 0 differing entries between the committed samples in
-``liberty/tt`` and the built libraries.
+The ``specify`` check of run CI8 found every path of the six cells (1, 2, 5,
+6, 4 and 2) equal to its ``cell_rise`` and ``cell_fall`` entries at slew
+0.174 ns and the third load of the kit's index. ``rebuilt`` found the six
+committed samples in ``liberty/tt`` equal to the built libraries.
 
 
 Refined grids
 -------------
 
-All tables of a cell share its grid, so each table of the cell gained the same
-lines. ``grid.txt`` of run CI8 names, for each added line, the table and figure
-of its largest probe miss.
+Each group of tables (a switching table with its held and stage-held tables,
+or a quiet or disabled table) has its own grid. ``grid.txt`` of run CI8 names
+every grid and, for each added line, the table and figure of its largest probe
+miss.
 
 .. list-table:: Added grid lines at tt (run CI8)
    :header-rows: 1
-   :widths: 16 12 12 60
 
    * - cell
-     - grid
-     - added
-     - lines and their largest miss
+     - groups
+     - slew lines added
+     - load lines added
+     - points
+     - transients
    * - sg13g2_inv_1
-     - 11 slews x 10 loads, from 7 x 7
-     - 4 slews, 3 loads
-     - load 4.84 fF (delay of the falling input, that is ``cell_rise``,
-       17.3 % off), slew 42.4 ps (``cell_rise``, 8.9 %), slews 129.6, 899.6
-       and 1780 ps and loads 2.20 and 10.6 fF (switching capacitance, 2.7 to
-       7.0 %)
+     - 1
+     - 4
+     - 3
+     - 309
+     - 576
    * - sg13g2_nand2_2
-     - 9 slews x 11 loads, from 7 x 7
-     - 2 slews, 4 loads
-     - load 6.84 fF (``cell_rise`` of A, 22.4 %), slew 42.4 ps (``cell_rise``
-       of A, 9.2 %), load 2.62 fF (``cell_rise`` of A, 3.5 %), slew 1780 ps
-       and loads 17.9 and 28.9 fF (switching capacitance, 3.4 to 10.9 %)
+     - 4
+     - 4
+     - 6
+     - 543
+     - 1018
+   * - sg13g2_a21oi_1
+     - 12
+     - 17
+     - 14
+     - 1546
+     - 2894
+   * - sg13g2_mux2_1
+     - 12
+     - 12
+     - 13
+     - 1660
+     - 2928
+   * - sg13g2_xor2_1
+     - 4
+     - 7
+     - 8
+     - 1055
+     - 1846
+   * - sg13g2_ebufn_2
+     - 8
+     - 12
+     - 9
+     - 931
+     - 1141
 
-Three lines in each cell were asked for by the delay, all of them in the kit's
-first load interval or its first slew interval. The capacitance asked for the
-others.
+The corner ran 6044 points of its limit of 8,000 (counted from the run folders
+of CI8), in 10,403 transients. The quiet and disabled grids gained no line.
 
 
-Liberty values
---------------
+Pin capacitance and Miller parts
+--------------------------------
 
-The written values are means over the kit's own 7 x 7 index (``doc/method.rst``,
-section Capacitance model), from settled starts. The previous values are those
-of commit 93c27ba, which took the means over the refined grid and measured each
-edge after an opposite edge and a 1 ns wait.
+The Liberty values are means over the kit's own 7 x 7 index (``doc/method.rst``,
+section Capacitance model). The Miller part is the switching capacitance less
+the held capacitance, and the stage Miller part the switching capacitance less
+the stage-held capacitance, both over every point of the switching tables.
+Values in fF from ``build/report/tt/capacitance.md`` and the libraries of run
+CI8.
 
 .. list-table:: Pin capacitance at tt in fF (run CI8)
    :header-rows: 1
@@ -163,27 +309,101 @@ edge after an opposite edge and a 1 ns wait.
    * - cell and pin
      - rise_capacitance
      - fall_capacitance
-     - capacitance
-     - previous capacitance
-     - kit capacitance
+     - stage outputs
+     - Miller part, rise
+     - stage Miller part, rise
    * - sg13g2_inv_1 A
      - 3.316
      - 3.243
-     - 3.279
-     - 3.53
-     - 2.867
+     - Y
+     - -0.008 to 1.714
+     - the same
    * - sg13g2_nand2_2 A
      - 5.577
      - 5.775
-     - 5.676
-     - 6.05
-     - 5.592
+     - Y
+     - -0.050 to 3.138
+     - the same
    * - sg13g2_nand2_2 B
      - 6.279
      - 5.652
-     - 5.966
-     - 6.15
-     - 5.713
+     - Y
+     - -0.148 to 1.917
+     - the same
+   * - sg13g2_a21oi_1 A1
+     - 3.035
+     - 3.444
+     - Y
+     - -0.051 to 1.515
+     - the same
+   * - sg13g2_a21oi_1 A2
+     - 3.457
+     - 3.396
+     - Y
+     - -0.038 to 0.784
+     - the same
+   * - sg13g2_a21oi_1 B1
+     - 3.308
+     - 2.988
+     - Y
+     - -0.016 to 1.743
+     - the same
+   * - sg13g2_mux2_1 A0
+     - 3.546
+     - 3.375
+     - net6
+     - -0.158 to 0.006
+     - -0.051 to 1.733
+   * - sg13g2_mux2_1 A1
+     - 3.546
+     - 3.374
+     - net6
+     - -0.157 to 0.006
+     - -0.050 to 1.733
+   * - sg13g2_mux2_1 S
+     - 6.100
+     - 6.029
+     - Sb, net6
+     - -0.019 to 0.002
+     - -0.017 to 2.007
+   * - sg13g2_xor2_1 A
+     - 5.931
+     - 5.950
+     - X, net1
+     - -0.173 to 0.783
+     - -0.049 to 1.295
+   * - sg13g2_xor2_1 B
+     - 5.368
+     - 5.224
+     - X, net1
+     - -1.565 to 1.515
+     - -0.091 to 1.545
+   * - sg13g2_ebufn_2 A
+     - 3.470
+     - 3.414
+     - net1
+     - -0.126 to 0.020
+     - 0.002 to 1.503
+   * - sg13g2_ebufn_2 TE_B
+     - 6.572 (quiet condition, no sensitizing state for the rising edge)
+     - 6.989 (enabling edge, Z from the other rail)
+     - Z, net3
+     - none on the rising edge
+     - none on the rising edge
+   * - sg13g2_ebufn_2 Z
+     - 5.079 (driver off)
+     - 5.054 (driver off)
+     -
+     -
+     -
+
+The multi-stage pins show what the stage-held condition is for. Holding X of
+sg13g2_mux2_1 leaves net6 free in both decks, so the Miller part of A0 stays
+between -0.16 and 0.01 fF, while holding net6 gives a stage Miller part of up
+to 1.73 fF. A of sg13g2_ebufn_2 (stage output net1) behaves the same way. The
+falling edges give the same picture (``miller.csv`` of each cell). B of
+sg13g2_xor2_1 has an output-held Miller part of either sign, because holding X
+leaves net1 switching against it.
 
 .. list-table:: kit-capacitance (run CI8, bound 25 % on the median)
    :header-rows: 1
@@ -191,51 +411,101 @@ edge after an opposite edge and a 1 ns wait.
    * - scope
      - median error
      - worst error
-   * - all 9 figures at tt
-     - 5.0 %
-     - 15.2 % (sg13g2_inv_1 A fall_capacitance)
-   * - sg13g2_inv_1 alone
+   * - all 42 figures at tt
+     - 12.6 %
+     - 32.4 % (sg13g2_ebufn_2 A fall_capacitance)
+   * - sg13g2_inv_1
      - 14.4 %
-     - 15.2 %
-   * - sg13g2_nand2_2 alone
+     - 15.2 % (A fall_capacitance)
+   * - sg13g2_nand2_2
      - 3.8 %
      - 5.5 % (B rise_capacitance)
+   * - sg13g2_a21oi_1
+     - 11.7 %
+     - 13.2 % (A1 fall_capacitance)
+   * - sg13g2_mux2_1
+     - 20.5 %
+     - 25.6 % (A0 rise_capacitance)
+   * - sg13g2_xor2_1
+     - 3.2 %
+     - 4.8 % (A fall_capacitance)
+   * - sg13g2_ebufn_2 (with Z)
+     - 14.9 %
+     - 32.4 % (A fall_capacitance)
 
-At commit 93c27ba the same check gave a median of 8.8 % over all figures,
-23.1 % for sg13g2_inv_1 and 8.0 % for sg13g2_nand2_2.
+In run CI8, the ``arcs`` check of ``signoff`` found every written input
+capacitance within its factor of 1.35 of the charge over swing it simulated
+(for example 3.46 fF written for A0 of sg13g2_mux2_1 against 2.095 to
+3.523 fF, and 6.781 fF for TE_B of sg13g2_ebufn_2 against 6.107 to 6.365 fF).
+It does not judge the capacitance of Z.
 
 
 Characterisation cost
 ---------------------
 
-A switching or quiet point takes two transients (one per edge) and a held
-point one. The cost per transient is the time that ngspice reports for each
-deck (``Total elapsed time``, model loading included), summed over a cell's
-decks and divided by its transients, over the kit's grid, the probe rounds and
-the fill rounds.
+A switching or quiet point takes two transients (one per edge, one for the
+enabling edge of TE_B) and a held, stage-held or disabled point one. The cost
+per transient is the time that ngspice reports for each deck (``Total elapsed
+time``, model loading included), summed over a cell's decks and divided by its
+transients. In B8 and CI8 eight decks share the eight cores.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - transients
-     - s per transient (B2)
+     - transients (B8)
+     - s per transient (B8-plain)
      - s per transient (B8)
      - s per transient (CI8)
    * - sg13g2_inv_1
      - 576
-     - 0.080
-     - 0.073
-     - 0.077
+     - 0.104
+     - 0.075
+     - 0.081
    * - sg13g2_nand2_2
-     - 1092
-     - 0.133
-     - 0.117
-     - 0.122
+     - 1018
+     - 0.164
+     - 0.111
+     - 0.113
+   * - sg13g2_a21oi_1
+     - 2894
+     - 0.233
+     - 0.147
+     - 0.156
+   * - sg13g2_mux2_1
+     - 2928
+     - 0.418
+     - 0.270
+     - 0.282
+   * - sg13g2_xor2_1
+     - 1846
+     - 0.340
+     - 0.220
+     - 0.233
+   * - sg13g2_ebufn_2
+     - 1141
+     - 0.296
+     - 0.193
+     - 0.209
 
-The peak resident memory of one process was 17.9 MB in the characterisation
-and 18.8 MB in the direct check (B2 and B8, from ``/usr/bin/time``), so a pool
-of N jobs needs about N times 19 MB.
+The whole characterisation of the six cells at tt took 425.6 s of wall time
+with the plain settling time (B8-plain) and 283.8 s with the switching
+transients ended from a measured neighbour (B8), and the ngspice time of all
+decks went from 3033 s to 2000 s for about the same number of transients
+(10,219 and 10,403). Both runs are under the 10 minutes that would have called
+for shorter windows. The largest time step is a fixed share of the transient,
+so an earlier end alone does not take fewer time points. The saving comes from
+the ramp breakpoints, which no longer go on for one more ramp time after the
+ramp, and from the 200 steps that a fitted transient takes in place of 400.
+The direct checks of both runs found the same worst errors within 0.7 ps
+(``direct-timing``: 6.45 and 6.46 ps for sg13g2_inv_1, 13.45 and 13.47 ps for
+sg13g2_nand2_2, 1.73 and 2.44 ps for sg13g2_mux2_1, and equal to 0.05 ps for
+the other three), and ``direct-capacitance`` found the same worst error for
+every cell.
+
+The peak resident memory of one process was 24.1 MB in the characterisation
+and 31.6 MB in the direct check (B8, from ``/usr/bin/time``), so a pool of N
+jobs needs about N times 32 MB.
 
 
 Own checks
@@ -255,9 +525,29 @@ Own checks
      - A, rise, switching, slew 0.2258 ns, load 3.08 fF
      - 0
    * - sg13g2_nand2_2
-     - 396
+     - 360
      - 0.247 fF (3.21 %)
      - A, rise, switching (B = 1), slew 0.8482 ns, load 21.6 fF
+     - 0
+   * - sg13g2_a21oi_1
+     - 1048
+     - 0.152 fF (3.52 %)
+     - B1, fall, switching (A1 = 1, A2 = 0), slew 0.8482 ns, load 6.77 fF
+     - 0
+   * - sg13g2_mux2_1
+     - 1052
+     - 0.040 fF (2.01 %)
+     - A1, fall, quiet (A0 = 0, S = 0), slew 0.0446 ns
+     - 0
+   * - sg13g2_xor2_1
+     - 644
+     - 0.130 fF (2.40 %)
+     - A, fall, stage held (B = 0), slew 0.0446 ns
+     - 0
+   * - sg13g2_ebufn_2
+     - 429
+     - 0.159 fF (2.40 %)
+     - TE_B, fall, held (A = 1), slew 0.0605 ns
      - 0
 
 ``ac-capacitance`` (run CI8) gives 2.7570 fF for the rising edge of
@@ -273,23 +563,32 @@ with it forced low. The held transient values differ from them by at most
      - largest change with waits ten times longer
      - where
    * - sg13g2_inv_1
-     - 308
-     - 0.133 %
-     - output slew, falling edge, slew 2.5074 ns, load 1 fF
+     - 28
+     - 0.015 %
+     - output slew, rising input, slew 2.507 ns, load 300 fF
    * - sg13g2_nand2_2
-     - 644
-     - 0.150 %
-     - delay, B falling with A = 1, slew 2.5074 ns, load 1 fF
+     - 64
+     - 0.023 %
+     - output slew, B rising (A = 1), slew 2.507 ns, load 78 fF
+   * - sg13g2_a21oi_1
+     - 168
+     - 0.020 %
+     - output slew, B1 rising (A1 = 0, A2 = 0), slew 0.174 ns, load 39 fF
+   * - sg13g2_mux2_1
+     - 216
+     - 0.228 %
+     - output slew, A0 falling (A1 = 0, S = 0), slew 2.507 ns, load 39 fF
+   * - sg13g2_xor2_1
+     - 128
+     - 0.271 %
+     - output slew, A falling (B = 0), slew 2.507 ns, load 39 fF
+   * - sg13g2_ebufn_2
+     - 80
+     - 0.107 %
+     - output slew, TE_B falling (A = 0), slew 2.507 ns, load 82.5 fF
 
-The held capacitance of sg13g2_nand2_2 B (rise, A = 1, slew 0.0966 ns) is
-5.860 fF in the model of run CI8. Issue 8 gives 5.652 fF after a 1 ns wait,
-5.697 fF after 5 ns and 5.778 fF after 100 ns behind an opposite edge, the
-values of the earlier decks, which approach it from below.
-
-In run CI8, the ``arcs`` check of ``signoff`` found charge over swing of
-3.749 fF for sg13g2_inv_1 A (written 3.279 fF), 4.046 to 6.642 fF for
-sg13g2_nand2_2 A (written 5.676 fF) and 5.001 to 6.551 fF for B (written
-5.966 fF), inside its factor of 1.35.
+The settling check now runs two points of every table (``doc/method.rst``,
+section Settling), where step 2 ran the whole kit grid of two cells.
 
 .. list-table:: Faults planted by ``signoff`` (run CI8)
    :header-rows: 1
@@ -305,11 +604,12 @@ sg13g2_nand2_2 A (written 5.676 fF) and 5.001 to 6.551 fF for B (written
        are unchanged)
    * - specify_index
      - specify delays taken at the fourth slew of the kit's index
-     - ``specify``, both delays of every path of both cells
+     - ``specify``, both delays of every path of sg13g2_inv_1 and
+       sg13g2_nand2_2
    * - swapped_tables
      - ``cell_rise`` written with the ``cell_fall`` table, and the
        transitions swapped likewise
-     - ``direct-timing``, worst error 36.41 % (``fall_transition`` at slew
+     - ``direct-timing``, worst error 36.48 % (``fall_transition`` at slew
        60.5 ps, load 14.9 fF)
 
 
@@ -341,6 +641,11 @@ The unit tests of run CI8 print these figures.
    * - ramp length and written slew (``tests/reader.test``)
      - slew / 0.8 for a rising edge at 10 and 90 %, half the ramp and twice
        the measured output slew for a derate of 0.5
+   * - fitted end of a switching transient (``tests/reader.test``)
+     - with a derate of 0.5, slew 0.6 ns, a delay of 0.2 ns and an output
+       slew of 0.1 ns give 0.25 + 0.2 + 3 x 0.05 = 0.6 ns, a transient
+       ending at 0.1 + 1.5 x 0.6 = 1.0 ns, and a largest step of a 200th of
+       it
    * - delay and slew of ``direct-timing`` (``tests/own_checks.test``)
      - a falling 1 ns slew at 10 and 90 % with a derate of 0.5 passes 50 %
        0.3125 ns into its ramp, so output crossings at 0.6125, 0.55 and
@@ -349,6 +654,11 @@ The unit tests of run CI8 print these figures.
      - the cases ``tests/cases/specify_nand2.lib`` and ``specify_nand2.v``,
        whose entries name their own table and indices, and a copy with one
        delay one slew index early, which fails
+   * - stage outputs and their levels (``tests/stage.test``)
+     - the stage outputs of every pin of the six kit cells from their kit
+       netlists (table in ``doc/method.rst``, section Conditions), and the
+       switch-level levels of sg13g2_mux2_1, sg13g2_xor2_1 and
+       sg13g2_ebufn_2 against their truth tables
 
 
 CI time
@@ -359,23 +669,30 @@ CI time
 
    * - run
      - unit tests
-     - characterise, write and own checks
+     - characterisation
+     - write and own checks
      - ``signoff run`` and the pending list
      - whole CI
    * - CI8
-     - 17 s
-     - 75 s
-     - 71 s
-     - 163 s
+     - 19 s
+     - 297 s
+     - 241 s
+     - 92 s
+     - 649 s
    * - CI2
-     - 15 s
-     - 228 s
-     - 67 s
-     - 310 s
+     - 19 s
+     - 1085 s
+     - 744 s
+     - 81 s
+     - 1929 s
 
 The unit-test time is the whole CI time less what ``tests/run`` reports after
-the unit tests, and it holds the job-list test, which runs 112 transients
-through ``sh`` and again through the pool. The ``signoff run`` time is
-dominated by its ``faults`` check (68 s in CI8 and 64 s in CI2), which
-re-characterises sg13g2_inv_1 in a copy of the project for miller_held and runs
-the direct check of sg13g2_inv_1 for swapped_tables.
+the unit tests. The ``signoff run`` time is dominated by its ``faults`` check
+(83 s in CI8, 70 s in CI2), which re-characterises sg13g2_inv_1 in a copy of
+the project for miller_held and runs the direct check of sg13g2_inv_1 for
+swapped_tables. Of the 744 s of own checks in CI2, the direct check took most.
+
+Only tt is built. CI2 took 32 minutes for one corner, of which 30 minutes
+scale with the corners, so three corners would take about 92 minutes on two
+cores, against the 60 that CI allows and the 50 that the plan keeps. This is
+why ``release1:budget:three_corner_ci`` stays on the pending list.

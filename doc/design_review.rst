@@ -147,9 +147,13 @@ Findings
        as the specification defines it.
      - The characterisation of sg13g2_mux2_1 at tt in CI, whose report and
        ``miller.csv`` give both Miller parts of A0 (against X and against
-       net6), the unit tests of the stage outputs in ``tests/stage.test``, and
-       ``direct-capacitance`` judging every stage-held table. The figures are
-       in ``doc/results.rst``.
+       net6), the unit tests of the stage outputs in ``tests/stage.test``,
+       ``direct-capacitance`` judging every stage-held table, and the
+       ``faults`` item of ``signoff run`` for stage_output_only
+       (``tests/faults/stage_output_only.patch``, a stage-held deck that holds
+       the output alone), built by re-characterising sg13g2_xor2_1 at tt and
+       caught by ``direct-capacitance``. The figures are in
+       ``doc/results.rst``.
    * - R9
      - A variant with a wider M3 moves V_H only, because M3 is off while the
        input falls. V_L of both stages stays equal, so the ordering study

@@ -150,8 +150,8 @@ Findings
        net6), the unit tests of the stage outputs in ``tests/stage.test``,
        ``direct-capacitance`` judging every stage-held table, and the
        ``faults`` item of ``signoff run`` for stage_output_only
-       (``tests/faults/stage_output_only.patch``, a stage-held deck that holds
-       the output alone), built by re-characterising sg13g2_xor2_1 at tt and
+       (``tests/faults/stage_output_only.patch``, stage-held decks that hold
+       the output alone), built by re-characterising sg13g2_ebufn_2 at tt and
        caught by ``direct-capacitance``. The figures are in
        ``doc/results.rst``.
    * - R9

@@ -220,8 +220,9 @@ and the specification without simulation.
        of eight cells at three corners. The sampling fallback is dropped from
        the method, so every cell and corner is built and checked in CI, and
        the CI budget counts the direct runs and every probe round. At step 3
-       the six kit cells at tt took 1929 s of CI on two cores (run CI2), of
-       which about 1800 s scale with the corners, so three corners would take
-       about 92 minutes and break the 60-minute limit. The case stays on the
+       the six kit cells at tt took 1462 s and 1929 s of CI on two cores (runs
+       CI2 and CI2-early), of which 1134 s and 1829 s scale with the corners,
+       so three corners would take about 62 to 97 minutes and break the
+       60-minute limit. The case stays on the
        pending list as ``release1:budget:three_corner_ci`` until a measured
        three-corner run fits.

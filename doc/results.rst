@@ -16,12 +16,16 @@ condition and the three-state output included) and timing tables.
      - command
      - result
    * - CI8
-     - 3b5a316
+     - bba8002
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
-     - 376 passed, 0 failed, SIGNOFF OPEN, 649 s of wall time
+     - 376 passed, 0 failed, SIGNOFF OPEN, 816 s of wall time
    * - CI2
-     - 3b5a316
+     - bba8002
      - the same, pinned to two cores with ``taskset -c 0,1`` (``nproc`` gives 2)
+     - 376 passed, 0 failed, SIGNOFF OPEN, 1462 s of wall time
+   * - CI2-early
+     - 3b5a316 (the same method and tables, with the three faults of step 2)
+     - the same as CI2
      - 376 passed, 0 failed, SIGNOFF OPEN, 1929 s of wall time
    * - B8
      - 98ec7ef
@@ -461,38 +465,41 @@ transients. In B8 and CI8 eight decks share the eight cores.
      - 576
      - 0.104
      - 0.075
-     - 0.081
+     - 0.054
    * - sg13g2_nand2_2
      - 1018
      - 0.164
      - 0.111
-     - 0.113
+     - 0.091
    * - sg13g2_a21oi_1
      - 2894
      - 0.233
      - 0.147
-     - 0.156
+     - 0.120
    * - sg13g2_mux2_1
      - 2928
      - 0.418
      - 0.270
-     - 0.282
+     - 0.237
    * - sg13g2_xor2_1
      - 1846
      - 0.340
      - 0.220
-     - 0.233
+     - 0.187
    * - sg13g2_ebufn_2
      - 1141
      - 0.296
      - 0.193
-     - 0.209
+     - 0.156
 
 The whole characterisation of the six cells at tt took 425.6 s of wall time
 with the plain settling time (B8-plain) and 283.8 s with the switching
 transients ended from a measured neighbour (B8), and the ngspice time of all
 decks went from 3033 s to 2000 s for about the same number of transients
-(10,219 and 10,403). Both runs are under the 10 minutes that would have called
+(10,219 and 10,403). The counts that ngspice prints, which do not depend on
+the speed of the machine, fell in the same proportion: 10.13 million time
+points and 24.23 million Newton iterations in B8-plain, 6.16 million and
+15.76 million in B8 (summed over the ``ngspice.log`` of every deck). Both runs are under the 10 minutes that would have called
 for shorter windows. The largest time step is a fixed share of the transient,
 so an earlier end alone does not take fewer time points. The saving comes from
 the ramp breakpoints, which no longer go on for one more ramp time after the
@@ -611,6 +618,11 @@ section Settling), where step 2 ran the whole kit grid of two cells.
        transitions swapped likewise
      - ``direct-timing``, worst error 36.48 % (``fall_transition`` at slew
        60.5 ps, load 14.9 fF)
+   * - stage_output_only
+     - every stage-held deck holds the cell output alone, so the stage-held
+       tables of sg13g2_ebufn_2 are those of the held condition
+     - ``direct-capacitance``, worst error 65.33 % (A, fall, stage held,
+       slew 2.093 ns), while ``direct-timing`` passed
 
 
 Second simulations and hand calculations
@@ -674,12 +686,18 @@ CI time
      - ``signoff run`` and the pending list
      - whole CI
    * - CI8
-     - 19 s
-     - 297 s
-     - 241 s
-     - 92 s
-     - 649 s
+     - 17 s
+     - 239 s
+     - 219 s
+     - 341 s
+     - 816 s
    * - CI2
+     - 17 s
+     - 663 s
+     - 471 s
+     - 310 s
+     - 1462 s
+   * - CI2-early
      - 19 s
      - 1085 s
      - 744 s
@@ -688,11 +706,19 @@ CI time
 
 The unit-test time is the whole CI time less what ``tests/run`` reports after
 the unit tests. The ``signoff run`` time is dominated by its ``faults`` check
-(83 s in CI8, 70 s in CI2), which re-characterises sg13g2_inv_1 in a copy of
-the project for miller_held and runs the direct check of sg13g2_inv_1 for
-swapped_tables. Of the 744 s of own checks in CI2, the direct check took most.
+(332 s in CI8, 303 s in CI2), which re-characterises sg13g2_inv_1 for
+miller_held and sg13g2_ebufn_2 for stage_output_only in copies of the
+project, and runs the direct check of each cell with and without its patch.
+CI2-early had no stage_output_only fault, and its faults check took 70 s.
 
-Only tt is built. CI2 took 32 minutes for one corner, of which 30 minutes
-scale with the corners, so three corners would take about 92 minutes on two
-cores, against the 60 that CI allows and the 50 that the plan keeps. This is
-why ``release1:budget:three_corner_ci`` stays on the pending list.
+CI2-early and CI2 ran the same decks (the characterisation of both wrote the
+same 10,403 transients and the checks printed the same figures), yet the
+characterisation took 1085 s in one and 663 s in the other, so the speed of
+this machine varied by that much between the two runs. The CI times above are
+therefore single measurements, not a bound.
+
+Only tt is built. The characterisation and the own checks scale with the
+corners, 1134 s in CI2 and 1829 s in CI2-early, so three corners would take
+about 62 to 97 minutes on two cores, against the 60 that CI allows and the 50
+that the plan keeps. This is why ``release1:budget:three_corner_ci`` stays on
+the pending list.

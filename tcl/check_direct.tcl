@@ -464,12 +464,17 @@ proc tecapa::direct::report {build corner comparisons} {
         puts [join [lrange $lines end-[llength [dict get $result range_misses]] end] \n]
         if {![dict get $result pass]} {
             set pass 0
-            puts "direct-capacitance FAIL: $cell at $corner"
-            tecapa::checks::leave_out $build $corner $cell [format "direct-capacitance worst error %.2f %%" [dict get $worst percent]]
+            fail direct-capacitance $build $corner $cell $worst
         }
     }
     tecapa::checks::record $build $corner direct-capacitance $lines
     return $pass
+}
+
+# a cell that misses leaves the library
+proc tecapa::direct::fail {check build corner cell worst} {
+    puts "$check FAIL: $cell at $corner"
+    tecapa::checks::leave_out $build $corner $cell [format "%s worst error %.2f %%" $check [dict get $worst percent]]
 }
 
 proc tecapa::direct::report_timing {build corner timings cells} {
@@ -491,8 +496,7 @@ proc tecapa::direct::report_timing {build corner timings cells} {
         puts $line
         if {![dict get $result pass]} {
             set pass 0
-            puts "direct-timing FAIL: $cell at $corner"
-            tecapa::checks::leave_out $build $corner $cell [format "direct-timing worst error %.2f %%" [dict get $worst percent]]
+            fail direct-timing $build $corner $cell $worst
         }
     }
     tecapa::checks::record $build $corner direct-timing $lines

@@ -504,7 +504,7 @@ for shorter windows. The largest time step is a fixed share of the transient,
 so an earlier end alone does not take fewer time points. The saving comes from
 the ramp breakpoints, which no longer go on for one more ramp time after the
 ramp, and from the 200 steps that a fitted transient takes in place of 400.
-The direct checks of both runs found the same worst errors within 0.7 ps
+The direct checks of both runs found the same worst errors within 0.71 ps
 (``direct-timing``: 6.45 and 6.46 ps for sg13g2_inv_1, 13.45 and 13.47 ps for
 sg13g2_nand2_2, 1.73 and 2.44 ps for sg13g2_mux2_1, and equal to 0.05 ps for
 the other three), and ``direct-capacitance`` found the same worst error for

@@ -294,7 +294,11 @@ miss.
      - 1141
 
 The corner ran 6044 points of its limit of 8,000 (counted from the run folders
-of CI8), in 10,403 transients. The quiet and disabled grids gained no line.
+of CI8), in 10,403 transients. In the ``grid.txt`` of B8, which ran the same
+tables, 15 of the 20 quiet and disabled grids gained no line. The other five
+gained slews only: one each in the quiet grids of sg13g2_mux2_1 A0 (A1 = 1,
+S = 1) and A1 (A0 = 1, S = 0) and of sg13g2_ebufn_2 A (TE_B = 1), and two in
+each disabled grid of Z.
 
 
 Pin capacitance and Miller parts

@@ -182,7 +182,7 @@ kit's enable arc was characterised, which its Liberty does not state.
    * - sg13g2_a21oi_1
      - 40
      - 9.54 ps (2.65 %, 0.53 of the bound)
-     - ``cell_fall`` of A1 (A2 = 1, B1 = 0), between grid points, slew
+     - ``cell_rise`` of A1 (A2 = 1, B1 = 0), between grid points, slew
        951.9 ps, load 17.0 fF (table 349.9 ps, ngspice 359.5 ps)
    * - sg13g2_mux2_1
      - 48
@@ -308,10 +308,10 @@ The Liberty values are means over the kit's own 7 x 7 index (``doc/method.rst``,
 section Capacitance model). The Miller part is the switching capacitance less
 the held capacitance, and the stage Miller part the switching capacitance less
 the stage-held capacitance, both over every point of the switching tables.
-Values in fF from ``build/report/tt/capacitance.md`` and the libraries of run
-CI8.
+Values in fF from ``build/bench/report/tt/capacitance.md`` of run B8, whose
+tables are those of CI8.
 
-.. list-table:: Pin capacitance at tt in fF (run CI8)
+.. list-table:: Pin capacitance at tt in fF (run B8)
    :header-rows: 1
 
    * - cell and pin
@@ -410,8 +410,8 @@ sg13g2_mux2_1 leaves net6 free in both decks, so the Miller part of A0 stays
 between -0.16 and 0.01 fF, while holding net6 gives a stage Miller part of up
 to 1.73 fF. A of sg13g2_ebufn_2 (stage output net1) behaves the same way. The
 falling edges give the same picture (``miller.csv`` of each cell). B of
-sg13g2_xor2_1 has an output-held Miller part of either sign, because holding X
-leaves net1 switching against it.
+sg13g2_xor2_1 has an output-held Miller part of either sign (-1.565 to
+1.515 fF), and holding net1 as well brings it to -0.091 to 1.545 fF.
 
 .. list-table:: kit-capacitance (run CI8, bound 25 % on the median)
    :header-rows: 1
@@ -451,8 +451,9 @@ It does not judge the capacitance of Z.
 Characterisation cost
 ---------------------
 
-A switching or quiet point takes two transients (one per edge, one for the
-enabling edge of TE_B) and a held, stage-held or disabled point one. The cost
+A switching or quiet point takes one transient per edge it holds (two, or one
+for the enabling and the disabling edge of TE_B), and a held, stage-held or
+disabled point one. The cost
 per transient is the time that ngspice reports for each deck (``Total elapsed
 time``, model loading included), summed over a cell's decks and divided by its
 transients. In B8 and CI8 eight decks share the eight cores.

@@ -365,8 +365,7 @@ state together with its held and stage-held tables, so that the Miller parts
 are taken at equal slews, or a single quiet or disabled table. Slews form one
 axis and loads a second one. Switching tables span both axes. The other tables
 span the slew axis only, quiet tables at the smallest load. A line that one
-group needs is not simulated in the others, which on sg13g2_mux2_1 (six
-switching tables) saves most of the added points.
+group needs is not simulated in the others.
 
 After the kit's grid is filled, refinement alternates probe rounds and fill
 rounds. In a probe round, each interval of an axis that has not been probed yet

@@ -21,7 +21,7 @@ proc tecapa::bench::make {cell corner} {
     return [dict create \
         cell $cell corner $corner \
         function [dict get $info function] inputs $inputs output [dict get $info output] \
-        three_state [expr {[dict exists $info three_state] ? [dict get $info three_state] : ""}] \
+        three_state [tecapa::kit::three_state $cell] \
         ports $ports netlist [dict get $subckt text] subckt $subckt stages $stages \
         section [dict get $conditions section] temp [dict get $conditions temp] vdd [dict get $conditions vdd] \
         thresholds [dict get $library thresholds] derate [dict get $library derate]]

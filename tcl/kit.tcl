@@ -100,6 +100,12 @@ proc tecapa::kit::cell {name} {
     return [dict get $cells $name]
 }
 
+# the condition under which the output is off, empty for a cell without three-state output
+proc tecapa::kit::three_state {cell} {
+    set info [cell $cell]
+    return [expr {[dict exists $info three_state] ? [dict get $info three_state] : ""}]
+}
+
 proc tecapa::kit::cell_names {} {
     variable cells
     return [dict keys $cells]

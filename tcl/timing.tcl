@@ -131,8 +131,7 @@ proc tecapa::timing::full_grid {table what} {
 proc tecapa::timing::model {cell rows} {
     set info [tecapa::kit::cell $cell]
     set result {}
-    set three_state [expr {[dict exists $info three_state] ? [dict get $info three_state] : ""}]
-    foreach arc [arcs [dict get $info function] [dict get $info inputs] $three_state] {
+    foreach arc [arcs [dict get $info function] [dict get $info inputs] [tecapa::kit::three_state $cell]] {
         lappend result [dict merge $arc [dict create tables [arc_tables $rows $arc]]]
     }
     return $result

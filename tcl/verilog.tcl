@@ -14,8 +14,7 @@ proc tecapa::verilog::write {cell arcs point path} {
         lappend lines "  input $pin;"
     }
     lappend lines ""
-    set three_state [expr {[dict exists $info three_state] ? [dict get $info three_state] : ""}]
-    lappend lines "  assign $output = [tecapa::logic::to_verilog [dict get $info function] $three_state];"
+    lappend lines "  assign $output = [tecapa::logic::to_verilog [dict get $info function] [tecapa::kit::three_state $cell]];"
     if {[llength $arcs] > 0} {
         lassign $point slew load
         lappend lines ""

@@ -40,7 +40,7 @@ proc tecapa::views::write_cell {build corner cell} {
 # stage outputs and enabling edges of the pins, for the report
 proc tecapa::views::report_pins {cell} {
     set info [tecapa::kit::cell $cell]
-    set three_state [expr {[dict exists $info three_state] ? [dict get $info three_state] : ""}]
+    set three_state [tecapa::kit::three_state $cell]
     set text [dict get [tecapa::kit::subckt $cell] text]
     set pins [dict create]
     foreach pin [dict get $info inputs] {

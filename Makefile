@@ -11,10 +11,11 @@ characterise:
 write:
 	$(TECAPA) write
 
-# the committed Liberty samples of liberty/tt, which signoff compares with the build ([[rebuilt]])
+# the committed models in liberty/: every built cell at every built corner, judged by every own
+# check; a cell that fails characterisation is listed as left out by the sample step
 samples:
-	$(TECAPA) characterise --corner tt --jobs $(JOBS)
-	$(TECAPA) sample --corner tt
+	-$(TECAPA) characterise --jobs $(JOBS)
+	$(TECAPA) sample --jobs $(JOBS)
 
 check:
 	$(TECAPA) check all --jobs $(JOBS)

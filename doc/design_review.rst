@@ -226,3 +226,91 @@ and the specification without simulation.
        60-minute limit. The case stays on the
        pending list as ``release1:budget:three_corner_ci`` until a measured
        three-corner run fits.
+
+
+Review of the CI sample
+-----------------------
+
+The measured CI time of the six kit cells at tt showed that every cell at three
+corners cannot be built in CI. The plan therefore changed: CI characterises a
+fixed sample afresh, ``make samples`` builds and commits the whole library
+with a report of its own checks, ``signoff`` judges every cell at every corner
+from fresh and committed files, and unchanged run folders are reused. One
+reviewer, who read only the requirements and the plan, looked for failures
+across the whole design by reading and by two operating-point runs of the
+kit's netlist. Each finding was checked against the code and the method, and
+the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - With its driver off, Z of sg13g2_ebufn_2 settles where the leakage of
+       the off stacks balances (0.53 and 0.90 of VDD at tt for A = 0 and 1),
+       and a disabling edge pushes it 26 to 48 mV past its rail, so a 1 % rail
+       check at the end of such a deck would reject the cell.
+     - high
+     - Such an output is set to a rail by ``.ic`` for the DC solution and
+       released for the transient, and it is not judged at the end
+       (``doc/method.rst``, Decks and runs).
+     - ``tests/three_state.test`` (``three-state-undriven``,
+       ``three-state-deck-floating`` and ``three-state-deck-enabling``: Z set
+       by ``.ic`` and not judged at the end where no driver holds it), and
+       sg13g2_ebufn_2 in the CI sample, whose decks pass the settled-output
+       judge.
+   * - R15
+     - A limit of 8,000 points per corner couples cells. The six kit cells at
+       tt used about 6,000 of them, so the whole library could cut tables
+       that the smaller CI sample keeps, and ``rebuilt`` would fail.
+     - high
+     - The limits are per table (8 added lines per axis) and per cell (4,000
+       transients at a corner), never per corner.
+     - ``tests/refine.test`` (the decks of sg13g2_inv_1 planned alone and
+       beside sg13g2_nand2_2 are equal, and a limit reached by one cell is an
+       error of that cell only, also one transient past it), the limit cases
+       of ``tests/grid.test``, and the CI step ``alone``, in which
+       sg13g2_inv_1 characterised alone reuses every deck of the joint run
+       and gives the same tables.
+   * - R16
+     - A cell that misses a check in ``make samples`` is left out and only its
+       absence reaches CI, and a fix to a check that moves no Liberty figure
+       leaves stale verdicts in the committed report.
+     - high
+     - ``checks.txt`` lists every cell at every corner with its verdicts, or
+       with the check and error that kept it out, and one sha256 of the
+       method's sources, the kit's ngspice tree and the ngspice version. CI
+       fails on a failed verdict of a committed cell, on a left-out cell
+       without a pending row that quotes its error, and on a method sha256
+       that differs from the tree. A ``rebuilt`` row is refused on the
+       pending list.
+     - ``tests/provenance.test`` (a changed value of a committed Liberty, a
+       failed check line, a missing report, a left-out cell without its row
+       or with a row that does not quote it, one changed line of a copied
+       source file, and more), the CI step ``provenance``, and
+       ``pending-rebuilt`` of ``tests/own_checks.test``.
+   * - R17
+     - The reuse key left out the model library chain (``cornerMOSlv.lib``
+       includes the module and parameter files) and the compiled OSDI models,
+       so a kit update would reuse old runs and commit the old kit's figures.
+     - medium
+     - The key covers every file of the kit's ``libs.tech/ngspice`` tree,
+       ``PDK``, ``PDK_ROOT`` and the ngspice version.
+     - ``tests/reuse.test``: one changed file in a copy of the kit's ngspice
+       tree and another ``PDK_ROOT`` each make a run go again, as do a
+       changed character of the deck, a changed netlist, a failed or missing
+       status, a missing or garbled hash file and a deck edited after its
+       run, and a reused run gives the values of the first.
+   * - R18
+     - No arc of the sample is non-unate, so a fault in pairing the output
+       edge with a ``when`` state for sg13g2_xor2_1 and sg13g2_mux2_1 would
+       move no sample figure.
+     - medium
+     - sg13g2_xor2_1 joins the sample at tt.
+     - ``tecapa::kit::ci_sample``, checked against ``signoff/tecapa.toml`` by
+       ``provenance``, and the CI times of ``doc/results.rst``.

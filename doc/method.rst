@@ -136,9 +136,9 @@ vectors inside ngspice, because ngspice substitutes vector values into a
 command with six digits only.
 
 Each job runs in a folder ``build/run/CORNER/CELL/JOB/``, which holds the
-deck, the cell's subcircuit, a copy of the kit's ``.spiceinit`` and the
-ngspice log. The folder is cleared before the deck is written, so no result of
-an earlier run is reused. Every job is run by one shell command::
+deck, the cell's subcircuit, a copy of the kit's ``.spiceinit``, the ngspice
+log and the sha256 of the run's inputs in ``inputs.sha256``. Every job is run
+by one shell command::
 
     (cd '/abs/build/run/tt/sg13g2_inv_1/JOB' && { PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1; echo "exit $?" > status; })
 
@@ -158,7 +158,9 @@ GNU Parallel (``parallel < list``), a Slurm job array (line
 The folders must be shared with the machine that runs tecapa.
 ``bin/tecapa collect`` then reads the folders, judges the round as the pool
 run would, and writes the decks of the next round, whose commands the next
-``bin/tecapa jobs`` prints. When the refinement ends, ``collect`` writes the
+``bin/tecapa jobs`` prints. Neither command prints a reused deck (see below),
+and a round whose every deck is reused is collected at once, so that an empty
+list means that the refinement has ended. When the refinement ends, ``collect`` writes the
 measured tables, and ``jobs`` prints nothing more::
 
     bin/tecapa jobs --corner tt > list
@@ -173,6 +175,32 @@ An ended refinement stays there as ended, and removing the file begins a new
 one. ``bin/tecapa characterise`` removes it as well. A unit test runs the first
 round of sg13g2_inv_1 through ``sh`` and through the pool and compares every
 measured value.
+
+A folder is reused instead of simulated again when it holds a finished run of
+exactly the inputs of the deck being written. The inputs are the deck text,
+the cell's subcircuit, the ``.spiceinit``, every file of the kit's
+``libs.tech/ngspice`` tree (``cornerMOSlv.lib`` and the module and parameter
+files it includes, and the compiled OSDI models that ``.spiceinit`` loads),
+``PDK``, ``PDK_ROOT`` and the output of ``ngspice -v``. Their sha256 is
+written to ``inputs.sha256`` with the deck. A later write of the same folder
+keeps it when the recorded sha256 equals that of the new inputs, the deck,
+subcircuit and ``.spiceinit`` in the folder equal the new ones, and the status
+file says ``exit 0``. Otherwise the folder is cleared and written afresh, so a
+folder without the hash file, with a garbled one, with a failed or missing
+status, or edited after its run is simulated again. The log of a kept folder is
+read and judged as if it had just been written, so a fault in reading or in
+any later stage still shows. The tree is hashed once per process (37 files,
+2.6 MB in the installed kit).
+
+The pool prints, for each round and for each check, how many of its decks were
+reused and how many run. The summary line of each cell gives its decks, the
+reused ones, and the ngspice seconds and cost per transient of the decks that
+were simulated, and ``grid.txt`` records the same counts. Reuse serves two
+cases. A ``[[fault]]`` of ``signoff`` builds in a copy of the project and its
+build, so a patch that changes no deck costs no simulation there. And a
+second run on one machine (``make samples`` after a change that moves no deck)
+simulates only what changed. A fresh clone has no run folders, so CI
+simulates every figure of its sample.
 
 The following settings work round properties of ngspice and the kit.
 
@@ -400,17 +428,19 @@ Refinement ends with a probe round that adds no line.
      - value
    * - points added to one axis of a group's grid
      - at most 8
-   * - points of a corner, over the kit's grid, probe rounds and fill
-       rounds, each a slew and load of one table with the transients of all
-       its edges
-     - at most 8,000
+   * - transients of a cell at a corner, over the kit's grid, probe rounds
+       and fill rounds, one for each edge of each point
+     - at most 4,000
    * - rounds
      - at most 36, which hold 8 added lines on both axes and the last probes
 
 A round that would pass the first two limits is an error of the cell, named
 with the limit and the count it would reach, and so is a grid that still
 waits for probes or points when the rounds run out. The cell is then left out
-of the library at that corner.
+of the library at that corner. The limits are counted per table and per cell,
+never per corner, so the tables of a cell do not depend on the cells
+characterised with it. The largest count at tt is 2,928 transients
+(sg13g2_mux2_1, run B8 of ``doc/results.rst``).
 
 
 Capacitance model
@@ -529,29 +559,94 @@ digits). A path without a group, a group without a path, an unread line in the
 block or a missing block fails it.
 
 
-Committed samples
------------------
+Committed models
+----------------
 
-``liberty/tt/sg13g2_inv_1.lib`` and ``liberty/tt/sg13g2_nand2_2.lib`` are
-written by ``make samples`` (``bin/tecapa characterise`` and then
-``bin/tecapa sample``), and their first line names that command. They hold
-the same text as the built libraries but for that line. The ``[[rebuilt]]``
-entry of ``signoff/tecapa.toml`` makes ``signoff`` compare them with the
-freshly built files, allowing 1 % or 0.5 ps per figure. After a change that
-moves a figure by more, ``make samples`` is run again and the samples are
-committed with the change.
+CI characterises a fixed sample of cells afresh, and the other cells are
+judged from their committed models. ``make samples`` builds them all: it runs
+``bin/tecapa characterise`` over every built cell at every built corner, and
+then ``bin/tecapa sample``, which writes the views, runs the own checks and
+writes the committed files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - file
+     - content
+   * - ``liberty/CORNER/CELL.lib``
+     - the judged ``build/lib/CORNER/CELL.lib`` of every cell that passed
+       every own check, byte for byte
+   * - ``liberty/verilog/CELL.v``
+     - the judged ``build/verilog/CELL.v`` of the same cells, from the
+       typical corner
+   * - ``liberty/CORNER/checks.txt``
+     - every cell of the release with its state (written, left out by a
+       named check with its error, or not built), the verdict and worst
+       figure of each own check of each judged cell, the sha256 of each
+       committed file, and one sha256 of the method
+
+The own checks run in this order, each over the cells still written:
+``kit-capacitance``, ``direct-capacitance`` with ``direct-timing``,
+``ac-capacitance`` (sg13g2_inv_1 only), ``settling`` and ``specify`` (the
+typical corner only). Each check writes one verdict line per cell to
+``build/checks/CORNER/CHECK.verdicts``, with the sha256 of the library it
+judged, and the sample step refuses a verdict on any other library than the
+one built. A cell is committed only when it passed every check that applies
+to it. A cell that failed one is left out, its committed files are deleted,
+and ``checks.txt`` names the first check it failed with the measured figure.
+Such a cell must stand on ``signoff/pending`` as
+``tecapa:liberty:CELL/CORNER/present``, with a reason that quotes that check
+and figure. A check that cannot run, a missing or unreadable verdict, or a
+cell that was never characterised stops the sample step before any committed
+file is touched. The step takes every built cell, so ``--cells`` is refused.
+
+The method's sha256 covers the sources, the kit and ngspice: the sha256 of
+every file of ``tcl/``, ``decks/`` and ``cells/`` with its path, the digest of
+the kit's ``libs.tech/ngspice`` tree (as for reuse) and the output of
+``ngspice -v``. Two files of ``tcl/`` are left out, because no figure or
+verdict of ``liberty/`` depends on them: ``check_pending.tcl`` judges the
+pending list, and ``provenance.tcl`` judges the committed files.
+
+The own check ``provenance`` (``bin/tecapa check provenance``, and a unit test
+of ``tests/provenance.test``) fails when a committed Liberty or Verilog file
+is missing from its corner's ``checks.txt`` or differs from the sha256 there,
+when a committed cell lacks a passed verdict of any check that applies to it,
+when a committed file belongs to a cell that ``checks.txt`` does not list as
+written, when a left-out or unbuilt cell has no pending row (or a left-out
+cell's row does not quote its check and error), when a built corner or a
+corner folder of ``liberty/`` has no ``checks.txt``, and when the method's
+sha256 differs from that of the tree under test. Any change to the method's
+sources, the kit or ngspice therefore fails it until ``make samples`` has been
+run and its files committed, so no committed figure or verdict is stale. With
+reuse, a change that moves no deck costs ``make samples`` no simulation on
+the machine that ran it last.
+
+The same check reads ``signoff/tecapa.toml``. The ``lib`` of each built
+corner must name ``build/lib/CORNER/CELL.lib`` for each cell of the CI sample
+and ``liberty/CORNER/CELL.lib`` for each other cell that is committed, the
+``[[rebuilt]]`` entries must pair each sample file with its committed copy
+(Liberty, and Verilog at the typical corner), and Verilog is read from
+``liberty/verilog``. The sample is kept in ``tecapa::kit::ci_sample``
+(``bin/tecapa cells sample --corner tt``): sg13g2_inv_1, sg13g2_nand2_2,
+sg13g2_xor2_1 and sg13g2_ebufn_2 at tt. ``signoff``'s ``rebuilt`` check then
+compares each fresh sample file with its committed one, allowing 1 % or
+0.5 ps per Liberty figure, and the Verilog text exactly. A ``rebuilt`` row is
+refused on ``signoff/pending``, like an accuracy check.
 
 
 Run time
 --------
 
-CI builds and checks every cell and corner of the release, with no sample in
-place of a full run, because ``signoff run`` judges them all and a sampled
-build could never reach SIGNOFF PASS. ``make bench`` measures the wall time
-and peak memory of the characterisation and of the direct check, and the
-characterisation prints the ngspice time per transient of each cell. The
-figures, and the CI time on two and on all cores, are in ``doc/results.rst``
-with the runs that made them.
+CI characterises the sample at tt afresh and runs every own check on it,
+checks that sg13g2_inv_1 characterised alone reuses every deck of the joint
+run and gives the same tables, runs ``provenance``, and then ``signoff run``,
+which judges every cell from the fresh files of the sample and the committed
+files of the others. ``make bench`` measures the wall time and peak memory of
+the characterisation and of the direct check in an empty build folder, and
+the characterisation prints the ngspice time per simulated transient of each
+cell. The figures, and the CI time on two and on all cores, are in
+``doc/results.rst`` with the runs that made them.
 
 
 Own checks

@@ -95,6 +95,9 @@ proc tecapa::ac::run {options} {
         set bench [tecapa::bench::make $cell $corner]
         set rows [tecapa::model::read [tecapa::layout::path $build model $corner $cell]]
         set lines {}
+        set figures {}
+        set places {}
+        set cell_pass 1
         foreach edge {rise fall} {
             set ac [sweep $bench $edge [tecapa::layout::path $build ac $corner $cell $edge]]
             set held [lmap row $rows {
@@ -109,11 +112,17 @@ proc tecapa::ac::run {options} {
             lappend lines [format "ac-capacitance %s %s/%s %s: AC %.4f fF, worst held transient error %.2f %% at %s (bound %.0f %%): %s" \
                 $corner $cell $pin $edge $ac $worst $where $bound_pct $verdict]
             puts [lindex $lines end]
+            lappend figures [format "%s %.2f %%" $edge $worst]
+            lappend places "$edge at $where"
             if {$verdict eq "FAIL"} {
                 set pass 0
+                set cell_pass 0
             }
         }
         tecapa::checks::record $build $corner ac-capacitance $lines
+        tecapa::checks::verdicts $build $corner ac-capacitance [list [list $cell $cell_pass \
+            [format "worst held error against AC of pin %s: %s (bound %.0f %%)" $pin [join $figures {, }] $bound_pct] \
+            [join $places {, }]]]
     }
     return $pass
 }

@@ -452,6 +452,7 @@ proc tecapa::direct::report {build corner comparisons} {
     variable floor_ff
     set pass 1
     set lines {}
+    set verdicts {}
     dict for {cell list} $comparisons {
         set result [judge $list $fraction $floor_ff]
         set worst [dict get $result worst]
@@ -466,8 +467,14 @@ proc tecapa::direct::report {build corner comparisons} {
             set pass 0
             fail direct-capacitance $build $corner $cell $worst
         }
+        lappend verdicts [list $cell [dict get $result pass] \
+            [format "worst error %.3f fF (%.2f %%, allowed %.3f fF), %d of %d values outside the written range" \
+                [dict get $worst error] [dict get $worst percent] [dict get $worst tolerance] \
+                [llength [dict get $result range_misses]] [llength $list]] \
+            [dict get $worst label]]
     }
     tecapa::checks::record $build $corner direct-capacitance $lines
+    tecapa::checks::verdicts $build $corner direct-capacitance $verdicts
     return $pass
 }
 
@@ -482,6 +489,7 @@ proc tecapa::direct::report_timing {build corner timings cells} {
     variable floor_ns
     set pass 1
     set lines {}
+    set verdicts {}
     foreach cell $cells {
         if {![dict exists $timings $cell]} {
             error "$cell has no switching run to compare its delays and slews with"
@@ -489,6 +497,9 @@ proc tecapa::direct::report_timing {build corner timings cells} {
         set list [dict get $timings $cell]
         set result [judge_timing $list $fraction $floor_ns]
         set worst [dict get $result worst]
+        set figure [format "worst error %.2f ps (%.2f %%, allowed %.2f ps) over %d delays and slews" \
+            [expr {1000 * [dict get $worst error]}] [dict get $worst percent] [expr {1000 * [dict get $worst tolerance]}] \
+            [llength $list]]
         set line [format "direct-timing %s %s: %d delays and slews, worst error %.2f ps (%.2f %%, allowed %.2f ps) at %s: %s" \
             $corner $cell [llength $list] [expr {1000 * [dict get $worst error]}] [dict get $worst percent] \
             [expr {1000 * [dict get $worst tolerance]}] [dict get $worst label] [expr {[dict get $result pass] ? "PASS" : "FAIL"}]]
@@ -498,7 +509,9 @@ proc tecapa::direct::report_timing {build corner timings cells} {
             set pass 0
             fail direct-timing $build $corner $cell $worst
         }
+        lappend verdicts [list $cell [dict get $result pass] $figure [dict get $worst label]]
     }
     tecapa::checks::record $build $corner direct-timing $lines
+    tecapa::checks::verdicts $build $corner direct-timing $verdicts
     return $pass
 }

@@ -65,16 +65,23 @@ proc tecapa::kitcap::run {options} {
         set lines [list [format "kit-capacitance %s: median error %.1f %% over %d figures (bound %.0f %%), worst %.1f %% at %s: %s" \
             $corner [dict get $result median] [dict get $result count] $median_pct \
             [dict get $result worst] [dict get $result where] [expr {[dict get $result pass] ? "PASS" : "FAIL"}]]]
+        set verdicts {}
         dict for {cell triples} $per_cell {
             set own [judge $triples $median_pct]
             lappend lines [format "  %s: median %.1f %%, worst %.1f %% at %s" $cell [dict get $own median] \
                 [dict get $own worst] [dict get $own where]]
-            if {![dict get $result pass] && ![dict get $own pass]} {
+            set cell_pass [expr {[dict get $result pass] || [dict get $own pass]}]
+            lappend verdicts [list $cell $cell_pass \
+                [format "median error %.1f %% over %d figures (all judged cells %.1f %%, bound %.0f %%)" \
+                    [dict get $own median] [dict get $own count] [dict get $result median] $median_pct] \
+                [format "worst %.1f %% at %s" [dict get $own worst] [dict get $own where]]]
+            if {!$cell_pass} {
                 tecapa::checks::leave_out $build $corner $cell [format "kit-capacitance median %.1f %%" [dict get $own median]]
             }
         }
         puts [join $lines \n]
         tecapa::checks::record $build $corner kit-capacitance $lines
+        tecapa::checks::verdicts $build $corner kit-capacitance $verdicts
         if {![dict get $result pass]} {
             set pass 0
         }

@@ -1,10 +1,14 @@
 namespace eval tecapa::pending {
     variable accuracy_checks {reference direct-capacitance direct-timing kit-capacitance paths}
+
+    # a committed file that the fresh build does not reproduce is stale, not pending
+    variable barred_checks {rebuilt}
 }
 
 # rows and refusals
 proc tecapa::pending::judge {text} {
     variable accuracy_checks
+    variable barred_checks
     set rows {}
     set refused {}
     set number 0
@@ -26,6 +30,8 @@ proc tecapa::pending::judge {text} {
         if {$check in $accuracy_checks
                 || ($check eq "arcs" && ($item eq "" || $item eq "*" || [regexp -nocase {delay|slew|cell_rise|cell_fall|transition} $item]))} {
             lappend refused "line $number: $key names an accuracy check"
+        } elseif {$check in $barred_checks} {
+            lappend refused "line $number: $key names $check, which may not stand on the list"
         }
         lappend rows [list $key $reason]
     }

@@ -86,6 +86,7 @@ proc tecapa::settling::run {options} {
         set base [measure $cells $corner $options 1 base]
         set longer [measure $cells $corner $options $factor longer]
         set lines {}
+        set verdicts {}
         foreach cell $cells {
             foreach state [list $base $longer] {
                 if {[dict get $state $cell error] ne ""} {
@@ -96,12 +97,16 @@ proc tecapa::settling::run {options} {
             lappend lines [format "settling %s %s: %d values, waits %d times longer move them by at most %.4f %% (bound %.1f %%) at %s: %s" \
                 $corner $cell [dict get $result count] $factor [dict get $result worst] $bound_pct [dict get $result where] \
                 [expr {[dict get $result pass] ? "PASS" : "FAIL"}]]
+            lappend verdicts [list $cell [dict get $result pass] \
+                [format "largest change %.4f %% over %d values (bound %.1f %%)" [dict get $result worst] [dict get $result count] $bound_pct] \
+                [dict get $result where]]
             if {![dict get $result pass]} {
                 set pass 0
             }
         }
         puts [join $lines \n]
         tecapa::checks::record [dict get $options build] $corner settling $lines
+        tecapa::checks::verdicts [dict get $options build] $corner settling $verdicts
     }
     return $pass
 }

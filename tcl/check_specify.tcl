@@ -153,6 +153,7 @@ proc tecapa::specify::run {options} {
     set corner $tecapa::kit::typical_corner
     set pass 1
     set lines {}
+    set verdicts {}
     foreach cell [tecapa::checks::written_cells [dict replace $options corners $corner] $corner] {
         lassign [tecapa::kit::index $cell $corner] kit_slews kit_loads
         set slew [lindex $kit_slews 2]
@@ -169,11 +170,14 @@ proc tecapa::specify::run {options} {
             foreach problem $problems {
                 lappend lines "  $problem"
             }
+            lappend verdicts [list $cell 0 "[llength $problems] of $count paths disagree with their entries" [lindex $problems 0]]
         } else {
             lappend lines "specify $cell: $count paths equal the cell_rise and cell_fall entries at slew $slew ns, load $load pF of $lib: PASS"
+            lappend verdicts [list $cell 1 "$count paths equal their entries" "slew $slew ns, load $load pF"]
         }
     }
     puts [join $lines \n]
     tecapa::checks::record $build $corner specify $lines
+    tecapa::checks::verdicts $build $corner specify $verdicts
     return $pass
 }

@@ -1,5 +1,5 @@
 namespace eval tecapa::checks {
-    variable names {kit-capacitance direct-capacitance ac-capacitance settling specify pending}
+    variable names {kit-capacitance direct-capacitance ac-capacitance settling specify pending provenance}
 }
 
 proc tecapa::checks::run {name options} {
@@ -10,6 +10,7 @@ proc tecapa::checks::run {name options} {
         settling { return [tecapa::settling::run $options] }
         specify { return [tecapa::specify::run $options] }
         pending { return [tecapa::pending::run $options] }
+        provenance { return [tecapa::provenance::run $options] }
         default { error "no check called '$name'" }
     }
 }
@@ -27,6 +28,30 @@ proc tecapa::checks::leave_out {build corner cell reason} {
 
 proc tecapa::checks::record {build corner name lines} {
     tecapa::model::write_lines [tecapa::layout::path $build checks $corner $name] $lines
+}
+
+# one line per cell, "CELL PASS|FAIL LIBRARY_SHA256 FIGURE | WHERE", for the committed check report
+proc tecapa::checks::verdicts {build corner name entries} {
+    set lines {}
+    foreach entry $entries {
+        lassign $entry cell pass figure where
+        if {[regexp {[\n|]} "$figure$where"]} {
+            error "verdict of $cell holds a line break or a bar"
+        }
+        lappend lines "$cell [expr {$pass ? "PASS" : "FAIL"}] [library_digest $build $corner $cell] $figure | $where"
+    }
+    tecapa::model::write_lines [tecapa::layout::path $build verdicts $corner $name] $lines
+}
+
+# the written library of a cell, or the one a check moved out
+proc tecapa::checks::library_digest {build corner cell} {
+    foreach kind {lib rejected} {
+        set path [tecapa::layout::path $build $kind $corner $cell]
+        if {[file exists $path]} {
+            return [dict get [tecapa::reuse::file_digests [list $path]] $path]
+        }
+    }
+    return none
 }
 
 # cells to judge

@@ -1,6 +1,7 @@
 namespace eval tecapa::cli {
     variable usage "usage: tecapa characterise|write|sample|check|jobs|collect \[--corner C\]... \[--cells A,B\] \[--jobs N\] \[--build DIR\]
-       tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|all \[options\]"
+       tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|provenance|all \[options\]
+       tecapa cells built|release|sample \[--corner C\]"
 }
 
 # command-line options
@@ -78,10 +79,9 @@ proc tecapa::cli::store {corner state build} {
             continue
         }
         tecapa::model::write $entry $build $corner $cell
-        puts [format "%s %s: %d transients, %.1f s of ngspice, %.3f s per transient, added lines over %d grids: slews %d, loads %d" \
-            $corner $cell [dict get $entry points] [dict get $entry seconds] \
-            [expr {[dict get $entry seconds] / max(1, [dict get $entry points])}] \
-            [dict size [dict get $entry grids]] {*}[tecapa::model::added $entry]]
+        puts [format "%s %s: %d transients in %d decks, %d decks reused, %.1f s of ngspice in the others, %s, added lines over %d grids: slews %d, loads %d" \
+            $corner $cell [dict get $entry points] [dict get $entry decks] [dict get $entry reused] [dict get $entry seconds] \
+            [tecapa::model::cost $entry] [dict size [dict get $entry grids]] {*}[tecapa::model::added $entry]]
     }
     return $status
 }
@@ -106,7 +106,7 @@ proc tecapa::cli::check {options} {
 proc tecapa::cli::main {argv} {
     variable usage
     set arguments [lassign $argv command]
-    if {$command ni {characterise write sample check jobs collect}} {
+    if {$command ni {characterise write sample check jobs collect cells}} {
         puts stderr $usage
         return 2
     }
@@ -121,7 +121,13 @@ proc tecapa::cli::main {argv} {
     switch -- $command {
         characterise { return [characterise $options] }
         write { return [tecapa::views::write $options] }
-        sample { return [tecapa::views::samples $options] }
+        sample {
+            if {[catch {tecapa::samples::run $options} result]} {
+                puts stderr "tecapa: $result"
+                return 1
+            }
+            return $result
+        }
         check { return [check $options] }
         jobs {
             set lines [tecapa::jobs::list_jobs $options]
@@ -131,5 +137,31 @@ proc tecapa::cli::main {argv} {
             return 0
         }
         collect { return [tecapa::jobs::collect $options] }
+        cells {
+            if {[catch {puts [join [cell_list $options] ,]} message]} {
+                puts stderr "tecapa: $message"
+                return 2
+            }
+            return 0
+        }
+    }
+}
+
+# cell lists for scripts, comma-separated
+proc tecapa::cli::cell_list {options} {
+    set words [dict get $options words]
+    if {[llength $words] != 1} {
+        error "cells takes one of built, release, sample"
+    }
+    switch -- [lindex $words 0] {
+        built { return $tecapa::kit::built_cells }
+        release { return [tecapa::kit::cell_names] }
+        sample {
+            if {[llength [dict get $options corners]] != 1} {
+                error "cells sample takes one corner"
+            }
+            return [tecapa::kit::sample_cells [lindex [dict get $options corners] 0]]
+        }
+        default { error "cells takes one of built, release, sample, not '[lindex $words 0]'" }
     }
 }

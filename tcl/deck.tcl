@@ -50,17 +50,25 @@ proc tecapa::deck::substitute {text values} {
     return $result
 }
 
-# run folder
+# run folder; a finished run of exactly these inputs is kept and not simulated again
 proc tecapa::deck::write {dir text netlist} {
+    set files [dict create deck.sp $text cell.sp "$netlist\n" \
+        .spiceinit [tecapa::kit::read_file [tecapa::kit::path spiceinit]]]
+    set key [tecapa::reuse::key {*}[dict values $files]]
+    if {[tecapa::reuse::finished $dir $key $files]} {
+        tecapa::reuse::keep $dir
+        return $dir
+    }
+    tecapa::reuse::forget $dir
     file delete -force $dir
     file mkdir $dir
-    set f [open [file join $dir deck.sp] w]
-    puts -nonewline $f $text
-    close $f
-    set f [open [file join $dir cell.sp] w]
-    puts $f $netlist
-    close $f
-    file copy -force [tecapa::kit::path spiceinit] [file join $dir .spiceinit]
+    dict for {name content} $files {
+        set f [open [file join $dir $name] w]
+        fconfigure $f -translation lf
+        puts -nonewline $f $content
+        close $f
+    }
+    tecapa::reuse::record $dir $key
     return $dir
 }
 

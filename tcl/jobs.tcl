@@ -57,7 +57,8 @@ proc tecapa::jobs::load {path} {
         error "no job list was written for this corner ($path): run tecapa jobs first"
     }
     set run [string trim [tecapa::kit::read_file $path]]
-    if {[catch {dict size $run}] || ![dict exists $run state] || ![dict exists $run work] || ![dict exists $run cells]} {
+    if {[catch {dict size $run}] || ![dict exists $run state] || ![dict exists $run work] || ![dict exists $run cells]
+            || ![dict exists $run reused]} {
         error "$path is not a saved job list"
     }
     return $run
@@ -83,13 +84,53 @@ proc tecapa::jobs::list_jobs {options} {
                 tecapa::cli::store $corner [dict get $run state] $build
                 error "$corner: no cell could be planned"
             }
+            set run [skip_reused $run]
+            if {[dict get $run done]} {
+                finish $corner $run $build $path
+                continue
+            }
             save $path $run
         }
         foreach w [dict get $run work] {
-            lappend lines [command [lindex $w 2]]
+            set dir [lindex $w 2]
+            if {$dir ni [dict get $run reused]} {
+                lappend lines [command $dir]
+            }
         }
     }
     return $lines
+}
+
+# rounds whose every deck is reused are collected at once, so that a printed list is empty only
+# when the refinement has ended
+proc tecapa::jobs::skip_reused {run} {
+    while {1} {
+        set reused [lmap w [dict get $run work] {
+            set dir [lindex $w 2]
+            if {![tecapa::reuse::kept $dir]} continue
+            set dir
+        }]
+        dict set run reused $reused
+        if {[dict get $run done] || [llength $reused] < [llength [dict get $run work]]} {
+            return $run
+        }
+        set run [tecapa::refine::advance [tecapa::refine::collect $run [read_runs $run]]]
+    }
+}
+
+proc tecapa::jobs::read_runs {run} {
+    set runs [dict create]
+    foreach w [dict get $run work] {
+        set dir [lindex $w 2]
+        dict set runs $dir [dict merge [read_run $dir] [dict create reused [expr {$dir in [dict get $run reused]}]]]
+    }
+    return $runs
+}
+
+proc tecapa::jobs::finish {corner run build path} {
+    set status [tecapa::cli::store $corner [dict get $run state] $build]
+    save $path [dict create cells [dict get $run cells] done 1 state {} work {} reused {}]
+    return $status
 }
 
 proc tecapa::jobs::same_cells {run options path} {
@@ -109,22 +150,17 @@ proc tecapa::jobs::collect {options} {
         if {[dict get $run done]} {
             error "$corner: the refinement has ended; nothing to collect"
         }
-        set runs [dict create]
-        foreach w [dict get $run work] {
-            set dir [lindex $w 2]
-            dict set runs $dir [read_run $dir]
-        }
         set round [dict get $run round]
-        set run [tecapa::refine::advance [tecapa::refine::collect $run $runs]]
+        set run [skip_reused [tecapa::refine::advance [tecapa::refine::collect $run [read_runs $run]]]]
         if {[dict get $run done]} {
-            if {[tecapa::cli::store $corner [dict get $run state] $build]} {
+            if {[finish $corner $run $build $path]} {
                 set status 1
             }
-            save $path [dict create cells [dict get $run cells] done 1 state {} work {}]
             puts "$corner: round $round collected, the refinement has ended"
         } else {
             save $path $run
-            puts "$corner: round $round collected, [llength [dict get $run work]] jobs in round [dict get $run round]"
+            puts "$corner: round $round collected, [llength [dict get $run work]] jobs in round [dict get $run round],\
+                [llength [dict get $run reused]] of them reused"
         }
     }
     return $status

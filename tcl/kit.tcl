@@ -24,6 +24,9 @@ namespace eval tecapa::kit {
     variable built_cells {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_ebufn_2}
     variable built_corners {tt}
 
+    # the cells that CI characterises afresh; signoff judges the others from their files in liberty/
+    variable ci_sample {tt {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_xor2_1 sg13g2_ebufn_2}}
+
     # the corner whose delays the Verilog specify blocks carry
     variable typical_corner tt
 
@@ -104,6 +107,14 @@ proc tecapa::kit::cell {name} {
 proc tecapa::kit::three_state {cell} {
     set info [cell $cell]
     return [expr {[dict exists $info three_state] ? [dict get $info three_state] : ""}]
+}
+
+proc tecapa::kit::sample_cells {corner} {
+    variable ci_sample
+    if {![dict exists $ci_sample $corner]} {
+        error "no CI sample at corner '$corner'"
+    }
+    return [dict get $ci_sample $corner]
 }
 
 proc tecapa::kit::cell_names {} {

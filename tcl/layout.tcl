@@ -18,6 +18,7 @@ proc tecapa::layout::path {build what args} {
         verilog {cell} {verilog $cell.v}
         report {corner} {report $corner capacitance.md}
         checks {corner check} {checks $corner $check.txt}
+        verdicts {corner check} {checks $corner $check.verdicts}
     }
     foreach {kind names parts} $layout {
         if {$kind ne $what} {

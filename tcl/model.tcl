@@ -42,7 +42,8 @@ proc tecapa::model::write {entry build corner cell} {
         }
     }
     set lines [list "kit_slews_ns [dict get $entry kit_slews]" "kit_loads_pf [dict get $entry kit_loads]" \
-        "transients [dict get $entry points]" "ngspice_seconds [format %.1f [dict get $entry seconds]]"]
+        "transients [dict get $entry points]" "decks [dict get $entry decks]" "reused_decks [dict get $entry reused]" \
+        "ngspice_seconds_of_decks_run [format %.1f [dict get $entry seconds]]" "cost [cost $entry]"]
     dict for {group grid} [dict get $entry grids] {
         lappend lines "grid $group: [llength [dict get $grid slews]] slews (+[dict get $grid added_slews]),\
             [llength [dict get $grid loads]] loads (+[dict get $grid added_loads]), slews_ns [dict get $grid slews],\
@@ -52,6 +53,14 @@ proc tecapa::model::write {entry build corner cell} {
     write_lines [tecapa::layout::path $build timing $corner $cell] $timing
     write_lines [tecapa::layout::path $build grid $corner $cell] \
         [concat $lines [lmap reason [dict get $entry reasons] {reason_line $reason}]]
+}
+
+# ngspice seconds per transient over the decks simulated in this run
+proc tecapa::model::cost {entry} {
+    if {[dict get $entry run_points] == 0} {
+        return "no transient simulated"
+    }
+    return [format "%.3f s per simulated transient" [expr {[dict get $entry seconds] / [dict get $entry run_points]}]]
 }
 
 # lines added over all grids of a cell

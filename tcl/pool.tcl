@@ -25,6 +25,7 @@ proc tecapa::pool::run {dirs {count 0} {label ""}} {
     variable finished
     variable total
     variable done_count
+    variable quiet
     if {$count <= 0} {
         set count [cores]
     }
@@ -32,12 +33,23 @@ proc tecapa::pool::run {dirs {count 0} {label ""}} {
         error "ngspice is not on PATH"
     }
 
-    set queue $dirs
+    set queue {}
     set results [dict create]
+    foreach dir $dirs {
+        if {[tecapa::reuse::kept $dir]} {
+            dict set results $dir [dict create status [tecapa::jobs::status $dir] seconds 0.0 reused 1]
+        } else {
+            lappend queue $dir
+        }
+    }
     set running 0
     set finished 0
-    set total [llength $dirs]
+    set total [llength $queue]
     set done_count 0
+    if {!$quiet && [llength $dirs] > 0} {
+        puts "${label}[llength $dirs] decks, [expr {[llength $dirs] - $total}] reused, $total to run"
+        flush stdout
+    }
     if {$total == 0} {
         return $results
     }
@@ -81,7 +93,7 @@ proc tecapa::pool::finish {channel dir started label} {
         set status [tecapa::jobs::status $dir]
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    dict set results $dir [dict create status $status seconds $seconds]
+    dict set results $dir [dict create status $status seconds $seconds reused 0]
     incr running -1
     incr done_count
     if {!$quiet} {

@@ -1,5 +1,5 @@
 namespace eval tecapa::refine {
-    variable point_limit 8000
+    variable transient_limit 4000
     variable added_limit 8
     variable margin_fraction 0.025
     variable margin_ff 0.05
@@ -26,10 +26,10 @@ proc tecapa::refine::characterise {cells corner options} {
 # the round's decks through the pool, collected from their folders as tecapa collect does
 proc tecapa::refine::pool_round {run jobs} {
     set dirs [lmap w [dict get $run work] {lindex $w 2}]
-    tecapa::pool::run $dirs $jobs "[dict get $run corner] round [dict get $run round] "
+    set pooled [tecapa::pool::run $dirs $jobs "[dict get $run corner] round [dict get $run round] "]
     set runs [dict create]
     foreach dir $dirs {
-        dict set runs $dir [tecapa::jobs::read_run $dir]
+        dict set runs $dir [dict merge [tecapa::jobs::read_run $dir] [dict create reused [dict get $pooled $dir reused]]]
     }
     return [collect $run $runs]
 }
@@ -37,7 +37,7 @@ proc tecapa::refine::pool_round {run jobs} {
 # a refinement in rounds: the pool and tecapa jobs and collect both step through it
 proc tecapa::refine::begin {cells corner build} {
     return [dict create cells $cells corner $corner build $build state [start $cells $corner] \
-        round 0 used 0 work {} done 0]
+        round 0 work {} done 0]
 }
 
 # plan rounds until one has work; a probe round without work, or the last round, ends it
@@ -45,10 +45,9 @@ proc tecapa::refine::advance {run} {
     set rounds [round_limit]
     while {[dict get $run round] < $rounds} {
         lassign [plan_round [dict get $run state] [dict get $run round] [dict get $run corner] \
-            [dict get $run used] [dict get $run build]] state work used
+            [dict get $run build]] state work
         dict set run state $state
         dict set run work $work
-        dict set run used $used
         if {[llength $work] > 0} {
             return $run
         }
@@ -87,7 +86,8 @@ proc tecapa::refine::start {cells corner} {
                     probed_slews {} probed_loads {} added_slews 0 added_loads 0]
             }
             dict set state $cell [dict create bench $bench kit_slews $slews kit_loads $loads \
-                tables $tables data $data grids $grids reasons {} points 0 seconds 0.0 error ""]
+                tables $tables data $data grids $grids reasons {} planned 0 points 0 seconds 0.0 \
+                decks 0 reused 0 run_points 0 error ""]
         } message]} {
             dict set state $cell [dict create error $message]
         }
@@ -112,26 +112,26 @@ proc tecapa::refine::transients {item} {
     return [expr {[llength [dict get $item points]] * [llength [tecapa::bench::edges [dict get $item table]]]}]
 }
 
-# points of a round's plan, each a slew and load of one table with the transients of all its edges
-proc tecapa::refine::plan_points {plan} {
+# transients of a round's plan, one for each edge of each point
+proc tecapa::refine::plan_transients {plan} {
     set count 0
     foreach item $plan {
-        incr count [llength [dict get $item points]]
+        incr count [transients $item]
     }
     return $count
 }
 
-# points per corner
-proc tecapa::refine::reserve_points {used count corner} {
-    variable point_limit
-    if {$used + $count > $point_limit} {
-        error "point limit: $corner would need [expr {$used + $count}] points, more than $point_limit"
+# transients per cell and corner, so that a cell's tables do not depend on the cells run with it
+proc tecapa::refine::reserve {cell corner planned count} {
+    variable transient_limit
+    if {$planned + $count > $transient_limit} {
+        error "transient limit: $cell would need [expr {$planned + $count}] transients at $corner, more than $transient_limit"
     }
-    return [expr {$used + $count}]
+    return [expr {$planned + $count}]
 }
 
 # decks of a few dozen transients keep the cores busy and still load the models rarely
-proc tecapa::refine::plan_round {state round corner used build} {
+proc tecapa::refine::plan_round {state round corner build} {
     variable chunk_size
     set work {}
     dict for {cell entry} $state {
@@ -139,11 +139,11 @@ proc tecapa::refine::plan_round {state round corner used build} {
             continue
         }
         set plan [round_plan $entry $round]
-        set count [plan_points $plan]
-        if {[catch {set used [reserve_points $used $count $corner]} message]} {
-            dict set state $cell error $message
+        if {[catch {reserve $cell $corner [dict get $entry planned] [plan_transients $plan]} planned]} {
+            dict set state $cell error $planned
             continue
         }
+        dict set state $cell planned $planned
         foreach item $plan {
             set table [dict get $item table]
             set points [dict get $item points]
@@ -167,7 +167,7 @@ proc tecapa::refine::plan_round {state round corner used build} {
             }
         }
     }
-    return [list $state $work $used]
+    return [list $state $work]
 }
 
 # the time each edge's output needs at a point, expected from the nearest measured point at a
@@ -214,8 +214,14 @@ proc tecapa::refine::read_round {state work runs} {
             continue
         }
         set run [dict get $runs $dir]
-        dict set entry seconds [expr {[dict get $entry seconds] + [dict get $run seconds]}]
         dict incr entry points [transients $item]
+        dict incr entry decks
+        if {[dict get $run reused]} {
+            dict incr entry reused
+        } else {
+            dict set entry seconds [expr {[dict get $entry seconds] + [dict get $run seconds]}]
+            dict incr entry run_points [transients $item]
+        }
         if {[catch {
             if {[dict get $run status] ne "ok"} {
                 error "$dir: [dict get $run status]"

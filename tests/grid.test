@@ -80,17 +80,17 @@ test grid-points-apart {probes, check points and midpoints share no point on the
     set shared
 } -result {}
 
-test grid-limit-last {the 8000th point passes} -body {
-    tecapa::refine::reserve_points 7999 1 tt
-} -result 8000
+test grid-limit-last {the 4000th transient of a cell passes} -body {
+    tecapa::refine::reserve sg13g2_inv_1 tt 3999 1
+} -result 4000
 
-test grid-limit-past {the 8001st point fails} -body {
-    tecapa::refine::reserve_points 8000 1 tt
-} -returnCodes error -match glob -result {point limit: tt would need 8001 *more than 8000}
+test grid-limit-past {the 4001st transient of a cell fails} -body {
+    tecapa::refine::reserve sg13g2_inv_1 tt 4000 1
+} -returnCodes error -result {transient limit: sg13g2_inv_1 would need 4001 transients at tt, more than 4000}
 
-test grid-limit-one-table {one table past the limit fails} -body {
-    tecapa::refine::reserve_points 0 8001 tt
-} -returnCodes error -match glob -result {point limit*8001*}
+test grid-limit-one-table {one round past the limit fails} -body {
+    tecapa::refine::reserve sg13g2_inv_1 tt 0 4001
+} -returnCodes error -match glob -result {transient limit*4001*}
 
 # a 2x2 switching table with distinct corners, and probes at slew 0.2 or load 0.03
 proc entry {added_slews added_loads} {
@@ -298,10 +298,10 @@ test grid-expected-none {a point beyond every measured slew has no expectation} 
     tecapa::refine::expected $timed_bench $corners {0.31 0.01} {rise fall}
 } -result {}
 
-test grid-plan-points {a round counts points, not the transients of their edges} -body {
-    tecapa::refine::plan_points [list \
+test grid-plan-transients {a round counts one transient per edge of each point} -body {
+    tecapa::refine::plan_transients [list \
         [dict create table {kind switching edges {rise fall}} points {{0.1 0.01} {0.1 0.05} {0.3 0.01}}] \
         [dict create table {kind held edge rise} points {{0.1 0} {0.3 0}}]]
-} -result 5
+} -result 8
 
 cleanupTests

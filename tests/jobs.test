@@ -100,5 +100,15 @@ test jobs-sh-against-pool {a job list run by sh and collected gives the pool's v
         [dict get $saved state sg13g2_inv_1 error]
 } -result {7 63 1 {}}
 
+# the pooled round 0 above is finished, so a job list of the same build starts at round 1
+test jobs-reused-round {a round whose every deck is reused is collected, and its commands are not printed} -body {
+    set pooled [file join $work pooled]
+    set options [dict create corners tt cells {sg13g2_inv_1} cells_given 1 build $pooled]
+    set lines [tecapa::jobs::list_jobs $options]
+    set saved [tecapa::jobs::load [tecapa::layout::path $pooled jobs tt]]
+    set rounds [lsort -unique [lmap line $lines {regexp -inline {_r\d+_} $line}]]
+    list [dict get $saved round] $rounds [llength $lines] [llength [dict get $saved work]] [llength [dict get $saved reused]]
+} -result {1 _r1_ 9 9 0}
+
 cleanupTests
 file delete -force $scratch

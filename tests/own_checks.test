@@ -34,6 +34,14 @@ test pending-accuracy {rows naming an accuracy check are refused} -body {
     llength [dict get [tecapa::pending::judge $text] refused]
 } -result 7
 
+test pending-rebuilt {a rebuilt item is refused like an accuracy check} -body {
+    dict get [tecapa::pending::judge "tecapa:rebuilt:liberty/tt/sg13g2_a21oi_1.lib  differs by 2 %"] refused
+} -result {{line 1: tecapa:rebuilt:liberty/tt/sg13g2_a21oi_1.lib names rebuilt, which may not stand on the list}}
+
+test pending-rebuilt-whole {and so is the whole check} -body {
+    llength [dict get [tecapa::pending::judge "tecapa:rebuilt  stale samples"] refused]
+} -result 1
+
 test pending-no-reason {a row without a reason fails} -body {
     tecapa::pending::judge "release1:corner:ss"
 } -returnCodes error -match glob -result {*has no reason*}

@@ -9,9 +9,13 @@ The method is described in `doc/method.rst`, the findings of the design review i
 | command | what it does |
 | --- | --- |
 | `make all` | the main job: characterises every built cell at every built corner and writes `build/lib/CORNER/CELL.lib` (pin capacitances and timing tables), `build/verilog/CELL.v` (with a `specify` block) and `build/report/CORNER/capacitance.md` |
-| `make test` | unit tests, the characterisation of the six kit cells at tt, the own checks, `signoff run signoff/tecapa.toml` and the pending list; ends with a line `N passed, N failed` |
+| `make test` | unit tests, the characterisation of the fixed CI sample at tt with every own check, the provenance check, `signoff run signoff/tecapa.toml` and the pending list; ends with a line `N passed, N failed` |
 
-`make JOBS=N ...` limits the number of ngspice processes (default: the number of cores). `make check` runs the own checks on what `make all` built. `make samples` characterises the kit cells at tt and writes the committed Liberty samples in `liberty/tt/`, which `signoff` compares with every fresh build. `make bench` measures the cost per transient of each cell, the wall time and the peak memory of one characterisation and of the direct check, for `doc/results.rst`.
+`make JOBS=N ...` limits the number of ngspice processes (default: the number of cores). `make check` runs the own checks on what `make all` built. `make bench` measures the cost per transient of each cell, the wall time and the peak memory of one characterisation and of the direct check, for `doc/results.rst`.
+
+`make samples` builds the committed models: it characterises every built cell at every built corner, runs every own check, and writes `liberty/CORNER/CELL.lib`, `liberty/verilog/CELL.v` and the check report `liberty/CORNER/checks.txt`. A cell that fails a check is left out there and must stand on `signoff/pending` with the check and error that the report gives. A change to the method's sources (`tcl/`, `decks/`, `cells/`), to the kit or to ngspice needs a fresh `make samples` and a commit of its files in the same change, because `make test` fails its provenance check until the report's sha256 of the method equals that of the tree. Unchanged run folders are reused, so a change that moves no deck costs no simulation on the machine that ran the last `make samples`.
+
+CI (`make test` on a fresh clone) characterises the fixed sample afresh: sg13g2_inv_1, sg13g2_nand2_2, sg13g2_xor2_1 and sg13g2_ebufn_2 at tt (`bin/tecapa cells sample --corner tt`). `signoff` judges every cell of the release, the sample from the fresh build and the other cells from `liberty/`, and compares each fresh sample file with its committed copy.
 
 The command-line entry is `bin/tecapa`:
 
@@ -19,12 +23,14 @@ The command-line entry is `bin/tecapa`:
 bin/tecapa characterise [--corner tt] [--cells sg13g2_inv_1,sg13g2_mux2_1] [--jobs N] [--build DIR]
 bin/tecapa write [--corner tt] [--cells ...]
 bin/tecapa sample [--corner tt] [--cells ...]
-bin/tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|all [--corner tt] [--cells ...]
+bin/tecapa sample [--corner tt] [--jobs N]
+bin/tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|provenance|all [--corner tt] [--cells ...]
 bin/tecapa jobs [--corner tt] [--cells ...] [--build DIR]
 bin/tecapa collect [--corner tt] [--build DIR]
+bin/tecapa cells built|release|sample [--corner tt]
 ```
 
-`jobs` prints the decks of the current refinement round as shell commands, one per line, for GNU Parallel, a Slurm job array or `sh`. `collect` reads their run folders and writes the next round, and after the last round the measured tables. `doc/method.rst` (Decks and runs) shows the loop.
+`sample` writes the views of every built cell, runs the own checks and writes the committed models (the second half of `make samples`). `jobs` prints the decks of the current refinement round as shell commands, one per line, for GNU Parallel, a Slurm job array or `sh`. `collect` reads their run folders and writes the next round, and after the last round the measured tables. Decks whose finished run is reused are not printed. `doc/method.rst` (Decks and runs) shows the loop and what the reuse hash covers. `cells` prints a cell list for scripts.
 
 An option given without its value, or with another option in its place, is an error.
 
@@ -36,22 +42,23 @@ An option given without its value, or with another option in its place, is an er
 | ngspice 45 with OSDI | every simulation |
 | tclsh 8.6 | the characteriser and its tests |
 | `signoff` | the project's sign-off, configured in `signoff/tecapa.toml` |
+| `sha256sum` (GNU coreutils) | the reuse hash of run folders and the provenance of `liberty/` |
 | OpenSTA and Yosys | read the written Liberty inside `signoff` |
 
-`.ci/run` installs what Debian provides (Tcl, make, GNU time) and stops with a message when one of the others is missing. No Python package is used yet.
+`.ci/run` installs what Debian provides (Tcl, make, GNU time, coreutils) and stops with a message when one of the others is missing. No Python package is used yet.
 
 ## Sign-off
 
-`signoff run signoff/tecapa.toml` judges the written Liberty and Verilog against fresh ngspice runs, the kit's tables and the specification in the locked `signoff/tecapa.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`, the one list of what the release has not built yet. No accuracy check (`reference`, the delay and slew items of `arcs`, `direct-capacitance`, `direct-timing`, `kit-capacitance`, `paths`) may stand there, and `make test` fails when one does.
+`signoff run signoff/tecapa.toml` judges the written Liberty and Verilog against fresh ngspice runs, the kit's tables and the specification in the locked `signoff/tecapa.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`, the one list of what the release has not built yet. No accuracy check (`reference`, the delay and slew items of `arcs`, `direct-capacitance`, `direct-timing`, `kit-capacitance`, `paths`) and no `rebuilt` item may stand there, and `make test` fails when one does.
 
 ## Layout
 
 | path | content |
 | --- | --- |
 | `bin/tecapa` | command-line entry |
-| `tcl/` | package `tecapa`, one file per stage: `kit.tcl` (kit reader), `logic.tcl`, `stage.tcl` (stage outputs from the netlist), `bench.tcl`, `deck.tcl`, `jobs.tcl` (job commands, `jobs` and `collect`), `pool.tcl`, `measure.tcl`, `grid.tcl`, `refine.tcl`, `model.tcl`, `timing.tcl` (arcs and their tables), `layout.tcl` (build folder), `liberty.tcl`, `verilog.tcl`, `report.tcl`, `views.tcl`, `checks.tcl` and one `check_*.tcl` per own check, `cli.tcl` |
+| `tcl/` | package `tecapa`, one file per stage: `kit.tcl` (kit reader, cell lists and the CI sample), `logic.tcl`, `stage.tcl` (stage outputs from the netlist), `bench.tcl`, `reuse.tcl` (the hash of a run's inputs), `deck.tcl`, `jobs.tcl` (job commands, `jobs` and `collect`), `pool.tcl`, `measure.tcl`, `grid.tcl`, `refine.tcl`, `model.tcl`, `timing.tcl` (arcs and their tables), `layout.tcl` (build folder), `liberty.tcl`, `verilog.tcl`, `report.tcl`, `views.tcl`, `samples.tcl` (the committed models), `checks.tcl` and one `check_*.tcl` per own check, `provenance.tcl` (the committed models against the tree), `cli.tcl` |
 | `decks/` | SPICE deck templates, one per bench kind, and the templates of the own checks |
 | `signoff/` | `tecapa.toml`, the locked `tecapa.limits.toml`, `pending` |
-| `liberty/` | committed Liberty samples, written by `make samples` |
+| `liberty/` | committed models, written by `make samples`: `CORNER/CELL.lib`, `verilog/CELL.v` and `CORNER/checks.txt` |
 | `tests/` | tcltest files, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (deliberate test bugs) |
 | `doc/` | `method.rst`, `design_review.rst`, `results.rst` |

@@ -133,8 +133,10 @@ Findings
      - medium
      - A corner runs at most 8,000 transient points, each a slew and load of
        one table with the transients of all its edges. A table that would
-       exceed the limit is an error, and its cell is listed by name.
-     - The unit test of the point limit in ``tests/grid.test``.
+       exceed the limit is an error, and its cell is listed by name. R15
+       replaced this limit by one of 4,000 transients per cell and corner.
+     - The unit tests of the transient limit in ``tests/grid.test`` and
+       ``tests/refine.test``.
    * - R8
      - Holding only the cell output leaves the Miller part near zero in
        multi-stage cells, because the pin drives an inner net (A0 of
@@ -223,9 +225,15 @@ and the specification without simulation.
        the six kit cells at tt took 1462 s and 1929 s of CI on two cores (runs
        CI2 and CI2-early), of which 1134 s and 1829 s scale with the corners,
        so three corners would take about 62 to 97 minutes and break the
-       60-minute limit. The case stays on the
-       pending list as ``release1:budget:three_corner_ci`` until a measured
-       three-corner run fits.
+       60-minute limit. CI therefore builds a fixed sample and ``signoff``
+       judges the other cells from committed models (section Review of the
+       CI sample below, where the sampling is the specification's and
+       ``signoff`` still judges every cell, so SIGNOFF PASS stays within
+       reach). The sample at tt took 566 s of CI on two cores (run
+       CI2-sample), and eight cells at three corners are estimated at about
+       21 minutes (``doc/results.rst``, section CI on a fixed sample). The
+       case stays on the pending list as ``release1:budget:three_corner_ci``
+       until a measured three-corner run fits.
 
 
 Review of the CI sample

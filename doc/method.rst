@@ -264,7 +264,7 @@ the wait: the held capacitance of B (rise, A = 1, slew 0.0966 ns) grew from
 before the edge is the state that an arbitrarily long wait reaches, and it
 gives 5.860 fF for that point.
 
-The check ``settling`` characterises every table of every built cell twice at
+The check ``settling`` characterises every table of every cell it is given twice at
 the kit's third slew and load (where the ``specify`` delays lie) and at its
 last slew and load (where the output settles slowest), once as above and once
 with the start of the edge, the settling time after it and the number of steps

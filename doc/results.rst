@@ -5,7 +5,12 @@ The figures below come from the runs in the first table, made on 2026-12-20 on
 a machine with 8 cores, and each figure names its run. Release step 3 builds
 the six kit cells sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_mux2_1,
 sg13g2_xor2_1 and sg13g2_ebufn_2 at tt, with pin capacitances (the stage-held
-condition and the three-state output included) and timing tables.
+condition and the three-state output included) and timing tables. Since
+commit a5c1bae, CI characterises a fixed sample of four of them and
+``signoff`` judges the other two from the committed models of ``make samples``
+(section CI on a fixed sample). The figures of the six cells did not move:
+every Liberty file that run S8 wrote equals the one committed before it but
+for its first line, and its own checks gave the worst figures of CI8.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -15,6 +20,28 @@ condition and the three-state output included) and timing tables.
      - commit
      - command
      - result
+   * - CI8-sample
+     - a5c1bae
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
+     - 430 passed, 0 failed, SIGNOFF OPEN, 225 s of wall time
+   * - CI2-sample
+     - a5c1bae
+     - the same, pinned to two cores with ``taskset -c 0,1``
+     - 430 passed, 0 failed, SIGNOFF OPEN, 566 s of wall time
+   * - S8
+     - a5c1bae (run on its tree before the commit)
+     - ``make samples JOBS=8`` in an empty build folder
+     - all six kit cells written, 399 s of wall time, 32.9 MB peak memory of
+       one process
+   * - S8-reuse
+     - a5c1bae, with the documents and a comment of ``tcl/provenance.tcl``
+       changed after it
+     - ``make samples JOBS=8`` again, on the build of S8
+     - every deck reused, 45.4 s of wall time
+   * - BASE8
+     - 3ba050c (before the fixed sample and reuse)
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
+     - 376 passed, 0 failed, SIGNOFF OPEN, 734 s of wall time
    * - CI8
      - bba8002
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
@@ -293,8 +320,9 @@ miss.
      - 931
      - 1141
 
-The corner ran 6044 points of its limit of 8,000 (counted from the run folders
-of CI8), in 10,403 transients. In the ``grid.txt`` of B8, which ran the same
+The corner ran 6044 points (counted from the run folders of CI8) in 10,403
+transients. The limit is now 4,000 transients per cell and corner, of which
+sg13g2_mux2_1 used the most, 2928. In the ``grid.txt`` of B8, which ran the same
 tables, 15 of the 20 quiet and disabled grids gained no line. The other five
 gained slews only: one each in the quiet grids of sg13g2_mux2_1 A0 (A1 = 1,
 S = 1) and A1 (A0 = 1, S = 0) and of sg13g2_ebufn_2 A (TE_B = 1), and two in
@@ -690,19 +718,37 @@ CI time
      - write and own checks
      - ``signoff run`` and the pending list
      - whole CI
-   * - CI8
+   * - CI8-sample (4 cells)
+     - 19 s
+     - 87 s
+     - 87 s
+     - 32 s
+     - 225 s
+   * - CI2-sample (4 cells)
+     - 21 s
+     - 308 s
+     - 201 s
+     - 36 s
+     - 566 s
+   * - BASE8 (6 cells)
+     - 12 s
+     - 195 s
+     - 193 s
+     - 334 s
+     - 734 s
+   * - CI8 (6 cells)
      - 17 s
      - 239 s
      - 219 s
      - 341 s
      - 816 s
-   * - CI2
+   * - CI2 (6 cells)
      - 17 s
      - 663 s
      - 471 s
      - 310 s
      - 1462 s
-   * - CI2-early
+   * - CI2-early (6 cells)
      - 19 s
      - 1085 s
      - 744 s
@@ -710,11 +756,13 @@ CI time
      - 1929 s
 
 The unit-test time is the whole CI time less what ``tests/run`` reports after
-the unit tests. The ``signoff run`` time is dominated by its ``faults`` check
-(332 s in CI8, 303 s in CI2), which re-characterises sg13g2_inv_1 for
-miller_held and sg13g2_ebufn_2 for stage_output_only in copies of the
-project, and runs the direct check of each cell with and without its patch.
-CI2-early had no stage_output_only fault, and its faults check took 70 s.
+the unit tests. The two steps added with the sample, ``alone`` and
+``provenance``, took 2 s together in both sample runs and are counted with the
+last column. Before the sample, the ``signoff run`` time was dominated by its
+``faults`` check (332 s in CI8, 303 s in CI2, 327 s in BASE8), which
+re-characterised sg13g2_inv_1 for miller_held and sg13g2_ebufn_2 for
+stage_output_only in copies of the project, and ran the direct check of each
+cell with and without its patch. With reuse it took 24 s in both sample runs.
 
 CI2-early and CI2 ran the same decks (the characterisation of both wrote the
 same 10,403 transients and the checks printed the same figures), yet the
@@ -722,8 +770,73 @@ characterisation took 1085 s in one and 663 s in the other, so the speed of
 this machine varied by that much between the two runs. The CI times above are
 therefore single measurements, not a bound.
 
-Only tt is built. The characterisation and the own checks scale with the
-corners, 1134 s in CI2 and 1829 s in CI2-early, so three corners would take
-about 62 to 97 minutes on two cores, against the 60 that CI allows and the 50
-that the plan keeps. This is why ``release1:budget:three_corner_ci`` stays on
-the pending list.
+
+CI on a fixed sample
+--------------------
+
+CI characterises sg13g2_inv_1, sg13g2_nand2_2, sg13g2_xor2_1 and
+sg13g2_ebufn_2 at tt afresh (4581 transients against 10,403 for the six
+cells), and ``signoff`` judges sg13g2_a21oi_1 and sg13g2_mux2_1 from
+``liberty/tt``. In CI8-sample and CI2-sample, ``rebuilt`` found 0 entries of
+the four fresh Liberty files that differ from the committed ones and the four
+fresh Verilog models equal to theirs, ``reference`` gave the kit median of
+2.68 % over all 7064 entries of the six cells, as in CI8, and ``arcs`` passed
+173 of 173 items. The step ``alone`` characterised sg13g2_inv_1 alone after
+the joint run: all 31 of its decks were reused and its tables were equal byte
+for byte.
+
+``make samples`` of the six kit cells took 399 s of wall time on 8 cores in an
+empty build folder (S8): 228 s of characterisation and 171 s for the views and
+the own checks. Run again on the same build with nothing changed (S8-reuse), it
+reused all 678 decks of the characterisation and every deck of the checks,
+and took 45 s. Its committed files were equal to those of S8.
+
+.. list-table:: Faults before and after reuse (BASE8 and CI8-sample, 8 cores)
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - fault
+     - before: decks simulated, time
+     - after: decks simulated (reused), time
+   * - miller_held
+     - 31 characterisation decks (576 transients) and 4 direct decks of
+       sg13g2_inv_1, 49.5 s
+     - 0 (31 and 4), 2.3 s
+   * - stage_output_only
+     - 84 characterisation and 20 direct decks of sg13g2_ebufn_2 (1141
+       transients), 229.6 s
+     - 11 characterisation decks, the stage-held decks that the patch
+       changes (73 and 20), 15.7 s
+   * - swapped_tables
+     - 4 direct decks of sg13g2_inv_1, 13.4 s
+     - 0 (4), 0.6 s
+   * - specify_index
+     - none, under 1 s
+     - none, 0.5 s
+   * - the ``faults`` check in all
+     - 327 s
+     - 24 s
+
+The times run from the patch to the end of the fault's command, read from the
+times of the log files that ``signoff`` leaves in
+``build/signoff/tecapa/faults``. The check also runs each command once
+without its patch (``clean-*.log`` there), which reused every deck in
+CI8-sample. With stage_output_only, the refined grids of sg13g2_ebufn_2 gained
+the same lines as without the patch, so only the 11 stage-held decks that it
+changes ran, and ``direct-capacitance`` still caught it.
+
+Only tt is built, so the CI time of every cell at three corners is an
+estimate. The characterisation and the own checks scale with the ngspice time
+of the sample cells, which was 27.4 s for sg13g2_inv_1, 78.2 s for
+sg13g2_nand2_2, 300.2 s for sg13g2_xor2_1 and 158.2 s for sg13g2_ebufn_2 in
+CI8-sample. At ss and ff the sample leaves out sg13g2_xor2_1, and
+tecapa_schmitt_1 joins it at every corner. Taking tecapa_schmitt_1 as costly
+as sg13g2_nand2_2 and the two other corners as costly per transient as tt, the
+509 s of characterisation and own checks in CI2-sample become 579 s at tt and
+308 s at each of ss and ff. With 21 s of unit tests, 2 s for ``alone`` and
+``provenance``, and ``signoff run`` at 40 s for eight cells at three corners
+(10 s for six cells at one corner in CI2-sample) plus 24 s of faults, two
+cores would take about 1283 s, or 21 minutes. With the 30 % that two runs of
+equal work differed by, that is 28 minutes, against the target of 30 and the
+60 that CI allows. ``release1:budget:three_corner_ci`` stays on the pending
+list until a measured run of three corners fits.

@@ -66,20 +66,21 @@ proc tecapa::cli::characterise {options} {
     return $status
 }
 
-# measured tables of a finished refinement, or the reason a cell has none
-proc tecapa::cli::store {corner state build} {
+# measured tables of a finished refinement, or the reason a cell has none; the summary goes to
+# standard error where standard output is a job list
+proc tecapa::cli::store {corner state build {channel stdout}} {
     set status 0
     dict for {cell entry} $state {
         set dir [tecapa::layout::path $build char $corner $cell]
         file delete -force $dir
         if {[dict get $entry error] ne ""} {
             tecapa::model::write_lines [tecapa::layout::path $build error $corner $cell] [list [dict get $entry error]]
-            puts "$corner $cell: not characterised: [dict get $entry error]"
+            puts $channel "$corner $cell: not characterised: [dict get $entry error]"
             set status 1
             continue
         }
         tecapa::model::write $entry $build $corner $cell
-        puts [format "%s %s: %d transients in %d decks, %d decks reused, %.1f s of ngspice in the others, %s, added lines over %d grids: slews %d, loads %d" \
+        puts $channel [format "%s %s: %d transients in %d decks, %d decks reused, %.1f s of ngspice in the others, %s, added lines over %d grids: slews %d, loads %d" \
             $corner $cell [dict get $entry points] [dict get $entry decks] [dict get $entry reused] [dict get $entry seconds] \
             [tecapa::model::cost $entry] [dict size [dict get $entry grids]] {*}[tecapa::model::added $entry]]
     }
@@ -130,13 +131,22 @@ proc tecapa::cli::main {argv} {
         }
         check { return [check $options] }
         jobs {
-            set lines [tecapa::jobs::list_jobs $options]
+            if {[catch {tecapa::jobs::list_jobs $options} lines]} {
+                puts stderr "tecapa: $lines"
+                return 1
+            }
             if {[llength $lines] > 0} {
                 puts [join $lines \n]
             }
             return 0
         }
-        collect { return [tecapa::jobs::collect $options] }
+        collect {
+            if {[catch {tecapa::jobs::collect $options} result]} {
+                puts stderr "tecapa: $result"
+                return 1
+            }
+            return $result
+        }
         cells {
             if {[catch {puts [join [cell_list $options] ,]} message]} {
                 puts stderr "tecapa: $message"

@@ -81,12 +81,12 @@ proc tecapa::jobs::list_jobs {options} {
             set run [tecapa::refine::advance [tecapa::refine::begin [dict get $options cells] $corner $build]]
             if {[dict get $run done]} {
                 # every cell failed before its first deck
-                tecapa::cli::store $corner [dict get $run state] $build
+                tecapa::cli::store $corner [dict get $run state] $build stderr
                 error "$corner: no cell could be planned"
             }
             set run [skip_reused $run]
             if {[dict get $run done]} {
-                finish $corner $run $build $path
+                finish $corner $run $build $path stderr
                 continue
             }
             save $path $run
@@ -127,8 +127,8 @@ proc tecapa::jobs::read_runs {run} {
     return $runs
 }
 
-proc tecapa::jobs::finish {corner run build path} {
-    set status [tecapa::cli::store $corner [dict get $run state] $build]
+proc tecapa::jobs::finish {corner run build path {channel stdout}} {
+    set status [tecapa::cli::store $corner [dict get $run state] $build $channel]
     save $path [dict create cells [dict get $run cells] done 1 state {} work {} reused {}]
     return $status
 }

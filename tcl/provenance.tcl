@@ -1,7 +1,7 @@
 namespace eval tecapa::provenance {
     variable folders {tcl decks cells}
 
-    # files that no figure or verdict of liberty/ depends on (doc/method.rst, Committed models)
+    # no figure or verdict of liberty/ depends on these
     variable left_out {tcl/check_pending.tcl tcl/provenance.tcl}
 }
 
@@ -26,14 +26,7 @@ proc tecapa::provenance::source_files {root} {
 # one sha256 of the method's sources, the kit's ngspice tree and the ngspice version
 proc tecapa::provenance::method_digest {root} {
     set files [source_files $root]
-    if {[llength $files] == 0} {
-        error "no method sources below $root"
-    }
-    set lines {}
-    foreach {path digest} [tecapa::reuse::file_digests [lmap name $files {file join $root $name}]] name $files {
-        lappend lines "$digest $name"
-    }
-    set sources [tecapa::reuse::sha256 [join $lines \n]]
+    set sources [tecapa::reuse::listing_digest $root $files]
     set environment [tecapa::reuse::environment]
     set method [tecapa::reuse::sha256 [join [list "sources $sources" "kit [dict get $environment kit_tree]" \
         "ngspice [dict get $environment ngspice_text]"] \n]]

@@ -49,9 +49,8 @@ proc tecapa::reuse::tree_files {dir} {
     return [lsort $result]
 }
 
-# one digest over a tree's file names and contents
-proc tecapa::reuse::tree_digest {dir} {
-    set names [tree_files $dir]
+# one digest over the names and contents of files below a folder
+proc tecapa::reuse::listing_digest {dir names} {
     if {[llength $names] == 0} {
         error "no files below $dir"
     }
@@ -60,6 +59,10 @@ proc tecapa::reuse::tree_digest {dir} {
         lappend lines "$digest $name"
     }
     return [sha256 [join $lines \n]]
+}
+
+proc tecapa::reuse::tree_digest {dir} {
+    return [listing_digest $dir [tree_files $dir]]
 }
 
 proc tecapa::reuse::ngspice_version {} {

@@ -100,6 +100,18 @@ test jobs-sh-against-pool {a job list run by sh and collected gives the pool's v
         [dict get $saved state sg13g2_inv_1 error]
 } -result {7 63 1 {}}
 
+test jobs-finish-channel {an ended refinement reports its cells on the channel given, so that a job list stays clean} -body {
+    set build [file join $work finished]
+    set path [tecapa::layout::path $build jobs tt]
+    set run [dict create cells {sg13g2_inv_1} state [dict create sg13g2_inv_1 [dict create error "no deck"]]]
+    set channel [file tempfile report]
+    set status [tecapa::jobs::finish tt $run $build $path $channel]
+    seek $channel 0
+    set text [read $channel]
+    close $channel
+    list $status [string trim $text] [dict get [tecapa::jobs::load $path] done]
+} -result {1 {tt sg13g2_inv_1: not characterised: no deck} 1}
+
 # the pooled round 0 above is finished, so a job list of the same build starts at round 1
 test jobs-reused-round {a round whose every deck is reused is collected, and its commands are not printed} -body {
     set pooled [file join $work pooled]

@@ -599,7 +599,11 @@ Such a cell must stand on ``signoff/pending`` as
 ``tecapa:liberty:CELL/CORNER/present``, with a reason that quotes that check
 and figure. A check that cannot run, a missing or unreadable verdict, or a
 cell that was never characterised stops the sample step before any committed
-file is touched. The step takes every built cell, so ``--cells`` is refused.
+file is touched, and so do tables measured by other sources. The
+characterisation writes the method's sha256 (below) beside each cell's tables
+in ``build/char/CORNER/CELL/method.sha256``, and the sample step refuses a
+cell whose sha256 differs from that of the tree. The step takes every built
+cell, so ``--cells`` is refused.
 
 The method's sha256 covers the sources, the kit and ngspice: the sha256 of
 every file of ``tcl/``, ``decks/`` and ``cells/`` with its path, the digest of

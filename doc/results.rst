@@ -817,8 +817,10 @@ and took 45 s. Its committed files were equal to those of S8.
      - 327 s
      - 24 s
 
-The times run from the patch to the end of the fault's command, read from the
-times of the log files that ``signoff`` leaves in
+BASE8 shared the machine for part of its characterisation with a
+characterisation of sg13g2_inv_1 on three jobs (15 s) and with unit tests, so
+its times may be somewhat long. The times run from the patch to the end of the
+fault's command, read from the times of the log files that ``signoff`` leaves in
 ``build/signoff/tecapa/faults``. The check also runs each command once
 without its patch (``clean-*.log`` there), which reused every deck in
 CI8-sample. With stage_output_only, the refined grids of sg13g2_ebufn_2 gained

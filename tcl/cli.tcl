@@ -70,9 +70,11 @@ proc tecapa::cli::characterise {options} {
 # standard error where standard output is a job list
 proc tecapa::cli::store {corner state build {channel stdout}} {
     set status 0
+    set method [dict get [tecapa::provenance::method_digest [tecapa::kit::project_root]] method]
     dict for {cell entry} $state {
         set dir [tecapa::layout::path $build char $corner $cell]
         file delete -force $dir
+        tecapa::model::write_lines [tecapa::layout::path $build method $corner $cell] [list $method]
         if {[dict get $entry error] ne ""} {
             tecapa::model::write_lines [tecapa::layout::path $build error $corner $cell] [list [dict get $entry error]]
             puts $channel "$corner $cell: not characterised: [dict get $entry error]"

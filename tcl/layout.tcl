@@ -10,6 +10,7 @@ proc tecapa::layout::path {build what args} {
         timing {corner cell} {char $corner $cell timing.csv}
         grid {corner cell} {char $corner $cell grid.txt}
         error {corner cell} {char $corner $cell error.txt}
+        method {corner cell} {char $corner $cell method.sha256}
         miller {corner cell} {char $corner $cell miller.csv}
         run {corner cell job} {run $corner $cell $job}
         jobs {corner} {run $corner jobs.state}

@@ -38,6 +38,19 @@ proc tecapa::samples::report_path {root corner} {
     return [file join $root liberty $corner checks.txt]
 }
 
+# tables measured by the method of this tree, so that no committed file comes from older sources
+proc tecapa::samples::check_characterised {build corner cells method} {
+    foreach cell $cells {
+        set path [tecapa::layout::path $build method $corner $cell]
+        if {![file exists $path]} {
+            error "$cell was not characterised at $corner in $build: run bin/tecapa characterise first"
+        }
+        if {[string trim [tecapa::kit::read_file $path]] ne $method} {
+            error "$cell was characterised at $corner by other method sources, kit or ngspice than this tree's: run bin/tecapa characterise again"
+        }
+    }
+}
+
 # views of a corner, then the own checks over the cells still written, then the committed files
 proc tecapa::samples::run {options} {
     if {[dict get $options cells_given] && [dict get $options cells] ne $tecapa::kit::built_cells} {
@@ -51,13 +64,9 @@ proc tecapa::samples::run {options} {
     set build [dict get $options build]
     set root [tecapa::kit::project_root]
     set status 0
+    set method [dict get [tecapa::provenance::method_digest $root] method]
     foreach corner [dict get $options corners] {
-        foreach cell [dict get $options cells] {
-            if {![file exists [tecapa::layout::path $build error $corner $cell]]
-                    && ![file exists [tecapa::layout::path $build model $corner $cell]]} {
-                error "$cell was not characterised at $corner in $build: run bin/tecapa characterise first"
-            }
-        }
+        check_characterised $build $corner [dict get $options cells] $method
         set written [tecapa::views::write_corner $build $corner [dict get $options cells]]
         foreach path [glob -nocomplain -directory [file join $build checks $corner] *.verdicts] {
             file delete $path

@@ -28,6 +28,13 @@ for its first line, and its own checks gave the worst figures of CI8.
      - a5c1bae
      - the same, pinned to two cores with ``taskset -c 0,1``
      - 430 passed, 0 failed, SIGNOFF OPEN, 566 s of wall time
+   * - CI8-final
+     - 76eaf2d (a5c1bae with the digest code in one proc, a clean job list
+       when a reused refinement ends, and the sample step refusing tables of
+       other sources)
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
+     - 434 passed, 0 failed, SIGNOFF OPEN, 216 s of wall time, the same
+       ``signoff`` items passed and 21 s of faults
    * - S8
      - a5c1bae (run on its tree before the commit)
      - ``make samples JOBS=8`` in an empty build folder

@@ -48,7 +48,7 @@ proc tecapa::checks::library_digest {build corner cell} {
     foreach kind {lib rejected} {
         set path [tecapa::layout::path $build $kind $corner $cell]
         if {[file exists $path]} {
-            return [dict get [tecapa::reuse::file_digests [list $path]] $path]
+            return [tecapa::reuse::file_digest $path]
         }
     }
     return none

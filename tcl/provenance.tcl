@@ -120,9 +120,9 @@ proc tecapa::provenance::judge_corner {root corner rows digests} {
         set row_key "tecapa:liberty:$cell/$corner/present"
         switch -- [dict get $entry state] {
             written {
-                lappend problems {*}[judge_file $root $report libraries $cell $lib "liberty/$corner"]
+                lappend problems {*}[judge_file $report libraries $cell $lib "liberty/$corner"]
                 if {$typical} {
-                    lappend problems {*}[judge_file $root $report verilog $cell [tecapa::samples::verilog_path $root $cell] "liberty/verilog"]
+                    lappend problems {*}[judge_file $report verilog $cell [tecapa::samples::verilog_path $root $cell] "liberty/verilog"]
                 }
                 foreach name [tecapa::samples::required $corner $cell] {
                     if {![dict exists $report checks $cell $name]} {
@@ -162,14 +162,14 @@ proc tecapa::provenance::judge_corner {root corner rows digests} {
     return $problems
 }
 
-proc tecapa::provenance::judge_file {root report kind cell path folder} {
+proc tecapa::provenance::judge_file {report kind cell path folder} {
     if {![dict exists $report $kind $cell]} {
-        return [list "$cell is written, yet liberty/[file tail [file dirname $path]] has no $kind line for it in checks.txt"]
+        return [list "$cell is written, yet $folder has no $kind line for it in checks.txt"]
     }
     if {![file exists $path]} {
         return [list "$folder/[file tail $path] is missing"]
     }
-    set digest [dict get [tecapa::reuse::file_digests [list $path]] $path]
+    set digest [tecapa::reuse::file_digest $path]
     if {$digest ne [dict get $report $kind $cell digest]} {
         return [list "$folder/[file tail $path] differs from the file that checks.txt records (sha256 $digest)"]
     }

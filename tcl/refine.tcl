@@ -27,11 +27,11 @@ proc tecapa::refine::characterise {cells corner options} {
 proc tecapa::refine::pool_round {run jobs} {
     set dirs [lmap w [dict get $run work] {lindex $w 2}]
     set pooled [tecapa::pool::run $dirs $jobs "[dict get $run corner] round [dict get $run round] "]
-    set runs [dict create]
-    foreach dir $dirs {
-        dict set runs $dir [dict merge [tecapa::jobs::read_run $dir] [dict create reused [dict get $pooled $dir reused]]]
-    }
-    return [collect $run $runs]
+    dict set run reused [lmap dir $dirs {
+        if {![dict get $pooled $dir reused]} continue
+        set dir
+    }]
+    return [collect $run [tecapa::jobs::read_runs $run]]
 }
 
 # a refinement in rounds: the pool and tecapa jobs and collect both step through it

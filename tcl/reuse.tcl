@@ -30,6 +30,10 @@ proc tecapa::reuse::file_digests {paths} {
     return $result
 }
 
+proc tecapa::reuse::file_digest {path} {
+    return [dict get [file_digests [list $path]] $path]
+}
+
 # every file below a folder, by its path relative to the folder
 proc tecapa::reuse::tree_files {dir} {
     set result {}

@@ -210,10 +210,10 @@ proc tecapa::samples::commit {root build corner plan} {
             continue
         }
         copy [tecapa::layout::path $build lib $corner $cell] $lib
-        lappend report "library $cell liberty/$corner/$cell.lib sha256 [dict get [tecapa::reuse::file_digests [list $lib]] $lib]"
+        lappend report "library $cell liberty/$corner/$cell.lib sha256 [tecapa::reuse::file_digest $lib]"
         if {$typical} {
             copy [tecapa::layout::path $build verilog $cell] $verilog
-            lappend report "verilog $cell liberty/verilog/$cell.v sha256 [dict get [tecapa::reuse::file_digests [list $verilog]] $verilog]"
+            lappend report "verilog $cell liberty/verilog/$cell.v sha256 [tecapa::reuse::file_digest $verilog]"
         }
     }
     tecapa::model::write_lines [report_path $root $corner] [concat $report [dict get $plan report]]

@@ -1,12 +1,16 @@
 JOBS ?= $(shell nproc)
 TECAPA = bin/tecapa
 
-.PHONY: all characterise write samples check signoff test unit bench clean
+.PHONY: all characterise thresholds write samples check signoff test unit bench clean
 
-all: characterise write
+all: characterise thresholds write
 
 characterise:
 	$(TECAPA) characterise --jobs $(JOBS)
+
+# V_H and V_L of the own cells at every corner
+thresholds:
+	$(TECAPA) thresholds --jobs $(JOBS)
 
 write:
 	$(TECAPA) write
@@ -19,6 +23,7 @@ samples:
 
 check:
 	$(TECAPA) check all --jobs $(JOBS)
+	$(TECAPA) check dc-thresholds --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/tecapa.toml

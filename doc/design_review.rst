@@ -164,8 +164,13 @@ Findings
      - The variant scales M3 and M6 together. Both of its thresholds must
        differ from those of tecapa_schmitt_1 by at least 40 mV at every corner
        before the study is judged.
-     - Not built yet. Step 4 will add the hysteresis bench at tt with the
-       thresholds of the variant printed, and step 7 will run it at ss and ff.
+     - The bench ``hysteresis`` defines the variant with M3 and M6 scaled by
+       0.25, prints the least distance of its thresholds from those of
+       tecapa_schmitt_1, and ``signoff`` judges it at tt, ss and ff by the row
+       ``order_variant`` of ``signoff/tecapa.toml`` (64.3 mV at ss in run
+       CI8-schmitt). A unit test checks that the variant differs from the cell
+       in M3 and M6 alone, by one factor. The variant's V_L differs from that
+       of tecapa_schmitt_1 by 71 to 110 mV.
    * - R10
      - ``write_sdf`` writes three decimals of 1 ns by default, so a 46.5 ps
        arc is written as 0.047 ns. The rounding alone is 1.08 %, which breaks

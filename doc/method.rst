@@ -94,7 +94,8 @@ not have, is an error naming both.
      - sg13g2_stdcell_fast_1p32V_m40C
 
 The corner table must agree with the locked sign-off limits, and a unit test
-compares the two. At this step of the release only tt is characterised.
+compares the two. At this step of the release the kit cells are characterised
+at tt only, and the thresholds of the own cells at all three corners.
 
 
 Decks and runs
@@ -559,6 +560,135 @@ digits). A path without a group, a group without a path, an unread line in the
 block or a missing block fails it.
 
 
+Own cells and thresholds
+------------------------
+
+tecapa_schmitt_1 (``cells/tecapa_schmitt_1.sp``) is the inverting
+six-transistor CMOS Schmitt trigger of Fig. 2 in "Does Cascading
+Schmitt-Trigger Stages Improve the Metastable Behavior?" (Section II). Two
+series NMOS and two series PMOS form the inverter, and two feedback devices,
+gated by the output, tie the node inside each stack to the opposite supply.
+Every device is ``sg13_lv_nmos`` or ``sg13_lv_pmos`` with L = 0.13 um and one
+finger, with drain and source areas for a diffusion 0.34 um long, as in the
+kit's standard cells. The port order is ``Y A VDD VSS``.
+
+.. list-table:: Devices of tecapa_schmitt_1
+   :header-rows: 1
+   :widths: 8 8 16 8 12 48
+
+   * - device
+     - type
+     - channel
+     - gate
+     - W / L (um)
+     - reason
+   * - M1
+     - NMOS
+     - VSS to nfb
+     - A
+     - 0.74 / 0.13
+     - lower device of the pull-down stack
+   * - M2
+     - NMOS
+     - nfb to Y
+     - A
+     - 0.74 / 0.13
+     - upper device of the pull-down stack, which conducts once M1 has pulled
+       nfb down against M3
+   * - M3
+     - NMOS
+     - nfb to VDD
+     - Y
+     - 0.80 / 0.13
+     - sets V_H: while the input rises with Y high, M3 holds nfb up, and a
+       wider M3 raises V_H. 0.80 um puts V_H at 0.65 of VDD, the middle of the
+       specification's 0.55 to 0.75
+   * - M4
+     - PMOS
+     - VDD to pfb
+     - A
+     - 1.12 / 0.13
+     - upper device of the pull-up stack
+   * - M5
+     - PMOS
+     - pfb to Y
+     - A
+     - 1.12 / 0.13
+     - lower device of the pull-up stack
+   * - M6
+     - PMOS
+     - pfb to VSS
+     - Y
+     - 1.40 / 0.13
+     - sets V_L: while the input falls with Y low, M6 holds pfb down, and a
+       wider M6 lowers V_L. 1.40 um puts V_L at 0.35 of VDD, the middle of the
+       specification's 0.25 to 0.45
+
+The stacks keep the sizes of the probe in the plan, with the PMOS 1.5 times as
+wide as the NMOS for their lower mobility. The probe's feedback devices (M3 at
+0.5 um, M6 at 0.75 um) gave V_H at 0.626 and V_L at 0.383 of VDD at tt, which
+meet the specification but lie 91 mV from the lower bound of V_H and 80 mV
+from the upper bound of V_L. M3 and M6 were widened until both thresholds sat
+in the middle of their rows at tt (the sweep is in ``doc/results.rst``). The
+fractions stay within 0.011 of the middle at ss and ff, because a process
+corner moves both device types together. V_H is set by M3 alone and V_L by M6
+alone, since M3 is off while Y is low and M6 is off while Y is high. The area
+is the sum of W x L over the devices, 0.770 um2 for tecapa_schmitt_1.
+
+tecapa_schmitt_cascade_1 (``cells/tecapa_schmitt_cascade_1.sp``) is two
+tecapa_schmitt_1 in series (X1 drives the inner net M, X2 drives Y), so it does
+not invert. Its file includes ``tecapa_schmitt_1.sp``, and tecapa reads the
+include in, because a run folder holds one ``cell.sp``. Its area is 1.539 um2.
+
+V_H and V_L are measured from slow transient ramps of the input
+(``bin/tecapa thresholds``, ``tcl/hysteresis.tcl``). Each cell and corner gets
+two decks from the template ``decks/hysteresis.sp``, one with a rising and one
+with a falling ramp. The transient starts from the DC solution with the input
+at its level before the ramp, waits 1 us, ramps from rail to rail in 20 us and
+waits 1 us more. The output drives one tecapa_schmitt_1 input. V_H is the
+input voltage at which the output crosses VDD/2 on the rising ramp, and V_L the
+same on the falling ramp. The crossing must lie within the ramp, the output
+must lie within 1 % of VDD of its rail at the start of the ramp and of the
+other rail 0.5 us after its end, and V_H must lie above V_L. Any miss is an
+error of the cell at that corner. The corner conditions come from the corner
+table above, and every corner of the lock (tt, ss and ff) is measured. The
+values are written to ``build/thresholds/CORNER/CELL.csv``, with VDD, the
+ramp time and the input's rate.
+
+A ramp that moves the input by more than 0.2 mV/ns is refused, so that a
+decision lag of 10 ns cannot move a threshold by more than 2 mV. The lag at
+the fold is longer than that. Near the point where one branch of the
+hysteresis ends, the output leaves it slowly, and the transient thresholds
+trail the DC ones by a distance that grows with the rate (table
+"Ramp rate and time step" of ``doc/results.rst``). At ss, a ramp of 10 us
+(0.108 mV/ns) put V_L 4.1 mV below its DC value, close to the 5 mV of the
+``dc-thresholds`` bound. The ramp therefore takes 20 us at every corner (0.060,
+0.054 and 0.066 mV/ns at tt, ss and ff), which halves the worst distance. The
+largest time step is a ten-thousandth of the ramp (2 ns). Larger steps moved
+V_L at ss by up to 1.1 mV and let the cascade's thresholds drift from those of
+its first stage by up to 1.0 mV.
+
+The ``signoff`` bench ``benches/hysteresis.sp`` measures the same thresholds
+in one transient at every corner. One source ramps the input up and down with
+the same 20 us ramps and 2 ns steps, and drives tecapa_schmitt_1, the cascade,
+the second Schmitt trigger of the ordering study alone, and two mixed
+cascades (the second trigger first, and tecapa_schmitt_1 first). Every stage
+output that is measured drives one tecapa_schmitt_1 input. The bench prints
+each threshold and the six figures of the specification rows, and
+``variant_distance_mv`` for the row ``order_variant`` that ``signoff/tecapa.toml``
+adds (at least 40 mV). The ordering study's second trigger, ``schmitt_narrow``,
+is defined in the bench only. It equals tecapa_schmitt_1 but for M3 and M6,
+which are scaled together by 0.25 (0.20 um and 0.35 um), so that both of its
+thresholds move, V_H down and V_L up. Of the factors probed (0.25, 0.4, 2.5
+and 4), 0.25 gave the largest least distance from tecapa_schmitt_1 over both
+thresholds and the three corners, and 2.5 missed the 40 mV at ss. A unit test
+checks that the bench's second trigger differs from the cell's netlist in the
+widths of M3 and M6 alone, by one factor.
+
+The own check ``dc-thresholds`` measures both thresholds again with ``.dc``
+sweeps (below).
+
+
 Committed models
 ----------------
 
@@ -656,7 +786,7 @@ cell. The figures, and the CI time on two and on all cores, are in
 Own checks
 ----------
 
-Six own checks judge the model and the views against references outside the
+Seven own checks judge the model and the views against references outside the
 characteriser.
 
 .. list-table::
@@ -697,6 +827,12 @@ characteriser.
      - the written Liberty tables, read by the check's own reader
      - every specify path of the built cells
      - equal to its entry within 2e-6
+   * - ``dc-thresholds``
+     - ``.dc`` sweeps of the input up and down, from a separate deck template,
+       ``decks/dc_thresholds.sp``
+     - V_H and V_L of the own cells at every corner, as measured from the
+       transient ramps
+     - 5 mV
 
 ``direct-capacitance`` has its own code for the ramp, the instants of the
 charge window and the conversion of charge to capacitance with its sign, and
@@ -736,6 +872,25 @@ the edge. The capacitance at each bias is integrated by the trapezoid rule and
 divided by the voltage between the thresholds, which gives the small-signal
 counterpart of the charge over swing of the held transient. It is defined on
 sg13g2_inv_1 alone, and ``--cells`` naming any other cell is an error.
+
+``dc-thresholds`` sweeps the input of each own cell from 0 to VDD and back in
+steps of 0.2 mV, with the output driving one tecapa_schmitt_1 input as in the
+transient. Each point of a sweep starts from the solution of the one before,
+so the sweep follows one branch of the hysteresis up to its end, where the
+output jumps to the other branch. ngspice gets there only by gmin or source
+stepping, and the lines in which it reports that dynamic or true gmin stepping
+failed before another aid succeeded are therefore accepted. Every other
+complaint fails, as in the characteriser. ngspice's ``meas dc`` gives the sweep
+value at which the output crosses half of VDD, the upward sweep V_H and the
+downward sweep V_L, whatever the sense of the cell. Each sweep must hold all of
+its points and take the output from within 5 % of VDD of one rail to within
+5 % of the other. The check refuses transient thresholds measured with a ramp
+faster than 0.2 mV/ns, because their lag alone could then exceed the bound. It
+has its own deck, level and rail judgement, and no time axis at all, so a fault
+in the transient's ramp, window, time step or edge cannot pass into its
+reference. It shares the kit reader, the reading of the own netlists, the
+template filling and run folders, the pool, the log parser and the reader of
+the thresholds file with the measurement.
 
 Each check prints its worst figure and where it lies. A cell whose check misses
 its bound is left out of ``build/lib`` and listed by name with its measured

@@ -11,6 +11,10 @@ commit a5c1bae, CI characterises a fixed sample of four of them and
 (section CI on a fixed sample). The figures of the six cells did not move:
 every Liberty file that run S8 wrote equals the one committed before it but
 for its first line, and its own checks gave the worst figures of CI8.
+Release step 4 adds the own cells tecapa_schmitt_1 and
+tecapa_schmitt_cascade_1 with their thresholds at tt, ss and ff, the
+hysteresis bench and the ordering study (section Thresholds of the Schmitt
+cells). Their capacitance, timing and Liberty come later.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -20,6 +24,30 @@ for its first line, and its own checks gave the worst figures of CI8.
      - commit
      - command
      - result
+   * - CI8-schmitt
+     - COMMIT_SCHMITT
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
+     - RESULT_CI8
+   * - CI2-schmitt
+     - COMMIT_SCHMITT
+     - the same, pinned to two cores with ``taskset -c 0,1``
+     - RESULT_CI2
+   * - SZ
+     - before COMMIT_SCHMITT
+     - DC sweeps of 0.2 mV steps of edited copies of the Schmitt netlist at
+       tt, ss and ff, the output driving one stage, run by hand with ngspice
+     - the sizing tables of section Thresholds of the Schmitt cells
+   * - RAMP-ss, STEP-ss
+     - before COMMIT_SCHMITT, with the netlists committed there
+     - copies of ``benches/hysteresis.sp`` at ss with the ramp and the largest
+       step edited, run by hand with ngspice
+     - the table Ramp rate and time step
+   * - TH-fault
+     - before COMMIT_SCHMITT, in a copy of the tree with
+       ``tests/faults/coarse_ramp_step.patch`` applied
+     - ``bin/tecapa thresholds`` and ``bin/tecapa check dc-thresholds`` for
+       tecapa_schmitt_1 at tt, ss and ff
+     - ``dc-thresholds`` FAIL at tt (12.47 mV), ss (5.27 mV) and ff (17.72 mV)
    * - CI8-sample
      - a5c1bae
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
@@ -711,6 +739,292 @@ The unit tests of run CI8 print these figures.
        netlists (table in ``doc/method.rst``, section Conditions), and the
        switch-level levels of sg13g2_mux2_1, sg13g2_xor2_1 and
        sg13g2_ebufn_2 against their truth tables
+
+
+Thresholds of the Schmitt cells
+-------------------------------
+
+The thresholds below were printed by ``signoff``'s bench
+``benches/hysteresis.sp`` in run CI8-schmitt, at the three corners of the
+lock. A threshold is the input voltage at which the stage's output crosses
+VDD/2 on a ramp of 20 us from rail to rail, with the output driving one
+tecapa_schmitt_1 input. "narrow" is the second Schmitt trigger of the ordering
+study (M3 and M6 of tecapa_schmitt_1 scaled by 0.25), "narrow, then
+tecapa_schmitt_1" the mixed cascade with it as the first stage.
+
+.. list-table:: V_H and V_L in V (run CI8-schmitt, bench ``hysteresis``)
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - stage or cascade
+     - V_H tt
+     - V_L tt
+     - V_H ss
+     - V_L ss
+     - V_H ff
+     - V_L ff
+   * - tecapa_schmitt_1
+     - 0.78161
+     - 0.42034
+     - 0.70234
+     - 0.38905
+     - 0.85745
+     - 0.45864
+   * - tecapa_schmitt_cascade_1
+     - 0.78180
+     - 0.42032
+     - 0.70236
+     - 0.38902
+     - 0.85754
+     - 0.45863
+   * - narrow
+     - 0.71085
+     - 0.50779
+     - 0.63801
+     - 0.46022
+     - 0.77383
+     - 0.56862
+   * - narrow, then tecapa_schmitt_1
+     - 0.71085
+     - 0.50777
+     - 0.63805
+     - 0.46020
+     - 0.77383
+     - 0.56859
+   * - tecapa_schmitt_1, then narrow
+     - 0.78163
+     - 0.42038
+     - 0.70236
+     - 0.38905
+     - 0.85745
+     - 0.45864
+
+.. list-table:: Specification rows (run CI8-schmitt)
+   :header-rows: 1
+   :widths: 28 24 16 16 16
+
+   * - row
+     - bound
+     - tt
+     - ss
+     - ff
+   * - schmitt_width (mV)
+     - at least 150
+     - 361.27
+     - 313.29
+     - 398.81
+   * - schmitt_vh
+     - 0.55 to 0.75
+     - 0.6513
+     - 0.6503
+     - 0.6496
+   * - schmitt_vl
+     - 0.25 to 0.45
+     - 0.3503
+     - 0.3602
+     - 0.3475
+   * - cascade_thresholds (mV)
+     - at most 2
+     - 0.195
+     - 0.028
+     - 0.087
+   * - order_thresholds (mV)
+     - at most 2
+     - 0.036
+     - 0.043
+     - 0.035
+   * - order_separation (mV)
+     - at least 30
+     - 70.76
+     - 64.28
+     - 83.62
+   * - order_variant (mV, a row of ``signoff/tecapa.toml``)
+     - at least 40
+     - 70.76
+     - 64.33
+     - 83.62
+
+The claim of Sections V.A and V.C of "Does Cascading Schmitt-Trigger Stages
+Improve the Metastable Behavior?", that a cascade's static switching points
+are set by its first stage, holds at all three corners for these ramps.
+tecapa_schmitt_cascade_1 switches within 0.20 mV of tecapa_schmitt_1 alone. In
+both mixed cascades, each threshold lies within 0.043 mV of the first stage's
+and at least 64 mV from the second stage's, although the second stage's own
+thresholds differ from the first's by 64 to 110 mV. The bench judges regular
+switching on monotonic ramps only (behaviour B1 of Section II). The metastable
+range V_1 to V_2 of Section V.C belongs to the next release.
+
+The characteriser's own thresholds (``bin/tecapa thresholds``, two decks per
+cell and corner) and the ``.dc`` sweeps of ``dc-thresholds`` gave, in run
+CI8-schmitt:
+
+.. list-table:: dc-thresholds (run CI8-schmitt, bound 5 mV)
+   :header-rows: 1
+   :widths: 26 8 14 14 14 14 10
+
+   * - cell
+     - corner
+     - V_H transient
+     - V_H DC
+     - V_L transient
+     - V_L DC
+     - worst
+   * - tecapa_schmitt_1
+     - tt
+     - 0.7817
+     - 0.7805
+     - 0.4204
+     - 0.4223
+     - 1.89 mV
+   * - tecapa_schmitt_cascade_1
+     - tt
+     - 0.7817
+     - 0.7805
+     - 0.4204
+     - 0.4223
+     - 1.90 mV
+   * - tecapa_schmitt_1
+     - ss
+     - 0.7023
+     - 0.7005
+     - 0.3891
+     - 0.3917
+     - 2.61 mV
+   * - tecapa_schmitt_cascade_1
+     - ss
+     - 0.7023
+     - 0.7005
+     - 0.3890
+     - 0.3917
+     - 2.67 mV
+   * - tecapa_schmitt_1
+     - ff
+     - 0.8574
+     - 0.8569
+     - 0.4586
+     - 0.4595
+     - 0.87 mV
+   * - tecapa_schmitt_cascade_1
+     - ff
+     - 0.8575
+     - 0.8569
+     - 0.4587
+     - 0.4595
+     - 0.77 mV
+
+Every transient V_H lies above its DC value and every transient V_L below it,
+as a lag at the end of each branch makes them. The fault coarse_ramp_step,
+which lets the threshold decks step by 1 us, moved V_L of tecapa_schmitt_1 at
+tt to 0.4348 V (12.5 mV from DC) in run TH-fault, and ``dc-thresholds`` failed
+it.
+
+.. list-table:: Ramp rate and time step (runs RAMP-ss and STEP-ss, tecapa_schmitt_1 at ss)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - ramp
+     - largest step
+     - V_H minus DC (mV)
+     - DC minus V_L (mV)
+     - cascade shift (mV)
+   * - 10 us
+     - 2 ns
+     - 2.8
+     - 4.1
+     - 0.06
+   * - 20 us
+     - 2 ns
+     - 1.8
+     - 2.7
+     - 0.03
+   * - 40 us
+     - 2 ns
+     - 1.2
+     - 1.7
+     - not printed
+   * - 20 us
+     - 5 ns
+     - 1.8
+     - 2.2
+     - 0.47
+   * - 20 us
+     - 10 ns
+     - 1.8
+     - 1.6
+     - 1.02
+
+The distances shrink with the rate roughly as its two-thirds power (4.1, 2.7
+and 1.7 mV for each halving), which points to the slow departure of the output
+from the end of a branch. A coarser step moves V_L by up to 1.1 mV and the
+cascade's V_L away from its first stage's, so the smaller distance from DC
+that it shows at 10 ns is an error of the step, not a better threshold.
+
+.. list-table:: Sizing of M3 and M6 (run SZ, DC sweeps at tt)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - M3 (um)
+     - V_H (V)
+     - M6 (um)
+     - V_L (V)
+   * - 0.5
+     - 0.7513
+     - 0.75
+     - 0.4595
+   * - 0.6
+     - 0.7625
+     - 0.9
+     - 0.4481
+   * - 0.7
+     - 0.7721
+     - 1.05
+     - 0.4389
+   * - 0.8
+     - 0.7805
+     - 1.2
+     - 0.4311
+   * - 1.0
+     - 0.7943
+     - 1.4
+     - 0.4223
+   * -
+     -
+     - 1.6
+     - 0.4149
+
+While M3 was swept, M6 stayed at 0.75 um and V_L at 0.4595 V, and while M6
+was swept, M3 stayed at 0.5 um and V_H at 0.7513 V, so each threshold depends
+on one feedback device alone.
+
+.. list-table:: Second trigger of the ordering study (run SZ, DC sweeps): least distance of its V_H and V_L from those of tecapa_schmitt_1
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - M3 and M6 scaled by
+     - tt (mV)
+     - ss (mV)
+     - ff (mV)
+     - least
+   * - 0.25
+     - 70.2
+     - 63.4
+     - 83.4
+     - 63.4
+   * - 0.4
+     - 54.4
+     - 44.4
+     - 65.8
+     - 44.4
+   * - 2.5
+     - 46.6
+     - 37.2
+     - 61.4
+     - 37.2
+   * - 4
+     - 67.0
+     - 53.8
+     - 87.4
+     - 53.8
 
 
 CI time

@@ -1,12 +1,14 @@
 namespace eval tecapa::cli {
     variable usage "usage: tecapa characterise|write|sample|check|jobs|collect \[--corner C\]... \[--cells A,B\] \[--jobs N\] \[--build DIR\]
+       tecapa thresholds \[--corner C\]... \[--cells A,B\] \[--jobs N\] \[--build DIR\]
        tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|provenance|all \[options\]
+       tecapa check dc-thresholds \[options\]
        tecapa cells built|release|sample \[--corner C\]"
 }
 
 # command-line options
 proc tecapa::cli::options {arguments} {
-    set options [dict create corners {} cells {} cells_given 0 jobs 0 build build kit ihp-sg13g2 words {}]
+    set options [dict create corners {} corners_given 0 cells {} cells_given 0 jobs 0 build build kit ihp-sg13g2 words {}]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         if {$word in {--corner --cells --jobs --build --kit}} {
@@ -18,7 +20,10 @@ proc tecapa::cli::options {arguments} {
             error "unknown option $word"
         }
         switch -- $word {
-            --corner { dict lappend options corners $value }
+            --corner {
+                dict lappend options corners $value
+                dict set options corners_given 1
+            }
             --cells {
                 dict set options cells [split $value ,]
                 dict set options cells_given 1
@@ -49,6 +54,22 @@ proc tecapa::cli::prepare {options} {
     foreach cell [dict get $options cells] {
         tecapa::kit::cell $cell
     }
+}
+
+# thresholds of the own cells; every corner unless named
+proc tecapa::cli::own_options {options} {
+    if {![dict get $options corners_given]} {
+        dict set options corners [dict keys $tecapa::kit::corners]
+    }
+    if {![dict get $options cells_given]} {
+        dict set options cells [tecapa::kit::own_cells]
+    }
+    foreach cell [dict get $options cells] {
+        if {$cell ni [tecapa::kit::own_cells]} {
+            error "thresholds are measured for own cells only, and $cell is a kit cell"
+        }
+    }
+    return $options
 }
 
 proc tecapa::cli::characterise {options} {
@@ -109,12 +130,15 @@ proc tecapa::cli::check {options} {
 proc tecapa::cli::main {argv} {
     variable usage
     set arguments [lassign $argv command]
-    if {$command ni {characterise write sample check jobs collect cells}} {
+    if {$command ni {characterise thresholds write sample check jobs collect cells}} {
         puts stderr $usage
         return 2
     }
     if {[catch {
         set options [options $arguments]
+        if {$command eq "thresholds" || ($command eq "check" && [dict get $options words] eq "dc-thresholds")} {
+            set options [own_options $options]
+        }
         prepare $options
     } message]} {
         puts stderr "tecapa: $message"
@@ -123,6 +147,7 @@ proc tecapa::cli::main {argv} {
     }
     switch -- $command {
         characterise { return [characterise $options] }
+        thresholds { return [tecapa::hysteresis::run $options] }
         write { return [tecapa::views::write $options] }
         sample {
             if {[catch {tecapa::samples::run $options} result]} {

@@ -140,13 +140,48 @@ proc tecapa::kit::subckt {cell} {
     set info [cell $cell]
     if {[dict get $info source] eq "own"} {
         set file [file join [project_root] cells $cell.sp]
+        if {![dict exists $netlist_cache $file]} {
+            dict set netlist_cache $file [own_netlist $cell]
+        }
     } else {
         set file [path spice]
-    }
-    if {![dict exists $netlist_cache $file]} {
-        dict set netlist_cache $file [read_file $file]
+        if {![dict exists $netlist_cache $file]} {
+            dict set netlist_cache $file [read_file $file]
+        }
     }
     return [find_subckt [dict get $netlist_cache $file] $cell $file]
+}
+
+# an own cell's file with its includes read in, since a run folder holds one cell.sp
+proc tecapa::kit::own_netlist {cell} {
+    if {[dict get [cell $cell] source] ne "own"} {
+        error "$cell is not an own cell"
+    }
+    return [expand [file join [project_root] cells $cell.sp] {}]
+}
+
+proc tecapa::kit::expand {file parents} {
+    if {![file exists $file]} {
+        error "netlist missing: $file"
+    }
+    if {$file in $parents} {
+        error "$file includes itself"
+    }
+    set lines {}
+    foreach line [split [string trimright [read_file $file] \n] \n] {
+        if {[regexp -nocase {^\s*\.inc\w*\s+["']?([^"'\s]+)} $line -> name]} {
+            lappend lines [string trimright [expand [file join [file dirname $file] $name] [concat $parents [list $file]]] \n]
+        } else {
+            lappend lines $line
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# own cells, whose thresholds are measured
+proc tecapa::kit::own_cells {} {
+    variable cells
+    return [dict keys [dict filter $cells script {name info} {expr {[dict get $info source] eq "own"}}]]
 }
 
 proc tecapa::kit::find_subckt {text cell origin} {

@@ -16,6 +16,8 @@ proc tecapa::layout::path {build what args} {
         jobs {corner} {run $corner jobs.state}
         direct {corner cell job} {run direct $corner $cell $job}
         ac {corner cell job} {run ac $corner $cell $job}
+        dc {corner cell} {run dc $corner $cell}
+        thresholds {corner cell} {thresholds $corner $cell.csv}
         verilog {cell} {verilog $cell.v}
         report {corner} {report $corner capacitance.md}
         checks {corner check} {checks $corner $check.txt}

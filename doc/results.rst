@@ -25,29 +25,36 @@ cells). Their capacitance, timing and Liberty come later.
      - command
      - result
    * - CI8-schmitt
-     - COMMIT_SCHMITT
+     - 4c71102
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
-     - RESULT_CI8
+     - 489 passed, 0 failed, SIGNOFF OPEN, 288 s of wall time
    * - CI2-schmitt
-     - COMMIT_SCHMITT
+     - 4c71102
      - the same, pinned to two cores with ``taskset -c 0,1``
-     - RESULT_CI2
+     - 489 passed, 0 failed, SIGNOFF OPEN, 740 s of wall time
    * - SZ
-     - before COMMIT_SCHMITT
+     - before 4c71102
      - DC sweeps of 0.2 mV steps of edited copies of the Schmitt netlist at
-       tt, ss and ff, the output driving one stage, run by hand with ngspice
+       tt, ss and ff, the output driving one stage, run with ``ngspice -b``
+       outside the flow
      - the sizing tables of section Thresholds of the Schmitt cells
    * - RAMP-ss, STEP-ss
-     - before COMMIT_SCHMITT, with the netlists committed there
+     - before 4c71102, with the netlists committed there
      - copies of ``benches/hysteresis.sp`` at ss with the ramp and the largest
-       step edited, run by hand with ngspice
+       step edited, run with ``ngspice -b`` outside the flow
      - the table Ramp rate and time step
    * - TH-fault
-     - before COMMIT_SCHMITT, in a copy of the tree with
+     - before 4c71102, in a copy of the tree with
        ``tests/faults/coarse_ramp_step.patch`` applied
      - ``bin/tecapa thresholds`` and ``bin/tecapa check dc-thresholds`` for
        tecapa_schmitt_1 at tt, ss and ff
      - ``dc-thresholds`` FAIL at tt (12.47 mV), ss (5.27 mV) and ff (17.72 mV)
+   * - SECTION-probe
+     - before 4c71102, in a copy of the tree whose threshold decks load
+       mos_tt at every corner
+     - ``bin/tecapa thresholds`` and ``bin/tecapa check dc-thresholds`` for
+       tecapa_schmitt_1 at ss
+     - ``dc-thresholds`` PASS, 4.02 mV
    * - CI8-sample
      - a5c1bae
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
@@ -918,6 +925,14 @@ which lets the threshold decks step by 1 us, moved V_L of tecapa_schmitt_1 at
 tt to 0.4348 V (12.5 mV from DC) in run TH-fault, and ``dc-thresholds`` failed
 it.
 
+``dc-thresholds`` judges the measurement, not the choice of models. In run
+SECTION-probe the threshold decks loaded mos_tt at the voltage and temperature
+of ss, and gave V_H = 0.6965 V and V_L = 0.3955 V, 4.0 mV and 3.8 mV from the
+DC sweeps with mos_ss, which passes. A process corner moves the NMOS and PMOS
+together, so the thresholds as fractions of VDD hardly depend on it, and the
+check cannot tell the two sections apart. The section of each corner comes
+from the corner table, which a unit test compares with the lock.
+
 .. list-table:: Ramp rate and time step (runs RAMP-ss and STEP-ss, tecapa_schmitt_1 at ss)
    :header-rows: 1
    :widths: 20 20 20 20 20
@@ -1037,42 +1052,63 @@ CI time
      - unit tests
      - characterisation
      - write and own checks
+     - thresholds and ``dc-thresholds``
      - ``signoff run`` and the pending list
      - whole CI
+   * - CI8-schmitt (4 cells, and the own cells at three corners)
+     - 20 s
+     - 92 s
+     - 80 s
+     - 18 s
+     - 78 s
+     - 288 s
+   * - CI2-schmitt (the same)
+     - 28 s
+     - 319 s
+     - 255 s
+     - 43 s
+     - 95 s
+     - 740 s
    * - CI8-sample (4 cells)
      - 19 s
      - 87 s
      - 87 s
+     - none
      - 32 s
      - 225 s
    * - CI2-sample (4 cells)
      - 21 s
      - 308 s
      - 201 s
+     - none
      - 36 s
      - 566 s
    * - BASE8 (6 cells)
      - 12 s
      - 195 s
      - 193 s
+     - none
      - 334 s
      - 734 s
    * - CI8 (6 cells)
      - 17 s
      - 239 s
      - 219 s
+     - none
      - 341 s
      - 816 s
    * - CI2 (6 cells)
      - 17 s
      - 663 s
      - 471 s
+     - none
      - 310 s
      - 1462 s
    * - CI2-early (6 cells)
      - 19 s
      - 1085 s
      - 744 s
+     - none
      - 81 s
      - 1929 s
 
@@ -1084,6 +1120,14 @@ last column. Before the sample, the ``signoff run`` time was dominated by its
 re-characterised sg13g2_inv_1 for miller_held and sg13g2_ebufn_2 for
 stage_output_only in copies of the project, and ran the direct check of each
 cell with and without its patch. With reuse it took 24 s in both sample runs.
+
+CI2-schmitt ran the decks of CI2-sample and, besides them, the 12 threshold
+decks and 6 DC sweeps of the own cells (43 s) and the ``signoff`` bench at
+three corners. Its own checks took 255 s against 201 s for the same decks in
+CI2-sample. ``signoff run`` took 95 s against 36 s, with the ``spec`` check at
+64 s beside ``arcs`` and ``logic`` at 40 s each, which ran at the same time.
+The fault coarse_ramp_step took about 1 s, since its build simulates two
+decks with a coarse step and its DC sweep is reused.
 
 CI2-early and CI2 ran the same decks (the characterisation of both wrote the
 same 10,403 transients and the checks printed the same figures), yet the
@@ -1148,18 +1192,19 @@ CI8-sample. With stage_output_only, the refined grids of sg13g2_ebufn_2 gained
 the same lines as without the patch, so only the 11 stage-held decks that it
 changes ran, and ``direct-capacitance`` still caught it.
 
-Only tt is built, so the CI time of every cell at three corners is an
-estimate. The characterisation and the own checks scale with the ngspice time
-of the sample cells, which was 27.4 s for sg13g2_inv_1, 78.2 s for
+Only tt is built for the kit cells, so the CI time of every cell at three
+corners is an estimate. The characterisation and the own checks scale with the
+ngspice time of the sample cells, which was 27.4 s for sg13g2_inv_1, 78.2 s for
 sg13g2_nand2_2, 300.2 s for sg13g2_xor2_1 and 158.2 s for sg13g2_ebufn_2 in
 CI8-sample. At ss and ff the sample leaves out sg13g2_xor2_1, and
 tecapa_schmitt_1 joins it at every corner. Taking tecapa_schmitt_1 as costly
 as sg13g2_nand2_2 and the two other corners as costly per transient as tt, the
 509 s of characterisation and own checks in CI2-sample become 579 s at tt and
-308 s at each of ss and ff. With 21 s of unit tests, 2 s for ``alone`` and
-``provenance``, and ``signoff run`` at 40 s for eight cells at three corners
-(10 s for six cells at one corner in CI2-sample) plus 24 s of faults, two
-cores would take about 1283 s, or 21 minutes. With the 30 % that two runs of
-equal work differed by, that is 28 minutes, against the target of 30 and the
-60 that CI allows. ``release1:budget:three_corner_ci`` stays on the pending
-list until a measured run of three corners fits.
+308 s at each of ss and ff. With 28 s of unit tests, 2 s for ``alone`` and
+``provenance``, 43 s for the thresholds, and ``signoff run`` at 95 s for one
+corner of Liberty (CI2-schmitt) plus 53 s for each further corner (``arcs``
+and ``logic`` of eight cells instead of six), two cores would take about
+1469 s, or 24 minutes. With the 30 % that two runs of equal work differed by,
+that is 32 minutes, past the target of 30 and within the 60 that CI allows.
+``release1:budget:three_corner_ci`` stays on the pending list until a measured
+run of three corners fits.

@@ -86,11 +86,8 @@ proc tecapa::dcthresholds::write_deck {cell corner dir} {
         pin [lindex [dict get $info inputs] 0] output [dict get $info output] cell $cell \
         ports [join [dict get [tecapa::kit::subckt $cell] ports]] step [format %.12g $step] \
         middle [format %.12g [expr {0.5 * $vdd}]]]
-    set netlist [tecapa::kit::own_netlist $cell]
-    if {![regexp -line -nocase {^\s*\.subckt\s+tecapa_schmitt_1\s} $netlist]} {
-        append netlist [tecapa::kit::own_netlist tecapa_schmitt_1]
-    }
-    tecapa::deck::write $dir [tecapa::deck::substitute [tecapa::deck::template dc_thresholds] $values] $netlist
+    tecapa::deck::write $dir [tecapa::deck::substitute [tecapa::deck::template dc_thresholds] $values] \
+        [tecapa::hysteresis::netlist $cell]
 }
 
 proc tecapa::dcthresholds::thresholds {runs dir vdd} {

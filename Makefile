@@ -1,9 +1,9 @@
 JOBS ?= $(shell nproc)
 TECAPA = bin/tecapa
 
-.PHONY: all characterise thresholds write samples check signoff test unit bench clean
+.PHONY: all characterise thresholds cv write samples check signoff test unit bench clean
 
-all: characterise thresholds write
+all: characterise thresholds cv write
 
 characterise:
 	$(TECAPA) characterise --jobs $(JOBS)
@@ -12,6 +12,10 @@ characterise:
 thresholds:
 	$(TECAPA) thresholds --jobs $(JOBS)
 
+# capacitance against input voltage of the own cells and sg13g2_inv_1 at tt
+cv:
+	$(TECAPA) cv --corner tt --jobs $(JOBS)
+
 write:
 	$(TECAPA) write
 
@@ -19,11 +23,13 @@ write:
 # check; a cell that fails characterisation is listed as left out by the sample step
 samples:
 	-$(TECAPA) characterise --jobs $(JOBS)
+	$(TECAPA) thresholds --jobs $(JOBS)
 	$(TECAPA) sample --jobs $(JOBS)
 
 check:
 	$(TECAPA) check all --jobs $(JOBS)
 	$(TECAPA) check dc-thresholds --jobs $(JOBS)
+	$(TECAPA) check cv-window --corner tt --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/tecapa.toml

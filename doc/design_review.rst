@@ -154,8 +154,10 @@ Findings
        ``faults`` item of ``signoff run`` for stage_output_only
        (``tests/faults/stage_output_only.patch``, stage-held decks that hold
        the output alone), built by re-characterising sg13g2_ebufn_2 at tt and
-       caught by ``direct-capacitance``. The figures are in
-       ``doc/results.rst``.
+       caught by ``direct-capacitance``. The cascade's stage output is M, the
+       first stage's Y, found in its netlist with both stages written out,
+       and its report gives the Miller part against Y and against M. The
+       figures are in ``doc/results.rst``.
    * - R9
      - A variant with a wider M3 moves V_H only, because M3 is off while the
        input falls. V_L of both stages stays equal, so the ordering study

@@ -94,8 +94,8 @@ not have, is an error naming both.
      - sg13g2_stdcell_fast_1p32V_m40C
 
 The corner table must agree with the locked sign-off limits, and a unit test
-compares the two. At this step of the release the kit cells are characterised
-at tt only, and the thresholds of the own cells at all three corners.
+compares the two. At this step of the release the cells are characterised at
+tt only, and the thresholds of the own cells at all three corners.
 
 
 Decks and runs
@@ -688,6 +688,85 @@ widths of M3 and M6 alone, by one factor.
 The own check ``dc-thresholds`` measures both thresholds again with ``.dc``
 sweeps (below).
 
+The own cells are characterised like the kit cells, through the same
+conditions, refinement, views and own checks, with three differences. The
+kit's Liberty has no index for them, so their grids start from the index of
+sg13g2_inv_1, whose NMOS and PMOS have the widths of their stacks (each cell
+names it as its ``grid`` in ``tcl/kit.tcl``). Their area is the sum of W x L
+over the devices. And the cascade instantiates tecapa_schmitt_1 twice, so
+tecapa reads it with both stages written out as devices, their inner nets
+named ``X1_nfb``, ``X2_pfb`` and so on, and the net M between them kept. The
+stage outputs of pin A are then found as in any cell: in tecapa_schmitt_1 it
+is Y, so the stage-held condition is the held condition, and in the cascade
+it is M, the first stage's output (R8). The cascade's report therefore gives a
+Miller part against Y, which is close to zero because the first stage's
+feedback stays active in both runs, and a stage Miller part against M.
+The stacks of M1 and M2 and of M4 and M5 carry their inner node through
+M3 and M6 to the opposite supply, which the switch-level evaluation of the
+stage levels resolves with the output's level.
+
+The delay of an own cell runs, like that of a kit cell, from the input's
+crossing of ``input_threshold_pct`` (50 % of VDD) to the output's crossing of
+``output_threshold_pct``. The output does not move before the input reaches
+V_H on a rising edge or V_L on a falling one, so the delay of a Schmitt cell
+includes the time that the input takes from 50 % to that threshold, about
+(0.65 - 0.50) x ramp on a rising and (0.50 - 0.35) x ramp on a falling edge.
+At the slowest slew of the grid (2.507 ns, a ramp of 4.18 ns) that alone is
+0.63 ns, and the decision lags further on so fast a ramp, so ``cell_rise`` of
+tecapa_schmitt_1 at the smallest load grows from 0.075 ns at the fastest slew
+to 1.14 ns at the slowest.
+
+Pin A of each own cell gets, besides the capacitances, an ``input_voltage``
+group with ``vil`` = V_L, ``vih`` = V_H (from ``build/thresholds`` of the
+same corner), ``vimin`` = 0 and ``vimax`` = VDD, and ``hysteresis : true``.
+Writing fails when the thresholds are missing or V_L does not lie below V_H
+between the rails. Marking the own cells ``dont_use`` for mapping belongs to
+the mapped design of release step 5.
+
+
+Capacitance against input voltage
+---------------------------------
+
+The Liberty values are charges over the whole 20 to 80 % window. Where
+positive feedback acts, the capacitance changes along the ramp, and the
+curve shows where. ``bin/tecapa cv`` drives pin A of tecapa_schmitt_1,
+tecapa_schmitt_cascade_1 and, as the cell without feedback, sg13g2_inv_1 at
+tt with a straight ramp from the settled state (the template
+``decks/cv.sp``), and writes the source current along the ramp. The
+instantaneous capacitance is that current divided by the ramp's slope, with
+the sign that makes a pin taking charge positive on both edges, as for the
+charge over swing. Each cell is run for both edges, in the held condition
+(output forced at its level before the edge) and in the switching condition
+on the smallest load of the grid (1 fF), at the fastest and the slowest slew of
+the grid (0.0186 and 2.507 ns). The ramp has a breakpoint at every 400th of
+its length, so ngspice takes at least 400 steps while the input moves. Each
+run's output must lie at its rail at the start and, in the switching
+condition, at the other rail at the end.
+
+The curves are written to ``build/cv/CORNER/CELL.csv`` on 121 input voltages
+from 2 to 98 % of VDD, linear between the time points of the run. The report
+``build/report/CORNER/cv.md`` gives, for each cell, condition and slew, the
+value of both edges at V_L and V_H of the own cells and at the kit's 50 %
+input threshold, and the voltage of the 121 at which the rising and the
+falling edge differ most.
+
+The own check ``cv-window`` compares one point of these curves with a second
+simulation. It drives pin A of tecapa_schmitt_1 in the held condition at the
+fastest slew with its own ramp (from 0.2 ns, with 1000 breakpoints) and its
+own template, ``decks/cv_window.sp``, integrates the source current over the
+window from 0.88 to 0.92 of VDD, and divides that charge by the swing that
+ngspice measures over it. The mean of the written curve over the same window
+must lie within 5 % of that value on each edge. At this point the rising and
+the falling edge differ by more than a quarter, and the check also requires
+each window to lie more than 5 % from the other edge's curve, so that a
+curve stored under the wrong edge fails, as does one off by a factor of 2.
+
+The report of each corner (``build/report/CORNER/capacitance.md``) gives,
+for every pin of every written cell and every condition, the range of the
+rise and the fall capacitance over the points that both edges share, the
+range of rise less fall, and the largest difference in fF and in % of the
+fall value, with the side state, slew and load where it lies.
+
 
 Committed models
 ----------------
@@ -717,9 +796,11 @@ writes the committed files.
        committed file, and one sha256 of the method
 
 The own checks run in this order, each over the cells still written:
-``kit-capacitance``, ``direct-capacitance`` with ``direct-timing``,
-``ac-capacitance`` (sg13g2_inv_1 only), ``settling`` and ``specify`` (the
-typical corner only). Each check writes one verdict line per cell to
+``kit-capacitance`` (kit cells only, as the kit has no values for the own
+cells), ``direct-capacitance`` with ``direct-timing``, ``ac-capacitance``
+(sg13g2_inv_1 only), ``settling``, ``specify`` (the typical corner only) and
+``dc-thresholds`` (own cells only, from the thresholds that ``make samples``
+measures before this step). Each check writes one verdict line per cell to
 ``build/checks/CORNER/CHECK.verdicts``, with the sha256 of the library it
 judged, and the sample step refuses a verdict on any other library than the
 one built. A cell is committed only when it passed every check that applies
@@ -786,7 +867,7 @@ cell. The figures, and the CI time on two and on all cores, are in
 Own checks
 ----------
 
-Seven own checks judge the model and the views against references outside the
+Eight own checks judge the model and the views against references outside the
 characteriser.
 
 .. list-table::
@@ -833,6 +914,12 @@ characteriser.
      - V_H and V_L of the own cells at every corner, as measured from the
        transient ramps
      - 5 mV
+   * - ``cv-window``
+     - the charge of a window of 4 % of VDD around 0.9 of VDD, from a
+       separate deck template, ``decks/cv_window.sp``
+     - the curve of capacitance against input voltage of tecapa_schmitt_1,
+       pin A, held, fastest slew, both edges
+     - 5 %, and each window more than 5 % from the other edge's curve
 
 ``direct-capacitance`` has its own code for the ramp, the instants of the
 charge window and the conversion of charge to capacitance with its sign, and

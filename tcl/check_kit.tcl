@@ -57,6 +57,10 @@ proc tecapa::kitcap::run {options} {
         set all {}
         set per_cell [dict create]
         foreach cell [tecapa::checks::written_cells $options $corner] {
+            if {$cell in [tecapa::kit::own_cells]} {
+                puts "kit-capacitance $corner: $cell is an own cell, for which the kit's library has no values, so it is not judged here"
+                continue
+            }
             set triples [triples $build $corner $cell]
             lappend all {*}$triples
             dict set per_cell $cell $triples

@@ -1,5 +1,5 @@
 namespace eval tecapa::checks {
-    variable names {kit-capacitance direct-capacitance ac-capacitance settling specify dc-thresholds pending provenance}
+    variable names {kit-capacitance direct-capacitance ac-capacitance settling specify dc-thresholds cv-window pending provenance}
 }
 
 proc tecapa::checks::run {name options} {
@@ -10,6 +10,7 @@ proc tecapa::checks::run {name options} {
         settling { return [tecapa::settling::run $options] }
         specify { return [tecapa::specify::run $options] }
         dc-thresholds { return [tecapa::dcthresholds::run $options] }
+        cv-window { return [tecapa::cvwindow::run $options] }
         pending { return [tecapa::pending::run $options] }
         provenance { return [tecapa::provenance::run $options] }
         default { error "no check called '$name'" }

@@ -1,6 +1,7 @@
 namespace eval tecapa::cli {
     variable usage "usage: tecapa characterise|write|sample|check|jobs|collect \[--corner C\]... \[--cells A,B\] \[--jobs N\] \[--build DIR\]
        tecapa thresholds \[--corner C\]... \[--cells A,B\] \[--jobs N\] \[--build DIR\]
+       tecapa cv \[--corner C\] \[--cells A,B\] \[--jobs N\] \[--build DIR\]
        tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|provenance|all \[options\]
        tecapa check dc-thresholds \[options\]
        tecapa cells built|release|sample \[--corner C\]"
@@ -130,12 +131,15 @@ proc tecapa::cli::check {options} {
 proc tecapa::cli::main {argv} {
     variable usage
     set arguments [lassign $argv command]
-    if {$command ni {characterise thresholds write sample check jobs collect cells}} {
+    if {$command ni {characterise thresholds cv write sample check jobs collect cells}} {
         puts stderr $usage
         return 2
     }
     if {[catch {
         set options [options $arguments]
+        if {$command eq "cv" && ![dict get $options cells_given]} {
+            dict set options cells $tecapa::cv::cells
+        }
         if {$command eq "thresholds" || ($command eq "check" && [dict get $options words] eq "dc-thresholds")} {
             set options [own_options $options]
         }
@@ -148,6 +152,13 @@ proc tecapa::cli::main {argv} {
     switch -- $command {
         characterise { return [characterise $options] }
         thresholds { return [tecapa::hysteresis::run $options] }
+        cv {
+            if {[catch {tecapa::cv::run $options} result]} {
+                puts stderr "tecapa: $result"
+                return 1
+            }
+            return $result
+        }
         write { return [tecapa::views::write $options] }
         sample {
             if {[catch {tecapa::samples::run $options} result]} {

@@ -16,16 +16,17 @@ namespace eval tecapa::kit {
         sg13g2_mux2_1 {function "(S&A1)|(!S&A0)" output X inputs {A0 A1 S} source kit}
         sg13g2_xor2_1 {function "A^B" output X inputs {A B} source kit}
         sg13g2_ebufn_2 {function "A" output Z inputs {A TE_B} source kit three_state TE_B}
-        tecapa_schmitt_1 {function "!A" output Y inputs {A} source own}
-        tecapa_schmitt_cascade_1 {function "A" output Y inputs {A} source own}
+        tecapa_schmitt_1 {function "!A" output Y inputs {A} source own grid sg13g2_inv_1}
+        tecapa_schmitt_cascade_1 {function "A" output Y inputs {A} source own grid sg13g2_inv_1}
     }
 
     # built so far
-    variable built_cells {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_ebufn_2}
+    variable built_cells [list sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 \
+        sg13g2_ebufn_2 tecapa_schmitt_1 tecapa_schmitt_cascade_1]
     variable built_corners {tt}
 
     # the cells that CI characterises afresh; signoff judges the others from their files in liberty/
-    variable ci_sample {tt {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_xor2_1 sg13g2_ebufn_2}}
+    variable ci_sample {tt {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_xor2_1 sg13g2_ebufn_2 tecapa_schmitt_1}}
 
     # the corner whose delays the Verilog specify blocks carry
     variable typical_corner tt
@@ -149,7 +150,59 @@ proc tecapa::kit::subckt {cell} {
             dict set netlist_cache $file [read_file $file]
         }
     }
-    return [find_subckt [dict get $netlist_cache $file] $cell $file]
+    set found [find_subckt [dict get $netlist_cache $file] $cell $file]
+    if {[dict get $info source] eq "own"} {
+        dict set found text [flatten [dict get $netlist_cache $file] $cell $file]
+    }
+    return $found
+}
+
+# an own cell with the own subcircuits it instantiates written out as devices, each inner net
+# named INSTANCE_NET, so that stage outputs and levels are found across the stages
+proc tecapa::kit::flatten {text cell origin} {
+    set top [find_subckt $text $cell $origin]
+    set lines [split [dict get $top text] \n]
+    set body {}
+    foreach line [lrange $lines 1 end-1] {
+        set words [regexp -inline -all {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        set instance [lindex $words 0]
+        set nets [lsearch -all -inline -not -regexp [lrange $words 1 end] {=}]
+        set model [lindex $nets end]
+        if {![string match -nocase x* $instance] || ![regexp -line -nocase "^\\s*\\.subckt\\s+$model\\s" $text]} {
+            lappend body $line
+            continue
+        }
+        set inner [find_subckt $text $model $origin]
+        set nets [lrange $nets 0 end-1]
+        if {[llength $nets] != [llength [dict get $inner ports]]} {
+            error "$origin: $instance connects [llength $nets] nets to the [llength [dict get $inner ports]] ports of $model"
+        }
+        set map [dict create]
+        foreach port [dict get $inner ports] net $nets {
+            dict set map $port $net
+        }
+        foreach device [split [flatten $text $model $origin] \n] {
+            set parts [regexp -inline -all {\S+} $device]
+            if {[string tolower [lindex $parts 0]] in {.subckt .ends}} {
+                continue
+            }
+            set renamed [list X${instance}_[string range [lindex $parts 0] 1 end]]
+            foreach word [lrange $parts 1 end] {
+                if {[string first = $word] >= 0 || [string match -nocase sg13_* $word]} {
+                    lappend renamed $word
+                } elseif {[dict exists $map $word]} {
+                    lappend renamed [dict get $map $word]
+                } else {
+                    lappend renamed ${instance}_$word
+                }
+            }
+            lappend body [join $renamed]
+        }
+    }
+    return [join [concat [list [lindex $lines 0]] $body [list [lindex $lines end]]] \n]
 }
 
 # an own cell's file with its includes read in, since a run folder holds one cell.sp
@@ -302,8 +355,13 @@ proc tecapa::kit::thresholds {corner} {
     return [dict get [library $corner] thresholds]
 }
 
-# slew and load index
+# slew and load index; an own cell takes the index of the kit cell named as its grid, whose
+# stacks have the same devices
 proc tecapa::kit::index {cell corner} {
+    set info [cell $cell]
+    if {[dict get $info source] eq "own"} {
+        set cell [dict get $info grid]
+    }
     return [table_index [library $corner] $cell]
 }
 
@@ -470,9 +528,35 @@ proc tecapa::kit::groups {text kind {limit 0}} {
 
 # area from the LEF
 proc tecapa::kit::area {cell} {
+    if {[dict get [cell $cell] source] eq "own"} {
+        return [device_area [dict get [subckt $cell] text] $cell]
+    }
     set text [read_file [path lef]]
     if {![regexp "MACRO $cell\\s.*?SIZE (\\S+) BY (\\S+) ;" $text -> width height]} {
         error "no SIZE for $cell in the kit's LEF"
     }
     return [format %.4f [expr {$width * $height}]]
+}
+
+# sum of W x L over the devices, in um2
+proc tecapa::kit::device_area {text cell} {
+    set total 0.0
+    set count 0
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*x\S*\s.*\msg13_lv_[np]mos\M} $line]} {
+            continue
+        }
+        foreach name {w l} {
+            if {![regexp -nocase "\\m$name=(\[0-9.eE+-\]+)(u|n)?\\M" $line -> value unit]} {
+                error "$cell: device line '$line' has no $name"
+            }
+            set $name [expr {$value * ([string tolower $unit] eq "n" ? 1e-3 : ([string tolower $unit] eq "u" ? 1.0 : 1e6))}]
+        }
+        set total [expr {$total + $w * $l}]
+        incr count
+    }
+    if {$count == 0} {
+        error "$cell has no device to give it an area"
+    }
+    return [format %.4f $total]
 }

@@ -18,6 +18,8 @@ proc tecapa::layout::path {build what args} {
         ac {corner cell job} {run ac $corner $cell $job}
         dc {corner cell} {run dc $corner $cell}
         thresholds {corner cell} {thresholds $corner $cell.csv}
+        cv {corner cell} {cv $corner $cell.csv}
+        cv_report {corner} {report $corner cv.md}
         verilog {cell} {verilog $cell.v}
         report {corner} {report $corner capacitance.md}
         checks {corner check} {checks $corner $check.txt}

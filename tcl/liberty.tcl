@@ -4,8 +4,9 @@ proc tecapa::liberty::number {value} {
     return [format %.6g $value]
 }
 
-# library of one cell; arcs as tecapa::timing::model gives them, and the command that writes it
-proc tecapa::liberty::write {cell corner figures arcs path command} {
+# library of one cell; arcs as tecapa::timing::model gives them, the command that writes it, and
+# for a pin with hysteresis its thresholds {vil vih} in V
+proc tecapa::liberty::write {cell corner figures arcs path command {thresholds {}}} {
     set info [tecapa::kit::cell $cell]
     set conditions [tecapa::kit::corner $corner]
     set library [tecapa::kit::library $corner]
@@ -31,6 +32,18 @@ proc tecapa::liberty::write {cell corner figures arcs path command} {
     lappend lines "    voltage : [dict get $conditions vdd];"
     lappend lines "  \}"
     lappend lines "  default_operating_conditions : $corner;"
+    dict for {pin levels} $thresholds {
+        lassign $levels vil vih
+        if {![tecapa::measure::finite $vil] || ![tecapa::measure::finite $vih] || $vil <= 0 || $vih <= $vil || $vih >= [dict get $conditions vdd]} {
+            error "$cell: pin $pin has no thresholds between the rails with vil below vih: [list $vil $vih]"
+        }
+        lappend lines "  input_voltage (${cell}_$pin) \{"
+        lappend lines "    vil : [number $vil];"
+        lappend lines "    vih : [number $vih];"
+        lappend lines "    vimin : 0;"
+        lappend lines "    vimax : [dict get $conditions vdd];"
+        lappend lines "  \}"
+    }
     set loads {}
     if {[llength $arcs] > 0} {
         lassign [tecapa::model::axes [dict get [lindex $arcs 0] tables cell_rise]] slews loads
@@ -48,6 +61,10 @@ proc tecapa::liberty::write {cell corner figures arcs path command} {
         }
         lappend lines "    pin ($pin) \{"
         lappend lines "      direction : input;"
+        if {[dict exists $thresholds $pin]} {
+            lappend lines "      input_voltage : ${cell}_$pin;"
+            lappend lines "      hysteresis : true;"
+        }
         lappend lines {*}[capacitance_lines [dict get $figures $pin] $unit_ff]
         lappend lines "    \}"
     }

@@ -36,8 +36,55 @@ proc tecapa::report::cell {cell figures miller rows pins} {
                 $low $high [span $held] $stages $stage_text [span $parts] [span $stage_parts]]
         }
     }
-    lappend lines ""
+    lappend lines "" {*}[edges $rows] ""
     return $lines
+}
+
+# rise against fall at every point that both edges have, per pin and condition
+proc tecapa::report::edges {rows} {
+    set points [dict create]
+    foreach row $rows {
+        set key [list [dict get $row pin] [dict get $row condition] [dict get $row state] [dict get $row slew] [dict get $row load]]
+        dict set points $key [dict get $row edge] [dict get $row value]
+    }
+    set found [dict create]
+    dict for {key edges} $points {
+        if {![dict exists $edges rise] || ![dict exists $edges fall]} {
+            continue
+        }
+        lassign $key pin condition state slew load
+        set rise [dict get $edges rise]
+        set fall [dict get $edges fall]
+        set difference [expr {$rise - $fall}]
+        dict lappend found [list $pin $condition] [list $rise $fall $difference $state $slew $load]
+    }
+    set lines [list "| pin | condition | points | rise | fall | rise less fall | largest difference | where (side state, slew ns, load pF) |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    foreach key [lsort [dict keys $found]] {
+        lassign $key pin condition
+        set entries [dict get $found $key]
+        set worst [worst_difference $entries]
+        lassign $worst rise fall difference state slew load
+        lappend lines [format "| %s | %s | %d | %s | %s | %s | %+.3f (%+.1f %%) | %s, %s, %s |" $pin $condition [llength $entries] \
+            [span [lmap entry $entries {lindex $entry 0}]] [span [lmap entry $entries {lindex $entry 1}]] \
+            [span [lmap entry $entries {lindex $entry 2}]] $difference [expr {100.0 * $difference / $fall}] \
+            $state $slew [expr {$load eq "" ? "none" : $load}]]
+    }
+    return $lines
+}
+
+# the entry {rise fall difference ...} whose difference is largest in size
+proc tecapa::report::worst_difference {entries} {
+    if {[llength $entries] == 0} {
+        error "no point with both edges"
+    }
+    set worst [lindex $entries 0]
+    foreach entry $entries {
+        if {abs([lindex $entry 2]) > abs([lindex $worst 2])} {
+            set worst $entry
+        }
+    }
+    return $worst
 }
 
 proc tecapa::report::values {rows pin edge condition} {

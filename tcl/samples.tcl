@@ -7,6 +7,7 @@ namespace eval tecapa::samples {
         ac-capacitance ac-capacitance
         settling settling
         specify specify
+        dc-thresholds dc-thresholds
     }
 }
 
@@ -16,6 +17,10 @@ proc tecapa::samples::required {corner cell} {
     set result {}
     foreach {name producer} $steps {
         if {$name eq "ac-capacitance" && $cell ne $tecapa::ac::cell} {
+            continue
+        }
+        set own [expr {$cell in [tecapa::kit::own_cells]}]
+        if {($name eq "kit-capacitance" && $own) || ($name eq "dc-thresholds" && !$own)} {
             continue
         }
         if {$name eq "specify" && $corner ne $tecapa::kit::typical_corner} {

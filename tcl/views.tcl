@@ -41,12 +41,23 @@ proc tecapa::views::write_cell {build corner cell} {
     dict with model {}
     tecapa::model::write_miller [tecapa::layout::path $build miller $corner $cell] $miller
     tecapa::liberty::write $cell $corner $figures $arcs $lib \
-        "bin/tecapa write from build/char/$corner/$cell, copied to liberty/$corner by make samples"
+        "bin/tecapa write from build/char/$corner/$cell, copied to liberty/$corner by make samples" \
+        [thresholds $build $corner $cell]
     if {$corner eq $tecapa::kit::typical_corner} {
         tecapa::verilog::write $cell $arcs [tecapa::timing::specify_point $kit_slews $kit_loads] \
             [tecapa::layout::path $build verilog $cell]
     }
     return [tecapa::report::cell $cell $figures $miller $rows [report_pins $cell]]
+}
+
+# V_L and V_H of an own cell's input, measured by bin/tecapa thresholds
+proc tecapa::views::thresholds {build corner cell} {
+    set info [tecapa::kit::cell $cell]
+    if {[dict get $info source] ne "own"} {
+        return {}
+    }
+    set row [tecapa::hysteresis::read [tecapa::layout::path $build thresholds $corner $cell] $cell $corner]
+    return [dict create [lindex [dict get $info inputs] 0] [list [dict get $row vl] [dict get $row vh]]]
 }
 
 # stage outputs and enabling edges of the pins, for the report

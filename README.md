@@ -8,31 +8,33 @@ The method is described in `doc/method.rst`, the findings of the design review i
 
 | command | what it does |
 | --- | --- |
-| `make all` | the main job: characterises every built cell at every built corner, measures V_H and V_L of the own Schmitt cells at tt, ss and ff (`build/thresholds/CORNER/CELL.csv`), and writes `build/lib/CORNER/CELL.lib` (pin capacitances and timing tables), `build/verilog/CELL.v` (with a `specify` block) and `build/report/CORNER/capacitance.md` |
+| `make all` | the main job: characterises every built cell at every built corner, measures V_H and V_L of the own Schmitt cells at tt, ss and ff (`build/thresholds/CORNER/CELL.csv`) and their capacitance against input voltage at tt (`build/cv/tt/CELL.csv`, `build/report/tt/cv.md`), and writes `build/lib/CORNER/CELL.lib` (pin capacitances, timing tables, and `input_voltage` with `hysteresis` on the own cells), `build/verilog/CELL.v` (with a `specify` block) and `build/report/CORNER/capacitance.md` (Miller parts and rise against fall for every pin and condition) |
 | `make test` | unit tests, the characterisation of the fixed CI sample at tt with every own check, the thresholds of the own cells at three corners with their DC check, the provenance check, `signoff run signoff/tecapa.toml` and the pending list; ends with a line `N passed, N failed` |
 
-`make JOBS=N ...` limits the number of ngspice processes (default: the number of cores). `make check` runs the own checks on what `make all` built, `dc-thresholds` included. `make thresholds` measures the thresholds alone. `make bench` measures the cost per transient of each cell, the wall time and the peak memory of one characterisation and of the direct check, for `doc/results.rst`.
+`make JOBS=N ...` limits the number of ngspice processes (default: the number of cores). `make check` runs the own checks on what `make all` built, `dc-thresholds` included. `make thresholds` measures the thresholds alone, and `make cv` the curves of capacitance against input voltage. `make bench` measures the cost per transient of each cell, the wall time and the peak memory of one characterisation and of the direct check, for `doc/results.rst`.
 
 `make samples` builds the committed models: it characterises every built cell at every built corner, runs every own check, and writes `liberty/CORNER/CELL.lib`, `liberty/verilog/CELL.v` and the check report `liberty/CORNER/checks.txt`. A cell that fails a check is left out there and must stand on `signoff/pending` with the check and error that the report gives. A change to the method's sources (`tcl/`, `decks/`, `cells/`), to the kit or to ngspice needs a fresh `make samples` and a commit of its files in the same change, because `make test` fails its provenance check until the report's sha256 of the method equals that of the tree. Unchanged run folders are reused, so a change that moves no deck costs no simulation on the machine that ran the last `make samples`.
 
-CI (`make test` on a fresh clone) characterises the fixed sample afresh: sg13g2_inv_1, sg13g2_nand2_2, sg13g2_xor2_1 and sg13g2_ebufn_2 at tt (`bin/tecapa cells sample --corner tt`), and measures the thresholds of tecapa_schmitt_1 and tecapa_schmitt_cascade_1 at tt, ss and ff. `signoff` judges every cell of the release, the sample from the fresh build and the other cells from `liberty/`, compares each fresh sample file with its committed copy, and runs the bench `benches/hysteresis.sp` for the specification rows of the Schmitt cells at every corner.
+CI (`make test` on a fresh clone) characterises the fixed sample afresh: sg13g2_inv_1, sg13g2_nand2_2, sg13g2_xor2_1, sg13g2_ebufn_2 and tecapa_schmitt_1 at tt (`bin/tecapa cells sample --corner tt`), measures the thresholds of tecapa_schmitt_1 and tecapa_schmitt_cascade_1 at tt, ss and ff, and the curves of capacitance against input voltage at tt. `signoff` judges every cell of the release, the sample from the fresh build and the other cells from `liberty/`, compares each fresh sample file with its committed copy, and runs the bench `benches/hysteresis.sp` for the specification rows of the Schmitt cells at every corner.
 
 The command-line entry is `bin/tecapa`:
 
 ```
 bin/tecapa characterise [--corner tt] [--cells sg13g2_inv_1,sg13g2_mux2_1] [--jobs N] [--build DIR]
 bin/tecapa thresholds [--corner tt]... [--cells tecapa_schmitt_1] [--jobs N] [--build DIR]
+bin/tecapa cv [--corner tt] [--cells tecapa_schmitt_1,sg13g2_inv_1] [--jobs N] [--build DIR]
 bin/tecapa write [--corner tt] [--cells ...]
 bin/tecapa sample [--corner tt] [--cells ...]
 bin/tecapa sample [--corner tt] [--jobs N]
 bin/tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|provenance|all [--corner tt] [--cells ...]
 bin/tecapa check dc-thresholds [--corner tt]... [--cells tecapa_schmitt_1]
+bin/tecapa check cv-window [--corner tt]
 bin/tecapa jobs [--corner tt] [--cells ...] [--build DIR]
 bin/tecapa collect [--corner tt] [--build DIR]
 bin/tecapa cells built|release|sample [--corner tt]
 ```
 
-`thresholds` measures V_H and V_L of the own cells from slow transient ramps, and `check dc-thresholds` measures them again with `.dc` sweeps; both take every own cell at tt, ss and ff unless `--cells` or `--corner` names fewer, and refuse a kit cell. `sample` writes the views of every built cell, runs the own checks and writes the committed models (the second half of `make samples`). `jobs` prints the decks of the current refinement round as shell commands, one per line, for GNU Parallel, a Slurm job array or `sh`. `collect` reads their run folders and writes the next round, and after the last round the measured tables. Decks whose finished run is reused are not printed. `doc/method.rst` (Decks and runs) shows the loop and what the reuse hash covers. `cells` prints a cell list for scripts.
+`thresholds` measures V_H and V_L of the own cells from slow transient ramps, and `check dc-thresholds` measures them again with `.dc` sweeps; both take every own cell at tt, ss and ff unless `--cells` or `--corner` names fewer, and refuse a kit cell. `cv` writes the curves of capacitance against input voltage of pin A of the own cells and sg13g2_inv_1, and `check cv-window` compares one point of them with a second simulation. `sample` writes the views of every built cell, runs the own checks and writes the committed models (the second half of `make samples`). `jobs` prints the decks of the current refinement round as shell commands, one per line, for GNU Parallel, a Slurm job array or `sh`. `collect` reads their run folders and writes the next round, and after the last round the measured tables. Decks whose finished run is reused are not printed. `doc/method.rst` (Decks and runs) shows the loop and what the reuse hash covers. `cells` prints a cell list for scripts.
 
 An option given without its value, or with another option in its place, is an error.
 
@@ -58,7 +60,7 @@ An option given without its value, or with another option in its place, is an er
 | path | content |
 | --- | --- |
 | `bin/tecapa` | command-line entry |
-| `tcl/` | package `tecapa`, one file per stage: `kit.tcl` (kit reader, cell lists and the CI sample), `logic.tcl`, `stage.tcl` (stage outputs from the netlist), `bench.tcl`, `reuse.tcl` (the hash of a run's inputs), `deck.tcl`, `jobs.tcl` (job commands, `jobs` and `collect`), `pool.tcl`, `measure.tcl`, `grid.tcl`, `refine.tcl`, `model.tcl`, `timing.tcl` (arcs and their tables), `layout.tcl` (build folder), `liberty.tcl`, `verilog.tcl`, `report.tcl`, `views.tcl`, `samples.tcl` (the committed models), `checks.tcl` and one `check_*.tcl` per own check, `provenance.tcl` (the committed models against the tree), `hysteresis.tcl` (thresholds of the own cells), `cli.tcl` |
+| `tcl/` | package `tecapa`, one file per stage: `kit.tcl` (kit reader, cell lists and the CI sample), `logic.tcl`, `stage.tcl` (stage outputs from the netlist), `bench.tcl`, `reuse.tcl` (the hash of a run's inputs), `deck.tcl`, `jobs.tcl` (job commands, `jobs` and `collect`), `pool.tcl`, `measure.tcl`, `grid.tcl`, `refine.tcl`, `model.tcl`, `timing.tcl` (arcs and their tables), `layout.tcl` (build folder), `liberty.tcl`, `verilog.tcl`, `report.tcl`, `views.tcl`, `samples.tcl` (the committed models), `checks.tcl` and one `check_*.tcl` per own check, `provenance.tcl` (the committed models against the tree), `hysteresis.tcl` (thresholds of the own cells), `cv.tcl` (capacitance against input voltage), `cli.tcl` |
 | `decks/` | SPICE deck templates, one per bench kind, and the templates of the own checks |
 | `cells/` | netlists of the own cells tecapa_schmitt_1 and tecapa_schmitt_cascade_1 |
 | `benches/` | `hysteresis.sp`, the `signoff` bench of the Schmitt cells and the ordering study |

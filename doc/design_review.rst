@@ -237,11 +237,13 @@ and the specification without simulation.
        CI sample below, where the sampling is the specification's and
        ``signoff`` still judges every cell, so SIGNOFF PASS stays within
        reach). The sample at tt took 566 s of CI on two cores (run
-       CI2-sample), and 740 s with the thresholds of the own cells at three
-       corners and the hysteresis bench (run CI2-schmitt). Eight cells at
-       three corners are estimated at about 24 minutes, or 32 with the spread
-       between equal runs (``doc/results.rst``, section CI on a fixed
-       sample), which is past the target of 30. The case stays on the pending
+       CI2-sample), 740 s with the thresholds of the own cells at three
+       corners and the hysteresis bench (run CI2-schmitt), and 859 s with
+       tecapa_schmitt_1 in the sample and the curves of capacitance against
+       input voltage (run CI2-models). The sample at three corners is
+       estimated at about 28 minutes, or 37 with the spread between equal
+       runs (``doc/results.rst``, section CI on a fixed sample), which is past
+       the target of 30. The case stays on the pending
        list as ``release1:budget:three_corner_ci`` until a measured
        three-corner run fits.
 

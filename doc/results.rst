@@ -14,7 +14,10 @@ for its first line, and its own checks gave the worst figures of CI8.
 Release step 4 adds the own cells tecapa_schmitt_1 and
 tecapa_schmitt_cascade_1 with their thresholds at tt, ss and ff, the
 hysteresis bench and the ordering study (section Thresholds of the Schmitt
-cells). Their capacitance, timing and Liberty come later.
+cells), and their capacitance, timing and Liberty at tt with the curves of
+capacitance against input voltage (section Models of the Schmitt cells).
+tecapa_schmitt_1 joined the CI sample. The figures of the six kit cells did
+not move, and ``signoff`` passed every check in CI8-models.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -24,6 +27,19 @@ cells). Their capacitance, timing and Liberty come later.
      - commit
      - command
      - result
+   * - CI8-models
+     - 3892d97
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
+     - 530 passed, 0 failed, SIGNOFF PASS, 350 s of wall time
+   * - CI2-models
+     - 3892d97
+     - the same, pinned to two cores with ``taskset -c 0,1``
+     - 530 passed, 0 failed, SIGNOFF PASS, 859 s of wall time
+   * - S8-models
+     - 3892d97 (run on its tree before the commit)
+     - ``make samples JOBS=8`` on the build of the earlier runs
+     - all eight cells written; the six kit cells' decks reused and their
+       Liberty files unchanged
    * - CI8-schmitt
      - 4c71102
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
@@ -1042,6 +1058,205 @@ on one feedback device alone.
      - 53.8
 
 
+Models of the Schmitt cells
+---------------------------
+
+Both own cells are written at tt with capacitance, timing, ``input_voltage``
+and ``hysteresis``. tecapa_schmitt_1 is characterised afresh in CI as a member
+of the sample, and tecapa_schmitt_cascade_1 is judged from ``liberty/tt``.
+The figures below come from run CI8-models and, for the committed cascade,
+from ``liberty/tt/checks.txt`` of the same commit (run S8-models).
+
+.. list-table:: Pin A at tt (fF)
+   :header-rows: 1
+   :widths: 28 12 12 12 18 18
+
+   * - cell
+     - capacitance
+     - rise
+     - fall
+     - rise range
+     - fall range
+   * - tecapa_schmitt_1
+     - 6.133
+     - 6.210
+     - 6.057
+     - 4.603 to 9.757
+     - 4.450 to 9.649
+   * - tecapa_schmitt_cascade_1
+     - 6.359
+     - 6.508
+     - 6.209
+     - 4.778 to 8.851
+     - 4.585 to 7.665
+
+.. list-table:: Own checks and ``signoff`` on the own cells at tt
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - check
+     - tecapa_schmitt_1 (CI8-models)
+     - tecapa_schmitt_cascade_1 (S8-models)
+   * - ``direct-capacitance``
+     - 268 points, worst 0.158 fF (2.13 %), none outside the range
+     - 150 points, worst 0.135 fF (2.34 %), none outside the range
+   * - ``direct-timing``
+     - 484 delays and slews, worst 2.67 ps (2.44 %)
+     - 228 delays and slews, worst 0.84 ps (1.73 %)
+   * - ``settling``
+     - at most 0.028 %
+     - at most 0.070 %
+   * - ``specify``
+     - equal
+     - equal
+   * - ``signoff`` ``arcs`` (CI8-models)
+     - 9 of 9 items
+     - 9 of 9 items
+   * - ``signoff`` pin capacitance against charge over swing (bound: a
+       factor of 1.35)
+     - 6.133 fF against 7.963 to 7.977 fF, a factor of 1.30
+     - 6.359 fF against 7.962 to 7.977 fF, a factor of 1.25
+
+``signoff``'s ``liberty`` check read both files, the ``input_voltage`` groups
+and ``hysteresis`` included, with OpenSTA and Yosys and no warning, and
+``logic`` passed 16 of 16 items. The kit has no tables for the own cells, so
+``reference`` does not judge them. The factor of 1.30 for tecapa_schmitt_1 is
+the closest of any cell to ``signoff``'s bound (sg13g2_inv_1: 3.279 against
+3.749 fF, 1.14). ``signoff`` takes the charge of the whole swing, and the inner
+nodes of the feedback stacks move outside the 20 to 80 % window that the
+Liberty value covers.
+
+The Miller part of tecapa_schmitt_1 (switching less held, the held output
+being its only stage output) lies between -0.45 and 3.42 fF over the grid.
+In the cascade the Miller part against Y lies between -0.007 and 0.070 fF,
+because holding Y leaves the first stage free in both runs, and the stage
+Miller part against M between -0.28 and 2.51 fF. The rising edge takes more
+charge than the falling one in every condition of both cells, by up to
+1.34 fF (17.4 %) in the switching condition of tecapa_schmitt_1 (slowest
+slew, load 4.8 fF) and by up to 0.38 fF (6.8 %) in its held condition. For
+sg13g2_inv_1 the largest difference is 0.123 fF (3.9 %) held.
+
+.. list-table:: Capacitance against input voltage at tt, pin A, rise / fall in fF (run CI8-models, ``build/report/tt/cv.md``)
+   :header-rows: 1
+   :widths: 14 10 8 14 14 14 26
+
+   * - cell
+     - condition
+     - slew (ns)
+     - at V_L
+     - at V_H
+     - at 0.6 V (50 %)
+     - largest difference (V: rise / fall)
+   * - tecapa_schmitt_1
+     - held
+     - 0.0186
+     - 4.912 / 4.798
+     - 5.104 / 4.741
+     - 4.960 / 4.767
+     - 1.176: 6.733 / 4.143
+   * - tecapa_schmitt_1
+     - held
+     - 2.5074
+     - 6.949 / 5.652
+     - 5.805 / 6.903
+     - 6.386 / 6.188
+     - 0.504: 11.231 / 5.991
+   * - tecapa_schmitt_1
+     - switching
+     - 0.0186
+     - 4.258 / 4.601
+     - 4.856 / 4.247
+     - 4.431 / 4.349
+     - 1.176: 6.771 / 3.591
+   * - tecapa_schmitt_1
+     - switching
+     - 2.5074
+     - 7.014 / 5.537
+     - 5.669 / 6.966
+     - 6.272 / 6.107
+     - 0.917: 74.944 / 4.841
+   * - tecapa_schmitt_cascade_1
+     - held
+     - 0.0186
+     - 4.485 / 4.723
+     - 4.995 / 4.414
+     - 4.633 / 4.518
+     - 1.176: 6.724 / 3.807
+   * - tecapa_schmitt_cascade_1
+     - held
+     - 2.5074
+     - 7.004 / 5.584
+     - 5.715 / 6.960
+     - 6.248 / 6.074
+     - 0.965: 44.215 / 4.783
+   * - tecapa_schmitt_cascade_1
+     - switching
+     - 0.0186
+     - 4.475 / 4.725
+     - 5.002 / 4.398
+     - 4.632 / 4.509
+     - 1.176: 6.744 / 3.780
+   * - tecapa_schmitt_cascade_1
+     - switching
+     - 2.5074
+     - 7.004 / 5.585
+     - 5.718 / 6.960
+     - 6.248 / 6.075
+     - 0.955: 43.005 / 4.789
+   * - sg13g2_inv_1
+     - held
+     - 0.0186
+     -
+     -
+     - 2.884 / 2.845
+     - 0.302: 2.761 / 2.573
+   * - sg13g2_inv_1
+     - held
+     - 2.5074
+     -
+     -
+     - 2.891 / 2.835
+     - 0.322: 2.763 / 2.572
+   * - sg13g2_inv_1
+     - switching
+     - 0.0186
+     -
+     -
+     - 2.725 / 2.718
+     - 1.176: 4.591 / 2.130
+   * - sg13g2_inv_1
+     - switching
+     - 2.5074
+     -
+     -
+     - 8.760 / 10.759
+     - 0.667: 16.070 / 3.985
+
+V_L and V_H are 0.4204 and 0.7817 V for both own cells
+(``build/thresholds``). At the slowest slew the positive feedback shows as a
+peak far above the rest of the curve. On a ramp of 4.18 ns the output of
+tecapa_schmitt_1 flips later than on a slow one, near 0.92 V on the rising
+and 0.26 V on the falling input, and there its curve reaches 74.9 fF and
+65.4 fF, 14.6 and 13.7 times its smallest value. Held, tecapa_schmitt_1 shows
+a smaller peak of 11.2 fF at 0.50 V (rising) and at 0.70 V (falling), where
+the inner node of the conducting stack is pulled through against its feedback
+device while the output stays put. The cascade held at Y shows the first
+stage's peak (44.2 fF at 0.965 V rising, 42.3 fF at 0.216 V falling), because
+its first stage is free. sg13g2_inv_1 peaks in the switching condition only,
+at 16.1 fF (0.66 V, rising) and 15.8 fF (0.55 V, falling), the Miller charge
+of its output, and its held curves vary by at most 14 %. At the fastest slew
+every curve varies by at most a factor of 2.1 along the ramp, the switching
+curves of sg13g2_inv_1 most (2.0 and 2.1) and those of the own cells by 1.5
+to 1.8.
+
+``cv-window`` (run CI8-models) gave, for tecapa_schmitt_1 held at slew
+0.0186 ns between 1.056 and 1.104 V, a window value of 6.2662 fF against the
+curve's 6.2664 fF on the rising edge and 4.6346 fF against 4.6344 fF on the
+falling edge (0.01 % at most, bound 5 %). The other edge's curve lay 26.0 %
+and 35.2 % away. The fault swapped_cv_edges, which stores each curve under
+the other edge, failed it in the ``faults`` check of CI8-models.
+
+
 CI time
 -------
 
@@ -1055,6 +1270,20 @@ CI time
      - thresholds and ``dc-thresholds``
      - ``signoff run`` and the pending list
      - whole CI
+   * - CI8-models (5 cells, the thresholds at three corners, the curves)
+     - 32 s
+     - 113 s
+     - 108 s
+     - 16 s
+     - 81 s
+     - 350 s
+   * - CI2-models (the same)
+     - 29 s
+     - 399 s
+     - 311 s
+     - 27 s
+     - 93 s
+     - 859 s
    * - CI8-schmitt (4 cells, and the own cells at three corners)
      - 20 s
      - 92 s
@@ -1120,6 +1349,12 @@ last column. Before the sample, the ``signoff run`` time was dominated by its
 re-characterised sg13g2_inv_1 for miller_held and sg13g2_ebufn_2 for
 stage_output_only in copies of the project, and ran the direct check of each
 cell with and without its patch. With reuse it took 24 s in both sample runs.
+
+CI2-models added tecapa_schmitt_1 to the sample (740 transients, 83.6 s of
+ngspice in CI8-models), the curves of capacitance against input voltage (24
+decks) and ``cv-window`` (2 decks), and ``dc-thresholds`` moved from the
+thresholds column to the own checks. Its characterisation took 399 s against
+319 s in CI2-schmitt.
 
 CI2-schmitt ran the decks of CI2-sample and, besides them, the 12 threshold
 decks and 6 DC sweeps of the own cells (43 s) and the ``signoff`` bench at
@@ -1192,19 +1427,18 @@ CI8-sample. With stage_output_only, the refined grids of sg13g2_ebufn_2 gained
 the same lines as without the patch, so only the 11 stage-held decks that it
 changes ran, and ``direct-capacitance`` still caught it.
 
-Only tt is built for the kit cells, so the CI time of every cell at three
-corners is an estimate. The characterisation and the own checks scale with the
-ngspice time of the sample cells, which was 27.4 s for sg13g2_inv_1, 78.2 s for
-sg13g2_nand2_2, 300.2 s for sg13g2_xor2_1 and 158.2 s for sg13g2_ebufn_2 in
-CI8-sample. At ss and ff the sample leaves out sg13g2_xor2_1, and
-tecapa_schmitt_1 joins it at every corner. Taking tecapa_schmitt_1 as costly
-as sg13g2_nand2_2 and the two other corners as costly per transient as tt, the
-509 s of characterisation and own checks in CI2-sample become 579 s at tt and
-308 s at each of ss and ff. With 28 s of unit tests, 2 s for ``alone`` and
-``provenance``, 43 s for the thresholds, and ``signoff run`` at 95 s for one
-corner of Liberty (CI2-schmitt) plus 53 s for each further corner (``arcs``
-and ``logic`` of eight cells instead of six), two cores would take about
-1469 s, or 24 minutes. With the 30 % that two runs of equal work differed by,
-that is 32 minutes, past the target of 30 and within the 60 that CI allows.
-``release1:budget:three_corner_ci`` stays on the pending list until a measured
-run of three corners fits.
+Only tt is built, so the CI time of every cell at three corners is an
+estimate. The characterisation and the own checks scale with the ngspice time
+of the sample cells, which was 33.1 s for sg13g2_inv_1, 98.6 s for
+sg13g2_nand2_2, 343.4 s for sg13g2_xor2_1, 188.8 s for sg13g2_ebufn_2 and
+83.6 s for tecapa_schmitt_1 in CI8-models. At ss and ff the sample leaves out
+sg13g2_xor2_1, which leaves 54 % of that time. Taking the other corners as
+costly per transient as tt, the 710 s of characterisation and own checks in
+CI2-models (less about 40 s for the curves and ``cv-window``, which run at tt
+only) become about 362 s at each of ss and ff. With 29 s of unit tests, 27 s
+for the thresholds, and ``signoff run`` at 93 s for one corner of Liberty
+(CI2-models) plus 53 s for each further corner (``arcs`` and ``logic``), two
+cores would take about 1690 s, or 28 minutes. With the 30 % that two runs of
+equal work differed by, that is 37 minutes, past the target of 30 and within
+the 60 that CI allows. ``release1:budget:three_corner_ci`` stays on the
+pending list until a measured run of three corners fits.

@@ -286,7 +286,13 @@ proc tecapa::cv::report {corner curves marks} {
 
 # the curves of the cells at each corner, with V_L and V_H of an own cell from its thresholds
 proc tecapa::cv::run {options} {
+    variable pin
     set build [dict get $options build]
+    foreach cell [dict get $options cells] {
+        if {[dict get [tecapa::kit::cell $cell] inputs] ne [list $pin]} {
+            error "cv drives pin $pin of cells with that one input, and $cell has [join [dict get [tecapa::kit::cell $cell] inputs] {, }]"
+        }
+    }
     foreach corner [dict get $options corners] {
         set curves [measure $build $corner [dict get $options cells] [dict get $options jobs]]
         set marks [dict create]

@@ -99,6 +99,10 @@ test cv-trace-times {columns of time that differ fail} -body {
     tecapa::cv::read_trace [tcltest::makeFile "0 0 0 -1e-6\n1e-10 0.1 2e-10 -1e-6" times.txt]
 } -returnCodes error -match glob -result {*two columns of time differ*}
 
+test cv-cells {a cell with side inputs is refused} -body {
+    tecapa::cv::run [tecapa::cli::options {--cells sg13g2_nand2_2}]
+} -returnCodes error -result {cv drives pin A of cells with that one input, and sg13g2_nand2_2 has A, B}
+
 # the window check
 test window-value-rise {the charge over the swing of a rising window is positive} -body {
     tecapa::cvwindow::window_value -4.8e-16 1.056 1.104

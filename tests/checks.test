@@ -1,5 +1,7 @@
 package require tcltest
-tcltest::configure {*}$argv
+set scratch [file join /tmp tecapa-checks-[pid]-[clock clicks]]
+file mkdir $scratch
+tcltest::configure {*}$argv -tmpdir $scratch
 namespace import tcltest::test tcltest::cleanupTests
 
 set here [file dirname [file normalize [info script]]]
@@ -283,4 +285,29 @@ test checks-figures-quiet-before-disabled {quiet rows go before disabled ones} -
     list [dict get $z rise_origin] [format %.4f [dict get $z rise]] [dict get $z fall_origin]
 } -result {quiet 1.1000 disabled}
 
+# an own cell has no kit values, so kit-capacitance names it and judges the kit cells
+proc kit_build {cells} {
+    set build [file join [tcltest::temporaryDirectory] kit_build_[llength $cells]]
+    set figures [dict create A [dict create rise 2.9 fall 2.8 capacitance 2.85 \
+        rise_range {2.5 4.3} fall_range {2.4 4.3} rise_origin switching fall_origin switching]]
+    foreach cell $cells {
+        tecapa::liberty::write $cell tt $figures {} [tecapa::layout::path $build lib tt $cell] "tests/checks.test" \
+            [expr {$cell in [tecapa::kit::own_cells] ? {A {0.42 0.78}} : {}}]
+    }
+    return $build
+}
+
+test kitcap-own-cell {an own cell is named and left to the other checks} -body {
+    set build [kit_build {sg13g2_inv_1 tecapa_schmitt_1}]
+    set options [dict create build $build corners tt cells {sg13g2_inv_1 tecapa_schmitt_1} cells_given 1 jobs 1]
+    tecapa::kitcap::run $options
+    lmap line [split [string trim [tecapa::kit::read_file [tecapa::layout::path $build verdicts tt kit-capacitance]]] \n] {lindex $line 0}
+} -output {*tecapa_schmitt_1 is an own cell*} -match glob -result {sg13g2_inv_1}
+
+test kitcap-own-cell-alone {an own cell alone leaves nothing to judge, which fails} -body {
+    set build [kit_build {tecapa_schmitt_1}]
+    tecapa::kitcap::run [dict create build $build corners tt cells {tecapa_schmitt_1} cells_given 1 jobs 1]
+} -output {*own cell*} -returnCodes error -match glob -result {no pin capacitance to compare with the kit}
+
 cleanupTests
+file delete -force $scratch

@@ -39,12 +39,22 @@ proc tecapa::cv::plan {vdd slew_ns derate lower upper edge} {
         slope [expr {($v1 - $v0) / $duration}] step [expr {$stop / $steps_per_ramp}] ramp $ramp]
 }
 
+# output levels {before after} of a run; a held output keeps its level before the edge
+proc tecapa::cv::levels {bench edge condition} {
+    set function [dict get $bench function]
+    set inputs [dict get $bench inputs]
+    set pin [lindex $inputs 0]
+    set before [tecapa::logic::output_level $function $inputs $pin {} [expr {$edge eq "rise" ? 0 : 1}]]
+    if {$condition eq "held"} {
+        return [list $before $before]
+    }
+    return [list $before [tecapa::logic::output_level $function $inputs $pin {} [expr {$edge eq "rise" ? 1 : 0}]]]
+}
+
 proc tecapa::cv::write_deck {bench plan condition load_pf dir} {
     set si tecapa::deck::si
     set output [dict get $bench output]
-    set edge [dict get $plan edge]
-    set before [tecapa::logic::output_level [dict get $bench function] [dict get $bench inputs] \
-        [lindex [dict get $bench inputs] 0] {} [expr {$edge eq "rise" ? 0 : 1}]]
+    lassign [levels $bench [dict get $plan edge] $condition] before
     if {$condition eq "held"} {
         set line "vhold $output 0 [expr {$before ? [dict get $plan vdd] : 0}]"
     } else {
@@ -201,25 +211,21 @@ proc tecapa::cv::measure {build corner cells jobs} {
 
 # settled output before the ramp and, when it is free, at the other rail after it
 proc tecapa::cv::check_run {results bench plan condition origin} {
-    set edge [dict get $plan edge]
-    set pin [lindex [dict get $bench inputs] 0]
-    set function [dict get $bench function]
-    set inputs [dict get $bench inputs]
-    set before [tecapa::logic::output_level $function $inputs $pin {} [expr {$edge eq "rise" ? 0 : 1}]]
-    set after [expr {$condition eq "held" ? $before : [tecapa::logic::output_level $function $inputs $pin {} [expr {$edge eq "rise" ? 1 : 0}]]}]
+    lassign [levels $bench [dict get $plan edge] $condition] before after
     tecapa::measure::check_steps [dict get $results steps] $origin
     tecapa::measure::check_rail [dict get $results before] $before [dict get $plan vdd] "at the start" $origin
     tecapa::measure::check_rail [dict get $results after] $after [dict get $plan vdd] "at the end" $origin
 }
 
 proc tecapa::cv::write_curves {path cell curves load} {
+    variable pin
     set lines [list "pin,condition,edge,slew,load,volt,capacitance"]
     dict for {condition edges} $curves {
         dict for {edge slews} $edges {
             dict for {slew curve} $slews {
                 lassign $curve volts values
                 foreach volt $volts value $values {
-                    lappend lines [join [list A $condition $edge $slew $load [format %.6g $volt] [format %.6g $value]] ,]
+                    lappend lines [join [list $pin $condition $edge $slew $load [format %.6g $volt] [format %.6g $value]] ,]
                 }
             }
         }

@@ -77,10 +77,21 @@ Findings
        pull to the other rail and an output threshold) and one point of it
        has been compared with a second simulation. The pending list names the
        gap.
-     - Still open, and listed as ``release1:view:three_state_disable``. The
-       characterisation of sg13g2_ebufn_2 at tt writes ``three_state_enable``
-       only, and ``signoff``'s liberty check notes the missing disable arc.
-       The method states no disable definition yet, so no test of one exists.
+     - Fixed. ``doc/method.rst`` (section Three-state disable delay)
+       defines the delay: a 60 kohm pull to the other rail, switched in as
+       the edge starts, and Z moving a tenth of VDD from its driven rail,
+       over the slew and load grid. sg13g2_ebufn_2 at tt writes a
+       ``three_state_disable`` group and six-delay specify paths, and
+       ``signoff``'s liberty check no longer notes a missing arc. Tests:
+       ``disable-hand`` in ``tests/disable.test`` (the hand-built deck
+       ``tests/cases/ebufn_2_disable_hand.sp`` against the committed
+       Liberty at one point, within 2 %), the disable tables in
+       ``direct-timing``, ``disable-run-wrong-rail`` and
+       ``disable-run-short`` (a pull on the wrong rail and a transient
+       that ends before the threshold fail), the fault
+       ``disable_threshold`` of ``signoff/tecapa.toml``, and
+       ``views-specify-three-state`` with ``views-liberty-enable-group``
+       (a disable group is written only with its definition's tables).
    * - R3
      - Under the first rule for side states, TE_B of sg13g2_ebufn_2 has no
        sensitizing state, so its rise and fall capacitance were means over an

@@ -104,15 +104,17 @@ Decks and runs
 One deck is written for each job, which is a table of a cell (a pin, a
 condition, a side state and, for the held and stage-held conditions, an edge)
 in one refinement round. The templates are ``decks/switching.sp``,
-``decks/held.sp`` (held and stage held), ``decks/quiet.sp`` and
-``decks/disabled.sp``, and Tcl fills them. A deck loads the corner's model
+``decks/held.sp`` (held and stage held), ``decks/quiet.sp``,
+``decks/disabled.sp`` and ``decks/disable.sp`` (the disable delay of a
+three-state output, section Three-state disable delay), and Tcl fills them. A deck loads the corner's model
 section, ties the side inputs to VDD or VSS with ideal sources, and
 instantiates the cell from a copy of its subcircuit.
 
 Each transient holds one input edge. Its DC solution is taken with the input
 at its level before the edge, and the edge starts at 0.1 ns. The run goes on
-for 1 ns after the ramp in the held, stage-held and disabled decks, and for
-1 ns plus 25 ns per pF of load in the quiet deck. A switching transient takes
+for 1 ns after the ramp in the held, stage-held and disabled decks, for
+1 ns plus 25 ns per pF of load in the quiet deck, and for 1 ns plus 2.5 times
+the pull's resistance times the load in the disable deck. A switching transient takes
 the same time until a point at a slew and a load at least as large has been
 measured in its table. From then on it ends at 1.5 times the time that the
 nearest such point needed (its input threshold crossing, its delay and three
@@ -358,6 +360,9 @@ there by ``.ic`` and released when the transient starts, before the edge. The
 held and stage-held conditions of that edge force it at the same rail. The
 disabling edge, TE_B rising, has no sensitizing state and is measured in the
 quiet condition, with the output driven before the edge and floating after it.
+The same edge is simulated once more for its delay, with the output loaded and
+pulled towards its other rail (section Three-state disable delay); that table
+gives delays and slews only, no capacitance.
 A state in which the output is off at both levels of the pin (A with
 TE_B = 1) is quiet too, with the output set to VSS by ``.ic`` for both edges.
 The output of a three-state cell is characterised as a pin of its own in the
@@ -391,19 +396,22 @@ Grid and refinement
 Each group of tables has a grid of its own, which starts as the kit's own
 index for that cell. A group is the switching table of a pin and sensitizing
 state together with its held and stage-held tables, so that the Miller parts
-are taken at equal slews, or a single quiet or disabled table. Slews form one
-axis and loads a second one. Switching tables span both axes. The other tables
-span the slew axis only, quiet tables at the smallest load. A line that one
+are taken at equal slews, or a single quiet, disabled or disable table. Slews
+form one axis and loads a second one. Switching and disable tables span both
+axes. The other tables span the slew axis only, quiet tables at the smallest
+load. A line that one
 group needs is not simulated in the others.
 
 After the kit's grid is filled, refinement alternates probe rounds and fill
 rounds. In a probe round, each interval of an axis that has not been probed yet
 gets a probe at the geometric mean of its ends. A switching table is probed at
 each probe slew with each load of the grid, and at each probe load with each
-slew of the grid. Held and quiet tables are probed at the probe slews. For both
+slew of the grid, and so is a disable table. Held and quiet tables are probed
+at the probe slews. For both
 edges, a probe is compared with the linear interpolation between its two grid
 neighbours along the probed axis. The capacitance of both edges and, in
-switching tables, the delay and output slew of both edges are compared. A
+switching and disable tables, the delay and output slew of both edges are
+compared. A
 capacitance more than 2.5 % of its value or 0.05 fF from that interpolation,
 whichever is larger, or a delay or slew more than 2.5 % of its value or 1 ps
 from it, makes the probe's coordinate a new grid line of the cell. The margins
@@ -449,8 +457,10 @@ Capacitance model
 
 The measured values of a cell are written to
 ``build/char/CORNER/CELL/capacitance.csv``, with one row per pin, edge,
-condition, side state, slew and load, and the delays and slews to
-``timing.csv`` beside it.
+condition, side state, slew and load, the delays and slews to ``timing.csv``
+beside it, and for a three-state cell the disable delays and the slews of the
+pulled output to ``disable.csv``, with the level the output was driven to
+before the edge.
 
 The Miller part of a pin and edge is the switching capacitance less the held
 capacitance at the same slew and side state, and the stage Miller part is the
@@ -515,11 +525,13 @@ moves the output to one rail only. For TE_B of sg13g2_ebufn_2, ``cell_rise``
 and ``rise_transition`` come from the falling TE_B with A = 1 and ``cell_fall``
 and ``fall_transition`` from the falling TE_B with A = 0, each with Z starting
 at the other rail. The sense is ``negative_unate``, as the enabling edge
-falls. No ``three_state_disable`` group is written. When TE_B rises, Z keeps
-its level on the load, so a disable delay needs a definition of its own (a pull
-to the other rail and an output threshold), which this method does not state
-yet. ``signoff`` does not simulate disable arcs, and the gap stands on
-``signoff/pending``.
+falls. The disabling states form one group of
+``timing_type : three_state_disable``, also without a condition, whose
+``cell_rise`` and ``rise_transition`` are Z leaving 0 for high impedance
+(A = 0) and ``cell_fall`` and ``fall_transition`` Z leaving 1 (A = 1), as
+Liberty pairs a disable group's rise tables with the 0 to Z transition. Its
+sense is ``positive_unate``, as TE_B rising turns Z off. The delay is defined
+in the next section.
 
 ``cell_rise`` and ``rise_transition`` come from the input edge that makes the
 output rise (the falling input of a negative-unate arc), and ``cell_fall`` and
@@ -539,6 +551,79 @@ kit's tables (``reference``, median at most 25 %). A cell whose tables miss is
 left out of ``build/lib`` and listed with its error.
 
 
+Three-state disable delay
+-------------------------
+
+When TE_B of sg13g2_ebufn_2 rises, Z keeps its level on a capacitive load and
+never crosses 50 %, so the disable delay needs a pull. The definition follows
+the disable times of a data sheet (a resistor to the other rail, and the
+output moving a fixed voltage from its driven level), with the load of the
+table's index on the output.
+
+.. list-table:: Definition of the disable delay
+   :header-rows: 1
+   :widths: 25 75
+
+   * - item
+     - definition
+   * - pull
+     - a 60 kohm resistor from the output to an ideal source. The source sits at
+       the rail that the output is driven to before the edge, so the DC
+       solution and the output's start are those of the enabled cell, and it
+       steps to the other rail during the first fiftieth of the input's
+       ramp, as the edge starts.
+   * - value of the pull
+     - 60 kohm is the smallest round value at which the enabled driver,
+       fighting the pull at the other rail, holds Z within half the
+       threshold below (5 % of VDD) of its rail at every corner of the
+       release. Its weaker side is the PMOS pair, which held Z 2.8 % of VDD
+       from its rail at tt, 4.1 % at ss and 1.9 % at ff (probe PULL of
+       ``doc/results.rst``). A stronger pull would end the delay while the
+       driver still conducts; a weaker one would add its own time to every
+       delay for nothing.
+   * - end of the delay
+     - the output's first crossing, after the edge starts, of a tenth of VDD
+       from the rail it was driven to (0.12 V when driven low and 1.08 V
+       when driven high, at tt). The delay runs from the input's crossing of
+       ``input_threshold_pct`` of its edge, as in every other table.
+   * - transition
+     - the pulled output's time between its slew thresholds divided by the
+       derate, as for every other output slew. OpenSTA warns about a
+       disable group without ``rise_transition`` and ``fall_transition``;
+       this slew is that of the released net under the pull.
+   * - index
+     - input slew by output load, the loads being the load capacitor in
+       parallel with the pull, on a grid that starts as the kit's index of
+       the cell and is refined as every other timing table (2.5 % or 1 ps at
+       the geometric-mean probes, at most 8 lines per axis).
+
+Each disable deck first solves the operating point with the pull already at
+the other rail and the cell still enabled, and a held level more than 5 % of
+VDD from the rail is an error of the job. The transient then starts from the
+DC solution without the pull's step, the output must lie within 1 % of VDD of
+its rail when the edge starts, and it must end past the threshold towards the
+pull's rail. A threshold that the output does not reach within the transient
+(1 ns plus 2.5 times the pull's resistance times the load after the ramp,
+about five times the time the pull alone takes to move the load past the
+threshold) is an error of the job and never a default.
+
+Once Z is released, the pull and the load set how fast it moves, so the
+delay grows by about a tenth of 60 kohm times the load (6.3 ns per pF) and
+the transition by about 1.4 times the same product. At the smallest loads the
+cell's own turn-off dominates: TE_B reaches the PMOS pair directly and the
+NMOS pair only through the inverter, so Z leaves 1 sooner than 0 at fast
+slews. With a slow ramp the PMOS side can weaken before TE_B crosses 50 %,
+so a disable delay may come out negative, as Liberty allows.
+
+The kit's disable tables follow another definition: they are flat along the
+load axis, and each transition table repeats its delay table. At tt the
+written delays exceed the kit's at most points of the kit's index, by the
+pull's share that grows with the load, and fall below them only for Z leaving
+1 at slow slews (section Three-state disable delay of ``doc/results.rst``
+gives the ratios). This is a figure, not a bound, and no check compares them.
+``signoff``'s ``reference`` median takes combinational and enable groups only.
+
+
 Verilog
 -------
 
@@ -546,18 +631,25 @@ Verilog
 ``specify`` block with one path per arc. A three-state output is assigned
 ``1'bz`` while its ``three_state`` condition holds
 (``assign Z = (TE_B) ? 1'bz : (A);``). The path of a state-dependent arc is
-guarded by its ``sdf_cond``. The enabling path ``(TE_B => Z)`` carries the
-rise and fall delays of the enabling group, which Verilog also applies to the
-transitions to high impedance, because no disable delay is characterised. Each path carries ``cell_rise`` and ``cell_fall``
-of its arc at the third slew (0.174 ns) and the third load of the kit's index
-for that cell, taken from the tables of the typical corner tt, in ns.
+guarded by its ``sdf_cond``. Each path carries ``cell_rise`` and
+``cell_fall`` of its arc at the third slew (0.174 ns) and the third load of
+the kit's index for that cell, taken from the tables of the typical corner tt,
+in ns. The path of a three-state pin carries the six delays that IEEE 1364
+orders 0-1, 1-0, 0-z, z-1, 1-z, z-0: z-1 and z-0 are the enable group's
+``cell_rise`` and ``cell_fall``, 0-z and 1-z the disable group's, and 0-1
+and 1-0, which the pin never causes, repeat z-1 and z-0
+(``(TE_B => Z) = (0.317135, 0.267667, 0.584456, 0.317135, 0.52163, 0.267667);``).
 
 The own check ``specify`` reads the written Liberty and Verilog with its own
-readers, finds the timing group of each path by pin and condition, finds the
-kit's third slew and load in the group's index, and compares both delays with
-the entries there (within 2e-6 of the entry, the rounding of six significant
-digits). A path without a group, a group without a path, an unread line in the
-block or a missing block fails it.
+readers. It reads a path's list of one, two, three or six delays as IEEE 1364
+assigns them to the six transitions, finds the path of each timing group by
+pin and condition, finds the kit's third slew and load in the group's index,
+and compares the group's ``cell_rise`` and ``cell_fall`` entries there with
+the delays of its transitions: 0-1 and 1-0 for a combinational group, z-1 and
+z-0 for an enable group, 0-z and 1-z for a disable group (within 2e-6 of the
+entry, the rounding of six significant digits). A path without a group, a
+group without a path or with two, a list of another length, an unread line in
+the block or a missing block fails it.
 
 
 Own cells and thresholds
@@ -886,10 +978,11 @@ characteriser.
        inside the written range of its edge with the same tolerance
    * - ``direct-timing``, run with ``direct-capacitance``
      - the same direct switching runs, which also record the output's last
-       crossing of each delay and slew threshold
+       crossing of each delay and slew threshold, and for the disable tables
+       runs of a separate deck template, ``decks/direct_disable.sp``
      - ``cell_rise``, ``cell_fall``, ``rise_transition`` and
-       ``fall_transition`` of every arc as written in the Liberty, at the same
-       points
+       ``fall_transition`` of every arc as written in the Liberty, the
+       three_state_disable groups included, at the same points
      - worst error 5 % or 2 ps, whichever is larger
    * - ``kit-capacitance``
      - values of the kit's Liberty of the corner
@@ -952,6 +1045,17 @@ grid points each, so the direct points are the wider test between grid points.
 Besides the runs, it shares the bilinear interpolation of ``tcl/grid.tcl``
 with the refinement, and it reads the Liberty with the reader of the
 ``specify`` check.
+
+The disable tables are judged from runs of ``decks/direct_disable.sp`` at the
+direct points of both axes of each disable grid. The check writes the
+definition of the previous sections again with its own values and code: its
+own 60 kohm and tenth of VDD, its own source that moves from the driven rail to
+the other one while its own ramp passes its first hundredth, the driven rail
+taken from the function and confirmed by the settled output before the edge,
+and the output's last crossing of the threshold and of the slew thresholds.
+It requires the output to end beyond VDD/2 on the pull's side. A unit test
+holds both definitions at 60 kohm and a tenth; a changed constant in either
+moves the delays apart, which the check reports.
 
 ``ac-capacitance`` forces the output at its level before the edge, as the held
 condition does, and sweeps the DC bias of pin A between the slew thresholds of

@@ -50,6 +50,13 @@ proc tecapa::bench::tables {bench} {
             lappend tables [dict create kind quiet pin $pin state [dict get $entry state] edges [dict get $entry edges] \
                 floating [expr {[dict get $entry level] eq "z"}] disables [dict exists $entry disables]]
         }
+
+        # the disabling edge again, with the output pulled towards the other rail, for its delay
+        foreach entry [dict get $states quiet] {
+            if {[dict exists $entry disables]} {
+                lappend tables [dict create kind disable pin $pin state [dict get $entry state] edges [dict get $entry edges]]
+            }
+        }
     }
 
     # a three-state output as a pin of its own, driver off
@@ -96,7 +103,17 @@ proc tecapa::bench::floating {table} {
 
 # an output that no driver holds at the end of the transient
 proc tecapa::bench::undriven_after {table} {
-    return [expr {[floating $table] || ([dict exists $table disables] && [dict get $table disables])}]
+    return [expr {[floating $table] || [dict get $table kind] eq "disable"
+        || ([dict exists $table disables] && [dict get $table disables])}]
+}
+
+# the level that the pull of a disable table draws the output towards: the rail opposite the
+# one the output was driven to before the edge
+proc tecapa::bench::pull_level {bench table edge} {
+    if {[dict get $table kind] ne "disable"} {
+        error "[table_name $table] is no disable table"
+    }
+    return [expr {1 - [output_before $bench $table $edge]}]
 }
 
 # output levels around an edge. An enabled output starts at the other rail, a floating one at

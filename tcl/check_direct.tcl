@@ -8,6 +8,12 @@ namespace eval tecapa::direct {
     variable lead 0.2e-9
     variable segments 100
     variable steps_per_stop 500
+
+    # the disable delay as doc/method.rst defines it, written here apart from the characteriser:
+    # a 60 kohm resistor to a source that moves from the output's driven rail to the other rail
+    # while the input's first segment ramps, and the output a tenth of VDD away from its rail
+    variable draw_ohm 60e3
+    variable release_share 0.1
 }
 
 # ramp and charge window
@@ -216,6 +222,9 @@ proc tecapa::direct::written_arc {arcs pin levels enabling origin} {
         if {$input ne $pin} {
             continue
         }
+        if {$type eq "three_state_disable"} {
+            continue
+        }
         if {$enabling ? $type eq "three_state_enable" : ($type ne "three_state_enable" && [when_levels $when] eq [lsort -stride 2 $levels])} {
             lappend found $tables
         }
@@ -333,6 +342,10 @@ proc tecapa::direct::run {options} {
             if {[dict get $runs $dir status] ne "ok"} {
                 error "$dir: [dict get $runs $dir status]"
             }
+            if {[dict get $w condition] eq "disable"} {
+                dict lappend timings [dict get $w cell] {*}[compare_disable $build $corner $w]
+                continue
+            }
             lassign [compare $build $corner $w] capacitance timing
             dict lappend comparisons [dict get $w cell] {*}$capacitance
             if {[llength $timing] > 0} {
@@ -347,6 +360,56 @@ proc tecapa::direct::run {options} {
         }
     }
     return $pass
+}
+
+# the disable check of one pin and side state: the output is driven to a rail before the edge
+# and drawn to the other one through the resistor
+proc tecapa::direct::disable_deck {bench pin state edge points dir} {
+    variable steps_per_stop
+    variable segments
+    variable lead
+    variable draw_ohm
+    variable release_share
+    set vdd [dict get $bench vdd]
+    set levels [tecapa::logic::label_state $state]
+    set sides {}
+    dict for {name level} $levels {
+        lappend sides "vside_$name $name 0 [expr {$level ? $vdd : 0}]"
+    }
+    set driven [driven_level $bench $pin $levels $edge]
+    set rail [expr {$driven ? $vdd : 0.0}]
+    set far [expr {$vdd - $rail}]
+    set crossings [output_levels [dict get $bench thresholds] $vdd [expr {$driven ? "fall" : "rise"}]]
+    set values [dict create section [dict get $bench section] temp [dict get $bench temp] vdd $vdd \
+        pin $pin sides [join $sides \n] ports [join [dict get $bench ports]] cell [dict get $bench cell] \
+        output [dict get $bench output] step_limit $tecapa::deck::step_limit resistance [format %.12g $draw_ohm] \
+        level [format %.12g [expr {$rail + $release_share * ($far - $rail)}]] \
+        low [format %.12g [dict get $crossings low]] high [format %.12g [dict get $crossings high]]]
+    set blocks {}
+    set index 0
+    foreach point $points {
+        lassign $point slew load
+        set stimulus [stimulus [dict get $bench thresholds] [dict get $bench derate] $vdd $slew $edge]
+        set first_segment [expr {$lead + [dict get $stimulus full] / $segments}]
+        set tail [expr {2e-9 + 3.0 * $draw_ohm * $load * 1e-12}]
+        set stop [expr {$lead + [dict get $stimulus full] + $tail}]
+        lappend blocks [dict create key p$index ramp [pwl $stimulus] load [format %.12g [expr {$load * 1e-12}]] \
+            draw [join [lmap value [list 0 $rail $lead $rail $first_segment $far] {format %.12g $value}]] \
+            tstep [format %.12g [expr {$stop / $steps_per_stop}]] tmax [format %.12g [expr {$stop / $steps_per_stop}]] \
+            tstop [format %.12g $stop] lead [format %.12g $lead] end [format %.12g [expr {$stop - $tail / 100.0}]]]
+        incr index
+    }
+    tecapa::deck::write $dir [tecapa::deck::fill [tecapa::deck::template direct_disable] $values $blocks] \
+        [dict get $bench netlist]
+}
+
+# the output level that the function gives before a disabling edge, where a driver still holds it
+proc tecapa::direct::driven_level {bench pin levels edge} {
+    set from [expr {$edge eq "rise" ? 0 : 1}]
+    if {![driven $bench $pin $levels $from] || [driven $bench $pin $levels [expr {1 - $from}]]} {
+        error "[dict get $bench cell]: the $edge edge of $pin in {$levels} does not turn the output off"
+    }
+    return [tecapa::logic::output_level [dict get $bench function] [dict get $bench inputs] $pin $levels $from]
 }
 
 # one deck per table and edge
@@ -371,8 +434,89 @@ proc tecapa::direct::plan {options corner} {
                     points $points dir $dir rows $rows bench $bench]
             }
         }
+
+        # disable delays, between the points of their own grids
+        if {[dict get $bench three_state] ne ""} {
+            set tables [dict create]
+            foreach row [tecapa::timing::read_disable [tecapa::layout::path $build disable $corner $cell]] {
+                dict lappend tables [list [dict get $row pin] [dict get $row state] [dict get $row input_edge]] $row
+            }
+            if {[dict size $tables] == 0} {
+                error "$cell has no disable delays to compare"
+            }
+            dict for {key rows} $tables {
+                lassign $key pin state edge
+                set slews [lsort -unique -real [lmap row $rows {dict get $row slew}]]
+                set loads [lsort -unique -real [lmap row $rows {dict get $row load}]]
+                set points [points switching $slews $loads]
+                set dir [tecapa::layout::path $build direct $corner $cell "disable_${pin}_${state}_$edge"]
+                disable_deck $bench $pin $state $edge $points $dir
+                lappend work [dict create cell $cell pin $pin condition disable state $state edge $edge \
+                    points $points dir $dir rows $rows bench $bench]
+            }
+        }
     }
     return $work
+}
+
+# disable delays of one deck against the written three_state_disable group
+proc tecapa::direct::compare_disable {build corner w} {
+    variable lead
+    set cell [dict get $w cell]
+    set pin [dict get $w pin]
+    set edge [dict get $w edge]
+    set bench [dict get $w bench]
+    set vdd [dict get $bench vdd]
+    set dir [dict get $w dir]
+    set names {}
+    for {set index 0} {$index < [llength [dict get $w points]]} {incr index} {
+        lappend names p$index.first p$index.last p$index.released p$index.out_low p$index.out_high p$index.steps
+    }
+    set results [tecapa::measure::read_results [file join $dir ngspice.log] $names]
+    set levels [tecapa::logic::label_state [dict get $w state]]
+    set driven [driven_level $bench $pin $levels $edge]
+    set lib [tecapa::layout::path $build lib $corner $cell]
+    set groups {}
+    foreach arc [tecapa::specify::liberty_arcs [tecapa::kit::read_file $lib] $cell $lib] {
+        lassign $arc input output condition tables when type
+        if {$input eq $pin && $type eq "three_state_disable"} {
+            lappend groups $tables
+        }
+    }
+    if {[llength $groups] != 1} {
+        error "$lib: [llength $groups] three_state_disable groups of pin $pin"
+    }
+    set out [expr {$driven ? "fall" : "rise"}]
+    foreach name [list cell_$out ${out}_transition] {
+        if {![dict exists [lindex $groups 0] $name]} {
+            error "$lib: the three_state_disable group of pin $pin has no $name"
+        }
+    }
+    set written [lindex $groups 0]
+    set timings {}
+    set index 0
+    foreach point [dict get $w points] {
+        lassign $point slew load
+        if {[dict get $results p$index.steps] > $tecapa::deck::step_limit} {
+            error "$dir: point $index took more than $tecapa::deck::step_limit time points"
+        }
+        settled [dict get $results p$index.first] $driven $vdd "before the disabling edge at slew $slew" $dir
+        set last [dict get $results p$index.last]
+        if {$driven ? $last > 0.5 * $vdd : $last < 0.5 * $vdd} {
+            error "$dir: the output ends at $last V at slew $slew, load $load, on the side of its driven rail"
+        }
+        set stimulus [stimulus [dict get $bench thresholds] [dict get $bench derate] $vdd $slew $edge]
+        set level [expr {$vdd * [dict get $bench thresholds input_threshold_pct_$edge] / 100.0}]
+        set input [expr {$lead + [dict get $stimulus full] * abs($level - [dict get $stimulus v0]) / $vdd}]
+        set delay [expr {([dict get $results p$index.released] - $input) * 1e9}]
+        set slew_out [expr {abs([dict get $results p$index.out_high] - [dict get $results p$index.out_low]) \
+            / [dict get $bench derate] * 1e9}]
+        set where "the disable arc of $cell/$pin/[dict get $w state] at slew $slew ns, load $load pF"
+        lappend timings [list "cell_$out of $where" $delay [table_at [dict get $written cell_$out] $slew $load]] \
+            [list "${out}_transition of $where" $slew_out [table_at [dict get $written ${out}_transition] $slew $load]]
+        incr index
+    }
+    return $timings
 }
 
 # comparisons of one deck

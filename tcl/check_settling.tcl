@@ -6,7 +6,7 @@ namespace eval tecapa::settling {
 # the steps per transient are stretched with the waits, so that the largest time step stays as
 # it was and only the waits differ between the two runs
 proc tecapa::settling::measure {cells corner options factor tag} {
-    set names {start_time settle_time settle_per_pf steps_per_stop}
+    set names {start_time settle_time settle_per_pf pull_tail steps_per_stop}
     set saved [lmap name $names {set tecapa::deck::$name}]
     try {
         foreach name $names value $saved {

@@ -3,7 +3,9 @@ namespace eval tecapa::specify {
     variable tolerance 2e-6
 }
 
-# specify paths of a Verilog module: {input output condition rise_ns fall_ns}
+# specify paths of a Verilog module: {input output condition delays}, where delays maps each
+# output transition (01 10 0z z1 1z z0) to ns as IEEE 1364 reads a list of one, two, three or six
+# delays
 proc tecapa::specify::verilog_paths {text origin} {
     if {![regexp {`timescale\s+(\d+)\s*(ps|ns)\s*/} $text -> count unit]} {
         error "$origin: no `timescale"
@@ -18,21 +20,44 @@ proc tecapa::specify::verilog_paths {text origin} {
         if {$line eq "" || [string match //* $line]} {
             continue
         }
-        if {![regexp {^(?:if\s*\((.*)\)\s*)?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^,\s\)]+)\s*\)\s*;$} \
-                $line -> condition input output rise fall]} {
+        if {![regexp {^(?:if\s*\((.*)\)\s*)?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(([^()]*)\)\s*;$} \
+                $line -> condition input output list]} {
             error "$origin: unread specify line '$line'"
         }
-        foreach value [list $rise $fall] {
+        set values [lmap value [split $list ,] {string trim $value}]
+        foreach value $values {
             if {![tecapa::measure::finite $value]} {
                 error "$origin: '$value' is not a delay in '$line'"
             }
         }
-        lappend paths [list $input $output [normal $condition] [expr {$rise * $scale}] [expr {$fall * $scale}]]
+        lappend paths [list $input $output [normal $condition] \
+            [transitions [lmap value $values {expr {$value * $scale}}] "$origin: '$line'"]]
     }
     if {[llength $paths] == 0} {
         error "$origin: the specify block holds no path"
     }
     return $paths
+}
+
+# the delay of each output transition, IEEE 1364 section 14.3.1
+proc tecapa::specify::transitions {values what} {
+    switch -- [llength $values] {
+        1 { lassign [lrepeat 6 [lindex $values 0]] 01 10 0z z1 1z z0 }
+        2 { lassign $values r f; lassign [list $r $f $r $r $f $f] 01 10 0z z1 1z z0 }
+        3 { lassign $values r f z; lassign [list $r $f $z $r $z $f] 01 10 0z z1 1z z0 }
+        6 { lassign $values 01 10 0z z1 1z z0 }
+        default { error "$what holds [llength $values] delays, not 1, 2, 3 or 6" }
+    }
+    return [dict create 01 $01 10 $10 0z $0z z1 $z1 1z $1z z0 $z0]
+}
+
+# the transitions whose delays a timing group gives, as cell_rise and cell_fall
+proc tecapa::specify::group_transitions {type} {
+    switch -- $type {
+        three_state_enable { return {z1 z0} }
+        three_state_disable { return {0z 1z} }
+        default { return {01 10} }
+    }
 }
 
 proc tecapa::specify::normal {condition} {
@@ -112,36 +137,45 @@ proc tecapa::specify::position {axis value what} {
     error "$what index does not hold $value"
 }
 
-# problems of a cell's Verilog against its Liberty at the kit's third slew and third load
+# problems of a cell's Verilog against its Liberty at the kit's third slew and third load: each
+# path must belong to at least one timing group, each group must have one path, and the path's
+# delays of the group's transitions must equal its cell_rise and cell_fall entries
 proc tecapa::specify::judge {lib_text verilog_text cell slew load origin} {
     variable tolerance
     set arcs [liberty_arcs $lib_text $cell $origin]
     set paths [verilog_paths $verilog_text $origin]
     set problems {}
     foreach path $paths {
-        lassign $path input output condition rise fall
+        lassign $path input output condition
         set found [lsearch -all -inline -index 0 -exact [lsearch -all -inline -index 2 -exact $arcs $condition] $input]
         set found [lsearch -all -inline -index 1 -exact $found $output]
-        if {[llength $found] != 1} {
-            lappend problems "($input => $output) if '$condition' matches [llength $found] timing groups"
+        if {[llength $found] == 0} {
+            lappend problems "($input => $output) if '$condition' matches no timing group"
+        }
+    }
+    foreach arc $arcs {
+        lassign $arc input output condition tables when type
+        set found [lsearch -all -inline -index 0 -exact [lsearch -all -inline -index 2 -exact $paths $condition] $input]
+        set found [lsearch -all -inline -index 1 -exact $found $output]
+        if {[llength $found] == 0} {
+            lappend problems "the timing group from $input to $output when '$condition' has no specify path"
             continue
         }
-        set tables [lindex $found 0 3]
-        foreach kind {cell_rise cell_fall} value [list $rise $fall] {
+        if {[llength $found] > 1} {
+            lappend problems "the timing group from $input to $output when '$condition' has [llength $found] specify paths"
+            continue
+        }
+        set delays [lindex $found 0 3]
+        foreach kind {cell_rise cell_fall} transition [group_transitions $type] {
             lassign [dict get $tables $kind] slews loads rows
             set i [position $slews $slew "$kind of $input"]
             set j [position $loads $load "$kind of $input"]
             set entry [lindex $rows $i $j]
+            set value [dict get $delays $transition]
             if {abs($value - $entry) > $tolerance * abs($entry)} {
-                lappend problems [format "(%s => %s) if '%s' %s is %.6g ns, the table entry at slew %s ns, load %s pF is %.6g ns" \
-                    $input $output $condition $kind $value $slew $load $entry]
+                lappend problems [format "(%s => %s) if '%s' %s (%s) is %.6g ns, the %s entry at slew %s ns, load %s pF is %.6g ns" \
+                    $input $output $condition $transition $type $value $kind $slew $load $entry]
             }
-        }
-    }
-    foreach arc $arcs {
-        lassign $arc input output condition
-        if {[lsearch -exact [lmap p $paths {list [lindex $p 0] [lindex $p 1] [lindex $p 2]}] [list $input $output $condition]] < 0} {
-            lappend problems "the timing group from $input to $output when '$condition' has no specify path"
         }
     }
     return [list [llength $paths] $problems]

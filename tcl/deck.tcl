@@ -11,6 +11,15 @@ namespace eval tecapa::deck {
     variable fitted_slews 3
     variable fitted_floor 0.1e-9
     variable steps_per_fitted_stop 200
+
+    # the three_state_disable delay (doc/method.rst, "Three-state disable delay"): a resistor
+    # from the output to a source that holds the output's driven rail until the input's ramp
+    # starts and then steps to the other rail, and the output's crossing of a tenth of VDD
+    # from its driven rail. The transient runs on until the pull alone would have moved the
+    # load past the upper slew threshold about one and a half times over
+    variable pull_ohm 60e3
+    variable disable_fraction 0.1
+    variable pull_tail 2.5
 }
 
 proc tecapa::deck::template {name} {
@@ -103,7 +112,12 @@ proc tecapa::deck::plan {bench kind slew load edge {expected ""}} {
         return [dict create edge $edge start $start_time duration $duration fitted 1 \
             stop [expr {$start_time + max($duration + $fitted_floor, $fitted_margin * $expected)}]]
     }
+    variable pull_ohm
+    variable pull_tail
     set settle [expr {$kind in {switching quiet} ? $settle_time + $settle_per_pf * $load / 1e-12 : $settle_time}]
+    if {$kind eq "disable"} {
+        set settle [expr {$settle_time + $pull_tail * $pull_ohm * $load}]
+    }
     return [dict create edge $edge start $start_time duration $duration fitted 0 \
         stop [expr {$start_time + $duration + $settle}]]
 }
@@ -180,7 +194,35 @@ proc tecapa::deck::transient_values {bench table slew load key edge {expected ""
         dict set values output_upper [si [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$output] / 100.0}]]
         dict set values output_mid [si [expr {$vdd * [dict get $thresholds output_threshold_pct_$output] / 100.0}]]
     }
+    if {[dict get $table kind] eq "disable"} {
+        set values [dict merge $values [disable_values $bench $table $plan]]
+    }
     return $values
+}
+
+# the pull source and the output level that ends a disable delay. The source steps within the
+# ramp's first segment, so that the step is resolved like the ramp
+proc tecapa::deck::disable_values {bench table plan} {
+    variable steps_per_slew
+    variable disable_fraction
+    set edge [dict get $plan edge]
+    set vdd [dict get $bench vdd]
+    set driven [tecapa::bench::output_before $bench $table $edge]
+    set pulled [tecapa::bench::pull_level $bench $table $edge]
+    set rail [expr {$driven ? $vdd : 0.0}]
+    set other [expr {$pulled ? $vdd : 0.0}]
+    lassign [span $bench $edge] lower upper
+    set segments [expr {int(ceil($steps_per_slew / ($upper - $lower)))}]
+    set start [dict get $plan start]
+    set step [expr {[dict get $plan duration] / $segments}]
+    set output [expr {$pulled ? "rise" : "fall"}]
+    set thresholds [dict get $bench thresholds]
+    return [dict create \
+        pull_held "0 [si $other] 1 [si $other]" \
+        pull "0 [si $rail] [si $start] [si $rail] [si [expr {$start + $step}]] [si $other]" \
+        output_off [si [expr {$rail + $disable_fraction * ($other - $rail)}]] \
+        output_lower [si [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$output] / 100.0}]] \
+        output_upper [si [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$output] / 100.0}]]]
 }
 
 # deck of one table; a point is {slew load}, or {slew load expected} where expected maps an
@@ -220,6 +262,7 @@ proc tecapa::deck::write_deck {bench table points dir} {
                 lappend ports {*}[lmap net $inner {string cat hold_ $net}]
             }
         }
+        disable {}
         switching - quiet {
             # an output that no driver holds before the edge starts from a node set, which ngspice
             # keeps for the DC solution and releases for the transient
@@ -229,7 +272,8 @@ proc tecapa::deck::write_deck {bench table points dir} {
             }
         }
     }
-    set values [dict create section [dict get $bench section] temp [dict get $bench temp] \
+    variable pull_ohm
+    set values [dict create section [dict get $bench section] temp [dict get $bench temp] pull_ohm [si $pull_ohm] \
         vdd $vdd pin [dict get $table pin] sides [join $sides \n] \
         ports [join $ports] cell $cell output $output holds [join $holds \n] initial $initial]
     set blocks {}

@@ -75,6 +75,9 @@ proc tecapa::measure::names {table count} {
     if {[dict get $table kind] eq "switching"} {
         lappend names mid lower upper
     }
+    if {[dict get $table kind] eq "disable"} {
+        set names {held before after off lower upper steps}
+    }
     set expected {}
     for {set index 0} {$index < $count} {incr index} {
         foreach edge [tecapa::bench::edges $table] {
@@ -108,6 +111,9 @@ proc tecapa::measure::read_edge {bench table raw key slew load edge dir} {
     set vdd [dict get $bench vdd]
     set plan [tecapa::deck::plan $bench $kind [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $edge]
     check_steps [dict get $raw $key.steps] $dir
+    if {$kind eq "disable"} {
+        return [read_disable $bench $table $raw $key $slew $load $edge $plan $dir]
+    }
     set before [tecapa::bench::output_before $bench $table $edge]
     set after [expr {$kind in {switching disabled} ? [tecapa::bench::output_after $bench $table $edge] : $before}]
     check_rail [dict get $raw $key.before] $before $vdd "before the $edge edge at slew $slew" $dir
@@ -127,4 +133,32 @@ proc tecapa::measure::read_edge {bench table raw key slew load edge dir} {
             slew_$edge [expr {$measured / [dict get $bench derate] * 1e9}]
     }
     return $values
+}
+
+# a disable delay and the pulled output's slew: the output starts at its driven rail, the enabled
+# driver holds it within half the delay's threshold against the pull, and at the end it lies past
+# the threshold, towards the pull's rail
+proc tecapa::measure::read_disable {bench table raw key slew load edge plan dir} {
+    set vdd [dict get $bench vdd]
+    set driven [tecapa::bench::output_before $bench $table $edge]
+    set fraction $tecapa::deck::disable_fraction
+    set where "at slew $slew, load $load"
+    check_rail [dict get $raw $key.before] $driven $vdd "before the $edge edge $where" $dir
+    set rail [expr {$driven ? $vdd : 0.0}]
+    set held [dict get $raw $key.held]
+    if {abs($held - $rail) > $fraction / 2.0 * $vdd} {
+        error [format "%s: the enabled output holds %.4g V against the pull, more than %g %% of VDD from its rail at %.4g V" \
+            $dir $held [expr {50.0 * $fraction}] $rail]
+    }
+    set off [expr {$rail + $fraction * ([tecapa::bench::pull_level $bench $table $edge] ? $vdd : -$vdd)}]
+    set after [dict get $raw $key.after]
+    if {($driven && $after >= $off) || (!$driven && $after <= $off)} {
+        error [format "%s: the output is %.4g V at the end of the %s edge %s, not past %.4g V" \
+            $dir $after $edge $where $off]
+    }
+    set threshold [dict get $bench thresholds input_threshold_pct_$edge]
+    set input [tecapa::deck::crossing $plan [expr {$threshold / 100.0}]]
+    set measured [expr {abs([dict get $raw $key.upper] - [dict get $raw $key.lower])}]
+    return [list delay_$edge [expr {([dict get $raw $key.off] - $input) * 1e9}] \
+        slew_$edge [expr {$measured / [dict get $bench derate] * 1e9}]]
 }

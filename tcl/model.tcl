@@ -14,6 +14,7 @@ proc tecapa::model::write {entry build corner cell} {
     variable header
     set rows [list [join $header ,]]
     set timing [list [join $tecapa::timing::header ,]]
+    set disable [list [join $tecapa::timing::disable_header ,]]
     foreach table [dict get $entry tables] {
         set grid [tecapa::refine::grid_of $entry $table]
         set slews [dict get $grid slews]
@@ -23,10 +24,18 @@ proc tecapa::model::write {entry build corner cell} {
         set label [tecapa::logic::state_label [dict get $table state]]
         foreach point [lsort -index 0 -real [lsort -index 1 -real [dict keys $data]]] {
             lassign $point slew load
-            if {$slew ni $slews || ($kind eq "switching" && $load ni $loads)} {
+            if {$slew ni $slews || ($kind in {switching disable} && $load ni $loads)} {
                 continue
             }
             set values [dict get $data $point]
+            if {$kind eq "disable"} {
+                foreach edge [tecapa::bench::edges $table] {
+                    lappend disable [join [list [dict get $table pin] $edge \
+                        [tecapa::bench::output_before [dict get $entry bench] $table $edge] $label $slew $load \
+                        [format %.6g [dict get $values delay_$edge]] [format %.6g [dict get $values slew_$edge]]] ,]
+                }
+                continue
+            }
             foreach edge {rise fall} {
                 if {![dict exists $values $edge]} {
                     continue
@@ -51,6 +60,11 @@ proc tecapa::model::write {entry build corner cell} {
     }
     write_lines [tecapa::layout::path $build model $corner $cell] $rows
     write_lines [tecapa::layout::path $build timing $corner $cell] $timing
+    set path [tecapa::layout::path $build disable $corner $cell]
+    file delete -force $path
+    if {[llength $disable] > 1} {
+        write_lines $path $disable
+    }
     write_lines [tecapa::layout::path $build grid $corner $cell] \
         [concat $lines [lmap reason [dict get $entry reasons] {reason_line $reason}]]
 }

@@ -295,7 +295,7 @@ proc tecapa::refine::round_plan {entry round} {
 
 proc tecapa::refine::table_loads {table loads} {
     switch -- [dict get $table kind] {
-        switching { return $loads }
+        switching - disable { return $loads }
         quiet { return [list [lindex $loads 0]] }
         default { return {0} }
     }
@@ -347,7 +347,7 @@ proc tecapa::refine::probe_plan {entry} {
                 lappend points [list $slew $load]
             }
         }
-        if {[dict get $table kind] eq "switching"} {
+        if {[dict get $table kind] in {switching disable}} {
             foreach slew $slews {
                 foreach load [new_probes $loads [dict get $grid probed_loads]] {
                     lappend points [list $slew $load]
@@ -453,11 +453,11 @@ proc tecapa::refine::keep_probes {entry probes} {
     set slews [dict get $entry slews]
     set loads [dict get $entry loads]
     dict for {name values} $probes {
-        set switching [string match switching_* $name]
+        set loaded [expr {[string match switching_* $name] || [string match disable_* $name]}]
         set data [dict get $entry data $name]
         dict for {point measured} $values {
             lassign $point slew load
-            if {$slew in $slews && (!$switching || $load in $loads)} {
+            if {$slew in $slews && (!$loaded || $load in $loads)} {
                 dict set data $point $measured
             }
         }

@@ -104,3 +104,73 @@ proc tecapa::report::origin {pins pin edge origin} {
     }
     return "switching, mean at the kit's index"
 }
+
+# the written three_state_disable tables against the kit's at the points of the kit's index that
+# lie within the written grid, as ours over the kit's
+proc tecapa::report::disable_kit {cell corner arcs} {
+    set ours {}
+    foreach arc $arcs {
+        if {[dict get $arc type] eq "three_state_disable"} {
+            lappend ours $arc
+        }
+    }
+    if {[llength $ours] == 0} {
+        return {}
+    }
+    if {[llength $ours] != 1} {
+        error "$cell has [llength $ours] disable arcs"
+    }
+    set ours [lindex $ours 0]
+    set library [tecapa::kit::library $corner]
+    set text [dict get $library text]
+    set origin [dict get $library origin]
+    set header [tecapa::kit::header_text $text $origin]
+    set group [tecapa::kit::cell_group $text $cell $origin]
+    set kit {}
+    foreach arc [tecapa::specify::liberty_arcs "[string range $header 0 end-1]$group\n\}" $cell $origin] {
+        lassign $arc input output condition tables when type
+        if {$input eq [dict get $ours pin] && $type eq "three_state_disable"} {
+            lappend kit $tables
+        }
+    }
+    if {[llength $kit] != 1} {
+        error "the kit's $cell has [llength $kit] disable groups of pin [dict get $ours pin]"
+    }
+    set kit [lindex $kit 0]
+    set lines [list "### Disable delays of pin [dict get $ours pin] against the kit" "" \
+        "Written tables over the kit's, at the points of the kit's index within the written grid (doc/method.rst, \"Three-state disable delay\")." "" \
+        "| table | points | median | smallest | largest | at the kit's first slew and load: written, kit (ns) |" \
+        "| --- | --- | --- | --- | --- | --- |"]
+    foreach name $tecapa::timing::tables {
+        if {![dict exists $ours tables $name] || ![dict exists $kit $name]} {
+            continue
+        }
+        set table [dict get $ours tables $name]
+        lassign [tecapa::model::axes $table] slews loads
+        lassign [dict get $kit $name] kit_slews kit_loads rows
+        set ratios {}
+        set first ""
+        foreach slew $kit_slews row $rows {
+            foreach load $kit_loads value $row {
+                if {$slew < [lindex $slews 0] || $slew > [lindex $slews end]
+                        || $load < [lindex $loads 0] || $load > [lindex $loads end]} {
+                    continue
+                }
+                set written [tecapa::grid::bilinear $slews $loads $table $slew $load]
+                if {$value <= 0} {
+                    error "the kit's $name of $cell holds $value ns at slew $slew, load $load"
+                }
+                lappend ratios [expr {$written / $value}]
+                if {$first eq ""} {
+                    set first [format "%.4f, %.4f at %s ns, %s pF" $written $value $slew $load]
+                }
+            }
+        }
+        if {[llength $ratios] == 0} {
+            error "no point of the kit's $name index of $cell lies within the written grid"
+        }
+        lappend lines [format "| %s | %d | %.2f | %.2f | %.2f | %s |" $name [llength $ratios] \
+            [tecapa::checks::median $ratios] [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] $first]
+    }
+    return [concat $lines [list ""]]
+}

@@ -1,11 +1,14 @@
 namespace eval tecapa::timing {
     variable header {pin input_edge output_edge side_state slew_ns load_pf delay_ns output_slew_ns}
     variable tables {cell_rise cell_fall rise_transition fall_transition}
+    variable disable_header {pin input_edge driven_level side_state slew_ns load_pf delay_ns output_slew_ns}
 }
 
 # one arc for every pin and sensitizing side state, with its sense, conditions and the side state
 # and input edge of each output edge. The enabling states of a three-state pin form one
-# three_state_enable arc, because each of them moves the output to one rail only
+# three_state_enable arc, because each of them moves the output to one rail only, and its
+# disabling states one three_state_disable arc, whose cell_rise is the output leaving 0 for high
+# impedance and cell_fall the output leaving 1
 proc tecapa::timing::arcs {function inputs {three_state ""}} {
     set arcs {}
     foreach pin $inputs {
@@ -41,8 +44,38 @@ proc tecapa::timing::arcs {function inputs {three_state ""}} {
             lappend arcs [dict create pin $pin state {} label enable type three_state_enable \
                 sense [dict get [lindex $enabling 0] sense] when "" sdf_cond "" sources $sources]
         }
+        set disabling [lmap entry [dict get $states quiet] {
+            if {![dict exists $entry disables]} continue
+            set entry
+        }]
+        if {[llength $disabling] > 0} {
+            lappend arcs [disable_arc $function $inputs $pin $disabling]
+        }
     }
     return $arcs
+}
+
+# the disabling edge is the same in every state; it rises where a high pin turns the output off
+proc tecapa::timing::disable_arc {function inputs pin entries} {
+    set sources [dict create]
+    set edges {}
+    foreach entry $entries {
+        set edge [dict get $entry edges]
+        lappend edges $edge
+        set driven [tecapa::logic::output_level $function $inputs $pin [dict get $entry state] \
+            [expr {$edge eq "rise" ? 0 : 1}]]
+        set output [expr {$driven ? "fall" : "rise"}]
+        if {[dict exists $sources $output]} {
+            error "two side states of $pin disable the output from [expr {$driven}]"
+        }
+        dict set sources $output [list [tecapa::logic::state_label [dict get $entry state]] $edge]
+    }
+    if {[llength [lsort -unique $edges]] != 1} {
+        error "$pin disables the output on both edges"
+    }
+    return [dict create pin $pin state {} label disable type three_state_disable \
+        sense [expr {[lindex $edges 0] eq "rise" ? "positive_unate" : "negative_unate"}] \
+        when "" sdf_cond "" sources $sources]
 }
 
 # the condition as a Verilog expression, for sdf_cond and the specify block
@@ -79,6 +112,55 @@ proc tecapa::timing::read {path} {
             slew $slew load $load delay $delay output_slew $output_slew]
     }
     return $rows
+}
+
+# measured disable delays
+proc tecapa::timing::read_disable {path} {
+    variable disable_header
+    set rows {}
+    foreach fields [tecapa::model::read_rows $path $disable_header "disable model"] {
+        lassign $fields pin input driven state slew load delay output_slew
+        if {$input ni {rise fall} || $driven ni {0 1} || [catch {tecapa::logic::label_state $state}]
+                || [llength [lmap n [list $slew $load $delay $output_slew] {if {[tecapa::measure::finite $n]} continue; set n}]] > 0
+                || $slew <= 0 || $load <= 0 || $output_slew <= 0} {
+            error "$path: garbled row '[join $fields ,]'"
+        }
+        lappend rows [dict create pin $pin input_edge $input driven $driven state $state \
+            slew $slew load $load delay $delay output_slew $output_slew]
+    }
+    return $rows
+}
+
+# cell_rise (from 0) and cell_fall (from 1) of a disable arc, with the slew of the pulled output
+# as rise_transition and fall_transition
+proc tecapa::timing::disable_tables {rows arc} {
+    set result [dict create]
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+        set output [expr {[string match *rise* $name] ? "rise" : "fall"}]
+        set driven [expr {$output eq "rise" ? 0 : 1}]
+        set figure [expr {[string match cell_* $name] ? "delay" : "output_slew"}]
+        if {![dict exists $arc sources $output]} {
+            continue
+        }
+        lassign [dict get $arc sources $output] label input
+        set table [dict create]
+        foreach row $rows {
+            if {[dict get $row pin] eq [dict get $arc pin] && [dict get $row state] eq $label
+                    && [dict get $row input_edge] eq $input} {
+                if {[dict get $row driven] != $driven} {
+                    error "[dict get $arc pin] $label: the output was driven to [dict get $row driven]\
+                        before the disabling edge, but the function says $driven"
+                }
+                dict set table [list [dict get $row slew] [dict get $row load]] [dict get $row $figure]
+            }
+        }
+        if {[dict size $table] == 0} {
+            error "no disable rows for pin [dict get $arc pin], side state $label"
+        }
+        full_grid $table "$name of the disable arc of [dict get $arc pin] $label"
+        dict set result $name $table
+    }
+    return $result
 }
 
 # the tables of an arc, each a dict of {slew load} to ns
@@ -128,11 +210,16 @@ proc tecapa::timing::full_grid {table what} {
 }
 
 # arcs with their tables, for the views
-proc tecapa::timing::model {cell rows} {
+proc tecapa::timing::model {cell rows {disable_rows {}}} {
     set info [tecapa::kit::cell $cell]
     set result {}
     foreach arc [arcs [dict get $info function] [dict get $info inputs] [tecapa::kit::three_state $cell]] {
-        lappend result [dict merge $arc [dict create tables [arc_tables $rows $arc]]]
+        if {[dict get $arc type] eq "three_state_disable"} {
+            set tables [disable_tables $disable_rows $arc]
+        } else {
+            set tables [arc_tables $rows $arc]
+        }
+        lappend result [dict merge $arc [dict create tables $tables]]
     }
     return $result
 }

@@ -19,12 +19,16 @@ proc tecapa::verilog::write {cell arcs point path} {
         lassign $point slew load
         lappend lines ""
         lappend lines "  // delays in ns: cell_rise and cell_fall at slew $slew ns and load $load pF"
+        if {[lsearch -exact [lmap arc $arcs {dict get $arc type}] three_state_disable] >= 0} {
+            lappend lines "  // a path with six delays lists 0-1, 1-0, 0-z, z-1, 1-z, z-0: z-1 and z-0 (and 0-1, 1-0)"
+            lappend lines "  // from the three_state_enable group, 0-z and 1-z from the three_state_disable group"
+        }
         lappend lines "  specify"
-        foreach arc $arcs {
-            lassign [tecapa::timing::specify_delays $arc $point] rise fall
-            set line "([dict get $arc pin] => $output) = ([tecapa::liberty::number $rise], [tecapa::liberty::number $fall]);"
-            if {[dict get $arc sdf_cond] ne ""} {
-                set line "if ([dict get $arc sdf_cond]) $line"
+        foreach entry [paths $arcs $point] {
+            lassign $entry pin condition delays
+            set line "($pin => $output) = ([join [lmap delay $delays {tecapa::liberty::number $delay}] {, }]);"
+            if {$condition ne ""} {
+                set line "if ($condition) $line"
             }
             lappend lines "    $line"
         }
@@ -36,4 +40,39 @@ proc tecapa::verilog::write {cell arcs point path} {
     puts $f [join $lines \n]
     close $f
     return $path
+}
+
+# one path for each pin and condition, {pin condition delays}: a combinational or enable arc
+# alone gives (rise, fall); an enable arc with the disable arc of its pin gives the six delays
+proc tecapa::verilog::paths {arcs point} {
+    set order {}
+    set found [dict create]
+    foreach arc $arcs {
+        set key [list [dict get $arc pin] [dict get $arc sdf_cond]]
+        if {$key ni $order} {
+            lappend order $key
+        }
+        set type [dict get $arc type]
+        if {[dict exists $found $key $type]} {
+            error "two $type arcs of [lindex $key 0] under '[lindex $key 1]'"
+        }
+        dict set found $key $type [tecapa::timing::specify_delays $arc $point]
+    }
+    set paths {}
+    foreach key $order {
+        set types [dict get $found $key]
+        if {[dict exists $types three_state_disable]} {
+            if {![dict exists $types three_state_enable] || [dict size $types] != 2} {
+                error "the disable arc of [lindex $key 0] has no enable arc of its own to share a path with"
+            }
+            lassign [dict get $types three_state_enable] z1 z0
+            lassign [dict get $types three_state_disable] 0z 1z
+            lappend paths [list {*}$key [list $z1 $z0 $0z $z1 $1z $z0]]
+        } elseif {[dict size $types] == 1} {
+            lappend paths [list {*}$key [lindex [dict values $types] 0]]
+        } else {
+            error "[lindex $key 0] under '[lindex $key 1]' has arcs of types [dict keys $types]"
+        }
+    }
+    return $paths
 }

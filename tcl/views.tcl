@@ -47,7 +47,8 @@ proc tecapa::views::write_cell {build corner cell} {
         tecapa::verilog::write $cell $arcs [tecapa::timing::specify_point $kit_slews $kit_loads] \
             [tecapa::layout::path $build verilog $cell]
     }
-    return [tecapa::report::cell $cell $figures $miller $rows [report_pins $cell]]
+    return [concat [tecapa::report::cell $cell $figures $miller $rows [report_pins $cell]] \
+        [tecapa::report::disable_kit $cell $corner $arcs]]
 }
 
 # V_L and V_H of an own cell's input, measured by bin/tecapa thresholds
@@ -86,8 +87,12 @@ proc tecapa::views::read_model {build corner cell} {
     tecapa::kit::check_function $cell $corner
     set rows [tecapa::model::read [tecapa::layout::path $build model $corner $cell]]
     lassign [tecapa::kit::index $cell $corner] kit_slews kit_loads
+    set disable {}
+    if {[tecapa::kit::three_state $cell] ne ""} {
+        set disable [tecapa::timing::read_disable [tecapa::layout::path $build disable $corner $cell]]
+    }
     return [dict create rows $rows kit_slews $kit_slews kit_loads $kit_loads \
         figures [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] \
         miller [tecapa::model::miller_rows $rows] \
-        arcs [tecapa::timing::model $cell [tecapa::timing::read [tecapa::layout::path $build timing $corner $cell]]]]
+        arcs [tecapa::timing::model $cell [tecapa::timing::read [tecapa::layout::path $build timing $corner $cell]] $disable]]
 }

@@ -63,19 +63,19 @@ test three-state-disabled-states-garbled {a garbled three-state condition fails}
 } -returnCodes error -match glob -result {function 'TE_B&(A' can't be read*}
 
 # arcs
-test three-state-arcs {A under !TE_B, and one enable arc of TE_B whose rise comes from A=1 and fall from A=0} -body {
+test three-state-arcs {A under !TE_B, one enable arc of TE_B whose rise comes from A=1 and fall from A=0, and one disable arc whose rise (0 to Z) comes from A=0 and fall (1 to Z) from A=1, both on the rising edge} -body {
     lmap arc [tecapa::timing::arcs $function $inputs TE_B] {
         list [dict get $arc pin] [dict get $arc label] [dict get $arc type] [dict get $arc sense] \
             [dict get $arc when] [dict get $arc sdf_cond] [lsort -stride 2 [dict get $arc sources]]
     }
-} -result {{A TE_B=0 combinational positive_unate !TE_B {TE_B == 1'b0} {fall {TE_B=0 fall} rise {TE_B=0 rise}}} {TE_B enable three_state_enable negative_unate {} {} {fall {A=0 fall} rise {A=1 fall}}}}
+} -result {{A TE_B=0 combinational positive_unate !TE_B {TE_B == 1'b0} {fall {TE_B=0 fall} rise {TE_B=0 rise}}} {TE_B enable three_state_enable negative_unate {} {} {fall {A=0 fall} rise {A=1 fall}}} {TE_B disable three_state_disable positive_unate {} {} {fall {A=1 rise} rise {A=0 rise}}}}
 
 # tables
 test three-state-tables {the tables of sg13g2_ebufn_2} -body {
     lmap table [tecapa::bench::tables $ebufn] {
         list [tecapa::bench::table_name $table] [tecapa::bench::group $table] [tecapa::bench::edges $table]
     }
-} -result {{switching_A_TE_B=0 A_TE_B=0 {rise fall}} {held_A_TE_B=0_rise A_TE_B=0 rise} {stage_held_A_TE_B=0_rise A_TE_B=0 rise} {held_A_TE_B=0_fall A_TE_B=0 fall} {stage_held_A_TE_B=0_fall A_TE_B=0 fall} {quiet_A_TE_B=1 quiet_A_TE_B=1 {rise fall}} {switching_TE_B_A=0 TE_B_A=0 fall} {held_TE_B_A=0_fall TE_B_A=0 fall} {stage_held_TE_B_A=0_fall TE_B_A=0 fall} {switching_TE_B_A=1 TE_B_A=1 fall} {held_TE_B_A=1_fall TE_B_A=1 fall} {stage_held_TE_B_A=1_fall TE_B_A=1 fall} {quiet_TE_B_A=0 quiet_TE_B_A=0 rise} {quiet_TE_B_A=1 quiet_TE_B_A=1 rise} {disabled_Z_A=0.TE_B=1 disabled_Z_A=0.TE_B=1 {rise fall}} {disabled_Z_A=1.TE_B=1 disabled_Z_A=1.TE_B=1 {rise fall}}}
+} -result {{switching_A_TE_B=0 A_TE_B=0 {rise fall}} {held_A_TE_B=0_rise A_TE_B=0 rise} {stage_held_A_TE_B=0_rise A_TE_B=0 rise} {held_A_TE_B=0_fall A_TE_B=0 fall} {stage_held_A_TE_B=0_fall A_TE_B=0 fall} {quiet_A_TE_B=1 quiet_A_TE_B=1 {rise fall}} {switching_TE_B_A=0 TE_B_A=0 fall} {held_TE_B_A=0_fall TE_B_A=0 fall} {stage_held_TE_B_A=0_fall TE_B_A=0 fall} {switching_TE_B_A=1 TE_B_A=1 fall} {held_TE_B_A=1_fall TE_B_A=1 fall} {stage_held_TE_B_A=1_fall TE_B_A=1 fall} {quiet_TE_B_A=0 quiet_TE_B_A=0 rise} {quiet_TE_B_A=1 quiet_TE_B_A=1 rise} {disable_TE_B_A=0 disable_TE_B_A=0 rise} {disable_TE_B_A=1 disable_TE_B_A=1 rise} {disabled_Z_A=0.TE_B=1 disabled_Z_A=0.TE_B=1 {rise fall}} {disabled_Z_A=1.TE_B=1 disabled_Z_A=1.TE_B=1 {rise fall}}}
 
 test three-state-undriven {Z floats with TE_B=1, is left undriven by the disabling rise, and is driven otherwise} -body {
     lmap name {quiet_A_TE_B=1 quiet_TE_B_A=1 switching_TE_B_A=1 disabled_Z_A=0.TE_B=1} {

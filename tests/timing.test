@@ -141,8 +141,27 @@ proc ebufn_text {{change {}}} {
     return [string map $change [join $lines \n]]
 }
 
+# disable rows of sg13g2_ebufn_2, in the order of tecapa::timing::disable_header
+proc disable_text {{change {}}} {
+    set lines [list [join $tecapa::timing::disable_header ,]]
+    foreach {state driven base} {A=0 0 0.6 A=1 1 0.7} {
+        foreach slew $::slews {
+            foreach load $::loads {
+                set delay [format %.6g [expr {$base + 0.001 * (3 * [lsearch $::slews $slew] + [lsearch $::loads $load])}]]
+                lappend lines "TE_B,rise,$driven,$state,$slew,$load,$delay,[format %.6g [expr {$delay + 2.5}]]"
+            }
+        }
+    }
+    return [string map $change [join $lines \n]]
+}
+
+proc ebufn_model {{change {}} {disable_change {}}} {
+    tecapa::timing::model sg13g2_ebufn_2 [tecapa::timing::read [rows_file [ebufn_text $change]]] \
+        [tecapa::timing::read_disable [rows_file [disable_text $disable_change]]]
+}
+
 test timing-tables-enable {the enable arc of TE_B takes cell_rise from A=1 and cell_fall from A=0, both on the falling edge} -body {
-    set model [tecapa::timing::model sg13g2_ebufn_2 [tecapa::timing::read [rows_file [ebufn_text]]]]
+    set model [ebufn_model]
     set enable [lindex $model 1]
     list [dict get $enable pin] [dict get $enable type] [dict get $enable when] [lsort [dict keys [dict get $enable tables]]] \
         [dict get $enable tables cell_rise {0.0186 0.001}] [dict get $enable tables cell_fall {0.0966 0.078}] \
@@ -150,13 +169,63 @@ test timing-tables-enable {the enable arc of TE_B takes cell_rise from A=1 and c
 } -result {TE_B three_state_enable {} {cell_fall cell_rise fall_transition rise_transition} 0.4 0.305 0.901}
 
 test timing-tables-enable-wrong-edge {an enabling edge that moved the output against A fails and is named} -body {
-    tecapa::timing::model sg13g2_ebufn_2 [tecapa::timing::read [rows_file [ebufn_text {TE_B,fall,rise,A=1 TE_B,fall,fall,A=1}]]]
+    ebufn_model {TE_B,fall,rise,A=1 TE_B,fall,fall,A=1}
 } -returnCodes error -match glob -result {TE_B A=1: an input fall edge moved the output fall, but the function says rise}
 
 test timing-tables-enable-missing {an enable arc without its rows of A=0 fails and is named} -body {
     set text [regsub -all -line {^TE_B,fall,fall,A=0,.*\n} [ebufn_text] ""]
-    tecapa::timing::model sg13g2_ebufn_2 [tecapa::timing::read [rows_file $text]]
+    tecapa::timing::model sg13g2_ebufn_2 [tecapa::timing::read [rows_file $text]] \
+        [tecapa::timing::read_disable [rows_file [disable_text]]]
 } -returnCodes error -result {no cell_fall rows for pin TE_B, side state A=0}
+
+test timing-tables-disable {the disable arc of TE_B takes cell_rise and rise_transition from A=0 (Z driven to 0) and cell_fall and fall_transition from A=1} -body {
+    set disable [lindex [ebufn_model] 2]
+    list [dict get $disable type] [dict get $disable sense] [lsort [dict keys [dict get $disable tables]]] \
+        [dict get $disable tables cell_rise {0.0186 0.001}] [dict get $disable tables cell_fall {0.0966 0.078}] \
+        [dict get $disable tables rise_transition {0.0186 0.0468}] [dict get $disable tables fall_transition {0.0186 0.001}]
+} -result {three_state_disable positive_unate {cell_fall cell_rise fall_transition rise_transition} 0.6 0.705 3.101 3.2}
+
+test timing-tables-disable-driven {a disable row whose driven level goes against the function fails and is named} -body {
+    ebufn_model {} {TE_B,rise,1,A=1 TE_B,rise,0,A=1}
+} -returnCodes error -match glob -result {TE_B A=1: the output was driven to 0 before the disabling edge, but the function says 1}
+
+test timing-tables-disable-missing {a disable arc without its rows of A=1 fails and is named} -body {
+    set text [regsub -all -line {^TE_B,rise,1,A=1,.*\n?} [disable_text] ""]
+    tecapa::timing::model sg13g2_ebufn_2 [tecapa::timing::read [rows_file [ebufn_text]]] \
+        [tecapa::timing::read_disable [rows_file $text]]
+} -returnCodes error -result {no disable rows for pin TE_B, side state A=1}
+
+test timing-tables-disable-none {a three-state cell read without disable rows fails} -body {
+    tecapa::timing::model sg13g2_ebufn_2 [tecapa::timing::read [rows_file [ebufn_text]]]
+} -returnCodes error -result {no disable rows for pin TE_B, side state A=0}
+
+test timing-tables-disable-hole {a disable table missing one grid point fails and is named} -body {
+    set text [regsub -line {^TE_B,rise,0,A=0,0.0966,0.078,.*\n} [disable_text] ""]
+    tecapa::timing::model sg13g2_ebufn_2 [tecapa::timing::read [rows_file [ebufn_text]]] \
+        [tecapa::timing::read_disable [rows_file $text]]
+} -returnCodes error -result {cell_rise of the disable arc of TE_B A=0 has no value at slew 0.0966, load 0.078}
+
+test timing-read-disable-garbled {a disable row with a driven level other than 0 or 1, a nan, a missing slew or a slew of zero fails} -body {
+    lmap change {{TE_B,rise,0,A=0,0.0186,0.001, TE_B,rise,z,A=0,0.0186,0.001,} {,0.0186,0.001,0.6, ,0.0186,0.001,nan,}
+            {,0.0186,0.001,0.6,3.1 ,0.0186,0.001,0.6,} {,0.0186,0.001,0.6,3.1 ,0.0186,0.001,0.6,0}} {
+        list [catch {tecapa::timing::read_disable [rows_file [disable_text $change]]} message] [string match *garbled* $message]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test timing-read-disable-missing {a missing disable model fails} -body {
+    tecapa::timing::read_disable [file join $::scratch work none.csv]
+} -returnCodes error -match glob -result {no disable model: *}
+
+test timing-disable-arc-both-edges {a pin that disables the output on both edges fails} -body {
+    tecapa::timing::disable_arc A {A TE_B} TE_B [list \
+        [dict create state {A 0} edges rise disables 1] [dict create state {A 1} edges fall disables 1]]
+} -returnCodes error -result {TE_B disables the output on both edges}
+
+test timing-disable-arc-fall {a pin that disables on its falling edge gives a negative-unate arc} -body {
+    set arc [tecapa::timing::disable_arc A {A EN} EN [list \
+        [dict create state {A 0} edges fall disables 1] [dict create state {A 1} edges fall disables 1]]]
+    list [dict get $arc sense] [lsort -stride 2 [dict get $arc sources]]
+} -result {negative_unate {fall {A=1 fall} rise {A=0 fall}}}
 
 test timing-tables-sources {an arc builds only the tables of the output edges it has a source for} -body {
     set arc [dict create pin TE_B sources [dict create rise {A=1 fall}]]
@@ -255,7 +324,7 @@ test specify-good {every path equal to its entry passes} -body {
 
 test specify-shifted {one entry taken one slew index too early fails and is named} -body {
     judge specify_nand2_shifted.v
-} -result {2 {{(B => Y) if 'A==1'b1' cell_fall is 0.423 ns, the table entry at slew 0.174 ns, load 0.078 pF is 0.433 ns}}}
+} -result {2 {{(B => Y) if 'A==1'b1' 10 (combinational) is 0.423 ns, the cell_fall entry at slew 0.174 ns, load 0.078 pF is 0.433 ns}}}
 
 test specify-within {a value 1.5e-6 off its entry passes} -body {
     lindex [judge specify_nand2.v {0.133, 0.1330002,}] 1
@@ -271,15 +340,34 @@ test specify-missing-path {a timing group with no path fails} -body {
 
 test specify-wrong-condition {a path whose condition names no group fails} -body {
     lindex [judge specify_nand2.v {"if (B == 1'b1)" "if (B == 1'b0)"}] 1
-} -match glob -result {{(A => Y) if 'B==1'b0' matches 0 timing groups} {the timing group from A to Y *}}
+} -match glob -result {{(A => Y) if 'B==1'b0' matches no timing group} {the timing group from A to Y *}}
 
 test specify-no-block {a Verilog without a specify block fails} -body {
     judge specify_nand2.v {specify "" endspecify ""}
 } -returnCodes error -match glob -result {*no specify block}
 
 test specify-garbled {an unread line in the block fails} -body {
-    judge specify_nand2.v {"(0.333, 0.433)" "(0.333)"}
+    judge specify_nand2.v {"(0.333, 0.433)" "0.333, 0.433)"}
 } -returnCodes error -match glob -result {*unread specify line*}
+
+test specify-count {a list of four delays, which IEEE 1364 does not define, fails} -body {
+    judge specify_nand2.v {"(0.333, 0.433)" "(0.333, 0.433, 0.1, 0.2)"}
+} -returnCodes error -match glob -result {*holds 4 delays, not 1, 2, 3 or 6}
+
+test specify-one-delay {one delay stands for every transition, so a pair of unequal entries fails on its fall} -body {
+    judge specify_nand2.v {"(0.333, 0.433)" "(0.333)"}
+} -result {2 {{(B => Y) if 'A==1'b1' 10 (combinational) is 0.333 ns, the cell_fall entry at slew 0.174 ns, load 0.078 pF is 0.433 ns}}}
+
+test specify-transitions {one, two, three and six delays read as IEEE 1364 assigns them to 01 10 0z z1 1z z0} -body {
+    lmap values {{1} {1 2} {1 2 3} {1 2 3 4 5 6}} {
+        set delays [tecapa::specify::transitions $values case]
+        lmap transition {01 10 0z z1 1z z0} {dict get $delays $transition}
+    }
+} -result {{1 1 1 1 1 1} {1 2 1 1 2 2} {1 2 3 1 3 2} {1 2 3 4 5 6}}
+
+test specify-group-transitions {a combinational group gives 01 and 10, an enable group z1 and z0, a disable group 0z and 1z} -body {
+    lmap type {combinational three_state_enable three_state_disable} {tecapa::specify::group_transitions $type}
+} -result {{01 10} {z1 z0} {0z 1z}}
 
 test specify-not-a-number {a delay that is no number fails} -body {
     judge specify_nand2.v {0.233 nan}

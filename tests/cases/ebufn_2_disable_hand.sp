@@ -1,0 +1,37 @@
+* Hand-built second simulation of the three_state_disable delay of sg13g2_ebufn_2 at tt, at one
+* grid point (slew 0.3294 ns, load 0.0054993 pF), written apart from the characteriser's decks
+* to the definition of doc/method.rst, section "Three-state disable delay".
+* TE_B ramps from 0 to 1.2 V in 0.3294 ns / 0.6 = 0.549 ns from 1 ns on, so it crosses 0.6 V
+* at 1.2745 ns. From 1 ns on, a 60 kohm resistor draws Z from the rail that A drives it to
+* towards the other rail. The delay ends where Z has moved 0.12 V (a tenth of VDD).
+* Z of x0 is driven low (A = 0) and drawn up: Liberty's cell_rise (0 to Z).
+* Z of x1 is driven high (A = 1) and drawn down: Liberty's cell_fall (1 to Z).
+.lib cornerMOSlv.lib mos_tt
+.include cell.sp
+.temp 25
+.option chgtol=1e-16
+vdd VDD 0 1.2
+vss VSS 0 0
+vte TE_B 0 pwl(0 0 1n 0 1.549n 1.2)
+va0 A0 0 0
+x0 Z0 A0 TE_B VDD VSS sg13g2_ebufn_2
+c0 Z0 0 5.4993f
+r0 Z0 up 60k
+vup up 0 pwl(0 0 1n 0 1.002n 1.2)
+va1 A1 0 1.2
+x1 Z1 A1 TE_B VDD VSS sg13g2_ebufn_2
+c1 Z1 0 5.4993f
+r1 Z1 down 60k
+vdown down 0 pwl(0 1.2 1n 1.2 1.002n 0)
+.control
+set num_threads=1
+tran 1p 4n 0 1p
+meas tran z0 when v(Z0)=0.12 cross=1
+meas tran z1 when v(Z1)=1.08 cross=1
+let rise = z0 - 1.2745e-9
+let fall = z1 - 1.2745e-9
+echo "hand.cell_rise = $&rise"
+echo "hand.cell_fall = $&fall"
+quit
+.endc
+.end

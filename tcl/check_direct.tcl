@@ -649,6 +649,20 @@ proc tecapa::direct::report_timing {build corner timings cells} {
             [expr {1000 * [dict get $worst tolerance]}] [dict get $worst label] [expr {[dict get $result pass] ? "PASS" : "FAIL"}]]
         lappend lines $line
         puts $line
+
+        # the disable tables on their own, whose worst the cell's line may hide
+        set disable [lmap comparison $list {
+            if {![string match "* of the disable arc of *" [lindex $comparison 0]]} continue
+            set comparison
+        }]
+        if {[llength $disable] > 0} {
+            set part [dict get [judge_timing $disable $fraction $floor_ns] worst]
+            set line [format "  of which three_state_disable: %d delays and slews, worst error %.2f ps (%.2f %%, allowed %.2f ps) at %s" \
+                [llength $disable] [expr {1000 * [dict get $part error]}] [dict get $part percent] \
+                [expr {1000 * [dict get $part tolerance]}] [dict get $part label]]
+            lappend lines $line
+            puts $line
+        }
         if {![dict get $result pass]} {
             set pass 0
             fail direct-timing $build $corner $cell $worst

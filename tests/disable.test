@@ -176,6 +176,23 @@ test disable-direct-constants {the direct check's definition and the characteris
     list $tecapa::direct::draw_ohm $tecapa::direct::release_share $tecapa::deck::pull_ohm $tecapa::deck::disable_fraction
 } -result {60e3 0.1 60e3 0.1}
 
+# the disable part of the direct-timing report
+test disable-direct-report {direct-timing prints the worst of the disable tables apart from the cell's worst, here in the second of three} -body {
+    set build [file join $scratch report_build]
+    set timings [dict create sg13g2_ebufn_2 [list {{cell_rise of x} 0.1 0.1045} \
+        {{cell_rise of the disable arc of a} 0.2 0.201} {{cell_fall of the disable arc of b} 0.2 0.203}]]
+    set pass [tecapa::direct::report_timing $build tt $timings sg13g2_ebufn_2]
+    list $pass [lindex [split [tecapa::kit::read_file [tecapa::layout::path $build checks tt direct-timing]] \n] 1]
+} -result {1 {  of which three_state_disable: 2 delays and slews, worst error 3.00 ps (1.50 %, allowed 10.00 ps) at cell_fall of the disable arc of b}}
+
+test disable-direct-report-other-order {the disable worst is found with the larger error first too} -body {
+    set build [file join $scratch report_build_2]
+    set timings [dict create sg13g2_ebufn_2 [list {{cell_fall of the disable arc of b} 0.2 0.203} \
+        {{cell_rise of the disable arc of a} 0.2 0.201} {{cell_rise of x} 0.1 0.1045}]]
+    tecapa::direct::report_timing $build tt $timings sg13g2_ebufn_2
+    lindex [split [tecapa::kit::read_file [tecapa::layout::path $build checks tt direct-timing]] \n] 1
+} -result {  of which three_state_disable: 2 delays and slews, worst error 3.00 ps (1.50 %, allowed 10.00 ps) at cell_fall of the disable arc of b}
+
 # a second simulation, built by hand in tests/cases/ebufn_2_disable_hand.sp, against the committed
 # Liberty at slew 0.3294 ns and load 0.0054993 pF. Its two values differ by more than a factor of 2,
 # so a swapped high and low fails as a factor of 2 does

@@ -83,8 +83,8 @@ Findings
        over the slew and load grid. sg13g2_ebufn_2 at tt writes a
        ``three_state_disable`` group and six-delay specify paths, and
        ``signoff``'s liberty check no longer notes a missing arc. Tests:
-       ``disable-hand`` in ``tests/disable.test`` (the hand-built deck
-       ``tests/cases/ebufn_2_disable_hand.sp`` against the committed
+       ``disable-second`` in ``tests/disable.test`` (the fixed deck
+       ``tests/cases/ebufn_2_disable_second.sp`` against the committed
        Liberty at one point, within 2 %), the disable tables in
        ``direct-timing``, ``disable-run-wrong-rail`` and
        ``disable-run-short`` (a pull on the wrong rail and a transient
@@ -251,8 +251,9 @@ and the specification without simulation.
        CI2-sample), 740 s with the thresholds of the own cells at three
        corners and the hysteresis bench (run CI2-schmitt), and 859 s with
        tecapa_schmitt_1 in the sample and the curves of capacitance against
-       input voltage (run CI2-models). The sample at three corners is
-       estimated at about 28 minutes, or 37 with the spread between equal
+       input voltage (run CI2-models), and 1048 s with the disable tables of
+       sg13g2_ebufn_2 (run CI2-disable). The sample at three corners is
+       estimated at about 34 minutes, or 44 with the spread between equal
        runs (``doc/results.rst``, section CI on a fixed sample), which is past
        the target of 30. The case stays on the pending
        list as ``release1:budget:three_corner_ci`` until a measured

@@ -547,7 +547,10 @@ warning.
 
 ``signoff`` simulates the tables again (``arcs``, 5 % or 2 ps at one grid point
 and one point between grid points of each table) and compares them with the
-kit's tables (``reference``, median at most 25 %). A cell whose tables miss is
+kit's tables (``reference``, median at most 25 %). It does not simulate a
+``three_state_disable`` group (its ``arcs`` check notes the type as not
+simulated), so the own check ``direct-timing`` is the accuracy gate of the
+disable tables, with the same bound. A cell whose tables miss is
 left out of ``build/lib`` and listed with its error.
 
 
@@ -570,17 +573,17 @@ table's index on the output.
      - a 60 kohm resistor from the output to an ideal source. The source sits at
        the rail that the output is driven to before the edge, so the DC
        solution and the output's start are those of the enabled cell, and it
-       steps to the other rail during the first fiftieth of the input's
-       ramp, as the edge starts.
+       steps to the other rail within the ramp's first segment (a fiftieth of
+       the slew), as the edge starts.
    * - value of the pull
-     - 60 kohm is the smallest round value at which the enabled driver,
-       fighting the pull at the other rail, holds Z within half the
-       threshold below (5 % of VDD) of its rail at every corner of the
-       release. Its weaker side is the PMOS pair, which held Z 2.8 % of VDD
-       from its rail at tt, 4.1 % at ss and 1.9 % at ff (probe PULL of
-       ``doc/results.rst``). A stronger pull would end the delay while the
-       driver still conducts; a weaker one would add its own time to every
-       delay for nothing.
+     - the enabled driver, fighting the pull at the other rail, must hold Z
+       within half the threshold below (5 % of VDD) of its rail at every
+       corner of the release, so that the delay cannot end while the driver
+       still conducts; a weaker pull than needed would only add its own time
+       to every delay. The weaker side is the PMOS pair. In probe PULL of
+       ``doc/results.rst`` it held Z 6.2 % of VDD from its rail at ss
+       against 40 kohm, and 2.8 % at tt, 4.1 % at ss and 1.9 % at ff against
+       60 kohm, the value taken.
    * - end of the delay
      - the output's first crossing, after the edge starts, of a tenth of VDD
        from the rail it was driven to (0.12 V when driven low and 1.08 V
@@ -604,22 +607,24 @@ DC solution without the pull's step, the output must lie within 1 % of VDD of
 its rail when the edge starts, and it must end past the threshold towards the
 pull's rail. A threshold that the output does not reach within the transient
 (1 ns plus 2.5 times the pull's resistance times the load after the ramp,
-about five times the time the pull alone takes to move the load past the
-threshold) is an error of the job and never a default.
+about one and a half times the time the pull alone takes to move the load
+past the upper slew threshold, which the transition needs) is an error of the
+job and never a default, and so is a slew threshold that it does not reach.
 
 Once Z is released, the pull and the load set how fast it moves, so the
 delay grows by about a tenth of 60 kohm times the load (6.3 ns per pF) and
 the transition by about 1.4 times the same product. At the smallest loads the
 cell's own turn-off dominates: TE_B reaches the PMOS pair directly and the
-NMOS pair only through the inverter, so Z leaves 1 sooner than 0 at fast
-slews. With a slow ramp the PMOS side can weaken before TE_B crosses 50 %,
+NMOS pair only through the inverter, so at the smallest load Z leaves 1
+sooner than 0 from the kit's second slew on (0.101 against 0.145 ns at
+96.6 ps, run CI8-disable). With a slow ramp the PMOS side can weaken before TE_B crosses 50 %,
 so a disable delay may come out negative, as Liberty allows.
 
 The kit's disable tables follow another definition: they are flat along the
 load axis, and each transition table repeats its delay table. At tt the
 written delays exceed the kit's at most points of the kit's index, by the
 pull's share that grows with the load, and fall below them only for Z leaving
-1 at slow slews (section Three-state disable delay of ``doc/results.rst``
+1 at the slowest slew (section Three-state disable delay of ``doc/results.rst``
 gives the ratios). This is a figure, not a bound, and no check compares them.
 ``signoff``'s ``reference`` median takes combinational and enable groups only.
 

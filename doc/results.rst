@@ -17,7 +17,10 @@ hysteresis bench and the ordering study (section Thresholds of the Schmitt
 cells), and their capacitance, timing and Liberty at tt with the curves of
 capacitance against input voltage (section Models of the Schmitt cells).
 tecapa_schmitt_1 joined the CI sample. The figures of the six kit cells did
-not move, and ``signoff`` passed every check in CI8-models.
+not move, and ``signoff`` passed every check in CI8-models. The next step adds
+the ``three_state_disable`` group of sg13g2_ebufn_2 at tt (section Three-state
+disable delay); its other tables and every other cell's files stayed as they
+were, and ``signoff`` passed every check in CI8-disable.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -27,6 +30,39 @@ not move, and ``signoff`` passed every check in CI8-models.
      - commit
      - command
      - result
+   * - CI8-disable
+     - 3fd78af
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
+     - 573 passed, 0 failed, SIGNOFF PASS, 433 s of wall time
+   * - CI2-disable
+     - 3fd78af
+     - the same, pinned to two cores with ``taskset -c 0,1``
+     - 573 passed, 0 failed, SIGNOFF PASS, 1048 s of wall time
+   * - S8-disable
+     - 7f2cad4 and ccd661f (each run on its tree before the commit)
+     - ``make samples JOBS=8`` and ``JOBS=4`` on the build of the earlier runs
+     - all eight cells written; only the 17 disable decks of sg13g2_ebufn_2
+       simulated, every other deck reused, and of the committed files only
+       ``sg13g2_ebufn_2.lib``, ``sg13g2_ebufn_2.v`` and ``checks.txt`` changed
+   * - PULL
+     - before 7f2cad4
+     - DC operating points of sg13g2_ebufn_2 with TE_B = 0, A at either level
+       and a resistor of 20, 40 or 60 kohm from Z to the rail opposite A, at
+       tt, ss and ff, run with ``ngspice -b`` outside the flow
+     - the held levels of section Three-state disable delay
+   * - GRID-direct
+     - 3fd78af
+     - the direct check's disable deck (``tecapa::direct::disable_deck``) at
+       four grid points of each disable table, run with ``ngspice -b``
+       outside the flow and read against ``disable.csv`` of the same tree
+     - delays within 0.03 %, transitions within 0.001 %
+   * - DIS-fault
+     - 3fd78af, in signoff's copy of the tree with
+       ``tests/faults/disable_threshold.patch`` applied (the ``faults`` check
+       of CI8-disable)
+     - ``bin/tecapa characterise`` and ``bin/tecapa write`` for sg13g2_ebufn_2
+       at tt, then ``bin/tecapa check direct-capacitance``
+     - ``direct-timing`` FAIL, worst error 2082.13 % on a disable table
    * - CI8-models
      - 3892d97
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
@@ -127,8 +163,9 @@ SIGNOFF OPEN in CI8 and CI2 means that every failed ``signoff`` item stands
 on ``signoff/pending`` (the own Schmitt cells and the specification rows of
 step 4). The ``reference``, ``arcs``, ``logic``, ``rebuilt`` and ``faults``
 checks passed in full, and ``liberty`` passed for all six kit cells. Its note
-names the missing ``three_state_disable`` arc of sg13g2_ebufn_2, which stands
-on the pending list as ``release1:view:three_state_disable``.
+named the missing ``three_state_disable`` arc of sg13g2_ebufn_2, which stood
+on the pending list as ``release1:view:three_state_disable`` until CI8-disable,
+whose ``liberty`` check notes no missing arc.
 
 
 Summary per cell
@@ -175,7 +212,10 @@ Summary per cell
      - 1.22 ps (28.64 %, under the 2 ps floor)
 
 All six cells are in the written library at tt, and none stands on the pending
-list with a measured error.
+list with a measured error. With its disable tables, the worst
+``direct-timing`` error of sg13g2_ebufn_2 in run CI8-disable is 4.16 ps
+(4.31 %, 0.86 of the bound) on ``cell_fall`` of the disable group (section
+Three-state disable delay); its other figures in this table did not move.
 
 
 Timing tables
@@ -322,6 +362,153 @@ The ``specify`` check of run CI8 found every path of the six cells (1, 2, 5,
 6, 4 and 2) equal to its ``cell_rise`` and ``cell_fall`` entries at slew
 0.174 ns and the third load of the kit's index. ``rebuilt`` found the six
 committed samples in ``liberty/tt`` equal to the built libraries.
+
+
+Three-state disable delay
+-------------------------
+
+sg13g2_ebufn_2 has a ``three_state_disable`` group of TE_B at tt, with the
+definition of ``doc/method.rst`` (section Three-state disable delay): a
+60 kohm pull to the other rail, switched in as the edge starts, and Z moving a
+tenth of VDD from its driven rail, over the slew and load grid.
+
+.. list-table:: Held level of the enabled output against the pull at the other rail (probe PULL, bound 5 % of VDD at 60 kohm)
+   :header-rows: 1
+
+   * - corner
+     - Z low (A = 0), NMOS pair
+     - Z high (A = 1), PMOS pair
+   * - tt, 1.20 V
+     - 1.6 % (20 kohm: 4.8 %)
+     - 2.8 % (20 kohm: 8.4 %, 40 kohm: 4.2 %)
+   * - ss, 1.08 V
+     - 2.5 % (20 kohm: 7.6 %)
+     - 4.1 % (20 kohm: 12.4 %, 40 kohm: 6.2 %)
+   * - ff, 1.32 V
+     - 1.3 % (20 kohm: 3.7 %)
+     - 1.9 % (20 kohm: 5.6 %, 40 kohm: 2.8 %)
+
+The on-resistance behind these levels is about 1.0 kohm (NMOS pair) and
+1.75 kohm (PMOS pair) at tt and 1.54 and 2.60 kohm at ss. Every disable deck
+of CI8-disable checked its own held level at tt against the 5 % bound.
+
+The disable grids of CI8-disable are the kit's 7 slews by 7 loads for Z
+leaving 0 (A = 0) and 8 by 8 for Z leaving 1 (A = 1), where refinement added
+the slew 42.4 ps and the load 16.8 fF (largest probe misses 5.3 % and 7.6 % of
+the delay against a margin of 2.5 %). The 17 disable decks hold 299
+transients and took 65.1 s of ngspice, of the cell's 1440 transients and
+262.1 s.
+
+.. list-table:: Written disable tables at tt (CI8-disable), ns
+   :header-rows: 1
+
+   * - table
+     - slew 18.6 ps, load 5.50 fF
+     - slew 2.507 ns, load 5.50 fF
+     - slew 18.6 ps, load 604 fF
+     - slew 2.507 ns, load 604 fF
+   * - ``cell_rise`` (Z leaves 0)
+     - 0.128
+     - 0.279
+     - 3.884
+     - 3.461
+   * - ``cell_fall`` (Z leaves 1)
+     - 0.127
+     - 0.051
+     - 3.913
+     - 2.836
+   * - ``rise_transition``
+     - 0.794
+     - 0.803
+     - 50.64
+     - 50.65
+   * - ``fall_transition``
+     - 0.852
+     - 1.016
+     - 50.71
+     - 50.71
+
+Along the load axis the pull dominates: the delay grows by about 6.3 ns and
+the transition by about 83 ns per pF, near a tenth and 1.39 times 60 kohm
+times the load. At the smallest load Z leaves 0 later than 1 at slow slews,
+as TE_B reaches the PMOS pair directly and the NMOS pair through the inverter.
+
+``direct-timing`` of CI8-disable judged the disable tables at 87 points (37 of
+A = 0 and 50 of A = 1), a delay and a slew each:
+
+.. list-table:: direct-timing on the disable tables (CI8-disable, bound 5 % or 2 ps)
+   :header-rows: 1
+
+   * - values
+     - worst error
+     - where
+   * - 174
+     - 4.16 ps (4.31 %, 0.86 of the bound)
+     - ``cell_fall`` (Z leaves 1), slew 0.2258 ns, load 9.26 fF (table
+       100.6 ps, direct 96.4 ps)
+
+This worst error is also the worst of the whole cell (760 delays and slews),
+whose enable and combinational tables stay as in CI8. At grid points the
+check's deck met the tables within 0.03 % for delays and 0.001 % for
+transitions (run GRID-direct), so the error between grid points is
+that of the bilinear interpolation across the curved slew dependence of Z
+leaving 1, which the refinement's 2.5 % margin at the geometric-mean probes
+let through.
+
+.. list-table:: Written disable tables over the kit's, at the points of the kit's index within the written grid (CI8-disable, ``build/report/tt/capacitance.md``)
+   :header-rows: 1
+
+   * - table
+     - points
+     - median
+     - smallest
+     - largest
+     - at the kit's first slew and load (written, kit)
+   * - ``cell_rise``
+     - 49
+     - 8.01
+     - 1.18
+     - 84.30
+     - 0.1281 ns, 0.0461 ns
+   * - ``cell_fall``
+     - 42
+     - 16.44
+     - 0.71
+     - 87.60
+     - 0.1459 ns, 0.0276 ns (at the kit's 8.40 fF)
+   * - ``rise_transition``
+     - 49
+     - 103.33
+     - 3.39
+     - 1099.00
+     - 0.7938 ns, 0.0461 ns
+   * - ``fall_transition``
+     - 42
+     - 253.29
+     - 13.01
+     - 1123.86
+     - 1.0946 ns, 0.0276 ns
+
+The kit's disable tables are flat along the load axis and its transition
+tables repeat its delays, so the ratios grow with the load. At the kit's
+smallest load the written delays are 1.2 to 2.8 times the kit's for Z
+leaving 0 and 0.7 to 5.3 times for Z leaving 1 (below the kit's at the
+slowest slew only). The kit's ``cell_fall`` index holds loads 2.9 fF above
+those of its ``cell_rise``, and its last load (607.4 fF) lies beyond the
+written grid, so 42 of its 49 points are compared. These are figures, not a
+bound.
+
+``disable-second`` (``tests/disable.test``) runs the fixed deck
+``tests/cases/ebufn_2_disable_second.sp``, written to the definition apart
+from the characteriser's templates and code, and compares it with the committed Liberty at slew 0.3294 ns and load 5.50 fF.
+In run CI8-close it gave 0.174996 ns against the written 0.174981 ns for
+``cell_rise`` and 0.075516 ns against 0.075500 ns for ``cell_fall`` (0.01 %
+and 0.02 %, within the test's 2 %). The two entries differ by a factor of 2.3,
+so a factor of 2 or swapped high and low fails the test. The fault
+disable_threshold (DIS-fault) ends the delay at the output's lower slew
+threshold (20 % of VDD) and was caught by ``direct-timing`` (2082.13 % on
+``cell_fall`` at slew 1.678 ns, load 162.9 fF, over 148 disable values, as
+the faulty tables were refined to other grids).
 
 
 Refined grids
@@ -714,6 +901,11 @@ section Settling), where step 2 ran the whole kit grid of two cells.
        tables of sg13g2_ebufn_2 are those of the held condition
      - ``direct-capacitance``, worst error 65.33 % (A, fall, stage held,
        slew 2.093 ns), while ``direct-timing`` passed
+   * - disable_threshold (run CI8-disable, DIS-fault)
+     - the disable decks end the delay at the output's lower slew threshold
+       (20 % of VDD) instead of a tenth of VDD from the driven rail
+     - ``direct-timing``, worst error 2082.13 % (``cell_fall`` of the disable
+       group, slew 1.678 ns, load 162.9 fF)
 
 
 Second simulations and hand calculations
@@ -757,6 +949,13 @@ The unit tests of run CI8 print these figures.
      - the cases ``tests/cases/specify_nand2.lib`` and ``specify_nand2.v``,
        whose entries name their own table and indices, and a copy with one
        delay one slew index early, which fails
+   * - three_state_disable of sg13g2_ebufn_2 (``tests/disable.test``, run
+       CI8-close)
+     - the fixed deck ``tests/cases/ebufn_2_disable_second.sp`` at slew
+       0.3294 ns and load 5.50 fF: 0.174996 and 0.075516 ns against the
+       committed 0.174981 and 0.075500 ns (bound 2 %), and the product's
+       deck with the pull on the wrong rail and with a transient cut short
+       of the threshold, both of which fail
    * - stage outputs and their levels (``tests/stage.test``)
      - the stage outputs of every pin of the six kit cells from their kit
        netlists (table in ``doc/method.rst``, section Conditions), and the
@@ -1270,6 +1469,20 @@ CI time
      - thresholds and ``dc-thresholds``
      - ``signoff run`` and the pending list
      - whole CI
+   * - CI8-disable (as CI8-models, with the disable tables of sg13g2_ebufn_2)
+     - 31 s
+     - 124 s
+     - 111 s
+     - 16 s
+     - 151 s
+     - 433 s
+   * - CI2-disable (the same)
+     - 33 s
+     - 461 s
+     - 335 s
+     - 32 s
+     - 187 s
+     - 1048 s
    * - CI8-models (5 cells, the thresholds at three corners, the curves)
      - 32 s
      - 113 s
@@ -1350,6 +1563,15 @@ re-characterised sg13g2_inv_1 for miller_held and sg13g2_ebufn_2 for
 stage_output_only in copies of the project, and ran the direct check of each
 cell with and without its patch. With reuse it took 24 s in both sample runs.
 
+CI2-disable adds the 17 disable decks of sg13g2_ebufn_2 (299 transients,
+65.1 s of ngspice in CI8-disable), their 2 direct decks and the fault
+disable_threshold, which re-characterises sg13g2_ebufn_2 in signoff's copy with
+every deck but the disable ones reused. In CI8-disable the ``faults`` check
+took 106 s, and in CI2-disable 92 s. CI2-disable took 189 s longer than
+CI2-models: 62 s more characterisation, 24 s more own checks and 94 s more
+``signoff run``, of which the ``spec`` check, whose work did not change, took
+90 s against 64 s in CI2-schmitt.
+
 CI2-models added tecapa_schmitt_1 to the sample (740 transients, 83.6 s of
 ngspice in CI8-models), the curves of capacitance against input voltage (24
 decks) and ``cv-window`` (2 decks), and ``dc-thresholds`` moved from the
@@ -1429,16 +1651,19 @@ changes ran, and ``direct-capacitance`` still caught it.
 
 Only tt is built, so the CI time of every cell at three corners is an
 estimate. The characterisation and the own checks scale with the ngspice time
-of the sample cells, which was 33.1 s for sg13g2_inv_1, 98.6 s for
-sg13g2_nand2_2, 343.4 s for sg13g2_xor2_1, 188.8 s for sg13g2_ebufn_2 and
-83.6 s for tecapa_schmitt_1 in CI8-models. At ss and ff the sample leaves out
-sg13g2_xor2_1, which leaves 54 % of that time. Taking the other corners as
-costly per transient as tt, the 710 s of characterisation and own checks in
-CI2-models (less about 40 s for the curves and ``cv-window``, which run at tt
-only) become about 362 s at each of ss and ff. With 29 s of unit tests, 27 s
-for the thresholds, and ``signoff run`` at 93 s for one corner of Liberty
-(CI2-models) plus 53 s for each further corner (``arcs`` and ``logic``), two
-cores would take about 1690 s, or 28 minutes. With the 30 % that two runs of
-equal work differed by, that is 37 minutes, past the target of 30 and within
-the 60 that CI allows. ``release1:budget:three_corner_ci`` stays on the
-pending list until a measured run of three corners fits.
+of the sample cells, which was 32.6 s for sg13g2_inv_1, 94.3 s for
+sg13g2_nand2_2, 355.8 s for sg13g2_xor2_1, 262.1 s for sg13g2_ebufn_2 (with
+its disable tables) and 85.5 s for tecapa_schmitt_1 in CI8-disable. At ss and
+ff the sample leaves out sg13g2_xor2_1, which leaves 57 % of that time.
+Taking the other corners as costly per transient as tt, the 796 s of
+characterisation and own checks in CI2-disable (less about 40 s for the curves
+and ``cv-window``, which run at tt only) become about 432 s at each of ss and
+ff. With 33 s of unit tests, 32 s for the thresholds, and ``signoff run`` at
+187 s for one corner of Liberty (CI2-disable) plus 53 s for each further
+corner (``arcs`` and ``logic``), two cores would take about 2020 s, or 34
+minutes. With the 30 % that two runs of equal work differed by, that is 44
+minutes, past the target of 30 and within the 60 that CI allows. The estimate
+of CI2-models was 28 and 37 minutes; the disable tables, the fault
+disable_threshold and a slower ``spec`` check in CI2-disable make the
+difference. ``release1:budget:three_corner_ci`` stays on the pending list
+until a measured run of three corners fits.

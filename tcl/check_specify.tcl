@@ -39,7 +39,7 @@ proc tecapa::specify::verilog_paths {text origin} {
     return $paths
 }
 
-# the delay of each output transition, IEEE 1364 section 14.3.1
+# the delay of each output transition, as IEEE 1364 (Verilog) assigns a list of path delays
 proc tecapa::specify::transitions {values what} {
     switch -- [llength $values] {
         1 { lassign [lrepeat 6 [lindex $values 0]] 01 10 0z z1 1z z0 }

@@ -107,13 +107,13 @@ proc tecapa::deck::plan {bench kind slew load edge {expected ""}} {
     variable settle_per_pf
     variable fitted_margin
     variable fitted_floor
+    variable pull_ohm
+    variable pull_tail
     set duration [ramp_time $bench $slew $edge]
     if {$expected ne ""} {
         return [dict create edge $edge start $start_time duration $duration fitted 1 \
             stop [expr {$start_time + max($duration + $fitted_floor, $fitted_margin * $expected)}]]
     }
-    variable pull_ohm
-    variable pull_tail
     set settle [expr {$kind in {switching quiet} ? $settle_time + $settle_per_pf * $load / 1e-12 : $settle_time}]
     if {$kind eq "disable"} {
         set settle [expr {$settle_time + $pull_tail * $pull_ohm * $load}]
@@ -228,6 +228,7 @@ proc tecapa::deck::disable_values {bench table plan} {
 # deck of one table; a point is {slew load}, or {slew load expected} where expected maps an
 # edge to the time its output needs (tecapa::deck::finish)
 proc tecapa::deck::write_deck {bench table points dir} {
+    variable pull_ohm
     set kind [dict get $table kind]
     set vdd [dict get $bench vdd]
     set output [dict get $bench output]
@@ -272,7 +273,6 @@ proc tecapa::deck::write_deck {bench table points dir} {
             }
         }
     }
-    variable pull_ohm
     set values [dict create section [dict get $bench section] temp [dict get $bench temp] pull_ohm [si $pull_ohm] \
         vdd $vdd pin [dict get $table pin] sides [join $sides \n] \
         ports [join $ports] cell $cell output $output holds [join $holds \n] initial $initial]

@@ -9,7 +9,7 @@ lappend auto_path [file join [file dirname $here] tcl]
 package require tecapa
 
 # the three_state_disable delay of sg13g2_ebufn_2: the characteriser's disable decks, their
-# reading, the direct check's own deck, and a second simulation built by hand
+# reading, the direct check's own deck, and a second simulation from a fixed deck
 set bench [tecapa::bench::make sg13g2_ebufn_2 tt]
 set scratch [tcltest::makeDirectory disable]
 set tecapa::pool::quiet 1
@@ -193,15 +193,60 @@ test disable-direct-report-other-order {the disable worst is found with the larg
     lindex [split [tecapa::kit::read_file [tecapa::layout::path $build checks tt direct-timing]] \n] 1
 } -result {  of which three_state_disable: 2 delays and slews, worst error 3.00 ps (1.50 %, allowed 10.00 ps) at cell_fall of the disable arc of b}
 
-# a second simulation, built by hand in tests/cases/ebufn_2_disable_hand.sp, against the committed
+# the written disable tables against the kit's
+proc kit_disable {} {
+    set library [tecapa::kit::library tt]
+    set text [dict get $library text]
+    set header [tecapa::kit::header_text $text kit]
+    set group [tecapa::kit::cell_group $text sg13g2_ebufn_2 kit]
+    foreach arc [tecapa::specify::liberty_arcs "[string range $header 0 end-1]$group\n\}" sg13g2_ebufn_2 kit] {
+        if {[lindex $arc 5] eq "three_state_disable"} {
+            return [lindex $arc 3]
+        }
+    }
+}
+
+# a disable arc whose tables are the kit's times a factor per table, on the kit's own index
+proc scaled_arc {factors} {
+    set tables [dict create]
+    dict for {name table} [kit_disable] {
+        lassign $table slews loads rows
+        set written [dict create]
+        foreach slew $slews row $rows {
+            foreach load $loads value $row {
+                dict set written [list $slew $load] [expr {[dict get $factors $name] * $value}]
+            }
+        }
+        dict set tables $name $written
+    }
+    return [dict create pin TE_B type three_state_disable tables $tables]
+}
+
+test disable-kit-ratio {tables of 2, 3, 4 and 5 times the kit's give those ratios at all 49 points of each} -body {
+    set lines [tecapa::report::disable_kit sg13g2_ebufn_2 tt \
+        [list [scaled_arc {cell_rise 2 cell_fall 3 rise_transition 4 fall_transition 5}]]]
+    lmap line [lsearch -all -inline $lines "| *_*"] {lrange [split $line |] 1 5}
+} -result {{{ cell_rise } { 49 } { 2.00 } { 2.00 } { 2.00 }} {{ cell_fall } { 49 } { 3.00 } { 3.00 } { 3.00 }} {{ rise_transition } { 49 } { 4.00 } { 4.00 } { 4.00 }} {{ fall_transition } { 49 } { 5.00 } { 5.00 } { 5.00 }}}
+
+test disable-kit-none {a cell without a disable arc gets no comparison} -body {
+    tecapa::report::disable_kit sg13g2_inv_1 tt {}
+} -result {}
+
+test disable-kit-outside {a written grid that holds no point of the kit's index fails} -body {
+    set arc [dict create pin TE_B type three_state_disable tables [dict create cell_rise \
+        [dict create {3.0 1.0} 0.1 {3.0 2.0} 0.2 {4.0 1.0} 0.3 {4.0 2.0} 0.4]]]
+    tecapa::report::disable_kit sg13g2_ebufn_2 tt [list $arc]
+} -returnCodes error -result {no point of the kit's cell_rise index of sg13g2_ebufn_2 lies within the written grid}
+
+# a second simulation, the fixed deck tests/cases/ebufn_2_disable_second.sp, against the committed
 # Liberty at slew 0.3294 ns and load 0.0054993 pF. Its two values differ by more than a factor of 2,
 # so a swapped high and low fails as a factor of 2 does
-set hand [file join $scratch hand]
-file mkdir $hand
-file copy [file join $here cases ebufn_2_disable_hand.sp] [file join $hand deck.sp]
-file copy [file join $good .spiceinit] [file join $hand .spiceinit]
-file copy [file join $good cell.sp] [file join $hand cell.sp]
-set hand_runs [tecapa::pool::run [list $hand] 1]
+set second [file join $scratch second]
+file mkdir $second
+file copy [file join $here cases ebufn_2_disable_second.sp] [file join $second deck.sp]
+file copy [file join $good .spiceinit] [file join $second .spiceinit]
+file copy [file join $good cell.sp] [file join $second cell.sp]
+set second_runs [tecapa::pool::run [list $second] 1]
 
 proc committed {name} {
     set lib [file join [file dirname $::here] liberty tt sg13g2_ebufn_2.lib]
@@ -215,11 +260,11 @@ proc committed {name} {
     error "$lib has no three_state_disable group of TE_B"
 }
 
-test disable-hand {the hand-built deck gives the committed cell_rise and cell_fall within 2 %, and the two differ by more than a factor of 2} -body {
-    set results [tecapa::measure::read_results [file join $hand ngspice.log] {hand.cell_rise hand.cell_fall}]
-    set rise [expr {[dict get $results hand.cell_rise] * 1e9}]
-    set fall [expr {[dict get $results hand.cell_fall] * 1e9}]
-    puts [format "disable-hand: hand cell_rise %.4f ns, cell_fall %.4f ns; committed %.4f ns, %.4f ns" \
+test disable-second {the fixed deck gives the committed cell_rise and cell_fall within 2 %, and the two differ by more than a factor of 2} -body {
+    set results [tecapa::measure::read_results [file join $second ngspice.log] {second.cell_rise second.cell_fall}]
+    set rise [expr {[dict get $results second.cell_rise] * 1e9}]
+    set fall [expr {[dict get $results second.cell_fall] * 1e9}]
+    puts [format "disable-second: fixed deck cell_rise %.6f ns, cell_fall %.6f ns; committed %.6f ns, %.6f ns" \
         $rise $fall [committed cell_rise] [committed cell_fall]]
     list [expr {abs($rise - [committed cell_rise]) <= 0.02 * $rise}] [expr {abs($fall - [committed cell_fall]) <= 0.02 * $fall}] \
         [expr {$rise > 2.0 * $fall}]

@@ -342,6 +342,11 @@ test specify-wrong-condition {a path whose condition names no group fails} -body
     lindex [judge specify_nand2.v {"if (B == 1'b1)" "if (B == 1'b0)"}] 1
 } -match glob -result {{(A => Y) if 'B==1'b0' matches no timing group} {the timing group from A to Y *}}
 
+test specify-two-paths {a timing group with two paths fails} -body {
+    lindex [judge specify_nand2.v [list "    if (A == 1'b1) (B => Y) = (0.333, 0.433);\n" \
+        "    if (A == 1'b1) (B => Y) = (0.333, 0.433);\n    if (A == 1'b1) (B => Y) = (0.333, 0.433);\n"]] 1
+} -result {{the timing group from B to Y when 'A==1'b1' has 2 specify paths}}
+
 test specify-no-block {a Verilog without a specify block fails} -body {
     judge specify_nand2.v {specify "" endspecify ""}
 } -returnCodes error -match glob -result {*no specify block}

@@ -1,6 +1,6 @@
-* Hand-built second simulation of the three_state_disable delay of sg13g2_ebufn_2 at tt, at one
-* grid point (slew 0.3294 ns, load 0.0054993 pF), written apart from the characteriser's decks
-* to the definition of doc/method.rst, section "Three-state disable delay".
+* Second simulation of the three_state_disable delay of sg13g2_ebufn_2 at tt, at one grid point
+* (slew 0.3294 ns, load 0.0054993 pF): a fixed deck, written apart from the characteriser's
+* templates and code to the definition of doc/method.rst, section "Three-state disable delay".
 * TE_B ramps from 0 to 1.2 V in 0.3294 ns / 0.6 = 0.549 ns from 1 ns on, so it crosses 0.6 V
 * at 1.2745 ns. From 1 ns on, a 60 kohm resistor draws Z from the rail that A drives it to
 * towards the other rail. The delay ends where Z has moved 0.12 V (a tenth of VDD).
@@ -30,8 +30,8 @@ meas tran z0 when v(Z0)=0.12 cross=1
 meas tran z1 when v(Z1)=1.08 cross=1
 let rise = z0 - 1.2745e-9
 let fall = z1 - 1.2745e-9
-echo "hand.cell_rise = $&rise"
-echo "hand.cell_fall = $&fall"
+echo "second.cell_rise = $&rise"
+echo "second.cell_fall = $&fall"
 quit
 .endc
 .end

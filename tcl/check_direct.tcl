@@ -461,7 +461,6 @@ proc tecapa::direct::plan {options corner} {
 
 # disable delays of one deck against the written three_state_disable group
 proc tecapa::direct::compare_disable {build corner w} {
-    variable lead
     set cell [dict get $w cell]
     set pin [dict get $w pin]
     set edge [dict get $w edge]
@@ -506,11 +505,9 @@ proc tecapa::direct::compare_disable {build corner w} {
             error "$dir: the output ends at $last V at slew $slew, load $load, on the side of its driven rail"
         }
         set stimulus [stimulus [dict get $bench thresholds] [dict get $bench derate] $vdd $slew $edge]
-        set level [expr {$vdd * [dict get $bench thresholds input_threshold_pct_$edge] / 100.0}]
-        set input [expr {$lead + [dict get $stimulus full] * abs($level - [dict get $stimulus v0]) / $vdd}]
-        set delay [expr {([dict get $results p$index.released] - $input) * 1e9}]
-        set slew_out [expr {abs([dict get $results p$index.out_high] - [dict get $results p$index.out_low]) \
-            / [dict get $bench derate] * 1e9}]
+        lassign [timing $stimulus [dict get $bench thresholds] $vdd [dict get $bench derate] $edge \
+            [dict get $results p$index.released] [dict get $results p$index.out_low] [dict get $results p$index.out_high]] \
+            delay slew_out
         set where "the disable arc of $cell/$pin/[dict get $w state] at slew $slew ns, load $load pF"
         lappend timings [list "cell_$out of $where" $delay [table_at [dict get $written cell_$out] $slew $load]] \
             [list "${out}_transition of $where" $slew_out [table_at [dict get $written ${out}_transition] $slew $load]]

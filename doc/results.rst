@@ -30,6 +30,11 @@ were, and ``signoff`` passed every check in CI8-disable.
      - commit
      - command
      - result
+   * - CI8-close
+     - 7f16edd (3fd78af with the second deck renamed, the direct disable
+       delay taken through the proc of the switching delays, and documents)
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
+     - 577 passed, 0 failed, SIGNOFF PASS, 394 s of wall time
    * - CI8-disable
      - 3fd78af
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores

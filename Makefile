@@ -1,9 +1,9 @@
 JOBS ?= $(shell nproc)
 TECAPA = bin/tecapa
 
-.PHONY: all characterise thresholds cv write samples check signoff test unit bench clean
+.PHONY: all characterise thresholds cv write design samples check signoff test unit bench clean
 
-all: characterise thresholds cv write
+all: characterise thresholds cv write design
 
 characterise:
 	$(TECAPA) characterise --jobs $(JOBS)
@@ -19,6 +19,11 @@ cv:
 write:
 	$(TECAPA) write
 
+# the adder mapped onto the written cells of tt, timed by OpenSTA, with its SDF
+design:
+	$(TECAPA) synth --corner tt
+	$(TECAPA) sta --corner tt
+
 # the committed models in liberty/: every built cell at every built corner, judged by every own
 # check; a cell that fails characterisation is listed as left out by the sample step
 samples:
@@ -30,6 +35,8 @@ check:
 	$(TECAPA) check all --jobs $(JOBS)
 	$(TECAPA) check dc-thresholds --jobs $(JOBS)
 	$(TECAPA) check cv-window --corner tt --jobs $(JOBS)
+	$(TECAPA) check sdf --corner tt
+	$(TECAPA) check paths --corner tt --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/tecapa.toml

@@ -419,9 +419,15 @@ proc tecapa::direct::plan {options corner} {
     foreach cell [tecapa::checks::written_cells $options $corner] {
         set bench [tecapa::bench::make $cell $corner]
         set tables [dict create]
-        foreach row [tecapa::model::read [tecapa::layout::path $build model $corner $cell]] {
+        set all [tecapa::model::read [tecapa::layout::path $build model $corner $cell]]
+        foreach row $all {
             dict lappend tables [list [dict get $row pin] [dict get $row condition] [dict get $row state]] $row
         }
+
+        # the extremes of each pin and edge over the switching, held and quiet values, as the
+        # capacitance report gives them
+        lassign [tecapa::kit::index $cell $corner] kit_slews kit_loads
+        set ranges [tecapa::model::liberty_figures $all $kit_slews $kit_loads]
         dict for {key rows} $tables {
             lassign $key pin condition state
             set slews [lsort -unique -real [lmap row $rows {dict get $row slew}]]
@@ -431,7 +437,7 @@ proc tecapa::direct::plan {options corner} {
                 set dir [tecapa::layout::path $build direct $corner $cell "${condition}_${pin}_${state}_$edge"]
                 deck $bench $pin $condition $state $edge $points $dir
                 lappend work [dict create cell $cell pin $pin condition $condition state $state edge $edge \
-                    points $points dir $dir rows $rows bench $bench]
+                    points $points dir $dir rows $rows bench $bench ranges $ranges]
             }
         }
 
@@ -534,16 +540,15 @@ proc tecapa::direct::compare {build corner w} {
         }
     }
     set results [tecapa::measure::read_results [file join $dir ngspice.log] $names]
-    set ranges [tecapa::liberty::read_pins [tecapa::layout::path $build lib $corner $cell]]
-    if {![dict exists $ranges $pin ${edge}_range]} {
-        error "$cell/$pin has no ${edge}_capacitance_range in its written library"
+    if {![dict exists $w ranges $pin ${edge}_range]} {
+        error "$cell/$pin has no reported $edge range"
     }
-    lassign [dict get $ranges $pin ${edge}_range] low high
+    lassign [dict get $w ranges $pin ${edge}_range] low high
     set table [dict get [tecapa::model::tables [dict get $w rows] $pin $edge $condition] [dict get $w state]]
     set levels [tecapa::logic::label_state [dict get $w state]]
     lassign [levels $bench $pin $condition $levels $edge] first last
 
-    # stage held is reported only and lies outside the written ranges
+    # stage held is reported only and lies outside the reported ranges
     if {$condition eq "stage_held"} {
         set low ""
         set high ""
@@ -597,7 +602,7 @@ proc tecapa::direct::report {build corner comparisons} {
     dict for {cell list} $comparisons {
         set result [judge $list $fraction $floor_ff]
         set worst [dict get $result worst]
-        lappend lines [format "direct-capacitance %s %s: %d points, worst error %.3f fF (%.2f %%, allowed %.3f fF) at %s, %d outside the written range: %s" \
+        lappend lines [format "direct-capacitance %s %s: %d points, worst error %.3f fF (%.2f %%, allowed %.3f fF) at %s, %d outside the reported range: %s" \
             $corner $cell [llength $list] [dict get $worst error] [dict get $worst percent] [dict get $worst tolerance] \
             [dict get $worst label] [llength [dict get $result range_misses]] [expr {[dict get $result pass] ? "PASS" : "FAIL"}]]
         foreach miss [dict get $result range_misses] {
@@ -609,7 +614,7 @@ proc tecapa::direct::report {build corner comparisons} {
             fail direct-capacitance $build $corner $cell $worst
         }
         lappend verdicts [list $cell [dict get $result pass] \
-            [format "worst error %.3f fF (%.2f %%, allowed %.3f fF), %d of %d values outside the written range" \
+            [format "worst error %.3f fF (%.2f %%, allowed %.3f fF), %d of %d values outside the reported range" \
                 [dict get $worst error] [dict get $worst percent] [dict get $worst tolerance] \
                 [llength [dict get $result range_misses]] [llength $list]] \
             [dict get $worst label]]

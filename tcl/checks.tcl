@@ -1,5 +1,5 @@
 namespace eval tecapa::checks {
-    variable names {kit-capacitance direct-capacitance ac-capacitance settling specify dc-thresholds cv-window pending provenance}
+    variable names {kit-capacitance direct-capacitance ac-capacitance settling specify dc-thresholds cv-window sdf paths pending provenance}
 }
 
 proc tecapa::checks::run {name options} {
@@ -11,6 +11,8 @@ proc tecapa::checks::run {name options} {
         specify { return [tecapa::specify::run $options] }
         dc-thresholds { return [tecapa::dcthresholds::run $options] }
         cv-window { return [tecapa::cvwindow::run $options] }
+        sdf { return [tecapa::sdf::run $options] }
+        paths { return [tecapa::paths::run $options] }
         pending { return [tecapa::pending::run $options] }
         provenance { return [tecapa::provenance::run $options] }
         default { error "no check called '$name'" }

@@ -4,6 +4,8 @@ namespace eval tecapa::cli {
        tecapa cv \[--corner C\] \[--cells A,B\] \[--jobs N\] \[--build DIR\]
        tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|provenance|all \[options\]
        tecapa check dc-thresholds \[options\]
+       tecapa synth|sta \[--corner C\]
+       tecapa check sdf|paths \[--corner C\] \[--jobs N\]
        tecapa cells built|release|sample \[--corner C\]"
 }
 
@@ -131,7 +133,7 @@ proc tecapa::cli::check {options} {
 proc tecapa::cli::main {argv} {
     variable usage
     set arguments [lassign $argv command]
-    if {$command ni {characterise thresholds cv write sample check jobs collect cells}} {
+    if {$command ni {characterise thresholds cv write sample check jobs collect cells synth sta}} {
         puts stderr $usage
         return 2
     }
@@ -160,6 +162,23 @@ proc tecapa::cli::main {argv} {
             return $result
         }
         write { return [tecapa::views::write $options] }
+        synth - sta {
+            if {[catch {
+                foreach corner [dict get $options corners] {
+                    if {$command eq "synth"} {
+                        set netlist [tecapa::design::synth $corner]
+                        puts "$corner: mapped [dict size [dict get $netlist instances]] instances to [tecapa::design::path netlist $corner]"
+                    } else {
+                        tecapa::design::sta $corner
+                        puts "$corner: timed the mapped design, wrote [tecapa::design::path sdf $corner] and read it back"
+                    }
+                }
+            } message]} {
+                puts stderr "tecapa: $message"
+                return 1
+            }
+            return 0
+        }
         sample {
             if {[catch {tecapa::samples::run $options} result]} {
                 puts stderr "tecapa: $result"

@@ -44,13 +44,28 @@ proc tecapa::liberty::write {cell corner figures arcs path command {thresholds {
         lappend lines "    vimax : [dict get $conditions vdd];"
         lappend lines "  \}"
     }
+    # one template for each shape of table, whose index is that of the first table of the
+    # shape; every table overrides it with its own index of the same size, which ABC requires
     set loads {}
-    if {[llength $arcs] > 0} {
-        lassign [tecapa::model::axes [dict get [lindex $arcs 0] tables cell_rise]] slews loads
-        lappend lines "  lu_table_template (tecapa_delay) \{"
+    set shapes [dict create]
+    foreach arc $arcs {
+        dict for {name table} [dict get $arc tables] {
+            lassign [tecapa::model::axes $table] table_slews table_loads
+            set shape [template_name $table_slews $table_loads]
+            if {![dict exists $shapes $shape]} {
+                dict set shapes $shape [list $table_slews $table_loads]
+            }
+            if {[llength $loads] == 0 || [lindex $table_loads end] > [lindex $loads end]} {
+                set loads $table_loads
+            }
+        }
+    }
+    dict for {shape axes} $shapes {
+        lassign $axes template_slews template_loads
+        lappend lines "  lu_table_template ($shape) \{"
         lappend lines "    variable_1 : input_net_transition;"
         lappend lines "    variable_2 : total_output_net_capacitance;"
-        lappend lines {*}[index_lines $slews $loads $library "    "]
+        lappend lines {*}[index_lines $template_slews $template_loads $library "    "]
         lappend lines "  \}"
     }
     lappend lines "  cell ($cell) \{"
@@ -95,12 +110,13 @@ proc tecapa::liberty::write {cell corner figures arcs path command {thresholds {
     return $path
 }
 
+# the typical values only: OpenSTA takes a range's upper end for every maximum path, and the
+# extremes over every condition made the played-back paths of the mapped adder 11 to 20 % slower
+# in OpenSTA than in ngspice (doc/design_review.rst, R19); the report keeps the extremes
 proc tecapa::liberty::capacitance_lines {figures unit_ff} {
     set lines [list "      capacitance : [in_unit [dict get $figures capacitance] $unit_ff];"]
     foreach edge {rise fall} {
-        lassign [dict get $figures ${edge}_range] low high
         lappend lines "      ${edge}_capacitance : [in_unit [dict get $figures $edge] $unit_ff];"
-        lappend lines "      ${edge}_capacitance_range ([in_unit $low $unit_ff], [in_unit $high $unit_ff]);"
     }
     return $lines
 }
@@ -122,7 +138,7 @@ proc tecapa::liberty::timing_group {arc library} {
         }
         set table [dict get $arc tables $name]
         lassign [tecapa::model::axes $table] slews loads
-        lappend lines "        $name (tecapa_delay) \{"
+        lappend lines "        $name ([template_name $slews $loads]) \{"
         lappend lines {*}[index_lines $slews $loads $library "          "]
         set rows {}
         foreach slew $slews {
@@ -135,6 +151,11 @@ proc tecapa::liberty::timing_group {arc library} {
     }
     lappend lines "      \}"
     return $lines
+}
+
+# the template of a table's shape, slews by loads
+proc tecapa::liberty::template_name {slews loads} {
+    return "tecapa_delay_[llength $slews]x[llength $loads]"
 }
 
 # slews and loads of a template or table

@@ -1,0 +1,235 @@
+package require tcltest
+set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tecapa-design-[pid]-[clock clicks]]
+file mkdir $scratch_root
+tcltest::configure {*}$argv -tmpdir $scratch_root
+namespace import tcltest::test tcltest::cleanupTests
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root tcl]
+package require tecapa
+
+# the mapped adder on the committed Liberty files of tt, in a scratch build folder
+set scratch [tcltest::makeDirectory design]
+set tecapa::design::build $scratch
+set tecapa::design::config [file join $here cases committed_libs.toml]
+set tecapa::pool::quiet 1
+set netlist [tecapa::design::synth tt]
+set written {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_ebufn_2 tecapa_schmitt_1 tecapa_schmitt_cascade_1}
+
+proc cells_of {netlist} {
+    lsort -unique [lmap {instance entry} [dict get $netlist instances] {dict get $entry cell}]
+}
+
+# mapping
+test design-map-cells {the mapped adder holds no own cell and no three-state cell, and only cells of the written library} -body {
+    set cells [cells_of $netlist]
+    list [llength [lsearch -all $cells tecapa_*]] [lsearch $cells sg13g2_ebufn_2] \
+        [llength [lmap cell $cells {if {$cell in $::written} continue; set cell}]] [expr {[llength $cells] > 0}]
+} -result {0 -1 0 1}
+
+test design-map-ports {the ports are split to single bits} -body {
+    list [dict get $netlist inputs] [dict get $netlist outputs]
+} -result {{a_0 a_1 a_2 a_3 b_0 b_1 b_2 b_3 cin} {sum_0 sum_1 sum_2 sum_3 cout}}
+
+test design-map-own-cell {a netlist with an own cell fails and names it} -body {
+    set bad $netlist
+    dict set bad instances extra [dict create cell tecapa_schmitt_1 pins {A a_0 Y x}]
+    tecapa::design::check_netlist $bad $written
+} -returnCodes error -result {instance extra is the own cell tecapa_schmitt_1, which the mapping may not use}
+
+test design-map-foreign-cell {a netlist with a cell outside the written library fails} -body {
+    set bad $netlist
+    dict set bad instances extra [dict create cell sg13g2_inv_1 pins {A a_0 Y x}]
+    tecapa::design::check_netlist $bad {sg13g2_nand2_2 sg13g2_xor2_1}
+} -returnCodes error -match glob -result {instance * is sg13g2_*, which is not a cell of the written library}
+
+test design-map-pins {an instance with a pin its cell lacks fails} -body {
+    set bad $netlist
+    dict set bad instances extra [dict create cell sg13g2_inv_1 pins {A a_0 Z x}]
+    tecapa::design::check_netlist $bad $written
+} -returnCodes error -result {instance extra of sg13g2_inv_1 connects A Z, not A Y}
+
+test design-corner-libs {the corner's files come from the configuration's corner, in its order} -body {
+    lrange [tecapa::design::corner_libs tt] 0 1
+} -result {liberty/tt/sg13g2_inv_1.lib liberty/tt/sg13g2_nand2_2.lib}
+
+test design-corner-libs-missing-file {a named file that does not exist fails} -body {
+    tecapa::design::corner_libs ss
+} -returnCodes error -match glob -result {*liberty/ss/sg13g2_inv_1.lib of corner ss does not exist}
+
+test design-corner-libs-missing-corner {a corner the configuration does not name fails} -body {
+    tecapa::design::corner_libs ff
+} -returnCodes error -match glob -result {* has no corner ff}
+
+test design-evaluate {the logic of the mapped netlist adds 5, 3 and 1} -body {
+    set levels [tecapa::design::evaluate $netlist {a_0 1 a_1 0 a_2 1 a_3 0 b_0 1 b_1 1 b_2 0 b_3 0 cin 1}]
+    lmap port [dict get $netlist outputs] {dict get $levels $port}
+} -result {1 0 0 1 0}
+
+# the 512 vectors with Icarus and the cells' Verilog models
+test design-vectors {the mapped netlist with the committed Verilog models adds every one of the 512 vectors} -body {
+    set sim [file join $scratch vectors.vvp]
+    exec iverilog -o $sim [file join $here cases adder4_bench.v] [tecapa::design::path netlist tt] \
+        {*}[lmap cell [cells_of $netlist] {file join $root liberty verilog $cell.v}] 2>@1
+    set output [exec vvp -n $sim 2>@1]
+    lsearch -inline [split $output \n] adder4:*
+} -result {adder4: 512 vectors, 0 wrong}
+
+# timing and SDF
+tecapa::design::sta tt
+set sdf [tecapa::design::path sdf tt]
+
+proc copy_sdf {name map} {
+    set text [tecapa::kit::read_file $::sdf]
+    set changed [string map $map $text]
+    if {$changed eq $text} {
+        error "the copy $name changes nothing"
+    }
+    set path [file join $::scratch $name.sdf]
+    tecapa::model::write_lines $path [list $changed]
+    return $path
+}
+
+test design-sdf-fields {every IOPATH has minimum, typical and maximum values} -body {
+    set entries [tecapa::sdf::entries [tecapa::kit::read_file $sdf]]
+    list [expr {[llength $entries] > 0}] [lsort -unique [lmap entry $entries {
+        expr {[llength [lindex $entry 5]] == 3 && [lindex $entry 5 1] ne "" && [lindex $entry 6 1] ne ""}
+    }]]
+} -result {1 1}
+
+test design-sdf-pass {the SDF as written passes: Icarus applies its typical values, and the entry's maximum is the own interpolation} -body {
+    lindex [tecapa::sdf::judge tt $sdf] 0
+} -result 1
+
+test design-sdf-typical-empty {a copy with every typical field emptied fails} -body {
+    set text [tecapa::kit::read_file $sdf]
+    if {[regsub -all {\(([-0-9.]+):([-0-9.]+):([-0-9.]+)\)} $text {(\1::\3)} text] == 0} {
+        error "no field to empty"
+    }
+    set path [file join $scratch typical_empty.sdf]
+    tecapa::model::write_lines $path [list $text]
+    set failed [catch {tecapa::sdf::judge tt $path} result]
+    puts "design-sdf-typical-empty: [expr {$failed ? $result : [join [lsearch -all -inline [lindex $result 1] *Icarus*] { / }]}]"
+    expr {$failed || [lindex $result 0] == 0}
+} -result 1
+
+test design-sdf-swapped {a copy with the rise and fall values of the measured entry swapped fails} -body {
+    set entry [lindex [tecapa::sdf::measured_entry $netlist [tecapa::sdf::entries [tecapa::kit::read_file $sdf]]] 0]
+    lassign $entry instance celltype cond from to rise fall
+    set old "(IOPATH $from $to ([join $rise :]) ([join $fall :]))"
+    set new "(IOPATH $from $to ([join $fall :]) ([join $rise :]))"
+    set path [copy_sdf swapped [list $old $new]]
+    lassign [tecapa::sdf::judge tt $path] pass lines
+    list $pass [llength [lsearch -all $lines *FAIL]]
+} -result {0 2}
+
+test design-sdf-messages-header {the empty typical field of the header's VOLTAGE is accepted, and named} -body {
+    tecapa::sdf::messages "SDF ERROR: x.sdf:2: Chosen value not defined." "(DELAYFILE\n (VOLTAGE 1.200::1.200)\n" case
+} -result {{SDF ERROR: x.sdf:2: Chosen value not defined.}}
+
+test design-sdf-messages-iopath {the same message on an IOPATH line fails} -body {
+    tecapa::sdf::messages "SDF ERROR: x.sdf:2: Chosen value not defined." "(DELAYFILE\n (IOPATH A Y (0.1::0.2) (0.1::0.2))\n" case
+} -returnCodes error -result {case: Icarus reports 'SDF ERROR: x.sdf:2: Chosen value not defined.'}
+
+test design-sdf-messages-warning {any other SDF warning fails} -body {
+    tecapa::sdf::messages "SDF WARNING: x.sdf:5: Unable to match ModPath A -> Y" "" case
+} -returnCodes error -match glob -result {case: Icarus reports 'SDF WARNING*}
+
+test design-sdf-measured-missing {a run without a rise of the output after the start fails; the values that the start settles count for nothing} -body {
+    tecapa::sdf::measured "edge A 0 at 0.000000\nedge Y 1 at 0.050000\nedge A 1 at 10.0\nedge Y 0 at 10.06\nedge A 0 at 20.0" A Y case
+} -returnCodes error -result {case: no rise of Y after a change of A in the Icarus run}
+
+test design-sdf-measured {each output edge is timed from the latest input change, not from the start} -body {
+    lmap delay [tecapa::sdf::measured "edge A 0 at 0.000000\nedge Y 1 at 0.050000\nedge A 1 at 10.0\nedge Y 0 at 10.063\nedge A 0 at 20.0\nedge Y 1 at 20.052" A Y case] {
+        format %.3f $delay
+    }
+} -result {0.052 0.063}
+
+# the interpolation of a table whose corners all differ, off the grid in both axes and in the
+# last interval of both
+set table [list {0.1 0.2 0.4} {0.01 0.02 0.05} {{1.0 2.0 4.0} {3.0 5.0 11.0} {7.0 13.0 29.0}}]
+proc by_hand {s l} {
+    # bilinear on the cell that holds the point, written out
+    foreach {s0 s1} {0.1 0.2 0.2 0.4} {
+        if {$s >= $s0 && $s <= $s1} break
+    }
+    foreach {l0 l1} {0.01 0.02 0.02 0.05} {
+        if {$l >= $l0 && $l <= $l1} break
+    }
+    set v [dict create 0.1,0.01 1.0 0.1,0.02 2.0 0.1,0.05 4.0 0.2,0.01 3.0 0.2,0.02 5.0 0.2,0.05 11.0 \
+        0.4,0.01 7.0 0.4,0.02 13.0 0.4,0.05 29.0]
+    set a [expr {($s - $s0) / ($s1 - $s0)}]
+    set b [expr {($l - $l0) / ($l1 - $l0)}]
+    return [expr {(1 - $a) * (1 - $b) * [dict get $v $s0,$l0] + $a * (1 - $b) * [dict get $v $s1,$l0]
+        + (1 - $a) * $b * [dict get $v $s0,$l1] + $a * $b * [dict get $v $s1,$l1]}]
+}
+
+test design-interpolation {the table value off the grid in both axes, in the first and in the last interval} -body {
+    lmap point {{0.13 0.014} {0.33 0.041}} {
+        lassign $point s l
+        expr {abs([tecapa::direct::table_at $table $s $l] - [by_hand $s $l]) < 1e-12}
+    }
+} -result {1 1}
+
+# paths
+test design-path-points {a path report reads into its points and arrival} -body {
+    set sections [tecapa::design::sections [tecapa::kit::read_file [tecapa::design::path sta_log tt]]]
+    set route [tecapa::paths::stages [tecapa::design::path_points [dict get $sections "path carry"]]]
+    list [dict get $route from] [dict get $route to] [expr {[llength [dict get $route stages]] > 1}]
+} -result {a_0 cout 1}
+
+test design-path-garbled {a report without an arrival fails} -body {
+    tecapa::design::path_points {{   0.01 0.09 0.0 0.0 v a_0 (in)} {   x}}
+} -returnCodes error -match glob -result {an unread path report*}
+
+test design-path-sensitised {the carry path has a vector under which every stage moves and no side input does} -body {
+    set sections [tecapa::design::sections [tecapa::kit::read_file [tecapa::design::path sta_log tt]]]
+    set route [tecapa::paths::stages [tecapa::design::path_points [dict get $sections "path carry"]]]
+    set state [tecapa::paths::sensitising $netlist $route]
+    set low [tecapa::design::evaluate $netlist [dict merge $state {a_0 0}]]
+    set high [tecapa::design::evaluate $netlist [dict merge $state {a_0 1}]]
+    list [tecapa::paths::moves $netlist $route $low $high] [dict get $low cout] [dict get $high cout]
+} -result {1 0 1}
+
+# a NAND whose inputs both come from a: a moves both, so no vector holds the side input still
+set tied [dict create module tied inputs {a b} outputs y instances [dict create u1 \
+    [dict create cell sg13g2_nand2_2 pins {A a B a Y y}]]]
+set tied_route [dict create from a from_edge rise to y to_edge fall stages [list \
+    [dict create instance u1 input A output Y input_edge rise output_edge fall input_slew 0.1 output_cap 0.01 delay 0.05]]]
+
+test design-path-unsensitised {a path that no vector sensitises fails} -body {
+    tecapa::paths::sensitising $tied $tied_route
+} -returnCodes error -result {no vector of the other inputs sensitises the path from a through u1/Y}
+
+test design-path-wrong-direction {a stage that moves against the path's edge does not count as moved} -body {
+    set route [dict replace $tied_route stages [list [dict replace [lindex [dict get $tied_route stages] 0] output_edge rise]]]
+    set single [dict replace $tied instances [dict create u1 [dict create cell sg13g2_nand2_2 pins {A a B b Y y}]]]
+    tecapa::paths::moves $single $route [tecapa::design::evaluate $single {a 0 b 1}] [tecapa::design::evaluate $single {a 1 b 1}]
+} -result 0
+
+proc played_log {text} {
+    set dir [file join $::scratch played_[incr ::logs]]
+    file mkdir $dir
+    tecapa::model::write_lines [file join $dir ngspice.log] [list $text]
+    return [dict create dir $dir vdd 1.2 input 2.8e-10]
+}
+
+test design-played {the played delay runs from the input's threshold to the output's, each stage from the one before} -body {
+    set plan [played_log "path.first = 0.0\npath.last = 1.2\npath.out = 6.8e-10\npath.steps = 100\npath.s0 = 6.8e-10"]
+    lassign [tecapa::paths::played $plan [dict replace $tied_route to_edge rise]] delay stages
+    list [format %.4f $delay] [format %.4f [lindex $stages 0]]
+} -result {0.4000 0.4000}
+
+test design-played-no-crossing {a playback whose output never crosses its threshold fails} -body {
+    set plan [played_log "Error: measure  out  when(WHEN) : out of interval\npath.first = 0.0\npath.last = 0.0\npath.steps = 100\npath.s0 = 1e-10"]
+    tecapa::paths::played $plan [dict replace $tied_route to_edge rise]
+} -returnCodes error -match glob -result {*ngspice reports 'Error: measure  out *}
+
+test design-played-not-settled {a playback whose output ends 2 % of VDD from its rail fails} -body {
+    set plan [played_log "path.first = 0.0\npath.last = 1.176\npath.out = 6.8e-10\npath.steps = 100\npath.s0 = 6.8e-10"]
+    tecapa::paths::played $plan [dict replace $tied_route to_edge rise]
+} -returnCodes error -match glob -result {*the output is 1.176 V at the end, not at 1.2 V}
+
+cleanupTests
+file delete -force $scratch_root

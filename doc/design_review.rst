@@ -64,9 +64,13 @@ Findings
        check requires one delay measured in the Icarus run to equal its SDF
        value. Conditional paths are compared in OpenSTA only, because Icarus
        does not apply COND entries.
-     - Not built yet. Step 5 will add the SDF test on the mapped adder, which
-       also runs a copy of the SDF with an empty typical field and must fail
-       on it.
+     - Fixed. ``sta/adder4.tcl`` writes with ``-include_typ -digits 6``, and
+       the own check ``sdf`` measures the annotated delays of one
+       unconditional IOPATH in Icarus against the typical fields. Tests
+       ``design-sdf-pass`` and ``design-sdf-typical-empty`` in
+       ``tests/design.test``: the copy with every typical field emptied keeps
+       the specify delays in Icarus without a warning, as this finding says,
+       and fails on the empty fields and the measured delays.
    * - R2
      - When TE_B of sg13g2_ebufn_2 rises and Z is loaded by a capacitor only,
        Z stays at its rail and does not cross 50 %. The
@@ -111,8 +115,11 @@ Findings
        has no kit netlist for that cell, so the ``paths`` check cannot run.
      - high
      - The own cells are marked ``dont_use`` for mapping.
-     - Not built yet. Step 5 will add a test that the mapped netlist holds no
-       ``tecapa_`` instance.
+     - Fixed. ``synth/adder4.ys`` passes ``-dont_use`` for the own cells and
+       sg13g2_ebufn_2. Test ``design-map-cells`` in ``tests/design.test``
+       (no ``tecapa_`` instance, only cells of the written library), with
+       ``design-map-own-cell`` for a netlist that holds one. Without the
+       option, ABC put nine tecapa_schmitt_1 on the adder.
    * - R5
      - ``signoff`` plants the miller_held patch in a copy whose build still
        holds the clean capacitance tables. ``direct-capacitance`` passes there,
@@ -190,7 +197,11 @@ Findings
        the 1 % SDF check.
      - medium
      - The SDF is written with ``-digits 6``, as for R1.
-     - Not built yet. Step 5 will add the SDF entry check at one point.
+     - Fixed. The own check ``sdf`` compares the maximum fields of one
+       IOPATH with the project's own interpolation of the Liberty table at
+       OpenSTA's slew and load, within 1 % (0.002 % in run CI8-adder), and
+       ``design-sdf-swapped`` fails a copy with that entry's rise and fall
+       swapped.
    * - R11
      - The charge in the 20 to 80 % window is below the ngspice default
        ``chgtol`` of 1e-14 C, so the time step is not controlled by the charge
@@ -346,3 +357,35 @@ the plan was fixed.
      - sg13g2_xor2_1 joins the sample at tt.
      - ``tecapa::kit::ci_sample``, checked against ``signoff/tecapa.toml`` by
        ``provenance``, and the CI times of ``doc/results.rst``.
+
+
+Findings of the mapped design
+-----------------------------
+
+The first run of the ``paths`` check on the mapped adder found a fault of
+the capacitance model. It was checked against OpenSTA's use of the Liberty
+and against runs with other range definitions, and the method was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R19
+     - The capacitance ranges of the Liberty, the extremes of each edge over
+       every condition, make OpenSTA take the largest capacitance of every
+       fanout pin on a maximum path. The played-back paths of the mapped
+       adder were 11 to 20 % faster than OpenSTA's, past the 10 % of the
+       ``paths`` gate (found by that check when it was first run).
+     - high
+     - No ``*_capacitance_range`` is written; the report keeps the extremes,
+       and ``direct-capacitance`` judges the direct values against them.
+       Ranges over the switching values alone, or over the means at each
+       slew, left the carry path 10.6 % off.
+     - The own check ``paths`` in CI (1.7 to 2.7 % in run CI8-adder), and
+       ``views-liberty-pf`` in ``tests/views.test`` (no range in a written
+       file).

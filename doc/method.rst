@@ -474,7 +474,8 @@ where the capacitance bends, mostly at small loads, so a mean over the refined
 grid would move with every added line. The Liberty values are therefore means
 over the kit's own index of the cell, at whose points the model is
 interpolated (each of them is a grid point, because refinement only adds
-lines). The ranges stay over every measured point.
+lines). The extremes over every measured point go to the report, not to the
+Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -493,12 +494,23 @@ lines). The ranges stay over every measured point.
      - the same for the falling edge
    * - ``capacitance``
      - mean of ``rise_capacitance`` and ``fall_capacitance``
-   * - ``rise_capacitance_range``
-     - smallest and largest value of the rising edge over the switching, held,
-       quiet and disabled conditions at every measured point; the stage-held
-       values are reported only
-   * - ``fall_capacitance_range``
-     - the same for the falling edge
+   * - ``rise_capacitance_range``, ``fall_capacitance_range``
+     - not written. The report (``build/report/CORNER/capacitance.md``) gives
+       the smallest and largest value of each edge over the switching, held,
+       quiet and disabled conditions at every measured point (the stage-held
+       values apart).
+
+OpenSTA takes the upper end of a capacitance range for every maximum path
+and the lower end for every minimum path. With the extremes written as
+ranges, its paths through the mapped adder came out 11 to 20 % slower than
+their ngspice playback, past the 10 % of the ``paths`` check, and 1.7 to
+2.7 % slower with the typical values alone (``doc/design_review.rst``, R19;
+``doc/results.rst``, section Mapped adder). Ranges over the switching values
+alone, or over the means at each slew, still gave up to 10.6 %, because the
+largest switching values come from slow slews and small loads, where the
+output switches within the input's window. The extremes describe no operating
+point of a receiver, so the Liberty carries the typical values and the report
+the extremes.
 
 
 A three-state output gets ``three_state`` (the kit's condition, ``TE_B`` on
@@ -627,6 +639,91 @@ pull's share that grows with the load, and fall below them only for Z leaving
 1 at the slowest slew (section Three-state disable delay of ``doc/results.rst``
 gives the ratios). This is a figure, not a bound, and no check compares them.
 ``signoff``'s ``reference`` median takes combinational and enable groups only.
+
+
+Mapped adder, SDF and timed paths
+---------------------------------
+
+``designs/adder4.v`` is a 4-bit ripple-carry adder written as behaviour. ``bin/tecapa
+synth --corner tt`` maps it with the Yosys script ``synth/adder4.ys`` onto the
+written cells of the corner, which are the Liberty files that
+``signoff/tecapa.toml`` names for that corner (in CI the fresh files of the
+sample and the committed files of the other cells).
+
+- ABC refuses a library of one cell, so the files are merged into one
+  library, ``build/synth/tecapa_CORNER.lib``. Every table keeps its own
+  index, and every Liberty file of tecapa names one template per shape of
+  table (``tecapa_delay_7x9`` for 7 slews by 9 loads), because ABC stops on a
+  table whose index differs in size from its template's.
+- The own cells are ``dont_use`` (design review R4), and so is sg13g2_ebufn_2.
+  With the own cascade, the only buffer, left out, ABC's default script
+  stopped on signal 11 in ``&nf``, so the script maps with ``map``.
+- ``splitnets -ports`` makes every port one bit (``a_0`` for ``a[0]``),
+  because Icarus cannot annotate an SDF INTERCONNECT from a bit of a vector
+  port ("Could not insert intermodpath").
+
+``bin/tecapa sta --corner tt`` runs ``sta/adder4.tcl`` in OpenSTA. It reads
+every Liberty file of the corner and the mapped netlist, sets an input slew of
+0.0966 ns and an output load of 0.0234 pF, and reports the worst rising and
+falling paths and the carry path from a_0 to cout. It writes
+``build/sdf/adder4_CORNER.sdf`` with ``write_sdf -include_typ -digits 6``
+(design review R1 and R10) and reads it back. Any warning or error in these
+steps fails them.
+
+The own check ``sdf`` judges that file.
+
+- Every IOPATH must have all three fields.
+- Icarus Verilog annotates the SDF onto the cells' Verilog models
+  (``iverilog -gspecify -ginterconnect``). Any SDF, VPI, warning or error line
+  fails, but for the header's VOLTAGE and TEMPERATURE: OpenSTA 3.1 writes them
+  with an empty typical field even with ``-include_typ``, and Icarus reports
+  them as "Chosen value not defined", so the check accepts that message on
+  those two lines alone and prints it.
+- The check takes the first IOPATH without COND whose input one primary input
+  toggles alone. It measures the instance's rising and falling output delays
+  in the Icarus run, and each must equal the SDF's typical value within half
+  the models' 1 ps precision.
+- The maximum values of the same entry must lie within 1 % of the project's
+  own bilinear interpolation of the cell's Liberty table, at the slew and load
+  that OpenSTA's ``report_dcalc`` gives for that instance.
+- Icarus does not apply COND entries, so the state-dependent entries are
+  compared in OpenSTA only, by its reading of the SDF, and the check says so
+  with their count.
+
+Without ``-include_typ``, Icarus keeps the specify delays and prints nothing
+(R1). A copy of the SDF with the typical fields emptied therefore fails on the
+empty fields and on the measured delay, and a copy with the rise and fall of
+the measured entry swapped fails on the interpolation.
+
+The own check ``paths`` is an accuracy gate, 10 %, and never stands on the
+pending list.
+
+- It plays back the worst rising path, the worst falling path and the carry
+  path of the ``sta`` step in ngspice. The deck template is
+  ``decks/path.sp``.
+- The deck builds every instance of the mapped netlist from the kit's netlist
+  of its cell, with the output load on every output port. The path's input
+  gets a straight ramp of the same slew as in OpenSTA, and the other inputs
+  are held at a vector that sensitises the path.
+- That vector is the first, in counting order, under which the input's edge
+  moves every net of the path in the reported direction and leaves every
+  other input of the path's cells still.
+- OpenSTA times the same route again under that vector (``sta/path.tcl``,
+  with ``set_case_analysis``), so that the state-dependent arcs of that state
+  are used.
+- The played-back delay runs from the ramp's input threshold to the output's
+  last crossing of its threshold. The output must start and end within 1 % of
+  VDD of its rails.
+- A path that no vector sensitises is an error, and so is a playback whose
+  output never crosses its threshold.
+- The check also prints, for each stage, the delay that the cell's table
+  gives at OpenSTA's slew and load and the stage delay of the playback
+  (between the crossings of the stage's input and output nets), so that a
+  path error can be placed on the cell where it arises.
+
+The ``sdf`` and ``paths`` checks run in ``make test`` at tt after the own
+checks. They judge the design and not a cell, so ``make samples`` does not
+run them and ``checks.txt`` does not list them.
 
 
 Verilog
@@ -964,7 +1061,7 @@ cell. The figures, and the CI time on two and on all cores, are in
 Own checks
 ----------
 
-Eight own checks judge the model and the views against references outside the
+Ten own checks judge the model and the views against references outside the
 characteriser.
 
 .. list-table::
@@ -980,7 +1077,7 @@ characteriser.
      - every pin, edge and condition, at points one third into every interval
        of both axes and two thirds into the last interval of both axes
      - worst error 5 % or 0.1 fF, whichever is larger, and every direct value
-       inside the written range of its edge with the same tolerance
+       inside the reported range of its edge with the same tolerance
    * - ``direct-timing``, run with ``direct-capacitance``
      - the same direct switching runs, which also record the output's last
        crossing of each delay and slew threshold, and for the disable tables
@@ -1018,6 +1115,18 @@ characteriser.
      - the curve of capacitance against input voltage of tecapa_schmitt_1,
        pin A, held, fastest slew, both edges
      - 5 %, and each window more than 5 % from the other edge's curve
+   * - ``sdf``
+     - an Icarus Verilog run of the annotated adder, and the project's own
+       bilinear interpolation of the Liberty table
+     - one unconditional IOPATH of the mapped adder's SDF at tt, and every
+       IOPATH's fields
+     - equal within the models' 1 ps, and 1 %
+   * - ``paths``
+     - ngspice playback of the mapped adder from the kit's cell netlists,
+       ``decks/path.sp``
+     - the worst rising and falling paths and the carry path at tt, under a
+       sensitising vector
+     - 10 %
 
 ``direct-capacitance`` has its own code for the ramp, the instants of the
 charge window and the conversion of charge to capacitance with its sign, and
@@ -1035,7 +1144,7 @@ works out for itself which rail an enabled or floating output starts at and
 whether a driver holds it at the end. Its points lie neither on the grid nor
 on a refinement probe, and they differ from the arithmetic midpoints at which
 ``signoff`` judges the tables. Every condition is judged, the stage-held
-values on their error alone, because the written ranges leave them out.
+values on their error alone, because the reported ranges leave them out.
 
 ``direct-timing`` reads the timing groups from the written Liberty, finds
 each arc by its pin and by the side state that its ``when`` names (a

@@ -20,7 +20,10 @@ tecapa_schmitt_1 joined the CI sample. The figures of the six kit cells did
 not move, and ``signoff`` passed every check in CI8-models. The next step adds
 the ``three_state_disable`` group of sg13g2_ebufn_2 at tt (section Three-state
 disable delay); its other tables and every other cell's files stayed as they
-were, and ``signoff`` passed every check in CI8-disable.
+were, and ``signoff`` passed every check in CI8-disable. Release step 5 maps
+the 4-bit adder onto the written cells of tt, writes its SDF and plays its
+timed paths back in ngspice (section Mapped adder). The Liberty files lost
+their capacitance ranges on the way (R19), which moved no table.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -30,6 +33,27 @@ were, and ``signoff`` passed every check in CI8-disable.
      - commit
      - command
      - result
+   * - CI8-adder
+     - f794274
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores (Yosys
+       0.69+post, OpenSTA 3.1.0, Icarus Verilog 13.0)
+     - 609 passed, 0 failed, SIGNOFF PASS, 445 s of wall time; the mapped
+       design's steps took 17 s
+   * - PATHS-ranges
+     - before f794274, on its tree with the capacitance ranges still written
+     - ``bin/tecapa synth``, ``sta`` and ``check paths`` at tt
+     - ``paths`` FAIL: 11.07, 14.48 and 20.00 %
+   * - RANGE-probes
+     - before f794274, on copies of the written Liberty files
+     - OpenSTA on the three routes of PATHS-ranges under their vectors, with
+       the ranges left out, taken over the switching values alone, or taken
+       over the means at each slew
+     - the table of section Mapped adder
+   * - FC-ranges
+     - f794274 with ``tests/faults/capacitance_ranges.patch``, in a copy of the
+       build of CI8-adder
+     - the fault's build and command of ``signoff/tecapa.toml``
+     - ``paths`` FAIL: 10.60, 14.00 and 19.47 %
    * - CI8-close
      - 7f16edd (3fd78af with the second deck renamed, the direct disable
        delay taken through the proc of the switching delays, and documents)
@@ -514,6 +538,152 @@ disable_threshold (DIS-fault) ends the delay at the output's lower slew
 threshold (20 % of VDD) and was caught by ``direct-timing`` (2082.13 % on
 ``cell_fall`` at slew 1.678 ns, load 162.9 fF, over 148 disable values, as
 the faulty tables were refined to other grids).
+
+
+Mapped adder
+------------
+
+Yosys mapped ``designs/adder4.v`` onto the written cells of tt (run
+CI8-adder) with 23 instances: 12 sg13g2_nand2_2, 8 sg13g2_xor2_1, 2
+sg13g2_inv_1 and 1 sg13g2_a21oi_1. No own cell and no sg13g2_ebufn_2 was
+used; without ``-dont_use``, ABC took nine tecapa_schmitt_1. The unit test
+``design-vectors`` ran all 512 vectors through the mapped netlist with the
+committed Verilog models in Icarus, with no wrong sum.
+
+OpenSTA (input slew 96.6 ps, output load 23.4 fF) gave 0.6484 ns for the worst
+rising path (a_0 falling to sum_3), 0.5800 ns for the worst falling path (a_0
+falling to sum_3) and 0.5298 ns for the carry path (a_0 rising to cout),
+without a warning in reading the Liberty files, the netlist and the SDF.
+
+``sdf`` (CI8-adder) took the inverter ``_34_``, the first IOPATH without COND
+whose input one primary input toggles alone. Icarus delayed its output by
+0.050 ns rising and 0.063 ns falling, the SDF's typical values of 0.050192 and
+0.062822 ns at the models' 1 ps. The SDF's maximum values, 0.055701 and
+0.064099 ns, lay 0.002 % and 0.001 % from the project's interpolation of the
+tables at OpenSTA's slew and load (bound 1 %). 61 of the 63 IOPATH entries
+have a COND and were compared in OpenSTA alone. Icarus reported the empty
+typical field of the header's VOLTAGE and TEMPERATURE, which the check
+accepts by line and prints. In ``tests/design.test``, the copy with every
+typical field emptied made Icarus keep the specify delays (0.193 and
+0.173 ns) without a warning and failed, and the copy with the entry's rise and
+fall swapped failed on the interpolation.
+
+.. list-table:: paths (CI8-adder, bound 10 %)
+   :header-rows: 1
+
+   * - path
+     - vector of the other inputs
+     - OpenSTA
+     - ngspice
+     - error
+   * - rising: a_0 falling to sum_3 rising, 7 cells
+     - a_1..3 = 0, b_0 = 0, b_1..3 = 1, cin = 1
+     - 0.6484 ns
+     - 0.6376 ns
+     - 1.70 %
+   * - falling: a_0 falling to sum_3 falling, 7 cells
+     - as above with b_3 = 0
+     - 0.5800 ns
+     - 0.5662 ns
+     - 2.45 %
+   * - carry: a_0 rising to cout rising, 9 cells
+     - as for the rising path
+     - 0.5298 ns
+     - 0.5158 ns
+     - 2.71 %
+
+In each path the sum of the tables at OpenSTA's slews and loads equals
+OpenSTA's delay to 0.1 ps, so OpenSTA took the tables as the project reads
+them. The stages of the carry path place its 2.7 % on the cells:
+
+.. list-table:: Stages of the carry path (CI8-adder)
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - table at OpenSTA's slew and load
+     - ngspice stage delay
+     - difference
+   * - _18_ sg13g2_xor2_1
+     - A to X rising, slew 96.6 ps, load 10.9 fF
+     - 0.1628 ns
+     - 0.1531 ns
+     - +6.3 %
+   * - _19_ sg13g2_nand2_2
+     - A to Y falling, slew 119.8 ps, load 5.8 fF
+     - 0.0668 ns
+     - 0.0641 ns
+     - +4.3 %
+   * - _21_ sg13g2_nand2_2
+     - A to Y rising, slew 43.6 ps, load 10.9 fF
+     - 0.0433 ns
+     - 0.0443 ns
+     - -2.4 %
+   * - _23_ sg13g2_nand2_2
+     - A to Y falling, slew 33.9 ps, load 5.8 fF
+     - 0.0401 ns
+     - 0.0403 ns
+     - -0.4 %
+   * - _25_ sg13g2_nand2_2
+     - A to Y rising, slew 38.2 ps, load 14.0 fF
+     - 0.0454 ns
+     - 0.0432 ns
+     - +5.1 %
+   * - _27_ sg13g2_nand2_2
+     - A to Y falling, slew 39.6 ps, load 5.8 fF
+     - 0.0422 ns
+     - 0.0419 ns
+     - +0.7 %
+   * - _29_ sg13g2_nand2_2
+     - A to Y rising, slew 42.3 ps, load 5.6 fF
+     - 0.0348 ns
+     - 0.0318 ns
+     - +9.3 %
+   * - _31_ sg13g2_nand2_2
+     - A to Y falling, slew 25.1 ps, load 5.8 fF
+     - 0.0369 ns
+     - 0.0367 ns
+     - +0.6 %
+   * - _33_ sg13g2_nand2_2
+     - A to Y rising, slew 35.1 ps, load 23.4 fF
+     - 0.0574 ns
+     - 0.0603 ns
+     - -4.8 %
+
+The stage delays of ngspice run between the 50 % crossings of the real
+waveforms, which are no ramps, so single stages differ by up to 9.3 % here and
+24.4 % in the rising path (``_19_``, a 38 ps stage behind the slow edge of the
+exclusive or), while the paths stay within 2.7 %.
+
+.. list-table:: OpenSTA's paths under their vectors against ngspice, by the capacitance model (PATHS-ranges, RANGE-probes)
+   :header-rows: 1
+
+   * - capacitance in the Liberty
+     - rising
+     - falling
+     - carry
+   * - ranges over every condition (before R19)
+     - 0.7082 ns, 11.07 %
+     - 0.6507 ns, 14.48 %
+     - 0.6190 ns, 20.00 %
+   * - ranges over the switching values alone
+     - 0.7076 ns, 11.0 %
+     - 0.6501 ns, 14.4 %
+     - 0.6184 ns, 19.9 %
+   * - ranges over the means at each slew
+     - 0.6748 ns, 5.8 %
+     - 0.6083 ns, 7.0 %
+     - 0.5707 ns, 10.6 %
+   * - no ranges (the method since R19)
+     - 0.6484 ns, 1.7 %
+     - 0.5770 ns, 1.5 %
+     - 0.5298 ns, 2.7 %
+
+Every row ran the routes and vectors of PATHS-ranges. Its falling path (a_0
+rising) changed to a_0 falling once the ranges were gone, which CI8-adder
+timed at 0.5800 ns against 0.5662 ns of ngspice. The fault capacitance_ranges, which
+writes the ranges of the first row again, failed ``paths`` with 10.60, 14.00
+and 19.47 % (FC-ranges).
 
 
 Refined grids

@@ -262,9 +262,10 @@ and the specification without simulation.
        CI2-sample), 740 s with the thresholds of the own cells at three
        corners and the hysteresis bench (run CI2-schmitt), and 859 s with
        tecapa_schmitt_1 in the sample and the curves of capacitance against
-       input voltage (run CI2-models), and 1048 s with the disable tables of
-       sg13g2_ebufn_2 (run CI2-disable). The sample at three corners is
-       estimated at about 34 minutes, or 44 with the spread between equal
+       input voltage (run CI2-models), 1048 s with the disable tables of
+       sg13g2_ebufn_2 (run CI2-disable), and 979 s with the mapped adder on a
+       faster day of the machine (run CI2-adder). The sample at three corners
+       is estimated at about 31 minutes, or 41 with the spread between equal
        runs (``doc/results.rst``, section CI on a fixed sample), which is past
        the target of 30. The case stays on the pending
        list as ``release1:budget:three_corner_ci`` until a measured

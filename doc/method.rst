@@ -550,9 +550,10 @@ output rise (the falling input of a negative-unate arc), and ``cell_fall`` and
 ``fall_transition`` from the other edge. A row of ``timing.csv`` whose output
 moved against the function is an error. Every table spans the refined grid of
 its group, index_1 the slews and index_2 the loads, in the kit's units, under
-the template ``tecapa_delay`` (``input_net_transition`` by
-``total_output_net_capacitance``), whose index is that of the first table and
-which each table overrides with its own. A table with a hole in the grid is an
+the template of its shape, ``tecapa_delay_NxM`` for N slews and M loads
+(``input_net_transition`` by ``total_output_net_capacitance``), whose index is
+that of the first table of that shape and which each table overrides with its
+own of the same size (section Mapped adder, SDF and timed paths gives why). A table with a hole in the grid is an
 error. The output pin gets ``max_capacitance`` equal to the largest load of
 the grid, so that no load beyond the characterised range is taken without a
 warning.

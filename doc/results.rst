@@ -39,6 +39,12 @@ their capacitance ranges on the way (R19), which moved no table.
        0.69+post, OpenSTA 3.1.0, Icarus Verilog 13.0)
      - 609 passed, 0 failed, SIGNOFF PASS, 445 s of wall time; the mapped
        design's steps took 17 s
+   * - CI2-adder
+     - 85a0a26 (f794274 with the fault capacitance_ranges and documents)
+     - the same, pinned to two cores with ``taskset -c 0,1``
+     - 609 passed, 0 failed, SIGNOFF PASS, 979 s of wall time; ``faults`` 8
+       of 8, capacitance_ranges caught by ``paths`` with the figures of
+       FC-ranges
    * - PATHS-ranges
      - before f794274, on its tree with the capacitance ranges still written
      - ``bin/tecapa synth``, ``sta`` and ``check paths`` at tt
@@ -1644,6 +1650,20 @@ CI time
      - thresholds and ``dc-thresholds``
      - ``signoff run`` and the pending list
      - whole CI
+   * - CI8-adder (as CI8-disable, with the mapped adder)
+     - 35 s
+     - 128 s
+     - 129 s, of which the mapped adder 17 s
+     - 15 s
+     - 138 s
+     - 445 s
+   * - CI2-adder (the same, with the fault capacitance_ranges)
+     - 31 s
+     - 401 s
+     - 360 s, of which the mapped adder 25 s
+     - 26 s
+     - 161 s
+     - 979 s
    * - CI8-disable (as CI8-models, with the disable tables of sg13g2_ebufn_2)
      - 31 s
      - 124 s
@@ -1738,6 +1758,12 @@ re-characterised sg13g2_inv_1 for miller_held and sg13g2_ebufn_2 for
 stage_output_only in copies of the project, and ran the direct check of each
 cell with and without its patch. With reuse it took 24 s in both sample runs.
 
+CI2-adder adds the mapped adder (synthesis, OpenSTA, the ``sdf`` check and
+three playback decks of about 11 s each) and the fault capacitance_ranges,
+whose playback decks are reused but for one route. It took 979 s against
+1048 s for CI2-disable, whose characterisation took 60 s longer for the same
+decks; the machine's speed differed between the two runs by that much.
+
 CI2-disable adds the 17 disable decks of sg13g2_ebufn_2 (299 transients,
 65.1 s of ngspice in CI8-disable), their 2 direct decks and the fault
 disable_threshold, which re-characterises sg13g2_ebufn_2 in signoff's copy with
@@ -1830,15 +1856,14 @@ of the sample cells, which was 32.6 s for sg13g2_inv_1, 94.3 s for
 sg13g2_nand2_2, 355.8 s for sg13g2_xor2_1, 262.1 s for sg13g2_ebufn_2 (with
 its disable tables) and 85.5 s for tecapa_schmitt_1 in CI8-disable. At ss and
 ff the sample leaves out sg13g2_xor2_1, which leaves 57 % of that time.
-Taking the other corners as costly per transient as tt, the 796 s of
-characterisation and own checks in CI2-disable (less about 40 s for the curves
-and ``cv-window``, which run at tt only) become about 432 s at each of ss and
-ff. With 33 s of unit tests, 32 s for the thresholds, and ``signoff run`` at
-187 s for one corner of Liberty (CI2-disable) plus 53 s for each further
-corner (``arcs`` and ``logic``), two cores would take about 2020 s, or 34
-minutes. With the 30 % that two runs of equal work differed by, that is 44
-minutes, past the target of 30 and within the 60 that CI allows. The estimate
-of CI2-models was 28 and 37 minutes; the disable tables, the fault
-disable_threshold and a slower ``spec`` check in CI2-disable make the
-difference. ``release1:budget:three_corner_ci`` stays on the pending list
+Taking the other corners as costly per transient as tt, the 736 s of
+characterisation and own checks in CI2-adder (less about 40 s for the curves
+and ``cv-window``, which run at tt only) become about 397 s at each of ss and
+ff. With 31 s of unit tests, 26 s for the thresholds, 25 s for the mapped
+adder at tt, and ``signoff run`` at 161 s for one corner of Liberty
+(CI2-adder) plus 53 s for each further corner (``arcs`` and ``logic``), two
+cores would take about 1880 s, or 31 minutes. With the 30 % that two runs of
+equal work differed by, that is 41 minutes, past the target of 30 and within
+the 60 that CI allows. The estimate of CI2-models was 28 and 37 minutes, and
+that of CI2-disable, a slower run of almost the same work, 34 and 44. ``release1:budget:three_corner_ci`` stays on the pending list
 until a measured run of three corners fits.

@@ -3,13 +3,7 @@
 # adder with an input slew of 0.0966 ns and an output load of 0.0234 pF, reports the worst
 # rising and falling paths and the carry path from a[0] to cout, each after a line
 # "== path NAME", and writes the SDF and reads it back
-foreach lib $libs {
-    read_liberty $lib
-}
-read_verilog $netlist
-link_design adder4
-set_input_transition 0.0966 [all_inputs]
-set_load 0.0234 [all_outputs]
+source [file join [file dirname [info script]] setup.tcl]
 foreach {name options} [list rise [list -rise_to [all_outputs]] fall [list -fall_to [all_outputs]] \
         carry [list -from [get_ports a_0] -to [get_ports cout]]] {
     puts "== path $name"

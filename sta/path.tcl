@@ -2,13 +2,7 @@
 # bin/tecapa check paths sources it after setting libs, netlist, cases (port value ...),
 # from, from_edge, through (the output pins of the path's cells), to and to_edge. The side
 # inputs are set by set_case_analysis, so that the state-dependent arcs of that state are used
-foreach lib $libs {
-    read_liberty $lib
-}
-read_verilog $netlist
-link_design adder4
-set_input_transition 0.0966 [all_inputs]
-set_load 0.0234 [all_outputs]
+source [file join [file dirname [info script]] setup.tcl]
 foreach {port value} $cases {
     set_case_analysis $value [get_ports $port]
 }

@@ -2,6 +2,10 @@ namespace eval tecapa::paths {
     # OpenSTA's path delay against the ngspice playback of the mapped design
     variable bound_pct 10.0
 
+    # the input slew in ns and the output load in pF that sta/setup.tcl gives OpenSTA
+    variable input_slew 0.0966
+    variable output_load 0.0234
+
     # the playback's own stimulus: the ramp starts at 0.2 ns, the run lasts 3 ns past it, and
     # the largest step is 1 ps
     variable lead 0.2e-9
@@ -111,12 +115,14 @@ proc tecapa::paths::deck {corner netlist route state dir} {
     variable lead
     variable tail
     variable step
+    variable input_slew
+    variable output_load
     set conditions [tecapa::kit::corner $corner]
     set vdd [dict get $conditions vdd]
     set thresholds [tecapa::kit::thresholds $corner]
     set from [dict get $route from]
     set edge [dict get $route from_edge]
-    set full [expr {$tecapa::design::input_slew * 1e-9 * 100.0 \
+    set full [expr {$input_slew * 1e-9 * 100.0 \
         / ([dict get $thresholds slew_upper_threshold_pct_$edge] - [dict get $thresholds slew_lower_threshold_pct_$edge])}]
     set v0 [expr {$edge eq "rise" ? 0.0 : $vdd}]
     set sources {}
@@ -149,7 +155,7 @@ proc tecapa::paths::deck {corner netlist route state dir} {
         lappend instances "x$instance [join $nodes] $cell"
     }
     set loads [lmap port [dict get $netlist outputs] {
-        format "c_%s %s 0 %.12g" $port $port [expr {$tecapa::design::output_load * 1e-12}]
+        format "c_%s %s 0 %.12g" $port $port [expr {$output_load * 1e-12}]
     }]
     set out [dict get $route to_edge]
     set stop [expr {$lead + $full + $tail}]

@@ -1,7 +1,5 @@
 namespace eval tecapa::design {
     variable name adder4
-    variable input_slew 0.0966
-    variable output_load 0.0234
 
     # cells that the mapping may not use: the own cells (design review R4) and the three-state cell
     variable dont_use {tecapa_* sg13g2_ebufn_2}

@@ -215,6 +215,12 @@ proc played_log {text} {
     return [dict create dir $dir vdd 1.2 input 2.8e-10]
 }
 
+test design-stimulus {the playback's slew and load are those that sta/setup.tcl gives OpenSTA} -body {
+    set text [tecapa::kit::read_file [file join $root sta setup.tcl]]
+    list [regexp -line "^set_input_transition $tecapa::paths::input_slew \\\[all_inputs\\\]\$" $text] \
+        [regexp -line "^set_load $tecapa::paths::output_load \\\[all_outputs\\\]\$" $text]
+} -result {1 1}
+
 test design-played {the played delay runs from the input's threshold to the output's, each stage from the one before} -body {
     set plan [played_log "path.first = 0.0\npath.last = 1.2\npath.out = 6.8e-10\npath.steps = 100\npath.s0 = 6.8e-10"]
     lassign [tecapa::paths::played $plan [dict replace $tied_route to_edge rise]] delay stages

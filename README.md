@@ -69,7 +69,7 @@ An option given without its value, or with another option in its place, is an er
 | `benches/` | `hysteresis.sp`, the `signoff` bench of the Schmitt cells and the ordering study |
 | `designs/` | `adder4.v`, the 4-bit ripple-carry adder written as behaviour |
 | `synth/` | `adder4.ys`, the Yosys script that maps it (its values filled by `bin/tecapa synth`) |
-| `sta/` | `adder4.tcl` (timing, paths and SDF) and `path.tcl` (one path under a vector), the OpenSTA scripts |
+| `sta/` | the OpenSTA scripts: `setup.tcl` (libraries, netlist, input slew and output load), `adder4.tcl` (timing, paths and SDF) and `path.tcl` (one path under a vector) |
 | `signoff/` | `tecapa.toml`, the locked `tecapa.limits.toml`, `pending` |
 | `liberty/` | committed models, written by `make samples`: `CORNER/CELL.lib`, `verilog/CELL.v` and `CORNER/checks.txt` |
 | `tests/` | tcltest files, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (deliberate test bugs) |

@@ -365,7 +365,10 @@ Findings of the mapped design
 
 The first run of the ``paths`` check on the mapped adder found a fault of
 the capacitance model. It was checked against OpenSTA's use of the Liberty
-and against runs with other range definitions, and the method was fixed.
+and against runs with other range definitions, and the method was fixed. The
+first fix dropped the ranges from the Liberty, which the specification asks
+for, so a second review of the plan brought them back with a definition that
+describes a sensitised receiver (R20).
 
 .. list-table::
    :header-rows: 1
@@ -383,10 +386,30 @@ and against runs with other range definitions, and the method was fixed.
        adder were 11 to 20 % faster than OpenSTA's, past the 10 % of the
        ``paths`` gate (found by that check when it was first run).
      - high
-     - No ``*_capacitance_range`` is written; the report keeps the extremes,
-       and ``direct-capacitance`` judges the direct values against them.
-       Ranges over the switching values alone, or over the means at each
-       slew, left the carry path 10.6 % off.
-     - The own check ``paths`` in CI (1.7 to 2.7 % in run CI8-adder), and
-       ``views-liberty-pf`` in ``tests/views.test`` (no range in a written
-       file).
+     - The ranges are the held and the switching mean of each pin and edge
+       at the kit's index, the two conditions whose difference is the Miller
+       part (doc/method.rst, Capacitance model). The extremes stay in the
+       report, and ``direct-capacitance`` judges the direct values against
+       them. A first fix left the ranges out, which dropped a view that the
+       specification names.
+     - The own check ``paths`` in CI under maximum and minimum analysis, the
+       fault ``capacitance_ranges`` (the extremes planted as ranges, caught
+       by ``paths``), ``checks-figures-range*`` in ``tests/checks.test``,
+       ``views-liberty-range-*`` in ``tests/views.test`` and
+       ``range-second-*`` in ``tests/range_second.test``.
+   * - R20
+     - Range ends that no sensitised receiver presents make minimum paths
+       fast. In probes on copies of the CI build of c1a13d1, with the
+       stage-held means inside the range, OpenSTA's minimum analysis of the
+       adder's three routes was 6.9 to 8.4 % faster than the playback at tt
+       and 8.7 to 9.4 % at ff; with the quiet means inside, the minimum carry
+       path was 11.3 % fast at tt.
+     - high
+     - The range ends are the held mean and the switching mean only.
+       Stage-held values and the quiet values of switching pins stay in the
+       report. The probes then gave 5.3 to 7.2 % at tt and 7.3 to 8.5 % at ff
+       on the minimum paths.
+     - ``paths`` under maximum and minimum analysis at every built corner
+       (``design-judge-*`` and ``design-cased-*`` in ``tests/design.test``),
+       ``checks-figures-stage-held-*`` and
+       ``checks-figures-quiet-outside-range`` in ``tests/checks.test``.

@@ -494,24 +494,35 @@ Liberty.
      - the same for the falling edge
    * - ``capacitance``
      - mean of ``rise_capacitance`` and ``fall_capacitance``
-   * - ``rise_capacitance_range``, ``fall_capacitance_range``
-     - not written. The report (``build/report/CORNER/capacitance.md``) gives
-       the smallest and largest value of each edge over the switching, held,
-       quiet and disabled conditions at every measured point (the stage-held
-       values apart).
+   * - ``rise_capacitance_range``
+     - the smaller and the larger of the held mean and the switching mean of
+       the rising edge, each taken like ``rise_capacitance`` over every
+       sensitizing side state at the kit's index (the held mean at the kit's
+       slews); for a pin and edge without a sensitizing state, the smallest
+       and largest of its quiet means at each of the kit's slews; for a
+       three-state output, the same of its disabled means
+   * - ``fall_capacitance_range``
+     - the same for the falling edge
 
-OpenSTA takes the upper end of a capacitance range for every maximum path
-and the lower end for every minimum path. With the extremes written as
-ranges, its paths through the mapped adder came out 11 to 20 % slower than
-their ngspice playback, past the 10 % of the ``paths`` check, and 1.7 to
-2.7 % slower with the typical values alone (``doc/design_review.rst``, R19;
-``doc/results.rst``, section Mapped adder). Ranges over the switching values
-alone, or over the means at each slew, still gave up to 10.6 %, because the
-largest switching values come from slow slews and small loads, where the
-output switches within the input's window. The extremes describe no operating
-point of a receiver, so the Liberty carries the typical values and the report
-the extremes.
+The specification calls the switching capacitance less the held capacitance
+the Miller part, so each range spans the Miller part of its pin and edge, and
+``rise_capacitance`` and ``fall_capacitance`` lie inside their ranges. The
+writer refuses a range that is missing, that is not two numbers, or that does
+not hold its value, and the cell is then not written. The stage-held values,
+and the quiet values of a pin that has a switching table, are reported and
+stay out of the range, because no sensitised receiver presents them.
 
+OpenSTA takes the upper end of a capacitance range for every net of a maximum
+path and the lower end for every net of a minimum path. The extremes over
+every measured point describe no operating point of a receiver. Written as
+ranges, they made the paths through the mapped adder 11 to 20 % slower than
+their ngspice playback (``doc/design_review.rst``, R19). In probes at review,
+the stage-held means inside the range made the minimum paths 6.9 to 8.4 %
+fast at tt, and the quiet means made the minimum carry path 11.3 % fast
+(R20). ``doc/results.rst`` (section Mapped adder)
+gives both analyses of the three played-back paths with the ranges above.
+The report (``build/report/CORNER/capacitance.md``) gives each written range
+beside the kit's range for the same pin and edge, and the extremes.
 
 A three-state output gets ``three_state`` (the kit's condition, ``TE_B`` on
 Z of sg13g2_ebufn_2) and the capacitance attributes above, from the disabled
@@ -711,7 +722,12 @@ pending list.
   other input of the path's cells still.
 - OpenSTA times the same route again under that vector (``sta/path.tcl``,
   with ``set_case_analysis``), so that the state-dependent arcs of that state
-  are used.
+  are used. It times it twice, under maximum and under minimum analysis
+  (``report_checks -path_delay max`` and ``min``), which load each net with
+  the upper and the lower ends of its fanout pins' capacitance ranges. Both
+  arrivals must lie within 10 % of the one playback, and the check prints
+  both errors of every path. A route that OpenSTA times through other pins
+  under either analysis is an error.
 - The played-back delay runs from the ramp's input threshold to the output's
   last crossing of its threshold. The output must start and end within 1 % of
   VDD of its rails.
@@ -1078,7 +1094,7 @@ characteriser.
      - every pin, edge and condition, at points one third into every interval
        of both axes and two thirds into the last interval of both axes
      - worst error 5 % or 0.1 fF, whichever is larger, and every direct value
-       inside the reported range of its edge with the same tolerance
+       inside the reported extremes of its edge with the same tolerance
    * - ``direct-timing``, run with ``direct-capacitance``
      - the same direct switching runs, which also record the output's last
        crossing of each delay and slew threshold, and for the disable tables
@@ -1126,7 +1142,7 @@ characteriser.
      - ngspice playback of the mapped adder from the kit's cell netlists,
        ``decks/path.sp``
      - the worst rising and falling paths and the carry path at tt, under a
-       sensitising vector
+       sensitising vector, each under maximum and minimum analysis
      - 10 %
 
 ``direct-capacitance`` has its own code for the ramp, the instants of the
@@ -1145,7 +1161,7 @@ works out for itself which rail an enabled or floating output starts at and
 whether a driver holds it at the end. Its points lie neither on the grid nor
 on a refinement probe, and they differ from the arithmetic midpoints at which
 ``signoff`` judges the tables. Every condition is judged, the stage-held
-values on their error alone, because the reported ranges leave them out.
+values on their error alone, because the reported extremes leave them out.
 
 ``direct-timing`` reads the timing groups from the written Liberty, finds
 each arc by its pin and by the side state that its ``when`` names (a

@@ -1,8 +1,8 @@
-# OpenSTA script of one timed path of the mapped adder under a vector of its side inputs.
-# bin/tecapa check paths sources it after setting libs, netlist, cases (port value ...),
-# from, from_edge, through (the output pins of the path's cells), to and to_edge. The side
-# inputs are set by set_case_analysis, so that the state-dependent arcs of that state are used
+# libs, netlist, cases (port value ...), from, from_edge, through (the output pins of the
+# path's cells), to and to_edge come from bin/tecapa check paths
 source [file join [file dirname [info script]] setup.tcl]
+
+# side inputs by case analysis, so that the arcs of their state are timed
 foreach {port value} $cases {
     set_case_analysis $value [get_ports $port]
 }
@@ -10,6 +10,10 @@ set throughs {}
 foreach pin $through {
     lappend throughs -through [get_pins $pin]
 }
-puts "== path"
-report_checks -unconstrained -${from_edge}_from [get_ports $from] {*}$throughs \
-    -${to_edge}_to [get_ports $to] -fields {slew cap input_pins} -digits 6 -format full
+
+# maximum and minimum analysis take the upper and the lower ends of the capacitance ranges
+foreach analysis {max min} {
+    puts "== path $analysis"
+    report_checks -unconstrained -path_delay $analysis -${from_edge}_from [get_ports $from] {*}$throughs \
+        -${to_edge}_to [get_ports $to] -fields {slew cap input_pins} -digits 6 -format full
+}

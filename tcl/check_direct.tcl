@@ -540,15 +540,15 @@ proc tecapa::direct::compare {build corner w} {
         }
     }
     set results [tecapa::measure::read_results [file join $dir ngspice.log] $names]
-    if {![dict exists $w ranges $pin ${edge}_range]} {
-        error "$cell/$pin has no reported $edge range"
+    if {![dict exists $w ranges $pin ${edge}_extremes]} {
+        error "$cell/$pin has no reported $edge extremes"
     }
-    lassign [dict get $w ranges $pin ${edge}_range] low high
+    lassign [dict get $w ranges $pin ${edge}_extremes] low high
     set table [dict get [tecapa::model::tables [dict get $w rows] $pin $edge $condition] [dict get $w state]]
     set levels [tecapa::logic::label_state [dict get $w state]]
     lassign [levels $bench $pin $condition $levels $edge] first last
 
-    # stage held is reported only and lies outside the reported ranges
+    # stage held is reported only and lies outside the extremes
     if {$condition eq "stage_held"} {
         set low ""
         set high ""
@@ -602,7 +602,7 @@ proc tecapa::direct::report {build corner comparisons} {
     dict for {cell list} $comparisons {
         set result [judge $list $fraction $floor_ff]
         set worst [dict get $result worst]
-        lappend lines [format "direct-capacitance %s %s: %d points, worst error %.3f fF (%.2f %%, allowed %.3f fF) at %s, %d outside the reported range: %s" \
+        lappend lines [format "direct-capacitance %s %s: %d points, worst error %.3f fF (%.2f %%, allowed %.3f fF) at %s, %d outside the reported extremes: %s" \
             $corner $cell [llength $list] [dict get $worst error] [dict get $worst percent] [dict get $worst tolerance] \
             [dict get $worst label] [llength [dict get $result range_misses]] [expr {[dict get $result pass] ? "PASS" : "FAIL"}]]
         foreach miss [dict get $result range_misses] {
@@ -614,7 +614,7 @@ proc tecapa::direct::report {build corner comparisons} {
             fail direct-capacitance $build $corner $cell $worst
         }
         lappend verdicts [list $cell [dict get $result pass] \
-            [format "worst error %.3f fF (%.2f %%, allowed %.3f fF), %d of %d values outside the reported range" \
+            [format "worst error %.3f fF (%.2f %%, allowed %.3f fF), %d of %d values outside the reported extremes" \
                 [dict get $worst error] [dict get $worst percent] [dict get $worst tolerance] \
                 [llength [dict get $result range_misses]] [llength $list]] \
             [dict get $worst label]]

@@ -13,8 +13,9 @@ namespace eval tecapa::paths {
     variable step 1e-12
     variable rail_fraction 0.01
 
-    # the paths of the sta step's log that are played back
+    # the paths of the sta step's log that are played back, each timed under both analyses
     variable names {rise fall carry}
+    variable analyses {max min}
 }
 
 # the stages of a reported path: {instance input output input_edge output_edge input_slew
@@ -83,7 +84,8 @@ proc tecapa::paths::moves {netlist route low high} {
     return 1
 }
 
-# OpenSTA's delay of the same route with the side inputs set by case analysis
+# OpenSTA's timing of the same route with the side inputs set by case analysis, under maximum
+# and minimum analysis, as a dict of the two reported paths
 proc tecapa::paths::sta_delay {corner route state tag} {
     set name $tecapa::design::name
     set libs [lmap lib [tecapa::design::corner_libs $corner] {file join [tecapa::design::root] $lib}]
@@ -97,16 +99,25 @@ proc tecapa::paths::sta_delay {corner route state tag} {
         "set from_edge [dict get $route from_edge]" "set through [list $through]" \
         "set to [list [dict get $route to]]" "set to_edge [dict get $route to_edge]" \
         "source [list [file join [tecapa::design::root] sta path.tcl]]"]
-    set sections [tecapa::design::sections [tecapa::design::run_sta $script [file join $dir $tag.log]]]
-    if {![dict exists $sections path]} {
-        error "$dir/$tag.log holds no path"
+    return [cased_paths [tecapa::design::run_sta $script [file join $dir $tag.log]] $through "$dir/$tag.log"]
+}
+
+# the maximum and minimum paths of one route's log, each through the same output pins
+proc tecapa::paths::cased_paths {text through origin} {
+    set sections [tecapa::design::sections $text]
+    set result [dict create]
+    foreach analysis $tecapa::paths::analyses {
+        if {![dict exists $sections "path $analysis"]} {
+            error "$origin holds no path under $analysis analysis"
+        }
+        set cased [stages [tecapa::design::path_points [dict get $sections "path $analysis"]]]
+        set pins [lmap stage [dict get $cased stages] {string cat [dict get $stage instance] / [dict get $stage output]}]
+        if {$pins ne $through} {
+            error "under the vector and $analysis analysis OpenSTA timed another route: $pins"
+        }
+        dict set result $analysis $cased
     }
-    set cased [stages [tecapa::design::path_points [dict get $sections path]]]
-    set pins [lmap stage [dict get $cased stages] {string cat [dict get $stage instance] / [dict get $stage output]}]
-    if {$pins ne $through} {
-        error "under the vector OpenSTA timed another route: $pins"
-    }
-    return $cased
+    return $result
 }
 
 # the playback deck: every instance from the kit's netlist of its cell, the side inputs at their
@@ -210,7 +221,8 @@ proc tecapa::paths::played {plan route} {
 }
 
 # the stage delays that the written tables give at OpenSTA's slews and loads, each from the arc
-# of the state that the vector sets
+# of the state that the vector sets; a stage whose slew or load lies outside its table, which
+# OpenSTA extrapolates, gets no value
 proc tecapa::paths::table_delays {corner netlist route state} {
     set levels [tecapa::design::evaluate $netlist [dict merge $state [list [dict get $route from] 0]]]
     set delays {}
@@ -235,15 +247,47 @@ proc tecapa::paths::table_delays {corner netlist route state} {
         if {[llength $found] != 1} {
             error "$lib: [llength $found] arcs of $cell from [dict get $stage input] under {$side}"
         }
-        lappend delays [tecapa::direct::table_at [dict get [lindex $found 0] cell_[dict get $stage output_edge]] \
-            [dict get $stage input_slew] [dict get $stage output_cap]]
+        set table [dict get [lindex $found 0] cell_[dict get $stage output_edge]]
+        lassign $table slews loads
+        set slew [dict get $stage input_slew]
+        set load [dict get $stage output_cap]
+        if {$slew < [lindex $slews 0] || $slew > [lindex $slews end] || $load < [lindex $loads 0] || $load > [lindex $loads end]} {
+            lappend delays ""
+            continue
+        }
+        lappend delays [tecapa::direct::table_at $table $slew $load]
     }
     return $delays
+}
+
+# the error in % of each analysis's arrival against the played-back delay, and whether every
+# one is within the bound
+proc tecapa::paths::judge {played arrivals bound_pct} {
+    if {![tecapa::measure::finite $played] || $played <= 0} {
+        error "a played-back delay of '$played' ns"
+    }
+    set result [dict create pass 1]
+    foreach analysis $tecapa::paths::analyses {
+        if {![dict exists $arrivals $analysis]} {
+            error "no OpenSTA arrival under $analysis analysis"
+        }
+        set arrival [dict get $arrivals $analysis]
+        if {![tecapa::measure::finite $arrival]} {
+            error "an OpenSTA arrival of '$arrival' ns under $analysis analysis"
+        }
+        set error_pct [expr {100.0 * abs($arrival - $played) / $played}]
+        dict set result $analysis $error_pct
+        if {!($error_pct <= $bound_pct)} {
+            dict set result pass 0
+        }
+    }
+    return $result
 }
 
 proc tecapa::paths::run {options} {
     variable bound_pct
     variable names
+    variable analyses
     set build [dict get $options build]
     set pass 1
     foreach corner [dict get $options corners] {
@@ -272,22 +316,40 @@ proc tecapa::paths::run {options} {
                 error "$dir: [dict get $runs $dir status]"
             }
             lassign [played [dict get $w plan] [dict get $w route]] played stage_delays
-            set sta [dict get $w cased arrival]
-            set error_pct [expr {100.0 * abs($sta - $played) / abs($played)}]
-            set ok [expr {$error_pct <= $bound_pct}]
-            if {!$ok} {
+            set route [dict get $w route]
+            set arrivals [dict map {analysis cased} [dict get $w cased] {dict get $cased arrival}]
+            set judged [judge $played $arrivals $bound_pct]
+            if {![dict get $judged pass]} {
                 set pass 0
             }
-            set route [dict get $w route]
-            set tables [table_delays $corner $netlist [dict get $w cased] [dict get $w state]]
-            lappend lines [format "paths %s %s: %s %s to %s %s through %d cells, OpenSTA %.4f ns under %s, ngspice %.4f ns, error %.2f %% (bound %.0f %%), sum of the tables at OpenSTA's slews and loads %.4f ns: %s" \
+            set figures [lmap analysis $analyses {
+                format "%s %.4f ns (error %.2f %%)" $analysis [dict get $arrivals $analysis] [dict get $judged $analysis]
+            }]
+            lappend lines [format "paths %s %s: %s %s to %s %s through %d cells under %s, ngspice %.4f ns, OpenSTA %s, bound %.0f %%: %s" \
                 $corner [dict get $w name] [dict get $route from] [dict get $route from_edge] [dict get $route to] \
-                [dict get $route to_edge] [llength [dict get $route stages]] $sta [tecapa::logic::state_label [dict get $w state]] \
-                $played $error_pct $bound_pct [tcl::mathop::+ {*}$tables] [expr {$ok ? "PASS" : "FAIL"}]]
-            foreach stage [dict get $w cased stages] table $tables spice $stage_delays {
-                lappend lines [format "  %s %s to %s %s: table %.4f ns at slew %s ns, load %s pF; ngspice %.4f ns (%+.1f %%)" \
-                    [dict get $stage instance] [dict get $stage input] [dict get $stage output] [dict get $stage output_edge] \
-                    $table [dict get $stage input_slew] [dict get $stage output_cap] $spice [expr {100.0 * ($table - $spice) / $spice}]]
+                [dict get $route to_edge] [llength [dict get $route stages]] [tecapa::logic::state_label [dict get $w state]] \
+                $played [join $figures {, }] $bound_pct [expr {[dict get $judged pass] ? "PASS" : "FAIL"}]]
+
+            # each stage's table delay at OpenSTA's slew and load beside the playback's, to place an error
+            foreach analysis $analyses {
+                set cased [dict get $w cased $analysis]
+                set tables [table_delays $corner $netlist $cased [dict get $w state]]
+                if {"" in $tables} {
+                    lappend lines "  $analysis: no sum of the tables, stages outside them: [llength [lsearch -all -exact $tables {}]]"
+                } else {
+                    lappend lines [format "  %s: sum of the tables at OpenSTA's slews and loads %.4f ns" $analysis [tcl::mathop::+ {*}$tables]]
+                }
+                foreach stage [dict get $cased stages] table $tables spice $stage_delays {
+                    set where [format "%s %s to %s %s" [dict get $stage instance] [dict get $stage input] [dict get $stage output] \
+                        [dict get $stage output_edge]]
+                    if {$table eq ""} {
+                        lappend lines [format "    %s: slew %s ns, load %s pF outside the table, which OpenSTA extrapolates; ngspice %.4f ns" \
+                            $where [dict get $stage input_slew] [dict get $stage output_cap] $spice]
+                        continue
+                    }
+                    lappend lines [format "    %s: table %.4f ns at slew %s ns, load %s pF; ngspice %.4f ns (%+.1f %%)" \
+                        $where $table [dict get $stage input_slew] [dict get $stage output_cap] $spice [expr {100.0 * ($table - $spice) / $spice}]]
+                }
             }
         }
         puts [join $lines \n]

@@ -482,7 +482,7 @@ proc tecapa::kit::own_attributes {body} {
     return $body
 }
 
-# kit pin capacitances
+# kit pin capacitances and their ranges, in fF
 proc tecapa::kit::pin_capacitances {cell corner} {
     set library [library $corner]
     set group [cell_group [dict get $library text] $cell [dict get $library origin]]
@@ -492,6 +492,13 @@ proc tecapa::kit::pin_capacitances {cell corner} {
         foreach name {capacitance rise_capacitance fall_capacitance} {
             if {[regexp -line "^\\s*$name\\s*:\\s*(\\S+)\\s*;" $own -> value]} {
                 dict set result $pin $name [expr {$value * [dict get $library cap_pf] * 1000.0}]
+            }
+        }
+        foreach edge {rise fall} {
+            if {[regexp "${edge}_capacitance_range\\s*\\(\\s*(\\S+)\\s*,\\s*(\\S+)\\s*\\)" $own -> low high]} {
+                dict set result $pin ${edge}_range [lmap value [list $low $high] {
+                    expr {$value * [dict get $library cap_pf] * 1000.0}
+                }]
             }
         }
     }

@@ -80,7 +80,7 @@ proc tecapa::liberty::write {cell corner figures arcs path command {thresholds {
             lappend lines "      input_voltage : ${cell}_$pin;"
             lappend lines "      hysteresis : true;"
         }
-        lappend lines {*}[capacitance_lines [dict get $figures $pin] $unit_ff]
+        lappend lines {*}[capacitance_lines $pin [dict get $figures $pin] $unit_ff]
         lappend lines "    \}"
     }
     set output [dict get $info output]
@@ -92,7 +92,7 @@ proc tecapa::liberty::write {cell corner figures arcs path command {thresholds {
             error "$cell: no capacitance for the three-state output $output"
         }
         lappend lines "      three_state : \"[dict get $info three_state]\";"
-        lappend lines {*}[capacitance_lines [dict get $figures $output] $unit_ff]
+        lappend lines {*}[capacitance_lines $output [dict get $figures $output] $unit_ff]
     }
     if {[llength $loads] > 0} {
         lappend lines "      max_capacitance : [in_load [lindex $loads end] $library];"
@@ -110,13 +110,27 @@ proc tecapa::liberty::write {cell corner figures arcs path command {thresholds {
     return $path
 }
 
-# the typical values only: OpenSTA takes a range's upper end for every maximum path, and the
-# extremes over every condition made the played-back paths of the mapped adder 11 to 20 % slower
-# in OpenSTA than in ngspice (doc/design_review.rst, R19); the report keeps the extremes
-proc tecapa::liberty::capacitance_lines {figures unit_ff} {
+# each edge's range holds its value; OpenSTA loads a maximum path with the upper end and a
+# minimum path with the lower end (doc/method.rst, Capacitance model)
+proc tecapa::liberty::capacitance_lines {pin figures unit_ff} {
     set lines [list "      capacitance : [in_unit [dict get $figures capacitance] $unit_ff];"]
     foreach edge {rise fall} {
-        lappend lines "      ${edge}_capacitance : [in_unit [dict get $figures $edge] $unit_ff];"
+        set value [dict get $figures $edge]
+        if {![dict exists $figures ${edge}_range]} {
+            error "pin $pin has no $edge capacitance range"
+        }
+        set range [dict get $figures ${edge}_range]
+        if {[llength $range] != 2 || ![tecapa::measure::finite [lindex $range 0]]
+                || ![tecapa::measure::finite [lindex $range 1]]} {
+            error "pin $pin has a garbled $edge capacitance range '$range'"
+        }
+        lassign $range low high
+        set slack [expr {1e-9 * abs($value)}]
+        if {$low > $value + $slack || $high < $value - $slack} {
+            error "pin $pin: the $edge capacitance range $low to $high fF does not hold its value $value fF"
+        }
+        lappend lines "      ${edge}_capacitance : [in_unit $value $unit_ff];" \
+            "      ${edge}_capacitance_range ([in_unit $low $unit_ff], [in_unit $high $unit_ff]);"
     }
     return $lines
 }

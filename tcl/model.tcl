@@ -183,7 +183,7 @@ proc tecapa::model::mean {values} {
     return [expr {double([tcl::mathop::+ {*}$values]) / [llength $values]}]
 }
 
-# liberty figures
+# liberty figures, with the extremes of each edge for the report beside the written range
 proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
     set figures [dict create]
     foreach pin [lsort -unique [lmap row $rows {dict get $row pin}]] {
@@ -204,13 +204,35 @@ proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
                     || [dict get $row condition] eq "stage_held"} continue
                 dict get $row value
             }]
-            dict set figures $pin $edge [mean [kit_values $tables $kit_slews $kit_loads $origin]]
+            set value [mean [kit_values $tables $kit_slews $kit_loads $origin]]
+            dict set figures $pin $edge $value
             dict set figures $pin ${edge}_origin $origin
-            dict set figures $pin ${edge}_range [list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+            dict set figures $pin ${edge}_range [range $rows $pin $edge $origin $value $kit_slews $kit_loads]
+            dict set figures $pin ${edge}_extremes [list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
         }
         dict set figures $pin capacitance [expr {([dict get $figures $pin rise] + [dict get $figures $pin fall]) / 2.0}]
     }
     return $figures
+}
+
+# the written range of a pin and edge: the held and switching means, whose difference is the
+# Miller part, or without a sensitizing state the means at each of the kit's slews; stage-held
+# and quiet values stay out, because OpenSTA's minimum paths came out up to 11.3 % fast with them
+# (doc/design_review.rst, R20)
+proc tecapa::model::range {rows pin edge origin value kit_slews kit_loads} {
+    if {$origin eq "switching"} {
+        set held [tables $rows $pin $edge held]
+        if {[dict size $held] == 0} {
+            error "pin $pin has switching $edge values but no held table for its range"
+        }
+        set ends [list [mean [kit_values $held $kit_slews $kit_loads held]] $value]
+    } else {
+        set tables [tables $rows $pin $edge $origin]
+        set ends [lmap slew $kit_slews {
+            mean [kit_values $tables [list $slew] $kit_loads $origin]
+        }]
+    }
+    return [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
 }
 
 # miller parts against the held output and against the held stage outputs; a pin whose only

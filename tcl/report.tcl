@@ -7,11 +7,12 @@ proc tecapa::report::span {values} {
     return [format "%.3f to %.3f" [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 
-# pins: for each pin, its stage outputs and the edge that enables a three-state output, if any
-proc tecapa::report::cell {cell figures miller rows pins} {
+# pins: for each pin, its stage outputs and the edge that enables a three-state output, if any;
+# kit: the kit's pin capacitances and ranges of the cell, or nothing for an own cell
+proc tecapa::report::cell {cell figures miller rows pins kit} {
     set lines [list "## $cell" "" \
-        "| pin | edge | Liberty value | from | range | held | stage outputs | stage held | Miller part (switching less held) | stage Miller part (switching less stage held) |" \
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        "| pin | edge | Liberty value | from | Liberty range | kit range | extremes | held | stage outputs | stage held | Miller part (switching less held) | stage Miller part (switching less stage held) |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     dict for {pin pin_figures} $figures {
         foreach edge {rise fall} {
             set parts {}
@@ -24,20 +25,31 @@ proc tecapa::report::cell {cell figures miller rows pins} {
             }
             set held [values $rows $pin $edge held]
             set stage_held [values $rows $pin $edge stage_held]
-            lassign [dict get $pin_figures ${edge}_range] low high
+            lassign [dict get $pin_figures ${edge}_extremes] low high
             set stages [expr {[dict exists $pins $pin stages] ? [join [dict get $pins $pin stages] {, }] : ""}]
             if {[llength $stage_held] == 0 && [llength $held] > 0} {
                 set stage_text "same as held"
             } else {
                 set stage_text [span $stage_held]
             }
-            lappend lines [format "| %s | %s | %.3f | %s | %.3f to %.3f | %s | %s | %s | %s | %s |" $pin $edge \
+            lappend lines [format "| %s | %s | %.3f | %s | %s | %s | %.3f to %.3f | %s | %s | %s | %s | %s |" $pin $edge \
                 [dict get $pin_figures $edge] [origin $pins $pin $edge [dict get $pin_figures ${edge}_origin]] \
+                [span [dict get $pin_figures ${edge}_range]] [kit_range $kit $pin $edge] \
                 $low $high [span $held] $stages $stage_text [span $parts] [span $stage_parts]]
         }
     }
     lappend lines "" {*}[edges $rows] ""
     return $lines
+}
+
+proc tecapa::report::kit_range {kit pin edge} {
+    if {[dict size $kit] == 0} {
+        return "no kit cell"
+    }
+    if {![dict exists $kit $pin ${edge}_range]} {
+        return "none in the kit"
+    }
+    return [span [dict get $kit $pin ${edge}_range]]
 }
 
 # rise against fall at every point that both edges have, per pin and condition

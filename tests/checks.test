@@ -174,10 +174,58 @@ test checks-figures-kit-index {mean of switching at the kit's index, not over th
     concat [dict get $a rise] [dict get $a fall] [dict get $a capacitance]
 } -match close -result {4.6 2.525 3.5625}
 
-test checks-figures-ranges {ranges span switching, held and quiet over every measured point} -body {
+test checks-figures-extremes {the extremes span switching, held and quiet over every measured point} -body {
+    set a [dict get [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] A]
+    concat [dict get $a rise_extremes] [dict get $a fall_extremes]
+} -match close -result {1.5 6.8 1.2 2.9}
+
+test checks-figures-range {the range spans the held and the switching mean at the kit's index} -body {
     set a [dict get [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] A]
     concat [dict get $a rise_range] [dict get $a fall_range]
-} -match close -result {1.5 6.8 1.2 2.9}
+} -match close -result {1.6 4.6 1.8 2.525}
+
+test checks-figures-range-quiet {without a sensitizing state the range spans the quiet means at the kit's slews} -body {
+    set t [dict get [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] T]
+    concat [dict get $t rise_range] [dict get $t fall_range]
+} -match close -result {1.1 1.3 1.0 1.0}
+
+# held above switching on the rise and below it on the fall
+set crossed [list \
+    [row A rise switching B=1 0.1 0.01 2.0] [row A rise switching B=1 0.1 0.05 2.2] \
+    [row A rise switching B=1 0.3 0.01 2.4] [row A rise switching B=1 0.3 0.05 2.6] \
+    [row A rise held B=1 0.1 {} 3.0] [row A rise held B=1 0.3 {} 3.4] \
+    [row A fall switching B=1 0.1 0.01 2.0] [row A fall switching B=1 0.1 0.05 2.2] \
+    [row A fall switching B=1 0.3 0.01 2.4] [row A fall switching B=1 0.3 0.05 2.6] \
+    [row A fall held B=1 0.1 {} 1.0] [row A fall held B=1 0.3 {} 1.4]]
+
+test checks-figures-range-held-above {a held mean above the switching mean is the upper end, and below it the lower} -body {
+    set a [dict get [tecapa::model::liberty_figures $crossed $kit_slews $kit_loads] A]
+    concat [dict get $a rise] [dict get $a rise_range] [dict get $a fall] [dict get $a fall_range]
+} -match close -result {2.3 2.3 3.2 2.3 1.2 2.3}
+
+# two sensitizing states, so a mean over the states at each point
+test checks-figures-range-states {every sensitizing state enters both means} -body {
+    set two [concat $crossed [list \
+        [row A rise switching B=0 0.1 0.01 4.0] [row A rise switching B=0 0.1 0.05 4.2] \
+        [row A rise switching B=0 0.3 0.01 4.4] [row A rise switching B=0 0.3 0.05 4.6] \
+        [row A rise held B=0 0.1 {} 1.0] [row A rise held B=0 0.3 {} 1.4]]]
+    dict get [tecapa::model::liberty_figures $two $kit_slews $kit_loads] A rise_range
+} -match close -result {2.2 3.3}
+
+# quiet means at each kit slew over two states, the smallest first in one edge and last in the other
+test checks-figures-range-quiet-order {the quiet range takes the smallest and largest mean at the kit's slews in either order} -body {
+    set quiet [list \
+        [row T rise quiet A=0 0.1 0.01 1.0] [row T rise quiet A=1 0.1 0.01 1.4] \
+        [row T rise quiet A=0 0.3 0.01 2.0] [row T rise quiet A=1 0.3 0.01 2.2] \
+        [row T fall quiet A=0 0.1 0.01 2.0] [row T fall quiet A=1 0.1 0.01 2.2] \
+        [row T fall quiet A=0 0.3 0.01 1.0] [row T fall quiet A=1 0.3 0.01 1.4]]
+    set t [dict get [tecapa::model::liberty_figures $quiet $kit_slews $kit_loads] T]
+    concat [dict get $t rise_range] [dict get $t fall_range] [dict get $t rise] [dict get $t fall]
+} -match close -result {1.2 2.1 1.2 2.1 1.65 1.65}
+
+test checks-figures-range-no-held {a switching pin and edge without a held table fails and is named} -body {
+    tecapa::model::liberty_figures [lsearch -all -inline -not -regexp $rows {edge fall condition held}] $kit_slews $kit_loads
+} -returnCodes error -result {pin A has switching fall values but no held table for its range}
 
 test checks-figures-quiet {a pin without switching rows takes the quiet mean at the kit's slews} -body {
     set figures [tecapa::model::liberty_figures $rows $kit_slews $kit_loads]
@@ -198,7 +246,9 @@ test checks-figures-whole-numbers {the mean of whole numbers is not rounded} -bo
     set whole [list [row A rise switching B=1 0.1 0.01 1] [row A rise switching B=1 0.1 0.05 2] \
         [row A rise switching B=1 0.3 0.01 1] [row A rise switching B=1 0.3 0.05 2] \
         [row A fall switching B=1 0.1 0.01 2] [row A fall switching B=1 0.1 0.05 2] \
-        [row A fall switching B=1 0.3 0.01 2] [row A fall switching B=1 0.3 0.05 2]]
+        [row A fall switching B=1 0.3 0.01 2] [row A fall switching B=1 0.3 0.05 2] \
+        [row A rise held B=1 0.1 {} 1] [row A rise held B=1 0.3 {} 1] \
+        [row A fall held B=1 0.1 {} 1] [row A fall held B=1 0.3 {} 1]]
     dict get [tecapa::model::liberty_figures $whole $kit_slews $kit_loads] A rise
 } -match close -result 1.5
 
@@ -250,15 +300,21 @@ set ranged [list \
 set stage_rows [list [row A rise stage_held B=1 0.1 {} 0.5] [row A rise stage_held B=1 0.3 {} 0.6] \
     [row A fall stage_held B=1 0.1 {} 9.0] [row A fall stage_held B=1 0.3 {} 9.5]]
 
-test checks-figures-stage-held-last {stage held given last widens neither range} -body {
+test checks-figures-stage-held-last {stage held given last widens neither the ranges nor the extremes} -body {
     set a [dict get [tecapa::model::liberty_figures [concat $ranged $stage_rows] $kit_slews $kit_loads] A]
-    concat [dict get $a rise_range] [dict get $a fall_range]
-} -match close -result {2.0 3.6 2.0 3.6}
+    concat [dict get $a rise_range] [dict get $a fall_range] [dict get $a rise_extremes] [dict get $a fall_extremes]
+} -match close -result {2.05 3.3 2.05 3.3 2.0 3.6 2.0 3.6}
 
 test checks-figures-stage-held-first {and given first} -body {
     set a [dict get [tecapa::model::liberty_figures [concat $stage_rows $ranged] $kit_slews $kit_loads] A]
-    concat [dict get $a rise_range] [dict get $a fall_range]
-} -match close -result {2.0 3.6 2.0 3.6}
+    concat [dict get $a rise_range] [dict get $a fall_range] [dict get $a rise_extremes] [dict get $a fall_extremes]
+} -match close -result {2.05 3.3 2.05 3.3 2.0 3.6 2.0 3.6}
+
+test checks-figures-quiet-outside-range {quiet values of a switching pin stay out of its range} -body {
+    set a [dict get [tecapa::model::liberty_figures [concat $ranged [list [row A fall quiet B=0 0.1 0.01 9.0] \
+        [row A fall quiet B=0 0.3 0.01 0.5]]] $kit_slews $kit_loads] A]
+    concat [dict get $a fall_range] [dict get $a fall_extremes]
+} -match close -result {2.05 3.3 0.5 9.0}
 
 test checks-figures-stage-held-value {stage held leaves the Liberty value at the switching mean} -body {
     set a [dict get [tecapa::model::liberty_figures [concat $stage_rows $ranged] $kit_slews $kit_loads] A]
@@ -276,8 +332,9 @@ set disabled [list \
 test checks-figures-disabled {a pin with disabled rows alone takes them, at the kit's slews} -body {
     set z [dict get [tecapa::model::liberty_figures $disabled $kit_slews $kit_loads] Z]
     list [dict get $z rise_origin] [dict get $z fall_origin] [format %.4f [dict get $z rise]] [format %.4f [dict get $z fall]] \
-        [format %.4f [dict get $z capacitance]] [dict get $z rise_range] [dict get $z fall_range]
-} -result {disabled disabled 5.0000 7.3000 6.1500 {4.6 9.0} {7.0 7.6}}
+        [format %.4f [dict get $z capacitance]] [dict get $z rise_extremes] [dict get $z fall_extremes] \
+        [lmap end [concat [dict get $z rise_range] [dict get $z fall_range]] {format %.4f $end}]
+} -result {disabled disabled 5.0000 7.3000 6.1500 {4.6 9.0} {7.0 7.6} {4.8000 5.2000 7.1000 7.5000}}
 
 test checks-figures-quiet-before-disabled {quiet rows go before disabled ones} -body {
     set both [concat $disabled [list [row Z rise quiet A=0 0.1 0.01 1.0] [row Z rise quiet A=0 0.3 0.01 1.2]]]

@@ -237,5 +237,76 @@ test design-played-not-settled {a playback whose output ends 2 % of VDD from its
     tecapa::paths::played $plan [dict replace $tied_route to_edge rise]
 } -returnCodes error -match glob -result {*the output is 1.176 V at the end, not at 1.2 V}
 
+# both analyses judged against one playback
+test design-judge-both {errors within the bound under both analyses pass, and each is given} -body {
+    set judged [tecapa::paths::judge 0.5 {max 0.5495 min 0.4505} 10.0]
+    list [dict get $judged pass] [format %.2f [dict get $judged max]] [format %.2f [dict get $judged min]]
+} -result {1 9.90 9.90}
+
+test design-judge-min-past {a minimum path just past the bound fails while the maximum passes} -body {
+    dict get [tecapa::paths::judge 0.5 {max 0.52 min 0.44995} 10.0] pass
+} -result 0
+
+test design-judge-max-past {a maximum path just past the bound fails while the minimum passes} -body {
+    dict get [tecapa::paths::judge 0.5 {max 0.55005 min 0.48} 10.0] pass
+} -result 0
+
+test design-judge-order {the arrivals given the other way round give the same verdicts} -body {
+    list [dict get [tecapa::paths::judge 0.5 {min 0.44995 max 0.52} 10.0] pass] \
+        [dict get [tecapa::paths::judge 0.5 {min 0.48 max 0.55005} 10.0] pass]
+} -result {0 0}
+
+test design-judge-missing {a route without its minimum arrival fails} -body {
+    tecapa::paths::judge 0.5 {max 0.52} 10.0
+} -returnCodes error -result {no OpenSTA arrival under min analysis}
+
+test design-judge-garbled {a garbled arrival fails} -body {
+    tecapa::paths::judge 0.5 {max 0.52 min 0.4x} 10.0
+} -returnCodes error -result {an OpenSTA arrival of '0.4x' ns under min analysis}
+
+test design-judge-no-playback {a played-back delay of zero fails} -body {
+    tecapa::paths::judge 0 {max 0.52 min 0.48} 10.0
+} -returnCodes error -result {a played-back delay of '0' ns}
+
+# the carry route under its vector in OpenSTA, on the committed files with their ranges
+set carry_sections [tecapa::design::sections [tecapa::kit::read_file [tecapa::design::path sta_log tt]]]
+set carry_route [tecapa::paths::stages [tecapa::design::path_points [dict get $carry_sections "path carry"]]]
+set carry_state [tecapa::paths::sensitising $netlist $carry_route]
+set carry_through [lmap stage [dict get $carry_route stages] {string cat [dict get $stage instance] / [dict get $stage output]}]
+set carry [tecapa::paths::sta_delay tt $carry_route $carry_state carry_test]
+
+test design-cased-analyses {the route is timed through the same pins under both analyses, the minimum faster} -body {
+    set max [dict get $carry max]
+    set min [dict get $carry min]
+    list [dict keys $carry] [expr {[dict get $min arrival] < [dict get $max arrival]}] \
+        [llength [dict get $min stages]] [llength [dict get $max stages]]
+} -result [list {max min} 1 [llength $carry_through] [llength $carry_through]]
+
+test design-cased-lower-load {every stage but the last sees a smaller load under minimum analysis} -body {
+    set smaller {}
+    foreach max [lrange [dict get $carry max stages] 0 end-1] min [lrange [dict get $carry min stages] 0 end-1] {
+        lappend smaller [expr {[dict get $min output_cap] < [dict get $max output_cap]}]
+    }
+    lsort -unique $smaller
+} -result 1
+
+test design-table-outside {a stage whose slew lies below its table gets no table delay, the others theirs} -body {
+    set cased [dict get $carry max]
+    set stages [dict get $cased stages]
+    lset stages 1 [dict replace [lindex $stages 1] input_slew 0.01]
+    set delays [tecapa::paths::table_delays tt $netlist [dict replace $cased stages $stages] $carry_state]
+    list [lindex $delays 1] [llength [lsearch -all -exact $delays {}]] [expr {[lindex $delays 0] > 0}]
+} -result {{} 1 1}
+
+test design-cased-no-min {a route log without its minimum path fails} -body {
+    set text [tecapa::kit::read_file [file join [tecapa::design::path paths_dir tt] carry_test.log]]
+    tecapa::paths::cased_paths [lindex [split [string map [list "== path min" \x01] $text] \x01] 0] $carry_through carry.log
+} -returnCodes error -result {carry.log holds no path under min analysis}
+
+test design-cased-other-route {a route timed through other pins fails} -body {
+    set text [tecapa::kit::read_file [file join [tecapa::design::path paths_dir tt] carry_test.log]]
+    tecapa::paths::cased_paths $text [lreplace $carry_through end end other/Y] carry.log
+} -returnCodes error -match glob -result {under the vector and max analysis OpenSTA timed another route: *}
+
 cleanupTests
 file delete -force $scratch_root

@@ -8,7 +8,7 @@ The method is described in `doc/method.rst`, the findings of the design review i
 
 | command | what it does |
 | --- | --- |
-| `make all` | the main job: characterises every built cell at every built corner, measures V_H and V_L of the own Schmitt cells at tt, ss and ff (`build/thresholds/CORNER/CELL.csv`) and their capacitance against input voltage at tt (`build/cv/tt/CELL.csv`, `build/report/tt/cv.md`), writes `build/lib/CORNER/CELL.lib` (pin capacitances, timing tables with the three-state disable arcs, and `input_voltage` with `hysteresis` on the own cells), `build/verilog/CELL.v` (with a `specify` block) and `build/report/CORNER/capacitance.md` (Miller parts, the extremes of each pin and edge, rise against fall for every pin and condition, and the disable tables against the kit's), and maps the 4-bit adder `designs/adder4.v` onto the written cells of tt (`build/synth/adder4_tt.v`) and times it with OpenSTA (`build/sdf/adder4_tt.sdf`) |
+| `make all` | the main job: characterises every built cell at every built corner, measures V_H and V_L of the own Schmitt cells at tt, ss and ff (`build/thresholds/CORNER/CELL.csv`) and their capacitance against input voltage at tt (`build/cv/tt/CELL.csv`, `build/report/tt/cv.md`), writes `build/lib/CORNER/CELL.lib` (pin capacitances with their rise and fall ranges, timing tables with the three-state disable arcs, and `input_voltage` with `hysteresis` on the own cells), `build/verilog/CELL.v` (with a `specify` block) and `build/report/CORNER/capacitance.md` (Miller parts, the extremes of each pin and edge, rise against fall for every pin and condition, and the disable tables against the kit's), and maps the 4-bit adder `designs/adder4.v` onto the written cells of tt (`build/synth/adder4_tt.v`) and times it with OpenSTA (`build/sdf/adder4_tt.sdf`) |
 | `make test` | unit tests, the characterisation of the fixed CI sample at tt with every own check, the thresholds of the own cells at three corners with their DC check, the mapped adder with its own checks `sdf` and `paths`, the provenance check, `signoff run signoff/tecapa.toml` and the pending list; ends with a line `N passed, N failed` |
 
 `make JOBS=N ...` limits the number of ngspice processes (default: the number of cores). `make check` runs the own checks on what `make all` built, `dc-thresholds` included. `make thresholds` measures the thresholds alone, and `make cv` the curves of capacitance against input voltage. `make bench` measures the cost per transient of each cell, the wall time and the peak memory of one characterisation and of the direct check, for `doc/results.rst`.
@@ -36,7 +36,7 @@ bin/tecapa collect [--corner tt] [--build DIR]
 bin/tecapa cells built|release|sample [--corner tt]
 ```
 
-`thresholds` measures V_H and V_L of the own cells from slow transient ramps, and `check dc-thresholds` measures them again with `.dc` sweeps; both take every own cell at tt, ss and ff unless `--cells` or `--corner` names fewer, and refuse a kit cell. `cv` writes the curves of capacitance against input voltage of pin A of the own cells and sg13g2_inv_1, and `check cv-window` compares one point of them with a second simulation. `sample` writes the views of every built cell, runs the own checks and writes the committed models (the second half of `make samples`). `jobs` prints the decks of the current refinement round as shell commands, one per line, for GNU Parallel, a Slurm job array or `sh`. `collect` reads their run folders and writes the next round, and after the last round the measured tables. Decks whose finished run is reused are not printed. `doc/method.rst` (Decks and runs) shows the loop and what the reuse hash covers. `cells` prints a cell list for scripts. `synth` maps the adder with `synth/adder4.ys` onto the Liberty files that `signoff/tecapa.toml` names for the corner, and `sta` runs `sta/adder4.tcl` in OpenSTA, which writes the SDF and reads it back. `check sdf` annotates the SDF in Icarus Verilog and compares one entry with the measured delays and with the project's interpolation of the Liberty table; `check paths` plays the worst rising and falling paths and the carry path back in ngspice and compares them with OpenSTA's (doc/method.rst, Mapped adder, SDF and timed paths).
+`thresholds` measures V_H and V_L of the own cells from slow transient ramps, and `check dc-thresholds` measures them again with `.dc` sweeps; both take every own cell at tt, ss and ff unless `--cells` or `--corner` names fewer, and refuse a kit cell. `cv` writes the curves of capacitance against input voltage of pin A of the own cells and sg13g2_inv_1, and `check cv-window` compares one point of them with a second simulation. `sample` writes the views of every built cell, runs the own checks and writes the committed models (the second half of `make samples`). `jobs` prints the decks of the current refinement round as shell commands, one per line, for GNU Parallel, a Slurm job array or `sh`. `collect` reads their run folders and writes the next round, and after the last round the measured tables. Decks whose finished run is reused are not printed. `doc/method.rst` (Decks and runs) shows the loop and what the reuse hash covers. `cells` prints a cell list for scripts. `synth` maps the adder with `synth/adder4.ys` onto the Liberty files that `signoff/tecapa.toml` names for the corner, and `sta` runs `sta/adder4.tcl` in OpenSTA, which writes the SDF and reads it back. `check sdf` annotates the SDF in Icarus Verilog and compares one entry with the measured delays and with the project's interpolation of the Liberty table; `check paths` plays the worst rising and falling paths and the carry path back in ngspice and compares them with OpenSTA's timing of the same routes under maximum and under minimum analysis (doc/method.rst, Mapped adder, SDF and timed paths).
 
 An option given without its value, or with another option in its place, is an error.
 

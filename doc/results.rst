@@ -23,7 +23,11 @@ disable delay); its other tables and every other cell's files stayed as they
 were, and ``signoff`` passed every check in CI8-disable. Release step 5 maps
 the 4-bit adder onto the written cells of tt, writes its SDF and plays its
 timed paths back in ngspice (section Mapped adder). The Liberty files lost
-their capacitance ranges on the way (R19), which moved no table.
+their capacitance ranges on the way (R19), which moved no table. Commit
+0095b12 writes them again, with the held and the switching mean of each pin
+and edge as their ends, and ``paths`` times every route under maximum and
+minimum analysis (section Mapped adder). No table and no typical capacitance
+moved.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -33,6 +37,27 @@ their capacitance ranges on the way (R19), which moved no table.
      - commit
      - command
      - result
+   * - CI6-ranges
+     - 0095b12
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to six cores
+       with ``taskset -c 2-7`` while CI2-ranges ran on the other two
+     - 643 passed, 0 failed, SIGNOFF PASS, 411 s of wall time; ``faults`` 8
+       of 8, capacitance_ranges caught by ``paths`` with the figures of
+       section Mapped adder
+   * - CI2-ranges
+     - 0095b12
+     - the same, pinned to two cores with ``taskset -c 0,1``
+     - 643 passed, 0 failed, SIGNOFF PASS, 803 s of wall time; ``faults`` 8
+       of 8
+   * - S6-ranges
+     - 0095b12 (run on its tree before the commit)
+     - ``make samples JOBS=6`` in an empty build folder, then again on that
+       build after the paths check and one proc of ``tcl/model.tcl`` changed
+     - all eight cells written, 466 s of wall time and 34.8 MB peak memory of
+       one process; the second run reused every deck and took 42 s. Of the
+       committed files, each Liberty file gained its range lines and nothing
+       else, and ``checks.txt`` changed in its sha256 lines and in the words
+       of ``direct-capacitance`` (reported extremes)
    * - CI8-adder
      - f794274
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores (Yosys
@@ -574,33 +599,51 @@ typical field emptied made Icarus keep the specify delays (0.193 and
 0.173 ns) without a warning and failed, and the copy with the entry's rise and
 fall swapped failed on the interpolation.
 
-.. list-table:: paths (CI8-adder, bound 10 %)
+.. list-table:: paths (CI6-ranges, bound 10 %)
    :header-rows: 1
 
    * - path
      - vector of the other inputs
-     - OpenSTA
      - ngspice
-     - error
+     - OpenSTA, maximum analysis
+     - OpenSTA, minimum analysis
    * - rising: a_0 falling to sum_3 rising, 7 cells
      - a_1..3 = 0, b_0 = 0, b_1..3 = 1, cin = 1
-     - 0.6484 ns
      - 0.6376 ns
-     - 1.70 %
+     - 0.6488 ns, 1.75 %
+     - 0.6036 ns, 5.34 %
    * - falling: a_0 falling to sum_3 falling, 7 cells
      - as above with b_3 = 0
-     - 0.5800 ns
      - 0.5662 ns
-     - 2.45 %
+     - 0.5804 ns, 2.51 %
+     - 0.5355 ns, 5.41 %
    * - carry: a_0 rising to cout rising, 9 cells
      - as for the rising path
-     - 0.5298 ns
      - 0.5158 ns
-     - 2.71 %
+     - 0.5301 ns, 2.77 %
+     - 0.4787 ns, 7.19 %
+
+Without ranges, CI8-adder timed the same routes under maximum analysis at
+0.6484, 0.5800 and 0.5298 ns (1.70, 2.45 and 2.71 %). The upper ends of the
+written ranges add 0.3 to 0.4 ps to that, and minimum analysis gives 45 to
+51 ps less than maximum analysis. CI8-adder did not time minimum paths.
+
+The minimum analysis also takes the smaller slew at every pin, and OpenSTA 3.1
+keeps at a cell output the slews of arcs that the vector does not sensitise.
+At ``_18_/X`` falling in the rising path, the maximum slew is 84.9 ps, the
+value that ``report_dcalc`` gives for B rising to X falling, although b_0 is
+held at 0 by case analysis. The sensitised arc, A to X under ``!B``, gives
+50.7 ps at that load, and the minimum slew is 48.0 ps, the same arc at the
+lower load. At this pin the maximum analysis thus carries a pessimistic slew
+and the minimum analysis the sensitised arc's. Under minimum analysis the
+input slew of ``_31_`` in the carry path, 18.2 ps, lies below the smallest
+slew of the tables, 18.6 ps, so OpenSTA extrapolates there and the check
+prints no table delay for that stage.
 
 In each path the sum of the tables at OpenSTA's slews and loads equals
 OpenSTA's delay to 0.1 ps, so OpenSTA took the tables as the project reads
-them. The stages of the carry path place its 2.7 % on the cells:
+them. The stages of the carry path under maximum analysis place its 2.7 % of
+CI8-adder on the cells (CI6-ranges gives the same stages within 0.1 ps):
 
 .. list-table:: Stages of the carry path (CI8-adder)
    :header-rows: 1
@@ -659,7 +702,11 @@ them. The stages of the carry path place its 2.7 % on the cells:
 The stage delays of ngspice run between the 50 % crossings of the real
 waveforms, which are no ramps, so single stages differ by up to 9.3 % here and
 24.4 % in the rising path (``_19_``, a 38 ps stage behind the slow edge of the
-exclusive or), while the paths stay within 2.7 %.
+exclusive or), while the paths stay within 2.7 %. Under minimum analysis
+(CI6-ranges) the tables give the stages of the carry path 6.2 to 16.8 % less
+than the playback, but for the first (``_18_``, +3.1 %) and for ``_31_``,
+whose slew lies outside its table. From the third stage on, their input
+slews are 18 to 33 ps against 25 to 44 ps under maximum analysis.
 
 .. list-table:: OpenSTA's paths under their vectors against ngspice, by the capacitance model (PATHS-ranges, RANGE-probes)
    :header-rows: 1
@@ -680,16 +727,38 @@ exclusive or), while the paths stay within 2.7 %.
      - 0.6748 ns, 5.8 %
      - 0.6083 ns, 7.0 %
      - 0.5707 ns, 10.6 %
-   * - no ranges (the method since R19)
+   * - no ranges (R19 until 0095b12)
      - 0.6484 ns, 1.7 %
      - 0.5770 ns, 1.5 %
      - 0.5298 ns, 2.7 %
 
-Every row ran the routes and vectors of PATHS-ranges. Its falling path (a_0
-rising) changed to a_0 falling once the ranges were gone, which CI8-adder
-timed at 0.5800 ns against 0.5662 ns of ngspice. The fault capacitance_ranges, which
-writes the ranges of the first row again, failed ``paths`` with 10.60, 14.00
-and 19.47 % (FC-ranges).
+Every row ran the routes and vectors of PATHS-ranges, under maximum analysis.
+Its falling path (a_0 rising) changed to a_0 falling once the ranges were
+gone, which CI8-adder timed at 0.5800 ns against 0.5662 ns of ngspice. The
+fault capacitance_ranges of commit 0095b12 plants the extremes over every
+measured point as the ranges, in place of the held and switching means. In
+the ``faults`` check of CI6-ranges it failed ``paths`` on every route and both
+analyses but one, with the falling path again starting at a_0 rising:
+
+.. list-table:: paths with the fault capacitance_ranges (CI6-ranges, bound 10 %)
+   :header-rows: 1
+
+   * - path
+     - ngspice
+     - maximum analysis
+     - minimum analysis
+   * - rising
+     - 0.6376 ns
+     - 0.7052 ns, 10.60 %
+     - 0.5778 ns, 9.38 %
+   * - falling (a_0 rising)
+     - 0.5684 ns
+     - 0.6480 ns, 14.00 %
+     - 0.5034 ns, 11.43 %
+   * - carry
+     - 0.5158 ns
+     - 0.6162 ns, 19.47 %
+     - 0.4496 ns, 12.83 %
 
 
 Refined grids
@@ -901,6 +970,201 @@ capacitance within its factor of 1.35 of the charge over swing it simulated
 3.523 fF, and 6.781 fF for TE_B of sg13g2_ebufn_2 against 6.107 to 6.365 fF).
 It does not judge the capacitance of Z.
 
+
+Capacitance ranges
+~~~~~~~~~~~~~~~~~~
+
+Each range spans the held and the switching mean at the kit's index
+(``doc/method.rst``, section Capacitance model), so its width is the mean
+Miller part against the held output. It is 0.17 to 0.95 fF for the pins of
+sg13g2_inv_1, sg13g2_nand2_2 and sg13g2_a21oi_1, 0.11 fF for
+tecapa_schmitt_1, 0.09 fF for A of sg13g2_xor2_1, and at most 0.03 fF where
+the pin drives an inner stage (A0, A1 and S of sg13g2_mux2_1, B of
+sg13g2_xor2_1, A of sg13g2_ebufn_2, A of tecapa_schmitt_cascade_1), where the
+held mean lies above the switching mean but for the cascade. TE_B rising and
+Z of sg13g2_ebufn_2 have no sensitizing state, and their ranges span the
+quiet or disabled means at the kit's slews. The kit's ranges are wider than
+the written ones for every kit pin but Z, whose kit range is a single value,
+and for A0, A1 and S of sg13g2_mux2_1 and A of sg13g2_ebufn_2 they lie wholly
+below the written range. Values from ``build/report/tt/capacitance.md`` of
+run S6-ranges.
+
+.. list-table:: Capacitance ranges at tt in fF (run S6-ranges)
+   :header-rows: 1
+
+   * - cell and pin
+     - edge
+     - value
+     - written range
+     - kit's range
+   * - sg13g2_inv_1 A
+     - rise
+     - 3.316
+     - 2.756 to 3.316
+     - 2.576 to 3.266
+   * - sg13g2_inv_1 A
+     - fall
+     - 3.243
+     - 2.703 to 3.243
+     - 2.570 to 3.245
+   * - sg13g2_nand2_2 A
+     - rise
+     - 5.577
+     - 4.750 to 5.577
+     - 4.984 to 6.225
+   * - sg13g2_nand2_2 A
+     - fall
+     - 5.775
+     - 4.829 to 5.775
+     - 4.738 to 6.586
+   * - sg13g2_nand2_2 B
+     - rise
+     - 6.279
+     - 5.787 to 6.279
+     - 5.100 to 6.657
+   * - sg13g2_nand2_2 B
+     - fall
+     - 5.652
+     - 4.829 to 5.652
+     - 5.055 to 6.185
+   * - sg13g2_a21oi_1 A1
+     - rise
+     - 3.035
+     - 2.650 to 3.035
+     - 2.757 to 3.221
+   * - sg13g2_a21oi_1 A1
+     - fall
+     - 3.444
+     - 3.224 to 3.444
+     - 2.630 to 3.444
+   * - sg13g2_a21oi_1 A2
+     - rise
+     - 3.457
+     - 3.258 to 3.457
+     - 2.708 to 3.431
+   * - sg13g2_a21oi_1 A2
+     - fall
+     - 3.396
+     - 3.224 to 3.396
+     - 2.679 to 3.352
+   * - sg13g2_a21oi_1 B1
+     - rise
+     - 3.308
+     - 2.757 to 3.308
+     - 2.422 to 3.394
+   * - sg13g2_a21oi_1 B1
+     - fall
+     - 2.988
+     - 2.550 to 2.988
+     - 2.544 to 3.152
+   * - sg13g2_mux2_1 A0
+     - rise
+     - 3.546
+     - 3.546 to 3.552
+     - 2.466 to 3.098
+   * - sg13g2_mux2_1 A0
+     - fall
+     - 3.375
+     - 3.375 to 3.384
+     - 2.422 to 2.931
+   * - sg13g2_mux2_1 A1
+     - rise
+     - 3.546
+     - 3.546 to 3.552
+     - 2.573 to 3.200
+   * - sg13g2_mux2_1 A1
+     - fall
+     - 3.374
+     - 3.374 to 3.384
+     - 2.528 to 3.036
+   * - sg13g2_mux2_1 S
+     - rise
+     - 6.100
+     - 6.100 to 6.100
+     - 4.370 to 5.996
+   * - sg13g2_mux2_1 S
+     - fall
+     - 6.029
+     - 6.029 to 6.030
+     - 4.363 to 5.955
+   * - sg13g2_xor2_1 A
+     - rise
+     - 5.931
+     - 5.845 to 5.931
+     - 5.075 to 6.651
+   * - sg13g2_xor2_1 A
+     - fall
+     - 5.950
+     - 5.866 to 5.950
+     - 4.827 to 6.903
+   * - sg13g2_xor2_1 B
+     - rise
+     - 5.368
+     - 5.368 to 5.394
+     - 4.496 to 5.933
+   * - sg13g2_xor2_1 B
+     - fall
+     - 5.224
+     - 5.224 to 5.236
+     - 4.472 to 5.725
+   * - sg13g2_ebufn_2 A
+     - rise
+     - 3.470
+     - 3.470 to 3.474
+     - 2.385 to 2.858
+   * - sg13g2_ebufn_2 A
+     - fall
+     - 3.414
+     - 3.414 to 3.421
+     - 2.343 to 2.816
+   * - sg13g2_ebufn_2 TE_B
+     - rise
+     - 6.572
+     - 5.376 to 6.953
+     - 4.961 to 7.824
+   * - sg13g2_ebufn_2 TE_B
+     - fall
+     - 6.989
+     - 6.943 to 6.989
+     - 4.698 to 7.445
+   * - sg13g2_ebufn_2 Z
+     - rise
+     - 5.079
+     - 3.608 to 5.462
+     - 4.499 to 4.499
+   * - sg13g2_ebufn_2 Z
+     - fall
+     - 5.054
+     - 3.823 to 5.390
+     - 7.404 to 7.404
+   * - tecapa_schmitt_1 A
+     - rise
+     - 6.210
+     - 6.100 to 6.210
+     - none (own cell)
+   * - tecapa_schmitt_1 A
+     - fall
+     - 6.057
+     - 5.952 to 6.057
+     - none (own cell)
+   * - tecapa_schmitt_cascade_1 A
+     - rise
+     - 6.508
+     - 6.504 to 6.508
+     - none (own cell)
+   * - tecapa_schmitt_cascade_1 A
+     - fall
+     - 6.209
+     - 6.205 to 6.209
+     - none (own cell)
+
+The low end of A rise of sg13g2_inv_1, 2.7559 fF, is the held mean, which no
+other check compares. The fixed deck ``tests/cases/inv_1_held_second.sp``
+simulates the held condition at the kit's seven slews apart from the
+characteriser's code and gave 2.7505 to 2.7570 fF, with a mean of 2.7559 fF
+(``tests/range_second.test``, bound 5 % or 0.1 fF). The high end, 3.3156 fF,
+lies 0.56 fF from it, so the test fails on a copy of the Liberty with the two
+ends swapped.
 
 Characterisation cost
 ---------------------
@@ -1137,6 +1401,13 @@ The unit tests of run CI8 print these figures.
        committed 0.174981 and 0.075500 ns (bound 2 %), and the product's
        deck with the pull on the wrong rail and with a transient cut short
        of the threshold, both of which fail
+   * - low end of ``rise_capacitance_range`` of sg13g2_inv_1 A at tt
+       (``tests/range_second.test``, run CI6-ranges)
+     - the fixed deck ``tests/cases/inv_1_held_second.sp``, the held
+       condition at the kit's seven slews: 2.7505 to 2.7570 fF, mean
+       2.7559 fF, against the committed 2.7559 fF (bound 5 % or 0.1 fF); the
+       high end, 3.3156 fF, is 0.56 fF away, so a copy with the ends swapped
+       fails, as do a copy without the range and one with a single number
    * - stage outputs and their levels (``tests/stage.test``)
      - the stage outputs of every pin of the six kit cells from their kit
        netlists (table in ``doc/method.rst``, section Conditions), and the
@@ -1650,6 +1921,20 @@ CI time
      - thresholds and ``dc-thresholds``
      - ``signoff run`` and the pending list
      - whole CI
+   * - CI6-ranges (as CI8-adder, with the capacitance ranges and the minimum paths; six cores)
+     - 32 s
+     - 126 s
+     - 122 s, of which the mapped adder 14 s
+     - 12 s
+     - 119 s
+     - 411 s
+   * - CI2-ranges (the same, two cores, beside CI6-ranges)
+     - 33 s
+     - 340 s
+     - 274 s, of which the mapped adder 23 s
+     - 18 s
+     - 138 s
+     - 803 s
    * - CI8-adder (as CI8-disable, with the mapped adder)
      - 35 s
      - 128 s
@@ -1757,6 +2042,14 @@ last column. Before the sample, the ``signoff run`` time was dominated by its
 re-characterised sg13g2_inv_1 for miller_held and sg13g2_ebufn_2 for
 stage_output_only in copies of the project, and ran the direct check of each
 cell with and without its patch. With reuse it took 24 s in both sample runs.
+
+CI6-ranges and CI2-ranges ran at the same time on disjoint cores of one
+machine, from clones of one commit. Against CI2-adder they time the minimum
+paths in the same OpenSTA runs as the maximum ones, and their only new
+simulation is the fixed deck of ``tests/range_second.test``.
+CI2-ranges took 803 s against 979 s for CI2-adder, and its characterisation
+of the same decks took 61 s less, so the machine ran faster than in
+CI2-adder.
 
 CI2-adder adds the mapped adder (synthesis, OpenSTA, the ``sdf`` check and
 three playback decks of about 11 s each) and the fault capacitance_ranges,

@@ -494,12 +494,19 @@ proc tecapa::kit::pin_capacitances {cell corner} {
                 dict set result $pin $name [expr {$value * [dict get $library cap_pf] * 1000.0}]
             }
         }
-        foreach edge {rise fall} {
-            if {[regexp "${edge}_capacitance_range\\s*\\(\\s*(\\S+)\\s*,\\s*(\\S+)\\s*\\)" $own -> low high]} {
-                dict set result $pin ${edge}_range [lmap value [list $low $high] {
-                    expr {$value * [dict get $library cap_pf] * 1000.0}
-                }]
-            }
+        dict for {name ends} [pin_ranges $own [expr {[dict get $library cap_pf] * 1000.0}]] {
+            dict set result $pin $name $ends
+        }
+    }
+    return $result
+}
+
+# rise_range and fall_range of a pin group that has them, scaled by factor
+proc tecapa::kit::pin_ranges {body factor} {
+    set result [dict create]
+    foreach edge {rise fall} {
+        if {[regexp "${edge}_capacitance_range\\s*\\(\\s*(\\S+)\\s*,\\s*(\\S+)\\s*\\)" $body -> low high]} {
+            dict set result ${edge}_range [list [expr {$low * $factor}] [expr {$high * $factor}]]
         }
     }
     return $result

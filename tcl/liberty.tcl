@@ -205,10 +205,8 @@ proc tecapa::liberty::read_pins {path} {
                 dict set result $pin $name [expr {$value * $unit_ff}]
             }
         }
-        foreach edge {rise fall} {
-            if {[regexp "${edge}_capacitance_range\\s*\\(\\s*(\\S+)\\s*,\\s*(\\S+)\\s*\\)" $body -> low high]} {
-                dict set result $pin ${edge}_range [list [expr {$low * $unit_ff}] [expr {$high * $unit_ff}]]
-            }
+        dict for {name ends} [tecapa::kit::pin_ranges $body $unit_ff] {
+            dict set result $pin $name $ends
         }
     }
     return $result

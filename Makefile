@@ -1,9 +1,9 @@
 JOBS ?= $(shell nproc)
 TECAPA = bin/tecapa
 
-.PHONY: all characterise thresholds cv write design samples check signoff test unit bench clean
+.PHONY: all characterise thresholds cv write design check plots samples signoff test unit bench clean
 
-all: characterise thresholds cv write design
+all: characterise thresholds cv write design check plots
 
 characterise:
 	$(TECAPA) characterise --jobs $(JOBS)
@@ -19,16 +19,22 @@ cv:
 write:
 	$(TECAPA) write
 
+# pictures and datasheets from the measured tables and this build's own checks; no simulation
+plots:
+	$(TECAPA) plots
+
 # the adder mapped onto the written cells of tt, timed by OpenSTA, with its SDF
 design:
 	$(TECAPA) synth --corner tt
 	$(TECAPA) sta --corner tt
 
 # the committed models in liberty/: every built cell at every built corner, judged by every own
-# check; a cell that fails characterisation is listed as left out by the sample step
+# check, with their datasheets and the pictures of doc/plots; a cell that fails characterisation is
+# listed as left out by the sample step
 samples:
 	-$(TECAPA) characterise --jobs $(JOBS)
 	$(TECAPA) thresholds --jobs $(JOBS)
+	$(TECAPA) cv --corner tt --jobs $(JOBS)
 	$(TECAPA) sample --jobs $(JOBS)
 
 check:

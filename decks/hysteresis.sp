@@ -19,6 +19,9 @@ echo "crossing = $&crossing"
 echo "threshold = $&threshold"
 echo "before = $&before"
 echo "after = $&after"
+set wr_singlescale
+set wr_vecnames
+wrdata {{waveform}} v({{pin}}) v({{output}})
 let steps = length(time)
 echo "steps = $&steps"
 rusage all

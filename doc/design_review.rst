@@ -40,7 +40,7 @@ built in order, and each must pass CI before the next starts.
    * - 8
      - receiver capacitance in Liberty
 
-The release is at step 3.
+Steps 1 to 6 are built.
 
 
 Findings
@@ -413,3 +413,48 @@ describes a sensitised receiver (R20).
        (``design-judge-*`` and ``design-cased-*`` in ``tests/design.test``),
        ``checks-figures-stage-held-*`` and
        ``checks-figures-quiet-outside-range`` in ``tests/checks.test``.
+
+
+Review of release steps 6 to 8
+------------------------------
+
+The plan of the plots with datasheets, the corners ss and ff and the receiver
+capacitance was reviewed by reading and by probes in a copy of the project.
+R20 is listed above with the ranges. R21 and R23 belong to the corners and
+R22 to the receiver capacitance, and each is entered here with its step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - Committed datasheets could quote stale figures. ``make samples``
+       wrote the views before the own checks ran, so a datasheet would have
+       quoted the previous run's verdicts, or failed on a fresh build, and
+       the provenance check covered Liberty files only. A committed
+       datasheet would also have linked to pictures that a clone does not
+       have.
+     - medium
+     - ``make samples`` draws the plots and datasheets after the own checks
+       of every corner. The datasheet and the error plots refuse a verdict
+       or points file whose library sha256 differs from that of the built
+       library. Each datasheet's sha256 is in the typical corner's
+       ``checks.txt``, and so is each example picture's. Datasheets name
+       their plots with the command that draws them, and the matplotlib
+       version is part of the method's sha256 (doc/method.rst, Plots and
+       datasheets). The verdict figure of ``kit-capacitance`` is the cell's
+       own median, so that the datasheet that CI rebuilds for a sample cell
+       equals the committed one.
+     - ``provenance-edited-datasheet``, ``provenance-missing-datasheet``,
+       ``provenance-stray-datasheet``, ``provenance-edited-example``,
+       ``provenance-stray-example`` and ``provenance-large-examples`` in
+       ``tests/provenance.test``; ``plots-datasheet-stale``,
+       ``plots-datasheet-no-verdict``, ``plots-direct-stale``,
+       ``plots-bytes-equal``, ``plots-run-again`` and ``plots-version`` in
+       ``tests/plots.test``; the ``rebuilt`` items of the sample's
+       datasheets in ``signoff``

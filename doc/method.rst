@@ -979,6 +979,96 @@ range of rise less fall, and the largest difference in fF and in % of the
 fall value, with the side state, slew and load where it lies.
 
 
+Plots and datasheets
+--------------------
+
+``bin/tecapa plots`` (``make plots``) draws the plots of every built cell and
+the loops of the own cells from files that the project has measured and
+written, and runs no simulation. The Tcl step (``tcl/plots.tcl``) reads the
+measured tables, the written Liberty and the own checks' outputs, selects the
+points, takes the means over side states and converts the units, and writes
+one ``.series`` file per figure. A single call of ``tcl/plot.py`` then draws
+every figure with matplotlib on the Agg backend, so the script holds no part
+of the method. A data file that is missing, garbled or empty stops the step
+with the file's name, and so does a series without points. Beside each
+``FIGURE.png`` the script writes ``FIGURE.txt``, which gives each series' name
+with its point count and its first and last point, each band's ends and each
+marked value, so that a test can check what was drawn without reading pixels.
+
+.. list-table:: Figures in ``build/plots/CORNER/CELL/``
+   :header-rows: 1
+   :widths: 30 70
+
+   * - file
+     - content
+   * - ``capacitance_slew_PIN.png``
+     - capacitance against input slew, one panel per edge: switching at the
+       kit's smallest, middle and largest load, held, stage-held and quiet,
+       each a mean over the side states at the slews that every state has,
+       with the Liberty value as a line and its range as a band. The Miller
+       part is the gap between a switching line and the held line.
+   * - ``capacitance_load_PIN.png``
+     - switching capacitance against load at the kit's smallest, middle and
+       largest slew, one panel per edge that has a switching condition
+   * - ``timing_PIN_STATE_EDGE.png``
+     - delay and output slew of one arc against load, one line per kit slew;
+       the markers are the loads of the refined grid at that slew
+   * - ``disable_PIN_STATE_EDGE_from_LEVEL.png``
+     - the same for a three-state disable arc, from the driven level
+   * - ``direct_capacitance.png``, ``direct_timing.png``
+     - the error of every point that the own check ran (model against the
+       direct run) against the direct value, one series per condition or
+       table, with the bound of 5 % or the floor drawn as a line through
+       the allowed error of each point
+   * - ``capacitance_voltage.png``
+     - own cells at tt: capacitance against input voltage for both edges,
+       held and switching at the fastest and the slowest slew, with V_L, V_H
+       and the kit's 50 % threshold marked, beside sg13g2_inv_1
+   * - ``hysteresis.png``
+     - own cells at every corner: output against input for the rising and
+       the falling ramp of ``bin/tecapa thresholds``, with V_H and V_L
+       marked; the cascade is drawn beside its first stage,
+       tecapa_schmitt_1
+
+The loop comes from the same transient ramps that give V_H and V_L. The
+hysteresis deck writes the input and output voltages of each ramp with
+``wrdata``, and the thresholds step keeps the first and last sample and every
+sample where the input or the output has moved by VDD/400 or more since the
+last one kept (``build/thresholds/CORNER/CELL_loop.csv``, about 430 points on
+the rising and 510 on the falling ramp of tecapa_schmitt_1 at tt). The own
+checks ``direct-capacitance`` and ``direct-timing`` write every compared point
+to ``build/checks/CORNER/CHECK/CELL.csv``, headed by the sha256 of the
+library they judged, with the direct value, the model value and the allowed
+error.
+
+The figures have a fixed style and carry only two text entries in their PNG
+metadata, the generator (``Software``) and the title, with no time stamp and
+no software version, so the same data give the same bytes. That holds for
+one matplotlib version only, so the version that the plot step's interpreter
+(``/usr/bin/python3``) imports is part of the method's sha256.
+
+Each cell gets a datasheet, ``build/datasheet/CELL.md``. For every built
+corner it gives the pin table (capacitance, rise and fall with their ranges,
+the Miller part as the mean of switching less held at the kit's index, and
+the ``function``, ``three_state``, ``hysteresis`` and ``input_voltage``
+attributes), the delay and output slew of every arc at the kit's middle slew
+and load, the verdict and worst figure of every own check that the cell
+needs, and the names of its plots with the command that draws them. An own
+cell's datasheet adds V_H, V_L and the width at every corner. A cell that is
+not written at a corner gets the reason instead. The datasheet and the error
+plots read the verdicts and the points files of the same build, and refuse
+any whose library sha256 differs from that of ``build/lib``, so a datasheet
+never quotes another run's figures (doc/design_review.rst, R24). The plots are
+not committed, so a datasheet names them with the command that draws them
+rather than linking to them.
+
+``make samples`` draws every figure and datasheet after the own checks of
+every corner, copies the datasheets to ``liberty/datasheet/CELL.md`` and four
+examples to ``doc/plots/`` (the loop and the curves of capacitance against
+input voltage of tecapa_schmitt_1, capacitance against slew of pin A of
+sg13g2_nand2_2, and the direct-timing errors of sg13g2_nand2_2).
+
+
 Committed models
 ----------------
 
@@ -1000,11 +1090,16 @@ writes the committed files.
    * - ``liberty/verilog/CELL.v``
      - the judged ``build/verilog/CELL.v`` of the same cells, from the
        typical corner
+   * - ``liberty/datasheet/CELL.md``
+     - the datasheet of every built cell (Plots and datasheets)
+   * - ``doc/plots/*.png``
+     - four example figures, under 400 kB together
    * - ``liberty/CORNER/checks.txt``
      - every cell of the release with its state (written, left out by a
        named check with its error, or not built), the verdict and worst
        figure of each own check of each judged cell, the sha256 of each
-       committed file, and one sha256 of the method
+       committed file (datasheets and examples in the typical corner's
+       report), and one sha256 of the method
 
 The own checks run in this order, each over the cells still written:
 ``kit-capacitance`` (kit cells only, as the kit has no values for the own
@@ -1029,14 +1124,16 @@ cell, so ``--cells`` is refused.
 
 The method's sha256 covers the sources, the kit and ngspice: the sha256 of
 every file of ``tcl/``, ``decks/`` and ``cells/`` with its path, the digest of
-the kit's ``libs.tech/ngspice`` tree (as for reuse) and the output of
-``ngspice -v``. Two files of ``tcl/`` are left out, because no figure or
+the kit's ``libs.tech/ngspice`` tree (as for reuse), the output of
+``ngspice -v`` and the matplotlib version of the plot step. Two files of ``tcl/`` are left out, because no figure or
 verdict of ``liberty/`` depends on them: ``check_pending.tcl`` judges the
 pending list, and ``provenance.tcl`` judges the committed files.
 
 The own check ``provenance`` (``bin/tecapa check provenance``, and a unit test
-of ``tests/provenance.test``) fails when a committed Liberty or Verilog file
-is missing from its corner's ``checks.txt`` or differs from the sha256 there,
+of ``tests/provenance.test``) fails when a committed Liberty, Verilog or
+datasheet file or example picture is missing from its corner's
+``checks.txt`` or differs from the sha256 there, when a built cell has no
+datasheet, when ``doc/plots`` holds more than four files or 400 kB or more,
 when a committed cell lacks a passed verdict of any check that applies to it,
 when a committed file belongs to a cell that ``checks.txt`` does not list as
 written, when a left-out or unbuilt cell has no pending row (or a left-out
@@ -1052,12 +1149,17 @@ The same check reads ``signoff/tecapa.toml``. The ``lib`` of each built
 corner must name ``build/lib/CORNER/CELL.lib`` for each cell of the CI sample
 and ``liberty/CORNER/CELL.lib`` for each other cell that is committed, the
 ``[[rebuilt]]`` entries must pair each sample file with its committed copy
-(Liberty, and Verilog at the typical corner), and Verilog is read from
+(Liberty, and Verilog at the typical corner, and the datasheet of each
+cell that the sample holds at every built corner), and Verilog is read from
 ``liberty/verilog``. The sample is kept in ``tecapa::kit::ci_sample``
 (``bin/tecapa cells sample --corner tt``): sg13g2_inv_1, sg13g2_nand2_2,
-sg13g2_xor2_1 and sg13g2_ebufn_2 at tt. ``signoff``'s ``rebuilt`` check then
-compares each fresh sample file with its committed one, allowing 1 % or
-0.5 ps per Liberty figure, and the Verilog text exactly. A ``rebuilt`` row is
+sg13g2_xor2_1, sg13g2_ebufn_2 and tecapa_schmitt_1 at tt. ``signoff``'s
+``rebuilt`` check then compares each fresh sample file with its committed
+one, allowing 1 % or 0.5 ps per Liberty figure, and the Verilog and
+datasheet text exactly. A datasheet quotes the verdict line of each own
+check, so each check's verdict figure is the cell's own: ``kit-capacitance``
+gives the cell's median, and the median of all judged cells, which differs
+between the sample and the whole release, stays in its report. A ``rebuilt`` row is
 refused on ``signoff/pending``, like an accuracy check.
 
 

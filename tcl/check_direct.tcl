@@ -14,6 +14,10 @@ namespace eval tecapa::direct {
     # while the input's first segment ramps, and the output a tenth of VDD away from its rail
     variable draw_ohm 60e3
     variable release_share 0.1
+
+    variable points_header {series pin edge side_state slew_ns load_pf direct model allowed}
+    variable capacitance_series {switching held stage_held quiet disabled}
+    variable timing_series {cell_rise cell_fall rise_transition fall_transition}
 }
 
 # ramp and charge window
@@ -515,8 +519,11 @@ proc tecapa::direct::compare_disable {build corner w} {
             [dict get $results p$index.released] [dict get $results p$index.out_low] [dict get $results p$index.out_high]] \
             delay slew_out
         set where "the disable arc of $cell/$pin/[dict get $w state] at slew $slew ns, load $load pF"
-        lappend timings [list "cell_$out of $where" $delay [table_at [dict get $written cell_$out] $slew $load]] \
-            [list "${out}_transition of $where" $slew_out [table_at [dict get $written ${out}_transition] $slew $load]]
+        set fields [dict create pin $pin edge $edge state [dict get $w state] slew $slew load $load]
+        lappend timings [list "cell_$out of $where" $delay [table_at [dict get $written cell_$out] $slew $load] \
+                [dict merge [dict create series disable_cell_$out] $fields]] \
+            [list "${out}_transition of $where" $slew_out [table_at [dict get $written ${out}_transition] $slew $load] \
+                [dict merge [dict create series disable_${out}_transition] $fields]]
         incr index
     }
     return $timings
@@ -580,13 +587,16 @@ proc tecapa::direct::compare {build corner w} {
         set direct [capacitance [dict get $results p$index.charge] $stimulus]
         set model [tecapa::model::value_at $table $condition $slew $load]
         set where "$cell/$pin/$edge/$condition/[dict get $w state] at slew $slew ns, load $load pF"
-        lappend comparisons [list $where $direct $model $low $high]
+        set fields [dict create pin $pin edge $edge state [dict get $w state] slew $slew load $load]
+        lappend comparisons [list $where $direct $model $low $high [dict merge [dict create series $condition] $fields]]
         if {$condition eq "switching"} {
             lassign [timing $stimulus [dict get $bench thresholds] $vdd [dict get $bench derate] $edge \
                 [dict get $results p$index.out_mid] [dict get $results p$index.out_low] [dict get $results p$index.out_high]] \
                 delay slew_out
-            lappend timings [list "cell_$out of $where" $delay [table_at [dict get $written cell_$out] $slew $load]] \
-                [list "${out}_transition of $where" $slew_out [table_at [dict get $written ${out}_transition] $slew $load]]
+            lappend timings [list "cell_$out of $where" $delay [table_at [dict get $written cell_$out] $slew $load] \
+                    [dict merge [dict create series cell_$out] $fields]] \
+                [list "${out}_transition of $where" $slew_out [table_at [dict get $written ${out}_transition] $slew $load] \
+                    [dict merge [dict create series ${out}_transition] $fields]]
         }
         incr index
     }
@@ -600,6 +610,8 @@ proc tecapa::direct::report {build corner comparisons} {
     set lines {}
     set verdicts {}
     dict for {cell list} $comparisons {
+        set points [tecapa::layout::path $build points $corner direct-capacitance $cell]
+        file delete $points
         set result [judge $list $fraction $floor_ff]
         set worst [dict get $result worst]
         lappend lines [format "direct-capacitance %s %s: %d points, worst error %.3f fF (%.2f %%, allowed %.3f fF) at %s, %d outside the reported extremes: %s" \
@@ -613,6 +625,9 @@ proc tecapa::direct::report {build corner comparisons} {
             set pass 0
             fail direct-capacitance $build $corner $cell $worst
         }
+
+        # digest taken after a failing cell has left build/lib, as the verdicts take it, so the two agree
+        write_points $points [tecapa::checks::library_digest $build $corner $cell] $list $fraction $floor_ff
         lappend verdicts [list $cell [dict get $result pass] \
             [format "worst error %.3f fF (%.2f %%, allowed %.3f fF), %d of %d values outside the reported extremes" \
                 [dict get $worst error] [dict get $worst percent] [dict get $worst tolerance] \
@@ -641,6 +656,8 @@ proc tecapa::direct::report_timing {build corner timings cells} {
             error "$cell has no switching run to compare its delays and slews with"
         }
         set list [dict get $timings $cell]
+        set points [tecapa::layout::path $build points $corner direct-timing $cell]
+        file delete $points
         set result [judge_timing $list $fraction $floor_ns]
         set worst [dict get $result worst]
         set figure [format "worst error %.2f ps (%.2f %%, allowed %.2f ps) over %d delays and slews" \
@@ -669,9 +686,86 @@ proc tecapa::direct::report_timing {build corner timings cells} {
             set pass 0
             fail direct-timing $build $corner $cell $worst
         }
+        write_points $points [tecapa::checks::library_digest $build $corner $cell] $list $fraction $floor_ns
         lappend verdicts [list $cell [dict get $result pass] $figure [dict get $worst label]]
     }
     tecapa::checks::record $build $corner direct-timing $lines
     tecapa::checks::verdicts $build $corner direct-timing $verdicts
     return $pass
+}
+
+# every compared point of a cell and the library it was compared with
+proc tecapa::direct::write_points {path digest comparisons fraction floor} {
+    variable points_header
+    if {![regexp {^[0-9a-f]{64}$} $digest]} {
+        error "$path: '$digest' is not the sha256 of a library"
+    }
+    set lines [list "# library sha256 $digest" [join $points_header ,]]
+    foreach comparison $comparisons {
+        if {[llength $comparison] ni {4 6}} {
+            error "$path: [lindex $comparison 0] carries no point to write"
+        }
+        lassign $comparison label direct model
+        set fields [lindex $comparison end]
+        set names {}
+        foreach key {series pin edge state} {
+            set name [dict get $fields $key]
+            if {[regexp {[,\n]} $name] || $name eq ""} {
+                error "$path: $key '$name' of $label can't be written"
+            }
+            lappend names $name
+        }
+        set numbers [list [dict get $fields slew] [dict get $fields load] $direct $model \
+            [expr {max($fraction * abs($direct), $floor)}]]
+        lappend lines [join [concat $names [lmap number $numbers {format %.6g $number}]] ,]
+    }
+    tecapa::model::write_lines $path $lines
+}
+
+proc tecapa::direct::read_points {path} {
+    variable points_header
+    variable capacitance_series
+    variable timing_series
+    if {![file exists $path]} {
+        error "no direct points: $path"
+    }
+    set lines [split [string trim [tecapa::kit::read_file $path]] \n]
+    if {![regexp {^# library sha256 ([0-9a-f]{64})$} [lindex $lines 0] -> digest]} {
+        error "$path: no library digest in '[lindex $lines 0]'"
+    }
+    if {[split [lindex $lines 1] ,] ne $points_header} {
+        error "$path: unexpected header '[lindex $lines 1]'"
+    }
+
+    # known series, the disable tables among them
+    set known [concat $capacitance_series $timing_series [lmap name $timing_series {string cat disable_ $name}]]
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $points_header]} {
+            error "$path: garbled row '$line'"
+        }
+        lassign $fields series pin edge state slew load direct model allowed
+        set garbled [expr {$series ni $known || $pin eq "" || $edge ni {rise fall} || $state eq ""}]
+        foreach number [list $slew $load $direct $model $allowed] {
+            if {![tecapa::measure::finite $number]} {
+                set garbled 1
+            }
+        }
+        if {$garbled} {
+            error "$path: garbled row '$line'"
+        }
+        if {$allowed <= 0} {
+            error "$path: allowed error '$allowed' is not positive in '$line'"
+        }
+        set row [dict create]
+        foreach name $points_header value $fields {
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no points"
+    }
+    return [dict create digest $digest rows $rows]
 }

@@ -74,10 +74,12 @@ proc tecapa::kitcap::run {options} {
             set own [judge $triples $median_pct]
             lappend lines [format "  %s: median %.1f %%, worst %.1f %% at %s" $cell [dict get $own median] \
                 [dict get $own worst] [dict get $own where]]
+            # the verdict's figure is the cell's own, so that a datasheet rebuilt with fewer judged
+            # cells quotes the same line; the median of all judged cells is in the report above
             set cell_pass [expr {[dict get $result pass] || [dict get $own pass]}]
             lappend verdicts [list $cell $cell_pass \
-                [format "median error %.1f %% over %d figures (all judged cells %.1f %%, bound %.0f %%)" \
-                    [dict get $own median] [dict get $own count] [dict get $result median] $median_pct] \
+                [format "median error %.1f %% over %d figures (bound %.0f %% on this median or on that of all judged cells)" \
+                    [dict get $own median] [dict get $own count] $median_pct] \
                 [format "worst %.1f %% at %s" [dict get $own worst] [dict get $own where]]]
             if {!$cell_pass} {
                 tecapa::checks::leave_out $build $corner $cell [format "kit-capacitance median %.1f %%" [dict get $own median]]

@@ -2,6 +2,7 @@ namespace eval tecapa::cli {
     variable usage "usage: tecapa characterise|write|sample|check|jobs|collect \[--corner C\]... \[--cells A,B\] \[--jobs N\] \[--build DIR\]
        tecapa thresholds \[--corner C\]... \[--cells A,B\] \[--jobs N\] \[--build DIR\]
        tecapa cv \[--corner C\] \[--cells A,B\] \[--jobs N\] \[--build DIR\]
+       tecapa plots \[--corner C\]... \[--cells A,B\] \[--build DIR\]
        tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|provenance|all \[options\]
        tecapa check dc-thresholds \[options\]
        tecapa synth|sta \[--corner C\]
@@ -133,7 +134,7 @@ proc tecapa::cli::check {options} {
 proc tecapa::cli::main {argv} {
     variable usage
     set arguments [lassign $argv command]
-    if {$command ni {characterise thresholds cv write sample check jobs collect cells synth sta}} {
+    if {$command ni {characterise thresholds cv plots write sample check jobs collect cells synth sta}} {
         puts stderr $usage
         return 2
     }
@@ -162,6 +163,13 @@ proc tecapa::cli::main {argv} {
             return $result
         }
         write { return [tecapa::views::write $options] }
+        plots {
+            if {[catch {tecapa::plots::run $options} result]} {
+                puts stderr "tecapa: $result"
+                return 1
+            }
+            return $result
+        }
         synth - sta {
             if {[catch {
                 foreach corner [dict get $options corners] {

@@ -5,7 +5,11 @@ namespace eval tecapa::hysteresis {
     variable wait 1e-6
     variable steps_per_ramp 10000
     variable load_cell tecapa_schmitt_1
+    variable waveform_file loop.txt
     variable header {cell corner vdd ramp_ns rate_mv_per_ns vh vl}
+    variable loop_header {edge input_v output_v}
+    # loop steps per vdd
+    variable loop_steps 400
 }
 
 # input rate in mV/ns
@@ -48,6 +52,7 @@ proc tecapa::hysteresis::netlist {cell} {
 }
 
 proc tecapa::hysteresis::write_deck {cell corner plan dir {netlist ""}} {
+    variable waveform_file
     set conditions [tecapa::kit::corner $corner]
     set info [tecapa::kit::cell $cell]
     set ports [dict get [tecapa::kit::subckt $cell] ports]
@@ -60,7 +65,7 @@ proc tecapa::hysteresis::write_deck {cell corner plan dir {netlist ""}} {
         cell $cell ports [join $ports] ramp [join [lmap value [dict get $plan ramp] {$si $value}]] \
         step_limit $tecapa::deck::step_limit tstep [$si [dict get $plan step]] tmax [$si [dict get $plan step]] \
         tstop [$si [dict get $plan stop]] from [$si [dict get $plan from]] to [$si [dict get $plan to]] \
-        settled [$si [dict get $plan settled]] \
+        settled [$si [dict get $plan settled]] waveform $waveform_file \
         level [$si [expr {[dict get $plan vdd] / 2.0}]]]
     return [tecapa::deck::write $dir [tecapa::deck::substitute [tecapa::deck::template hysteresis] $values] $netlist]
 }
@@ -91,9 +96,61 @@ proc tecapa::hysteresis::judge_pair {vh vl origin} {
     return [list $vh $vl]
 }
 
+# input and output of one run as wrdata writes them: time, input and output under a line of
+# their names
+proc tecapa::hysteresis::read_waveform {path pin output} {
+    if {![file exists $path]} {
+        error "no waveform: $path"
+    }
+    set lines [split [string trim [tecapa::kit::read_file $path]] \n]
+    set names [list time v($pin) v($output)]
+    set first [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[string tolower $first] ne [string tolower $names]} {
+        error "$path: header '$first' is not '$names'"
+    }
+    set samples {}
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "$path: [llength $values] columns in '[string trim $line]', not [llength $names]"
+        }
+        foreach value $values {
+            if {![tecapa::measure::finite $value]} {
+                error "$path: '$value' is not a number"
+            }
+        }
+        lappend samples [lrange $values 1 2]
+    }
+    if {[llength $samples] == 0} {
+        error "$path holds no samples"
+    }
+    return $samples
+}
+
+# the first and last sample and each one where the input or the output has moved by a loop
+# step from the last one kept
+proc tecapa::hysteresis::thin {samples vdd} {
+    variable loop_steps
+    set step [expr {$vdd / $loop_steps}]
+    set kept [list [lindex $samples 0]]
+    lassign [lindex $samples 0] last_input last_output
+    foreach sample [lrange $samples 1 end-1] {
+        lassign $sample input output
+        if {abs($input - $last_input) >= $step || abs($output - $last_output) >= $step} {
+            lappend kept $sample
+            lassign $sample last_input last_output
+        }
+    }
+    if {[llength $samples] > 1} {
+        lappend kept [lindex $samples end]
+    }
+    return $kept
+}
+
 # both ramps of each cell at one corner
 proc tecapa::hysteresis::measure {cells corner build jobs} {
     variable ramp_time
+    variable waveform_file
     set vdd [dict get [tecapa::kit::corner $corner] vdd]
     set dirs {}
     set plans [dict create]
@@ -122,12 +179,20 @@ proc tecapa::hysteresis::measure {cells corner build jobs} {
                 set value($edge) [extract $results [dict get $plans $cell $edge] $before $dir]
             }
             judge_pair $value(rise) $value(fall) "$cell at $corner"
+
+            foreach edge {rise fall} {
+                set dir [tecapa::layout::path $build run $corner $cell hysteresis_$edge]
+                set samples [read_waveform [file join $dir $waveform_file] [lindex [dict get $info inputs] 0] \
+                    [dict get $info output]]
+                set loop($edge) [thin $samples $vdd]
+            }
         } message]} {
             dict set found $cell [dict create error $message]
             continue
         }
         dict set found $cell [dict create error "" vh $value(rise) vl $value(fall) \
-            rate [dict get $plans $cell rise rate] ramp_ns [expr {$ramp_time * 1e9}]]
+            rate [dict get $plans $cell rise rate] ramp_ns [expr {$ramp_time * 1e9}] \
+            loop_rise $loop(rise) loop_fall $loop(fall)]
     }
     return $found
 }
@@ -166,6 +231,36 @@ proc tecapa::hysteresis::read {path cell corner} {
     return $row
 }
 
+proc tecapa::hysteresis::write_loop {path entry} {
+    variable loop_header
+    set lines [list [join $loop_header ,]]
+    foreach edge {rise fall} {
+        foreach point [dict get $entry loop_$edge] {
+            lappend lines [format %s,%.6g,%.6g $edge {*}$point]
+        }
+    }
+    tecapa::model::write_lines $path $lines
+}
+
+# the loop of one cell and corner as {rise {{input output} ...} fall {...}}
+proc tecapa::hysteresis::read_loop {path cell corner} {
+    variable loop_header
+    set loop [dict create rise {} fall {}]
+    foreach fields [tecapa::model::read_rows $path $loop_header "loop of $cell at $corner"] {
+        lassign $fields edge input output
+        if {$edge ni {rise fall} || ![tecapa::measure::finite $input] || ![tecapa::measure::finite $output]} {
+            error "$path: garbled row '[join $fields ,]'"
+        }
+        dict lappend loop $edge [list $input $output]
+    }
+    foreach edge {rise fall} {
+        if {[llength [dict get $loop $edge]] == 0} {
+            error "$path: no $edge rows"
+        }
+    }
+    return $loop
+}
+
 proc tecapa::hysteresis::run {options} {
     set build [dict get $options build]
     set status 0
@@ -174,13 +269,15 @@ proc tecapa::hysteresis::run {options} {
         set found [measure [dict get $options cells] $corner $build [dict get $options jobs]]
         dict for {cell entry} $found {
             set path [tecapa::layout::path $build thresholds $corner $cell]
-            file delete $path
+            set loop_path [tecapa::layout::path $build loop $corner $cell]
+            file delete $path $loop_path
             if {[dict get $entry error] ne ""} {
                 puts "$corner $cell: no thresholds: [dict get $entry error]"
                 set status 1
                 continue
             }
             write $path $cell $corner $vdd $entry
+            write_loop $loop_path $entry
             puts [format "%s %s: V_H %.4f V, V_L %.4f V, width %.1f mV, ramp %.4f mV/ns" $corner $cell \
                 [dict get $entry vh] [dict get $entry vl] [expr {1000 * ([dict get $entry vh] - [dict get $entry vl])}] \
                 [dict get $entry rate]]

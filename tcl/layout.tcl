@@ -19,12 +19,16 @@ proc tecapa::layout::path {build what args} {
         ac {corner cell job} {run ac $corner $cell $job}
         dc {corner cell} {run dc $corner $cell}
         thresholds {corner cell} {thresholds $corner $cell.csv}
+        loop {corner cell} {thresholds $corner ${cell}_loop.csv}
         cv {corner cell} {cv $corner $cell.csv}
         cv_report {corner} {report $corner cv.md}
         verilog {cell} {verilog $cell.v}
         report {corner} {report $corner capacitance.md}
         checks {corner check} {checks $corner $check.txt}
         verdicts {corner check} {checks $corner $check.verdicts}
+        points {corner check cell} {checks $corner $check $cell.csv}
+        plots {corner cell} {plots $corner $cell}
+        datasheet {cell} {datasheet $cell.md}
     }
     foreach {kind names parts} $layout {
         if {$kind ne $what} {

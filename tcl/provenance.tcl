@@ -3,6 +3,10 @@ namespace eval tecapa::provenance {
 
     # no figure or verdict of liberty/ depends on these
     variable left_out {tcl/check_pending.tcl tcl/provenance.tcl}
+
+    # committed example pictures
+    variable example_limit 4
+    variable example_bytes 400000
 }
 
 proc tecapa::provenance::source_files {root} {
@@ -28,15 +32,16 @@ proc tecapa::provenance::method_digest {root} {
     set files [source_files $root]
     set sources [tecapa::reuse::listing_digest $root $files]
     set environment [tecapa::reuse::environment]
+    set matplotlib [tecapa::plots::matplotlib_version]
     set method [tecapa::reuse::sha256 [join [list "sources $sources" "kit [dict get $environment kit_tree]" \
-        "ngspice [dict get $environment ngspice_text]"] \n]]
+        "ngspice [dict get $environment ngspice_text]" "matplotlib $matplotlib"] \n]]
     return [dict create method $method sources $sources count [llength $files] \
-        kit [dict get $environment kit_tree] ngspice [dict get $environment ngspice]]
+        kit [dict get $environment kit_tree] ngspice [dict get $environment ngspice] matplotlib $matplotlib]
 }
 
 # the lines of a corner's checks.txt
 proc tecapa::provenance::parse {text origin} {
-    set report [dict create corner "" method "" sources "" kit "" ngspice "" libraries {} verilog {} cells {} checks {}]
+    set report [dict create corner "" method "" sources "" kit "" ngspice "" matplotlib "" libraries {} verilog {} datasheets {} examples {} cells {} checks {}]
     set number 0
     foreach line [split [string trim $text] \n] {
         incr number
@@ -47,14 +52,19 @@ proc tecapa::provenance::parse {text origin} {
             dict set report corner $value
         } elseif {[regexp {^(method|sources|kit) sha256 ([0-9a-f]{64})(?: .*)?$} $line -> name value]} {
             dict set report $name $value
-        } elseif {[regexp {^ngspice (\S+)$} $line -> value]} {
-            dict set report ngspice $value
-        } elseif {[regexp {^(library|verilog) (\S+) (\S+) sha256 ([0-9a-f]{64})$} $line -> kind cell path digest]} {
-            set key [expr {$kind eq "library" ? "libraries" : "verilog"}]
+        } elseif {[regexp {^(ngspice|matplotlib) (\S+)$} $line -> name value]} {
+            dict set report $name $value
+        } elseif {[regexp {^(library|verilog|datasheet) (\S+) (\S+) sha256 ([0-9a-f]{64})$} $line -> kind cell path digest]} {
+            set key [dict get {library libraries verilog verilog datasheet datasheets} $kind]
             if {[dict exists $report $key $cell]} {
                 error "$origin line $number: a second $kind line for $cell"
             }
             dict set report $key $cell [dict create path $path digest $digest]
+        } elseif {[regexp {^example (\S+) sha256 ([0-9a-f]{64})$} $line -> path digest]} {
+            if {[dict exists $report examples $path]} {
+                error "$origin line $number: a second example line for $path"
+            }
+            dict set report examples $path $digest
         } elseif {[regexp {^cell (\S+) (written|not built at \S+|left out by (.+))$} $line -> cell state reason]} {
             if {[dict exists $report cells $cell]} {
                 error "$origin line $number: a second cell line for $cell"
@@ -75,7 +85,7 @@ proc tecapa::provenance::parse {text origin} {
             error "$origin line $number is not a line of a check report: '$line'"
         }
     }
-    foreach name {corner method sources kit ngspice} {
+    foreach name {corner method sources kit ngspice matplotlib} {
         if {[dict get $report $name] eq ""} {
             error "$origin has no $name line"
         }
@@ -105,6 +115,9 @@ proc tecapa::provenance::judge_corner {root corner rows digests} {
         }
         if {[dict get $report ngspice] ne [dict get $digests ngspice]} {
             lappend changed "ngspice version"
+        }
+        if {[dict get $report matplotlib] ne [dict get $digests matplotlib]} {
+            lappend changed "matplotlib version"
         }
         lappend problems "liberty/$corner/checks.txt was made from other method sources, kit or ngspice\
             (changed: [expr {[llength $changed] ? [join $changed {, }] : {the ngspice version text}}]): run make samples and commit its files"
@@ -158,6 +171,46 @@ proc tecapa::provenance::judge_corner {root corner rows digests} {
                 lappend problems "liberty/verilog/[file tail $file] is not listed in liberty/$corner/checks.txt"
             }
         }
+        lappend problems {*}[judge_views $root $report $corner]
+    }
+    return $problems
+}
+
+# datasheets of every built cell and the example pictures, listed in the typical corner's report
+proc tecapa::provenance::judge_views {root report corner} {
+    variable example_limit
+    variable example_bytes
+    set problems {}
+    foreach cell $tecapa::kit::built_cells {
+        lappend problems {*}[judge_file $report datasheets $cell [tecapa::samples::datasheet_path $root $cell] "liberty/datasheet"]
+    }
+    foreach file [glob -nocomplain -directory [file join $root liberty datasheet] *] {
+        set cell [file rootname [file tail $file]]
+        if {![dict exists $report datasheets $cell] || [file extension $file] ne ".md"} {
+            lappend problems "liberty/datasheet/[file tail $file] is not listed in liberty/$corner/checks.txt"
+        }
+    }
+    set bytes 0
+    dict for {path digest} [dict get $report examples] {
+        if {![file exists [file join $root $path]]} {
+            lappend problems "$path is missing"
+        } elseif {[tecapa::reuse::file_digest [file join $root $path]] ne $digest} {
+            lappend problems "$path differs from the file that checks.txt records"
+        }
+    }
+    set files [glob -nocomplain -directory [file join $root doc plots] *]
+    foreach file $files {
+        set path doc/plots/[file tail $file]
+        if {![dict exists $report examples $path]} {
+            lappend problems "$path is not listed in liberty/$corner/checks.txt"
+        }
+        incr bytes [file size $file]
+    }
+    if {[llength $files] > $example_limit} {
+        lappend problems "doc/plots holds [llength $files] files, more than $example_limit"
+    }
+    if {$bytes >= $example_bytes} {
+        lappend problems "doc/plots holds $bytes bytes, not under $example_bytes"
     }
     return $problems
 }
@@ -189,7 +242,7 @@ proc tecapa::provenance::judge {root} {
     set corners $tecapa::kit::built_corners
     foreach dir [glob -nocomplain -types d -directory [file join $root liberty] *] {
         set name [file tail $dir]
-        if {$name ne "verilog" && $name ni $corners} {
+        if {$name ni {verilog datasheet} && $name ni $corners} {
             lappend corners $name
         }
     }
@@ -278,6 +331,17 @@ proc tecapa::provenance::judge_config {root text} {
             lappend problems "the lib of corner $corner in signoff/tecapa.toml is {[join [lsort $libs] {, }]}, not {[join [lsort $expected] {, }]}"
         }
     }
+    foreach cell $tecapa::kit::built_cells {
+        set everywhere 1
+        foreach corner $tecapa::kit::built_corners {
+            if {$cell ni [tecapa::kit::sample_cells $corner]} {
+                set everywhere 0
+            }
+        }
+        if {$everywhere} {
+            lappend pairs [list liberty/datasheet/$cell.md build/datasheet/$cell.md]
+        }
+    }
     if {[lsort [dict get $config rebuilt]] ne [lsort $pairs]} {
         lappend problems "the \[\[rebuilt\]\] pairs of signoff/tecapa.toml are {[join [lsort [dict get $config rebuilt]] {, }]}, not {[join [lsort $pairs] {, }]}"
     }
@@ -292,7 +356,7 @@ proc tecapa::provenance::run {options} {
         puts "provenance FAIL: $problem"
     }
     if {[llength $problems] == 0} {
-        puts "provenance: every committed file of liberty/ is listed with its sha256 and its passed own checks,\
+        puts "provenance: every committed file of liberty/ and doc/plots is listed with its sha256 and its passed own checks,\
             the method sources are those of this tree, and signoff/tecapa.toml names the CI sample fresh and the other cells committed: PASS"
     }
     return [expr {[llength $problems] == 0}]

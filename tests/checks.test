@@ -366,5 +366,76 @@ test kitcap-own-cell-alone {an own cell alone leaves nothing to judge, which fai
     tecapa::kitcap::run [dict create build $build corners tt cells {tecapa_schmitt_1} cells_given 1 jobs 1]
 } -output {*own cell*} -returnCodes error -match glob -result {no pin capacitance to compare with the kit}
 
+# every direct point written for the plots, and read back
+set digest 3f2a9c0d5b7e41866a0c2e9f1d4b7a3c5e6f8091a2b3c4d5e6f708192a3b4c5d
+set compared {
+    {{A/rise/switching/B=1 at slew 0.1} 10.0 10.3 1 11 {series switching pin A edge rise state B=1 slew 0.1 load 0.01}}
+    {{A/rise/switching/B=1 at slew 0.3} 4.0 4.1 1 11 {series switching pin A edge rise state B=1 slew 0.3 load 0.05}}
+    {{A/fall/held/B=1 at slew 0.3} 1.5 1.52 {} {} {series held pin A edge fall state B=1 slew 0.3 load 0}}
+}
+
+proc points_round_trip {comparisons fraction floor} {
+    set dir [file join [tcltest::temporaryDirectory] points]
+    try {
+        tecapa::direct::write_points [file join $dir cell.csv] $::digest $comparisons $fraction $floor
+        tecapa::direct::read_points [file join $dir cell.csv]
+    } finally {
+        file delete -force $dir
+    }
+}
+
+test checks-points-round-trip {the first and last point come back in their order and series} -body {
+    set points [points_round_trip $compared 0.05 0.1]
+    list [expr {[dict get $points digest] eq $digest}] [llength [dict get $points rows]] \
+        [lindex [dict get $points rows] 0] [lindex [dict get $points rows] end]
+} -result {1 3 {series switching pin A edge rise side_state B=1 slew_ns 0.1 load_pf 0.01 direct 10 model 10.3 allowed 0.5} {series held pin A edge fall side_state B=1 slew_ns 0.3 load_pf 0 direct 1.5 model 1.52 allowed 0.1}}
+
+test checks-points-allowed {5 % of 4 fF lies above the 0.1 fF floor, 5 % of 1.5 fF below it} -body {
+    lmap row [dict get [points_round_trip $compared 0.05 0.1] rows] {dict get $row allowed}
+} -result {0.5 0.2 0.1}
+
+test checks-points-timing {delays and disable slews take 5 % or the 2 ps floor} -body {
+    set timings {
+        {{cell_rise of A} 0.1 0.102 {series cell_rise pin A edge fall state B=1 slew 0.1 load 0.01}}
+        {{rise_transition of the disable arc} 0.02 0.0205 {series disable_rise_transition pin TE_B edge rise state A=0 slew 0.3 load 0.05}}
+    }
+    lmap row [dict get [points_round_trip $timings 0.05 0.002] rows] {
+        list [dict get $row series] [dict get $row direct] [dict get $row allowed]
+    }
+} -result {{cell_rise 0.1 0.005} {disable_rise_transition 0.02 0.002}}
+
+test checks-points-judge {the point fields leave the verdict as it was} -body {
+    set bare [lmap comparison $compared {lrange $comparison 0 4}]
+    set with [tecapa::direct::judge $compared 0.05 0.1]
+    set without [tecapa::direct::judge $bare 0.05 0.1]
+    list [expr {$with eq $without}] [dict get $with pass] [dict get $with worst label]
+} -result {1 1 {A/rise/switching/B=1 at slew 0.1}}
+
+test checks-points-no-fields {a comparison without its point fields is not written} -body {
+    points_round_trip {{p 10.0 10.3 9 11}} 0.05 0.1
+} -returnCodes error -match glob -result {*p carries no point to write}
+
+test checks-points-no-library {a missing library digest is not written} -body {
+    tecapa::direct::write_points [file join [tcltest::temporaryDirectory] none.csv] none $compared 0.05 0.1
+} -returnCodes error -match glob -result {*'none' is not the sha256 of a library}
+
+test checks-points-missing {a missing points file fails and is named} -body {
+    tecapa::direct::read_points [file join $here cases points_none.csv]
+} -returnCodes error -match glob -result {no direct points: *points_none.csv}
+
+foreach {name file message} {
+    digest points_digest.csv {*points_digest.csv: no library digest in '# library sha256 none'}
+    no-digest points_no_digest.csv {*points_no_digest.csv: no library digest in 'series,pin,*'}
+    header points_header.csv {*points_header.csv: unexpected header 'series,pin,edge,side_state,slew_ns,load_pf,direct_ff,*'}
+    garbled points_garbled.csv {*points_garbled.csv: garbled row 'held,A,fall,B=1,0.3,0,1,1.05'}
+    nan points_nan.csv {*points_nan.csv: garbled row 'held,A,fall,B=1,0.3,0,nan,1.05,0.1'}
+    allowed-zero points_allowed.csv {*points_allowed.csv: allowed error '0' is not positive in 'held,*'}
+    header-only points_empty.csv {*points_empty.csv holds no points}
+} {
+    test checks-points-$name "a points file with a bad $name fails" -body {
+        tecapa::direct::read_points [file join $here cases $file]
+    } -returnCodes error -match glob -result $message
+}
+
 cleanupTests
 file delete -force $scratch

@@ -177,18 +177,23 @@ test disable-direct-constants {the direct check's definition and the characteris
 } -result {60e3 0.1 60e3 0.1}
 
 # the disable part of the direct-timing report
+# the point of every made-up comparison, and a library for the points file to name
+set point {series cell_rise pin TE_B edge rise state A=1 slew 0.1 load 0.01}
+
 test disable-direct-report {direct-timing prints the worst of the disable tables apart from the cell's worst, here in the second of three} -body {
     set build [file join $scratch report_build]
-    set timings [dict create sg13g2_ebufn_2 [list {{cell_rise of x} 0.1 0.1045} \
-        {{cell_rise of the disable arc of a} 0.2 0.201} {{cell_fall of the disable arc of b} 0.2 0.203}]]
+    tecapa::model::write_lines [tecapa::layout::path $build lib tt sg13g2_ebufn_2] {library}
+    set timings [dict create sg13g2_ebufn_2 [list [list {cell_rise of x} 0.1 0.1045 $point] \
+        [list {cell_rise of the disable arc of a} 0.2 0.201 $point] [list {cell_fall of the disable arc of b} 0.2 0.203 $point]]]
     set pass [tecapa::direct::report_timing $build tt $timings sg13g2_ebufn_2]
     list $pass [lindex [split [tecapa::kit::read_file [tecapa::layout::path $build checks tt direct-timing]] \n] 1]
 } -result {1 {  of which three_state_disable: 2 delays and slews, worst error 3.00 ps (1.50 %, allowed 10.00 ps) at cell_fall of the disable arc of b}}
 
 test disable-direct-report-other-order {the disable worst is found with the larger error first too} -body {
     set build [file join $scratch report_build_2]
-    set timings [dict create sg13g2_ebufn_2 [list {{cell_fall of the disable arc of b} 0.2 0.203} \
-        {{cell_rise of the disable arc of a} 0.2 0.201} {{cell_rise of x} 0.1 0.1045}]]
+    tecapa::model::write_lines [tecapa::layout::path $build lib tt sg13g2_ebufn_2] {library}
+    set timings [dict create sg13g2_ebufn_2 [list [list {cell_fall of the disable arc of b} 0.2 0.203 $point] \
+        [list {cell_rise of the disable arc of a} 0.2 0.201 $point] [list {cell_rise of x} 0.1 0.1045 $point]]]
     tecapa::direct::report_timing $build tt $timings sg13g2_ebufn_2
     lindex [split [tecapa::kit::read_file [tecapa::layout::path $build checks tt direct-timing]] \n] 1
 } -result {  of which three_state_disable: 2 delays and slews, worst error 3.00 ps (1.50 %, allowed 10.00 ps) at cell_fall of the disable arc of b}

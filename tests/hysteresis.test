@@ -169,6 +169,137 @@ test file-two-rows {two rows fail} -body {
     tecapa::hysteresis::read [thresholds_file two "${header}tecapa_schmitt_1,tt,1.2,20000,0.06,0.78,0.42\ntecapa_schmitt_1,tt,1.2,20000,0.06,0.78,0.42\n"] tecapa_schmitt_1 tt
 } -returnCodes error -match glob -result {*not one row*}
 
+# loop thinning
+test loop-thin-step {a step of the output keeps each of its points, a flat run and small moves are dropped} -body {
+    tecapa::hysteresis::thin {
+        {0 1.2} {0.001 1.2} {0.002 1.2} {0.6 1.2} {0.6 1.2} {0.6 1.2}
+        {0.6 0.9} {0.6 0.3} {0.6 0.0} {0.601 0.0} {1.2 0.0}
+    } 1.2
+} -result {{0 1.2} {0.6 1.2} {0.6 0.9} {0.6 0.3} {0.6 0.0} {1.2 0.0}}
+
+test loop-thin-flat {a flat waveform keeps its first and last sample} -body {
+    tecapa::hysteresis::thin {{0 1.2} {0 1.2} {0 1.2} {0 1.2}} 1.2
+} -result {{0 1.2} {0 1.2}}
+
+proc kept_between {vdd input output} {
+    llength [tecapa::hysteresis::thin [list {0 0} [list $input $output] {0 0}] $vdd]
+}
+set loop_step [expr {1.2 / 400}]
+
+test loop-thin-at-step {an input or output move of exactly VDD/400 is kept} -body {
+    list [kept_between 1.2 $loop_step 0] [kept_between 1.2 0 $loop_step] [kept_between 1.2 -$loop_step 0]
+} -result {3 3 3}
+
+test loop-thin-past-step {a move just past VDD/400 is kept} -body {
+    list [kept_between 1.2 [expr {$loop_step * 1.001}] 0] [kept_between 1.2 0 [expr {$loop_step * 1.001}]]
+} -result {3 3}
+
+test loop-thin-short-of-step {a move just short of VDD/400 is dropped} -body {
+    list [kept_between 1.2 [expr {$loop_step * 0.999}] 0] [kept_between 1.2 0 [expr {$loop_step * 0.999}]]
+} -result {2 2}
+
+# waveform files
+proc waveform {name} {
+    global root
+    tecapa::hysteresis::read_waveform [file join $root tests cases loop_wave_$name.txt] A Y
+}
+
+test waveform-good {each sample gives its input and output, without the time} -body {
+    waveform good
+} -result {{0.00000000e+00 1.19999969e+00} {0.00000000e+00 1.19999969e+00} {7.78620000e-01 1.18359473e+00} {1.20000000e+00 1.02550147e-07}}
+
+test waveform-other-names {a header of other nodes fails} -body {
+    tecapa::hysteresis::read_waveform [file join $root tests cases loop_wave_good.txt] A X
+} -returnCodes error -match glob -result {*loop_wave_good.txt: header 'time v(A) v(Y)' is not 'time v(A) v(X)'}
+
+test waveform-missing {a missing file fails} -body {
+    waveform none
+} -returnCodes error -match glob -result {no waveform: *loop_wave_none.txt}
+
+test waveform-garbled {a value that is no number fails} -body {
+    waveform value
+} -returnCodes error -match glob -result {*loop_wave_value.txt: '0.0000000x-00' is not a number}
+
+test waveform-nan {a value that is not finite fails} -body {
+    waveform nan
+} -returnCodes error -match glob -result {*loop_wave_nan.txt: 'nan' is not a number}
+
+test waveform-columns {a row of two columns fails} -body {
+    waveform columns
+} -returnCodes error -match glob -result {*loop_wave_columns.txt: 2 columns in '8.00000000e-11  0.00000000e+00', not 3}
+
+test waveform-no-header {samples without the header fail} -body {
+    waveform header
+} -returnCodes error -match glob -result {*loop_wave_header.txt: header '0.00000000e+00 0.00000000e+00 1.19999969e+00' is not*}
+
+test waveform-empty {an empty file fails} -body {
+    waveform empty
+} -returnCodes error -match glob -result {*loop_wave_empty.txt: header '' is not*}
+
+test waveform-no-samples {a header alone fails} -body {
+    waveform no_samples
+} -returnCodes error -match glob -result {*loop_wave_no_samples.txt holds no samples}
+
+# loop files
+proc loop_file {name} {
+    global root
+    tecapa::hysteresis::read_loop [file join $root tests cases loop_$name.csv] tecapa_schmitt_1 tt
+}
+
+test loop-file-good {each edge keeps its own points in file order} -body {
+    set loop [loop_file good]
+    lmap edge {rise fall} {
+        set points [dict get $loop $edge]
+        list [llength $points] [lindex $points 0] [lindex $points end]
+    }
+} -result {{5 {0 1.2} {1.2 1.02e-07}} {5 {1.2 1.31e-07} {0 1.2}}}
+
+test loop-file-written {a written loop reads back with the rise rows first} -body {
+    set path [tcltest::makeFile {} written_loop.csv]
+    tecapa::hysteresis::write_loop $path [dict create loop_rise {{0 1.2} {0.78168234 0.6} {1.2 1.0255e-07}} \
+        loop_fall {{1.2 1.3e-07} {0.4204 0.6} {0 1.2}}]
+    list [split [string trim [tecapa::kit::read_file $path]] \n] [tecapa::hysteresis::read_loop $path tecapa_schmitt_1 tt]
+} -result {{edge,input_v,output_v rise,0,1.2 rise,0.781682,0.6 rise,1.2,1.0255e-07 fall,1.2,1.3e-07 fall,0.4204,0.6 fall,0,1.2} {rise {{0 1.2} {0.781682 0.6} {1.2 1.0255e-07}} fall {{1.2 1.3e-07} {0.4204 0.6} {0 1.2}}}}
+
+test loop-file-missing {a missing file fails} -body {
+    loop_file none
+} -returnCodes error -match glob -result {no loop of tecapa_schmitt_1 at tt: *loop_none.csv}
+
+test loop-file-header {another header fails} -body {
+    loop_file header
+} -returnCodes error -match glob -result {*loop_header.csv: unexpected header 'edge,input,output'}
+
+test loop-file-garbled {a value that is no number, one that is not finite, a short row and an unknown edge fail} -body {
+    lmap name {value infinite fields edge} {
+        catch {loop_file $name} message
+        set message
+    }
+} -match glob -result {{*loop_value.csv: garbled row 'rise,0.78x,0.6'} {*loop_infinite.csv: garbled row 'rise,0.78,inf'} {*loop_fields.csv: garbled row 'rise,0.78'} {*loop_edge.csv: garbled row 'up,0.78,0.6'}}
+
+test loop-file-empty {a header alone fails} -body {
+    loop_file empty
+} -returnCodes error -match glob -result {*loop_empty.csv holds no rows}
+
+test loop-file-no-fall {an edge without rows fails} -body {
+    loop_file no_fall
+} -returnCodes error -match glob -result {*loop_no_fall.csv: no fall rows}
+
+# the rising deck of tecapa_schmitt_1 at tt, run for its waveform
+test loop-deck {the product's deck writes a waveform that thins to a few hundred points from rail to rail} -body {
+    set vdd [dict get [tecapa::kit::corner tt] vdd]
+    set dir [tcltest::makeDirectory loop_deck]
+    tecapa::hysteresis::write_deck tecapa_schmitt_1 tt [tecapa::hysteresis::plan $vdd $tecapa::hysteresis::ramp_time rise] $dir
+    set runs [tecapa::pool::run [list $dir] 1]
+    if {[dict get $runs $dir status] ne "ok"} {
+        error "$dir: [dict get $runs $dir status]"
+    }
+    set points [tecapa::hysteresis::thin [tecapa::hysteresis::read_waveform [file join $dir loop.txt] A Y] $vdd]
+    lassign [lindex $points 0] first_input first_output
+    lassign [lindex $points end] last_input last_output
+    list [expr {[llength $points] >= 400 && [llength $points] <= 2000}] [format %.3f $first_input] [format %.3f $first_output] \
+        [format %.3f $last_input] [format %.3f $last_output]
+} -result {1 0.000 1.200 1.200 0.000}
+
 # own netlists
 test netlist-cascade {the cascade's file is read with the stage it includes} -body {
     set text [tecapa::kit::own_netlist tecapa_schmitt_cascade_1]

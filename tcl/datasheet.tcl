@@ -1,0 +1,206 @@
+namespace eval tecapa::datasheet {
+    variable generator "bin/tecapa plots from build/, copied to liberty/datasheet by make samples"
+}
+
+proc tecapa::datasheet::fixed {value} {
+    return [format %.3f $value]
+}
+
+proc tecapa::datasheet::span {ends} {
+    lassign $ends low high
+    return "[fixed $low] to [fixed $high]"
+}
+
+# the mean of the Miller part at the kit's index, by pin and edge
+proc tecapa::datasheet::miller_parts {rows kit_slews kit_loads} {
+    set sums [dict create]
+    foreach row [tecapa::model::miller_rows $rows] {
+        set slew [dict get $row slew]
+        set load [dict get $row load]
+        if {[lsearch -real $kit_slews $slew] < 0 || [lsearch -real $kit_loads $load] < 0} {
+            continue
+        }
+        dict lappend sums [list [dict get $row pin] [dict get $row edge]] [dict get $row miller]
+    }
+    set result [dict create]
+    dict for {key values} $sums {
+        dict set result $key [tecapa::model::mean $values]
+    }
+    return $result
+}
+
+# pin attributes of the written Liberty beyond the capacitances
+proc tecapa::datasheet::attributes {text cell body} {
+    set own [tecapa::kit::own_attributes $body]
+    set found {}
+    if {[regexp -line {^\s*function\s*:\s*"([^"]*)"\s*;} $own -> function]} {
+        lappend found "function $function"
+    }
+    if {[regexp -line {^\s*three_state\s*:\s*"([^"]*)"\s*;} $own -> condition]} {
+        lappend found "three_state $condition"
+    }
+    if {[regexp -line {^\s*hysteresis\s*:\s*true\s*;} $own]} {
+        lappend found "hysteresis"
+    }
+    if {[regexp -line {^\s*input_voltage\s*:\s*(\w+)\s*;} $own -> name]} {
+        set groups [dict create {*}[tecapa::kit::groups $text input_voltage]]
+        if {![dict exists $groups $name]} {
+            error "the Liberty of $cell names input_voltage $name, which it does not define"
+        }
+        foreach key {vil vih} {
+            if {![regexp -line "^\\s*$key\\s*:\\s*(\\S+)\\s*;" [dict get $groups $name] -> $key]} {
+                error "the input_voltage $name of $cell has no $key"
+            }
+        }
+        lappend found "vil $vil V, vih $vih V"
+    }
+    return [join $found {, }]
+}
+
+proc tecapa::datasheet::pin_lines {build corner cell rows kit_slews kit_loads} {
+    set lib [tecapa::layout::path $build lib $corner $cell]
+    set text [tecapa::kit::read_file $lib]
+    set pins [tecapa::liberty::read_pins $lib]
+    set miller [miller_parts $rows $kit_slews $kit_loads]
+    set bodies [tecapa::kit::groups [tecapa::kit::cell_group $text $cell $lib] pin]
+    set lines [list "| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    foreach {pin body} $bodies {
+        if {![regexp -line {^\s*direction\s*:\s*(\w+)\s*;} $body -> direction]} {
+            error "$lib: pin $pin has no direction"
+        }
+        set cells [list $pin $direction]
+        if {[dict exists $pins $pin capacitance]} {
+            lappend cells [fixed [dict get $pins $pin capacitance]]
+            foreach edge {rise fall} {
+                foreach name [list ${edge}_capacitance ${edge}_range] {
+                    if {![dict exists $pins $pin $name]} {
+                        error "$lib: pin $pin has capacitance but no $name"
+                    }
+                }
+                lappend cells [fixed [dict get $pins $pin ${edge}_capacitance]] [span [dict get $pins $pin ${edge}_range]]
+            }
+            set parts {}
+            foreach edge {rise fall} {
+                if {[dict exists $miller [list $pin $edge]]} {
+                    lappend parts [fixed [dict get $miller [list $pin $edge]]]
+                } else {
+                    lappend parts none
+                }
+            }
+            lappend cells [join $parts " / "]
+        } else {
+            lappend cells "" "" "" "" "" ""
+        }
+        lappend cells [attributes $text $cell $body]
+        lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
+
+# the table entry at a point of its index
+proc tecapa::datasheet::entry {table slew load what} {
+    lassign $table slews loads values
+    set row [lsearch -exact [lmap s $slews {expr {abs($s - $slew) <= 1e-9 * $slew}}] 1]
+    set column [lsearch -exact [lmap l $loads {expr {abs($l - $load) <= 1e-9 * $load}}] 1]
+    if {$row < 0 || $column < 0} {
+        error "$what has no entry at slew $slew ns, load $load pF"
+    }
+    return [lindex $values $row $column]
+}
+
+proc tecapa::datasheet::timing_lines {build corner cell slew load} {
+    set lib [tecapa::layout::path $build lib $corner $cell]
+    set lines [list "| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |" \
+        "| --- | --- | --- | --- | --- | --- | --- |"]
+    foreach arc [tecapa::specify::liberty_arcs [tecapa::kit::read_file $lib] $cell $lib] {
+        lassign $arc input output condition tables when type
+        set cells [list "$input to $output" $type [expr {$when eq "" ? "always" : $when}]]
+        foreach name {cell_rise rise_transition cell_fall fall_transition} {
+            if {[dict exists $tables $name]} {
+                lappend cells [format %.4f [entry [dict get $tables $name] $slew $load "$lib $name of $input to $output"]]
+            } else {
+                lappend cells none
+            }
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
+
+proc tecapa::datasheet::check_lines {build corner cell} {
+    set lines [list "| check | verdict | worst figure | where |" "| --- | --- | --- | --- |"]
+    dict for {name verdict} [tecapa::plots::verdicts $build $corner $cell] {
+        lappend lines "| $name | [dict get $verdict verdict] | [dict get $verdict figure] | [dict get $verdict where] |"
+    }
+    return $lines
+}
+
+proc tecapa::datasheet::plot_lines {build corner cell} {
+    set figures [tecapa::plots::figures $build $corner $cell]
+    set lines [list "The plots are not committed. \`bin/tecapa plots --corner $corner --cells $cell\` draws them into\
+        \`build/plots/$corner/$cell/\`, from the measured tables and the own checks of the same build." "" \
+        "| file | shows |" "| --- | --- |"]
+    foreach figure $figures {
+        lappend lines "| [dict get $figure name].png | [dict get $figure about] |"
+    }
+    return $lines
+}
+
+proc tecapa::datasheet::corner_lines {build corner cell} {
+    set conditions [tecapa::kit::corner $corner]
+    set lines [list "## Corner $corner" "" \
+        "[dict get $conditions section] of cornerMOSlv, [dict get $conditions vdd] V, [dict get $conditions temp] °C." ""]
+    set state [tecapa::plots::state $build $corner $cell]
+    if {$state ne "written"} {
+        return [concat $lines [list "Not in the library at $corner: $state" ""]]
+    }
+    lassign [tecapa::kit::index $cell $corner] kit_slews kit_loads
+    set rows [tecapa::model::read [tecapa::layout::path $build model $corner $cell]]
+    set slew [tecapa::plots::middle $kit_slews]
+    set load [tecapa::plots::middle $kit_loads]
+    lappend lines "### Pins" "" \
+        "Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index." "" \
+        {*}[pin_lines $build $corner $cell $rows $kit_slews $kit_loads] "" \
+        "### Timing" "" \
+        "Delays and output slews in ns at the kit's middle slew ($slew ns) and load ($load pF)." "" \
+        {*}[timing_lines $build $corner $cell $slew $load] "" \
+        "### Own checks" "" \
+        "Verdicts of the own checks that judged this library." "" \
+        {*}[check_lines $build $corner $cell] "" \
+        "### Plots" "" \
+        {*}[plot_lines $build $corner $cell] ""
+    return $lines
+}
+
+# V_H and V_L of an own cell at every corner of the kit
+proc tecapa::datasheet::threshold_lines {build cell} {
+    set lines [list "## Thresholds" "" "V_H and V_L of input A, from slow ramps (\`bin/tecapa thresholds\`).\
+        \`bin/tecapa plots --cells $cell\` draws the loop of every corner." "" \
+        "| corner | V_H (V) | V_L (V) | width (mV) | loop |" "| --- | --- | --- | --- | --- |"]
+    foreach corner [dict keys $tecapa::kit::corners] {
+        set row [tecapa::hysteresis::read [tecapa::layout::path $build thresholds $corner $cell] $cell $corner]
+        lappend lines [format "| %s | %.4f | %.4f | %.1f | build/plots/%s/%s/hysteresis.png |" $corner \
+            [dict get $row vh] [dict get $row vl] [expr {1000 * ([dict get $row vh] - [dict get $row vl])}] $corner $cell]
+    }
+    return [concat $lines [list ""]]
+}
+
+proc tecapa::datasheet::lines {build cell} {
+    variable generator
+    set info [tecapa::kit::cell $cell]
+    if {[dict get $info source] eq "own"} {
+        set source "$cell is an own cell of tecapa, with its netlist in cells/$cell.sp."
+    } else {
+        set source "$cell is a cell of the ihp-sg13g2 kit."
+    }
+    set lines [list "<!-- generated by tecapa: $generator -->" "# $cell" "" \
+        "$source Its function is [dict get $info output] = [dict get $info function], with [expr {[llength [dict get $info inputs]] > 1 ? "inputs" : "input"}] [join [dict get $info inputs] {, }]." ""]
+    foreach corner $tecapa::kit::built_corners {
+        lappend lines {*}[corner_lines $build $corner $cell]
+    }
+    if {[dict get $info source] eq "own"} {
+        lappend lines {*}[threshold_lines $build $cell]
+    }
+    return [lrange $lines 0 end-1]
+}

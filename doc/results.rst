@@ -27,7 +27,8 @@ their capacitance ranges on the way (R19), which moved no table. Commit
 0095b12 writes them again, with the held and the switching mean of each pin
 and edge as their ends, and ``paths`` times every route under maximum and
 minimum analysis (section Mapped adder). No table and no typical capacitance
-moved.
+moved. Release step 6 draws the plots and writes a datasheet for every cell
+(section Plots and datasheets). It moved no figure of any Liberty file.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -37,6 +38,24 @@ moved.
      - commit
      - command
      - result
+   * - CI8-plots
+     - 89c27ca
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
+       (matplotlib 3.10.1+dfsg1 of Debian's ``python3-matplotlib``)
+     - 728 passed, 0 failed, SIGNOFF PASS, 427 s of wall time; ``faults``
+       9 of 9, plots_swapped_edges caught by ``tests/plots.test``;
+       ``rebuilt`` 15 of 15, the five datasheets of the sample among them;
+       the plot step took 34 s for 52 figures and five datasheets
+   * - S8-plots
+     - 89c27ca (run on its tree before the commit)
+     - ``make samples JOBS=8`` on the build of S6-ranges
+     - all eight cells written, 97 s of wall time; the hysteresis decks ran
+       again for their waveforms, every other deck was reused; 100 figures
+       at tt and 4 loops at ss and ff, eight datasheets, and four examples
+       of 202,965 bytes in ``doc/plots``. Of the committed files only
+       ``checks.txt`` changed among the existing ones (its sha256 lines, the
+       matplotlib line, the datasheet and example lines, and the words of
+       the ``kit-capacitance`` figure)
    * - CI6-ranges
      - 0095b12
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to six cores
@@ -1166,6 +1185,60 @@ characteriser's code and gave 2.7505 to 2.7570 fF, with a mean of 2.7559 fF
 lies 0.56 fF from it, so the test fails on a copy of the Liberty with the two
 ends swapped.
 
+Plots and datasheets
+--------------------
+
+Run S8-plots drew every figure of the eight cells at tt and the loops of
+the own cells at ss and ff, and wrote the datasheets of
+``liberty/datasheet``. The examples in ``doc/plots`` are four of its
+figures.
+
+.. list-table:: Figures of S8-plots
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - cell
+     - figures at tt
+     - what sets the count
+   * - sg13g2_inv_1
+     - 6
+     - one pin, two arcs
+   * - sg13g2_nand2_2
+     - 10
+     - two pins, four arcs
+   * - sg13g2_a21oi_1
+     - 18
+     - three pins, ten arcs (B1 has three sensitizing states)
+   * - sg13g2_mux2_1
+     - 20
+     - three pins, twelve arcs
+   * - sg13g2_xor2_1
+     - 14
+     - two pins, eight arcs
+   * - sg13g2_ebufn_2
+     - 12
+     - two pins, four switching and enabling arcs, two disable arcs
+   * - tecapa_schmitt_1
+     - 8
+     - one pin, two arcs, the curves against input voltage and the loop
+   * - tecapa_schmitt_cascade_1
+     - 8
+     - the same, its loop beside that of tecapa_schmitt_1
+
+The loop of tecapa_schmitt_1 at tt has 432 points on the rising ramp and 511
+on the falling one, thinned from about 11,000 samples per ramp at steps of
+VDD/400, and its crossings lie at the V_H and V_L of the thresholds file,
+because both come from the same run. The figure of capacitance against
+input voltage shows the switching runs of tecapa_schmitt_1 at the slowest
+slew (2.507 ns) peaking at 65.4 fF (falling input, at 0.264 V) and 74.9 fF
+(rising, at 0.917 V), beyond V_L and V_H because the output moves one delay
+after the input has crossed its threshold. sg13g2_inv_1 peaks at 15.8 fF
+(falling, 0.552 V) and 16.1 fF (rising, 0.658 V), on either side of the
+kit's 50 %. The direct-timing errors of sg13g2_nand2_2 lie below
+the bound line at every one of its 592 points; the worst, 13.47 ps against
+16.99 ps allowed, is the datasheet's figure.
+
+
 Characterisation cost
 ---------------------
 
@@ -1408,6 +1481,13 @@ The unit tests of run CI8 print these figures.
        2.7559 fF, against the committed 2.7559 fF (bound 5 % or 0.1 fF); the
        high end, 3.3156 fF, is 0.56 fF away, so a copy with the ends swapped
        fails, as do a copy without the range and one with a single number
+   * - Miller part of the datasheet of sg13g2_inv_1 A at tt
+       (``tests/plots.test``, run CI8-plots)
+     - the committed datasheet gives 0.560 fF rising and 0.540 fF falling,
+       and its own pin row gives 3.316 - 2.756 = 0.560 fF and
+       3.243 - 2.703 = 0.540 fF (value less the held end of the range,
+       bound 0.0015 fF for the rounding), so a factor of 2 or the two edges
+       swapped fail
    * - stage outputs and their levels (``tests/stage.test``)
      - the stage outputs of every pin of the six kit cells from their kit
        netlists (table in ``doc/method.rst``, section Conditions), and the
@@ -1921,6 +2001,13 @@ CI time
      - thresholds and ``dc-thresholds``
      - ``signoff run`` and the pending list
      - whole CI
+   * - CI8-plots (as CI6-ranges, with the plots and datasheets of the sample; eight cores)
+     - 69 s
+     - 100 s
+     - 90 s of own checks, 34 s of plots, 10 s of the mapped adder
+     - 14 s
+     - 108 s
+     - 427 s
    * - CI6-ranges (as CI8-adder, with the capacitance ranges and the minimum paths; six cores)
      - 32 s
      - 126 s

@@ -373,6 +373,23 @@ test plots-datasheet-no-verdict {a missing verdict fails the datasheet and names
     tecapa::datasheet::lines $build sg13g2_inv_1
 } -returnCodes error -match glob -result {*checks/tt/settling.verdicts has no settling verdict of sg13g2_inv_1*}
 
+# the Miller part of a committed datasheet against a hand calculation from its own pin row: the
+# range of a switching pin runs from the held mean to the switching mean at the kit's index, so the
+# mean of switching less held is the value less the range's low end
+proc committed_miller {cell pin} {
+    set text [read_text [file join $::root liberty datasheet $cell.md]]
+    if {![regexp -line "^\\| $pin \\| input \\| \\S+ \\| (\\S+) \\| (\\S+) to \\S+ \\| (\\S+) \\| (\\S+) to \\S+ \\| (\\S+) / (\\S+) \\|" $text -> rise rise_low fall fall_low miller_rise miller_fall]} {
+        error "no pin row of $pin in the datasheet of $cell"
+    }
+    return [list [format %.3f [expr {$rise - $rise_low}]] $miller_rise [format %.3f [expr {$fall - $fall_low}]] $miller_fall]
+}
+
+test plots-miller-hand {the committed Miller parts of sg13g2_inv_1 A equal value less held, edge by edge} -body {
+    lassign [committed_miller sg13g2_inv_1 A] rise_hand rise fall_hand fall
+    list [expr {abs($rise - $rise_hand) <= 0.0015}] [expr {abs($fall - $fall_hand) <= 0.0015}] \
+        [expr {abs($rise - $fall_hand) > 0.0015}]
+} -result {1 1 1}
+
 test plots-direct-stale {error points of another library fail} -body {
     set build [inv_build direct_stale]
     set path [tecapa::layout::path $build points tt direct-timing sg13g2_inv_1]

@@ -23,10 +23,10 @@ write:
 plots:
 	$(TECAPA) plots
 
-# the adder mapped onto the written cells of tt, timed by OpenSTA, with its SDF
+# the adder mapped onto the written cells of each corner, timed by OpenSTA, with its SDF
 design:
-	$(TECAPA) synth --corner tt
-	$(TECAPA) sta --corner tt
+	$(TECAPA) synth --corner tt --corner ss --corner ff
+	$(TECAPA) sta --corner tt --corner ss --corner ff
 
 # the committed models in liberty/: every built cell at every built corner, judged by every own
 # check, with their datasheets and the pictures of doc/plots; a cell that fails characterisation is
@@ -41,8 +41,8 @@ check:
 	$(TECAPA) check all --jobs $(JOBS)
 	$(TECAPA) check dc-thresholds --jobs $(JOBS)
 	$(TECAPA) check cv-window --corner tt --jobs $(JOBS)
-	$(TECAPA) check sdf --corner tt
-	$(TECAPA) check paths --corner tt --jobs $(JOBS)
+	$(TECAPA) check sdf --corner tt --corner ss --corner ff
+	$(TECAPA) check paths --corner tt --corner ss --corner ff --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/tecapa.toml

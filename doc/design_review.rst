@@ -313,8 +313,9 @@ the plan was fixed.
        tt used about 6,000 of them, so the whole library could cut tables
        that the smaller CI sample keeps, and ``rebuilt`` would fail.
      - high
-     - The limits are per table (8 added lines per axis) and per cell (4,000
-       transients at a corner), never per corner.
+     - The limits are per table (12 added lines per axis, 8 until the fast
+       corner needed 9 on one table) and per cell (4,000 transients at a
+       corner), never per corner.
      - ``tests/refine.test`` (the decks of sg13g2_inv_1 planned alone and
        beside sg13g2_nand2_2 are equal, and a limit reached by one cell is an
        error of that cell only, also one transient past it), the limit cases
@@ -420,8 +421,9 @@ Review of release steps 6 to 8
 
 The plan of the plots with datasheets, the corners ss and ff and the receiver
 capacitance was reviewed by reading and by probes in a copy of the project.
-R20 is listed above with the ranges. R21 and R23 belong to the corners and
-R22 to the receiver capacitance, and each is entered here with its step.
+R20 is listed above with the ranges. R22 belongs to the receiver
+capacitance and is entered here with its step. C1 to C3 were found while the
+corners ss and ff were built, by their first runs.
 
 .. list-table::
    :header-rows: 1
@@ -432,6 +434,55 @@ R22 to the receiver capacitance, and each is entered here with its step.
      - severity
      - fix
      - covered by
+   * - R21
+     - The adder could not be mapped at ff. The merge of a corner's Liberty
+       files for ABC matched the block of templates with a pattern that Tcl
+       makes greedy, so each file's templates were one match keyed by the
+       first name, and at ff the templates of sg13g2_mux2_1 were dropped
+       behind those of sg13g2_xor2_1, which begin with the same name.
+     - high
+     - The merge takes the templates and ``input_voltage`` groups one by one
+       and refuses two of one name with different contents. That refusal
+       then stopped the mapping at tt, where sg13g2_a21oi_1 and
+       sg13g2_nand2_2 had 8x9 templates of different index, so template
+       names carry a CRC-32 of their index.
+     - ``design-merge-shared-first``, ``design-merge-other-order``,
+       ``design-merge-clash`` and ``design-merge-no-cell`` in
+       ``tests/design.test``, ``kit-template-names`` in ``tests/kit.test``,
+       and the adder mapped, timed and played back at tt, ss and ff in CI
+   * - C1
+     - At ss the switching runs of the first round ended before the output
+       came within 1 % of its rail at the largest loads (sg13g2_a21oi_1,
+       sg13g2_xor2_1 and both own cells, 1.061 to 1.067 V of 1.08 V), so
+       four cells were not characterised.
+     - high
+     - The wait after the ramp is 1 ns plus 25 ns per pF at tt and ff and
+       50 ns per pF at ss, whose drive is about half the typical one. The
+       decks of tt and ff did not change.
+     - ``reader-plan-slow-corner`` and ``reader-plan-unknown-corner`` in
+       ``tests/reader.test``, and ``settling`` at every corner
+   * - C2
+     - At ff the enabling arc of sg13g2_ebufn_2 with A = 1 has delays that
+       cross zero, where the refinement margin is its 1 ps floor, and its
+       grid needed a ninth added slew, past the limit of 8.
+     - medium
+     - The limit is 12 added lines per axis (52 rounds). No grid of tt or ss
+       had reached 8, so no table there moved for it.
+     - the limit cases of ``tests/grid.test`` at 12 and 13 lines
+   * - C3
+     - At ff ``direct-capacitance`` found 7.1 % (0.718 fF) on tecapa_schmitt_1
+       A rising at 1.678 ns and 5.6 fF. Its switching capacitance has a ridge
+       across both axes, and the refinement probed each slew interval once,
+       on the load lines it had then, so the load lines added later were
+       never probed between 1.263 and 2.507 ns.
+     - high
+     - Each interval is probed on every line of the other axis, lines added
+       later included. The tables of every corner gained lines, and the
+       largest count of transients is now 3,756 (sg13g2_a21oi_1 at tt) of
+       the 4,000 allowed.
+     - ``grid-probe-new-line``, ``grid-probe-every-line`` and
+       ``grid-probe-held-once`` in ``tests/grid.test``, and
+       ``direct-capacitance`` at every corner
    * - R24
      - Committed datasheets could quote stale figures. ``make samples``
        wrote the views before the own checks ran, so a datasheet would have

@@ -113,7 +113,8 @@ instantiates the cell from a copy of its subcircuit.
 Each transient holds one input edge. Its DC solution is taken with the input
 at its level before the edge, and the edge starts at 0.1 ns. The run goes on
 for 1 ns after the ramp in the held, stage-held and disabled decks, for
-1 ns plus 25 ns per pF of load in the quiet deck, and for 1 ns plus 2.5 times
+1 ns plus 25 ns per pF of load in the quiet deck (50 ns per pF at ss, whose
+drive is about half the typical one), and for 1 ns plus 2.5 times
 the pull's resistance times the load in the disable deck. A switching transient takes
 the same time until a point at a slew and a load at least as large has been
 measured in its table. From then on it ends at 1.5 times the time that the
@@ -403,11 +404,18 @@ load. A line that one
 group needs is not simulated in the others.
 
 After the kit's grid is filled, refinement alternates probe rounds and fill
-rounds. In a probe round, each interval of an axis that has not been probed yet
-gets a probe at the geometric mean of its ends. A switching table is probed at
-each probe slew with each load of the grid, and at each probe load with each
-slew of the grid, and so is a disable table. Held and quiet tables are probed
-at the probe slews. For both
+rounds. In a probe round, each interval of an axis gets a probe at the
+geometric mean of its ends on every line of the other axis on which it has
+not been probed yet. A switching table is probed at each probe slew with each
+load of the grid, and at each probe load with each slew of the grid, and so is
+a disable table. Held and quiet tables are probed at the probe slews on their
+one line. A line added by one round therefore gets probes in every interval of
+the other axis in the next. Until the fast corner was built, an interval was
+probed once, on the lines it had then. At ff the switching capacitance of
+tecapa_schmitt_1 has a ridge that runs across both axes (at 1.263 ns it falls
+from 10.3 to 7.3 fF between 2 and 16 fF of load, at 2.507 ns it stays near
+10.4 fF), the load lines added for it were never probed between those two
+slews, and ``direct-capacitance`` found 7.1 % at a point between them. For both
 edges, a probe is compared with the linear interpolation between its two grid
 neighbours along the probed axis. The capacitance of both edges and, in
 switching and disable tables, the delay and output slew of both edges are
@@ -436,19 +444,24 @@ Refinement ends with a probe round that adds no line.
    * - limit
      - value
    * - points added to one axis of a group's grid
-     - at most 8
+     - at most 12
    * - transients of a cell at a corner, over the kit's grid, probe rounds
        and fill rounds, one for each edge of each point
      - at most 4,000
    * - rounds
-     - at most 36, which hold 8 added lines on both axes and the last probes
+     - at most 52, which hold 12 added lines on both axes and the last probes
 
 A round that would pass the first two limits is an error of the cell, named
 with the limit and the count it would reach, and so is a grid that still
 waits for probes or points when the rounds run out. The cell is then left out
 of the library at that corner. The limits are counted per table and per cell,
 never per corner, so the tables of a cell do not depend on the cells
-characterised with it. The largest count at tt is 2,928 transients
+characterised with it. The limit per axis was 8 until the fast corner was
+built. There the enabling arc of sg13g2_ebufn_2 with A = 1 (TE_B falling,
+Z rising from the other rail) has delays that cross zero, from -0.15 to
++0.12 ns, where the margin is the 1 ps floor alone, and its grid needs 9
+added slews and 9 added loads. No grid of tt or ss reaches 8, so the higher
+limit moved no table there. The largest count at tt is 2,928 transients
 (sg13g2_mux2_1, run B8 of ``doc/results.rst``).
 
 
@@ -561,10 +574,11 @@ output rise (the falling input of a negative-unate arc), and ``cell_fall`` and
 ``fall_transition`` from the other edge. A row of ``timing.csv`` whose output
 moved against the function is an error. Every table spans the refined grid of
 its group, index_1 the slews and index_2 the loads, in the kit's units, under
-the template of its shape, ``tecapa_delay_NxM`` for N slews and M loads
-(``input_net_transition`` by ``total_output_net_capacitance``), whose index is
-that of the first table of that shape and which each table overrides with its
-own of the same size (section Mapped adder, SDF and timed paths gives why). A table with a hole in the grid is an
+the template of its index, ``tecapa_delay_NxM_CRC`` for N slews and M loads,
+where CRC is the CRC-32 of the index values in hexadecimal
+(``input_net_transition`` by ``total_output_net_capacitance``). Each table
+repeats the index of its template (section Mapped adder, SDF and timed paths
+gives why). A table with a hole in the grid is an
 error. The output pin gets ``max_capacitance`` equal to the largest load of
 the grid, so that no load beyond the characterised range is taken without a
 warning.
@@ -622,7 +636,7 @@ table's index on the output.
      - input slew by output load, the loads being the load capacitor in
        parallel with the pull, on a grid that starts as the kit's index of
        the cell and is refined as every other timing table (2.5 % or 1 ps at
-       the geometric-mean probes, at most 8 lines per axis).
+       the geometric-mean probes, at most 12 lines per axis).
 
 Each disable deck first solves the operating point with the pull already at
 the other rail and the cell still enabled, and a held level more than 5 % of
@@ -664,9 +678,16 @@ sample and the committed files of the other cells).
 
 - ABC refuses a library of one cell, so the files are merged into one
   library, ``build/synth/tecapa_CORNER.lib``. Every table keeps its own
-  index, and every Liberty file of tecapa names one template per shape of
-  table (``tecapa_delay_7x9`` for 7 slews by 9 loads), because ABC stops on a
-  table whose index differs in size from its template's.
+  index, and every Liberty file of tecapa names one template per index of
+  table (``tecapa_delay_7x9_`` and a checksum for 7 slews by 9 loads),
+  because ABC stops on a table whose index differs in size from its
+  template's. The merge takes the templates and ``input_voltage`` groups of
+  each file one by one and refuses two of one name with different contents
+  (R21). A pattern over the whole block of a file's templates would take
+  them as one match under the first name, which at ff dropped the templates
+  of sg13g2_mux2_1 behind those of sg13g2_xor2_1, and with names by shape
+  alone sg13g2_a21oi_1 and sg13g2_nand2_2 gave two 8x9 templates of
+  different index at tt.
 - The own cells are ``dont_use`` (design review R4), and so is sg13g2_ebufn_2.
   With the own cascade, the only buffer, left out, ABC's default script
   stopped on signal 11 in ``&nf``, so the script maps with ``map``.

@@ -6,6 +6,13 @@ source [file join [file dirname [info script]] setup.tcl]
 foreach {port value} $cases {
     set_case_analysis $value [get_ports $port]
 }
+
+# OpenSTA 3.1 still merges the slews of arcs from pins that the case analysis holds constant into
+# the slew of their output (fixed upstream after this version), so the arcs of every pin that the
+# vector holds still are disabled
+foreach pin $still {
+    set_disable_timing [get_pins $pin]
+}
 set throughs {}
 foreach pin $through {
     lappend throughs -through [get_pins $pin]

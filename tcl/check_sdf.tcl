@@ -108,7 +108,7 @@ proc tecapa::sdf::messages {output sdf_text origin} {
             continue
         }
         if {[regexp {^SDF ERROR: .*:(\d+): Chosen value not defined\.$} $line -> number]
-                && [regexp {^\s*\((VOLTAGE|TEMPERATURE)\s+[0-9.]+::[0-9.]+\)\s*$} [lindex $sdf_lines [expr {$number - 1}]]]} {
+                && [regexp {^\s*\((VOLTAGE|TEMPERATURE)\s+-?[0-9.]+::-?[0-9.]+\)\s*$} [lindex $sdf_lines [expr {$number - 1}]]]} {
             lappend accepted $line
             continue
         }

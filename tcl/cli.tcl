@@ -3,11 +3,12 @@ namespace eval tecapa::cli {
        tecapa thresholds \[--corner C\]... \[--cells A,B\] \[--jobs N\] \[--build DIR\]
        tecapa cv \[--corner C\] \[--cells A,B\] \[--jobs N\] \[--build DIR\]
        tecapa plots \[--corner C\]... \[--cells A,B\] \[--build DIR\]
+       tecapa datasheet \[--cells A,B\] \[--build DIR\]
        tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|provenance|all \[options\]
        tecapa check dc-thresholds \[options\]
        tecapa synth|sta \[--corner C\]
        tecapa check sdf|paths \[--corner C\] \[--jobs N\]
-       tecapa cells built|release|sample \[--corner C\]"
+       tecapa cells built|release|sample|everywhere \[--corner C\]"
 }
 
 # command-line options
@@ -134,7 +135,7 @@ proc tecapa::cli::check {options} {
 proc tecapa::cli::main {argv} {
     variable usage
     set arguments [lassign $argv command]
-    if {$command ni {characterise thresholds cv plots write sample check jobs collect cells synth sta}} {
+    if {$command ni {characterise thresholds cv plots datasheet write sample check jobs collect cells synth sta}} {
         puts stderr $usage
         return 2
     }
@@ -169,6 +170,13 @@ proc tecapa::cli::main {argv} {
                 return 1
             }
             return $result
+        }
+        datasheet {
+            if {[catch {tecapa::plots::datasheets [dict get $options build] [dict get $options cells]} result]} {
+                puts stderr "tecapa: $result"
+                return 1
+            }
+            return 0
         }
         synth - sta {
             if {[catch {
@@ -226,10 +234,11 @@ proc tecapa::cli::main {argv} {
 proc tecapa::cli::cell_list {options} {
     set words [dict get $options words]
     if {[llength $words] != 1} {
-        error "cells takes one of built, release, sample"
+        error "cells takes one of built, release, sample, everywhere"
     }
     switch -- [lindex $words 0] {
         built { return $tecapa::kit::built_cells }
+        everywhere { return [tecapa::kit::sampled_everywhere] }
         release { return [tecapa::kit::cell_names] }
         sample {
             if {[llength [dict get $options corners]] != 1} {
@@ -237,6 +246,6 @@ proc tecapa::cli::cell_list {options} {
             }
             return [tecapa::kit::sample_cells [lindex [dict get $options corners] 0]]
         }
-        default { error "cells takes one of built, release, sample, not '[lindex $words 0]'" }
+        default { error "cells takes one of built, release, sample, everywhere, not '[lindex $words 0]'" }
     }
 }

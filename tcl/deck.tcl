@@ -2,6 +2,10 @@ namespace eval tecapa::deck {
     variable start_time 0.1e-9
     variable settle_time 1e-9
     variable settle_per_pf 25e-9
+
+    # the slow corner's drive is about half the typical one, so its outputs need about twice the
+    # wait per load to come within 1 % of their rail
+    variable settle_scale {tt 1.0 ss 2.0 ff 1.0}
     variable steps_per_slew 50
     variable steps_per_stop 400
     variable step_limit 20000
@@ -114,7 +118,13 @@ proc tecapa::deck::plan {bench kind slew load edge {expected ""}} {
         return [dict create edge $edge start $start_time duration $duration fitted 1 \
             stop [expr {$start_time + max($duration + $fitted_floor, $fitted_margin * $expected)}]]
     }
-    set settle [expr {$kind in {switching quiet} ? $settle_time + $settle_per_pf * $load / 1e-12 : $settle_time}]
+    variable settle_scale
+    set corner [dict get $bench corner]
+    if {![dict exists $settle_scale $corner]} {
+        error "no settling scale for corner $corner"
+    }
+    set per_pf [expr {$settle_per_pf * [dict get $settle_scale $corner]}]
+    set settle [expr {$kind in {switching quiet} ? $settle_time + $per_pf * $load / 1e-12 : $settle_time}]
     if {$kind eq "disable"} {
         set settle [expr {$settle_time + $pull_tail * $pull_ohm * $load}]
     }

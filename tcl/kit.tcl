@@ -23,10 +23,14 @@ namespace eval tecapa::kit {
     # built so far
     variable built_cells [list sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 \
         sg13g2_ebufn_2 tecapa_schmitt_1 tecapa_schmitt_cascade_1]
-    variable built_corners {tt}
+    variable built_corners {tt ss ff}
 
     # the cells that CI characterises afresh; signoff judges the others from their files in liberty/
-    variable ci_sample {tt {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_xor2_1 sg13g2_ebufn_2 tecapa_schmitt_1}}
+    variable ci_sample {
+        tt {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_xor2_1 sg13g2_ebufn_2 tecapa_schmitt_1}
+        ss {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_ebufn_2 tecapa_schmitt_1}
+        ff {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_ebufn_2 tecapa_schmitt_1}
+    }
 
     # the corner whose delays the Verilog specify blocks carry
     variable typical_corner tt
@@ -116,6 +120,22 @@ proc tecapa::kit::sample_cells {corner} {
         error "no CI sample at corner '$corner'"
     }
     return [dict get $ci_sample $corner]
+}
+
+# the cells that CI characterises at every built corner
+proc tecapa::kit::sampled_everywhere {} {
+    variable built_cells
+    variable built_corners
+    return [lmap cell $built_cells {
+        set everywhere 1
+        foreach corner $built_corners {
+            if {$cell ni [sample_cells $corner]} {
+                set everywhere 0
+            }
+        }
+        if {!$everywhere} continue
+        set cell
+    }]
 }
 
 proc tecapa::kit::cell_names {} {
@@ -262,9 +282,24 @@ proc tecapa::kit::library {corner} {
     variable library_cache
     if {![dict exists $library_cache $corner]} {
         set path [liberty_path $corner]
-        dict set library_cache $corner [read_library [read_file $path] $path]
+        set library [read_library [read_file $path] $path]
+        check_conditions $library $corner
+        dict set library_cache $corner $library
     }
     return [dict get $library_cache $corner]
+}
+
+# the kit's file of a corner must be for that corner's supply and temperature, so that no
+# threshold, unit or index is read from another corner's header
+proc tecapa::kit::check_conditions {library corner} {
+    set conditions [corner $corner]
+    set header [header_text [dict get $library text] [dict get $library origin]]
+    foreach {name key} {nom_voltage vdd nom_temperature temp} {
+        set value [attribute $header $name [dict get $library origin]]
+        if {![string is double -strict $value] || abs($value - [dict get $conditions $key]) > 1e-9} {
+            error "[dict get $library origin]: $name is '$value', not the [dict get $conditions $key] of corner $corner"
+        }
+    }
 }
 
 proc tecapa::kit::read_library {text origin} {

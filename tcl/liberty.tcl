@@ -167,9 +167,12 @@ proc tecapa::liberty::timing_group {arc library} {
     return $lines
 }
 
-# the template of a table's shape, slews by loads
+# the template of a table's index, named by its shape and a checksum of its values, because
+# refined grids of one shape differ between cells and the merge for ABC refuses two templates
+# of one name with different indexes
 proc tecapa::liberty::template_name {slews loads} {
-    return "tecapa_delay_[llength $slews]x[llength $loads]"
+    set values "[join [lmap s $slews {number $s}] ,];[join [lmap l $loads {number $l}] ,]"
+    return [format "tecapa_delay_%dx%d_%08x" [llength $slews] [llength $loads] [zlib crc32 $values]]
 }
 
 # slews and loads of a template or table

@@ -456,10 +456,22 @@ proc tecapa::plots::run {options} {
         lassign $key corner cell
         puts "$corner $cell: drew $count plots in [tecapa::layout::path $build plots $corner $cell]"
     }
-    foreach cell [dict get $options cells] {
+
+    # a datasheet covers every built corner
+    set left [lmap corner $tecapa::kit::built_corners {if {$corner in $corners} continue; set corner}]
+    if {[llength $left] == 0} {
+        datasheets $build [dict get $options cells]
+    } else {
+        puts "no datasheets written, because the plots left out [join $left {, }]"
+    }
+    return 0
+}
+
+proc tecapa::plots::datasheets {build cells} {
+    foreach cell $cells {
         set path [tecapa::layout::path $build datasheet $cell]
+        file delete $path
         tecapa::model::write_lines $path [tecapa::datasheet::lines $build $cell]
         puts "$cell: wrote $path"
     }
-    return 0
 }

@@ -331,16 +331,8 @@ proc tecapa::provenance::judge_config {root text} {
             lappend problems "the lib of corner $corner in signoff/tecapa.toml is {[join [lsort $libs] {, }]}, not {[join [lsort $expected] {, }]}"
         }
     }
-    foreach cell $tecapa::kit::built_cells {
-        set everywhere 1
-        foreach corner $tecapa::kit::built_corners {
-            if {$cell ni [tecapa::kit::sample_cells $corner]} {
-                set everywhere 0
-            }
-        }
-        if {$everywhere} {
-            lappend pairs [list liberty/datasheet/$cell.md build/datasheet/$cell.md]
-        }
+    foreach cell [tecapa::kit::sampled_everywhere] {
+        lappend pairs [list liberty/datasheet/$cell.md build/datasheet/$cell.md]
     }
     if {[lsort [dict get $config rebuilt]] ne [lsort $pairs]} {
         lappend problems "the \[\[rebuilt\]\] pairs of signoff/tecapa.toml are {[join [lsort [dict get $config rebuilt]] {, }]}, not {[join [lsort $pairs] {, }]}"

@@ -1,6 +1,6 @@
 namespace eval tecapa::refine {
     variable transient_limit 4000
-    variable added_limit 8
+    variable added_limit 12
     variable margin_fraction 0.025
     variable margin_ff 0.05
     variable margin_ns 0.001
@@ -325,10 +325,13 @@ proc tecapa::refine::fill_plan {entry} {
     return $plan
 }
 
-proc tecapa::refine::new_probes {axis probed} {
+# probes of an axis's intervals along one line of the other axis; an interval is probed once on
+# every line, also on a line added after it was first probed, because a feature that runs across
+# both axes shows only on some lines
+proc tecapa::refine::new_probes {axis line probed} {
     set result {}
     foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] probe [tecapa::grid::probe_points $axis] {
-        if {[list $a $b] ni $probed} {
+        if {[list $a $b $line] ni $probed} {
             lappend result $probe
         }
     }
@@ -342,14 +345,14 @@ proc tecapa::refine::probe_plan {entry} {
         set slews [dict get $grid slews]
         set loads [dict get $grid loads]
         set points {}
-        foreach slew [new_probes $slews [dict get $grid probed_slews]] {
-            foreach load [table_loads $table $loads] {
+        foreach load [table_loads $table $loads] {
+            foreach slew [new_probes $slews $load [dict get $grid probed_slews]] {
                 lappend points [list $slew $load]
             }
         }
         if {[dict get $table kind] in {switching disable}} {
             foreach slew $slews {
-                foreach load [new_probes $loads [dict get $grid probed_loads]] {
+                foreach load [new_probes $loads $slew [dict get $grid probed_loads]] {
                     lappend points [list $slew $load]
                 }
             }
@@ -397,14 +400,16 @@ proc tecapa::refine::probe_misses {entry probes} {
                 set axis slews
                 set pair [bracket $slews $slew]
                 set position $slew
+                set line $load
                 set ends [list [dict get $data [list [lindex $pair 0] $load]] [dict get $data [list [lindex $pair 1] $load]]]
             } else {
                 set axis loads
                 set pair [bracket $loads $load]
                 set position $load
+                set line $slew
                 set ends [list [dict get $data [list $slew [lindex $pair 0]]] [dict get $data [list $slew [lindex $pair 1]]]]
             }
-            dict lappend probed $axis $pair
+            dict lappend probed $axis [concat $pair $line]
             foreach figure {rise fall delay_rise delay_fall slew_rise slew_fall} {
                 if {![dict exists $measured $figure]} {
                     continue

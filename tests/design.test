@@ -56,7 +56,7 @@ test design-corner-libs {the corner's files come from the configuration's corner
 
 test design-corner-libs-missing-file {a named file that does not exist fails} -body {
     tecapa::design::corner_libs ss
-} -returnCodes error -match glob -result {*liberty/ss/sg13g2_inv_1.lib of corner ss does not exist}
+} -returnCodes error -match glob -result {*liberty/ss/sg13g2_nor2_1.lib of corner ss does not exist}
 
 test design-corner-libs-missing-corner {a corner the configuration does not name fails} -body {
     tecapa::design::corner_libs ff
@@ -127,6 +127,14 @@ test design-sdf-swapped {a copy with the rise and fall values of the measured en
 test design-sdf-messages-header {the empty typical field of the header's VOLTAGE is accepted, and named} -body {
     tecapa::sdf::messages "SDF ERROR: x.sdf:2: Chosen value not defined." "(DELAYFILE\n (VOLTAGE 1.200::1.200)\n" case
 } -result {{SDF ERROR: x.sdf:2: Chosen value not defined.}}
+
+test design-sdf-messages-negative {the header's TEMPERATURE of the fast corner, below zero, is accepted too} -body {
+    tecapa::sdf::messages "SDF ERROR: x.sdf:2: Chosen value not defined." "(DELAYFILE\n (TEMPERATURE -40.000::-40.000)\n" case
+} -result {{SDF ERROR: x.sdf:2: Chosen value not defined.}}
+
+test design-sdf-messages-garbled-header {a header value that is no number fails} -body {
+    tecapa::sdf::messages "SDF ERROR: x.sdf:2: Chosen value not defined." "(DELAYFILE\n (TEMPERATURE -a::-40.000)\n" case
+} -returnCodes error -result {case: Icarus reports 'SDF ERROR: x.sdf:2: Chosen value not defined.'}
 
 test design-sdf-messages-iopath {the same message on an IOPATH line fails} -body {
     tecapa::sdf::messages "SDF ERROR: x.sdf:2: Chosen value not defined." "(DELAYFILE\n (IOPATH A Y (0.1::0.2) (0.1::0.2))\n" case
@@ -273,7 +281,34 @@ set carry_sections [tecapa::design::sections [tecapa::kit::read_file [tecapa::de
 set carry_route [tecapa::paths::stages [tecapa::design::path_points [dict get $carry_sections "path carry"]]]
 set carry_state [tecapa::paths::sensitising $netlist $carry_route]
 set carry_through [lmap stage [dict get $carry_route stages] {string cat [dict get $stage instance] / [dict get $stage output]}]
-set carry [tecapa::paths::sta_delay tt $carry_route $carry_state carry_test]
+set carry [tecapa::paths::sta_delay tt $carry_route $carry_state carry_test $netlist]
+
+# the pins whose arcs the cased timing disables: still under the vector, none on the route
+test design-still-pins {the side pins of the carry route are still, its own input pins switch} -body {
+    set still [tecapa::paths::still_pins $netlist $carry_route $carry_state]
+    set route_inputs [lmap stage [dict get $carry_route stages] {string cat [dict get $stage instance] / [dict get $stage input]}]
+    list [expr {[llength $still] > 0}] [llength [lmap pin $route_inputs {if {$pin ni $still} continue; set pin}]] \
+        [expr {[lsort $still] eq $still}]
+} -result {1 0 1}
+
+test design-still-pins-every-side {every other input pin of a route's cell is still under its vector} -body {
+    set still [tecapa::paths::still_pins $netlist $carry_route $carry_state]
+    set moving {}
+    foreach stage [dict get $carry_route stages] {
+        dict for {pin net} [dict get $netlist instances [dict get $stage instance] pins] {
+            set name [dict get $stage instance]/$pin
+            if {$pin ne [dict get $stage input] && $pin ne [dict get $stage output] && $name ni $still} {
+                lappend moving $name
+            }
+        }
+    }
+    set moving
+} -result {}
+
+test design-still-pins-in-script {the cased script hands the still pins to OpenSTA} -body {
+    set text [tecapa::kit::read_file [file join [tecapa::design::path paths_dir tt] carry_test.tcl]]
+    regexp {set still \{[^\}]+\}} $text
+} -result 1
 
 test design-cased-analyses {the route is timed through the same pins under both analyses, the minimum faster} -body {
     set max [dict get $carry max]
@@ -307,6 +342,35 @@ test design-cased-other-route {a route timed through other pins fails} -body {
     set text [tecapa::kit::read_file [file join [tecapa::design::path paths_dir tt] carry_test.log]]
     tecapa::paths::cased_paths $text [lreplace $carry_through end end other/Y] carry.log
 } -returnCodes error -match glob -result {under the vector and max analysis OpenSTA timed another route: *}
+
+# the merge of a corner's libraries for ABC, on made-up files whose first templates share a name
+proc merged_groups {names} {
+    set paths [lmap name $names {file join $::here cases $name}]
+    set out [tecapa::design::merge_libraries $paths ff [file join $::scratch merged_[join $names _]]]
+    set text [tecapa::kit::read_file $out]
+    list [lmap {name body} [tecapa::kit::groups $text lu_table_template] {set name}] \
+        [lmap {name body} [tecapa::kit::groups $text input_voltage] {set name}] \
+        [lmap {name body} [tecapa::kit::groups $text cell] {set name}] \
+        [regexp -all {library \(tecapa_ff\)} $text]
+}
+
+test design-merge-shared-first {every template of both files is kept when their first templates share a name} -body {
+    merged_groups {merge_first.lib merge_second.lib}
+} -result {{tecapa_delay_9x9 tecapa_delay_8x9 tecapa_delay_7x7} merge_b_A {merge_a merge_b} 1}
+
+test design-merge-other-order {the same with the files in the other order} -body {
+    merged_groups {merge_second.lib merge_first.lib}
+} -result {{tecapa_delay_9x9 tecapa_delay_7x7 tecapa_delay_8x9} merge_b_A {merge_b merge_a} 1}
+
+test design-merge-clash {two templates of one name with different indexes are refused} -body {
+    merged_groups {merge_first.lib merge_clash.lib}
+} -returnCodes error -match glob -result {*merge_clash.lib and *merge_first.lib hold two lu_table_templates called tecapa_delay_9x9 with different contents}
+
+test design-merge-no-cell {a file without a cell group fails} -body {
+    set path [file join $scratch nocell.lib]
+    tecapa::model::write_lines $path [list "library (x) \{" "\}"]
+    tecapa::design::merge_libraries [list $path] ff [file join $scratch merged_nocell.lib]
+} -returnCodes error -match glob -result {*nocell.lib holds no cell group}
 
 cleanupTests
 file delete -force $scratch_root

@@ -120,7 +120,7 @@ set plain {{0.1 0.3} {0.01 0.05} 0 0 {{0.1 0.01} {0.1 0.05} {0.3 0.01} {0.3 0.05
 test grid-probe-within {a probe within 2.5 % adds no point} -body {
     set result [tecapa::refine::judge_probes [entry 0 0] [slew_probes 0.06]]
     list [grid_of $result] [dict get $result probed_slews]
-} -result [list $plain {{0.1 0.3}}]
+} -result [list $plain {{0.1 0.3 0.01} {0.1 0.3 0.05}}]
 
 # below 2 fF the 0.05 fF floor is the larger margin
 proc small_entry {} {
@@ -144,17 +144,17 @@ test grid-probe-past {a probe just past 2.5 % adds its slew} -body {
     grid_of [tecapa::refine::judge_probes [entry 0 0] [slew_probes 0.066]]
 } -result {{0.1 0.2 0.3} {0.01 0.05} 1 0 {{0.1 0.01} {0.1 0.05} {0.2 0.01} {0.2 0.05} {0.3 0.01} {0.3 0.05}}}
 
-test grid-probe-slew-limit {a ninth added slew fails} -body {
-    tecapa::refine::judge_probes [entry 8 0] [slew_probes 0.066]
-} -returnCodes error -match glob -result {slew axis would gain more than 8 points}
+test grid-probe-slew-limit {a thirteenth added slew fails} -body {
+    tecapa::refine::judge_probes [entry 12 0] [slew_probes 0.066]
+} -returnCodes error -match glob -result {slew axis would gain more than 12 points}
 
-test grid-probe-load-limit {a ninth added load fails} -body {
-    tecapa::refine::judge_probes [entry 0 8] [load_probes 0.2]
-} -returnCodes error -match glob -result {load axis would gain more than 8 points}
+test grid-probe-load-limit {a thirteenth added load fails} -body {
+    tecapa::refine::judge_probes [entry 0 12] [load_probes 0.2]
+} -returnCodes error -match glob -result {load axis would gain more than 12 points}
 
-test grid-probe-eighth {the eighth added slew passes} -body {
-    lrange [grid_of [tecapa::refine::judge_probes [entry 7 0] [slew_probes 0.066]]] 0 2
-} -result {{0.1 0.2 0.3} {0.01 0.05} 8}
+test grid-probe-twelfth {the twelfth added slew passes} -body {
+    lrange [grid_of [tecapa::refine::judge_probes [entry 11 0] [slew_probes 0.066]]] 0 2
+} -result {{0.1 0.2 0.3} {0.01 0.05} 12}
 
 # delays and slews: a margin of 2.5 % or 1 ps, whichever is larger, on either side of the probe.
 # A 2 x 2 switching table whose corners all differ; the probe sits at slew 0.2, where the
@@ -205,6 +205,30 @@ test grid-reason-order {the same largest miss is kept when the figures come in t
     lrange [lindex [dict get [tecapa::refine::judge_probes [timed_entry] $probes] reasons] 0] 2 3
 } -result {switching_A_none delay_fall}
 
+# a slew interval probed on the first load line only is probed again on a later load line, and a
+# load interval on a later slew line; a held table probes its slew intervals once
+test grid-probe-new-line {an interval is probed on a line added after its first probe} -body {
+    set table [dict create kind switching pin A state {} edges {rise fall} enable 0]
+    set grid [dict create slews {0.1 0.3} loads {0.01 0.02 0.05} probed_slews {{0.1 0.3 0.01} {0.1 0.3 0.05}} \
+        probed_loads {{0.01 0.02 0.1} {0.01 0.02 0.3} {0.02 0.05 0.1} {0.02 0.05 0.3}} added_slews 0 added_loads 1]
+    set plan [tecapa::refine::probe_plan [dict create tables [list $table] grids [dict create A_none $grid]]]
+    lmap point [dict get [lindex $plan 0] points] {lmap value $point {format %.4g $value}}
+} -result {{0.1732 0.02}}
+
+test grid-probe-every-line {a new slew line gets probes in every load interval} -body {
+    set table [dict create kind switching pin A state {} edges {rise fall} enable 0]
+    set grid [dict create slews {0.1 0.2 0.3} loads {0.01 0.05} probed_slews {{0.1 0.2 0.01} {0.1 0.2 0.05} {0.2 0.3 0.01} {0.2 0.3 0.05}} \
+        probed_loads {{0.01 0.05 0.1} {0.01 0.05 0.3}} added_slews 1 added_loads 0]
+    set plan [tecapa::refine::probe_plan [dict create tables [list $table] grids [dict create A_none $grid]]]
+    lmap point [dict get [lindex $plan 0] points] {lmap value $point {format %.4g $value}}
+} -result {{0.2 0.02236}}
+
+test grid-probe-held-once {a held table probes each slew interval once, on its one line} -body {
+    set table [dict create kind held pin A state {} edge rise enable 0]
+    set grid [dict create slews {0.1 0.3} loads {0.01 0.02 0.05} probed_slews {{0.1 0.3 0}} probed_loads {} added_slews 0 added_loads 1]
+    tecapa::refine::probe_plan [dict create tables [list $table] grids [dict create A_none $grid]]
+} -result {}
+
 # grids of two groups
 proc grouped_entry {added_slews} {
     set grid [dict create slews {0.1 0.3} loads {0.01 0.05} probed_slews {} probed_loads {} added_slews 0 added_loads 0]
@@ -235,20 +259,20 @@ test grid-groups-switching {a switching probe past its margin grows the grid of 
     set entry [tecapa::refine::judge_groups [grouped_entry 0] [grouped_probes 0.066 0.05]]
     list [grids_of $entry] [lsort [dict keys [dict get $entry data switching_A_B=1]]] \
         [dict keys [dict get $entry data quiet_A_B=0]] [lindex [dict get $entry reasons] 0 2]
-} -result {{{{0.1 0.2 0.3} 1 {{0.1 0.3}}} {{0.1 0.3} 0 {{0.1 0.3}}}} {{0.1 0.01} {0.1 0.05} {0.2 0.01} {0.2 0.05} {0.3 0.01} {0.3 0.05}} {{0.1 0.01} {0.3 0.01}} switching_A_B=1}
+} -result {{{{0.1 0.2 0.3} 1 {{0.1 0.3 0.01} {0.1 0.3 0.05}}} {{0.1 0.3} 0 {{0.1 0.3 0.01}}}} {{0.1 0.01} {0.1 0.05} {0.2 0.01} {0.2 0.05} {0.3 0.01} {0.3 0.05}} {{0.1 0.01} {0.3 0.01}} switching_A_B=1}
 
 test grid-groups-quiet {a quiet probe past its margin grows the quiet grid alone} -body {
     set entry [tecapa::refine::judge_groups [grouped_entry 0] [grouped_probes 0.06 0.058]]
     list [grids_of $entry] [dict keys [dict get $entry data quiet_A_B=0]] [lindex [dict get $entry reasons] 0 2]
-} -result {{{{0.1 0.3} 0 {{0.1 0.3}}} {{0.1 0.2 0.3} 1 {{0.1 0.3}}}} {{0.1 0.01} {0.3 0.01} {0.2 0.01}} quiet_A_B=0}
+} -result {{{{0.1 0.3} 0 {{0.1 0.3 0.01} {0.1 0.3 0.05}}} {{0.1 0.2 0.3} 1 {{0.1 0.3 0.01}}}} {{0.1 0.01} {0.3 0.01} {0.2 0.01}} quiet_A_B=0}
 
 test grid-groups-within {probes within their margins leave both grids} -body {
     grids_of [tecapa::refine::judge_groups [grouped_entry 0] [grouped_probes 0.06 0.05]]
-} -result {{{0.1 0.3} 0 {{0.1 0.3}}} {{0.1 0.3} 0 {{0.1 0.3}}}}
+} -result {{{0.1 0.3} 0 {{0.1 0.3 0.01} {0.1 0.3 0.05}}} {{0.1 0.3} 0 {{0.1 0.3 0.01}}}}
 
 test grid-groups-limit {a group past the limit fails and is named} -body {
-    tecapa::refine::judge_groups [grouped_entry 8] [grouped_probes 0.066 0.05]
-} -returnCodes error -result {grid A_B=1: slew axis would gain more than 8 points}
+    tecapa::refine::judge_groups [grouped_entry 12] [grouped_probes 0.066 0.05]
+} -returnCodes error -result {grid A_B=1: slew axis would gain more than 12 points}
 
 test grid-groups-of-table {a held table takes the grid of its switching table} -body {
     set entry [tecapa::refine::judge_groups [grouped_entry 0] [grouped_probes 0.066 0.05]]

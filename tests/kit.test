@@ -102,4 +102,32 @@ test kit-corners-limits {the corner table agrees with signoff/tecapa.limits.toml
     list [lsort [dict keys $limits]] $differences
 } -result {{ff ss tt} {}}
 
+# each corner reads its own kit header; the load index of sg13g2_ebufn_2 includes its output pin's
+# capacitance, which differs between the corners
+test kit-index-per-corner {the index of sg13g2_ebufn_2 is read from each corner's own file} -body {
+    lmap corner {tt ss ff} {lindex [tecapa::kit::index sg13g2_ebufn_2 $corner] 1 0}
+} -result {0.0054993 0.00486468 0.00594229}
+
+test kit-conditions-per-corner {each corner's header names that corner's supply and temperature} -body {
+    lmap corner {tt ss ff} {list [tecapa::kit::header_value $corner nom_voltage] [tecapa::kit::header_value $corner nom_temperature]}
+} -result {{1.2 25} {1.08 125} {1.32 -40}}
+
+test kit-conditions-other-corner {the slow corner's file taken for tt is refused} -body {
+    set path [tecapa::kit::liberty_path ss]
+    tecapa::kit::check_conditions [tecapa::kit::read_library [tecapa::kit::read_file $path] $path] tt
+} -returnCodes error -match glob -result {*sg13g2_stdcell_slow_1p08V_125C.lib: nom_voltage is '1.08', not the 1.20 of corner tt}
+
+test kit-conditions-temperature {a file with the right supply and another temperature is refused} -body {
+    set path [tecapa::kit::liberty_path ff]
+    set text [string map {"nom_temperature : -40;" "nom_temperature : 25;"} [tecapa::kit::read_file $path]]
+    tecapa::kit::check_conditions [tecapa::kit::read_library $text copy] ff
+} -returnCodes error -result {copy: nom_temperature is '25', not the -40 of corner ff}
+
+test kit-template-names {one index gives one template name, another index of the same shape another} -body {
+    set first [tecapa::liberty::template_name {0.0186 0.1} {0.001 0.01}]
+    set again [tecapa::liberty::template_name {0.0186 0.1} {0.001 0.01}]
+    set other [tecapa::liberty::template_name {0.0186 0.2} {0.001 0.01}]
+    list [string match tecapa_delay_2x2_* $first] [expr {$first eq $again}] [expr {$first ne $other}] [string match tecapa_delay_2x2_* $other]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -142,7 +142,7 @@ test options-jobs {a job count that is no whole number fails} -body {
 test options-defaults {without options the built cells and corners are taken} -body {
     set options [tecapa::cli::options {}]
     list [dict get $options cells] [dict get $options corners] [dict get $options cells_given]
-} -result {{sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_ebufn_2 tecapa_schmitt_1 tecapa_schmitt_cascade_1} tt 0}
+} -result {{sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_ebufn_2 tecapa_schmitt_1 tecapa_schmitt_cascade_1} {tt ss ff} 0}
 
 # ac-capacitance is defined on one cell
 test ac-cells-other {--cells naming another cell fails} -body {
@@ -167,12 +167,12 @@ proc refine_entry {probed_slews} {
 }
 
 test refine-finished {a grid with every interval probed and every point measured ends well} -body {
-    dict get [tecapa::refine::finish [dict create c [refine_entry {{0.1 0.3}}]] 36] c error
+    dict get [tecapa::refine::finish [dict create c [refine_entry {{0.1 0.3 0}}]] 52] c error
 } -result {}
 
 test refine-unfinished {a grid that still waits for probes when the rounds run out fails} -body {
-    dict get [tecapa::refine::finish [dict create c [refine_entry {}]] 36] c error
-} -result {refinement of c did not end within 36 rounds}
+    dict get [tecapa::refine::finish [dict create c [refine_entry {}]] 52] c error
+} -result {refinement of c did not end within 52 rounds}
 
 test refine-round-limit {the round limit holds every added line of both axes} -body {
     expr {[tecapa::refine::round_limit] >= 2 * (2 * $tecapa::refine::added_limit + 1)}

@@ -292,7 +292,10 @@ test plots-cv-garbled {a garbled curve row fails} -body {
 } -returnCodes error -match glob -result {*sg13g2_inv_1.csv: garbled row 'A,held,up,0.0186,0.001,0.1,2.05'}
 
 # a build of sg13g2_inv_1 at tt: the committed Liberty, made-up tables on the kit's index and
-# verdicts of every own check that the cell needs
+# verdicts of every own check that the cell needs. A datasheet covers every built corner, and this
+# build holds one
+set tecapa::kit::built_corners {tt}
+
 proc inv_build {name} {
     set build [file join $::scratch $name]
     set cell sg13g2_inv_1

@@ -84,6 +84,17 @@ test reader-plan-plain {without an expected time the transient settles 1 ns plus
     list [dict get $plan stop] [dict get $plan fitted]
 } -match close -result {2.1e-9 0}
 
+test reader-plan-slow-corner {at ss the wait per pF is doubled, at ff it is that of tt} -body {
+    lmap corner {ss ff} {
+        set bench [dict replace [bench_of [case derate_half.lib]] corner $corner]
+        dict get [tecapa::deck::plan $bench switching 0.6e-9 0.02e-12 rise] stop
+    }
+} -match close -result {2.6e-9 2.1e-9}
+
+test reader-plan-unknown-corner {a corner without a settling scale fails} -body {
+    tecapa::deck::plan [dict replace [bench_of [case derate_half.lib]] corner nokit_corner] switching 0.6e-9 0.02e-12 rise
+} -returnCodes error -result {no settling scale for corner nokit_corner}
+
 test reader-step-fitted {a fitted transient steps at most a 200th of its length, a plain one a 400th} -body {
     set bench [bench_of [case derate_half.lib]]
     set table [dict create kind switching pin A state {} edges {rise fall} enable 0]

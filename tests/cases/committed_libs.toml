@@ -12,8 +12,9 @@ lib = [
     "liberty/tt/tecapa_schmitt_cascade_1.lib",
 ]
 
+# a cell that no build writes
 [[corner]]
 name = "ss"
 lib = [
-    "liberty/ss/sg13g2_inv_1.lib",
+    "liberty/ss/sg13g2_nor2_1.lib",
 ]

@@ -1,0 +1,37 @@
+/* a made-up cell for the test of the merge of libraries */
+library (tecapa_merge_b_ff) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  operating_conditions (ff) {
+    process : 1;
+    temperature : -40;
+    voltage : 1.32;
+  }
+  default_operating_conditions : ff;
+  lu_table_template (tecapa_delay_9x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.1");
+    index_2 ("0.001, 0.01");
+  }
+  lu_table_template (tecapa_delay_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.3");
+    index_2 ("0.001, 0.01");
+  }
+  input_voltage (merge_b_A) {
+    vil : 0.4;
+    vih : 0.8;
+    vimin : 0;
+    vimax : 1.32;
+  }
+  cell (merge_b) {
+    area : 1;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+  }
+}

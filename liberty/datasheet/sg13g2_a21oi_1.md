@@ -37,14 +37,140 @@ Verdicts of the own checks that judged this library.
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
 | kit-capacitance | PASS | median error 11.7 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 13.2 % at sg13g2_a21oi_1/A1/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.152 fF (3.52 %, allowed 0.216 fF), 0 of 1048 values outside the reported extremes | sg13g2_a21oi_1/B1/fall/switching/A1=1.A2=0 at slew 0.8482 ns, load 0.00677133 pF |
-| direct-timing | PASS | worst error 4.57 ps (3.56 %, allowed 6.43 ps) over 1692 delays and slews | cell_fall of sg13g2_a21oi_1/B1/rise/switching/A1=1.A2=0 at slew 0.8482 ns, load 0.00227912 pF |
+| direct-capacitance | PASS | worst error 0.109 fF (2.70 %, allowed 0.202 fF), 0 of 1172 values outside the reported extremes | sg13g2_a21oi_1/A1/rise/switching/A2=1.B1=0 at slew 0.4332 ns, load 0.00227912 pF |
+| direct-timing | PASS | worst error 2.44 ps (3.29 %, allowed 3.71 ps) over 1920 delays and slews | cell_fall of sg13g2_a21oi_1/B1/rise/switching/A1=1.A2=0 at slew 0.2258 ns, load 0.00227912 pF |
 | settling | PASS | largest change 0.0204 % over 168 values (bound 0.5 %) | switching_B1_A1=0.A2=0 slew_rise at 0.174 0.039 |
 | specify | PASS | 5 paths equal their entries | slew 0.174 ns, load 0.039 pF |
 
 ### Plots
 
 The plots are not committed. `bin/tecapa plots --corner tt --cells sg13g2_a21oi_1` draws them into `build/plots/tt/sg13g2_a21oi_1/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A1.png | capacitance of A1 against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A1.png | switching capacitance of A1 against load at three slews |
+| capacitance_slew_A2.png | capacitance of A2 against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A2.png | switching capacitance of A2 against load at three slews |
+| capacitance_slew_B1.png | capacitance of B1 against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_B1.png | switching capacitance of B1 against load at three slews |
+| timing_A1_A21_B10_rise.png | delay and output slew of A1 rise (side state A2=1.B1=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A1_A21_B10_fall.png | delay and output slew of A1 fall (side state A2=1.B1=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A2_A11_B10_rise.png | delay and output slew of A2 rise (side state A1=1.B1=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A2_A11_B10_fall.png | delay and output slew of A2 fall (side state A1=1.B1=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A10_A20_rise.png | delay and output slew of B1 rise (side state A1=0.A2=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A10_A20_fall.png | delay and output slew of B1 fall (side state A1=0.A2=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A10_A21_rise.png | delay and output slew of B1 rise (side state A1=0.A2=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A10_A21_fall.png | delay and output slew of B1 fall (side state A1=0.A2=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A11_A20_rise.png | delay and output slew of B1 rise (side state A1=1.A2=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A11_A20_fall.png | delay and output slew of B1 fall (side state A1=1.A2=0) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ss
+
+mos_ss of cornerMOSlv, 1.08 V, 125 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A1 | input | 2.922 | 2.740 | 2.487 to 2.740 | 3.103 | 2.966 to 3.103 | 0.253 / 0.137 |  |
+| A2 | input | 3.106 | 3.141 | 3.020 to 3.141 | 3.071 | 2.966 to 3.071 | 0.122 / 0.105 |  |
+| B1 | input | 2.829 | 2.961 | 2.578 to 2.961 | 2.697 | 2.401 to 2.697 | 0.383 / 0.296 |  |
+| Y | output |  |  |  |  |  |  | function !((A1&A2)|B1) |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A1 to Y | combinational | A2&!B1 | 0.7667 | 0.8388 | 0.6231 | 0.6189 |
+| A2 to Y | combinational | A1&!B1 | 0.7815 | 0.8531 | 0.6295 | 0.6190 |
+| B1 to Y | combinational | !A1&!A2 | 0.5950 | 0.6233 | 0.4091 | 0.3320 |
+| B1 to Y | combinational | !A1&A2 | 0.7498 | 0.8389 | 0.4095 | 0.3319 |
+| B1 to Y | combinational | A1&!A2 | 0.7670 | 0.8531 | 0.4101 | 0.3413 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 6.4 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 10.6 % at sg13g2_a21oi_1/A2/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.063 fF (2.26 %, allowed 0.140 fF), 0 of 1140 values outside the reported extremes | sg13g2_a21oi_1/A2/rise/held/A1=1.B1=0 at slew 0.0446 ns, load 0 pF |
+| direct-timing | PASS | worst error 16.83 ps (2.64 %, allowed 31.90 ps) over 1868 delays and slews | cell_rise of sg13g2_a21oi_1/A2/fall/switching/A1=1.B1=0 at slew 1.6778 ns, load 0.0148929 pF |
+| settling | PASS | largest change 0.0153 % over 168 values (bound 0.5 %) | switching_A2_A1=1.B1=0 slew_rise at 2.5074 0.039 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ss --cells sg13g2_a21oi_1` draws them into `build/plots/ss/sg13g2_a21oi_1/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A1.png | capacitance of A1 against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A1.png | switching capacitance of A1 against load at three slews |
+| capacitance_slew_A2.png | capacitance of A2 against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A2.png | switching capacitance of A2 against load at three slews |
+| capacitance_slew_B1.png | capacitance of B1 against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_B1.png | switching capacitance of B1 against load at three slews |
+| timing_A1_A21_B10_rise.png | delay and output slew of A1 rise (side state A2=1.B1=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A1_A21_B10_fall.png | delay and output slew of A1 fall (side state A2=1.B1=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A2_A11_B10_rise.png | delay and output slew of A2 rise (side state A1=1.B1=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A2_A11_B10_fall.png | delay and output slew of A2 fall (side state A1=1.B1=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A10_A20_rise.png | delay and output slew of B1 rise (side state A1=0.A2=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A10_A20_fall.png | delay and output slew of B1 fall (side state A1=0.A2=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A10_A21_rise.png | delay and output slew of B1 rise (side state A1=0.A2=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A10_A21_fall.png | delay and output slew of B1 fall (side state A1=0.A2=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A11_A20_rise.png | delay and output slew of B1 rise (side state A1=1.A2=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B1_A11_A20_fall.png | delay and output slew of B1 fall (side state A1=1.A2=0) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ff
+
+mos_ff of cornerMOSlv, 1.32 V, -40 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A1 | input | 3.590 | 3.362 | 2.822 to 3.362 | 3.818 | 3.485 to 3.818 | 0.540 / 0.333 |  |
+| A2 | input | 3.784 | 3.814 | 3.518 to 3.814 | 3.754 | 3.485 to 3.754 | 0.295 / 0.269 |  |
+| B1 | input | 3.521 | 3.694 | 2.958 to 3.694 | 3.348 | 2.720 to 3.348 | 0.736 / 0.628 |  |
+| Y | output |  |  |  |  |  |  | function !((A1&A2)|B1) |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A1 to Y | combinational | A2&!B1 | 0.3516 | 0.3510 | 0.3256 | 0.2755 |
+| A2 to Y | combinational | A1&!B1 | 0.3579 | 0.3573 | 0.3132 | 0.2729 |
+| B1 to Y | combinational | !A1&!A2 | 0.3067 | 0.2740 | 0.2413 | 0.1700 |
+| B1 to Y | combinational | !A1&A2 | 0.3622 | 0.3530 | 0.2415 | 0.1699 |
+| B1 to Y | combinational | A1&!A2 | 0.3693 | 0.3588 | 0.2421 | 0.1738 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 14.6 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 17.5 % at sg13g2_a21oi_1/B1/rise_capacitance |
+| direct-capacitance | PASS | worst error 0.138 fF (3.02 %, allowed 0.228 fF), 0 of 1176 values outside the reported extremes | sg13g2_a21oi_1/B1/fall/switching/A1=0.A2=1 at slew 0.4332 ns, load 0.00677133 pF |
+| direct-timing | PASS | worst error 4.37 ps (3.16 %, allowed 6.92 ps) over 1928 delays and slews | cell_fall of sg13g2_a21oi_1/B1/rise/switching/A1=0.A2=1 at slew 0.4332 ns, load 0.0148929 pF |
+| settling | PASS | largest change 0.0313 % over 168 values (bound 0.5 %) | switching_B1_A1=0.A2=0 slew_fall at 2.5074 0.039 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ff --cells sg13g2_a21oi_1` draws them into `build/plots/ff/sg13g2_a21oi_1/`, from the measured tables and the own checks of the same build.
 
 | file | shows |
 | --- | --- |

@@ -35,13 +35,121 @@ Verdicts of the own checks that judged this library.
 | --- | --- | --- | --- |
 | kit-capacitance | PASS | median error 14.9 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 32.4 % at sg13g2_ebufn_2/A/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.159 fF (2.40 %, allowed 0.331 fF), 0 of 429 values outside the reported extremes | sg13g2_ebufn_2/TE_B/fall/held/A=1 at slew 0.0604588 ns, load 0 pF |
-| direct-timing | PASS | worst error 4.16 ps (4.31 %, allowed 4.82 ps) over 760 delays and slews | cell_fall of the disable arc of sg13g2_ebufn_2/TE_B/A=1 at slew 0.2258 ns, load 0.0092649 pF |
+| direct-timing | PASS | worst error 5.94 ps (3.38 %, allowed 8.80 ps) over 774 delays and slews | cell_fall of the disable arc of sg13g2_ebufn_2/TE_B/A=1 at slew 0.4332 ns, load 0.0282972 pF |
 | settling | PASS | largest change 0.1068 % over 96 values (bound 0.5 %) | switching_TE_B_A=0 slew_fall at 2.5074 0.0824993 |
 | specify | PASS | 2 paths equal their entries | slew 0.174 ns, load 0.0824993 pF |
 
 ### Plots
 
 The plots are not committed. `bin/tecapa plots --corner tt --cells sg13g2_ebufn_2` draws them into `build/plots/tt/sg13g2_ebufn_2/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A.png | switching capacitance of A against load at three slews |
+| capacitance_slew_TE_B.png | capacitance of TE_B against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_TE_B.png | switching capacitance of TE_B against load at three slews |
+| timing_A_TE_B0_rise.png | delay and output slew of A rise (side state TE_B=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A_TE_B0_fall.png | delay and output slew of A fall (side state TE_B=0) against load, a line per kit slew, markers on the refined grid |
+| timing_TE_B_A0_fall.png | delay and output slew of TE_B fall (side state A=0) against load, a line per kit slew, markers on the refined grid |
+| timing_TE_B_A1_fall.png | delay and output slew of TE_B fall (side state A=1) against load, a line per kit slew, markers on the refined grid |
+| disable_TE_B_A0_rise_from_0.png | disable delay and slew of TE_B rise from a driven 0 (side state A=0) against load |
+| disable_TE_B_A1_rise_from_1.png | disable delay and slew of TE_B rise from a driven 1 (side state A=1) against load |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ss
+
+mos_ss of cornerMOSlv, 1.08 V, 125 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | input | 3.081 | 3.105 | 3.105 to 3.109 | 3.057 | 3.057 to 3.063 | -0.004 / -0.006 |  |
+| TE_B | input | 6.164 | 5.981 | 4.914 to 6.501 | 6.347 | 6.321 to 6.347 | none / 0.026 |  |
+| Z | output | 4.857 | 4.835 | 3.305 to 5.352 | 4.879 | 3.523 to 5.323 | none / none | function A, three_state TE_B |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.133465 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to Z | combinational | !TE_B | 0.8114 | 0.8512 | 0.6651 | 0.6136 |
+| TE_B to Z | three_state_enable | always | 0.7562 | 0.8512 | 0.6279 | 0.6137 |
+| TE_B to Z | three_state_disable | always | 0.8491 | 11.4526 | 0.7336 | 11.5203 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 24.8 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 33.9 % at sg13g2_ebufn_2/Z/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.112 fF (2.23 %, allowed 0.252 fF), 0 of 378 values outside the reported extremes | sg13g2_ebufn_2/Z/rise/disabled/A=1.TE_B=1 at slew 0.1224 ns, load 0 pF |
+| direct-timing | PASS | worst error 5.79 ps (2.72 %, allowed 10.64 ps) over 832 delays and slews | cell_rise of sg13g2_ebufn_2/TE_B/fall/switching/A=1 at slew 2.02217 ns, load 0.00615616 pF |
+| settling | PASS | largest change 0.0318 % over 96 values (bound 0.5 %) | disable_TE_B_A=1 delay_rise at 2.5074 0.0818647 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ss --cells sg13g2_ebufn_2` draws them into `build/plots/ss/sg13g2_ebufn_2/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A.png | switching capacitance of A against load at three slews |
+| capacitance_slew_TE_B.png | capacitance of TE_B against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_TE_B.png | switching capacitance of TE_B against load at three slews |
+| timing_A_TE_B0_rise.png | delay and output slew of A rise (side state TE_B=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A_TE_B0_fall.png | delay and output slew of A fall (side state TE_B=0) against load, a line per kit slew, markers on the refined grid |
+| timing_TE_B_A0_fall.png | delay and output slew of TE_B fall (side state A=0) against load, a line per kit slew, markers on the refined grid |
+| timing_TE_B_A1_fall.png | delay and output slew of TE_B fall (side state A=1) against load, a line per kit slew, markers on the refined grid |
+| disable_TE_B_A0_rise_from_0.png | disable delay and slew of TE_B rise from a driven 0 (side state A=0) against load |
+| disable_TE_B_A1_rise_from_1.png | disable delay and slew of TE_B rise from a driven 1 (side state A=1) against load |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ff
+
+mos_ff of cornerMOSlv, 1.32 V, -40 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | input | 3.814 | 3.832 | 3.832 to 3.838 | 3.795 | 3.795 to 3.804 | -0.006 / -0.008 |  |
+| TE_B | input | 7.429 | 7.185 | 5.936 to 7.464 | 7.673 | 7.595 to 7.673 | none / 0.078 |  |
+| Z | output | 5.301 | 5.313 | 4.036 to 5.616 | 5.290 | 4.264 to 5.558 | none / none | function A, three_state TE_B |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.134542 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to Z | combinational | !TE_B | 0.3566 | 0.3532 | 0.3012 | 0.2639 |
+| TE_B to Z | three_state_enable | always | 0.3493 | 0.3601 | 0.2746 | 0.2634 |
+| TE_B to Z | three_state_disable | always | 0.8891 | 11.5622 | 0.8115 | 11.6250 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 14.5 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 35.4 % at sg13g2_ebufn_2/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.099 fF (2.40 %, allowed 0.205 fF), 0 of 504 values outside the reported extremes | sg13g2_ebufn_2/A/fall/held/TE_B=0 at slew 0.2258 ns, load 0 pF |
+| direct-timing | PASS | worst error 1.39 ps (3.24 %, allowed 2.14 ps) over 896 delays and slews | cell_rise of sg13g2_ebufn_2/TE_B/fall/switching/A=1 at slew 1.89049 ns, load 0.0147641 pF |
+| settling | PASS | largest change 0.1915 % over 96 values (bound 0.5 %) | switching_TE_B_A=0 slew_fall at 2.5074 0.0829423 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ff --cells sg13g2_ebufn_2` draws them into `build/plots/ff/sg13g2_ebufn_2/`, from the measured tables and the own checks of the same build.
 
 | file | shows |
 | --- | --- |

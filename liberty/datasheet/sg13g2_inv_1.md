@@ -31,8 +31,8 @@ Verdicts of the own checks that judged this library.
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
 | kit-capacitance | PASS | median error 14.4 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 15.2 % at sg13g2_inv_1/A/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.120 fF (2.74 %, allowed 0.220 fF), 0 of 204 values outside the reported extremes | sg13g2_inv_1/A/rise/switching/none at slew 0.2258 ns, load 0.00307872 pF |
-| direct-timing | PASS | worst error 6.46 ps (3.38 %, allowed 9.54 ps) over 364 delays and slews | cell_rise of sg13g2_inv_1/A/fall/switching/none at slew 0.4332 ns, load 0.0148929 pF |
+| direct-capacitance | PASS | worst error 0.120 fF (2.74 %, allowed 0.220 fF), 0 of 244 values outside the reported extremes | sg13g2_inv_1/A/rise/switching/none at slew 0.2258 ns, load 0.00307872 pF |
+| direct-timing | PASS | worst error 4.35 ps (3.10 %, allowed 7.01 ps) over 436 delays and slews | cell_rise of sg13g2_inv_1/A/fall/switching/none at slew 0.2258 ns, load 0.0148929 pF |
 | ac-capacitance | PASS | worst held error against AC of pin A: rise 0.20 %, fall 0.31 % (bound 5 %) | rise at slew 0.0186 ns (2.7515 fF), fall at slew 0.0186 ns (2.7101 fF) |
 | settling | PASS | largest change 0.0154 % over 28 values (bound 0.5 %) | switching_A_none slew_rise at 2.5074 0.3 |
 | specify | PASS | 1 paths equal their entries | slew 0.174 ns, load 0.039 pF |
@@ -40,6 +40,98 @@ Verdicts of the own checks that judged this library.
 ### Plots
 
 The plots are not committed. `bin/tecapa plots --corner tt --cells sg13g2_inv_1` draws them into `build/plots/tt/sg13g2_inv_1/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A.png | switching capacitance of A against load at three slews |
+| timing_A_none_rise.png | delay and output slew of A rise (side state none) against load, a line per kit slew, markers on the refined grid |
+| timing_A_none_fall.png | delay and output slew of A fall (side state none) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ss
+
+mos_ss of cornerMOSlv, 1.08 V, 125 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | input | 2.940 | 2.970 | 2.577 to 2.970 | 2.910 | 2.529 to 2.910 | 0.394 / 0.380 |  |
+| Y | output |  |  |  |  |  |  | function !A |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to Y | combinational | always | 0.4456 | 0.4112 | 0.4060 | 0.3287 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 8.8 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 10.0 % at sg13g2_inv_1/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.074 fF (2.12 %, allowed 0.174 fF), 0 of 244 values outside the reported extremes | sg13g2_inv_1/A/fall/switching/none at slew 0.727076 ns, load 0.0148929 pF |
+| direct-timing | PASS | worst error 2.28 ps (2.71 %, allowed 4.22 ps) over 436 delays and slews | fall_transition of sg13g2_inv_1/A/rise/switching/none at slew 0.1224 ns, load 0.0148929 pF |
+| ac-capacitance | PASS | worst held error against AC of pin A: rise 0.17 %, fall 0.29 % (bound 5 %) | rise at slew 0.0186 ns (2.5732 fF), fall at slew 0.0186 ns (2.5352 fF) |
+| settling | PASS | largest change 0.0192 % over 28 values (bound 0.5 %) | switching_A_none slew_rise at 2.5074 0.039 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ss --cells sg13g2_inv_1` draws them into `build/plots/ss/sg13g2_inv_1/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A.png | switching capacitance of A against load at three slews |
+| timing_A_none_rise.png | delay and output slew of A rise (side state none) against load, a line per kit slew, markers on the refined grid |
+| timing_A_none_fall.png | delay and output slew of A fall (side state none) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ff
+
+mos_ff of cornerMOSlv, 1.32 V, -40 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | input | 3.667 | 3.698 | 2.957 to 3.698 | 3.636 | 2.901 to 3.636 | 0.741 / 0.735 |  |
+| Y | output |  |  |  |  |  |  | function !A |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to Y | combinational | always | 0.2530 | 0.2021 | 0.2400 | 0.1692 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 19.9 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 20.6 % at sg13g2_inv_1/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.120 fF (2.59 %, allowed 0.232 fF), 0 of 204 values outside the reported extremes | sg13g2_inv_1/A/rise/switching/none at slew 0.4332 ns, load 0.0148929 pF |
+| direct-timing | PASS | worst error 4.33 ps (3.23 %, allowed 6.70 ps) over 364 delays and slews | cell_rise of sg13g2_inv_1/A/fall/switching/none at slew 0.4332 ns, load 0.0148929 pF |
+| ac-capacitance | PASS | worst held error against AC of pin A: rise 0.22 %, fall 0.35 % (bound 5 %) | rise at slew 0.0186 ns (2.9518 fF), fall at slew 0.0186 ns (2.9088 fF) |
+| settling | PASS | largest change 0.0566 % over 28 values (bound 0.5 %) | switching_A_none slew_rise at 0.174 0.039 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ff --cells sg13g2_inv_1` draws them into `build/plots/ff/sg13g2_inv_1/`, from the measured tables and the own checks of the same build.
 
 | file | shows |
 | --- | --- |

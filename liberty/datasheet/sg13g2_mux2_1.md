@@ -69,3 +69,135 @@ The plots are not committed. `bin/tecapa plots --corner tt --cells sg13g2_mux2_1
 | timing_S_A01_A10_fall.png | delay and output slew of S fall (side state A0=1.A1=0) against load, a line per kit slew, markers on the refined grid |
 | direct_capacitance.png | error of every direct-capacitance point against its bound |
 | direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ss
+
+mos_ss of cornerMOSlv, 1.08 V, 125 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A0 | input | 3.079 | 3.160 | 3.160 to 3.166 | 2.999 | 2.999 to 3.006 | -0.006 / -0.007 |  |
+| A1 | input | 3.080 | 3.160 | 3.160 to 3.167 | 2.999 | 2.999 to 3.006 | -0.006 / -0.007 |  |
+| S | input | 5.481 | 5.516 | 5.516 to 5.516 | 5.446 | 5.446 to 5.447 | -0.001 / -0.001 |  |
+| X | output |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A0 to X | combinational | !A1&!S | 0.5257 | 0.4166 | 0.5418 | 0.3415 |
+| A0 to X | combinational | A1&!S | 0.5222 | 0.4160 | 0.5350 | 0.3395 |
+| A1 to X | combinational | !A0&S | 0.5254 | 0.4166 | 0.5418 | 0.3415 |
+| A1 to X | combinational | A0&S | 0.5222 | 0.4160 | 0.5352 | 0.3395 |
+| S to X | combinational | !A0&A1 | 0.5316 | 0.4167 | 0.5409 | 0.3395 |
+| S to X | combinational | A0&!A1 | 0.5745 | 0.4167 | 0.5849 | 0.3394 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 17.2 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 20.3 % at sg13g2_mux2_1/A0/rise_capacitance |
+| direct-capacitance | PASS | worst error 0.089 fF (2.26 %, allowed 0.196 fF), 0 of 1058 values outside the reported extremes | sg13g2_mux2_1/A1/fall/switching/A0=0.S=1 at slew 1.6778 ns, load 0.00677133 pF |
+| direct-timing | PASS | worst error 14.04 ps (2.50 %, allowed 28.04 ps) over 1540 delays and slews | cell_rise of sg13g2_mux2_1/S/rise/switching/A0=0.A1=1 at slew 1.6778 ns, load 0.0110249 pF |
+| settling | PASS | largest change 0.1762 % over 216 values (bound 0.5 %) | switching_S_A0=0.A1=1 slew_fall at 2.5074 0.039 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ss --cells sg13g2_mux2_1` draws them into `build/plots/ss/sg13g2_mux2_1/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A0.png | capacitance of A0 against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A0.png | switching capacitance of A0 against load at three slews |
+| capacitance_slew_A1.png | capacitance of A1 against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A1.png | switching capacitance of A1 against load at three slews |
+| capacitance_slew_S.png | capacitance of S against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_S.png | switching capacitance of S against load at three slews |
+| timing_A0_A10_S0_rise.png | delay and output slew of A0 rise (side state A1=0.S=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A0_A10_S0_fall.png | delay and output slew of A0 fall (side state A1=0.S=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A0_A11_S0_rise.png | delay and output slew of A0 rise (side state A1=1.S=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A0_A11_S0_fall.png | delay and output slew of A0 fall (side state A1=1.S=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A1_A00_S1_rise.png | delay and output slew of A1 rise (side state A0=0.S=1) against load, a line per kit slew, markers on the refined grid |
+| timing_A1_A00_S1_fall.png | delay and output slew of A1 fall (side state A0=0.S=1) against load, a line per kit slew, markers on the refined grid |
+| timing_A1_A01_S1_rise.png | delay and output slew of A1 rise (side state A0=1.S=1) against load, a line per kit slew, markers on the refined grid |
+| timing_A1_A01_S1_fall.png | delay and output slew of A1 fall (side state A0=1.S=1) against load, a line per kit slew, markers on the refined grid |
+| timing_S_A00_A11_rise.png | delay and output slew of S rise (side state A0=0.A1=1) against load, a line per kit slew, markers on the refined grid |
+| timing_S_A00_A11_fall.png | delay and output slew of S fall (side state A0=0.A1=1) against load, a line per kit slew, markers on the refined grid |
+| timing_S_A01_A10_rise.png | delay and output slew of S rise (side state A0=1.A1=0) against load, a line per kit slew, markers on the refined grid |
+| timing_S_A01_A10_fall.png | delay and output slew of S fall (side state A0=1.A1=0) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ff
+
+mos_ff of cornerMOSlv, 1.32 V, -40 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A0 | input | 3.858 | 3.927 | 3.927 to 3.934 | 3.790 | 3.790 to 3.802 | -0.007 / -0.012 |  |
+| A1 | input | 3.858 | 3.927 | 3.927 to 3.935 | 3.790 | 3.790 to 3.802 | -0.007 / -0.012 |  |
+| S | input | 6.680 | 6.706 | 6.706 to 6.707 | 6.655 | 6.655 to 6.657 | -0.001 / -0.002 |  |
+| X | output |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A0 to X | combinational | !A1&!S | 0.2491 | 0.1741 | 0.2568 | 0.1449 |
+| A0 to X | combinational | A1&!S | 0.2471 | 0.1745 | 0.2536 | 0.1429 |
+| A1 to X | combinational | !A0&S | 0.2490 | 0.1741 | 0.2569 | 0.1449 |
+| A1 to X | combinational | A0&S | 0.2471 | 0.1745 | 0.2536 | 0.1429 |
+| S to X | combinational | !A0&A1 | 0.2445 | 0.1738 | 0.2454 | 0.1423 |
+| S to X | combinational | A0&!A1 | 0.2529 | 0.1728 | 0.2586 | 0.1402 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 24.6 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 29.1 % at sg13g2_mux2_1/A0/rise_capacitance |
+| direct-capacitance | PASS | worst error 0.116 fF (2.10 %, allowed 0.276 fF), 0 of 1120 values outside the reported extremes | sg13g2_mux2_1/S/fall/switching/A0=1.A1=0 at slew 0.0446 ns, load 0.132 pF |
+| direct-timing | PASS | worst error 2.27 ps (2.53 %, allowed 4.48 ps) over 1624 delays and slews | cell_rise of sg13g2_mux2_1/S/fall/switching/A0=1.A1=0 at slew 0.0446 ns, load 0.00227912 pF |
+| settling | PASS | largest change 0.3626 % over 216 values (bound 0.5 %) | switching_S_A0=1.A1=0 slew_rise at 2.5074 0.039 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ff --cells sg13g2_mux2_1` draws them into `build/plots/ff/sg13g2_mux2_1/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A0.png | capacitance of A0 against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A0.png | switching capacitance of A0 against load at three slews |
+| capacitance_slew_A1.png | capacitance of A1 against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A1.png | switching capacitance of A1 against load at three slews |
+| capacitance_slew_S.png | capacitance of S against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_S.png | switching capacitance of S against load at three slews |
+| timing_A0_A10_S0_rise.png | delay and output slew of A0 rise (side state A1=0.S=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A0_A10_S0_fall.png | delay and output slew of A0 fall (side state A1=0.S=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A0_A11_S0_rise.png | delay and output slew of A0 rise (side state A1=1.S=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A0_A11_S0_fall.png | delay and output slew of A0 fall (side state A1=1.S=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A1_A00_S1_rise.png | delay and output slew of A1 rise (side state A0=0.S=1) against load, a line per kit slew, markers on the refined grid |
+| timing_A1_A00_S1_fall.png | delay and output slew of A1 fall (side state A0=0.S=1) against load, a line per kit slew, markers on the refined grid |
+| timing_A1_A01_S1_rise.png | delay and output slew of A1 rise (side state A0=1.S=1) against load, a line per kit slew, markers on the refined grid |
+| timing_A1_A01_S1_fall.png | delay and output slew of A1 fall (side state A0=1.S=1) against load, a line per kit slew, markers on the refined grid |
+| timing_S_A00_A11_rise.png | delay and output slew of S rise (side state A0=0.A1=1) against load, a line per kit slew, markers on the refined grid |
+| timing_S_A00_A11_fall.png | delay and output slew of S fall (side state A0=0.A1=1) against load, a line per kit slew, markers on the refined grid |
+| timing_S_A01_A10_rise.png | delay and output slew of S rise (side state A0=1.A1=0) against load, a line per kit slew, markers on the refined grid |
+| timing_S_A01_A10_fall.png | delay and output slew of S fall (side state A0=1.A1=0) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |

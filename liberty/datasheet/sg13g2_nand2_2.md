@@ -33,14 +33,116 @@ Verdicts of the own checks that judged this library.
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
 | kit-capacitance | PASS | median error 3.8 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 5.5 % at sg13g2_nand2_2/B/rise_capacitance |
-| direct-capacitance | PASS | worst error 0.247 fF (3.21 %, allowed 0.386 fF), 0 of 360 values outside the reported extremes | sg13g2_nand2_2/A/rise/switching/B=1 at slew 0.8482 ns, load 0.0215746 pF |
-| direct-timing | PASS | worst error 13.47 ps (3.97 %, allowed 16.99 ps) over 592 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 1.6778 ns, load 0.0275287 pF |
+| direct-capacitance | PASS | worst error 0.161 fF (2.22 %, allowed 0.362 fF), 0 of 450 values outside the reported extremes | sg13g2_nand2_2/B/fall/switching/A=1 at slew 0.2258 ns, load 0.00294702 pF |
+| direct-timing | PASS | worst error 13.47 ps (3.97 %, allowed 16.99 ps) over 760 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 1.6778 ns, load 0.0275287 pF |
 | settling | PASS | largest change 0.0230 % over 64 values (bound 0.5 %) | switching_B_A=1 slew_rise at 2.5074 0.078 |
 | specify | PASS | 2 paths equal their entries | slew 0.174 ns, load 0.078 pF |
 
 ### Plots
 
 The plots are not committed. `bin/tecapa plots --corner tt --cells sg13g2_nand2_2` draws them into `build/plots/tt/sg13g2_nand2_2/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A.png | switching capacitance of A against load at three slews |
+| capacitance_slew_B.png | capacitance of B against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_B.png | switching capacitance of B against load at three slews |
+| timing_A_B1_rise.png | delay and output slew of A rise (side state B=1) against load, a line per kit slew, markers on the refined grid |
+| timing_A_B1_fall.png | delay and output slew of A fall (side state B=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A1_rise.png | delay and output slew of B rise (side state A=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A1_fall.png | delay and output slew of B fall (side state A=1) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ss
+
+mos_ss of cornerMOSlv, 1.08 V, 125 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | input | 5.075 | 4.994 | 4.426 to 4.994 | 5.156 | 4.487 to 5.156 | 0.568 / 0.669 |  |
+| B | input | 5.350 | 5.645 | 5.327 to 5.645 | 5.055 | 4.487 to 5.055 | 0.317 / 0.568 |  |
+| Y | output |  |  |  |  |  |  | function !(A&B) |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1296 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to Y | combinational | B | 0.4460 | 0.4124 | 0.6119 | 0.6144 |
+| B to Y | combinational | A | 0.4517 | 0.4180 | 0.6164 | 0.6145 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 1.9 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 7.2 % at sg13g2_nand2_2/A/rise_capacitance |
+| direct-capacitance | PASS | worst error 0.116 fF (2.40 %, allowed 0.243 fF), 0 of 468 values outside the reported extremes | sg13g2_nand2_2/B/rise/quiet/A=0 at slew 0.0446 ns, load 0.001 pF |
+| direct-timing | PASS | worst error 20.18 ps (4.11 %, allowed 24.53 ps) over 792 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 1.6778 ns, load 0.0275287 pF |
+| settling | PASS | largest change 0.0199 % over 64 values (bound 0.5 %) | switching_A_B=1 slew_fall at 2.5074 0.6 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ss --cells sg13g2_nand2_2` draws them into `build/plots/ss/sg13g2_nand2_2/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A.png | switching capacitance of A against load at three slews |
+| capacitance_slew_B.png | capacitance of B against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_B.png | switching capacitance of B against load at three slews |
+| timing_A_B1_rise.png | delay and output slew of A rise (side state B=1) against load, a line per kit slew, markers on the refined grid |
+| timing_A_B1_fall.png | delay and output slew of A fall (side state B=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A1_rise.png | delay and output slew of B rise (side state A=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A1_fall.png | delay and output slew of B fall (side state A=1) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ff
+
+mos_ff of cornerMOSlv, 1.32 V, -40 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | input | 6.360 | 6.211 | 5.096 to 6.211 | 6.508 | 5.218 to 6.508 | 1.115 / 1.291 |  |
+| B | input | 6.675 | 6.984 | 6.295 to 6.984 | 6.367 | 5.218 to 6.367 | 0.689 / 1.150 |  |
+| Y | output |  |  |  |  |  |  | function !(A&B) |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1296 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to Y | combinational | B | 0.2531 | 0.2025 | 0.3210 | 0.2735 |
+| B to Y | combinational | A | 0.2559 | 0.2046 | 0.3078 | 0.2708 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 8.6 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 9.9 % at sg13g2_nand2_2/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.158 fF (2.02 %, allowed 0.391 fF), 0 of 500 values outside the reported extremes | sg13g2_nand2_2/B/fall/switching/A=1 at slew 0.8482 ns, load 0.0572 pF |
+| direct-timing | PASS | worst error 8.72 ps (4.02 %, allowed 10.85 ps) over 856 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 1.6778 ns, load 0.0275287 pF |
+| settling | PASS | largest change 0.0517 % over 64 values (bound 0.5 %) | switching_A_B=1 slew_fall at 0.174 0.078 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ff --cells sg13g2_nand2_2` draws them into `build/plots/ff/sg13g2_nand2_2/`, from the measured tables and the own checks of the same build.
 
 | file | shows |
 | --- | --- |

@@ -60,3 +60,117 @@ The plots are not committed. `bin/tecapa plots --corner tt --cells sg13g2_xor2_1
 | timing_B_A1_fall.png | delay and output slew of B fall (side state A=1) against load, a line per kit slew, markers on the refined grid |
 | direct_capacitance.png | error of every direct-capacitance point against its bound |
 | direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ss
+
+mos_ss of cornerMOSlv, 1.08 V, 125 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | input | 5.415 | 5.407 | 5.353 to 5.407 | 5.422 | 5.372 to 5.422 | 0.054 / 0.050 |  |
+| B | input | 4.896 | 4.962 | 4.962 to 4.969 | 4.830 | 4.830 to 4.843 | -0.007 / -0.013 |  |
+| X | output |  |  |  |  |  |  | function A^B |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to X | combinational | !B | 0.8161 | 0.8417 | 0.4937 | 0.3409 |
+| A to X | combinational | B | 0.7836 | 0.8556 | 0.6294 | 0.6190 |
+| B to X | combinational | !A | 0.7999 | 0.8556 | 0.4806 | 0.3411 |
+| B to X | combinational | A | 0.7698 | 0.8418 | 0.6231 | 0.6190 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 1.4 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 3.9 % at sg13g2_xor2_1/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.101 fF (2.01 %, allowed 0.252 fF), 0 of 544 values outside the reported extremes | sg13g2_xor2_1/B/rise/switching/A=0 at slew 1.6778 ns, load 0.0148929 pF |
+| direct-timing | PASS | worst error 7.72 ps (2.99 %, allowed 12.89 ps) over 848 delays and slews | cell_rise of sg13g2_xor2_1/B/fall/switching/A=1 at slew 0.8482 ns, load 0.00227912 pF |
+| settling | PASS | largest change 0.0939 % over 128 values (bound 0.5 %) | switching_B_A=0 slew_fall at 2.5074 0.039 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ss --cells sg13g2_xor2_1` draws them into `build/plots/ss/sg13g2_xor2_1/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A.png | switching capacitance of A against load at three slews |
+| capacitance_slew_B.png | capacitance of B against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_B.png | switching capacitance of B against load at three slews |
+| timing_A_B0_rise.png | delay and output slew of A rise (side state B=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A_B0_fall.png | delay and output slew of A fall (side state B=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A_B1_rise.png | delay and output slew of A rise (side state B=1) against load, a line per kit slew, markers on the refined grid |
+| timing_A_B1_fall.png | delay and output slew of A fall (side state B=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A0_rise.png | delay and output slew of B rise (side state A=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A0_fall.png | delay and output slew of B fall (side state A=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A1_rise.png | delay and output slew of B rise (side state A=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A1_fall.png | delay and output slew of B fall (side state A=1) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+
+## Corner ff
+
+mos_ff of cornerMOSlv, 1.32 V, -40 °C.
+
+### Pins
+
+Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
+
+| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | input | 6.522 | 6.511 | 6.386 to 6.511 | 6.533 | 6.401 to 6.533 | 0.125 / 0.133 |  |
+| B | input | 5.714 | 5.784 | 5.784 to 5.842 | 5.643 | 5.643 to 5.654 | -0.058 / -0.011 |  |
+| X | output |  |  |  |  |  |  | function A^B |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to X | combinational | !B | 0.3567 | 0.3457 | 0.2184 | 0.1429 |
+| A to X | combinational | B | 0.3586 | 0.3584 | 0.3132 | 0.2729 |
+| B to X | combinational | !A | 0.3434 | 0.3506 | 0.2204 | 0.1435 |
+| B to X | combinational | A | 0.3525 | 0.3523 | 0.3256 | 0.2756 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| kit-capacitance | PASS | median error 4.2 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 4.9 % at sg13g2_xor2_1/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.139 fF (2.28 %, allowed 0.305 fF), 0 of 624 values outside the reported extremes | sg13g2_xor2_1/B/rise/switching/A=0 at slew 0.0446 ns, load 0.00227912 pF |
+| direct-timing | PASS | worst error 4.44 ps (3.96 %, allowed 5.61 ps) over 976 delays and slews | cell_rise of sg13g2_xor2_1/B/fall/switching/A=1 at slew 1.6778 ns, load 0.00227912 pF |
+| settling | PASS | largest change 0.3973 % over 128 values (bound 0.5 %) | switching_B_A=0 slew_fall at 2.5074 0.039 |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ff --cells sg13g2_xor2_1` draws them into `build/plots/ff/sg13g2_xor2_1/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A.png | switching capacitance of A against load at three slews |
+| capacitance_slew_B.png | capacitance of B against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_B.png | switching capacitance of B against load at three slews |
+| timing_A_B0_rise.png | delay and output slew of A rise (side state B=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A_B0_fall.png | delay and output slew of A fall (side state B=0) against load, a line per kit slew, markers on the refined grid |
+| timing_A_B1_rise.png | delay and output slew of A rise (side state B=1) against load, a line per kit slew, markers on the refined grid |
+| timing_A_B1_fall.png | delay and output slew of A fall (side state B=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A0_rise.png | delay and output slew of B rise (side state A=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A0_fall.png | delay and output slew of B fall (side state A=0) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A1_rise.png | delay and output slew of B rise (side state A=1) against load, a line per kit slew, markers on the refined grid |
+| timing_B_A1_fall.png | delay and output slew of B fall (side state A=1) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |

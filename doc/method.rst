@@ -94,8 +94,13 @@ not have, is an error naming both.
      - sg13g2_stdcell_fast_1p32V_m40C
 
 The corner table must agree with the locked sign-off limits, and a unit test
-compares the two. At this step of the release the cells are characterised at
-tt only, and the thresholds of the own cells at all three corners.
+compares the two. Every cell is characterised at all three corners. Each
+corner reads its thresholds, derate, units and index from its own kit file,
+and the file's ``nom_voltage`` and ``nom_temperature`` must equal the
+corner's VDD and temperature, so that no header is read for another corner.
+The thresholds, derate and units of the three files are equal, and the
+index differs for sg13g2_ebufn_2, whose loads include the capacitance of its
+own output pin (5.50, 4.86 and 5.94 fF at tt, ss and ff for the first).
 
 
 Decks and runs
@@ -461,8 +466,8 @@ built. There the enabling arc of sg13g2_ebufn_2 with A = 1 (TE_B falling,
 Z rising from the other rail) has delays that cross zero, from -0.15 to
 +0.12 ns, where the margin is the 1 ps floor alone, and its grid needs 9
 added slews and 9 added loads. No grid of tt or ss reaches 8, so the higher
-limit moved no table there. The largest count at tt is 2,928 transients
-(sg13g2_mux2_1, run B8 of ``doc/results.rst``).
+limit moved no table there. The largest count is 3,756 transients
+(sg13g2_a21oi_1 at tt, run S8-corners of ``doc/results.rst``).
 
 
 Capacitance model
@@ -759,9 +764,20 @@ pending list.
   (between the crossings of the stage's input and output nets), so that a
   path error can be placed on the cell where it arises.
 
-The ``sdf`` and ``paths`` checks run in ``make test`` at tt after the own
-checks. They judge the design and not a cell, so ``make samples`` does not
-run them and ``checks.txt`` does not list them.
+The ``sdf`` and ``paths`` checks run in ``make test`` at every corner after
+the own checks. They judge the design and not a cell, so ``make samples`` does
+not run them and ``checks.txt`` does not list them.
+
+OpenSTA 3.1 merges into the slew of a cell's output the slews of arcs whose
+input pin the case analysis holds constant, so a dead arc's slew reaches the
+next stage (OpenSTA pull request 401 of The-OpenROAD-Project, "dcalc: no slew
+merge for constant disabled arcs", fixes this in a later version). The timing
+of a route under its vector therefore disables, with ``set_disable_timing``,
+every input pin of the design whose net has the same level with the start
+input low and high (``tecapa::paths::still_pins``). Before, the minimum
+analysis of the carry path at ss was 10.72 % faster than the playback, with
+the slew into the third stage at 48 ps under minimum analysis against 83 ps
+under maximum analysis; with the dead arcs disabled it is 9.60 %.
 
 
 Verilog
@@ -1173,8 +1189,9 @@ and ``liberty/CORNER/CELL.lib`` for each other cell that is committed, the
 (Liberty, and Verilog at the typical corner, and the datasheet of each
 cell that the sample holds at every built corner), and Verilog is read from
 ``liberty/verilog``. The sample is kept in ``tecapa::kit::ci_sample``
-(``bin/tecapa cells sample --corner tt``): sg13g2_inv_1, sg13g2_nand2_2,
-sg13g2_xor2_1, sg13g2_ebufn_2 and tecapa_schmitt_1 at tt. ``signoff``'s
+(``bin/tecapa cells sample --corner C``): sg13g2_inv_1, sg13g2_nand2_2,
+sg13g2_xor2_1, sg13g2_ebufn_2 and tecapa_schmitt_1 at tt, and the same
+without sg13g2_xor2_1 at ss and ff. ``signoff``'s
 ``rebuilt`` check then compares each fresh sample file with its committed
 one, allowing 1 % or 0.5 ps per Liberty figure, and the Verilog and
 datasheet text exactly. A datasheet quotes the verdict line of each own
@@ -1187,11 +1204,16 @@ refused on ``signoff/pending``, like an accuracy check.
 Run time
 --------
 
-CI characterises the sample at tt afresh and runs every own check on it,
-checks that sg13g2_inv_1 characterised alone reuses every deck of the joint
-run and gives the same tables, runs ``provenance``, and then ``signoff run``,
-which judges every cell from the fresh files of the sample and the committed
-files of the others. ``make bench`` measures the wall time and peak memory of
+CI characterises the sample of each corner afresh and runs every own check
+on it, checks that sg13g2_inv_1 characterised alone reuses every deck of the
+joint run and gives the same tables, runs ``provenance``, and then
+``signoff run``, which judges every cell from the fresh files of the sample
+and the committed files of the others. ``tests/run`` runs the three corners
+side by side, each corner's steps in order in a chain of its own with its own
+run folders, next to the unit tests, so that a core left idle by the last
+decks of one chain's step takes work from another. The mapped adder of each
+corner runs in a chain of its own after them. Each chain's log is printed
+after it ends. ``make bench`` measures the wall time and peak memory of
 the characterisation and of the direct check in an empty build folder, and
 the characterisation prints the ngspice time per simulated transient of each
 cell. The figures, and the CI time on two and on all cores, are in
@@ -1258,14 +1280,15 @@ characteriser.
    * - ``sdf``
      - an Icarus Verilog run of the annotated adder, and the project's own
        bilinear interpolation of the Liberty table
-     - one unconditional IOPATH of the mapped adder's SDF at tt, and every
-       IOPATH's fields
+     - one unconditional IOPATH of the mapped adder's SDF at every corner,
+       and every IOPATH's fields
      - equal within the models' 1 ps, and 1 %
    * - ``paths``
      - ngspice playback of the mapped adder from the kit's cell netlists,
        ``decks/path.sp``
-     - the worst rising and falling paths and the carry path at tt, under a
-       sensitising vector, each under maximum and minimum analysis
+     - the worst rising and falling paths and the carry path at every
+       corner, under a sensitising vector, each under maximum and minimum
+       analysis
      - 10 %
 
 ``direct-capacitance`` has its own code for the ramp, the instants of the

@@ -8,14 +8,14 @@ The method is described in `doc/method.rst`, the findings of the design review i
 
 | command | what it does |
 | --- | --- |
-| `make all` | the main job: characterises every built cell at every built corner, measures V_H and V_L of the own Schmitt cells at tt, ss and ff (`build/thresholds/CORNER/CELL.csv`) and their capacitance against input voltage at tt (`build/cv/tt/CELL.csv`, `build/report/tt/cv.md`), writes `build/lib/CORNER/CELL.lib` (pin capacitances with their rise and fall ranges, timing tables with the three-state disable arcs, and `input_voltage` with `hysteresis` on the own cells), `build/verilog/CELL.v` (with a `specify` block) and `build/report/CORNER/capacitance.md` (Miller parts, the extremes of each pin and edge, rise against fall for every pin and condition, and the disable tables against the kit's), maps the 4-bit adder `designs/adder4.v` onto the written cells of tt (`build/synth/adder4_tt.v`) and times it with OpenSTA (`build/sdf/adder4_tt.sdf`), runs every own check (`make check`), and draws the plots (`build/plots/CORNER/CELL/*.png`) and datasheets (`build/datasheet/CELL.md`) from that build's verdicts |
-| `make test` | unit tests, the characterisation of the fixed CI sample at tt with every own check, the thresholds of the own cells at three corners with their DC check, the plots and datasheets of the sample, the mapped adder with its own checks `sdf` and `paths`, the provenance check, `signoff run signoff/tecapa.toml` and the pending list; ends with a line `N passed, N failed` |
+| `make all` | the main job: characterises every built cell at every built corner, measures V_H and V_L of the own Schmitt cells at tt, ss and ff (`build/thresholds/CORNER/CELL.csv`) and their capacitance against input voltage at tt (`build/cv/tt/CELL.csv`, `build/report/tt/cv.md`), writes `build/lib/CORNER/CELL.lib` (pin capacitances with their rise and fall ranges, timing tables with the three-state disable arcs, and `input_voltage` with `hysteresis` on the own cells), `build/verilog/CELL.v` (with a `specify` block) and `build/report/CORNER/capacitance.md` (Miller parts, the extremes of each pin and edge, rise against fall for every pin and condition, and the disable tables against the kit's), maps the 4-bit adder `designs/adder4.v` onto the written cells of each corner (`build/synth/adder4_CORNER.v`) and times it with OpenSTA (`build/sdf/adder4_CORNER.sdf`), runs every own check (`make check`), and draws the plots (`build/plots/CORNER/CELL/*.png`) and datasheets (`build/datasheet/CELL.md`) from that build's verdicts |
+| `make test` | unit tests, the characterisation of the fixed CI sample of each corner with every own check, the thresholds of the own cells with their DC check, the plots of the sample and the datasheets of the cells that it holds at every corner, the mapped adder of each corner with its own checks `sdf` and `paths`, the provenance check, `signoff run signoff/tecapa.toml` and the pending list; ends with a line `N passed, N failed` |
 
 `make JOBS=N ...` limits the number of ngspice processes (default: the number of cores). `make check` runs the own checks on what `make all` built, `dc-thresholds` included. `make thresholds` measures the thresholds alone, `make cv` the curves of capacitance against input voltage, and `make plots` draws the plots and datasheets again from the build. `make bench` measures the cost per transient of each cell, the wall time and the peak memory of one characterisation and of the direct check, for `doc/results.rst`.
 
 `make samples` builds the committed models: it characterises every built cell at every built corner, runs every own check, and writes `liberty/CORNER/CELL.lib`, `liberty/verilog/CELL.v`, the datasheets `liberty/datasheet/CELL.md`, four example plots in `doc/plots/` and the check report `liberty/CORNER/checks.txt`. A cell that fails a check is left out there and must stand on `signoff/pending` with the check and error that the report gives. A change to the method's sources (`tcl/`, `decks/`, `cells/`), to the kit, to ngspice or to the matplotlib version needs a fresh `make samples` and a commit of its files in the same change, because `make test` fails its provenance check until the report's sha256 of the method equals that of the tree. Unchanged run folders are reused, so a change that moves no deck costs no simulation on the machine that ran the last `make samples`.
 
-CI (`make test` on a fresh clone) characterises the fixed sample afresh: sg13g2_inv_1, sg13g2_nand2_2, sg13g2_xor2_1, sg13g2_ebufn_2 and tecapa_schmitt_1 at tt (`bin/tecapa cells sample --corner tt`), measures the thresholds of tecapa_schmitt_1 and tecapa_schmitt_cascade_1 at tt, ss and ff, and the curves of capacitance against input voltage at tt, and draws the sample's plots and datasheets. `signoff` judges every cell of the release, the sample from the fresh build and the other cells from `liberty/`, compares each fresh sample file (Liberty, Verilog and datasheet) with its committed copy, and runs the bench `benches/hysteresis.sp` for the specification rows of the Schmitt cells at every corner.
+CI (`make test` on a fresh clone) characterises the fixed sample afresh: sg13g2_inv_1, sg13g2_nand2_2, sg13g2_xor2_1, sg13g2_ebufn_2 and tecapa_schmitt_1 at tt, and the same without sg13g2_xor2_1 at ss and ff (`bin/tecapa cells sample --corner C`), with the three corners side by side, measures the thresholds of tecapa_schmitt_1 and tecapa_schmitt_cascade_1 at tt, ss and ff, and the curves of capacitance against input voltage at tt, and draws the sample's plots and datasheets. `signoff` judges every cell of the release, the sample from the fresh build and the other cells from `liberty/`, compares each fresh sample file (Liberty, Verilog and datasheet) with its committed copy, and runs the bench `benches/hysteresis.sp` for the specification rows of the Schmitt cells at every corner.
 
 The command-line entry is `bin/tecapa`:
 
@@ -25,6 +25,7 @@ bin/tecapa thresholds [--corner tt]... [--cells tecapa_schmitt_1] [--jobs N] [--
 bin/tecapa cv [--corner tt] [--cells tecapa_schmitt_1,sg13g2_inv_1] [--jobs N] [--build DIR]
 bin/tecapa write [--corner tt] [--cells ...]
 bin/tecapa plots [--corner tt]... [--cells ...] [--build DIR]
+bin/tecapa datasheet [--cells ...] [--build DIR]
 bin/tecapa sample [--corner tt] [--cells ...]
 bin/tecapa sample [--corner tt] [--jobs N]
 bin/tecapa check direct-capacitance|kit-capacitance|ac-capacitance|settling|specify|pending|provenance|all [--corner tt] [--cells ...]
@@ -34,10 +35,10 @@ bin/tecapa synth|sta [--corner tt]
 bin/tecapa check sdf|paths [--corner tt] [--jobs N]
 bin/tecapa jobs [--corner tt] [--cells ...] [--build DIR]
 bin/tecapa collect [--corner tt] [--build DIR]
-bin/tecapa cells built|release|sample [--corner tt]
+bin/tecapa cells built|release|sample|everywhere [--corner tt]
 ```
 
-`thresholds` measures V_H and V_L of the own cells from slow transient ramps, and `check dc-thresholds` measures them again with `.dc` sweeps; both take every own cell at tt, ss and ff unless `--cells` or `--corner` names fewer, and refuse a kit cell. `cv` writes the curves of capacitance against input voltage of pin A of the own cells and sg13g2_inv_1, and `check cv-window` compares one point of them with a second simulation. `plots` draws the figures of each cell at each corner from the measured tables, the written Liberty and the own checks' outputs, and writes each cell's datasheet; it runs no simulation, fails on a missing, garbled or empty data file, and takes every corner unless `--corner` names fewer (at a corner that is not built it draws the loops of the own cells only). `sample` writes the views of every built cell, runs the own checks, draws the plots and datasheets and writes the committed files (the second half of `make samples`). `jobs` prints the decks of the current refinement round as shell commands, one per line, for GNU Parallel, a Slurm job array or `sh`. `collect` reads their run folders and writes the next round, and after the last round the measured tables. Decks whose finished run is reused are not printed. `doc/method.rst` (Decks and runs) shows the loop and what the reuse hash covers. `cells` prints a cell list for scripts. `synth` maps the adder with `synth/adder4.ys` onto the Liberty files that `signoff/tecapa.toml` names for the corner, and `sta` runs `sta/adder4.tcl` in OpenSTA, which writes the SDF and reads it back. `check sdf` annotates the SDF in Icarus Verilog and compares one entry with the measured delays and with the project's interpolation of the Liberty table; `check paths` plays the worst rising and falling paths and the carry path back in ngspice and compares them with OpenSTA's timing of the same routes under maximum and under minimum analysis (doc/method.rst, Mapped adder, SDF and timed paths).
+`thresholds` measures V_H and V_L of the own cells from slow transient ramps, and `check dc-thresholds` measures them again with `.dc` sweeps; both take every own cell at tt, ss and ff unless `--cells` or `--corner` names fewer, and refuse a kit cell. `cv` writes the curves of capacitance against input voltage of pin A of the own cells and sg13g2_inv_1, and `check cv-window` compares one point of them with a second simulation. `plots` draws the figures of each cell at each corner from the measured tables, the written Liberty and the own checks' outputs, and writes each cell's datasheet; it runs no simulation, fails on a missing, garbled or empty data file, and takes every corner unless `--corner` names fewer (at a corner that is not built it draws the loops of the own cells only). `datasheet` writes the datasheets alone. `sample` writes the views of every built cell, runs the own checks, draws the plots and datasheets and writes the committed files (the second half of `make samples`). `jobs` prints the decks of the current refinement round as shell commands, one per line, for GNU Parallel, a Slurm job array or `sh`. `collect` reads their run folders and writes the next round, and after the last round the measured tables. Decks whose finished run is reused are not printed. `doc/method.rst` (Decks and runs) shows the loop and what the reuse hash covers. `cells` prints a cell list for scripts (`everywhere`: the cells that the CI sample holds at every corner). `synth` maps the adder with `synth/adder4.ys` onto the Liberty files that `signoff/tecapa.toml` names for the corner, and `sta` runs `sta/adder4.tcl` in OpenSTA, which writes the SDF and reads it back. `check sdf` annotates the SDF in Icarus Verilog and compares one entry with the measured delays and with the project's interpolation of the Liberty table; `check paths` plays the worst rising and falling paths and the carry path back in ngspice and compares them with OpenSTA's timing of the same routes under maximum and under minimum analysis (doc/method.rst, Mapped adder, SDF and timed paths).
 
 An option given without its value, or with another option in its place, is an error.
 

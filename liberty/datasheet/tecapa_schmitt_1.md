@@ -55,47 +55,7 @@ The plots are not committed. `bin/tecapa plots --corner tt --cells tecapa_schmit
 
 mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
-### Pins
-
-Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
-
-| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.591 | 5.681 | 5.653 to 5.681 | 5.502 | 5.473 to 5.502 | 0.028 / 0.029 | hysteresis, vil 0.389098 V, vih 0.702312 V |
-| Y | output |  |  |  |  |  |  | function !A |
-
-### Timing
-
-Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
-
-| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
-| --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | always | 0.9888 | 0.8780 | 0.7888 | 0.6272 |
-
-### Own checks
-
-Verdicts of the own checks that judged this library.
-
-| check | verdict | worst figure | where |
-| --- | --- | --- | --- |
-| direct-capacitance | PASS | worst error 0.075 fF (1.36 %, allowed 0.277 fF), 0 of 204 values outside the reported extremes | tecapa_schmitt_1/A/rise/switching/none at slew 0.1224 ns, load 0.0013998 pF |
-| direct-timing | PASS | worst error 6.16 ps (2.48 %, allowed 12.44 ps) over 364 delays and slews | rise_transition of tecapa_schmitt_1/A/fall/switching/none at slew 0.8482 ns, load 0.0148929 pF |
-| settling | PASS | largest change 0.0334 % over 28 values (bound 0.5 %) | switching_A_none slew_rise at 2.5074 0.039 |
-| dc-thresholds | PASS | worst 2.61 mV between transient and DC thresholds (bound 5 mV) | V_L |
-
-### Plots
-
-The plots are not committed. `bin/tecapa plots --corner ss --cells tecapa_schmitt_1` draws them into `build/plots/ss/tecapa_schmitt_1/`, from the measured tables and the own checks of the same build.
-
-| file | shows |
-| --- | --- |
-| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
-| capacitance_load_A.png | switching capacitance of A against load at three slews |
-| timing_A_none_rise.png | delay and output slew of A rise (side state none) against load, a line per kit slew, markers on the refined grid |
-| timing_A_none_fall.png | delay and output slew of A fall (side state none) against load, a line per kit slew, markers on the refined grid |
-| direct_capacitance.png | error of every direct-capacitance point against its bound |
-| direct_timing.png | error of every direct-timing point against its bound |
-| hysteresis.png | output against input for the rising and the falling ramp with V_H and V_L |
+Not in the library at ss: left out by signoff arcs: fall_capacitance of A is 5.502 fF against 7.533 fF of charge over swing, 1.369 times, bound 1.35
 
 ## Corner ff
 

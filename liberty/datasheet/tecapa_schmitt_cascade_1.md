@@ -55,47 +55,7 @@ The plots are not committed. `bin/tecapa plots --corner tt --cells tecapa_schmit
 
 mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
-### Pins
-
-Capacitances in fF from the written Liberty. The Miller part is the switching less the held capacitance, as a mean at the kit's index.
-
-| pin | direction | capacitance | rise | rise range | fall | fall range | Miller part rise / fall | attributes |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.622 | 5.708 | 5.707 to 5.708 | 5.536 | 5.535 to 5.536 | 0.001 / 0.001 | hysteresis, vil 0.389033 V, vih 0.702315 V |
-| Y | output |  |  |  |  |  |  | function A |
-
-### Timing
-
-Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
-
-| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
-| --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | always | 1.1679 | 0.8881 | 1.0329 | 0.6456 |
-
-### Own checks
-
-Verdicts of the own checks that judged this library.
-
-| check | verdict | worst figure | where |
-| --- | --- | --- | --- |
-| direct-capacitance | PASS | worst error 0.072 fF (1.29 %, allowed 0.278 fF), 0 of 102 values outside the reported extremes | tecapa_schmitt_cascade_1/A/rise/switching/none at slew 0.1224 ns, load 0.0286 pF |
-| direct-timing | PASS | worst error 7.42 ps (1.77 %, allowed 21.01 ps) over 148 delays and slews | cell_fall of tecapa_schmitt_cascade_1/A/fall/switching/none at slew 0.0446 ns, load 0.00846667 pF |
-| settling | PASS | largest change 0.0484 % over 32 values (bound 0.5 %) | switching_A_none slew_fall at 2.5074 0.039 |
-| dc-thresholds | PASS | worst 2.67 mV between transient and DC thresholds (bound 5 mV) | V_L |
-
-### Plots
-
-The plots are not committed. `bin/tecapa plots --corner ss --cells tecapa_schmitt_cascade_1` draws them into `build/plots/ss/tecapa_schmitt_cascade_1/`, from the measured tables and the own checks of the same build.
-
-| file | shows |
-| --- | --- |
-| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
-| capacitance_load_A.png | switching capacitance of A against load at three slews |
-| timing_A_none_rise.png | delay and output slew of A rise (side state none) against load, a line per kit slew, markers on the refined grid |
-| timing_A_none_fall.png | delay and output slew of A fall (side state none) against load, a line per kit slew, markers on the refined grid |
-| direct_capacitance.png | error of every direct-capacitance point against its bound |
-| direct_timing.png | error of every direct-timing point against its bound |
-| hysteresis.png | output against input for the rising and the falling ramp with V_H and V_L, beside its first stage tecapa_schmitt_1 |
+Not in the library at ss: left out by signoff arcs: fall_capacitance of A is 5.536 fF against 7.528 fF of charge over swing, 1.360 times, bound 1.35
 
 ## Corner ff
 

@@ -267,9 +267,9 @@ and the specification without simulation.
        faster day of the machine (run CI2-adder). The sample at three corners
        is estimated at about 31 minutes, or 41 with the spread between equal
        runs (``doc/results.rst``, section CI on a fixed sample), which is past
-       the target of 30. The case stays on the pending
-       list as ``release1:budget:three_corner_ci`` until a measured
-       three-corner run fits.
+       the target of 30. Closed by run CI2-corners: the sample at three
+       corners, with the three corners and the unit tests run side by side,
+       took 1467 s (24.5 minutes) on two cores (R23).
 
 
 Review of the CI sample
@@ -422,7 +422,8 @@ Review of release steps 6 to 8
 The plan of the plots with datasheets, the corners ss and ff and the receiver
 capacitance was reviewed by reading and by probes in a copy of the project.
 R20 is listed above with the ranges. R22 belongs to the receiver
-capacitance and is entered here with its step. C1 to C3 were found while the
+capacitance and is entered here with its step. R21 and R23 came with the
+corners, and C1 to C5 were found while the
 corners ss and ff were built, by their first runs.
 
 .. list-table::
@@ -483,6 +484,47 @@ corners ss and ff were built, by their first runs.
      - ``grid-probe-new-line``, ``grid-probe-every-line`` and
        ``grid-probe-held-once`` in ``tests/grid.test``, and
        ``direct-capacitance`` at every corner
+   * - C4
+     - The minimum analysis of the carry path at ss was 10.72 % faster than
+       the playback, past the bound of ``paths``. OpenSTA 3.1 merges the
+       slews of arcs from pins that the case analysis holds constant into
+       their output's slew (fixed in a later OpenSTA, pull request 401 of
+       The-OpenROAD-Project), and the slew into the carry path's third stage
+       was 48 ps under minimum against 83 ps under maximum analysis.
+     - high
+     - The cased timing of a route disables the arcs of every input pin
+       whose net the vector holds still, so OpenSTA times the sensitised
+       arcs that the playback simulates. The bound stays 10 %. The ss carry
+       path is then 9.60 % fast under minimum analysis, and the fault
+       capacitance_ranges still fails ``paths`` at tt (15.63 % on the carry
+       route).
+     - ``design-still-pins``, ``design-still-pins-every-side`` and
+       ``design-still-pins-in-script`` in ``tests/design.test``, and
+       ``paths`` at every corner in CI
+   * - C5
+     - tecapa_schmitt_1 and tecapa_schmitt_cascade_1 miss ``signoff``'s
+       bound of 1.35 between pin capacitance and charge over swing at ss
+       (1.369 and 1.360), the risk that the plan named for them.
+     - medium
+     - Both cells are held out of the ss library (``tecapa::kit::withheld``)
+       and stand on ``signoff/pending`` with the figure. The bound is the
+       specification's and was not moved.
+     - ``provenance-withheld`` and ``provenance-withheld-without-row`` in
+       ``tests/provenance.test``, and ``signoff run`` in CI
+   * - R23
+     - The 30-minute budget had no measured basis. At review a two-core CI
+       of tt alone took 1,044 s, and three corners were estimated at about
+       37 minutes.
+     - medium
+     - ``tests/run`` runs each corner's steps in a chain of its own, the
+       three chains and the unit tests side by side, so that a core left
+       idle by the last decks of one step takes work from another; no check
+       was dropped and no bound eased. A fresh clone with an empty HOME on
+       two cores (``taskset -c 0,1``) took 1467 s for the sample at three
+       corners (run CI2-corners), against 1800 s. The chain of tt, the
+       longest, took 1261 s with 945 s of characterisation, and
+       ``signoff run`` took 156 s after it.
+     - run CI2-corners of ``doc/results.rst``, section CI time
    * - R24
      - Committed datasheets could quote stale figures. ``make samples``
        wrote the views before the own checks ran, so a datasheet would have

@@ -1159,6 +1159,15 @@ in ``build/char/CORNER/CELL/method.sha256``, and the sample step refuses a
 cell whose sha256 differs from that of the tree. The step takes every built
 cell, so ``--cells`` is refused.
 
+A cell that ``signoff`` holds out of a corner, on a bound that no own check
+judges, is listed in ``tecapa::kit::withheld`` with the figure of the run that
+found it. The sample step then leaves it out of that corner with that figure
+as its reason, its datasheet says so, and ``signoff/tecapa.toml`` leaves it
+out of the corner's ``lib``. tecapa_schmitt_1 and tecapa_schmitt_cascade_1
+are held out of ss in this way (``signoff``'s bound of 1.35 between pin
+capacitance and charge over swing, doc/results.rst, section Corners). CI
+still characterises tecapa_schmitt_1 at ss and runs its own checks there.
+
 The method's sha256 covers the sources, the kit and ngspice: the sha256 of
 every file of ``tcl/``, ``decks/`` and ``cells/`` with its path, the digest of
 the kit's ``libs.tech/ngspice`` tree (as for reuse), the output of

@@ -29,6 +29,13 @@ and edge as their ends, and ``paths`` times every route under maximum and
 minimum analysis (section Mapped adder). No table and no typical capacitance
 moved. Release step 6 draws the plots and writes a datasheet for every cell
 (section Plots and datasheets). It moved no figure of any Liberty file.
+Release step 7 builds every cell at ss and ff (section Corners). Its changes
+to the method (every interval probed on every line, a longer wait at ss, 12
+lines per axis, template names by index) moved the tables at tt as well:
+every cell gained probes, and the grids of four cells at tt gained lines
+(sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1 and sg13g2_ebufn_2).
+tecapa_schmitt_1 and its cascade are written at tt and ff and held out of ss
+by ``signoff``'s capacitance bound.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -38,6 +45,33 @@ moved. Release step 6 draws the plots and writes a datasheet for every cell
      - commit
      - command
      - result
+   * - CI2-corners
+     - b1c4007
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to two cores
+       with ``taskset -c 0,1``, alone on the machine
+     - 775 passed, 0 failed, SIGNOFF OPEN (the two own cells held out of ss,
+       both on the pending list), 1467 s of wall time; ``rebuilt`` 21 of 21,
+       ``arcs`` 555 of 555, ``reference`` 3 of 3, ``faults`` 9 of 9
+   * - CI6-corners
+     - 4faf74c
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to six
+       cores with ``taskset -c 2-7``
+     - 774 passed, 1 failed, SIGNOFF FAIL in 614 s of wall time: ``arcs``
+       failed tecapa_schmitt_1 and tecapa_schmitt_cascade_1 at ss on the
+       capacitance bound of 1.35 (section Corners); every other item passed,
+       ``rebuilt`` 22 of 22, ``reference`` 3 of 3, ``faults`` 9 of 9
+   * - S8-corners
+     - 4faf74c (run on its tree before the commit)
+     - ``make samples JOBS=8`` on the build of S8-plots and of first runs at
+       ss and ff
+     - all 24 cell-corners written, 592 s of wall time and 151 MB peak
+       memory of one process; every cell at every corner simulated new
+       probe decks
+   * - S8-held
+     - b1c4007 (run on its tree before the commit)
+     - ``make samples JOBS=8`` on the build of S8-corners
+     - every deck reused, 295 s of wall time; the own cells left out at ss
+       by ``tecapa::kit::withheld``, and no Liberty file changed
    * - CI8-plots
      - 89c27ca
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, all 8 cores
@@ -1239,6 +1273,200 @@ the bound line at every one of its 592 points; the worst, 13.47 ps against
 16.99 ps allowed, is the datasheet's figure.
 
 
+Corners
+-------
+
+Run S8-corners characterised and judged every cell at tt, ss and ff. Every
+cell passed every own check at every corner. ``signoff`` then failed
+tecapa_schmitt_1 and tecapa_schmitt_cascade_1 at ss in CI6-corners, on its
+bound of 1.35 between the written pin capacitance and the charge over the
+whole swing in ngspice, so both stand out of the ss library on
+``signoff/pending`` with the figure.
+
+.. list-table:: Pin capacitance against the charge over swing of input A
+   (``signoff`` arcs, run CI6-corners, bound 1.35)
+   :header-rows: 1
+
+   * - cell and corner
+     - written ``fall_capacitance``
+     - charge over swing in ngspice
+     - ratio
+   * - tecapa_schmitt_1 at ss
+     - 5.502 fF
+     - 7.533 to 7.537 fF
+     - 1.369
+   * - tecapa_schmitt_cascade_1 at ss
+     - 5.536 fF
+     - 7.528 to 7.531 fF
+     - 1.360
+
+The written value is the mean over the 20 to 80 % window at the kit's index,
+and the Schmitt cells take much of their charge near their thresholds
+(section Thresholds of the Schmitt cells). The design review gave the same
+ratio as 1.30 at tt, and at ff the item passed. The cause of the higher
+ratio at ss was not studied further.
+
+The kit's tables of each corner against the written ones, from ``signoff``'s
+``reference`` check of CI6-corners: the median of |written - kit| / kit over
+every entry of the kit's grid that the written table spans, and per cell over
+its delay (``cell_rise``, ``cell_fall``) or slew (``rise_transition``,
+``fall_transition``) entries of ``build/signoff/tecapa/models/reference.CORNER.csv``.
+The overall medians of that file equal ``signoff``'s figures. The
+capacitance medians are those of the own check ``kit-capacitance`` of
+S8-corners over ``capacitance``, ``rise_capacitance`` and
+``fall_capacitance`` of every pin.
+
+.. list-table:: Median error against the kit's tables, in %
+   :header-rows: 1
+
+   * - cell
+     - tt delay / slew / capacitance
+     - ss delay / slew / capacitance
+     - ff delay / slew / capacitance
+   * - sg13g2_inv_1
+     - 5.71 / 6.55 / 14.4
+     - 4.84 / 5.47 / 8.8
+     - 5.17 / 6.14 / 19.9
+   * - sg13g2_nand2_2
+     - 5.83 / 6.26 / 3.8
+     - 5.40 / 4.78 / 1.9
+     - 6.03 / 6.02 / 8.6
+   * - sg13g2_a21oi_1
+     - 4.60 / 4.56 / 11.7
+     - 3.97 / 3.73 / 6.4
+     - 4.66 / 4.81 / 14.6
+   * - sg13g2_mux2_1
+     - 1.42 / 1.82 / 20.5
+     - 1.63 / 1.47 / 17.2
+     - 1.80 / 2.21 / 24.6
+   * - sg13g2_xor2_1
+     - 1.46 / 1.36 / 3.2
+     - 1.44 / 0.84 / 1.4
+     - 1.82 / 1.80 / 4.2
+   * - sg13g2_ebufn_2
+     - 4.16 / 4.79 / 14.9
+     - 1.99 / 3.81 / 24.8
+     - 7.09 / 7.18 / 14.5
+   * - all delays and slews (``signoff``, bound 25 %)
+     - 2.96
+     - 2.49
+     - 3.29
+   * - all capacitances (``kit-capacitance``, bound 25 %)
+     - 12.6
+     - 8.9
+     - 14.5
+
+The own cells have no kit tables, and ``signoff`` notes them as not
+compared. The capacitance medians of sg13g2_ebufn_2 at ss and of
+sg13g2_mux2_1 at ff come within 0.4 points of 25 %. The check's bound is on
+the median over every judged pin, and each of these cells passes on it.
+
+.. list-table:: paths at every corner (CI6-corners, bound 10 %)
+   :header-rows: 1
+
+   * - corner and path
+     - ngspice
+     - OpenSTA, maximum analysis
+     - OpenSTA, minimum analysis
+   * - tt rising: a_0 falling to sum_3 rising, 7 cells
+     - 0.6376 ns
+     - 0.6380 ns, 0.07 %
+     - 0.6107 ns, 4.22 %
+   * - tt falling: a_0 falling to sum_3 falling, 7 cells
+     - 0.5662 ns
+     - 0.5698 ns, 0.64 %
+     - 0.5424 ns, 4.20 %
+   * - tt carry: a_0 rising to cout rising, 9 cells
+     - 0.5158 ns
+     - 0.5122 ns, 0.71 %
+     - 0.4819 ns, 6.57 %
+   * - ss rising: b_0 falling to sum_3 rising, 8 cells
+     - 0.9927 ns
+     - 0.9399 ns, 5.33 %
+     - 0.9204 ns, 7.29 %
+   * - ss falling: b_0 falling to sum_3 falling, 8 cells
+     - 0.8871 ns
+     - 0.8389 ns, 5.44 %
+     - 0.8194 ns, 7.63 %
+   * - ss carry: a_0 falling to cout falling, 10 cells
+     - 0.7693 ns
+     - 0.7249 ns, 5.77 %
+     - 0.6955 ns, 9.60 %
+   * - ff rising: b_0 falling to sum_3 rising, 8 cells
+     - 0.4248 ns
+     - 0.4180 ns, 1.59 %
+     - 0.4019 ns, 5.39 %
+   * - ff falling: b_0 falling to sum_3 falling, 8 cells
+     - 0.3860 ns
+     - 0.3822 ns, 1.00 %
+     - 0.3660 ns, 5.19 %
+   * - ff carry: a_0 falling to cout falling, 10 cells
+     - 0.3402 ns
+     - 0.3401 ns, 0.04 %
+     - 0.3158 ns, 7.17 %
+
+.. list-table:: Transients per cell and corner (S8-corners, limit 4,000)
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss
+     - ff
+   * - sg13g2_inv_1
+     - 820
+     - 818
+     - 660
+   * - sg13g2_nand2_2
+     - 1472
+     - 1506
+     - 1624
+   * - sg13g2_a21oi_1
+     - 3756
+     - 3632
+     - 3728
+   * - sg13g2_mux2_1
+     - 3180
+     - 3206
+     - 3420
+   * - sg13g2_xor2_1
+     - 2012
+     - 1730
+     - 1952
+   * - sg13g2_ebufn_2
+     - 1598
+     - 1678
+     - 1792
+   * - tecapa_schmitt_1
+     - 860
+     - 660
+     - 970
+   * - tecapa_schmitt_cascade_1
+     - 466
+     - 318
+     - 952
+
+At tt the counts before the probes on every line were 576, 1018, 2894, 2928,
+1846, 1440, 740 and 438 (S8-plots). sg13g2_a21oi_1 now uses 94 % of the
+limit at tt, so a further line on its grids could reach it.
+
+Yosys mapped the adder onto 23 instances at tt and 27 at ss and ff, and the
+``sdf`` check passed at every corner. These routes are timed with the arcs of
+every pin that the vector holds still disabled (doc/method.rst, Mapped
+adder, SDF and timed paths). Without that, on the same build, the minimum
+analysis of the ss carry path was 10.72 % fast, a fail, and tt gave 1.74,
+2.50 and 2.79 % under maximum and 5.33, 5.40 and 7.20 % under minimum
+analysis, the figures of CI6-ranges. OpenSTA is faster than the playback at
+every corner and under both analyses but for two maximum figures at tt, and
+most at ss, where the maximum analysis is 5.3 to 5.8 % fast on all three routes and
+the minimum carry path comes within 0.4 points of the bound.
+
+The fault capacitance_ranges, checked on a copy of the build before
+CI6-corners with the dead arcs disabled, failed ``paths`` at tt on the
+falling route (12.13 % under maximum analysis) and the carry route (15.63 %
+and 12.39 %), while the rising route passed at 9.07 %. With the dead arcs'
+slews it had failed all three routes.
+
+
 Characterisation cost
 ---------------------
 
@@ -2001,6 +2229,23 @@ CI time
      - thresholds and ``dc-thresholds``
      - ``signoff run`` and the pending list
      - whole CI
+   * - CI2-corners (the sample at tt, ss and ff with the adder at each, corners side by side; two cores)
+     - run beside the corners
+     - 945 s at tt, 608 s at ss, 630 s at ff, side by side
+     - 316 s of own checks and plots at tt, 384 s at ss, 373 s at ff, then
+       49 s of the mapped adders side by side and 4 s of datasheets and
+       ``provenance``
+     - within the chains (14, 22 and 18 s, and 4, 10 and 9 s of
+       ``dc-thresholds``)
+     - 156 s
+     - 1467 s (1261 s for the chains, the tt chain the longest)
+   * - CI6-corners (the same on six cores; signoff failed the own cells at ss)
+     - run beside the corners
+     - 274 s at tt, 206 s at ss, 213 s at ff, side by side
+     - 189 s at tt, 147 s at ss, 160 s at ff, then 18 s of the mapped adders
+     - within the chains
+     - 132 s
+     - 614 s
    * - CI8-plots (as CI6-ranges, with the plots and datasheets of the sample; eight cores)
      - 69 s
      - 100 s
@@ -2230,7 +2475,17 @@ CI8-sample. With stage_output_only, the refined grids of sg13g2_ebufn_2 gained
 the same lines as without the patch, so only the 11 stage-held decks that it
 changes ran, and ``direct-capacitance`` still caught it.
 
-Only tt is built, so the CI time of every cell at three corners is an
+All three corners are built since run CI2-corners, which took 1467 s (24.5
+minutes) on two cores for the sample at tt, ss and ff with the mapped adder
+at each, against the estimate of 31 minutes below and the target of 30
+(section CI time). That run characterised more than the estimate assumed,
+because every cell's probes grew with the corners, and it ran the three
+corners and the unit tests side by side (doc/method.rst, Run time). No run
+of the same tree with the corners one after another was made, so the time
+that running them side by side saves is not measured. With
+the 30 % that two runs of equal work differed by, a slow day would take 32
+minutes. The estimate made before the corners were built follows as it was.
+Only tt was built then, so the CI time of every cell at three corners was an
 estimate. The characterisation and the own checks scale with the ngspice time
 of the sample cells, which was 32.6 s for sg13g2_inv_1, 94.3 s for
 sg13g2_nand2_2, 355.8 s for sg13g2_xor2_1, 262.1 s for sg13g2_ebufn_2 (with
@@ -2245,5 +2500,5 @@ adder at tt, and ``signoff run`` at 161 s for one corner of Liberty
 cores would take about 1880 s, or 31 minutes. With the 30 % that two runs of
 equal work differed by, that is 41 minutes, past the target of 30 and within
 the 60 that CI allows. The estimate of CI2-models was 28 and 37 minutes, and
-that of CI2-disable, a slower run of almost the same work, 34 and 44. ``release1:budget:three_corner_ci`` stays on the pending list
-until a measured run of three corners fits.
+that of CI2-disable, a slower run of almost the same work, 34 and 44.
+``release1:budget:three_corner_ci`` left the pending list with CI2-corners.

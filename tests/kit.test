@@ -108,6 +108,13 @@ test kit-index-per-corner {the index of sg13g2_ebufn_2 is read from each corner'
     lmap corner {tt ss ff} {lindex [tecapa::kit::index sg13g2_ebufn_2 $corner] 1 0}
 } -result {0.0054993 0.00486468 0.00594229}
 
+test kit-index-written-per-corner {every table of the committed sg13g2_ebufn_2 starts at its own corner's first load} -body {
+    lmap corner {tt ss ff} {
+        set text [read_text [file join [file dirname $here] liberty $corner sg13g2_ebufn_2.lib]]
+        lsort -unique [lmap {whole first} [regexp -all -inline {index_2 \("([^,"]+)} $text] {set first}]
+    }
+} -result {0.0054993 0.00486468 0.00594229}
+
 test kit-conditions-per-corner {each corner's header names that corner's supply and temperature} -body {
     lmap corner {tt ss ff} {list [tecapa::kit::header_value $corner nom_voltage] [tecapa::kit::header_value $corner nom_temperature]}
 } -result {{1.2 25} {1.08 125} {1.32 -40}}

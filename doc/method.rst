@@ -463,8 +463,9 @@ of the library at that corner. The limits are counted per table and per cell,
 never per corner, so the tables of a cell do not depend on the cells
 characterised with it. The limit per axis was 8 until the fast corner was
 built. There the enabling arc of sg13g2_ebufn_2 with A = 1 (TE_B falling,
-Z rising from the other rail) has delays that cross zero, from -0.15 to
-+0.12 ns, where the margin is the 1 ps floor alone, and its grid needs 9
+Z rising from the other rail) has delays that cross zero at small loads
+(27 entries are negative, down to -0.30 ns at the slowest slew and the
+smallest load), where the margin is the 1 ps floor alone, and its grid needs 9
 added slews and 9 added loads. No grid of tt or ss reaches 8, so the higher
 limit moved no table there. The largest count is 3,756 transients
 (sg13g2_a21oi_1 at tt, run S8-corners of ``doc/results.rst``).

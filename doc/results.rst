@@ -45,6 +45,14 @@ by ``signoff``'s capacitance bound.
      - commit
      - command
      - result
+   * - FRESH8-corners
+     - b1c4007
+     - ``make samples JOBS=8`` in a fresh clone with an empty build folder
+       and an empty ``HOME``, alone on the machine's 8 cores
+     - 1190 s of wall time (characterisation 185, 187 and 274 s at tt, ss
+       and ff) and 153 MB peak memory of one process; every file that it
+       wrote under ``liberty/`` and ``doc/plots`` equals the committed one
+       byte for byte (``git status`` clean)
    * - CI2-corners
      - b1c4007
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to two cores

@@ -300,6 +300,16 @@ test loop-deck {the product's deck writes a waveform that thins to a few hundred
         [format %.3f $last_input] [format %.3f $last_output]
 } -result {1 0.000 1.200 1.200 0.000}
 
+test loop-lost-waveform {a kept run whose waveform was deleted runs again and gives its loop back} -body {
+    set build [tcltest::makeDirectory lost_waveform]
+    set first [tecapa::hysteresis::measure tecapa_schmitt_1 tt $build 2]
+    set dir [tecapa::layout::path $build run tt tecapa_schmitt_1 hysteresis_rise]
+    file delete [file join $dir loop.txt]
+    set second [tecapa::hysteresis::measure tecapa_schmitt_1 tt $build 2]
+    list [dict get $second tecapa_schmitt_1 error] [file exists [file join $dir loop.txt]] \
+        [expr {[dict get $first tecapa_schmitt_1 loop_rise] eq [dict get $second tecapa_schmitt_1 loop_rise]}]
+} -result {{} 1 1}
+
 # own netlists
 test netlist-cascade {the cascade's file is read with the stage it includes} -body {
     set text [tecapa::kit::own_netlist tecapa_schmitt_cascade_1]

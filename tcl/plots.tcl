@@ -111,6 +111,22 @@ proc tecapa::plots::middle {values} {
     return [lindex $values [expr {[llength $values] / 2}]]
 }
 
+# switching series along one axis, one for each of the other axis's values
+proc tecapa::plots::switching_lines {id what switching values axis} {
+    set lines {}
+    set colour 0
+    foreach value $values {
+        set points [state_means $switching $value $axis]
+        set name [expr {$axis eq "slew" ? "switching, load $value pF" : "slew $value ns"}]
+        if {[llength $points] == 0} {
+            error "$what: no switching value at [expr {$axis eq "slew" ? "load $value pF" : "slew $value ns"}]"
+        }
+        lappend lines {*}[series_lines $id $name line $colour $points]
+        incr colour
+    }
+    return $lines
+}
+
 proc tecapa::plots::capacitance_slew {cell corner pin rows pins kit_loads} {
     set title "$cell $pin at $corner: input capacitance against input slew"
     set lines [list [figure_line $title 2]]
@@ -119,16 +135,8 @@ proc tecapa::plots::capacitance_slew {cell corner pin rows pins kit_loads} {
         set drawn 0
         set switching [tecapa::model::tables $rows $pin $edge switching]
         if {[dict size $switching] > 0} {
-            set colour 0
-            foreach load [three $kit_loads] {
-                set points [state_means $switching $load slew]
-                if {[llength $points] == 0} {
-                    error "$cell $pin $edge: no switching value at load $load pF"
-                }
-                lappend lines {*}[series_lines $id "switching, load $load pF" line $colour $points]
-                incr colour
-                incr drawn
-            }
+            lappend lines {*}[switching_lines $id "$cell $pin $edge" $switching [three $kit_loads] slew]
+            incr drawn 3
         }
         foreach condition {held stage_held quiet} colour {3 4 7} {
             set tables [tecapa::model::tables $rows $pin $edge $condition]
@@ -168,15 +176,7 @@ proc tecapa::plots::capacitance_load {cell corner pin rows kit_slews} {
         }
         incr id
         lappend lines [panel_line $id "$pin $edge, switching" "load (pF)" log "capacitance (fF)" linear]
-        set colour 0
-        foreach slew [three $kit_slews] {
-            set points [state_means $switching $slew load]
-            if {[llength $points] == 0} {
-                error "$cell $pin $edge: no switching value at slew $slew ns"
-            }
-            lappend lines {*}[series_lines $id "slew $slew ns" line $colour $points]
-            incr colour
-        }
+        lappend lines {*}[switching_lines $id "$cell $pin $edge" $switching [three $kit_slews] load]
     }
     if {$id == 0} {
         return {}

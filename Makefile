@@ -1,7 +1,7 @@
 JOBS ?= $(shell nproc)
 TECAPA = bin/tecapa
 
-.PHONY: all characterise thresholds cv write design check plots samples signoff test unit bench clean
+.PHONY: all characterise thresholds cv write design check plots samples signoff test unit bench shape clean
 
 all: characterise thresholds cv write design check plots
 
@@ -46,6 +46,12 @@ check:
 
 signoff:
 	signoff run signoff/tecapa.toml
+	$(TECAPA) check signoff-edge
+
+# the library's input edge, decks/input_edge.csv, from its stage at tt; signoff/tecapa.toml's
+# waveform must then be given the same points
+shape:
+	$(TECAPA) shape --jobs $(JOBS)
 
 unit:
 	tclsh tests/all.tcl

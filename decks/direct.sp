@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 *> point
-alter @vdrive[pwl] = [ {{ramp}} ]
+alter @vdrive[pwl] = [ {{edge}} ]
 {{set_load}}
 stop after {{step_limit}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}

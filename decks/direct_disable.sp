@@ -14,7 +14,7 @@ vdraw far 0 pwl(0 0 1 0)
 .control
 set num_threads=1
 *> point
-alter @vdrive[pwl] = [ {{ramp}} ]
+alter @vdrive[pwl] = [ {{edge}} ]
 alter @vdraw[pwl] = [ {{draw}} ]
 alter cterm = {{load}}
 stop after {{step_limit}}

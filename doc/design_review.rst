@@ -586,3 +586,142 @@ run of ``direct-receiver`` over the whole release.
        ``plots-bytes-equal``, ``plots-run-again`` and ``plots-version`` in
        ``tests/plots.test``; the ``rebuilt`` items of the sample's
        datasheets in ``signoff``
+
+
+Review of the input edge
+------------------------
+
+Probes of the mapped adder at ss showed that tables measured with straight
+ramps are optimistic for every stage that a cell drives (R25), and the
+measured edge had to be made into a list that ``signoff`` accepts (R32). C7
+to C11 were found while the edge was built, by its first characterisation of
+the whole release, by the unit tests and by the timed paths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R25
+     - Every deck drove its input with a straight ramp, while every inner
+       stage of a design is driven by a cell whose output moves fast through
+       the first half of its swing and approaches the rail slowly. At ss
+       sg13g2_inv_1 into 10 fF at an input slew of 71.4 ps gave 83.2 ps under
+       a ramp and 98.9 ps under the waveform that the adder's sg13g2_a21oi_1
+       delivered. The maximum paths of the adder were 5.33 to 5.77 % faster
+       than the playback at ss, and the minimum carry path 9.60 % fast.
+     - high
+     - Every deck of characterisation and of the own checks is driven by the
+       library's input edge, the normalised output of a sg13g2_inv_1 loaded
+       by the input capacitance of four sg13g2_inv_1 (doc/method.rst, Input
+       edge; the plan's four inverters as the load gave the edge of C11). ``signoff``
+       re-simulates with the same points, the playback drives the adder's
+       inputs with it, and each library carries it as its
+       ``normalized_driver_waveform``.
+     - ``tests/shape.test`` (the table, its generator, the scaled source at
+       three slews, the mirror and the breakpoints), ``tests/signoff_edge.test``
+       and the own check ``signoff-edge`` after ``signoff run`` in CI,
+       ``paths`` at every corner under both analyses (doc/results.rst, Input
+       edge)
+   * - R32
+     - The measured shape was no valid ``[models] waveform``. The stage's
+       output dips below its start where the input couples through the
+       stage (29.2 mV at tt) and never reaches the rail, while ``signoff``
+       accepts only a list that rises strictly from share 0 to share 1.
+     - medium
+     - The table takes the last crossing of each level between 0.1 % and
+       99.9 % of the swing and is rescaled to run from share 0 to 1, with
+       its time unit the rescaled 20 to 80 % time. ``signoff validate``
+       accepts the configuration.
+     - ``shape-normalise``, ``shape-read-*`` and ``shape-signoff-list`` in
+       ``tests/shape.test``
+   * - C7
+     - tecapa_schmitt_cascade_1 could not be characterised at tt under the
+       input edge: its slew axis would have gained more than 12 lines. The
+       transients of the slowest slews, whose steps are a 400th of about
+       7 ns, put two or three time points on the output's 50 ps edge, and
+       the measured output slew scattered by up to 2.3 ps between
+       neighbouring slews, which the refinement took for curvature.
+     - high
+     - The decks of the own cells step four times finer. The cascade then
+       gains 3 slew lines at tt, and its output slew rises smoothly with the
+       input slew (doc/method.rst, Decks and runs).
+     - the cascade's characterisation at every corner in ``make samples``,
+       ``settling``, and ``direct-timing`` at every corner
+   * - C8
+     - sg13g2_mux2_1 and sg13g2_xor2_1 failed ``settling`` at ff (0.73 %
+       against 0.5 %, slew_fall at 2.507 ns and 39 fF). The check stretches
+       the steps with the waits, but the input edge is not stretched, and
+       its 2.64 slews make the longer run's largest step about three times
+       finer. A second run showed that the step, not the wait, moved the
+       value.
+     - medium
+     - The decks of both cells step four times finer, and those of
+       sg13g2_ebufn_2, whose output has the same kind of edge, twice as fine
+       (with a factor of 2 and the present edge, whose tail is longer,
+       sg13g2_mux2_1 still moved by 0.51 % at ff, and sg13g2_ebufn_2 moved
+       by 0.47 % with a factor of 1). The bound stays 0.5 %.
+     - ``settling`` at every corner in ``make samples`` and in CI
+   * - C9
+     - The tests' closeness matcher in eight test files allowed an absolute
+       difference of 1e-9 (1e-6 in two files), so every expectation in
+       seconds passed whatever the value. The window and split instants of
+       the ramp's tests in ``tests/reader.test`` checked nothing.
+     - medium
+     - The matcher is relative (1e-9 of the expected value and 1e-21
+       absolute). With it every test of the other files passed unchanged,
+       and the rewritten edge tests of ``tests/reader.test`` hold their
+       instants to that precision.
+     - every unit test file
+   * - C10
+     - The hand calculations of ``tests/hand.test`` missed by 1.6 to 1.9 %
+       on the falling switching value under the first input edge (C11). The closed form
+       took the output of the linear NAND as 1.2 V less the input, while it
+       lags by 100 ohm times its load, which the straight ramp turned into a
+       small constant offset and the edge, steep at the start of the falling
+       window, does not. The quiet deck at 0.3 pF stopped at the step limit
+       on the rising edge, where the behavioural capacitor made ngspice's
+       step collapse.
+     - low
+     - The closed form takes V(A,Y) at each end of the window with the
+       output 100 ohm times its capacitance behind the edge, read from the
+       committed table apart from the characteriser. With the edge of C11
+       it gave 4.3961 and 4.4610 fF against 4.3909 and 4.4752 fF from the
+       characteriser's decks, and with the present edge 4.3996 and 4.4400 fF
+       against 4.3965 and 4.4489 fF, in both cases closer than the closed
+       form without the lag. The quiet deck takes 0.5 pF, where its hand value does not
+       depend on the load (0.2, 0.5 and 1 pF run in about 850 steps).
+     - ``hand-switching``, ``hand-lag-matters``, ``hand-segments-switching``
+       and ``hand-quiet`` in ``tests/hand.test``
+   * - C11
+     - The plan's stage, a sg13g2_inv_1 loaded by four sg13g2_inv_1, gives
+       an edge that lingers near two thirds of its swing (from share 0.6 to
+       0.7 in 0.42 of its 20 to 80 % time), where the four loads switch and
+       kick its output back. Every delay table measured with it was slower
+       than the adder's own stages, whose input kinks come from the very
+       receiver that switches. With the whole release characterised with
+       that edge (run PATHS-fo4), ``paths`` failed at every corner under
+       maximum analysis: tt carry 12.91 %, ss fall 11.09 % and carry
+       12.50 %, ff fall 11.69 % and carry 15.68 %, all slower than the
+       playback. Under minimum analysis the routes were 3.43 to 5.75 %
+       slow, and single stages up to 15.8 % (sg13g2_nand2_2 at ff, driven
+       by a sg13g2_inv_1 whose only load it is). The same edge took
+       sg13g2_a21oi_1 past the transient limit at every corner (5,084,
+       4,918 and 4,968 transients to finish at tt, ss and ff, 4,262 of the
+       5,084 probes) and, with the cell left out, the adder lost its only
+       unconditional arcs, so ``sdf`` could not run.
+     - high
+     - The stage's load is the input capacitance of four sg13g2_inv_1 as a
+       capacitor (13.2 fF), the way every delay table is loaded, so that a
+       receiver's own Miller charge enters the timing once, through the
+       pin capacitance. The edge keeps the slow approach to the rail (80 to
+       98 % in 1.035 units against 0.3 for a ramp). A probe at ff with it
+       (run EDGE-cap) gave the routes 4.00 to 7.85 % under maximum and
+       0.50 to 0.83 % under minimum analysis, and sg13g2_a21oi_1 3,776
+       transients. The limit stays 4,000.
+     - ``paths`` at every corner in CI and ``make samples`` (doc/results.rst,
+       Input edge)

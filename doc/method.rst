@@ -1,9 +1,9 @@
 Characterisation method
 =======================
 
-tecapa measures the input capacitance of a pin by driving it with a straight
-ramp from an ideal voltage source and integrating the source current while the
-ramp passes from the lower to the upper slew threshold of its edge. The
+tecapa measures the input capacitance of a pin by driving it with the
+library's input edge from an ideal voltage source and integrating the source
+current while the edge passes from the lower to the upper slew threshold. The
 capacitance is that charge divided by the voltage between the two thresholds.
 Every measured edge starts from the settled state of the cell, which is the DC
 solution with the input at its level before the edge.
@@ -103,6 +103,166 @@ index differs for sg13g2_ebufn_2, whose loads include the capacitance of its
 own output pin (5.50, 4.86 and 5.94 fF at tt, ss and ff for the first).
 
 
+Input edge
+----------
+
+Every characterisation deck drives the pin under test with one shaped edge,
+the library's input edge, and not with a straight ramp. A cell in a design is
+driven by another cell, whose output moves fast through the first half of its
+swing and then approaches the rail slowly. A straight ramp with the same 20 to
+80 % time reaches the rail early.
+
+The edge is the output of a sg13g2_inv_1 in the stage below, at tt. The deck
+template is ``decks/shape.sp``. The load is the input capacitance of four
+sg13g2_inv_1 as a capacitor, the way the delay tables are loaded, and not four
+inverters. Four inverters kick the stage output back near two thirds of its
+swing as they switch, and an edge with that plateau made the tables slower
+than the adder's own stages (design review, C11).
+
+.. list-table:: Stage of the input edge
+   :header-rows: 1
+   :widths: 20 80
+
+   * - part
+     - content
+   * - driver
+     - a sg13g2_inv_1, driven by an ideal source with a straight ramp whose
+       20 to 80 % time is 0.1 ns (from 0 to VDD in 0.167 ns, starting at
+       0.1 ns)
+   * - stage
+     - a sg13g2_inv_1 driven by the driver. Its output is the edge.
+   * - load
+     - 13.2 fF, four times the input capacitance of sg13g2_inv_1 at tt
+       (3.3 fF in the project's Liberty)
+   * - run
+     - 3 ns with a largest step of 0.25 ps, the stage output written with
+       ``wrdata``
+
+``bin/tecapa shape`` runs the stage at every built corner in
+``build/run/shape/CORNER/`` and writes ``decks/input_edge.csv`` from the
+output at tt. The first line of the table says that the generator wrote it,
+from which deck and corner, and gives the 20 to 80 % time. The second line
+is the header ``time,share``, and 45 rows of time and share follow. The
+command also prints the 20 to 80 % time of ss and ff and the largest
+difference of their normalised time from that of tt. Every reader of the
+table refuses a missing file, a first line that is not the generator's,
+another header, a row that is not two numbers, a time or share that does not
+rise, and a table that does not run from share 0 to share 1.
+
+The output first dips below its start, where the input couples through the
+stage, and it never reaches the rail within the run.
+
+.. list-table:: Dip of the stage output below its start
+   :header-rows: 1
+
+   * - corner
+     - dip (mV)
+     - share of VDD (%)
+   * - tt
+     - 29.2
+     - 2.4
+   * - ss
+     - 32.5
+     - 3.0
+   * - ff
+     - 24.0
+     - 1.8
+
+The table therefore runs from 0.1 % to 99.9 % of the swing. Each level is
+taken at the output's last crossing of it, which lies after the dip. The
+levels are rescaled to run from share 0 to share 1, and time is given in units
+of the rescaled 20 to 80 % time, counted from the rescaled 20 % crossing. So
+share 0.2 lies at time 0 and share 0.8 at time 1.
+
+.. list-table:: Figures of the input edge
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - value
+   * - 20 to 80 % time of the output at tt
+     - 61.03 ps
+   * - 50 % crossing after the 20 % crossing
+     - 0.4313 units, where a ramp gives 0.5
+   * - 80 to 98 % of the swing
+     - 1.035 units, where a ramp gives 0.3
+   * - from 0.1 % to 99.9 % of the swing (first and last row)
+     - 3.665 units
+   * - largest difference of ss from tt
+     - 0.1083 units, at share 1
+   * - largest difference of ff from tt
+     - 0.0659 units, at share 0
+
+The rows of ss lie within 0.02 units of those of tt from 2 to 94 % of the
+swing, and those of ff from 7.5 to 99.5 %. Only the first and last few
+percent differ by more. One table serves every corner.
+
+Every deck scales the table to the slew of its point. The time between the
+table's crossings of the library's slew thresholds of the edge
+(``slew_lower_threshold_pct`` and ``slew_upper_threshold_pct``) is
+slew x derate, where derate is ``slew_derate_from_library``. With the kit's
+20 and 80 % and a derate of 1, one unit of the table is the slew. A rising
+edge is VDD x share at each time. A falling edge is the rising one mirrored,
+VDD x (1 - share) at the same times, so it passes a fraction f of VDD where
+the rising edge passes the share 1 - f. The characteriser's source has a
+breakpoint at every row of the table and at every fiftieth of slew x derate
+between the slew thresholds. The whole source lasts 3.665 units, against 1.67
+for a ramp of the same slew from rail to rail, so every wait after the edge
+counts from the source's last point.
+
+.. list-table:: Input of each deck
+   :header-rows: 1
+   :widths: 40 60
+
+   * - deck
+     - input
+   * - characterisation (switching, held, stage held, quiet, disabled and
+       disable), and ``settling``
+     - the input edge from 0.1 ns, scaled by ``tcl/deck.tcl``
+   * - ``direct-capacitance``, ``direct-timing`` and ``direct-receiver``
+     - the input edge from 0.2 ns, read and scaled by the check's own code
+   * - ``paths``
+     - the input edge from 0.2 ns with a 20 to 80 % time of 0.0966 ns, read
+       and scaled by the check's own code
+   * - ``signoff``'s re-simulation
+     - the input edge from ``[models] waveform`` (below)
+   * - hysteresis benches of ``bin/tecapa thresholds`` and of ``signoff``
+     - a straight ramp of 20 us
+   * - ``bin/tecapa cv`` and ``cv-window``
+     - a straight ramp
+   * - ``dc-thresholds`` and ``ac-capacitance``
+     - no edge (``.dc`` sweeps and an AC analysis)
+
+The hysteresis benches and the curves of capacitance against input voltage
+keep straight ramps, because they measure static thresholds and the
+capacitance along the voltage, not a driven edge.
+
+Each written library carries the edge as its default driver waveform. An
+``lu_table_template`` with ``variable_1 : input_net_transition`` and
+``variable_2 : normalized_voltage`` indexes a library-level
+``normalized_driver_waveform`` by the kit's slews and the 45 shares of the
+table. Each value is the time from the start of the edge at which it reaches
+that share, scaled as above. The group has no ``driver_waveform_name``, so it
+is the default of every pin. In a probe, OpenSTA 3.1 (``read_liberty`` in
+``sta``) and Yosys (``read_liberty``) read the library of sg13g2_inv_1 with
+this group without a warning. The merged library of the mapped adder carries
+it (section Mapped adder, SDF and timed paths). Whether OpenSTA's delay
+calculation uses it is not claimed.
+
+``signoff`` re-simulates the tables with the same edge. ``[models] waveform``
+in ``signoff/tecapa.toml`` holds the 45 points of the table as pairs of time
+and share, and a unit test compares them with the table row by row.
+``signoff`` scales the time list so that its 20 to 80 % time is the slew, as
+its deck of sg13g2_inv_1 at tt shows. The own check ``signoff-edge`` compares
+the sources of those decks with the characteriser's (section Own checks).
+
+Before the input edge, every deck drove its pin with a straight ramp, and
+the figures of this document that come from those runs say so. The table
+lies in ``decks/``, so it is part of the method's sha256 (section Committed
+models), and a new table fails ``provenance`` until ``make samples`` has been
+run.
+
+
 Decks and runs
 --------------
 
@@ -117,30 +277,70 @@ instantiates the cell from a copy of its subcircuit.
 
 Each transient holds one input edge. Its DC solution is taken with the input
 at its level before the edge, and the edge starts at 0.1 ns. The run goes on
-for 1 ns after the ramp in the held, stage-held and disabled decks, for
-1 ns plus 25 ns per pF of load in the quiet deck (50 ns per pF at ss, whose
-drive is about half the typical one), and for 1 ns plus 2.5 times
-the pull's resistance times the load in the disable deck. A switching transient takes
-the same time until a point at a slew and a load at least as large has been
-measured in its table. From then on it ends at 1.5 times the time that the
-nearest such point needed (its input threshold crossing, its delay and three
-output slews), but no sooner than 0.1 ns after the ramp, and its largest time
-step is a 200th of the transient instead of a 400th. A switching or quiet
-point therefore takes two transients, one per edge, and a held point one.
+for 1 ns after the source's last point in the held, stage-held and disabled
+decks, for 1 ns plus 25 ns per pF of load in the quiet deck (50 ns per pF at
+ss, whose drive is about half the typical one), and for 1 ns plus 2.5 times
+the pull's resistance times the load in the disable deck. A switching
+transient takes the same time until a point at a slew and a load at least as
+large has been measured in its table. From then on it ends at 1.5 times the
+time that the nearest such point needed (the time from the start of its edge
+to its input threshold crossing, its delay and three output slews), but no
+sooner than 0.1 ns after the source's last point, and its largest time step is
+a 200th of the transient instead of a 400th. A switching or quiet point
+therefore takes two transients, one per edge, and a held point one.
 
-The ramp lasts slew x derate / (upper - lower) from rail to rail, where slew is
-the index value, derate is ``slew_derate_from_library`` and upper and lower are
-the slew thresholds of that edge as fractions of VDD. With the kit's 20 and
-80 % and a derate of 1 this is slew / 0.6. A rising edge with thresholds at 10
-and 90 % ramps for slew / 0.8.
+Cells whose output edge stays short at slow input slews step finer, by the
+factor ``step_factor`` of their entry in ``tecapa::kit::cells``. The figures
+below were measured with the first input edge, whose stage had four
+inverters as its load (design review, C11).
+
+.. list-table:: Finer time steps
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - cells
+     - factor
+     - reason
+   * - tecapa_schmitt_1, tecapa_schmitt_cascade_1
+     - 4
+     - The output flips in about 50 ps at any input slew. With a 400th, the
+       transients of the slowest slews (steps of about 17 ps) put two or
+       three time points on that edge, and the output slew of
+       tecapa_schmitt_cascade_1 at tt scattered by up to 2.3 ps between
+       neighbouring slews (1.6 to 2.4 ns at 2.2 fF), which the refinement
+       took for curvature until its slew axis passed 12 added lines. With a
+       1600th the same slews give a smooth, rising slew within 0.15 ps of a
+       3200th, and the cascade gains 3 slew lines at tt (run STEP-own).
+   * - sg13g2_mux2_1, sg13g2_xor2_1
+     - 4
+     - The inner stage gives the output an edge of about 0.1 ns at the
+       slowest slews. ``settling`` found 0.73 % on both at ff (slew_fall at
+       2.507 ns and 39 fF), and a second run of the mux2_1 point showed
+       that the time step, not the wait, moved it: a four times finer step
+       moved the slew by 0.82 %, and a wait ten times longer at that finer
+       step by 0.07 % (run STEP-mux). With a factor of 2 and the present
+       edge, whose tail is longer, ``settling`` still found 0.51 % on
+       sg13g2_mux2_1 and 0.36 % on sg13g2_xor2_1 at ff (run S7-cap-first).
+   * - sg13g2_ebufn_2
+     - 2
+     - The same kind of output edge. ``settling`` found 0.47 % at ff with a
+       factor of 1 (run S7-cap-first).
+
+The input source is the table of section Input edge, scaled so that one unit
+of its time is slew x derate / (t_upper - t_lower), where slew is the index
+value, derate is ``slew_derate_from_library`` and t_upper and t_lower are the
+table's times at the slew thresholds of that edge. With the kit's 20 and 80 %
+a unit is slew x derate, and the source lasts 3.665 units from its first point
+to its last. Between 10 and 90 % the table takes 1.479 units, so thresholds
+there give a unit of slew x derate / 1.479.
 
 A deck runs its transients in one ngspice process, so the models are loaded
 once per deck. A job is split into decks of at most 24 transients, which keeps
 every core busy in a round while the model load (about 0.3 s) stays small. The
-control block sets the input source to the transient's ramp (and the load
+control block sets the input source to the transient's edge (and the load
 capacitor to its load), runs the transient, measures, prints each result as
-``pN.EDGE.name = value`` and releases the vectors. Each ramp is written by Tcl
-with 12 significant digits. The points are not generated by a loop over
+``pN.EDGE.name = value`` and releases the vectors. Each source is written by
+Tcl with 12 significant digits. The points are not generated by a loop over
 vectors inside ngspice, because ngspice substitutes vector values into a
 command with six digits only.
 
@@ -228,16 +428,19 @@ The following settings work round properties of ngspice and the kit.
      - the charge in the measured window (about 2 fC for sg13g2_inv_1) is
        below the default of 1e-14 C, and the time step would otherwise not be
        controlled by the charge that is measured
-   * - a ramp breakpoint every fiftieth of the slew while the ramp moves
+   * - a breakpoint of the input source at every fiftieth of slew x derate
+       while the input lies between its slew thresholds, and at every row of
+       the table
      - ngspice places a time point on every breakpoint, so the step stays
-       below slew / 50 while the charge is measured. Elsewhere the largest
-       step is one 400th of the transient, or one 200th where the end of the
-       transient is fitted to a measured neighbour.
+       below a fiftieth of the slew while the charge is measured. Elsewhere
+       the largest step is one 400th of the transient, or one 200th where the
+       end of the transient is fitted to a measured neighbour (finer for the
+       cells of the table Finer time steps).
    * - ``.ic`` on an output that no driver holds before the edge
      - a three-state output that is off has no DC solution of its own.
        ngspice keeps the node at the set level for the DC solution and
        releases it for the transient.
-   * - at most 900 numbers in a ramp
+   * - at most 900 numbers in an input source
      - ngspice refuses an ``alter`` of about a thousand words with "alter:
        too many args." and runs on with the old source
    * - ``stop after 20000`` before each transient
@@ -268,10 +471,11 @@ Settling
 A measured edge used to follow an opposite edge of the same pin after a wait
 of 1 ns. The inner node of a series stack still charges then (the node between
 the NMOS of sg13g2_nand2_2 after B falls with A high), so the value depended on
-the wait: the held capacitance of B (rise, A = 1, slew 0.0966 ns) grew from
-5.652 fF after 1 ns to 5.778 fF after 100 ns. The DC solution at the level
-before the edge is the state that an arbitrarily long wait reaches, and it
-gives 5.860 fF for that point.
+the wait. With the straight ramp of the earlier release steps, the held
+capacitance of B (rise, A = 1, slew 0.0966 ns) grew from 5.652 fF after 1 ns
+to 5.778 fF after 100 ns. The DC solution at the level before the edge is the
+state that an arbitrarily long wait reaches, and it gave 5.860 fF for that
+point.
 
 The check ``settling`` characterises every table of every cell it is given twice at
 the kit's third slew and load (where the ``specify`` delays lie) and at its
@@ -368,32 +572,36 @@ disabling edge, TE_B rising, has no sensitizing state and is measured in the
 quiet condition, with the output driven before the edge and floating after it.
 The same edge is simulated once more for its delay, with the output loaded and
 pulled towards its other rail (section Three-state disable delay); that table
-gives delays and slews only, no capacitance.
-A state in which the output is off at both levels of the pin (A with
-TE_B = 1) is quiet too, with the output set to VSS by ``.ic`` for both edges.
-The output of a three-state cell is characterised as a pin of its own in the
-disabled condition: the ramp drives Z of sg13g2_ebufn_2 with TE_B = 1 and A at
-either level, and no load is attached.
+gives delays and slews only, no capacitance. A state in which the output is
+off at both levels of the pin (A with TE_B = 1) is quiet too, with the output
+set to VSS by ``.ic`` for both edges. The output of a three-state cell is
+characterised as a pin of its own in the disabled condition: the input edge
+drives Z of sg13g2_ebufn_2 with TE_B = 1 and A at either level, and no load is
+attached.
 
 
 Charge, delay and slew
 ----------------------
 
 The charge Q is the integral of the input source current between the instants
-at which the ramp crosses the lower and the upper slew threshold of the edge.
-Both instants are computed from the ramp, which is ideal. The capacitance is
+at which the input edge crosses the lower and the upper slew threshold of the
+edge. The source is ideal, so both instants are computed from the table of
+section Input edge, scaled to the slew. The capacitance is
 C = -Q / dV, where dV is the upper less the lower threshold voltage on a
 rising edge and the lower less the upper on a falling edge. ngspice counts the
 current of a voltage source as positive into its positive terminal, so a pin
 that takes charge on a rising edge gives a negative Q, and both edges give a
 positive capacitance. Capacitances are kept in fF.
 
-The delay runs from the ramp's crossing of ``input_threshold_pct`` of its edge
-to the output's crossing of ``output_threshold_pct`` of the output's edge. The
-output slew is the time between the output's crossings of its slew thresholds,
-divided by ``slew_derate_from_library``, which turns a time between thresholds
-into the library's transition value in the same way as the ramp length above.
-A derate of 0.5 therefore writes twice the measured time.
+The delay runs from the input edge's crossing of ``input_threshold_pct`` of
+its edge, computed from the table in the same way, to the output's crossing of
+``output_threshold_pct`` of the output's edge. At the kit's 50 % this crossing
+lies 0.4313 units after the edge has passed 20 % of its swing, where a ramp
+would give 0.5. The output slew is the time between the output's crossings of
+its slew thresholds, divided by ``slew_derate_from_library``, which turns a
+time between thresholds into the library's transition value in the same way
+as the scaling of the input edge. A derate of 0.5 therefore writes twice the
+measured time.
 
 
 Grid and refinement
@@ -410,35 +618,34 @@ group needs is not simulated in the others.
 
 After the kit's grid is filled, refinement alternates probe rounds and fill
 rounds. In a probe round, each interval of an axis gets a probe at the
-geometric mean of its ends on every line of the other axis on which it has
-not been probed yet. A switching table is probed at each probe slew with each
-load of the grid, and at each probe load with each slew of the grid, and so is
-a disable table. Held and quiet tables are probed at the probe slews on their
+geometric mean of its ends on every line of the other axis on which it has not
+been probed yet. A switching table is probed at each probe slew with each load
+of the grid, and at each probe load with each slew of the grid, and so is a
+disable table. Held and quiet tables are probed at the probe slews on their
 one line. A line added by one round therefore gets probes in every interval of
 the other axis in the next. Until the fast corner was built, an interval was
-probed once, on the lines it had then. At ff the switching capacitance of
-tecapa_schmitt_1 has a ridge that runs across both axes (at 1.263 ns it falls
-from 10.3 to 7.3 fF between 2 and 16 fF of load, at 2.507 ns it stays near
-10.4 fF), the load lines added for it were never probed between those two
-slews, and ``direct-capacitance`` found 7.1 % at a point between them. For both
-edges, a probe is compared with the linear interpolation between its two grid
-neighbours along the probed axis. The capacitance of both edges and, in
-switching and disable tables, the delay and output slew of both edges are
-compared. A
-capacitance more than 2.5 % of its value or 0.05 fF from that interpolation,
-whichever is larger, or a delay or slew more than 2.5 % of its value or 1 ps
-from it, makes the probe's coordinate a new grid line of the cell. The margins
-are half the bounds of the direct-capacitance check and of ``signoff``'s
-``arcs`` (5 % or 2 ps). The two receiver segments of each capacitance
-(section Receiver capacitance) are compared too, with the bound of
-``direct-receiver`` itself as their margin, 5 % or 0.1 fF. With half of it,
-sg13g2_a21oi_1 needed 4,620 transients at tt, past the limit below, and the
-other seven cells of tt together needed 18 % more (run REF-half of
-``doc/results.rst``). With the full bound, two grids of ff gained a line and
-no grid of tt moved (run REF-full). Probes that lie on the new grid are kept
-as grid points. ``grid.txt`` in ``build/char/CORNER/CELL/`` lists each added line with
-the table and figure of its largest miss, the measured and the interpolated
-value.
+probed once, on the lines it had then. With the straight ramp, at ff the
+switching capacitance of tecapa_schmitt_1 had a ridge that ran across both
+axes (at 1.263 ns it fell from 10.3 to 7.3 fF between 2 and 16 fF of load, at
+2.507 ns it stayed near 10.4 fF), the load lines added for it were never
+probed between those two slews, and ``direct-capacitance`` found 7.1 % at a
+point between them. For both edges, a probe is compared with the linear
+interpolation between its two grid neighbours along the probed axis. The
+capacitance of both edges and, in switching and disable tables, the delay and
+output slew of both edges are compared. A capacitance more than 2.5 % of its
+value or 0.05 fF from that interpolation, whichever is larger, or a delay or
+slew more than 2.5 % of its value or 1 ps from it, makes the probe's
+coordinate a new grid line of the cell. The margins are half the bounds of the
+direct-capacitance check and of ``signoff``'s ``arcs`` (5 % or 2 ps). The two
+receiver segments of each capacitance (section Receiver capacitance) are
+compared too, with the bound of ``direct-receiver`` itself as their margin,
+5 % or 0.1 fF. With the straight ramp and half of that bound, sg13g2_a21oi_1
+needed 4,620 transients at tt, past the limit below, and the other seven cells
+of tt together needed 18 % more (run REF-half of ``doc/results.rst``). With
+the full bound, two grids of ff gained a line and no grid of tt moved (run
+REF-full). Probes that lie on the new grid are kept as grid points.
+``grid.txt`` in ``build/char/CORNER/CELL/`` lists each added line with the
+table and figure of its largest miss, the measured and the interpolated value.
 
 The probes sit at the geometric mean of each interval and ``signoff`` judges
 a table at points of its own choice, among them the arithmetic midpoint of an
@@ -469,12 +676,13 @@ of the library at that corner. The limits are counted per table and per cell,
 never per corner, so the tables of a cell do not depend on the cells
 characterised with it. The limit per axis was 8 until the fast corner was
 built. There the enabling arc of sg13g2_ebufn_2 with A = 1 (TE_B falling,
-Z rising from the other rail) has delays that cross zero at small loads
-(27 entries are negative, down to -0.30 ns at the slowest slew and the
-smallest load), where the margin is the 1 ps floor alone, and its grid needs 9
-added slews and 9 added loads. No grid of tt or ss reaches 8, so the higher
-limit moved no table there. The largest count is 3,756 transients
-(sg13g2_a21oi_1 at tt, run S8-corners of ``doc/results.rst``).
+Z rising from the other rail) has delays that cross zero at small loads,
+where the margin is the 1 ps floor alone. With the straight ramp, 27 entries
+were negative, down to -0.30 ns at the slowest slew and the smallest load,
+and its grid needed 9 added slews and 9 added loads. No grid of tt or ss
+reached 8, so the higher limit moved no table there. The largest count with
+the straight ramp was 3,756 transients (sg13g2_a21oi_1 at tt, run S8-corners
+of ``doc/results.rst``).
 
 
 Capacitance model
@@ -540,9 +748,10 @@ stay out of the range, because no sensitised receiver presents them.
 OpenSTA takes the upper end of a capacitance range for every net of a maximum
 path and the lower end for every net of a minimum path. The extremes over
 every measured point describe no operating point of a receiver. Written as
-ranges, they made the paths through the mapped adder 11 to 20 % slower than
-their ngspice playback (``doc/design_review.rst``, R19). In probes at review,
-the stage-held means inside the range made the minimum paths 6.9 to 8.4 %
+ranges, with the straight ramp in the tables and in the playback, they made
+the paths through the mapped adder 11 to 20 % slower than their ngspice
+playback (``doc/design_review.rst``, R19). In probes at review, with the same
+ramp, the stage-held means inside the range made the minimum paths 6.9 to 8.4 %
 fast at tt, and the quiet means made the minimum carry path 11.3 % fast
 (R20). ``doc/results.rst`` (section Mapped adder)
 gives both analyses of the three played-back paths with the ranges above.
@@ -720,9 +929,10 @@ table's index on the output.
    * - pull
      - a 60 kohm resistor from the output to an ideal source. The source sits at
        the rail that the output is driven to before the edge, so the DC
-       solution and the output's start are those of the enabled cell, and it
-       steps to the other rail within the ramp's first segment (a fiftieth of
-       the slew), as the edge starts.
+       solution and the output's start are those of the enabled cell. It
+       steps to the other rail over a fiftieth of slew x derate from the
+       start of the input's edge, the table's first point, so that the step
+       is resolved like the edge.
    * - value of the pull
      - the enabled driver, fighting the pull at the other rail, must hold Z
        within half the threshold below (5 % of VDD) of its rail at every
@@ -754,10 +964,11 @@ VDD from the rail is an error of the job. The transient then starts from the
 DC solution without the pull's step, the output must lie within 1 % of VDD of
 its rail when the edge starts, and it must end past the threshold towards the
 pull's rail. A threshold that the output does not reach within the transient
-(1 ns plus 2.5 times the pull's resistance times the load after the ramp,
-about one and a half times the time the pull alone takes to move the load
-past the upper slew threshold, which the transition needs) is an error of the
-job and never a default, and so is a slew threshold that it does not reach.
+(1 ns plus 2.5 times the pull's resistance times the load after the source's
+last point, about one and a half times the time the pull alone takes to move
+the load past the upper slew threshold, which the transition needs) is an
+error of the job and never a default, and so is a slew threshold that it does
+not reach.
 
 Once Z is released, the pull and the load set how fast it moves, so the
 delay grows by about a tenth of 60 kohm times the load (6.3 ns per pF) and
@@ -765,16 +976,18 @@ the transition by about 1.4 times the same product. At the smallest loads the
 cell's own turn-off dominates: TE_B reaches the PMOS pair directly and the
 NMOS pair only through the inverter, so at the smallest load Z leaves 1
 sooner than 0 from the kit's second slew on (0.101 against 0.145 ns at
-96.6 ps, run CI8-disable). With a slow ramp the PMOS side can weaken before TE_B crosses 50 %,
-so a disable delay may come out negative, as Liberty allows.
+96.6 ps with the straight ramp, run CI8-disable). With a slow edge the PMOS
+side can weaken before TE_B crosses 50 %, so a disable delay may come out
+negative, as Liberty allows.
 
 The kit's disable tables follow another definition: they are flat along the
-load axis, and each transition table repeats its delay table. At tt the
-written delays exceed the kit's at most points of the kit's index, by the
-pull's share that grows with the load, and fall below them only for Z leaving
-1 at the slowest slew (section Three-state disable delay of ``doc/results.rst``
-gives the ratios). This is a figure, not a bound, and no check compares them.
-``signoff``'s ``reference`` median takes combinational and enable groups only.
+load axis, and each transition table repeats its delay table. With the
+straight ramp, the written delays at tt exceeded the kit's at most points of
+the kit's index, by the pull's share that grows with the load, and fell below
+them only for Z leaving 1 at the slowest slew (section Three-state disable
+delay of ``doc/results.rst`` gives the ratios). This is a figure, not a bound,
+and no check compares them. ``signoff``'s ``reference`` median takes
+combinational and enable groups only.
 
 
 Mapped adder, SDF and timed paths
@@ -791,13 +1004,14 @@ sample and the committed files of the other cells).
   index, and every Liberty file of tecapa names one template per index of
   table (``tecapa_delay_7x9_`` and a checksum for 7 slews by 9 loads),
   because ABC stops on a table whose index differs in size from its
-  template's. The merge takes the templates and ``input_voltage`` groups of
-  each file one by one and refuses two of one name with different contents
-  (R21). A pattern over the whole block of a file's templates would take
-  them as one match under the first name, which at ff dropped the templates
-  of sg13g2_mux2_1 behind those of sg13g2_xor2_1, and with names by shape
-  alone sg13g2_a21oi_1 and sg13g2_nand2_2 gave two 8x9 templates of
-  different index at tt.
+  template's. The merge takes the templates, the ``input_voltage`` groups and
+  the ``normalized_driver_waveform`` group of each file one by one and
+  refuses two of one name with different contents (R21). A pattern over the
+  whole block of a file's templates would take them as one match under the
+  first name, which at ff dropped the templates of sg13g2_mux2_1 behind those
+  of sg13g2_xor2_1, and with names by shape alone sg13g2_a21oi_1 and
+  sg13g2_nand2_2 gave two 8x9 templates of different index at tt. Every cell
+  has the kit's slews, so the merged library holds one driver waveform.
 - The own cells are ``dont_use`` (design review R4), and so is sg13g2_ebufn_2.
   With the own cascade, the only buffer, left out, ABC's default script
   stopped on signal 11 in ``&nf``, so the script maps with ``map``.
@@ -846,8 +1060,11 @@ pending list.
   ``decks/path.sp``.
 - The deck builds every instance of the mapped netlist from the kit's netlist
   of its cell, with the output load on every output port. The path's input
-  gets a straight ramp of the same slew as in OpenSTA, and the other inputs
-  are held at a vector that sensitises the path.
+  gets the input edge (section Input edge), scaled so that its 20 to 80 %
+  time is OpenSTA's input slew of 0.0966 ns. The check reads and scales the
+  table with its own code. The edge starts at 0.2 ns, the run lasts 3 ns past
+  the source's last point, and the largest step is 1 ps, below a fiftieth of
+  the slew. The other inputs are held at a vector that sensitises the path.
 - That vector is the first, in counting order, under which the input's edge
   moves every net of the path in the reported direction and leaves every
   other input of the path's cells still.
@@ -859,9 +1076,10 @@ pending list.
   arrivals must lie within 10 % of the one playback, and the check prints
   both errors of every path. A route that OpenSTA times through other pins
   under either analysis is an error.
-- The played-back delay runs from the ramp's input threshold to the output's
-  last crossing of its threshold. The output must start and end within 1 % of
-  VDD of its rails.
+- The played-back delay runs from the input edge's crossing of its input
+  threshold, 50 % of VDD, which lies 0.4313 units of the table after the edge
+  has passed 20 % of its swing, to the output's last crossing of its
+  threshold. The output must start and end within 1 % of VDD of its rails.
 - A path that no vector sensitises is an error, and so is a playback whose
   output never crosses its threshold.
 - The check also prints, for each stage, the delay that the cell's table
@@ -879,10 +1097,11 @@ next stage (OpenSTA pull request 401 of The-OpenROAD-Project, "dcalc: no slew
 merge for constant disabled arcs", fixes this in a later version). The timing
 of a route under its vector therefore disables, with ``set_disable_timing``,
 every input pin of the design whose net has the same level with the start
-input low and high (``tecapa::paths::still_pins``). Before, the minimum
-analysis of the carry path at ss was 10.72 % faster than the playback, with
-the slew into the third stage at 48 ps under minimum analysis against 83 ps
-under maximum analysis; with the dead arcs disabled it is 9.60 %.
+input low and high (``tecapa::paths::still_pins``). With the straight ramp
+in the tables and in the playback, the minimum analysis of the carry path at
+ss was 10.72 % faster than the playback before this, with the slew into the
+third stage at 48 ps under minimum analysis against 83 ps under maximum
+analysis, and 9.60 % faster with the dead arcs disabled.
 
 
 Verilog
@@ -899,7 +1118,8 @@ in ns. The path of a three-state pin carries the six delays that IEEE 1364
 orders 0-1, 1-0, 0-z, z-1, 1-z, z-0: z-1 and z-0 are the enable group's
 ``cell_rise`` and ``cell_fall``, 0-z and 1-z the disable group's, and 0-1
 and 1-0, which the pin never causes, repeat z-1 and z-0
-(``(TE_B => Z) = (0.317135, 0.267667, 0.584456, 0.317135, 0.52163, 0.267667);``).
+(``(TE_B => Z) = (0.317135, 0.267667, 0.584456, 0.317135, 0.52163, 0.267667);``
+with the tables of the straight ramp).
 
 The own check ``specify`` reads the written Liberty and Verilog with its own
 readers. It reads a path's list of one, two, three or six delays as IEEE 1364
@@ -1062,12 +1282,13 @@ The delay of an own cell runs, like that of a kit cell, from the input's
 crossing of ``input_threshold_pct`` (50 % of VDD) to the output's crossing of
 ``output_threshold_pct``. The output does not move before the input reaches
 V_H on a rising edge or V_L on a falling one, so the delay of a Schmitt cell
-includes the time that the input takes from 50 % to that threshold, about
-(0.65 - 0.50) x ramp on a rising and (0.50 - 0.35) x ramp on a falling edge.
-At the slowest slew of the grid (2.507 ns, a ramp of 4.18 ns) that alone is
-0.63 ns, and the decision lags further on so fast a ramp, so ``cell_rise`` of
-tecapa_schmitt_1 at the smallest load grows from 0.075 ns at the fastest slew
-to 1.14 ns at the slowest.
+includes the time that the input takes from 50 % to that threshold. With V_H
+at 0.65 and V_L at 0.35 of VDD, the input edge takes 0.2494 units of its
+table for it on both edges, from share 0.5 at 0.4313 to share 0.65 at 0.6807.
+At the slowest slew of the grid (2.507 ns) that alone is 0.625 ns, about what
+it was under the straight ramp (0.25 of the slew, 0.63 ns). With the straight ramp, ``cell_rise`` of tecapa_schmitt_1 at the
+smallest load grew from 0.075 ns at the fastest slew to 1.14 ns at the
+slowest, as the decision lags further on a slow edge.
 
 Pin A of each own cell gets, besides the capacitances, an ``input_voltage``
 group with ``vil`` = V_L, ``vih`` = V_H (from ``build/thresholds`` of the
@@ -1081,11 +1302,14 @@ Capacitance against input voltage
 ---------------------------------
 
 The Liberty values are charges over the whole 20 to 80 % window. Where
-positive feedback acts, the capacitance changes along the ramp, and the
+positive feedback acts, the capacitance changes along the swing, and the
 curve shows where. ``bin/tecapa cv`` drives pin A of tecapa_schmitt_1,
 tecapa_schmitt_cascade_1 and, as the cell without feedback, sg13g2_inv_1 at
 tt with a straight ramp from the settled state (the template
-``decks/cv.sp``), and writes the source current along the ramp. The
+``decks/cv.sp``), and writes the source current along the ramp. The ramp is
+not the input edge of the characterisation decks, because the curve gives
+the capacitance along the voltage and not the response to a driven edge. Its
+20 to 80 % time is slew x derate, as for the input edge. The
 instantaneous capacitance is that current divided by the ramp's slope, with
 the sign that makes a pin taking charge positive on both edges, as for the
 charge over swing. Each cell is run for both edges, in the held condition
@@ -1328,7 +1552,8 @@ CI characterises the sample of each corner afresh and runs every own check
 on it, checks that sg13g2_inv_1 characterised alone reuses every deck of the
 joint run and gives the same tables, runs ``provenance``, and then
 ``signoff run``, which judges every cell from the fresh files of the sample
-and the committed files of the others. ``tests/run`` runs the three corners
+and the committed files of the others, and after it the own check
+``signoff-edge`` on ``signoff``'s decks. ``tests/run`` runs the three corners
 side by side, each corner's steps in order in a chain of its own with its own
 run folders, next to the unit tests, so that a core left idle by the last
 decks of one chain's step takes work from another. The mapped adder of each
@@ -1344,7 +1569,8 @@ Own checks
 ----------
 
 Eleven own checks judge the model and the views against references outside
-the characteriser.
+the characteriser. A twelfth, ``signoff-edge``, judges the input edge of
+``signoff``'s re-simulation against the characteriser's.
 
 .. list-table::
    :header-rows: 1
@@ -1418,60 +1644,74 @@ the characteriser.
        corner, under a sensitising vector, each under maximum and minimum
        analysis
      - 10 %
+   * - ``signoff-edge``
+     - the characteriser's input source at the same slew
+     - every edge of the PWL source of pin A in ``signoff``'s decks of
+       sg13g2_inv_1 at tt, at every hundredth of VDD
+     - 0.1 % of the slew
 
-``direct-capacitance`` has its own code for the ramp, the instants of the
-charge window and the conversion of charge to capacitance with its sign, and
-its own deck template, start time (0.2 ns), ramp breakpoints (100 per ramp),
-settling time and settled-output judge. A fault in the characteriser's edge
-timing, window or sign (a switching value taken from a run whose output is
-held, for example) therefore cannot pass into its reference. It shares with
-the characteriser the kit reader (netlist, corner, thresholds, derate and
-units), the function evaluation that gives the held output level, the stage
-outputs of a pin with their levels and the subcircuit copy that brings them
-out (``tcl/stage.tcl`` and ``tecapa::bench::holds``), the template filling and
-run folders of ``tcl/deck.tcl``, the pool, the log parser, and the model
-reader with its interpolation (``tcl/model.tcl`` and ``tcl/grid.tcl``). It
-works out for itself which rail an enabled or floating output starts at and
-whether a driver holds it at the end. Its points lie neither on the grid nor
-on a refinement probe, and they differ from the arithmetic midpoints at which
-``signoff`` judges the tables. Every condition is judged, the stage-held
-values on their error alone, because the reported extremes leave them out.
+``direct-capacitance`` has its own code for the input edge, the instants of
+the charge window and the conversion of charge to capacitance with its sign,
+and its own deck template, start time (0.2 ns), settling time and
+settled-output judge. It reads ``decks/input_edge.csv`` with its own parser
+and scales it with its own code, so that the time between the slew thresholds
+is slew x derate, with the falling edge mirrored. It places its own
+breakpoints at every row of the table, and it cuts every table segment that
+reaches between the slew thresholds evenly into pieces no longer than the
+finer of a fiftieth of the slew and a fiftieth of slew x derate. A fault in the
+characteriser's edge timing, window or sign (a switching value taken from a
+run whose output is held, for example) therefore cannot pass into its
+reference. It shares with the characteriser the kit reader (netlist, corner,
+thresholds, derate and units), the function evaluation that gives the held
+output level, the stage outputs of a pin with their levels and the subcircuit
+copy that brings them out (``tcl/stage.tcl`` and ``tecapa::bench::holds``),
+the template filling and run folders of ``tcl/deck.tcl``, the pool, the log
+parser, and the model reader with its interpolation (``tcl/model.tcl`` and
+``tcl/grid.tcl``). It works out for itself which rail an enabled or floating
+output starts at and whether a driver holds it at the end. Its points lie
+neither on the grid nor on a refinement probe, and they differ from the
+arithmetic midpoints at which ``signoff`` judges the tables. Every condition
+is judged, the stage-held values on their error alone, because the reported
+extremes leave them out.
 
-``direct-receiver`` reads the split points from the written library header
-and the tables from the written pin and timing groups. For each table it
-finds the runs the definition above names: the held, quiet or disabled runs
-of every side state for a pin-level group, and the switching runs of the
-group's side state or of every enabling state for a timing group. The direct
-deck writes each run's source current with ``wrdata``. The check integrates
-it with its own trapezoids between the instants at which its ramp crosses the
-written split points, so it shares no window, threshold or sign code with the
-characteriser, whose segments come from ngspice's ``meas integ`` between
-instants of its own ramp. Before a run is judged, the check's integral over
-the slew window must agree with ngspice's charge of the same run within
-0.5 %, which catches a cut or garbled waveform. The value at each point is
-the mean over the runs, and the table is interpolated linearly over slew or
-bilinearly over slew and load. A cell that misses leaves the library like one
-that misses ``direct-capacitance``.
+``direct-receiver`` reads the split points from the written library header and
+the tables from the written pin and timing groups. For each table it finds the
+runs the definition above names: the held, quiet or disabled runs of every
+side state for a pin-level group, and the switching runs of the group's side
+state or of every enabling state for a timing group. The direct deck writes
+each run's source current with ``wrdata``. The check integrates it with its
+own trapezoids between the instants at which the direct deck's input edge
+crosses the written split points, computed by the code of
+``direct-capacitance`` from its own reading of the table. So it shares no
+window, threshold or sign code with the characteriser, whose segments come
+from ngspice's ``meas integ`` between instants of its own input edge. Before a
+run is judged, the check's integral over the slew window must agree with
+ngspice's charge of the same run within 0.5 %, which catches a cut or garbled
+waveform. The value at each point is the mean over the runs, and the table is
+interpolated linearly over slew or bilinearly over slew and load. A cell that
+misses leaves the library like one that misses ``direct-capacitance``.
 
-``direct-timing`` reads the timing groups from the written Liberty, finds
-each arc by its pin and by the side state that its ``when`` names (a
-three_state_enable group by its pin and type), and interpolates the tables bilinearly at the direct points. The direct delay runs
-from the instant at which the check's own ramp passes the input threshold to
-the output's last crossing of the output threshold, and the slew is the time
-between the last crossings of the slew thresholds divided by the derate.
-The characteriser takes the first crossing after the edge starts instead, so
-the two find their crossings differently and share no threshold code.
-``signoff`` judges the same tables at one grid point and one point between
-grid points each, so the direct points are the wider test between grid points.
-Besides the runs, it shares the bilinear interpolation of ``tcl/grid.tcl``
-with the refinement, and it reads the Liberty with the reader of the
-``specify`` check.
+``direct-timing`` reads the timing groups from the written Liberty, finds each
+arc by its pin and by the side state that its ``when`` names (a
+three_state_enable group by its pin and type), and interpolates the tables
+bilinearly at the direct points. The direct delay runs from the instant at
+which the check's own input edge passes the input threshold, computed from its
+own reading of the table, to the output's last crossing of the output
+threshold, and the slew is the time between the last crossings of the slew
+thresholds divided by the derate. The characteriser takes the first crossing
+after the edge starts instead, so the two find their crossings differently and
+share no threshold code. ``signoff`` judges the same tables at one grid point
+and one point between grid points each, so the direct points are the wider
+test between grid points. Besides the runs, it shares the bilinear
+interpolation of ``tcl/grid.tcl`` with the refinement, and it reads the
+Liberty with the reader of the ``specify`` check.
 
 The disable tables are judged from runs of ``decks/direct_disable.sp`` at the
 direct points of both axes of each disable grid. The check writes the
 definition of the previous sections again with its own values and code: its
 own 60 kohm and tenth of VDD, its own source that moves from the driven rail to
-the other one while its own ramp passes its first hundredth, the driven rail
+the other one over a hundredth of slew x derate from its lead of 0.2 ns, where
+its own input edge starts, the driven rail
 taken from the function and confirmed by the settled output before the edge,
 and the output's last crossing of the threshold and of the slew thresholds.
 It requires the output to end beyond VDD/2 on the pull's side. A unit test
@@ -1503,6 +1743,32 @@ in the transient's ramp, window, time step or edge cannot pass into its
 reference. It shares the kit reader, the reading of the own netlists, the
 template filling and run folders, the pool, the log parser and the reader of
 the thresholds file with the measurement.
+
+``signoff-edge`` runs in CI after ``signoff run`` (``tests/run`` and
+``make test``). It reads the decks that ``signoff`` wrote for sg13g2_inv_1 at
+tt (``build/signoff/tecapa/models/sg13g2_inv_1/tt/``) and takes every PWL
+source of pin A, from its own line with the continuation lines joined and from
+every ``alter`` of it. It splits each source into edges, each from its last
+point at one rail to its first point at the other. The slew of an edge is the
+time between its crossings of the slew thresholds divided by the derate, and
+the check builds the characteriser's source at that slew with
+``tecapa::deck::ramp``. Here ``signoff``'s deck is judged and the
+characteriser's source is the reference, so the check uses the characteriser's
+code for it. Both are counted from their own crossing of the slew threshold
+that the edge passes first (20 % of VDD on a rising edge and 80 % on a falling
+one) and compared at every hundredth of VDD. The largest difference must stay
+within 0.1 % of the edge's 20 to 80 % time, which is the slew at the kit's
+derate of 1. No deck, decks that lack a rising or a falling edge, a deck
+without a PWL source on the pin, a source value that is no number and a source
+that runs back in time all fail the check.
+
+The fixture ``tests/fixtures/signoff_inv_1_tt_arcs.sp`` is a deck of
+``signoff``'s for sg13g2_inv_1 at tt, written with ``[models] waveform``. It
+holds three rising and three falling edges and passes. A copy whose falling
+edges are the rising shape run backwards in time keeps every slew but is not
+the mirror of the rising edge, and each of its falling edges must miss by
+more than 5 % of the slew. Further tests move one point of a source by 0.09 %
+and by 0.11 % of the slew, which must pass and fail.
 
 Each check prints its worst figure and where it lies. A cell whose check misses
 its bound is left out of ``build/lib`` and listed by name with its measured

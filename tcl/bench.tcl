@@ -24,7 +24,8 @@ proc tecapa::bench::make {cell corner} {
         three_state [tecapa::kit::three_state $cell] \
         ports $ports netlist [dict get $subckt text] subckt $subckt stages $stages \
         section [dict get $conditions section] temp [dict get $conditions temp] vdd [dict get $conditions vdd] \
-        thresholds [dict get $library thresholds] derate [dict get $library derate]]
+        thresholds [dict get $library thresholds] derate [dict get $library derate] \
+        step_factor [expr {[dict exists $info step_factor] ? [dict get $info step_factor] : 1}]]
 }
 
 # tables of a cell

@@ -365,18 +365,18 @@ proc tecapa::receivers::charge {samples from to} {
     return [expr {$end - $start}]
 }
 
-# the instant the ramp of the direct deck passes a share of VDD
-proc tecapa::receivers::instant {stimulus vdd percent} {
-    return [expr {$tecapa::direct::lead + [dict get $stimulus full] * abs($vdd * $percent / 100.0 - [dict get $stimulus v0]) / $vdd}]
+# the instant the direct deck's input edge passes a percentage of VDD
+proc tecapa::receivers::instant {stimulus percent} {
+    return [tecapa::direct::instant $stimulus [expr {$percent / 100.0}]]
 }
 
 # both segments of one run in fF, by the written split points in crossing order, and the charge
 # over the direct deck's slew window, from one pass over the samples
 proc tecapa::receivers::split_charges {samples stimulus vdd points} {
     lassign [dict get $stimulus window] from - to
-    set instants [lmap percent $points {instant $stimulus $vdd $percent}]
+    set instants [lmap percent $points {instant $stimulus $percent}]
     if {!([lindex $instants 0] < [lindex $instants 1] && [lindex $instants 1] < [lindex $instants 2])} {
-        error "the split points [join $points {, }] % do not follow the ramp"
+        error "the split points [join $points {, }] % do not follow the input edge"
     }
     set all [lsort -real -unique [concat $instants [list $from $to]]]
     set at [dict create]

@@ -1,5 +1,5 @@
 namespace eval tecapa::checks {
-    variable names {kit-capacitance direct-capacitance direct-receiver ac-capacitance settling specify dc-thresholds cv-window sdf paths pending provenance}
+    variable names {kit-capacitance direct-capacitance direct-receiver ac-capacitance settling specify dc-thresholds cv-window sdf paths pending provenance signoff-edge}
 }
 
 proc tecapa::checks::run {name options} {
@@ -16,6 +16,7 @@ proc tecapa::checks::run {name options} {
         paths { return [tecapa::paths::run $options] }
         pending { return [tecapa::pending::run $options] }
         provenance { return [tecapa::provenance::run $options] }
+        signoff-edge { return [tecapa::edgecheck::run $options] }
         default { error "no check called '$name'" }
     }
 }

@@ -8,7 +8,8 @@ namespace eval tecapa::cli {
        tecapa check dc-thresholds \[options\]
        tecapa synth|sta \[--corner C\]
        tecapa check sdf|paths \[--corner C\] \[--jobs N\]
-       tecapa cells built|release|sample|everywhere \[--corner C\]"
+       tecapa cells built|release|sample|everywhere \[--corner C\]
+       tecapa shape \[--jobs N\] \[--build DIR\]"
 }
 
 # command-line options
@@ -135,7 +136,7 @@ proc tecapa::cli::check {options} {
 proc tecapa::cli::main {argv} {
     variable usage
     set arguments [lassign $argv command]
-    if {$command ni {characterise thresholds cv plots datasheet write sample check jobs collect cells synth sta}} {
+    if {$command ni {characterise thresholds cv plots datasheet write sample check jobs collect cells synth sta shape}} {
         puts stderr $usage
         return 2
     }
@@ -194,6 +195,13 @@ proc tecapa::cli::main {argv} {
                 return 1
             }
             return 0
+        }
+        shape {
+            if {[catch {tecapa::shape::run $options} result]} {
+                puts stderr "tecapa: $result"
+                return 1
+            }
+            return $result
         }
         sample {
             if {[catch {tecapa::samples::run $options} result]} {

@@ -96,10 +96,26 @@ proc tecapa::deck::span {bench edge} {
         [expr {[dict get $thresholds slew_upper_threshold_pct_$edge] / 100.0}]]
 }
 
-# rail-to-rail ramp time
-proc tecapa::deck::ramp_time {bench slew edge} {
+# seconds per unit of the input edge's table: the table's time between the slew thresholds is the
+# slew times the library's derate
+proc tecapa::deck::edge_unit {bench slew edge} {
     lassign [span $bench $edge] lower upper
-    return [expr {$slew * [dict get $bench derate] / ($upper - $lower)}]
+    set points [tecapa::shape::table]
+    set first [edge_time $points $lower $edge]
+    set second [edge_time $points $upper $edge]
+    return [expr {$slew * [dict get $bench derate] / abs($second - $first)}]
+}
+
+# table time of a voltage fraction; a falling edge is the rising one mirrored, so it passes a
+# fraction where the rising edge passes its complement
+proc tecapa::deck::edge_time {points fraction edge} {
+    return [tecapa::shape::time_at $points [expr {$edge eq "rise" ? $fraction : 1.0 - $fraction}]]
+}
+
+# time from the source's first point to its last
+proc tecapa::deck::edge_duration {bench slew edge} {
+    set points [tecapa::shape::table]
+    return [expr {[edge_unit $bench $slew $edge] * ([lindex $points end-1] - [lindex $points 0])}]
 }
 
 # each transient starts from the DC solution with the input at its level before the edge. That
@@ -113,9 +129,10 @@ proc tecapa::deck::plan {bench kind slew load edge {expected ""}} {
     variable fitted_floor
     variable pull_ohm
     variable pull_tail
-    set duration [ramp_time $bench $slew $edge]
+    set duration [edge_duration $bench $slew $edge]
+    set unit [edge_unit $bench $slew $edge]
     if {$expected ne ""} {
-        return [dict create edge $edge start $start_time duration $duration fitted 1 \
+        return [dict create edge $edge start $start_time duration $duration unit $unit fitted 1 \
             stop [expr {$start_time + max($duration + $fitted_floor, $fitted_margin * $expected)}]]
     }
     variable settle_scale
@@ -128,27 +145,27 @@ proc tecapa::deck::plan {bench kind slew load edge {expected ""}} {
     if {$kind eq "disable"} {
         set settle [expr {$settle_time + $pull_tail * $pull_ohm * $load}]
     }
-    return [dict create edge $edge start $start_time duration $duration fitted 0 \
+    return [dict create edge $edge start $start_time duration $duration unit $unit fitted 0 \
         stop [expr {$start_time + $duration + $settle}]]
 }
 
-# time from the start of the ramp until the output of a switching edge is close to its rail,
-# from a point measured at a slew and a load at least as large: the input's delay threshold,
-# the delay and a few output slews
+# time from the start of the input edge until the output of a switching edge is close to its rail,
+# from a point measured at a slew and a load at least as large: the input's delay threshold, the
+# delay and a few output slews
 proc tecapa::deck::finish {bench slew_ns edge delay_ns output_slew_ns} {
     variable fitted_slews
     set input [expr {[dict get $bench thresholds input_threshold_pct_$edge] / 100.0}]
-    set duration [ramp_time $bench [expr {$slew_ns * 1e-9}] $edge]
-    set crossing [expr {$edge eq "rise" ? $input : 1.0 - $input}]
-    return [expr {max(0.0, $crossing * $duration + $delay_ns * 1e-9 + $fitted_slews * $output_slew_ns * [dict get $bench derate] * 1e-9)}]
+    set points [tecapa::shape::table]
+    set unit [edge_unit $bench [expr {$slew_ns * 1e-9}] $edge]
+    set crossing [expr {([edge_time $points $input $edge] - [lindex $points 0]) * $unit}]
+    return [expr {max(0.0, $crossing + $delay_ns * 1e-9 + $fitted_slews * $output_slew_ns * [dict get $bench derate] * 1e-9)}]
 }
 
-# input crossing time
+# the instant the input passes a fraction of VDD
 proc tecapa::deck::crossing {plan fraction} {
-    if {[dict get $plan edge] eq "rise"} {
-        return [expr {[dict get $plan start] + $fraction * [dict get $plan duration]}]
-    }
-    return [expr {[dict get $plan start] + (1.0 - $fraction) * [dict get $plan duration]}]
+    set points [tecapa::shape::table]
+    set time [edge_time $points $fraction [dict get $plan edge]]
+    return [expr {[dict get $plan start] + ($time - [lindex $points 0]) * [dict get $plan unit]}]
 }
 
 # charge window
@@ -182,27 +199,60 @@ proc tecapa::deck::segments {bench plan} {
     return [list [crossing $plan $input] $first $second]
 }
 
-# the ramp gets a breakpoint every fiftieth of the slew while it moves, so that ngspice does not
-# step over the charge being measured
+# the input edge scaled to the slew, with a breakpoint at least every fiftieth of the slew while
+# the input lies between its slew thresholds, so that ngspice does not step over the charge being
+# measured
 proc tecapa::deck::ramp {bench plan} {
     variable steps_per_slew
-    lassign [span $bench [dict get $plan edge]] lower upper
-    set segments [expr {int(ceil($steps_per_slew / ($upper - $lower)))}]
+    set points [tecapa::shape::table]
+    set edge [dict get $plan edge]
+    set start [dict get $plan start]
+    set unit [dict get $plan unit]
     set vdd [dict get $bench vdd]
-    set from [expr {[dict get $plan edge] eq "rise" ? 0.0 : $vdd}]
-    set to [expr {$vdd - $from}]
-    set points [list 0 $from]
-    for {set k 0} {$k <= $segments} {incr k} {
-        set fraction [expr {double($k) / $segments}]
-        lappend points [si [expr {[dict get $plan start] + $fraction * [dict get $plan duration]}]] \
-            [si [expr {$from + ($to - $from) * min($fraction, 1.0)}]]
+    set origin [lindex $points 0]
+    set times {}
+    foreach {time share} $points {
+        lappend times $time
+    }
+    lassign [span $bench $edge] lower upper
+    set from [edge_time $points $lower $edge]
+    set to [edge_time $points $upper $edge]
+    if {$from > $to} {
+        lassign [list $to $from] from to
+    }
+    for {set k 0} {$k <= $steps_per_slew} {incr k} {
+        lappend times [expr {$from + ($to - $from) * $k / double($steps_per_slew)}]
+    }
+    set source [list 0 [expr {$edge eq "rise" ? 0.0 : $vdd}]]
+    set last ""
+    foreach time [lsort -real $times] {
+        if {$last ne "" && $time - $last < 1e-6} {
+            continue
+        }
+        set at [si [expr {$start + ($time - $origin) * $unit}]]
+        set share [share_at $points $time]
+        lappend source $at [si [expr {$vdd * ($edge eq "rise" ? $share : 1.0 - $share)}]]
+        set last $time
     }
 
     # ngspice refuses an alter of about a thousand words and runs on with the old source
-    if {[llength $points] > 900} {
-        error "ramp of [llength $points] numbers is too long for one alter"
+    if {[llength $source] > 900} {
+        error "input edge of [llength $source] numbers is too long for one alter"
     }
-    return $points
+    return $source
+}
+
+# share of the swing at a table time, by linear interpolation between the table's points
+proc tecapa::deck::share_at {points time} {
+    foreach {t0 s0} [lrange $points 0 end-2] {t1 s1} [lrange $points 2 end] {
+        if {$t1 eq ""} {
+            break
+        }
+        if {$time <= $t1} {
+            return [expr {$s0 + ($time - $t0) * ($s1 - $s0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $points end]
 }
 
 # values of one transient
@@ -212,7 +262,8 @@ proc tecapa::deck::transient_values {bench table slew load key edge {expected ""
     variable step_limit
     set plan [plan $bench [dict get $table kind] [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $edge $expected]
     lassign [window $bench $plan] from to
-    set step [expr {[dict get $plan stop] / ([dict get $plan fitted] ? $steps_per_fitted_stop : $steps_per_stop)}]
+    set factor [expr {[dict exists $bench step_factor] ? [dict get $bench step_factor] : 1}]
+    set step [expr {[dict get $plan stop] / ([dict get $plan fitted] ? $steps_per_fitted_stop : $steps_per_stop) / $factor}]
     set values [dict create key $key load [si [expr {$load * 1e-12}]] \
         ramp [ramp $bench $plan] start [si [dict get $plan start]] tstop [si [dict get $plan stop]] \
         end [si [expr {[dict get $plan stop] - 1e-3 * ([dict get $plan stop] - [dict get $plan start])}]] \
@@ -234,8 +285,8 @@ proc tecapa::deck::transient_values {bench table slew load key edge {expected ""
     return $values
 }
 
-# the pull source and the output level that ends a disable delay. The source steps within the
-# ramp's first segment, so that the step is resolved like the ramp
+# the pull source and the output level that ends a disable delay. The source steps over a fiftieth
+# of the slew from the start of the input's edge, so that the step is resolved like the edge
 proc tecapa::deck::disable_values {bench table plan} {
     variable steps_per_slew
     variable disable_fraction
@@ -246,9 +297,10 @@ proc tecapa::deck::disable_values {bench table plan} {
     set rail [expr {$driven ? $vdd : 0.0}]
     set other [expr {$pulled ? $vdd : 0.0}]
     lassign [span $bench $edge] lower upper
-    set segments [expr {int(ceil($steps_per_slew / ($upper - $lower)))}]
+    set points [tecapa::shape::table]
+    set slew_time [expr {abs([edge_time $points $upper $edge] - [edge_time $points $lower $edge]) * [dict get $plan unit]}]
     set start [dict get $plan start]
-    set step [expr {[dict get $plan duration] / $segments}]
+    set step [expr {$slew_time / $steps_per_slew}]
     set output [expr {$pulled ? "rise" : "fall"}]
     set thresholds [dict get $bench thresholds]
     return [dict create \

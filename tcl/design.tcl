@@ -67,7 +67,7 @@ proc tecapa::design::merge_libraries {paths corner out} {
 
         # one group at a time, because a pattern over the whole block would take a file's
         # templates as one match under the first name
-        foreach {kind found} [list lu_table_template templates input_voltage extra] {
+        foreach {kind found} [list lu_table_template templates input_voltage extra normalized_driver_waveform extra] {
             foreach {name body} [tecapa::kit::groups $head $kind] {
                 set group "\n  $kind ($name) \{$body\}"
                 if {![dict exists [set $found] $name]} {

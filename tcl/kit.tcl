@@ -8,16 +8,20 @@ namespace eval tecapa::kit {
         ff {section mos_ff vdd 1.32 temp -40 liberty sg13g2_stdcell_fast_1p32V_m40C}
     }
 
-    # release cells
+    # release cells. An own cell's output flips in about 50 ps at any input slew, and the inner stage
+    # of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_ebufn_2 gives their output an edge of about 0.1 ns
+    # at the slowest slews, so their decks step finer than a 400th of the transient, which put a few
+    # time points on such an edge and moved its measured slew by up to 0.8 % (doc/method.rst, Decks
+    # and runs)
     variable cells {
         sg13g2_inv_1 {function "!A" output Y inputs {A} source kit}
         sg13g2_nand2_2 {function "!(A&B)" output Y inputs {A B} source kit}
         sg13g2_a21oi_1 {function "!((A1&A2)|B1)" output Y inputs {A1 A2 B1} source kit}
-        sg13g2_mux2_1 {function "(S&A1)|(!S&A0)" output X inputs {A0 A1 S} source kit}
-        sg13g2_xor2_1 {function "A^B" output X inputs {A B} source kit}
-        sg13g2_ebufn_2 {function "A" output Z inputs {A TE_B} source kit three_state TE_B}
-        tecapa_schmitt_1 {function "!A" output Y inputs {A} source own grid sg13g2_inv_1}
-        tecapa_schmitt_cascade_1 {function "A" output Y inputs {A} source own grid sg13g2_inv_1}
+        sg13g2_mux2_1 {function "(S&A1)|(!S&A0)" output X inputs {A0 A1 S} source kit step_factor 4}
+        sg13g2_xor2_1 {function "A^B" output X inputs {A B} source kit step_factor 4}
+        sg13g2_ebufn_2 {function "A" output Z inputs {A TE_B} source kit three_state TE_B step_factor 2}
+        tecapa_schmitt_1 {function "!A" output Y inputs {A} source own grid sg13g2_inv_1 step_factor 4}
+        tecapa_schmitt_cascade_1 {function "A" output Y inputs {A} source own grid sg13g2_inv_1 step_factor 4}
     }
 
     # built so far

@@ -81,6 +81,7 @@ proc tecapa::liberty::write {cell corner figures arcs path command {thresholds {
         lappend lines "  \}"
     }
     set lines [concat $lines [receiver_templates $receivers $library]]
+    lappend lines {*}[driver_waveform [lindex [tecapa::kit::index $cell $corner] 0] $library]
     lappend lines "  cell ($cell) \{"
     lappend lines "    area : [tecapa::kit::area $cell];"
     foreach pin [dict get $info inputs] {
@@ -237,6 +238,36 @@ proc tecapa::liberty::receiver_templates {receivers library} {
         }
     }
     return $lines
+}
+
+# the input edge as the library's default driver waveform: for each slew, the time from the edge's
+# start at which it reaches each share of its swing
+proc tecapa::liberty::driver_waveform {slews library} {
+    set points [tecapa::shape::table]
+    set thresholds [dict get $library thresholds]
+    set lower [tecapa::shape::time_at $points [expr {[dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}]]
+    set upper [tecapa::shape::time_at $points [expr {[dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]]
+    set shares {}
+    set offsets {}
+    foreach {time share} $points {
+        lappend shares $share
+        lappend offsets [expr {$time - [lindex $points 0]}]
+    }
+    set name [format "tecapa_driver_waveform_%dx%d_%08x" [llength $slews] [llength $shares] \
+        [zlib crc32 "[join [lmap s $slews {number $s}] ,];[join $points ,]"]]
+    set index [list "    index_1 (\"[join [lmap s $slews {in_time $s $library}] {, }]\");" \
+        "    index_2 (\"[join $shares {, }]\");"]
+    set rows {}
+    foreach slew $slews {
+        set unit [expr {$slew * [dict get $library derate] / ($upper - $lower)}]
+        lappend rows "      \"[join [lmap offset $offsets {in_time [expr {$offset * $unit}] $library}] {, }]\""
+    }
+    return [list "  lu_table_template ($name) \{" \
+        "    variable_1 : input_net_transition;" \
+        "    variable_2 : normalized_voltage;" \
+        {*}$index "  \}" \
+        "  normalized_driver_waveform ($name) \{" {*}$index \
+        "    values ( \\" [join $rows ", \\\n"] "    );" "  \}"]
 }
 
 proc tecapa::liberty::receiver_template {slews} {

@@ -267,6 +267,10 @@ proc tecapa::provenance::read_config {text} {
                 set array ""
             } elseif {[regexp {^"([^"]*)",?$} $line -> value]} {
                 dict lappend entry $array $value
+            } elseif {[regexp {^(\[\s*[-+0-9.eE]+\s*,\s*[-+0-9.eE]+\s*\],?\s*)+$} $line]} {
+                foreach {- pair} [regexp -all -inline {\[([^\]]*)\]} $line] {
+                    dict lappend entry $array [lmap value [split $pair ,] {string trim $value}]
+                }
             } elseif {$line ne ""} {
                 error "signoff/tecapa.toml: unread line in the array $array: '$line'"
             }

@@ -12,7 +12,7 @@ set tecapa::pool::quiet 1
 proc close_to {expected actual} {
     if {[llength $expected] != [llength $actual]} {return 0}
     foreach e $expected a $actual {
-        if {![string is double -strict $a] || abs($e - $a) > 1e-6 * max(1.0, abs($e))} {return 0}
+        if {![string is double -strict $a] || abs($e - $a) > 1e-6 * abs($e) + 1e-21} {return 0}
     }
     return 1
 }

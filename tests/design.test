@@ -195,10 +195,12 @@ test design-path-sensitised {the carry path has a vector under which every stage
     set sections [tecapa::design::sections [tecapa::kit::read_file [tecapa::design::path sta_log tt]]]
     set route [tecapa::paths::stages [tecapa::design::path_points [dict get $sections "path carry"]]]
     set state [tecapa::paths::sensitising $netlist $route]
-    set low [tecapa::design::evaluate $netlist [dict merge $state {a_0 0}]]
-    set high [tecapa::design::evaluate $netlist [dict merge $state {a_0 1}]]
-    list [tecapa::paths::moves $netlist $route $low $high] [dict get $low cout] [dict get $high cout]
-} -result {1 0 1}
+    set before [expr {[dict get $route from_edge] eq "rise" ? 0 : 1}]
+    set low [tecapa::design::evaluate $netlist [dict merge $state [list [dict get $route from] $before]]]
+    set high [tecapa::design::evaluate $netlist [dict merge $state [list [dict get $route from] [expr {1 - $before}]]]]
+    list [tecapa::paths::moves $netlist $route $low $high] [dict get $route to] \
+        [expr {[list [dict get $low cout] [dict get $high cout]] eq ([dict get $route to_edge] eq "rise" ? {0 1} : {1 0})}]
+} -result {1 cout 1}
 
 # a NAND whose inputs both come from a: a moves both, so no vector holds the side input still
 set tied [dict create module tied inputs {a b} outputs y instances [dict create u1 \
@@ -244,6 +246,113 @@ test design-played-not-settled {a playback whose output ends 2 % of VDD from its
     set plan [played_log "path.first = 0.0\npath.last = 1.176\npath.out = 6.8e-10\npath.steps = 100\npath.s0 = 6.8e-10"]
     tecapa::paths::played $plan [dict replace $tied_route to_edge rise]
 } -returnCodes error -match glob -result {*the output is 1.176 V at the end, not at 1.2 V}
+
+# the playback's input edge, from decks of one NAND whose input a switches with b held high
+set edge_netlist [dict create module single inputs {a b} outputs y instances [dict create u1 \
+    [dict create cell sg13g2_nand2_2 pins {A a B b Y y}]]]
+set edge_plans [dict create]
+foreach {from_edge to_edge} {rise fall fall rise} {
+    dict set edge_plans $from_edge [tecapa::paths::deck tt $edge_netlist [dict replace $tied_route from_edge $from_edge \
+        to_edge $to_edge stages [list [dict replace [lindex [dict get $tied_route stages] 0] input_edge $from_edge \
+        output_edge $to_edge]]] {b 1} [file join $scratch edge_$from_edge]]
+}
+
+proc deck_source {edge} {
+    set text [tecapa::kit::read_file [file join [dict get $::edge_plans $edge dir] deck.sp]]
+    if {![regexp {\nv_a a 0 pwl\(([^)]*)\)} $text -> body]} {
+        error "no source of a in the $edge deck"
+    }
+    string map {+ " "} $body
+}
+
+# the first instant a source passes a level, linear between its points
+proc source_crossing {source level} {
+    for {set k 2} {$k < [llength $source]} {incr k 2} {
+        lassign [lrange $source [expr {$k - 2}] [expr {$k + 1}]] t0 v0 t1 v1
+        if {$v0 != $v1 && ($v0 - $level) * ($v1 - $level) <= 0} {
+            return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+    }
+    error "the source never passes $level V"
+}
+
+proc relative {value reference} {
+    expr {abs($value - $reference) / abs($reference) < 1e-9}
+}
+
+set half_row [lindex [split [lsearch -inline -regexp [split [tecapa::kit::read_file [file join $root decks input_edge.csv]] \n] {,0\.5$}] ,] 0]
+set edge_slew [expr {$tecapa::paths::input_slew * 1e-9}]
+
+test design-edge-rise {a rising start input takes the slew from 20 to 80 %, crosses 50 % at the table's time for share 0.5, and the delay counts from there} -body {
+    set source [deck_source rise]
+    set t20 [source_crossing $source 0.24]
+    set t50 [source_crossing $source 0.6]
+    list [relative [expr {[source_crossing $source 0.96] - $t20}] $edge_slew] \
+        [relative [expr {$t50 - $t20}] [expr {$half_row * $edge_slew}]] [relative [dict get $edge_plans rise input] $t50]
+} -result {1 1 1}
+
+test design-edge-fall {a falling start input takes the slew from 80 to 20 %, and crosses 50 % the same time after its 80 % crossing} -body {
+    set source [deck_source fall]
+    set t80 [source_crossing $source 0.96]
+    set t50 [source_crossing $source 0.6]
+    list [relative [expr {[source_crossing $source 0.24] - $t80}] $edge_slew] \
+        [relative [expr {$t50 - $t80}] [expr {$half_row * $edge_slew}]] [relative [dict get $edge_plans fall input] $t50]
+} -result {1 1 1}
+
+test design-edge-mirror {the falling source is the rising one mirrored, point by point} -body {
+    set mirrored {}
+    foreach {t0 v0} [deck_source rise] {t1 v1} [deck_source fall] {
+        lappend mirrored [expr {$t0 == $t1 && abs($v0 + $v1 - 1.2) < 1e-12}]
+    }
+    list [expr {[llength [deck_source rise]] == 2 + [llength [tecapa::paths::read_edge [tecapa::paths::edge_path]]]}] \
+        [lsort -unique $mirrored]
+} -result {1 1}
+
+test design-edge-tail {the run lasts the tail past the source's last point, which starts at the lead} -body {
+    set text [tecapa::kit::read_file [file join [dict get $edge_plans rise dir] deck.sp]]
+    regexp -line {^tran \S+ (\S+) } $text -> stop
+    set source [deck_source rise]
+    list [relative [expr {$stop - [lindex $source end-1]}] $tecapa::paths::tail] \
+        [relative [lindex $source 2] $tecapa::paths::lead] [lindex $source 3]
+} -result {1 1 0}
+
+test design-edge-thresholds {under 10/90 thresholds and a derate of one half the source takes half the slew from 10 to 90 %} -body {
+    set thresholds [dict create slew_lower_threshold_pct_rise 10 slew_upper_threshold_pct_rise 90 input_threshold_pct_rise 50]
+    set stimulus [tecapa::paths::stimulus [tecapa::paths::read_edge [tecapa::paths::edge_path]] $thresholds 0.5 1.2 rise $edge_slew]
+    set source [dict get $stimulus pwl]
+    list [relative [expr {[source_crossing $source 1.08] - [source_crossing $source 0.12]}] [expr {0.5 * $edge_slew}]] \
+        [relative [dict get $stimulus input] [source_crossing $source 0.6]]
+} -result {1 1}
+
+test design-edge-run {ngspice runs the rising deck, and its NAND output falls after the input's 50 % crossing} -body {
+    set dir [dict get $edge_plans rise dir]
+    set runs [tecapa::pool::run [list $dir] 1 "edge "]
+    set route [dict replace $tied_route stages [list [dict replace [lindex [dict get $tied_route stages] 0] output_edge fall]]]
+    lassign [tecapa::paths::played [dict get $edge_plans rise] $route] delay
+    list [dict get $runs $dir status] [expr {$delay > 0.0 && $delay < 0.2}]
+} -result {ok 1}
+
+# the reader of the input edge
+test design-edge-read {a table of five rows reads into its times and shares} -body {
+    tecapa::paths::read_edge [file join $here cases paths_edge_good.csv]
+} -result {-0.2 0.0 0.0 0.2 0.3 0.5 1.0 0.8 2.4 1.0}
+
+foreach {name case result} {
+    missing missing {no input edge *paths_edge_missing.csv}
+    generator generator {*paths_edge_generator.csv: the first line is not the generator's line}
+    header header {*paths_edge_header.csv: the second line is not the header time,share}
+    text text {*paths_edge_text.csv:5: not a time and a share: '0.3,half'}
+    fields fields {*paths_edge_fields.csv:5: not a time and a share: '0.3,0.5,0.1'}
+    time time {*paths_edge_time.csv:5: time and share do not both rise}
+    share share {*paths_edge_share.csv:5: time and share do not both rise}
+    first first {*paths_edge_first.csv runs from share 0.0001 to 1.0, not from 0 to 1}
+    last last {*paths_edge_last.csv runs from share 0.0 to 0.9999, not from 0 to 1}
+    empty empty {*paths_edge_empty.csv holds no row}
+} {
+    test design-edge-read-$name "a table that fails: $name" -body {
+        tecapa::paths::read_edge [file join $here cases paths_edge_$case.csv]
+    } -returnCodes error -match glob -result $result
+}
 
 # both analyses judged against one playback
 test design-judge-both {errors within the bound under both analyses pass, and each is given} -body {

@@ -47,6 +47,51 @@ proc hand_segment {a0 a1 output} {
     return [expr {$charge / ($a1 - $a0)}]
 }
 
+# rows of the committed input edge: time in slews from the 20 % crossing, against the share of the
+# swing, read here apart from the characteriser
+proc edge_rows {} {
+    set f [open [file join [file dirname $::here] decks input_edge.csv]]
+    set lines [lrange [split [string trim [read $f]] \n] 2 end]
+    close $f
+    return [lmap line $lines {split $line ,}]
+}
+
+# the share of the swing at a time in slews, by linear interpolation between rows
+proc share_at {time} {
+    set rows [edge_rows]
+    if {$time <= [lindex $rows 0 0]} {
+        return 0.0
+    }
+    foreach previous [lrange $rows 0 end-1] row [lrange $rows 1 end] {
+        lassign $previous t0 s0
+        lassign $row t1 s1
+        if {$time <= $t1} {
+            return [expr {$s0 + ($time - $t0) * ($s1 - $s0) / ($t1 - $t0)}]
+        }
+    }
+    return 1.0
+}
+
+# the switching value with the output's lag: Y follows 1.2 - A through 100 ohm on the load and the
+# cell's 1 fF, which delays it by about tau = 100 ohm times the capacitance. The Miller charge
+# depends only on V(A,Y) at the window's ends, where A passes 20 and 80 % of the swing at times 0
+# and 1 slew, and Y is 1.2 V less A a time tau earlier
+proc hand_lagged {edge slew_ns load_pf {times {0.0 1.0}}} {
+    set lag [expr {100 * ($load_pf * 1e-12 + 1e-15) / ($slew_ns * 1e-9)}]
+    set ends {}
+    foreach time $times {
+        set now [share_at $time]
+        set before [share_at [expr {$time - $lag}]]
+        if {$edge eq "fall"} {
+            set now [expr {1.0 - $now}]
+            set before [expr {1.0 - $before}]
+        }
+        lappend ends [expr {1.2 * $now}] [expr {1.2 * $now + 1.2 * $before - 1.2}]
+    }
+    lassign $ends a0 v0 a1 v1
+    return [expr {(2.0 * ($a1 - $a0) + [miller_charge $v0 $v1]) / ($a1 - $a0)}]
+}
+
 proc close_to {expected actual} {
     expr {abs($actual - $expected) <= 0.01 * abs($expected)}
 }
@@ -60,14 +105,15 @@ set tables [dict create \
     held_b [dict create kind held pin B state {A 1} edge rise enable 0] \
     quiet [dict create kind quiet pin A state {B 0} edges {rise fall} floating 0 disables 0]]
 set dirs {}
-# the behavioural capacitor makes ngspice's step collapse behind a quiet output on small
-# loads (up to 64.8 fF here), so the quiet deck takes 0.3 pF; its hand value does not depend on the load
+# the behavioural capacitor makes ngspice's step collapse behind a quiet output on some loads (up to
+# 64.8 fF here, and at 0.3 pF on the rising input edge, while 0.2, 0.5 and 1 pF run in about 850
+# steps), so the quiet deck takes 0.5 pF; its hand value does not depend on the load
 set single {
     switching {{0.174 0.0234} {1.263 0.3}}
     held_rise {{0.174 0}}
     held_fall {{0.174 0}}
     held_b {{0.174 0}}
-    quiet {{0.174 0.3}}
+    quiet {{0.174 0.5}}
 }
 dict for {name table} $tables {
     set table_points [dict get $single $name]
@@ -92,10 +138,18 @@ test hand-runs {every deck ends well} -body {
     lsort -unique [lmap dir [dict keys $runs] {dict get $runs $dir status}]
 } -result ok
 
-test hand-switching {switching doubles the swing on the A to Y capacitor, both edges} -body {
-    list [close_to [hand rise follows] [measured switching rise]] [close_to [hand fall follows] [measured switching fall]] \
-        [close_to [hand rise follows] [measured switching rise {1.263 0.3}]]
+test hand-switching {switching doubles the swing on the A to Y capacitor less the output's lag, both edges} -body {
+    list [close_to [hand_lagged rise 0.174 0.0234] [measured switching rise]] \
+        [close_to [hand_lagged fall 0.174 0.0234] [measured switching fall]] \
+        [close_to [hand_lagged rise 1.263 0.3] [measured switching rise {1.263 0.3}]]
 } -result {1 1 1}
+
+test hand-lag-matters {the closed form with the lag lies closer to ngspice than the one without it, on both edges} -body {
+    lmap edge {rise fall} {
+        set measured [measured switching $edge]
+        expr {abs([hand_lagged $edge 0.174 0.0234] - $measured) < abs([hand $edge follows] - $measured)}
+    }
+} -result {1 1}
 
 test hand-held-rise {held rise forces Y at 1.2 V, its level before A rises} -body {
     measured held_rise rise
@@ -136,17 +190,20 @@ test hand-segments-differ {the falling held segments differ by more than the tes
     expr {abs([hand_segment 0.96 0.6 0.0] - [hand_segment 0.6 0.24 0.0]) > 0.05 * [hand_segment 0.6 0.24 0.0]}
 } -result 1
 
-# the output lags the input by 2.4 ps behind its 100 ohm, which moves V(A,Y) near the peak of the
-# Miller capacitor by about 0.01 V and each segment by about 1 %; the segments differ by a fifth
+# the output lags the input by 2.4 ps behind its 100 ohm, which the closed form takes at each end of
+# a segment; the segments differ by a fifth
 proc within_two_percent {expected actual} {
     expr {abs($actual - $expected) <= 0.02 * abs($expected)}
 }
 
-test hand-segments-switching {switching segments against the closed form within 2 %, both edges} -body {
+test hand-segments-switching {switching segments against the closed form with the lag within 2 %, both edges} -body {
     lassign [segments switching rise] rise1 rise2
     lassign [segments switching fall] fall1 fall2
-    list [within_two_percent [hand_segment 0.24 0.6 follows] $rise1] [within_two_percent [hand_segment 0.6 0.96 follows] $rise2] \
-        [within_two_percent [hand_segment 0.96 0.6 follows] $fall1] [within_two_percent [hand_segment 0.6 0.24 follows] $fall2] \
+    set middle [lindex [lsearch -inline -index 1 -real [edge_rows] 0.5] 0]
+    set first [list 0.0 $middle]
+    set second [list $middle 1.0]
+    list [within_two_percent [hand_lagged rise 0.174 0.0234 $first] $rise1] [within_two_percent [hand_lagged rise 0.174 0.0234 $second] $rise2] \
+        [within_two_percent [hand_lagged fall 0.174 0.0234 $first] $fall1] [within_two_percent [hand_lagged fall 0.174 0.0234 $second] $fall2] \
         [expr {[hand_segment 0.6 0.96 follows] - [hand_segment 0.24 0.6 follows] > 0.15 * [hand_segment 0.24 0.6 follows]}]
 } -result {1 1 1 1 1}
 
@@ -175,9 +232,10 @@ test hand-delay-slew {the output lags the ramp by 100 ohm times the load and kee
 test hand-direct {the direct check's own deck gives the switching value} -body {
     set charge [dict get [tecapa::measure::read_results [file join $direct_dir ngspice.log] {p0.charge}] p0.charge]
     tecapa::direct::capacitance $charge [tecapa::direct::stimulus [dict get $bench thresholds] 1.0 1.2 0.5 fall]
-} -match one_percent -result [hand fall follows]
+} -match one_percent -result [hand_lagged fall 0.5 0.1]
 
-puts [format "hand: switching %.4f fF, held rise %.4f fF, held fall %.4f fF, quiet %.4f fF" \
-    [hand rise follows] [hand rise 1.2] [hand fall 0.0] [hand rise 1.2]]
+puts [format "hand: switching with the lag %.4f / %.4f fF (ngspice %.4f / %.4f), held rise %.4f fF, held fall %.4f fF, quiet %.4f fF" \
+    [hand_lagged rise 0.174 0.0234] [hand_lagged fall 0.174 0.0234] [measured switching rise] [measured switching fall] \
+    [hand rise 1.2] [hand fall 0.0] [hand rise 1.2]]
 cleanupTests
 file delete -force $scratch_root

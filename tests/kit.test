@@ -111,6 +111,16 @@ test kit-index-per-corner {the index of sg13g2_ebufn_2 is read from each corner'
 test kit-index-written-per-corner {every table of the committed sg13g2_ebufn_2 starts at its own corner's first load} -body {
     lmap corner {tt ss ff} {
         set text [read_text [file join [file dirname $here] liberty $corner sg13g2_ebufn_2.lib]]
+
+        # the driver waveform's second index is the normalised voltage, not a load
+        foreach group {"lu_table_template (tecapa_driver_waveform_" "normalized_driver_waveform ("} {
+            set start [string first $group $text]
+            set end [string first "\n  \}" $text $start]
+            if {$start < 0 || $end < 0} {
+                error "$corner: no $group group"
+            }
+            set text [string replace $text $start [expr {$end + 3}]]
+        }
         lsort -unique [lmap {whole first} [regexp -all -inline {index_2 \("([^,"]+)} $text] {set first}]
     }
 } -result {0.0054993 0.00486468 0.00594229}

@@ -8,7 +8,7 @@ package require tecapa
 proc close_to {expected actual} {
     if {[llength $expected] != [llength $actual]} {return 0}
     foreach e $expected a $actual {
-        if {![string is double -strict $a] || abs($e - $a) > 1e-9 * max(1.0, abs($e))} {return 0}
+        if {![string is double -strict $a] || abs($e - $a) > 1e-9 * abs($e) + 1e-21} {return 0}
     }
     return 1
 }
@@ -192,19 +192,47 @@ test layout-arguments {a path with too few parts fails} -body {
     tecapa::layout::path build lib tt
 } -returnCodes error -result {build path lib takes corner, cell}
 
-# the direct check's own stimulus against hand values, at 10 and 90 % thresholds and a derate of 0.5
+# times in seconds need a bound relative to their own size
+proc relative_to {expected actual} {
+    if {[llength $expected] != [llength $actual]} {return 0}
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($e - $a) > 1e-9 * abs($e)} {return 0}
+    }
+    return 1
+}
+tcltest::customMatch relative relative_to
+
+# rows of the committed input edge, read here apart from the parser under test
+set root [file dirname [file dirname [file normalize [info script]]]]
+set edge_text [tecapa::kit::read_file [file join $root decks input_edge.csv]]
+proc row_time {share} {
+    foreach line [split $::edge_text \n] {
+        lassign [split $line ,] time value
+        if {[string is double -strict $value] && $value == $share} {
+            return $time
+        }
+    }
+    error "the input edge has no row at share $share"
+}
+
+# the direct check's own edge against the table's rows, at 10 and 90 % thresholds and a derate
+# of 0.5: a 1 ns slew puts the rows of shares 0.1 and 0.9 0.5 ns apart, and the source starts at
+# the first row at 0.2 ns
 set thresholds {slew_lower_threshold_pct_rise 10 slew_upper_threshold_pct_rise 90
     slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 90}
+set unit [expr {0.5e-9 / ([row_time 0.9] - [row_time 0.1])}]
+proc at_row {share} {
+    expr {0.2e-9 + ([row_time $share] - [row_time 0]) * $::unit}
+}
 
-test direct-stimulus-rise {a rising 1 ns slew ramps for 0.625 ns and is measured from 10 to 90 %} -body {
+test direct-stimulus-rise {a rising 1 ns slew lasts from the first row to the last and is measured from 10 to 90 %} -body {
     set stimulus [tecapa::direct::stimulus $thresholds 0.5 1.2 1.0 rise]
-    concat [dict get $stimulus full] [dict get $stimulus window]
-} -match close -result [list 0.625e-9 [expr {0.2e-9 + 0.0625e-9}] 0.12 [expr {0.2e-9 + 0.5625e-9}] 1.08]
+    concat [dict get $stimulus duration] [dict get $stimulus window]
+} -match relative -result [list [expr {([row_time 1] - [row_time 0]) * $unit}] [at_row 0.1] 0.12 [at_row 0.9] 1.08]
 
-test direct-stimulus-fall {a falling ramp passes 90 % first} -body {
-    set stimulus [tecapa::direct::stimulus $thresholds 0.5 1.2 1.0 fall]
-    dict get $stimulus window
-} -match close -result [list [expr {0.2e-9 + 0.0625e-9}] 1.08 [expr {0.2e-9 + 0.5625e-9}] 0.12]
+test direct-stimulus-fall {a falling edge passes 90 % first, where the rising one passes 10 %} -body {
+    dict get [tecapa::direct::stimulus $thresholds 0.5 1.2 1.0 fall] window
+} -match relative -result [list [at_row 0.1] 1.08 [at_row 0.9] 0.12]
 
 test direct-capacitance-sign {2 fF takes -1.92 fC on the rise and gives 1.92 fC back on the fall} -body {
     list [tecapa::direct::capacitance -1.92e-15 [tecapa::direct::stimulus $thresholds 0.5 1.2 1.0 rise]] \
@@ -240,19 +268,181 @@ test direct-timing-empty {no value fails} -body {
     tecapa::direct::judge_timing {} 0.05 0.002
 } -returnCodes error -match glob -result {no direct delay or slew*}
 
-# delay and slew from crossing instants, against hand values: a falling 1 ns slew at 10 and 90 %
-# with a derate of 0.5 ramps from 0.2 ns for 0.625 ns, so it passes 50 % at 0.5125 ns
+# delay and slew from crossing instants, against the table: a falling input passes 50 % at the
+# row of share 0.5, as a rising one does
 set timed [dict merge $thresholds {input_threshold_pct_rise 50 input_threshold_pct_fall 50}]
 
 test direct-timing-instants {delay from the input's 50 % and slew over the derate} -body {
     set stimulus [tecapa::direct::stimulus $timed 0.5 1.2 1.0 fall]
-    tecapa::direct::timing $stimulus $timed 1.2 0.5 fall 0.6125e-9 0.55e-9 0.65e-9
+    tecapa::direct::timing $stimulus $timed 0.5 fall [expr {[at_row 0.5] + 0.1e-9}] 0.55e-9 0.65e-9
 } -match close -result {0.1 0.2}
 
-test direct-timing-input-rise {a rising input at 30 % passes it 30 % into the ramp} -body {
+test direct-timing-input-rise {a rising input passes 30 % at the row of share 0.3} -body {
     set stimulus [tecapa::direct::stimulus $timed 0.5 1.2 1.0 rise]
-    lindex [tecapa::direct::timing $stimulus [dict replace $timed input_threshold_pct_rise 30] 1.2 0.5 rise 0.5e-9 0 0] 0
-} -match close -result [expr {(0.5e-9 - 0.2e-9 - 0.3 * 0.625e-9) * 1e9}]
+    lindex [tecapa::direct::timing $stimulus [dict replace $timed input_threshold_pct_rise 30] 0.5 rise 0.5e-9 0 0] 0
+} -match relative -result [expr {(0.5e-9 - [at_row 0.3]) * 1e9}]
+
+test direct-timing-input-fall {a falling input passes 30 % of VDD at the row of share 0.7} -body {
+    set stimulus [tecapa::direct::stimulus $timed 0.5 1.2 1.0 fall]
+    lindex [tecapa::direct::timing $stimulus [dict replace $timed input_threshold_pct_fall 30] 0.5 fall 1.5e-9 0 0] 0
+} -match relative -result [expr {(1.5e-9 - [at_row 0.7]) * 1e9}]
+
+# the input edge at the kit's 20 and 80 % thresholds
+set kit_thresholds [tecapa::kit::thresholds tt]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tecapa-own-checks-[pid]-[clock clicks]]
+file mkdir $scratch
+set inv [tecapa::bench::make sg13g2_inv_1 tt]
+
+proc edge_source {slew edge {thresholds ""} {derate 1.0}} {
+    if {$thresholds eq ""} {
+        set thresholds $::kit_thresholds
+    }
+    tecapa::direct::pwl [tecapa::direct::stimulus $thresholds $derate 1.2 $slew $edge]
+}
+
+# the widest gap between breakpoints that reaches more than a millionth of the slew into the window
+proc widest_gap {source window slew} {
+    lassign $window from - to
+    set margin [expr {1e-6 * $slew * 1e-9}]
+    set widest 0.0
+    foreach {t0 v0} [lrange $source 0 end-2] {t1 v1} [lrange $source 2 end] {
+        if {$t1 > $from + $margin && $t0 < $to - $margin} {
+            set widest [expr {max($widest, $t1 - $t0)}]
+        }
+    }
+    return $widest
+}
+
+foreach slew {0.0186 0.174 2.5074} {
+    test direct-edge-slew-$slew "at $slew ns both edges pass 20 and 80 % one slew apart" -body {
+        lmap edge {rise fall} {
+            lassign [dict get [tecapa::direct::stimulus $kit_thresholds 1.0 1.2 $slew $edge] window] from - to
+            expr {($to - $from) * 1e9}
+        }
+    } -match relative -result [list $slew $slew]
+
+    test direct-edge-middle-$slew "at $slew ns the rising edge passes 50 % as many slews after 20 % as the row of share 0.5 gives" -body {
+        set stimulus [tecapa::direct::stimulus $kit_thresholds 1.0 1.2 $slew rise]
+        expr {([tecapa::direct::instant $stimulus 0.5] - [lindex [dict get $stimulus window] 0]) / ($slew * 1e-9)}
+    } -match relative -result [expr {([row_time 0.5] - [row_time 0.2]) / ([row_time 0.8] - [row_time 0.2])}]
+
+    test direct-edge-mirror-$slew "at $slew ns the falling source has the rising one's times and VDD minus its voltages" -body {
+        set rise [edge_source $slew rise]
+        set fall [edge_source $slew fall]
+        list [expr {[llength $rise] == [llength $fall]}] \
+            [expr {[lmap {time value} $rise {set time}] eq [lmap {time value} $fall {set time}]}] \
+            [close_to [lmap {time value} $rise {expr {1.2 - $value}}] [lmap {time value} $fall {set value}]]
+    } -result {1 1 1}
+
+    test direct-edge-spacing-$slew "at $slew ns no two breakpoints between the thresholds lie more than a fiftieth of the slew apart" -body {
+        lmap edge {rise fall} {
+            set stimulus [tecapa::direct::stimulus $kit_thresholds 1.0 1.2 $slew $edge]
+            expr {[widest_gap [tecapa::direct::pwl $stimulus] [dict get $stimulus window] $slew] <= $slew * 1e-9 / 50 * (1 + 1e-9)}
+        }
+    } -result {1 1}
+}
+
+test direct-edge-spacing-derate {at 10 and 90 % and a derate of 0.5 the breakpoints lie a fiftieth of the shorter window apart} -body {
+    set stimulus [tecapa::direct::stimulus $thresholds 0.5 1.2 0.174 rise]
+    expr {[widest_gap [tecapa::direct::pwl $stimulus] [dict get $stimulus window] 0.174] <= 0.174e-9 * 0.5 / 50 * (1 + 1e-9)}
+} -result 1
+
+test direct-edge-ends {the source holds its start until 0.2 ns and reaches VDD as long after as the table's rows span, in slews} -body {
+    set source [edge_source 0.174 rise]
+    concat [lrange $source 0 3] [expr {([lindex $source end-1] - 0.2e-9) / 0.174e-9}] [lindex $source end]
+} -match close -result [list 0 0 2e-10 0 [expr {([row_time 1] - [row_time 0]) / ([row_time 0.8] - [row_time 0.2])}] 1.2]
+
+test direct-edge-stop {a written deck stops the tail after the source's last point} -setup {
+    set dir [file join $scratch stop]
+} -body {
+    tecapa::direct::deck $inv A held none rise {{0.174 0}} $dir
+    regexp {tran \S+ (\S+) 0} [tecapa::kit::read_file [file join $dir deck.sp]] -> stop
+    set stimulus [tecapa::direct::stimulus [dict get $inv thresholds] [dict get $inv derate] 1.2 0.174 rise]
+    expr {$stop - 0.2e-9 - [dict get $stimulus duration]}
+} -match relative -result 1e-9
+
+test direct-edge-alter {a source finer than ngspice takes in one alter fails} -body {
+    set stimulus [tecapa::direct::stimulus $kit_thresholds 1.0 1.2 0.174 rise]
+    list [expr {[llength [tecapa::direct::pwl $stimulus]] <= 900}] \
+        [catch {tecapa::direct::pwl [dict set stimulus step [expr {[dict get $stimulus step] / 10}]]} message] $message
+} -match glob -result {1 1 {input edge of * numbers is too long for one alter}}
+
+test direct-edge-outside {a share past the table's last row fails} -body {
+    tecapa::direct::share_time [tecapa::direct::edge_table] 1.01
+} -returnCodes error -result {share 1.01 lies outside the input edge}
+
+# the own reader of the table
+proc edge_case {name} {
+    file join $::root tests cases direct_edge_$name.csv
+}
+
+test direct-edge-read {a good table comes back as time and share} -body {
+    tecapa::direct::read_edge [edge_case good]
+} -match close -result {-0.2 0 0 0.2 0.5 0.5 1 0.8 1.4 1}
+
+test direct-edge-committed {the committed table passes share 0.2 at time 0 and 0.8 at time 1} -body {
+    set points [tecapa::direct::edge_table]
+    list [tecapa::direct::share_time $points 0.2] [tecapa::direct::share_time $points 0.8]
+} -match close -result {0 1}
+
+test direct-edge-missing {a missing table fails} -body {
+    tecapa::direct::read_edge [edge_case nowhere]
+} -returnCodes error -match glob -result {no input edge: *direct_edge_nowhere.csv}
+
+foreach {name message} {
+    no_generator {*direct_edge_no_generator.csv: no generator line at the top}
+    no_header {*direct_edge_no_header.csv: the header is '-0.2,0', not 'time,share'}
+    number {*direct_edge_number.csv:5: 'half' is not a number}
+    fields {*direct_edge_fields.csv:5: '0.5,0.5,0.1' is not a time and a share}
+    time {*direct_edge_time.csv:5: time 0 does not rise}
+    share {*direct_edge_share.csv:5: share 0.2 does not rise}
+    first {*direct_edge_first.csv runs from share 0.01 to 1.0, not from 0 to 1}
+    last {*direct_edge_last.csv runs from share 0.0 to 0.99, not from 0 to 1}
+    empty {*direct_edge_empty.csv holds fewer than two rows}
+} {
+    test direct-edge-$name "the garbled table direct_edge_$name.csv fails" -body {
+        tecapa::direct::read_edge [edge_case $name]
+    } -returnCodes error -match glob -result $message
+}
+
+# the charge window of a written deck, as fractions of VDD that the deck's own source has there
+proc source_at {source time} {
+    foreach {t0 v0} [lrange $source 0 end-2] {t1 v1} [lrange $source 2 end] {
+        if {$t0 <= $time && $time <= $t1} {
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    error "the source does not reach $time s"
+}
+
+proc deck_window {bench edge dir} {
+    tecapa::direct::deck $bench A held none $edge {{0.174 0}} $dir
+    set text [tecapa::kit::read_file [file join $dir deck.sp]]
+    if {![regexp {alter @vdrive\[pwl\] = \[ ([^\]]*) \]} $text -> source]
+            || ![regexp {integ i\(vdrive\) from=(\S+) to=(\S+)} $text -> from to]} {
+        error "$dir/deck.sp has no source or no charge window"
+    }
+    lmap instant [list $from $to] {expr {[source_at $source $instant] / [dict get $bench vdd]}}
+}
+
+set case_path [file join $root tests cases thresholds_10_90.lib]
+set case_inv [dict replace $inv thresholds \
+    [dict get [tecapa::kit::read_library [tecapa::kit::read_file $case_path] thresholds_10_90.lib] thresholds]]
+
+test direct-deck-window {a deck's charge window opens and closes where its source passes 20 and 80 %} -body {
+    concat [deck_window $inv rise [file join $scratch kit_rise]] [deck_window $inv fall [file join $scratch kit_fall]]
+} -match close -result {0.2 0.8 0.8 0.2}
+
+test direct-deck-window-10-90 {and at 10 and 90 % on the rise of a case library, 20 and 80 % on its fall} -body {
+    concat [deck_window $case_inv rise [file join $scratch case_rise]] [deck_window $case_inv fall [file join $scratch case_fall]]
+} -match close -result {0.1 0.9 0.8 0.2}
+
+test direct-disable-draw {the pull moves from the driven rail to the other over a hundredth of the slew from 0.2 ns} -body {
+    set dir [file join $scratch disable]
+    tecapa::direct::disable_deck [tecapa::bench::make sg13g2_ebufn_2 tt] TE_B A=1 rise {{0.174 0.01}} $dir
+    regexp {alter @vdraw\[pwl\] = \[ ([^\]]*) \]} [tecapa::kit::read_file [file join $dir deck.sp]] -> draw
+    set draw
+} -match close -result {0 1.2 2e-10 1.2 2.0174e-10 0}
 
 test direct-output-levels {the output's thresholds in volts} -body {
     dict values [tecapa::direct::output_levels {output_threshold_pct_fall 50 slew_lower_threshold_pct_fall 20
@@ -356,3 +546,4 @@ test direct-table-last {in the last interval of both axes} -body {
 } -match close -result [f 0.35 0.041]
 
 cleanupTests
+file delete -force $scratch

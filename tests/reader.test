@@ -14,7 +14,7 @@ proc case {name} {
 proc close_to {expected actual} {
     if {[llength $expected] != [llength $actual]} {return 0}
     foreach e $expected a $actual {
-        if {![string is double -strict $a] || abs($e - $a) > 1e-9 * max(1.0, abs($e))} {return 0}
+        if {![string is double -strict $a] || abs($e - $a) > 1e-9 * abs($e) + 1e-21} {return 0}
     }
     return 1
 }
@@ -26,70 +26,99 @@ proc bench_of {library} {
         section mos_tt temp 25 vdd 1.2 thresholds [dict get $library thresholds] derate [dict get $library derate]
 }
 
-# ramp length
-test reader-ramp-10-90 {a rising edge with 10 and 90 % thresholds ramps for slew / 0.8, the falling one for slew / 0.6} -body {
+# the committed input edge's time at a share that is one of its rows, read apart from the reader
+proc row_time {share} {
+    set f [open [file join [file dirname $::here] decks input_edge.csv]]
+    set lines [lrange [split [string trim [read $f]] \n] 2 end]
+    close $f
+    foreach line $lines {
+        lassign [split $line ,] time value
+        if {$value == $share} {
+            return $time
+        }
+    }
+    error "no row at share $share"
+}
+proc first_time {} {
+    set f [open [file join [file dirname $::here] decks input_edge.csv]]
+    set line [lindex [split [read $f] \n] 2]
+    close $f
+    return [lindex [split $line ,] 0]
+}
+
+# edge length
+test reader-edge-10-90 {with 10 and 90 % thresholds on the rise the table's time from share 0.1 to 0.9 is the slew, with 20 and 80 % on the fall that from 0.2 to 0.8} -body {
     set bench [bench_of [case thresholds_10_90.lib]]
-    list [tecapa::deck::ramp_time $bench 1e-9 rise] [tecapa::deck::ramp_time $bench 1e-9 fall]
-} -match close -result [list [expr {1e-9 / 0.8}] [expr {1e-9 / 0.6}]]
+    list [tecapa::deck::edge_unit $bench 1e-9 rise] [tecapa::deck::edge_unit $bench 1e-9 fall]
+} -match close -result [list [expr {1e-9 / ([row_time 0.9] - [row_time 0.1])}] [expr {1e-9 / ([row_time 0.8] - [row_time 0.2])}]]
 
-test reader-ramp-derate {a derate of 0.5 halves the ramp} -body {
+test reader-edge-derate {a derate of 0.5 halves the edge} -body {
     set bench [bench_of [case derate_half.lib]]
-    list [tecapa::deck::ramp_time $bench 1e-9 rise] [tecapa::deck::ramp_time $bench 1e-9 fall]
-} -match close -result [list [expr {0.5e-9 / 0.6}] [expr {0.5e-9 / 0.6}]]
+    list [tecapa::deck::edge_unit $bench 1e-9 rise] [tecapa::deck::edge_duration $bench 1e-9 fall]
+} -match close -result [list 0.5e-9 [expr {0.5e-9 * ([row_time 1] - [first_time])}]]
 
-test reader-window-10-90 {the rising window runs from 10 to 90 % of the ramp and spans 0.8 VDD} -body {
+test reader-window-10-90 {the rising window runs from the 10 to the 90 % crossing of the edge and spans 0.8 VDD} -body {
     set bench [bench_of [case thresholds_10_90.lib]]
     tecapa::deck::window $bench [tecapa::deck::plan $bench held 0.8e-9 0 rise]
-} -match close -result [list [expr {0.1e-9 + 0.1e-9}] [expr {0.1e-9 + 0.9e-9}] [expr {0.8 * 1.2}]]
+} -match close -result [list [expr {0.1e-9 + 0.8e-9 * ([row_time 0.1] - [first_time]) / ([row_time 0.9] - [row_time 0.1])}] \
+    [expr {0.1e-9 + 0.8e-9 * ([row_time 0.9] - [first_time]) / ([row_time 0.9] - [row_time 0.1])}] [expr {0.8 * 1.2}]]
 
-test reader-window-fall {the falling window starts at the upper threshold and spans minus 0.6 VDD} -body {
+test reader-window-fall {the falling window starts where the voltage passes the upper threshold and spans minus 0.6 VDD} -body {
     set bench [bench_of [case thresholds_10_90.lib]]
     tecapa::deck::window $bench [tecapa::deck::plan $bench held 0.6e-9 0 fall]
-} -match close -result [list [expr {0.1e-9 + 0.2e-9}] [expr {0.1e-9 + 0.8e-9}] [expr {-0.6 * 1.2}]]
+} -match close -result [list [expr {0.1e-9 + 0.6e-9 * ([row_time 0.2] - [first_time]) / ([row_time 0.8] - [row_time 0.2])}] \
+    [expr {0.1e-9 + 0.6e-9 * ([row_time 0.8] - [first_time]) / ([row_time 0.8] - [row_time 0.2])}] [expr {-0.6 * 1.2}]]
 
-test reader-ramp-points {the ramp reaches the rail at the end of its time, where its breakpoints end} -body {
+test reader-edge-points {the edge holds still until its start and reaches the rail at the end of its time} -body {
     set bench [bench_of [case thresholds_10_90.lib]]
     set plan [tecapa::deck::plan $bench held 0.8e-9 0 rise]
     set points [tecapa::deck::ramp $bench $plan]
-    set middle [expr {[llength $points] / 2}]
-    list [lrange $points 0 3] [lindex $points end-1] [lindex $points end] [llength $points]
-} -result {{0 0.0 1e-10 0} 1.1e-09 1.2 130}
+    list [lrange $points 0 3] [expr {abs([lindex $points end-1] - 0.1e-9 - [dict get $plan duration]) < 1e-20}] [lindex $points end]
+} -result {{0 0.0 1e-10 0} 1 1.2}
 
-# fitted end of a switching transient, on a derate of 0.5: slew 0.6 ns ramps for 0.5 ns, the
-# input crosses 50 % after 0.25 ns, and an output slew of 0.1 ns is 0.05 ns between thresholds
+# fitted end of a switching transient, on a derate of 0.5: slew 0.6 ns makes the edge's unit
+# 0.3 ns, and an output slew of 0.1 ns is 0.05 ns between thresholds
 test reader-finish {input crossing, delay and three output slews between thresholds} -body {
     set bench [bench_of [case derate_half.lib]]
     list [tecapa::deck::finish $bench 0.6 rise 0.2 0.1] [tecapa::deck::finish $bench 0.6 fall 0.3 0.2]
-} -match close -result [list 0.6e-9 [expr {0.25e-9 + 0.3e-9 + 0.3e-9}]]
+} -match close -result [list [expr {0.3e-9 * ([row_time 0.5] - [first_time]) + 0.2e-9 + 0.15e-9}] \
+    [expr {0.3e-9 * ([row_time 0.5] - [first_time]) + 0.3e-9 + 0.3e-9}]]
 
 test reader-finish-negative {a delay that ends before the ramp's crossing gives no negative time} -body {
     tecapa::deck::finish [bench_of [case derate_half.lib]] 0.6 rise -0.5 0.1
 } -match close -result 0.0
 
-test reader-plan-fitted {an expected time of 0.6 ns ends the transient 1.5 times later} -body {
-    set plan [tecapa::deck::plan [bench_of [case derate_half.lib]] switching 0.6e-9 0.02e-12 rise 0.6e-9]
+# on a derate of 0.5 the edge of slew 0.6 ns lasts 0.3 ns per unit of the table, and a fitted
+# transient lasts at least that and 0.1 ns
+proc edge_floor {} {
+    expr {0.3e-9 * ([row_time 1] - [first_time]) + 0.1e-9}
+}
+
+test reader-plan-fitted {an expected time of 1 ns ends the transient 1.5 times later} -body {
+    set plan [tecapa::deck::plan [bench_of [case derate_half.lib]] switching 0.6e-9 0.02e-12 rise 1e-9]
     list [dict get $plan stop] [dict get $plan fitted]
-} -match close -result {1.0e-9 1}
+} -match close -result {1.6e-9 1}
 
-test reader-plan-floor-within {1.5 times 0.39 ns ends before the ramp and 0.1 ns, which win} -body {
-    dict get [tecapa::deck::plan [bench_of [case derate_half.lib]] switching 0.6e-9 0.02e-12 rise 0.39e-9] stop
-} -match close -result 0.7e-9
+test reader-plan-floor-within {1.5 times an expected time 1 % short of the floor ends before the edge and 0.1 ns, which win} -body {
+    dict get [tecapa::deck::plan [bench_of [case derate_half.lib]] switching 0.6e-9 0.02e-12 rise [expr {0.99 * [edge_floor] / 1.5}]] stop
+} -match close -result [expr {0.1e-9 + [edge_floor]}]
 
-test reader-plan-floor-past {1.5 times 0.41 ns ends after the ramp and 0.1 ns} -body {
-    dict get [tecapa::deck::plan [bench_of [case derate_half.lib]] switching 0.6e-9 0.02e-12 rise 0.41e-9] stop
-} -match close -result 0.715e-9
+test reader-plan-floor-past {1.5 times an expected time 1 % past the floor ends after the edge and 0.1 ns} -body {
+    dict get [tecapa::deck::plan [bench_of [case derate_half.lib]] switching 0.6e-9 0.02e-12 rise [expr {1.01 * [edge_floor] / 1.5}]] stop
+} -match close -result [expr {0.1e-9 + 1.01 * [edge_floor]}]
 
-test reader-plan-plain {without an expected time the transient settles 1 ns plus 25 ns per pF} -body {
+test reader-plan-plain {without an expected time the transient settles 1 ns plus 25 ns per pF after the edge's last point} -body {
     set plan [tecapa::deck::plan [bench_of [case derate_half.lib]] switching 0.6e-9 0.02e-12 rise]
     list [dict get $plan stop] [dict get $plan fitted]
-} -match close -result {2.1e-9 0}
+} -match close -result [list [expr {0.1e-9 + 0.3e-9 * ([row_time 1] - [first_time]) + 1e-9 + 0.5e-9}] 0]
 
 test reader-plan-slow-corner {at ss the wait per pF is doubled, at ff it is that of tt} -body {
     lmap corner {ss ff} {
         set bench [dict replace [bench_of [case derate_half.lib]] corner $corner]
-        dict get [tecapa::deck::plan $bench switching 0.6e-9 0.02e-12 rise] stop
+        dict get [tecapa::deck::plan $bench switching 0.6e-9 0.2e-12 rise] stop
     }
-} -match close -result {2.6e-9 2.1e-9}
+} -match close -result [list [expr {0.1e-9 + 0.3e-9 * ([row_time 1] - [first_time]) + 1e-9 + 10e-9}] \
+    [expr {0.1e-9 + 0.3e-9 * ([row_time 1] - [first_time]) + 1e-9 + 5e-9}]]
 
 test reader-plan-unknown-corner {a corner without a settling scale fails} -body {
     tecapa::deck::plan [dict replace [bench_of [case derate_half.lib]] corner nokit_corner] switching 0.6e-9 0.02e-12 rise
@@ -98,9 +127,9 @@ test reader-plan-unknown-corner {a corner without a settling scale fails} -body 
 test reader-step-fitted {a fitted transient steps at most a 200th of its length, a plain one a 400th} -body {
     set bench [bench_of [case derate_half.lib]]
     set table [dict create kind switching pin A state {} edges {rise fall} enable 0]
-    list [dict get [tecapa::deck::transient_values $bench $table 0.6 0.00002 p0.rise rise 0.6e-9] tmax] \
+    list [dict get [tecapa::deck::transient_values $bench $table 0.6 0.00002 p0.rise rise 1e-9] tmax] \
         [dict get [tecapa::deck::transient_values $bench $table 0.6 0.00002 p0.rise rise] tmax]
-} -match close -result [list [expr {1.0e-9 / 200}] [expr {(0.1e-9 + 0.5e-9 + 1e-9 + 25e-9 * 0.00002) / 400}]]
+} -match close -result [list [expr {1.6e-9 / 200}] [expr {(0.1e-9 + 0.3e-9 * ([row_time 1] - [first_time]) + 1e-9 + 25e-9 * 0.00002) / 400}]]
 
 # a measured edge whose output moved 0.1 ns between the output's slew thresholds
 proc raw_edge {key} {
@@ -124,14 +153,16 @@ test reader-segments-rising {a rising edge's segments span 10 to 50 and 50 to 90
     list [dict get $values rise_1] [dict get $values rise_2]
 } -match close -result {2.0 3.0}
 
-test reader-segments-split {the split is the ramp's crossing of the delay threshold, in time order on both edges} -body {
+test reader-segments-split {the split is the edge's crossing of the delay threshold, in time order on both edges} -body {
     set bench [bench_of [case thresholds_10_90.lib]]
     set rise [tecapa::deck::plan $bench held 1e-9 0 rise]
     set fall [tecapa::deck::plan $bench held 1e-9 0 fall]
     list [lindex [tecapa::deck::segments $bench $rise] 0] [lindex [tecapa::deck::window $bench $rise] 0] \
         [lindex [tecapa::deck::segments $bench $fall] 0] [lindex [tecapa::deck::window $bench $fall] 0]
-} -match close -result [list [expr {0.1e-9 + 0.5 * 1e-9 / 0.8}] [expr {0.1e-9 + 0.1 * 1e-9 / 0.8}] \
-    [expr {0.1e-9 + 0.5 * 1e-9 / 0.6}] [expr {0.1e-9 + 0.2 * 1e-9 / 0.6}]]
+} -match close -result [list \
+    [expr {0.1e-9 + 1e-9 * ([row_time 0.5] - [first_time]) / ([row_time 0.9] - [row_time 0.1])}] \
+    [expr {0.1e-9 + 1e-9 * ([row_time 0.1] - [first_time]) / ([row_time 0.9] - [row_time 0.1])}] \
+    [expr {0.1e-9 + 1e-9 * ([row_time 0.5] - [first_time])}] [expr {0.1e-9 + 1e-9 * ([row_time 0.2] - [first_time])}]]
 
 test reader-slew-derate {with a derate of 0.5 the written slew is twice the measured time} -body {
     set bench [bench_of [case derate_half.lib]]
@@ -145,7 +176,7 @@ test reader-slew-plain {with a derate of 1 the written slew is the measured time
     set table [dict create kind switching pin A state {}]
     set values [tecapa::measure::read_edge $bench $table [raw_edge p0.fall] p0.fall 0.1 0.01 fall deck]
     list [dict get $values slew_fall] [dict get $values delay_fall]
-} -match close -result [list 0.1 [expr {(0.5e-9 - (0.1e-9 + 0.5 * 0.1e-9 / 0.6)) * 1e9}]]
+} -match close -result [list 0.1 [expr {(0.5e-9 - (0.1e-9 + 0.1e-9 * ([row_time 0.5] - [first_time]))) * 1e9}]]
 
 test reader-derate-garbled {a derate above 1 fails and is named} -body {
     tecapa::kit::parse_derate "  slew_derate_from_library : 1.5;\n" case.lib

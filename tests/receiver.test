@@ -10,7 +10,7 @@ package require tecapa
 proc close_to {expected actual} {
     if {[llength $expected] != [llength $actual]} {return 0}
     foreach e $expected a $actual {
-        if {![string is double -strict $a] || abs($e - $a) > 1e-6 * max(1.0, abs($e))} {return 0}
+        if {![string is double -strict $a] || abs($e - $a) > 1e-6 * abs($e) + 1e-21} {return 0}
     }
     return 1
 }
@@ -199,24 +199,56 @@ test receiver-charge-order {an interval that ends before it starts fails} -body 
     tecapa::receivers::charge {{0 0} {1.0 1.0}} 0.6 0.4
 } -returnCodes error -result {can't integrate from 0.6 s to 0.4 s}
 
-# a capacitor of 2 fF below half of VDD and 3 fF above, driven by the direct check's ramp: the
-# source current is -C dv/dt, so a rising edge takes 2 fF in its first segment and a falling
-# edge 3 fF
+# a capacitor of 2 fF below half of VDD and 3 fF above, driven by the direct check's input edge:
+# the source current is -C dv/dt on each piece of the edge, cut where it passes half of VDD, so a
+# rising edge takes 2 fF in its first segment and a falling edge 3 fF
 proc two_step_wave {stimulus vdd} {
-    set lead $tecapa::direct::lead
-    set full [dict get $stimulus full]
-    set rate [expr {$vdd / $full * ([dict get $stimulus v1] > [dict get $stimulus v0] ? 1 : -1)}]
-    set samples [list [list 0 0.0] [list $lead 0.0]]
-    set steps 400
-    for {set k 0} {$k <= $steps} {incr k} {
-        set t [expr {$lead + $full * $k / double($steps)}]
-        set v [expr {[dict get $stimulus v0] + ($t - $lead) * $rate}]
-        set capacitance [expr {$v < 0.5 * $vdd ? 2e-15 : 3e-15}]
-        lappend samples [list $t [expr {-$capacitance * $rate}]]
+    set source [tecapa::direct::pwl $stimulus]
+    set half [expr {0.5 * $vdd}]
+    set samples {}
+    foreach {t0 v0} [lrange $source 0 end-2] {t1 v1} [lrange $source 2 end] {
+        set rate [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set cuts [list $t0]
+        if {($v0 - $half) * ($v1 - $half) < 0} {
+            lappend cuts [expr {$t0 + ($half - $v0) / $rate}]
+        }
+        lappend cuts $t1
+        foreach from [lrange $cuts 0 end-1] to [lrange $cuts 1 end] {
+            set middle [expr {$v0 + $rate * (0.5 * ($from + $to) - $t0)}]
+            set current [expr {-($middle < $half ? 2e-15 : 3e-15) * $rate}]
+            lappend samples [list $from $current] [list $to $current]
+        }
     }
-    lappend samples [list [expr {$lead + $full + 1e-9}] 0.0]
+    set end [lindex $source end-1]
+    lappend samples [list $end 0.0] [list [expr {$end + 1e-9}] 0.0]
     return $samples
 }
+
+# the split instants in ns of a 0.5 ns slew at 20 and 80 %: the table's rows of shares 0.2, 0.5
+# and 0.8 stretched so that the first and the last lie 0.5 ns apart, from 0.2 ns at the first row
+proc row_time {share} {
+    foreach line [split [tecapa::kit::read_file [file join [tecapa::kit::project_root] decks input_edge.csv]] \n] {
+        lassign [split $line ,] time value
+        if {[string is double -strict $value] && $value == $share} {
+            return $time
+        }
+    }
+    error "the input edge has no row at share $share"
+}
+
+test receiver-instants {the split points follow the input edge, the falling one mirrored} -body {
+    set thresholds [tecapa::kit::thresholds tt]
+    set result {}
+    foreach edge {rise fall} points {{20 50 80} {80 50 20}} {
+        set stimulus [tecapa::direct::stimulus $thresholds 1.0 1.2 0.5 $edge]
+        lappend result {*}[lmap percent $points {expr {[tecapa::receivers::instant $stimulus $percent] * 1e9}}]
+    }
+    set result
+} -match close -result [apply {{} {
+    set unit [expr {0.5 / ([row_time 0.8] - [row_time 0.2])}]
+    set instants [lmap share {0.2 0.5 0.8} {expr {0.2 + ([row_time $share] - [row_time 0]) * $unit}}]
+    concat $instants $instants
+}}]
 
 test receiver-segments-order {segment 1 is the half that the edge crosses first, on both edges} -body {
     set thresholds [tecapa::kit::thresholds tt]

@@ -11,7 +11,7 @@ module sg13g2_ebufn_2 (Z, A, TE_B);
   // a path with six delays lists 0-1, 1-0, 0-z, z-1, 1-z, z-0: z-1 and z-0 (and 0-1, 1-0)
   // from the three_state_enable group, 0-z and 1-z from the three_state_disable group
   specify
-    if (TE_B == 1'b0) (A => Z) = (0.354039, 0.290677);
-    (TE_B => Z) = (0.317135, 0.267667, 0.58447, 0.317135, 0.521653, 0.267667);
+    if (TE_B == 1'b0) (A => Z) = (0.357526, 0.294852);
+    (TE_B => Z) = (0.331599, 0.268845, 0.586041, 0.331599, 0.529866, 0.268845);
   endspecify
 endmodule

@@ -8,6 +8,6 @@ module sg13g2_inv_1 (Y, A);
 
   // delays in ns: cell_rise and cell_fall at slew 0.174 ns and load 0.039 pF
   specify
-    (A => Y) = (0.192734, 0.173253);
+    (A => Y) = (0.215976, 0.194863);
   endspecify
 endmodule

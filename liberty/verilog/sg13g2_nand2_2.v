@@ -9,7 +9,7 @@ module sg13g2_nand2_2 (Y, A, B);
 
   // delays in ns: cell_rise and cell_fall at slew 0.174 ns and load 0.078 pF
   specify
-    if (B == 1'b1) (A => Y) = (0.193144, 0.248427);
-    if (A == 1'b1) (B => Y) = (0.196899, 0.249309);
+    if (B == 1'b1) (A => Y) = (0.216471, 0.272567);
+    if (A == 1'b1) (B => Y) = (0.220695, 0.265917);
   endspecify
 endmodule

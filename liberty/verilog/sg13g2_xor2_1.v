@@ -9,9 +9,9 @@ module sg13g2_xor2_1 (X, A, B);
 
   // delays in ns: cell_rise and cell_fall at slew 0.174 ns and load 0.039 pF
   specify
-    if (B == 1'b0) (A => X) = (0.352152, 0.23322);
-    if (B == 1'b1) (A => X) = (0.332043, 0.259991);
-    if (A == 1'b0) (B => X) = (0.344046, 0.226774);
-    if (A == 1'b1) (B => X) = (0.32297, 0.25801);
+    if (B == 1'b0) (A => X) = (0.356556, 0.238112);
+    if (B == 1'b1) (A => X) = (0.346866, 0.276837);
+    if (A == 1'b0) (B => X) = (0.346768, 0.231453);
+    if (A == 1'b1) (B => X) = (0.337675, 0.282546);
   endspecify
 endmodule

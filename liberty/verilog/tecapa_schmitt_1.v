@@ -8,6 +8,6 @@ module tecapa_schmitt_1 (Y, A);
 
   // delays in ns: cell_rise and cell_fall at slew 0.174 ns and load 0.039 pF
   specify
-    (A => Y) = (0.42691, 0.334875);
+    (A => Y) = (0.48197, 0.388888);
   endspecify
 endmodule

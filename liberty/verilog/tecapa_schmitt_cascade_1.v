@@ -8,6 +8,6 @@ module tecapa_schmitt_cascade_1 (Y, A);
 
   // delays in ns: cell_rise and cell_fall at slew 0.174 ns and load 0.039 pF
   specify
-    (A => Y) = (0.541472, 0.496646);
+    (A => Y) = (0.578331, 0.535878);
   endspecify
 endmodule

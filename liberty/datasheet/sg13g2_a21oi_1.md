@@ -13,9 +13,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | input | 3.239 | 3.035 | 2.823 / 3.247 | 2.650 to 3.035 | 3.444 | 3.068 / 3.819 | 3.224 to 3.444 | 0.385 / 0.220 |  |
-| A2 | input | 3.427 | 3.457 | 3.157 / 3.758 | 3.258 to 3.457 | 3.396 | 3.064 / 3.728 | 3.224 to 3.396 | 0.199 / 0.172 |  |
-| B1 | input | 3.148 | 3.308 | 2.881 / 3.735 | 2.757 to 3.308 | 2.988 | 2.730 / 3.246 | 2.550 to 2.988 | 0.551 / 0.438 |  |
+| A1 | input | 3.285 | 3.084 | 2.818 / 3.349 | 2.653 to 3.084 | 3.486 | 3.048 / 3.923 | 3.237 to 3.486 | 0.430 / 0.248 |  |
+| A2 | input | 3.465 | 3.497 | 3.137 / 3.857 | 3.272 to 3.497 | 3.433 | 3.045 / 3.821 | 3.237 to 3.433 | 0.225 / 0.196 |  |
+| B1 | input | 3.204 | 3.368 | 2.874 / 3.863 | 2.761 to 3.368 | 3.039 | 2.725 / 3.353 | 2.551 to 3.039 | 0.607 / 0.488 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
 
 ### Timing
@@ -24,11 +24,11 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A1 to Y | combinational | A2&!B1 | 0.5185 | 0.5405 | 0.4258 | 0.3767 |
-| A2 to Y | combinational | A1&!B1 | 0.5283 | 0.5501 | 0.4225 | 0.3766 |
-| B1 to Y | combinational | !A1&!A2 | 0.4222 | 0.4041 | 0.3029 | 0.2139 |
-| B1 to Y | combinational | !A1&A2 | 0.5166 | 0.5405 | 0.3032 | 0.2137 |
-| B1 to Y | combinational | A1&!A2 | 0.5278 | 0.5501 | 0.3036 | 0.2195 |
+| A1 to Y | combinational | A2&!B1 | 0.5452 | 0.5557 | 0.4690 | 0.4102 |
+| A2 to Y | combinational | A1&!B1 | 0.5551 | 0.5649 | 0.4519 | 0.3977 |
+| B1 to Y | combinational | !A1&!A2 | 0.4665 | 0.4401 | 0.3385 | 0.2573 |
+| B1 to Y | combinational | !A1&A2 | 0.5609 | 0.5667 | 0.3389 | 0.2571 |
+| B1 to Y | combinational | A1&!A2 | 0.5724 | 0.5753 | 0.3395 | 0.2633 |
 
 ### Own checks
 
@@ -36,11 +36,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 11.7 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 13.2 % at sg13g2_a21oi_1/A1/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.109 fF (2.70 %, allowed 0.202 fF), 0 of 1172 values outside the reported extremes | sg13g2_a21oi_1/A1/rise/switching/A2=1.B1=0 at slew 0.4332 ns, load 0.00227912 pF |
-| direct-timing | PASS | worst error 2.44 ps (3.29 %, allowed 3.71 ps) over 1920 delays and slews | cell_fall of sg13g2_a21oi_1/B1/rise/switching/A1=1.A2=0 at slew 0.2258 ns, load 0.00227912 pF |
-| direct-receiver | PASS | worst error 0.216 fF (4.20 %, allowed 0.257 fF) over 2044 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_a21oi_1/A1 when A2&!B1 at slew 0.4332 ns, load 0.00227912 pF |
-| settling | PASS | largest change 0.0204 % over 344 values (bound 0.5 %) | switching_B1_A1=0.A2=0 slew_rise at 0.174 0.039 |
+| kit-capacitance | PASS | median error 13.0 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 14.6 % at sg13g2_a21oi_1/A1/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.103 fF (2.53 %, allowed 0.204 fF), 0 of 1176 values outside the reported extremes | sg13g2_a21oi_1/A1/rise/switching/A2=1.B1=0 at slew 1.6778 ns, load 0.0286 pF |
+| direct-timing | PASS | worst error 11.06 ps (2.67 %, allowed 20.74 ps) over 1932 delays and slews | cell_rise of sg13g2_a21oi_1/A1/fall/switching/A2=1.B1=0 at slew 1.6778 ns, load 0.0148929 pF |
+| direct-receiver | PASS | worst error 0.204 fF (3.92 %, allowed 0.261 fF) over 2052 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_a21oi_1/A1 when A2&!B1 at slew 1.6778 ns, load 0.0286 pF |
+| settling | PASS | largest change 0.0427 % over 344 values (bound 0.5 %) | switching_B1_A1=0.A2=0 slew_rise at 2.5074 0.039 |
 | specify | PASS | 5 paths equal their entries | slew 0.174 ns, load 0.039 pF |
 
 ### Plots
@@ -78,9 +78,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | input | 2.922 | 2.740 | 2.639 / 2.842 | 2.487 to 2.740 | 3.103 | 2.746 / 3.460 | 2.966 to 3.103 | 0.253 / 0.137 |  |
-| A2 | input | 3.106 | 3.141 | 2.862 / 3.421 | 3.020 to 3.141 | 3.071 | 2.745 / 3.396 | 2.966 to 3.071 | 0.122 / 0.105 |  |
-| B1 | input | 2.829 | 2.961 | 2.674 / 3.248 | 2.578 to 2.961 | 2.697 | 2.537 / 2.857 | 2.401 to 2.697 | 0.383 / 0.296 |  |
+| A1 | input | 2.962 | 2.779 | 2.635 / 2.923 | 2.491 to 2.779 | 3.144 | 2.728 / 3.560 | 2.985 to 3.144 | 0.288 / 0.159 |  |
+| A2 | input | 3.141 | 3.175 | 2.844 / 3.506 | 3.033 to 3.175 | 3.108 | 2.728 / 3.488 | 2.985 to 3.108 | 0.141 / 0.122 |  |
+| B1 | input | 2.875 | 3.013 | 2.669 / 3.357 | 2.581 to 3.013 | 2.738 | 2.534 / 2.942 | 2.402 to 2.738 | 0.432 / 0.335 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
 
 ### Timing
@@ -89,11 +89,11 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A1 to Y | combinational | A2&!B1 | 0.7667 | 0.8388 | 0.6231 | 0.6189 |
-| A2 to Y | combinational | A1&!B1 | 0.7815 | 0.8531 | 0.6295 | 0.6190 |
-| B1 to Y | combinational | !A1&!A2 | 0.5950 | 0.6233 | 0.4091 | 0.3320 |
-| B1 to Y | combinational | !A1&A2 | 0.7498 | 0.8389 | 0.4095 | 0.3319 |
-| B1 to Y | combinational | A1&!A2 | 0.7670 | 0.8531 | 0.4101 | 0.3413 |
+| A1 to Y | combinational | A2&!B1 | 0.7997 | 0.8459 | 0.6748 | 0.6375 |
+| A2 to Y | combinational | A1&!B1 | 0.8145 | 0.8599 | 0.6681 | 0.6310 |
+| B1 to Y | combinational | !A1&!A2 | 0.6502 | 0.6457 | 0.4647 | 0.3745 |
+| B1 to Y | combinational | !A1&A2 | 0.8003 | 0.8513 | 0.4652 | 0.3743 |
+| B1 to Y | combinational | A1&!A2 | 0.8177 | 0.8649 | 0.4658 | 0.3839 |
 
 ### Own checks
 
@@ -101,11 +101,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 6.4 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 10.6 % at sg13g2_a21oi_1/A2/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.063 fF (2.26 %, allowed 0.140 fF), 0 of 1140 values outside the reported extremes | sg13g2_a21oi_1/A2/rise/held/A1=1.B1=0 at slew 0.0446 ns, load 0 pF |
-| direct-timing | PASS | worst error 16.83 ps (2.64 %, allowed 31.90 ps) over 1868 delays and slews | cell_rise of sg13g2_a21oi_1/A2/fall/switching/A1=1.B1=0 at slew 1.6778 ns, load 0.0148929 pF |
-| direct-receiver | PASS | worst error 0.110 fF (3.59 %, allowed 0.153 fF) over 1980 receiver values | pin-level receiver_capacitance2_rise of sg13g2_a21oi_1/A2 (held) at slew 0.0446 ns |
-| settling | PASS | largest change 0.0153 % over 344 values (bound 0.5 %) | switching_A2_A1=1.B1=0 slew_rise at 2.5074 0.039 |
+| kit-capacitance | PASS | median error 8.2 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 12.0 % at sg13g2_a21oi_1/A2/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.065 fF (2.37 %, allowed 0.136 fF), 0 of 1110 values outside the reported extremes | sg13g2_a21oi_1/A2/rise/quiet/A1=0.B1=0 at slew 0.0446 ns, load 0.001 pF |
+| direct-timing | PASS | worst error 8.86 ps (2.83 %, allowed 15.65 ps) over 1812 delays and slews | cell_rise of sg13g2_a21oi_1/A1/fall/switching/A2=1.B1=0 at slew 1.6778 ns, load 0.00227912 pF |
+| direct-receiver | PASS | worst error 0.180 fF (3.72 %, allowed 0.242 fF) over 1928 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_a21oi_1/A1 when A2&!B1 at slew 1.6778 ns, load 0.0148929 pF |
+| settling | PASS | largest change 0.0310 % over 344 values (bound 0.5 %) | switching_A1_A2=1.B1=0 slew_fall at 2.5074 0.039 |
 
 ### Plots
 
@@ -142,9 +142,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | input | 3.590 | 3.362 | 3.025 / 3.700 | 2.822 to 3.362 | 3.818 | 3.466 / 4.170 | 3.485 to 3.818 | 0.540 / 0.333 |  |
-| A2 | input | 3.784 | 3.814 | 3.506 / 4.121 | 3.518 to 3.814 | 3.754 | 3.448 / 4.059 | 3.485 to 3.754 | 0.295 / 0.269 |  |
-| B1 | input | 3.521 | 3.694 | 3.139 / 4.250 | 2.958 to 3.694 | 3.348 | 2.952 / 3.744 | 2.720 to 3.348 | 0.736 / 0.628 |  |
+| A1 | input | 3.641 | 3.419 | 3.018 / 3.820 | 2.826 to 3.419 | 3.864 | 3.443 / 4.284 | 3.498 to 3.864 | 0.594 / 0.366 |  |
+| A2 | input | 3.826 | 3.859 | 3.485 / 4.233 | 3.534 to 3.859 | 3.794 | 3.427 / 4.160 | 3.498 to 3.794 | 0.325 / 0.296 |  |
+| B1 | input | 3.583 | 3.758 | 3.128 / 4.388 | 2.961 to 3.758 | 3.408 | 2.946 / 3.871 | 2.722 to 3.408 | 0.796 / 0.687 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
 
 ### Timing
@@ -153,11 +153,11 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A1 to Y | combinational | A2&!B1 | 0.3516 | 0.3510 | 0.3256 | 0.2755 |
-| A2 to Y | combinational | A1&!B1 | 0.3579 | 0.3573 | 0.3132 | 0.2729 |
-| B1 to Y | combinational | !A1&!A2 | 0.3067 | 0.2740 | 0.2413 | 0.1700 |
-| B1 to Y | combinational | !A1&A2 | 0.3622 | 0.3530 | 0.2415 | 0.1699 |
-| B1 to Y | combinational | A1&!A2 | 0.3693 | 0.3588 | 0.2421 | 0.1738 |
+| A1 to Y | combinational | A2&!B1 | 0.3692 | 0.3695 | 0.3554 | 0.3096 |
+| A2 to Y | combinational | A1&!B1 | 0.3758 | 0.3758 | 0.3308 | 0.2930 |
+| B1 to Y | combinational | !A1&!A2 | 0.3336 | 0.3089 | 0.2572 | 0.2010 |
+| B1 to Y | combinational | !A1&A2 | 0.3938 | 0.3857 | 0.2574 | 0.2009 |
+| B1 to Y | combinational | A1&!A2 | 0.4017 | 0.3914 | 0.2583 | 0.2056 |
 
 ### Own checks
 
@@ -165,11 +165,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 14.6 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 17.5 % at sg13g2_a21oi_1/B1/rise_capacitance |
-| direct-capacitance | PASS | worst error 0.138 fF (3.02 %, allowed 0.228 fF), 0 of 1176 values outside the reported extremes | sg13g2_a21oi_1/B1/fall/switching/A1=0.A2=1 at slew 0.4332 ns, load 0.00677133 pF |
-| direct-timing | PASS | worst error 4.37 ps (3.16 %, allowed 6.92 ps) over 1928 delays and slews | cell_fall of sg13g2_a21oi_1/B1/rise/switching/A1=0.A2=1 at slew 0.4332 ns, load 0.0148929 pF |
-| direct-receiver | PASS | worst error 0.275 fF (4.53 %, allowed 0.303 fF) over 2048 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_a21oi_1/B1 when !A1&A2 at slew 0.4332 ns, load 0.00677133 pF |
-| settling | PASS | largest change 0.0313 % over 344 values (bound 0.5 %) | switching_B1_A1=0.A2=0 slew_fall at 2.5074 0.039 |
+| kit-capacitance | PASS | median error 15.9 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 19.5 % at sg13g2_a21oi_1/B1/rise_capacitance |
+| direct-capacitance | PASS | worst error 0.146 fF (3.22 %, allowed 0.227 fF), 0 of 1178 values outside the reported extremes | sg13g2_a21oi_1/B1/fall/switching/A1=1.A2=0 at slew 0.2258 ns, load 0.00227912 pF |
+| direct-timing | PASS | worst error 4.28 ps (3.83 %, allowed 5.58 ps) over 1932 delays and slews | cell_rise of sg13g2_a21oi_1/A1/fall/switching/A2=1.B1=0 at slew 1.6778 ns, load 0.00227912 pF |
+| direct-receiver | PASS | worst error 0.290 fF (4.78 %, allowed 0.303 fF) over 2048 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_a21oi_1/B1 when A1&!A2 at slew 0.2258 ns, load 0.00227912 pF |
+| settling | PASS | largest change 0.0537 % over 344 values (bound 0.5 %) | switching_A2_A1=1.B1=0 slew_fall at 2.5074 0.039 |
 
 ### Plots
 

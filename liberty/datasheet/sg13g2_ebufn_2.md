@@ -13,9 +13,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.442 | 3.470 | 2.611 / 4.329 | 3.470 to 3.474 | 3.414 | 2.563 / 4.265 | 3.414 to 3.421 | -0.004 / -0.007 |  |
-| TE_B | input | 6.781 | 6.572 | 5.977 / 7.167 | 5.376 to 6.953 | 6.989 | 5.553 / 8.426 | 6.943 to 6.989 | none / 0.046 |  |
-| Z | output | 5.067 | 5.079 | 4.391 / 5.768 | 3.608 to 5.462 | 5.054 | 4.819 / 5.290 | 3.823 to 5.390 | none / none | function A, three_state TE_B |
+| A | input | 3.499 | 3.526 | 2.600 / 4.453 | 3.526 to 3.531 | 3.471 | 2.551 / 4.391 | 3.471 to 3.479 | -0.004 / -0.008 |  |
+| TE_B | input | 6.846 | 6.631 | 5.962 / 7.300 | 5.428 to 6.956 | 7.061 | 5.509 / 8.614 | 7.008 to 7.061 | none / 0.053 |  |
+| Z | output | 5.136 | 5.152 | 4.348 / 5.957 | 3.752 to 5.476 | 5.119 | 4.779 / 5.460 | 3.964 to 5.407 | none / none | function A, three_state TE_B |
 
 ### Timing
 
@@ -23,9 +23,9 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Z | combinational | !TE_B | 0.5392 | 0.5514 | 0.4321 | 0.3747 |
-| TE_B to Z | three_state_enable | always | 0.5142 | 0.5515 | 0.3995 | 0.3747 |
-| TE_B to Z | three_state_disable | always | 0.8785 | 11.5104 | 0.7664 | 11.5717 |
+| A to Z | combinational | !TE_B | 0.5407 | 0.5517 | 0.4338 | 0.3753 |
+| TE_B to Z | three_state_enable | always | 0.5404 | 0.5669 | 0.3992 | 0.3748 |
+| TE_B to Z | three_state_disable | always | 0.8804 | 11.5107 | 0.7798 | 11.5717 |
 
 ### Own checks
 
@@ -33,11 +33,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 14.9 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 32.4 % at sg13g2_ebufn_2/A/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.159 fF (2.40 %, allowed 0.331 fF), 0 of 429 values outside the reported extremes | sg13g2_ebufn_2/TE_B/fall/held/A=1 at slew 0.0604588 ns, load 0 pF |
-| direct-timing | PASS | worst error 5.94 ps (3.38 %, allowed 8.80 ps) over 774 delays and slews | cell_fall of the disable arc of sg13g2_ebufn_2/TE_B/A=1 at slew 0.4332 ns, load 0.0282972 pF |
-| direct-receiver | PASS | worst error 0.138 fF (3.06 %, allowed 0.226 fF) over 390 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_ebufn_2/A when !TE_B at slew 0.2258 ns, load 0.0092649 pF |
-| settling | PASS | largest change 0.1068 % over 192 values (bound 0.5 %) | switching_TE_B_A=0 slew_fall at 2.5074 0.0824993 |
+| kit-capacitance | PASS | median error 14.5 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 34.6 % at sg13g2_ebufn_2/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.146 fF (2.14 %, allowed 0.341 fF), 0 of 431 values outside the reported extremes | sg13g2_ebufn_2/TE_B/fall/held/A=1 at slew 0.0604588 ns, load 0 pF |
+| direct-timing | PASS | worst error 2.80 ps (2.88 %, allowed 4.87 ps) over 756 delays and slews | cell_fall of the disable arc of sg13g2_ebufn_2/TE_B/A=1 at slew 0.2258 ns, load 0.0092649 pF |
+| direct-receiver | PASS | worst error 0.219 fF (2.65 %, allowed 0.414 fF) over 462 receiver values | receiver_capacitance2_fall of the three_state_enable arc of sg13g2_ebufn_2/TE_B at slew 0.0604588 ns, load 0.444499 pF |
+| settling | PASS | largest change 0.0908 % over 192 values (bound 0.5 %) | switching_A_TE_B=0 slew_fall at 2.5074 0.0824993 |
 | specify | PASS | 2 paths equal their entries | slew 0.174 ns, load 0.0824993 pF |
 
 ### Plots
@@ -69,9 +69,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.081 | 3.105 | 2.398 / 3.812 | 3.105 to 3.109 | 3.057 | 2.328 / 3.786 | 3.057 to 3.063 | -0.004 / -0.006 |  |
-| TE_B | input | 6.164 | 5.981 | 5.516 / 6.447 | 4.914 to 6.501 | 6.347 | 4.924 / 7.770 | 6.321 to 6.347 | none / 0.026 |  |
-| Z | output | 4.857 | 4.835 | 4.086 / 5.583 | 3.305 to 5.352 | 4.879 | 4.524 / 5.233 | 3.523 to 5.323 | none / none | function A, three_state TE_B |
+| A | input | 3.142 | 3.167 | 2.389 / 3.945 | 3.167 to 3.170 | 3.118 | 2.318 / 3.918 | 3.118 to 3.124 | -0.004 / -0.006 |  |
+| TE_B | input | 6.237 | 6.045 | 5.502 / 6.589 | 4.948 to 6.506 | 6.428 | 4.887 / 7.969 | 6.397 to 6.428 | none / 0.031 |  |
+| Z | output | 4.948 | 4.931 | 4.051 / 5.810 | 3.402 to 5.370 | 4.965 | 4.488 / 5.442 | 3.623 to 5.346 | none / none | function A, three_state TE_B |
 
 ### Timing
 
@@ -79,9 +79,9 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Z | combinational | !TE_B | 0.8114 | 0.8512 | 0.6651 | 0.6136 |
-| TE_B to Z | three_state_enable | always | 0.7562 | 0.8512 | 0.6279 | 0.6137 |
-| TE_B to Z | three_state_disable | always | 0.8491 | 11.4526 | 0.7336 | 11.5203 |
+| A to Z | combinational | !TE_B | 0.8176 | 0.8513 | 0.6719 | 0.6142 |
+| TE_B to Z | three_state_enable | always | 0.7886 | 0.8586 | 0.6300 | 0.6139 |
+| TE_B to Z | three_state_disable | always | 0.8539 | 11.4529 | 0.7503 | 11.5205 |
 
 ### Own checks
 
@@ -89,11 +89,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 24.8 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 33.9 % at sg13g2_ebufn_2/Z/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.112 fF (2.23 %, allowed 0.252 fF), 0 of 378 values outside the reported extremes | sg13g2_ebufn_2/Z/rise/disabled/A=1.TE_B=1 at slew 0.1224 ns, load 0 pF |
-| direct-timing | PASS | worst error 5.79 ps (2.72 %, allowed 10.64 ps) over 832 delays and slews | cell_rise of sg13g2_ebufn_2/TE_B/fall/switching/A=1 at slew 2.02217 ns, load 0.00615616 pF |
-| direct-receiver | PASS | worst error 0.178 fF (2.93 %, allowed 0.303 fF) over 442 receiver values | pin-level receiver_capacitance2_fall of sg13g2_ebufn_2/TE_B (held) at slew 0.0446 ns |
-| settling | PASS | largest change 0.0318 % over 192 values (bound 0.5 %) | disable_TE_B_A=1 delay_rise at 2.5074 0.0818647 |
+| kit-capacitance | PASS | median error 27.2 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 32.8 % at sg13g2_ebufn_2/Z/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.128 fF (2.46 %, allowed 0.259 fF), 0 of 369 values outside the reported extremes | sg13g2_ebufn_2/TE_B/fall/switching/A=0 at slew 0.0446 ns, load 0.0990648 pF |
+| direct-timing | PASS | worst error 0.93 ps (2.47 %, allowed 2.00 ps) over 796 delays and slews | cell_fall of the disable arc of sg13g2_ebufn_2/TE_B/A=1 at slew 1.43519 ns, load 0.0198671 pF |
+| direct-receiver | PASS | worst error 0.265 fF (4.15 %, allowed 0.319 fF) over 410 receiver values | pin-level receiver_capacitance2_fall of sg13g2_ebufn_2/TE_B (held) at slew 0.0446 ns |
+| settling | PASS | largest change 0.0915 % over 192 values (bound 0.5 %) | disable_TE_B_A=1 delay_rise at 2.5074 0.0818647 |
 
 ### Plots
 
@@ -124,9 +124,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.814 | 3.832 | 2.874 / 4.790 | 3.832 to 3.838 | 3.795 | 2.879 / 4.712 | 3.795 to 3.804 | -0.006 / -0.008 |  |
-| TE_B | input | 7.429 | 7.185 | 6.468 / 7.901 | 5.936 to 7.464 | 7.673 | 6.409 / 8.937 | 7.595 to 7.673 | none / 0.078 |  |
-| Z | output | 5.301 | 5.313 | 4.856 / 5.770 | 4.036 to 5.616 | 5.290 | 5.240 / 5.340 | 4.264 to 5.558 | none / none | function A, three_state TE_B |
+| A | input | 3.864 | 3.882 | 2.861 / 4.902 | 3.882 to 3.888 | 3.846 | 2.862 / 4.829 | 3.846 to 3.855 | -0.006 / -0.009 |  |
+| TE_B | input | 7.487 | 7.232 | 6.452 / 8.012 | 6.016 to 7.469 | 7.741 | 6.360 / 9.123 | 7.654 to 7.741 | none / 0.087 |  |
+| Z | output | 5.365 | 5.376 | 4.814 / 5.939 | 4.240 to 5.628 | 5.353 | 5.200 / 5.506 | 4.468 to 5.573 | none / none | function A, three_state TE_B |
 
 ### Timing
 
@@ -134,9 +134,9 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Z | combinational | !TE_B | 0.3566 | 0.3532 | 0.3012 | 0.2639 |
-| TE_B to Z | three_state_enable | always | 0.3493 | 0.3601 | 0.2746 | 0.2634 |
-| TE_B to Z | three_state_disable | always | 0.8891 | 11.5622 | 0.8115 | 11.6250 |
+| A to Z | combinational | !TE_B | 0.3563 | 0.3535 | 0.3008 | 0.2640 |
+| TE_B to Z | three_state_enable | always | 0.3667 | 0.3785 | 0.2737 | 0.2634 |
+| TE_B to Z | three_state_disable | always | 0.8901 | 11.5625 | 0.8207 | 11.6251 |
 
 ### Own checks
 
@@ -144,11 +144,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 14.5 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 35.4 % at sg13g2_ebufn_2/A/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.099 fF (2.40 %, allowed 0.205 fF), 0 of 504 values outside the reported extremes | sg13g2_ebufn_2/A/fall/held/TE_B=0 at slew 0.2258 ns, load 0 pF |
-| direct-timing | PASS | worst error 1.39 ps (3.24 %, allowed 2.14 ps) over 896 delays and slews | cell_rise of sg13g2_ebufn_2/TE_B/fall/switching/A=1 at slew 1.89049 ns, load 0.0147641 pF |
-| direct-receiver | PASS | worst error 0.192 fF (3.54 %, allowed 0.272 fF) over 366 receiver values | pin-level receiver_capacitance2_fall of sg13g2_ebufn_2/A (held) at slew 0.2258 ns |
-| settling | PASS | largest change 0.1915 % over 192 values (bound 0.5 %) | switching_TE_B_A=0 slew_fall at 2.5074 0.0829423 |
+| kit-capacitance | PASS | median error 14.2 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 37.2 % at sg13g2_ebufn_2/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.129 fF (2.49 %, allowed 0.259 fF), 0 of 507 values outside the reported extremes | sg13g2_ebufn_2/Z/fall/disabled/A=0.TE_B=1 at slew 0.0604588 ns, load 0 pF |
+| direct-timing | PASS | worst error 1.16 ps (8.70 %, allowed 2.00 ps) over 882 delays and slews | cell_rise of sg13g2_ebufn_2/TE_B/fall/switching/A=1 at slew 1.89049 ns, load 0.0147641 pF |
+| direct-receiver | PASS | worst error 0.162 fF (3.24 %, allowed 0.250 fF) over 398 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_ebufn_2/A when !TE_B at slew 0.1224 ns, load 0.0289373 pF |
+| settling | PASS | largest change 0.1914 % over 192 values (bound 0.5 %) | switching_A_TE_B=0 slew_fall at 2.5074 0.0829423 |
 
 ### Plots
 

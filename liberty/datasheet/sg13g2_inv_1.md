@@ -13,7 +13,7 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.279 | 3.316 | 2.877 / 3.754 | 2.756 to 3.316 | 3.243 | 2.813 / 3.673 | 2.703 to 3.243 | 0.560 / 0.540 |  |
+| A | input | 3.335 | 3.373 | 2.871 / 3.874 | 2.757 to 3.373 | 3.297 | 2.807 / 3.787 | 2.705 to 3.297 | 0.616 / 0.592 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Timing
@@ -22,7 +22,7 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | always | 0.3318 | 0.2768 | 0.3011 | 0.2124 |
+| A to Y | combinational | always | 0.3707 | 0.3195 | 0.3362 | 0.2558 |
 
 ### Own checks
 
@@ -30,12 +30,12 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 14.4 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 15.2 % at sg13g2_inv_1/A/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.120 fF (2.74 %, allowed 0.220 fF), 0 of 244 values outside the reported extremes | sg13g2_inv_1/A/rise/switching/none at slew 0.2258 ns, load 0.00307872 pF |
-| direct-timing | PASS | worst error 4.35 ps (3.10 %, allowed 7.01 ps) over 436 delays and slews | cell_rise of sg13g2_inv_1/A/fall/switching/none at slew 0.2258 ns, load 0.0148929 pF |
-| direct-receiver | PASS | worst error 0.239 fF (4.07 %, allowed 0.293 fF) over 488 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_inv_1/A at slew 0.2258 ns, load 0.00307872 pF |
-| ac-capacitance | PASS | worst held error against AC of pin A: rise 0.20 %, fall 0.31 % (bound 5 %) | rise at slew 0.0186 ns (2.7515 fF), fall at slew 0.0186 ns (2.7101 fF) |
-| settling | PASS | largest change 0.0154 % over 52 values (bound 0.5 %) | switching_A_none slew_rise at 2.5074 0.3 |
+| kit-capacitance | PASS | median error 16.3 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 17.1 % at sg13g2_inv_1/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.077 fF (2.12 %, allowed 0.182 fF), 0 of 244 values outside the reported extremes | sg13g2_inv_1/A/rise/switching/none at slew 0.269405 ns, load 0.0148929 pF |
+| direct-timing | PASS | worst error 1.06 ps (2.42 %, allowed 2.20 ps) over 436 delays and slews | cell_rise of sg13g2_inv_1/A/fall/switching/none at slew 0.0604588 ns, load 0.00307872 pF |
+| direct-receiver | PASS | worst error 0.144 fF (3.43 %, allowed 0.210 fF) over 488 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_inv_1/A at slew 0.269405 ns, load 0.0148929 pF |
+| ac-capacitance | PASS | worst held error against AC of pin A: rise 0.01 %, fall 0.53 % (bound 5 %) | rise at slew 0.899628 ns (2.7573 fF), fall at slew 0.0186 ns (2.7160 fF) |
+| settling | PASS | largest change 0.0486 % over 52 values (bound 0.5 %) | switching_A_none slew_rise at 2.5074 0.039 |
 | specify | PASS | 1 paths equal their entries | slew 0.174 ns, load 0.039 pF |
 
 ### Plots
@@ -61,7 +61,7 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 2.940 | 2.970 | 2.677 / 3.263 | 2.577 to 2.970 | 2.910 | 2.593 / 3.226 | 2.529 to 2.910 | 0.394 / 0.380 |  |
+| A | input | 2.988 | 3.020 | 2.673 / 3.367 | 2.578 to 3.020 | 2.956 | 2.589 / 3.324 | 2.531 to 2.956 | 0.442 / 0.426 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Timing
@@ -70,7 +70,7 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | always | 0.4456 | 0.4112 | 0.4060 | 0.3287 |
+| A to Y | combinational | always | 0.5023 | 0.4501 | 0.4613 | 0.3717 |
 
 ### Own checks
 
@@ -78,12 +78,12 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 8.8 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 10.0 % at sg13g2_inv_1/A/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.074 fF (2.12 %, allowed 0.174 fF), 0 of 244 values outside the reported extremes | sg13g2_inv_1/A/fall/switching/none at slew 0.727076 ns, load 0.0148929 pF |
-| direct-timing | PASS | worst error 2.28 ps (2.71 %, allowed 4.22 ps) over 436 delays and slews | fall_transition of sg13g2_inv_1/A/rise/switching/none at slew 0.1224 ns, load 0.0148929 pF |
-| direct-receiver | PASS | worst error 0.128 fF (3.35 %, allowed 0.191 fF) over 488 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_inv_1/A at slew 0.519889 ns, load 0.0148929 pF |
-| ac-capacitance | PASS | worst held error against AC of pin A: rise 0.17 %, fall 0.29 % (bound 5 %) | rise at slew 0.0186 ns (2.5732 fF), fall at slew 0.0186 ns (2.5352 fF) |
-| settling | PASS | largest change 0.0192 % over 52 values (bound 0.5 %) | switching_A_none slew_rise at 2.5074 0.039 |
+| kit-capacitance | PASS | median error 10.6 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 11.7 % at sg13g2_inv_1/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.058 fF (1.73 %, allowed 0.167 fF), 0 of 246 values outside the reported extremes | sg13g2_inv_1/A/fall/switching/none at slew 0.269405 ns, load 0.00677133 pF |
+| direct-timing | PASS | worst error 1.15 ps (2.02 %, allowed 2.85 ps) over 444 delays and slews | cell_fall of sg13g2_inv_1/A/rise/switching/none at slew 0.0604588 ns, load 0.00307872 pF |
+| direct-receiver | PASS | worst error 0.114 fF (2.77 %, allowed 0.205 fF) over 492 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_inv_1/A at slew 0.269405 ns, load 0.00677133 pF |
+| ac-capacitance | PASS | worst held error against AC of pin A: rise 0.03 %, fall 0.50 % (bound 5 %) | rise at slew 0.0186 ns (2.5783 fF), fall at slew 0.0186 ns (2.5405 fF) |
+| settling | PASS | largest change 0.0200 % over 52 values (bound 0.5 %) | switching_A_none slew_rise at 2.5074 0.3 |
 
 ### Plots
 
@@ -108,7 +108,7 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.667 | 3.698 | 3.115 / 4.281 | 2.957 to 3.698 | 3.636 | 3.086 / 4.185 | 2.901 to 3.636 | 0.741 / 0.735 |  |
+| A | input | 3.726 | 3.759 | 3.107 / 4.411 | 2.958 to 3.759 | 3.694 | 3.077 / 4.311 | 2.902 to 3.694 | 0.800 / 0.792 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Timing
@@ -117,7 +117,7 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | always | 0.2530 | 0.2021 | 0.2400 | 0.1692 |
+| A to Y | combinational | always | 0.2702 | 0.2346 | 0.2555 | 0.2000 |
 
 ### Own checks
 
@@ -125,12 +125,12 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 19.9 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 20.6 % at sg13g2_inv_1/A/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.120 fF (2.59 %, allowed 0.232 fF), 0 of 204 values outside the reported extremes | sg13g2_inv_1/A/rise/switching/none at slew 0.4332 ns, load 0.0148929 pF |
-| direct-timing | PASS | worst error 4.33 ps (3.23 %, allowed 6.70 ps) over 364 delays and slews | cell_rise of sg13g2_inv_1/A/fall/switching/none at slew 0.4332 ns, load 0.0148929 pF |
-| direct-receiver | PASS | worst error 0.244 fF (4.00 %, allowed 0.305 fF) over 408 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_inv_1/A at slew 0.4332 ns, load 0.0148929 pF |
-| ac-capacitance | PASS | worst held error against AC of pin A: rise 0.22 %, fall 0.35 % (bound 5 %) | rise at slew 0.0186 ns (2.9518 fF), fall at slew 0.0186 ns (2.9088 fF) |
-| settling | PASS | largest change 0.0566 % over 52 values (bound 0.5 %) | switching_A_none slew_rise at 0.174 0.039 |
+| kit-capacitance | PASS | median error 21.9 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 22.5 % at sg13g2_inv_1/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.124 fF (2.66 %, allowed 0.232 fF), 0 of 244 values outside the reported extremes | sg13g2_inv_1/A/rise/switching/none at slew 1.6778 ns, load 0.0792 pF |
+| direct-timing | PASS | worst error 7.20 ps (3.33 %, allowed 10.81 ps) over 436 delays and slews | cell_rise of sg13g2_inv_1/A/fall/switching/none at slew 1.6778 ns, load 0.0148929 pF |
+| direct-receiver | PASS | worst error 0.247 fF (4.04 %, allowed 0.306 fF) over 488 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_inv_1/A at slew 1.6778 ns, load 0.0792 pF |
+| ac-capacitance | PASS | worst held error against AC of pin A: rise 0.02 %, fall 0.56 % (bound 5 %) | rise at slew 0.0186 ns (2.9579 fF), fall at slew 0.0186 ns (2.9151 fF) |
+| settling | PASS | largest change 0.0359 % over 52 values (bound 0.5 %) | switching_A_none slew_fall at 0.174 0.039 |
 
 ### Plots
 

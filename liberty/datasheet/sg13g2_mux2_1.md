@@ -13,9 +13,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | input | 3.460 | 3.546 | 2.753 / 4.339 | 3.546 to 3.552 | 3.375 | 2.654 / 4.096 | 3.375 to 3.384 | -0.006 / -0.010 |  |
-| A1 | input | 3.460 | 3.546 | 2.753 / 4.340 | 3.546 to 3.552 | 3.374 | 2.654 / 4.095 | 3.374 to 3.384 | -0.006 / -0.010 |  |
-| S | input | 6.064 | 6.100 | 5.055 / 7.144 | 6.100 to 6.100 | 6.029 | 5.018 / 7.039 | 6.029 to 6.030 | -0.001 / -0.001 |  |
+| A0 | input | 3.533 | 3.621 | 2.738 / 4.505 | 3.621 to 3.629 | 3.445 | 2.644 / 4.246 | 3.445 to 3.454 | -0.008 / -0.009 |  |
+| A1 | input | 3.533 | 3.622 | 2.738 / 4.506 | 3.622 to 3.630 | 3.445 | 2.644 / 4.246 | 3.445 to 3.454 | -0.008 / -0.009 |  |
+| S | input | 6.137 | 6.175 | 5.030 / 7.320 | 6.175 to 6.176 | 6.100 | 4.992 / 7.209 | 6.100 to 6.101 | -0.001 / -0.001 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
 
 ### Timing
@@ -24,12 +24,12 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A0 to X | combinational | !A1&!S | 0.3592 | 0.2697 | 0.3680 | 0.2088 |
-| A0 to X | combinational | A1&!S | 0.3565 | 0.2697 | 0.3633 | 0.2066 |
-| A1 to X | combinational | !A0&S | 0.3591 | 0.2697 | 0.3680 | 0.2088 |
-| A1 to X | combinational | A0&S | 0.3565 | 0.2697 | 0.3634 | 0.2066 |
-| S to X | combinational | !A0&A1 | 0.3600 | 0.2695 | 0.3604 | 0.2064 |
-| S to X | combinational | A0&!A1 | 0.3800 | 0.2691 | 0.3810 | 0.2054 |
+| A0 to X | combinational | !A1&!S | 0.3624 | 0.2703 | 0.3738 | 0.2108 |
+| A0 to X | combinational | A1&!S | 0.3596 | 0.2702 | 0.3686 | 0.2081 |
+| A1 to X | combinational | !A0&S | 0.3623 | 0.2703 | 0.3738 | 0.2107 |
+| A1 to X | combinational | A0&S | 0.3596 | 0.2702 | 0.3687 | 0.2081 |
+| S to X | combinational | !A0&A1 | 0.3634 | 0.2699 | 0.3653 | 0.2074 |
+| S to X | combinational | A0&!A1 | 0.3804 | 0.2691 | 0.3813 | 0.2053 |
 
 ### Own checks
 
@@ -37,11 +37,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 20.5 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 25.6 % at sg13g2_mux2_1/A0/rise_capacitance |
-| direct-capacitance | PASS | worst error 0.040 fF (2.01 %, allowed 0.100 fF), 0 of 1052 values outside the reported extremes | sg13g2_mux2_1/A1/fall/quiet/A0=0.S=0 at slew 0.0446 ns, load 0.001 pF |
-| direct-timing | PASS | worst error 2.44 ps (2.90 %, allowed 4.21 ps) over 1512 delays and slews | rise_transition of sg13g2_mux2_1/A0/rise/switching/A1=1.S=0 at slew 1.6778 ns, load 0.00227912 pF |
-| direct-receiver | PASS | worst error 0.220 fF (3.86 %, allowed 0.284 fF) over 1612 receiver values | pin-level receiver_capacitance2_rise of sg13g2_mux2_1/S (held) at slew 0.0446 ns |
-| settling | PASS | largest change 0.2280 % over 456 values (bound 0.5 %) | switching_A0_A1=0.S=0 slew_fall at 2.5074 0.039 |
+| kit-capacitance | PASS | median error 22.5 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 28.3 % at sg13g2_mux2_1/A0/rise_capacitance |
+| direct-capacitance | PASS | worst error 0.045 fF (2.22 %, allowed 0.100 fF), 0 of 930 values outside the reported extremes | sg13g2_mux2_1/A1/fall/quiet/A0=0.S=0 at slew 0.0446 ns, load 0.001 pF |
+| direct-timing | PASS | worst error 2.00 ps (3.51 %, allowed 2.85 ps) over 1308 delays and slews | rise_transition of sg13g2_mux2_1/S/rise/switching/A0=0.A1=1 at slew 1.6778 ns, load 0.00227912 pF |
+| direct-receiver | PASS | worst error 0.222 fF (3.75 %, allowed 0.296 fF) over 1400 receiver values | pin-level receiver_capacitance2_rise of sg13g2_mux2_1/S (held) at slew 0.0446 ns |
+| settling | PASS | largest change 0.0838 % over 456 values (bound 0.5 %) | switching_A1_A0=0.S=1 slew_fall at 2.5074 0.039 |
 | specify | PASS | 6 paths equal their entries | slew 0.174 ns, load 0.039 pF |
 
 ### Plots
@@ -81,9 +81,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | input | 3.079 | 3.160 | 2.520 / 3.800 | 3.160 to 3.166 | 2.999 | 2.437 / 3.561 | 2.999 to 3.006 | -0.006 / -0.007 |  |
-| A1 | input | 3.080 | 3.160 | 2.520 / 3.801 | 3.160 to 3.167 | 2.999 | 2.437 / 3.560 | 2.999 to 3.006 | -0.006 / -0.007 |  |
-| S | input | 5.481 | 5.516 | 4.603 / 6.428 | 5.516 to 5.516 | 5.446 | 4.527 / 6.364 | 5.446 to 5.447 | -0.001 / -0.001 |  |
+| A0 | input | 3.153 | 3.236 | 2.507 / 3.965 | 3.236 to 3.242 | 3.069 | 2.428 / 3.710 | 3.069 to 3.077 | -0.006 / -0.008 |  |
+| A1 | input | 3.153 | 3.236 | 2.507 / 3.965 | 3.236 to 3.243 | 3.069 | 2.428 / 3.710 | 3.069 to 3.077 | -0.006 / -0.008 |  |
+| S | input | 5.561 | 5.597 | 4.581 / 6.613 | 5.597 to 5.598 | 5.526 | 4.505 / 6.547 | 5.526 to 5.527 | -0.001 / -0.001 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
 
 ### Timing
@@ -92,12 +92,12 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A0 to X | combinational | !A1&!S | 0.5257 | 0.4166 | 0.5418 | 0.3415 |
-| A0 to X | combinational | A1&!S | 0.5222 | 0.4160 | 0.5350 | 0.3395 |
-| A1 to X | combinational | !A0&S | 0.5254 | 0.4166 | 0.5418 | 0.3415 |
-| A1 to X | combinational | A0&S | 0.5222 | 0.4160 | 0.5352 | 0.3395 |
-| S to X | combinational | !A0&A1 | 0.5316 | 0.4167 | 0.5409 | 0.3395 |
-| S to X | combinational | A0&!A1 | 0.5745 | 0.4167 | 0.5849 | 0.3394 |
+| A0 to X | combinational | !A1&!S | 0.5372 | 0.4177 | 0.5591 | 0.3441 |
+| A0 to X | combinational | A1&!S | 0.5335 | 0.4172 | 0.5520 | 0.3416 |
+| A1 to X | combinational | !A0&S | 0.5370 | 0.4177 | 0.5591 | 0.3441 |
+| A1 to X | combinational | A0&S | 0.5335 | 0.4172 | 0.5522 | 0.3416 |
+| S to X | combinational | !A0&A1 | 0.5429 | 0.4173 | 0.5550 | 0.3408 |
+| S to X | combinational | A0&!A1 | 0.5781 | 0.4166 | 0.5886 | 0.3394 |
 
 ### Own checks
 
@@ -105,11 +105,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 17.2 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 20.3 % at sg13g2_mux2_1/A0/rise_capacitance |
-| direct-capacitance | PASS | worst error 0.089 fF (2.26 %, allowed 0.196 fF), 0 of 1058 values outside the reported extremes | sg13g2_mux2_1/A1/fall/switching/A0=0.S=1 at slew 1.6778 ns, load 0.00677133 pF |
-| direct-timing | PASS | worst error 14.04 ps (2.50 %, allowed 28.04 ps) over 1540 delays and slews | cell_rise of sg13g2_mux2_1/S/rise/switching/A0=0.A1=1 at slew 1.6778 ns, load 0.0110249 pF |
-| direct-receiver | PASS | worst error 0.124 fF (3.35 %, allowed 0.184 fF) over 1640 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_mux2_1/A0 when !A1&!S at slew 0.4332 ns, load 0.0013998 pF |
-| settling | PASS | largest change 0.1762 % over 456 values (bound 0.5 %) | switching_S_A0=0.A1=1 slew_fall at 2.5074 0.039 |
+| kit-capacitance | PASS | median error 19.8 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 23.2 % at sg13g2_mux2_1/A0/rise_capacitance |
+| direct-capacitance | PASS | worst error 0.099 fF (2.13 %, allowed 0.232 fF), 0 of 896 values outside the reported extremes | sg13g2_mux2_1/S/rise/stage_held/A0=0.A1=1 at slew 0.0446 ns, load 0 pF |
+| direct-timing | PASS | worst error 4.22 ps (3.71 %, allowed 5.69 ps) over 1256 delays and slews | rise_transition of sg13g2_mux2_1/A1/rise/switching/A0=1.S=1 at slew 1.6778 ns, load 0.00227912 pF |
+| direct-receiver | PASS | worst error 0.171 fF (3.26 %, allowed 0.262 fF) over 1348 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_mux2_1/S when !A0&A1 at slew 0.0446 ns, load 0.22 pF |
+| settling | PASS | largest change 0.0414 % over 456 values (bound 0.5 %) | switching_A1_A0=0.S=1 slew_fall at 2.5074 0.039 |
 
 ### Plots
 
@@ -148,9 +148,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | input | 3.858 | 3.927 | 3.043 / 4.811 | 3.927 to 3.934 | 3.790 | 2.928 / 4.652 | 3.790 to 3.802 | -0.007 / -0.012 |  |
-| A1 | input | 3.858 | 3.927 | 3.043 / 4.812 | 3.927 to 3.935 | 3.790 | 2.928 / 4.651 | 3.790 to 3.802 | -0.007 / -0.012 |  |
-| S | input | 6.680 | 6.706 | 5.615 / 7.796 | 6.706 to 6.707 | 6.655 | 5.641 / 7.669 | 6.655 to 6.657 | -0.001 / -0.002 |  |
+| A0 | input | 3.927 | 3.994 | 3.024 / 4.964 | 3.994 to 4.002 | 3.861 | 2.915 / 4.807 | 3.861 to 3.872 | -0.008 / -0.011 |  |
+| A1 | input | 3.927 | 3.994 | 3.024 / 4.965 | 3.994 to 4.002 | 3.861 | 2.915 / 4.807 | 3.861 to 3.872 | -0.008 / -0.011 |  |
+| S | input | 6.742 | 6.768 | 5.586 / 7.949 | 6.768 to 6.769 | 6.717 | 5.610 / 7.823 | 6.717 to 6.718 | -0.001 / -0.001 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
 
 ### Timing
@@ -159,12 +159,12 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A0 to X | combinational | !A1&!S | 0.2491 | 0.1741 | 0.2568 | 0.1449 |
-| A0 to X | combinational | A1&!S | 0.2471 | 0.1745 | 0.2536 | 0.1429 |
-| A1 to X | combinational | !A0&S | 0.2490 | 0.1741 | 0.2569 | 0.1449 |
-| A1 to X | combinational | A0&S | 0.2471 | 0.1745 | 0.2536 | 0.1429 |
-| S to X | combinational | !A0&A1 | 0.2445 | 0.1738 | 0.2454 | 0.1423 |
-| S to X | combinational | A0&!A1 | 0.2529 | 0.1728 | 0.2586 | 0.1402 |
+| A0 to X | combinational | !A1&!S | 0.2494 | 0.1740 | 0.2576 | 0.1449 |
+| A0 to X | combinational | A1&!S | 0.2474 | 0.1744 | 0.2542 | 0.1427 |
+| A1 to X | combinational | !A0&S | 0.2493 | 0.1740 | 0.2576 | 0.1449 |
+| A1 to X | combinational | A0&S | 0.2474 | 0.1744 | 0.2542 | 0.1427 |
+| S to X | combinational | !A0&A1 | 0.2450 | 0.1738 | 0.2462 | 0.1423 |
+| S to X | combinational | A0&!A1 | 0.2523 | 0.1727 | 0.2579 | 0.1401 |
 
 ### Own checks
 
@@ -172,11 +172,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 24.6 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 29.1 % at sg13g2_mux2_1/A0/rise_capacitance |
-| direct-capacitance | PASS | worst error 0.116 fF (2.10 %, allowed 0.276 fF), 0 of 1120 values outside the reported extremes | sg13g2_mux2_1/S/fall/switching/A0=1.A1=0 at slew 0.0446 ns, load 0.132 pF |
-| direct-timing | PASS | worst error 2.27 ps (2.53 %, allowed 4.48 ps) over 1624 delays and slews | cell_rise of sg13g2_mux2_1/S/fall/switching/A0=1.A1=0 at slew 0.0446 ns, load 0.00227912 pF |
-| direct-receiver | PASS | worst error 0.263 fF (4.09 %, allowed 0.322 fF) over 1716 receiver values | pin-level receiver_capacitance2_fall of sg13g2_mux2_1/S (held) at slew 0.0446 ns |
-| settling | PASS | largest change 0.3626 % over 456 values (bound 0.5 %) | switching_S_A0=1.A1=0 slew_rise at 2.5074 0.039 |
+| kit-capacitance | PASS | median error 26.8 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 31.3 % at sg13g2_mux2_1/A0/rise_capacitance |
+| direct-capacitance | PASS | worst error 0.134 fF (2.37 %, allowed 0.282 fF), 0 of 1094 values outside the reported extremes | sg13g2_mux2_1/S/fall/switching/A0=1.A1=0 at slew 0.0446 ns, load 0.00227912 pF |
+| direct-timing | PASS | worst error 1.90 ps (4.25 %, allowed 2.23 ps) over 1564 delays and slews | rise_transition of sg13g2_mux2_1/S/rise/switching/A0=0.A1=1 at slew 1.6778 ns, load 0.00227912 pF |
+| direct-receiver | PASS | worst error 0.276 fF (4.11 %, allowed 0.336 fF) over 1672 receiver values | pin-level receiver_capacitance2_fall of sg13g2_mux2_1/S (held) at slew 0.0446 ns |
+| settling | PASS | largest change 0.1177 % over 456 values (bound 0.5 %) | switching_S_A0=0.A1=1 slew_fall at 2.5074 0.039 |
 
 ### Plots
 

@@ -13,8 +13,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.676 | 5.577 | 5.108 / 6.045 | 4.750 to 5.577 | 5.775 | 5.051 / 6.500 | 4.829 to 5.775 | 0.827 / 0.946 |  |
-| B | input | 5.966 | 6.279 | 5.686 / 6.872 | 5.787 to 6.279 | 5.652 | 5.005 / 6.299 | 4.829 to 5.652 | 0.492 / 0.823 |  |
+| A | input | 5.768 | 5.667 | 5.099 / 6.235 | 4.752 to 5.667 | 5.869 | 5.039 / 6.700 | 4.833 to 5.869 | 0.915 / 1.036 |  |
+| B | input | 6.048 | 6.359 | 5.653 / 7.064 | 5.808 to 6.359 | 5.738 | 4.996 / 6.480 | 4.833 to 5.738 | 0.550 / 0.905 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
 
 ### Timing
@@ -23,8 +23,8 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | B | 0.3321 | 0.2775 | 0.4190 | 0.3741 |
-| B to Y | combinational | A | 0.3360 | 0.2808 | 0.4146 | 0.3740 |
+| A to Y | combinational | B | 0.3711 | 0.3201 | 0.4618 | 0.4081 |
+| B to Y | combinational | A | 0.3757 | 0.3235 | 0.4438 | 0.3956 |
 
 ### Own checks
 
@@ -32,11 +32,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 3.8 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 5.5 % at sg13g2_nand2_2/B/rise_capacitance |
-| direct-capacitance | PASS | worst error 0.161 fF (2.22 %, allowed 0.362 fF), 0 of 450 values outside the reported extremes | sg13g2_nand2_2/B/fall/switching/A=1 at slew 0.2258 ns, load 0.00294702 pF |
-| direct-timing | PASS | worst error 13.47 ps (3.97 %, allowed 16.99 ps) over 760 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 1.6778 ns, load 0.0275287 pF |
-| direct-receiver | PASS | worst error 0.299 fF (3.98 %, allowed 0.376 fF) over 844 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_nand2_2/B when A at slew 0.4332 ns, load 0.0275287 pF |
-| settling | PASS | largest change 0.0230 % over 128 values (bound 0.5 %) | switching_B_A=1 slew_rise at 2.5074 0.078 |
+| kit-capacitance | PASS | median error 5.3 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 6.8 % at sg13g2_nand2_2/B/rise_capacitance |
+| direct-capacitance | PASS | worst error 0.163 fF (2.10 %, allowed 0.387 fF), 0 of 486 values outside the reported extremes | sg13g2_nand2_2/B/rise/switching/A=1 at slew 0.8482 ns, load 0.0275287 pF |
+| direct-timing | PASS | worst error 12.68 ps (3.77 %, allowed 16.81 ps) over 824 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 1.6778 ns, load 0.0275287 pF |
+| direct-receiver | PASS | worst error 0.320 fF (3.31 %, allowed 0.483 fF) over 916 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_nand2_2/B when A at slew 0.8482 ns, load 0.0275287 pF |
+| settling | PASS | largest change 0.0329 % over 128 values (bound 0.5 %) | switching_B_A=1 slew_rise at 2.5074 0.078 |
 | specify | PASS | 2 paths equal their entries | slew 0.174 ns, load 0.078 pF |
 
 ### Plots
@@ -66,8 +66,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.075 | 4.994 | 4.742 / 5.247 | 4.426 to 4.994 | 5.156 | 4.612 / 5.699 | 4.487 to 5.156 | 0.568 / 0.669 |  |
-| B | input | 5.350 | 5.645 | 5.137 / 6.152 | 5.327 to 5.645 | 5.055 | 4.588 / 5.522 | 4.487 to 5.055 | 0.317 / 0.568 |  |
+| A | input | 5.152 | 5.067 | 4.735 / 5.399 | 4.429 to 5.067 | 5.237 | 4.604 / 5.871 | 4.491 to 5.237 | 0.638 / 0.746 |  |
+| B | input | 5.418 | 5.708 | 5.107 / 6.310 | 5.344 to 5.708 | 5.127 | 4.582 / 5.673 | 4.491 to 5.127 | 0.364 / 0.637 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
 
 ### Timing
@@ -76,8 +76,8 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | B | 0.4460 | 0.4124 | 0.6119 | 0.6144 |
-| B to Y | combinational | A | 0.4517 | 0.4180 | 0.6164 | 0.6145 |
+| A to Y | combinational | B | 0.5028 | 0.4511 | 0.6635 | 0.6339 |
+| B to Y | combinational | A | 0.5090 | 0.4562 | 0.6550 | 0.6271 |
 
 ### Own checks
 
@@ -85,11 +85,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 1.9 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 7.2 % at sg13g2_nand2_2/A/rise_capacitance |
-| direct-capacitance | PASS | worst error 0.116 fF (2.40 %, allowed 0.243 fF), 0 of 468 values outside the reported extremes | sg13g2_nand2_2/B/rise/quiet/A=0 at slew 0.0446 ns, load 0.001 pF |
-| direct-timing | PASS | worst error 20.18 ps (4.11 %, allowed 24.53 ps) over 792 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 1.6778 ns, load 0.0275287 pF |
-| direct-receiver | PASS | worst error 0.278 fF (3.95 %, allowed 0.353 fF) over 880 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_nand2_2/B when A at slew 0.8482 ns, load 0.0275287 pF |
-| settling | PASS | largest change 0.0199 % over 128 values (bound 0.5 %) | switching_A_B=1 slew_fall at 2.5074 0.6 |
+| kit-capacitance | PASS | median error 1.9 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 5.8 % at sg13g2_nand2_2/A/rise_capacitance |
+| direct-capacitance | PASS | worst error 0.122 fF (2.48 %, allowed 0.246 fF), 0 of 498 values outside the reported extremes | sg13g2_nand2_2/B/rise/quiet/A=0 at slew 0.0446 ns, load 0.001 pF |
+| direct-timing | PASS | worst error 13.83 ps (2.62 %, allowed 26.36 ps) over 844 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 2.02217 ns, load 0.0275287 pF |
+| direct-receiver | PASS | worst error 0.295 fF (4.02 %, allowed 0.367 fF) over 940 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_nand2_2/B when A at slew 0.727076 ns, load 0.0275287 pF |
+| settling | PASS | largest change 0.0285 % over 128 values (bound 0.5 %) | switching_B_A=1 slew_fall at 0.174 0.6 |
 
 ### Plots
 
@@ -118,8 +118,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 6.360 | 6.211 | 5.503 / 6.919 | 5.096 to 6.211 | 6.508 | 5.624 / 7.393 | 5.218 to 6.508 | 1.115 / 1.291 |  |
-| B | input | 6.675 | 6.984 | 6.332 / 7.635 | 6.295 to 6.984 | 6.367 | 5.521 / 7.213 | 5.218 to 6.367 | 0.689 / 1.150 |  |
+| A | input | 6.462 | 6.313 | 5.492 / 7.134 | 5.099 to 6.313 | 6.611 | 5.602 / 7.619 | 5.222 to 6.611 | 1.214 / 1.389 |  |
+| B | input | 6.764 | 7.068 | 6.297 / 7.839 | 6.317 to 7.068 | 6.461 | 5.506 / 7.416 | 5.222 to 6.461 | 0.751 / 1.239 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
 
 ### Timing
@@ -128,8 +128,8 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | B | 0.2531 | 0.2025 | 0.3210 | 0.2735 |
-| B to Y | combinational | A | 0.2559 | 0.2046 | 0.3078 | 0.2708 |
+| A to Y | combinational | B | 0.2704 | 0.2352 | 0.3501 | 0.3076 |
+| B to Y | combinational | A | 0.2739 | 0.2376 | 0.3249 | 0.2910 |
 
 ### Own checks
 
@@ -137,11 +137,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 8.6 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 9.9 % at sg13g2_nand2_2/A/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.158 fF (2.02 %, allowed 0.391 fF), 0 of 500 values outside the reported extremes | sg13g2_nand2_2/B/fall/switching/A=1 at slew 0.8482 ns, load 0.0572 pF |
-| direct-timing | PASS | worst error 8.72 ps (4.02 %, allowed 10.85 ps) over 856 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 1.6778 ns, load 0.0275287 pF |
-| direct-receiver | PASS | worst error 0.295 fF (3.76 %, allowed 0.392 fF) over 944 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_nand2_2/B when A at slew 0.2258 ns, load 0.0275287 pF |
-| settling | PASS | largest change 0.0517 % over 128 values (bound 0.5 %) | switching_A_B=1 slew_fall at 0.174 0.078 |
+| kit-capacitance | PASS | median error 10.0 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 11.6 % at sg13g2_nand2_2/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.167 fF (2.11 %, allowed 0.396 fF), 0 of 554 values outside the reported extremes | sg13g2_nand2_2/B/fall/switching/A=1 at slew 0.4332 ns, load 0.0275287 pF |
+| direct-timing | PASS | worst error 6.20 ps (3.60 %, allowed 8.62 ps) over 956 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 0.8482 ns, load 0.0275287 pF |
+| direct-receiver | PASS | worst error 0.346 fF (3.39 %, allowed 0.511 fF) over 1052 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_nand2_2/B when A at slew 0.4332 ns, load 0.0275287 pF |
+| settling | PASS | largest change 0.0405 % over 128 values (bound 0.5 %) | switching_B_A=1 slew_rise at 2.5074 0.6 |
 
 ### Plots
 

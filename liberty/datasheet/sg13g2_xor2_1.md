@@ -13,8 +13,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.941 | 5.931 | 5.457 / 6.406 | 5.845 to 5.931 | 5.950 | 5.450 / 6.451 | 5.866 to 5.950 | 0.086 / 0.085 |  |
-| B | input | 5.296 | 5.368 | 4.946 / 5.789 | 5.368 to 5.394 | 5.224 | 4.774 / 5.674 | 5.224 to 5.236 | -0.026 / -0.012 |  |
+| A | input | 5.989 | 5.982 | 5.438 / 6.527 | 5.886 to 5.982 | 5.996 | 5.424 / 6.569 | 5.900 to 5.996 | 0.097 / 0.096 |  |
+| B | input | 5.333 | 5.406 | 4.934 / 5.877 | 5.406 to 5.435 | 5.261 | 4.758 / 5.763 | 5.261 to 5.273 | -0.029 / -0.013 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
 
 ### Timing
@@ -23,10 +23,10 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to X | combinational | !B | 0.5406 | 0.5423 | 0.3256 | 0.2073 |
-| A to X | combinational | B | 0.5295 | 0.5516 | 0.4224 | 0.3767 |
-| B to X | combinational | !A | 0.5259 | 0.5516 | 0.3208 | 0.2083 |
-| B to X | combinational | A | 0.5201 | 0.5424 | 0.4257 | 0.3767 |
+| A to X | combinational | !B | 0.5428 | 0.5422 | 0.3279 | 0.2080 |
+| A to X | combinational | B | 0.5562 | 0.5662 | 0.4519 | 0.3977 |
+| B to X | combinational | !A | 0.5269 | 0.5498 | 0.3219 | 0.2088 |
+| B to X | combinational | A | 0.5466 | 0.5573 | 0.4690 | 0.4102 |
 
 ### Own checks
 
@@ -34,11 +34,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 3.2 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 4.8 % at sg13g2_xor2_1/A/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.130 fF (2.40 %, allowed 0.271 fF), 0 of 644 values outside the reported extremes | sg13g2_xor2_1/A/fall/stage_held/B=0 at slew 0.0446 ns, load 0 pF |
-| direct-timing | PASS | worst error 5.62 ps (2.85 %, allowed 9.86 ps) over 1008 delays and slews | cell_rise of sg13g2_xor2_1/B/fall/switching/A=1 at slew 1.6778 ns, load 0.00227912 pF |
-| direct-receiver | PASS | worst error 0.219 fF (4.14 %, allowed 0.265 fF) over 1064 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_xor2_1/B when !A at slew 0.8482 ns, load 0.0148929 pF |
-| settling | PASS | largest change 0.2707 % over 256 values (bound 0.5 %) | switching_A_B=0 slew_fall at 2.5074 0.039 |
+| kit-capacitance | PASS | median error 4.0 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 5.6 % at sg13g2_xor2_1/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.103 fF (1.87 %, allowed 0.276 fF), 0 of 604 values outside the reported extremes | sg13g2_xor2_1/B/rise/switching/A=0 at slew 0.0446 ns, load 0.00227912 pF |
+| direct-timing | PASS | worst error 11.01 ps (2.65 %, allowed 20.76 ps) over 944 delays and slews | cell_rise of sg13g2_xor2_1/B/fall/switching/A=1 at slew 1.6778 ns, load 0.0148929 pF |
+| direct-receiver | PASS | worst error 0.207 fF (4.05 %, allowed 0.255 fF) over 1004 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_xor2_1/B when !A at slew 0.8482 ns, load 0.0148929 pF |
+| settling | PASS | largest change 0.0308 % over 256 values (bound 0.5 %) | switching_B_A=0 slew_fall at 2.5074 0.039 |
 | specify | PASS | 4 paths equal their entries | slew 0.174 ns, load 0.039 pF |
 
 ### Plots
@@ -72,8 +72,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.415 | 5.407 | 5.011 / 5.804 | 5.353 to 5.407 | 5.422 | 4.919 / 5.925 | 5.372 to 5.422 | 0.054 / 0.050 |  |
-| B | input | 4.896 | 4.962 | 4.589 / 5.335 | 4.962 to 4.969 | 4.830 | 4.404 / 5.257 | 4.830 to 4.843 | -0.007 / -0.013 |  |
+| A | input | 5.463 | 5.455 | 4.994 / 5.916 | 5.392 to 5.455 | 5.471 | 4.896 / 6.045 | 5.411 to 5.471 | 0.062 / 0.059 |  |
+| B | input | 4.937 | 5.002 | 4.579 / 5.426 | 5.002 to 5.013 | 4.871 | 4.389 / 5.353 | 4.871 to 4.883 | -0.011 / -0.012 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
 
 ### Timing
@@ -82,10 +82,10 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to X | combinational | !B | 0.8161 | 0.8417 | 0.4937 | 0.3409 |
-| A to X | combinational | B | 0.7836 | 0.8556 | 0.6294 | 0.6190 |
-| B to X | combinational | !A | 0.7999 | 0.8556 | 0.4806 | 0.3411 |
-| B to X | combinational | A | 0.7698 | 0.8418 | 0.6231 | 0.6190 |
+| A to X | combinational | !B | 0.8244 | 0.8418 | 0.5027 | 0.3422 |
+| A to X | combinational | B | 0.8164 | 0.8623 | 0.6680 | 0.6310 |
+| B to X | combinational | !A | 0.8048 | 0.8545 | 0.4886 | 0.3433 |
+| B to X | combinational | A | 0.8024 | 0.8488 | 0.6748 | 0.6375 |
 
 ### Own checks
 
@@ -93,11 +93,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 1.4 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 3.9 % at sg13g2_xor2_1/A/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.101 fF (2.01 %, allowed 0.252 fF), 0 of 544 values outside the reported extremes | sg13g2_xor2_1/B/rise/switching/A=0 at slew 1.6778 ns, load 0.0148929 pF |
-| direct-timing | PASS | worst error 7.72 ps (2.99 %, allowed 12.89 ps) over 848 delays and slews | cell_rise of sg13g2_xor2_1/B/fall/switching/A=1 at slew 0.8482 ns, load 0.00227912 pF |
-| direct-receiver | PASS | worst error 0.215 fF (4.47 %, allowed 0.241 fF) over 904 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_xor2_1/B when !A at slew 1.6778 ns, load 0.0148929 pF |
-| settling | PASS | largest change 0.0939 % over 256 values (bound 0.5 %) | switching_B_A=0 slew_fall at 2.5074 0.039 |
+| kit-capacitance | PASS | median error 2.3 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 4.9 % at sg13g2_xor2_1/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.119 fF (2.36 %, allowed 0.253 fF), 0 of 584 values outside the reported extremes | sg13g2_xor2_1/A/rise/held/B=1 at slew 0.0446 ns, load 0 pF |
+| direct-timing | PASS | worst error 8.81 ps (2.81 %, allowed 15.68 ps) over 912 delays and slews | cell_rise of sg13g2_xor2_1/B/fall/switching/A=1 at slew 1.6778 ns, load 0.00227912 pF |
+| direct-receiver | PASS | worst error 0.189 fF (3.73 %, allowed 0.254 fF) over 968 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_xor2_1/B when !A at slew 1.6778 ns, load 0.0286 pF |
+| settling | PASS | largest change 0.0368 % over 256 values (bound 0.5 %) | switching_B_A=0 slew_fall at 2.5074 0.039 |
 
 ### Plots
 
@@ -130,8 +130,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 6.522 | 6.511 | 5.982 / 7.039 | 6.386 to 6.511 | 6.533 | 6.098 / 6.969 | 6.401 to 6.533 | 0.125 / 0.133 |  |
-| B | input | 5.714 | 5.784 | 5.384 / 6.184 | 5.784 to 5.842 | 5.643 | 5.222 / 6.065 | 5.643 to 5.654 | -0.058 / -0.011 |  |
+| A | input | 6.572 | 6.564 | 5.963 / 7.164 | 6.427 to 6.564 | 6.580 | 6.070 / 7.090 | 6.434 to 6.580 | 0.136 / 0.146 |  |
+| B | input | 5.746 | 5.814 | 5.369 / 6.259 | 5.814 to 5.876 | 5.678 | 5.204 / 6.153 | 5.678 to 5.689 | -0.062 / -0.011 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
 
 ### Timing
@@ -140,10 +140,10 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to X | combinational | !B | 0.3567 | 0.3457 | 0.2184 | 0.1429 |
-| A to X | combinational | B | 0.3586 | 0.3584 | 0.3132 | 0.2729 |
-| B to X | combinational | !A | 0.3434 | 0.3506 | 0.2204 | 0.1435 |
-| B to X | combinational | A | 0.3525 | 0.3523 | 0.3256 | 0.2756 |
+| A to X | combinational | !B | 0.3566 | 0.3457 | 0.2185 | 0.1427 |
+| A to X | combinational | B | 0.3765 | 0.3767 | 0.3307 | 0.2930 |
+| B to X | combinational | !A | 0.3435 | 0.3500 | 0.2199 | 0.1430 |
+| B to X | combinational | A | 0.3700 | 0.3706 | 0.3554 | 0.3095 |
 
 ### Own checks
 
@@ -151,11 +151,11 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 4.2 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 4.9 % at sg13g2_xor2_1/A/fall_capacitance |
-| direct-capacitance | PASS | worst error 0.139 fF (2.28 %, allowed 0.305 fF), 0 of 644 values outside the reported extremes | sg13g2_xor2_1/B/rise/switching/A=0 at slew 0.0446 ns, load 0.00227912 pF |
-| direct-timing | PASS | worst error 4.44 ps (3.96 %, allowed 5.61 ps) over 1008 delays and slews | cell_rise of sg13g2_xor2_1/B/fall/switching/A=1 at slew 1.6778 ns, load 0.00227912 pF |
-| direct-receiver | PASS | worst error 0.196 fF (3.74 %, allowed 0.262 fF) over 1068 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_xor2_1/B when !A at slew 0.8482 ns, load 0.0286 pF |
-| settling | PASS | largest change 0.3973 % over 256 values (bound 0.5 %) | switching_B_A=0 slew_fall at 2.5074 0.039 |
+| kit-capacitance | PASS | median error 4.8 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 5.7 % at sg13g2_xor2_1/A/fall_capacitance |
+| direct-capacitance | PASS | worst error 0.179 fF (2.59 %, allowed 0.345 fF), 0 of 604 values outside the reported extremes | sg13g2_xor2_1/B/rise/switching/A=0 at slew 0.1224 ns, load 0.00677133 pF |
+| direct-timing | PASS | worst error 4.25 ps (3.80 %, allowed 5.59 ps) over 944 delays and slews | cell_rise of sg13g2_xor2_1/B/fall/switching/A=1 at slew 1.6778 ns, load 0.00227912 pF |
+| direct-receiver | PASS | worst error 0.345 fF (4.25 %, allowed 0.406 fF) over 1008 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_xor2_1/B when !A at slew 0.1224 ns, load 0.00677133 pF |
+| settling | PASS | largest change 0.0972 % over 256 values (bound 0.5 %) | switching_B_A=0 slew_fall at 2.5074 0.039 |
 
 ### Plots
 

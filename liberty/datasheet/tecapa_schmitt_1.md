@@ -13,7 +13,7 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 6.133 | 6.210 | 5.882 / 6.538 | 6.100 to 6.210 | 6.057 | 5.681 / 6.432 | 5.952 to 6.057 | 0.110 / 0.104 | hysteresis, vil 0.420409 V, vih 0.781682 V |
+| A | input | 6.220 | 6.299 | 5.837 / 6.761 | 6.128 to 6.299 | 6.140 | 5.636 / 6.644 | 5.988 to 6.140 | 0.171 / 0.152 | hysteresis, vil 0.420409 V, vih 0.781682 V |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Receiver segments at the fastest and the slowest slew
@@ -22,10 +22,10 @@ Segment 1 is the input charge from the first slew threshold that the edge crosse
 
 | pin | edge | kit slew | segment 1 | segment 2 | segment 2 less segment 1 |
 | --- | --- | --- | --- | --- | --- |
-| A | rise | fastest, 0.0186 ns | 4.781 | 5.132 | +0.351 |
-| A | rise | slowest, 2.5074 ns | 6.885 | 7.001 | +0.116 |
-| A | fall | fastest, 0.0186 ns | 4.617 | 4.832 | +0.215 |
-| A | fall | slowest, 2.5074 ns | 6.742 | 6.849 | +0.107 |
+| A | rise | fastest, 0.0186 ns | 4.750 | 5.362 | +0.611 |
+| A | rise | slowest, 2.5074 ns | 6.884 | 7.179 | +0.294 |
+| A | fall | fastest, 0.0186 ns | 4.605 | 5.009 | +0.405 |
+| A | fall | slowest, 2.5074 ns | 6.742 | 6.999 | +0.257 |
 
 ### Timing
 
@@ -33,7 +33,7 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | always | 0.7033 | 0.5670 | 0.5567 | 0.3803 |
+| A to Y | combinational | always | 0.8040 | 0.5748 | 0.6537 | 0.3945 |
 
 ### Own checks
 
@@ -41,10 +41,10 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| direct-capacitance | PASS | worst error 0.158 fF (2.13 %, allowed 0.372 fF), 0 of 268 values outside the reported extremes | tecapa_schmitt_1/A/rise/switching/none at slew 1.43519 ns, load 0.00307872 pF |
-| direct-timing | PASS | worst error 2.67 ps (2.44 %, allowed 5.46 ps) over 484 delays and slews | fall_transition of tecapa_schmitt_1/A/rise/switching/none at slew 0.4332 ns, load 0.0148929 pF |
-| direct-receiver | PASS | worst error 0.320 fF (4.00 %, allowed 0.399 fF) over 536 receiver values | receiver_capacitance2_rise of the combinational arc of tecapa_schmitt_1/A at slew 1.43519 ns, load 0.00307872 pF |
-| settling | PASS | largest change 0.0279 % over 52 values (bound 0.5 %) | switching_A_none slew_rise at 2.5074 0.039 |
+| direct-capacitance | PASS | worst error 0.136 fF (1.84 %, allowed 0.371 fF), 0 of 292 values outside the reported extremes | tecapa_schmitt_1/A/rise/switching/none at slew 1.02075 ns, load 0.00307872 pF |
+| direct-timing | PASS | worst error 1.22 ps (2.21 %, allowed 2.76 ps) over 532 delays and slews | fall_transition of tecapa_schmitt_1/A/rise/switching/none at slew 0.4332 ns, load 0.0013998 pF |
+| direct-receiver | PASS | worst error 0.319 fF (3.97 %, allowed 0.402 fF) over 584 receiver values | receiver_capacitance2_rise of the combinational arc of tecapa_schmitt_1/A at slew 1.02075 ns, load 0.00307872 pF |
+| settling | PASS | largest change 0.0165 % over 52 values (bound 0.5 %) | switching_A_none fall_1 at 2.5074 0.039 |
 | specify | PASS | 1 paths equal their entries | slew 0.174 ns, load 0.039 pF |
 | dc-thresholds | PASS | worst 1.89 mV between transient and DC thresholds (bound 5 mV) | V_L |
 
@@ -79,7 +79,7 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 6.714 | 6.793 | 6.504 / 7.082 | 6.555 to 6.793 | 6.635 | 6.358 / 6.913 | 6.414 to 6.635 | 0.238 / 0.221 | hysteresis, vil 0.458633 V, vih 0.857439 V |
+| A | input | 6.830 | 6.923 | 6.458 / 7.388 | 6.590 to 6.923 | 6.737 | 6.312 / 7.162 | 6.444 to 6.737 | 0.333 / 0.293 | hysteresis, vil 0.458633 V, vih 0.857439 V |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Receiver segments at the fastest and the slowest slew
@@ -88,10 +88,10 @@ Segment 1 is the input charge from the first slew threshold that the edge crosse
 
 | pin | edge | kit slew | segment 1 | segment 2 | segment 2 less segment 1 |
 | --- | --- | --- | --- | --- | --- |
-| A | rise | fastest, 0.0186 ns | 5.142 | 6.002 | +0.860 |
-| A | rise | slowest, 2.5074 ns | 7.236 | 8.019 | +0.784 |
-| A | fall | fastest, 0.0186 ns | 4.982 | 5.660 | +0.677 |
-| A | fall | slowest, 2.5074 ns | 7.085 | 7.741 | +0.655 |
+| A | rise | fastest, 0.0186 ns | 5.112 | 6.361 | +1.250 |
+| A | rise | slowest, 2.5074 ns | 7.235 | 8.554 | +1.319 |
+| A | fall | fastest, 0.0186 ns | 4.966 | 5.953 | +0.987 |
+| A | fall | slowest, 2.5074 ns | 7.086 | 8.087 | +1.001 |
 
 ### Timing
 
@@ -99,7 +99,7 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | always | 0.5171 | 0.3636 | 0.4431 | 0.2673 |
+| A to Y | combinational | always | 0.6022 | 0.3794 | 0.5233 | 0.2876 |
 
 ### Own checks
 
@@ -107,10 +107,10 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| direct-capacitance | PASS | worst error 0.245 fF (2.45 %, allowed 0.500 fF), 0 of 316 values outside the reported extremes | tecapa_schmitt_1/A/rise/switching/none at slew 2.02217 ns, load 0.00832909 pF |
-| direct-timing | PASS | worst error 0.70 ps (1.80 %, allowed 2.00 ps) over 576 delays and slews | rise_transition of tecapa_schmitt_1/A/fall/switching/none at slew 0.2258 ns, load 0.0013998 pF |
-| direct-receiver | PASS | worst error 0.489 fF (3.83 %, allowed 0.639 fF) over 632 receiver values | receiver_capacitance2_rise of the combinational arc of tecapa_schmitt_1/A at slew 2.02217 ns, load 0.00832909 pF |
-| settling | PASS | largest change 0.0968 % over 52 values (bound 0.5 %) | switching_A_none slew_rise at 2.5074 0.039 |
+| direct-capacitance | PASS | worst error 0.240 fF (2.37 %, allowed 0.507 fF), 0 of 342 values outside the reported extremes | tecapa_schmitt_1/A/rise/switching/none at slew 2.02217 ns, load 0.0123524 pF |
+| direct-timing | PASS | worst error 1.57 ps (2.03 %, allowed 3.87 ps) over 628 delays and slews | rise_transition of tecapa_schmitt_1/A/fall/switching/none at slew 2.02217 ns, load 0.0013998 pF |
+| direct-receiver | PASS | worst error 0.480 fF (3.68 %, allowed 0.652 fF) over 684 receiver values | receiver_capacitance2_rise of the combinational arc of tecapa_schmitt_1/A at slew 2.02217 ns, load 0.0123524 pF |
+| settling | PASS | largest change 0.0246 % over 52 values (bound 0.5 %) | switching_A_none slew_rise at 2.5074 0.039 |
 | dc-thresholds | PASS | worst 0.87 mV between transient and DC thresholds (bound 5 mV) | V_L |
 
 ### Plots

@@ -13,7 +13,7 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 6.359 | 6.508 | 5.814 / 7.201 | 6.504 to 6.508 | 6.209 | 5.641 / 6.777 | 6.205 to 6.209 | 0.004 / 0.005 | hysteresis, vil 0.420396 V, vih 0.781654 V |
+| A | input | 6.632 | 6.774 | 5.764 / 7.783 | 6.774 to 6.779 | 6.490 | 5.592 / 7.389 | 6.485 to 6.490 | -0.005 / 0.006 | hysteresis, vil 0.420396 V, vih 0.781654 V |
 | Y | output |  |  |  |  |  |  |  |  | function A |
 
 ### Receiver segments at the fastest and the slowest slew
@@ -22,10 +22,10 @@ Segment 1 is the input charge from the first slew threshold that the edge crosse
 
 | pin | edge | kit slew | segment 1 | segment 2 | segment 2 less segment 1 |
 | --- | --- | --- | --- | --- | --- |
-| A | rise | fastest, 0.0186 ns | 4.505 | 5.055 | +0.550 |
-| A | rise | slowest, 2.5074 ns | 6.874 | 10.779 | +3.905 |
-| A | fall | fastest, 0.0186 ns | 4.406 | 4.772 | +0.366 |
-| A | fall | slowest, 2.5074 ns | 6.733 | 8.506 | +1.773 |
+| A | rise | fastest, 0.0186 ns | 4.474 | 5.300 | +0.826 |
+| A | rise | slowest, 2.5074 ns | 6.879 | 12.429 | +5.550 |
+| A | fall | fastest, 0.0186 ns | 4.388 | 4.966 | +0.578 |
+| A | fall | slowest, 2.5074 ns | 6.739 | 10.911 | +4.173 |
 
 ### Timing
 
@@ -33,7 +33,7 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | always | 0.8105 | 0.5733 | 0.7119 | 0.3926 |
+| A to Y | combinational | always | 0.8558 | 0.5735 | 0.7639 | 0.3931 |
 
 ### Own checks
 
@@ -41,10 +41,10 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| direct-capacitance | PASS | worst error 0.135 fF (2.34 %, allowed 0.288 fF), 0 of 150 values outside the reported extremes | tecapa_schmitt_cascade_1/A/rise/switching/none at slew 0.0604588 ns, load 0.00227912 pF |
-| direct-timing | PASS | worst error 0.84 ps (1.73 %, allowed 2.43 ps) over 228 delays and slews | fall_transition of tecapa_schmitt_cascade_1/A/fall/switching/none at slew 2.02217 ns, load 0.00227912 pF |
-| direct-receiver | PASS | worst error 0.253 fF (3.78 %, allowed 0.334 fF) over 264 receiver values | receiver_capacitance2_rise of the combinational arc of tecapa_schmitt_cascade_1/A at slew 0.0604588 ns, load 0.00227912 pF |
-| settling | PASS | largest change 0.1265 % over 64 values (bound 0.5 %) | switching_A_none fall_2 at 2.5074 0.3 |
+| direct-capacitance | PASS | worst error 0.086 fF (1.25 %, allowed 0.343 fF), 0 of 166 values outside the reported extremes | tecapa_schmitt_cascade_1/A/rise/switching/none at slew 0.8482 ns, load 0.00846667 pF |
+| direct-timing | PASS | worst error 1.98 ps (2.31 %, allowed 4.28 ps) over 244 delays and slews | fall_transition of tecapa_schmitt_cascade_1/A/fall/switching/none at slew 1.89049 ns, load 0.00846667 pF |
+| direct-receiver | PASS | worst error 0.293 fF (4.11 %, allowed 0.356 fF) over 288 receiver values | receiver_capacitance2_rise of the combinational arc of tecapa_schmitt_cascade_1/A at slew 0.8482 ns, load 0.00846667 pF |
+| settling | PASS | largest change 0.0308 % over 64 values (bound 0.5 %) | switching_A_none fall_2 at 2.5074 0.039 |
 | specify | PASS | 1 paths equal their entries | slew 0.174 ns, load 0.039 pF |
 | dc-thresholds | PASS | worst 1.90 mV between transient and DC thresholds (bound 5 mV) | V_L |
 
@@ -79,7 +79,7 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 7.314 | 7.434 | 6.457 / 8.410 | 7.434 to 7.435 | 7.194 | 6.337 / 8.051 | 7.194 to 7.202 | -0.002 / -0.008 | hysteresis, vil 0.458734 V, vih 0.857525 V |
+| A | input | 7.608 | 7.749 | 6.407 / 9.091 | 7.749 to 7.756 | 7.467 | 6.288 / 8.646 | 7.467 to 7.470 | -0.007 / -0.003 | hysteresis, vil 0.458734 V, vih 0.857525 V |
 | Y | output |  |  |  |  |  |  |  |  | function A |
 
 ### Receiver segments at the fastest and the slowest slew
@@ -88,10 +88,10 @@ Segment 1 is the input charge from the first slew threshold that the edge crosse
 
 | pin | edge | kit slew | segment 1 | segment 2 | segment 2 less segment 1 |
 | --- | --- | --- | --- | --- | --- |
-| A | rise | fastest, 0.0186 ns | 4.852 | 5.945 | +1.093 |
-| A | rise | slowest, 2.5074 ns | 7.228 | 13.534 | +6.306 |
-| A | fall | fastest, 0.0186 ns | 4.771 | 5.621 | +0.851 |
-| A | fall | slowest, 2.5074 ns | 7.080 | 13.463 | +6.383 |
+| A | rise | fastest, 0.0186 ns | 4.815 | 6.327 | +1.512 |
+| A | rise | slowest, 2.5074 ns | 7.227 | 13.619 | +6.392 |
+| A | fall | fastest, 0.0186 ns | 4.743 | 5.940 | +1.196 |
+| A | fall | slowest, 2.5074 ns | 7.080 | 13.707 | +6.626 |
 
 ### Timing
 
@@ -99,7 +99,7 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0
 
 | arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | combinational | always | 0.5869 | 0.3684 | 0.5407 | 0.2750 |
+| A to Y | combinational | always | 0.6145 | 0.3688 | 0.5731 | 0.2757 |
 
 ### Own checks
 
@@ -107,10 +107,10 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| direct-capacitance | PASS | worst error 0.157 fF (2.46 %, allowed 0.318 fF), 0 of 306 values outside the reported extremes | tecapa_schmitt_cascade_1/A/fall/switching/none at slew 0.0604588 ns, load 0.00307872 pF |
-| direct-timing | PASS | worst error 1.63 ps (5.24 %, allowed 2.00 ps) over 484 delays and slews | fall_transition of tecapa_schmitt_cascade_1/A/fall/switching/none at slew 2.17369 ns, load 0.0013998 pF |
-| direct-receiver | PASS | worst error 0.293 fF (3.92 %, allowed 0.374 fF) over 548 receiver values | receiver_capacitance2_fall of the combinational arc of tecapa_schmitt_cascade_1/A at slew 0.0604588 ns, load 0.00307872 pF |
-| settling | PASS | largest change 0.1240 % over 64 values (bound 0.5 %) | switching_A_none slew_fall at 2.5074 0.039 |
+| direct-capacitance | PASS | worst error 0.121 fF (2.03 %, allowed 0.298 fF), 0 of 150 values outside the reported extremes | tecapa_schmitt_cascade_1/A/rise/switching/none at slew 0.0265294 ns, load 0.0286 pF |
+| direct-timing | PASS | worst error 1.62 ps (2.71 %, allowed 2.99 ps) over 220 delays and slews | fall_transition of tecapa_schmitt_cascade_1/A/fall/switching/none at slew 1.59265 ns, load 0.00846667 pF |
+| direct-receiver | PASS | worst error 0.288 fF (3.94 %, allowed 0.366 fF) over 260 receiver values | receiver_capacitance2_rise of the combinational arc of tecapa_schmitt_cascade_1/A at slew 0.4332 ns, load 0.00846667 pF |
+| settling | PASS | largest change 0.0439 % over 64 values (bound 0.5 %) | switching_A_none fall_2 at 2.5074 0.3 |
 | dc-thresholds | PASS | worst 0.77 mV between transient and DC thresholds (bound 5 mV) | V_L |
 
 ### Plots

@@ -457,7 +457,8 @@ run of ``direct-receiver`` over the whole release.
        segments in time order, so ``receiver_capacitance1_fall`` is the 80 to
        50 % charge, while the plan took both edges from the lower threshold.
        For sg13g2_inv_1 A falling at 2.507 ns into 64.8 fF the switching
-       segments are 2.89 and 5.36 fF (the second simulation of
+       segments were 2.89 and 5.36 fF with the straight ramp and are 2.88
+       and 5.73 fF with the input edge (the second simulation of
        ``tests/receiver_second.test``). The identity test (mean of
        the segments equals the whole window) and a check with the plan's
        definition both pass with the segments swapped.
@@ -541,7 +542,7 @@ run of ``direct-receiver`` over the whole release.
        bound of 1.35 between pin capacitance and charge over swing at ss
        (1.369 and 1.360), the risk that the plan named for them.
      - medium
-     - Both cells are held out of the ss library (``tecapa::kit::withheld``)
+     - Both cells are left out of the ss library (``tecapa::kit::withheld``)
        and stand on ``signoff/pending`` with the figure. The bound is the
        specification's and was not moved.
      - ``provenance-withheld`` and ``provenance-withheld-without-row`` in
@@ -618,15 +619,15 @@ the whole release, by the unit tests and by the timed paths.
      - Every deck of characterisation and of the own checks is driven by the
        library's input edge, the normalised output of a sg13g2_inv_1 loaded
        by the input capacitance of four sg13g2_inv_1 (doc/method.rst, Input
-       edge; the plan's four inverters as the load gave the edge of C11). ``signoff``
-       re-simulates with the same points, the playback drives the adder's
-       inputs with it, and each library carries it as its
+       edge; the plan's four inverters as the load gave the edge of C11).
+       ``signoff`` re-simulates with the same points, the playback drives
+       the adder's inputs with it, and each library carries it as its
        ``normalized_driver_waveform``.
      - ``tests/shape.test`` (the table, its generator, the scaled source at
-       three slews, the mirror and the breakpoints), ``tests/signoff_edge.test``
-       and the own check ``signoff-edge`` after ``signoff run`` in CI,
-       ``paths`` at every corner under both analyses (doc/results.rst, Input
-       edge)
+       three slews, the mirror and the breakpoints),
+       ``tests/signoff_edge.test`` and the own check ``signoff-edge``
+       after ``signoff run`` in CI, ``paths`` at every corner under both
+       analyses (doc/results.rst, Input edge)
    * - R32
      - The measured shape was no valid ``[models] waveform``. The stage's
        output dips below its start where the input couples through the
@@ -679,13 +680,13 @@ the whole release, by the unit tests and by the timed paths.
      - every unit test file
    * - C10
      - The hand calculations of ``tests/hand.test`` missed by 1.6 to 1.9 %
-       on the falling switching value under the first input edge (C11). The closed form
-       took the output of the linear NAND as 1.2 V less the input, while it
-       lags by 100 ohm times its load, which the straight ramp turned into a
-       small constant offset and the edge, steep at the start of the falling
-       window, does not. The quiet deck at 0.3 pF stopped at the step limit
-       on the rising edge, where the behavioural capacitor made ngspice's
-       step collapse.
+       on the falling switching value under the first input edge (C11).
+       The closed form took the output of the linear NAND as 1.2 V less
+       the input, while it lags by 100 ohm times its load, which the
+       straight ramp turned into a small constant offset and the edge,
+       steep at the start of the falling window, does not. The quiet deck
+       at 0.3 pF stopped at the step limit on the rising edge, where the
+       behavioural capacitor made ngspice's step collapse.
      - low
      - The closed form takes V(A,Y) at each end of the window with the
        output 100 ohm times its capacitance behind the edge, read from the
@@ -693,8 +694,9 @@ the whole release, by the unit tests and by the timed paths.
        it gave 4.3961 and 4.4610 fF against 4.3909 and 4.4752 fF from the
        characteriser's decks, and with the present edge 4.3996 and 4.4400 fF
        against 4.3965 and 4.4489 fF, in both cases closer than the closed
-       form without the lag. The quiet deck takes 0.5 pF, where its hand value does not
-       depend on the load (0.2, 0.5 and 1 pF run in about 850 steps).
+       form without the lag. The quiet deck takes 0.5 pF, where its hand
+       value does not depend on the load (0.2, 0.5 and 1 pF run in about
+       850 steps).
      - ``hand-switching``, ``hand-lag-matters``, ``hand-segments-switching``
        and ``hand-quiet`` in ``tests/hand.test``
    * - C11

@@ -1499,7 +1499,7 @@ judges, is listed in ``tecapa::kit::withheld`` with the figure of the run that
 found it. The sample step then leaves it out of that corner with that figure
 as its reason, its datasheet says so, and ``signoff/tecapa.toml`` leaves it
 out of the corner's ``lib``. tecapa_schmitt_1 and tecapa_schmitt_cascade_1
-are held out of ss in this way (``signoff``'s bound of 1.35 between pin
+are left out of ss in this way (``signoff``'s bound of 1.35 between pin
 capacitance and charge over swing, doc/results.rst, section Corners). CI
 still characterises tecapa_schmitt_1 at ss and runs its own checks there.
 

@@ -34,10 +34,14 @@ to the method (every interval probed on every line, a longer wait at ss, 12
 lines per axis, template names by index) moved the tables at tt as well:
 every cell gained probes, and the grids of four cells at tt gained lines
 (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1 and sg13g2_ebufn_2).
-tecapa_schmitt_1 and its cascade are written at tt and ff and held out of ss
+tecapa_schmitt_1 and its cascade are written at tt and ff and left out of ss
 by ``signoff``'s capacitance bound. Release step 8 adds the receiver model to
 every written file (section Receiver capacitance); it moved no other table
-but those of two grids at ff that gained a line.
+but those of two grids at ff that gained a line. Since commit ed2b1de every
+deck is driven by the library's input edge in place of a straight ramp, which
+moved every table of every cell (section Input edge, with its own runs made
+on 2026-12-21). The figures of the other sections come from the runs that
+they name, most of them made with the straight ramp.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -59,7 +63,7 @@ but those of two grids at ff that gained a line.
      - b1c4007
      - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to two cores
        with ``taskset -c 0,1``, alone on the machine
-     - 775 passed, 0 failed, SIGNOFF OPEN (the two own cells held out of ss,
+     - 775 passed, 0 failed, SIGNOFF OPEN (the two own cells left out of ss,
        both on the pending list), 1467 s of wall time; ``rebuilt`` 21 of 21,
        ``arcs`` 555 of 555, ``reference`` 3 of 3, ``faults`` 9 of 9
    * - CI6-corners
@@ -1317,9 +1321,9 @@ ratio as 1.30 at tt, and at ff the item passed. The cause of the higher
 ratio at ss was not studied further.
 
 The kit's tables of each corner against the written ones, from ``signoff``'s
-``reference`` check of CI6-corners: the median of |written - kit| / kit over
-every entry of the kit's grid that the written table spans, and per cell over
-its delay (``cell_rise``, ``cell_fall``) or slew (``rise_transition``,
+``reference`` check of CI6-corners: the median of the absolute difference
+from the kit's value over the kit's value, taken over every entry of the
+kit's grid that the written table spans, and per cell over its delay (``cell_rise``, ``cell_fall``) or slew (``rise_transition``,
 ``fall_transition``) entries of ``build/signoff/tecapa/models/reference.CORNER.csv``.
 The overall medians of that file equal ``signoff``'s figures. The
 capacitance medians are those of the own check ``kit-capacitance`` of
@@ -1524,7 +1528,7 @@ at ff, whose grids gained a line each for the segments (C6 of
    * - CI2-receiver
      - ``bash .ci/run`` at 61d70e0 in a fresh clone, empty ``HOME``, pinned
        to two cores with ``taskset -c 0,1``, alone on the machine
-     - 856 passed, 0 failed, SIGNOFF OPEN (the two own cells held out of
+     - 856 passed, 0 failed, SIGNOFF OPEN (the two own cells left out of
        ss), 1260 s; ``faults`` 10 of 10, ``rebuilt`` 21 of 21, ``arcs`` 555
        of 555, ``reference`` 3 of 3
    * - S8-mend
@@ -1652,7 +1656,7 @@ slew threshold. ``direct-receiver`` found 101.45 % on sg13g2_inv_1
 (``receiver_capacitance1_fall`` at slew 0.2258 ns and load 1.40 fF), in a
 ``signoff run --only liberty,faults`` on the build of S8-receiver.
 ``signoff``'s ``liberty`` check read every written file without a warning
-in the same run (86 of 88 items, the two open ones the own cells held out
+in the same run (86 of 88 items, the two open ones the own cells left out
 of ss).
 
 
@@ -2723,3 +2727,365 @@ equal work differed by, that is 41 minutes, past the target of 30 and within
 the 60 that CI allows. The estimate of CI2-models was 28 and 37 minutes, and
 that of CI2-disable, a slower run of almost the same work, 34 and 44.
 ``release1:budget:three_corner_ci`` left the pending list with CI2-corners.
+
+
+Input edge
+----------
+
+Since commit ed2b1de every deck of characterisation and of the own checks
+drives its pin with the library's input edge, the normalised output of a
+sg13g2_inv_1 loaded by the input capacitance of four sg13g2_inv_1
+(doc/method.rst, Input edge), and ``signoff`` re-simulates with the same
+points. The figures before the edge come from BASE-edge, a clone of f87f239
+run through ``make test`` on this machine, and from the ``checks.txt`` files
+committed at f87f239. The runs of this section were made on 2026-12-21 on a
+machine with 8 cores.
+
+.. list-table:: Runs of the input edge
+   :header-rows: 1
+   :widths: 14 12 40 34
+
+   * - run
+     - commit
+     - command
+     - result
+   * - BASE-edge
+     - f87f239
+     - ``make test JOBS=2`` in a clone, under ``nice``, beside the other
+       work of the day
+     - every chain, the mapped adders, ``signoff`` (SIGNOFF OPEN, the two
+       listed rows) and ``pending`` passed; 53 unit tests failed because
+       they ran before ``python3-matplotlib`` was installed on this machine
+   * - CHAR5-edge
+     - tree of ed2b1de with the first edge (four inverters as the load)
+     - ``bin/tecapa characterise --jobs 5``, every cell at every corner
+     - 549, 538 and 457 s at tt, ss and ff; sg13g2_a21oi_1 past the
+       transient limit at every corner, tecapa_schmitt_cascade_1 past 12
+       slew lines at tt
+   * - STEP-own
+     - the same
+     - the switching deck of tecapa_schmitt_cascade_1 at tt, slews 1.6 to
+       2.4 ns at 2.2 fF, with 400, 800, 1600 and 3200 steps per transient
+     - output slews scattered by up to 2.3 ps at 400 steps, smooth and
+       within 0.15 ps of 3200 at 1600 (doc/method.rst, Decks and runs)
+   * - STEP-mux
+     - the same
+     - the switching deck of sg13g2_mux2_1 S (A0 = 0, A1 = 1) at ff, 39 fF,
+       with four times finer steps and with ten times longer waits
+     - slew_fall at 2.507 ns moved by 0.82 % with the finer step and by
+       0.07 % with the longer wait at that step
+   * - LIMIT-a21oi
+     - the same
+     - the refinement of sg13g2_a21oi_1 continued past the limit in scratch
+       folders
+     - 5,084, 4,918 and 4,968 transients to finish at tt, ss and ff
+   * - S7-edge-first, S7-edge, S7-edge-limit
+     - the same
+     - ``make samples JOBS=7``, the last with the transient limit at 6,000
+     - 22:10, 19:47 and 12:09 min; every cell written in the last
+   * - PATHS-fo4
+     - the same
+     - ``synth``, ``sta``, ``check sdf`` and ``check paths`` at every
+       corner on the build of S7-edge-limit
+     - ``paths`` failed at every corner under maximum analysis (below)
+   * - EDGE-cap
+     - the same, with the stage's load a capacitor
+     - the kit cells characterised at ff in a copy, then the adder's paths
+     - routes 4.00 to 7.85 % under maximum and 0.50 to 0.83 % under minimum
+       analysis; sg13g2_a21oi_1 3,776 transients
+   * - S7-cap-first
+     - tree of ed2b1de with mux2_1 and xor2_1 at a step factor of 2
+     - ``make samples JOBS=7`` from the first edge's build
+     - 31:50 min; ``settling`` failed sg13g2_mux2_1 at ff (0.5069 %)
+   * - S7-cap
+     - ed2b1de (run on its tree before the commit)
+     - ``make samples JOBS=7`` on the build of S7-cap-first
+     - 28:06 min, 155 MB peak memory of one process; every cell written at
+       every corner, the own cells left out of ss as before
+   * - PATHS-cap
+     - ed2b1de
+     - ``synth``, ``sta``, ``check sdf`` and ``check paths`` at every corner
+       on the build of S7-cap
+     - ``sdf`` and ``paths`` passed at every corner
+   * - STAGE-probe
+     - ed2b1de
+     - a fixed deck at ff: three sg13g2_inv_1 driven by the input edge at
+       96.6 ps, into 6.313 fF, into a sg13g2_nand2_2 (B high) and into
+       5.099 fF
+     - 49.3, 45.0 and 45.0 ps from the input's 50 % crossing
+   * - CI6-edge
+     - ed2b1de
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to six
+       cores with ``taskset -c 2-7`` while CI2-edge ran on the other two
+     - 962 passed, 0 failed, SIGNOFF OPEN (the two listed rows), 984 s;
+       ``rebuilt`` 21 of 21, ``arcs`` 555 of 555, ``reference`` 3 of 3,
+       ``faults`` 10 of 10, ``signoff-edge`` passed with 0.0001 % of the
+       slew at most
+   * - CI2-edge
+     - ed2b1de
+     - the same, pinned to two cores with ``taskset -c 0,1``, beside
+       CI6-edge for its first 984 s
+     - 962 passed, 0 failed, SIGNOFF OPEN, 2060 s; the characterisation of
+       tt took 1472 s, of ss 913 s and of ff 1014 s
+
+The first edge, with four sg13g2_inv_1 as the stage's load, lingered near
+two thirds of its swing where the loads switch (design review, C11). With
+it ``paths`` failed at every corner, and it was replaced by the present one.
+The table gives both beside the ramp.
+
+.. list-table:: paths, error of OpenSTA against the playback in % (+ slower), maximum / minimum analysis, bound 10 %
+   :header-rows: 1
+
+   * - route
+     - straight ramp (BASE-edge)
+     - first edge (PATHS-fo4)
+     - input edge (PATHS-cap)
+   * - tt rise
+     - +0.07 / -4.22
+     - +7.44 / +3.51
+     - +2.23 / -1.13
+   * - tt fall
+     - +0.64 / -4.20
+     - +9.40 / +4.98
+     - +4.15 / +0.35
+   * - tt carry
+     - -0.71 / -6.57
+     - +12.91 / +5.31
+     - +5.62 / -0.96
+   * - ss rise
+     - -5.33 / -7.29
+     - +9.37 / +3.43
+     - +1.14 / -1.38
+   * - ss fall
+     - -5.44 / -7.63
+     - +11.09 / +4.45
+     - +2.49 / -0.33
+   * - ss carry
+     - -5.77 / -9.60
+     - +12.50 / +5.75
+     - +3.62 / -1.35
+   * - ff rise
+     - -1.59 / -5.39
+     - +9.93 / +4.37
+     - +4.00 / -0.50
+   * - ff fall
+     - -1.00 / -5.19
+     - +11.69 / +5.56
+     - +5.80 / +0.83
+   * - ff carry
+     - -0.04 / -7.17
+     - +15.68 / +5.15
+     - +7.85 / -0.61
+
+The stage breakdown that ``paths`` prints gives each stage's table delay at
+OpenSTA's slew and load against the playback's delay of that stage. Its
+range per corner, over the three routes, follows.
+
+.. list-table:: Stage errors in %, maximum / minimum analysis
+   :header-rows: 1
+
+   * - corner
+     - straight ramp (BASE-edge)
+     - first edge (PATHS-fo4)
+     - input edge (PATHS-cap)
+   * - tt
+     - -10.4 to +24.0 / -16.4 to +3.1
+     - +0.1 to +31.5 / -0.9 to +26.7
+     - -2.6 to +14.0 / -6.5 to +7.2
+   * - ss
+     - -14.5 to +7.3 / -19.3 to +5.5
+     - +0.4 to +52.6 / -2.3 to +21.0
+     - -1.7 to +11.5 / -7.6 to +6.4
+   * - ff
+     - -7.9 to +11.7 / -16.6 to +7.2
+     - +1.1 to +26.3 / -1.2 to +15.8
+     - -2.0 to +17.2 / -7.8 to +8.0
+
+Under the ramp, the minimum paths were 4.2 to 9.6 % fast and the maximum
+paths at ss 5.3 to 5.8 % fast, the optimistic side at the corner where setup
+is timed. With the input edge every maximum path is slower than its
+playback (+1.14 to +7.85 %) and every minimum path lies within 1.38 % of it.
+The maximum paths of tt carry (5.62 %), ff fall (5.80 %) and ff carry
+(7.85 %) stay above the 5 % that the plan expected. Their stages are slow
+under maximum analysis and close under minimum analysis. For the first stage
+of the ff carry route, sg13g2_inv_1 into one sg13g2_nand2_2, a second
+simulation with the input edge at 96.6 ps gave 49.3 ps into a capacitor of
+6.313 fF, the upper end of the nand2_2's ``rise_capacitance_range`` that
+maximum analysis takes, 45.0 ps into the nand2_2 itself (the playback's
+45.0 ps), and 45.0 ps into 5.099 fF, its lower end (run STAGE-probe, a fixed
+deck of the three drivers side by side). The pessimism of maximum
+analysis is therefore mostly that of the range's upper end, the switching
+mean over the kit's grid, against a receiver driven by a fast edge. No
+stage of the three routes lies outside the 10 % of a route, but single
+stages reach 17.2 % under maximum analysis. The ranges are defined by the
+specification and were not changed.
+
+.. list-table:: Kit medians in %, tt / ss / ff
+   :header-rows: 1
+
+   * - figure
+     - straight ramp
+     - input edge
+   * - delays and slews (``signoff`` reference, bound 25 %)
+     - 2.96 / 2.49 / 3.27 (BASE-edge)
+     - 1.47 / 1.44 / 1.59 (CI6-edge)
+   * - pin capacitances of all cells (``kit-capacitance``, bound 25 %)
+     - 12.6 / 8.9 / 14.5 (section Corners)
+     - 14.0 / 10.4 / 15.8 (S7-cap)
+
+The capacitances moved away from the kit's, which were made with a driver
+that the project does not know. The median of sg13g2_mux2_1 is 22.5 % at tt
+and 26.8 % at ff, and that of sg13g2_ebufn_2 27.2 % at ss. The bound is on
+the median over every judged pin, which passes at every corner.
+
+.. list-table:: Worst figure of each own check over all cells, before (f87f239) and after (S7-cap)
+   :header-rows: 1
+   :widths: 8 18 37 37
+
+   * - corner
+     - check
+     - straight ramp
+     - input edge
+   * - tt
+     - ``direct-capacitance``
+     - 0.12 fF (2.74 %, allowed 0.22 fF), sg13g2_inv_1
+     - 0.103 fF (2.53 %, allowed 0.204 fF), sg13g2_a21oi_1
+   * - tt
+     - ``direct-timing``
+     - 13.47 ps (3.97 %, allowed 16.99 ps), sg13g2_nand2_2
+     - 12.68 ps (3.77 %, allowed 16.81 ps), sg13g2_nand2_2
+   * - tt
+     - ``direct-receiver``
+     - 0.216 fF (4.2 %, allowed 0.257 fF), sg13g2_a21oi_1
+     - 0.293 fF (4.11 %, allowed 0.356 fF), tecapa_schmitt_cascade_1
+   * - tt
+     - ``ac-capacitance``
+     - 0.31 %, sg13g2_inv_1
+     - 0.53 %, sg13g2_inv_1
+   * - tt
+     - ``settling``
+     - 0.2707 %, sg13g2_xor2_1
+     - 0.0908 %, sg13g2_ebufn_2
+   * - tt
+     - ``dc-thresholds``
+     - 1.9 mV, tecapa_schmitt_cascade_1
+     - 1.9 mV, tecapa_schmitt_cascade_1
+   * - ss
+     - ``direct-capacitance``
+     - 0.116 fF (2.4 %, allowed 0.243 fF), sg13g2_nand2_2
+     - 0.122 fF (2.48 %, allowed 0.246 fF), sg13g2_nand2_2
+   * - ss
+     - ``direct-timing``
+     - 20.18 ps (4.11 %, allowed 24.53 ps), sg13g2_nand2_2
+     - 4.22 ps (3.71 %, allowed 5.69 ps), sg13g2_mux2_1
+   * - ss
+     - ``direct-receiver``
+     - 0.215 fF (4.47 %, allowed 0.241 fF), sg13g2_xor2_1
+     - 0.265 fF (4.15 %, allowed 0.319 fF), sg13g2_ebufn_2
+   * - ss
+     - ``ac-capacitance``
+     - 0.29 %, sg13g2_inv_1
+     - 0.5 %, sg13g2_inv_1
+   * - ss
+     - ``settling``
+     - 0.1762 %, sg13g2_mux2_1
+     - 0.0915 %, sg13g2_ebufn_2
+   * - ff
+     - ``direct-capacitance``
+     - 0.138 fF (3.02 %, allowed 0.228 fF), sg13g2_a21oi_1
+     - 0.146 fF (3.22 %, allowed 0.227 fF), sg13g2_a21oi_1
+   * - ff
+     - ``direct-timing``
+     - 1.63 ps (5.24 %, allowed 2.0 ps), tecapa_schmitt_cascade_1
+     - 1.9 ps (4.25 %, allowed 2.23 ps), sg13g2_mux2_1
+   * - ff
+     - ``direct-receiver``
+     - 0.275 fF (4.53 %, allowed 0.303 fF), sg13g2_a21oi_1
+     - 0.29 fF (4.78 %, allowed 0.303 fF), sg13g2_a21oi_1
+   * - ff
+     - ``ac-capacitance``
+     - 0.35 %, sg13g2_inv_1
+     - 0.56 %, sg13g2_inv_1
+   * - ff
+     - ``settling``
+     - 0.3973 %, sg13g2_xor2_1
+     - 0.1914 %, sg13g2_ebufn_2
+   * - ff
+     - ``dc-thresholds``
+     - 0.87 mV, tecapa_schmitt_1
+     - 0.87 mV, tecapa_schmitt_1
+
+``ac-capacitance`` compares the held transient with small-signal AC at the
+fastest slew. Its error at tt rose from 0.31 to 0.53 %, where the edge's
+tails reach further from the window than a ramp's.
+
+.. list-table:: Transients per cell, tt / ss / ff
+   :header-rows: 1
+
+   * - cell
+     - straight ramp
+     - input edge (S7-cap)
+   * - sg13g2_inv_1
+     - 820 / 818 / 660 (BASE-edge)
+     - 836 / 826 / 818
+   * - sg13g2_nand2_2
+     - 1472 / 1506 / 1624 (BASE-edge)
+     - 1578 / 1634 / 1804
+   * - sg13g2_a21oi_1
+     - 3756 at tt
+     - 3742 / 3562 / 3776
+   * - sg13g2_mux2_1
+     -
+     - 2806 / 2704 / 3312
+   * - sg13g2_xor2_1
+     - 2012 at tt (BASE-edge)
+     - 1892 / 1868 / 1892
+   * - sg13g2_ebufn_2
+     - 1598 / 1678 / 1792 (BASE-edge)
+     - 1572 / 1625 / 1779
+   * - tecapa_schmitt_1
+     - 860 / 660 / 1044 (BASE-edge)
+     - 954 / 536 / 1108
+   * - tecapa_schmitt_cascade_1
+     -
+     - 510 / 366 / 462
+
+sg13g2_a21oi_1 stays below the limit of 4,000 at every corner with 224
+transients to spare at ff. Under the first edge it needed 5,084 at tt
+(LIMIT-a21oi).
+
+The second simulations and the hand calculation of the unit tests, rewritten
+for the input edge, gave in CI6-edge:
+
+.. list-table:: Second simulations with the input edge (CI6-edge)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - second simulation or hand calculation
+     - written or measured by the characteriser
+   * - held mean of sg13g2_inv_1 A rising at tt, the kit's seven slews
+       (``tests/range_second.test``)
+     - 2.7572 fF
+     - 2.7572 fF, the low end of ``rise_capacitance_range``
+   * - receiver segments of sg13g2_inv_1 A falling at 2.5074 ns into
+       64.8 fF (``tests/receiver_second.test``)
+     - 2.8782 and 5.7256 fF
+     - 2.8786 and 5.7254 fF
+   * - disable delays of sg13g2_ebufn_2 at 0.3294 ns and 5.50 fF
+       (``tests/disable.test``)
+     - 0.174419 and 0.076551 ns
+     - 0.174413 and 0.076546 ns
+   * - switching capacitance of the linear NAND at 0.174 ns, rise and fall
+       (``tests/hand.test``, closed form with the output's lag)
+     - 4.3996 and 4.4400 fF
+     - 4.3965 and 4.4489 fF
+
+CI2-edge took 2060 s on two cores, against 1260 s for CI2-receiver of the
+straight ramp on another day and the review's 2,219 s on a slower machine.
+It shared the machine with CI6-edge for its first 984 s. The longest chain
+is tt, whose characterisation took 1472 s against 761 s in CI2-receiver: the
+edge lasts 3.665 slews where a ramp lasted 1.67, the transients are longer,
+and the cells with fast output edges step finer. The run fits the 60 minutes
+that CI allows, not the 30-minute target. A run of CI2 alone on the machine
+was not made.

@@ -17,11 +17,21 @@ tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran q integ i(vin) from={{from}} to={{to}}
 meas tran q1 integ i(vin) from={{from}} to={{split}}
 meas tran q2 integ i(vin) from={{split}} to={{to}}
+* the charge outside the window: before its first slew threshold, after its last one while
+* the input still moves, after the source's last point, and over the whole run
+meas tran qpre integ i(vin) from=0 to={{from}}
+meas tran qtail integ i(vin) from={{to}} to={{last}}
+meas tran qpost integ i(vin) from={{last}} to={{tstop}}
+meas tran qall integ i(vin) from=0 to={{tstop}}
 meas tran before find v({{output}}) at={{start}}
 meas tran after find v({{output}}) at={{end}}
 echo "{{key}}.q = $&q"
 echo "{{key}}.q1 = $&q1"
 echo "{{key}}.q2 = $&q2"
+echo "{{key}}.qpre = $&qpre"
+echo "{{key}}.qtail = $&qtail"
+echo "{{key}}.qpost = $&qpost"
+echo "{{key}}.qall = $&qall"
 echo "{{key}}.before = $&before"
 echo "{{key}}.after = $&after"
 let steps = length(time)

@@ -40,7 +40,8 @@ built in order, and each must pass CI before the next starts.
    * - 8
      - receiver capacitance in Liberty
 
-Steps 1 to 8 are built.
+Steps 1 to 8 are built, and the own cells stand in the ss library (R26),
+which completes the first release.
 
 
 Findings
@@ -542,11 +543,11 @@ run of ``direct-receiver`` over the whole release.
        bound of 1.35 between pin capacitance and charge over swing at ss
        (1.369 and 1.360), the risk that the plan named for them.
      - medium
-     - Both cells are left out of the ss library (``tecapa::kit::withheld``)
-       and stand on ``signoff/pending`` with the figure. The bound is the
-       specification's and was not moved.
-     - ``provenance-withheld`` and ``provenance-withheld-without-row`` in
-       ``tests/provenance.test``, and ``signoff run`` in CI
+     - Both cells were left out of the ss library and stood on
+       ``signoff/pending`` with the figure. The bound is the specification's
+       and was not moved. R26 (section Review of the own cells at ss) writes
+       them at ss, and the list of held-out cells and its two tests are gone.
+     - ``signoff run`` in CI
    * - R23
      - The 30-minute budget had no measured basis. At review a two-core CI
        of tt alone took 1,044 s, and three corners were estimated at about
@@ -727,3 +728,89 @@ the whole release, by the unit tests and by the timed paths.
        transients. The limit stays 4,000.
      - ``paths`` at every corner in CI and ``make samples`` (doc/results.rst,
        Input edge)
+
+
+Review of the own cells at ss
+-----------------------------
+
+R26 and R31 came from the review after steps 6 to 8 and are entered here with
+the repair that writes the own cells at ss. C12 was found by a test case
+written for R26, and C13 by reading the reuse code after a hysteresis folder
+had lost its loop file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R26
+     - ``signoff`` arcs holds each pin capacitance within a factor of 1.35
+       of the charge over the whole swing divided by the swing. With
+       straight ramps the own cells gave 1.369 and 1.360 at ss (run
+       CI6-corners), so they were left out of the ss library, although
+       ``direct-capacitance`` held them within 2.13 % of the window that
+       the specification defines. Their output flips late in the edge or
+       after it, and the charge of that flip, with the nodes that the
+       feedback devices move between the stacked transistors, flows
+       outside the window.
+     - medium
+     - The own cells are written at ss like every other cell. The
+       switching, quiet and disabled decks integrate the whole run and the
+       three spans outside the window, and the report and the datasheets
+       give the whole swing and its parts beside each Liberty value
+       (doc/method.rst, Charge outside the window). Under the input edge
+       ``signoff``'s ratio is within 1.35 at every corner (doc/results.rst,
+       Charge outside the window), so no ``tool:`` row is written.
+     - ``hand-charge-quiet``, ``hand-charge-switching`` and
+       ``hand-charge-parts-differ`` in ``tests/hand.test``, which catch
+       the fault ``charge_split_spans`` (the spans before the window and
+       after it swapped in the switching deck, whose parts still add up),
+       ``tests/charge_second.test``, ``tests/charge.test``, the
+       ``measure-split-*`` tests in ``tests/measure.test``, and
+       ``signoff`` arcs at every corner in CI
+   * - R31
+     - The ``tool:`` row of R26 could never leave, because the charge
+       outside the window is the cell's behaviour, and ``[models] differs``
+       exists for a capacitance defined another way, so the first release
+       would never be signed off.
+     - medium
+     - ``differs`` is not used. It applies to the whole library and would
+       take the only independent comparison of pin capacitance away from
+       the cells that pass it. The check of the pending list takes a
+       capacitance item of ``arcs`` only with a reason that begins
+       ``tool:`` and names ``direct-capacitance``. Under the input edge no
+       such row stands.
+     - ``pending-arcs-capacitance-tool``,
+       ``pending-arcs-capacitance-no-tool`` and
+       ``pending-arcs-capacitance-no-stand-in`` in
+       ``tests/own_checks.test``, and the row's reason at every review
+   * - C12
+     - The check of the pending list refused an ``arcs`` row only when its
+       item was empty, a lone ``*``, or named a delay or slew. A row such as
+       ``tecapa:arcs:tecapa_schmitt_cascade_1/ss/*`` passed, although it
+       covers every delay and slew item of that cell and corner.
+     - medium
+     - A wildcard item of ``arcs`` is refused unless it names capacitance.
+     - ``pending-arcs-delay-slew-tool`` and
+       ``pending-arcs-capacitance-wildcard`` in ``tests/own_checks.test``
+   * - C13
+     - A run folder was kept when its inputs, hash and status matched, even
+       when a file that its readers need was gone. A hysteresis folder
+       without its loop file was therefore kept, and the thresholds failed
+       with "no waveform" until the folder was removed. The hysteresis step
+       deleted the hash of such a folder after writing its deck, but the
+       write had already marked the folder as kept, so the pool did not
+       run it.
+     - low
+     - A folder is kept only when ngspice's log and every file that its
+       deck names in a ``wrdata`` line are there (doc/method.rst, Decks and
+       runs). The hysteresis step's own repair is gone.
+     - ``reuse-outputs``, ``reuse-missing-waveform``,
+       ``reuse-missing-second-waveform``, ``reuse-missing-log``,
+       ``reuse-waveform-folder`` and ``reuse-waveform-run-again`` in
+       ``tests/reuse.test``
+

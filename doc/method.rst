@@ -393,10 +393,13 @@ files it includes, and the compiled OSDI models that ``.spiceinit`` loads),
 ``PDK``, ``PDK_ROOT`` and the output of ``ngspice -v``. Their sha256 is
 written to ``inputs.sha256`` with the deck. A later write of the same folder
 keeps it when the recorded sha256 equals that of the new inputs, the deck,
-subcircuit and ``.spiceinit`` in the folder equal the new ones, and the status
-file says ``exit 0``. Otherwise the folder is cleared and written afresh, so a
-folder without the hash file, with a garbled one, with a failed or missing
-status, or edited after its run is simulated again. The log of a kept folder is
+subcircuit and ``.spiceinit`` in the folder equal the new ones, the status
+file says ``exit 0``, and every file that the run's readers need is there:
+the ngspice log and each file that the deck names in a ``wrdata`` line, such
+as the loop of a hysteresis run or the waveforms of ``direct-receiver``.
+Otherwise the folder is cleared and written afresh, so a folder without the
+hash file, with a garbled one, with a failed or missing status, without one
+of its outputs, or edited after its run is simulated again. The log of a kept folder is
 read and judged as if it had just been written, so a fault in reading or in
 any later stage still shows. The tree is hashed once per process (37 files,
 2.6 MB in the installed kit).
@@ -602,6 +605,52 @@ its slew thresholds, divided by ``slew_derate_from_library``, which turns a
 time between thresholds into the library's transition value in the same way
 as the scaling of the input edge. A derate of 0.5 therefore writes twice the
 measured time.
+
+Charge outside the window
+-------------------------
+
+The Liberty value counts only the charge between the slew thresholds.
+``signoff``'s arcs check compares each pin capacitance with the charge over
+the whole swing divided by the swing, within a factor of 1.35, so the
+charge that flows before and after the window is measured too. The
+switching, quiet and disabled decks integrate the source current over the
+whole run, from time 0 to the stop, and over three spans outside the window:
+from 0 to the first slew threshold that the edge crosses, from the last slew
+threshold to the source's last point while the input still moves, and from
+that point to the stop. Each charge becomes a capacitance in fF by dividing
+-Q by the whole swing, +VDD on a rising edge and -VDD on a falling one, so
+that the four parts add up to the whole. The window's part is the Liberty
+value times the window's share of the swing, 0.6 at the kit's thresholds. A
+run whose four parts differ from ngspice's integral over the whole run by
+more than 0.1 % of it fails, like a run with an unreadable result. The held
+decks are not split.
+
+The split is written to ``build/char/CORNER/CELL/charge.csv``, a row per
+run. The capacitance report and the datasheet give, for every pin and edge,
+the whole swing and its four parts beside the Liberty value, each the mean at
+the kit's index over the side states of that value, and the whole swing over
+the Liberty value. The whole run ends at the stop of section Decks and runs,
+where the output lies within 1 % of its rail, so the charge of the last
+percent of the output's swing is not counted. The ``settling`` check leaves
+the split out, because no table of the library is made from it and the part
+after the source grows with the wait.
+
+The own cells' output flips late in the edge or after it, and with it the
+feedback devices move the nodes between the stacked transistors, to which
+the input devices couple. That charge lies outside the window, so their ratio
+of the whole swing to the Liberty value is the largest of the library
+(doc/results.rst, section Charge outside the window). Where ``signoff``'s
+ratio passes its bound, no row is written. Where it fails for a model that
+``direct-capacitance`` holds to its window, the capacitance item stands on
+``signoff/pending`` with a reason that begins ``tool:``, quotes ``signoff``'s
+ratio and the measured charge outside the window, and names
+``direct-capacitance`` as the check that stands in. The check of the pending
+list refuses any other capacitance row of ``arcs``, and every delay or slew
+item of ``arcs`` whatever its reason, a wildcard that could cover one
+included. ``[models] differs`` of ``signoff`` would end such a failure too,
+but it applies to the whole library and would take the only independent
+comparison of pin capacitance away from the cells that pass it, so it is not
+used.
 
 
 Grid and refinement
@@ -1494,14 +1543,10 @@ in ``build/char/CORNER/CELL/method.sha256``, and the sample step refuses a
 cell whose sha256 differs from that of the tree. The step takes every built
 cell, so ``--cells`` is refused.
 
-A cell that ``signoff`` holds out of a corner, on a bound that no own check
-judges, is listed in ``tecapa::kit::withheld`` with the figure of the run that
-found it. The sample step then leaves it out of that corner with that figure
-as its reason, its datasheet says so, and ``signoff/tecapa.toml`` leaves it
-out of the corner's ``lib``. tecapa_schmitt_1 and tecapa_schmitt_cascade_1
-are left out of ss in this way (``signoff``'s bound of 1.35 between pin
-capacitance and charge over swing, doc/results.rst, section Corners). CI
-still characterises tecapa_schmitt_1 at ss and runs its own checks there.
+No cell is left out of a corner on a bound of ``signoff`` alone. A model that
+passes every own check is written, and a ``signoff`` item that cannot serve it
+stands on ``signoff/pending`` as a ``tool:`` row (section Charge outside the
+window).
 
 The method's sha256 covers the sources, the kit and ngspice: the sha256 of
 every file of ``tcl/``, ``decks/`` and ``cells/`` with its path, the digest of

@@ -40,8 +40,11 @@ every written file (section Receiver capacitance); it moved no other table
 but those of two grids at ff that gained a line. Since commit ed2b1de every
 deck is driven by the library's input edge in place of a straight ramp, which
 moved every table of every cell (section Input edge, with its own runs made
-on 2026-12-21). The figures of the other sections come from the runs that
-they name, most of them made with the straight ramp.
+on 2026-12-21). The switching, quiet and disabled decks also measure the
+charge over the whole swing and its parts outside the window, and the own
+cells are written at ss (section Charge outside the window). The figures of
+the other sections come from the runs that they name, most of them made with
+the straight ramp.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -1294,8 +1297,9 @@ Run S8-corners characterised and judged every cell at tt, ss and ff. Every
 cell passed every own check at every corner. ``signoff`` then failed
 tecapa_schmitt_1 and tecapa_schmitt_cascade_1 at ss in CI6-corners, on its
 bound of 1.35 between the written pin capacitance and the charge over the
-whole swing in ngspice, so both stand out of the ss library on
-``signoff/pending`` with the figure.
+whole swing in ngspice, so both stood out of the ss library on
+``signoff/pending`` with the figure. Under the input edge both pass that
+bound and are written at ss (section Charge outside the window).
 
 .. list-table:: Pin capacitance against the charge over swing of input A
    (``signoff`` arcs, run CI6-corners, bound 1.35)
@@ -3089,3 +3093,40 @@ edge lasts 3.665 slews where a ramp lasted 1.67, the transients are longer,
 and the cells with fast output edges step finer. The run fits the 60 minutes
 that CI allows, not the 30-minute target. A run of CI2 alone on the machine
 was not made.
+
+
+Charge outside the window
+-------------------------
+
+The switching, quiet and disabled decks measure the charge of the whole run
+and its parts before the window, after it while the input still moves, and
+after the source's last point, each divided by the whole swing (doc/method.rst,
+Charge outside the window). The capacitance report and the datasheets give
+them for every pin and edge of every cell. tecapa_schmitt_1 and
+tecapa_schmitt_cascade_1 are written at ss like every other cell. The runs
+of this section were made on 2026-12-21 on a machine with 8 cores.
+
+.. list-table:: Runs of the charge outside the window
+   :header-rows: 1
+   :widths: 14 12 40 34
+
+   * - run
+     - commit
+     - command
+     - result
+   * - PROBE-ss
+     - 3250acb with the build of its ``make samples``
+     - ``signoff run --only arcs -v`` on a copy of ``signoff/tecapa.toml``
+       whose ss ``lib`` adds ``build/lib/ss/tecapa_schmitt_1.lib`` and
+       ``build/lib/ss/tecapa_schmitt_cascade_1.lib``
+     - SIGNOFF PARTIAL, ``arcs`` passed with both own cells at ss, 8 s
+   * - S6-charge
+     - tree of this change with its decks and measurement, before the report
+       and datasheet code
+     - ``make samples JOBS=6`` on the build of 3250acb, beside a two-job
+       characterisation of tecapa_schmitt_1 at tt
+     - every cell written at every corner, both own cells at ss among them,
+       2234 s of wall time (characterisation 453, 472 and 521 s at tt, ss
+       and ff); the switching, quiet and disabled decks ran again and every
+       held deck was reused, the transient counts equal those of the input
+       edge, and the Liberty files at tt and ff equal the committed ones

@@ -27,11 +27,18 @@ proc tecapa::pending::judge {text} {
         }
         set check [lindex $parts 1]
         set item [join [lrange $parts 2 end] :]
+        # a wildcard item of arcs covers the delays and slews too, unless it names capacitance
         if {$check in $accuracy_checks
-                || ($check eq "arcs" && ($item eq "" || $item eq "*" || [regexp -nocase {delay|slew|cell_rise|cell_fall|transition} $item]))} {
+                || ($check eq "arcs" && ($item eq "" || ([string first * $item] >= 0 && ![regexp -nocase {capacitance} $item])
+                    || [regexp -nocase {delay|slew|cell_rise|cell_fall|transition} $item]))} {
             lappend refused "line $number: $key names an accuracy check"
         } elseif {$check in $barred_checks} {
             lappend refused "line $number: $key names $check, which may not stand on the list"
+        } elseif {$check eq "arcs" && [regexp -nocase {capacitance} $item]
+                && (![string match "tool:*" $reason] || ![string match "*direct-capacitance*" $reason])} {
+            # signoff's whole-swing comparison may stand only where it can't serve a cell, with the
+            # project's own re-simulation of the window in its place
+            lappend refused "line $number: $key is an arcs capacitance row whose reason does not begin with 'tool:' and name direct-capacitance"
         }
         lappend rows [list $key $reason]
     }

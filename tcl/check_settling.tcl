@@ -65,11 +65,18 @@ proc tecapa::settling::judge {triples bound_pct} {
     return [dict create worst $worst where $where pass [expr {$worst <= $bound_pct}] count [llength $triples]]
 }
 
+# every measured figure that a table of the library is made from. The charge split outside the
+# window (tecapa::measure::charge_split) is a figure of the report, and the charge after the
+# source's last point runs on for as long as the wait
 proc tecapa::settling::triples {base longer} {
+    set skipped [concat {*}[lmap figure $tecapa::model::charge_figures {list rise_$figure fall_$figure}]]
     set triples {}
     dict for {name points} [dict get $base data] {
         dict for {point values} $points {
             dict for {key value} $values {
+                if {$key in $skipped} {
+                    continue
+                }
                 lappend triples [list "$name $key at $point" $value [dict get $longer data $name $point $key]]
             }
         }

@@ -172,6 +172,10 @@ proc tecapa::datasheet::corner_lines {build corner cell} {
         at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance,\
         are means at the kit's index." "" \
         {*}[pin_lines $build $corner $cell $rows $halves $kit_slews $kit_loads] ""
+    set charge [tecapa::model::read_charge [tecapa::layout::path $build charge $corner $cell]]
+    lappend lines "### Charge over the whole swing" "" \
+        {*}[tecapa::report::charge_lines $charge $rows [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] \
+            $kit_slews $kit_loads] ""
     set info [tecapa::kit::cell $cell]
     if {[dict get $info source] eq "own"} {
         lappend lines "### Receiver segments at the fastest and the slowest slew" "" \

@@ -267,7 +267,8 @@ proc tecapa::deck::transient_values {bench table slew load key edge {expected ""
     set values [dict create key $key load [si [expr {$load * 1e-12}]] \
         ramp [ramp $bench $plan] start [si [dict get $plan start]] tstop [si [dict get $plan stop]] \
         end [si [expr {[dict get $plan stop] - 1e-3 * ([dict get $plan stop] - [dict get $plan start])}]] \
-        tstep [si $step] tmax [si $step] from [si $from] to [si $to] step_limit $step_limit]
+        tstep [si $step] tmax [si $step] from [si $from] to [si $to] step_limit $step_limit \
+        last [si [expr {[dict get $plan start] + [dict get $plan duration]}]]]
     if {[dict get $table kind] ne "disable"} {
         dict set values split [si [lindex [segments $bench $plan] 0]]
     }

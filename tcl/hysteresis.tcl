@@ -159,11 +159,6 @@ proc tecapa::hysteresis::measure {cells corner build jobs} {
             set plan [plan $vdd $ramp_time $edge]
             set dir [tecapa::layout::path $build run $corner $cell hysteresis_$edge]
             write_deck $cell $corner $plan $dir
-
-            # a kept run whose waveform is gone runs again, because reuse judges a run by its inputs
-            if {![file exists [file join $dir $waveform_file]]} {
-                file delete [file join $dir $tecapa::reuse::key_file]
-            }
             dict set plans $cell $edge $plan
             lappend dirs $dir
         }

@@ -36,16 +36,6 @@ namespace eval tecapa::kit {
         ff {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_ebufn_2 tecapa_schmitt_1}
     }
 
-    # cells that signoff's arcs check holds out of a corner, with its figure: the written pin
-    # capacitance against the charge over the whole swing in ngspice, whose bound of 1.35 is the
-    # specification's (run CI6-corners of doc/results.rst)
-    variable withheld {
-        ss {
-            tecapa_schmitt_1 {signoff arcs: fall_capacitance of A is 5.502 fF against 7.533 fF of charge over swing, 1.369 times, bound 1.35}
-            tecapa_schmitt_cascade_1 {signoff arcs: fall_capacitance of A is 5.536 fF against 7.528 fF of charge over swing, 1.360 times, bound 1.35}
-        }
-    }
-
     # the corner whose delays the Verilog specify blocks carry
     variable typical_corner tt
 
@@ -134,15 +124,6 @@ proc tecapa::kit::sample_cells {corner} {
         error "no CI sample at corner '$corner'"
     }
     return [dict get $ci_sample $corner]
-}
-
-# the reason signoff holds a cell out of a corner, or nothing
-proc tecapa::kit::withheld {corner cell} {
-    variable withheld
-    if {[dict exists $withheld $corner $cell]} {
-        return [dict get $withheld $corner $cell]
-    }
-    return ""
 }
 
 # the cells that CI characterises at every built corner

@@ -14,6 +14,7 @@ proc tecapa::layout::path {build what args} {
         method {corner cell} {char $corner $cell method.sha256}
         miller {corner cell} {char $corner $cell miller.csv}
         receiver {corner cell} {char $corner $cell receiver.csv}
+        charge {corner cell} {char $corner $cell charge.csv}
         run {corner cell job} {run $corner $cell $job}
         jobs {corner} {run $corner jobs.state}
         direct {corner cell job} {run direct $corner $cell $job}

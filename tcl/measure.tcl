@@ -1,5 +1,10 @@
 namespace eval tecapa::measure {
     variable rail_fraction 0.01
+
+    # the runs whose charge is also split outside the window, and how far the sum of the parts may
+    # lie from ngspice's integral over the whole run, as a share of that integral
+    variable split_kinds {switching quiet disabled}
+    variable split_agreement 0.001
 }
 
 # Tcl reads nan and inf as doubles, and a NaN passes every comparison meant to stop it
@@ -71,7 +76,11 @@ proc tecapa::measure::charge_to_ff {charge swing} {
 }
 
 proc tecapa::measure::names {table count} {
+    variable split_kinds
     set names {q q1 q2 before after steps}
+    if {[dict get $table kind] in $split_kinds} {
+        lappend names qpre qtail qpost qall
+    }
     if {[dict get $table kind] eq "switching"} {
         lappend names mid lower upper
     }
@@ -128,12 +137,42 @@ proc tecapa::measure::read_edge {bench table raw key slew load edge dir} {
     lassign [tecapa::deck::segments $bench $plan] - first second
     lappend values ${edge}_1 [charge_to_ff [dict get $raw $key.q1] $first] \
         ${edge}_2 [charge_to_ff [dict get $raw $key.q2] $second]
+    if {$kind in $tecapa::measure::split_kinds} {
+        lappend values {*}[charge_split $raw $key $vdd $edge "$dir: the $edge run at slew $slew, load $load"]
+    }
     if {$kind eq "switching"} {
         set threshold [dict get $bench thresholds input_threshold_pct_$edge]
         set input [tecapa::deck::crossing $plan [expr {$threshold / 100.0}]]
         set measured [expr {abs([dict get $raw $key.upper] - [dict get $raw $key.lower])}]
         lappend values delay_$edge [expr {([dict get $raw $key.mid] - $input) * 1e9}] \
             slew_$edge [expr {$measured / [dict get $bench derate] * 1e9}]
+    }
+    return $values
+}
+
+# the run's charge over the whole swing, VDD, and its parts before the window, in it, after it while
+# the input still moves and after the source's last point, each as a capacitance in fF; the parts
+# must add up to ngspice's integral over the whole run
+proc tecapa::measure::charge_split {raw key vdd edge origin} {
+    variable split_agreement
+    set parts {}
+    foreach name {qall qpre q qtail qpost} {
+        set value [dict get $raw $key.$name]
+        if {![finite $value]} {
+            error "$origin: $name is '$value', not a number"
+        }
+        dict set parts $name $value
+    }
+    set sum [expr {[dict get $parts qpre] + [dict get $parts q] + [dict get $parts qtail] + [dict get $parts qpost]}]
+    set whole [dict get $parts qall]
+    if {abs($sum - $whole) > $split_agreement * abs($whole)} {
+        error [format "%s: the parts of the charge add up to %.6g C, the whole run gives %.6g C, more than %g %% apart" \
+            $origin $sum $whole [expr {100 * $split_agreement}]]
+    }
+    set swing [expr {$edge eq "rise" ? $vdd : -$vdd}]
+    set values {}
+    foreach {figure name} {whole qall pre qpre inside q tail qtail post qpost} {
+        lappend values ${edge}_$figure [charge_to_ff [dict get $parts $name] $swing]
     }
     return $values
 }

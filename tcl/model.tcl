@@ -1,6 +1,12 @@
 namespace eval tecapa::model {
     variable header {pin edge condition side_state slew_ns load_pf capacitance_ff}
     variable receiver_header {pin edge condition side_state slew_ns load_pf segment1_ff segment2_ff}
+
+    # the charge of a switching, quiet or disabled run over its whole swing, VDD, and the parts of it
+    # before the window, in it, after it while the input still moves and after the source's last
+    # point, each as a capacitance in fF (tecapa::measure::charge_split)
+    variable charge_header {pin edge condition side_state slew_ns load_pf whole_ff before_ff window_ff tail_ff after_ff}
+    variable charge_figures {whole pre inside tail post}
 }
 
 proc tecapa::model::write_lines {path lines} {
@@ -14,8 +20,11 @@ proc tecapa::model::write_lines {path lines} {
 proc tecapa::model::write {entry build corner cell} {
     variable header
     variable receiver_header
+    variable charge_header
+    variable charge_figures
     set rows [list [join $header ,]]
     set receiver [list [join $receiver_header ,]]
+    set charge [list [join $charge_header ,]]
     set timing [list [join $tecapa::timing::header ,]]
     set disable [list [join $tecapa::timing::disable_header ,]]
     foreach table [dict get $entry tables] {
@@ -47,6 +56,10 @@ proc tecapa::model::write {entry build corner cell} {
                 lappend rows [join [list [dict get $table pin] $edge $kind $label $slew $load_text [format %.6g [dict get $values $edge]]] ,]
                 lappend receiver [join [list [dict get $table pin] $edge $kind $label $slew $load_text \
                     [format %.6g [dict get $values ${edge}_1]] [format %.6g [dict get $values ${edge}_2]]] ,]
+                if {$kind in $tecapa::measure::split_kinds} {
+                    lappend charge [join [concat [list [dict get $table pin] $edge $kind $label $slew $load_text] \
+                        [lmap figure $charge_figures {format %.6g [dict get $values ${edge}_$figure]}]] ,]
+                }
                 if {$kind eq "switching"} {
                     set output [expr {[tecapa::bench::output_after [dict get $entry bench] $table $edge] ? "rise" : "fall"}]
                     lappend timing [join [list [dict get $table pin] $edge $output $label $slew $load \
@@ -65,6 +78,7 @@ proc tecapa::model::write {entry build corner cell} {
     }
     write_lines [tecapa::layout::path $build model $corner $cell] $rows
     write_lines [tecapa::layout::path $build receiver $corner $cell] $receiver
+    write_lines [tecapa::layout::path $build charge $corner $cell] $charge
     write_lines [tecapa::layout::path $build timing $corner $cell] $timing
     set path [tecapa::layout::path $build disable $corner $cell]
     file delete -force $path
@@ -165,6 +179,26 @@ proc tecapa::model::read_receiver {path} {
         }
         lappend rows [dict create pin $pin edge $edge condition $condition state $state slew $slew load $load \
             segment1 $first segment2 $second]
+    }
+    return $rows
+}
+
+# charge rows: the whole swing's charge of each switching, quiet or disabled run and its parts
+proc tecapa::model::read_charge {path} {
+    variable charge_header
+    variable charge_figures
+    set rows {}
+    foreach fields [read_rows $path $charge_header "charge split"] {
+        set numbers [lrange $fields 6 end]
+        lassign $fields pin edge condition state slew load
+        if {[garbled $edge $condition $state $slew $load {*}$numbers] || $condition ni $tecapa::measure::split_kinds} {
+            error "$path: garbled row '[join $fields ,]'"
+        }
+        set row [dict create pin $pin edge $edge condition $condition state $state slew $slew load $load]
+        foreach figure $charge_figures number $numbers {
+            dict set row $figure $number
+        }
+        lappend rows $row
     }
     return $rows
 }

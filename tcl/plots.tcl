@@ -358,9 +358,6 @@ proc tecapa::plots::verdicts {build corner cell} {
 
 # the state of a cell at a built corner: written, or the reason it is not
 proc tecapa::plots::state {build corner cell} {
-    if {[tecapa::kit::withheld $corner $cell] ne ""} {
-        return "left out by [tecapa::kit::withheld $corner $cell]"
-    }
     if {[file exists [tecapa::layout::path $build lib $corner $cell]]} {
         return written
     }

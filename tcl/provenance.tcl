@@ -312,9 +312,6 @@ proc tecapa::provenance::judge_config {root text} {
         set sample [tecapa::kit::sample_cells $corner]
         set expected {}
         foreach cell $tecapa::kit::built_cells {
-            if {[tecapa::kit::withheld $corner $cell] ne ""} {
-                continue
-            }
             if {$cell in $sample} {
                 lappend expected build/lib/$corner/$cell.lib
                 lappend pairs [list liberty/$corner/$cell.lib build/lib/$corner/$cell.lib]

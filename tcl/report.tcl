@@ -82,6 +82,47 @@ proc tecapa::report::slew_segments {halves pins kit_slews kit_loads} {
     return $lines
 }
 
+# the charge of the runs behind a pin and edge's Liberty value over the whole run, and its parts,
+# each the mean at the kit's index over the side states whose whole-window mean is that value
+proc tecapa::report::charge_means {charge rows pin edge origin kit_slews kit_loads} {
+    set states [lsort [dict keys [tecapa::model::tables $rows $pin $edge $origin]]]
+    set means [dict create]
+    foreach figure $tecapa::model::charge_figures {
+        set figure_rows [lmap row $charge {dict merge $row [dict create value [dict get $row $figure]]}]
+        set tables [tecapa::model::tables $figure_rows $pin $edge $origin]
+        if {[lsort [dict keys $tables]] ne $states} {
+            error "pin $pin: the $origin $edge charge rows hold the side states {[join [lsort [dict keys $tables]] {, }]},\
+                the capacitance rows {[join $states {, }]}"
+        }
+        dict set means $figure [tecapa::model::mean [tecapa::model::kit_values $tables $kit_slews $kit_loads $origin]]
+    }
+    return $means
+}
+
+# the charge over the whole swing beside the Liberty value of every pin and edge, with the parts
+# that flow outside the window
+proc tecapa::report::charge_lines {charge rows figures kit_slews kit_loads} {
+    set lines [list "The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing,\
+        VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew\
+        thresholds, after the last one while the input still moves, and from the source's last point to the end of the run,\
+        where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the\
+        Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them.\
+        signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs." "" \
+        "| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    dict for {pin pin_figures} $figures {
+        foreach edge {rise fall} {
+            set origin [dict get $pin_figures ${edge}_origin]
+            set means [charge_means $charge $rows $pin $edge $origin $kit_slews $kit_loads]
+            set value [dict get $pin_figures $edge]
+            lappend lines [format "| %s | %s | %s | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f |" $pin $edge $origin \
+                $value {*}[lmap figure $tecapa::model::charge_figures {dict get $means $figure}] \
+                [expr {[dict get $means whole] / $value}]]
+        }
+    }
+    return $lines
+}
+
 proc tecapa::report::kit_range {kit pin edge} {
     if {[dict size $kit] == 0} {
         return "no kit cell"

@@ -105,7 +105,19 @@ proc tecapa::reuse::key {deck netlist spiceinit} {
     return [sha256 [join $lines \n]]
 }
 
-# a finished run with a clean status and exactly these inputs
+# the files that the readers of a run need beside its inputs: ngspice's log and every file that
+# the deck writes with wrdata
+proc tecapa::reuse::outputs {deck} {
+    set names [list ngspice.log]
+    foreach {line name} [regexp -all -inline -line {^\s*wrdata\s+(\S+)} $deck] {
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# a finished run with a clean status, exactly these inputs and all of its outputs
 proc tecapa::reuse::finished {dir key files} {
     variable key_file
     set path [file join $dir $key_file]
@@ -118,7 +130,15 @@ proc tecapa::reuse::finished {dir key files} {
             return 0
         }
     }
-    return [expr {[tecapa::jobs::status $dir] eq "ok"}]
+    if {[tecapa::jobs::status $dir] ne "ok"} {
+        return 0
+    }
+    foreach name [outputs [dict get $files deck.sp]] {
+        if {![file isfile [file join $dir $name]]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc tecapa::reuse::record {dir key} {

@@ -169,10 +169,6 @@ proc tecapa::samples::compose {build corner cells written} {
             lappend report "cell $cell left out by $stage: [dict get $written $cell]"
             continue
         }
-        if {[tecapa::kit::withheld $corner $cell] ne ""} {
-            lappend report "cell $cell left out by [tecapa::kit::withheld $corner $cell]"
-            continue
-        }
         set digest [tecapa::checks::library_digest $build $corner $cell]
         set lines {}
         set failed ""

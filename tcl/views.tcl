@@ -55,6 +55,8 @@ proc tecapa::views::write_cell {build corner cell} {
         set kit [tecapa::kit::pin_capacitances $cell $corner]
     }
     return [concat [tecapa::report::cell $cell $figures $miller $rows $halves $kit_slews $kit_loads [report_pins $cell] $kit] \
+        [list "### Charge over the whole swing" ""] \
+        [tecapa::report::charge_lines $charge $rows $figures $kit_slews $kit_loads] [list ""] \
         [tecapa::report::disable_kit $cell $corner $arcs]]
 }
 
@@ -112,7 +114,8 @@ proc tecapa::views::read_model {build corner cell} {
         dict set receivers $pin [tecapa::receiver::pin_group $halves $pin]
     }
     set arcs [lmap arc $arcs {dict merge $arc [dict create receiver [tecapa::receiver::arc_tables $halves $arc]]}]
-    return [dict create rows $rows kit_slews $kit_slews kit_loads $kit_loads \
+    set charge [tecapa::model::read_charge [tecapa::layout::path $build charge $corner $cell]]
+    return [dict create rows $rows charge $charge kit_slews $kit_slews kit_loads $kit_loads \
         figures [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] \
         miller [tecapa::model::miller_rows $rows] arcs $arcs halves $halves receivers $receivers]
 }

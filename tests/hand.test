@@ -234,8 +234,86 @@ test hand-direct {the direct check's own deck gives the switching value} -body {
     tecapa::direct::capacitance $charge [tecapa::direct::stimulus [dict get $bench thresholds] 1.0 1.2 0.5 fall]
 } -match one_percent -result [hand_lagged fall 0.5 0.1]
 
+# the charge over the whole run and its parts, each over the whole swing of 1.2 V, in fF: the input
+# moves from a0 to a1 while Y moves from y0 to y1
+proc hand_part {edge a0 a1 y0 y1} {
+    set charge [expr {2.0 * ($a1 - $a0) + [miller_charge [expr {$a0 - $y0}] [expr {$a1 - $y1}]]}]
+    return [expr {$charge / ($edge eq "rise" ? 1.2 : -1.2)}]
+}
+
+# the same between two times of the edge in slews, with Y following 1.2 V less A a lag earlier
+proc hand_lagged_part {edge slew_ns load_pf t0 t1} {
+    set lag [expr {100 * ($load_pf * 1e-12 + 1e-15) / ($slew_ns * 1e-9)}]
+    set ends {}
+    foreach time [list $t0 $t1] {
+        set now [share_at $time]
+        set before [share_at [expr {$time - $lag}]]
+        if {$edge eq "fall"} {
+            set now [expr {1.0 - $now}]
+            set before [expr {1.0 - $before}]
+        }
+        lappend ends [expr {1.2 * $now}] [expr {1.2 - 1.2 * $before}]
+    }
+    lassign $ends a0 y0 a1 y1
+    return [hand_part $edge $a0 $a1 $y0 $y1]
+}
+
+proc split_of {name edge {point {0.174 0.0234}}} {
+    global bench tables dirs
+    if {$name ne "switching"} {
+        set point [lindex [dict get $::single $name] 0]
+    }
+    set result [dict get [tecapa::measure::read_deck $bench [dict get $tables $name] [list $point] [dict get $dirs $name]] $point]
+    return [lmap figure {whole pre inside tail post} {dict get $result ${edge}_$figure}]
+}
+
+proc within {bound expected actual} {
+    expr {abs($actual - $expected) <= $bound}
+}
+
+test hand-charge-quiet {with Y still at 1.2 V, the whole run and its parts against the closed form, both edges} -body {
+    set result {}
+    foreach {edge levels} {rise {0.0 0.24 0.96 1.2} fall {1.2 0.96 0.24 0.0}} {
+        lassign $levels start lower upper end
+        lassign [split_of quiet $edge] whole before inside tail after
+        lappend result [close_to [hand_part $edge $start $end 1.2 1.2] $whole] \
+            [close_to [hand_part $edge $start $lower 1.2 1.2] $before] \
+            [close_to [hand_part $edge $lower $upper 1.2 1.2] $inside] \
+            [close_to [hand_part $edge $upper $end 1.2 1.2] $tail] [within 0.002 0.0 $after]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test hand-charge-switching {switching: the whole run moves Y over the swing whatever its lag, and the parts follow the lag within 2 %, both edges} -body {
+    set rows [edge_rows]
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    set result {}
+    foreach {edge ends} {rise {0.0 1.2 1.2 0.0} fall {1.2 0.0 0.0 1.2}} {
+        lassign [split_of switching $edge] whole before inside tail after
+        set parts [list [hand_lagged_part $edge 0.174 0.0234 $first 0.0] [hand_lagged_part $edge 0.174 0.0234 0.0 1.0] \
+            [hand_lagged_part $edge 0.174 0.0234 1.0 $last]]
+        set hand_after [expr {[hand_part $edge {*}$ends] - [tcl::mathop::+ {*}$parts]}]
+        puts [format "hand: switching %s, whole %.4f fF (closed form %.4f), before %.4f (%.4f), window %.4f (%.4f), tail %.4f (%.4f), after %.4f (%.4f)" \
+            $edge $whole [hand_part $edge {*}$ends] $before [lindex $parts 0] $inside [lindex $parts 1] $tail [lindex $parts 2] $after $hand_after]
+        lappend result [close_to [hand_part $edge {*}$ends] $whole] [within_two_percent [lindex $parts 0] $before] \
+            [within_two_percent [lindex $parts 1] $inside] [within_two_percent [lindex $parts 2] $tail] [within 0.01 $hand_after $after]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test hand-charge-parts-differ {the part before the window and the tail differ by more than a fifth by hand, so a swap of the two shows} -body {
+    set rows [edge_rows]
+    set before [hand_lagged_part rise 0.174 0.0234 [lindex $rows 0 0] 0.0]
+    set tail [hand_lagged_part rise 0.174 0.0234 1.0 [lindex $rows end 0]]
+    expr {abs($tail - $before) > 0.2 * $before}
+} -result 1
+
 puts [format "hand: switching with the lag %.4f / %.4f fF (ngspice %.4f / %.4f), held rise %.4f fF, held fall %.4f fF, quiet %.4f fF" \
     [hand_lagged rise 0.174 0.0234] [hand_lagged fall 0.174 0.0234] [measured switching rise] [measured switching fall] \
     [hand rise 1.2] [hand fall 0.0] [hand rise 1.2]]
+# an exit status, so that a planted fault can be told from a clean copy
+set failed $tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch_root
+exit [expr {$failed > 0}]

@@ -84,4 +84,60 @@ test measure-interrupted {a transient broken off at its step limit fails} -body 
     tecapa::measure::parse "1 : condition met: stop  after 20000\ndoAnalyses: pause requested\ntran simulation interrupted\n$good" {p0.q2 p0.q3} stop.log
 } -returnCodes error -match glob -result {stop.log: ngspice reports 'tran simulation interrupted'}
 
+# the charge of a run over its whole swing and its parts: 10 fF over 1.2 V split 1, 6, 2 and 1
+proc split_raw {edge {whole ""}} {
+    set sign [expr {$edge eq "rise" ? -1.0 : 1.0}]
+    set raw [dict create]
+    foreach {name share} {qpre 0.1 q 0.6 qtail 0.2 qpost 0.1} {
+        dict set raw p0.$edge.$name [expr {$sign * $share * 1.2e-14}]
+    }
+    dict set raw p0.$edge.qall [expr {$whole eq "" ? $sign * 1.2e-14 : $whole}]
+    return $raw
+}
+
+proc rounded {values} {
+    lmap value $values {
+        if {[string is double -strict $value]} {format %.4f $value} else {set value}
+    }
+}
+
+test measure-split-rise {a rising run's charge, drawn from the source, gives positive parts in fF that add up to the whole} -body {
+    rounded [tecapa::measure::charge_split [split_raw rise] p0.rise 1.2 rise run]
+} -result {rise_whole 10.0000 rise_pre 1.0000 rise_inside 6.0000 rise_tail 2.0000 rise_post 1.0000}
+
+test measure-split-fall {and so does a falling run's, pushed into the source} -body {
+    rounded [tecapa::measure::charge_split [split_raw fall] p0.fall 1.2 fall run]
+} -result {fall_whole 10.0000 fall_pre 1.0000 fall_inside 6.0000 fall_tail 2.0000 fall_post 1.0000}
+
+test measure-split-inside {parts 0.09 % away from the whole run pass, on either side} -body {
+    list [llength [tecapa::measure::charge_split [split_raw rise -1.20108e-14] p0.rise 1.2 rise run]] \
+        [llength [tecapa::measure::charge_split [split_raw rise -1.19892e-14] p0.rise 1.2 rise run]]
+} -result {10 10}
+
+test measure-split-past-above {a whole run 0.11 % above its parts fails} -body {
+    tecapa::measure::charge_split [split_raw rise -1.20132e-14] p0.rise 1.2 rise run
+} -returnCodes error -match glob -result {run: the parts of the charge add up to -1.2e-14 C, the whole run gives -1.20132e-14 C, more than 0.1 % apart}
+
+test measure-split-past-below {and so does one 0.11 % below them} -body {
+    tecapa::measure::charge_split [split_raw fall 1.19868e-14] p0.fall 1.2 fall run
+} -returnCodes error -match glob -result {run: the parts of the charge add up to 1.2e-14 C, the whole run gives 1.19868e-14 C*}
+
+test measure-split-nan {a part that is no number fails} -body {
+    set raw [split_raw rise]
+    dict set raw p0.rise.qtail nan
+    tecapa::measure::charge_split $raw p0.rise 1.2 rise run
+} -returnCodes error -match glob -result {run: qtail is 'nan', not a number}
+
+test measure-split-missing {a missing part fails} -body {
+    set raw [split_raw rise]
+    dict unset raw p0.rise.qpost
+    tecapa::measure::charge_split $raw p0.rise 1.2 rise run
+} -returnCodes error -match glob -result {*p0.rise.qpost*}
+
+test measure-split-names {switching, quiet and disabled decks print the split, held decks do not} -body {
+    lmap kind {switching quiet disabled held stage_held} {
+        expr {"p0.rise.qall" in [tecapa::measure::names [dict create kind $kind edges {rise fall} edge rise] 1]}
+    }
+} -result {1 1 1 0 0}
+
 cleanupTests

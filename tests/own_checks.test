@@ -30,10 +30,37 @@ test pending-accuracy {rows naming an accuracy check are refused} -body {
         "release1:direct-receiver:sg13g2_inv_1  worst error"
         "release1:kit-capacitance:tt  median"
         "release1:paths:adder  playback"
-        "tecapa:arcs:sg13g2_inv_1/tt/capacitance/A  capacitance only"
+        "tecapa:arcs:sg13g2_inv_1/tt/capacitance/A  tool: whole-swing ratio 1.40; direct-capacitance stands in"
     } \n]
     llength [dict get [tecapa::pending::judge $text] refused]
 } -result 8
+
+# signoff's own item names, as its report gives them
+set tool_reason "tool: signoff gives a ratio of 1.40, 7.70 fF over the swing against 5.50 fF, 2.10 fF of it outside the window; direct-capacitance stands in"
+
+test pending-arcs-capacitance-tool {a capacitance item of arcs stands as a tool: row that names direct-capacitance} -body {
+    dict get [tecapa::pending::judge "tecapa:arcs:tecapa_schmitt_1/ss/capacitance/A  $tool_reason"] refused
+} -result {}
+
+test pending-arcs-capacitance-no-tool {but not with a reason that does not begin with tool:} -body {
+    dict get [tecapa::pending::judge "tecapa:arcs:tecapa_schmitt_1/ss/capacitance/A  ratio 1.40; direct-capacitance stands in"] refused
+} -match glob -result {{line 1: tecapa:arcs:tecapa_schmitt_1/ss/capacitance/A is an arcs capacitance row*}}
+
+test pending-arcs-capacitance-no-stand-in {nor with one that names no check in its place} -body {
+    llength [dict get [tecapa::pending::judge "tecapa:arcs:tecapa_schmitt_1/ss/capacitance/A  tool: ratio 1.40"] refused]
+} -result 1
+
+test pending-arcs-capacitance-wildcard {a wildcard item that names capacitance stands like one pin} -body {
+    dict get [tecapa::pending::judge "tecapa:arcs:tecapa_schmitt_*/ss/capacitance/*  $tool_reason"] refused
+} -result {}
+
+test pending-arcs-delay-slew-tool {a delay or slew item of arcs, or a wildcard that covers one, is refused even with a tool: reason} -body {
+    set text [join [list \
+        "tecapa:arcs:tecapa_schmitt_1/ss/delay/A-Y/fall  $tool_reason" \
+        "tecapa:arcs:tecapa_schmitt_1/ss/slew/A-Y/rise/between  $tool_reason" \
+        "tecapa:arcs:tecapa_schmitt_cascade_1/ss/*  $tool_reason"] \n]
+    dict get [tecapa::pending::judge $text] refused
+} -result {{line 1: tecapa:arcs:tecapa_schmitt_1/ss/delay/A-Y/fall names an accuracy check} {line 2: tecapa:arcs:tecapa_schmitt_1/ss/slew/A-Y/rise/between names an accuracy check} {line 3: tecapa:arcs:tecapa_schmitt_cascade_1/ss/* names an accuracy check}}
 
 test pending-rebuilt {a rebuilt item is refused like an accuracy check} -body {
     dict get [tecapa::pending::judge "tecapa:rebuilt:liberty/tt/sg13g2_a21oi_1.lib  differs by 2 %"] refused

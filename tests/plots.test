@@ -301,6 +301,13 @@ proc inv_build {name} {
     return [cell_build $name sg13g2_inv_1]
 }
 
+# the charge split of a run in fF: 0.6 of the whole-window value in the window, and the parts
+# outside it growing with the slew, the load and, on the falling edge, by 0.2 fF before the window
+proc charge_parts {edge slew load value} {
+    set before [expr {0.5 + $slew + ($edge eq "fall" ? 0.2 : 0.0)}]
+    return [list $before [expr {0.6 * $value}] [expr {0.7 + $load}] [expr {0.05 + 2.0 * $load}]]
+}
+
 proc cell_build {name cell} {
     set build [file join $::scratch $name]
     set lib [tecapa::layout::path $build lib tt $cell]
@@ -310,6 +317,7 @@ proc cell_build {name cell} {
     set lines {pin,edge,condition,side_state,slew_ns,load_pf,capacitance_ff}
     set halves {pin,edge,condition,side_state,slew_ns,load_pf,segment1_ff,segment2_ff}
     set timing {pin,input_edge,output_edge,side_state,slew_ns,load_pf,delay_ns,output_slew_ns}
+    set charge {pin,edge,condition,side_state,slew_ns,load_pf,whole_ff,before_ff,window_ff,tail_ff,after_ff}
     foreach edge {rise fall} held {2.8 2.7} miller {0.5 0.25} output {fall rise} {
         foreach slew $slews {
             set split [expr {0.3 + $slew}]
@@ -319,6 +327,8 @@ proc cell_build {name cell} {
                 set value [expr {$held + $miller}]
                 lappend lines "A,$edge,switching,none,$slew,$load,$value"
                 lappend halves "A,$edge,switching,none,$slew,$load,[expr {$value - $split}],[expr {$value + $split}]"
+                set parts [charge_parts $edge $slew $load $value]
+                lappend charge "A,$edge,switching,none,$slew,$load,[tcl::mathop::+ {*}$parts],[join $parts ,]"
                 lappend timing "A,$edge,$output,none,$slew,$load,[expr {0.02 + $slew + $load}],[expr {0.01 + $slew + 2 * $load}]"
             }
         }
@@ -326,6 +336,7 @@ proc cell_build {name cell} {
     tecapa::model::write_lines [tecapa::layout::path $build model tt $cell] $lines
     tecapa::model::write_lines [tecapa::layout::path $build receiver tt $cell] $halves
     tecapa::model::write_lines [tecapa::layout::path $build timing tt $cell] $timing
+    tecapa::model::write_lines [tecapa::layout::path $build charge tt $cell] $charge
     set digest [tecapa::checks::library_digest $build tt $cell]
     set point {series switching pin A edge rise state none slew 0.1 load 0.01}
     tecapa::direct::write_points [tecapa::layout::path $build points tt direct-capacitance $cell] $digest \
@@ -390,6 +401,38 @@ test plots-datasheet-receiver-states {receiver rows of other side states than th
     write_text $path [string map {A,fall,switching,none, A,fall,switching,B=1,} [read_text $path]]
     tecapa::datasheet::lines $build sg13g2_inv_1
 } -returnCodes error -result {pin A: the switching fall receiver rows hold the side states {B=1}, the capacitance rows {none}}
+
+test plots-datasheet-charge {the datasheet gives the whole swing's charge and its parts beside each edge's Liberty value} -body {
+    set build [inv_build sheet_charge]
+    lassign [tecapa::kit::index sg13g2_inv_1 tt] slews loads
+    set slew [tecapa::model::mean $slews]
+    set load [tecapa::model::mean $loads]
+    set lines [tecapa::datasheet::lines $build sg13g2_inv_1]
+    set result {}
+    foreach edge {rise fall} value {3.3 2.95} {
+        set parts [charge_parts $edge $slew $load $value]
+        set whole [tcl::mathop::+ {*}$parts]
+        set row [format "| A | %s | switching | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f |" $edge $value $whole {*}$parts \
+            [expr {$whole / $value}]]
+        lappend result [expr {$row in $lines}]
+    }
+    set result
+} -result {1 1}
+
+foreach {name change message} {
+    missing {file delete $path} {no charge split: *sheet_charge_missing/char/tt/sg13g2_inv_1/charge.csv}
+    garbled {first_row $path A,rise,switching,none,0.0186,0.001,5,1,2.5x,1.2,0.3}
+        {*sheet_charge_garbled/char/tt/sg13g2_inv_1/charge.csv: garbled row 'A,rise,switching,none,0.0186,0.001,5,1,2.5x,1.2,0.3'}
+    states {write_text $path [string map {A,fall,switching,none, A,fall,switching,B=1,} [read_text $path]]}
+        {pin A: the switching fall charge rows hold the side states {B=1}, the capacitance rows {none}}
+} {
+    test plots-datasheet-charge-$name "a charge file that is $name fails the datasheet" -body {
+        set build [inv_build sheet_charge_$name]
+        set path [tecapa::layout::path $build charge tt sg13g2_inv_1]
+        eval $change
+        tecapa::datasheet::lines $build sg13g2_inv_1
+    } -returnCodes error -match glob -result $message
+}
 
 test plots-datasheet-timing {the timing row is the table entry at the kit's middle slew and load} -body {
     set build [inv_build sheet_timing]

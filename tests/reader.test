@@ -134,7 +134,8 @@ test reader-step-fitted {a fitted transient steps at most a 200th of its length,
 # a measured edge whose output moved 0.1 ns between the output's slew thresholds
 proc raw_edge {key} {
     dict create $key.q -1e-15 $key.q1 0.96e-15 $key.q2 1.44e-15 $key.before 0 $key.after 1.2 $key.mid 0.5e-9 \
-        $key.lower 0.45e-9 $key.upper 0.55e-9 $key.steps 100
+        $key.lower 0.45e-9 $key.upper 0.55e-9 $key.steps 100 \
+        $key.qpre -0.2e-15 $key.qtail -0.3e-15 $key.qpost -0.1e-15 $key.qall -1.6e-15
 }
 
 test reader-segments-falling {a falling edge's first segment runs from the upper slew threshold down to the delay threshold} -body {
@@ -148,10 +149,19 @@ test reader-segments-rising {a rising edge's segments span 10 to 50 and 50 to 90
     set bench [bench_of [case thresholds_10_90.lib]]
     set table [dict create kind switching pin A state {}]
     set raw [dict create p0.rise.q -1e-15 p0.rise.q1 -0.96e-15 p0.rise.q2 -1.44e-15 p0.rise.before 1.2 p0.rise.after 0 \
-        p0.rise.mid 0.5e-9 p0.rise.lower 0.55e-9 p0.rise.upper 0.45e-9 p0.rise.steps 100]
+        p0.rise.mid 0.5e-9 p0.rise.lower 0.55e-9 p0.rise.upper 0.45e-9 p0.rise.steps 100 \
+        p0.rise.qpre -0.1e-15 p0.rise.qtail -0.2e-15 p0.rise.qpost 0 p0.rise.qall -1.3e-15]
     set values [tecapa::measure::read_edge $bench $table $raw p0.rise 0.1 0.01 rise deck]
     list [dict get $values rise_1] [dict get $values rise_2]
 } -match close -result {2.0 3.0}
+
+test reader-split-thresholds {the split divides by the whole swing whatever the slew thresholds, while the window value divides by the swing between them} -body {
+    set bench [bench_of [case thresholds_10_90.lib]]
+    set table [dict create kind switching pin A state {}]
+    set raw [dict replace [raw_edge p0.rise] p0.rise.before 1.2 p0.rise.after 0]
+    set values [tecapa::measure::read_edge $bench $table $raw p0.rise 0.1 0.01 rise deck]
+    lmap figure {rise rise_whole rise_pre rise_inside rise_tail rise_post} {dict get $values $figure}
+} -match close -result [list [expr {1.0 / 0.96}] [expr {1.6 / 1.2}] [expr {0.2 / 1.2}] [expr {1.0 / 1.2}] [expr {0.3 / 1.2}] [expr {0.1 / 1.2}]]
 
 test reader-segments-split {the split is the edge's crossing of the delay threshold, in time order on both edges} -body {
     set bench [bench_of [case thresholds_10_90.lib]]

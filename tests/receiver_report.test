@@ -206,7 +206,15 @@ test receiver-report-slews-missing {an own pin without switching receiver rows f
 proc inv_build {name} {
     set build [file join $::scratch $name]
     lassign [inv_tables sg13g2_inv_1 0] model halves timing
-    foreach what {model receiver timing} lines [list $model $halves $timing] {
+    set charge {pin,edge,condition,side_state,slew_ns,load_pf,whole_ff,before_ff,window_ff,tail_ff,after_ff}
+    foreach line [lrange $model 1 end] {
+        lassign [split $line ,] pin edge condition state slew load value
+        if {$condition eq "switching"} {
+            set parts [list [expr {0.4 + $slew}] [expr {0.6 * $value}] [expr {0.9 + $load}] 0.1]
+            lappend charge [join [concat [list $pin $edge $condition $state $slew $load [tcl::mathop::+ {*}$parts]] $parts] ,]
+        }
+    }
+    foreach what {model receiver timing charge} lines [list $model $halves $timing $charge] {
         set path [tecapa::layout::path $build $what tt sg13g2_inv_1]
         file mkdir [file dirname $path]
         tecapa::model::write_lines $path $lines
@@ -220,6 +228,28 @@ test receiver-report-write {the written report carries the segment means of each
     set lines [split [read_text [tecapa::layout::path $build report tt]] \n]
     list $errors [concat {*}[lmap edge {rise fall} {lrange [lindex [report_rows $lines A $edge] 0] 2 4}]]
 } -result [list {sg13g2_inv_1 {}} [fixture_means 0]]
+
+test receiver-report-charge {the written report gives the whole swing's charge and its parts beside each edge's Liberty value} -body {
+    set build [inv_build charge]
+    tecapa::views::write_corner $build tt sg13g2_inv_1
+    set lines [split [read_text [tecapa::layout::path $build report tt]] \n]
+    set at [lsearch -exact $lines "### Charge over the whole swing"]
+    set rows [lmap line [lrange $lines [expr {$at + 6}] [expr {$at + 7}]] {
+        lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}
+    }]
+    lassign [tecapa::kit::index sg13g2_inv_1 tt] slews loads
+    set slew [tecapa::model::mean $slews]
+    set load [tecapa::model::mean $loads]
+    lassign [fixture_means 0] rise - - fall
+    set expected {}
+    foreach edge {rise fall} value [list $rise $fall] {
+        set parts [list [expr {0.4 + $slew}] [expr {0.6 * $value}] [expr {0.9 + $load}] 0.1]
+        set whole [tcl::mathop::+ {*}$parts]
+        lappend expected [concat [list A $edge switching $value [format %.3f $whole]] [lmap part $parts {format %.3f $part}] \
+            [list [format %.3f [expr {$whole / $value}]]]]
+    }
+    expr {$rows eq $expected ? "equal" : "$rows against $expected"}
+} -result equal
 
 # a receiver file that cannot be read leaves the cell out and the report names the file
 foreach {name change message} {

@@ -21,6 +21,10 @@ proc finished_folder {name text {status "exit 0"}} {
     set dir [file join $::scratch $name]
     tecapa::deck::write $dir $text "* netlist"
     write_text [file join $dir status] "$status\n"
+    write_text [file join $dir ngspice.log] "Total elapsed time (seconds) = 0.01\n"
+    foreach output [lrange [tecapa::reuse::outputs $text] 1 end] {
+        write_text [file join $dir $output] "0 0\n"
+    }
     return $dir
 }
 
@@ -79,8 +83,64 @@ test reuse-pool-skips {the pool does not run a kept folder} -body {
     set dir [finished_folder pooled $deck]
     tecapa::deck::write $dir $deck "* netlist"
     set runs [tecapa::pool::run [list $dir] 1]
-    list [dict get $runs $dir reused] [dict get $runs $dir status] [file exists [file join $dir ngspice.log]]
-} -result {1 ok 0}
+    set f [open [file join $dir ngspice.log]]
+    set log [read $f]
+    close $f
+    list [dict get $runs $dir reused] [dict get $runs $dir status] $log
+} -result [list 1 ok "Total elapsed time (seconds) = 0.01\n"]
+
+# the files that the readers need
+set waved "tecapa reuse test\n.control\n  wrdata loop.txt v(a) v(y)\nwrdata p0.rise.wave i(vin)\n* wrdata note.txt\n.endc\n.end\n"
+
+test reuse-outputs {the outputs are ngspice's log and every file that the deck writes with wrdata} -body {
+    tecapa::reuse::outputs $waved
+} -result {ngspice.log loop.txt p0.rise.wave}
+
+test reuse-outputs-present {a finished folder with all of its outputs is kept} -body {
+    kept_after_rewrite [finished_folder waved $waved] $waved
+} -result 1
+
+test reuse-missing-waveform {a finished folder whose waveform file is gone runs again} -body {
+    set dir [finished_folder unwaved $waved]
+    file delete [file join $dir loop.txt]
+    list [kept_after_rewrite $dir $waved] [file exists [file join $dir status]]
+} -result {0 0}
+
+test reuse-missing-second-waveform {and so does one without the second of its waveforms} -body {
+    set dir [finished_folder half_waved $waved]
+    file delete [file join $dir p0.rise.wave]
+    kept_after_rewrite $dir $waved
+} -result 0
+
+test reuse-missing-log {a finished folder without ngspice's log runs again} -body {
+    set dir [finished_folder unlogged $deck]
+    file delete [file join $dir ngspice.log]
+    kept_after_rewrite $dir $deck
+} -result 0
+
+test reuse-waveform-folder {a folder in place of a waveform file runs again} -body {
+    set dir [finished_folder folder_waved $waved]
+    file delete [file join $dir loop.txt]
+    file mkdir [file join $dir loop.txt]
+    kept_after_rewrite $dir $waved
+} -result 0
+
+# a deck that ngspice runs: a finished run is reused, and once its waveform is deleted it is run
+# again and the waveform is back
+set resistor "tecapa reuse test with a waveform\nvin a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.control\ntran 0.1n 1n\nwrdata wave.txt v(a)\nrusage all\nquit\n.endc\n.end\n"
+
+test reuse-waveform-run-again {ngspice runs a finished deck again when its waveform file is gone} -body {
+    set dir [file join $scratch resistor]
+    tecapa::deck::write $dir $resistor "* netlist"
+    set first [tecapa::pool::run [list $dir] 1]
+    tecapa::deck::write $dir $resistor "* netlist"
+    set second [tecapa::pool::run [list $dir] 1]
+    file delete [file join $dir wave.txt]
+    tecapa::deck::write $dir $resistor "* netlist"
+    set third [tecapa::pool::run [list $dir] 1]
+    list [dict get $first $dir reused] [dict get $second $dir reused] [dict get $third $dir reused] \
+        [dict get $third $dir status] [file exists [file join $dir wave.txt]]
+} -result {0 1 0 ok 1}
 
 # a copy of the kit whose ngspice tree is copied and the rest linked
 proc kit_copy {name} {
@@ -120,6 +180,7 @@ test reuse-kit-file {one changed file in a copy of the kit's ngspice tree runs i
     with_kit $copy {
         tecapa::deck::write $dir $deck "* netlist"
         write_text [file join $dir status] "exit 0\n"
+        write_text [file join $dir ngspice.log] "Total elapsed time (seconds) = 0.01\n"
         set before [kept_after_rewrite $dir $deck]
     }
     set model [file join $copy ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]

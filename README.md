@@ -10,7 +10,7 @@ The method is described in `doc/method.rst`, the findings of the design review i
 
 | command | what it does |
 | --- | --- |
-| `make all` | the main job: characterises every built cell at every built corner, measures V_H and V_L of the own Schmitt cells at tt, ss and ff (`build/thresholds/CORNER/CELL.csv`) and their capacitance against input voltage at tt (`build/cv/tt/CELL.csv`, `build/report/tt/cv.md`), writes `build/lib/CORNER/CELL.lib` (pin capacitances with their rise and fall ranges, the receiver model with the charge split at the delay threshold, timing tables with the three-state disable arcs, and `input_voltage` with `hysteresis` on the own cells), `build/verilog/CELL.v` (with a `specify` block) and `build/report/CORNER/capacitance.md` (Miller parts, the receiver segments beside each whole-window value, the extremes of each pin and edge, rise against fall for every pin and condition, and the disable tables against the kit's), maps the 4-bit adder `designs/adder4.v` onto the written cells of each corner (`build/synth/adder4_CORNER.v`) and times it with OpenSTA (`build/sdf/adder4_CORNER.sdf`), runs every own check (`make check`), and draws the plots (`build/plots/CORNER/CELL/*.png`) and datasheets (`build/datasheet/CELL.md`) from that build's verdicts |
+| `make all` | the main job: characterises every built cell at every built corner, measures V_H and V_L of the own Schmitt cells at tt, ss and ff (`build/thresholds/CORNER/CELL.csv`) and their capacitance against input voltage at tt (`build/cv/tt/CELL.csv`, `build/report/tt/cv.md`), writes `build/lib/CORNER/CELL.lib` (pin capacitances with their rise and fall ranges, the receiver model with the charge split at the delay threshold, timing tables with the three-state disable arcs, and `input_voltage` with `hysteresis` on the own cells), `build/verilog/CELL.v` (with a `specify` block) and `build/report/CORNER/capacitance.md` (Miller parts, the receiver segments beside each whole-window value, the charge over the whole swing with the parts of it that flow outside the window, the extremes of each pin and edge, rise against fall for every pin and condition, and the disable tables against the kit's), maps the 4-bit adder `designs/adder4.v` onto the written cells of each corner (`build/synth/adder4_CORNER.v`) and times it with OpenSTA (`build/sdf/adder4_CORNER.sdf`), runs every own check (`make check`), and draws the plots (`build/plots/CORNER/CELL/*.png`) and datasheets (`build/datasheet/CELL.md`) from that build's verdicts |
 | `make test` | unit tests, the characterisation of the fixed CI sample of each corner with every own check, the thresholds of the own cells with their DC check, the plots of the sample and the datasheets of the cells that it holds at every corner, the mapped adder of each corner with its own checks `sdf` and `paths`, the provenance check, `signoff run signoff/tecapa.toml`, the own check `signoff-edge` on `signoff`'s decks, and the pending list; ends with a line `N passed, N failed` |
 
 `make JOBS=N ...` limits the number of ngspice processes (default: the number of cores). `make check` runs the own checks on what `make all` built, `dc-thresholds` included. `make thresholds` measures the thresholds alone, `make cv` the curves of capacitance against input voltage, and `make plots` draws the plots and datasheets again from the build. `make bench` measures the cost per transient of each cell, the wall time and the peak memory of one characterisation, of the direct check and of the receiver check, for `doc/results.rst`.
@@ -65,14 +65,14 @@ An option given without its value, or with another option in its place, is an er
 
 ## Sign-off
 
-`signoff run signoff/tecapa.toml` judges the written Liberty and Verilog against fresh ngspice runs, the kit's tables and the specification in the locked `signoff/tecapa.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`, the one list of what the release has not built yet. No accuracy check (`reference`, the delay and slew items of `arcs`, `direct-capacitance`, `direct-timing`, `direct-receiver`, `kit-capacitance`, `paths`) and no `rebuilt` item may stand there, and `make test` fails when one does.
+`signoff run signoff/tecapa.toml` judges the written Liberty and Verilog against fresh ngspice runs, the kit's tables and the specification in the locked `signoff/tecapa.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`, the one list of what the release has not built yet. No accuracy check (`reference`, the delay and slew items of `arcs`, `direct-capacitance`, `direct-timing`, `direct-receiver`, `kit-capacitance`, `paths`) and no `rebuilt` item may stand there, and `make test` fails when one does. A capacitance item of `arcs` may stand there only with a reason that begins `tool:` and names `direct-capacitance`, the own check that re-simulates the window that the Liberty value is defined on, because `signoff` compares the pin capacitance with the charge over the whole swing (`doc/method.rst`, Charge outside the window).
 
 ## Layout
 
 | path | content |
 | --- | --- |
 | `bin/tecapa` | command-line entry |
-| `tcl/` | package `tecapa` and the plot script `plot.py`, one file per stage: `kit.tcl` (kit reader, cell lists and the CI sample), `shape.tcl` (the input edge: its stage, its table and the table's reader), `logic.tcl`, `stage.tcl` (stage outputs from the netlist), `bench.tcl`, `reuse.tcl` (the hash of a run's inputs), `deck.tcl`, `jobs.tcl` (job commands, `jobs` and `collect`), `pool.tcl`, `measure.tcl`, `grid.tcl`, `refine.tcl`, `model.tcl`, `receiver.tcl` (the receiver groups from the measured segments), `timing.tcl` (arcs and their tables), `layout.tcl` (build folder), `liberty.tcl`, `verilog.tcl`, `report.tcl`, `views.tcl`, `samples.tcl` (the committed models), `checks.tcl` and one `check_*.tcl` per own check (`check_edge.tcl` is `signoff-edge`), `provenance.tcl` (the committed models against the tree), `hysteresis.tcl` (thresholds of the own cells), `cv.tcl` (capacitance against input voltage), `plots.tcl` (the data of each figure), `datasheet.tcl`, `design.tcl` (the mapped adder: mapping, netlist, logic and OpenSTA runs), `cli.tcl` |
+| `tcl/` | package `tecapa` and the plot script `plot.py`, one file per stage: `kit.tcl` (kit reader, cell lists and the CI sample), `shape.tcl` (the input edge: its stage, its table and the table's reader), `logic.tcl`, `stage.tcl` (stage outputs from the netlist), `bench.tcl`, `reuse.tcl` (the hash of a run's inputs and the outputs that a kept run must hold), `deck.tcl`, `jobs.tcl` (job commands, `jobs` and `collect`), `pool.tcl`, `measure.tcl`, `grid.tcl`, `refine.tcl`, `model.tcl`, `receiver.tcl` (the receiver groups from the measured segments), `timing.tcl` (arcs and their tables), `layout.tcl` (build folder), `liberty.tcl`, `verilog.tcl`, `report.tcl`, `views.tcl`, `samples.tcl` (the committed models), `checks.tcl` and one `check_*.tcl` per own check (`check_edge.tcl` is `signoff-edge`), `provenance.tcl` (the committed models against the tree), `hysteresis.tcl` (thresholds of the own cells), `cv.tcl` (capacitance against input voltage), `plots.tcl` (the data of each figure), `datasheet.tcl`, `design.tcl` (the mapped adder: mapping, netlist, logic and OpenSTA runs), `cli.tcl` |
 | `decks/` | SPICE deck templates, one per bench kind, the templates of the own checks, the stage of the input edge (`shape.sp`) and the edge itself (`input_edge.csv`, generated by `bin/tecapa shape`) |
 | `cells/` | netlists of the own cells tecapa_schmitt_1 and tecapa_schmitt_cascade_1 |
 | `benches/` | `hysteresis.sp`, the `signoff` bench of the Schmitt cells and the ordering study |

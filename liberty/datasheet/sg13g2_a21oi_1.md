@@ -18,6 +18,19 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | B1 | input | 3.204 | 3.368 | 2.874 / 3.863 | 2.761 to 3.368 | 3.039 | 2.725 / 3.353 | 2.551 to 3.039 | 0.607 / 0.488 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A1 | rise | switching | 3.084 | 3.608 | 0.541 | 1.850 | 0.904 | 0.313 | 1.170 |
+| A1 | fall | switching | 3.486 | 3.674 | 0.496 | 2.091 | 0.873 | 0.214 | 1.054 |
+| A2 | rise | switching | 3.497 | 3.553 | 0.521 | 2.098 | 0.797 | 0.137 | 1.016 |
+| A2 | fall | switching | 3.433 | 3.553 | 0.498 | 2.060 | 0.828 | 0.167 | 1.035 |
+| B1 | rise | switching | 3.368 | 3.750 | 0.536 | 2.021 | 0.980 | 0.213 | 1.113 |
+| B1 | fall | switching | 3.039 | 3.750 | 0.509 | 1.823 | 0.980 | 0.437 | 1.234 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
@@ -83,6 +96,19 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | B1 | input | 2.875 | 3.013 | 2.669 / 3.357 | 2.581 to 3.013 | 2.738 | 2.534 / 2.942 | 2.402 to 2.738 | 0.432 / 0.335 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A1 | rise | switching | 2.779 | 3.420 | 0.519 | 1.667 | 0.848 | 0.386 | 1.231 |
+| A1 | fall | switching | 3.144 | 3.470 | 0.476 | 1.887 | 0.856 | 0.253 | 1.104 |
+| A2 | rise | switching | 3.175 | 3.360 | 0.501 | 1.905 | 0.783 | 0.172 | 1.058 |
+| A2 | fall | switching | 3.108 | 3.352 | 0.478 | 1.865 | 0.811 | 0.198 | 1.079 |
+| B1 | rise | switching | 3.013 | 3.558 | 0.514 | 1.808 | 0.962 | 0.275 | 1.181 |
+| B1 | fall | switching | 2.738 | 3.558 | 0.488 | 1.643 | 0.915 | 0.513 | 1.300 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
@@ -146,6 +172,19 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | A2 | input | 3.826 | 3.859 | 3.485 / 4.233 | 3.534 to 3.859 | 3.794 | 3.427 / 4.160 | 3.498 to 3.794 | 0.325 / 0.296 |  |
 | B1 | input | 3.583 | 3.758 | 3.128 / 4.388 | 2.961 to 3.758 | 3.408 | 2.946 / 3.871 | 2.722 to 3.408 | 0.796 / 0.687 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
+
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A1 | rise | switching | 3.419 | 3.826 | 0.562 | 2.051 | 0.941 | 0.272 | 1.119 |
+| A1 | fall | switching | 3.864 | 3.883 | 0.516 | 2.318 | 0.877 | 0.172 | 1.005 |
+| A2 | rise | switching | 3.859 | 3.773 | 0.541 | 2.315 | 0.798 | 0.119 | 0.978 |
+| A2 | fall | switching | 3.794 | 3.771 | 0.518 | 2.276 | 0.835 | 0.141 | 0.994 |
+| B1 | rise | switching | 3.758 | 3.956 | 0.557 | 2.255 | 0.972 | 0.172 | 1.053 |
+| B1 | fall | switching | 3.408 | 3.956 | 0.530 | 2.045 | 1.023 | 0.358 | 1.161 |
 
 ### Timing
 

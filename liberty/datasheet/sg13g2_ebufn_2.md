@@ -17,6 +17,19 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | TE_B | input | 6.846 | 6.631 | 5.962 / 7.300 | 5.428 to 6.956 | 7.061 | 5.509 / 8.614 | 7.008 to 7.061 | none / 0.053 |  |
 | Z | output | 5.136 | 5.152 | 4.348 / 5.957 | 3.752 to 5.476 | 5.119 | 4.779 / 5.460 | 3.964 to 5.407 | none / none | function A, three_state TE_B |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 3.526 | 3.301 | 0.474 | 2.116 | 0.702 | 0.009 | 0.936 |
+| A | fall | switching | 3.471 | 3.301 | 0.445 | 2.083 | 0.745 | 0.029 | 0.951 |
+| TE_B | rise | quiet | 6.631 | 6.193 | 1.145 | 3.979 | 1.063 | 0.006 | 0.934 |
+| TE_B | fall | switching | 7.061 | 6.638 | 0.815 | 4.237 | 1.512 | 0.075 | 0.940 |
+| Z | rise | disabled | 5.152 | 5.109 | 0.750 | 3.091 | 1.232 | 0.036 | 0.992 |
+| Z | fall | disabled | 5.119 | 5.067 | 0.855 | 3.072 | 1.086 | 0.054 | 0.990 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.134099 pF).
@@ -73,6 +86,19 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | TE_B | input | 6.237 | 6.045 | 5.502 / 6.589 | 4.948 to 6.506 | 6.428 | 4.887 / 7.969 | 6.397 to 6.428 | none / 0.031 |  |
 | Z | output | 4.948 | 4.931 | 4.051 / 5.810 | 3.402 to 5.370 | 4.965 | 4.488 / 5.442 | 3.623 to 5.346 | none / none | function A, three_state TE_B |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 3.167 | 3.131 | 0.454 | 1.900 | 0.731 | 0.046 | 0.989 |
+| A | fall | switching | 3.118 | 3.132 | 0.426 | 1.871 | 0.772 | 0.063 | 1.004 |
+| TE_B | rise | quiet | 6.045 | 5.838 | 1.086 | 3.627 | 1.108 | 0.016 | 0.966 |
+| TE_B | fall | switching | 6.428 | 6.258 | 0.785 | 3.857 | 1.516 | 0.100 | 0.973 |
+| Z | rise | disabled | 4.931 | 5.076 | 0.743 | 2.958 | 1.319 | 0.056 | 1.030 |
+| Z | fall | disabled | 4.965 | 5.061 | 0.844 | 2.979 | 1.158 | 0.080 | 1.019 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.133465 pF).
@@ -127,6 +153,19 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | A | input | 3.864 | 3.882 | 2.861 / 4.902 | 3.882 to 3.888 | 3.846 | 2.862 / 4.829 | 3.846 to 3.855 | -0.006 / -0.009 |  |
 | TE_B | input | 7.487 | 7.232 | 6.452 / 8.012 | 6.016 to 7.469 | 7.741 | 6.360 / 9.123 | 7.654 to 7.741 | none / 0.087 |  |
 | Z | output | 5.365 | 5.376 | 4.814 / 5.939 | 4.240 to 5.628 | 5.353 | 5.200 / 5.506 | 4.468 to 5.573 | none / none | function A, three_state TE_B |
+
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 3.882 | 3.482 | 0.493 | 2.329 | 0.657 | 0.003 | 0.897 |
+| A | fall | switching | 3.846 | 3.483 | 0.463 | 2.307 | 0.704 | 0.008 | 0.906 |
+| TE_B | rise | quiet | 7.232 | 6.588 | 1.200 | 4.339 | 1.043 | 0.006 | 0.911 |
+| TE_B | fall | switching | 7.741 | 7.038 | 0.846 | 4.645 | 1.487 | 0.060 | 0.909 |
+| Z | rise | disabled | 5.376 | 5.193 | 0.760 | 3.226 | 1.178 | 0.029 | 0.966 |
+| Z | fall | disabled | 5.353 | 5.163 | 0.869 | 3.212 | 1.040 | 0.041 | 0.964 |
 
 ### Timing
 

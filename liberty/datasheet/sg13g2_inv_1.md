@@ -16,6 +16,15 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | A | input | 3.335 | 3.373 | 2.871 / 3.874 | 2.757 to 3.373 | 3.297 | 2.807 / 3.787 | 2.705 to 3.297 | 0.616 / 0.592 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 3.373 | 3.750 | 0.544 | 2.024 | 0.971 | 0.211 | 1.112 |
+| A | fall | switching | 3.297 | 3.750 | 0.511 | 1.978 | 0.999 | 0.261 | 1.137 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
@@ -64,6 +73,15 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | A | input | 2.988 | 3.020 | 2.673 / 3.367 | 2.578 to 3.020 | 2.956 | 2.589 / 3.324 | 2.531 to 2.956 | 0.442 / 0.426 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 3.020 | 3.558 | 0.523 | 1.812 | 0.952 | 0.271 | 1.178 |
+| A | fall | switching | 2.956 | 3.558 | 0.491 | 1.774 | 0.975 | 0.319 | 1.204 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
@@ -110,6 +128,15 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | A | input | 3.726 | 3.759 | 3.107 / 4.411 | 2.958 to 3.759 | 3.694 | 3.077 / 4.311 | 2.902 to 3.694 | 0.800 / 0.792 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
+
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 3.759 | 3.956 | 0.564 | 2.255 | 0.965 | 0.171 | 1.052 |
+| A | fall | switching | 3.694 | 3.956 | 0.532 | 2.216 | 1.001 | 0.207 | 1.071 |
 
 ### Timing
 

@@ -18,6 +18,19 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | S | input | 6.137 | 6.175 | 5.030 / 7.320 | 6.175 to 6.176 | 6.100 | 4.992 / 7.209 | 6.100 to 6.101 | -0.001 / -0.001 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A0 | rise | switching | 3.621 | 3.524 | 0.480 | 2.173 | 0.798 | 0.074 | 0.973 |
+| A0 | fall | switching | 3.445 | 3.525 | 0.471 | 2.067 | 0.866 | 0.121 | 1.023 |
+| A1 | rise | switching | 3.622 | 3.524 | 0.480 | 2.173 | 0.798 | 0.073 | 0.973 |
+| A1 | fall | switching | 3.445 | 3.524 | 0.471 | 2.067 | 0.866 | 0.121 | 1.023 |
+| S | rise | switching | 6.175 | 5.783 | 0.883 | 3.705 | 1.164 | 0.031 | 0.937 |
+| S | fall | switching | 6.100 | 5.781 | 0.851 | 3.660 | 1.226 | 0.044 | 0.948 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
@@ -86,6 +99,19 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | S | input | 5.561 | 5.597 | 4.581 / 6.613 | 5.597 to 5.598 | 5.526 | 4.505 / 6.547 | 5.526 to 5.527 | -0.001 / -0.001 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A0 | rise | switching | 3.236 | 3.344 | 0.458 | 1.942 | 0.835 | 0.109 | 1.033 |
+| A0 | fall | switching | 3.069 | 3.344 | 0.448 | 1.841 | 0.904 | 0.151 | 1.090 |
+| A1 | rise | switching | 3.236 | 3.344 | 0.458 | 1.942 | 0.835 | 0.109 | 1.033 |
+| A1 | fall | switching | 3.069 | 3.344 | 0.448 | 1.841 | 0.904 | 0.150 | 1.090 |
+| S | rise | switching | 5.597 | 5.471 | 0.846 | 3.358 | 1.205 | 0.062 | 0.978 |
+| S | fall | switching | 5.526 | 5.464 | 0.813 | 3.316 | 1.258 | 0.077 | 0.989 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
@@ -152,6 +178,19 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | A1 | input | 3.927 | 3.994 | 3.024 / 4.965 | 3.994 to 4.002 | 3.861 | 2.915 / 4.807 | 3.861 to 3.872 | -0.008 / -0.011 |  |
 | S | input | 6.742 | 6.768 | 5.586 / 7.949 | 6.768 to 6.769 | 6.717 | 5.610 / 7.823 | 6.717 to 6.718 | -0.001 / -0.001 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
+
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A0 | rise | switching | 3.994 | 3.718 | 0.502 | 2.396 | 0.778 | 0.042 | 0.931 |
+| A0 | fall | switching | 3.861 | 3.718 | 0.492 | 2.317 | 0.825 | 0.085 | 0.963 |
+| A1 | rise | switching | 3.994 | 3.718 | 0.502 | 2.397 | 0.779 | 0.042 | 0.931 |
+| A1 | fall | switching | 3.861 | 3.718 | 0.492 | 2.316 | 0.825 | 0.085 | 0.963 |
+| S | rise | switching | 6.768 | 6.132 | 0.919 | 4.061 | 1.131 | 0.021 | 0.906 |
+| S | fall | switching | 6.717 | 6.129 | 0.888 | 4.030 | 1.184 | 0.027 | 0.912 |
 
 ### Timing
 

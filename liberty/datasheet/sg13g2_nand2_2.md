@@ -17,6 +17,17 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | B | input | 6.048 | 6.359 | 5.653 / 7.064 | 5.808 to 6.359 | 5.738 | 4.996 / 6.480 | 4.833 to 5.738 | 0.550 / 0.905 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 5.667 | 6.644 | 0.977 | 3.400 | 1.665 | 0.602 | 1.172 |
+| A | fall | switching | 5.869 | 6.644 | 0.899 | 3.521 | 1.766 | 0.459 | 1.132 |
+| B | rise | switching | 6.359 | 6.556 | 0.947 | 3.815 | 1.490 | 0.304 | 1.031 |
+| B | fall | switching | 5.738 | 6.462 | 0.906 | 3.443 | 1.689 | 0.425 | 1.126 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1296 pF).
@@ -70,6 +81,17 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | B | input | 5.418 | 5.708 | 5.107 / 6.310 | 5.344 to 5.708 | 5.127 | 4.582 / 5.673 | 4.491 to 5.127 | 0.364 / 0.637 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 5.067 | 6.265 | 0.934 | 3.040 | 1.558 | 0.733 | 1.236 |
+| A | fall | switching | 5.237 | 6.265 | 0.857 | 3.142 | 1.710 | 0.556 | 1.196 |
+| B | rise | switching | 5.708 | 6.170 | 0.907 | 3.425 | 1.455 | 0.382 | 1.081 |
+| B | fall | switching | 5.127 | 6.094 | 0.865 | 3.076 | 1.631 | 0.522 | 1.188 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1296 pF).
@@ -121,6 +143,17 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | A | input | 6.462 | 6.313 | 5.492 / 7.134 | 5.099 to 6.313 | 6.611 | 5.602 / 7.619 | 5.222 to 6.611 | 1.214 / 1.389 |  |
 | B | input | 6.764 | 7.068 | 6.297 / 7.839 | 6.317 to 7.068 | 6.461 | 5.506 / 7.416 | 5.222 to 6.461 | 0.751 / 1.239 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
+
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 6.313 | 7.051 | 1.017 | 3.788 | 1.724 | 0.523 | 1.117 |
+| A | fall | switching | 6.611 | 7.051 | 0.939 | 3.966 | 1.780 | 0.366 | 1.067 |
+| B | rise | switching | 7.068 | 6.966 | 0.985 | 4.241 | 1.483 | 0.258 | 0.986 |
+| B | fall | switching | 6.461 | 6.881 | 0.946 | 3.877 | 1.714 | 0.345 | 1.065 |
 
 ### Timing
 

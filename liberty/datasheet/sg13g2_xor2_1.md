@@ -17,6 +17,17 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | B | input | 5.333 | 5.406 | 4.934 / 5.877 | 5.406 to 5.435 | 5.261 | 4.758 / 5.763 | 5.261 to 5.273 | -0.029 / -0.013 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 5.982 | 5.842 | 0.983 | 3.589 | 1.201 | 0.069 | 0.977 |
+| A | fall | switching | 5.996 | 5.880 | 0.915 | 3.598 | 1.262 | 0.105 | 0.981 |
+| B | rise | switching | 5.406 | 5.140 | 0.909 | 3.243 | 1.018 | -0.031 | 0.951 |
+| B | fall | switching | 5.261 | 5.174 | 0.841 | 3.156 | 1.100 | 0.076 | 0.984 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
@@ -76,6 +87,17 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | B | input | 4.937 | 5.002 | 4.579 / 5.426 | 5.002 to 5.013 | 4.871 | 4.389 / 5.353 | 4.871 to 4.883 | -0.011 / -0.012 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 5.455 | 5.514 | 0.942 | 3.273 | 1.188 | 0.112 | 1.011 |
+| A | fall | switching | 5.471 | 5.538 | 0.875 | 3.282 | 1.252 | 0.129 | 1.012 |
+| B | rise | switching | 5.002 | 4.882 | 0.872 | 3.001 | 1.014 | -0.006 | 0.976 |
+| B | fall | switching | 4.871 | 4.907 | 0.809 | 2.923 | 1.088 | 0.088 | 1.007 |
+
 ### Timing
 
 Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
@@ -133,6 +155,17 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | A | input | 6.572 | 6.564 | 5.963 / 7.164 | 6.427 to 6.564 | 6.580 | 6.070 / 7.090 | 6.434 to 6.580 | 0.136 / 0.146 |  |
 | B | input | 5.746 | 5.814 | 5.369 / 6.259 | 5.814 to 5.876 | 5.678 | 5.204 / 6.153 | 5.678 to 5.689 | -0.062 / -0.011 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
+
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 6.564 | 6.219 | 1.023 | 3.938 | 1.202 | 0.055 | 0.948 |
+| A | fall | switching | 6.580 | 6.251 | 0.955 | 3.948 | 1.266 | 0.083 | 0.950 |
+| B | rise | switching | 5.814 | 5.421 | 0.946 | 3.489 | 1.009 | -0.022 | 0.932 |
+| B | fall | switching | 5.678 | 5.441 | 0.874 | 3.407 | 1.112 | 0.049 | 0.958 |
 
 ### Timing
 

@@ -16,6 +16,15 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | A | input | 6.220 | 6.299 | 5.837 / 6.761 | 6.128 to 6.299 | 6.140 | 5.636 / 6.644 | 5.988 to 6.140 | 0.171 / 0.152 | hysteresis, vil 0.420409 V, vih 0.781682 V |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 6.299 | 8.009 | 0.987 | 3.780 | 2.352 | 0.891 | 1.271 |
+| A | fall | switching | 6.140 | 8.015 | 0.929 | 3.684 | 2.335 | 1.067 | 1.305 |
+
 ### Receiver segments at the fastest and the slowest slew
 
 Segment 1 is the input charge from the first slew threshold that the edge crosses to the delay threshold, segment 2 the charge from there to the other slew threshold, each as a capacitance in fF. Both are means of the switching runs over the kit's loads and the sensitizing side states at one slew.
@@ -67,7 +76,68 @@ The plots are not committed. `bin/tecapa plots --corner tt --cells tecapa_schmit
 
 mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
-Not in the library at ss: left out by signoff arcs: fall_capacitance of A is 5.502 fF against 7.533 fF of charge over swing, 1.369 times, bound 1.35
+### Pins
+
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+
+| pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | input | 5.682 | 5.766 | 5.288 / 6.244 | 5.695 to 5.766 | 5.598 | 5.037 / 6.160 | 5.522 to 5.598 | 0.071 / 0.076 | hysteresis, vil 0.389098 V, vih 0.702312 V |
+| Y | output |  |  |  |  |  |  |  |  | function !A |
+
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 5.766 | 7.609 | 0.948 | 3.460 | 2.134 | 1.069 | 1.320 |
+| A | fall | switching | 5.598 | 7.593 | 0.892 | 3.359 | 2.130 | 1.212 | 1.356 |
+
+### Receiver segments at the fastest and the slowest slew
+
+Segment 1 is the input charge from the first slew threshold that the edge crosses to the delay threshold, segment 2 the charge from there to the other slew threshold, each as a capacitance in fF. Both are means of the switching runs over the kit's loads and the sensitizing side states at one slew.
+
+| pin | edge | kit slew | segment 1 | segment 2 | segment 2 less segment 1 |
+| --- | --- | --- | --- | --- | --- |
+| A | rise | fastest, 0.0186 ns | 4.446 | 4.693 | +0.247 |
+| A | rise | slowest, 2.5074 ns | 6.480 | 6.458 | -0.021 |
+| A | fall | fastest, 0.0186 ns | 4.303 | 4.445 | +0.142 |
+| A | fall | slowest, 2.5074 ns | 6.262 | 6.302 | +0.040 |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to Y | combinational | always | 1.0993 | 0.8803 | 0.8986 | 0.6329 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| direct-capacitance | PASS | worst error 0.105 fF (2.21 %, allowed 0.239 fF), 0 of 164 values outside the reported extremes | tecapa_schmitt_1/A/rise/switching/none at slew 0.0446 ns, load 0.0013998 pF |
+| direct-timing | PASS | worst error 1.92 ps (1.96 %, allowed 4.91 ps) over 292 delays and slews | fall_transition of tecapa_schmitt_1/A/rise/switching/none at slew 0.8482 ns, load 0.0013998 pF |
+| direct-receiver | PASS | worst error 0.246 fF (3.58 %, allowed 0.344 fF) over 328 receiver values | receiver_capacitance2_rise of the combinational arc of tecapa_schmitt_1/A at slew 2.24404 ns, load 0.00677133 pF |
+| settling | PASS | largest change 0.0136 % over 52 values (bound 0.5 %) | held_A_none_fall fall_2 at 2.5074 0 |
+| dc-thresholds | PASS | worst 2.61 mV between transient and DC thresholds (bound 5 mV) | V_L |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ss --cells tecapa_schmitt_1` draws them into `build/plots/ss/tecapa_schmitt_1/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A.png | switching capacitance of A against load at three slews |
+| timing_A_none_rise.png | delay and output slew of A rise (side state none) against load, a line per kit slew, markers on the refined grid |
+| timing_A_none_fall.png | delay and output slew of A fall (side state none) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+| hysteresis.png | output against input for the rising and the falling ramp with V_H and V_L |
 
 ## Corner ff
 
@@ -81,6 +151,15 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | A | input | 6.830 | 6.923 | 6.458 / 7.388 | 6.590 to 6.923 | 6.737 | 6.312 / 7.162 | 6.444 to 6.737 | 0.333 / 0.293 | hysteresis, vil 0.458633 V, vih 0.857439 V |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
+
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 6.923 | 8.460 | 1.026 | 4.154 | 2.516 | 0.765 | 1.222 |
+| A | fall | switching | 6.737 | 8.464 | 0.964 | 4.042 | 2.549 | 0.910 | 1.256 |
 
 ### Receiver segments at the fastest and the slowest slew
 

@@ -16,6 +16,15 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | A | input | 6.632 | 6.774 | 5.764 / 7.783 | 6.774 to 6.779 | 6.490 | 5.592 / 7.389 | 6.485 to 6.490 | -0.005 / 0.006 | hysteresis, vil 0.420396 V, vih 0.781654 V |
 | Y | output |  |  |  |  |  |  |  |  | function A |
 
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 6.774 | 8.014 | 0.958 | 4.064 | 2.632 | 0.360 | 1.183 |
+| A | fall | switching | 6.490 | 8.023 | 0.910 | 3.894 | 2.817 | 0.401 | 1.236 |
+
 ### Receiver segments at the fastest and the slowest slew
 
 Segment 1 is the input charge from the first slew threshold that the edge crosses to the delay threshold, segment 2 the charge from there to the other slew threshold, each as a capacitance in fF. Both are means of the switching runs over the kit's loads and the sensitizing side states at one slew.
@@ -67,7 +76,68 @@ The plots are not committed. `bin/tecapa plots --corner tt --cells tecapa_schmit
 
 mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
-Not in the library at ss: left out by signoff arcs: fall_capacitance of A is 5.536 fF against 7.528 fF of charge over swing, 1.360 times, bound 1.35
+### Pins
+
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+
+| pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | input | 5.784 | 5.886 | 5.199 / 6.574 | 5.883 to 5.886 | 5.682 | 4.975 / 6.388 | 5.679 to 5.682 | 0.003 / 0.003 | hysteresis, vil 0.389033 V, vih 0.702315 V |
+| Y | output |  |  |  |  |  |  |  |  | function A |
+
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 5.886 | 7.615 | 0.916 | 3.532 | 2.729 | 0.438 | 1.294 |
+| A | fall | switching | 5.682 | 7.601 | 0.871 | 3.409 | 2.806 | 0.515 | 1.338 |
+
+### Receiver segments at the fastest and the slowest slew
+
+Segment 1 is the input charge from the first slew threshold that the edge crosses to the delay threshold, segment 2 the charge from there to the other slew threshold, each as a capacitance in fF. Both are means of the switching runs over the kit's loads and the sensitizing side states at one slew.
+
+| pin | edge | kit slew | segment 1 | segment 2 | segment 2 less segment 1 |
+| --- | --- | --- | --- | --- | --- |
+| A | rise | fastest, 0.0186 ns | 4.207 | 4.611 | +0.404 |
+| A | rise | slowest, 2.5074 ns | 6.511 | 8.197 | +1.686 |
+| A | fall | fastest, 0.0186 ns | 4.105 | 4.379 | +0.274 |
+| A | fall | slowest, 2.5074 ns | 6.309 | 7.221 | +0.912 |
+
+### Timing
+
+Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.0648 pF).
+
+| arc | timing type | when | cell_rise | rise_transition | cell_fall | fall_transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| A to Y | combinational | always | 1.2367 | 0.8881 | 1.1059 | 0.6457 |
+
+### Own checks
+
+Verdicts of the own checks that judged this library.
+
+| check | verdict | worst figure | where |
+| --- | --- | --- | --- |
+| direct-capacitance | PASS | worst error 0.089 fF (1.83 %, allowed 0.243 fF), 0 of 118 values outside the reported extremes | tecapa_schmitt_cascade_1/A/rise/switching/none at slew 0.0446 ns, load 0.00846667 pF |
+| direct-timing | PASS | worst error 7.64 ps (1.76 %, allowed 21.68 ps) over 172 delays and slews | cell_fall of tecapa_schmitt_cascade_1/A/fall/switching/none at slew 0.0446 ns, load 0.00846667 pF |
+| direct-receiver | PASS | worst error 0.123 fF (2.30 %, allowed 0.268 fF) over 204 receiver values | receiver_capacitance2_rise of the combinational arc of tecapa_schmitt_cascade_1/A at slew 0.0446 ns, load 0.0286 pF |
+| settling | PASS | largest change 0.0399 % over 64 values (bound 0.5 %) | switching_A_none fall_2 at 2.5074 0.3 |
+| dc-thresholds | PASS | worst 2.67 mV between transient and DC thresholds (bound 5 mV) | V_L |
+
+### Plots
+
+The plots are not committed. `bin/tecapa plots --corner ss --cells tecapa_schmitt_cascade_1` draws them into `build/plots/ss/tecapa_schmitt_cascade_1/`, from the measured tables and the own checks of the same build.
+
+| file | shows |
+| --- | --- |
+| capacitance_slew_A.png | capacitance of A against input slew: switching at three loads, held, stage-held and quiet, with the Liberty value and range |
+| capacitance_load_A.png | switching capacitance of A against load at three slews |
+| timing_A_none_rise.png | delay and output slew of A rise (side state none) against load, a line per kit slew, markers on the refined grid |
+| timing_A_none_fall.png | delay and output slew of A fall (side state none) against load, a line per kit slew, markers on the refined grid |
+| direct_capacitance.png | error of every direct-capacitance point against its bound |
+| direct_timing.png | error of every direct-timing point against its bound |
+| hysteresis.png | output against input for the rising and the falling ramp with V_H and V_L, beside its first stage tecapa_schmitt_1 |
 
 ## Corner ff
 
@@ -81,6 +151,15 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | A | input | 7.608 | 7.749 | 6.407 / 9.091 | 7.749 to 7.756 | 7.467 | 6.288 / 8.646 | 7.467 to 7.470 | -0.007 / -0.003 | hysteresis, vil 0.458734 V, vih 0.857525 V |
 | Y | output |  |  |  |  |  |  |  |  | function A |
+
+### Charge over the whole swing
+
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+
+| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | rise | switching | 7.749 | 8.463 | 1.000 | 4.650 | 2.512 | 0.301 | 1.092 |
+| A | fall | switching | 7.467 | 8.467 | 0.947 | 4.480 | 2.697 | 0.343 | 1.134 |
 
 ### Receiver segments at the fastest and the slowest slew
 

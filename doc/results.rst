@@ -3127,6 +3127,283 @@ of this section were made on 2026-12-21 on a machine with 8 cores.
        characterisation of tecapa_schmitt_1 at tt
      - every cell written at every corner, both own cells at ss among them,
        2234 s of wall time (characterisation 453, 472 and 521 s at tt, ss
-       and ff); the switching, quiet and disabled decks ran again and every
-       held deck was reused, the transient counts equal those of the input
-       edge, and the Liberty files at tt and ff equal the committed ones
+       and ff); the switching, quiet and disabled decks ran again and the
+       held decks were reused, the transient counts equal those of the
+       input edge, and every committed Liberty file is unchanged
+   * - S8-charge
+     - 6581387 (run on its tree before the commit)
+     - ``make samples JOBS=8`` on the build of S6-charge, with the report
+       and datasheet code
+     - every deck reused, 543 s of wall time; of the committed files the
+       datasheets gained their sections (the own cells their ss section
+       too), ``checks.txt`` changed in its sha256 lines and at ss in the two
+       own cells' lines, which now hold their verdicts, and the two ss files
+       of the own cells are new
+   * - CI6-charge
+     - 6581387
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to six
+       cores with ``taskset -c 2-7`` while CI2-charge ran on the other two
+     - 1024 passed, 1 failed, SIGNOFF FAIL in 1240 s: the patch of the fault
+       ``receiver_halves`` no longer applied to ``tcl/measure.tcl``, whose
+       lines had moved. Every other check passed: ``liberty`` 92 of 92,
+       ``arcs`` 573 of 573 with both own cells at ss, ``rebuilt`` 22 of 22,
+       ``reference`` 3 of 3, ``logic`` 48 of 48, ``spec`` 7 of 7, and
+       ``faults`` 10 of 11, ``charge_split_spans`` caught by
+       ``tests/hand.test``. The patch was written again on the new lines
+
+``signoff``'s ``arcs`` compares the ``capacitance`` of each pin with the
+charge of its own runs over the whole swing. For the own cells it gave:
+
+.. list-table:: ``signoff``'s capacitance items of the own cells (PROBE-ss, the same in CI6-charge; bound 1.35)
+   :header-rows: 1
+   :widths: 28 12 12 24 12 12
+
+   * - cell
+     - corner
+     - ``capacitance``
+     - charge over swing in ngspice
+     - ratio
+     - with the ramp (CI6-corners)
+   * - tecapa_schmitt_1
+     - tt
+     - 6.220 fF
+     - 7.967 to 7.982 fF
+     - 1.283
+     - 1.30
+   * - tecapa_schmitt_1
+     - ss
+     - 5.682 fF
+     - 7.540 to 7.541 fF
+     - 1.327
+     - 1.369
+   * - tecapa_schmitt_1
+     - ff
+     - 6.830 fF
+     - 8.425 to 8.434 fF
+     - 1.235
+     - passed
+   * - tecapa_schmitt_cascade_1
+     - tt
+     - 6.632 fF
+     - 7.965 to 7.981 fF
+     - 1.203
+     - passed
+   * - tecapa_schmitt_cascade_1
+     - ss
+     - 5.784 fF
+     - 7.536 to 7.537 fF
+     - 1.303
+     - 1.360
+   * - tecapa_schmitt_cascade_1
+     - ff
+     - 7.608 fF
+     - 8.423 to 8.435 fF
+     - 1.109
+     - passed
+
+With the ramp ``signoff``'s failing item named ``fall_capacitance`` (5.502 fF
+for tecapa_schmitt_1 at ss). Under the input edge that value is 5.598 fF,
+which against 7.541 fF is 1.347. The input edge raised the falling window
+value at ss by 0.096 fF for tecapa_schmitt_1 and by 0.146 fF for the cascade
+(5.536 to 5.682 fF), while ``signoff``'s charge over the swing moved by less
+than 0.01 fF, so both items pass and no ``tool:`` row is written.
+
+The report's own figures, means at the kit's index in fF (S6-charge, the
+same in S8-charge):
+
+.. list-table:: Charge of input A of the own cells over the whole swing and outside the window
+   :header-rows: 1
+   :widths: 22 8 7 9 9 9 9 9 9 9
+
+   * - cell
+     - corner
+     - edge
+     - Liberty value
+     - whole swing
+     - before the window
+     - in the window
+     - after it, input moving
+     - after the source
+     - whole over value
+   * - tecapa_schmitt_1
+     - tt
+     - rise
+     - 6.299
+     - 8.009
+     - 0.987
+     - 3.780
+     - 2.352
+     - 0.891
+     - 1.271
+   * - tecapa_schmitt_1
+     - tt
+     - fall
+     - 6.140
+     - 8.015
+     - 0.929
+     - 3.684
+     - 2.335
+     - 1.067
+     - 1.305
+   * - tecapa_schmitt_1
+     - ss
+     - rise
+     - 5.766
+     - 7.609
+     - 0.948
+     - 3.460
+     - 2.134
+     - 1.069
+     - 1.320
+   * - tecapa_schmitt_1
+     - ss
+     - fall
+     - 5.598
+     - 7.593
+     - 0.892
+     - 3.359
+     - 2.130
+     - 1.212
+     - 1.356
+   * - tecapa_schmitt_1
+     - ff
+     - rise
+     - 6.923
+     - 8.460
+     - 1.026
+     - 4.154
+     - 2.516
+     - 0.765
+     - 1.222
+   * - tecapa_schmitt_1
+     - ff
+     - fall
+     - 6.737
+     - 8.464
+     - 0.964
+     - 4.042
+     - 2.549
+     - 0.910
+     - 1.256
+   * - tecapa_schmitt_cascade_1
+     - tt
+     - rise
+     - 6.774
+     - 8.014
+     - 0.958
+     - 4.064
+     - 2.632
+     - 0.360
+     - 1.183
+   * - tecapa_schmitt_cascade_1
+     - tt
+     - fall
+     - 6.490
+     - 8.023
+     - 0.910
+     - 3.894
+     - 2.817
+     - 0.401
+     - 1.236
+   * - tecapa_schmitt_cascade_1
+     - ss
+     - rise
+     - 5.886
+     - 7.615
+     - 0.916
+     - 3.532
+     - 2.729
+     - 0.438
+     - 1.294
+   * - tecapa_schmitt_cascade_1
+     - ss
+     - fall
+     - 5.682
+     - 7.601
+     - 0.871
+     - 3.409
+     - 2.806
+     - 0.515
+     - 1.338
+   * - tecapa_schmitt_cascade_1
+     - ff
+     - rise
+     - 7.749
+     - 8.463
+     - 1.000
+     - 4.650
+     - 2.512
+     - 0.301
+     - 1.092
+   * - tecapa_schmitt_cascade_1
+     - ff
+     - fall
+     - 7.467
+     - 8.467
+     - 0.947
+     - 4.480
+     - 2.697
+     - 0.343
+     - 1.134
+
+Of the whole swing, 4.15 to 4.42 fF of tecapa_schmitt_1 flow outside the
+window, and at ss 1.07 and 1.21 fF of it after the source's last point, when
+the input no longer moves. The cascade, whose output is
+driven by a second stage, takes less after the source (0.30 to 0.52 fF) and
+more in the tail. The ratio of the whole swing to the edge's own Liberty
+value reaches 1.356 on the falling edge of tecapa_schmitt_1 at ss, above
+1.35, while ``signoff`` compares with ``capacitance``, the mean of both
+edges. Among the kit cells the largest ratio is 1.300 (sg13g2_a21oi_1 B1
+falling at ss) and the smallest 0.906 (sg13g2_mux2_1 S rising at ff), where
+the whole swing is smaller than the window's value because the charge per
+volt is larger inside the window than near the rails.
+
+Where ``signoff`` takes a narrow range, its charge over the swing agrees with
+the report's whole swing: sg13g2_inv_1 A at tt 3.749 to 3.751 fF against
+3.750 fF on both edges, sg13g2_ebufn_2 A at tt 3.299 to 3.302 fF against
+3.301 fF, and tecapa_schmitt_1 A at tt 7.967 to 7.982 fF against 8.009 and
+8.015 fF. How ``signoff`` chooses its runs was not read, so the closeness is
+stated and not explained.
+
+The whole swing and its parts are compared with a hand calculation and with a
+second simulation:
+
+.. list-table:: Charge over the whole swing against a hand calculation and a second simulation
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - hand calculation or second simulation
+     - characteriser
+   * - linear NAND A switching at 0.174 ns and 23.4 fF, whole swing, rise
+       and fall (``hand-charge-switching``, closed form)
+     - 5.0004 and 5.0004 fF
+     - 5.0024 and 5.0002 fF
+   * - the same, before the window, in it, in the tail and after the source,
+       rising (closed form with the output's lag)
+     - 0.7899, 2.6397, 1.5706 and 0.0002 fF
+     - 0.7876, 2.6379, 1.5769 and 0.0003 fF
+   * - the same, falling
+     - 1.5308, 2.6640, 0.8056 and 0.0001 fF
+     - 1.5228, 2.6694, 0.8081 and 0.0001 fF
+   * - tecapa_schmitt_1 A at tt, means over the kit's index, falling: whole
+       swing, before, in, tail and after (``tests/charge_second.test``,
+       98 transients of a fixed deck, own trapezoids)
+     - 8.0170, 0.9279, 3.6842, 2.3379 and 1.0670 fF
+     - 8.015, 0.929, 3.684, 2.335 and 1.067 fF (datasheet)
+   * - the same, rising
+     - 8.0114, 0.9862, 3.7796, 2.3547 and 0.8909 fF
+     - 8.009, 0.987, 3.780, 2.352 and 0.891 fF (datasheet)
+
+The second simulation holds each mean within 0.01 fF. Its largest step, a
+400th of its run, puts it up to 0.003 fF from the datasheet, and a step four
+times finer brought it within 0.0006 fF. Its whole swings of the two edges
+lie only 0.006 fF apart, so a swapped edge shows only in the parts (0.058,
+0.096 and 0.176 fF apart before, in and after the window), which the test
+relies on. Integrating to twice the characteriser's stop adds 0.024 fF
+(0.30 %) to the whole swing of both edges, the charge of the last percent of
+the output's swing that the report does not count. The fault
+``charge_split_spans`` swaps the spans before the window and in the tail in
+the switching deck, whose parts then still add up, and ``hand-charge-switching``
+catches it.
+

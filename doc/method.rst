@@ -1552,7 +1552,7 @@ The method's sha256 covers the sources, the kit and ngspice: the sha256 of
 every file of ``tcl/``, ``decks/`` and ``cells/`` with its path, the digest of
 the kit's ``libs.tech/ngspice`` tree (as for reuse), the output of
 ``ngspice -v`` and the matplotlib version of the plot step. Two files of ``tcl/`` are left out, because no figure or
-verdict of ``liberty/`` depends on them: ``check_pending.tcl`` judges the
+verdict of ``liberty/`` depends on them: ``checks/pending.tcl`` judges the
 pending list, and ``provenance.tcl`` judges the committed files.
 
 The own check ``provenance`` (``bin/tecapa check provenance``, and a unit test

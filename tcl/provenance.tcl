@@ -2,7 +2,7 @@ namespace eval tecapa::provenance {
     variable folders {tcl decks cells}
 
     # no figure or verdict of liberty/ depends on these
-    variable left_out {tcl/check_pending.tcl tcl/provenance.tcl}
+    variable left_out {tcl/checks/pending.tcl tcl/provenance.tcl}
 
     # committed example pictures
     variable example_limit 4

@@ -3150,6 +3150,24 @@ of this section were made on 2026-12-21 on a machine with 8 cores.
        ``reference`` 3 of 3, ``logic`` 48 of 48, ``spec`` 7 of 7, and
        ``faults`` 10 of 11, ``charge_split_spans`` caught by
        ``tests/hand.test``. The patch was written again on the new lines
+   * - CI2-charge
+     - 6581387
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to two
+       cores with ``taskset -c 0,1``, beside CI6-charge, CI6-final and a
+       four-job ``make samples`` on the other cores, so that up to 12
+       ngspice processes shared the 8 cores
+     - 1024 passed, 1 failed (the same ``receiver_halves`` patch as in
+       CI6-charge), 2841 s; the chain of tt took 2029 s of characterisation
+       against 1472 s in CI2-edge. The shared machine makes the time an
+       upper figure, and the run below on the final commit measures it again
+   * - CI6-final
+     - 6c48f02
+     - the same, pinned to six cores with ``taskset -c 2-7`` while
+       CI2-charge ran on the other two for its first 1292 s
+     - 1025 passed, 0 failed, SIGNOFF PASS in 1292 s: ``faults`` 11 of 11,
+       ``arcs`` 573 of 573, ``liberty`` 92 of 92, ``rebuilt`` 22 of 22,
+       ``reference`` 3 of 3, ``logic`` 48 of 48, ``spec`` 7 of 7, and
+       ``signoff/pending`` empty
 
 ``signoff``'s ``arcs`` compares the ``capacitance`` of each pin with the
 charge of its own runs over the whole swing. For the own cells it gave:

@@ -3159,7 +3159,7 @@ of this section were made on 2026-12-21 on a machine with 8 cores.
      - 1024 passed, 1 failed (the same ``receiver_halves`` patch as in
        CI6-charge), 2841 s; the chain of tt took 2029 s of characterisation
        against 1472 s in CI2-edge. The shared machine makes the time an
-       upper figure, and the run below on the final commit measures it again
+       upper figure, and CI2-last measured it again
    * - CI6-final
      - 6c48f02
      - the same, pinned to six cores with ``taskset -c 2-7`` while
@@ -3168,6 +3168,20 @@ of this section were made on 2026-12-21 on a machine with 8 cores.
        ``arcs`` 573 of 573, ``liberty`` 92 of 92, ``rebuilt`` 22 of 22,
        ``reference`` 3 of 3, ``logic`` 48 of 48, ``spec`` 7 of 7, and
        ``signoff/pending`` empty
+   * - CI6-last
+     - 9a737fd (the own checks in ``tcl/checks/``, and the rows of the
+       second release on ``signoff/pending``)
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to six
+       cores with ``taskset -c 2-7`` while CI2-last ran on the other two
+     - 1025 passed, 0 failed, SIGNOFF PASS in 1097 s, ``faults`` 11 of 11;
+       ``pending`` printed the 12 rows of the second release
+   * - CI2-last
+     - 9a737fd
+     - the same, pinned to two cores with ``taskset -c 0,1``, beside
+       CI6-last for its first 1097 s
+     - 1025 passed, 0 failed, SIGNOFF PASS in 2323 s; characterisation
+       1694, 992 and 1184 s at tt, ss and ff side by side, the mapped
+       adders 52 s and ``signoff run`` with the pending list 237 s
 
 ``signoff``'s ``arcs`` compares the ``capacitance`` of each pin with the
 charge of its own runs over the whole swing. For the own cells it gave:
@@ -3424,4 +3438,12 @@ the output's swing that the report does not count. The fault
 ``charge_split_spans`` swaps the spans before the window and in the tail in
 the switching deck, whose parts then still add up, and ``hand-charge-switching``
 catches it.
+
+CI2-last took 2323 s on two cores against 2060 s for CI2-edge, both beside a
+six-core run for their first 16 to 18 minutes. The chain of tt, the longest,
+characterised for 1694 s against 1472 s. The decks run four more ``meas``
+lines each and the transient counts are unchanged, and what else made the
+difference was not measured. The run fits the 60 minutes that CI allows, not
+the first release's 30-minute target nor the second release's 40 minutes.
+``make bench`` was not run for this change.
 

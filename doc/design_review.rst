@@ -546,7 +546,7 @@ run of ``direct-receiver`` over the whole release.
      - Both cells were left out of the ss library and stood on
        ``signoff/pending`` with the figure. The bound is the specification's
        and was not moved. R26 (section Review of the own cells at ss) writes
-       them at ss, and the list of held-out cells and its two tests are gone.
+       them at ss, and the list of cells left out of a corner and its two tests are gone.
      - ``signoff run`` in CI
    * - R23
      - The 30-minute budget had no measured basis. At review a two-core CI

@@ -814,3 +814,57 @@ had lost its loop file.
        ``reuse-waveform-folder`` and ``reuse-waveform-run-again`` in
        ``tests/reuse.test``
 
+
+Review of the flip-flop
+-----------------------
+
+C14 to C16 were found while sg13g2_dfrbp_1 was built at tt, ss and ff. C14
+was found by the sequential ``direct-timing`` at ss, and C15 and C16 by
+probes before the decks were written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C14
+     - With the time step limited to a two-hundredth of the time from the
+       measured edge to the stop, the flip-flop's output edges, which flip
+       in a few tens of picoseconds at any input slew, got a few time
+       points under a slow input edge. At ss ``direct-timing`` found the
+       ``rise_transition`` of the preset on Q_N 2.51 ps (5.28 %) from its
+       own runs at a slew of 1.3 ns and a load of 1.2 fF, over the bound of
+       2.37 ps. A probe put the characteriser's slews into 1 fF at the three
+       slowest slews 3.3 to 8.3 ps long against a step limit 16 times
+       finer.
+     - medium
+     - The sequential decks and the check's deck set ``trtol=1`` and
+       ``reltol=1e-4``, which put time points where the outputs move. In the
+       probe the slews then lie within 0.2 ps of the fine reference, for 35
+       to 40 % more time points (doc/method.rst, Sequential cells).
+     - ``direct-timing`` at every corner in ``make samples`` and at tt in
+       CI, and ``signoff`` arcs
+   * - C15
+     - Loading both outputs with the load index in one transient would
+       write a Q table that depends on Q_N's load. In a probe at tt Q's fall
+       delay into 100 fF was 382.7 ps with Q_N on 100 fF and 387.4 ps with
+       Q_N on 1 fF, 1.2 % apart.
+     - low
+     - Each switching state has a table for each output, which carries the
+       load index while the other output carries the smallest load.
+     - ``sequential-switching-tables`` in ``tests/sequential.test``, and
+       the sequential ``direct-timing``, which loads the other output the
+       same way with its own code
+   * - C16
+     - A held deck that forced the outputs from the start would fight the
+       cell during the preamble and hide a preamble that stored the wrong
+       value, since no output could show it.
+     - low
+     - The held deck judges both outputs at their rails 0.4 ns before the
+       measured edge, and switches then close onto the forcing sources.
+     - ``sequential-deck-no-inner-node`` in ``tests/sequential.test`` and
+       the rail check of every held run

@@ -1182,6 +1182,133 @@ group without a path or with two, a list of another length, an unread line in
 the block or a missing block fails it.
 
 
+Sequential cells
+----------------
+
+sg13g2_dfrbp_1 is the first sequential cell (``tcl/sequential.tcl``, decks
+``decks/sequential_switching.sp``, ``decks/sequential_held.sp`` and
+``decks/sequential_quiet.sp``). tecapa checks that the kit's ``ff (IQ,IQN)``
+group has ``next_state`` D, ``clocked_on`` CLK and ``clear`` !RESET_B, and
+that Q and Q_N carry the functions IQ and IQN.
+
+Each transient first writes the stored value through the ports, and no
+internal node is forced. A stored 0 comes from the DC solution with RESET_B
+low, and RESET_B then rises at 0.1 ns. An edge under reset starts from that
+DC solution, with no preamble edge. A stored 1 starts from D high and CLK
+low, and one clock edge 0.5 ns later captures it. The pins then move to their
+levels before the measured edge, 0.5 ns apart and D last. The preamble's
+edges are straight ramps of 50 ps from rail to rail, because only the
+measured edge is a driven input of the library. In a probe, the shaped edge's
+45 points in the preamble added 784 of 2,268 time points to a transient. The
+measured edge starts 1 ns after the last preamble edge, 1 ns plus 25 ns per
+pF of the loaded output after the capture (twice that per pF at ss, as in
+Settling), and 2.05 ns after a data edge ends. The function of the cell
+gives the stored value that a preamble leaves, and a preamble that leaves
+the wrong value or a pin at the wrong level is an error before any deck is
+written. Every transient measures Q and Q_N at the start of the measured edge
+and at its end, and either output more than 1 % of VDD from the rail of its
+stored value fails the job, which leaves the cell out at that corner.
+
+The tables of the cell follow from its function.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin and edge
+     - side states (the other pins and IQ before the edge)
+     - condition
+   * - CLK rising
+     - D unlike IQ, RESET_B high
+     - switching (``rising_edge``), held
+   * - RESET_B falling
+     - IQ = 1, D low and high, CLK low and high
+     - switching (``clear`` on Q, ``preset`` on Q_N), held
+   * - CLK rising and falling
+     - D like IQ with RESET_B high, CLK falling also with D unlike IQ, and
+       D low and high under reset (RESET_B low, IQ = 0)
+     - quiet
+   * - D rising and falling
+     - CLK low and high, with IQ = 0 and 1 and RESET_B high, and under
+       reset
+     - quiet
+   * - RESET_B rising and falling
+     - IQ = 0, CLK low and high, D low and high
+     - quiet
+
+A switching state has a table for each output. The measured output carries
+the load index and the other the smallest load of the kit's index, because a
+Liberty table is indexed by its own pin's load. In a probe at tt, Q's fall
+delay into 100 fF was 382.7 ps with Q_N on 100 fF and 387.4 ps with Q_N on
+1 fF. The switching capacitance comes from the runs that load Q, so each side
+state has one value. A reset is measured with D low and with D high, and both
+share one grid, so that its arc can take the slower of the two at every
+point. The held table forces both outputs at their levels
+before the edge. The held deck judges the outputs 0.4 ns before the edge, and
+switches of 1 mohm close 0.2 ns before it onto ideal sources at those levels,
+because a source that forced an output during the preamble would hide what
+the preamble stored. The held table shares the grid of the switching table
+of Q, so that the Miller part has a held value at every switching slew. The
+quiet tables carry the smallest load on both outputs. The charge split of
+Charge outside the window counts from the start of the measured edge,
+because the preamble moves the measured pin too.
+
+The time step is limited to a two-hundredth of the time from the start of the
+measured edge to the stop, over the whole run. In a probe, a breakpoint at
+every such step from the edge's start on and no limit before it took
+1.5 times the time points of one limit over the whole run (1,484 against 959
+for one point). The decks also set ``trtol=1`` and ``reltol=1e-4``. The
+flip-flop's outputs flip in a few tens of picoseconds at any input slew, and
+with the step limit alone a slow input edge left them a few time points.
+At ss, Q_N's preset slew into 1 fF at the three slowest slews came out 3.3
+to 8.3 ps (4.5 to 12 %) longer than with a step limit 16 times finer. With
+the tighter local error bound and the same limit it lies within 0.2 ps of
+that reference, for 35 to 40 % more time points. The settling check stretches this
+limit with the waits.
+
+The Liberty of the cell has the ``ff (IQ, IQN)`` group, ``clock : true`` on
+CLK, and on each output its ``function``, ``max_capacitance`` and timing
+groups. ``rising_edge`` from CLK is ``non_unate``. Its ``cell_rise`` and
+``rise_transition`` come from the stored 0 with D high, and its
+``cell_fall`` and ``fall_transition`` from the stored 1 with D low (the
+other way round on Q_N). ``clear`` on Q and ``preset`` on Q_N from RESET_B
+come twice, with ``when`` !CLK and CLK and their ``sdf_cond``, because the
+two clock levels give different tables. Each takes at every point the delay
+of the slower data level and that run's slew, because its ``when`` names the
+clock alone and a delay must be that of the slowest state that it allows. The input pins get capacitances,
+ranges and pin-level receiver groups by the rules of Capacitance model and
+Receiver capacitance. Arc-level receiver groups are not written for the
+sequential arcs, because their switching runs load one output each. The
+capacitance report and the datasheet have a section, Capacitance per state,
+with the mean at the kit's index and the span of every pin, edge, condition
+and side state. In it the capacitance of D with CLK high and with CLK low can
+be compared.
+
+The Verilog model stores D on ``posedge CLK`` and clears on ``negedge
+RESET_B``. Its ``specify`` block has the edge-sensitive paths ``(posedge CLK
+=> (Q +: D))`` and ``(posedge CLK => (Q_N -: D))`` with ``cell_rise`` and
+``cell_fall``. Under each ``sdf_cond`` it has ``(negedge RESET_B => (Q +:
+1'b0))`` with the ``cell_fall`` of the clear group alone and ``(negedge
+RESET_B => (Q_N -: 1'b0))`` with the ``cell_rise`` of the preset group
+alone. Each delay is the entry at the third slew and load of the kit's index
+at tt, and the ``specify`` check reads these paths with its own reader.
+
+The own checks of the first release judge the cell with decks and preamble
+code of their own. ``direct-timing`` (``tcl/checks/sequential.tcl``,
+``decks/direct_sequential.sp``) reads the six timing groups from the written
+Liberty and simulates every table one third into every interval of both axes
+and two thirds into the last interval, within 5 % or 2 ps. Its preamble uses
+40 ps ramps, 0.4 ns apart, with RESET_B released at 0.2 ns and 2.2 ns after
+a data edge. It runs each reset at both data levels and judges the slower run
+at each point. ``direct-capacitance`` and ``direct-receiver``
+(``tcl/checks/sequential_capacitance.tcl``,
+``decks/direct_sequential_capacitance.sp``) simulate every condition and side
+state of ``capacitance.csv`` at the same points of its slews and loads, and
+judge the window's charge and its halves from the same runs by the bounds of
+the combinational checks. ``settling`` runs the characteriser's decks with
+every wait ten times longer, the preamble's waits included. The fault
+``clock_to_output_reference`` counts the delays from the measured edge's
+first point and must be caught by ``direct-timing``.
+
 Own cells and thresholds
 ------------------------
 
@@ -1579,8 +1706,10 @@ and ``liberty/CORNER/CELL.lib`` for each other cell that is committed, the
 cell that the sample holds at every built corner), and Verilog is read from
 ``liberty/verilog``. The sample is kept in ``tecapa::kit::ci_sample``
 (``bin/tecapa cells sample --corner C``): sg13g2_inv_1, sg13g2_nand2_2,
-sg13g2_xor2_1, sg13g2_ebufn_2 and tecapa_schmitt_1 at tt, and the same
-without sg13g2_xor2_1 at ss and ff. ``signoff``'s
+sg13g2_ebufn_2, tecapa_schmitt_1 and sg13g2_dfrbp_1 at tt, and sg13g2_inv_1
+and tecapa_schmitt_1 at ss and ff, because the flip-flop costs about as much
+as the rest of the sample (doc/results.rst, Flip-flop sg13g2_dfrbp_1).
+``signoff``'s
 ``rebuilt`` check then compares each fresh sample file with its committed
 one, allowing 1 % or 0.5 ps per Liberty figure, and the Verilog and
 datasheet text exactly. A datasheet quotes the verdict line of each own

@@ -3447,3 +3447,215 @@ difference was not measured. The run fits the 60 minutes that CI allows, not
 the first release's 30-minute target nor the second release's 40 minutes.
 ``make bench`` was not run for this change.
 
+
+Flip-flop sg13g2_dfrbp_1
+------------------------
+
+Release step 9 starts with sg13g2_dfrbp_1 at tt, ss and ff, without its
+constraints (doc/method.rst, Sequential cells). Every other cell's Liberty,
+Verilog and datasheet stayed byte-equal, and ``checks.txt`` gained the
+flip-flop's lines and new sha256 lines. The runs of this section were made on
+2026-12-21 on a machine with 8 cores. The commits that the table names as
+dd9c8fb and 8fba30a were made in a session that stopped before its work
+landed; they are gathered in the commit that adds this section. dd9c8fb held
+the method, decks, checks, tests and models with one state per pin; 8fba30a
+added every state. The landed tree differs from 8fba30a by the results of
+this section and by the sequential checks' use of ``tecapa::deck::fill`` and
+``tecapa::measure::read_results`` in place of copies, which changed only the
+sha256 lines of ``checks.txt``; CI8-land ran on the landed commit.
+
+.. list-table:: Runs of the flip-flop
+   :header-rows: 1
+   :widths: 14 12 40 34
+
+   * - run
+     - commit
+     - command
+     - result
+   * - PROBE-ff
+     - none (a deck written by hand)
+     - one transient at tt: a stored 1 by a clock edge, then a clock edge
+       that stores 0, Q on 100 fF and Q_N on 100 fF or 1 fF
+     - Q's fall delay 382.7 ps with Q_N on 100 fF and 387.4 ps with Q_N on
+       1 fF; 1,049 and 1,055 time points, 1.19 and 1.26 s
+   * - STEP-tt
+     - tree of dd9c8fb before its time step and ramps were settled
+     - one deck of two points (CLK rising on a stored 1 into 64.8 fF, at
+       18.6 ps and 2.507 ns) in three forms
+     - 2,268 and 2,343 time points with shaped preamble edges and a
+       breakpoint at every two-hundredth from the edge's start, 1,484 and
+       1,572 with straight preamble edges, 959 and 708 with one step limit
+       over the whole run; Q's crossing moved by 0.2 ps at most
+   * - FF-tt1
+     - tree of dd9c8fb before C14
+     - ``bin/tecapa characterise --corner tt --cells sg13g2_dfrbp_1 --jobs 6``
+       in a scratch build
+     - 1,780 transients, 1,380 s of ngspice (0.775 s per transient), 282 s
+       of wall time
+   * - SGO-tt1
+     - the Liberty of FF-tt1 with a Verilog model written by hand
+     - ``signoff run --only logic,liberty,arcs -v`` and ``--only
+       reference`` on a configuration of the flip-flop alone
+     - at tt every item of ``logic`` and ``arcs`` passed, the worst delay
+       item CLK to Q rising, 284.4 against 276.6 ps (2.8 %); ``reference``
+       1.91 % at tt; ``liberty`` failed ``specify`` until the written
+       Verilog replaced the hand-written one
+   * - FF-ssff1
+     - tree of dd9c8fb before C14
+     - ``characterise`` at ss and ff in the scratch build, then the own
+       checks
+     - 2,050 transients at ss (0.708 s each) and 1,602 at ff (0.787 s);
+       ``direct-timing`` failed at ss with 2.51 ps (5.28 %, allowed
+       2.37 ps) on the ``rise_transition`` of the preset on Q_N when CLK
+       at a slew of 1.30 ns and a load of 1.16 fF (C14 of
+       doc/design_review.rst)
+   * - STEP-ss
+     - the decks of FF-ssff1
+     - one deck of 24 points of the preset on Q_N at ss, with the step
+       limit alone, 2, 4 and 16 times finer, and with ``trtol=1`` and
+       ``reltol=1e-4``
+     - slews into 1 fF at the three slowest slews 70.27, 76.92 and
+       75.97 ps with the limit alone, 66.58, 68.67 and 72.70 ps at 16 times
+       finer, 66.77, 68.83 and 72.80 ps with the tighter error bound, for
+       907 to 945 time points against 648 to 702
+   * - S8-ff1
+     - dd9c8fb (run on its tree before the commit)
+     - ``make samples JOBS=8`` on the build of 901259f; the first run
+       stopped in ``direct-capacitance``, where the flip-flop's result
+       shared a name with the combinational comparisons, and the second
+       ran after the repair
+     - every cell written at every corner; the flip-flop 1,556 transients
+       at tt (1.076 s each), 1,606 at ss (1.147 s) and 1,582 at ff
+       (1.124 s), 289, 313 and 332 s of wall time per corner
+   * - SIGN-dd9
+     - dd9c8fb with the build of S8-ff1
+     - ``signoff run signoff/tecapa.toml``
+     - SIGNOFF PASS: ``arcs`` 678 of 678, ``liberty`` 102 of 102,
+       ``rebuilt`` 16 of 16, ``logic`` 60 of 60, ``faults`` 12 of 12 in
+       707 s, ``clock_to_output_reference`` caught by ``direct-timing``
+       with 1,269.5 ps (333.92 %)
+   * - CI6-ff
+     - 8fba30a
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to six
+       cores with ``taskset -c 2-7`` beside CI2-ff
+     - 1243 passed, 0 failed, SIGNOFF PASS (``arcs`` 678 of 678,
+       ``faults`` 12 of 12), 1570 s: the corners 1216 s (the tt chain the
+       longest, its characterisation 794 s), the mapped adders 40 s,
+       ``signoff`` 314 s
+   * - CI2-ff
+     - 8fba30a
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, pinned to two
+       cores with ``taskset -c 0,1``, beside CI6-ff for its first 1570 s
+     - 1243 passed, 0 failed, SIGNOFF PASS, 3465 s: the corners 3044 s
+       (tt characterisation 2220 s, of which the flip-flop 3190 s of
+       ngspice at 1.413 s per transient; ss 305 s, ff 487 s; the unit tests
+       711 s beside them), the mapped adders 72 s, ``signoff`` 349 s
+   * - S8-ff2
+     - 8fba30a (run on its tree before the commit)
+     - ``make samples JOBS=8`` on the build of S8-ff1, with every state of
+       the flip-flop
+     - every cell written at every corner; the flip-flop 2,258 transients
+       at tt, 2,348 at ss and 2,312 at ff, of which the 42 to 45 new decks
+       took 2,064, 1,075 and 957 s of ngspice (the tt decks ran while
+       another CI run was being stopped)
+
+Pin capacitance at tt (S8-ff2), in fF, against the kit's values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - rise (from)
+     - rise range
+     - fall (from)
+     - fall range
+     - kit rise, fall
+   * - CLK
+     - 4.008 (switching)
+     - 4.008 to 4.008
+     - 3.934 (quiet)
+     - 2.746 to 4.465
+     - 2.970, 2.536
+   * - D
+     - 1.522 (quiet)
+     - 1.151 to 1.696
+     - 1.539 (quiet)
+     - 1.202 to 1.713
+     - 1.417, 1.682
+   * - RESET_B
+     - 4.343 (quiet)
+     - 3.916 to 4.506
+     - 4.563 (switching)
+     - 4.563 to 4.563
+     - 4.488 to 6.449 (range), 4.730 to 5.269 (range)
+
+The per-state table of the datasheet shows what the other pins do. D takes
+1.699 fF rising with CLK low and 1.850 fF with CLK high (1.710 and 1.862 fF
+falling), and the stored value moves neither by 0.001 fF. Under reset D takes
+1.019 fF rising and 1.044 fF falling at either clock level, because RESET_B
+low turns off the NMOS below D's input device. The clock has no Miller part:
+its switching and held means differ by 0.001 fF, as the outputs are buffered.
+RESET_B falling on a stored 1 takes 4.205 fF with D low and 4.740 fF with D
+high at CLK low, so D moves it by 11 %. CLK's value lies 35 % above the kit's,
+mostly at slow slews, where the span of the measured points reaches 4.47 fF
+against 2.80 fF at 18.6 ps. The kit's own pin values come from another method
+that the kit does not state. ``kit-capacitance`` holds the median error of the
+nine figures within 25 % (13.2 % at tt, 15.0 % at ss and 11.6 % at ff).
+
+Own checks of the flip-flop in S8-ff2, worst figure of each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - tt
+     - ss
+     - ff
+   * - ``direct-timing``
+     - 1.19 ps of 2.00 allowed (664 values)
+     - 2.00 ps of 2.53 allowed (700 values)
+     - 4.13 ps of 6.36 allowed (688 values)
+   * - ``direct-capacitance``
+     - 0.102 fF of 0.222 allowed (497 values)
+     - 0.050 fF of 0.100 allowed (522 values)
+     - 0.053 fF of 0.107 allowed (500 values)
+   * - ``direct-receiver``
+     - 0.071 fF of 0.102 allowed
+     - 0.099 fF of 0.128 allowed
+     - 0.103 fF of 0.145 allowed
+   * - ``settling``
+     - 0.284 % of 0.5 %
+     - 0.318 % of 0.5 %
+     - 0.259 % of 0.5 %
+   * - ``specify``
+     - 6 paths equal their entries
+     - not run (tt only)
+     - not run (tt only)
+
+In SIGN-dd9 ``signoff`` arcs held every delay and slew item of the
+flip-flop at every corner. Its largest delay errors were 2.82 % at tt (CLK to
+Q rising at 96.6 ps and 23.4 fF, 284.4 against 276.6 ps), 1.19 % at ss and
+1.82 % at ff; its largest slew errors 3.79 % (1.77 ps) at tt, 0.82 % at ss and
+4.06 % (1.30 ps) at ff. The clock-to-Q error at tt is the largest of the cell.
+How ``signoff`` loads the other output was not read, and in PROBE-ff the
+load of Q_N moved Q's delay by 1.2 %. Its capacitance items passed at every
+corner. For D it gives the charge over the swing as 0.9653 to 1.721 fF at tt.
+The low end lies near the window values of the states under reset that
+S8-ff2 added (1.019 and 1.044 fF), which SIGN-dd9's library did not yet
+hold. Its note
+"arcs that the library leaves out: sg13g2_dfrbp_1 (setup of D, hold of D)"
+stands for the constraints of the next step, which are on the pending list.
+The kit median error of delays and slews (``reference``) was 1.48 % at tt,
+1.43 % at ss and 1.66 % at ff over the whole library.
+
+The fault ``clock_to_output_reference`` counts the delays from the measured
+edge's first point. Its build reused every deck, and ``direct-timing`` failed
+with an error of 1,269.5 ps (333.92 %).
+
+CI2-ff took 3465 s (57.8 minutes) on two cores of this machine, against the
+second release's target of 40 minutes and within the 60 that CI allows by
+2.3 minutes, so ``release2:budget:flipflop_ci`` stays on the pending list.
+The flip-flop's characterisation at tt is the longest step. On this machine
+two pinned cores have run slower than the CI that judges each landing: the
+last two landings passed CI in 1074 and 957 s, where CI2-edge and CI2-last
+took 2060 and 2323 s here. That ratio was not measured for this change.

@@ -2,6 +2,9 @@ namespace eval tecapa::bench {}
 
 # cell at a corner
 proc tecapa::bench::make {cell corner} {
+    if {[tecapa::sequential::is $cell]} {
+        return [tecapa::sequential::bench $cell $corner]
+    }
     set info [tecapa::kit::cell $cell]
     set conditions [tecapa::kit::corner $corner]
     set subckt [tecapa::kit::subckt $cell]
@@ -19,7 +22,7 @@ proc tecapa::bench::make {cell corner} {
         dict set stages $pin [tecapa::stage::outputs [dict get $subckt text] $pin]
     }
     return [dict create \
-        cell $cell corner $corner \
+        kind comb cell $cell corner $corner \
         function [dict get $info function] inputs $inputs output [dict get $info output] \
         three_state [tecapa::kit::three_state $cell] \
         ports $ports netlist [dict get $subckt text] subckt $subckt stages $stages \
@@ -30,6 +33,9 @@ proc tecapa::bench::make {cell corner} {
 
 # tables of a cell
 proc tecapa::bench::tables {bench} {
+    if {[tecapa::sequential::bench_is $bench]} {
+        return [tecapa::sequential::tables $bench]
+    }
     set tables {}
     set output [dict get $bench output]
     foreach pin [dict get $bench inputs] {
@@ -74,12 +80,20 @@ proc tecapa::bench::table_name {table} {
     if {[dict exists $table edge]} {
         append name _[dict get $table edge]
     }
+    if {[dict exists $table output]} {
+        append name _[dict get $table output]
+    }
     return $name
 }
 
 # tables that share a grid: the switching table of a pin and side state with its held tables
 proc tecapa::bench::group {table} {
     set name "[dict get $table pin]_[tecapa::logic::state_label [dict get $table state]]"
+
+    # a sequential table names the grid it grows with
+    if {[dict exists $table grid]} {
+        return [dict get $table grid]
+    }
     if {[dict get $table kind] in {switching held stage_held}} {
         return $name
     }

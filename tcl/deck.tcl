@@ -316,6 +316,9 @@ proc tecapa::deck::disable_values {bench table plan} {
 # edge to the time its output needs (tecapa::deck::finish)
 proc tecapa::deck::write_deck {bench table points dir} {
     variable pull_ohm
+    if {[tecapa::sequential::bench_is $bench]} {
+        return [tecapa::sequential::write_deck $bench $table $points $dir]
+    }
     set kind [dict get $table kind]
     set vdd [dict get $bench vdd]
     set output [dict get $bench output]

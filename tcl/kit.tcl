@@ -22,18 +22,23 @@ namespace eval tecapa::kit {
         sg13g2_ebufn_2 {function "A" output Z inputs {A TE_B} source kit three_state TE_B step_factor 2}
         tecapa_schmitt_1 {function "!A" output Y inputs {A} source own grid sg13g2_inv_1 step_factor 4}
         tecapa_schmitt_cascade_1 {function "A" output Y inputs {A} source own grid sg13g2_inv_1 step_factor 4}
+        sg13g2_dfrbp_1 {kind ff output Q outputs {{Q IQ} {Q_N IQN}} inputs {CLK D RESET_B} clocked_on CLK
+            next_state D clear RESET_B source kit}
     }
 
     # built so far
     variable built_cells [list sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 \
-        sg13g2_ebufn_2 tecapa_schmitt_1 tecapa_schmitt_cascade_1]
+        sg13g2_ebufn_2 tecapa_schmitt_1 tecapa_schmitt_cascade_1 sg13g2_dfrbp_1]
     variable built_corners {tt ss ff}
 
-    # the cells that CI characterises afresh; signoff judges the others from their files in liberty/
+    # the cells that CI characterises afresh; signoff judges the others from their files in liberty/.
+    # The flip-flop costs about as much as the rest of the sample, so tt keeps the cells of the
+    # budget and ss and ff only one kit cell and one own cell (the architecture, Budget of the
+    # second release)
     variable ci_sample {
-        tt {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_xor2_1 sg13g2_ebufn_2 tecapa_schmitt_1}
-        ss {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_ebufn_2 tecapa_schmitt_1}
-        ff {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_ebufn_2 tecapa_schmitt_1}
+        tt {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_ebufn_2 tecapa_schmitt_1 sg13g2_dfrbp_1}
+        ss {sg13g2_inv_1 tecapa_schmitt_1}
+        ff {sg13g2_inv_1 tecapa_schmitt_1}
     }
 
     # the corner whose delays the Verilog specify blocks carry
@@ -487,6 +492,10 @@ proc tecapa::kit::cell_group {text cell origin} {
 # function against the kit
 proc tecapa::kit::check_function {cell corner} {
     set info [cell $cell]
+    if {[tecapa::sequential::is $cell]} {
+        tecapa::sequential::check_kit $cell $corner
+        return
+    }
     if {[dict get $info source] ne "kit"} {
         return
     }

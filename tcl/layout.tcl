@@ -8,6 +8,7 @@ proc tecapa::layout::path {build what args} {
         char {corner cell} {char $corner $cell}
         model {corner cell} {char $corner $cell capacitance.csv}
         timing {corner cell} {char $corner $cell timing.csv}
+        sequential {corner cell} {char $corner $cell sequential.csv}
         disable {corner cell} {char $corner $cell disable.csv}
         grid {corner cell} {char $corner $cell grid.txt}
         error {corner cell} {char $corner $cell error.txt}

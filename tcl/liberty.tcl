@@ -84,12 +84,24 @@ proc tecapa::liberty::write {cell corner figures arcs path command {thresholds {
     lappend lines {*}[driver_waveform [lindex [tecapa::kit::index $cell $corner] 0] $library]
     lappend lines "  cell ($cell) \{"
     lappend lines "    area : [tecapa::kit::area $cell];"
+    set ff [tecapa::sequential::is $cell]
+    if {$ff} {
+        set roles [tecapa::sequential::roles $info]
+        lappend lines "    ff (IQ, IQN) \{" \
+            "      next_state : \"[dict get $roles data]\";" \
+            "      clocked_on : \"[dict get $roles clock]\";" \
+            "      clear : \"![dict get $roles clear]\";" \
+            "    \}"
+    }
     foreach pin [dict get $info inputs] {
         if {![dict exists $figures $pin]} {
             error "$cell: no capacitance for pin $pin"
         }
         lappend lines "    pin ($pin) \{"
         lappend lines "      direction : input;"
+        if {$ff && $pin eq [dict get $roles clock]} {
+            lappend lines "      clock : true;"
+        }
         if {[dict exists $thresholds $pin]} {
             lappend lines "      input_voltage : ${cell}_$pin;"
             lappend lines "      hysteresis : true;"
@@ -99,6 +111,23 @@ proc tecapa::liberty::write {cell corner figures arcs path command {thresholds {
             lappend lines {*}[receiver_group [dict get $receivers $pin] $library $unit_ff]
         }
         lappend lines "    \}"
+    }
+    if {$ff} {
+        foreach pair [dict get $roles outputs] {
+            lassign $pair output state
+            lappend lines "    pin ($output) \{" "      direction : output;" "      function : \"$state\";"
+            if {[llength $loads] > 0} {
+                lappend lines "      max_capacitance : [in_load [lindex $loads end] $library];"
+            }
+            foreach arc $arcs {
+                if {[dict get $arc output] eq $output} {
+                    lappend lines {*}[timing_group $arc $library $unit_ff]
+                }
+            }
+            lappend lines "    \}"
+        }
+        lappend lines "  \}" "\}"
+        return [write_text $path $lines]
     }
     set output [dict get $info output]
     lappend lines "    pin ($output) \{"
@@ -123,6 +152,10 @@ proc tecapa::liberty::write {cell corner figures arcs path command {thresholds {
     lappend lines "    \}"
     lappend lines "  \}"
     lappend lines "\}"
+    return [write_text $path $lines]
+}
+
+proc tecapa::liberty::write_text {path lines} {
     file mkdir [file dirname $path]
     set f [open $path w]
     puts $f [join $lines \n]

@@ -100,6 +100,9 @@ proc tecapa::measure::names {table count} {
 
 # values of each point
 proc tecapa::measure::read_deck {bench table points dir} {
+    if {[tecapa::sequential::bench_is $bench]} {
+        return [tecapa::sequential::read_deck $bench $table $points $dir]
+    }
     set raw [read_results [file join $dir ngspice.log] [names $table [llength $points]]]
     set results {}
     set index 0

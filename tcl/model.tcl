@@ -27,6 +27,8 @@ proc tecapa::model::write {entry build corner cell} {
     set charge [list [join $charge_header ,]]
     set timing [list [join $tecapa::timing::header ,]]
     set disable [list [join $tecapa::timing::disable_header ,]]
+    set sequential [list [join $tecapa::sequential::header ,]]
+    set ff [tecapa::sequential::bench_is [dict get $entry bench]]
     foreach table [dict get $entry tables] {
         set grid [tecapa::refine::grid_of $entry $table]
         set slews [dict get $grid slews]
@@ -48,6 +50,15 @@ proc tecapa::model::write {entry build corner cell} {
                 }
                 continue
             }
+            if {$ff && $kind eq "switching"} {
+                lappend sequential {*}[tecapa::sequential::timing_rows [dict get $entry bench] $table $slew $load $values]
+
+                # the capacitance of a sequential switching edge comes from the runs that load the first
+                # output, so that each side state has one value
+                if {[dict get $table output] ne [dict get $entry bench output]} {
+                    continue
+                }
+            }
             foreach edge {rise fall} {
                 if {![dict exists $values $edge]} {
                     continue
@@ -60,7 +71,7 @@ proc tecapa::model::write {entry build corner cell} {
                     lappend charge [join [concat [list [dict get $table pin] $edge $kind $label $slew $load_text] \
                         [lmap figure $charge_figures {format %.6g [dict get $values ${edge}_$figure]}]] ,]
                 }
-                if {$kind eq "switching"} {
+                if {$kind eq "switching" && !$ff} {
                     set output [expr {[tecapa::bench::output_after [dict get $entry bench] $table $edge] ? "rise" : "fall"}]
                     lappend timing [join [list [dict get $table pin] $edge $output $label $slew $load \
                         [format %.6g [dict get $values delay_$edge]] [format %.6g [dict get $values slew_$edge]]] ,]
@@ -79,7 +90,11 @@ proc tecapa::model::write {entry build corner cell} {
     write_lines [tecapa::layout::path $build model $corner $cell] $rows
     write_lines [tecapa::layout::path $build receiver $corner $cell] $receiver
     write_lines [tecapa::layout::path $build charge $corner $cell] $charge
-    write_lines [tecapa::layout::path $build timing $corner $cell] $timing
+    if {$ff} {
+        write_lines [tecapa::layout::path $build sequential $corner $cell] $sequential
+    } else {
+        write_lines [tecapa::layout::path $build timing $corner $cell] $timing
+    }
     set path [tecapa::layout::path $build disable $corner $cell]
     file delete -force $path
     if {[llength $disable] > 1} {

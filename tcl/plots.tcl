@@ -184,6 +184,75 @@ proc tecapa::plots::capacitance_load {cell corner pin rows kit_slews} {
     return [list [figure capacitance_load_$pin "switching capacitance of $pin against load at three slews" $lines]]
 }
 
+# capacitance of a flip-flop's pin against input slew, a line for each condition and side state,
+# so that the clock level and the stored value show; switching lines at the kit's middle load
+proc tecapa::plots::state_slew {cell corner pin rows pins kit_loads} {
+    set load [middle $kit_loads]
+    set lines [list [figure_line "$cell $pin at $corner: input capacitance against input slew per side state" 2]]
+    foreach edge {rise fall} id {1 2} {
+        lappend lines [panel_line $id "$pin $edge" "input slew (ns)" log "capacitance (fF)" linear]
+        set colour 0
+        foreach condition {switching held stage_held quiet} style {line dashed dashed plain} {
+            dict for {state table} [tecapa::model::tables $rows $pin $edge $condition] {
+                set name "[string map {_ { }} $condition] $state"
+                if {$condition eq "switching"} {
+                    set points [state_means [dict create $state $table] $load slew]
+                    if {[llength $points] == 0} {
+                        error "$cell $pin $edge: the switching side state $state has no point at load $load pF"
+                    }
+                    append name ", load $load pF"
+                } else {
+                    set points [state_means [dict create $state $table] "" slew]
+                }
+                lappend lines {*}[series_lines $id $name $style $colour $points]
+                incr colour
+            }
+        }
+        if {$colour == 0} {
+            error "$cell $pin has no $edge capacitance"
+        }
+        foreach name [list ${edge}_capacitance ${edge}_range] {
+            if {![dict exists $pins $pin $name]} {
+                error "the written Liberty of $cell has no $name on pin $pin"
+            }
+        }
+        lappend lines [band_line $id "Liberty range" {*}[dict get $pins $pin ${edge}_range] 9] \
+            [mark_line hline $id "Liberty ${edge}_capacitance" [dict get $pins $pin ${edge}_capacitance] 9]
+    }
+    return [figure capacitance_slew_$pin \
+        "capacitance of $pin against input slew, a line per condition and side state, switching at the kit's middle load, with the Liberty value and range" \
+        $lines]
+}
+
+# switching capacitance of a flip-flop's pin against load, a line for each side state at three slews
+proc tecapa::plots::state_load {cell corner pin rows kit_slews} {
+    set lines [list [figure_line "$cell $pin at $corner: switching capacitance against load per side state" 2]]
+    set id 0
+    foreach edge {rise fall} {
+        set switching [tecapa::model::tables $rows $pin $edge switching]
+        if {[dict size $switching] == 0} {
+            continue
+        }
+        incr id
+        lappend lines [panel_line $id "$pin $edge, switching" "load (pF)" log "capacitance (fF)" linear]
+        set colour 0
+        dict for {state table} $switching {
+            foreach slew [three $kit_slews] {
+                set points [state_means [dict create $state $table] $slew load]
+                if {[llength $points] == 0} {
+                    error "$cell $pin $edge: the switching side state $state has no point at slew $slew ns"
+                }
+                lappend lines {*}[series_lines $id "$state, slew $slew ns" line $colour $points]
+                incr colour
+            }
+        }
+    }
+    if {$id == 0} {
+        return {}
+    }
+    return [list [figure capacitance_load_$pin "switching capacitance of $pin against load, a line per side state at three slews" $lines]]
+}
+
 proc tecapa::plots::file_state {state} {
     return [string map {= "" . _} $state]
 }
@@ -234,6 +303,36 @@ proc tecapa::plots::timing_figures {cell corner timing disable kit_slews} {
         lappend figures [arc_figure disable_${pin}_[file_state $state]_${input}_from_$driven \
             "$cell at $corner: $pin $input disables the output from $driven, side state $state" \
             "disable delay and slew of $pin $input from a driven $driven (side state $state) against load" \
+            $rows $kit_slews]
+    }
+    return $figures
+}
+
+# delay and output slew of each measured arc of a flip-flop, with the Liberty timing type it feeds
+proc tecapa::plots::sequential_figures {cell corner rows kit_slews} {
+    set roles [tecapa::sequential::roles [tecapa::kit::cell $cell]]
+    set states [dict create {*}[concat {*}[dict get $roles outputs]]]
+    set arcs [dict create]
+    foreach row $rows {
+        dict lappend arcs [list [dict get $row pin] [dict get $row state] [dict get $row input_edge] \
+            [dict get $row output] [dict get $row output_edge]] $row
+    }
+    set figures {}
+    dict for {key rows} $arcs {
+        lassign $key pin state input output output_edge
+        if {![dict exists $states $output]} {
+            error "$cell has no output $output"
+        }
+        if {$pin eq [dict get $roles clock] && $input eq "rise"} {
+            set type rising_edge
+        } elseif {$pin eq [dict get $roles clear] && $input eq "fall"} {
+            set type [expr {[dict get $states $output] eq "IQ" ? "clear" : "preset"}]
+        } else {
+            error "$cell: the $input edge of $pin is no arc of a Liberty timing group"
+        }
+        lappend figures [arc_figure timing_${pin}_[file_state $state]_${input}_$output \
+            "$cell at $corner: $pin $input to $output $output_edge ($type), side state $state" \
+            "delay and output slew of $output $output_edge after $pin $input ($type, side state $state) against load, a line per kit slew, markers on the refined grid" \
             $rows $kit_slews]
     }
     return $figures
@@ -385,20 +484,37 @@ proc tecapa::plots::figures {build corner cell} {
         lassign [tecapa::kit::index $cell $corner] kit_slews kit_loads
         set rows [tecapa::model::read [tecapa::layout::path $build model $corner $cell]]
         set pins [tecapa::liberty::read_pins [tecapa::layout::path $build lib $corner $cell]]
-        foreach pin [dict get $info inputs] {
-            lappend figures [capacitance_slew $cell $corner $pin $rows $pins $kit_loads]
-            lappend figures {*}[capacitance_load $cell $corner $pin $rows $kit_slews]
+
+        # a flip-flop's side states carry the clock level and the stored value, so its capacitance is drawn
+        # per side state instead of as a mean over states, and it gets no disable figures, having no
+        # three-state output
+        if {[tecapa::sequential::is $cell]} {
+            foreach pin [dict get $info inputs] {
+                lappend figures [state_slew $cell $corner $pin $rows $pins $kit_loads]
+                lappend figures {*}[state_load $cell $corner $pin $rows $kit_slews]
+            }
+            lappend figures {*}[sequential_figures $cell $corner \
+                [tecapa::sequential::read [tecapa::layout::path $build sequential $corner $cell]] $kit_slews]
+        } else {
+            foreach pin [dict get $info inputs] {
+                lappend figures [capacitance_slew $cell $corner $pin $rows $pins $kit_loads]
+                lappend figures {*}[capacitance_load $cell $corner $pin $rows $kit_slews]
+            }
+            set disable {}
+            if {[tecapa::kit::three_state $cell] ne ""} {
+                set disable [tecapa::timing::read_disable [tecapa::layout::path $build disable $corner $cell]]
+            }
+            lappend figures {*}[timing_figures $cell $corner \
+                [tecapa::timing::read [tecapa::layout::path $build timing $corner $cell]] $disable $kit_slews]
         }
-        set disable {}
-        if {[tecapa::kit::three_state $cell] ne ""} {
-            set disable [tecapa::timing::read_disable [tecapa::layout::path $build disable $corner $cell]]
-        }
-        lappend figures {*}[timing_figures $cell $corner \
-            [tecapa::timing::read [tecapa::layout::path $build timing $corner $cell]] $disable $kit_slews]
+
+        # a figure for each direct check that the cell needs, as its verdicts list them
         set verdicts [verdicts $build $corner $cell]
         set digest [tecapa::checks::library_digest $build $corner $cell]
         foreach check {direct-capacitance direct-timing} {
-            lappend figures [direct_figure $build $corner $cell $check $digest [dict get $verdicts $check]]
+            if {[dict exists $verdicts $check]} {
+                lappend figures [direct_figure $build $corner $cell $check $digest [dict get $verdicts $check]]
+            }
         }
         if {$own && $corner eq $tecapa::kit::typical_corner} {
             lappend figures [cv_figure $build $corner $cell]

@@ -152,7 +152,7 @@ proc tecapa::refine::plan_round {state round corner build} {
         foreach item $plan {
             set table [dict get $item table]
             set points [dict get $item points]
-            if {[dict get $table kind] eq "switching"} {
+            if {[dict get $table kind] eq "switching" && ![tecapa::sequential::bench_is [dict get $entry bench]]} {
                 set data [dict get $entry data [tecapa::bench::table_name $table]]
                 set points [lmap point $points {
                     list {*}$point [expected [dict get $entry bench] $data $point [tecapa::bench::edges $table]]

@@ -267,3 +267,29 @@ proc tecapa::report::disable_kit {cell corner arcs} {
     }
     return [concat $lines [list ""]]
 }
+
+# the capacitance of each pin, edge, condition and side state: the mean at the kit's index, with
+# the switching runs at every kit load and the others at their one load, and the span over every
+# measured point, so that a reader sees what the other pins and the stored value do to it
+proc tecapa::report::state_lines {rows kit_slews kit_loads} {
+    set lines [list "Means at the kit's index and spans over every measured point, in fF. A side state names the other pins\
+        and the stored value IQ before the edge." "" \
+        "| pin | edge | condition | side state | mean at the kit's index | span over the measured points |" \
+        "| --- | --- | --- | --- | --- | --- |"]
+    set keys {}
+    foreach row $rows {
+        set key [list [dict get $row pin] [dict get $row edge] [dict get $row condition]]
+        if {$key ni $keys} {
+            lappend keys $key
+        }
+    }
+    foreach key $keys {
+        lassign $key pin edge condition
+        dict for {state table} [tecapa::model::tables $rows $pin $edge $condition] {
+            set mean [tecapa::model::mean [tecapa::model::kit_values [dict create $state $table] $kit_slews $kit_loads $condition]]
+            lappend lines [format "| %s | %s | %s | %s | %.3f | %s |" $pin $edge $condition $state $mean \
+                [span [dict values $table]]]
+        }
+    }
+    return $lines
+}

@@ -46,7 +46,10 @@ proc tecapa::views::write_cell {build corner cell} {
     tecapa::liberty::write $cell $corner $figures $arcs $lib \
         "bin/tecapa write from build/char/$corner/$cell, copied to liberty/$corner by make samples" \
         [thresholds $build $corner $cell] $receivers
-    if {$corner eq $tecapa::kit::typical_corner} {
+    if {$corner eq $tecapa::kit::typical_corner && [tecapa::sequential::is $cell]} {
+        tecapa::verilog::write_sequential $cell $arcs [tecapa::timing::specify_point $kit_slews $kit_loads] \
+            [tecapa::layout::path $build verilog $cell]
+    } elseif {$corner eq $tecapa::kit::typical_corner} {
         tecapa::verilog::write $cell $arcs [tecapa::timing::specify_point $kit_slews $kit_loads] \
             [tecapa::layout::path $build verilog $cell]
     }
@@ -54,7 +57,12 @@ proc tecapa::views::write_cell {build corner cell} {
     if {[dict get [tecapa::kit::cell $cell] source] ne "own"} {
         set kit [tecapa::kit::pin_capacitances $cell $corner]
     }
+    set states {}
+    if {[tecapa::sequential::is $cell]} {
+        set states [concat [list "### Capacitance per state" ""] [tecapa::report::state_lines $rows $kit_slews $kit_loads] [list ""]]
+    }
     return [concat [tecapa::report::cell $cell $figures $miller $rows $halves $kit_slews $kit_loads [report_pins $cell] $kit] \
+        $states \
         [list "### Charge over the whole swing" ""] \
         [tecapa::report::charge_lines $charge $rows $figures $kit_slews $kit_loads] [list ""] \
         [tecapa::report::disable_kit $cell $corner $arcs]]
@@ -73,6 +81,9 @@ proc tecapa::views::thresholds {build corner cell} {
 # stage outputs and enabling edges of the pins, for the report
 proc tecapa::views::report_pins {cell} {
     set info [tecapa::kit::cell $cell]
+    if {[tecapa::sequential::is $cell]} {
+        return [dict create]
+    }
     set three_state [tecapa::kit::three_state $cell]
     set text [dict get [tecapa::kit::subckt $cell] text]
     set pins [dict create]
@@ -100,7 +111,12 @@ proc tecapa::views::read_model {build corner cell} {
     if {[tecapa::kit::three_state $cell] ne ""} {
         set disable [tecapa::timing::read_disable [tecapa::layout::path $build disable $corner $cell]]
     }
-    set arcs [tecapa::timing::model $cell [tecapa::timing::read [tecapa::layout::path $build timing $corner $cell]] $disable]
+    set ff [tecapa::sequential::is $cell]
+    if {$ff} {
+        set arcs [tecapa::sequential::arcs $cell [tecapa::sequential::read [tecapa::layout::path $build sequential $corner $cell]]]
+    } else {
+        set arcs [tecapa::timing::model $cell [tecapa::timing::read [tecapa::layout::path $build timing $corner $cell]] $disable]
+    }
 
     # receiver groups of the inputs and the three-state output, receiver tables of the arcs
     set halves [tecapa::model::read_receiver [tecapa::layout::path $build receiver $corner $cell]]
@@ -113,7 +129,10 @@ proc tecapa::views::read_model {build corner cell} {
     foreach pin $pins {
         dict set receivers $pin [tecapa::receiver::pin_group $halves $pin]
     }
-    set arcs [lmap arc $arcs {dict merge $arc [dict create receiver [tecapa::receiver::arc_tables $halves $arc]]}]
+    # a sequential arc has no receiver group of its own: its switching runs load one output each
+    if {!$ff} {
+        set arcs [lmap arc $arcs {dict merge $arc [dict create receiver [tecapa::receiver::arc_tables $halves $arc]]}]
+    }
     set charge [tecapa::model::read_charge [tecapa::layout::path $build charge $corner $cell]]
     return [dict create rows $rows charge $charge kit_slews $kit_slews kit_loads $kit_loads \
         figures [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] \

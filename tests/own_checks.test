@@ -170,7 +170,7 @@ test options-jobs {a job count that is no whole number fails} -body {
 test options-defaults {without options the built cells and corners are taken} -body {
     set options [tecapa::cli::options {}]
     list [dict get $options cells] [dict get $options corners] [dict get $options cells_given]
-} -result {{sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_ebufn_2 tecapa_schmitt_1 tecapa_schmitt_cascade_1} {tt ss ff} 0}
+} -result {{sg13g2_inv_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_ebufn_2 tecapa_schmitt_1 tecapa_schmitt_cascade_1 sg13g2_dfrbp_1} {tt ss ff} 0}
 
 # ac-capacitance is defined on one cell
 test ac-cells-other {--cells naming another cell fails} -body {

@@ -453,7 +453,35 @@ proc tecapa::direct::run {options} {
     set build [dict get $options build]
     set pass 1
     foreach corner [dict get $options corners] {
-        set work [plan $options $corner]
+        # a flip-flop gets its sequential delays and slews judged, and no capacitance verdict
+        set sequential {}
+        set combinational {}
+        foreach cell [tecapa::checks::written_cells $options $corner] {
+            if {[tecapa::sequential::is $cell]} {
+                lappend sequential $cell
+            } else {
+                lappend combinational $cell
+            }
+        }
+        set judged [dict create pass 1 lines {} verdicts {}]
+        if {[llength $sequential] > 0} {
+            set judged [tecapa::seqdirect::run $options $corner $sequential]
+        }
+        if {![dict get $judged pass]} {
+            set pass 0
+        }
+        set flip_flops [sequential_capacitance $options $corner $sequential direct-capacitance]
+        if {![dict get $flip_flops pass]} {
+            set pass 0
+        }
+        if {[llength $combinational] == 0} {
+            tecapa::checks::record $build $corner direct-capacitance [dict get $flip_flops lines]
+            tecapa::checks::verdicts $build $corner direct-capacitance [dict get $flip_flops verdicts]
+            tecapa::checks::record $build $corner direct-timing [dict get $judged lines]
+            tecapa::checks::verdicts $build $corner direct-timing [dict get $judged verdicts]
+            continue
+        }
+        set work [plan [dict replace $options cells $combinational] $corner]
         set runs [tecapa::pool::run [lmap w $work {dict get $w dir}] [dict get $options jobs] "direct $corner "]
         set comparisons [dict create]
         set timings [dict create]
@@ -472,10 +500,10 @@ proc tecapa::direct::run {options} {
                 dict lappend timings [dict get $w cell] {*}$timing
             }
         }
-        if {![report $build $corner $comparisons]} {
+        if {![report $build $corner $comparisons [dict get $flip_flops lines] [dict get $flip_flops verdicts]]} {
             set pass 0
         }
-        if {![report_timing $build $corner $timings [dict keys $comparisons]]} {
+        if {![report_timing $build $corner $timings [dict keys $comparisons] [dict get $judged lines] [dict get $judged verdicts]]} {
             set pass 0
         }
     }
@@ -720,7 +748,33 @@ proc tecapa::direct::compare {build corner w} {
     return [list $comparisons $timings]
 }
 
-proc tecapa::direct::report {build corner comparisons} {
+# the per-state capacitance of the flip-flops and its receiver halves, judged by tecapa::seqcap from
+# the same runs, which the second check finds kept; a cell that misses or can't be judged leaves
+# the library
+proc tecapa::direct::sequential_capacitance {options corner cells check} {
+    set build [dict get $options build]
+    set result [dict create pass 1 lines {} verdicts {}]
+    foreach cell $cells {
+        if {[catch {dict get [tecapa::seqcap::judge $options $corner $cell] $check} verdict]} {
+            set verdict [list 0 "could not run: [string map {\n { } | /} $verdict]" none]
+            puts "$check $corner $cell: FAIL ([lindex $verdict 1])"
+            dict lappend result lines "$check $corner $cell: [lindex $verdict 1]: FAIL"
+        } else {
+            dict lappend result lines {*}[dict get $tecapa::seqcap::report $check]
+        }
+        lassign $verdict passed figure where
+        if {!$passed} {
+            dict set result pass 0
+            puts "$check FAIL: $cell at $corner"
+            tecapa::checks::leave_out $build $corner $cell "$check $figure"
+        }
+        dict lappend result verdicts [list $cell {*}$verdict]
+    }
+    return $result
+}
+
+# the lines and verdicts of the sequential cells are written with the others
+proc tecapa::direct::report {build corner comparisons {sequential_lines {}} {sequential_verdicts {}}} {
     variable fraction
     variable floor_ff
     set pass 1
@@ -751,6 +805,8 @@ proc tecapa::direct::report {build corner comparisons} {
                 [llength [dict get $result range_misses]] [llength $list]] \
             [dict get $worst label]]
     }
+    lappend lines {*}$sequential_lines
+    lappend verdicts {*}$sequential_verdicts
     tecapa::checks::record $build $corner direct-capacitance $lines
     tecapa::checks::verdicts $build $corner direct-capacitance $verdicts
     return $pass
@@ -762,7 +818,8 @@ proc tecapa::direct::fail {check build corner cell worst} {
     tecapa::checks::leave_out $build $corner $cell [format "%s worst error %.2f %%" $check [dict get $worst percent]]
 }
 
-proc tecapa::direct::report_timing {build corner timings cells} {
+# the lines and verdicts of the sequential cells are written with the others
+proc tecapa::direct::report_timing {build corner timings cells {sequential_lines {}} {sequential_verdicts {}}} {
     variable fraction
     variable floor_ns
     set pass 1
@@ -806,6 +863,8 @@ proc tecapa::direct::report_timing {build corner timings cells} {
         write_points $points [tecapa::checks::library_digest $build $corner $cell] $list $fraction $floor_ns
         lappend verdicts [list $cell [dict get $result pass] $figure [dict get $worst label]]
     }
+    lappend lines {*}$sequential_lines
+    lappend verdicts {*}$sequential_verdicts
     tecapa::checks::record $build $corner direct-timing $lines
     tecapa::checks::verdicts $build $corner direct-timing $verdicts
     return $pass

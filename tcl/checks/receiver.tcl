@@ -444,7 +444,25 @@ proc tecapa::receivers::run {options} {
     set build [dict get $options build]
     set pass 1
     foreach corner [dict get $options corners] {
-        lassign [plan $options $corner] work comparisons points_of
+        set sequential {}
+        set combinational {}
+        foreach cell [tecapa::checks::written_cells $options $corner] {
+            if {[tecapa::sequential::is $cell]} {
+                lappend sequential $cell
+            } else {
+                lappend combinational $cell
+            }
+        }
+        set judged [tecapa::direct::sequential_capacitance $options $corner $sequential direct-receiver]
+        if {![dict get $judged pass]} {
+            set pass 0
+        }
+        if {[llength $combinational] == 0} {
+            tecapa::checks::record $build $corner direct-receiver [dict get $judged lines]
+            tecapa::checks::verdicts $build $corner direct-receiver [dict get $judged verdicts]
+            continue
+        }
+        lassign [plan [dict replace $options cells $combinational] $corner] work comparisons points_of
         dict for {dir w} $work {
             tecapa::direct::deck [dict get $w bench] [dict get $w pin] [dict get $w condition] [dict get $w state] \
                 [dict get $w edge] [dict get $w points] $dir
@@ -476,14 +494,14 @@ proc tecapa::receivers::run {options} {
                 incr index
             }
         }
-        if {![report $build $corner $by_cell]} {
+        if {![report $build $corner $by_cell [dict get $judged lines] [dict get $judged verdicts]]} {
             set pass 0
         }
     }
     return $pass
 }
 
-proc tecapa::receivers::report {build corner by_cell} {
+proc tecapa::receivers::report {build corner by_cell {sequential_lines {}} {sequential_verdicts {}}} {
     variable fraction
     variable floor_ff
     set pass 1
@@ -504,6 +522,8 @@ proc tecapa::receivers::report {build corner by_cell} {
         }
         lappend verdicts [list $cell [dict get $result pass] $figure [dict get $worst label]]
     }
+    lappend lines {*}$sequential_lines
+    lappend verdicts {*}$sequential_verdicts
     tecapa::checks::record $build $corner direct-receiver $lines
     tecapa::checks::verdicts $build $corner direct-receiver $verdicts
     return $pass

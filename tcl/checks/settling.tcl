@@ -6,11 +6,12 @@ namespace eval tecapa::settling {
 # the steps per transient are stretched with the waits, so that the largest time step stays as
 # it was and only the waits differ between the two runs
 proc tecapa::settling::measure {cells corner options factor tag} {
-    set names {start_time settle_time settle_per_pf pull_tail steps_per_stop}
-    set saved [lmap name $names {set tecapa::deck::$name}]
+    set names {deck::start_time deck::settle_time deck::settle_per_pf deck::pull_tail deck::steps_per_stop
+        sequential::steps_after_start}
+    set saved [lmap name $names {set tecapa::$name}]
     try {
         foreach name $names value $saved {
-            set tecapa::deck::$name [expr {$value * $factor}]
+            set tecapa::$name [expr {$value * $factor}]
         }
         set build [file join [dict get $options build] settling $tag]
         set run [tecapa::refine::begin $cells $corner $build]
@@ -19,7 +20,7 @@ proc tecapa::settling::measure {cells corner options factor tag} {
         set state [dict get [tecapa::refine::pool_round $run [dict get $options jobs]] state]
     } finally {
         foreach name $names value $saved {
-            set tecapa::deck::$name $value
+            set tecapa::$name $value
         }
     }
     return $state

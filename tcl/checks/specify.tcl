@@ -3,9 +3,10 @@ namespace eval tecapa::specify {
     variable tolerance 2e-6
 }
 
-# specify paths of a Verilog module: {input output condition delays}, where delays maps each
-# output transition (01 10 0z z1 1z z0) to ns as IEEE 1364 reads a list of one, two, three or six
-# delays
+# specify paths of a Verilog module: {input output condition delays form values}, where delays
+# maps each output transition (01 10 0z z1 1z z0) to ns as IEEE 1364 reads a list of one, two,
+# three or six delays, form is {edge polarity source} of an edge-sensitive path or three empty
+# fields, and values is the list in ns
 proc tecapa::specify::verilog_paths {text origin} {
     if {![regexp {`timescale\s+(\d+)\s*(ps|ns)\s*/} $text -> count unit]} {
         error "$origin: no `timescale"
@@ -20,9 +21,12 @@ proc tecapa::specify::verilog_paths {text origin} {
         if {$line eq "" || [string match //* $line]} {
             continue
         }
-        if {![regexp {^(?:if\s*\((.*)\)\s*)?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(([^()]*)\)\s*;$} \
-                $line -> condition input output list]} {
+        if {![regexp {^(?:if\s*\((.*)\)\s*)?\(\s*(?:(posedge|negedge)\s+)?(\w+)\s*=>\s*(?:(\w+)|\(\s*(\w+)\s*([-+]?):\s*([^():]+)\))\s*\)\s*=\s*\(([^()]*)\)\s*;$} \
+                $line -> condition edge input output edge_output polarity source list]} {
             error "$origin: unread specify line '$line'"
+        }
+        if {$edge_output ne ""} {
+            set output $edge_output
         }
         set values [lmap value [split $list ,] {string trim $value}]
         foreach value $values {
@@ -30,8 +34,9 @@ proc tecapa::specify::verilog_paths {text origin} {
                 error "$origin: '$value' is not a delay in '$line'"
             }
         }
-        lappend paths [list $input $output [normal $condition] \
-            [transitions [lmap value $values {expr {$value * $scale}}] "$origin: '$line'"]]
+        set values [lmap value $values {expr {$value * $scale}}]
+        lappend paths [list $input $output [normal $condition] [transitions $values "$origin: '$line'"] \
+            [list $edge $polarity [normal $source]] $values]
     }
     if {[llength $paths] == 0} {
         error "$origin: the specify block holds no path"
@@ -64,8 +69,9 @@ proc tecapa::specify::normal {condition} {
     return [regsub -all {\s+} [string trim $condition] ""]
 }
 
-# timing groups of one cell: {input output condition tables when timing_type}, each table
-# {slews_ns loads_pf rows_ns}; cell_rise and cell_fall must be there, the transitions may
+# timing groups of one cell: {input output condition tables when timing_type form}, each table
+# {slews_ns loads_pf rows_ns}, form as verilog_paths gives it. cell_rise and cell_fall must be
+# there, the transitions may; a clear group has cell_fall alone and a preset group cell_rise alone
 proc tecapa::specify::liberty_arcs {text cell origin} {
     set units [tecapa::kit::parse_units [tecapa::kit::header_text $text $origin] $origin]
     set time_ns [dict get $units time_ns]
@@ -74,6 +80,7 @@ proc tecapa::specify::liberty_arcs {text cell origin} {
     if {![dict exists $cells $cell]} {
         error "$origin: no cell $cell"
     }
+    set flip_flop [flip_flop [dict get $cells $cell] $origin]
     set arcs {}
     foreach {pin body} [tecapa::kit::groups [dict get $cells $cell] pin] {
         foreach {unused group} [tecapa::kit::groups $body timing] {
@@ -88,20 +95,77 @@ proc tecapa::specify::liberty_arcs {text cell origin} {
             regexp {\mwhen\s*:\s*"([^"]*)"\s*;} $group -> when
             set type combinational
             regexp {\mtiming_type\s*:\s*"?(\w+)"?\s*;} $group -> type
+            set wanted {cell_rise cell_fall}
+            if {$type in {clear preset}} {
+                set wanted [list [delay_table $type]]
+            }
             set tables [dict create]
             foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                 set found [tecapa::kit::groups $group $kind]
-                if {[llength $found] > 2 || ([llength $found] == 0 && [string match cell_* $kind])} {
-                    error "$origin: the arc from $input to $pin has [expr {[llength $found] / 2}] $kind tables"
+                set count [expr {[llength $found] / 2}]
+                if {$count > 1 || ($count == 0 && $kind in $wanted)
+                        || ($count == 1 && [string match cell_* $kind] && $kind ni $wanted)} {
+                    error "$origin: the $type arc from $input to $pin has $count $kind tables"
                 }
-                if {[llength $found] == 2} {
+                if {$count == 1} {
                     dict set tables $kind [table [lindex $found 1] $time_ns $cap_pf "$origin $pin from $input"]
                 }
             }
-            lappend arcs [list $input $pin $condition $tables $when $type]
+            lappend arcs [list $input $pin $condition $tables $when $type \
+                [form $type $group $input $pin [tecapa::kit::own_attributes $body] $flip_flop $origin]]
         }
     }
     return $arcs
+}
+
+# the one table of a clear or preset group
+proc tecapa::specify::delay_table {type} {
+    return [dict get {clear cell_fall preset cell_rise} $type]
+}
+
+# the states and next_state of the cell's ff group, or nothing
+proc tecapa::specify::flip_flop {body origin} {
+    set found [regexp -all -inline {\mff\s*\(\s*(\w+)\s*,\s*(\w+)\s*\)\s*\{([^{}]*)\}} $body]
+    if {[llength $found] == 0} {
+        return {}
+    }
+    if {[llength $found] > 4} {
+        error "$origin: the cell has [expr {[llength $found] / 4}] ff groups"
+    }
+    lassign $found whole state inverted group
+    if {![regexp {\mnext_state\s*:\s*"([^"]+)"\s*;} $group -> next_state]} {
+        error "$origin: the ff group has no next_state"
+    }
+    return [dict create polarity [dict create $state + $inverted -] next_state [normal $next_state]]
+}
+
+# the specify path that a timing group asks for, {edge polarity source}: three empty fields for a
+# path without an edge. An edge group's data source is the ff's next_state; a clear or preset group
+# stores 0 or 1 on the edge of its pin that moves the output, as its timing_sense gives it. The
+# polarity is + on the ff's state and - on its inverse
+proc tecapa::specify::form {type group input output attributes flip_flop origin} {
+    if {$type ni {rising_edge falling_edge clear preset}} {
+        return {{} {} {}}
+    }
+    set what "$origin: the $type group of $output from $input"
+    if {[dict size $flip_flop] == 0} {
+        error "$what is in a cell without an ff group"
+    }
+    if {![regexp {\mfunction\s*:\s*"\s*(\w+)\s*"\s*;} $attributes -> function]
+            || ![dict exists $flip_flop polarity $function]} {
+        error "$what is on a pin whose function is no state of the ff group"
+    }
+    set polarity [dict get $flip_flop polarity $function]
+    if {$type in {rising_edge falling_edge}} {
+        return [list [expr {$type eq "rising_edge" ? "posedge" : "negedge"}] $polarity [dict get $flip_flop next_state]]
+    }
+    if {![regexp {\mtiming_sense\s*:\s*"?(\w+)"?\s*;} $group -> sense] || $sense ni {positive_unate negative_unate}} {
+        error "$what has no positive_unate or negative_unate timing_sense"
+    }
+    set rises [expr {$type eq "preset"}]
+    set stored [expr {$polarity eq "+" ? $rises : !$rises}]
+    set edge [expr {($sense eq "positive_unate") == $rises ? "posedge" : "negedge"}]
+    return [list $edge $polarity "1'b$stored"]
 }
 
 proc tecapa::specify::table {body time_ns cap_pf what} {
@@ -165,12 +229,29 @@ proc tecapa::specify::judge {lib_text verilog_text cell slew load origin} {
             lappend problems "the timing group from $input to $output when '$condition' has [llength $found] specify paths"
             continue
         }
-        set delays [lindex $found 0 3]
+        lassign [lindex $found 0] - - - delays written values
+        set form [lindex $arc 6]
+        if {$written ne $form} {
+            lappend problems "the $type group from $input to $output when '$condition' asks for\
+                [path_text $input $output $form], the Verilog has [path_text $input $output $written]"
+        }
+
+        # a clear or preset path carries its one entry in every position
+        if {$type in {clear preset}} {
+            set kind [delay_table $type]
+            set entry [entry $tables $kind $slew $load $input]
+            set position 0
+            foreach value $values {
+                incr position
+                if {abs($value - $entry) > $tolerance * abs($entry)} {
+                    lappend problems [format "(%s => %s) if '%s' delay %d of %d (%s) is %.6g ns, the %s entry at slew %s ns, load %s pF is %.6g ns" \
+                        $input $output $condition $position [llength $values] $type $value $kind $slew $load $entry]
+                }
+            }
+            continue
+        }
         foreach kind {cell_rise cell_fall} transition [group_transitions $type] {
-            lassign [dict get $tables $kind] slews loads rows
-            set i [position $slews $slew "$kind of $input"]
-            set j [position $loads $load "$kind of $input"]
-            set entry [lindex $rows $i $j]
+            set entry [entry $tables $kind $slew $load $input]
             set value [dict get $delays $transition]
             if {abs($value - $entry) > $tolerance * abs($entry)} {
                 lappend problems [format "(%s => %s) if '%s' %s (%s) is %.6g ns, the %s entry at slew %s ns, load %s pF is %.6g ns" \
@@ -179,6 +260,22 @@ proc tecapa::specify::judge {lib_text verilog_text cell slew load origin} {
         }
     }
     return [list [llength $paths] $problems]
+}
+
+proc tecapa::specify::entry {tables kind slew load input} {
+    lassign [dict get $tables $kind] slews loads rows
+    set i [position $slews $slew "$kind of $input"]
+    set j [position $loads $load "$kind of $input"]
+    return [lindex $rows $i $j]
+}
+
+proc tecapa::specify::path_text {input output form} {
+    lassign $form edge polarity source
+    set from [string trim "$edge $input"]
+    if {$source eq ""} {
+        return "($from => $output)"
+    }
+    return "($from => ($output $polarity: $source))"
 }
 
 # the Verilog carries the delays of the typical corner

@@ -1,0 +1,2 @@
+library (seqcap_judge) {
+}

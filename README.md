@@ -1,6 +1,6 @@
 # tecapa
 
-tecapa characterises standard cells of the IHP SG13G2 kit, and two Schmitt-trigger cells of its own, with ngspice. Its first concern is input pin capacitance, split into rise, fall and Miller parts. It writes Liberty, Verilog and reports, and its models are judged by `signoff`.
+tecapa characterises standard cells of the IHP SG13G2 kit, the flip-flop sg13g2_dfrbp_1 among them, and two Schmitt-trigger cells of its own, with ngspice. Its first concern is input pin capacitance, split into rise, fall and Miller parts. It writes Liberty, Verilog and reports, and its models are judged by `signoff`.
 
 Every deck of characterisation and of the own checks drives the pin under test with the library's input edge: the normalised output of a sg13g2_inv_1 loaded by the input capacitance of four sg13g2_inv_1, scaled so that its 20 to 80 % time is the slew. The edge is the committed table `decks/input_edge.csv`, written by `bin/tecapa shape`, and `signoff` re-simulates with the same points (`[models] waveform` in `signoff/tecapa.toml`).
 
@@ -19,7 +19,7 @@ The method is described in `doc/method.rst`, the findings of the design review i
 
 `make samples` builds the committed models: it characterises every built cell at every built corner, runs every own check, and writes `liberty/CORNER/CELL.lib`, `liberty/verilog/CELL.v`, the datasheets `liberty/datasheet/CELL.md`, four example plots in `doc/plots/` and the check report `liberty/CORNER/checks.txt`. A cell that fails a check is left out there and must stand on `signoff/pending` with the check and error that the report gives. A change to the method's sources (`tcl/`, `decks/`, `cells/`), to the kit, to ngspice or to the matplotlib version needs a fresh `make samples` and a commit of its files in the same change, because `make test` fails its provenance check until the report's sha256 of the method equals that of the tree. Unchanged run folders are reused, so a change that moves no deck costs no simulation on the machine that ran the last `make samples`.
 
-CI (`make test` on a fresh clone) characterises the fixed sample afresh: sg13g2_inv_1, sg13g2_nand2_2, sg13g2_xor2_1, sg13g2_ebufn_2 and tecapa_schmitt_1 at tt, and the same without sg13g2_xor2_1 at ss and ff (`bin/tecapa cells sample --corner C`), with the three corners side by side, measures the thresholds of tecapa_schmitt_1 and tecapa_schmitt_cascade_1 at tt, ss and ff, and the curves of capacitance against input voltage at tt, and draws the sample's plots and datasheets. `signoff` judges every cell of the release, the sample from the fresh build and the other cells from `liberty/`, compares each fresh sample file (Liberty, Verilog and datasheet) with its committed copy, and runs the bench `benches/hysteresis.sp` for the specification rows of the Schmitt cells at every corner.
+CI (`make test` on a fresh clone) characterises the fixed sample afresh: sg13g2_inv_1, sg13g2_nand2_2, sg13g2_ebufn_2, tecapa_schmitt_1 and the flip-flop sg13g2_dfrbp_1 at tt, and sg13g2_inv_1 and tecapa_schmitt_1 at ss and ff (`bin/tecapa cells sample --corner C`), with the three corners side by side, measures the thresholds of tecapa_schmitt_1 and tecapa_schmitt_cascade_1 at tt, ss and ff, and the curves of capacitance against input voltage at tt, and draws the sample's plots and datasheets. `signoff` judges every cell of the release, the sample from the fresh build and the other cells from `liberty/`, compares each fresh sample file (Liberty, Verilog and datasheet) with its committed copy, and runs the bench `benches/hysteresis.sp` for the specification rows of the Schmitt cells at every corner.
 
 The command-line entry is `bin/tecapa`:
 
@@ -72,7 +72,7 @@ An option given without its value, or with another option in its place, is an er
 | path | content |
 | --- | --- |
 | `bin/tecapa` | command-line entry |
-| `tcl/` | package `tecapa` and the plot script `plot.py`, one file per stage: `kit.tcl` (kit reader, cell lists and the CI sample), `shape.tcl` (the input edge: its stage, its table and the table's reader), `logic.tcl`, `stage.tcl` (stage outputs from the netlist), `bench.tcl`, `reuse.tcl` (the hash of a run's inputs and the outputs that a kept run must hold), `deck.tcl`, `jobs.tcl` (job commands, `jobs` and `collect`), `pool.tcl`, `measure.tcl`, `grid.tcl`, `refine.tcl`, `model.tcl`, `receiver.tcl` (the receiver groups from the measured segments), `timing.tcl` (arcs and their tables), `layout.tcl` (build folder), `liberty.tcl`, `verilog.tcl`, `report.tcl`, `views.tcl`, `samples.tcl` (the committed models), `checks.tcl` (runs the own checks and records their verdicts) and `checks/` with one file per own check (`checks/edge.tcl` is `signoff-edge`), `provenance.tcl` (the committed models against the tree), `hysteresis.tcl` (thresholds of the own cells), `cv.tcl` (capacitance against input voltage), `plots.tcl` (the data of each figure), `datasheet.tcl`, `design.tcl` (the mapped adder: mapping, netlist, logic and OpenSTA runs), `cli.tcl` |
+| `tcl/` | package `tecapa` and the plot script `plot.py`, one file per stage: `kit.tcl` (kit reader, cell lists and the CI sample), `shape.tcl` (the input edge: its stage, its table and the table's reader), `logic.tcl`, `stage.tcl` (stage outputs from the netlist), `bench.tcl`, `sequential.tcl` (the flip-flop's tables, state preamble, decks, arcs and their reader), `reuse.tcl` (the hash of a run's inputs and the outputs that a kept run must hold), `deck.tcl`, `jobs.tcl` (job commands, `jobs` and `collect`), `pool.tcl`, `measure.tcl`, `grid.tcl`, `refine.tcl`, `model.tcl`, `receiver.tcl` (the receiver groups from the measured segments), `timing.tcl` (arcs and their tables), `layout.tcl` (build folder), `liberty.tcl`, `verilog.tcl`, `report.tcl`, `views.tcl`, `samples.tcl` (the committed models), `checks.tcl` (runs the own checks and records their verdicts) and `checks/` with one file per own check (`checks/edge.tcl` is `signoff-edge`; `checks/sequential.tcl` is `direct-timing` and `checks/sequential_capacitance.tcl` `direct-capacitance` and `direct-receiver` of the flip-flop, each with its own deck and preamble), `provenance.tcl` (the committed models against the tree), `hysteresis.tcl` (thresholds of the own cells), `cv.tcl` (capacitance against input voltage), `plots.tcl` (the data of each figure), `datasheet.tcl`, `design.tcl` (the mapped adder: mapping, netlist, logic and OpenSTA runs), `cli.tcl` |
 | `decks/` | SPICE deck templates, one per bench kind, the templates of the own checks, the stage of the input edge (`shape.sp`) and the edge itself (`input_edge.csv`, generated by `bin/tecapa shape`) |
 | `cells/` | netlists of the own cells tecapa_schmitt_1 and tecapa_schmitt_cascade_1 |
 | `benches/` | `hysteresis.sp`, the `signoff` bench of the Schmitt cells and the ordering study |

@@ -3558,6 +3558,12 @@ sha256 lines of ``checks.txt``; CI8-land ran on the landed commit.
        at tt, 2,348 at ss and 2,312 at ff, of which the 42 to 45 new decks
        took 2,064, 1,075 and 957 s of ngspice (the tt decks ran while
        another CI run was being stopped)
+   * - CI8-land
+     - 1c62600
+     - ``bash .ci/run`` in a fresh clone, empty ``HOME``, on all 8 cores
+     - 1243 passed, 0 failed, SIGNOFF PASS (``arcs`` 678 of 678, ``faults``
+       12 of 12), 451 s; the flip-flop 2,258 transients at tt at 0.566 s
+       each, its corner characterised in 229 s of wall time
 
 Pin capacitance at tt (S8-ff2), in fF, against the kit's values:
 

@@ -1136,6 +1136,31 @@ pending list.
   (between the crossings of the stage's input and output nets), so that a
   path error can be placed on the cell where it arises.
 
+The mapping never uses sg13g2_ebufn_2 and the own cells, so ``paths`` also
+plays back routes through netlists of their own (``tecapa::paths::routes``),
+from both edges of their start input at every corner, on the corner's written
+cells. ``designs/enabled_buffer_route.v`` runs from ``in`` to ``y`` through
+eleven cells, an enabled sg13g2_ebufn_2 and both own cells among them, with
+three more cells loading its nets.
+
+.. list-table:: Routes of their own
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - route
+     - vector in the playback
+     - OpenSTA
+   * - ``enabled_buffer``
+     - te_b = 0, one = 1, zero = 0
+     - one and zero by case analysis; te_b is live, so the arcs of TE_B are
+       timed as a design that drives the enable would time them
+
+The route is traced back from its end under the vector, each stage entered at
+its one moving input. The pins that the vector holds still are disabled as for
+the adder, but for those that a live input reaches. A net named like one of
+the playback's measurements (first, last, out, steps, s0 and so on) is an
+error, because ngspice would read the measurement in its place.
+
 The ``sdf`` and ``paths`` checks run in ``make test`` at every corner after
 the own checks. They judge the design and not a cell, so ``make samples`` does
 not run them and ``checks.txt`` does not list them.

@@ -1,4 +1,4 @@
-# OpenSTA script of the mapped adder. bin/tecapa sta sources it after setting libs, netlist
+# OpenSTA script of the mapped adder. bin/tecapa sta sources it after setting libs, netlist, top
 # and sdf, and reads its standard output: it reads every Liberty file of the corner, times the
 # adder with an input slew of 0.0966 ns and an output load of 0.0234 pF, reports the worst
 # rising and falling paths and the carry path from a[0] to cout, each after a line

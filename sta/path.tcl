@@ -1,4 +1,4 @@
-# libs, netlist, cases (port value ...), from, from_edge, through (the output pins of the
+# libs, netlist, top, cases (port value ...), from, from_edge, through (the output pins of the
 # path's cells), to and to_edge come from bin/tecapa check paths
 source [file join [file dirname [info script]] setup.tcl]
 

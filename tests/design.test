@@ -218,6 +218,61 @@ test design-path-wrong-direction {a stage that moves against the path's edge doe
     tecapa::paths::moves $single $route [tecapa::design::evaluate $single {a 0 b 1}] [tecapa::design::evaluate $single {a 1 b 1}]
 } -result 0
 
+# a route of its own: an inverter, the enabled buffer and an inverter, with te_b live
+set buffered [dict create module buffered inputs {a te_b one} outputs y instances [dict create \
+    u1 [dict create cell sg13g2_inv_1 pins {A a Y n1}] \
+    u2 [dict create cell sg13g2_ebufn_2 pins {A n1 TE_B te_b Z z}] \
+    u3 [dict create cell sg13g2_nand2_2 pins {A z B one Y y}]]]
+
+test design-traced {a route of its own is traced back from its end, each stage entered at its moving input} -body {
+    set route [tecapa::paths::traced $buffered a rise y {te_b 0 one 1}]
+    list [dict get $route to_edge] [lmap stage [dict get $route stages] {
+        list [dict get $stage instance] [dict get $stage input] [dict get $stage input_edge] [dict get $stage output_edge]
+    }]
+} -result {rise {{u1 A rise fall} {u2 A fall fall} {u3 A fall rise}}}
+
+test design-traced-falling {the falling edge reverses every stage} -body {
+    set route [tecapa::paths::traced $buffered a fall y {te_b 0 one 1}]
+    list [dict get $route to_edge] [lmap stage [dict get $route stages] {dict get $stage output_edge}]
+} -result {fall {rise rise fall}}
+
+test design-traced-blocked {a vector under which the end does not move fails} -body {
+    tecapa::paths::traced $buffered a rise y {te_b 0 one 0}
+} -returnCodes error -result {the rise edge of a leaves net y still under {te_b 0 one 0}}
+
+test design-traced-two-inputs {a cell that the start reaches at two inputs fails} -body {
+    tecapa::paths::traced $tied a rise y {b 0}
+} -returnCodes error -result {2 inputs of u1 move under {b 0}, not one}
+
+test design-traced-ports {a route that does not run from an input to an output fails} -body {
+    tecapa::paths::traced $buffered y rise a {te_b 0 one 1}
+} -returnCodes error -result {the route from y to a does not run from an input to an output of buffered}
+
+test design-still-live {a pin on a live input stays timed, the pins on held inputs are disabled} -body {
+    set route [tecapa::paths::traced $buffered a rise y {te_b 0 one 1}]
+    list [tecapa::paths::still_pins $buffered $route {te_b 0 one 1}] [tecapa::paths::still_pins $buffered $route {te_b 0 one 1} te_b]
+} -result {{u2/TE_B u3/B} u3/B}
+
+test design-still-live-missing {a live input without a level in the vector fails} -body {
+    set route [tecapa::paths::traced $buffered a rise y {te_b 0 one 1}]
+    tecapa::paths::still_pins $buffered $route {one 1} te_b
+} -returnCodes error -result {the live input te_b has no level in the vector}
+
+test design-deck-shadowed-net {a net with the name of a playback measurement fails} -body {
+    set shadowed [dict replace $buffered outputs out instances [dict replace [dict get $buffered instances] \
+        u3 [dict create cell sg13g2_nand2_2 pins {A z B one Y out}]]]
+    set route [tecapa::paths::traced $shadowed a rise out {te_b 0 one 1}]
+    tecapa::paths::deck tt $shadowed $route {te_b 0 one 1} [file join $scratch shadowed]
+} -returnCodes error -result {net out has the name of a measurement of the playback}
+
+test design-route-netlist {the committed route reads back through eleven cells with its three loads, and its cells have their Liberty files} -body {
+    set own [tecapa::design::read_netlist [file join $root designs enabled_buffer_route.v]]
+    set spec [dict get $tecapa::paths::routes enabled_buffer]
+    set route [tecapa::paths::traced $own [dict get $spec from] rise [dict get $spec to] [dict get $spec vector]]
+    list [dict size [dict get $own instances]] [lmap stage [dict get $route stages] {dict get $stage instance}] \
+        [llength [lmap cell [cells_of $own] {if {$cell in $::written} continue; set cell}]]
+} -result {14 {u1 u2 u3 u4 u5 u6 u7 u8 u11 u12 u13} 0}
+
 proc played_log {text} {
     set dir [file join $::scratch played_[incr ::logs]]
     file mkdir $dir

@@ -17,6 +17,13 @@ namespace eval tecapa::paths {
     # the paths of the sta step's log that are played back, each timed under both analyses
     variable names {rise fall carry}
     variable analyses {max min}
+
+    # routes through netlists of their own, each played back from both edges of its start input
+    # at every corner. The vector holds every other input in the playback, and OpenSTA takes the
+    # live ones as free inputs, as a design would drive them
+    variable routes {
+        enabled_buffer {netlist designs/enabled_buffer_route.v from in to y vector {te_b 0 one 1 zero 0} live te_b}
+    }
 }
 
 # the stages of a reported path: {instance input output input_edge output_edge input_slew
@@ -85,16 +92,35 @@ proc tecapa::paths::moves {netlist route low high} {
     return 1
 }
 
-# the instance input pins that the vector holds still while the start input switches
-proc tecapa::paths::still_pins {netlist route state} {
+# the instance input pins that the vector holds still while the start input switches, but for
+# those that a live input moves
+proc tecapa::paths::still_pins {netlist route state {live {}}} {
     set from [dict get $route from]
+    foreach port $live {
+        if {![dict exists $state $port]} {
+            error "the live input $port has no level in the vector"
+        }
+    }
     set low [tecapa::design::evaluate $netlist [dict merge $state [list $from 0]]]
     set high [tecapa::design::evaluate $netlist [dict merge $state [list $from 1]]]
+    set flipped {}
+    foreach port $live {
+        lappend flipped [tecapa::design::evaluate $netlist [dict merge $state [list $from 0 $port [expr {1 - [dict get $state $port]}]]]]
+    }
     set pins {}
     dict for {instance entry} [dict get $netlist instances] {
         foreach pin [dict get [tecapa::kit::cell [dict get $entry cell]] inputs] {
             set net [dict get $entry pins $pin]
-            if {[dict get $low $net] == [dict get $high $net]} {
+            if {[dict get $low $net] != [dict get $high $net]} {
+                continue
+            }
+            set reached 0
+            foreach levels $flipped {
+                if {[dict get $levels $net] != [dict get $low $net]} {
+                    set reached 1
+                }
+            }
+            if {!$reached} {
                 lappend pins $instance/$pin
             }
         }
@@ -102,19 +128,71 @@ proc tecapa::paths::still_pins {netlist route state} {
     return [lsort $pins]
 }
 
+# the route of a netlist of its own from its start to its end under a vector, traced back from
+# the end: each stage is the cell that drives the next net, entered at its one input that moves
+proc tecapa::paths::traced {netlist from from_edge to vector} {
+    if {$from ni [dict get $netlist inputs] || $to ni [dict get $netlist outputs]} {
+        error "the route from $from to $to does not run from an input to an output of [dict get $netlist module]"
+    }
+    set before [expr {$from_edge eq "rise" ? 0 : 1}]
+    set low [tecapa::design::evaluate $netlist [dict merge $vector [list $from $before]]]
+    set high [tecapa::design::evaluate $netlist [dict merge $vector [list $from [expr {1 - $before}]]]]
+    set drivers [dict create]
+    dict for {instance entry} [dict get $netlist instances] {
+        set output [dict get [tecapa::kit::cell [dict get $entry cell]] output]
+        dict set drivers [dict get $entry pins $output] [list $instance $output]
+    }
+    set stages {}
+    set net $to
+    while {$net ne $from} {
+        if {[dict get $low $net] == [dict get $high $net]} {
+            error "the $from_edge edge of $from leaves net $net still under {$vector}"
+        }
+        if {![dict exists $drivers $net]} {
+            error "net $net of the route from $from to $to has no cell that drives it"
+        }
+        if {[llength $stages] >= [dict size [dict get $netlist instances]]} {
+            error "the route from $from to $to runs through a loop"
+        }
+        lassign [dict get $drivers $net] instance output
+        set moving {}
+        dict for {pin node} [dict get $netlist instances $instance pins] {
+            if {$pin ne $output && [dict get $low $node] != [dict get $high $node]} {
+                lappend moving $pin $node
+            }
+        }
+        if {[llength $moving] != 2} {
+            error "[llength [dict keys $moving]] inputs of $instance move under {$vector}, not one"
+        }
+        lassign $moving input node
+        set stages [linsert $stages 0 [dict create instance $instance input $input output $output \
+            input_edge [expr {[dict get $high $node] ? "rise" : "fall"}] output_edge [expr {[dict get $high $net] ? "rise" : "fall"}]]]
+        set net $node
+    }
+    if {[llength $stages] == 0} {
+        error "the route from $from to $to holds no cell"
+    }
+    return [dict create from $from from_edge $from_edge to $to to_edge [expr {[dict get $high $to] ? "rise" : "fall"}] \
+        stages $stages]
+}
+
 # OpenSTA's timing of the same route with the side inputs set by case analysis, under maximum
-# and minimum analysis, as a dict of the two reported paths
-proc tecapa::paths::sta_delay {corner route state tag netlist} {
-    set name $tecapa::design::name
+# and minimum analysis, as a dict of the two reported paths. A netlist of its own comes with its
+# file and its live inputs, which stay free
+proc tecapa::paths::sta_delay {corner route state tag netlist {file ""} {live {}}} {
+    if {$file eq ""} {
+        set file [tecapa::design::path netlist $corner]
+    }
     set libs [lmap lib [tecapa::design::corner_libs $corner] {file join [tecapa::design::root] $lib}]
     set dir [tecapa::design::path paths_dir $corner]
     file mkdir $dir
     set through [lmap stage [dict get $route stages] {string cat [dict get $stage instance] / [dict get $stage output]}]
-    set still [still_pins $netlist $route $state]
+    set still [still_pins $netlist $route $state $live]
+    set cases [dict filter $state script {port level} {expr {$port ni $live}}]
     set script [file join $dir $tag.tcl]
     tecapa::model::write_lines $script [list "# generated by tecapa: bin/tecapa check paths, the values for sta/path.tcl" \
-        "set libs [list $libs]" "set netlist [list [tecapa::design::path netlist $corner]]" \
-        "set cases [list [dict get $state]]" "set still [list $still]" "set from [list [dict get $route from]]" \
+        "set libs [list $libs]" "set netlist [list $file]" "set top [list [dict get $netlist module]]" \
+        "set cases [list $cases]" "set still [list $still]" "set from [list [dict get $route from]]" \
         "set from_edge [dict get $route from_edge]" "set through [list $through]" \
         "set to [list [dict get $route to]]" "set to_edge [dict get $route to_edge]" \
         "source [list [file join [tecapa::design::root] sta path.tcl]]"]
@@ -262,6 +340,21 @@ proc tecapa::paths::deck {corner netlist route state dir} {
     set out [dict get $route to_edge]
     set stop [expr {[dict get $stimulus end] + $tail}]
 
+    # a measurement shadows a net of its name in the measurements after it
+    set measured [list first last out steps]
+    for {set index 0} {$index < [llength [dict get $route stages]]} {incr index} {
+        lappend measured s$index
+    }
+    set nets [concat [dict get $netlist inputs] [dict get $netlist outputs]]
+    dict for {instance entry} [dict get $netlist instances] {
+        lappend nets {*}[dict values [dict get $entry pins]]
+    }
+    foreach net [lsort -unique $nets] {
+        if {[string tolower $net] in $measured} {
+            error "net $net has the name of a measurement of the playback"
+        }
+    }
+
     # each cell output of the path at its threshold, to place an error on a stage
     set stages {}
     set index 0
@@ -378,6 +471,7 @@ proc tecapa::paths::run {options} {
     variable bound_pct
     variable names
     variable analyses
+    variable routes
     set build [dict get $options build]
     set pass 1
     foreach corner [dict get $options corners] {
@@ -396,7 +490,26 @@ proc tecapa::paths::run {options} {
             set state [sensitising $netlist $route]
             set cased [sta_delay $corner $route $state $name $netlist]
             set plan [deck $corner $netlist $route $state [file join [tecapa::design::path paths_dir $corner] $name]]
-            lappend work [dict create name $name route $route state $state cased $cased plan $plan]
+            lappend work [dict create name $name route $route state $state cased $cased plan $plan netlist $netlist live {}]
+        }
+        set cells [lmap lib [tecapa::design::corner_libs $corner] {file rootname [file tail $lib]}]
+        dict for {name spec} $routes {
+            set file [file join [tecapa::design::root] [dict get $spec netlist]]
+            set own [tecapa::design::read_netlist $file]
+            dict for {instance entry} [dict get $own instances] {
+                if {[dict get $entry cell] ni $cells} {
+                    error "$file: instance $instance is [dict get $entry cell], which has no written library at $corner"
+                }
+            }
+            set state [dict get $spec vector]
+            set live [dict get $spec live]
+            foreach edge {rise fall} {
+                set route [traced $own [dict get $spec from] $edge [dict get $spec to] $state]
+                set cased [sta_delay $corner $route $state ${name}_$edge $own $file $live]
+                set plan [deck $corner $own $route $state [file join [tecapa::design::path paths_dir $corner] ${name}_$edge]]
+                lappend work [dict create name ${name}_$edge route $route state $state cased $cased plan $plan \
+                    netlist $own live $live]
+            }
         }
         set runs [tecapa::pool::run [lmap w $work {dict get $w plan dir}] [dict get $options jobs] "paths $corner "]
         set lines {}
@@ -417,15 +530,19 @@ proc tecapa::paths::run {options} {
             set figures [lmap analysis $analyses {
                 format "%s %.4f ns (error %.2f %%)" $analysis [dict get $arrivals $analysis] [dict get $judged $analysis]
             }]
+            set vector [tecapa::logic::state_label [dict get $w state]]
+            if {[llength [dict get $w live]] > 0} {
+                append vector " ([join [dict get $w live] {, }] live in OpenSTA)"
+            }
             lappend lines [format "paths %s %s: %s %s to %s %s through %d cells under %s, ngspice %.4f ns, OpenSTA %s, bound %.0f %%: %s" \
                 $corner [dict get $w name] [dict get $route from] [dict get $route from_edge] [dict get $route to] \
-                [dict get $route to_edge] [llength [dict get $route stages]] [tecapa::logic::state_label [dict get $w state]] \
+                [dict get $route to_edge] [llength [dict get $route stages]] $vector \
                 $played [join $figures {, }] $bound_pct [expr {[dict get $judged pass] ? "PASS" : "FAIL"}]]
 
             # each stage's table delay at OpenSTA's slew and load beside the playback's, to place an error
             foreach analysis $analyses {
                 set cased [dict get $w cased $analysis]
-                set tables [table_delays $corner $netlist $cased [dict get $w state]]
+                set tables [table_delays $corner [dict get $w netlist] $cased [dict get $w state]]
                 if {"" in $tables} {
                     lappend lines "  $analysis: no sum of the tables, stages outside them: [llength [lsearch -all -exact $tables {}]]"
                 } else {

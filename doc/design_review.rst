@@ -415,6 +415,12 @@ describes a sensitised receiver (R20).
        (``design-judge-*`` and ``design-cased-*`` in ``tests/design.test``),
        ``checks-figures-stage-held-*`` and
        ``checks-figures-quiet-outside-range`` in ``tests/checks.test``.
+   * - C17
+     - The pulled slew as disable transition became Z's slew, so paths through
+       an enabled sg13g2_ebufn_2 were 27 to 42 % slow.
+     - high
+     - Disable transitions are scalar 0.
+     - ``paths`` route ``enabled_buffer``, ``direct-timing``
 
 
 Review of release steps 6 to 8

@@ -575,7 +575,7 @@ disabling edge, TE_B rising, has no sensitizing state and is measured in the
 quiet condition, with the output driven before the edge and floating after it.
 The same edge is simulated once more for its delay, with the output loaded and
 pulled towards its other rail (section Three-state disable delay); that table
-gives delays and slews only, no capacitance. A state in which the output is
+gives delays and the pulled output's slews only, no capacitance. A state in which the output is
 off at both levels of the pin (A with TE_B = 1) is quiet too, with the output
 set to VSS by ``.ic`` for both edges. The output of a three-state cell is
 characterised as a pin of its own in the disabled condition: the input edge
@@ -931,11 +931,11 @@ and ``fall_transition`` from the falling TE_B with A = 0, each with Z starting
 at the other rail. The sense is ``negative_unate``, as the enabling edge
 falls. The disabling states form one group of
 ``timing_type : three_state_disable``, also without a condition, whose
-``cell_rise`` and ``rise_transition`` are Z leaving 0 for high impedance
-(A = 0) and ``cell_fall`` and ``fall_transition`` Z leaving 1 (A = 1), as
-Liberty pairs a disable group's rise tables with the 0 to Z transition. Its
-sense is ``positive_unate``, as TE_B rising turns Z off. The delay is defined
-in the next section.
+``cell_rise`` is Z leaving 0 for high impedance (A = 0) and ``cell_fall`` Z
+leaving 1 (A = 1), as Liberty pairs a disable group's rise tables with the 0
+to Z transition. Its ``rise_transition`` and ``fall_transition`` are scalar
+tables of 0. Its sense is ``positive_unate``, as TE_B rising turns Z off. The
+delay and the transition are defined in section Three-state disable delay.
 
 ``cell_rise`` and ``rise_transition`` come from the input edge that makes the
 output rise (the falling input of a negative-unate arc), and ``cell_fall`` and
@@ -997,10 +997,15 @@ table's index on the output.
        when driven high, at tt). The delay runs from the input's crossing of
        ``input_threshold_pct`` of its edge, as in every other table.
    * - transition
-     - the pulled output's time between its slew thresholds divided by the
-       derate, as for every other output slew. OpenSTA warns about a
-       disable group without ``rise_transition`` and ``fall_transition``;
-       this slew is that of the released net under the pull.
+     - 0, written as a scalar table. A released net moves as whatever drives
+       it next makes it move, so the cell gives it no edge of its own.
+       OpenSTA warns about a disable group without ``rise_transition`` and
+       ``fall_transition``, and it takes the largest slew of every arc into
+       a pin as the pin's slew under maximum analysis, so the slew of the net
+       under the pull would become the slew of Z on every path from A with
+       TE_B live. Under minimum analysis it takes the smallest, so with TE_B
+       live the cells that Z drives are timed with an input slew of 0, the
+       fast end that minimum analysis looks for.
    * - index
      - input slew by output load, the loads being the load capacitor in
        parallel with the pull, on a grid that starts as the kit's index of
@@ -1015,13 +1020,18 @@ its rail when the edge starts, and it must end past the threshold towards the
 pull's rail. A threshold that the output does not reach within the transient
 (1 ns plus 2.5 times the pull's resistance times the load after the source's
 last point, about one and a half times the time the pull alone takes to move
-the load past the upper slew threshold, which the transition needs) is an
+the load past the upper slew threshold, which the pulled slew needs) is an
 error of the job and never a default, and so is a slew threshold that it does
 not reach.
 
 Once Z is released, the pull and the load set how fast it moves, so the
-delay grows by about a tenth of 60 kohm times the load (6.3 ns per pF) and
-the transition by about 1.4 times the same product. At the smallest loads the
+delay grows by about a tenth of 60 kohm times the load (6.3 ns per pF), and
+the pulled output's time between its slew thresholds by about 1.4 times the
+same product. That slew, divided by the derate, is kept in the measured rows
+and drawn in the disable figures, and ``direct-timing`` compares it with its
+own deck between the grid points as for a written table, but no view holds
+it. ``direct-timing`` also requires both transitions of the written group to
+be the scalar 0. At the smallest loads the
 cell's own turn-off dominates: TE_B reaches the PMOS pair directly and the
 NMOS pair only through the inverter, so at the smallest load Z leaves 1
 sooner than 0 from the kit's second slew on (0.101 against 0.145 ns at
@@ -1030,7 +1040,8 @@ side can weaken before TE_B crosses 50 %, so a disable delay may come out
 negative, as Liberty allows.
 
 The kit's disable tables follow another definition: they are flat along the
-load axis, and each transition table repeats its delay table. With the
+load axis, and each transition table repeats its delay table. The report
+compares the delays alone, because the written transitions are the scalar 0. With the
 straight ramp, the written delays at tt exceeded the kit's at most points of
 the kit's index, by the pull's share that grows with the load, and fell below
 them only for Z leaving 1 at the slowest slew (section Three-state disable
@@ -1581,7 +1592,8 @@ marked value, so that a test can check what was drawn without reading pixels.
      - delay and output slew of one arc against load, one line per kit slew;
        the markers are the loads of the refined grid at that slew
    * - ``disable_PIN_STATE_EDGE_from_LEVEL.png``
-     - the same for a three-state disable arc, from the driven level
+     - the same for a three-state disable arc, from the driven level, with
+       the slew of the output under the pull, which no view holds
    * - ``direct_capacitance.png``, ``direct_timing.png``
      - the error of every point that the own check ran (model against the
        direct run) against the direct value, one series per condition or
@@ -1790,8 +1802,10 @@ the characteriser. A twelfth, ``signoff-edge``, judges the input edge of
        crossing of each delay and slew threshold, and for the disable tables
        runs of a separate deck template, ``decks/direct_disable.sp``
      - ``cell_rise``, ``cell_fall``, ``rise_transition`` and
-       ``fall_transition`` of every arc as written in the Liberty, the
-       three_state_disable groups included, at the same points
+       ``fall_transition`` of every arc as written in the Liberty, at the
+       same points; of a three_state_disable group the delays as written,
+       the pulled output's slew as measured, and both transitions as the
+       scalar 0
      - worst error 5 % or 2 ps, whichever is larger
    * - ``direct-receiver``
      - the direct runs of ``direct-capacitance`` where their points fit, and
@@ -1913,7 +1927,11 @@ the other one over a hundredth of slew x derate from its lead of 0.2 ns, where
 its own input edge starts, the driven rail
 taken from the function and confirmed by the settled output before the edge,
 and the output's last crossing of the threshold and of the slew thresholds.
-It requires the output to end beyond VDD/2 on the pull's side. A unit test
+It requires the output to end beyond VDD/2 on the pull's side. It compares
+the pulled slew with the characteriser's measured rows, interpolated by
+``tcl/grid.tcl`` between grid points, and it requires each written
+transition to be a scalar table of its own constant 0, which a unit test
+holds equal to the characteriser's. A unit test
 holds both definitions at 60 kohm and a tenth; a changed constant in either
 moves the delays apart, which the check reports.
 

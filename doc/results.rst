@@ -529,7 +529,12 @@ the delay against a margin of 2.5 %). The 17 disable decks hold 299
 transients and took 65.1 s of ngspice, of the cell's 1440 transients and
 262.1 s.
 
-.. list-table:: Written disable tables at tt (CI8-disable), ns
+The group's ``rise_transition`` and ``fall_transition`` are written as the
+scalar 0. The pulled output's slews below are measured and drawn, and no
+view holds them (section Route through an enabled sg13g2_ebufn_2 gives the
+paths that they made slow as transitions).
+
+.. list-table:: Disable delays and pulled slews at tt (CI8-disable), ns
    :header-rows: 1
 
    * - table
@@ -547,12 +552,12 @@ transients and took 65.1 s of ngspice, of the cell's 1440 transients and
      - 0.051
      - 3.913
      - 2.836
-   * - ``rise_transition``
+   * - pulled slew, Z leaves 0
      - 0.794
      - 0.803
      - 50.64
      - 50.65
-   * - ``fall_transition``
+   * - pulled slew, Z leaves 1
      - 0.852
      - 1.016
      - 50.71
@@ -829,6 +834,61 @@ analyses but one, with the falling path again starting at a_0 rising:
      - 0.5158 ns
      - 0.6162 ns, 19.47 %
      - 0.4496 ns, 12.83 %
+
+Route through an enabled sg13g2_ebufn_2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The route ``enabled_buffer`` of ``paths`` (``designs/enabled_buffer_route.v``)
+was run on an 8-core machine on 2026-12-22 with the paths code of this
+change. ROUTE-before read the committed Liberty files of e6bdc2e, whose
+disable groups held the pulled output's slew as ``rise_transition`` and
+``fall_transition``. ROUTE-after read the files of this change's
+``make samples``, whose disable groups hold the scalar 0. The ngspice delays
+are the same playback in both runs.
+
+.. list-table:: paths, route enabled_buffer, error of OpenSTA against ngspice (bound 10 %)
+   :header-rows: 1
+
+   * - corner, input edge
+     - ngspice
+     - ROUTE-before, maximum / minimum analysis
+     - ROUTE-after, maximum / minimum analysis
+   * - tt, in rising
+     - 1.0915 ns
+     - +33.52 % / +3.10 %
+     - +6.27 % / +0.40 %
+   * - tt, in falling
+     - 1.1002 ns
+     - +34.42 % / +2.87 %
+     - +7.49 % / +0.53 %
+   * - ss, in rising
+     - 1.7052 ns
+     - +27.27 % / +2.24 %
+     - +5.13 % / +0.57 %
+   * - ss, in falling
+     - 1.7142 ns
+     - +27.45 % / +2.23 %
+     - +6.36 % / +1.31 %
+   * - ff, in rising
+     - 0.7368 ns
+     - +38.00 % / +4.07 %
+     - +7.79 % / +1.46 %
+   * - ff, in falling
+     - 0.7358 ns
+     - +42.31 % / +3.65 %
+     - +9.22 % / +0.40 %
+
+In ROUTE-before, OpenSTA's maximum slew at Z was 1.673 ns (in rising) and
+1.641 ns (in falling) at tt, the disable group's pulled slew at TE_B's
+96.6 ps and Z's load of 15.3 and 15.6 fF, and it made the next inverter
+``u8`` 0.2136 ns against 0.0466 ns in the playback. The minimum analysis took
+the slew of A to Z, 45.8 and 63.1 ps. In ROUTE-after the maximum slew at Z
+is 54.2 ps (in rising) at tt, and the minimum slew is 0, the disable
+group's, so under minimum analysis ``u8`` is timed at the slew 0, below the
+tables' first slew of 18.6 ps, where OpenSTA extrapolates.
+The largest remaining error, +9.22 % at ff, lies mostly in ``u7`` (A to Z,
++23.4 %) and ``u8`` (+23.2 %) under maximum analysis, whose loads are the
+upper ends of the capacitance ranges of their fanout pins.
 
 
 Refined grids

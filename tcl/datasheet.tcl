@@ -108,9 +108,12 @@ proc tecapa::datasheet::pin_lines {build corner cell rows halves kit_slews kit_l
     return $lines
 }
 
-# the table entry at a point of its index
+# the table entry at a point of its index, or the value of a scalar table
 proc tecapa::datasheet::entry {table slew load what} {
     lassign $table slews loads values
+    if {[llength $slews] == 0 && [llength $loads] == 0} {
+        return [lindex $values 0 0]
+    }
     set row [lsearch -exact [lmap s $slews {expr {abs($s - $slew) <= 1e-9 * $slew}}] 1]
     set column [lsearch -exact [lmap l $loads {expr {abs($l - $load) <= 1e-9 * $load}}] 1]
     if {$row < 0 || $column < 0} {

@@ -202,6 +202,9 @@ proc tecapa::liberty::timing_group {arc library unit_ff} {
     foreach name $tecapa::timing::tables {
         if {[dict exists $arc tables $name]} {
             lappend lines {*}[table_lines $name [dict get $arc tables $name] $library [dict get $library time_ns]]
+        } elseif {[dict exists $arc scalars $name]} {
+            lappend lines "        $name (scalar) \{" \
+                "          values (\"[number [expr {[dict get $arc scalars $name] / [dict get $library time_ns]}]]\");" "        \}"
         }
     }
     if {[dict exists $arc receiver]} {

@@ -302,7 +302,7 @@ proc tecapa::plots::timing_figures {cell corner timing disable kit_slews} {
         lassign $key pin state input driven
         lappend figures [arc_figure disable_${pin}_[file_state $state]_${input}_from_$driven \
             "$cell at $corner: $pin $input disables the output from $driven, side state $state" \
-            "disable delay and slew of $pin $input from a driven $driven (side state $state) against load" \
+            "disable delay of $pin $input from a driven $driven (side state $state), and the slew of the output under the pull, which the Liberty does not hold, against load" \
             $rows $kit_slews]
     }
     return $figures

@@ -2,6 +2,10 @@ namespace eval tecapa::timing {
     variable header {pin input_edge output_edge side_state slew_ns load_pf delay_ns output_slew_ns}
     variable tables {cell_rise cell_fall rise_transition fall_transition}
     variable disable_header {pin input_edge driven_level side_state slew_ns load_pf delay_ns output_slew_ns}
+
+    # the transition of a disable arc in ns: the cell gives the released net no edge of its own,
+    # and OpenSTA takes the worst slew of every arc into a pin as the slew of the pin
+    variable disable_transition 0.0
 }
 
 # one arc for every pin and sensitizing side state, with its sense, conditions and the side state
@@ -131,14 +135,14 @@ proc tecapa::timing::read_disable {path} {
     return $rows
 }
 
-# cell_rise (from 0) and cell_fall (from 1) of a disable arc, with the slew of the pulled output
-# as rise_transition and fall_transition
+# cell_rise (from 0) and cell_fall (from 1) of a disable arc. The pulled output's slew stays in the
+# measured rows, because once released the net moves as whatever drives it next makes it move
 proc tecapa::timing::disable_tables {rows arc} {
     set result [dict create]
-    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+    foreach name {cell_rise cell_fall} {
         set output [expr {[string match *rise* $name] ? "rise" : "fall"}]
         set driven [expr {$output eq "rise" ? 0 : 1}]
-        set figure [expr {[string match cell_* $name] ? "delay" : "output_slew"}]
+        set figure delay
         if {![dict exists $arc sources $output]} {
             continue
         }
@@ -211,15 +215,20 @@ proc tecapa::timing::full_grid {table what} {
 
 # arcs with their tables, for the views
 proc tecapa::timing::model {cell rows {disable_rows {}}} {
+    variable disable_transition
     set info [tecapa::kit::cell $cell]
     set result {}
     foreach arc [arcs [dict get $info function] [dict get $info inputs] [tecapa::kit::three_state $cell]] {
+        set scalars {}
         if {[dict get $arc type] eq "three_state_disable"} {
             set tables [disable_tables $disable_rows $arc]
+            foreach output [dict keys [dict get $arc sources]] {
+                dict set scalars ${output}_transition $disable_transition
+            }
         } else {
             set tables [arc_tables $rows $arc]
         }
-        lappend result [dict merge $arc [dict create tables $tables]]
+        lappend result [dict merge $arc [dict create tables $tables scalars $scalars]]
     }
     return $result
 }

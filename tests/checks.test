@@ -397,12 +397,12 @@ test checks-points-allowed {5 % of 4 fF lies above the 0.1 fF floor, 5 % of 1.5 
 test checks-points-timing {delays and disable slews take 5 % or the 2 ps floor} -body {
     set timings {
         {{cell_rise of A} 0.1 0.102 {series cell_rise pin A edge fall state B=1 slew 0.1 load 0.01}}
-        {{rise_transition of the disable arc} 0.02 0.0205 {series disable_rise_transition pin TE_B edge rise state A=0 slew 0.3 load 0.05}}
+        {{pulled rise slew of the disable arc} 0.02 0.0205 {series disable_pulled_rise pin TE_B edge rise state A=0 slew 0.3 load 0.05}}
     }
     lmap row [dict get [points_round_trip $timings 0.05 0.002] rows] {
         list [dict get $row series] [dict get $row direct] [dict get $row allowed]
     }
-} -result {{cell_rise 0.1 0.005} {disable_rise_transition 0.02 0.002}}
+} -result {{cell_rise 0.1 0.005} {disable_pulled_rise 0.02 0.002}}
 
 test checks-points-judge {the point fields leave the verdict as it was} -body {
     set bare [lmap comparison $compared {lrange $comparison 0 4}]
@@ -431,6 +431,7 @@ foreach {name file message} {
     nan points_nan.csv {*points_nan.csv: garbled row 'held,A,fall,B=1,0.3,0,nan,1.05,0.1'}
     allowed-zero points_allowed.csv {*points_allowed.csv: allowed error '0' is not positive in 'held,*'}
     header-only points_empty.csv {*points_empty.csv holds no points}
+    transition-series points_written_transition.csv {*points_written_transition.csv: garbled row 'disable_rise_transition,TE_B,*'}
 } {
     test checks-points-$name "a points file with a bad $name fails" -body {
         tecapa::direct::read_points [file join $here cases $file]

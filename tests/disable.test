@@ -348,5 +348,15 @@ test disable-second {the fixed deck gives the committed cell_rise and cell_fall 
         [expr {$rise > 2.0 * $fall}]
 } -result {1 1 1}
 
+test disable-direct-defined {the written disable transition must be the scalar 0: 0 passes, 0.001 ns and a table of zeros fail} -body {
+    lmap table {{{} {} {{0.0}}} {{} {} {{0.001}}} {{0.1 0.2} {0.01 0.02} {{0 0} {0 0}}}} {
+        catch {tecapa::direct::defined $table $tecapa::direct::disable_transition case}
+    }
+} -result {0 1 1}
+
+test disable-direct-defined-own {the direct check states the disable transition apart from the characteriser, and both state 0} -body {
+    list $tecapa::direct::disable_transition $tecapa::timing::disable_transition
+} -result {0.0 0.0}
+
 cleanupTests
 file delete -force $scratch_root

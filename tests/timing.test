@@ -178,12 +178,16 @@ test timing-tables-enable-missing {an enable arc without its rows of A=0 fails a
         [tecapa::timing::read_disable [rows_file [disable_text]]]
 } -returnCodes error -result {no cell_fall rows for pin TE_B, side state A=0}
 
-test timing-tables-disable {the disable arc of TE_B takes cell_rise and rise_transition from A=0 (Z driven to 0) and cell_fall and fall_transition from A=1} -body {
+test timing-tables-disable {the disable arc of TE_B takes cell_rise from A=0 (Z driven to 0) and cell_fall from A=1, and both transitions are the constant 0, not the pulled slews} -body {
     set disable [lindex [ebufn_model] 2]
     list [dict get $disable type] [dict get $disable sense] [lsort [dict keys [dict get $disable tables]]] \
         [dict get $disable tables cell_rise {0.0186 0.001}] [dict get $disable tables cell_fall {0.0966 0.078}] \
-        [dict get $disable tables rise_transition {0.0186 0.0468}] [dict get $disable tables fall_transition {0.0186 0.001}]
-} -result {three_state_disable positive_unate {cell_fall cell_rise fall_transition rise_transition} 0.6 0.705 3.101 3.2}
+        [dict get $disable scalars]
+} -result {three_state_disable positive_unate {cell_fall cell_rise} 0.6 0.705 {rise_transition 0.0 fall_transition 0.0}}
+
+test timing-tables-scalars-other {combinational and enable arcs carry no constant table} -body {
+    lmap arc [lrange [ebufn_model] 0 1] {dict get $arc scalars}
+} -result {{} {}}
 
 test timing-tables-disable-driven {a disable row whose driven level goes against the function fails and is named} -body {
     ebufn_model {} {TE_B,rise,1,A=1 TE_B,rise,0,A=1}

@@ -19,6 +19,7 @@ namespace eval tecapa::direct {
     # as the input's edge starts, and the output a tenth of VDD away from its rail
     variable draw_ohm 60e3
     variable release_share 0.1
+    variable disable_transition 0.0
 
     variable points_header {series pin edge side_state slew_ns load_pf direct model allowed}
     variable capacitance_series {switching held stage_held quiet disabled}
@@ -614,8 +615,18 @@ proc tecapa::direct::plan {options corner} {
     return $work
 }
 
+# a table that a definition fixes must be a scalar of exactly its value
+proc tecapa::direct::defined {table value what} {
+    lassign $table slews loads values
+    if {[llength $slews] != 0 || [llength $loads] != 0 || [llength $values] != 1 || [llength [lindex $values 0]] != 1
+            || [lindex $values 0 0] != $value} {
+        error "$what is not the scalar $value"
+    }
+}
+
 # disable delays of one deck against the written three_state_disable group
 proc tecapa::direct::compare_disable {build corner w} {
+    variable disable_transition
     set cell [dict get $w cell]
     set pin [dict get $w pin]
     set edge [dict get $w edge]
@@ -647,6 +658,17 @@ proc tecapa::direct::compare_disable {build corner w} {
         }
     }
     set written [lindex $groups 0]
+
+    # the transition is the definition's constant; the pulled output's slew is compared with the
+    # characteriser's measured rows instead
+    defined [dict get $written ${out}_transition] $disable_transition \
+        "$lib: the ${out}_transition of the three_state_disable group of pin $pin"
+    set measured [dict create]
+    foreach row [dict get $w rows] {
+        dict set measured [list [dict get $row slew] [dict get $row load]] [dict get $row output_slew]
+    }
+    lassign [tecapa::model::axes $measured] slews loads
+    set pulled [list $slews $loads [lmap slew $slews {lmap load $loads {dict get $measured [list $slew $load]}}]]
     set timings {}
     set index 0
     foreach point [dict get $w points] {
@@ -667,8 +689,8 @@ proc tecapa::direct::compare_disable {build corner w} {
         set fields [dict create pin $pin edge $edge state [dict get $w state] slew $slew load $load]
         lappend timings [list "cell_$out of $where" $delay [table_at [dict get $written cell_$out] $slew $load] \
                 [dict merge [dict create series disable_cell_$out] $fields]] \
-            [list "${out}_transition of $where" $slew_out [table_at [dict get $written ${out}_transition] $slew $load] \
-                [dict merge [dict create series disable_${out}_transition] $fields]]
+            [list "pulled ${out} slew of $where" $slew_out [table_at $pulled $slew $load] \
+                [dict merge [dict create series disable_pulled_$out] $fields]]
         incr index
     }
     return $timings
@@ -913,8 +935,8 @@ proc tecapa::direct::read_points {path} {
         error "$path: unexpected header '[lindex $lines 1]'"
     }
 
-    # known series, the disable tables among them
-    set known [concat $capacitance_series $timing_series [lmap name $timing_series {string cat disable_ $name}]]
+    # known series, the disable delays and the pulled slews among them
+    set known [concat $capacitance_series $timing_series disable_cell_rise disable_cell_fall disable_pulled_rise disable_pulled_fall]
     set rows {}
     foreach line [lrange $lines 2 end] {
         set fields [split $line ,]

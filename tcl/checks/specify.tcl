@@ -70,7 +70,7 @@ proc tecapa::specify::normal {condition} {
 }
 
 # timing groups of one cell: {input output condition tables when timing_type form}, each table
-# {slews_ns loads_pf rows_ns}, form as verilog_paths gives it. cell_rise and cell_fall must be
+# {slews_ns loads_pf rows_ns} (a scalar with both indexes empty), form as verilog_paths gives it. cell_rise and cell_fall must be
 # there, the transitions may; a clear group has cell_fall alone and a preset group cell_rise alone
 proc tecapa::specify::liberty_arcs {text cell origin} {
     set units [tecapa::kit::parse_units [tecapa::kit::header_text $text $origin] $origin]
@@ -107,7 +107,9 @@ proc tecapa::specify::liberty_arcs {text cell origin} {
                         || ($count == 1 && [string match cell_* $kind] && $kind ni $wanted)} {
                     error "$origin: the $type arc from $input to $pin has $count $kind tables"
                 }
-                if {$count == 1} {
+                if {$count == 1 && [lindex $found 0] eq "scalar"} {
+                    dict set tables $kind [scalar [lindex $found 1] $time_ns "$origin $pin from $input"]
+                } elseif {$count == 1} {
                     dict set tables $kind [table [lindex $found 1] $time_ns $cap_pf "$origin $pin from $input"]
                 }
             }
@@ -187,6 +189,18 @@ proc tecapa::specify::table {body time_ns cap_pf what} {
         error "$what: a table's values do not fit its index"
     }
     return [list [lmap s $index_1 {expr {$s * $time_ns}}] [lmap l $index_2 {expr {$l * $cap_pf}}] $rows]
+}
+
+# a table of the predefined template scalar: one value and no index, {{} {} {{value_ns}}}
+proc tecapa::specify::scalar {body time_ns what} {
+    if {[regexp {index_[12]} $body] || ![regexp {^\s*values\s*\(\s*"([^"]*)"\s*\)\s*;\s*$} $body -> value]} {
+        error "$what: a scalar table is not one value"
+    }
+    set numbers [tecapa::kit::split_numbers $value]
+    if {[llength $numbers] != 1} {
+        error "$what: a scalar table holds [llength $numbers] values"
+    }
+    return [list {} {} [list [list [expr {[lindex $numbers 0] * $time_ns}]]]]
 }
 
 # position of a value in an index, which must hold it

@@ -38,7 +38,7 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1
 | --- | --- | --- | --- | --- | --- | --- |
 | A to Z | combinational | !TE_B | 0.5407 | 0.5517 | 0.4338 | 0.3753 |
 | TE_B to Z | three_state_enable | always | 0.5404 | 0.5669 | 0.3992 | 0.3748 |
-| TE_B to Z | three_state_disable | always | 0.8804 | 11.5107 | 0.7798 | 11.5717 |
+| TE_B to Z | three_state_disable | always | 0.8804 | 0.0000 | 0.7798 | 0.0000 |
 
 ### Own checks
 
@@ -67,8 +67,8 @@ The plots are not committed. `bin/tecapa plots --corner tt --cells sg13g2_ebufn_
 | timing_A_TE_B0_fall.png | delay and output slew of A fall (side state TE_B=0) against load, a line per kit slew, markers on the refined grid |
 | timing_TE_B_A0_fall.png | delay and output slew of TE_B fall (side state A=0) against load, a line per kit slew, markers on the refined grid |
 | timing_TE_B_A1_fall.png | delay and output slew of TE_B fall (side state A=1) against load, a line per kit slew, markers on the refined grid |
-| disable_TE_B_A0_rise_from_0.png | disable delay and slew of TE_B rise from a driven 0 (side state A=0) against load |
-| disable_TE_B_A1_rise_from_1.png | disable delay and slew of TE_B rise from a driven 1 (side state A=1) against load |
+| disable_TE_B_A0_rise_from_0.png | disable delay of TE_B rise from a driven 0 (side state A=0), and the slew of the output under the pull, which the Liberty does not hold, against load |
+| disable_TE_B_A1_rise_from_1.png | disable delay of TE_B rise from a driven 1 (side state A=1), and the slew of the output under the pull, which the Liberty does not hold, against load |
 | direct_capacitance.png | error of every direct-capacitance point against its bound |
 | direct_timing.png | error of every direct-timing point against its bound |
 
@@ -107,7 +107,7 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1
 | --- | --- | --- | --- | --- | --- | --- |
 | A to Z | combinational | !TE_B | 0.8176 | 0.8513 | 0.6719 | 0.6142 |
 | TE_B to Z | three_state_enable | always | 0.7886 | 0.8586 | 0.6300 | 0.6139 |
-| TE_B to Z | three_state_disable | always | 0.8539 | 11.4529 | 0.7503 | 11.5205 |
+| TE_B to Z | three_state_disable | always | 0.8539 | 0.0000 | 0.7503 | 0.0000 |
 
 ### Own checks
 
@@ -135,8 +135,8 @@ The plots are not committed. `bin/tecapa plots --corner ss --cells sg13g2_ebufn_
 | timing_A_TE_B0_fall.png | delay and output slew of A fall (side state TE_B=0) against load, a line per kit slew, markers on the refined grid |
 | timing_TE_B_A0_fall.png | delay and output slew of TE_B fall (side state A=0) against load, a line per kit slew, markers on the refined grid |
 | timing_TE_B_A1_fall.png | delay and output slew of TE_B fall (side state A=1) against load, a line per kit slew, markers on the refined grid |
-| disable_TE_B_A0_rise_from_0.png | disable delay and slew of TE_B rise from a driven 0 (side state A=0) against load |
-| disable_TE_B_A1_rise_from_1.png | disable delay and slew of TE_B rise from a driven 1 (side state A=1) against load |
+| disable_TE_B_A0_rise_from_0.png | disable delay of TE_B rise from a driven 0 (side state A=0), and the slew of the output under the pull, which the Liberty does not hold, against load |
+| disable_TE_B_A1_rise_from_1.png | disable delay of TE_B rise from a driven 1 (side state A=1), and the slew of the output under the pull, which the Liberty does not hold, against load |
 | direct_capacitance.png | error of every direct-capacitance point against its bound |
 | direct_timing.png | error of every direct-timing point against its bound |
 
@@ -175,7 +175,7 @@ Delays and output slews in ns at the kit's middle slew (0.3294 ns) and load (0.1
 | --- | --- | --- | --- | --- | --- | --- |
 | A to Z | combinational | !TE_B | 0.3563 | 0.3535 | 0.3008 | 0.2640 |
 | TE_B to Z | three_state_enable | always | 0.3667 | 0.3785 | 0.2737 | 0.2634 |
-| TE_B to Z | three_state_disable | always | 0.8901 | 11.5625 | 0.8207 | 11.6251 |
+| TE_B to Z | three_state_disable | always | 0.8901 | 0.0000 | 0.8207 | 0.0000 |
 
 ### Own checks
 
@@ -203,7 +203,7 @@ The plots are not committed. `bin/tecapa plots --corner ff --cells sg13g2_ebufn_
 | timing_A_TE_B0_fall.png | delay and output slew of A fall (side state TE_B=0) against load, a line per kit slew, markers on the refined grid |
 | timing_TE_B_A0_fall.png | delay and output slew of TE_B fall (side state A=0) against load, a line per kit slew, markers on the refined grid |
 | timing_TE_B_A1_fall.png | delay and output slew of TE_B fall (side state A=1) against load, a line per kit slew, markers on the refined grid |
-| disable_TE_B_A0_rise_from_0.png | disable delay and slew of TE_B rise from a driven 0 (side state A=0) against load |
-| disable_TE_B_A1_rise_from_1.png | disable delay and slew of TE_B rise from a driven 1 (side state A=1) against load |
+| disable_TE_B_A0_rise_from_0.png | disable delay of TE_B rise from a driven 0 (side state A=0), and the slew of the output under the pull, which the Liberty does not hold, against load |
+| disable_TE_B_A1_rise_from_1.png | disable delay of TE_B rise from a driven 1 (side state A=1), and the slew of the output under the pull, which the Liberty does not hold, against load |
 | direct_capacitance.png | error of every direct-capacitance point against its bound |
 | direct_timing.png | error of every direct-timing point against its bound |

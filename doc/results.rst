@@ -890,6 +890,12 @@ The largest remaining error, +9.22 % at ff, lies mostly in ``u7`` (A to Z,
 +23.4 %) and ``u8`` (+23.2 %) under maximum analysis, whose loads are the
 upper ends of the capacitance ranges of their fanout pins.
 
+CI8-route, ``bash .ci/run`` in a fresh clone of ae3ee94 with an empty
+``HOME`` on all 8 cores, gave 1258 passed, 0 failed and SIGNOFF PASS
+(``faults`` 13 of 13, disable_pulled_transition among them) in 1157 s, of
+which the tt characterisation took 541 s and ``signoff run`` 241 s. Its six
+rows of the route equal those of ROUTE-after.
+
 
 Refined grids
 -------------

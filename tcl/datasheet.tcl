@@ -11,13 +11,13 @@ proc tecapa::datasheet::span {ends} {
     return "[fixed $low] to [fixed $high]"
 }
 
-# the mean of the Miller part at the mean slews and the kit's loads, by pin and edge
+# the mean of the Miller part at the kit's index, by pin and edge
 proc tecapa::datasheet::miller_parts {rows kit_slews kit_loads} {
     set sums [dict create]
     foreach row [tecapa::model::miller_rows $rows] {
         set slew [dict get $row slew]
         set load [dict get $row load]
-        if {[lsearch -real [tecapa::model::mean_slews $kit_slews] $slew] < 0 || [lsearch -real $kit_loads $load] < 0} {
+        if {[lsearch -real $kit_slews $slew] < 0 || [lsearch -real $kit_loads $load] < 0} {
             continue
         }
         dict lappend sums [list [dict get $row pin] [dict get $row edge]] [dict get $row miller]
@@ -176,7 +176,7 @@ proc tecapa::datasheet::corner_lines {build corner cell} {
     lappend lines "### Pins" "" \
         "Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value\
         at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance,\
-        are means at the kit's slews up to the index's median and at its loads." "" \
+        are means at the kit's index." "" \
         {*}[pin_lines $build $corner $cell $rows $halves $kit_slews $kit_loads] ""
     if {[tecapa::sequential::is $cell]} {
         lappend lines "### Capacitance per state" "" {*}[tecapa::report::state_lines $rows $kit_slews $kit_loads] ""

@@ -248,28 +248,11 @@ proc tecapa::model::value_at {table condition slew load} {
     return [tecapa::grid::linear $slews $line $slew]
 }
 
-# the slews of the kit's index that a capacitance mean takes: those up to its median. Maximum
-# analysis loads every net with the upper end of a range, and nets in a design move at tens of
-# picoseconds, where the Miller part is a fraction of its value at the index's slowest slews
-proc tecapa::model::mean_slews {kit_slews} {
-    if {[llength $kit_slews] == 0} {
-        error "a kit index without slews"
-    }
-    set sorted [lsort -real $kit_slews]
-    set half [expr {[llength $sorted] / 2}]
-    if {[llength $sorted] % 2} {
-        set median [lindex $sorted $half]
-    } else {
-        set median [expr {([lindex $sorted $half-1] + [lindex $sorted $half]) / 2.0}]
-    }
-    return [lmap slew $kit_slews {expr {$slew <= $median ? $slew : [continue]}}]
-}
-
-# values at the kit's index, at the slews that mean_slews keeps
+# values at the kit's index
 proc tecapa::model::kit_values {tables kit_slews kit_loads condition} {
     set values {}
     dict for {state table} $tables {
-        foreach slew [mean_slews $kit_slews] {
+        foreach slew $kit_slews {
             foreach load [expr {$condition eq "switching" ? $kit_loads : [list [lindex $kit_loads 0]]}] {
                 lappend values [value_at $table $condition $slew $load]
             }
@@ -315,7 +298,7 @@ proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
 }
 
 # the written range of a pin and edge: the held and switching means, whose difference is the
-# Miller part, or without a sensitizing state the means at each slew that mean_slews keeps; stage-held
+# Miller part, or without a sensitizing state the means at each of the kit's slews; stage-held
 # and quiet values stay out, because OpenSTA's minimum paths came out up to 11.3 % fast with them
 # (doc/design_review.rst, R20)
 proc tecapa::model::range {rows pin edge origin value kit_slews kit_loads} {
@@ -327,7 +310,7 @@ proc tecapa::model::range {rows pin edge origin value kit_slews kit_loads} {
         set ends [list [mean [kit_values $held $kit_slews $kit_loads held]] $value]
     } else {
         set tables [tables $rows $pin $edge $origin]
-        set ends [lmap slew [mean_slews $kit_slews] {
+        set ends [lmap slew $kit_slews {
             mean [kit_values $tables [list $slew] $kit_loads $origin]
         }]
     }

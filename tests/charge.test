@@ -96,14 +96,13 @@ proc capacitance_rows {pin edge condition states} {
 test charge-means-off-grid {each figure's mean is bilinear between the grid's points, off the grid in both axes and in the last interval} -body {
     set charge [tecapa::model::read_charge [charge_file grid [grid_lines A rise switching none]]]
     set rows [capacitance_rows A rise switching none]
-    # 0.6 lies above the index's median, so the means take 0.2 and 0.45 alone
-    set kit_slews {0.2 0.45 0.6}
+    set kit_slews {0.2 0.45}
     set kit_loads {0.03 0.15}
     set means [tecapa::report::charge_means $charge $rows A rise switching $kit_slews $kit_loads]
     set result {}
     foreach figure {whole pre inside tail post} {
         set values {}
-        foreach slew {0.2 0.45} {
+        foreach slew $kit_slews {
             foreach load $kit_loads {
                 lappend values [figure_at $figure $slew $load]
             }

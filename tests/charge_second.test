@@ -513,8 +513,7 @@ if {[dict get $runs $second status] ne "ok"} {
     error "the second simulation failed: [dict get $runs $second status]"
 }
 
-# figures at every point of the kit's index, and their means at the kit's seven slews up to their
-# median, which the Liberty values take, and every kit load
+# figures and means over the kit's index
 set results [dict create]
 foreach point [deck_points $deck] {
     lassign $point edge slew load name
@@ -524,7 +523,7 @@ foreach point [deck_points $deck] {
 set means [dict create]
 foreach edge {fall rise} {
     set names {}
-    foreach slew [lrange $kit_slews 0 3] {
+    foreach slew $kit_slews {
         foreach load $kit_loads {
             if {![dict exists $results ${edge}_${slew}_$load]} {
                 error "the deck has no run of A, $edge, at slew $slew and load $load"
@@ -563,7 +562,7 @@ test charge-second-stop {the whole figure at twice the project's stop, against t
     }
 } -result {}
 
-test charge-second-means {the means of A over the mean slews and the kit's loads lie within their bounds of the datasheet's rows at tt, both edges} -body {
+test charge-second-means {the means of A over the kit's index lie within their bounds of the datasheet's rows at tt, both edges} -body {
     set result {}
     foreach edge {fall rise} {
         set row [datasheet_row $edge]

@@ -9,21 +9,21 @@ mos_tt of cornerMOSlv, 1.20 V, 25 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.880 | 5.948 | 5.226 / 6.671 | 5.948 to 5.979 | 5.811 | 5.005 / 6.617 | 5.811 to 5.816 | -0.031 / -0.006 | hysteresis, vil 0.420409 V, vih 0.781682 V |
+| A | input | 6.220 | 6.299 | 5.837 / 6.761 | 6.128 to 6.299 | 6.140 | 5.636 / 6.644 | 5.988 to 6.140 | 0.171 / 0.152 | hysteresis, vil 0.420409 V, vih 0.781682 V |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 5.948 | 8.002 | 0.964 | 3.569 | 2.034 | 1.434 | 1.345 |
-| A | fall | switching | 5.811 | 8.007 | 0.913 | 3.487 | 1.959 | 1.649 | 1.378 |
+| A | rise | switching | 6.299 | 8.009 | 0.987 | 3.780 | 2.352 | 0.891 | 1.271 |
+| A | fall | switching | 6.140 | 8.015 | 0.929 | 3.684 | 2.335 | 1.067 | 1.305 |
 
 ### Receiver segments at the fastest and the slowest slew
 
@@ -78,21 +78,21 @@ mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.371 | 5.469 | 4.796 / 6.142 | 5.469 to 5.513 | 5.274 | 4.560 / 5.987 | 5.274 to 5.299 | -0.044 / -0.026 | hysteresis, vil 0.389098 V, vih 0.702312 V |
+| A | input | 5.682 | 5.766 | 5.288 / 6.244 | 5.695 to 5.766 | 5.598 | 5.037 / 6.160 | 5.522 to 5.598 | 0.071 / 0.076 | hysteresis, vil 0.389098 V, vih 0.702312 V |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 5.469 | 7.602 | 0.924 | 3.281 | 1.779 | 1.618 | 1.390 |
-| A | fall | switching | 5.274 | 7.586 | 0.875 | 3.164 | 1.787 | 1.760 | 1.439 |
+| A | rise | switching | 5.766 | 7.609 | 0.948 | 3.460 | 2.134 | 1.069 | 1.320 |
+| A | fall | switching | 5.598 | 7.593 | 0.892 | 3.359 | 2.130 | 1.212 | 1.356 |
 
 ### Receiver segments at the fastest and the slowest slew
 
@@ -145,21 +145,21 @@ mos_ff of cornerMOSlv, 1.32 V, -40 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 6.403 | 6.474 | 5.888 / 7.060 | 6.469 to 6.474 | 6.332 | 5.740 / 6.924 | 6.308 to 6.332 | 0.004 / 0.024 | hysteresis, vil 0.458633 V, vih 0.857439 V |
+| A | input | 6.830 | 6.923 | 6.458 / 7.388 | 6.590 to 6.923 | 6.737 | 6.312 / 7.162 | 6.444 to 6.737 | 0.333 / 0.293 | hysteresis, vil 0.458633 V, vih 0.857439 V |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 6.474 | 8.455 | 1.005 | 3.884 | 2.293 | 1.272 | 1.306 |
-| A | fall | switching | 6.332 | 8.460 | 0.948 | 3.799 | 2.233 | 1.478 | 1.336 |
+| A | rise | switching | 6.923 | 8.460 | 1.026 | 4.154 | 2.516 | 0.765 | 1.222 |
+| A | fall | switching | 6.737 | 8.464 | 0.964 | 4.042 | 2.549 | 0.910 | 1.256 |
 
 ### Receiver segments at the fastest and the slowest slew
 

@@ -9,21 +9,21 @@ mos_tt of cornerMOSlv, 1.20 V, 25 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.853 | 5.901 | 5.081 / 6.720 | 5.900 to 5.901 | 5.805 | 4.906 / 6.703 | 5.804 to 5.805 | 0.000 / 0.000 | hysteresis, vil 0.420396 V, vih 0.781654 V |
+| A | input | 6.632 | 6.774 | 5.764 / 7.783 | 6.774 to 6.779 | 6.490 | 5.592 / 7.389 | 6.485 to 6.490 | -0.005 / 0.006 | hysteresis, vil 0.420396 V, vih 0.781654 V |
 | Y | output |  |  |  |  |  |  |  |  | function A |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 5.901 | 8.008 | 0.919 | 3.540 | 2.938 | 0.611 | 1.357 |
-| A | fall | switching | 5.805 | 8.017 | 0.883 | 3.483 | 2.967 | 0.685 | 1.381 |
+| A | rise | switching | 6.774 | 8.014 | 0.958 | 4.064 | 2.632 | 0.360 | 1.183 |
+| A | fall | switching | 6.490 | 8.023 | 0.910 | 3.894 | 2.817 | 0.401 | 1.236 |
 
 ### Receiver segments at the fastest and the slowest slew
 
@@ -78,21 +78,21 @@ mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.311 | 5.391 | 4.632 / 6.149 | 5.390 to 5.391 | 5.232 | 4.439 / 6.025 | 5.232 to 5.232 | 0.000 / 0.000 | hysteresis, vil 0.389033 V, vih 0.702315 V |
+| A | input | 5.784 | 5.886 | 5.199 / 6.574 | 5.883 to 5.886 | 5.682 | 4.975 / 6.388 | 5.679 to 5.682 | 0.003 / 0.003 | hysteresis, vil 0.389033 V, vih 0.702315 V |
 | Y | output |  |  |  |  |  |  |  |  | function A |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 5.391 | 7.609 | 0.877 | 3.234 | 2.762 | 0.735 | 1.411 |
-| A | fall | switching | 5.232 | 7.596 | 0.842 | 3.139 | 2.742 | 0.873 | 1.452 |
+| A | rise | switching | 5.886 | 7.615 | 0.916 | 3.532 | 2.729 | 0.438 | 1.294 |
+| A | fall | switching | 5.682 | 7.601 | 0.871 | 3.409 | 2.806 | 0.515 | 1.338 |
 
 ### Receiver segments at the fastest and the slowest slew
 
@@ -145,21 +145,21 @@ mos_ff of cornerMOSlv, 1.32 V, -40 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 6.432 | 6.488 | 5.789 / 7.188 | 6.487 to 6.488 | 6.377 | 5.686 / 7.068 | 6.376 to 6.377 | 0.001 / 0.001 | hysteresis, vil 0.458734 V, vih 0.857525 V |
+| A | input | 7.608 | 7.749 | 6.407 / 9.091 | 7.749 to 7.756 | 7.467 | 6.288 / 8.646 | 7.467 to 7.470 | -0.007 / -0.003 | hysteresis, vil 0.458734 V, vih 0.857525 V |
 | Y | output |  |  |  |  |  |  |  |  | function A |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 6.488 | 8.458 | 0.963 | 3.893 | 3.090 | 0.512 | 1.304 |
-| A | fall | switching | 6.377 | 8.463 | 0.920 | 3.826 | 3.130 | 0.587 | 1.327 |
+| A | rise | switching | 7.749 | 8.463 | 1.000 | 4.650 | 2.512 | 0.301 | 1.092 |
+| A | fall | switching | 7.467 | 8.467 | 0.947 | 4.480 | 2.697 | 0.343 | 1.134 |
 
 ### Receiver segments at the fastest and the slowest slew
 

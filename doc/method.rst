@@ -1152,7 +1152,11 @@ plays back routes through netlists of their own (``tecapa::paths::routes``),
 from both edges of their start input at every corner, on the corner's written
 cells. ``designs/enabled_buffer_route.v`` runs from ``in`` to ``y`` through
 eleven cells, an enabled sg13g2_ebufn_2 and both own cells among them, with
-three more cells loading its nets.
+three more cells loading its nets. ``designs/adder4_ripple.v`` is the adder
+mapped by ``synth/adder4_ripple.ys`` (ABC's script ``+strash;dch;map;topo``
+after a plain ``synth``) onto five cells of ``liberty/ff``, written by
+``tclsh synth/adder4_ripple.tcl``. Its 29 cells carry an edge of a_0 or cin
+through all four stages of the carry into cout.
 
 .. list-table:: Routes of their own
    :header-rows: 1
@@ -1165,6 +1169,9 @@ three more cells loading its nets.
      - te_b = 0, one = 1, zero = 0
      - one and zero by case analysis; te_b is live, so the arcs of TE_B are
        timed as a design that drives the enable would time them
+   * - ``ripple_a0``, ``ripple_cin``
+     - a = 0, b = 15, cin = 0 (a_0 = 0 for ``ripple_cin``)
+     - every other input by case analysis
 
 The route is traced back from its end under the vector, each stage entered at
 its one moving input. The pins that the vector holds still are disabled as for

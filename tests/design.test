@@ -273,6 +273,19 @@ test design-route-netlist {the committed route reads back through eleven cells w
         [llength [lmap cell [cells_of $own] {if {$cell in $::written} continue; set cell}]]
 } -result {14 {u1 u2 u3 u4 u5 u6 u7 u8 u11 u12 u13} 0}
 
+test design-ripple-netlist {the committed ripple netlist holds 29 cells of the written library, and the carry runs from a_0 through ten of them and from cin through eight} -body {
+    set own [tecapa::design::read_netlist [file join $root designs adder4_ripple.v]]
+    set stages {}
+    foreach name {ripple_a0 ripple_cin} {
+        set spec [dict get $tecapa::paths::routes $name]
+        foreach edge {rise fall} {
+            set route [tecapa::paths::traced $own [dict get $spec from] $edge [dict get $spec to] [dict get $spec vector]]
+            lappend stages [llength [dict get $route stages]] [dict get $route to_edge]
+        }
+    }
+    list [dict size [dict get $own instances]] [llength [lmap cell [cells_of $own] {if {$cell in $::written} continue; set cell}]] $stages
+} -result {29 0 {10 rise 10 fall 8 rise 8 fall}}
+
 proc played_log {text} {
     set dir [file join $::scratch played_[incr ::logs]]
     file mkdir $dir

@@ -23,6 +23,10 @@ namespace eval tecapa::paths {
     # live ones as free inputs, as a design would drive them
     variable routes {
         enabled_buffer {netlist designs/enabled_buffer_route.v from in to y vector {te_b 0 one 1 zero 0} live te_b}
+        ripple_a0 {netlist designs/adder4_ripple.v from a_0 to cout
+            vector {a_1 0 a_2 0 a_3 0 b_0 1 b_1 1 b_2 1 b_3 1 cin 0} live {}}
+        ripple_cin {netlist designs/adder4_ripple.v from cin to cout
+            vector {a_0 0 a_1 0 a_2 0 a_3 0 b_0 1 b_1 1 b_2 1 b_3 1} live {}}
     }
 }
 

@@ -421,6 +421,13 @@ describes a sensitised receiver (R20).
      - high
      - Disable transitions are scalar 0.
      - ``paths`` route ``enabled_buffer``, ``direct-timing``
+   * - C18
+     - Means over every kit slew gave fast nets the Miller part of slow
+       ones, so a carry at ff was 10.3 to 10.7 % slow.
+     - medium
+     - Kit cells' means take the slews up to the median; the Schmitt
+       triggers keep every slew.
+     - ``paths``, ``ripple_a0`` and ``ripple_cin``
 
 
 Review of release steps 6 to 8

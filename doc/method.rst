@@ -628,8 +628,8 @@ decks are not split.
 The split is written to ``build/char/CORNER/CELL/charge.csv``, a row per
 run. The capacitance report and the datasheet give, for every pin and edge,
 the whole swing and its four parts beside the Liberty value, each the mean at
-the kit's index over the side states of that value, and the whole swing over
-the Liberty value. The whole run ends at the stop of section Decks and runs,
+the mean slews and the kit's loads over the side states of that value, and
+the whole swing over the Liberty value. The whole run ends at the stop of section Decks and runs,
 where the output lies within 1 % of its rail, so the charge of the last
 percent of the output's swing is not counted. The ``settling`` check leaves
 the split out, because no table of the library is made from it and the part
@@ -766,11 +766,11 @@ Liberty.
    * - Liberty attribute
      - value
    * - ``rise_capacitance``
-     - mean of the switching values of the rising edge at the kit's slew and
-       load index points, over every sensitizing side state; for a pin and
-       edge without a sensitizing state, the mean of the quiet values at the
-       kit's slew index points; for a three-state output, the mean of the
-       disabled values at the kit's slew index points over every state in
+     - mean of the switching values of the rising edge at the mean slews
+       (below) and the kit's load index points, over every sensitizing side
+       state; for a pin and edge without a sensitizing state, the mean of
+       the quiet values at the mean slews; for a three-state output, the
+       mean of the disabled values at the mean slews over every state in
        which it is off
    * - ``fall_capacitance``
      - the same for the falling edge
@@ -779,12 +779,34 @@ Liberty.
    * - ``rise_capacitance_range``
      - the smaller and the larger of the held mean and the switching mean of
        the rising edge, each taken like ``rise_capacitance`` over every
-       sensitizing side state at the kit's index (the held mean at the kit's
-       slews); for a pin and edge without a sensitizing state, the smallest
-       and largest of its quiet means at each of the kit's slews; for a
-       three-state output, the same of its disabled means
+       sensitizing side state (the held mean at the mean slews); for a pin
+       and edge without a sensitizing state, the smallest and largest of its
+       quiet means at each of the mean slews; for a three-state output, the
+       same of its disabled means
    * - ``fall_capacitance_range``
      - the same for the falling edge
+
+The mean slews of a kit cell are the slews of the kit's index up to its
+median, 18.6 to 329.4 ps for every kit cell of the release. The switching
+capacitance grows with the input slew, because a slow edge leaves the output
+time to move inside the window (sg13g2_nand2_2 A rising at tt: 4.77 fF at
+18.6 ps, 6.18 fF at 329.4 ps, 7.28 fF at 2.507 ns, against 4.75 fF held).
+Maximum analysis loads every net of a path with the upper end of its range,
+and the nets that the library's cells drive move at tens of picoseconds.
+329.4 ps is the slew of sg13g2_inv_1 into about 80 fF at tt, some twenty
+inputs. The kit's slower slews stay in the delay tables and in the report's
+extremes.
+
+The own Schmitt triggers take every slew of the index (``capacitance_slews
+all`` in ``tecapa::kit::cells``). A Schmitt trigger is put where edges are
+slow or noisy, and its charge in the window is smallest at the fastest slew,
+where the feedback devices have not yet moved the inner nodes
+(tecapa_schmitt_1 A rising at ss: 4.57 fF at 18.6 ps, 5.60 fF at 96.6 ps,
+6.47 fF at 2.507 ns). Its slews up to the median would give it 5.37 fF at
+ss, below the 7.54 fF over 1.35 that ``signoff``'s arcs check allows against
+the charge over the whole swing (section Charge outside the window,
+doc/results.rst, section Carry ripple of the dch mapping); every slew gives
+5.68 fF.
 
 The specification calls the switching capacitance less the held capacitance
 the Miller part, so each range spans the Miller part of its pin and edge, and
@@ -1322,7 +1344,7 @@ ranges and pin-level receiver groups by the rules of Capacitance model and
 Receiver capacitance. Arc-level receiver groups are not written for the
 sequential arcs, because their switching runs load one output each. The
 capacitance report and the datasheet have a section, Capacitance per state,
-with the mean at the kit's index and the span of every pin, edge, condition
+with the mean at the mean slews and the span of every pin, edge, condition
 and side state. In it the capacitance of D with CLK high and with CLK low can
 be compared.
 

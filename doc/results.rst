@@ -897,6 +897,167 @@ which the tt characterisation took 541 s and ``signoff run`` 241 s. Its six
 rows of the route equal those of ROUTE-after.
 
 
+Carry ripple of the dch mapping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The routes ``ripple_a0`` and ``ripple_cin`` of ``paths``
+(``designs/adder4_ripple.v``) were run on an 8-core machine on 2026-12-22.
+RIPPLE-before read the committed Liberty files of 5a6a70e, whose
+capacitances are means over all seven slews of the kit's index.
+RIPPLE-after read the files of this change's ``make samples``, whose means
+take the kit's slews up to the index's median for the kit cells and every
+slew for the own Schmitt triggers (``doc/method.rst``, section Capacitance
+model). No ripple route passes an own cell.
+
+.. list-table:: paths, routes ripple_a0 and ripple_cin, maximum analysis against ngspice (bound 10 %)
+   :header-rows: 1
+
+   * - corner, route
+     - ngspice
+     - RIPPLE-before
+     - RIPPLE-after
+   * - tt, a_0 rising
+     - 0.4378 ns
+     - +8.04 %
+     - +3.75 %
+   * - tt, a_0 falling
+     - 0.4806 ns
+     - +7.79 %
+     - +3.75 %
+   * - tt, cin rising
+     - 0.4174 ns
+     - +8.29 %
+     - +4.32 %
+   * - tt, cin falling
+     - 0.4550 ns
+     - +6.85 %
+     - +3.09 %
+   * - ss, a_0 rising
+     - 0.6760 ns
+     - +5.44 %
+     - +1.97 %
+   * - ss, a_0 falling
+     - 0.7520 ns
+     - +5.64 %
+     - +2.14 %
+   * - ss, cin rising
+     - 0.6419 ns
+     - +5.97 %
+     - +2.68 %
+   * - ss, cin falling
+     - 0.7062 ns
+     - +4.83 %
+     - +1.49 %
+   * - ff, a_0 rising
+     - 0.2981 ns
+     - +10.47 %
+     - +5.48 %
+   * - ff, a_0 falling
+     - 0.3247 ns
+     - +10.29 %
+     - +5.41 %
+   * - ff, cin rising
+     - 0.2864 ns
+     - +10.66 %
+     - +6.04 %
+   * - ff, cin falling
+     - 0.3097 ns
+     - +9.33 %
+     - +4.91 %
+
+Minimum analysis lay within 2.4 % of the playback in RIPPLE-before and
+between -2.8 and +1.4 % in RIPPLE-after. RIPPLE-after also timed the adder's
+three routes at -1.00 to +3.41 % under maximum analysis and the route
+enabled_buffer, which passes both own cells, as follows:
+
+.. list-table:: paths, route enabled_buffer, maximum / minimum analysis against ngspice (RIPPLE-after)
+   :header-rows: 1
+
+   * - corner
+     - in rising
+     - in falling
+   * - tt
+     - +4.31 / -0.69 %
+     - +5.33 / -1.65 %
+   * - ss
+     - +3.05 / -1.94 %
+     - +4.02 / -2.78 %
+   * - ff
+     - +5.92 / +0.68 %
+     - +7.18 / -0.41 %
+
+Every row lay within the bound. PROBE-slews took the means of every cell
+over the first 2, 3, 4, 5 and 7 of the kit's slews in copies of the
+committed files of 5a6a70e, written with the project's own figures code, and
+timed every route of ``paths`` at ff:
+
+.. list-table:: Largest maximum-analysis error at ff by the slews of the means (PROBE-slews)
+   :header-rows: 1
+
+   * - slews of the means
+     - adder4 routes
+     - ripple routes
+     - enabled_buffer
+   * - 18.6 to 96.6 ps (2)
+     - +1.03 %
+     - +3.73 %
+     - not run
+   * - 18.6 to 174 ps (3)
+     - +2.27 %
+     - +4.95 %
+     - not run
+   * - 18.6 to 329 ps (4, the median)
+     - +3.41 %
+     - +6.04 %
+     - +6.33 %
+   * - 18.6 to 641 ps (5)
+     - +4.75 %
+     - +7.42 %
+     - +7.26 %
+   * - every slew (7)
+     - +7.85 %
+     - +10.66 %
+     - +9.22 %
+
+With fewer slews the maximum analysis moves towards the held capacitance,
+the lower end of every range. At the median, the adder's own rising path at
+ss comes out 1.00 % faster than its playback under maximum analysis
+(PROBE-slews at ss and RIPPLE-after), the only route of the three corners
+whose maximum analysis lies below the playback.
+
+CI-median was the fresh-clone ``.ci/run`` of a161f74 (8 cores, 2026-12-22),
+whose means took the slews up to the median for every cell, the own cells
+too: 1262 passed, 1 failed, SIGNOFF FAIL. ``signoff``'s arcs check failed the
+pin capacitance of both own cells at tt and ss against its charge over the
+whole swing, which it allows within a factor of 1.35:
+
+.. list-table:: Own cells' pin capacitance in CI-median against ``signoff``'s whole-swing charge
+   :header-rows: 1
+
+   * - cell, corner
+     - Liberty value, median slews
+     - ``signoff``'s charge over the swing
+     - Liberty value, every slew
+   * - tecapa_schmitt_1, tt
+     - 5.880 fF
+     - 7.967 to 7.982 fF
+     - 6.220 fF
+   * - tecapa_schmitt_1, ss
+     - 5.371 fF
+     - 7.54 fF
+     - 5.682 fF
+   * - tecapa_schmitt_cascade_1, tt
+     - 5.853 fF
+     - not read
+     - 6.632 fF
+   * - tecapa_schmitt_cascade_1, ss
+     - 5.311 fF
+     - not read
+     - 5.784 fF
+
+The values over every slew are those of the committed files of RIPPLE-after,
+in which these items pass.
+
 Refined grids
 -------------
 
@@ -963,8 +1124,9 @@ each disabled grid of Z.
 Pin capacitance and Miller parts
 --------------------------------
 
-The Liberty values are means over the kit's own 7 x 7 index (``doc/method.rst``,
-section Capacitance model). The Miller part is the switching capacitance less
+The Liberty values of run B8 are means over the kit's own 7 x 7 index. Those
+of the kit cells in RIPPLE-after and later take the kit's slews up to the
+index's median (``doc/method.rst``, section Capacitance model). The Miller part is the switching capacitance less
 the held capacitance, and the stage Miller part the switching capacitance less
 the stage-held capacitance, both over every point of the switching tables.
 Values in fF from ``build/bench/report/tt/capacitance.md`` of run B8, whose

@@ -11,7 +11,7 @@ proc tecapa::datasheet::span {ends} {
     return "[fixed $low] to [fixed $high]"
 }
 
-# the mean of the Miller part at the kit's index, by pin and edge
+# the mean of the Miller part at the given slews and loads of the kit's index, by pin and edge
 proc tecapa::datasheet::miller_parts {rows kit_slews kit_loads} {
     set sums [dict create]
     foreach row [tecapa::model::miller_rows $rows] {
@@ -171,20 +171,21 @@ proc tecapa::datasheet::corner_lines {build corner cell} {
     lassign [tecapa::kit::index $cell $corner] kit_slews kit_loads
     set rows [tecapa::model::read [tecapa::layout::path $build model $corner $cell]]
     set halves [tecapa::model::read_receiver [tecapa::layout::path $build receiver $corner $cell]]
+    set mean_slews [lindex [tecapa::model::mean_index $cell $corner] 0]
     set slew [tecapa::plots::middle $kit_slews]
     set load [tecapa::plots::middle $kit_loads]
     lappend lines "### Pins" "" \
         "Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value\
         at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance,\
-        are means at the kit's index." "" \
-        {*}[pin_lines $build $corner $cell $rows $halves $kit_slews $kit_loads] ""
+        are means at [tecapa::report::slew_words $mean_slews $kit_slews] and at its loads." "" \
+        {*}[pin_lines $build $corner $cell $rows $halves $mean_slews $kit_loads] ""
     if {[tecapa::sequential::is $cell]} {
-        lappend lines "### Capacitance per state" "" {*}[tecapa::report::state_lines $rows $kit_slews $kit_loads] ""
+        lappend lines "### Capacitance per state" "" {*}[tecapa::report::state_lines $rows $mean_slews $kit_loads] ""
     }
     set charge [tecapa::model::read_charge [tecapa::layout::path $build charge $corner $cell]]
     lappend lines "### Charge over the whole swing" "" \
-        {*}[tecapa::report::charge_lines $charge $rows [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] \
-            $kit_slews $kit_loads] ""
+        {*}[tecapa::report::charge_lines $charge $rows [tecapa::model::liberty_figures $rows $mean_slews $kit_loads] \
+            $mean_slews $kit_loads] ""
     set info [tecapa::kit::cell $cell]
     if {[dict get $info source] eq "own"} {
         lappend lines "### Receiver segments at the fastest and the slowest slew" "" \

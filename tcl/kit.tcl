@@ -12,7 +12,9 @@ namespace eval tecapa::kit {
     # of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_ebufn_2 gives their output an edge of about 0.1 ns
     # at the slowest slews, so their decks step finer than a 400th of the transient, which put a few
     # time points on such an edge and moved its measured slew by up to 0.8 % (doc/method.rst, Decks
-    # and runs)
+    # and runs). A cell's capacitance means take the kit's slews up to the index's median; the own
+    # Schmitt triggers, put where edges are slow, take every slew (capacitance_slews all; doc/method.rst,
+    # Liberty pin capacitance)
     variable cells {
         sg13g2_inv_1 {function "!A" output Y inputs {A} source kit}
         sg13g2_nand2_2 {function "!(A&B)" output Y inputs {A B} source kit}
@@ -20,8 +22,10 @@ namespace eval tecapa::kit {
         sg13g2_mux2_1 {function "(S&A1)|(!S&A0)" output X inputs {A0 A1 S} source kit step_factor 4}
         sg13g2_xor2_1 {function "A^B" output X inputs {A B} source kit step_factor 4}
         sg13g2_ebufn_2 {function "A" output Z inputs {A TE_B} source kit three_state TE_B step_factor 2}
-        tecapa_schmitt_1 {function "!A" output Y inputs {A} source own grid sg13g2_inv_1 step_factor 4}
-        tecapa_schmitt_cascade_1 {function "A" output Y inputs {A} source own grid sg13g2_inv_1 step_factor 4}
+        tecapa_schmitt_1 {function "!A" output Y inputs {A} source own grid sg13g2_inv_1 step_factor 4
+            capacitance_slews all}
+        tecapa_schmitt_cascade_1 {function "A" output Y inputs {A} source own grid sg13g2_inv_1 step_factor 4
+            capacitance_slews all}
         sg13g2_dfrbp_1 {kind ff output Q outputs {{Q IQ} {Q_N IQN}} inputs {CLK D RESET_B} clocked_on CLK
             next_state D clear RESET_B source kit}
     }

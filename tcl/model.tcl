@@ -248,7 +248,53 @@ proc tecapa::model::value_at {table condition slew load} {
     return [tecapa::grid::linear $slews $line $slew]
 }
 
-# values at the kit's index
+# the slews of the kit's index up to its median, in the index's order. Maximum analysis loads every
+# net with the upper end of a range, and nets in a design move at tens of picoseconds, where the
+# Miller part is a fraction of its value at the index's slowest slews
+proc tecapa::model::mean_slews {kit_slews} {
+    if {[llength $kit_slews] == 0} {
+        error "a kit index without slews"
+    }
+    set sorted [lsort -real $kit_slews]
+    set half [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        set median [lindex $sorted $half]
+    } else {
+        set median [expr {([lindex $sorted $half-1] + [lindex $sorted $half]) / 2.0}]
+    }
+    return [lmap slew $kit_slews {expr {$slew <= $median ? $slew : [continue]}}]
+}
+
+# the slews at which a cell's capacitance means are taken: by the key capacitance_slews of its
+# entry in tecapa::kit::cells, "median" (the default) for the slews up to the index's median and
+# "all" for every slew of the index
+proc tecapa::model::cell_slews {info kit_slews} {
+    set span [expr {[dict exists $info capacitance_slews] ? [dict get $info capacitance_slews] : "median"}]
+    switch -- $span {
+        median { return [mean_slews $kit_slews] }
+        all {
+            if {[llength $kit_slews] == 0} {
+                error "a kit index without slews"
+            }
+            foreach slew $kit_slews {
+                if {![string is double -strict $slew]} {
+                    error "a kit slew '$slew' that is no number"
+                }
+            }
+            return $kit_slews
+        }
+        default { error "capacitance_slews '$span' is neither median nor all" }
+    }
+}
+
+# the slews and loads of a cell's capacitance means at a corner
+proc tecapa::model::mean_index {cell corner} {
+    lassign [tecapa::kit::index $cell $corner] kit_slews kit_loads
+    return [list [cell_slews [tecapa::kit::cell $cell] $kit_slews] $kit_loads]
+}
+
+# values at the given slews and loads of the kit's index, each load for a switching table and the
+# first load for the others
 proc tecapa::model::kit_values {tables kit_slews kit_loads condition} {
     set values {}
     dict for {state table} $tables {
@@ -298,7 +344,7 @@ proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
 }
 
 # the written range of a pin and edge: the held and switching means, whose difference is the
-# Miller part, or without a sensitizing state the means at each of the kit's slews; stage-held
+# Miller part, or without a sensitizing state the means at each of the given slews; stage-held
 # and quiet values stay out, because OpenSTA's minimum paths came out up to 11.3 % fast with them
 # (doc/design_review.rst, R20)
 proc tecapa::model::range {rows pin edge origin value kit_slews kit_loads} {

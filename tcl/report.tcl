@@ -9,8 +9,9 @@ proc tecapa::report::span {values} {
 
 # halves: the receiver rows of the cell, each run's charge split at the delay threshold;
 # pins: for each pin, its stage outputs and the edge that enables a three-state output, if any;
-# kit: the kit's pin capacitances and ranges of the cell, or nothing for an own cell
-proc tecapa::report::cell {cell figures miller rows halves kit_slews kit_loads pins kit} {
+# kit: the kit's pin capacitances and ranges of the cell, or nothing for an own cell; mean_slews:
+# the slews of the cell's means (tecapa::model::mean_index), kit_slews: the kit's whole index
+proc tecapa::report::cell {cell figures miller rows halves mean_slews kit_slews kit_loads pins kit} {
     set lines [list "## $cell" "" \
         "| pin | edge | Liberty value | segment 1 (to the delay threshold) | segment 2 (from the delay threshold) | from | Liberty range | kit range | extremes | held | stage outputs | stage held | Miller part (switching less held) | stage Miller part (switching less stage held) |" \
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
@@ -34,7 +35,7 @@ proc tecapa::report::cell {cell figures miller rows halves kit_slews kit_loads p
                 set stage_text [span $stage_held]
             }
             set origin [dict get $pin_figures ${edge}_origin]
-            lassign [segments $rows $halves $pin $edge $origin $kit_slews $kit_loads] first second
+            lassign [segments $rows $halves $pin $edge $origin $mean_slews $kit_loads] first second
             lappend lines [format "| %s | %s | %.3f | %.3f | %.3f | %s | %s | %s | %.3f to %.3f | %s | %s | %s | %s | %s |" $pin $edge \
                 [dict get $pin_figures $edge] $first $second [origin $pins $pin $edge $origin] \
                 [span [dict get $pin_figures ${edge}_range]] [kit_range $kit $pin $edge] \
@@ -49,7 +50,7 @@ proc tecapa::report::cell {cell figures miller rows halves kit_slews kit_loads p
     return $lines
 }
 
-# both segment means of a pin and edge at the kit's index, over the side states whose
+# both segment means of a pin and edge at the mean slews and the kit's loads, over the side states whose
 # whole-window mean is the Liberty value
 proc tecapa::report::segments {rows halves pin edge origin kit_slews kit_loads} {
     set states [lsort [dict keys [tecapa::model::tables $rows $pin $edge $origin]]]
@@ -59,6 +60,17 @@ proc tecapa::report::segments {rows halves pin edge origin kit_slews kit_loads} 
             the capacitance rows {[join $states {, }]}"
     }
     return [tecapa::receiver::kit_means $halves $pin $edge $origin $kit_slews $kit_loads]
+}
+
+# the slews of a cell's means in words, from those slews and the kit's whole index
+proc tecapa::report::slew_words {mean_slews kit_slews} {
+    if {[lsort -real $mean_slews] eq [lsort -real $kit_slews]} {
+        return "every slew of the kit's index"
+    }
+    if {[lsort -real $mean_slews] eq [lsort -real [tecapa::model::mean_slews $kit_slews]]} {
+        return "the kit's slews up to the index's median"
+    }
+    error "mean slews {$mean_slews} are neither the kit's index {$kit_slews} nor its slews up to the median"
 }
 
 # switching segment means at the kit's fastest and slowest slew, each over the kit's loads, which
@@ -83,7 +95,7 @@ proc tecapa::report::slew_segments {halves pins kit_slews kit_loads} {
 }
 
 # the charge of the runs behind a pin and edge's Liberty value over the whole run, and its parts,
-# each the mean at the kit's index over the side states whose whole-window mean is that value
+# each the mean at the mean slews and the kit's loads over the side states whose whole-window mean is that value
 proc tecapa::report::charge_means {charge rows pin edge origin kit_slews kit_loads} {
     set states [lsort [dict keys [tecapa::model::tables $rows $pin $edge $origin]]]
     set means [dict create]
@@ -105,7 +117,7 @@ proc tecapa::report::charge_lines {charge rows figures kit_slews kit_loads} {
     set lines [list "The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing,\
         VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew\
         thresholds, after the last one while the input still moves, and from the source's last point to the end of the run,\
-        where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the\
+        where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the\
         Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them.\
         signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs." "" \
         "| pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |" \
@@ -190,12 +202,12 @@ proc tecapa::report::values {rows pin edge condition} {
 proc tecapa::report::origin {pins pin edge origin} {
     switch -- $origin {
         quiet { return "quiet condition (no sensitizing side state for this edge)" }
-        disabled { return "driver off (three-state output), mean at the kit's slews" }
+        disabled { return "driver off (three-state output), mean at the mean slews" }
     }
     if {[dict exists $pins $pin enable] && [dict get $pins $pin enable] eq $edge} {
-        return "switching on the enabling edge, output from the other rail, mean at the kit's index"
+        return "switching on the enabling edge, output from the other rail, mean at the mean slews and the kit's loads"
     }
-    return "switching, mean at the kit's index"
+    return "switching, mean at the mean slews and the kit's loads"
 }
 
 # the written three_state_disable tables against the kit's at the points of the kit's index that
@@ -268,13 +280,13 @@ proc tecapa::report::disable_kit {cell corner arcs} {
     return [concat $lines [list ""]]
 }
 
-# the capacitance of each pin, edge, condition and side state: the mean at the kit's index, with
+# the capacitance of each pin, edge, condition and side state: the mean at the mean slews, with
 # the switching runs at every kit load and the others at their one load, and the span over every
 # measured point, so that a reader sees what the other pins and the stored value do to it
 proc tecapa::report::state_lines {rows kit_slews kit_loads} {
-    set lines [list "Means at the kit's index and spans over every measured point, in fF. A side state names the other pins\
+    set lines [list "Means at the mean slews (the kit's slews up to the index's median) and the kit's loads, and spans over every measured point, in fF. A side state names the other pins\
         and the stored value IQ before the edge." "" \
-        "| pin | edge | condition | side state | mean at the kit's index | span over the measured points |" \
+        "| pin | edge | condition | side state | mean at the mean slews | span over the measured points |" \
         "| --- | --- | --- | --- | --- | --- |"]
     set keys {}
     foreach row $rows {

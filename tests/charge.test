@@ -96,13 +96,14 @@ proc capacitance_rows {pin edge condition states} {
 test charge-means-off-grid {each figure's mean is bilinear between the grid's points, off the grid in both axes and in the last interval} -body {
     set charge [tecapa::model::read_charge [charge_file grid [grid_lines A rise switching none]]]
     set rows [capacitance_rows A rise switching none]
-    set kit_slews {0.2 0.45}
+    # the mean slews of an index {0.2 0.45 0.6}, whose median is 0.45
+    set kit_slews [tecapa::model::mean_slews {0.2 0.45 0.6}]
     set kit_loads {0.03 0.15}
     set means [tecapa::report::charge_means $charge $rows A rise switching $kit_slews $kit_loads]
     set result {}
     foreach figure {whole pre inside tail post} {
         set values {}
-        foreach slew $kit_slews {
+        foreach slew {0.2 0.45} {
             foreach load $kit_loads {
                 lappend values [figure_at $figure $slew $load]
             }

@@ -513,7 +513,7 @@ if {[dict get $runs $second status] ne "ok"} {
     error "the second simulation failed: [dict get $runs $second status]"
 }
 
-# figures and means over the kit's index
+# figures and means over the kit's index, all seven slews of which tecapa_schmitt_1 takes (capacitance_slews all)
 set results [dict create]
 foreach point [deck_points $deck] {
     lassign $point edge slew load name

@@ -166,10 +166,11 @@ set rows [list \
     [row A fall quiet B=0 0.1 0.01 1.2] [row A fall quiet B=0 0.2 0.01 1.25] [row A fall quiet B=0 0.3 0.01 1.3] \
     [row T rise quiet A=0 0.1 0.01 1.1] [row T rise quiet A=0 0.2 0.01 1.9] [row T rise quiet A=0 0.3 0.01 1.3] \
     [row T fall quiet A=0 0.1 0.01 1.0] [row T fall quiet A=0 0.2 0.01 1.0] [row T fall quiet A=0 0.3 0.01 1.0]]
+# the mean slews of a kit index {0.1 0.3 0.9}, whose median is 0.3, so the model needs no row at 0.9
 set kit_slews {0.1 0.3}
 set kit_loads {0.01 0.05}
 
-test checks-figures-kit-index {mean of switching at the kit's index, not over the refined grid} -body {
+test checks-figures-kit-index {mean of switching at the mean slews and the kit's loads, not over the refined grid} -body {
     set a [dict get [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] A]
     concat [dict get $a rise] [dict get $a fall] [dict get $a capacitance]
 } -match close -result {4.6 2.525 3.5625}
@@ -179,7 +180,7 @@ test checks-figures-extremes {the extremes span switching, held and quiet over e
     concat [dict get $a rise_extremes] [dict get $a fall_extremes]
 } -match close -result {1.5 6.8 1.2 2.9}
 
-test checks-figures-range {the range spans the held and the switching mean at the kit's index} -body {
+test checks-figures-range {the range spans the held and the switching mean at the mean slews} -body {
     set a [dict get [tecapa::model::liberty_figures $rows $kit_slews $kit_loads] A]
     concat [dict get $a rise_range] [dict get $a fall_range]
 } -match close -result {1.6 4.6 1.8 2.525}
@@ -213,7 +214,7 @@ test checks-figures-range-states {every sensitizing state enters both means} -bo
 } -match close -result {2.2 3.3}
 
 # quiet means at each kit slew over two states, the smallest first in one edge and last in the other
-test checks-figures-range-quiet-order {the quiet range takes the smallest and largest mean at the kit's slews in either order} -body {
+test checks-figures-range-quiet-order {the quiet range takes the smallest and largest mean at the mean slews in either order} -body {
     set quiet [list \
         [row T rise quiet A=0 0.1 0.01 1.0] [row T rise quiet A=1 0.1 0.01 1.4] \
         [row T rise quiet A=0 0.3 0.01 2.0] [row T rise quiet A=1 0.3 0.01 2.2] \
@@ -227,7 +228,7 @@ test checks-figures-range-no-held {a switching pin and edge without a held table
     tecapa::model::liberty_figures [lsearch -all -inline -not -regexp $rows {edge fall condition held}] $kit_slews $kit_loads
 } -returnCodes error -result {pin A has switching fall values but no held table for its range}
 
-test checks-figures-quiet {a pin without switching rows takes the quiet mean at the kit's slews} -body {
+test checks-figures-quiet {a pin without switching rows takes the quiet mean at the mean slews} -body {
     set figures [tecapa::model::liberty_figures $rows $kit_slews $kit_loads]
     list [dict get $figures A rise_origin] [dict get $figures T rise_origin] [dict get $figures T fall_origin] \
         [format %.4f [dict get $figures T rise]] [format %.4f [dict get $figures T capacitance]]
@@ -237,9 +238,58 @@ test checks-figures-off-grid {a kit index point between model points is interpol
     dict get [tecapa::model::liberty_figures $rows {0.15} {0.03}] A rise
 } -match close -result [expr {(3.2 + 4.0 + 6.0 + 6.8) / 4.0}]
 
-test checks-figures-outside {a kit index outside the model fails} -body {
+test checks-figures-outside {a mean slew outside the model fails} -body {
     tecapa::model::liberty_figures $rows {0.1 0.4} $kit_loads
 } -returnCodes error -match glob -result {*outside the axis*}
+
+test checks-mean-slews {the means take the kit's slews up to their median, in the index's order} -body {
+    list [tecapa::model::mean_slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}] \
+        [tecapa::model::mean_slews {0.4 0.1 0.3 0.2}] [tecapa::model::mean_slews {0.3}]
+} -result {{0.0186 0.0966 0.174 0.3294} {0.1 0.2} 0.3}
+
+test checks-mean-slews-limit {a slew at the median is kept and one just above it left out} -body {
+    list [tecapa::model::mean_slews {0.1 0.2 0.3 0.3000001 0.5}] [tecapa::model::mean_slews {0.1 0.2 0.2000001 0.5}]
+} -result {{0.1 0.2 0.3} {0.1 0.2}}
+
+test checks-mean-slews-garbled {an empty or garbled index fails} -body {
+    list [catch {tecapa::model::mean_slews {}} message] $message [catch {tecapa::model::mean_slews {0.1 x 0.3}}]
+} -result {1 {a kit index without slews} 1}
+
+test checks-figures-slow-slew {a switching value above the median slew stays out of the value and the range} -body {
+    set slow [concat $rows [list [row A rise switching B=1 0.9 0.01 90.0] [row A rise switching B=1 0.9 0.05 90.0] \
+        [row A rise held B=1 0.9 {} 80.0]]]
+    set a [dict get [tecapa::model::liberty_figures $slow [tecapa::model::cell_slews {} {0.1 0.3 0.9}] $kit_loads] A]
+    concat [dict get $a rise] [dict get $a rise_range] [lindex [dict get $a rise_extremes] 1]
+} -match close -result {4.6 1.6 4.6 90.0}
+
+test checks-cell-slews {a cell takes the slews up to the median by default or by name, and every slew with all} -body {
+    set index {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    list [tecapa::model::cell_slews {function !A} $index] [tecapa::model::cell_slews {capacitance_slews median} $index] \
+        [tecapa::model::cell_slews {capacitance_slews all} $index]
+} -result {{0.0186 0.0966 0.174 0.3294} {0.0186 0.0966 0.174 0.3294} {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}}
+
+test checks-cell-slews-garbled {an unknown span, an empty index or a garbled slew fails} -body {
+    list [catch {tecapa::model::cell_slews {capacitance_slews half} {0.1 0.2}} message] $message \
+        [catch {tecapa::model::cell_slews {capacitance_slews all} {}} message] $message \
+        [catch {tecapa::model::cell_slews {capacitance_slews all} {0.1 x}} message] $message \
+        [catch {tecapa::model::cell_slews {} {0.1 x 0.3}}]
+} -result {1 {capacitance_slews 'half' is neither median nor all} 1 {a kit index without slews} 1 {a kit slew 'x' that is no number} 1}
+
+test checks-mean-index {the kit cells of the release take the slews up to the median, the own Schmitt triggers every slew} -body {
+    set counts {}
+    foreach cell $tecapa::kit::built_cells {
+        lassign [tecapa::kit::index $cell tt] slews loads
+        lassign [tecapa::model::mean_index $cell tt] mean_slews mean_loads
+        lappend counts $cell [llength $slews] [llength $mean_slews] [expr {$mean_loads eq $loads}]
+    }
+    set counts
+} -result {sg13g2_inv_1 7 4 1 sg13g2_nand2_2 7 4 1 sg13g2_a21oi_1 7 4 1 sg13g2_mux2_1 7 4 1 sg13g2_xor2_1 7 4 1 sg13g2_ebufn_2 7 4 1 tecapa_schmitt_1 7 7 1 tecapa_schmitt_cascade_1 7 7 1 sg13g2_dfrbp_1 7 4 1}
+
+test checks-slew-words {the report names the mean slews in words and refuses any other set} -body {
+    set index {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    list [tecapa::report::slew_words $index $index] [tecapa::report::slew_words {0.0186 0.0966 0.174 0.3294} $index] \
+        [catch {tecapa::report::slew_words {0.0186 0.0966} $index}]
+} -result {{every slew of the kit's index} {the kit's slews up to the index's median} 1}
 
 # the model file is written with %.6g, so a value can come back as a whole number
 test checks-figures-whole-numbers {the mean of whole numbers is not rounded} -body {

@@ -286,7 +286,7 @@ proc slew_attributes {text origin} {
 
 # datasheet rows of the capacitance per state at tt, by pin, edge, condition and side state
 proc capacitance_rows {text origin} {
-    set header "| pin | edge | condition | side state | mean at the kit's index | span over the measured points |"
+    set header "| pin | edge | condition | side state | mean at the mean slews | span over the measured points |"
     set lines [split $text \n]
     set corner [lsearch -exact $lines "## Corner tt"]
     if {$corner < 0} {
@@ -629,7 +629,8 @@ if {[dict get $runs $second status] ne "ok"} {
 }
 puts [format "ff-capacitance-second: the deck of 28 transients ran in %.1f s" $run_seconds]
 
-# capacitance of each run and the means over the kit's slews
+# capacitance of each run, and the means at the kit's seven slews up to their median, which the
+# datasheet's rows take
 set results [dict create]
 set means [dict create]
 foreach edge {rise fall} {
@@ -641,7 +642,8 @@ foreach edge {rise fall} {
             dict set results $name $result
             lappend values [dict get $result capacitance]
         }
-        dict set means $edge $clock [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+        set kept [lrange $values 0 3]
+        dict set means $edge $clock [expr {[tcl::mathop::+ {*}$kept] / double([llength $kept])}]
         puts "ff-capacitance-second: D $edge, [state_label $clock], fF at the kit's slews: [join [lmap value $values {format %.4f $value}] {, }]"
     }
 }
@@ -656,7 +658,7 @@ test ff-capacitance-second-runs {every transient holds CLK and RESET_B at their 
     list [dict size $results] $faults
 } -result {28 {}}
 
-test ff-capacitance-second-means {the means of D over the kit's slews lie within their bounds of the datasheet's rows at tt, both edges, clock low and high} -body {
+test ff-capacitance-second-means {the means of D over the kit's slews up to their median lie within their bounds of the datasheet's rows at tt, both edges, clock low and high} -body {
     set result {}
     foreach edge {rise fall} {
         foreach clock $clock_levels {

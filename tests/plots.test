@@ -352,7 +352,8 @@ proc cell_build {name cell} {
 test plots-datasheet-pins {the datasheet's pin row holds the written Liberty values, each edge's segment means and the Miller parts} -body {
     set build [inv_build sheet]
     set pins [tecapa::liberty::read_pins [tecapa::layout::path $build lib tt sg13g2_inv_1]]
-    set split [expr {0.3 + [tecapa::model::mean [lindex [tecapa::kit::index sg13g2_inv_1 tt] 0]]}]
+    # the mean slews: the kit's seven up to their median
+    set split [expr {0.3 + [tecapa::model::mean [lrange [lindex [tecapa::kit::index sg13g2_inv_1 tt] 0] 0 3]]}]
     set expected [format "| A | input | %.3f | %.3f | %.3f / %.3f | %.3f to %.3f | %.3f | %.3f / %.3f | %.3f to %.3f | 0.500 / 0.250 |  |" \
         [dict get $pins A capacitance] \
         [dict get $pins A rise_capacitance] [expr {3.3 - $split}] [expr {3.3 + $split}] {*}[dict get $pins A rise_range] \
@@ -405,7 +406,7 @@ test plots-datasheet-receiver-states {receiver rows of other side states than th
 test plots-datasheet-charge {the datasheet gives the whole swing's charge and its parts beside each edge's Liberty value} -body {
     set build [inv_build sheet_charge]
     lassign [tecapa::kit::index sg13g2_inv_1 tt] slews loads
-    set slew [tecapa::model::mean $slews]
+    set slew [tecapa::model::mean [lrange $slews 0 3]]
     set load [tecapa::model::mean $loads]
     set lines [tecapa::datasheet::lines $build sg13g2_inv_1]
     set result {}
@@ -474,7 +475,7 @@ test plots-datasheet-no-verdict {a missing verdict fails the datasheet and names
 } -returnCodes error -match glob -result {*checks/tt/settling.verdicts has no settling verdict of sg13g2_inv_1*}
 
 # the Miller part of a committed datasheet against a hand calculation from its own pin row: the
-# range of a switching pin runs from the held mean to the switching mean at the kit's index, so the
+# range of a switching pin runs from the held mean to the switching mean at the mean slews, so the
 # mean of switching less held is the value less the range's low end. Columns are found by their
 # heading, so that a datasheet with more columns reads the same
 proc committed_miller {cell pin} {

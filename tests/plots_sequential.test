@@ -271,16 +271,16 @@ test seqsheet-states-place {the capacitance per state follows the pin table, bef
     list [expr {$pins < $states && $states < $charge}] \
         [lsearch -all -inline -glob [lrange $sheet $pins $states] "### *"] \
         [lindex $sheet $states+4]
-} -result {1 {{### Pins} {### Capacitance per state}} {| pin | edge | condition | side state | mean at the kit's index | span over the measured points |}}
+} -result {1 {{### Pins} {### Capacitance per state}} {| pin | edge | condition | side state | mean at the mean slews | span over the measured points |}}
 
 # the state lines are the report's, and a quiet state's mean is its number plus 0.1 fF times the
-# mean kit slew
+# mean of the mean slews, the kit's seven up to their median
 test seqsheet-states {the table holds every pin, edge, condition and side state, as the report gives them} -body {
     lassign [tecapa::kit::index $cell tt] slews loads
     set at [lsearch -exact $sheet "### Capacitance per state"]
     set rows [tecapa::model::read [tecapa::layout::path $sheet_build model tt $cell]]
-    set expected [tecapa::report::state_lines $rows $slews $loads]
-    set mean [expr {2.1 + 0.1 * [tecapa::model::mean $slews]}]
+    set expected [tecapa::report::state_lines $rows [lindex [tecapa::model::mean_index $cell tt] 0] $loads]
+    set mean [expr {2.1 + 0.1 * [tecapa::model::mean [lrange $slews 0 3]]}]
     list [expr {[lrange $sheet $at+2 [expr {$at + 1 + [llength $expected]}]] eq $expected}] [expr {[llength $expected] - 4}] \
         [expr {[format "| D | rise | quiet | CLK=1.RESET_B=1.IQ=0 | %.3f | %.3f to %.3f |" $mean \
             [expr {2.1 + 0.1 * [lindex $slews 0]}] [expr {2.1 + 0.1 * [lindex $slews end]}]] in $sheet}]

@@ -65,14 +65,18 @@ proc report_of {cell skew} {
     set rows [tecapa::model::read $path.csv]
     set halves [tecapa::model::read_receiver $path.receiver.csv]
     lassign [tecapa::kit::index $cell tt] slews loads
-    set figures [tecapa::model::liberty_figures $rows $slews $loads]
+    set mean_slews [lindex [tecapa::model::mean_index $cell tt] 0]
+    set figures [tecapa::model::liberty_figures $rows $mean_slews $loads]
     set miller [tecapa::model::miller_rows $rows]
-    return [list $figures [tecapa::report::cell $cell $figures $miller $rows $halves $slews $loads {} {}]]
+    return [list $figures [tecapa::report::cell $cell $figures $miller $rows $halves $mean_slews $slews $loads {} {}]]
 }
 
-# the fixture's Liberty value and segment means at the kit's index, rise then fall
+# the fixture's Liberty value and segment means at the mean slews and the kit's loads, rise then fall
 proc fixture_means {skew} {
     lassign [tecapa::kit::index sg13g2_inv_1 tt] slews loads
+
+    # the mean slews: the kit's seven up to their median
+    set slews [lrange $slews 0 3]
     set slew [tecapa::model::mean $slews]
     set load [tecapa::model::mean $loads]
     set split [expr {0.25 + 0.5 * $slew}]
@@ -89,7 +93,7 @@ test receiver-report-header {the pin table names both segments beside the Libert
     lrange [lmap cell [split [lindex $lines 2] |] {string trim $cell}] 1 6
 } -result {pin edge {Liberty value} {segment 1 (to the delay threshold)} {segment 2 (from the delay threshold)} from}
 
-test receiver-report-row {each row gives the segment means at the kit's index} -body {
+test receiver-report-row {each row gives the segment means at the mean slews and the kit's loads} -body {
     lassign [report_of sg13g2_inv_1 0] figures lines
     concat {*}[lmap edge {rise fall} {lrange [lindex [report_rows $lines A $edge] 0] 2 4}]
 } -result [fixture_means 0]
@@ -184,7 +188,7 @@ test receiver-report-slews {an own cell's report gives the segments at the kit's
     lassign [own_rows] rows halves
     lassign [tecapa::kit::index tecapa_schmitt_1 tt] slews loads
     set figures [tecapa::model::liberty_figures $rows $slews $loads]
-    set lines [tecapa::report::cell tecapa_schmitt_1 $figures [tecapa::model::miller_rows $rows] $rows $halves $slews $loads {} {}]
+    set lines [tecapa::report::cell tecapa_schmitt_1 $figures [tecapa::model::miller_rows $rows] $rows $halves $slews $slews $loads {} {}]
     set at [lsearch -exact $lines "### Receiver segments at the fastest and the slowest slew"]
     expr {$at < 0 ? "no table" : [lrange $lines [expr {$at + 6}] [expr {$at + 9}]]}
 } -result $own_expected
@@ -238,7 +242,7 @@ test receiver-report-charge {the written report gives the whole swing's charge a
         lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}
     }]
     lassign [tecapa::kit::index sg13g2_inv_1 tt] slews loads
-    set slew [tecapa::model::mean $slews]
+    set slew [tecapa::model::mean [lrange $slews 0 3]]
     set load [tecapa::model::mean $loads]
     lassign [fixture_means 0] rise - - fall
     set expected {}

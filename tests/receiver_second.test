@@ -15,7 +15,10 @@ set pins [tecapa::liberty::read_pins $lib]
 lassign [tecapa::kit::index sg13g2_inv_1 tt] kit_slews kit_loads
 set arc [lindex [dict get $library arcs] 0]
 
-# mean of both segments over the kit's index, in fF
+# the Liberty values are means at the kit's seven slews up to their median
+set mean_slews [lrange $kit_slews 0 3]
+
+# mean of both segments over the mean slews and the kit's loads, in fF
 proc segment_mean {table slews loads} {
     set values {}
     foreach slew $slews {
@@ -26,12 +29,12 @@ proc segment_mean {table slews loads} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
 
-test receiver-identity-arc {the arc-level segments of A average to its Liberty value over the kit's index within 0.5 %, both edges} -body {
+test receiver-identity-arc {the arc-level segments of A average to its Liberty value over the mean slews and the kit's loads within 0.5 %, both edges} -body {
     set result {}
     foreach edge {rise fall} {
         set tables [lindex $arc 3]
-        set mean [expr {([segment_mean [dict get $tables receiver_capacitance1_$edge] $kit_slews $kit_loads]
-            + [segment_mean [dict get $tables receiver_capacitance2_$edge] $kit_slews $kit_loads]) / 2.0}]
+        set mean [expr {([segment_mean [dict get $tables receiver_capacitance1_$edge] $mean_slews $kit_loads]
+            + [segment_mean [dict get $tables receiver_capacitance2_$edge] $mean_slews $kit_loads]) / 2.0}]
         set whole [dict get $pins A ${edge}_capacitance]
         puts [format "receiver-identity: A %s, mean of the segments %.4f fF, Liberty value %.4f fF" $edge $mean $whole]
         lappend result [expr {abs($mean - $whole) <= 0.005 * $whole}]
@@ -39,11 +42,11 @@ test receiver-identity-arc {the arc-level segments of A average to its Liberty v
     set result
 } -result {1 1}
 
-test receiver-identity-pin {the pin-level segments of A average to the held end of its range over the kit's slews within 0.5 %, both edges} -body {
+test receiver-identity-pin {the pin-level segments of A average to the held end of its range over the mean slews within 0.5 %, both edges} -body {
     set result {}
     foreach edge {rise fall} {
-        set mean [expr {([segment_mean [dict get $library pins A receiver_capacitance1_$edge] $kit_slews 0]
-            + [segment_mean [dict get $library pins A receiver_capacitance2_$edge] $kit_slews 0]) / 2.0}]
+        set mean [expr {([segment_mean [dict get $library pins A receiver_capacitance1_$edge] $mean_slews 0]
+            + [segment_mean [dict get $library pins A receiver_capacitance2_$edge] $mean_slews 0]) / 2.0}]
         set held [lindex [dict get $pins A ${edge}_range] 0]
         puts [format "receiver-identity: A %s held, mean of the segments %.4f fF, low end of the range %.4f fF" $edge $mean $held]
         lappend result [expr {abs($mean - $held) <= 0.005 * $held}]

@@ -9,27 +9,27 @@ mos_tt of cornerMOSlv, 1.20 V, 25 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | input | 3.285 | 3.084 | 2.818 / 3.349 | 2.653 to 3.084 | 3.486 | 3.048 / 3.923 | 3.237 to 3.486 | 0.430 / 0.248 |  |
-| A2 | input | 3.465 | 3.497 | 3.137 / 3.857 | 3.272 to 3.497 | 3.433 | 3.045 / 3.821 | 3.237 to 3.433 | 0.225 / 0.196 |  |
-| B1 | input | 3.204 | 3.368 | 2.874 / 3.863 | 2.761 to 3.368 | 3.039 | 2.725 / 3.353 | 2.551 to 3.039 | 0.607 / 0.488 |  |
+| A1 | input | 3.040 | 2.820 | 2.770 / 2.870 | 2.657 to 2.820 | 3.261 | 2.782 / 3.739 | 3.180 to 3.261 | 0.162 / 0.080 |  |
+| A2 | input | 3.269 | 3.303 | 2.866 / 3.740 | 3.232 to 3.303 | 3.234 | 2.785 / 3.684 | 3.180 to 3.234 | 0.072 / 0.054 |  |
+| B1 | input | 2.906 | 3.052 | 2.799 / 3.305 | 2.763 to 3.052 | 2.760 | 2.676 / 2.843 | 2.557 to 2.760 | 0.289 / 0.202 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | rise | switching | 3.084 | 3.608 | 0.541 | 1.850 | 0.904 | 0.313 | 1.170 |
-| A1 | fall | switching | 3.486 | 3.674 | 0.496 | 2.091 | 0.873 | 0.214 | 1.054 |
-| A2 | rise | switching | 3.497 | 3.553 | 0.521 | 2.098 | 0.797 | 0.137 | 1.016 |
-| A2 | fall | switching | 3.433 | 3.553 | 0.498 | 2.060 | 0.828 | 0.167 | 1.035 |
-| B1 | rise | switching | 3.368 | 3.750 | 0.536 | 2.021 | 0.980 | 0.213 | 1.113 |
-| B1 | fall | switching | 3.039 | 3.750 | 0.509 | 1.823 | 0.980 | 0.437 | 1.234 |
+| A1 | rise | switching | 2.820 | 3.605 | 0.535 | 1.692 | 0.862 | 0.516 | 1.278 |
+| A1 | fall | switching | 3.261 | 3.675 | 0.491 | 1.956 | 0.883 | 0.344 | 1.127 |
+| A2 | rise | switching | 3.303 | 3.550 | 0.517 | 1.982 | 0.828 | 0.223 | 1.075 |
+| A2 | fall | switching | 3.234 | 3.550 | 0.495 | 1.941 | 0.848 | 0.266 | 1.098 |
+| B1 | rise | switching | 3.052 | 3.750 | 0.528 | 1.831 | 1.022 | 0.369 | 1.229 |
+| B1 | fall | switching | 2.760 | 3.750 | 0.504 | 1.656 | 0.884 | 0.707 | 1.359 |
 
 ### Timing
 
@@ -49,7 +49,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 13.0 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 14.6 % at sg13g2_a21oi_1/A1/fall_capacitance |
+| kit-capacitance | PASS | median error 5.6 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 7.7 % at sg13g2_a21oi_1/A2/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.103 fF (2.53 %, allowed 0.204 fF), 0 of 1176 values outside the reported extremes | sg13g2_a21oi_1/A1/rise/switching/A2=1.B1=0 at slew 1.6778 ns, load 0.0286 pF |
 | direct-timing | PASS | worst error 11.06 ps (2.67 %, allowed 20.74 ps) over 1932 delays and slews | cell_rise of sg13g2_a21oi_1/A1/fall/switching/A2=1.B1=0 at slew 1.6778 ns, load 0.0148929 pF |
 | direct-receiver | PASS | worst error 0.204 fF (3.92 %, allowed 0.261 fF) over 2052 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_a21oi_1/A1 when A2&!B1 at slew 1.6778 ns, load 0.0286 pF |
@@ -87,27 +87,27 @@ mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | input | 2.962 | 2.779 | 2.635 / 2.923 | 2.491 to 2.779 | 3.144 | 2.728 / 3.560 | 2.985 to 3.144 | 0.288 / 0.159 |  |
-| A2 | input | 3.141 | 3.175 | 2.844 / 3.506 | 3.033 to 3.175 | 3.108 | 2.728 / 3.488 | 2.985 to 3.108 | 0.141 / 0.122 |  |
-| B1 | input | 2.875 | 3.013 | 2.669 / 3.357 | 2.581 to 3.013 | 2.738 | 2.534 / 2.942 | 2.402 to 2.738 | 0.432 / 0.335 |  |
+| A1 | input | 2.759 | 2.578 | 2.600 / 2.557 | 2.495 to 2.578 | 2.941 | 2.531 / 3.350 | 2.911 to 2.941 | 0.084 / 0.030 |  |
+| A2 | input | 2.967 | 3.006 | 2.609 / 3.403 | 2.980 to 3.006 | 2.927 | 2.534 / 3.321 | 2.911 to 2.927 | 0.026 / 0.017 |  |
+| B1 | input | 2.646 | 2.768 | 2.615 / 2.920 | 2.583 to 2.768 | 2.524 | 2.496 / 2.551 | 2.408 to 2.524 | 0.185 / 0.115 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | rise | switching | 2.779 | 3.420 | 0.519 | 1.667 | 0.848 | 0.386 | 1.231 |
-| A1 | fall | switching | 3.144 | 3.470 | 0.476 | 1.887 | 0.856 | 0.253 | 1.104 |
-| A2 | rise | switching | 3.175 | 3.360 | 0.501 | 1.905 | 0.783 | 0.172 | 1.058 |
-| A2 | fall | switching | 3.108 | 3.352 | 0.478 | 1.865 | 0.811 | 0.198 | 1.079 |
-| B1 | rise | switching | 3.013 | 3.558 | 0.514 | 1.808 | 0.962 | 0.275 | 1.181 |
-| B1 | fall | switching | 2.738 | 3.558 | 0.488 | 1.643 | 0.915 | 0.513 | 1.300 |
+| A1 | rise | switching | 2.578 | 3.417 | 0.512 | 1.547 | 0.753 | 0.606 | 1.325 |
+| A1 | fall | switching | 2.941 | 3.471 | 0.471 | 1.764 | 0.850 | 0.386 | 1.180 |
+| A2 | rise | switching | 3.006 | 3.357 | 0.496 | 1.804 | 0.790 | 0.268 | 1.117 |
+| A2 | fall | switching | 2.927 | 3.349 | 0.475 | 1.756 | 0.819 | 0.300 | 1.144 |
+| B1 | rise | switching | 2.768 | 3.559 | 0.506 | 1.661 | 0.931 | 0.461 | 1.286 |
+| B1 | fall | switching | 2.524 | 3.559 | 0.483 | 1.514 | 0.774 | 0.788 | 1.410 |
 
 ### Timing
 
@@ -127,7 +127,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 8.2 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 12.0 % at sg13g2_a21oi_1/A2/fall_capacitance |
+| kit-capacitance | PASS | median error 4.6 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 9.0 % at sg13g2_a21oi_1/A1/rise_capacitance |
 | direct-capacitance | PASS | worst error 0.065 fF (2.37 %, allowed 0.136 fF), 0 of 1110 values outside the reported extremes | sg13g2_a21oi_1/A2/rise/quiet/A1=0.B1=0 at slew 0.0446 ns, load 0.001 pF |
 | direct-timing | PASS | worst error 8.86 ps (2.83 %, allowed 15.65 ps) over 1812 delays and slews | cell_rise of sg13g2_a21oi_1/A1/fall/switching/A2=1.B1=0 at slew 1.6778 ns, load 0.00227912 pF |
 | direct-receiver | PASS | worst error 0.180 fF (3.72 %, allowed 0.242 fF) over 1928 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_a21oi_1/A1 when A2&!B1 at slew 1.6778 ns, load 0.0148929 pF |
@@ -164,27 +164,27 @@ mos_ff of cornerMOSlv, 1.32 V, -40 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | input | 3.641 | 3.419 | 3.018 / 3.820 | 2.826 to 3.419 | 3.864 | 3.443 / 4.284 | 3.498 to 3.864 | 0.594 / 0.366 |  |
-| A2 | input | 3.826 | 3.859 | 3.485 / 4.233 | 3.534 to 3.859 | 3.794 | 3.427 / 4.160 | 3.498 to 3.794 | 0.325 / 0.296 |  |
-| B1 | input | 3.583 | 3.758 | 3.128 / 4.388 | 2.961 to 3.758 | 3.408 | 2.946 / 3.871 | 2.722 to 3.408 | 0.796 / 0.687 |  |
+| A1 | input | 3.349 | 3.089 | 2.950 / 3.228 | 2.829 to 3.089 | 3.610 | 3.179 / 4.040 | 3.459 to 3.610 | 0.260 / 0.151 |  |
+| A2 | input | 3.610 | 3.647 | 3.254 / 4.039 | 3.514 to 3.647 | 3.573 | 3.182 / 3.964 | 3.459 to 3.573 | 0.133 / 0.114 |  |
+| B1 | input | 3.211 | 3.377 | 3.013 / 3.742 | 2.963 to 3.377 | 3.044 | 2.876 / 3.213 | 2.727 to 3.044 | 0.414 / 0.317 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | rise | switching | 3.419 | 3.826 | 0.562 | 2.051 | 0.941 | 0.272 | 1.119 |
-| A1 | fall | switching | 3.864 | 3.883 | 0.516 | 2.318 | 0.877 | 0.172 | 1.005 |
-| A2 | rise | switching | 3.859 | 3.773 | 0.541 | 2.315 | 0.798 | 0.119 | 0.978 |
-| A2 | fall | switching | 3.794 | 3.771 | 0.518 | 2.276 | 0.835 | 0.141 | 0.994 |
-| B1 | rise | switching | 3.758 | 3.956 | 0.557 | 2.255 | 0.972 | 0.172 | 1.053 |
-| B1 | fall | switching | 3.408 | 3.956 | 0.530 | 2.045 | 1.023 | 0.358 | 1.161 |
+| A1 | rise | switching | 3.089 | 3.824 | 0.556 | 1.853 | 0.955 | 0.460 | 1.238 |
+| A1 | fall | switching | 3.610 | 3.884 | 0.511 | 2.166 | 0.918 | 0.288 | 1.076 |
+| A2 | rise | switching | 3.647 | 3.771 | 0.537 | 2.188 | 0.847 | 0.198 | 1.034 |
+| A2 | fall | switching | 3.573 | 3.769 | 0.515 | 2.144 | 0.878 | 0.233 | 1.055 |
+| B1 | rise | switching | 3.377 | 3.956 | 0.550 | 2.026 | 1.079 | 0.301 | 1.171 |
+| B1 | fall | switching | 3.044 | 3.956 | 0.525 | 1.827 | 1.002 | 0.603 | 1.300 |
 
 ### Timing
 
@@ -204,7 +204,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 15.9 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 19.5 % at sg13g2_a21oi_1/B1/rise_capacitance |
+| kit-capacitance | PASS | median error 7.4 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 9.4 % at sg13g2_a21oi_1/A2/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.146 fF (3.22 %, allowed 0.227 fF), 0 of 1178 values outside the reported extremes | sg13g2_a21oi_1/B1/fall/switching/A1=1.A2=0 at slew 0.2258 ns, load 0.00227912 pF |
 | direct-timing | PASS | worst error 4.28 ps (3.83 %, allowed 5.58 ps) over 1932 delays and slews | cell_rise of sg13g2_a21oi_1/A1/fall/switching/A2=1.B1=0 at slew 1.6778 ns, load 0.00227912 pF |
 | direct-receiver | PASS | worst error 0.290 fF (4.78 %, allowed 0.303 fF) over 2048 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_a21oi_1/B1 when A1&!A2 at slew 0.2258 ns, load 0.00227912 pF |

@@ -9,77 +9,77 @@ mos_tt of cornerMOSlv, 1.20 V, 25 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | input | 3.971 | 4.008 | 2.958 / 5.058 | 4.008 to 4.008 | 3.934 | 2.900 / 4.968 | 2.746 to 4.465 | 0.000 / none | clock |
-| D | input | 1.531 | 1.522 | 1.236 / 1.808 | 1.151 to 1.696 | 1.539 | 1.224 / 1.853 | 1.202 to 1.713 | none / none |  |
-| RESET_B | input | 4.453 | 4.343 | 3.947 / 4.739 | 3.916 to 4.506 | 4.563 | 3.998 / 5.129 | 4.563 to 4.563 | none / 0.001 |  |
+| CLK | input | 3.599 | 3.663 | 2.816 / 4.510 | 3.663 to 3.663 | 3.536 | 2.760 / 4.311 | 2.746 to 4.282 | 0.000 / none | clock |
+| D | input | 1.412 | 1.403 | 1.187 / 1.619 | 1.151 to 1.609 | 1.420 | 1.189 / 1.651 | 1.202 to 1.623 | none / none |  |
+| RESET_B | input | 4.278 | 4.229 | 3.708 / 4.749 | 3.916 to 4.423 | 4.328 | 3.896 / 4.760 | 4.328 to 4.328 | none / -0.000 |  |
 | Q | output |  |  |  |  |  |  |  |  | function IQ |
 | Q_N | output |  |  |  |  |  |  |  |  | function IQN |
 
 ### Capacitance per state
 
-Means at the kit's index and spans over every measured point, in fF. A side state names the other pins and the stored value IQ before the edge.
+Means at the mean slews (the kit's slews up to the index's median) and the kit's loads, and spans over every measured point, in fF. A side state names the other pins and the stored value IQ before the edge.
 
-| pin | edge | condition | side state | mean at the kit's index | span over the measured points |
+| pin | edge | condition | side state | mean at the mean slews | span over the measured points |
 | --- | --- | --- | --- | --- | --- |
-| CLK | rise | switching | D=1.RESET_B=1.IQ=0 | 3.994 | 2.795 to 4.468 |
-| CLK | rise | switching | D=0.RESET_B=1.IQ=1 | 4.021 | 2.798 to 4.473 |
-| CLK | rise | held | D=1.RESET_B=1.IQ=0 | 3.995 | 2.795 to 4.468 |
-| CLK | rise | held | D=0.RESET_B=1.IQ=1 | 4.021 | 2.798 to 4.472 |
-| RESET_B | fall | switching | CLK=0.D=0.IQ=1 | 4.205 | 3.808 to 4.403 |
-| RESET_B | fall | switching | CLK=0.D=1.IQ=1 | 4.740 | 3.769 to 5.208 |
-| RESET_B | fall | switching | CLK=1.D=0.IQ=1 | 4.452 | 3.796 to 4.767 |
-| RESET_B | fall | switching | CLK=1.D=1.IQ=1 | 4.857 | 3.771 to 5.347 |
-| RESET_B | fall | held | CLK=0.D=0.IQ=1 | 4.204 | 3.808 to 4.403 |
-| RESET_B | fall | held | CLK=0.D=1.IQ=1 | 4.738 | 3.768 to 5.199 |
-| RESET_B | fall | held | CLK=1.D=0.IQ=1 | 4.452 | 3.796 to 4.767 |
-| RESET_B | fall | held | CLK=1.D=1.IQ=1 | 4.857 | 3.771 to 5.347 |
-| CLK | rise | quiet | D=0.RESET_B=1.IQ=0 | 4.009 | 2.797 to 4.470 |
-| CLK | rise | quiet | D=1.RESET_B=1.IQ=1 | 4.005 | 2.797 to 4.470 |
-| CLK | rise | quiet | D=0.RESET_B=0.IQ=0 | 4.008 | 2.796 to 4.470 |
-| CLK | rise | quiet | D=1.RESET_B=0.IQ=0 | 4.008 | 2.797 to 4.470 |
-| CLK | fall | quiet | D=0.RESET_B=1.IQ=0 | 3.937 | 2.747 to 4.465 |
-| CLK | fall | quiet | D=1.RESET_B=1.IQ=1 | 3.930 | 2.745 to 4.466 |
-| CLK | fall | quiet | D=1.RESET_B=1.IQ=0 | 3.929 | 2.746 to 4.465 |
-| CLK | fall | quiet | D=0.RESET_B=1.IQ=1 | 3.937 | 2.746 to 4.468 |
-| CLK | fall | quiet | D=0.RESET_B=0.IQ=0 | 3.936 | 2.747 to 4.465 |
-| CLK | fall | quiet | D=1.RESET_B=0.IQ=0 | 3.936 | 2.747 to 4.465 |
-| D | rise | quiet | CLK=0.RESET_B=1.IQ=0 | 1.699 | 1.211 to 2.047 |
-| D | rise | quiet | CLK=0.RESET_B=1.IQ=1 | 1.699 | 1.211 to 2.047 |
-| D | rise | quiet | CLK=0.RESET_B=0.IQ=0 | 1.019 | 0.985 to 1.062 |
-| D | rise | quiet | CLK=1.RESET_B=1.IQ=0 | 1.850 | 1.184 to 2.048 |
-| D | rise | quiet | CLK=1.RESET_B=1.IQ=1 | 1.850 | 1.184 to 2.048 |
-| D | rise | quiet | CLK=1.RESET_B=0.IQ=0 | 1.018 | 0.985 to 1.054 |
-| D | fall | quiet | CLK=0.RESET_B=1.IQ=0 | 1.710 | 1.293 to 2.048 |
-| D | fall | quiet | CLK=0.RESET_B=1.IQ=1 | 1.710 | 1.293 to 2.048 |
+| CLK | rise | switching | D=1.RESET_B=1.IQ=0 | 3.641 | 2.795 to 4.468 |
+| CLK | rise | switching | D=0.RESET_B=1.IQ=1 | 3.685 | 2.798 to 4.473 |
+| CLK | rise | held | D=1.RESET_B=1.IQ=0 | 3.641 | 2.795 to 4.468 |
+| CLK | rise | held | D=0.RESET_B=1.IQ=1 | 3.685 | 2.798 to 4.472 |
+| RESET_B | fall | switching | CLK=0.D=0.IQ=1 | 4.121 | 3.808 to 4.403 |
+| RESET_B | fall | switching | CLK=0.D=1.IQ=1 | 4.403 | 3.769 to 5.208 |
+| RESET_B | fall | switching | CLK=1.D=0.IQ=1 | 4.257 | 3.796 to 4.767 |
+| RESET_B | fall | switching | CLK=1.D=1.IQ=1 | 4.528 | 3.771 to 5.347 |
+| RESET_B | fall | held | CLK=0.D=0.IQ=1 | 4.121 | 3.808 to 4.403 |
+| RESET_B | fall | held | CLK=0.D=1.IQ=1 | 4.403 | 3.768 to 5.199 |
+| RESET_B | fall | held | CLK=1.D=0.IQ=1 | 4.258 | 3.796 to 4.767 |
+| RESET_B | fall | held | CLK=1.D=1.IQ=1 | 4.529 | 3.771 to 5.347 |
+| CLK | rise | quiet | D=0.RESET_B=1.IQ=0 | 3.664 | 2.797 to 4.470 |
+| CLK | rise | quiet | D=1.RESET_B=1.IQ=1 | 3.657 | 2.797 to 4.470 |
+| CLK | rise | quiet | D=0.RESET_B=0.IQ=0 | 3.662 | 2.796 to 4.470 |
+| CLK | rise | quiet | D=1.RESET_B=0.IQ=0 | 3.662 | 2.797 to 4.470 |
+| CLK | fall | quiet | D=0.RESET_B=1.IQ=0 | 3.541 | 2.747 to 4.465 |
+| CLK | fall | quiet | D=1.RESET_B=1.IQ=1 | 3.527 | 2.745 to 4.466 |
+| CLK | fall | quiet | D=1.RESET_B=1.IQ=0 | 3.528 | 2.746 to 4.465 |
+| CLK | fall | quiet | D=0.RESET_B=1.IQ=1 | 3.540 | 2.746 to 4.468 |
+| CLK | fall | quiet | D=0.RESET_B=0.IQ=0 | 3.539 | 2.747 to 4.465 |
+| CLK | fall | quiet | D=1.RESET_B=0.IQ=0 | 3.539 | 2.747 to 4.465 |
+| D | rise | quiet | CLK=0.RESET_B=1.IQ=0 | 1.471 | 1.211 to 2.047 |
+| D | rise | quiet | CLK=0.RESET_B=1.IQ=1 | 1.471 | 1.211 to 2.047 |
+| D | rise | quiet | CLK=0.RESET_B=0.IQ=0 | 1.037 | 0.985 to 1.062 |
+| D | rise | quiet | CLK=1.RESET_B=1.IQ=0 | 1.702 | 1.184 to 2.048 |
+| D | rise | quiet | CLK=1.RESET_B=1.IQ=1 | 1.702 | 1.184 to 2.048 |
+| D | rise | quiet | CLK=1.RESET_B=0.IQ=0 | 1.036 | 0.985 to 1.054 |
+| D | fall | quiet | CLK=0.RESET_B=1.IQ=0 | 1.494 | 1.293 to 2.048 |
+| D | fall | quiet | CLK=0.RESET_B=1.IQ=1 | 1.494 | 1.293 to 2.048 |
 | D | fall | quiet | CLK=0.RESET_B=0.IQ=0 | 1.044 | 1.037 to 1.047 |
-| D | fall | quiet | CLK=1.RESET_B=1.IQ=0 | 1.862 | 1.280 to 2.050 |
-| D | fall | quiet | CLK=1.RESET_B=1.IQ=1 | 1.862 | 1.280 to 2.050 |
-| D | fall | quiet | CLK=1.RESET_B=0.IQ=0 | 1.044 | 1.028 to 1.050 |
-| RESET_B | rise | quiet | CLK=0.D=0.IQ=0 | 4.071 | 3.903 to 4.101 |
-| RESET_B | rise | quiet | CLK=0.D=1.IQ=0 | 4.650 | 3.922 to 5.055 |
-| RESET_B | rise | quiet | CLK=1.D=0.IQ=0 | 4.081 | 3.913 to 4.111 |
-| RESET_B | rise | quiet | CLK=1.D=1.IQ=0 | 4.570 | 3.925 to 4.756 |
-| RESET_B | fall | quiet | CLK=0.D=0.IQ=0 | 3.899 | 3.833 to 3.935 |
-| RESET_B | fall | quiet | CLK=0.D=1.IQ=0 | 4.434 | 3.793 to 4.832 |
-| RESET_B | fall | quiet | CLK=1.D=0.IQ=0 | 3.900 | 3.839 to 3.935 |
-| RESET_B | fall | quiet | CLK=1.D=1.IQ=0 | 4.305 | 3.814 to 4.525 |
+| D | fall | quiet | CLK=1.RESET_B=1.IQ=0 | 1.722 | 1.280 to 2.050 |
+| D | fall | quiet | CLK=1.RESET_B=1.IQ=1 | 1.722 | 1.280 to 2.050 |
+| D | fall | quiet | CLK=1.RESET_B=0.IQ=0 | 1.043 | 1.028 to 1.050 |
+| RESET_B | rise | quiet | CLK=0.D=0.IQ=0 | 4.048 | 3.903 to 4.101 |
+| RESET_B | rise | quiet | CLK=0.D=1.IQ=0 | 4.377 | 3.922 to 5.055 |
+| RESET_B | rise | quiet | CLK=1.D=0.IQ=0 | 4.058 | 3.913 to 4.111 |
+| RESET_B | rise | quiet | CLK=1.D=1.IQ=0 | 4.431 | 3.925 to 4.756 |
+| RESET_B | fall | quiet | CLK=0.D=0.IQ=0 | 3.879 | 3.833 to 3.935 |
+| RESET_B | fall | quiet | CLK=0.D=1.IQ=0 | 4.161 | 3.793 to 4.832 |
+| RESET_B | fall | quiet | CLK=1.D=0.IQ=0 | 3.880 | 3.839 to 3.935 |
+| RESET_B | fall | quiet | CLK=1.D=1.IQ=0 | 4.151 | 3.814 to 4.525 |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | rise | switching | 4.008 | 3.749 | 0.536 | 2.405 | 0.793 | 0.015 | 0.935 |
-| CLK | fall | quiet | 3.934 | 3.750 | 0.507 | 2.360 | 0.845 | 0.037 | 0.953 |
-| D | rise | quiet | 1.522 | 1.466 | 0.229 | 0.913 | 0.314 | 0.010 | 0.963 |
-| D | fall | quiet | 1.539 | 1.491 | 0.219 | 0.923 | 0.336 | 0.013 | 0.969 |
-| RESET_B | rise | quiet | 4.343 | 4.171 | 0.687 | 2.606 | 0.867 | 0.012 | 0.960 |
-| RESET_B | fall | switching | 4.563 | 4.411 | 0.744 | 2.738 | 0.902 | 0.027 | 0.967 |
+| CLK | rise | switching | 3.663 | 3.749 | 0.528 | 2.198 | 0.997 | 0.026 | 1.024 |
+| CLK | fall | quiet | 3.536 | 3.750 | 0.500 | 2.121 | 1.064 | 0.064 | 1.060 |
+| D | rise | quiet | 1.403 | 1.467 | 0.225 | 0.842 | 0.382 | 0.019 | 1.045 |
+| D | fall | quiet | 1.420 | 1.491 | 0.213 | 0.852 | 0.403 | 0.023 | 1.050 |
+| RESET_B | rise | quiet | 4.229 | 4.171 | 0.683 | 2.537 | 0.930 | 0.021 | 0.986 |
+| RESET_B | fall | switching | 4.328 | 4.422 | 0.734 | 2.597 | 1.047 | 0.045 | 1.022 |
 
 ### Timing
 
@@ -100,7 +100,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 13.2 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 55.1 % at sg13g2_dfrbp_1/CLK/fall_capacitance |
+| kit-capacitance | PASS | median error 16.7 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 39.4 % at sg13g2_dfrbp_1/CLK/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.102 fF (2.31 %, allowed 0.222 fF), 0 of 497 values outside the reported extremes | sg13g2_dfrbp_1/CLK/fall/quiet/D=1.RESET_B=1.IQ=1 at slew 0.4332 ns, load 0.001 pF |
 | direct-timing | PASS | worst error 1.19 ps (3.21 %, allowed 2.00 ps) over 664 delays and slews | fall_transition of sg13g2_dfrbp_1/Q clear when !CLK with D=0 at slew 0.8482 ns, load 0.00846667 pF |
 | direct-receiver | PASS | worst error 0.071 fF (3.45 %, allowed 0.102 fF) over 994 receiver values | segment 2 of sg13g2_dfrbp_1/D/rise/quiet/CLK=0.RESET_B=1.IQ=1 at slew 0.2258 ns, load 0.001 pF |
@@ -139,77 +139,77 @@ mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | input | 3.570 | 3.603 | 2.717 / 4.489 | 3.603 to 3.603 | 3.538 | 2.637 / 4.439 | 2.504 to 4.215 | -0.000 / none | clock |
-| D | input | 1.384 | 1.377 | 1.145 / 1.608 | 1.061 to 1.601 | 1.392 | 1.128 / 1.657 | 1.102 to 1.619 | none / none |  |
-| RESET_B | input | 4.061 | 3.975 | 3.582 / 4.368 | 3.498 to 4.193 | 4.147 | 3.664 / 4.629 | 4.146 to 4.147 | none / 0.001 |  |
+| CLK | input | 3.096 | 3.146 | 2.604 / 3.689 | 3.146 to 3.146 | 3.046 | 2.531 / 3.562 | 2.504 to 3.667 | 0.000 / none | clock |
+| D | input | 1.241 | 1.233 | 1.108 / 1.358 | 1.061 to 1.431 | 1.250 | 1.100 / 1.400 | 1.102 to 1.416 | none / none |  |
+| RESET_B | input | 3.829 | 3.836 | 3.394 / 4.277 | 3.498 to 4.026 | 3.822 | 3.584 / 4.061 | 3.822 to 3.822 | none / -0.000 |  |
 | Q | output |  |  |  |  |  |  |  |  | function IQ |
 | Q_N | output |  |  |  |  |  |  |  |  | function IQN |
 
 ### Capacitance per state
 
-Means at the kit's index and spans over every measured point, in fF. A side state names the other pins and the stored value IQ before the edge.
+Means at the mean slews (the kit's slews up to the index's median) and the kit's loads, and spans over every measured point, in fF. A side state names the other pins and the stored value IQ before the edge.
 
-| pin | edge | condition | side state | mean at the kit's index | span over the measured points |
+| pin | edge | condition | side state | mean at the mean slews | span over the measured points |
 | --- | --- | --- | --- | --- | --- |
-| CLK | rise | switching | D=1.RESET_B=1.IQ=0 | 3.591 | 2.544 to 4.216 |
-| CLK | rise | switching | D=0.RESET_B=1.IQ=1 | 3.615 | 2.541 to 4.230 |
-| CLK | rise | held | D=1.RESET_B=1.IQ=0 | 3.591 | 2.544 to 4.216 |
-| CLK | rise | held | D=0.RESET_B=1.IQ=1 | 3.615 | 2.541 to 4.232 |
-| RESET_B | fall | switching | CLK=0.D=0.IQ=1 | 3.863 | 3.500 to 4.108 |
-| RESET_B | fall | switching | CLK=0.D=1.IQ=1 | 4.277 | 3.462 to 4.872 |
-| RESET_B | fall | switching | CLK=1.D=0.IQ=1 | 4.062 | 3.490 to 4.473 |
-| RESET_B | fall | switching | CLK=1.D=1.IQ=1 | 4.385 | 3.458 to 5.014 |
-| RESET_B | fall | held | CLK=0.D=0.IQ=1 | 3.862 | 3.500 to 4.108 |
-| RESET_B | fall | held | CLK=0.D=1.IQ=1 | 4.276 | 3.462 to 4.869 |
-| RESET_B | fall | held | CLK=1.D=0.IQ=1 | 4.062 | 3.490 to 4.474 |
-| RESET_B | fall | held | CLK=1.D=1.IQ=1 | 4.385 | 3.459 to 5.015 |
-| CLK | rise | quiet | D=0.RESET_B=1.IQ=0 | 3.604 | 2.543 to 4.218 |
-| CLK | rise | quiet | D=1.RESET_B=1.IQ=1 | 3.601 | 2.542 to 4.218 |
-| CLK | rise | quiet | D=0.RESET_B=0.IQ=0 | 3.603 | 2.543 to 4.218 |
-| CLK | rise | quiet | D=1.RESET_B=0.IQ=0 | 3.603 | 2.543 to 4.218 |
-| CLK | fall | quiet | D=0.RESET_B=1.IQ=0 | 3.540 | 2.503 to 4.214 |
-| CLK | fall | quiet | D=1.RESET_B=1.IQ=1 | 3.534 | 2.504 to 4.215 |
-| CLK | fall | quiet | D=1.RESET_B=1.IQ=0 | 3.535 | 2.504 to 4.214 |
-| CLK | fall | quiet | D=0.RESET_B=1.IQ=1 | 3.541 | 2.504 to 4.218 |
-| CLK | fall | quiet | D=0.RESET_B=0.IQ=0 | 3.539 | 2.504 to 4.214 |
-| CLK | fall | quiet | D=1.RESET_B=0.IQ=0 | 3.539 | 2.504 to 4.214 |
-| D | rise | quiet | CLK=0.RESET_B=1.IQ=0 | 1.504 | 1.111 to 1.930 |
-| D | rise | quiet | CLK=0.RESET_B=1.IQ=1 | 1.504 | 1.111 to 1.930 |
-| D | rise | quiet | CLK=0.RESET_B=0.IQ=0 | 0.978 | 0.944 to 1.008 |
-| D | rise | quiet | CLK=1.RESET_B=1.IQ=0 | 1.648 | 1.070 to 1.930 |
-| D | rise | quiet | CLK=1.RESET_B=1.IQ=1 | 1.648 | 1.070 to 1.930 |
-| D | rise | quiet | CLK=1.RESET_B=0.IQ=0 | 0.977 | 0.944 to 1.004 |
-| D | fall | quiet | CLK=0.RESET_B=1.IQ=0 | 1.517 | 1.190 to 1.929 |
-| D | fall | quiet | CLK=0.RESET_B=1.IQ=1 | 1.517 | 1.190 to 1.929 |
-| D | fall | quiet | CLK=0.RESET_B=0.IQ=0 | 0.996 | 0.979 to 1.000 |
-| D | fall | quiet | CLK=1.RESET_B=1.IQ=0 | 1.663 | 1.146 to 1.932 |
-| D | fall | quiet | CLK=1.RESET_B=1.IQ=1 | 1.663 | 1.146 to 1.932 |
-| D | fall | quiet | CLK=1.RESET_B=0.IQ=0 | 0.995 | 0.962 to 1.002 |
-| RESET_B | rise | quiet | CLK=0.D=0.IQ=0 | 3.755 | 3.500 to 3.802 |
-| RESET_B | rise | quiet | CLK=0.D=1.IQ=0 | 4.211 | 3.494 to 4.724 |
-| RESET_B | rise | quiet | CLK=1.D=0.IQ=0 | 3.765 | 3.505 to 3.813 |
-| RESET_B | rise | quiet | CLK=1.D=1.IQ=0 | 4.169 | 3.494 to 4.434 |
-| RESET_B | fall | quiet | CLK=0.D=0.IQ=0 | 3.599 | 3.530 to 3.638 |
-| RESET_B | fall | quiet | CLK=0.D=1.IQ=0 | 4.013 | 3.491 to 4.490 |
-| RESET_B | fall | quiet | CLK=1.D=0.IQ=0 | 3.600 | 3.534 to 3.638 |
-| RESET_B | fall | quiet | CLK=1.D=1.IQ=0 | 3.923 | 3.503 to 4.203 |
+| CLK | rise | switching | D=1.RESET_B=1.IQ=0 | 3.132 | 2.544 to 4.216 |
+| CLK | rise | switching | D=0.RESET_B=1.IQ=1 | 3.160 | 2.541 to 4.230 |
+| CLK | rise | held | D=1.RESET_B=1.IQ=0 | 3.133 | 2.544 to 4.216 |
+| CLK | rise | held | D=0.RESET_B=1.IQ=1 | 3.160 | 2.541 to 4.232 |
+| RESET_B | fall | switching | CLK=0.D=0.IQ=1 | 3.715 | 3.500 to 4.108 |
+| RESET_B | fall | switching | CLK=0.D=1.IQ=1 | 3.875 | 3.462 to 4.872 |
+| RESET_B | fall | switching | CLK=1.D=0.IQ=1 | 3.775 | 3.490 to 4.473 |
+| RESET_B | fall | switching | CLK=1.D=1.IQ=1 | 3.924 | 3.458 to 5.014 |
+| RESET_B | fall | held | CLK=0.D=0.IQ=1 | 3.715 | 3.500 to 4.108 |
+| RESET_B | fall | held | CLK=0.D=1.IQ=1 | 3.875 | 3.462 to 4.869 |
+| RESET_B | fall | held | CLK=1.D=0.IQ=1 | 3.775 | 3.490 to 4.474 |
+| RESET_B | fall | held | CLK=1.D=1.IQ=1 | 3.925 | 3.459 to 5.015 |
+| CLK | rise | quiet | D=0.RESET_B=1.IQ=0 | 3.148 | 2.543 to 4.218 |
+| CLK | rise | quiet | D=1.RESET_B=1.IQ=1 | 3.145 | 2.542 to 4.218 |
+| CLK | rise | quiet | D=0.RESET_B=0.IQ=0 | 3.146 | 2.543 to 4.218 |
+| CLK | rise | quiet | D=1.RESET_B=0.IQ=0 | 3.147 | 2.543 to 4.218 |
+| CLK | fall | quiet | D=0.RESET_B=1.IQ=0 | 3.051 | 2.503 to 4.214 |
+| CLK | fall | quiet | D=1.RESET_B=1.IQ=1 | 3.040 | 2.504 to 4.215 |
+| CLK | fall | quiet | D=1.RESET_B=1.IQ=0 | 3.047 | 2.504 to 4.214 |
+| CLK | fall | quiet | D=0.RESET_B=1.IQ=1 | 3.043 | 2.504 to 4.218 |
+| CLK | fall | quiet | D=0.RESET_B=0.IQ=0 | 3.049 | 2.504 to 4.214 |
+| CLK | fall | quiet | D=1.RESET_B=0.IQ=0 | 3.049 | 2.504 to 4.214 |
+| D | rise | quiet | CLK=0.RESET_B=1.IQ=0 | 1.268 | 1.111 to 1.930 |
+| D | rise | quiet | CLK=0.RESET_B=1.IQ=1 | 1.268 | 1.111 to 1.930 |
+| D | rise | quiet | CLK=0.RESET_B=0.IQ=0 | 0.995 | 0.944 to 1.008 |
+| D | rise | quiet | CLK=1.RESET_B=1.IQ=0 | 1.436 | 1.070 to 1.930 |
+| D | rise | quiet | CLK=1.RESET_B=1.IQ=1 | 1.436 | 1.070 to 1.930 |
+| D | rise | quiet | CLK=1.RESET_B=0.IQ=0 | 0.993 | 0.944 to 1.004 |
+| D | fall | quiet | CLK=0.RESET_B=1.IQ=0 | 1.293 | 1.190 to 1.929 |
+| D | fall | quiet | CLK=0.RESET_B=1.IQ=1 | 1.293 | 1.190 to 1.929 |
+| D | fall | quiet | CLK=0.RESET_B=0.IQ=0 | 0.995 | 0.979 to 1.000 |
+| D | fall | quiet | CLK=1.RESET_B=1.IQ=0 | 1.462 | 1.146 to 1.932 |
+| D | fall | quiet | CLK=1.RESET_B=1.IQ=1 | 1.462 | 1.146 to 1.932 |
+| D | fall | quiet | CLK=1.RESET_B=0.IQ=0 | 0.992 | 0.962 to 1.002 |
+| RESET_B | rise | quiet | CLK=0.D=0.IQ=0 | 3.720 | 3.500 to 3.802 |
+| RESET_B | rise | quiet | CLK=0.D=1.IQ=0 | 3.922 | 3.494 to 4.724 |
+| RESET_B | rise | quiet | CLK=1.D=0.IQ=0 | 3.730 | 3.505 to 3.813 |
+| RESET_B | rise | quiet | CLK=1.D=1.IQ=0 | 3.970 | 3.494 to 4.434 |
+| RESET_B | fall | quiet | CLK=0.D=0.IQ=0 | 3.578 | 3.530 to 3.638 |
+| RESET_B | fall | quiet | CLK=0.D=1.IQ=0 | 3.737 | 3.491 to 4.490 |
+| RESET_B | fall | quiet | CLK=1.D=0.IQ=0 | 3.580 | 3.534 to 3.638 |
+| RESET_B | fall | quiet | CLK=1.D=1.IQ=0 | 3.728 | 3.503 to 4.203 |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | rise | switching | 3.603 | 3.557 | 0.514 | 2.162 | 0.832 | 0.050 | 0.987 |
-| CLK | fall | quiet | 3.538 | 3.558 | 0.485 | 2.123 | 0.881 | 0.069 | 1.006 |
-| D | rise | quiet | 1.377 | 1.394 | 0.220 | 0.826 | 0.319 | 0.028 | 1.012 |
-| D | fall | quiet | 1.392 | 1.418 | 0.209 | 0.835 | 0.348 | 0.026 | 1.019 |
-| RESET_B | rise | quiet | 3.975 | 3.922 | 0.662 | 2.385 | 0.854 | 0.021 | 0.987 |
-| RESET_B | fall | switching | 4.147 | 4.172 | 0.708 | 2.488 | 0.918 | 0.058 | 1.006 |
+| CLK | rise | switching | 3.146 | 3.557 | 0.504 | 1.888 | 1.078 | 0.087 | 1.131 |
+| CLK | fall | quiet | 3.046 | 3.558 | 0.478 | 1.828 | 1.131 | 0.122 | 1.168 |
+| D | rise | quiet | 1.233 | 1.395 | 0.215 | 0.740 | 0.389 | 0.051 | 1.131 |
+| D | fall | quiet | 1.250 | 1.418 | 0.203 | 0.750 | 0.420 | 0.046 | 1.135 |
+| RESET_B | rise | quiet | 3.836 | 3.923 | 0.657 | 2.301 | 0.927 | 0.038 | 1.023 |
+| RESET_B | fall | switching | 3.822 | 4.176 | 0.697 | 2.293 | 1.089 | 0.097 | 1.093 |
 
 ### Timing
 
@@ -230,7 +230,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 15.0 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 50.2 % at sg13g2_dfrbp_1/CLK/fall_capacitance |
+| kit-capacitance | PASS | median error 19.1 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 29.4 % at sg13g2_dfrbp_1/CLK/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.050 fF (2.63 %, allowed 0.100 fF), 0 of 522 values outside the reported extremes | sg13g2_dfrbp_1/D/fall/quiet/CLK=1.RESET_B=1.IQ=0 at slew 0.4332 ns, load 0.001 pF |
 | direct-timing | PASS | worst error 2.00 ps (3.94 %, allowed 2.53 ps) over 700 delays and slews | rise_transition of sg13g2_dfrbp_1/Q_N preset when CLK with D=0 at slew 0.8482 ns, load 0.00227912 pF |
 | direct-receiver | PASS | worst error 0.099 fF (3.85 %, allowed 0.128 fF) over 1044 receiver values | segment 2 of sg13g2_dfrbp_1/D/fall/quiet/CLK=1.RESET_B=1.IQ=0 at slew 0.4332 ns, load 0.001 pF |
@@ -268,77 +268,77 @@ mos_ff of cornerMOSlv, 1.32 V, -40 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | input | 4.377 | 4.402 | 3.257 / 5.546 | 4.401 to 4.402 | 4.352 | 3.248 / 5.455 | 3.066 to 4.742 | 0.000 / none | clock |
-| D | input | 1.678 | 1.662 | 1.344 / 1.979 | 1.258 to 1.796 | 1.694 | 1.352 / 2.036 | 1.329 to 1.818 | none / none |  |
-| RESET_B | input | 4.879 | 4.745 | 4.410 / 5.080 | 4.395 to 4.859 | 5.013 | 4.402 / 5.624 | 5.013 to 5.013 | none / 0.000 |  |
+| CLK | input | 4.102 | 4.145 | 3.080 / 5.210 | 4.144 to 4.145 | 4.059 | 3.051 / 5.066 | 3.066 to 4.740 | 0.001 / none | clock |
+| D | input | 1.581 | 1.561 | 1.280 / 1.843 | 1.258 to 1.730 | 1.602 | 1.303 / 1.900 | 1.329 to 1.767 | none / none |  |
+| RESET_B | input | 4.771 | 4.659 | 4.204 / 5.115 | 4.395 to 4.806 | 4.884 | 4.265 / 5.503 | 4.883 to 4.884 | none / 0.000 |  |
 | Q | output |  |  |  |  |  |  |  |  | function IQ |
 | Q_N | output |  |  |  |  |  |  |  |  | function IQN |
 
 ### Capacitance per state
 
-Means at the kit's index and spans over every measured point, in fF. A side state names the other pins and the stored value IQ before the edge.
+Means at the mean slews (the kit's slews up to the index's median) and the kit's loads, and spans over every measured point, in fF. A side state names the other pins and the stored value IQ before the edge.
 
-| pin | edge | condition | side state | mean at the kit's index | span over the measured points |
+| pin | edge | condition | side state | mean at the mean slews | span over the measured points |
 | --- | --- | --- | --- | --- | --- |
-| CLK | rise | switching | D=1.RESET_B=1.IQ=0 | 4.388 | 3.118 to 4.745 |
-| CLK | rise | switching | D=0.RESET_B=1.IQ=1 | 4.415 | 3.129 to 4.774 |
-| CLK | rise | held | D=1.RESET_B=1.IQ=0 | 4.388 | 3.117 to 4.745 |
-| CLK | rise | held | D=0.RESET_B=1.IQ=1 | 4.414 | 3.129 to 4.768 |
-| RESET_B | fall | switching | CLK=0.D=0.IQ=1 | 4.587 | 4.187 to 4.751 |
-| RESET_B | fall | switching | CLK=0.D=1.IQ=1 | 5.242 | 4.165 to 5.595 |
-| RESET_B | fall | switching | CLK=1.D=0.IQ=1 | 4.869 | 4.176 to 5.163 |
-| RESET_B | fall | switching | CLK=1.D=1.IQ=1 | 5.355 | 4.180 to 5.766 |
-| RESET_B | fall | held | CLK=0.D=0.IQ=1 | 4.587 | 4.187 to 4.752 |
-| RESET_B | fall | held | CLK=0.D=1.IQ=1 | 5.242 | 4.165 to 5.592 |
-| RESET_B | fall | held | CLK=1.D=0.IQ=1 | 4.869 | 4.176 to 5.163 |
-| RESET_B | fall | held | CLK=1.D=1.IQ=1 | 5.355 | 4.180 to 5.765 |
-| CLK | rise | quiet | D=0.RESET_B=1.IQ=0 | 4.402 | 3.123 to 4.747 |
-| CLK | rise | quiet | D=1.RESET_B=1.IQ=1 | 4.396 | 3.124 to 4.748 |
-| CLK | rise | quiet | D=0.RESET_B=0.IQ=0 | 4.401 | 3.122 to 4.748 |
-| CLK | rise | quiet | D=1.RESET_B=0.IQ=0 | 4.401 | 3.123 to 4.748 |
-| CLK | fall | quiet | D=0.RESET_B=1.IQ=0 | 4.354 | 3.068 to 4.742 |
-| CLK | fall | quiet | D=1.RESET_B=1.IQ=1 | 4.348 | 3.064 to 4.743 |
-| CLK | fall | quiet | D=1.RESET_B=1.IQ=0 | 4.349 | 3.067 to 4.754 |
-| CLK | fall | quiet | D=0.RESET_B=1.IQ=1 | 4.352 | 3.065 to 4.743 |
-| CLK | fall | quiet | D=0.RESET_B=0.IQ=0 | 4.353 | 3.067 to 4.742 |
-| CLK | fall | quiet | D=1.RESET_B=0.IQ=0 | 4.353 | 3.067 to 4.742 |
-| D | rise | quiet | CLK=0.RESET_B=1.IQ=0 | 1.888 | 1.322 to 2.177 |
-| D | rise | quiet | CLK=0.RESET_B=1.IQ=1 | 1.888 | 1.322 to 2.177 |
-| D | rise | quiet | CLK=0.RESET_B=0.IQ=0 | 1.059 | 1.025 to 1.118 |
-| D | rise | quiet | CLK=1.RESET_B=1.IQ=0 | 2.037 | 1.338 to 2.177 |
-| D | rise | quiet | CLK=1.RESET_B=1.IQ=1 | 2.037 | 1.338 to 2.177 |
-| D | rise | quiet | CLK=1.RESET_B=0.IQ=0 | 1.060 | 1.025 to 1.115 |
-| D | fall | quiet | CLK=0.RESET_B=1.IQ=0 | 1.921 | 1.423 to 2.179 |
-| D | fall | quiet | CLK=0.RESET_B=1.IQ=1 | 1.921 | 1.423 to 2.179 |
-| D | fall | quiet | CLK=0.RESET_B=0.IQ=0 | 1.098 | 1.097 to 1.100 |
-| D | fall | quiet | CLK=1.RESET_B=1.IQ=0 | 2.061 | 1.467 to 2.183 |
-| D | fall | quiet | CLK=1.RESET_B=1.IQ=1 | 2.061 | 1.467 to 2.183 |
+| CLK | rise | switching | D=1.RESET_B=1.IQ=0 | 4.122 | 3.118 to 4.745 |
+| CLK | rise | switching | D=0.RESET_B=1.IQ=1 | 4.168 | 3.129 to 4.774 |
+| CLK | rise | held | D=1.RESET_B=1.IQ=0 | 4.122 | 3.117 to 4.745 |
+| CLK | rise | held | D=0.RESET_B=1.IQ=1 | 4.166 | 3.129 to 4.768 |
+| RESET_B | fall | switching | CLK=0.D=0.IQ=1 | 4.562 | 4.187 to 4.751 |
+| RESET_B | fall | switching | CLK=0.D=1.IQ=1 | 5.016 | 4.165 to 5.595 |
+| RESET_B | fall | switching | CLK=1.D=0.IQ=1 | 4.783 | 4.176 to 5.163 |
+| RESET_B | fall | switching | CLK=1.D=1.IQ=1 | 5.173 | 4.180 to 5.766 |
+| RESET_B | fall | held | CLK=0.D=0.IQ=1 | 4.562 | 4.187 to 4.752 |
+| RESET_B | fall | held | CLK=0.D=1.IQ=1 | 5.015 | 4.165 to 5.592 |
+| RESET_B | fall | held | CLK=1.D=0.IQ=1 | 4.783 | 4.176 to 5.163 |
+| RESET_B | fall | held | CLK=1.D=1.IQ=1 | 5.173 | 4.180 to 5.765 |
+| CLK | rise | quiet | D=0.RESET_B=1.IQ=0 | 4.145 | 3.123 to 4.747 |
+| CLK | rise | quiet | D=1.RESET_B=1.IQ=1 | 4.136 | 3.124 to 4.748 |
+| CLK | rise | quiet | D=0.RESET_B=0.IQ=0 | 4.144 | 3.122 to 4.748 |
+| CLK | rise | quiet | D=1.RESET_B=0.IQ=0 | 4.144 | 3.123 to 4.748 |
+| CLK | fall | quiet | D=0.RESET_B=1.IQ=0 | 4.062 | 3.068 to 4.742 |
+| CLK | fall | quiet | D=1.RESET_B=1.IQ=1 | 4.052 | 3.064 to 4.743 |
+| CLK | fall | quiet | D=1.RESET_B=1.IQ=0 | 4.054 | 3.067 to 4.754 |
+| CLK | fall | quiet | D=0.RESET_B=1.IQ=1 | 4.059 | 3.065 to 4.743 |
+| CLK | fall | quiet | D=0.RESET_B=0.IQ=0 | 4.062 | 3.067 to 4.742 |
+| CLK | fall | quiet | D=1.RESET_B=0.IQ=0 | 4.062 | 3.067 to 4.742 |
+| D | rise | quiet | CLK=0.RESET_B=1.IQ=0 | 1.673 | 1.322 to 2.177 |
+| D | rise | quiet | CLK=0.RESET_B=1.IQ=1 | 1.673 | 1.322 to 2.177 |
+| D | rise | quiet | CLK=0.RESET_B=0.IQ=0 | 1.079 | 1.025 to 1.118 |
+| D | rise | quiet | CLK=1.RESET_B=1.IQ=0 | 1.932 | 1.338 to 2.177 |
+| D | rise | quiet | CLK=1.RESET_B=1.IQ=1 | 1.932 | 1.338 to 2.177 |
+| D | rise | quiet | CLK=1.RESET_B=0.IQ=0 | 1.079 | 1.025 to 1.115 |
+| D | fall | quiet | CLK=0.RESET_B=1.IQ=0 | 1.733 | 1.423 to 2.179 |
+| D | fall | quiet | CLK=0.RESET_B=1.IQ=1 | 1.733 | 1.423 to 2.179 |
+| D | fall | quiet | CLK=0.RESET_B=0.IQ=0 | 1.099 | 1.097 to 1.100 |
+| D | fall | quiet | CLK=1.RESET_B=1.IQ=0 | 1.973 | 1.467 to 2.183 |
+| D | fall | quiet | CLK=1.RESET_B=1.IQ=1 | 1.973 | 1.467 to 2.183 |
 | D | fall | quiet | CLK=1.RESET_B=0.IQ=0 | 1.099 | 1.097 to 1.102 |
-| RESET_B | rise | quiet | CLK=0.D=0.IQ=0 | 4.428 | 4.346 to 4.444 |
-| RESET_B | rise | quiet | CLK=0.D=1.IQ=0 | 5.115 | 4.433 to 5.425 |
-| RESET_B | rise | quiet | CLK=1.D=0.IQ=0 | 4.438 | 4.359 to 4.453 |
-| RESET_B | rise | quiet | CLK=1.D=1.IQ=0 | 4.999 | 4.441 to 5.117 |
-| RESET_B | fall | quiet | CLK=0.D=0.IQ=0 | 4.253 | 4.188 to 4.287 |
-| RESET_B | fall | quiet | CLK=0.D=1.IQ=0 | 4.908 | 4.165 to 5.217 |
-| RESET_B | fall | quiet | CLK=1.D=0.IQ=0 | 4.253 | 4.195 to 4.287 |
-| RESET_B | fall | quiet | CLK=1.D=1.IQ=0 | 4.738 | 4.198 to 4.901 |
+| RESET_B | rise | quiet | CLK=0.D=0.IQ=0 | 4.417 | 4.346 to 4.444 |
+| RESET_B | rise | quiet | CLK=0.D=1.IQ=0 | 4.883 | 4.433 to 5.425 |
+| RESET_B | rise | quiet | CLK=1.D=0.IQ=0 | 4.427 | 4.359 to 4.453 |
+| RESET_B | rise | quiet | CLK=1.D=1.IQ=0 | 4.910 | 4.441 to 5.117 |
+| RESET_B | fall | quiet | CLK=0.D=0.IQ=0 | 4.234 | 4.188 to 4.287 |
+| RESET_B | fall | quiet | CLK=0.D=1.IQ=0 | 4.688 | 4.165 to 5.217 |
+| RESET_B | fall | quiet | CLK=1.D=0.IQ=0 | 4.235 | 4.195 to 4.287 |
+| RESET_B | fall | quiet | CLK=1.D=1.IQ=0 | 4.625 | 4.198 to 4.901 |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | rise | switching | 4.402 | 3.955 | 0.558 | 2.641 | 0.750 | 0.007 | 0.899 |
-| CLK | fall | quiet | 4.352 | 3.955 | 0.528 | 2.611 | 0.799 | 0.018 | 0.909 |
-| D | rise | quiet | 1.662 | 1.543 | 0.237 | 0.997 | 0.303 | 0.006 | 0.929 |
-| D | fall | quiet | 1.694 | 1.570 | 0.228 | 1.016 | 0.319 | 0.006 | 0.927 |
-| RESET_B | rise | quiet | 4.745 | 4.444 | 0.712 | 2.847 | 0.877 | 0.008 | 0.937 |
-| RESET_B | fall | switching | 5.013 | 4.677 | 0.778 | 3.008 | 0.884 | 0.007 | 0.933 |
+| CLK | rise | switching | 4.145 | 3.955 | 0.550 | 2.487 | 0.907 | 0.011 | 0.954 |
+| CLK | fall | quiet | 4.059 | 3.955 | 0.522 | 2.435 | 0.968 | 0.031 | 0.975 |
+| D | rise | quiet | 1.561 | 1.544 | 0.234 | 0.937 | 0.362 | 0.012 | 0.989 |
+| D | fall | quiet | 1.602 | 1.570 | 0.223 | 0.961 | 0.375 | 0.011 | 0.980 |
+| RESET_B | rise | quiet | 4.659 | 4.444 | 0.708 | 2.796 | 0.927 | 0.014 | 0.954 |
+| RESET_B | fall | switching | 4.884 | 4.704 | 0.769 | 2.930 | 0.994 | 0.011 | 0.963 |
 
 ### Timing
 
@@ -359,7 +359,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 11.6 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 57.5 % at sg13g2_dfrbp_1/CLK/fall_capacitance |
+| kit-capacitance | PASS | median error 13.5 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 46.9 % at sg13g2_dfrbp_1/CLK/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.053 fF (2.48 %, allowed 0.107 fF), 0 of 500 values outside the reported extremes | sg13g2_dfrbp_1/D/rise/quiet/CLK=1.RESET_B=1.IQ=0 at slew 0.1224 ns, load 0.001 pF |
 | direct-timing | PASS | worst error 4.13 ps (3.25 %, allowed 6.36 ps) over 688 delays and slews | cell_rise of sg13g2_dfrbp_1/Q_N rising_edge from IQ=1 at slew 0.0446 ns, load 0.0110249 pF |
 | direct-receiver | PASS | worst error 0.103 fF (3.55 %, allowed 0.145 fF) over 1000 receiver values | segment 2 of sg13g2_dfrbp_1/D/rise/quiet/CLK=1.RESET_B=1.IQ=0 at slew 0.1224 ns, load 0.001 pF |

@@ -9,26 +9,26 @@ mos_tt of cornerMOSlv, 1.20 V, 25 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.499 | 3.526 | 2.600 / 4.453 | 3.526 to 3.531 | 3.471 | 2.551 / 4.391 | 3.471 to 3.479 | -0.004 / -0.008 |  |
-| TE_B | input | 6.846 | 6.631 | 5.962 / 7.300 | 5.428 to 6.956 | 7.061 | 5.509 / 8.614 | 7.008 to 7.061 | none / 0.053 |  |
-| Z | output | 5.136 | 5.152 | 4.348 / 5.957 | 3.752 to 5.476 | 5.119 | 4.779 / 5.460 | 3.964 to 5.407 | none / none | function A, three_state TE_B |
+| A | input | 3.178 | 3.225 | 2.481 / 3.969 | 3.225 to 3.229 | 3.132 | 2.424 / 3.840 | 3.132 to 3.141 | -0.004 / -0.008 |  |
+| TE_B | input | 6.558 | 6.393 | 5.795 / 6.992 | 5.428 to 6.934 | 6.723 | 4.983 / 8.463 | 6.708 to 6.723 | none / 0.016 |  |
+| Z | output | 4.931 | 4.931 | 3.892 / 5.970 | 3.752 to 5.391 | 4.931 | 4.326 / 5.537 | 3.964 to 5.300 | none / none | function A, three_state TE_B |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 3.526 | 3.301 | 0.474 | 2.116 | 0.702 | 0.009 | 0.936 |
-| A | fall | switching | 3.471 | 3.301 | 0.445 | 2.083 | 0.745 | 0.029 | 0.951 |
-| TE_B | rise | quiet | 6.631 | 6.193 | 1.145 | 3.979 | 1.063 | 0.006 | 0.934 |
-| TE_B | fall | switching | 7.061 | 6.638 | 0.815 | 4.237 | 1.512 | 0.075 | 0.940 |
-| Z | rise | disabled | 5.152 | 5.109 | 0.750 | 3.091 | 1.232 | 0.036 | 0.992 |
-| Z | fall | disabled | 5.119 | 5.067 | 0.855 | 3.072 | 1.086 | 0.054 | 0.990 |
+| A | rise | switching | 3.225 | 3.301 | 0.466 | 1.935 | 0.885 | 0.015 | 1.024 |
+| A | fall | switching | 3.132 | 3.301 | 0.439 | 1.879 | 0.933 | 0.050 | 1.054 |
+| TE_B | rise | quiet | 6.393 | 6.178 | 1.125 | 3.836 | 1.208 | 0.009 | 0.966 |
+| TE_B | fall | switching | 6.723 | 6.639 | 0.806 | 4.034 | 1.681 | 0.118 | 0.988 |
+| Z | rise | disabled | 4.931 | 5.096 | 0.703 | 2.959 | 1.377 | 0.057 | 1.034 |
+| Z | fall | disabled | 4.931 | 5.049 | 0.791 | 2.959 | 1.213 | 0.086 | 1.024 |
 
 ### Timing
 
@@ -46,7 +46,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 14.5 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 34.6 % at sg13g2_ebufn_2/A/fall_capacitance |
+| kit-capacitance | PASS | median error 17.1 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 33.4 % at sg13g2_ebufn_2/Z/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.146 fF (2.14 %, allowed 0.341 fF), 0 of 431 values outside the reported extremes | sg13g2_ebufn_2/TE_B/fall/held/A=1 at slew 0.0604588 ns, load 0 pF |
 | direct-timing | PASS | worst error 2.80 ps (2.88 %, allowed 4.87 ps) over 756 delays and slews | cell_fall of the disable arc of sg13g2_ebufn_2/TE_B/A=1 at slew 0.2258 ns, load 0.0092649 pF |
 | direct-receiver | PASS | worst error 0.219 fF (2.65 %, allowed 0.414 fF) over 462 receiver values | receiver_capacitance2_fall of the three_state_enable arc of sg13g2_ebufn_2/TE_B at slew 0.0604588 ns, load 0.444499 pF |
@@ -78,26 +78,26 @@ mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.142 | 3.167 | 2.389 / 3.945 | 3.167 to 3.170 | 3.118 | 2.318 / 3.918 | 3.118 to 3.124 | -0.004 / -0.006 |  |
-| TE_B | input | 6.237 | 6.045 | 5.502 / 6.589 | 4.948 to 6.506 | 6.428 | 4.887 / 7.969 | 6.397 to 6.428 | none / 0.031 |  |
-| Z | output | 4.948 | 4.931 | 4.051 / 5.810 | 3.402 to 5.370 | 4.965 | 4.488 / 5.442 | 3.623 to 5.346 | none / none | function A, three_state TE_B |
+| A | input | 2.727 | 2.766 | 2.294 / 3.237 | 2.765 to 2.766 | 2.689 | 2.222 / 3.156 | 2.687 to 2.689 | 0.001 / 0.002 |  |
+| TE_B | input | 5.853 | 5.706 | 5.354 / 6.059 | 4.948 to 6.470 | 5.999 | 4.432 / 7.567 | 5.993 to 5.999 | none / 0.006 |  |
+| Z | output | 4.672 | 4.628 | 3.729 / 5.527 | 3.402 to 5.255 | 4.716 | 4.144 / 5.288 | 3.623 to 5.205 | none / none | function A, three_state TE_B |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 3.167 | 3.131 | 0.454 | 1.900 | 0.731 | 0.046 | 0.989 |
-| A | fall | switching | 3.118 | 3.132 | 0.426 | 1.871 | 0.772 | 0.063 | 1.004 |
-| TE_B | rise | quiet | 6.045 | 5.838 | 1.086 | 3.627 | 1.108 | 0.016 | 0.966 |
-| TE_B | fall | switching | 6.428 | 6.258 | 0.785 | 3.857 | 1.516 | 0.100 | 0.973 |
-| Z | rise | disabled | 4.931 | 5.076 | 0.743 | 2.958 | 1.319 | 0.056 | 1.030 |
-| Z | fall | disabled | 4.965 | 5.061 | 0.844 | 2.979 | 1.158 | 0.080 | 1.019 |
+| A | rise | switching | 2.766 | 3.131 | 0.446 | 1.659 | 0.946 | 0.081 | 1.132 |
+| A | fall | switching | 2.689 | 3.132 | 0.419 | 1.614 | 0.989 | 0.111 | 1.165 |
+| TE_B | rise | quiet | 5.706 | 5.822 | 1.063 | 3.424 | 1.308 | 0.027 | 1.020 |
+| TE_B | fall | switching | 5.999 | 6.259 | 0.775 | 3.600 | 1.731 | 0.153 | 1.043 |
+| Z | rise | disabled | 4.628 | 5.059 | 0.689 | 2.777 | 1.505 | 0.089 | 1.093 |
+| Z | fall | disabled | 4.716 | 5.033 | 0.767 | 2.830 | 1.309 | 0.128 | 1.067 |
 
 ### Timing
 
@@ -115,7 +115,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 27.2 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 32.8 % at sg13g2_ebufn_2/Z/fall_capacitance |
+| kit-capacitance | PASS | median error 11.6 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 36.1 % at sg13g2_ebufn_2/Z/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.128 fF (2.46 %, allowed 0.259 fF), 0 of 369 values outside the reported extremes | sg13g2_ebufn_2/TE_B/fall/switching/A=0 at slew 0.0446 ns, load 0.0990648 pF |
 | direct-timing | PASS | worst error 0.93 ps (2.47 %, allowed 2.00 ps) over 796 delays and slews | cell_fall of the disable arc of sg13g2_ebufn_2/TE_B/A=1 at slew 1.43519 ns, load 0.0198671 pF |
 | direct-receiver | PASS | worst error 0.265 fF (4.15 %, allowed 0.319 fF) over 410 receiver values | pin-level receiver_capacitance2_fall of sg13g2_ebufn_2/TE_B (held) at slew 0.0446 ns |
@@ -146,26 +146,26 @@ mos_ff of cornerMOSlv, 1.32 V, -40 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.864 | 3.882 | 2.861 / 4.902 | 3.882 to 3.888 | 3.846 | 2.862 / 4.829 | 3.846 to 3.855 | -0.006 / -0.009 |  |
-| TE_B | input | 7.487 | 7.232 | 6.452 / 8.012 | 6.016 to 7.469 | 7.741 | 6.360 / 9.123 | 7.654 to 7.741 | none / 0.087 |  |
-| Z | output | 5.365 | 5.376 | 4.814 / 5.939 | 4.240 to 5.628 | 5.353 | 5.200 / 5.506 | 4.468 to 5.573 | none / none | function A, three_state TE_B |
+| A | input | 3.633 | 3.664 | 2.711 / 4.616 | 3.664 to 3.672 | 3.602 | 2.681 / 4.524 | 3.602 to 3.615 | -0.008 / -0.013 |  |
+| TE_B | input | 7.274 | 7.060 | 6.263 / 7.857 | 6.016 to 7.444 | 7.489 | 5.849 / 9.128 | 7.459 to 7.489 | none / 0.030 |  |
+| Z | output | 5.208 | 5.205 | 4.212 / 6.197 | 4.240 to 5.558 | 5.211 | 4.656 / 5.766 | 4.468 to 5.486 | none / none | function A, three_state TE_B |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 3.882 | 3.482 | 0.493 | 2.329 | 0.657 | 0.003 | 0.897 |
-| A | fall | switching | 3.846 | 3.483 | 0.463 | 2.307 | 0.704 | 0.008 | 0.906 |
-| TE_B | rise | quiet | 7.232 | 6.588 | 1.200 | 4.339 | 1.043 | 0.006 | 0.911 |
-| TE_B | fall | switching | 7.741 | 7.038 | 0.846 | 4.645 | 1.487 | 0.060 | 0.909 |
-| Z | rise | disabled | 5.376 | 5.193 | 0.760 | 3.226 | 1.178 | 0.029 | 0.966 |
-| Z | fall | disabled | 5.353 | 5.163 | 0.869 | 3.212 | 1.040 | 0.041 | 0.964 |
+| A | rise | switching | 3.664 | 3.483 | 0.486 | 2.198 | 0.793 | 0.005 | 0.951 |
+| A | fall | switching | 3.602 | 3.483 | 0.458 | 2.161 | 0.850 | 0.014 | 0.967 |
+| TE_B | rise | quiet | 7.060 | 6.575 | 1.183 | 4.236 | 1.146 | 0.009 | 0.931 |
+| TE_B | fall | switching | 7.489 | 7.039 | 0.838 | 4.493 | 1.608 | 0.099 | 0.940 |
+| Z | rise | disabled | 5.205 | 5.183 | 0.719 | 3.123 | 1.296 | 0.045 | 0.996 |
+| Z | fall | disabled | 5.211 | 5.148 | 0.815 | 3.127 | 1.142 | 0.064 | 0.988 |
 
 ### Timing
 
@@ -183,7 +183,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 14.2 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 37.2 % at sg13g2_ebufn_2/A/fall_capacitance |
+| kit-capacitance | PASS | median error 16.0 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 30.1 % at sg13g2_ebufn_2/Z/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.129 fF (2.49 %, allowed 0.259 fF), 0 of 507 values outside the reported extremes | sg13g2_ebufn_2/Z/fall/disabled/A=0.TE_B=1 at slew 0.0604588 ns, load 0 pF |
 | direct-timing | PASS | worst error 1.16 ps (8.70 %, allowed 2.00 ps) over 882 delays and slews | cell_rise of sg13g2_ebufn_2/TE_B/fall/switching/A=1 at slew 1.89049 ns, load 0.0147641 pF |
 | direct-receiver | PASS | worst error 0.162 fF (3.24 %, allowed 0.250 fF) over 398 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_ebufn_2/A when !TE_B at slew 0.1224 ns, load 0.0289373 pF |

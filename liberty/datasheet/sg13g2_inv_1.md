@@ -9,21 +9,21 @@ mos_tt of cornerMOSlv, 1.20 V, 25 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.335 | 3.373 | 2.871 / 3.874 | 2.757 to 3.373 | 3.297 | 2.807 / 3.787 | 2.705 to 3.297 | 0.616 / 0.592 |  |
+| A | input | 3.024 | 3.058 | 2.810 / 3.305 | 2.757 to 3.058 | 2.991 | 2.745 / 3.238 | 2.707 to 2.991 | 0.300 / 0.284 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 3.373 | 3.750 | 0.544 | 2.024 | 0.971 | 0.211 | 1.112 |
-| A | fall | switching | 3.297 | 3.750 | 0.511 | 1.978 | 0.999 | 0.261 | 1.137 |
+| A | rise | switching | 3.058 | 3.750 | 0.541 | 1.835 | 1.009 | 0.366 | 1.227 |
+| A | fall | switching | 2.991 | 3.751 | 0.508 | 1.795 | 1.004 | 0.445 | 1.254 |
 
 ### Timing
 
@@ -39,7 +39,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 16.3 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 17.1 % at sg13g2_inv_1/A/fall_capacitance |
+| kit-capacitance | PASS | median error 5.5 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 6.2 % at sg13g2_inv_1/A/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.077 fF (2.12 %, allowed 0.182 fF), 0 of 244 values outside the reported extremes | sg13g2_inv_1/A/rise/switching/none at slew 0.269405 ns, load 0.0148929 pF |
 | direct-timing | PASS | worst error 1.06 ps (2.42 %, allowed 2.20 ps) over 436 delays and slews | cell_rise of sg13g2_inv_1/A/fall/switching/none at slew 0.0604588 ns, load 0.00307872 pF |
 | direct-receiver | PASS | worst error 0.144 fF (3.43 %, allowed 0.210 fF) over 488 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_inv_1/A at slew 0.269405 ns, load 0.0148929 pF |
@@ -66,21 +66,21 @@ mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 2.988 | 3.020 | 2.673 / 3.367 | 2.578 to 3.020 | 2.956 | 2.589 / 3.324 | 2.531 to 2.956 | 0.442 / 0.426 |  |
+| A | input | 2.750 | 2.778 | 2.628 / 2.928 | 2.578 to 2.778 | 2.721 | 2.546 / 2.897 | 2.532 to 2.721 | 0.200 / 0.189 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 3.020 | 3.558 | 0.523 | 1.812 | 0.952 | 0.271 | 1.178 |
-| A | fall | switching | 2.956 | 3.558 | 0.491 | 1.774 | 0.975 | 0.319 | 1.204 |
+| A | rise | switching | 2.778 | 3.559 | 0.519 | 1.667 | 0.918 | 0.455 | 1.281 |
+| A | fall | switching | 2.721 | 3.559 | 0.487 | 1.633 | 0.914 | 0.525 | 1.308 |
 
 ### Timing
 
@@ -96,7 +96,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 10.6 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 11.7 % at sg13g2_inv_1/A/fall_capacitance |
+| kit-capacitance | PASS | median error 1.7 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 2.8 % at sg13g2_inv_1/A/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.058 fF (1.73 %, allowed 0.167 fF), 0 of 246 values outside the reported extremes | sg13g2_inv_1/A/fall/switching/none at slew 0.269405 ns, load 0.00677133 pF |
 | direct-timing | PASS | worst error 1.15 ps (2.02 %, allowed 2.85 ps) over 444 delays and slews | cell_fall of sg13g2_inv_1/A/rise/switching/none at slew 0.0604588 ns, load 0.00307872 pF |
 | direct-receiver | PASS | worst error 0.114 fF (2.77 %, allowed 0.205 fF) over 492 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_inv_1/A at slew 0.269405 ns, load 0.00677133 pF |
@@ -122,21 +122,21 @@ mos_ff of cornerMOSlv, 1.32 V, -40 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.726 | 3.759 | 3.107 / 4.411 | 2.958 to 3.759 | 3.694 | 3.077 / 4.311 | 2.902 to 3.694 | 0.800 / 0.792 |  |
+| A | input | 3.346 | 3.378 | 3.018 / 3.739 | 2.958 to 3.378 | 3.314 | 2.978 / 3.649 | 2.904 to 3.314 | 0.420 / 0.409 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 3.759 | 3.956 | 0.564 | 2.255 | 0.965 | 0.171 | 1.052 |
-| A | fall | switching | 3.694 | 3.956 | 0.532 | 2.216 | 1.001 | 0.207 | 1.071 |
+| A | rise | switching | 3.378 | 3.956 | 0.561 | 2.027 | 1.070 | 0.298 | 1.171 |
+| A | fall | switching | 3.314 | 3.957 | 0.528 | 1.988 | 1.080 | 0.360 | 1.194 |
 
 ### Timing
 
@@ -152,7 +152,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 21.9 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 22.5 % at sg13g2_inv_1/A/fall_capacitance |
+| kit-capacitance | PASS | median error 9.4 % over 3 figures (bound 25 % on this median or on that of all judged cells) | worst 9.9 % at sg13g2_inv_1/A/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.124 fF (2.66 %, allowed 0.232 fF), 0 of 244 values outside the reported extremes | sg13g2_inv_1/A/rise/switching/none at slew 1.6778 ns, load 0.0792 pF |
 | direct-timing | PASS | worst error 7.20 ps (3.33 %, allowed 10.81 ps) over 436 delays and slews | cell_rise of sg13g2_inv_1/A/fall/switching/none at slew 1.6778 ns, load 0.0148929 pF |
 | direct-receiver | PASS | worst error 0.247 fF (4.04 %, allowed 0.306 fF) over 488 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_inv_1/A at slew 1.6778 ns, load 0.0792 pF |

@@ -9,27 +9,27 @@ mos_tt of cornerMOSlv, 1.20 V, 25 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | input | 3.533 | 3.621 | 2.738 / 4.505 | 3.621 to 3.629 | 3.445 | 2.644 / 4.246 | 3.445 to 3.454 | -0.008 / -0.009 |  |
-| A1 | input | 3.533 | 3.622 | 2.738 / 4.506 | 3.622 to 3.630 | 3.445 | 2.644 / 4.246 | 3.445 to 3.454 | -0.008 / -0.009 |  |
-| S | input | 6.137 | 6.175 | 5.030 / 7.320 | 6.175 to 6.176 | 6.100 | 4.992 / 7.209 | 6.100 to 6.101 | -0.001 / -0.001 |  |
+| A0 | input | 3.049 | 3.188 | 2.573 / 3.804 | 3.188 to 3.197 | 2.910 | 2.531 / 3.289 | 2.910 to 2.913 | -0.009 / -0.002 |  |
+| A1 | input | 3.050 | 3.189 | 2.573 / 3.805 | 3.189 to 3.198 | 2.910 | 2.531 / 3.289 | 2.910 to 2.912 | -0.009 / -0.002 |  |
+| S | input | 5.764 | 5.826 | 4.714 / 6.937 | 5.826 to 5.827 | 5.703 | 4.670 / 6.735 | 5.703 to 5.703 | -0.001 / -0.000 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | rise | switching | 3.621 | 3.524 | 0.480 | 2.173 | 0.798 | 0.074 | 0.973 |
-| A0 | fall | switching | 3.445 | 3.525 | 0.471 | 2.067 | 0.866 | 0.121 | 1.023 |
-| A1 | rise | switching | 3.622 | 3.524 | 0.480 | 2.173 | 0.798 | 0.073 | 0.973 |
-| A1 | fall | switching | 3.445 | 3.524 | 0.471 | 2.067 | 0.866 | 0.121 | 1.023 |
-| S | rise | switching | 6.175 | 5.783 | 0.883 | 3.705 | 1.164 | 0.031 | 0.937 |
-| S | fall | switching | 6.100 | 5.781 | 0.851 | 3.660 | 1.226 | 0.044 | 0.948 |
+| A0 | rise | switching | 3.188 | 3.524 | 0.462 | 1.913 | 1.020 | 0.129 | 1.105 |
+| A0 | fall | switching | 2.910 | 3.525 | 0.457 | 1.746 | 1.111 | 0.212 | 1.211 |
+| A1 | rise | switching | 3.189 | 3.525 | 0.462 | 1.913 | 1.021 | 0.128 | 1.105 |
+| A1 | fall | switching | 2.910 | 3.525 | 0.457 | 1.746 | 1.111 | 0.211 | 1.211 |
+| S | rise | switching | 5.826 | 5.777 | 0.870 | 3.495 | 1.362 | 0.049 | 0.992 |
+| S | fall | switching | 5.703 | 5.776 | 0.841 | 3.422 | 1.440 | 0.073 | 1.013 |
 
 ### Timing
 
@@ -50,7 +50,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 22.5 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 28.3 % at sg13g2_mux2_1/A0/rise_capacitance |
+| kit-capacitance | PASS | median error 9.7 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 14.3 % at sg13g2_mux2_1/S/rise_capacitance |
 | direct-capacitance | PASS | worst error 0.045 fF (2.22 %, allowed 0.100 fF), 0 of 930 values outside the reported extremes | sg13g2_mux2_1/A1/fall/quiet/A0=0.S=0 at slew 0.0446 ns, load 0.001 pF |
 | direct-timing | PASS | worst error 2.00 ps (3.51 %, allowed 2.85 ps) over 1308 delays and slews | rise_transition of sg13g2_mux2_1/S/rise/switching/A0=0.A1=1 at slew 1.6778 ns, load 0.00227912 pF |
 | direct-receiver | PASS | worst error 0.222 fF (3.75 %, allowed 0.296 fF) over 1400 receiver values | pin-level receiver_capacitance2_rise of sg13g2_mux2_1/S (held) at slew 0.0446 ns |
@@ -90,27 +90,27 @@ mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | input | 3.153 | 3.236 | 2.507 / 3.965 | 3.236 to 3.242 | 3.069 | 2.428 / 3.710 | 3.069 to 3.077 | -0.006 / -0.008 |  |
-| A1 | input | 3.153 | 3.236 | 2.507 / 3.965 | 3.236 to 3.243 | 3.069 | 2.428 / 3.710 | 3.069 to 3.077 | -0.006 / -0.008 |  |
-| S | input | 5.561 | 5.597 | 4.581 / 6.613 | 5.597 to 5.598 | 5.526 | 4.505 / 6.547 | 5.526 to 5.527 | -0.001 / -0.001 |  |
+| A0 | input | 2.632 | 2.725 | 2.379 / 3.072 | 2.725 to 2.725 | 2.539 | 2.335 / 2.743 | 2.538 to 2.539 | 0.001 / 0.001 |  |
+| A1 | input | 2.632 | 2.726 | 2.379 / 3.072 | 2.725 to 2.726 | 2.539 | 2.335 / 2.743 | 2.538 to 2.539 | 0.001 / 0.001 |  |
+| S | input | 5.089 | 5.139 | 4.319 / 5.959 | 5.139 to 5.139 | 5.040 | 4.245 / 5.835 | 5.040 to 5.040 | 0.000 / 0.000 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | rise | switching | 3.236 | 3.344 | 0.458 | 1.942 | 0.835 | 0.109 | 1.033 |
-| A0 | fall | switching | 3.069 | 3.344 | 0.448 | 1.841 | 0.904 | 0.151 | 1.090 |
-| A1 | rise | switching | 3.236 | 3.344 | 0.458 | 1.942 | 0.835 | 0.109 | 1.033 |
-| A1 | fall | switching | 3.069 | 3.344 | 0.448 | 1.841 | 0.904 | 0.150 | 1.090 |
-| S | rise | switching | 5.597 | 5.471 | 0.846 | 3.358 | 1.205 | 0.062 | 0.978 |
-| S | fall | switching | 5.526 | 5.464 | 0.813 | 3.316 | 1.258 | 0.077 | 0.989 |
+| A0 | rise | switching | 2.725 | 3.344 | 0.440 | 1.635 | 1.078 | 0.191 | 1.227 |
+| A0 | fall | switching | 2.539 | 3.344 | 0.432 | 1.523 | 1.125 | 0.263 | 1.317 |
+| A1 | rise | switching | 2.726 | 3.344 | 0.440 | 1.635 | 1.078 | 0.191 | 1.227 |
+| A1 | fall | switching | 2.539 | 3.344 | 0.432 | 1.524 | 1.125 | 0.263 | 1.317 |
+| S | rise | switching | 5.139 | 5.466 | 0.832 | 3.083 | 1.450 | 0.101 | 1.064 |
+| S | fall | switching | 5.040 | 5.460 | 0.802 | 3.024 | 1.505 | 0.128 | 1.083 |
 
 ### Timing
 
@@ -131,7 +131,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 19.8 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 23.2 % at sg13g2_mux2_1/A0/rise_capacitance |
+| kit-capacitance | PASS | median error 3.7 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 10.2 % at sg13g2_mux2_1/S/fall_capacitance |
 | direct-capacitance | PASS | worst error 0.099 fF (2.13 %, allowed 0.232 fF), 0 of 896 values outside the reported extremes | sg13g2_mux2_1/S/rise/stage_held/A0=0.A1=1 at slew 0.0446 ns, load 0 pF |
 | direct-timing | PASS | worst error 4.22 ps (3.71 %, allowed 5.69 ps) over 1256 delays and slews | rise_transition of sg13g2_mux2_1/A1/rise/switching/A0=1.S=1 at slew 1.6778 ns, load 0.00227912 pF |
 | direct-receiver | PASS | worst error 0.171 fF (3.26 %, allowed 0.262 fF) over 1348 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_mux2_1/S when !A0&A1 at slew 0.0446 ns, load 0.22 pF |
@@ -170,27 +170,27 @@ mos_ff of cornerMOSlv, 1.32 V, -40 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | input | 3.927 | 3.994 | 3.024 / 4.964 | 3.994 to 4.002 | 3.861 | 2.915 / 4.807 | 3.861 to 3.872 | -0.008 / -0.011 |  |
-| A1 | input | 3.927 | 3.994 | 3.024 / 4.965 | 3.994 to 4.002 | 3.861 | 2.915 / 4.807 | 3.861 to 3.872 | -0.008 / -0.011 |  |
-| S | input | 6.742 | 6.768 | 5.586 / 7.949 | 6.768 to 6.769 | 6.717 | 5.610 / 7.823 | 6.717 to 6.718 | -0.001 / -0.001 |  |
+| A0 | input | 3.532 | 3.644 | 2.811 / 4.477 | 3.644 to 3.656 | 3.420 | 2.766 / 4.073 | 3.420 to 3.433 | -0.011 / -0.014 |  |
+| A1 | input | 3.532 | 3.645 | 2.812 / 4.478 | 3.645 to 3.656 | 3.419 | 2.766 / 4.073 | 3.419 to 3.433 | -0.011 / -0.014 |  |
+| S | input | 6.468 | 6.510 | 5.260 / 7.761 | 6.510 to 6.512 | 6.426 | 5.264 / 7.588 | 6.426 to 6.428 | -0.002 / -0.002 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | rise | switching | 3.994 | 3.718 | 0.502 | 2.396 | 0.778 | 0.042 | 0.931 |
-| A0 | fall | switching | 3.861 | 3.718 | 0.492 | 2.317 | 0.825 | 0.085 | 0.963 |
-| A1 | rise | switching | 3.994 | 3.718 | 0.502 | 2.397 | 0.779 | 0.042 | 0.931 |
-| A1 | fall | switching | 3.861 | 3.718 | 0.492 | 2.316 | 0.825 | 0.085 | 0.963 |
-| S | rise | switching | 6.768 | 6.132 | 0.919 | 4.061 | 1.131 | 0.021 | 0.906 |
-| S | fall | switching | 6.717 | 6.129 | 0.888 | 4.030 | 1.184 | 0.027 | 0.912 |
+| A0 | rise | switching | 3.644 | 3.718 | 0.485 | 2.187 | 0.974 | 0.073 | 1.020 |
+| A0 | fall | switching | 3.420 | 3.719 | 0.478 | 2.052 | 1.040 | 0.149 | 1.087 |
+| A1 | rise | switching | 3.645 | 3.718 | 0.485 | 2.187 | 0.974 | 0.073 | 1.020 |
+| A1 | fall | switching | 3.419 | 3.718 | 0.478 | 2.052 | 1.040 | 0.149 | 1.087 |
+| S | rise | switching | 6.510 | 6.126 | 0.907 | 3.906 | 1.279 | 0.034 | 0.941 |
+| S | fall | switching | 6.426 | 6.124 | 0.878 | 3.856 | 1.346 | 0.045 | 0.953 |
 
 ### Timing
 
@@ -211,7 +211,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 26.8 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 31.3 % at sg13g2_mux2_1/A0/rise_capacitance |
+| kit-capacitance | PASS | median error 16.8 % over 9 figures (bound 25 % on this median or on that of all judged cells) | worst 19.8 % at sg13g2_mux2_1/A0/rise_capacitance |
 | direct-capacitance | PASS | worst error 0.134 fF (2.37 %, allowed 0.282 fF), 0 of 1094 values outside the reported extremes | sg13g2_mux2_1/S/fall/switching/A0=1.A1=0 at slew 0.0446 ns, load 0.00227912 pF |
 | direct-timing | PASS | worst error 1.90 ps (4.25 %, allowed 2.23 ps) over 1564 delays and slews | rise_transition of sg13g2_mux2_1/S/rise/switching/A0=0.A1=1 at slew 1.6778 ns, load 0.00227912 pF |
 | direct-receiver | PASS | worst error 0.276 fF (4.11 %, allowed 0.336 fF) over 1672 receiver values | pin-level receiver_capacitance2_fall of sg13g2_mux2_1/S (held) at slew 0.0446 ns |

@@ -9,24 +9,24 @@ mos_tt of cornerMOSlv, 1.20 V, 25 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.768 | 5.667 | 5.099 / 6.235 | 4.752 to 5.667 | 5.869 | 5.039 / 6.700 | 4.833 to 5.869 | 0.915 / 1.036 |  |
-| B | input | 6.048 | 6.359 | 5.653 / 7.064 | 5.808 to 6.359 | 5.738 | 4.996 / 6.480 | 4.833 to 5.738 | 0.550 / 0.905 |  |
+| A | input | 5.269 | 5.189 | 5.006 / 5.371 | 4.755 to 5.189 | 5.350 | 4.909 / 5.791 | 4.839 to 5.350 | 0.434 / 0.511 |  |
+| B | input | 5.619 | 5.983 | 5.214 / 6.752 | 5.749 to 5.983 | 5.256 | 4.897 / 5.615 | 4.839 to 5.256 | 0.233 / 0.417 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 5.667 | 6.644 | 0.977 | 3.400 | 1.665 | 0.602 | 1.172 |
-| A | fall | switching | 5.869 | 6.644 | 0.899 | 3.521 | 1.766 | 0.459 | 1.132 |
-| B | rise | switching | 6.359 | 6.556 | 0.947 | 3.815 | 1.490 | 0.304 | 1.031 |
-| B | fall | switching | 5.738 | 6.462 | 0.906 | 3.443 | 1.689 | 0.425 | 1.126 |
+| A | rise | switching | 5.189 | 6.645 | 0.970 | 3.113 | 1.564 | 0.998 | 1.281 |
+| A | fall | switching | 5.350 | 6.646 | 0.888 | 3.210 | 1.767 | 0.781 | 1.242 |
+| B | rise | switching | 5.983 | 6.557 | 0.944 | 3.590 | 1.518 | 0.506 | 1.096 |
+| B | fall | switching | 5.256 | 6.460 | 0.899 | 3.153 | 1.698 | 0.710 | 1.229 |
 
 ### Timing
 
@@ -43,7 +43,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 5.3 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 6.8 % at sg13g2_nand2_2/B/rise_capacitance |
+| kit-capacitance | PASS | median error 3.4 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 8.7 % at sg13g2_nand2_2/A/rise_capacitance |
 | direct-capacitance | PASS | worst error 0.163 fF (2.10 %, allowed 0.387 fF), 0 of 486 values outside the reported extremes | sg13g2_nand2_2/B/rise/switching/A=1 at slew 0.8482 ns, load 0.0275287 pF |
 | direct-timing | PASS | worst error 12.68 ps (3.77 %, allowed 16.81 ps) over 824 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 1.6778 ns, load 0.0275287 pF |
 | direct-receiver | PASS | worst error 0.320 fF (3.31 %, allowed 0.483 fF) over 916 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_nand2_2/B when A at slew 0.8482 ns, load 0.0275287 pF |
@@ -73,24 +73,24 @@ mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.152 | 5.067 | 4.735 / 5.399 | 4.429 to 5.067 | 5.237 | 4.604 / 5.871 | 4.491 to 5.237 | 0.638 / 0.746 |  |
-| B | input | 5.418 | 5.708 | 5.107 / 6.310 | 5.344 to 5.708 | 5.127 | 4.582 / 5.673 | 4.491 to 5.127 | 0.364 / 0.637 |  |
+| A | input | 4.779 | 4.711 | 4.665 / 4.758 | 4.432 to 4.711 | 4.847 | 4.519 / 5.176 | 4.497 to 4.847 | 0.280 / 0.350 |  |
+| B | input | 5.073 | 5.388 | 4.710 / 6.067 | 5.261 to 5.388 | 4.759 | 4.516 / 5.001 | 4.497 to 4.759 | 0.127 / 0.262 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 5.067 | 6.265 | 0.934 | 3.040 | 1.558 | 0.733 | 1.236 |
-| A | fall | switching | 5.237 | 6.265 | 0.857 | 3.142 | 1.710 | 0.556 | 1.196 |
-| B | rise | switching | 5.708 | 6.170 | 0.907 | 3.425 | 1.455 | 0.382 | 1.081 |
-| B | fall | switching | 5.127 | 6.094 | 0.865 | 3.076 | 1.631 | 0.522 | 1.188 |
+| A | rise | switching | 4.711 | 6.265 | 0.927 | 2.827 | 1.359 | 1.154 | 1.330 |
+| A | fall | switching | 4.847 | 6.267 | 0.846 | 2.908 | 1.599 | 0.913 | 1.293 |
+| B | rise | switching | 5.388 | 6.171 | 0.904 | 3.233 | 1.429 | 0.605 | 1.145 |
+| B | fall | switching | 4.759 | 6.091 | 0.858 | 2.855 | 1.539 | 0.840 | 1.280 |
 
 ### Timing
 
@@ -107,7 +107,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 1.9 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 5.8 % at sg13g2_nand2_2/A/rise_capacitance |
+| kit-capacitance | PASS | median error 6.7 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 12.4 % at sg13g2_nand2_2/A/rise_capacitance |
 | direct-capacitance | PASS | worst error 0.122 fF (2.48 %, allowed 0.246 fF), 0 of 498 values outside the reported extremes | sg13g2_nand2_2/B/rise/quiet/A=0 at slew 0.0446 ns, load 0.001 pF |
 | direct-timing | PASS | worst error 13.83 ps (2.62 %, allowed 26.36 ps) over 844 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 2.02217 ns, load 0.0275287 pF |
 | direct-receiver | PASS | worst error 0.295 fF (4.02 %, allowed 0.367 fF) over 940 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_nand2_2/B when A at slew 0.727076 ns, load 0.0275287 pF |
@@ -136,24 +136,24 @@ mos_ff of cornerMOSlv, 1.32 V, -40 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 6.462 | 6.313 | 5.492 / 7.134 | 5.099 to 6.313 | 6.611 | 5.602 / 7.619 | 5.222 to 6.611 | 1.214 / 1.389 |  |
-| B | input | 6.764 | 7.068 | 6.297 / 7.839 | 6.317 to 7.068 | 6.461 | 5.506 / 7.416 | 5.222 to 6.461 | 0.751 / 1.239 |  |
+| A | input | 5.827 | 5.701 | 5.368 / 6.035 | 5.101 to 5.701 | 5.953 | 5.376 / 6.530 | 5.227 to 5.953 | 0.600 / 0.726 |  |
+| B | input | 6.249 | 6.640 | 5.929 / 7.351 | 6.291 to 6.640 | 5.858 | 5.340 / 6.375 | 5.227 to 5.858 | 0.349 / 0.630 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 6.313 | 7.051 | 1.017 | 3.788 | 1.724 | 0.523 | 1.117 |
-| A | fall | switching | 6.611 | 7.051 | 0.939 | 3.966 | 1.780 | 0.366 | 1.067 |
-| B | rise | switching | 7.068 | 6.966 | 0.985 | 4.241 | 1.483 | 0.258 | 0.986 |
-| B | fall | switching | 6.461 | 6.881 | 0.946 | 3.877 | 1.714 | 0.345 | 1.065 |
+| A | rise | switching | 5.701 | 7.052 | 1.010 | 3.421 | 1.729 | 0.891 | 1.237 |
+| A | fall | switching | 5.953 | 7.052 | 0.928 | 3.572 | 1.916 | 0.636 | 1.185 |
+| B | rise | switching | 6.640 | 6.967 | 0.982 | 3.984 | 1.561 | 0.441 | 1.049 |
+| B | fall | switching | 5.858 | 6.880 | 0.939 | 3.515 | 1.840 | 0.587 | 1.175 |
 
 ### Timing
 
@@ -170,7 +170,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 10.0 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 11.6 % at sg13g2_nand2_2/A/fall_capacitance |
+| kit-capacitance | PASS | median error 2.0 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 5.0 % at sg13g2_nand2_2/A/rise_capacitance |
 | direct-capacitance | PASS | worst error 0.167 fF (2.11 %, allowed 0.396 fF), 0 of 554 values outside the reported extremes | sg13g2_nand2_2/B/fall/switching/A=1 at slew 0.4332 ns, load 0.0275287 pF |
 | direct-timing | PASS | worst error 6.20 ps (3.60 %, allowed 8.62 ps) over 956 delays and slews | cell_rise of sg13g2_nand2_2/B/fall/switching/A=1 at slew 0.8482 ns, load 0.0275287 pF |
 | direct-receiver | PASS | worst error 0.346 fF (3.39 %, allowed 0.511 fF) over 1052 receiver values | receiver_capacitance2_fall of the combinational arc of sg13g2_nand2_2/B when A at slew 0.4332 ns, load 0.0275287 pF |

@@ -9,24 +9,24 @@ mos_tt of cornerMOSlv, 1.20 V, 25 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.989 | 5.982 | 5.438 / 6.527 | 5.886 to 5.982 | 5.996 | 5.424 / 6.569 | 5.900 to 5.996 | 0.097 / 0.096 |  |
-| B | input | 5.333 | 5.406 | 4.934 / 5.877 | 5.406 to 5.435 | 5.261 | 4.758 / 5.763 | 5.261 to 5.273 | -0.029 / -0.013 |  |
+| A | input | 5.741 | 5.741 | 5.200 / 6.281 | 5.705 to 5.741 | 5.741 | 5.080 / 6.402 | 5.715 to 5.741 | 0.035 / 0.025 |  |
+| B | input | 5.199 | 5.319 | 4.789 / 5.848 | 5.286 to 5.319 | 5.080 | 4.559 / 5.602 | 5.062 to 5.080 | 0.032 / 0.018 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 5.982 | 5.842 | 0.983 | 3.589 | 1.201 | 0.069 | 0.977 |
-| A | fall | switching | 5.996 | 5.880 | 0.915 | 3.598 | 1.262 | 0.105 | 0.981 |
-| B | rise | switching | 5.406 | 5.140 | 0.909 | 3.243 | 1.018 | -0.031 | 0.951 |
-| B | fall | switching | 5.261 | 5.174 | 0.841 | 3.156 | 1.100 | 0.076 | 0.984 |
+| A | rise | switching | 5.741 | 5.835 | 0.972 | 3.444 | 1.307 | 0.112 | 1.016 |
+| A | fall | switching | 5.741 | 5.875 | 0.907 | 3.445 | 1.352 | 0.171 | 1.023 |
+| B | rise | switching | 5.319 | 5.140 | 0.892 | 3.191 | 1.107 | -0.050 | 0.966 |
+| B | fall | switching | 5.080 | 5.179 | 0.831 | 3.048 | 1.175 | 0.124 | 1.019 |
 
 ### Timing
 
@@ -45,7 +45,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 4.0 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 5.6 % at sg13g2_xor2_1/A/fall_capacitance |
+| kit-capacitance | PASS | median error 1.2 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 2.0 % at sg13g2_xor2_1/B/rise_capacitance |
 | direct-capacitance | PASS | worst error 0.103 fF (1.87 %, allowed 0.276 fF), 0 of 604 values outside the reported extremes | sg13g2_xor2_1/B/rise/switching/A=0 at slew 0.0446 ns, load 0.00227912 pF |
 | direct-timing | PASS | worst error 11.01 ps (2.65 %, allowed 20.76 ps) over 944 delays and slews | cell_rise of sg13g2_xor2_1/B/fall/switching/A=1 at slew 1.6778 ns, load 0.0148929 pF |
 | direct-receiver | PASS | worst error 0.207 fF (4.05 %, allowed 0.255 fF) over 1004 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_xor2_1/B when !A at slew 0.8482 ns, load 0.0148929 pF |
@@ -79,24 +79,24 @@ mos_ss of cornerMOSlv, 1.08 V, 125 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.463 | 5.455 | 4.994 / 5.916 | 5.392 to 5.455 | 5.471 | 4.896 / 6.045 | 5.411 to 5.471 | 0.062 / 0.059 |  |
-| B | input | 4.937 | 5.002 | 4.579 / 5.426 | 5.002 to 5.013 | 4.871 | 4.389 / 5.353 | 4.871 to 4.883 | -0.011 / -0.012 |  |
+| A | input | 5.186 | 5.178 | 4.789 / 5.567 | 5.163 to 5.178 | 5.194 | 4.622 / 5.765 | 5.184 to 5.194 | 0.015 / 0.009 |  |
+| B | input | 4.738 | 4.837 | 4.461 / 5.212 | 4.802 to 4.837 | 4.640 | 4.233 / 5.046 | 4.624 to 4.640 | 0.034 / 0.016 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 5.455 | 5.514 | 0.942 | 3.273 | 1.188 | 0.112 | 1.011 |
-| A | fall | switching | 5.471 | 5.538 | 0.875 | 3.282 | 1.252 | 0.129 | 1.012 |
-| B | rise | switching | 5.002 | 4.882 | 0.872 | 3.001 | 1.014 | -0.006 | 0.976 |
-| B | fall | switching | 4.871 | 4.907 | 0.809 | 2.923 | 1.088 | 0.088 | 1.007 |
+| A | rise | switching | 5.178 | 5.508 | 0.929 | 3.107 | 1.295 | 0.177 | 1.064 |
+| A | fall | switching | 5.194 | 5.533 | 0.867 | 3.116 | 1.350 | 0.201 | 1.065 |
+| B | rise | switching | 4.837 | 4.882 | 0.854 | 2.902 | 1.134 | -0.008 | 1.009 |
+| B | fall | switching | 4.640 | 4.910 | 0.797 | 2.784 | 1.192 | 0.136 | 1.058 |
 
 ### Timing
 
@@ -115,7 +115,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 2.3 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 4.9 % at sg13g2_xor2_1/A/fall_capacitance |
+| kit-capacitance | PASS | median error 2.2 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 4.3 % at sg13g2_xor2_1/A/rise_capacitance |
 | direct-capacitance | PASS | worst error 0.119 fF (2.36 %, allowed 0.253 fF), 0 of 584 values outside the reported extremes | sg13g2_xor2_1/A/rise/held/B=1 at slew 0.0446 ns, load 0 pF |
 | direct-timing | PASS | worst error 8.81 ps (2.81 %, allowed 15.68 ps) over 912 delays and slews | cell_rise of sg13g2_xor2_1/B/fall/switching/A=1 at slew 1.6778 ns, load 0.00227912 pF |
 | direct-receiver | PASS | worst error 0.189 fF (3.73 %, allowed 0.254 fF) over 968 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_xor2_1/B when !A at slew 1.6778 ns, load 0.0286 pF |
@@ -148,24 +148,24 @@ mos_ff of cornerMOSlv, 1.32 V, -40 °C.
 
 ### Pins
 
-Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's index.
+Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge of the runs behind each edge's value at the delay threshold, segment 1 being the earlier. They and the Miller part, the switching less the held capacitance, are means at the kit's slews up to the index's median and at its loads.
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 6.572 | 6.564 | 5.963 / 7.164 | 6.427 to 6.564 | 6.580 | 6.070 / 7.090 | 6.434 to 6.580 | 0.136 / 0.146 |  |
-| B | input | 5.746 | 5.814 | 5.369 / 6.259 | 5.814 to 5.876 | 5.678 | 5.204 / 6.153 | 5.678 to 5.689 | -0.062 / -0.011 |  |
+| A | input | 6.357 | 6.357 | 5.742 / 6.972 | 6.295 to 6.357 | 6.358 | 5.756 / 6.960 | 6.304 to 6.358 | 0.061 / 0.054 |  |
+| B | input | 5.667 | 5.781 | 5.201 / 6.361 | 5.776 to 5.781 | 5.554 | 4.999 / 6.110 | 5.538 to 5.554 | 0.005 / 0.016 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
 
 ### Charge over the whole swing
 
-The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the kit's index over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
+The input charge of the runs behind each edge's Liberty value over the whole run, divided by the whole swing, VDD, as a capacitance in fF, and its parts: before the first slew threshold that the edge crosses, between the slew thresholds, after the last one while the input still moves, and from the source's last point to the end of the run, where the output lies within 1 % of its rail. Each is the mean at the mean slews and the kit's loads over the side states of the Liberty value. The Liberty value divides only the charge between the slew thresholds by the swing between them. signoff's arcs check holds the pin capacitance within a factor of 1.35 of the charge over the whole swing of its own runs.
 
 | pin | edge | from | Liberty value | whole swing | before the window | in the window | after it, input moving | after the source | whole swing over Liberty value |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | rise | switching | 6.564 | 6.219 | 1.023 | 3.938 | 1.202 | 0.055 | 0.948 |
-| A | fall | switching | 6.580 | 6.251 | 0.955 | 3.948 | 1.266 | 0.083 | 0.950 |
-| B | rise | switching | 5.814 | 5.421 | 0.946 | 3.489 | 1.009 | -0.022 | 0.932 |
-| B | fall | switching | 5.678 | 5.441 | 0.874 | 3.407 | 1.112 | 0.049 | 0.958 |
+| A | rise | switching | 6.357 | 6.213 | 1.013 | 3.814 | 1.296 | 0.090 | 0.977 |
+| A | fall | switching | 6.358 | 6.247 | 0.947 | 3.815 | 1.347 | 0.138 | 0.983 |
+| B | rise | switching | 5.781 | 5.421 | 0.930 | 3.468 | 1.060 | -0.038 | 0.938 |
+| B | fall | switching | 5.554 | 5.455 | 0.864 | 3.332 | 1.175 | 0.084 | 0.982 |
 
 ### Timing
 
@@ -184,7 +184,7 @@ Verdicts of the own checks that judged this library.
 
 | check | verdict | worst figure | where |
 | --- | --- | --- | --- |
-| kit-capacitance | PASS | median error 4.8 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 5.7 % at sg13g2_xor2_1/A/fall_capacitance |
+| kit-capacitance | PASS | median error 2.3 % over 6 figures (bound 25 % on this median or on that of all judged cells) | worst 4.2 % at sg13g2_xor2_1/B/rise_capacitance |
 | direct-capacitance | PASS | worst error 0.179 fF (2.59 %, allowed 0.345 fF), 0 of 604 values outside the reported extremes | sg13g2_xor2_1/B/rise/switching/A=0 at slew 0.1224 ns, load 0.00677133 pF |
 | direct-timing | PASS | worst error 4.25 ps (3.80 %, allowed 5.59 ps) over 944 delays and slews | cell_rise of sg13g2_xor2_1/B/fall/switching/A=1 at slew 1.6778 ns, load 0.00227912 pF |
 | direct-receiver | PASS | worst error 0.345 fF (4.25 %, allowed 0.406 fF) over 1008 receiver values | receiver_capacitance2_rise of the combinational arc of sg13g2_xor2_1/B when !A at slew 0.1224 ns, load 0.00677133 pF |

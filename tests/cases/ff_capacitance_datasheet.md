@@ -10,7 +10,7 @@ Text.
 
 Text.
 
-| pin | edge | condition | side state | mean at the kit's index | span over the measured points |
+| pin | edge | condition | side state | mean at the mean slews | span over the measured points |
 | --- | --- | --- | --- | --- | --- |
 | D | rise | quiet | CLK=0.RESET_B=1.IQ=0 | 1.500 | 1.450 to 1.550 |
 | D | fall | quiet | CLK=0.RESET_B=1.IQ=0 | 1.600 | 1.550 to 1.650 |
@@ -24,6 +24,6 @@ Text.
 
 ### Capacitance per state
 
-| pin | edge | condition | side state | mean at the kit's index | span over the measured points |
+| pin | edge | condition | side state | mean at the mean slews | span over the measured points |
 | --- | --- | --- | --- | --- | --- |
 | D | rise | quiet | CLK=0.RESET_B=1.IQ=0 | 1.700 | 1.650 to 1.750 |

@@ -12,9 +12,8 @@ namespace eval tecapa::kit {
     # of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_ebufn_2 gives their output an edge of about 0.1 ns
     # at the slowest slews, so their decks step finer than a 400th of the transient, which put a few
     # time points on such an edge and moved its measured slew by up to 0.8 % (doc/method.rst, Decks
-    # and runs). A cell's capacitance means take the kit's slews up to the index's median; the own
-    # Schmitt triggers, put where edges are slow, take every slew (capacitance_slews all; doc/method.rst,
-    # Liberty pin capacitance)
+    # and runs). The own Schmitt triggers take their capacitance means over every slew of the index,
+    # because they are placed where edges are slow (doc/method.rst, Capacitance model)
     variable cells {
         sg13g2_inv_1 {function "!A" output Y inputs {A} source kit}
         sg13g2_nand2_2 {function "!(A&B)" output Y inputs {A B} source kit}

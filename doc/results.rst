@@ -1048,15 +1048,24 @@ whole swing, which it allows within a factor of 1.35:
      - 5.682 fF
    * - tecapa_schmitt_cascade_1, tt
      - 5.853 fF
-     - not read
+     - 7.965 to 7.981 fF
      - 6.632 fF
    * - tecapa_schmitt_cascade_1, ss
      - 5.311 fF
-     - not read
+     - 7.536 to 7.537 fF
      - 5.784 fF
 
-The values over every slew are those of the committed files of RIPPLE-after,
-in which these items pass.
+The values over every slew are those of the committed files of RIPPLE-after.
+The charge of tecapa_schmitt_1 was read from CI-median and that of
+tecapa_schmitt_cascade_1 from CI8-ripple (below), whose report gives that of
+tecapa_schmitt_1 as 7.967 to 7.982 fF at tt and 7.54 to 7.541 fF at ss. In
+CI8-ripple every such item passed.
+
+CI8-ripple, ``bash .ci/run`` in a fresh clone of 70403fc with an empty
+``HOME`` on all 8 cores, gave 1267 passed, 0 failed and SIGNOFF PASS
+(``arcs`` 678 of 678, ``faults`` 13 of 13) in 1195 s, of which the tt
+characterisation took 559 s. Its rows of ``paths`` equal those of
+RIPPLE-after.
 
 Refined grids
 -------------

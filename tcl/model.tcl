@@ -255,13 +255,7 @@ proc tecapa::model::mean_slews {kit_slews} {
     if {[llength $kit_slews] == 0} {
         error "a kit index without slews"
     }
-    set sorted [lsort -real $kit_slews]
-    set half [expr {[llength $sorted] / 2}]
-    if {[llength $sorted] % 2} {
-        set median [lindex $sorted $half]
-    } else {
-        set median [expr {([lindex $sorted $half-1] + [lindex $sorted $half]) / 2.0}]
-    }
+    set median [tecapa::checks::median $kit_slews]
     return [lmap slew $kit_slews {expr {$slew <= $median ? $slew : [continue]}}]
 }
 

@@ -428,6 +428,12 @@ describes a sensitised receiver (R20).
      - Kit cells' means take the slews up to the median; the Schmitt
        triggers keep every slew.
      - ``paths``, ``ripple_a0`` and ``ripple_cin``
+   * - C19
+     - Range upper ends at the mean slews timed twenty switching receivers
+       on sg13g2_inv_1 12.19 % early at ss.
+     - high
+     - Upper ends take every kit slew but the slowest.
+     - ``paths``, ``fanout20``
 
 
 Review of release steps 6 to 8

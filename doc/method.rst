@@ -777,12 +777,13 @@ Liberty.
    * - ``capacitance``
      - mean of ``rise_capacitance`` and ``fall_capacitance``
    * - ``rise_capacitance_range``
-     - the smaller and the larger of the held mean and the switching mean of
-       the rising edge, each taken like ``rise_capacitance`` over every
-       sensitizing side state (the held mean at the mean slews); for a pin
-       and edge without a sensitizing state, the smallest and largest of its
-       quiet means at each of the mean slews; for a three-state output, the
-       same of its disabled means
+     - the smallest and the largest of the held mean, the switching mean and
+       the switching mean at the range slews (below) of the rising edge, each
+       taken like ``rise_capacitance`` over every sensitizing side state (the
+       held mean at the mean slews); for a pin and edge without a
+       sensitizing state, the smallest and largest of its quiet means at each
+       of the mean slews; for a three-state output, the same of its disabled
+       means
    * - ``fall_capacitance_range``
      - the same for the falling edge
 
@@ -791,11 +792,32 @@ median, 18.6 to 329.4 ps for every kit cell of the release. The switching
 capacitance grows with the input slew, because a slow edge leaves the output
 time to move inside the window (sg13g2_nand2_2 A rising at tt: 4.77 fF at
 18.6 ps, 6.18 fF at 329.4 ps, 7.28 fF at 2.507 ns, against 4.75 fF held).
-Maximum analysis loads every net of a path with the upper end of its range,
-and the nets that the library's cells drive move at tens of picoseconds.
-329.4 ps is the slew of sg13g2_inv_1 into about 80 fF at tt, some twenty
-inputs. The kit's slower slews stay in the delay tables and in the report's
-extremes.
+A net of one to four receivers, as on every route of ``check paths`` but
+``fanout20``, moves at tens of picoseconds, and the Liberty value stops at
+the median. The kit's slower slews stay in the delay tables and in the
+report's extremes.
+
+The upper end of a switching range is taken over the range slews: the mean
+slews and every slew of the index but its slowest, 18.6 ps to 1.263 ns for
+every kit cell of the release and every slew for the own Schmitt triggers.
+Maximum analysis loads every net of a path with the upper ends of its
+receivers' ranges, and a net of many receivers on a weak driver moves at
+hundreds of picoseconds once they switch, where each receiver takes more
+charge in the window than at the mean slews. On the route ``fanout20``,
+twenty sg13g2_nand2_2 inputs on one sg13g2_inv_1 with every receiver
+switching, upper ends at the mean slews timed the falling input 12.19 %
+early at ss under maximum analysis (doc/results.rst, section Net of many
+receivers, FANOUT-before). The slowest slew stays out, because upper ends
+over every slew timed ripple_cin 10.56 % late at ff (PROBE-range there).
+sg13g2_nand2_2 A at tt has the upper ends 5.470 fF rising and 5.666 fF
+falling, where its switching means are 5.189 and 5.350 fF.
+
+Maximum analysis of a net of sg13g2_nand2_2 inputs on sg13g2_inv_1, every
+receiver switching, misses the bound of 10 % beyond 21 receivers: at ss,
+where the falling input binds, 21 receivers are timed 9.98 % early and 22
+receivers 10.36 % early (doc/results.rst, section Net of many receivers,
+FANOUT-sweep). At tt the bound holds to 29 receivers and at ff to 40, the
+largest count run.
 
 The own Schmitt triggers take every slew of the index (``capacitance_slews
 all`` in ``tecapa::kit::cells``). A Schmitt trigger is put where edges are
@@ -1155,9 +1177,10 @@ pending list.
   are used. It times it twice, under maximum and under minimum analysis
   (``report_checks -path_delay max`` and ``min``), which load each net with
   the upper and the lower ends of its fanout pins' capacitance ranges. Both
-  arrivals must lie within 10 % of the one playback, and the check prints
-  both errors of every path. A route that OpenSTA times through other pins
-  under either analysis is an error.
+  arrivals must lie within 10 % of the one playback, the maximum arrival
+  alone on ``fanout20`` (below), and the check prints both errors of every
+  path. A route that OpenSTA times through other pins under either analysis
+  is an error.
 - The played-back delay runs from the input edge's crossing of its input
   threshold, 50 % of VDD, which lies 0.4313 units of the table after the edge
   has passed 20 % of its swing, to the output's last crossing of its
@@ -1169,8 +1192,8 @@ pending list.
   (between the crossings of the stage's input and output nets), so that a
   path error can be placed on the cell where it arises.
 
-The mapping never uses sg13g2_ebufn_2 and the own cells, so ``paths`` also
-plays back routes through netlists of their own (``tecapa::paths::routes``),
+The mapping never uses sg13g2_ebufn_2 and the own cells, and its nets carry
+one to four receivers, so ``paths`` also plays back routes through netlists of their own (``tecapa::paths::routes``),
 from both edges of their start input at every corner, on the corner's written
 cells. ``designs/enabled_buffer_route.v`` runs from ``in`` to ``y`` through
 eleven cells, an enabled sg13g2_ebufn_2 and both own cells among them, with
@@ -1178,7 +1201,15 @@ three more cells loading its nets. ``designs/adder4_ripple.v`` is the adder
 mapped by ``synth/adder4_ripple.ys`` (ABC's script ``+strash;dch;map;topo``
 after a plain ``synth``) onto five cells of ``liberty/ff``, written by
 ``tclsh synth/adder4_ripple.tcl``. Its 29 cells carry an edge of a_0 or cin
-through all four stages of the carry into cout.
+through all four stages of the carry into cout. ``designs/fanout_route.v``,
+written by ``tclsh designs/fanout_route.tcl``, loads the output of a
+sg13g2_inv_1 with twenty sg13g2_nand2_2 inputs, each receiver driving a
+sg13g2_inv_1 of its own, and its route runs from ``in`` through that
+sg13g2_inv_1, one sg13g2_nand2_2 and a sg13g2_inv_1 to ``y``. It is judged
+under maximum analysis alone: OpenSTA gives a pin one range whatever its side
+state, and with every receiver switching in the playback, minimum
+analysis, which takes the held ends, lies 11.8 to 15.7 % early
+(doc/results.rst, section Net of many receivers).
 
 .. list-table:: Routes of their own
    :header-rows: 1
@@ -1194,6 +1225,9 @@ through all four stages of the carry into cout.
    * - ``ripple_a0``, ``ripple_cin``
      - a = 0, b = 15, cin = 0 (a_0 = 0 for ``ripple_cin``)
      - every other input by case analysis
+   * - ``fanout20``
+     - one = 1, b = 1, so that every receiver switches
+     - one by case analysis; b is live; maximum analysis alone is judged
 
 The route is traced back from its end under the vector, each stage entered at
 its one moving input. The pins that the vector holds still are disabled as for
@@ -1883,8 +1917,9 @@ the characteriser. A twelfth, ``signoff-edge``, judges the input edge of
      - ngspice playback of the mapped adder from the kit's cell netlists,
        ``decks/path.sp``
      - the worst rising and falling paths and the carry path at every
-       corner, under a sensitising vector, each under maximum and minimum
-       analysis
+       corner, under a sensitising vector, and the routes of their own from
+       both edges, each under maximum and minimum analysis (``fanout20``
+       under maximum analysis alone)
      - 10 %
    * - ``signoff-edge``
      - the characteriser's input source at the same slew

@@ -1067,6 +1067,162 @@ CI8-ripple, ``bash .ci/run`` in a fresh clone of 70403fc with an empty
 characterisation took 559 s. Its rows of ``paths`` equal those of
 RIPPLE-after.
 
+Net of many receivers
+~~~~~~~~~~~~~~~~~~~~~
+
+The route ``fanout20`` of ``paths`` (``designs/fanout_route.v``), a
+sg13g2_inv_1 whose output drives twenty sg13g2_nand2_2 inputs, every one
+switching in the playback, was run on an 8-core machine on 2026-12-22.
+FANOUT-before timed it on the committed Liberty files of 970f09f, whose
+ranges span the held and the switching mean at the mean slews.
+FANOUT-after is ``bin/tecapa check paths`` at tt, ss and ff on the files of
+this change's ``make samples`` (S8-fanout, 600 s of wall time with the
+characterisation of the same day reused), whose switching ranges reach up to
+the switching mean at the range slews, 18.6 ps to 1.263 ns
+(``doc/method.rst``, section Capacitance model). FANOUT-before ran the
+product's ``paths`` code on a configuration that names the earlier files;
+both ran the same decks, and their played-back delays are equal.
+
+.. list-table:: paths, route fanout20, maximum analysis against ngspice (bound 10 %; every error early)
+   :header-rows: 1
+
+   * - corner, input edge
+     - ngspice
+     - FANOUT-before
+     - FANOUT-after
+   * - tt, in rising
+     - 0.5051 ns
+     - 6.27 %
+     - 2.75 %
+   * - tt, in falling
+     - 0.6404 ns
+     - 10.63 %
+     - 7.37 %
+   * - ss, in rising
+     - 0.7777 ns
+     - 8.10 %
+     - 5.36 %
+   * - ss, in falling
+     - 0.9466 ns
+     - 12.19 %
+     - 9.63 %
+   * - ff, in rising
+     - 0.3619 ns
+     - 4.47 %
+     - 0.22 %
+   * - ff, in falling
+     - 0.4392 ns
+     - 8.50 %
+     - 4.47 %
+
+Minimum analysis, which takes the held ends and is not judged on this route,
+was 11.78 to 15.71 % early in both runs. FANOUT-after timed the other routes
+of ``paths`` within the bound at every corner, under maximum analysis at:
+
+.. list-table:: Largest maximum-analysis error of the other routes, FANOUT-after (FANOUT-before)
+   :header-rows: 1
+
+   * - corner
+     - adder4 routes
+     - ripple routes
+     - enabled_buffer
+   * - tt
+     - +4.18 % (not run)
+     - +6.71 % (+4.32 %)
+     - +6.80 % (+5.33 %)
+   * - ss
+     - +2.34 % (not run)
+     - +4.63 % (+2.68 %)
+     - +5.64 % (+4.02 %)
+   * - ff
+     - +6.27 % (not run)
+     - +8.93 % (+6.04 %)
+     - +8.57 % (+7.18 %)
+
+Their minimum analysis did not move, since the lower ends did not, and lay
+within 2.78 % of the playback. sg13g2_nand2_2 A at tt has the range 4.755 to
+5.470 fF rising and 4.839 to 5.666 fF falling in FANOUT-after, against 4.755
+to 5.189 and 4.839 to 5.350 fF before. No other line of any Liberty file
+moved, and no figure of ``checks.txt``.
+
+PROBE-range wrote every cell's Liberty with the upper ends over the first 5
+and over all 7 of the kit's slews, with the project's own views code on the
+characterisation of S8-fanout, and timed the routes of ``paths`` but the
+adder's at every corner:
+
+.. list-table:: Largest maximum-analysis error by the slews of the upper ends (PROBE-range, FANOUT-after)
+   :header-rows: 1
+
+   * - slews of the upper ends
+     - fanout20
+     - ripple routes
+     - enabled_buffer
+   * - 18.6 to 641 ps (5)
+     - 11.04 % early at ss
+     - +7.38 % at ff
+     - +7.91 % at ff
+   * - 18.6 ps to 1.263 ns (6, written)
+     - 9.63 % early at ss
+     - +8.93 % at ff
+     - +8.57 % at ff
+   * - every slew (7)
+     - 7.72 % early at ss
+     - +10.56 % at ff, three of four ripple rows past 10 %
+     - +9.18 % at ff
+
+FANOUT-sweep timed the same route with other receiver counts
+(``tclsh designs/fanout_route.tcl N``) on the files of FANOUT-after, with the
+product's ``paths`` code. The falling input binds at every count and corner:
+
+.. list-table:: Maximum-analysis error of N receivers on sg13g2_inv_1, in falling (FANOUT-sweep; 20 from FANOUT-after)
+   :header-rows: 1
+
+   * - receivers
+     - tt
+     - ss
+     - ff
+   * - 20
+     - 7.37 % early
+     - 9.63 % early
+     - 4.47 % early
+   * - 21
+     - not run
+     - 9.98 % early
+     - not run
+   * - 22
+     - not run
+     - 10.36 % early
+     - not run
+   * - 24
+     - not run
+     - 11.03 % early
+     - not run
+   * - 28
+     - 9.65 % early
+     - 12.12 % early
+     - not run
+   * - 29
+     - 9.88 % early
+     - not run
+     - not run
+   * - 30
+     - 10.13 % early
+     - not run
+     - not run
+   * - 32
+     - 10.60 % early
+     - 13.09 % early
+     - 7.42 % early
+   * - 40
+     - not run
+     - not run
+     - 8.65 % early
+
+Maximum analysis of such a net therefore misses 10 % beyond 21 receivers at
+ss and beyond 29 at tt, and at ff holds to 40, the largest count run. The
+rising input lay 5.66 to 8.19 % early at ss for 21 to 32 receivers. FANOUT-sweep
+also ran 23 receivers at ss (10.71 % early) and 31 at tt (10.37 %).
+
 Refined grids
 -------------
 
@@ -1281,9 +1437,11 @@ It does not judge the capacitance of Z.
 Capacitance ranges
 ~~~~~~~~~~~~~~~~~~
 
-Each range spans the held and the switching mean at the kit's index
-(``doc/method.rst``, section Capacitance model), so its width is the mean
-Miller part against the held output. It is 0.17 to 0.95 fF for the pins of
+In run S6-ranges each range spanned the held and the switching mean at the
+kit's index, so its width was the mean Miller part against the held output
+(the committed files' switching ranges now reach up to the switching mean at
+the range slews: ``doc/method.rst``, section Capacitance model, and section
+Net of many receivers). The width was 0.17 to 0.95 fF for the pins of
 sg13g2_inv_1, sg13g2_nand2_2 and sg13g2_a21oi_1, 0.11 fF for
 tecapa_schmitt_1, 0.09 fF for A of sg13g2_xor2_1, and at most 0.03 fF where
 the pin drives an inner stage (A0, A1 and S of sg13g2_mux2_1, B of

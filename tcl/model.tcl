@@ -248,9 +248,9 @@ proc tecapa::model::value_at {table condition slew load} {
     return [tecapa::grid::linear $slews $line $slew]
 }
 
-# the slews of the kit's index up to its median, in the index's order. Maximum analysis loads every
-# net with the upper end of a range, and nets in a design move at tens of picoseconds, where the
-# Miller part is a fraction of its value at the index's slowest slews
+# the slews of the kit's index up to its median, in the index's order. A net of a few receivers
+# moves at tens of picoseconds, where the Miller part is a fraction of its value at the index's
+# slowest slews
 proc tecapa::model::mean_slews {kit_slews} {
     if {[llength $kit_slews] == 0} {
         error "a kit index without slews"
@@ -281,10 +281,29 @@ proc tecapa::model::cell_slews {info kit_slews} {
     }
 }
 
-# the slews and loads of a cell's capacitance means at a corner
+# the slews of the upper end of a switching range: the mean slews and every slew of the kit's index
+# but its slowest, in rising order. A net of many receivers on a weak driver moves at hundreds of
+# picoseconds once they switch, and each receiver takes more charge there than at the mean slews
+# (doc/method.rst, Capacitance model)
+proc tecapa::model::range_slews {mean_slews kit_slews} {
+    foreach slew [concat $mean_slews $kit_slews] {
+        if {![string is double -strict $slew]} {
+            error "a slew '$slew' that is no number"
+        }
+    }
+    if {[llength $kit_slews] < 2} {
+        error "a kit index of [llength $kit_slews] slews has no slews below its slowest"
+    }
+    set below [lrange [lsort -real $kit_slews] 0 end-1]
+    return [lsort -real -unique [concat $mean_slews $below]]
+}
+
+# the slews and loads of a cell's capacitance means at a corner, and the slews of its ranges' upper
+# ends
 proc tecapa::model::mean_index {cell corner} {
     lassign [tecapa::kit::index $cell $corner] kit_slews kit_loads
-    return [list [cell_slews [tecapa::kit::cell $cell] $kit_slews] $kit_loads]
+    set mean_slews [cell_slews [tecapa::kit::cell $cell] $kit_slews]
+    return [list $mean_slews $kit_loads [range_slews $mean_slews $kit_slews]]
 }
 
 # values at the given slews and loads of the kit's index, each load for a switching table and the
@@ -305,8 +324,12 @@ proc tecapa::model::mean {values} {
     return [expr {double([tcl::mathop::+ {*}$values]) / [llength $values]}]
 }
 
-# liberty figures, with the extremes of each edge for the report beside the written range
-proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
+# liberty figures, with the extremes of each edge for the report beside the written range;
+# range_slews: the slews of a switching range's upper end (range_slews), the mean slews if none
+proc tecapa::model::liberty_figures {rows kit_slews kit_loads {range_slews ""}} {
+    if {[llength $range_slews] == 0} {
+        set range_slews $kit_slews
+    }
     set figures [dict create]
     foreach pin [lsort -unique [lmap row $rows {dict get $row pin}]] {
         foreach edge {rise fall} {
@@ -329,7 +352,7 @@ proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
             set value [mean [kit_values $tables $kit_slews $kit_loads $origin]]
             dict set figures $pin $edge $value
             dict set figures $pin ${edge}_origin $origin
-            dict set figures $pin ${edge}_range [range $rows $pin $edge $origin $value $kit_slews $kit_loads]
+            dict set figures $pin ${edge}_range [range $rows $pin $edge $origin $value $kit_slews $kit_loads $range_slews]
             dict set figures $pin ${edge}_extremes [list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
         }
         dict set figures $pin capacitance [expr {([dict get $figures $pin rise] + [dict get $figures $pin fall]) / 2.0}]
@@ -337,17 +360,19 @@ proc tecapa::model::liberty_figures {rows kit_slews kit_loads} {
     return $figures
 }
 
-# the written range of a pin and edge: the held and switching means, whose difference is the
-# Miller part, or without a sensitizing state the means at each of the given slews; stage-held
+# the written range of a pin and edge: the held mean, the switching mean and the switching mean
+# at range_slews, or without a sensitizing state the means at each of the mean slews; stage-held
 # and quiet values stay out, because OpenSTA's minimum paths came out up to 11.3 % fast with them
 # (doc/design_review.rst, R20)
-proc tecapa::model::range {rows pin edge origin value kit_slews kit_loads} {
+proc tecapa::model::range {rows pin edge origin value kit_slews kit_loads range_slews} {
     if {$origin eq "switching"} {
         set held [tables $rows $pin $edge held]
         if {[dict size $held] == 0} {
             error "pin $pin has switching $edge values but no held table for its range"
         }
-        set ends [list [mean [kit_values $held $kit_slews $kit_loads held]] $value]
+        set switching [tables $rows $pin $edge switching]
+        set ends [list [mean [kit_values $held $kit_slews $kit_loads held]] $value \
+            [mean [kit_values $switching $range_slews $kit_loads switching]]]
     } else {
         set tables [tables $rows $pin $edge $origin]
         set ends [lmap slew $kit_slews {

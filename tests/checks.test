@@ -275,15 +275,49 @@ test checks-cell-slews-garbled {an unknown span, an empty index or a garbled sle
         [catch {tecapa::model::cell_slews {} {0.1 x 0.3}}]
 } -result {1 {capacitance_slews 'half' is neither median nor all} 1 {a kit index without slews} 1 {a kit slew 'x' that is no number} 1}
 
-test checks-mean-index {the kit cells of the release take the slews up to the median, the own Schmitt triggers every slew} -body {
+test checks-mean-index {the kit cells of the release take the slews up to the median, the own Schmitt triggers every slew, and all ranges every slew but the slowest or more} -body {
     set counts {}
     foreach cell $tecapa::kit::built_cells {
         lassign [tecapa::kit::index $cell tt] slews loads
-        lassign [tecapa::model::mean_index $cell tt] mean_slews mean_loads
-        lappend counts $cell [llength $slews] [llength $mean_slews] [expr {$mean_loads eq $loads}]
+        lassign [tecapa::model::mean_index $cell tt] mean_slews mean_loads range_slews
+        lappend counts $cell [llength $slews] [llength $mean_slews] [expr {$mean_loads eq $loads}] [llength $range_slews]
     }
     set counts
-} -result {sg13g2_inv_1 7 4 1 sg13g2_nand2_2 7 4 1 sg13g2_a21oi_1 7 4 1 sg13g2_mux2_1 7 4 1 sg13g2_xor2_1 7 4 1 sg13g2_ebufn_2 7 4 1 tecapa_schmitt_1 7 7 1 tecapa_schmitt_cascade_1 7 7 1 sg13g2_dfrbp_1 7 4 1}
+} -result {sg13g2_inv_1 7 4 1 6 sg13g2_nand2_2 7 4 1 6 sg13g2_a21oi_1 7 4 1 6 sg13g2_mux2_1 7 4 1 6 sg13g2_xor2_1 7 4 1 6 sg13g2_ebufn_2 7 4 1 6 tecapa_schmitt_1 7 7 1 7 tecapa_schmitt_cascade_1 7 7 1 7 sg13g2_dfrbp_1 7 4 1 6}
+
+test checks-range-slews {the range slews are the mean slews and every slew of the index but its slowest, in rising order} -body {
+    set index {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    list [tecapa::model::range_slews {0.0186 0.0966 0.174 0.3294} $index] [tecapa::model::range_slews $index $index] \
+        [tecapa::model::range_slews {0.1 0.2} {0.4 0.1 0.3 0.2}] [tecapa::model::range_slews {0.1 0.3} {0.1 0.3 0.3000001}]
+} -result {{0.0186 0.0966 0.174 0.3294 0.6408 1.263} {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} {0.1 0.2 0.3} {0.1 0.3}}
+
+test checks-range-slews-garbled {an index of one slew or none, or a garbled slew, fails} -body {
+    list [catch {tecapa::model::range_slews {0.3} {0.3}} message] $message \
+        [catch {tecapa::model::range_slews {} {}} message] $message \
+        [catch {tecapa::model::range_slews {0.1} {0.1 x 0.3}} message] $message \
+        [catch {tecapa::model::range_slews {y} {0.1 0.3}} message] $message
+} -result {1 {a kit index of 1 slews has no slews below its slowest} 1 {a kit index of 0 slews has no slews below its slowest} 1 {a slew 'x' that is no number} 1 {a slew 'y' that is no number}}
+
+# rows at a third slew 0.9 above the mean slews 0.1 and 0.3, of an index {0.1 0.3 0.9 2.7}
+proc wide {rise fall} {
+    return [concat $::rows [list [row A rise switching B=1 0.9 0.01 [lindex $rise 0]] [row A rise switching B=1 0.9 0.05 [lindex $rise 1]] \
+        [row A rise held B=1 0.9 {} 1.8] [row A fall switching B=1 0.9 0.01 [lindex $fall 0]] \
+        [row A fall switching B=1 0.9 0.05 [lindex $fall 1]] [row A fall held B=1 0.9 {} 2.0]]]
+}
+
+test checks-figures-range-wide {the upper end is the switching mean at the range slews where it lies above the mean slews' one} -body {
+    set a [dict get [tecapa::model::liberty_figures [wide {8.0 9.0} {3.0 3.4}] $kit_slews $kit_loads {0.1 0.3 0.9}] A]
+    concat [dict get $a rise] [dict get $a rise_range] [dict get $a fall] [dict get $a fall_range]
+} -match close -result {4.6 1.6 5.9 2.525 1.8 2.75}
+
+test checks-figures-range-wide-below {and the switching mean at the mean slews where the range slews' one lies below it} -body {
+    set a [dict get [tecapa::model::liberty_figures [wide {1.0 1.0} {2.0 2.0}] $kit_slews $kit_loads {0.1 0.3 0.9}] A]
+    concat [dict get $a rise_range] [dict get $a fall_range]
+} -match close -result {1.6 4.6 1.8 2.525}
+
+test checks-figures-range-wide-outside {a range slew outside the model fails} -body {
+    tecapa::model::liberty_figures $rows $kit_slews $kit_loads {0.1 0.3 0.9}
+} -returnCodes error -match glob -result {*outside the axis*}
 
 test checks-slew-words {the report names the mean slews in words and refuses any other set} -body {
     set index {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}

@@ -453,6 +453,54 @@ test design-judge-no-playback {a played-back delay of zero fails} -body {
     tecapa::paths::judge 0 {max 0.52 min 0.48} 10.0
 } -returnCodes error -result {a played-back delay of '0' ns}
 
+test design-judge-max-only {a route judged under maximum analysis alone passes with its minimum error past the bound, and gives it} -body {
+    set judged [tecapa::paths::judge 0.5 {max 0.52 min 0.3} 10.0 max]
+    list [dict get $judged pass] [format %.2f [dict get $judged max]] [format %.2f [dict get $judged min]]
+} -result {1 4.00 40.00}
+
+test design-judge-max-only-past {and fails with its maximum error just past the bound, in either order of the arrivals} -body {
+    list [dict get [tecapa::paths::judge 0.5 {max 0.55005 min 0.5} 10.0 max] pass] \
+        [dict get [tecapa::paths::judge 0.5 {min 0.5 max 0.44995} 10.0 max] pass]
+} -result {0 0}
+
+test design-judge-unknown-analysis {an analysis that the check does not run fails} -body {
+    tecapa::paths::judge 0.5 {max 0.52 min 0.48} 10.0 {max typ}
+} -returnCodes error -result {no analysis 'typ'}
+
+test design-judge-max-only-missing {a route judged under maximum analysis alone still needs its minimum arrival} -body {
+    tecapa::paths::judge 0.5 {max 0.52} 10.0 max
+} -returnCodes error -result {no OpenSTA arrival under min analysis}
+
+proc fanout_receivers {own} {
+    set count 0
+    dict for {instance entry} [dict get $own instances] {
+        if {[dict get $entry cell] eq "sg13g2_nand2_2" && [dict get $entry pins A] eq "n1"} {
+            incr count
+        }
+    }
+    return $count
+}
+
+test design-fanout-netlist {the committed fanout route is what its generator writes, twenty sg13g2_nand2_2 inputs on one sg13g2_inv_1, timed through three cells under maximum analysis} -body {
+    set copy [file join $scratch fanout_route.v]
+    exec tclsh [file join $root designs fanout_route.tcl] 20 $copy
+    set own [tecapa::design::read_netlist [file join $root designs fanout_route.v]]
+    set spec [dict get $tecapa::paths::routes fanout20]
+    set route [tecapa::paths::traced $own [dict get $spec from] fall [dict get $spec to] [dict get $spec vector]]
+    list [expr {[tecapa::kit::read_file $copy] eq [tecapa::kit::read_file [file join $root designs fanout_route.v]]}] \
+        [dict size [dict get $own instances]] [fanout_receivers $own] [lmap stage [dict get $route stages] {dict get $stage instance}] \
+        [llength [lmap cell [cells_of $own] {if {$cell in $::written} continue; set cell}]] [dict get $spec analyses]
+} -result {1 41 20 {u1 u2 u3} 0 max}
+
+test design-fanout-count {the generator writes the count that it is given, and refuses a count that is no whole number of at least 1} -body {
+    set copy [file join $scratch fanout_route_3.v]
+    exec tclsh [file join $root designs fanout_route.tcl] 3 $copy
+    set own [tecapa::design::read_netlist $copy]
+    list [dict size [dict get $own instances]] [fanout_receivers $own] \
+        [catch {exec tclsh [file join $root designs fanout_route.tcl] 0 $copy}] \
+        [catch {exec tclsh [file join $root designs fanout_route.tcl] 2x $copy}]
+} -result {7 3 1 1}
+
 # the carry route under its vector in OpenSTA, on the committed files with their ranges
 set carry_sections [tecapa::design::sections [tecapa::kit::read_file [tecapa::design::path sta_log tt]]]
 set carry_route [tecapa::paths::stages [tecapa::design::path_points [dict get $carry_sections "path carry"]]]

@@ -576,8 +576,8 @@ proc tecapa::direct::plan {options corner} {
 
         # the extremes of each pin and edge over the switching, held and quiet values, as the
         # capacitance report gives them
-        lassign [tecapa::model::mean_index $cell $corner] mean_slews kit_loads
-        set ranges [tecapa::model::liberty_figures $all $mean_slews $kit_loads]
+        lassign [tecapa::model::mean_index $cell $corner] mean_slews kit_loads range_slews
+        set ranges [tecapa::model::liberty_figures $all $mean_slews $kit_loads $range_slews]
         dict for {key rows} $tables {
             lassign $key pin condition state
             set slews [lsort -unique -real [lmap row $rows {dict get $row slew}]]

@@ -20,13 +20,18 @@ namespace eval tecapa::paths {
 
     # routes through netlists of their own, each played back from both edges of its start input
     # at every corner. The vector holds every other input in the playback, and OpenSTA takes the
-    # live ones as free inputs, as a design would drive them
+    # live ones as free inputs, as a design would drive them. A route is judged under the analyses
+    # that it names, and under both without them; fanout20, a sg13g2_inv_1 into twenty switching
+    # sg13g2_nand2_2 inputs (designs/fanout_route.tcl), is judged under maximum analysis alone,
+    # because OpenSTA gives a pin one range whatever its side state (doc/method.rst, Mapped adder,
+    # SDF and timed paths)
     variable routes {
         enabled_buffer {netlist designs/enabled_buffer_route.v from in to y vector {te_b 0 one 1 zero 0} live te_b}
         ripple_a0 {netlist designs/adder4_ripple.v from a_0 to cout
             vector {a_1 0 a_2 0 a_3 0 b_0 1 b_1 1 b_2 1 b_3 1 cin 0} live {}}
         ripple_cin {netlist designs/adder4_ripple.v from cin to cout
             vector {a_0 0 a_1 0 a_2 0 a_3 0 b_0 1 b_1 1 b_2 1 b_3 1} live {}}
+        fanout20 {netlist designs/fanout_route.v from in to y vector {one 1 b 1} live b analyses max}
     }
 }
 
@@ -448,10 +453,18 @@ proc tecapa::paths::table_delays {corner netlist route state} {
 }
 
 # the error in % of each analysis's arrival against the played-back delay, and whether every
-# one is within the bound
-proc tecapa::paths::judge {played arrivals bound_pct} {
+# judged one is within the bound; judged: the analyses that the verdict takes, every one if none
+proc tecapa::paths::judge {played arrivals bound_pct {judged ""}} {
     if {![tecapa::measure::finite $played] || $played <= 0} {
         error "a played-back delay of '$played' ns"
+    }
+    if {[llength $judged] == 0} {
+        set judged $tecapa::paths::analyses
+    }
+    foreach analysis $judged {
+        if {$analysis ni $tecapa::paths::analyses} {
+            error "no analysis '$analysis'"
+        }
     }
     set result [dict create pass 1]
     foreach analysis $tecapa::paths::analyses {
@@ -464,7 +477,7 @@ proc tecapa::paths::judge {played arrivals bound_pct} {
         }
         set error_pct [expr {100.0 * abs($arrival - $played) / $played}]
         dict set result $analysis $error_pct
-        if {!($error_pct <= $bound_pct)} {
+        if {$analysis in $judged && !($error_pct <= $bound_pct)} {
             dict set result pass 0
         }
     }
@@ -494,7 +507,8 @@ proc tecapa::paths::run {options} {
             set state [sensitising $netlist $route]
             set cased [sta_delay $corner $route $state $name $netlist]
             set plan [deck $corner $netlist $route $state [file join [tecapa::design::path paths_dir $corner] $name]]
-            lappend work [dict create name $name route $route state $state cased $cased plan $plan netlist $netlist live {}]
+            lappend work [dict create name $name route $route state $state cased $cased plan $plan netlist $netlist live {} \
+                judged $analyses]
         }
         set cells [lmap lib [tecapa::design::corner_libs $corner] {file rootname [file tail $lib]}]
         dict for {name spec} $routes {
@@ -507,12 +521,13 @@ proc tecapa::paths::run {options} {
             }
             set state [dict get $spec vector]
             set live [dict get $spec live]
+            set judged [expr {[dict exists $spec analyses] ? [dict get $spec analyses] : $analyses}]
             foreach edge {rise fall} {
                 set route [traced $own [dict get $spec from] $edge [dict get $spec to] $state]
                 set cased [sta_delay $corner $route $state ${name}_$edge $own $file $live]
                 set plan [deck $corner $own $route $state [file join [tecapa::design::path paths_dir $corner] ${name}_$edge]]
                 lappend work [dict create name ${name}_$edge route $route state $state cased $cased plan $plan \
-                    netlist $own live $live]
+                    netlist $own live $live judged $judged]
             }
         }
         set runs [tecapa::pool::run [lmap w $work {dict get $w plan dir}] [dict get $options jobs] "paths $corner "]
@@ -526,13 +541,14 @@ proc tecapa::paths::run {options} {
             lassign [played [dict get $w plan] [dict get $w route]] played stage_delays
             set route [dict get $w route]
             set arrivals [dict map {analysis cased} [dict get $w cased] {dict get $cased arrival}]
-            set judged [judge $played $arrivals $bound_pct]
+            set judged [judge $played $arrivals $bound_pct [dict get $w judged]]
             if {![dict get $judged pass]} {
                 set pass 0
                 set corner_pass 0
             }
             set figures [lmap analysis $analyses {
-                format "%s %.4f ns (error %.2f %%)" $analysis [dict get $arrivals $analysis] [dict get $judged $analysis]
+                format "%s %.4f ns (error %.2f %%%s)" $analysis [dict get $arrivals $analysis] [dict get $judged $analysis] \
+                    [expr {$analysis in [dict get $w judged] ? "" : ", not judged"}]
             }]
             set vector [tecapa::logic::state_label [dict get $w state]]
             if {[llength [dict get $w live]] > 0} {

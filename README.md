@@ -44,7 +44,7 @@ bin/tecapa shape [--jobs N] [--build DIR]
 bin/tecapa check signoff-edge
 ```
 
-`thresholds` measures V_H and V_L of the own cells from slow transient ramps, and `check dc-thresholds` measures them again with `.dc` sweeps; both take every own cell at tt, ss and ff unless `--cells` or `--corner` names fewer, and refuse a kit cell. `cv` writes the curves of capacitance against input voltage of pin A of the own cells and sg13g2_inv_1, and `check cv-window` compares one point of them with a second simulation. `plots` draws the figures of each cell at each corner from the measured tables, the written Liberty and the own checks' outputs, and writes each cell's datasheet; it runs no simulation, fails on a missing, garbled or empty data file, and takes every corner unless `--corner` names fewer (at a corner that is not built it draws the loops of the own cells only). `datasheet` writes the datasheets alone. `sample` writes the views of every built cell, runs the own checks, draws the plots and datasheets and writes the committed files (the second half of `make samples`). `jobs` prints the decks of the current refinement round as shell commands, one per line, for GNU Parallel, a Slurm job array or `sh`. `collect` reads their run folders and writes the next round, and after the last round the measured tables. Decks whose finished run is reused are not printed. `doc/method.rst` (Decks and runs) shows the loop and what the reuse hash covers. `check signoff-edge` reads the decks that `signoff run` wrote for sg13g2_inv_1 at tt and compares every edge of the input source with the characteriser's source at the same slew, at every hundredth of VDD, within 0.1 % of the slew. `cells` prints a cell list for scripts (`everywhere`: the cells that the CI sample holds at every corner). `synth` maps the adder with `synth/adder4.ys` onto the Liberty files that `signoff/tecapa.toml` names for the corner, and `sta` runs `sta/adder4.tcl` in OpenSTA, which writes the SDF and reads it back. `check sdf` annotates the SDF in Icarus Verilog and compares one entry with the measured delays and with the project's interpolation of the Liberty table; `check paths` plays the worst rising and falling paths and the carry path back in ngspice, and the routes through netlists of their own in `designs/` from both edges of their input, and compares them with OpenSTA's timing of the same routes under maximum and under minimum analysis (doc/method.rst, Mapped adder, SDF and timed paths).
+`thresholds` measures V_H and V_L of the own cells from slow transient ramps, and `check dc-thresholds` measures them again with `.dc` sweeps; both take every own cell at tt, ss and ff unless `--cells` or `--corner` names fewer, and refuse a kit cell. `cv` writes the curves of capacitance against input voltage of pin A of the own cells and sg13g2_inv_1, and `check cv-window` compares one point of them with a second simulation. `plots` draws the figures of each cell at each corner from the measured tables, the written Liberty and the own checks' outputs, and writes each cell's datasheet; it runs no simulation, fails on a missing, garbled or empty data file, and takes every corner unless `--corner` names fewer (at a corner that is not built it draws the loops of the own cells only). `datasheet` writes the datasheets alone. `sample` writes the views of every built cell, runs the own checks, draws the plots and datasheets and writes the committed files (the second half of `make samples`). `jobs` prints the decks of the current refinement round as shell commands, one per line, for GNU Parallel, a Slurm job array or `sh`. `collect` reads their run folders and writes the next round, and after the last round the measured tables. Decks whose finished run is reused are not printed. `doc/method.rst` (Decks and runs) shows the loop and what the reuse hash covers. `check signoff-edge` reads the decks that `signoff run` wrote for sg13g2_inv_1 at tt and compares every edge of the input source with the characteriser's source at the same slew, at every hundredth of VDD, within 0.1 % of the slew. `cells` prints a cell list for scripts (`everywhere`: the cells that the CI sample holds at every corner). `synth` maps the adder with `synth/adder4.ys` onto the Liberty files that `signoff/tecapa.toml` names for the corner, and `sta` runs `sta/adder4.tcl` in OpenSTA, which writes the SDF and reads it back. `check sdf` annotates the SDF in Icarus Verilog and compares one entry with the measured delays and with the project's interpolation of the Liberty table; `check paths` plays the worst rising and falling paths and the carry path back in ngspice, and the routes through netlists of their own in `designs/` from both edges of their input, and compares them with OpenSTA's timing of the same routes under maximum and under minimum analysis, under maximum analysis alone for the route `fanout20` (doc/method.rst, Mapped adder, SDF and timed paths).
 
 An option given without its value, or with another option in its place, is an error.
 
@@ -76,7 +76,7 @@ An option given without its value, or with another option in its place, is an er
 | `decks/` | SPICE deck templates, one per bench kind, the templates of the own checks, the stage of the input edge (`shape.sp`) and the edge itself (`input_edge.csv`, generated by `bin/tecapa shape`) |
 | `cells/` | netlists of the own cells tecapa_schmitt_1 and tecapa_schmitt_cascade_1 |
 | `benches/` | `hysteresis.sp`, the `signoff` bench of the Schmitt cells and the ordering study |
-| `designs/` | `adder4.v`, the 4-bit ripple-carry adder written as behaviour, and the netlists of the routes of `check paths`: `enabled_buffer_route.v`, a route through an enabled sg13g2_ebufn_2 whose enable is a live input, and `adder4_ripple.v`, the adder mapped with ABC's dch script onto five cells of `liberty/ff` (written by `tclsh synth/adder4_ripple.tcl`) |
+| `designs/` | `adder4.v`, the 4-bit ripple-carry adder written as behaviour, and the netlists of the routes of `check paths`: `enabled_buffer_route.v`, a route through an enabled sg13g2_ebufn_2 whose enable is a live input, `adder4_ripple.v`, the adder mapped with ABC's dch script onto five cells of `liberty/ff` (written by `tclsh synth/adder4_ripple.tcl`), and `fanout_route.v`, a sg13g2_inv_1 driving twenty sg13g2_nand2_2 inputs (written by its generator `fanout_route.tcl`) |
 | `synth/` | `adder4.ys`, the Yosys script that maps it (its values filled by `bin/tecapa synth`), and `adder4_ripple.ys` with its driver `adder4_ripple.tcl` |
 | `sta/` | the OpenSTA scripts: `setup.tcl` (libraries, netlist, input slew and output load), `adder4.tcl` (timing, paths and SDF) and `path.tcl` (one path under a vector) |
 | `signoff/` | `tecapa.toml`, the locked `tecapa.limits.toml`, `pending` |

@@ -13,9 +13,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | input | 3.040 | 2.820 | 2.770 / 2.870 | 2.657 to 2.820 | 3.261 | 2.782 / 3.739 | 3.180 to 3.261 | 0.162 / 0.080 |  |
-| A2 | input | 3.269 | 3.303 | 2.866 / 3.740 | 3.232 to 3.303 | 3.234 | 2.785 / 3.684 | 3.180 to 3.234 | 0.072 / 0.054 |  |
-| B1 | input | 2.906 | 3.052 | 2.799 / 3.305 | 2.763 to 3.052 | 2.760 | 2.676 / 2.843 | 2.557 to 2.760 | 0.289 / 0.202 |  |
+| A1 | input | 3.040 | 2.820 | 2.770 / 2.870 | 2.657 to 2.979 | 3.261 | 2.782 / 3.739 | 3.180 to 3.404 | 0.162 / 0.080 |  |
+| A2 | input | 3.269 | 3.303 | 2.866 / 3.740 | 3.232 to 3.429 | 3.234 | 2.785 / 3.684 | 3.180 to 3.364 | 0.072 / 0.054 |  |
+| B1 | input | 2.906 | 3.052 | 2.799 / 3.305 | 2.763 to 3.249 | 2.760 | 2.676 / 2.843 | 2.557 to 2.922 | 0.289 / 0.202 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
 
 ### Charge over the whole swing
@@ -91,9 +91,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | input | 2.759 | 2.578 | 2.600 / 2.557 | 2.495 to 2.578 | 2.941 | 2.531 / 3.350 | 2.911 to 2.941 | 0.084 / 0.030 |  |
-| A2 | input | 2.967 | 3.006 | 2.609 / 3.403 | 2.980 to 3.006 | 2.927 | 2.534 / 3.321 | 2.911 to 2.927 | 0.026 / 0.017 |  |
-| B1 | input | 2.646 | 2.768 | 2.615 / 2.920 | 2.583 to 2.768 | 2.524 | 2.496 / 2.551 | 2.408 to 2.524 | 0.185 / 0.115 |  |
+| A1 | input | 2.759 | 2.578 | 2.600 / 2.557 | 2.495 to 2.697 | 2.941 | 2.531 / 3.350 | 2.911 to 3.075 | 0.084 / 0.030 |  |
+| A2 | input | 2.967 | 3.006 | 2.609 / 3.403 | 2.980 to 3.116 | 2.927 | 2.534 / 3.321 | 2.911 to 3.048 | 0.026 / 0.017 |  |
+| B1 | input | 2.646 | 2.768 | 2.615 / 2.920 | 2.583 to 2.912 | 2.524 | 2.496 / 2.551 | 2.408 to 2.648 | 0.185 / 0.115 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
 
 ### Charge over the whole swing
@@ -168,9 +168,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A1 | input | 3.349 | 3.089 | 2.950 / 3.228 | 2.829 to 3.089 | 3.610 | 3.179 / 4.040 | 3.459 to 3.610 | 0.260 / 0.151 |  |
-| A2 | input | 3.610 | 3.647 | 3.254 / 4.039 | 3.514 to 3.647 | 3.573 | 3.182 / 3.964 | 3.459 to 3.573 | 0.133 / 0.114 |  |
-| B1 | input | 3.211 | 3.377 | 3.013 / 3.742 | 2.963 to 3.377 | 3.044 | 2.876 / 3.213 | 2.727 to 3.044 | 0.414 / 0.317 |  |
+| A1 | input | 3.349 | 3.089 | 2.950 / 3.228 | 2.829 to 3.298 | 3.610 | 3.179 / 4.040 | 3.459 to 3.775 | 0.260 / 0.151 |  |
+| A2 | input | 3.610 | 3.647 | 3.254 / 4.039 | 3.514 to 3.787 | 3.573 | 3.182 / 3.964 | 3.459 to 3.719 | 0.133 / 0.114 |  |
+| B1 | input | 3.211 | 3.377 | 3.013 / 3.742 | 2.963 to 3.628 | 3.044 | 2.876 / 3.213 | 2.727 to 3.269 | 0.414 / 0.317 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !((A1&A2)|B1) |
 
 ### Charge over the whole swing

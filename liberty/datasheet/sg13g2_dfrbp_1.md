@@ -13,9 +13,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | input | 3.599 | 3.663 | 2.816 / 4.510 | 3.663 to 3.663 | 3.536 | 2.760 / 4.311 | 2.746 to 4.282 | 0.000 / none | clock |
+| CLK | input | 3.599 | 3.663 | 2.816 / 4.510 | 3.663 to 3.931 | 3.536 | 2.760 / 4.311 | 2.746 to 4.282 | 0.000 / none | clock |
 | D | input | 1.412 | 1.403 | 1.187 / 1.619 | 1.151 to 1.609 | 1.420 | 1.189 / 1.651 | 1.202 to 1.623 | none / none |  |
-| RESET_B | input | 4.278 | 4.229 | 3.708 / 4.749 | 3.916 to 4.423 | 4.328 | 3.896 / 4.760 | 4.328 to 4.328 | none / -0.000 |  |
+| RESET_B | input | 4.278 | 4.229 | 3.708 / 4.749 | 3.916 to 4.423 | 4.328 | 3.896 / 4.760 | 4.328 to 4.520 | none / -0.000 |  |
 | Q | output |  |  |  |  |  |  |  |  | function IQ |
 | Q_N | output |  |  |  |  |  |  |  |  | function IQN |
 
@@ -143,9 +143,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | input | 3.096 | 3.146 | 2.604 / 3.689 | 3.146 to 3.146 | 3.046 | 2.531 / 3.562 | 2.504 to 3.667 | 0.000 / none | clock |
+| CLK | input | 3.096 | 3.146 | 2.604 / 3.689 | 3.146 to 3.501 | 3.046 | 2.531 / 3.562 | 2.504 to 3.667 | 0.000 / none | clock |
 | D | input | 1.241 | 1.233 | 1.108 / 1.358 | 1.061 to 1.431 | 1.250 | 1.100 / 1.400 | 1.102 to 1.416 | none / none |  |
-| RESET_B | input | 3.829 | 3.836 | 3.394 / 4.277 | 3.498 to 4.026 | 3.822 | 3.584 / 4.061 | 3.822 to 3.822 | none / -0.000 |  |
+| RESET_B | input | 3.829 | 3.836 | 3.394 / 4.277 | 3.498 to 4.026 | 3.822 | 3.584 / 4.061 | 3.822 to 4.077 | none / -0.000 |  |
 | Q | output |  |  |  |  |  |  |  |  | function IQ |
 | Q_N | output |  |  |  |  |  |  |  |  | function IQN |
 
@@ -272,9 +272,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | input | 4.102 | 4.145 | 3.080 / 5.210 | 4.144 to 4.145 | 4.059 | 3.051 / 5.066 | 3.066 to 4.740 | 0.001 / none | clock |
+| CLK | input | 4.102 | 4.145 | 3.080 / 5.210 | 4.144 to 4.345 | 4.059 | 3.051 / 5.066 | 3.066 to 4.740 | 0.001 / none | clock |
 | D | input | 1.581 | 1.561 | 1.280 / 1.843 | 1.258 to 1.730 | 1.602 | 1.303 / 1.900 | 1.329 to 1.767 | none / none |  |
-| RESET_B | input | 4.771 | 4.659 | 4.204 / 5.115 | 4.395 to 4.806 | 4.884 | 4.265 / 5.503 | 4.883 to 4.884 | none / 0.000 |  |
+| RESET_B | input | 4.771 | 4.659 | 4.204 / 5.115 | 4.395 to 4.806 | 4.884 | 4.265 / 5.503 | 4.883 to 4.991 | none / 0.000 |  |
 | Q | output |  |  |  |  |  |  |  |  | function IQ |
 | Q_N | output |  |  |  |  |  |  |  |  | function IQN |
 

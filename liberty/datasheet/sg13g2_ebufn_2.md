@@ -13,8 +13,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.178 | 3.225 | 2.481 / 3.969 | 3.225 to 3.229 | 3.132 | 2.424 / 3.840 | 3.132 to 3.141 | -0.004 / -0.008 |  |
-| TE_B | input | 6.558 | 6.393 | 5.795 / 6.992 | 5.428 to 6.934 | 6.723 | 4.983 / 8.463 | 6.708 to 6.723 | none / 0.016 |  |
+| A | input | 3.178 | 3.225 | 2.481 / 3.969 | 3.225 to 3.459 | 3.132 | 2.424 / 3.840 | 3.132 to 3.395 | -0.004 / -0.008 |  |
+| TE_B | input | 6.558 | 6.393 | 5.795 / 6.992 | 5.428 to 6.934 | 6.723 | 4.983 / 8.463 | 6.708 to 6.977 | none / 0.016 |  |
 | Z | output | 4.931 | 4.931 | 3.892 / 5.970 | 3.752 to 5.391 | 4.931 | 4.326 / 5.537 | 3.964 to 5.300 | none / none | function A, three_state TE_B |
 
 ### Charge over the whole swing
@@ -82,8 +82,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 2.727 | 2.766 | 2.294 / 3.237 | 2.765 to 2.766 | 2.689 | 2.222 / 3.156 | 2.687 to 2.689 | 0.001 / 0.002 |  |
-| TE_B | input | 5.853 | 5.706 | 5.354 / 6.059 | 4.948 to 6.470 | 5.999 | 4.432 / 7.567 | 5.993 to 5.999 | none / 0.006 |  |
+| A | input | 2.727 | 2.766 | 2.294 / 3.237 | 2.765 to 3.077 | 2.689 | 2.222 / 3.156 | 2.687 to 3.020 | 0.001 / 0.002 |  |
+| TE_B | input | 5.853 | 5.706 | 5.354 / 6.059 | 4.948 to 6.470 | 5.999 | 4.432 / 7.567 | 5.993 to 6.327 | none / 0.006 |  |
 | Z | output | 4.672 | 4.628 | 3.729 / 5.527 | 3.402 to 5.255 | 4.716 | 4.144 / 5.288 | 3.623 to 5.205 | none / none | function A, three_state TE_B |
 
 ### Charge over the whole swing
@@ -150,8 +150,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.633 | 3.664 | 2.711 / 4.616 | 3.664 to 3.672 | 3.602 | 2.681 / 4.524 | 3.602 to 3.615 | -0.008 / -0.013 |  |
-| TE_B | input | 7.274 | 7.060 | 6.263 / 7.857 | 6.016 to 7.444 | 7.489 | 5.849 / 9.128 | 7.459 to 7.489 | none / 0.030 |  |
+| A | input | 3.633 | 3.664 | 2.711 / 4.616 | 3.664 to 3.833 | 3.602 | 2.681 / 4.524 | 3.602 to 3.791 | -0.008 / -0.013 |  |
+| TE_B | input | 7.274 | 7.060 | 6.263 / 7.857 | 6.016 to 7.444 | 7.489 | 5.849 / 9.128 | 7.459 to 7.674 | none / 0.030 |  |
 | Z | output | 5.208 | 5.205 | 4.212 / 6.197 | 4.240 to 5.558 | 5.211 | 4.656 / 5.766 | 4.468 to 5.486 | none / none | function A, three_state TE_B |
 
 ### Charge over the whole swing

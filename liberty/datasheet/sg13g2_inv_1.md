@@ -13,7 +13,7 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.024 | 3.058 | 2.810 / 3.305 | 2.757 to 3.058 | 2.991 | 2.745 / 3.238 | 2.707 to 2.991 | 0.300 / 0.284 |  |
+| A | input | 3.024 | 3.058 | 2.810 / 3.305 | 2.757 to 3.254 | 2.991 | 2.745 / 3.238 | 2.707 to 3.178 | 0.300 / 0.284 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Charge over the whole swing
@@ -70,7 +70,7 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 2.750 | 2.778 | 2.628 / 2.928 | 2.578 to 2.778 | 2.721 | 2.546 / 2.897 | 2.532 to 2.721 | 0.200 / 0.189 |  |
+| A | input | 2.750 | 2.778 | 2.628 / 2.928 | 2.578 to 2.920 | 2.721 | 2.546 / 2.897 | 2.532 to 2.858 | 0.200 / 0.189 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Charge over the whole swing
@@ -126,7 +126,7 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 3.346 | 3.378 | 3.018 / 3.739 | 2.958 to 3.378 | 3.314 | 2.978 / 3.649 | 2.904 to 3.314 | 0.420 / 0.409 |  |
+| A | input | 3.346 | 3.378 | 3.018 / 3.739 | 2.958 to 3.630 | 3.314 | 2.978 / 3.649 | 2.904 to 3.562 | 0.420 / 0.409 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !A |
 
 ### Charge over the whole swing

@@ -13,9 +13,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | input | 3.049 | 3.188 | 2.573 / 3.804 | 3.188 to 3.197 | 2.910 | 2.531 / 3.289 | 2.910 to 2.913 | -0.009 / -0.002 |  |
-| A1 | input | 3.050 | 3.189 | 2.573 / 3.805 | 3.189 to 3.198 | 2.910 | 2.531 / 3.289 | 2.910 to 2.912 | -0.009 / -0.002 |  |
-| S | input | 5.764 | 5.826 | 4.714 / 6.937 | 5.826 to 5.827 | 5.703 | 4.670 / 6.735 | 5.703 to 5.703 | -0.001 / -0.000 |  |
+| A0 | input | 3.049 | 3.188 | 2.573 / 3.804 | 3.188 to 3.525 | 2.910 | 2.531 / 3.289 | 2.910 to 3.320 | -0.009 / -0.002 |  |
+| A1 | input | 3.050 | 3.189 | 2.573 / 3.805 | 3.189 to 3.526 | 2.910 | 2.531 / 3.289 | 2.910 to 3.320 | -0.009 / -0.002 |  |
+| S | input | 5.764 | 5.826 | 4.714 / 6.937 | 5.826 to 6.095 | 5.703 | 4.670 / 6.735 | 5.703 to 6.009 | -0.001 / -0.000 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
 
 ### Charge over the whole swing
@@ -94,9 +94,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | input | 2.632 | 2.725 | 2.379 / 3.072 | 2.725 to 2.725 | 2.539 | 2.335 / 2.743 | 2.538 to 2.539 | 0.001 / 0.001 |  |
-| A1 | input | 2.632 | 2.726 | 2.379 / 3.072 | 2.725 to 2.726 | 2.539 | 2.335 / 2.743 | 2.538 to 2.539 | 0.001 / 0.001 |  |
-| S | input | 5.089 | 5.139 | 4.319 / 5.959 | 5.139 to 5.139 | 5.040 | 4.245 / 5.835 | 5.040 to 5.040 | 0.000 / 0.000 |  |
+| A0 | input | 2.632 | 2.725 | 2.379 / 3.072 | 2.725 to 3.115 | 2.539 | 2.335 / 2.743 | 2.538 to 2.922 | 0.001 / 0.001 |  |
+| A1 | input | 2.632 | 2.726 | 2.379 / 3.072 | 2.725 to 3.115 | 2.539 | 2.335 / 2.743 | 2.538 to 2.922 | 0.001 / 0.001 |  |
+| S | input | 5.089 | 5.139 | 4.319 / 5.959 | 5.139 to 5.491 | 5.040 | 4.245 / 5.835 | 5.040 to 5.410 | 0.000 / 0.000 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
 
 ### Charge over the whole swing
@@ -174,9 +174,9 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A0 | input | 3.532 | 3.644 | 2.811 / 4.477 | 3.644 to 3.656 | 3.420 | 2.766 / 4.073 | 3.420 to 3.433 | -0.011 / -0.014 |  |
-| A1 | input | 3.532 | 3.645 | 2.812 / 4.478 | 3.645 to 3.656 | 3.419 | 2.766 / 4.073 | 3.419 to 3.433 | -0.011 / -0.014 |  |
-| S | input | 6.468 | 6.510 | 5.260 / 7.761 | 6.510 to 6.512 | 6.426 | 5.264 / 7.588 | 6.426 to 6.428 | -0.002 / -0.002 |  |
+| A0 | input | 3.532 | 3.644 | 2.811 / 4.477 | 3.644 to 3.916 | 3.420 | 2.766 / 4.073 | 3.420 to 3.762 | -0.011 / -0.014 |  |
+| A1 | input | 3.532 | 3.645 | 2.812 / 4.478 | 3.645 to 3.917 | 3.419 | 2.766 / 4.073 | 3.419 to 3.761 | -0.011 / -0.014 |  |
+| S | input | 6.468 | 6.510 | 5.260 / 7.761 | 6.510 to 6.709 | 6.426 | 5.264 / 7.588 | 6.426 to 6.651 | -0.002 / -0.002 |  |
 | X | output |  |  |  |  |  |  |  |  | function (S&A1)|(!S&A0) |
 
 ### Charge over the whole swing

@@ -13,8 +13,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.269 | 5.189 | 5.006 / 5.371 | 4.755 to 5.189 | 5.350 | 4.909 / 5.791 | 4.839 to 5.350 | 0.434 / 0.511 |  |
-| B | input | 5.619 | 5.983 | 5.214 / 6.752 | 5.749 to 5.983 | 5.256 | 4.897 / 5.615 | 4.839 to 5.256 | 0.233 / 0.417 |  |
+| A | input | 5.269 | 5.189 | 5.006 / 5.371 | 4.755 to 5.470 | 5.350 | 4.909 / 5.791 | 4.839 to 5.666 | 0.434 / 0.511 |  |
+| B | input | 5.619 | 5.983 | 5.214 / 6.752 | 5.749 to 6.218 | 5.256 | 4.897 / 5.615 | 4.839 to 5.553 | 0.233 / 0.417 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
 
 ### Charge over the whole swing
@@ -77,8 +77,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 4.779 | 4.711 | 4.665 / 4.758 | 4.432 to 4.711 | 4.847 | 4.519 / 5.176 | 4.497 to 4.847 | 0.280 / 0.350 |  |
-| B | input | 5.073 | 5.388 | 4.710 / 6.067 | 5.261 to 5.388 | 4.759 | 4.516 / 5.001 | 4.497 to 4.759 | 0.127 / 0.262 |  |
+| A | input | 4.779 | 4.711 | 4.665 / 4.758 | 4.432 to 4.915 | 4.847 | 4.519 / 5.176 | 4.497 to 5.071 | 0.280 / 0.350 |  |
+| B | input | 5.073 | 5.388 | 4.710 / 6.067 | 5.261 to 5.590 | 4.759 | 4.516 / 5.001 | 4.497 to 4.975 | 0.127 / 0.262 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
 
 ### Charge over the whole swing
@@ -140,8 +140,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.827 | 5.701 | 5.368 / 6.035 | 5.101 to 5.701 | 5.953 | 5.376 / 6.530 | 5.227 to 5.953 | 0.600 / 0.726 |  |
-| B | input | 6.249 | 6.640 | 5.929 / 7.351 | 6.291 to 6.640 | 5.858 | 5.340 / 6.375 | 5.227 to 5.858 | 0.349 / 0.630 |  |
+| A | input | 5.827 | 5.701 | 5.368 / 6.035 | 5.101 to 6.082 | 5.953 | 5.376 / 6.530 | 5.227 to 6.381 | 0.600 / 0.726 |  |
+| B | input | 6.249 | 6.640 | 5.929 / 7.351 | 6.291 to 6.917 | 5.858 | 5.340 / 6.375 | 5.227 to 6.253 | 0.349 / 0.630 |  |
 | Y | output |  |  |  |  |  |  |  |  | function !(A&B) |
 
 ### Charge over the whole swing

@@ -13,8 +13,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.741 | 5.741 | 5.200 / 6.281 | 5.705 to 5.741 | 5.741 | 5.080 / 6.402 | 5.715 to 5.741 | 0.035 / 0.025 |  |
-| B | input | 5.199 | 5.319 | 4.789 / 5.848 | 5.286 to 5.319 | 5.080 | 4.559 / 5.602 | 5.062 to 5.080 | 0.032 / 0.018 |  |
+| A | input | 5.741 | 5.741 | 5.200 / 6.281 | 5.705 to 5.918 | 5.741 | 5.080 / 6.402 | 5.715 to 5.926 | 0.035 / 0.025 |  |
+| B | input | 5.199 | 5.319 | 4.789 / 5.848 | 5.286 to 5.390 | 5.080 | 4.559 / 5.602 | 5.062 to 5.220 | 0.032 / 0.018 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
 
 ### Charge over the whole swing
@@ -83,8 +83,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 5.186 | 5.178 | 4.789 / 5.567 | 5.163 to 5.178 | 5.194 | 4.622 / 5.765 | 5.184 to 5.194 | 0.015 / 0.009 |  |
-| B | input | 4.738 | 4.837 | 4.461 / 5.212 | 4.802 to 4.837 | 4.640 | 4.233 / 5.046 | 4.624 to 4.640 | 0.034 / 0.016 |  |
+| A | input | 5.186 | 5.178 | 4.789 / 5.567 | 5.163 to 5.383 | 5.194 | 4.622 / 5.765 | 5.184 to 5.396 | 0.015 / 0.009 |  |
+| B | input | 4.738 | 4.837 | 4.461 / 5.212 | 4.802 to 4.975 | 4.640 | 4.233 / 5.046 | 4.624 to 4.823 | 0.034 / 0.016 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
 
 ### Charge over the whole swing
@@ -152,8 +152,8 @@ Capacitances in fF from the written Liberty. Segments 1 and 2 split the charge o
 
 | pin | direction | capacitance | rise | rise segment 1 / 2 | rise range | fall | fall segment 1 / 2 | fall range | Miller part rise / fall | attributes |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 6.357 | 6.357 | 5.742 / 6.972 | 6.295 to 6.357 | 6.358 | 5.756 / 6.960 | 6.304 to 6.358 | 0.061 / 0.054 |  |
-| B | input | 5.667 | 5.781 | 5.201 / 6.361 | 5.776 to 5.781 | 5.554 | 4.999 / 6.110 | 5.538 to 5.554 | 0.005 / 0.016 |  |
+| A | input | 6.357 | 6.357 | 5.742 / 6.972 | 6.295 to 6.508 | 6.358 | 5.756 / 6.960 | 6.304 to 6.517 | 0.061 / 0.054 |  |
+| B | input | 5.667 | 5.781 | 5.201 / 6.361 | 5.776 to 5.806 | 5.554 | 4.999 / 6.110 | 5.538 to 5.654 | 0.005 / 0.016 |  |
 | X | output |  |  |  |  |  |  |  |  | function A^B |
 
 ### Charge over the whole swing

@@ -1223,6 +1223,12 @@ ss and beyond 29 at tt, and at ff holds to 40, the largest count run. The
 rising input lay 5.66 to 8.19 % early at ss for 21 to 32 receivers. FANOUT-sweep
 also ran 23 receivers at ss (10.71 % early) and 31 at tt (10.37 %).
 
+CI8-fanout, ``bash .ci/run`` in a fresh clone of 3b7f1fa with an empty
+``HOME`` on all 8 cores, gave 1278 passed, 0 failed and SIGNOFF PASS
+(``arcs`` 678 of 678, ``faults`` 13 of 13) in 437 s, of which the tt
+characterisation took 204 s and ``paths`` 24 to 25 s a corner. Its rows of
+``paths`` equal those of FANOUT-after.
+
 Refined grids
 -------------
 

@@ -1193,9 +1193,9 @@ pending list.
   path error can be placed on the cell where it arises.
 
 The mapping never uses sg13g2_ebufn_2 and the own cells, and its nets carry
-one to four receivers, so ``paths`` also plays back routes through netlists of their own (``tecapa::paths::routes``),
-from both edges of their start input at every corner, on the corner's written
-cells. ``designs/enabled_buffer_route.v`` runs from ``in`` to ``y`` through
+one to four receivers, so ``paths`` also plays back routes through netlists
+of their own (``tecapa::paths::routes``), from both edges of their start
+input at every corner, on the corner's written cells. ``designs/enabled_buffer_route.v`` runs from ``in`` to ``y`` through
 eleven cells, an enabled sg13g2_ebufn_2 and both own cells among them, with
 three more cells loading its nets. ``designs/adder4_ripple.v`` is the adder
 mapped by ``synth/adder4_ripple.ys`` (ABC's script ``+strash;dch;map;topo``
